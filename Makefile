@@ -1,0 +1,52 @@
+# wakeful-dq build and test
+
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists lane check test signoff pending runtimes rtl-test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem $(XSCHEM_FLAGS) -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# LOGIC
+build/rtl/phase_pick_tb: rtl/phase_pick.sv tb/phase_pick_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
+rtl-test: build/rtl/phase_pick_tb
+	vvp -n $< | tee build/rtl/phase_pick_tb.log
+	@grep -q '^failures = 0$$' build/rtl/phase_pick_tb.log
+
+# TESTS AND SIGN-OFF
+test: netlists rtl-test
+	$(PYTHON) -m pytest -q tests
+
+lane: netlists
+	signoff sim signoff/wakeful_dq.toml read --corner tt
+	signoff sim signoff/wakeful_dq.toml write --corner tt
+
+signoff: netlists
+	@status=0; signoff run signoff/wakeful_dq.toml || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status
+
+runtimes:
+	@echo "bench run times (s):"
+	@find build/signoff -name runtime.txt | sort | while read f; do echo "  $$(dirname $${f#build/signoff/}) $$(cat $$f)"; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status

@@ -1,0 +1,1 @@
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
