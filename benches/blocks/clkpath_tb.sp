@@ -1,0 +1,257 @@
+clock path block testbench
+.include header.spice
+.include cells.spice
+.include /work/main/spice/clkpath.sp
+
+* SUPPLIES
+* The loads run from their own supply so that the clock path power is read alone.
+vdd vdd 0 'vdd'
+vload vload 0 'vdd'
+vhalf half 0 'vdd/2'
+
+* BENCH CLOCKS
+* Sources are delayed by 119 ps so that ck0 crosses mid-supply rising at n*125 ps.
+vck0 ck0_src 0 pulse(0 'vdd' 119p 12p 12p 50.5p 125p)
+vck90 ck90_src 0 pulse(0 'vdd' 150.25p 12p 12p 50.5p 125p)
+rck0 ck0_src ck0 100
+rck90 ck90_src ck90 100
+
+* RESET AND SELECT
+* rst_n is released in the middle of a ph0 low phase. sel moves from k = 2 to k = 5 at 1.45 ns.
+vrst rst_src 0 pwl(0 0 380p 0 395p 'vdd')
+rrst rst_src rst_n 100
+vsel2 sel2_src 0 pwl(0 'vdd' 1450p 'vdd' 1465p 0)
+vsel5 sel5_src 0 pwl(0 0 1450p 0 1465p 'vdd')
+rsel2 sel2_src sel2 100
+rsel5 sel5_src sel5 100
+rsel0 sel0 0 100
+rsel1 sel1 0 100
+rsel3 sel3 0 100
+rsel4 sel4 0 100
+rsel6 sel6 0 100
+rsel7 sel7 0 100
+
+* DEVICE UNDER TEST
+x1 ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even clk_odd ph0o ph4o
++ capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 clk4g clk2g clk1g vdd 0 clkpath
+
+* LOADS
+* Each sampling clock drives two slicer tails (12 fins) and four flop clocks.
+.subckt clock_sink in vload vss pfin=2 nfin=2
+n1 out in vload vload pmos_rvt l=20n nfin=pfin
+n2 out in vss vss nmos_rvt l=20n nfin=nfin
+c1 out vss 0.3f
+.ends
+.subckt slicer_tail clk vss
+n1 tail clk vss vss nmos_rvt l=20n nfin=12
+c1 tail vss 1f
+.ends
+xtail_even1 clk_even 0 slicer_tail
+xtail_even2 clk_even 0 slicer_tail
+xtail_odd1 clk_odd 0 slicer_tail
+xtail_odd2 clk_odd 0 slicer_tail
+xflop_even clk_even vload 0 clock_sink m=4
+xflop_odd clk_odd vload 0 clock_sink m=4
+xretime0 ph0o vload 0 clock_sink m=6
+xretime4 ph4o vload 0 clock_sink m=6
+xcap0 capclk0 vload 0 clock_sink pfin=4 nfin=4
+xcap1 capclk1 vload 0 clock_sink pfin=4 nfin=4
+xcap2 capclk2 vload 0 clock_sink pfin=4 nfin=4
+xcap3 capclk3 vload 0 clock_sink pfin=4 nfin=4
+xcap4 capclk4 vload 0 clock_sink pfin=4 nfin=4
+xcap5 capclk5 vload 0 clock_sink pfin=4 nfin=4
+xcap6 capclk6 vload 0 clock_sink pfin=4 nfin=4
+xcap7 capclk7 vload 0 clock_sink pfin=4 nfin=4
+xdes4 clk4g vload 0 clock_sink m=4
+xdes2 clk2g vload 0 clock_sink m=4
+xlogic1 clk1g vload 0 clock_sink m=2
+
+* The operating point fails at ff, so the run starts from zero and the reset holds the dividers.
+.options method=gear
+.tran 1p 2400p uic
+
+.control
+run
+let vh = v(half)[0]
+let ui4 = 15.625p
+let period = 125p
+
+* PHASE POSITIONS
+meas tran t_ph0 when v(x1.ph0)=$&vh rise=1 from=1000p
+let start = t_ph0 - 1p
+meas tran t_ph1 when v(x1.ph1)=$&vh rise=1 from=$&start
+meas tran t_ph2 when v(x1.ph2)=$&vh rise=1 from=$&start
+meas tran t_ph3 when v(x1.ph3)=$&vh rise=1 from=$&start
+meas tran t_ph4 when v(x1.ph4)=$&vh rise=1 from=$&start
+meas tran t_ph5 when v(x1.ph5)=$&vh rise=1 from=$&start
+meas tran t_ph6 when v(x1.ph6)=$&vh rise=1 from=$&start
+meas tran t_ph7 when v(x1.ph7)=$&vh rise=1 from=$&start
+let pos = vector(9)
+let pos[0] = 0
+let pos[1] = t_ph1 - t_ph0
+let pos[2] = t_ph2 - t_ph0
+let pos[3] = t_ph3 - t_ph0
+let pos[4] = t_ph4 - t_ph0
+let pos[5] = t_ph5 - t_ph0
+let pos[6] = t_ph6 - t_ph0
+let pos[7] = t_ph7 - t_ph0
+let pos[8] = period
+let spacing_error = vector(8)
+let position_error = vector(8)
+let offset = mean(pos[0,7]) - 3.5*ui4
+let i = 0
+while i < 8
+  let spacing_error[i] = abs(pos[i+1] - pos[i] - ui4)
+  let position_error[i] = abs(pos[i] - i*ui4 - offset)
+  let i = i + 1
+end
+let ph0_pos_ps = 0
+let ph1_pos_ps = pos[1]*1e12
+let ph2_pos_ps = pos[2]*1e12
+let ph3_pos_ps = pos[3]*1e12
+let ph4_pos_ps = pos[4]*1e12
+let ph5_pos_ps = pos[5]*1e12
+let ph6_pos_ps = pos[6]*1e12
+let ph7_pos_ps = pos[7]*1e12
+let phase_error_ps = vecmax(spacing_error)*1e12
+let phase_position_error_ps = vecmax(position_error)*1e12
+print ph0_pos_ps ph1_pos_ps ph2_pos_ps ph3_pos_ps ph4_pos_ps ph5_pos_ps ph6_pos_ps ph7_pos_ps
+print phase_error_ps phase_position_error_ps
+
+* EDGE RATES
+* The slow nodes do not settle at ss, so their edges are taken from 20 to 80 percent of the supply.
+let v20 = 0.4*vh
+let v80 = 1.6*vh
+meas tran slew_hi when v(x1.xblend1.slow_a)=$&v80 fall=1 from=1000p
+meas tran slew_lo when v(x1.xblend1.slow_a)=$&v20 fall=1 from=$&slew_hi
+let blend_slew_ps = (slew_lo - slew_hi)*1e12
+meas tran slow_max max v(x1.xblend1.slow_a) from=1000p to=2000p
+meas tran slow_min min v(x1.xblend1.slow_a) from=1000p to=2000p
+let blend_swing_pct = (slow_max - slow_min)/(2*vh)*100
+meas tran ph_lo when v(x1.ph0)=$&v20 rise=1 from=1000p
+meas tran ph_hi when v(x1.ph0)=$&v80 rise=1 from=$&ph_lo
+let phase_rise_ps = (ph_hi - ph_lo)*1e12
+print blend_slew_ps blend_swing_pct phase_rise_ps
+
+* COMPLEMENT SKEW
+meas tran t_ck0 when v(ck0)=$&vh rise=1 from=1000p
+meas tran t_ck90 when v(ck90)=$&vh rise=1 from=1000p
+let window = t_ck0 - 5p
+meas tran t_p0r when v(x1.p0)=$&vh rise=1 from=$&window
+meas tran t_p4f when v(x1.p4)=$&vh fall=1 from=$&window
+let window = t_ck0 + 57p
+meas tran t_p0f when v(x1.p0)=$&vh fall=1 from=$&window
+meas tran t_p4r when v(x1.p4)=$&vh rise=1 from=$&window
+let window = t_ck90 - 5p
+meas tran t_p2r when v(x1.p2)=$&vh rise=1 from=$&window
+meas tran t_p6f when v(x1.p6)=$&vh fall=1 from=$&window
+let window = t_ck90 + 57p
+meas tran t_p2f when v(x1.p2)=$&vh fall=1 from=$&window
+meas tran t_p6r when v(x1.p6)=$&vh rise=1 from=$&window
+let skew = vector(4)
+let skew[0] = abs(t_p0r - t_p4f)
+let skew[1] = abs(t_p0f - t_p4r)
+let skew[2] = abs(t_p2r - t_p6f)
+let skew[3] = abs(t_p2f - t_p6r)
+let true_rise_lead_ps = (t_p4f - t_p0r)*1e12
+let true_fall_lead_ps = (t_p4r - t_p0f)*1e12
+print true_rise_lead_ps true_fall_lead_ps
+let complement_skew_ps = vecmax(skew)*1e12
+let input_buffer_delay_ps = (t_p0r - t_ck0)*1e12
+meas tran t_ph0_after when v(x1.ph0)=$&vh rise=1 from=$&t_ck0
+let ck0_to_ph0_ps = (t_ph0_after - t_ck0)*1e12
+print complement_skew_ps input_buffer_delay_ps ck0_to_ph0_ps
+
+* MUX DELAYS
+meas tran t_k2 when v(x1.ph2)=$&vh rise=1 from=1200p
+meas tran t_even_k2 when v(clk_even)=$&vh rise=1 from=$&t_k2
+meas tran t_k6 when v(x1.ph6)=$&vh rise=1 from=1200p
+meas tran t_odd_k2 when v(clk_odd)=$&vh rise=1 from=$&t_k6
+meas tran t_k5 when v(x1.ph5)=$&vh rise=1 from=2100p
+meas tran t_even_k5 when v(clk_even)=$&vh rise=1 from=$&t_k5
+meas tran t_k1 when v(x1.ph1)=$&vh rise=1 from=2100p
+meas tran t_odd_k5 when v(clk_odd)=$&vh rise=1 from=$&t_k1
+let mux_even_k2_ps = (t_even_k2 - t_k2)*1e12
+let mux_odd_k2_ps = (t_odd_k2 - t_k6)*1e12
+let mux_even_k5_ps = (t_even_k5 - t_k5)*1e12
+let mux_odd_k5_ps = (t_odd_k5 - t_k1)*1e12
+let mux = vector(4)
+let mux[0] = mux_even_k2_ps
+let mux[1] = mux_odd_k2_ps
+let mux[2] = mux_even_k5_ps
+let mux[3] = mux_odd_k5_ps
+let mux_skew_ps = vecmax(mux) - vecmin(mux)
+print mux_even_k2_ps mux_odd_k2_ps mux_even_k5_ps mux_odd_k5_ps mux_skew_ps
+
+* CAPTURE CLOCK DELAYS
+meas tran t_cap0 when v(capclk0)=$&vh rise=1 from=$&t_ph0
+meas tran t_cap1 when v(capclk1)=$&vh rise=1 from=$&t_ph1
+meas tran t_cap2 when v(capclk2)=$&vh rise=1 from=$&t_ph2
+meas tran t_cap3 when v(capclk3)=$&vh rise=1 from=$&t_ph3
+meas tran t_cap4 when v(capclk4)=$&vh rise=1 from=$&t_ph4
+meas tran t_cap5 when v(capclk5)=$&vh rise=1 from=$&t_ph5
+meas tran t_cap6 when v(capclk6)=$&vh rise=1 from=$&t_ph6
+meas tran t_cap7 when v(capclk7)=$&vh rise=1 from=$&t_ph7
+let cap = vector(8)
+let cap[0] = t_cap0 - t_ph0
+let cap[1] = t_cap1 - t_ph1
+let cap[2] = t_cap2 - t_ph2
+let cap[3] = t_cap3 - t_ph3
+let cap[4] = t_cap4 - t_ph4
+let cap[5] = t_cap5 - t_ph5
+let cap[6] = t_cap6 - t_ph6
+let cap[7] = t_cap7 - t_ph7
+let cap_pos = vector(9)
+let cap_pos[0] = 0
+let cap_pos[1] = t_cap1 - t_cap0
+let cap_pos[2] = t_cap2 - t_cap0
+let cap_pos[3] = t_cap3 - t_cap0
+let cap_pos[4] = t_cap4 - t_cap0
+let cap_pos[5] = t_cap5 - t_cap0
+let cap_pos[6] = t_cap6 - t_cap0
+let cap_pos[7] = t_cap7 - t_cap0
+let cap_pos[8] = period
+let i = 0
+while i < 8
+  let spacing_error[i] = abs(cap_pos[i+1] - cap_pos[i] - ui4)
+  let i = i + 1
+end
+let capclk_phase_error_ps = vecmax(spacing_error)*1e12
+let cap_delay_ps = mean(cap)*1e12
+let cap_delay_spread_ps = (vecmax(cap) - vecmin(cap))*1e12
+let cap_delay_target_ps = mean(mux)*1 + 25 + 7.8
+let cap_delay_error_ps = cap_delay_ps - cap_delay_target_ps
+meas tran t_chain_in when v(x1.xcap0.mux_out)=$&vh rise=1 from=$&t_ph0
+meas tran t_chain_out when v(x1.xcap0.chain3)=$&vh fall=1 from=$&t_chain_in
+let chain_stage_ps = (t_chain_out - t_chain_in)*1e12/3
+print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps cap_delay_target_ps cap_delay_error_ps chain_stage_ps
+
+* DIVIDERS
+meas tran reset_level_max max v(clk4g) from=100p to=380p
+meas tran t_rel when v(rst_n)=$&vh rise=1
+meas tran t_edge when v(x1.ph0)=$&vh rise=1 from=$&t_rel
+meas tran t_c4 when v(clk4g)=$&vh rise=1 from=$&t_rel
+meas tran t_c2 when v(clk2g)=$&vh rise=1 from=$&t_rel
+meas tran t_c1 when v(clk1g)=$&vh rise=1 from=$&t_rel
+meas tran t_c4b when v(clk4g)=$&vh rise=2 from=$&t_rel
+meas tran t_c2b when v(clk2g)=$&vh rise=2 from=$&t_rel
+meas tran t_c1b when v(clk1g)=$&vh rise=2 from=$&t_rel
+let clk4g_edge_index = floor((t_c4 - t_edge)/period)
+let clk2g_edge_index = floor((t_c2 - t_edge)/period)
+let clk1g_edge_index = floor((t_c1 - t_edge)/period)
+let clk4g_delay_ps = (t_c4 - t_edge - clk4g_edge_index*period)*1e12
+let clk2g_delay_ps = (t_c2 - t_edge - clk2g_edge_index*period)*1e12
+let clk1g_delay_ps = (t_c1 - t_edge - clk1g_edge_index*period)*1e12
+let clk4g_period_ps = (t_c4b - t_c4)*1e12
+let clk2g_period_ps = (t_c2b - t_c2)*1e12
+let clk1g_period_ps = (t_c1b - t_c1)*1e12
+print reset_level_max clk4g_edge_index clk2g_edge_index clk1g_edge_index
+print clk4g_delay_ps clk2g_delay_ps clk1g_delay_ps clk4g_period_ps clk2g_period_ps clk1g_period_ps
+
+* POWER
+meas tran supply_current avg i(vdd) from=1400p to=2400p
+let supply_power_mw = -supply_current*vh*2*1e3
+let energy_pj_per_bit = supply_power_mw*1e-3/16e9*1e12
+print supply_power_mw energy_pj_per_bit
+.endc
+.end
