@@ -1,0 +1,141 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=inp}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=inn}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=clk}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=outp}
+C {devices/opin.sym} -400 160 0 0 {name=p5 lab=outn}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=vss}
+C {devices/nmos4.sym} 0 0 0 0 {name=M1 model=nmos_rvt w=0 l=20n extra="nfin=48" m=1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {48 fins: tail, evaluation current for 25 ps at ss} 60 -50 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 400 0 0 0 {name=M2 model=nmos_lvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {64 fins: input pair, about 4.4 mV offset sigma, lvt for headroom at a 0.45 V common mode} 460 -50 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 800 0 0 0 {name=M3 model=nmos_lvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+T {64 fins: input pair, matched to M2} 860 -50 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1200 0 0 0 {name=M4 model=nmos_slvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+T {16 fins: latch NMOS, slvt for regeneration at 0.665 V} 1260 -50 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 200 0 0 {name=M5 model=nmos_slvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l17 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l18 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l19 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l20 sig_type=std_logic lab=vss}
+T {16 fins: latch NMOS, matched to M4} 60 150 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 400 200 0 0 {name=M6 model=pmos_slvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 420 170 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 230 0 0 {name=l22 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 380 200 0 0 {name=l23 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 420 200 0 0 {name=l24 sig_type=std_logic lab=vdd}
+T {16 fins: latch PMOS, slvt for regeneration at 0.665 V} 460 150 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 800 200 0 0 {name=M7 model=pmos_slvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l26 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l27 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 820 200 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {16 fins: latch PMOS, matched to M6} 860 150 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1200 200 0 0 {name=M8 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 230 0 0 {name=l30 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l31 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 sig_type=std_logic lab=vdd}
+T {4 fins: resets the latch within the low half clock} 1260 150 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 400 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l34 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l35 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {4 fins: output reset, matched to M8} 60 350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 400 400 0 0 {name=M10 model=pmos_rvt w=0 l=20n extra="nfin=6" m=1}
+C {devices/lab_pin.sym} 420 370 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l38 sig_type=std_logic lab=fp}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l39 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 420 400 0 0 {name=l40 sig_type=std_logic lab=vdd}
+T {6 fins: resets the large pair drain so no decision is remembered} 460 350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 800 400 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=6" m=1}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l42 sig_type=std_logic lab=fn}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l43 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
+T {6 fins: pair drain reset, matched to M10} 860 350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1200 400 0 0 {name=M12 model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l46 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l47 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 sig_type=std_logic lab=vdd}
+T {3 fins: SR latch, lvt so the second edge also lands within 25 ps at ss} 1260 350 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 600 0 0 {name=M13 model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l51 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vdd}
+T {3 fins: SR latch hold} 60 550 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 400 600 0 0 {name=M14 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l53 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l54 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l55 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {3 fins: SR latch stack} 460 550 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 800 600 0 0 {name=M15 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l57 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l59 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {3 fins: input at the rail so its gate load does not depend on the held state} 860 550 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1200 600 0 0 {name=M16 model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l61 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l62 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l63 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 sig_type=std_logic lab=vdd}
+T {3 fins: SR latch, matched to M12} 1260 550 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 800 0 0 {name=M17 model=pmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l66 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l67 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l68 sig_type=std_logic lab=vdd}
+T {3 fins: SR latch hold} 60 750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 400 800 0 0 {name=M18 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l69 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l70 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l71 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l72 sig_type=std_logic lab=vss}
+T {3 fins: SR latch stack} 460 750 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 800 800 0 0 {name=M19 model=nmos_lvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l73 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l75 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l76 sig_type=std_logic lab=vss}
+T {3 fins: input at the rail, matched to M15} 860 750 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 0 1100 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 0 1090 0 0 {name=l77 sig_type=std_logic lab=tail}
+C {devices/parax_cap.sym} 150 1100 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 150 1090 0 0 {name=l78 sig_type=std_logic lab=fp}
+C {devices/parax_cap.sym} 300 1100 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 300 1090 0 0 {name=l79 sig_type=std_logic lab=fn}
+C {devices/parax_cap.sym} 450 1100 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 450 1090 0 0 {name=l80 sig_type=std_logic lab=sn}
+C {devices/parax_cap.sym} 600 1100 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 600 1090 0 0 {name=l81 sig_type=std_logic lab=sp}
+C {devices/parax_cap.sym} 750 1100 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 750 1090 0 0 {name=l82 sig_type=std_logic lab=xp}
+C {devices/parax_cap.sym} 900 1100 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 900 1090 0 0 {name=l83 sig_type=std_logic lab=xn}

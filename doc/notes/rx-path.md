@@ -1,0 +1,89 @@
+# Receive data path
+
+The read path slices the pad signal with four StrongARM slicers, resolves the one-tap DFE with two loop-unrolled muxes, retimes each half-rate stream into the ph4 domain and deserialises it into eight bits on clk2g. The cells are sa_slicer, dfe_mux and retime_ff, and the level is the rxpath subcircuit.
+
+## Slicer
+
+sa_slicer is a StrongARM comparator with an NMOS input pair and a NAND SR latch.
+
+- The input pair is 64 fins of lvt so that it keeps headroom at a 0.45 V common mode, and the tail is 48 fins.
+- The cross-coupled pair is slvt at 16 fins, because rvt regenerated too slowly at 0.665 V.
+- Both pair drains and both latch nodes are reset while clk is low, so no decision is carried into the next one.
+- The SR latch is built from lvt NANDs of 3 fins. The latch node drives the NMOS next to the rail in each NAND, so its gate load is the same whatever state the latch holds.
+
+The outputs hold through the reset phase. The DFE uses outp only, and outn is left as the latch's own load.
+
+## DFE and retiming
+
+Each half has a hi slicer on vref_hi and a lo slicer on vref_lo. The even dfe_mux takes the odd mux output as prev and the odd mux takes the even output (prev = 1 selects hi). dfe_mux is a NAND-NAND select built from lvt devices, because the slicer, latch and mux must settle within 45 ps at ss.
+
+A mux output holds only about one UI, so it is caught first on the other half's clock (even_bit on clk_odd, odd_bit on clk_even). Each stream then holds for 2 UI and is handed to ph0 or ph4 under rt_sel. dfe_mux cells also serve as the rt_sel data muxes.
+
+| rt_sel | even stream | odd stream |
+|---|---|---|
+| 0 | ph0, then ph4 | ph4 |
+| 1 | ph4, then ph4 | ph0, then ph4 |
+
+Both settings leave the two streams in the ph4 domain with the odd bit one UI after the even bit, so the word order does not depend on rt_sel.
+
+### rt_sel rule
+
+Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The caught streams change about 16 ps after their clock (the clock-to-output time of retime_ff at tt). The handover window is centred when rt_sel is set as follows:
+
+- rt_sel = 1 for 15 ps ≤ θ < 78 ps,
+- rt_sel = 0 otherwise.
+
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule.
+
+## Deserialiser
+
+Each stream runs through a shift register of four retime_ff on ph4. Eight retime_ff on clk2g load the two registers in parallel. The ph4 data changes half a period away from every ph0 edge, so clk2g can land anywhere from 5 to 40 ps after ph0.
+
+We do not use clk4g. It arrives in the same 5 to 40 ps window as clk2g but with its own delay, so any clk4g to clk2g transfer would race. The clk4g port is left unconnected inside rxpath.
+
+| output | source | bit on the line |
+|---|---|---|
+| rx0 | even_s3 | n |
+| rx1 | odd_s3 | n + 1 |
+| rx2 | even_s2 | n + 2 |
+| rx3 | odd_s2 | n + 3 |
+| rx4 | even_s1 | n + 4 |
+| rx5 | odd_s1 | n + 5 |
+| rx6 | even_s0 | n + 6 |
+| rx7 | odd_s0 | n + 7 |
+
+rx0 always carries an even bit. The word boundary is fixed by the clk2g phase after reset, and rx_gear does the framing. Latency from the centre of the rx0 bit on the line to the clk2g edge on which rx0 holds it is 1141 to 1219 ps (18 to 20 UI), depending on k and rt_sel.
+
+## Results
+
+Every figure below is from schematic transistors. The rxpath bench runs three lanes at once, with clk_even at k = 0, 3 and 6 against ph0, clk4g and clk2g 15 ps after ph0, and data with one tap of ISI (60 mV) that only a working DFE can resolve. A window is the time between a data crossing and the capturing clock crossing. The flop's own setup or hold time is not subtracted.
+
+| figure | tt | ss | bench |
+|---|---|---|---|
+| slicer resolution of 10 mV, clk to outp (ps) | 18.3 | 23.9 | slicer_tb |
+| slicer offset, nominal devices (mV) | 0.16 | | slicer_tb |
+| slicer offset sigma and mean, 8 seeds (mV) | 6.7, -2.4 | | slicer_tb |
+| slicer supply energy (fJ per decision) | 4.8 | | slicer_tb |
+| slicer clock pin energy (fJ per decision) | 0.34 | | slicer_tb |
+| bit errors at k = 0, 3, 6 | 0 of 58 each | 0 of 58 each | rxpath_tb |
+| DFE loop, clk_even to even_bit (ps) | 32.5 | 44.5 | rxpath_tb |
+| catch window, setup and hold (ps) | 30, 42 | 18, 59 | rxpath_tb |
+| handover window at k = 0, 3, 6 (ps) | 44/77, 61/61, 76/46 | 37/82, 53/67, 69/51 | rxpath_tb |
+| clk2g load window, setup and hold (ps) | 49, 59 | 37, 63 | rxpath_tb |
+| rxpath supply power (uW) | 215 | 194 | rxpath_tb |
+| power into the clock pins (uW) | 18 | 15 | rxpath_tb |
+
+At ff the slicer resolves 10 mV in 14.8 ps. Four slicers at 8 GHz draw about 170 uW at tt (0.011 pJ/bit), well inside their share of the read energy. The whole rxpath at tt is 0.013 pJ/bit from its supply and 0.001 pJ/bit into its clock pins.
+
+The clk2g windows were taken with clk2g 15 ps after ph0. Across the 5 to 40 ps range they shrink to 27 ps of setup and 38 ps of hold at ss, which leaves more than 15 ps once the flop's own setup and hold time are subtracted. The shift register's hold window (17 ps at ss) is the clock-to-output time of a same-edge transfer on ph4 and is not a retiming margin.
+
+The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
+
+## Failures met
+
+- The first slicer decided a +7 mV input wrongly after a low decision. The NAND latch had the decision input on the upper stack device, whose gate load depended on the held state, so the slower latch node followed the last decision. The decision input was moved to the device at the rail.
+- The slicer took 37 ps at ss to resolve 10 mV, and the second latch edge was the slow one. The cross-coupled pair was changed to slvt and the NANDs to 3 fins of lvt, which gave 24.8 ps.
+- With a 40-fin input pair and a 12-fin latch the offset sigma was 8.1 mV over 8 seeds. The pair went to 64 fins and the latch to 16, which gave 6.7 mV.
+- With rvt devices in dfe_mux the DFE loop took 50.5 ps at ss against 45 ps. The mux was changed to lvt, which gave 44.5 ps.
+- In the slicer bench the 1 kohm reference picks up a few mV of kickback, so the nominal offset is taken against the sampled inn and not against the source value.
+- The rxpath bench could not find an operating point with 66 latches in the deck. It now starts with uic and ramps the supplies over 50 ps, and the first 2 ns are not checked.
