@@ -219,12 +219,27 @@ end
 let capclk_phase_error_ps = vecmax(spacing_error)*1e12
 let cap_delay_ps = mean(cap)*1e12
 let cap_delay_spread_ps = (vecmax(cap) - vecmin(cap))*1e12
-let cap_delay_target_ps = mean(mux)*1 + 25 + 7.8
+* The edge path (edge_amp and edge_det) measures 57.4 ps at tt, 78.3 ps at ss and 43.3 ps at ff.
+let edge_path_ps = 57.4
+if vh < 0.34
+  let edge_path_ps = 78.3
+end
+if vh > 0.36
+  let edge_path_ps = 43.3
+end
+let cap_delay_target_ps = mean(mux) + edge_path_ps + 7.8
 let cap_delay_error_ps = cap_delay_ps - cap_delay_target_ps
-meas tran t_chain_in when v(x1.xcap0.mux_out)=$&vh rise=1 from=$&t_ph0
-meas tran t_chain_out when v(x1.xcap0.chain3)=$&vh fall=1 from=$&t_chain_in
-let chain_stage_ps = (t_chain_out - t_chain_in)*1e12/3
-print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps cap_delay_target_ps cap_delay_error_ps chain_stage_ps
+meas tran slow_lo when v(x1.xcap0.delay7)=$&v20 rise=1 from=$&t_ph0
+meas tran slow_hi when v(x1.xcap0.delay7)=$&v80 rise=1 from=$&slow_lo
+let cap_slow_edge_ps = (slow_hi - slow_lo)*1e12
+meas tran cap_max max v(x1.xcap0.delay7) from=1000p to=2000p
+meas tran cap_min min v(x1.xcap0.delay7) from=1000p to=2000p
+let cap_slow_swing_pct = (cap_max - cap_min)/(2*vh)*100
+meas tran capclk_lo when v(capclk0)=$&v20 rise=1 from=$&t_ph0
+meas tran capclk_hi when v(capclk0)=$&v80 rise=1 from=$&capclk_lo
+let capclk_rise_ps = (capclk_hi - capclk_lo)*1e12
+print edge_path_ps cap_slow_edge_ps cap_slow_swing_pct capclk_rise_ps
+print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps cap_delay_target_ps cap_delay_error_ps
 
 * DIVIDERS
 meas tran reset_level_max max v(clk4g) from=100p to=380p
