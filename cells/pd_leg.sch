@@ -14,368 +14,136 @@ C {devices/ipin.sym} -400 -160 0 0 {name=p7 lab=code4}
 C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=code5}
 C {devices/iopin.sym} -400 -80 0 0 {name=p9 lab=vdd}
 C {devices/iopin.sym} -400 -40 0 0 {name=p10 lab=vss}
-C {devices/pmos4.sym} 0 0 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=z_base}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {2 fins: pulls up like one gated NAND leg} 60 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 0 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=z_base}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=base_st}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l7 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {3 fins: stacked to match the gated groups} 560 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 0 0 0 {name=M3 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l9 sig_type=std_logic lab=base_st}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l10 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {3 fins: stacked to match the gated groups} 1060 -40 0 0 0.2 0.2 {}
+C {devices/res.sym} 0 0 0 0 {name=R1 value="'227*res_scale'" m=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=mid_base}
+C {devices/nmos4.sym} 500 0 0 0 {name=M1 model=nmos_rvt w=0 l=20n extra="nfin=100" m=1}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l3 sig_type=std_logic lab=mid_base}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l4 sig_type=std_logic lab=st_base}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l6 sig_type=std_logic lab=vss}
+T {100 fins: always on, matches the code devices} 560 -40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1000 0 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=100" m=1}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l7 sig_type=std_logic lab=st_base}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l9 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {100 fins: data device, 50 units} 1060 -40 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1500 0 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1500 -10 0 0 {name=l13 sig_type=std_logic lab=base_st}
-C {devices/pmos4.sym} 2000 0 0 0 {name=M4 model=pmos_rvt w=0 l=20n extra="nfin=6" m=1}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l15 sig_type=std_logic lab=g_base}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l16 sig_type=std_logic lab=z_base}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l17 sig_type=std_logic lab=vdd}
-T {6 fins: drives the 50-fin leg group} 2060 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 0 0 0 {name=M5 model=nmos_rvt w=0 l=20n extra="nfin=6" m=1}
-C {devices/lab_pin.sym} 2520 -30 0 0 {name=l18 sig_type=std_logic lab=g_base}
-C {devices/lab_pin.sym} 2520 30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2480 0 0 0 {name=l20 sig_type=std_logic lab=z_base}
-C {devices/lab_pin.sym} 2520 0 0 0 {name=l21 sig_type=std_logic lab=vss}
-T {6 fins: drives the 50-fin leg group} 2560 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 0 0 0 {name=M6 model=nmos_rvt w=0 l=20n extra="nfin=50" m=1}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l22 sig_type=std_logic lab=mid_base}
-C {devices/lab_pin.sym} 3020 30 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l24 sig_type=std_logic lab=g_base}
-C {devices/lab_pin.sym} 3020 0 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {50 fins: always-on base of 50 units} 3060 -40 0 0 0.2 0.2 {}
-C {devices/res.sym} 3500 0 0 0 {name=R1 value="'220*res_scale'" m=1}
-C {devices/lab_pin.sym} 3500 -30 0 0 {name=l26 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 3500 30 0 0 {name=l27 sig_type=std_logic lab=mid_base}
-C {devices/parax_cap.sym} 0 320 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 0 310 0 0 {name=l28 sig_type=std_logic lab=z_base}
-C {devices/parax_cap.sym} 500 320 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 500 310 0 0 {name=l29 sig_type=std_logic lab=g_base}
-C {devices/parax_cap.sym} 1000 320 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1000 310 0 0 {name=l30 sig_type=std_logic lab=mid_base}
-C {devices/pmos4.sym} 1500 320 0 0 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1520 290 0 0 {name=l31 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 350 0 0 {name=l32 sig_type=std_logic lab=z_c5}
-C {devices/lab_pin.sym} 1480 320 0 0 {name=l33 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1520 320 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {2 fins: gating NAND, fanout about 4} 1560 280 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2000 320 0 0 {name=M8 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2020 290 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 350 0 0 {name=l36 sig_type=std_logic lab=z_c5}
-C {devices/lab_pin.sym} 1980 320 0 0 {name=l37 sig_type=std_logic lab=code5}
-C {devices/lab_pin.sym} 2020 320 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {2 fins: gating NAND, fanout about 4} 2060 280 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 320 0 0 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2520 290 0 0 {name=l39 sig_type=std_logic lab=z_c5}
-C {devices/lab_pin.sym} 2520 350 0 0 {name=l40 sig_type=std_logic lab=c5_st}
-C {devices/lab_pin.sym} 2480 320 0 0 {name=l41 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2520 320 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {2 fins: gating NAND, fanout about 4} 2560 280 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 320 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 3020 290 0 0 {name=l43 sig_type=std_logic lab=c5_st}
-C {devices/lab_pin.sym} 3020 350 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 320 0 0 {name=l45 sig_type=std_logic lab=code5}
-C {devices/lab_pin.sym} 3020 320 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {2 fins: gating NAND, fanout about 4} 3060 280 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 3500 320 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3500 310 0 0 {name=l47 sig_type=std_logic lab=c5_st}
-C {devices/pmos4.sym} 0 640 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 20 610 0 0 {name=l48 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l49 sig_type=std_logic lab=g_c5}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=z_c5}
-C {devices/lab_pin.sym} 20 640 0 0 {name=l51 sig_type=std_logic lab=vdd}
-T {4 fins: drives the 32-fin leg group} 60 600 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 640 0 0 {name=M12 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 520 610 0 0 {name=l52 sig_type=std_logic lab=g_c5}
-C {devices/lab_pin.sym} 520 670 0 0 {name=l53 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 640 0 0 {name=l54 sig_type=std_logic lab=z_c5}
-C {devices/lab_pin.sym} 520 640 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {4 fins: drives the 32-fin leg group} 560 600 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 640 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=32" m=1}
-C {devices/lab_pin.sym} 1020 610 0 0 {name=l56 sig_type=std_logic lab=mid_c5}
-C {devices/lab_pin.sym} 1020 670 0 0 {name=l57 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 640 0 0 {name=l58 sig_type=std_logic lab=g_c5}
-C {devices/lab_pin.sym} 1020 640 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {32 fins: code group of 32 units} 1060 600 0 0 0.2 0.2 {}
-C {devices/res.sym} 1500 640 0 0 {name=R2 value="'343.75*res_scale'" m=1}
-C {devices/lab_pin.sym} 1500 610 0 0 {name=l60 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 1500 670 0 0 {name=l61 sig_type=std_logic lab=mid_c5}
-C {devices/parax_cap.sym} 2000 640 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l62 sig_type=std_logic lab=z_c5}
-C {devices/parax_cap.sym} 2500 640 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2500 630 0 0 {name=l63 sig_type=std_logic lab=g_c5}
-C {devices/parax_cap.sym} 3000 640 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3000 630 0 0 {name=l64 sig_type=std_logic lab=mid_c5}
-C {devices/pmos4.sym} 3500 640 0 0 {name=M14 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3520 610 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3520 670 0 0 {name=l66 sig_type=std_logic lab=z_c4}
-C {devices/lab_pin.sym} 3480 640 0 0 {name=l67 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 3520 640 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 3560 600 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 960 0 0 {name=M15 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 990 0 0 {name=l70 sig_type=std_logic lab=z_c4}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l71 sig_type=std_logic lab=code4}
-C {devices/lab_pin.sym} 20 960 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 60 920 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 960 0 0 {name=M16 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 930 0 0 {name=l73 sig_type=std_logic lab=z_c4}
-C {devices/lab_pin.sym} 520 990 0 0 {name=l74 sig_type=std_logic lab=c4_st}
-C {devices/lab_pin.sym} 480 960 0 0 {name=l75 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 520 960 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 560 920 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 960 0 0 {name=M17 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1020 930 0 0 {name=l77 sig_type=std_logic lab=c4_st}
-C {devices/lab_pin.sym} 1020 990 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 960 0 0 {name=l79 sig_type=std_logic lab=code4}
-C {devices/lab_pin.sym} 1020 960 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 1060 920 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 960 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1500 950 0 0 {name=l81 sig_type=std_logic lab=c4_st}
-C {devices/pmos4.sym} 2000 960 0 0 {name=M18 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2020 930 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 990 0 0 {name=l83 sig_type=std_logic lab=g_c4}
-C {devices/lab_pin.sym} 1980 960 0 0 {name=l84 sig_type=std_logic lab=z_c4}
-C {devices/lab_pin.sym} 2020 960 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {2 fins: drives the 16-fin leg group} 2060 920 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 960 0 0 {name=M19 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2520 930 0 0 {name=l86 sig_type=std_logic lab=g_c4}
-C {devices/lab_pin.sym} 2520 990 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2480 960 0 0 {name=l88 sig_type=std_logic lab=z_c4}
-C {devices/lab_pin.sym} 2520 960 0 0 {name=l89 sig_type=std_logic lab=vss}
-T {2 fins: drives the 16-fin leg group} 2560 920 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 960 0 0 {name=M20 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 3020 930 0 0 {name=l90 sig_type=std_logic lab=mid_c4}
-C {devices/lab_pin.sym} 3020 990 0 0 {name=l91 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 960 0 0 {name=l92 sig_type=std_logic lab=g_c4}
-C {devices/lab_pin.sym} 3020 960 0 0 {name=l93 sig_type=std_logic lab=vss}
-T {16 fins: code group of 16 units} 3060 920 0 0 0.2 0.2 {}
-C {devices/res.sym} 3500 960 0 0 {name=R3 value="'687.5*res_scale'" m=1}
-C {devices/lab_pin.sym} 3500 930 0 0 {name=l94 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 3500 990 0 0 {name=l95 sig_type=std_logic lab=mid_c4}
-C {devices/parax_cap.sym} 0 1280 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l96 sig_type=std_logic lab=z_c4}
-C {devices/parax_cap.sym} 500 1280 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 500 1270 0 0 {name=l97 sig_type=std_logic lab=g_c4}
-C {devices/parax_cap.sym} 1000 1280 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1000 1270 0 0 {name=l98 sig_type=std_logic lab=mid_c4}
-C {devices/pmos4.sym} 1500 1280 0 0 {name=M21 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1520 1250 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 1310 0 0 {name=l100 sig_type=std_logic lab=z_c3}
-C {devices/lab_pin.sym} 1480 1280 0 0 {name=l101 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1520 1280 0 0 {name=l102 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 1560 1240 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2000 1280 0 0 {name=M22 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2020 1250 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 1310 0 0 {name=l104 sig_type=std_logic lab=z_c3}
-C {devices/lab_pin.sym} 1980 1280 0 0 {name=l105 sig_type=std_logic lab=code3}
-C {devices/lab_pin.sym} 2020 1280 0 0 {name=l106 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 2060 1240 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 1280 0 0 {name=M23 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2520 1250 0 0 {name=l107 sig_type=std_logic lab=z_c3}
-C {devices/lab_pin.sym} 2520 1310 0 0 {name=l108 sig_type=std_logic lab=c3_st}
-C {devices/lab_pin.sym} 2480 1280 0 0 {name=l109 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2520 1280 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 2560 1240 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 1280 0 0 {name=M24 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3020 1250 0 0 {name=l111 sig_type=std_logic lab=c3_st}
-C {devices/lab_pin.sym} 3020 1310 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 1280 0 0 {name=l113 sig_type=std_logic lab=code3}
-C {devices/lab_pin.sym} 3020 1280 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 3060 1240 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 3500 1280 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3500 1270 0 0 {name=l115 sig_type=std_logic lab=c3_st}
-C {devices/pmos4.sym} 0 1600 0 0 {name=M25 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l116 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l117 sig_type=std_logic lab=g_c3}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l118 sig_type=std_logic lab=z_c3}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l119 sig_type=std_logic lab=vdd}
-T {1 fin: drives the 8-fin leg group} 60 1560 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 1600 0 0 {name=M26 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 1570 0 0 {name=l120 sig_type=std_logic lab=g_c3}
-C {devices/lab_pin.sym} 520 1630 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 1600 0 0 {name=l122 sig_type=std_logic lab=z_c3}
-C {devices/lab_pin.sym} 520 1600 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {1 fin: drives the 8-fin leg group} 560 1560 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 1600 0 0 {name=M27 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
-C {devices/lab_pin.sym} 1020 1570 0 0 {name=l124 sig_type=std_logic lab=mid_c3}
-C {devices/lab_pin.sym} 1020 1630 0 0 {name=l125 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 1600 0 0 {name=l126 sig_type=std_logic lab=g_c3}
-C {devices/lab_pin.sym} 1020 1600 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {8 fins: code group of 8 units} 1060 1560 0 0 0.2 0.2 {}
-C {devices/res.sym} 1500 1600 0 0 {name=R4 value="'1375*res_scale'" m=1}
-C {devices/lab_pin.sym} 1500 1570 0 0 {name=l128 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 1500 1630 0 0 {name=l129 sig_type=std_logic lab=mid_c3}
-C {devices/parax_cap.sym} 2000 1600 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2000 1590 0 0 {name=l130 sig_type=std_logic lab=z_c3}
-C {devices/parax_cap.sym} 2500 1600 0 0 {name=C15 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2500 1590 0 0 {name=l131 sig_type=std_logic lab=g_c3}
-C {devices/parax_cap.sym} 3000 1600 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3000 1590 0 0 {name=l132 sig_type=std_logic lab=mid_c3}
-C {devices/pmos4.sym} 3500 1600 0 0 {name=M28 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3520 1570 0 0 {name=l133 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3520 1630 0 0 {name=l134 sig_type=std_logic lab=z_c2}
-C {devices/lab_pin.sym} 3480 1600 0 0 {name=l135 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 3520 1600 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 3560 1560 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 1920 0 0 {name=M29 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 20 1890 0 0 {name=l137 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 1950 0 0 {name=l138 sig_type=std_logic lab=z_c2}
-C {devices/lab_pin.sym} -20 1920 0 0 {name=l139 sig_type=std_logic lab=code2}
-C {devices/lab_pin.sym} 20 1920 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 60 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 1920 0 0 {name=M30 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 1890 0 0 {name=l141 sig_type=std_logic lab=z_c2}
-C {devices/lab_pin.sym} 520 1950 0 0 {name=l142 sig_type=std_logic lab=c2_st}
-C {devices/lab_pin.sym} 480 1920 0 0 {name=l143 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 520 1920 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 560 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 1920 0 0 {name=M31 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1020 1890 0 0 {name=l145 sig_type=std_logic lab=c2_st}
-C {devices/lab_pin.sym} 1020 1950 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 1920 0 0 {name=l147 sig_type=std_logic lab=code2}
-C {devices/lab_pin.sym} 1020 1920 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 1060 1880 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 1920 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1500 1910 0 0 {name=l149 sig_type=std_logic lab=c2_st}
-C {devices/pmos4.sym} 2000 1920 0 0 {name=M32 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2020 1890 0 0 {name=l150 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 1950 0 0 {name=l151 sig_type=std_logic lab=g_c2}
-C {devices/lab_pin.sym} 1980 1920 0 0 {name=l152 sig_type=std_logic lab=z_c2}
-C {devices/lab_pin.sym} 2020 1920 0 0 {name=l153 sig_type=std_logic lab=vdd}
-T {1 fin: drives the 4-fin leg group} 2060 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 1920 0 0 {name=M33 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2520 1890 0 0 {name=l154 sig_type=std_logic lab=g_c2}
-C {devices/lab_pin.sym} 2520 1950 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2480 1920 0 0 {name=l156 sig_type=std_logic lab=z_c2}
-C {devices/lab_pin.sym} 2520 1920 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {1 fin: drives the 4-fin leg group} 2560 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 1920 0 0 {name=M34 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 3020 1890 0 0 {name=l158 sig_type=std_logic lab=mid_c2}
-C {devices/lab_pin.sym} 3020 1950 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 1920 0 0 {name=l160 sig_type=std_logic lab=g_c2}
-C {devices/lab_pin.sym} 3020 1920 0 0 {name=l161 sig_type=std_logic lab=vss}
-T {4 fins: code group of 4 units} 3060 1880 0 0 0.2 0.2 {}
-C {devices/res.sym} 3500 1920 0 0 {name=R5 value="'2750*res_scale'" m=1}
-C {devices/lab_pin.sym} 3500 1890 0 0 {name=l162 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 3500 1950 0 0 {name=l163 sig_type=std_logic lab=mid_c2}
-C {devices/parax_cap.sym} 0 2240 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 0 2230 0 0 {name=l164 sig_type=std_logic lab=z_c2}
-C {devices/parax_cap.sym} 500 2240 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 500 2230 0 0 {name=l165 sig_type=std_logic lab=g_c2}
-C {devices/parax_cap.sym} 1000 2240 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1000 2230 0 0 {name=l166 sig_type=std_logic lab=mid_c2}
-C {devices/pmos4.sym} 1500 2240 0 0 {name=M35 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1520 2210 0 0 {name=l167 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1520 2270 0 0 {name=l168 sig_type=std_logic lab=z_c1}
-C {devices/lab_pin.sym} 1480 2240 0 0 {name=l169 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 1520 2240 0 0 {name=l170 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 1560 2200 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2000 2240 0 0 {name=M36 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2020 2210 0 0 {name=l171 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 2270 0 0 {name=l172 sig_type=std_logic lab=z_c1}
-C {devices/lab_pin.sym} 1980 2240 0 0 {name=l173 sig_type=std_logic lab=code1}
-C {devices/lab_pin.sym} 2020 2240 0 0 {name=l174 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 2060 2200 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 2240 0 0 {name=M37 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2520 2210 0 0 {name=l175 sig_type=std_logic lab=z_c1}
-C {devices/lab_pin.sym} 2520 2270 0 0 {name=l176 sig_type=std_logic lab=c1_st}
-C {devices/lab_pin.sym} 2480 2240 0 0 {name=l177 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 2520 2240 0 0 {name=l178 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 2560 2200 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 2240 0 0 {name=M38 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3020 2210 0 0 {name=l179 sig_type=std_logic lab=c1_st}
-C {devices/lab_pin.sym} 3020 2270 0 0 {name=l180 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 2240 0 0 {name=l181 sig_type=std_logic lab=code1}
-C {devices/lab_pin.sym} 3020 2240 0 0 {name=l182 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 3060 2200 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 3500 2240 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3500 2230 0 0 {name=l183 sig_type=std_logic lab=c1_st}
-C {devices/pmos4.sym} 0 2560 0 0 {name=M39 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 20 2530 0 0 {name=l184 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2590 0 0 {name=l185 sig_type=std_logic lab=g_c1}
-C {devices/lab_pin.sym} -20 2560 0 0 {name=l186 sig_type=std_logic lab=z_c1}
-C {devices/lab_pin.sym} 20 2560 0 0 {name=l187 sig_type=std_logic lab=vdd}
-T {1 fin: drives the 2-fin leg group} 60 2520 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 2560 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 2530 0 0 {name=l188 sig_type=std_logic lab=g_c1}
-C {devices/lab_pin.sym} 520 2590 0 0 {name=l189 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 480 2560 0 0 {name=l190 sig_type=std_logic lab=z_c1}
-C {devices/lab_pin.sym} 520 2560 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {1 fin: drives the 2-fin leg group} 560 2520 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 2560 0 0 {name=M41 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1020 2530 0 0 {name=l192 sig_type=std_logic lab=mid_c1}
-C {devices/lab_pin.sym} 1020 2590 0 0 {name=l193 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 2560 0 0 {name=l194 sig_type=std_logic lab=g_c1}
-C {devices/lab_pin.sym} 1020 2560 0 0 {name=l195 sig_type=std_logic lab=vss}
-T {2 fins: code group of 2 units} 1060 2520 0 0 0.2 0.2 {}
-C {devices/res.sym} 1500 2560 0 0 {name=R6 value="'5500*res_scale'" m=1}
-C {devices/lab_pin.sym} 1500 2530 0 0 {name=l196 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 1500 2590 0 0 {name=l197 sig_type=std_logic lab=mid_c1}
-C {devices/parax_cap.sym} 2000 2560 0 0 {name=C22 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2000 2550 0 0 {name=l198 sig_type=std_logic lab=z_c1}
-C {devices/parax_cap.sym} 2500 2560 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2500 2550 0 0 {name=l199 sig_type=std_logic lab=g_c1}
-C {devices/parax_cap.sym} 3000 2560 0 0 {name=C24 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3000 2550 0 0 {name=l200 sig_type=std_logic lab=mid_c1}
-C {devices/pmos4.sym} 3500 2560 0 0 {name=M42 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3520 2530 0 0 {name=l201 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3520 2590 0 0 {name=l202 sig_type=std_logic lab=z_c0}
-C {devices/lab_pin.sym} 3480 2560 0 0 {name=l203 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 3520 2560 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 3560 2520 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 2880 0 0 {name=M43 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 20 2850 0 0 {name=l205 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 2910 0 0 {name=l206 sig_type=std_logic lab=z_c0}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l207 sig_type=std_logic lab=code0}
-C {devices/lab_pin.sym} 20 2880 0 0 {name=l208 sig_type=std_logic lab=vdd}
-T {1 fin: gating NAND, fanout about 4} 60 2840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 2880 0 0 {name=M44 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 520 2850 0 0 {name=l209 sig_type=std_logic lab=z_c0}
-C {devices/lab_pin.sym} 520 2910 0 0 {name=l210 sig_type=std_logic lab=c0_st}
-C {devices/lab_pin.sym} 480 2880 0 0 {name=l211 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 520 2880 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 560 2840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 2880 0 0 {name=M45 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1020 2850 0 0 {name=l213 sig_type=std_logic lab=c0_st}
-C {devices/lab_pin.sym} 1020 2910 0 0 {name=l214 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 2880 0 0 {name=l215 sig_type=std_logic lab=code0}
-C {devices/lab_pin.sym} 1020 2880 0 0 {name=l216 sig_type=std_logic lab=vss}
-T {1 fin: gating NAND, fanout about 4} 1060 2840 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 1500 2880 0 0 {name=C25 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1500 2870 0 0 {name=l217 sig_type=std_logic lab=c0_st}
-C {devices/pmos4.sym} 2000 2880 0 0 {name=M46 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2020 2850 0 0 {name=l218 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2020 2910 0 0 {name=l219 sig_type=std_logic lab=g_c0}
-C {devices/lab_pin.sym} 1980 2880 0 0 {name=l220 sig_type=std_logic lab=z_c0}
-C {devices/lab_pin.sym} 2020 2880 0 0 {name=l221 sig_type=std_logic lab=vdd}
-T {1 fin: drives the 1-fin leg group} 2060 2840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 2880 0 0 {name=M47 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2520 2850 0 0 {name=l222 sig_type=std_logic lab=g_c0}
-C {devices/lab_pin.sym} 2520 2910 0 0 {name=l223 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2480 2880 0 0 {name=l224 sig_type=std_logic lab=z_c0}
-C {devices/lab_pin.sym} 2520 2880 0 0 {name=l225 sig_type=std_logic lab=vss}
-T {1 fin: drives the 1-fin leg group} 2560 2840 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 2880 0 0 {name=M48 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 3020 2850 0 0 {name=l226 sig_type=std_logic lab=mid_c0}
-C {devices/lab_pin.sym} 3020 2910 0 0 {name=l227 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2980 2880 0 0 {name=l228 sig_type=std_logic lab=g_c0}
-C {devices/lab_pin.sym} 3020 2880 0 0 {name=l229 sig_type=std_logic lab=vss}
-T {1 fin: code group of 1 unit} 3060 2840 0 0 0.2 0.2 {}
-C {devices/res.sym} 3500 2880 0 0 {name=R7 value="'11000*res_scale'" m=1}
-C {devices/lab_pin.sym} 3500 2850 0 0 {name=l230 sig_type=std_logic lab=pad}
-C {devices/lab_pin.sym} 3500 2910 0 0 {name=l231 sig_type=std_logic lab=mid_c0}
-C {devices/parax_cap.sym} 0 3200 0 0 {name=C26 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 0 3190 0 0 {name=l232 sig_type=std_logic lab=z_c0}
-C {devices/parax_cap.sym} 500 3200 0 0 {name=C27 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 500 3190 0 0 {name=l233 sig_type=std_logic lab=g_c0}
-C {devices/parax_cap.sym} 1000 3200 0 0 {name=C28 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1000 3190 0 0 {name=l234 sig_type=std_logic lab=mid_c0}
+C {devices/lab_pin.sym} 1500 -10 0 0 {name=l11 sig_type=std_logic lab=mid_base}
+C {devices/parax_cap.sym} 2000 0 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 2000 -10 0 0 {name=l12 sig_type=std_logic lab=st_base}
+C {devices/res.sym} 2500 0 0 0 {name=R2 value="'354.6875*res_scale'" m=1}
+C {devices/lab_pin.sym} 2500 -30 0 0 {name=l13 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 2500 30 0 0 {name=l14 sig_type=std_logic lab=mid_c5}
+C {devices/nmos4.sym} 3000 0 0 0 {name=M3 model=nmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l15 sig_type=std_logic lab=mid_c5}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l16 sig_type=std_logic lab=st_c5}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l17 sig_type=std_logic lab=code5}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l18 sig_type=std_logic lab=vss}
+T {64 fins: code device, 32 units} 3060 -40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 3500 0 0 0 {name=M4 model=nmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/lab_pin.sym} 3520 -30 0 0 {name=l19 sig_type=std_logic lab=st_c5}
+C {devices/lab_pin.sym} 3520 30 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3480 0 0 0 {name=l21 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 3520 0 0 0 {name=l22 sig_type=std_logic lab=vss}
+T {64 fins: data device, 32 units} 3560 -40 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 0 320 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 0 310 0 0 {name=l23 sig_type=std_logic lab=mid_c5}
+C {devices/parax_cap.sym} 500 320 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 500 310 0 0 {name=l24 sig_type=std_logic lab=st_c5}
+C {devices/res.sym} 1000 320 0 0 {name=R3 value="'709.375*res_scale'" m=1}
+C {devices/lab_pin.sym} 1000 290 0 0 {name=l25 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 1000 350 0 0 {name=l26 sig_type=std_logic lab=mid_c4}
+C {devices/nmos4.sym} 1500 320 0 0 {name=M5 model=nmos_rvt w=0 l=20n extra="nfin=32" m=1}
+C {devices/lab_pin.sym} 1520 290 0 0 {name=l27 sig_type=std_logic lab=mid_c4}
+C {devices/lab_pin.sym} 1520 350 0 0 {name=l28 sig_type=std_logic lab=st_c4}
+C {devices/lab_pin.sym} 1480 320 0 0 {name=l29 sig_type=std_logic lab=code4}
+C {devices/lab_pin.sym} 1520 320 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {32 fins: code device, 16 units} 1560 280 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2000 320 0 0 {name=M6 model=nmos_rvt w=0 l=20n extra="nfin=32" m=1}
+C {devices/lab_pin.sym} 2020 290 0 0 {name=l31 sig_type=std_logic lab=st_c4}
+C {devices/lab_pin.sym} 2020 350 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 320 0 0 {name=l33 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 2020 320 0 0 {name=l34 sig_type=std_logic lab=vss}
+T {32 fins: data device, 16 units} 2060 280 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 2500 320 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 2500 310 0 0 {name=l35 sig_type=std_logic lab=mid_c4}
+C {devices/parax_cap.sym} 3000 320 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 3000 310 0 0 {name=l36 sig_type=std_logic lab=st_c4}
+C {devices/res.sym} 3500 320 0 0 {name=R4 value="'1418.75*res_scale'" m=1}
+C {devices/lab_pin.sym} 3500 290 0 0 {name=l37 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 3500 350 0 0 {name=l38 sig_type=std_logic lab=mid_c3}
+C {devices/nmos4.sym} 0 640 0 0 {name=M7 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l39 sig_type=std_logic lab=mid_c3}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l40 sig_type=std_logic lab=st_c3}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l41 sig_type=std_logic lab=code3}
+C {devices/lab_pin.sym} 20 640 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {16 fins: code device, 8 units} 60 600 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 500 640 0 0 {name=M8 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/lab_pin.sym} 520 610 0 0 {name=l43 sig_type=std_logic lab=st_c3}
+C {devices/lab_pin.sym} 520 670 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 640 0 0 {name=l45 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 520 640 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {16 fins: data device, 8 units} 560 600 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 1000 640 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 1000 630 0 0 {name=l47 sig_type=std_logic lab=mid_c3}
+C {devices/parax_cap.sym} 1500 640 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 1500 630 0 0 {name=l48 sig_type=std_logic lab=st_c3}
+C {devices/res.sym} 2000 640 0 0 {name=R5 value="'2837.5*res_scale'" m=1}
+C {devices/lab_pin.sym} 2000 610 0 0 {name=l49 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 2000 670 0 0 {name=l50 sig_type=std_logic lab=mid_c2}
+C {devices/nmos4.sym} 2500 640 0 0 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
+C {devices/lab_pin.sym} 2520 610 0 0 {name=l51 sig_type=std_logic lab=mid_c2}
+C {devices/lab_pin.sym} 2520 670 0 0 {name=l52 sig_type=std_logic lab=st_c2}
+C {devices/lab_pin.sym} 2480 640 0 0 {name=l53 sig_type=std_logic lab=code2}
+C {devices/lab_pin.sym} 2520 640 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {8 fins: code device, 4 units} 2560 600 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 3000 640 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
+C {devices/lab_pin.sym} 3020 610 0 0 {name=l55 sig_type=std_logic lab=st_c2}
+C {devices/lab_pin.sym} 3020 670 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 640 0 0 {name=l57 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 3020 640 0 0 {name=l58 sig_type=std_logic lab=vss}
+T {8 fins: data device, 4 units} 3060 600 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 3500 640 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 3500 630 0 0 {name=l59 sig_type=std_logic lab=mid_c2}
+C {devices/parax_cap.sym} 0 960 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 0 950 0 0 {name=l60 sig_type=std_logic lab=st_c2}
+C {devices/res.sym} 500 960 0 0 {name=R6 value="'5675*res_scale'" m=1}
+C {devices/lab_pin.sym} 500 930 0 0 {name=l61 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 500 990 0 0 {name=l62 sig_type=std_logic lab=mid_c1}
+C {devices/nmos4.sym} 1000 960 0 0 {name=M11 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 1020 930 0 0 {name=l63 sig_type=std_logic lab=mid_c1}
+C {devices/lab_pin.sym} 1020 990 0 0 {name=l64 sig_type=std_logic lab=st_c1}
+C {devices/lab_pin.sym} 980 960 0 0 {name=l65 sig_type=std_logic lab=code1}
+C {devices/lab_pin.sym} 1020 960 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {4 fins: code device, 2 units} 1060 920 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 960 0 0 {name=M12 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l67 sig_type=std_logic lab=st_c1}
+C {devices/lab_pin.sym} 1520 990 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=l69 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1520 960 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {4 fins: data device, 2 units} 1560 920 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 2000 960 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 2000 950 0 0 {name=l71 sig_type=std_logic lab=mid_c1}
+C {devices/parax_cap.sym} 2500 960 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 2500 950 0 0 {name=l72 sig_type=std_logic lab=st_c1}
+C {devices/res.sym} 3000 960 0 0 {name=R7 value="'11350*res_scale'" m=1}
+C {devices/lab_pin.sym} 3000 930 0 0 {name=l73 sig_type=std_logic lab=pad}
+C {devices/lab_pin.sym} 3000 990 0 0 {name=l74 sig_type=std_logic lab=mid_c0}
+C {devices/nmos4.sym} 3500 960 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 3520 930 0 0 {name=l75 sig_type=std_logic lab=mid_c0}
+C {devices/lab_pin.sym} 3520 990 0 0 {name=l76 sig_type=std_logic lab=st_c0}
+C {devices/lab_pin.sym} 3480 960 0 0 {name=l77 sig_type=std_logic lab=code0}
+C {devices/lab_pin.sym} 3520 960 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {2 fins: code device, 1 units} 3560 920 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 0 1280 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l79 sig_type=std_logic lab=st_c0}
+C {devices/lab_pin.sym} 20 1310 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 1280 0 0 {name=l81 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 20 1280 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {2 fins: data device, 1 units} 60 1240 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 500 1280 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 500 1270 0 0 {name=l83 sig_type=std_logic lab=mid_c0}
+C {devices/parax_cap.sym} 1000 1280 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 1000 1270 0 0 {name=l84 sig_type=std_logic lab=st_c0}

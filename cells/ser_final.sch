@@ -227,18 +227,18 @@ C {devices/parax_cap.sym} 3000 1600 0 0 {name=C17 gnd=vss value="'0.15f*wire_sca
 C {devices/lab_pin.sym} 3000 1590 0 0 {name=l137 sig_type=std_logic lab=b1}
 C {devices/parax_cap.sym} 3500 1600 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 3500 1590 0 0 {name=l138 sig_type=std_logic lab=a1}
-C {devices/pmos4.sym} 0 1920 0 0 {name=M31 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 0 1920 0 0 {name=M31 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 20 1890 0 0 {name=l139 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1950 0 0 {name=l140 sig_type=std_logic lab=m0_sp}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l141 sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} 20 1920 0 0 {name=l142 sig_type=std_logic lab=vdd}
-T {2 fins: mux leg sets the 62.5 ps bit edges} 60 1880 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 1920 0 0 {name=M32 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+T {3 fins: PMOS mux leg, evens rise and fall at ss} 60 1880 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 500 1920 0 0 {name=M32 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 520 1890 0 0 {name=l143 sig_type=std_logic lab=m0_sp}
 C {devices/lab_pin.sym} 520 1950 0 0 {name=l144 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 480 1920 0 0 {name=l145 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 520 1920 0 0 {name=l146 sig_type=std_logic lab=vdd}
-T {2 fins: mux leg sets the 62.5 ps bit edges} 560 1880 0 0 0.2 0.2 {}
+T {3 fins: PMOS mux leg, evens rise and fall at ss} 560 1880 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1000 1920 0 0 {name=M33 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1020 1890 0 0 {name=l147 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1020 1950 0 0 {name=l148 sig_type=std_logic lab=m0_sn}
@@ -255,18 +255,18 @@ C {devices/parax_cap.sym} 2000 1920 0 0 {name=C19 gnd=vss value="'0.15f*wire_sca
 C {devices/lab_pin.sym} 2000 1910 0 0 {name=l155 sig_type=std_logic lab=m0_sp}
 C {devices/parax_cap.sym} 2500 1920 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2500 1910 0 0 {name=l156 sig_type=std_logic lab=m0_sn}
-C {devices/pmos4.sym} 3000 1920 0 0 {name=M35 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 3000 1920 0 0 {name=M35 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 3020 1890 0 0 {name=l157 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3020 1950 0 0 {name=l158 sig_type=std_logic lab=m1_sp}
 C {devices/lab_pin.sym} 2980 1920 0 0 {name=l159 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 3020 1920 0 0 {name=l160 sig_type=std_logic lab=vdd}
-T {2 fins: mux leg sets the 62.5 ps bit edges} 3060 1880 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 3500 1920 0 0 {name=M36 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+T {3 fins: PMOS mux leg, evens rise and fall at ss} 3060 1880 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 3500 1920 0 0 {name=M36 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 3520 1890 0 0 {name=l161 sig_type=std_logic lab=m1_sp}
 C {devices/lab_pin.sym} 3520 1950 0 0 {name=l162 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 3480 1920 0 0 {name=l163 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 3520 1920 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {2 fins: mux leg sets the 62.5 ps bit edges} 3560 1880 0 0 0.2 0.2 {}
+T {3 fins: PMOS mux leg, evens rise and fall at ss} 3560 1880 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 0 2240 0 0 {name=M37 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 20 2210 0 0 {name=l165 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 20 2270 0 0 {name=l166 sig_type=std_logic lab=m1_sn}
@@ -285,12 +285,12 @@ C {devices/parax_cap.sym} 1500 2240 0 0 {name=C22 gnd=vss value="'0.15f*wire_sca
 C {devices/lab_pin.sym} 1500 2230 0 0 {name=l174 sig_type=std_logic lab=m1_sn}
 C {devices/parax_cap.sym} 2000 2240 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2000 2230 0 0 {name=l175 sig_type=std_logic lab=m}
-C {devices/pmos4.sym} 2500 2240 0 0 {name=M39 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 2500 2240 0 0 {name=M39 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/lab_pin.sym} 2520 2210 0 0 {name=l176 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2520 2270 0 0 {name=l177 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2480 2240 0 0 {name=l178 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 2520 2240 0 0 {name=l179 sig_type=std_logic lab=vdd}
-T {2 fins: drives both predriver chains, rise and fall balanced} 2560 2200 0 0 0.2 0.2 {}
+T {3 fins: PMOS upsized, evens rise and fall at ss} 2560 2200 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 3000 2240 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 3020 2210 0 0 {name=l180 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3020 2270 0 0 {name=l181 sig_type=std_logic lab=vss}

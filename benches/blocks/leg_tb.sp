@@ -4,29 +4,30 @@ leg resistance against code, pull-down and pull-up
 
 * SUPPLIES
 vvss vss 0 0
-vvdd vdd 0 {vdd}
-vvddq vddq 0 {vdd}
+vvdd vdd 0 pwl(0 0 50p {vdd})
+vvddq vddq 0 pwl(0 0 50p {vdd})
 
-* CODE AND GATES
-vcode code 0 0
-bc0 src0 0 v = vdd*(floor(v(code)/1+1e-3) - 2*floor(v(code)/2+1e-3))
-bc1 src1 0 v = vdd*(floor(v(code)/2+1e-3) - 2*floor(v(code)/4+1e-3))
-bc2 src2 0 v = vdd*(floor(v(code)/4+1e-3) - 2*floor(v(code)/8+1e-3))
-bc3 src3 0 v = vdd*(floor(v(code)/8+1e-3) - 2*floor(v(code)/16+1e-3))
-bc4 src4 0 v = vdd*(floor(v(code)/16+1e-3) - 2*floor(v(code)/32+1e-3))
-bc5 src5 0 v = vdd*(floor(v(code)/32+1e-3) - 2*floor(v(code)/64+1e-3))
+* CODE BITS, ONE CODE PER 300 PS FROM 300 PS
+vc0 src0 0 pulse(0 {vdd} 600p 10p 10p 290p 600p)
+vc1 src1 0 pulse(0 {vdd} 900p 10p 10p 590p 1200p)
+vc2 src2 0 pulse(0 {vdd} 1500p 10p 10p 1190p 2400p)
+vc3 src3 0 pulse(0 {vdd} 2700p 10p 10p 2390p 4800p)
+vc4 src4 0 pulse(0 {vdd} 5100p 10p 10p 4790p 9600p)
+vc5 src5 0 pulse(0 {vdd} 9900p 10p 10p 9590p 19200p)
 rc0 src0 code0 1k
 rc1 src1 code1 1k
 rc2 src2 code2 1k
 rc3 src3 code3 1k
 rc4 src4 code4 1k
 rc5 src5 code5 1k
+
+* GATES
 rgate vdd gate 100
 rgate_n gate_n 0 100
 
 * ONE LEG WITH THE PAD HELD AT VDDQ/2
-vpd pad_pd 0 {vdd/2}
-vpu pad_pu 0 {vdd/2}
+vpd pad_pd 0 pwl(0 0 50p {vdd/2})
+vpu pad_pu 0 pwl(0 0 50p {vdd/2})
 xpd pad_pd gate code0 code1 code2 code3 code4 code5 vdd vss pd_leg
 xpu pad_pu gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss pu_leg
 
@@ -46,22 +47,54 @@ xpu4 pad6_pu gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss pu_leg
 xpu5 pad6_pu gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss pu_leg
 xpu6 pad6_pu gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss pu_leg
 
+* The DC sweep of the code fails to converge at ff, so the codes are stepped in a transient
+* that starts from zero with ramped supplies. Each code is read 285 ps after it is set, which
+* lets the 1-fin code inverters of the pull-up settle at ss.
+.tran 2p 19500p uic
+.options method=gear
+
 .control
 set num_threads=1
-dc vcode 0 63 1
+run
 
 * RESISTANCE AGAINST CODE
-let r_pd = v(pad_pd)/(-i(vpd))
-let r_pu = (v(vddq) - v(pad_pu))/i(vpu)
-let r6_pd = 40*v(pad6_pd)/(v(vddq) - v(pad6_pd))
-let r6_pu = 40*(v(vddq) - v(pad6_pu))/v(pad6_pu)
-print v(code) r_pd r_pu r6_pd r6_pu
+let pd_time = v(pad_pd)/(-i(vpd))
+let pu_time = (v(vddq) - v(pad_pu))/i(vpu)
+let pd6_time = 40*v(pad6_pd)/(v(vddq) - v(pad6_pd))
+let pu6_time = 40*(v(vddq) - v(pad6_pu))/v(pad6_pu)
+let r_pd = vector(64)
+let r_pu = vector(64)
+let r6_pd = vector(64)
+let r6_pu = vector(64)
+let code = vector(64)
+let n = 0
+while n lt 64
+  let sample = 300e-12 + (n + 0.95)*300e-12
+  meas tran value find pd_time at=$&sample
+  let r_pd[n] = value
+  meas tran value find pu_time at=$&sample
+  let r_pu[n] = value
+  meas tran value find pd6_time at=$&sample
+  let r6_pd[n] = value
+  meas tran value find pu6_time at=$&sample
+  let r6_pu[n] = value
+  let n = n + 1
+end
+print code r_pd r_pu r6_pd r6_pu > leg_table.txt
 
 * CODE NEAREST 240 OHM
-meas dc pd_cross find v(code) when r_pd=240
-meas dc pu_cross find v(code) when r_pu=240
-let pd_code = floor(pd_cross + 0.5)
-let pu_code = floor(pu_cross + 0.5)
+let pd_code = 0
+let pu_code = 0
+let n = 1
+while n lt 64
+  if abs(r_pd[n] - 240) lt abs(r_pd[pd_code] - 240)
+    let pd_code = n
+  end
+  if abs(r_pu[n] - 240) lt abs(r_pu[pu_code] - 240)
+    let pu_code = n
+  end
+  let n = n + 1
+end
 set pd_index = $&pd_code
 set pu_index = $&pu_code
 let pd_leg_ohm = r_pd[$pd_index]

@@ -37,7 +37,7 @@ vd7 d7_src 0 pwl(0 {1*vdd} 1045p {1*vdd} 1065p {0*vdd} 4045p {0*vdd} 4065p {1*vd
 rd7 d7_src d7 1k
 
 * IMPEDANCE CODES
-vpdc0 pdc0_src 0 {1*vdd}
+vpdc0 pdc0_src 0 {0*vdd}
 rpdc0 pdc0_src pdc0 1k
 vpdc1 pdc1_src 0 {0*vdd}
 rpdc1 pdc1_src pdc1 1k
@@ -49,9 +49,9 @@ vpdc4 pdc4_src 0 {1*vdd}
 rpdc4 pdc4_src pdc4 1k
 vpdc5 pdc5_src 0 {0*vdd}
 rpdc5 pdc5_src pdc5 1k
-vpuc0 puc0_src 0 {1*vdd}
+vpuc0 puc0_src 0 {0*vdd}
 rpuc0 puc0_src puc0 1k
-vpuc1 puc1_src 0 {1*vdd}
+vpuc1 puc1_src 0 {0*vdd}
 rpuc1 puc1_src puc1 1k
 vpuc2 puc2_src 0 {0*vdd}
 rpuc2 puc2_src puc2 1k

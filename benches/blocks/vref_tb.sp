@@ -79,6 +79,8 @@ print ladder_current_ua step_mv tap_for_0v525
 meas tran vref_code31 find v(vref) at=1.9n
 meas tran vref_hi_code35 find v(vref_hi) at=1.9n
 meas tran vref_lo_code27 find v(vref_lo) at=1.9n
+let vref_offset_mv = (vref_code31 - v_tap31) * 1000
+print vref_offset_mv
 
 * SETTLING TO 1 MV
 * vref also moves while the other two muxes draw their step through the shared ladder

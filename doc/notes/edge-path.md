@@ -53,5 +53,6 @@ At tt the path draws 133.6 uW with en high, about 0.8 pJ over a 6 ns preamble.
 - An odd delay chain swapped the delayed true and complement between the XNOR branches, giving 17 ps pulses after one edge and 37 ps after the other. The chain must have an even number of stages.
 - Pulse width does not follow chain delay in a simple way. Six 2-fin stages gave 21 and 24 ps at tt, eight 2-fin stages 34 and 39 ps, and eight 3-fin stages 26 and 30 ps.
 - Eight 3-fin rvt stages failed at ss. The rvt XNOR pull-up needed about 25 ps to rise, so the high time between pulses vanished and det_out stayed low for 117 ps of every 125. Making the XNOR lvt with 4-fin PMOS fixed the rise, but the rvt chains long enough for a 16 ps pulse at ff still merged at ss. Of the lvt chains tried, eight 2-fin stages passes ss and ten do not, so the ff pulse is left short.
+- Ten lvt stages with an slvt XNOR pull-up (4 fins) were tried to widen the ff pulse. At ss the two pulses merged into one of 101 ps and the snapshots showed a single run of ones, so the detector keeps eight stages and the lvt pull-up.
 - The DC solution leaves the capture latches balanced at mid-supply. The bench starts them resolved with `.nodeset`, because the first clock would resolve them anyway.
 - In an ngspice control block, `let x = a > b` redirects output to a file named b. The bench uses `gt` and `lt`.

@@ -1,14 +1,14 @@
 # Transmit path
 
-The transmit path takes one 8-bit word per clk2g cycle from the logic and sends it to the pad, d0 first. A tree of 2:1 cells serialises the word (8:4 on clk2g, 4:2 on clk4g, 2:1 on ph0 and ph4). The final bit stream drives a predriver with two tapered chains, one for the six pull-up legs and one for the six pull-down legs. Each leg is a 240 ohm segment under its own 6-bit code, so six legs in parallel give the 40 ohm driver. The pull-up legs are also the 40 ohm termination during reads.
+The transmit path takes one 8-bit word per clk2g cycle from the logic and sends it to the pad, d0 first. A tree of 2:1 cells serialises the word (8:4 on clk2g, 4:2 on clk4g, 2:1 on ph0 and ph4). The final bit stream drives a predriver with two tapered chains, one for the six pull-up legs and one for the six pull-down legs. Each chain drives the data gates of its six legs directly. Each leg is a 240 ohm segment under its own 6-bit code, so six legs in parallel give the 40 ohm driver. The pull-up legs are also the 40 ohm termination during reads.
 
 | cell | ports | content |
 |---|---|---|
 | ser2 | d0 d1 clk out vdd vss | three C2MOS latches, 2:1 mux, local clock inverter |
 | ser_final | d0 d1 clk clkb out vdd vss | the same on true and complement clocks, capture on clk rising |
-| predriver | in pu_n pd vdd vss | two chains of three inverters (1, 4, 14 fins) |
-| pd_leg | pad gate code0..code5 vdd vss | binary NMOS groups, each with its own resistor |
-| pu_leg | pad gate_n code0..code5 vddq vdd vss | the same with PMOS to vddq |
+| predriver | in pu_n pd vdd vss | two chains of three inverters that drive the leg gates directly |
+| pd_leg | pad gate code0..code5 vdd vss | binary groups of a data and a code NMOS in series, each with its own resistor (14 devices) |
+| pu_leg | pad gate_n code0..code5 vddq vdd vss | the same with PMOS to vddq and six code inverters (26 devices) |
 | dq_pad | pad vss | 200 fF capacitor and a grounded-gate NMOS clamp (16 fins) |
 
 The level is `txpath` in spice/txpath.sp.
@@ -23,7 +23,18 @@ A plain latch and mux cell samples one input at the clock edge and lets the othe
 
 In the 8:4 stage this gives the capture on the falling edge of clk2g, 220 ps after the logic changes its data at tt. In the 4:2 stage the inputs change one ser2 clock-to-output delay after a clk4g edge when both clocks have the same delay. With clk2g and clk4g at opposite ends of the 5 to 40 ps range and clock-to-output times of 15 to 45 ps, they change between -20 and 80 ps after clk4g rising. The capture on the falling edge of clk4g (125 ps) clears both cases.
 
-ser_final uses the opposite phases (capture on ph0 rising, d0 sent while ph0 is high). Its inputs change 31 to 43 ps after the ph0 crossing at tt with 15 ps clock delay. At 40 ps delay this leaves about 55 ps of setup to the next ph0 edge. Its mux is driven directly by ph0 and ph4 with no local inverter, so its duty cycle follows the complement skew of the clocks.
+ser_final uses the opposite phases (capture on ph0 rising, d0 sent while ph0 is high). Its inputs change 31 to 43 ps after the ph0 crossing at tt with 15 ps clock delay. At 40 ps delay this leaves about 55 ps of setup to the next ph0 edge. Its mux is driven directly by ph0 and ph4 with no local inverter, so its duty cycle follows the complement skew of the clocks. The PMOS of the mux legs and of the output inverter have 3 fins against 2 for the NMOS, to even out rise and fall at the hot corner and to drive the larger first stages of the predriver.
+
+## Predriver
+
+Each chain has three inverters, so pd and pu_n are both the complement of the serial stream. The chains drive the leg data gates directly, 1356 NMOS gate fins on pd and 2034 PMOS gate fins on pu_n.
+
+| chain | stage 1 (P/N fins) | stage 2 (P/N fins) | stage 3 (P/N fins) |
+|---|---|---|---|
+| pd | 2/2 | 13/14 | 100/95 |
+| pu_n | 2/2 | 15/16 | 125/115 |
+
+The pad fall needs pd and pu_n to rise, so the PMOS of the last stage and the NMOS of the middle stage are slightly larger than their partners. A first cut with 2/1, 9/14 and 100/77 fins (and the same ratios on pu_n) skewed the other way, with the pad rise 44 ps late on the 1010 pattern at tt, so we kept the skew mild.
 
 ## Bit order and latency
 
@@ -36,50 +47,59 @@ The stage inputs are paired so that every cell sends its d0 input first.
 | xodd | q15 | q37 | d1 d3 d5 d7 |
 | xfinal | even | odd | d0 d1 ... d7 |
 
-The pad sends d0, d1, ..., d7. Bit d(i) of the word launched on a clk2g rising edge starts at the pad 565.6 ps + i x 62.5 ps after that edge (tt, clocks 15 ps after ph0, reference crossing at 0.525 V). Of this, 500 ps are four ph0 cycles, about 15 ps is ser_final and about 50 ps is the predriver, the legs and the pad.
+The pad sends d0, d1, ..., d7. Bit d(i) of the word launched on a clk2g rising edge starts at the pad 560.5 ps + i x 62.5 ps after that edge (tt, clocks 15 ps after ph0, reference crossing at 0.525 V). Of this, 500 ps are four ph0 cycles and the rest is ser_final, the predriver, the legs and the pad.
 
 ## Legs and code
 
-Each leg is built of identical units of one fin in series with a resistor (11 kohm for the pull-down, 7.8 kohm for the pull-up, times res_scale). A group of k units is one device of k fins and a resistor of R/k from the pad. The leg has a base group of 50 units that is always on and six groups of 1, 2, 4, ..., 32 units under code0 to code5. Every unit sees the same voltage, so the leg resistance is exactly
+Each leg is built of identical units, each a data device and a code device in series with a resistor. The data device sits at the rail with its gate on the leg's gate (gate_n for the pull-up), and the code device sits between it and the resistor with its gate on a code bit. A group of k units is one pair of devices of k units each and a resistor of R/k from the pad. The leg has a base group of 50 units, whose code device is tied on, and six groups of 1, 2, 4, ..., 32 units under code0 to code5. Every unit sees the same voltage, so the leg resistance is exactly
 
 R(n) = R_unit / (50 + n)
 
 at every corner and pad voltage. The span is 113/50 = 2.26 and the largest step is 1/51 = 1.96% (from code 0 to 1).
 
-Each group has its own gating stage and driver (NAND and inverter for the pull-down, NOR and inverter for the pull-up, sized at a fanout of about 4). The base group uses the same stack with its enable tied on, so all groups switch together. The codes are static, so only enabled groups switch.
+| leg | fins per unit (each device) | resistor per unit | devices |
+|---|---|---|---|
+| pd_leg | 2 | 11.35 kohm x res_scale | 14 |
+| pu_leg | 3 | 11.8 kohm x res_scale | 26 |
+
+The code needs no gating logic, because a disabled group simply has its code device off. In the pull-up the code bits are inverted inside the leg by six 1-fin inverters on vdd. The price is gate load. Every data device switches with the data whether its group is enabled or not, so the predriver sees 226 gate fins per pull-down leg and 339 per pull-up leg.
+
+The pull-up unit has 3 fins per device and the larger resistor share. This narrows its spread over the corners, which was the reason the gated pull-up reached 240 ohm only two codes from the top at ss. The resistors were then set so that 240 ohm sits near the geometric middle of the ss and ff ranges.
 
 The leg testbench measures one leg with the pad held at VDDQ/2 and six legs against 40 ohm (to VDDQ for the pull-down, to ground for the pull-up), for all 64 codes.
 
 | corner | pd code | pd leg (ohm) | six pd legs (ohm) | pu code | pu leg (ohm) | six pu legs (ohm) |
 |---|---|---|---|---|---|---|
-| tt | 25 | 239.0 | 39.8 | 27 | 239.5 | 39.9 |
-| ss | 48 | 239.5 | 39.9 | 61 | 239.1 | 39.8 |
-| ff | not run | | | | | |
+| tt | 24 | 240.8 | 40.1 | 24 | 240.2 | 40.0 |
+| ss | 47 | 239.0 | 39.8 | 49 | 240.9 | 40.2 |
+| ff | 8 | 240.0 | 40.0 | 7 | 238.5 | 39.7 |
 
 | corner | pd code 0 (ohm) | pd code 63 (ohm) | pu code 0 (ohm) | pu code 63 (ohm) | largest step |
 |---|---|---|---|---|---|
-| tt | 358.5 | 158.6 | 368.8 | 163.2 | 1.96% |
-| ss | 469.4 | 207.7 | 530.8 | 234.9 | 1.96% |
+| tt | 356.3 | 157.7 | 355.5 | 157.3 | 1.96% |
+| ss | 463.7 | 205.2 | 476.9 | 211.1 | 1.96% |
+| ff | 278.3 | 123.2 | 271.9 | 120.3 | 1.96% |
 
-At ss the pull-up reaches 240 ohm only two codes from the top, because the hot PMOS is weaker than the NMOS and the pull-up unit has the smaller resistor share. The ZQ searches need more room than that. A pull-up unit of two fins with a larger resistor would narrow its spread over the corners, and the vdd energy leaves room for the extra gate load. At ff the leg bench fails its first operating point (see the simulation notes), so no ff code is known yet.
+The room left for the ZQ searches is about 16% at both ends for the pull-down (code 0 at ff is 16% above 240 ohm, code 63 at ss 17% below). For the pull-up it is 13% at the ff end and 14% at the ss end, or seven codes and more.
 
 ## Results
 
-Figures from the txpath testbench on schematic transistors: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF with no channel, clocks 15 ps after ph0, codes from the leg bench at the same corner. Energy covers the vdd and vddq supplies over the 64 bits, including the far-end termination. The bench clocks and data sources are not counted.
+Figures from the txpath testbench on schematic transistors: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF with no channel, clocks 15 ps after ph0, codes from the leg bench at the same corner (tt pd 24 and pu 24, ss pd 47 and pu 49). Energy covers the vdd and vddq supplies over the 64 bits, including the far-end termination. The bench clocks and data sources are not counted.
 
-| corner | bit errors | eye height (mV) | eye width (UI) | energy (pJ/bit) | vdd part (pJ/bit) | latency (ps) | DCD at ser_final (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 of 64 | 331 | 0.83 | 0.234 | 0.012 | 565.6 | 1.30 |
-| ss | 0 of 64 | 296 | 0.68 | 0.204 | 0.013 | 594.6 | 2.52 |
-| ff | not run | | | | | | |
+| corner | bit errors | eye height (mV) | eye width (UI) | energy (pJ/bit) | vdd part (pJ/bit) | latency (ps) | DCD at ser_final (ps) | DCD at the pad (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 of 64 | 316 | 0.90 | 0.258 | 0.022 | 560.5 | 0.54 | 3.2 |
+| ss | 0 of 64 | 270 | 0.68 | 0.226 | 0.018 | 586.5 | 1.44 | 10.7 |
+| ff | not run | | | | | | | |
 
-Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at the ser_final output.
+Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern, at the ser_final output and at the pad. The bit order at the pad is d0 first, as in the table above, and every sent bit was read back in place.
+
+The vdd part rose from 0.012 to 0.022 pJ/bit at tt, because the data devices of disabled groups now switch with the data. The vddq part rose from 0.222 to 0.236 pJ/bit, which we attribute to overlap current between the pull-up and pull-down legs during the edges.
 
 ## Open items
 
-- The falling pad edge crosses the reference later than the rising edge (DCD at the pad on the 1010 pattern 7.8 ps at tt, 13.6 ps at ss). Most of the lost eye width comes from this. The pull-down path has to turn on faster, or the pull-up path slower, in the predriver.
-- The DCD at ser_final meets the 1.5 ps budget at tt (1.30 ps) but not at ss (2.52 ps), with no complement skew on the bench clocks. The PMOS of the mux legs and the output inverter should be upsized to balance rise and fall at the hot corner.
-- The pull-up code margin at ss is two codes (see above).
-- The ff corner was not run for either bench.
+- At ss the falling pad edge still crosses the reference late (high time 73 ps against 52 ps low on the 1010 pattern, DCD 10.7 ps), and the eye width at ss is no better than the first cut. The tt point is nearly balanced, so the remaining skew comes from the hot PMOS. A stronger stage 3 PMOS in both chains would help, at the cost of the tt balance.
+- ser2 still has 42 devices. Its three latches cannot go dynamic. A 1-fin rvt device leaks 0.84 nA (NMOS) and 0.64 nA (PMOS) at ss and 110 C, which would move a storage node of about 0.35 fF by roughly 0.5 V within the 250 ps half period of clk2g. A 24-device cell with C2MOS input stages and a tristate mux onto the output meets the logic but has no keepers. Sharing the clocked devices of a feedback stage with the mux leg of the same phase (the feedback data device gated by a0, the mux data device gated by x0) adds no sneak path, because the two data devices are never on together, but it still leaves the cell at about 34 devices.
+- The ff corner of the txpath bench has not been run.
 - Only 15 ps of clock delay was simulated. The 5 and 40 ps ends and unequal clk2g and clk4g delays rest on the timing windows above.
 - No mismatch was simulated.
