@@ -20,7 +20,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import stimulus  # noqa: E402
 from measure import bits as bitcheck  # noqa: E402
-from measure import energy, eye, waves  # noqa: E402
+from measure import energy, eye, timing, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK = 2 * UI                  # 8 GHz bench clock
@@ -31,7 +31,8 @@ LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "slice"]
 # first-cut codes, set by hand at the typical corner from the channel's pulse response
 VREF_CODE = 32
 H1_TAPS = 5
-DRIVER_CODE = 32
+PULLDOWN_CODE = 24             # 240 ohm a leg at the typical corner, leg testbench
+PULLUP_CODE = 24
 
 
 class BenchError(Exception):
@@ -60,17 +61,24 @@ def includes(corner, levels):
     return "\n".join(lines)
 
 
+RAMP = 50e-12                   # supplies and logic levels rise from zero at the start, see run_spice
+
+
+def supply(name, node, volts):
+    return f"V{name} {node} 0 PWL(0 0 {RAMP:.3e} {volts})"
+
+
 def static(name, node, high, vdd, resistance=1e3):
     """A logic output held at a level, through the driver's resistance."""
     level = vdd if high else 0.0
-    return f"V{name} {node}_src 0 {level}\nR{name} {node}_src {node} {resistance}"
+    return f"V{name} {node}_src 0 PWL(0 0 {RAMP:.3e} {level})\nR{name} {node}_src {node} {resistance}"
 
 
 def logic_edge(name, node, times_levels, vdd, edge=20e-12, resistance=1e3):
     """A logic output that changes at given times, through the driver's resistance."""
     points = []
     level = times_levels[0][1]
-    points.append((0.0, level))
+    points += [(0.0, 0.0), (RAMP, level)]
     for when, new in times_levels[1:]:
         points.append((when, level))
         points.append((when + edge, new))
@@ -105,6 +113,7 @@ def save(corner, name, vectors):
         "option numdgt=7",
         "run",
         f"wrdata {name}.dat " + " ".join(vectors),
+        "quit",
         ".endc",
     ])
 
@@ -121,9 +130,9 @@ def clock_lines(corner):
     ])
 
 
-def clk2g_edges(data, after=0.0):
+def clk2g_edges(data, vdd, after=0.0):
     """Rising crossings of the divided clock, as the logic sees them."""
-    edges = waves.crossings(data["time"], data["v(clk2g)"], 0.5 * data["vdd"], "rise")
+    edges = waves.crossings(data["time"], data["v(clk2g)"], 0.5 * vdd, "rise")
     return edges[edges > after]
 
 
@@ -132,8 +141,8 @@ def slice_instance(corner, sel, rt_sel, edge_en, data_bits=None):
     """The slice with its supplies split so that energy can be booked per block."""
     vdd = corner.vdd
     lines = [
-        f"Vclk vdd_clk 0 {vdd}", f"Vrx vdd_rx 0 {vdd}", f"Vedge vdd_edge 0 {vdd}",
-        f"Vtx vdd_tx 0 {vdd}", f"Vq vddq 0 {corner.vddq}", f"Vref vddq_ref 0 {corner.vddq}",
+        supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd), supply("edge", "vdd_edge", vdd),
+        supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq), supply("ref", "vddq_ref", corner.vddq),
         clock_lines(corner),
     ]
     lines += sel
@@ -143,7 +152,7 @@ def slice_instance(corner, sel, rt_sel, edge_en, data_bits=None):
         lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
     else:
         lines += data_bits
-    lines += [code_bits("pdc", DRIVER_CODE, vdd), code_bits("puc", DRIVER_CODE, vdd),
+    lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
               code_bits("lc", VREF_CODE - H1_TAPS, vdd)]
     ports = (["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["rt_sel", "edge_en"]
@@ -152,10 +161,21 @@ def slice_instance(corner, sel, rt_sel, edge_en, data_bits=None):
              + [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
              + ["clk2g", "clk1g", "pad", "vddq", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "vdd_tx", "0"])
     lines.append("xslice " + " ".join(ports) + " slice")
+
+    # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
+    # after power-up, which the lane does not simulate: they start from their settled level.
+    settled = {name: tap_volts(code, corner.vddq) for name, code in
+               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS))}
+    lines.append(".ic " + " ".join(f"v(xslice.{name})={volts:.4f}" for name, volts in settled.items()))
     for node in ["rx0", "rx1", "rx2", "rx3", "rx4", "rx5", "rx6", "rx7", "clk2g", "clk1g",
                  "cap0", "cap1", "cap2", "cap3", "cap4", "cap5", "cap6", "cap7"]:
         lines.append(f"Cload_{node} {node} 0 0.5f")
     return "\n".join(lines)
+
+
+def tap_volts(code, vddq):
+    """Ladder tap voltage: 64 taps over the upper half of VDDQ, tap 0 half a step above VDDQ/2."""
+    return vddq * (64 + code + 0.5) / 128
 
 
 def one_hot(k, vdd, changes=None):
@@ -169,11 +189,12 @@ def one_hot(k, vdd, changes=None):
 
 
 # ---------------------------------------------------------------- READ
-ARRIVAL = 1.3e-9                # burst arrival after the bench starts
+ARRIVAL = 1.0e-9                # burst arrival after the bench starts
 PREAMBLE = 96
 DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
-FLUSH = 40
+FLUSH = 36
+SNAPSHOT_START = RESET_RELEASE + WORD
 
 
 def read_burst():
@@ -182,60 +203,124 @@ def read_burst():
     return preamble, data
 
 
-def read_deck(corner, name, stop, sel_lines, rt_sel, edge_en, vectors):
-    preamble, data = read_burst()
-    burst = preamble + data
-    parts = [
-        f"wakeful-dq read lane {name}",
-        includes(corner, LEVELS),
-        f".include {ROOT}/benches/channel/channel.sp",
-        slice_instance(corner, sel_lines, rt_sel, edge_en),
-        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
-        stimulus.dram_read_end("dram", "dram_pad", burst, ARRIVAL, UI, corner.vddq),
-    ]
-    for side, seed in zip("ab", AGGRESSOR_SEEDS):
-        pattern = [1] * 0 + stimulus.prbs7(seed, len(burst))
-        parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_far", f"agg_{side}_near", pattern, ARRIVAL, UI, corner.vddq))
-    parts += [f".tran {STEP} {stop:.4e}", save(corner, name, vectors), ".end"]
-    return "\n".join(parts)
+class Spice:
+    """ngspice in pipe mode, so that the bench can stop the run, ask the logic and go on."""
+
+    def __init__(self, corner, name, deck):
+        self.corner = corner
+        path = corner.folder / f"{name}.sp"
+        path.write_text(deck)
+        self.log = open(corner.folder / f"{name}.log", "w", buffering=1)
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marks = 0
+        self.command("set wr_singlescale")
+        self.command("set wr_vecnames")
+        self.command("option numdgt=7")
+
+    def command(self, line):
+        self.marks += 1
+        mark = f"lane_mark_{self.marks}"
+        self.process.stdin.write(f"{line}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise BenchError(f"ngspice stopped during '{line}'")
+            self.log.write(text)
+            if text.strip() == mark:
+                break
+            lines.append(text)
+        bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
+               or "timestep too small" in text.lower() or "aborted" in text.lower()]
+        if bad:
+            raise BenchError(f"ngspice failed at '{line}': {bad[0].strip()}")
+        return lines
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.flush()
+        self.process.wait(timeout=60)
+        self.log.close()
+
+
+def pwl_vector(times_levels, vdd, edge=20e-12):
+    points = [(0.0, 0.0), (RAMP, times_levels[0][1] * vdd)]
+    level = times_levels[0][1]
+    for when, new in times_levels[1:]:
+        points += [(when, level * vdd), (when + edge, new * vdd)]
+        level = new
+    return "[ " + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + " ]"
 
 
 def read_bench(corner):
     vdd = corner.vdd
     figures = {}
     preamble, data = read_burst()
-
-    # PICK: preamble with the capture flops running
-    pick_stop = ARRIVAL + 72 * UI
-    capture = [f"v(cap{i})" for i in range(8)]
-    deck = read_deck(corner, "pick", pick_stop, one_hot(0, vdd), static("rt", "rt_sel", 0, vdd),
-                     static("een", "edge_en", 1, vdd), ["v(clk2g)"] + capture)
-    run_spice(corner, "pick", deck)
-    picked = waves.read_wrdata(corner.folder / "pick.dat")
-    picked["vdd"] = vdd
-    edges = clk2g_edges(picked, RESET_RELEASE + 2 * WORD)
-    lines = []
-    for when in edges:
-        sample = [waves.sample(picked["time"], picked[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
-        lines.append("".join("1" if sample[i] else "0" for i in reversed(range(8))))
-    (corner.folder / "snapshots.txt").write_text("\n".join(lines) + "\n")
-    k, rt, sel_cycle, fail = pick_replay(corner, corner.folder / "snapshots.txt")
-    if fail or sel_cycle >= len(edges):
-        raise BenchError(f"the pick failed on the captured snapshots (fail={fail}, sel_cycle={sel_cycle})")
-    switch = edges[sel_cycle] + 30e-12
-    figures["picked_k"] = k
-
-    # BURST: the whole read with sel switched when the logic would
+    burst_bits = preamble + data
     stop = ARRIVAL + (PREAMBLE + 127 + FLUSH) * UI
     vectors = ["v(clk2g)", "v(pad)", "v(xslice.clk_even)", "v(xslice.vref_hi)", "v(xslice.vref_lo)"]
-    vectors += [f"v(rx{i})" for i in range(8)]
+    vectors += [f"v(rx{i})" for i in range(8)] + [f"v(cap{i})" for i in range(8)]
     vectors += ["i(vclk)", "i(vrx)", "i(vedge)", "i(vref)"]
-    deck = read_deck(corner, "burst", stop, one_hot(0, vdd, [(0.0, 0), (switch, k)]),
-                     logic_edge("rt", "rt_sel", [(0, 0), (switch, rt)], vdd),
-                     logic_edge("een", "edge_en", [(0, 1), (switch, 0)], vdd), vectors)
-    run_spice(corner, "burst", deck)
+    parts = [
+        "wakeful-dq read lane",
+        includes(corner, LEVELS),
+        f".include {ROOT}/benches/channel/channel.sp",
+        slice_instance(corner, one_hot(0, vdd), static("rt", "rt_sel", 0, vdd), static("een", "edge_en", 1, vdd)),
+        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
+        stimulus.dram_read_end("dram", "dram_pad", burst_bits, ARRIVAL, UI, corner.vddq),
+    ]
+    for side, seed in zip("ab", AGGRESSOR_SEEDS):
+        parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_far", f"agg_{side}_near",
+                                        stimulus.prbs7(seed, len(burst_bits)), ARRIVAL, UI, corner.vddq))
+    parts += [".save " + " ".join(vectors), ".end"]
+    spice = Spice(corner, "read", "\n".join(parts))
+
+    # PICK: stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
+    now = ARRIVAL + 40 * UI
+    spice.command(f"stop when time = {now:.5e}")
+    spice.command(f"tran {STEP} {stop:.5e} uic")
+    while True:
+        spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
+        caught = waves.read_wrdata(corner.folder / "pick.dat")
+        edges = waves.crossings(caught["time"], caught["v(clk2g)"], vdd / 2, "rise")
+        edges = edges[edges > SNAPSHOT_START]
+        lines = []
+        for when in edges:
+            levels = [waves.sample(caught["time"], caught[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
+            lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
+        (corner.folder / "snapshots.txt").write_text("\n".join(lines) + "\n")
+        k, rt, sel_cycle, _ = pick_replay(corner, corner.folder / "snapshots.txt")
+        if sel_cycle >= 0:
+            break
+        if now > ARRIVAL + PREAMBLE * UI:
+            raise BenchError("no pick within the preamble")
+        now += WORD
+        spice.command(f"stop when time = {now:.5e}")
+        spice.command("resume")
+    switch = edges[-1] + (sel_cycle - (len(edges) - 1)) * WORD + 30e-12
+    if switch <= now:
+        raise BenchError(f"the pick came at {switch:.3e} s, before the run was stopped at {now:.3e} s")
+    figures["picked_k"] = k
+    for i in range(8):
+        spice.command(f"alter @vsel{i}[pwl] = {pwl_vector([(0.0, int(i == 0)), (switch, int(i == k))], vdd)}")
+    spice.command(f"alter @vrt[pwl] = {pwl_vector([(0.0, 0), (switch, rt)], vdd)}")
+    spice.command(f"alter @veen[pwl] = {pwl_vector([(0.0, 1), (switch, 0)], vdd)}")
+    spice.command("resume")
+    spice.command("wrdata burst.dat " + " ".join(vectors))
+    spice.close()
     burst = waves.read_wrdata(corner.folder / "burst.dat")
-    burst["vdd"] = vdd
+    if burst["time"][-1] < stop * 0.999:
+        raise BenchError("the read run ended early")
+    figures.update(read_figures(corner, burst))
+    return figures
+
+
+def read_figures(corner, burst):
+    vdd = corner.vdd
+    figures = {}
+    preamble, data = read_burst()
     time_axis = burst["time"]
 
     # EYE at the slicer input
@@ -247,6 +332,8 @@ def read_bench(corner):
     margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
     centre, width, best = eye.eye_summary(delays, margins, UI)
     figures["eye_width_ui"] = width
+    np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
+    (corner.folder / "data_start.txt").write_text(f"{data_start:.6e}\n")
 
     # PICK OFFSET from the sampling clock at the slicers
     clocks = waves.crossings(time_axis, burst["v(xslice.clk_even)"], vdd / 2, "rise")
@@ -260,7 +347,7 @@ def read_bench(corner):
     figures["margin_mv"] = float(sampled[0]) * 1e3
 
     # BITS from the deserialiser, on the logic's clock
-    words = clk2g_edges(burst, RESET_RELEASE + 2 * WORD)
+    words = clk2g_edges(burst, vdd, RESET_RELEASE + 2 * WORD)
     received = []
     for when in words:
         levels = [waves.sample(time_axis, burst[f"v(rx{i})"], [when])[0] > vdd / 2 for i in range(8)]
@@ -299,8 +386,10 @@ def data_errors(line_bits, received, first, count):
 
 def pick_replay(corner, snapshots):
     binary = corner.folder / "pick_replay"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/phase_pick.sv"), str(ROOT / "tb/pick_replay.sv")],
-                   check=True, capture_output=True)
+    if not binary.exists():
+        rt_map = "".join(str(bit) for bit in reversed(RT_SEL_MAP))
+        subprocess.run(["iverilog", "-g2012", f"-Ppick_replay.RT_SEL_MAP=8'b{rt_map}", "-o", str(binary),
+                        str(ROOT / "rtl/phase_pick.sv"), str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+snapshots={snapshots}"], capture_output=True, text=True, check=True)
     (corner.folder / "pick_replay.log").write_text(done.stdout)
     found = dict(waves_pairs(done.stdout))
@@ -319,8 +408,253 @@ def waves_pairs(text):
                 yield key, value
 
 
+# ---------------------------------------------------------------- CLOCK CHARACTERISATION
+def clock_timing(corner, k=0, stop=1.6e-9):
+    """A short run of the clock path alone: phase positions and divided clocks at this corner."""
+    vdd = corner.vdd
+    phases = [f"v(xclock.ph{i})" for i in range(8)]
+    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
+    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
+    deck = "\n".join([
+        "wakeful-dq clock path timing",
+        includes(corner, ["clkpath"]),
+        supply("clk", "vdd_clk", vdd),
+        clock_lines(corner),
+        *one_hot(k, vdd),
+        "xclock " + " ".join(ports) + " clkpath",
+        *clock_loads(),
+        f".tran {STEP} {stop:.4e} uic",
+        save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
+        ".end",
+    ])
+    run_spice(corner, "clocks", deck)
+    data = waves.read_wrdata(corner.folder / "clocks.dat")
+    late = stop - 4 * CLOCK
+    rising = {}
+    for i in range(8):
+        edges = waves.crossings(data["time"], data[f"v(xclock.ph{i})"], vdd / 2, "rise")
+        rising[i] = edges[edges > late][0]
+    even = waves.crossings(data["time"], data["v(clk_even)"], vdd / 2, "rise")
+    even = even[even > late][0]
+    spacing = [((rising[i] - rising[0]) % CLOCK) - i * CLOCK / 8 for i in range(8)]
+    spacing = [value - CLOCK if value > CLOCK / 2 else value for value in spacing]
+    return {
+        "phase_error_s": max(abs(value) for value in spacing),
+        "ph0": rising[0],
+        "mux_delay": (even - rising[k]) % CLOCK,
+        "clk2g": clk2g_edges(data, vdd, RESET_RELEASE),
+    }
+
+
+def clock_instance():
+    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
+    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
+    return "xclock " + " ".join(ports) + " clkpath"
+
+
+def clock_loads():
+    """Stand-ins for the loads of the blocks left out of a clock-only run."""
+    lines = []
+    for node in ["clk_even", "clk_odd"]:
+        lines.append(f"Cload_{node} {node} 0 6f")
+    for node in ["ph0o", "ph4o", "clk4g", "clk2g", "clk1g"] + [f"capclk{i}" for i in range(8)]:
+        lines.append(f"Cload_{node} {node} 0 2f")
+    return lines
+
+
+# ---------------------------------------------------------------- WRITE
+WRITE_SEED = 0x2B
+WRITE_START = 2                 # first clk2g cycle after reset that carries data
+LAUNCH = 40e-12                 # logic clock-to-output after clk2g
+
+
+def write_bench(corner):
+    vdd = corner.vdd
+    timing = clock_timing(corner)
+    edges = timing["clk2g"]
+    if len(edges) < 1:
+        raise BenchError("clk2g never rose in the clock run")
+    first_edge = edges[0]
+    data = stimulus.prbs7(WRITE_SEED, 127)
+    words = WRITE_START + (127 + 7) // 8 + 3
+    stream = [1] * (8 * WRITE_START) + data + [1] * (8 * words - 8 * WRITE_START - 127)
+    lines = []
+    for bit in range(8):
+        levels = [(0.0, 1)]
+        for word in range(words):
+            levels.append((first_edge + word * WORD + LAUNCH, stream[8 * word + bit]))
+        lines.append(logic_edge(f"d{bit}", f"d{bit}", levels, vdd))
+    stop = first_edge + (words + 1) * WORD
+    vectors = ["v(dram_pad)", "v(pad)", "i(vclk)", "i(vtx)", "i(vq)", "i(vdramq)"]
+    tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
+    tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
+
+    # The receiver and edge path are left out of the write lane: they are not on the write data path,
+    # and their input load (about 15 fF on the 200 fF pad) is small against the pad.
+    parts = [
+        "wakeful-dq write lane",
+        includes(corner, ["clkpath", "txpath"]),
+        f".include {ROOT}/benches/channel/channel.sp",
+        supply("clk", "vdd_clk", vdd), supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq),
+        clock_lines(corner),
+        *one_hot(0, vdd),
+        clock_instance(),
+        *lines,
+        code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
+        "xtx " + " ".join(tx_ports) + " txpath",
+        "Cload_clk_even clk_even 0 6f", "Cload_clk_odd clk_odd 0 6f",
+        *[f"Cload_capclk{i} capclk{i} 0 2f" for i in range(8)],
+        "Cload_clk1g clk1g 0 2f",
+        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
+        stimulus.dram_write_end("dramq", "dram_pad", corner.vddq),
+    ]
+    for side, seed in zip("ab", AGGRESSOR_SEEDS):
+        parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_near", f"agg_{side}_far",
+                                        stimulus.prbs7(seed, len(stream)), first_edge + WRITE_START * WORD, UI, corner.vddq,
+                                        drive_pad=200e-15, end_pad=250e-15))
+    parts += [f".tran {STEP} {stop:.4e} uic", save(corner, "write", vectors), ".end"]
+    run_spice(corner, "write", "\n".join(parts))
+    return write_figures(corner, waves.read_wrdata(corner.folder / "write.dat"), first_edge + WRITE_START * WORD, data)
+
+
+def write_figures(corner, result, launch, data):
+    vdd = corner.vdd
+    time_axis = result["time"]
+
+    # EYE AND BITS at the DRAM pad, sampled by the bench at the eye centre
+    threshold = 0.75 * corner.vddq
+    sent = [1] + data
+    delays = np.arange(0, 4 * WORD, UI / 32)
+    delays = delays[launch - UI + delays + 128 * UI < time_axis[-1]]
+    margins = eye.dfe_eye(time_axis, result["v(dram_pad)"], sent, launch - UI, UI, threshold, threshold, delays)
+    centre, width, best = eye.eye_summary(delays, margins, UI)
+    np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
+    (corner.folder / "data_start.txt").write_text(f"{launch:.6e}\n")
+    instants = launch + np.arange(127) * UI + centre
+    levels = waves.sample(time_axis, result["v(dram_pad)"], instants)
+    decided = [int(level > threshold) for level in levels]
+    figures = {
+        "bit_errors": sum(int(a != b) for a, b in zip(decided, data)),
+        "bits_checked": len(decided),
+        "eye_height_mv": (min(levels[np.array(data) == 1]) - max(levels[np.array(data) == 0])) * 1e3,
+        "eye_width_ui": width,
+    }
+
+    # ENERGY: serialiser, clock path, driver and both terminations over the data
+    window = (launch + centre - UI / 2, launch + centre + 126.5 * UI)
+    joules = sum(energy.supply_energy(time_axis, result[f"i({source})"], vdd, *window) for source in ("vclk", "vtx"))
+    joules += sum(energy.supply_energy(time_axis, result[f"i({source})"], corner.vddq, *window) for source in ("vq", "vdramq"))
+    figures["energy_pj_per_bit"] = joules / 127 * 1e12
+    return figures
+
+
+# ---------------------------------------------------------------- RXCLK
+RXCLK_BITS = 32
+RXCLK_LEAD = 8
+RXCLK_SEED = 0x11
+RT_SEL_MAP = [1, 1, 1, 1, 0, 0, 0, 0]  # rt_sel per k, from the handover rule of the receive path
+
+
+def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resistance=20.0):
+    """Line levels behind the Thevenin resistance of a driver against the termination."""
+    level = v_high
+    points = [(0.0, level)]
+    for when, bit in zip(boundaries, bits):
+        new = v_high if bit else v_low
+        if new != level:
+            points += [(when - edge / 2, level), (when + edge / 2, new)]
+            level = new
+    text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {resistance}"
+
+
+def rxclk_bench(corner):
+    """The clock path and receiver at each of the eight k in one run, data centred on each k."""
+    vdd = corner.vdd
+    timing = clock_timing(corner)
+    figures = {"phase_error_ps": timing["phase_error_s"] * 1e12}
+
+    # SEGMENTS: one per k, the data phase moving with the sampling clock
+    first = timing["ph0"] + timing["mux_delay"] - UI / 2
+    while first > RESET_RELEASE + 10 * UI:
+        first -= CLOCK
+    first += 4 * CLOCK
+    boundaries, line, switches, checked_ranges = [], [], [], []
+    when = first
+    for k in range(8):
+        switches.append((when - UI, k))
+        segment = [i % 2 for i in range(RXCLK_LEAD)] + stimulus.prbs7(RXCLK_SEED + k, RXCLK_BITS)
+        checked_ranges.append((len(line) + RXCLK_LEAD, RXCLK_BITS, when + RXCLK_LEAD * UI))
+        for bit in segment:
+            boundaries.append(when)
+            line.append(bit)
+            when += UI
+        when += UI / 4
+    for _ in range(28):
+        boundaries.append(when)
+        line.append(1)
+        when += UI
+    stop = when
+
+    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
+    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
+    rx_ports = ["din", "vref_hi", "vref_lo", "clk_even", "clk_odd", "ph0o", "ph4o", "rt_sel", "clk4g", "clk2g"]
+    rx_ports += [f"rx{i}" for i in range(8)] + ["vdd_rx", "0"]
+    vref = 0.75 * corner.vddq
+    rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at, RT_SEL_MAP[k]) for at, k in switches[1:]]
+    deck = "\n".join([
+        "wakeful-dq receive clock path at every k",
+        includes(corner, ["clkpath", "rxpath"]),
+        supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
+        clock_lines(corner),
+        *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
+        logic_edge("rt", "rt_sel", rt_changes, vdd),
+        f"Vhi vref_hi_src 0 {vref + 0.02:.4f}", "Rhi vref_hi_src vref_hi 1k", "Chi vref_hi 0 0.5p",
+        f"Vlo vref_lo_src 0 {vref - 0.02:.4f}", "Rlo vref_lo_src vref_lo 1k", "Clo vref_lo 0 0.5p",
+        f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
+        boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
+        "Cdin din 0 200f",
+        "xclock " + " ".join(ports) + " clkpath",
+        "xrx " + " ".join(rx_ports) + " rxpath",
+        *[f"Cload_rx{i} rx{i} 0 0.5f" for i in range(8)],
+        f".tran {STEP} {stop:.4e} uic",
+        save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)"]
+             + [f"v(rx{i})" for i in range(8)]),
+        ".end",
+    ])
+    run_spice(corner, "rxclk", deck)
+    data = waves.read_wrdata(corner.folder / "rxclk.dat")
+    words = clk2g_edges(data, vdd, RESET_RELEASE + 2 * WORD)
+
+    # HANDOVER WINDOWS of the flops that rt_sel chooses at each k
+    margins = []
+    for k, (first_bit, count, start) in enumerate(checked_ranges):
+        span = (start + 4 * UI, start + count * UI)
+        streams = (("even_2ui", "ph4o" if RT_SEL_MAP[k] else "ph0o"), ("odd_2ui", "ph0o" if RT_SEL_MAP[k] else "ph4o"))
+        for stream, clock in streams:
+            crossings = waves.crossings(data["time"], data[f"v(xrx.{stream})"], vdd / 2, "both")
+            edges = waves.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise")
+            edges = edges[(edges > span[0]) & (edges < span[1])]
+            margins += list(timing.capture_window(crossings, edges))
+    figures["retime_margin_ps"] = min(margins) * 1e12
+
+    # BITS per segment, each aligned on its own
+    errors = checked = 0
+    for first_bit, count, start in checked_ranges:
+        chosen = words[(words > start) & (words < start + count * UI + 5 * WORD)]
+        received = []
+        for edge in chosen:
+            received += [int(waves.sample(data["time"], data[f"v(rx{i})"], [edge])[0] > vdd / 2) for i in range(8)]
+        wrong, hits = data_errors([1] * 64 + line, received, 64 + first_bit, count)
+        errors += wrong
+        checked += hits
+    figures["bit_errors"] = errors
+    figures["bits_checked"] = checked
+    return figures
+
+
 # ---------------------------------------------------------------- MAIN
-STAGES = {"read": read_bench}
+STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
 def main(argv):
@@ -331,7 +665,7 @@ def main(argv):
     try:
         corner = Corner()
         figures = STAGES[argv[1]](corner)
-    except (BenchError, ValueError, subprocess.CalledProcessError) as error:
+    except (BenchError, ValueError, KeyError, IndexError, subprocess.CalledProcessError) as error:
         print(f"lane {argv[1]}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():
