@@ -7,7 +7,8 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set t
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists lane check test signoff pending runtimes rtl-test clean
+
+.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test clean
 
 all: netlists
 
@@ -34,9 +35,18 @@ rtl-test: build/rtl/phase_pick_tb
 test: netlists rtl-test
 	$(PYTHON) -m pytest -q tests
 
+LANE_RUN := build/signoff/wakeful_dq.sim
+
 lane: netlists
-	signoff sim signoff/wakeful_dq.toml read --corner tt
-	signoff sim signoff/wakeful_dq.toml write --corner tt
+	signoff sim signoff/wakeful_dq.toml read --corner tt --at wire_scale=1
+	signoff sim signoff/wakeful_dq.toml write --corner tt --at wire_scale=1
+
+# datasheet plots, from the runs that make lane leaves
+plots:
+	$(PYTHON) benches/plot_lane.py read $(LANE_RUN).read/spec/read/tt_wire_scale_1.0 doc/plots/read_eye.png
+	$(PYTHON) benches/plot_lane.py write $(LANE_RUN).write/spec/write/tt_wire_scale_1.0 doc/plots/write_eye.png
+	@mkdir -p build/channel
+	$(PYTHON) benches/channel_bench.py --plot build/channel
 
 signoff: netlists
 	@status=0; signoff run signoff/wakeful_dq.toml || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status

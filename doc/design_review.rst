@@ -109,3 +109,79 @@ First review
      - low
      - Complement skew 1 ps; ``h1_search`` waits after each step.
      - ``write`` eye width; the ``h1_search`` case is later work.
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised six more cases,
+also without simulation. Each is entered here with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Status and cover
+   * - S1
+     - The eight phases span 2 UI, so k fixes arrival only modulo 2 UI.
+       A burst arriving 4 UI later than the training burst gives the
+       same k and the same bit slip, and ``rx_data`` is four bits out.
+       Unwrapping k against the stored offset holds only for arrival
+       moves under 1 UI.
+     - high
+     - The whole-UI arrival must be found at every burst (for example
+       from the first low after idle) and its last UI resolved with k and
+       the preamble polarity; framing is asserted over all 16 UI.
+     - Not built yet: ``rx_gear``, the framing logic and the model are
+       later work, and the rule stands in ``signoff/pending``.
+   * - S2
+     - The h1 search sweeps an unsigned code and sees only part of the
+       error-free range (-32 to 108 mV), so it settles about 16 mV high
+       and a later burst at the worst phase keeps 14 mV, less than the
+       offset reserve.
+     - medium
+     - ``h1_code`` becomes signed and 6 bits wide in the logic and in the
+       tap selection, and a range that touches either end of the code is
+       flagged.
+     - Not built yet: ``h1_search`` is later work; the rule stands in
+       ``signoff/pending``. The reference taps already take any pair of
+       codes for ``vref_hi`` and ``vref_lo``.
+   * - S3
+     - The read lane runs one arrival per corner, while the pick error
+       moves by 0.125 UI with arrival, so a static error up to 0.4 UI can
+       pass with a lucky arrival.
+     - medium
+     - Preamble-only runs at the arrivals where the captured pattern
+       changes, reporting the signed worst pick offset.
+     - Still open and listed in ``signoff/pending``: the read lane reports
+       one arrival.
+   * - S4
+     - Averaging two quantised edges does not cancel edge amplifier skew:
+       with crossings 4 ps early and late an arrival can round to an
+       error of 0.184 UI, and the budget already totals 0.300 UI.
+     - medium
+     - Residual skew gets a share of the budget, bounded by trimming or
+       enlarging the edge amplifier pair, with another share reduced.
+     - Still open and listed in ``signoff/pending``. The measured rise and
+       fall difference of the edge path is 1.9 ps at tt and 9.8 ps at ss
+       (edge path testbench, schematic transistors).
+   * - S5
+     - Pull-up calibration has no node where it can balance: the external
+       240 ohm stays in parallel with the replica pull-down on the ZQ pin,
+       so a correct pull-up leaves the pin at 2/3 VDDQ.
+     - high
+     - An internal node with a second replica ``pd_leg`` and the replica
+       ``pu_leg``, and a ``zq_select`` input to the comparator.
+     - Not built yet: ``zq_comp``, ``swap2`` and the zq bench are later
+       work; the rule stands in ``signoff/pending``.
+   * - S6
+     - If the slow process is worse cold, the slow corner cannot move,
+       because the locked table fixes ss at 110 C.
+     - medium
+     - A second configuration holds the read, write and rxclk rows at ss,
+       0.665 V and -10 C, keeping the locked corners.
+     - Still open and listed in ``signoff/pending``; block benches run
+       at ss and -10 C through ``tools/blocksim DECK ssc``.
