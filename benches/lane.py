@@ -470,8 +470,8 @@ LAUNCH = 40e-12                 # logic clock-to-output after clk2g
 
 def write_bench(corner):
     vdd = corner.vdd
-    timing = clock_timing(corner)
-    edges = timing["clk2g"]
+    clocks = clock_timing(corner)
+    edges = clocks["clk2g"]
     if len(edges) < 1:
         raise BenchError("clk2g never rose in the clock run")
     first_edge = edges[0]
@@ -552,7 +552,7 @@ def write_figures(corner, result, launch, data):
 RXCLK_BITS = 32
 RXCLK_LEAD = 8
 RXCLK_SEED = 0x11
-RT_SEL_MAP = [1, 1, 1, 1, 0, 0, 0, 0]  # rt_sel per k, from the handover rule of the receive path
+RT_SEL_MAP = [0, 1, 1, 1, 1, 0, 0, 0]  # rt_sel per k, centring the handover windows measured by rxclk at tt
 
 
 def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resistance=20.0):
@@ -571,11 +571,11 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
-    timing = clock_timing(corner)
-    figures = {"phase_error_ps": timing["phase_error_s"] * 1e12}
+    clocks = clock_timing(corner)
+    figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
 
     # SEGMENTS: one per k, the data phase moving with the sampling clock
-    first = timing["ph0"] + timing["mux_delay"] - UI / 2
+    first = clocks["ph0"] + clocks["mux_delay"] - UI / 2
     while first > RESET_RELEASE + 10 * UI:
         first -= CLOCK
     first += 4 * CLOCK
