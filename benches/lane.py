@@ -552,7 +552,7 @@ def write_figures(corner, result, launch, data):
 RXCLK_BITS = 32
 RXCLK_LEAD = 8
 RXCLK_SEED = 0x11
-RT_SEL_MAP = [0, 1, 1, 1, 1, 0, 0, 0]  # rt_sel per k, centring the handover windows measured by rxclk at tt
+RT_SEL_MAP = [1, 1, 1, 1, 0, 0, 0, 0]  # rt_sel per k, from the handover rule of the receive path
 
 
 def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resistance=20.0):

@@ -87,3 +87,4 @@ The offset sigma misses the 5 mV design target and meets the specification's 15 
 - With rvt devices in dfe_mux the DFE loop took 50.5 ps at ss against 45 ps. The mux was changed to lvt, which gave 44.5 ps.
 - In the slicer bench the 1 kohm reference picks up a few mV of kickback, so the nominal offset is taken against the sampled inn and not against the source value.
 - The rxpath bench could not find an operating point with 66 latches in the deck. It now starts with uic and ramps the supplies over 50 ps, and the first 2 ns are not checked.
+- A map of rt_sel against k chosen from the handover windows alone (the flop's setup and hold windows measured in the rxclk bench) moved k = 0 and k = 4 to the other setting. The windows grew from 17 to 25 ps or more, but k = 0 then lost 2 of 32 bits at every corner in the rxclk bench, because rt_sel also sets which stream's bit comes first into the ph4 registers. The map went back to the handover rule above (k = 0 to 3 take rt_sel = 1), which carries every k without error.
