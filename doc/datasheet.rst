@@ -1,0 +1,305 @@
+wakeful-dq datasheet
+====================
+
+wakeful-dq is one DQ bit of a GDDR-style x8 memory controller PHY at 16 Gb/s
+(UI 62.5 ps) with its clock path, on the ASAP7 predictive FinFET kit at
+VDD = VDDQ = 0.70 V. This sheet covers the first lane: every block of the data
+path as schematic transistors, the phase pick as RTL, and the channel, DRAM ends
+and aggressors as testbench parts. The training logic, ZQ calibration and the
+real-number model are not built yet.
+
+Every figure below comes from schematic transistors in ngspice unless it says
+otherwise, and names the run that made it. No figure comes from a model yet.
+A lane run proves no low error rate: each lane carries 127 PRBS7 bits, and
+ngspice devices carry no noise in transient.
+
+Operation
+---------
+
+Both ends terminate 40 ohm to VDDQ (pseudo open drain), so the line swings
+between about VDDQ/2 and VDDQ and idles high. The bench supplies the 8 GHz
+clock at 0 and 90 degrees through 100 ohm with 12 ps edges. Two input buffers
+and eight blenders make ph0 to ph7, 0.25 UI apart. TSPC dividers on ph0 make
+clk4g, clk2g and clk1g.
+
+A read burst arrives after idle with a 96 UI toggling preamble. While
+``edge_en`` is high the edge amplifier and the XNOR detector mark each data
+transition with a low pulse of about half a UI, and eight capture flops on
+delayed copies of ph0 to ph7 take a 2 UI snapshot of the detector output on
+every 8 GHz cycle. The pick logic synchronises the snapshots on clk2g, drops
+bubbles, averages the trailing edges of the two runs of ones, steps back two
+phases and drives the one-hot ``sel`` to phase k. The two phase muxes then give
+clk_even (phase k) and clk_odd (phase k+4) for the rest of the burst.
+
+Four StrongARM slicers compare the pad against ``vref_hi`` and ``vref_lo``.
+The loop-unrolled DFE takes the other half's latest decision as its select. Each
+decision is caught on the other half's clock, handed to the ph4 domain through
+ph0 or ph4 under ``rt_sel``, shifted in on ph4 and loaded as eight bits on
+clk2g.
+
+On a write the logic's eight bits at 2 GHz go through the 8:4, 4:2 and 2:1
+serialiser to a predriver and six 240 ohm pull-down and six pull-up legs. The
+pull-up legs are the 40 ohm on-die termination during reads.
+
+Slice ports
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Function
+   * - ck0, ck90
+     - in
+     - 8 GHz clock at 0 and 90 degrees
+   * - rst_n
+     - in
+     - divider reset, active low
+   * - sel0 to sel7
+     - in
+     - one-hot phase select from the pick logic
+   * - rt_sel
+     - in
+     - handover of the decisions to ph0 or ph4, set per k by the logic
+   * - edge_en
+     - in
+     - edge amplifier and detector on, during the preamble only
+   * - d0 to d7
+     - in
+     - write word on clk2g, d0 first on the line
+   * - pdc0 to pdc5, puc0 to puc5
+     - in
+     - pull-down and pull-up leg codes
+   * - rc, hc, lc (6 bits each)
+     - in
+     - reference tap codes of vref, vref_hi and vref_lo
+   * - rx0 to rx7
+     - out
+     - read word on clk2g, rx0 first on the line
+   * - cap0 to cap7
+     - out
+     - capture flop snapshot
+   * - clk2g, clk1g
+     - out
+     - logic clocks
+   * - pad
+     - inout
+     - DQ pad, 200 fF with ESD
+   * - vddq, vddq_ref, vdd_clk, vdd_rx, vdd_edge, vdd_tx, vss
+     - supply
+     - split so that energy can be booked per block
+
+First-cut codes
+---------------
+
+The codes are set by hand at the typical corner and used at every corner,
+until the logic finds them on the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Value
+     - Source
+   * - vref tap
+     - 32 (0.528 V)
+     - next to 0.75 VDDQ, the middle of the ideal POD levels
+   * - h1
+     - 5 taps (27 mV)
+     - set by hand below the first postcursor of the channel bench's
+       pulse response (0.0527 of a 1 V, 1 UI source pulse, so 37 mV for the
+       0.7 V swing of a 40 ohm DRAM driver)
+   * - pull-down, pull-up leg codes
+     - 24, 24
+     - 240 ohm a leg in the leg testbench at tt
+   * - rt_sel against k
+     - 1 for k = 1 to 4, 0 otherwise
+     - handover windows of the rxclk bench at tt
+
+Results
+-------
+
+All figures come from schematic transistors in ngspice, from the sign-off run
+of ``make check`` at each corner (tt 0.70 V 25 C, ss 0.665 V 110 C, ff 0.735 V
+-10 C, passives scaled 1.0, 1.2 and 0.8). No figure comes from the model, which is
+not built yet. A lane carries one 127-bit PRBS7 period and ngspice devices are
+noiseless in transient, so no error rate is claimed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - limit
+     - bench
+   * - read bit errors, of 127
+     - 0
+     - 33
+     - 0
+     - 0
+     - read
+   * - read bit errors with doubled wire loads
+     - no pick
+     - no pick
+     - 2
+     - 0
+     - read
+   * - picked phase k
+     - 1
+     - 1
+     - 2
+     -
+     - read
+   * - pick offset from the eye centre (UI)
+     - 0.048
+     - 0.252
+     - 0.115
+     - -0.3 to 0.3
+     - read
+   * - vertical margin at the picked phase (mV)
+     - 54.8
+     - 31.6
+     - 20.5
+     - reported
+     - read
+   * - read eye width with the DFE thresholds (UI)
+     - 0.78
+     - 0.74
+     - 0.62
+     -
+     - read
+   * - read energy, receiver and clock path (pJ/bit)
+     - 0.120
+     - 0.101
+     - 0.145
+     - 0.6 at tt (0.45 stretch)
+     - read
+   * - preamble energy with the detector on (pJ)
+     - 11.6
+     - 9.8
+     - 14.1
+     -
+     - read
+   * - read margin with doubled wire loads (mV)
+     - no pick
+     - no pick
+     - 16.0
+     - reported
+     - read
+   * - pick offset with doubled wire loads (UI)
+     - no pick
+     - no pick
+     - 0.157
+     - -0.3 to 0.3 (stretch)
+     - read
+   * - write bit errors, of 127
+     - 0
+     - 58
+     - 0
+     - 0
+     - write
+   * - write bit errors with doubled wire loads
+     - 0
+     - 63
+     - 0
+     - 0
+     - write
+   * - write eye height at the DRAM pad (mV)
+     - 87
+     - closed
+     - 105
+     - reported
+     - write
+   * - write eye width (UI)
+     - 0.32
+     - 0
+     - 0.66
+     -
+     - write
+   * - write eye height with doubled wire loads (mV)
+     - 80
+     - closed
+     - 103
+     - reported
+     - write
+   * - write energy with both terminations (pJ/bit)
+     - 0.313
+     - 0.199
+     - 0.397
+     - 0.8 at tt
+     - write
+   * - receive path bit errors, 32 bits at each of the eight k
+     - 0 of 256
+     - 0 of 256
+     - 0 of 256
+     - 0
+     - rxclk
+   * - phase spacing error (ps)
+     - 0.51
+     - 0.38
+     - 1.23
+     - 1.5 (stretch)
+     - rxclk
+   * - handover window, smallest setup or hold (ps)
+     - 16.7
+     - 20.4
+     - 12.3
+     -
+     - rxclk
+   * - untrimmed slicer offset sigma, 40 seeds (mV)
+     - 7.39
+     - 8.61
+     - 6.89
+     - 15
+     - slicer
+   * - channel loss at 8 GHz (dB)
+     - 7.25
+     -
+     -
+     - 7.0 to 7.5
+     - channel
+   * - transient pulse against IFFT of S21 (%)
+     - 0.04
+     -
+     -
+     - 5
+     - channel
+   * - far-end crosstalk at 8 GHz (dB)
+     - -37.1
+     -
+     -
+     -
+     - channel
+
+
+With every wire load doubled, the read lane makes no pick at tt and ss,
+because the detector pulses widen until one run of ones vanishes from the
+snapshot, and at ff the margin drops from 20.5 to 16.0 mV and two bits are
+wrong. The write eye at tt shrinks from 87 to 80 mV. The slow-corner write
+fails at both loads, from serialiser timing.
+
+Plots
+-----
+
+The plots are made by ``make plots`` (``benches/plot_lane.py`` and
+``benches/channel_bench.py --plot``) from the typical-corner runs that
+``make lane`` leaves.
+
+.. figure:: plots/channel_loss.png
+
+   Channel insertion loss and far-end crosstalk, and the 1 UI pulse response
+   from a transient and from the inverse FFT of S21 (channel bench).
+
+.. figure:: plots/read_eye.png
+
+   Read eye at the slicer input over the 127 data bits, typical corner
+   (read lane, schematic transistors).
+
+.. figure:: plots/write_eye.png
+
+   Write eye at the DRAM pad over the 127 data bits, typical corner (write
+   lane, schematic transistors).

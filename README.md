@@ -30,7 +30,37 @@ hand-written SPICE in `spice/`. The phase pick is synthesisable SystemVerilog in
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic transistors in ngspice, from the sign-off run
+of `make check` at each corner (tt 0.70 V 25 C, ss 0.665 V 110 C, ff 0.735 V
+-10 C, passives scaled 1.0, 1.2 and 0.8). No figure comes from the model, which is
+not built yet. A lane carries one 127-bit PRBS7 period and ngspice devices are
+noiseless in transient, so no error rate is claimed.
+
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| read bit errors, of 127 | 0 | 33 | 0 | 0 | read |
+| read bit errors with doubled wire loads | no pick | no pick | 2 | 0 | read |
+| picked phase k | 1 | 1 | 2 | | read |
+| pick offset from the eye centre (UI) | 0.048 | 0.252 | 0.115 | -0.3 to 0.3 | read |
+| vertical margin at the picked phase (mV) | 54.8 | 31.6 | 20.5 | reported | read |
+| read eye width with the DFE thresholds (UI) | 0.78 | 0.74 | 0.62 | | read |
+| read energy, receiver and clock path (pJ/bit) | 0.120 | 0.101 | 0.145 | 0.6 at tt (0.45 stretch) | read |
+| preamble energy with the detector on (pJ) | 11.6 | 9.8 | 14.1 | | read |
+| read margin with doubled wire loads (mV) | no pick | no pick | 16.0 | reported | read |
+| pick offset with doubled wire loads (UI) | no pick | no pick | 0.157 | -0.3 to 0.3 (stretch) | read |
+| write bit errors, of 127 | 0 | 58 | 0 | 0 | write |
+| write bit errors with doubled wire loads | 0 | 63 | 0 | 0 | write |
+| write eye height at the DRAM pad (mV) | 87 | closed | 105 | reported | write |
+| write eye width (UI) | 0.32 | 0 | 0.66 | | write |
+| write eye height with doubled wire loads (mV) | 80 | closed | 103 | reported | write |
+| write energy with both terminations (pJ/bit) | 0.313 | 0.199 | 0.397 | 0.8 at tt | write |
+| receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | rxclk |
+| phase spacing error (ps) | 0.51 | 0.38 | 1.23 | 1.5 (stretch) | rxclk |
+| handover window, smallest setup or hold (ps) | 16.7 | 20.4 | 12.3 | | rxclk |
+| untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | slicer |
+| channel loss at 8 GHz (dB) | 7.25 | | | 7.0 to 7.5 | channel |
+| transient pulse against IFFT of S21 (%) | 0.04 | | | 5 | channel |
+| far-end crosstalk at 8 GHz (dB) | -37.1 | | | | channel |
 
 Every row of the specification that is not met yet, and every block and fault
 not built yet, stands in `signoff/pending` with its reason. CI prints that list.
