@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Transistor lane benches of wakeful-dq: read, write and rxclk.
-
-Run by the sign-off command as a command bench (python3 benches/lane.py STAGE).
-It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR and
-prints `name = number` figures. Every figure here comes from schematic
-transistors in ngspice.
-"""
 
 import os
 import pathlib
@@ -61,7 +54,7 @@ def includes(corner, levels):
     return "\n".join(lines)
 
 
-RAMP = 50e-12                   # supplies and logic levels rise from zero at the start, see run_spice
+RAMP = 50e-12                   # supplies and logic levels rise from zero, since runs start with uic
 
 
 def supply(name, node, volts):
@@ -137,7 +130,7 @@ def clk2g_edges(data, vdd, after=0.0):
 
 
 # ---------------------------------------------------------------- SLICE INSTANCE
-def slice_instance(corner, sel, rt_sel, edge_en, data_bits=None):
+def slice_instance(corner, sel, rt_sel, edge_en):
     """The slice with its supplies split so that energy can be booked per block."""
     vdd = corner.vdd
     lines = [
@@ -148,10 +141,7 @@ def slice_instance(corner, sel, rt_sel, edge_en, data_bits=None):
     lines += sel
     lines.append(rt_sel)
     lines.append(edge_en)
-    if data_bits is None:
-        lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
-    else:
-        lines += data_bits
+    lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
     lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
               code_bits("lc", VREF_CODE - H1_TAPS, vdd)]
@@ -392,14 +382,14 @@ def pick_replay(corner, snapshots):
                         str(ROOT / "rtl/phase_pick.sv"), str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+snapshots={snapshots}"], capture_output=True, text=True, check=True)
     (corner.folder / "pick_replay.log").write_text(done.stdout)
-    found = dict(waves_pairs(done.stdout))
+    found = dict(figure_pairs(done.stdout))
     try:
         return int(found["k"]), int(found["rt_sel"]), int(found["sel_cycle"]), int(found["fail"])
     except KeyError as missing:
         raise BenchError(f"the pick replay printed no {missing}")
 
 
-def waves_pairs(text):
+def figure_pairs(text):
     for line in text.splitlines():
         if "=" in line:
             key, _, value = line.partition("=")
@@ -413,15 +403,13 @@ def clock_timing(corner, k=0, stop=1.6e-9):
     """A short run of the clock path alone: phase positions and divided clocks at this corner."""
     vdd = corner.vdd
     phases = [f"v(xclock.ph{i})" for i in range(8)]
-    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
-    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
     deck = "\n".join([
         "wakeful-dq clock path timing",
         includes(corner, ["clkpath"]),
         supply("clk", "vdd_clk", vdd),
         clock_lines(corner),
         *one_hot(k, vdd),
-        "xclock " + " ".join(ports) + " clkpath",
+        clock_instance(),
         *clock_loads(),
         f".tran {STEP} {stop:.4e} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
@@ -596,8 +584,6 @@ def rxclk_bench(corner):
         when += UI
     stop = when
 
-    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
-    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
     rx_ports = ["din", "vref_hi", "vref_lo", "clk_even", "clk_odd", "ph0o", "ph4o", "rt_sel", "clk4g", "clk2g"]
     rx_ports += [f"rx{i}" for i in range(8)] + ["vdd_rx", "0"]
     vref = 0.75 * corner.vddq
@@ -614,7 +600,7 @@ def rxclk_bench(corner):
         f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
         boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
         "Cdin din 0 200f",
-        "xclock " + " ".join(ports) + " clkpath",
+        clock_instance(),
         "xrx " + " ".join(rx_ports) + " rxpath",
         *[f"Cload_rx{i} rx{i} 0 0.5f" for i in range(8)],
         f".tran {STEP} {stop:.4e} uic",
