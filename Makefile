@@ -51,9 +51,11 @@ plots:
 signoff: netlists
 	@status=0; signoff run signoff/wakeful_dq.toml || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status
 
+# wall time of each bench run, from its command file to its last output
 runtimes:
 	@echo "bench run times (s):"
-	@find build/signoff -name runtime.txt | sort | while read f; do echo "  $$(dirname $${f#build/signoff/}) $$(cat $$f)"; done
+	@find build/signoff/wakeful_dq/spec -name command.log.cmd | sort | while read f; do \
+	  d=$$(dirname $$f); echo "  $${d#build/signoff/wakeful_dq/spec/} $$(( $$(stat -c %Y $$d/command.log) - $$(stat -c %Y $$f) ))"; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

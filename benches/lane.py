@@ -4,7 +4,6 @@ import os
 import pathlib
 import subprocess
 import sys
-import time
 
 import numpy as np
 
@@ -647,7 +646,6 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in STAGES:
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
-    started = time.time()
     try:
         corner = Corner()
         figures = STAGES[argv[1]](corner)
@@ -656,7 +654,6 @@ def main(argv):
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    (corner.folder / "runtime.txt").write_text(f"{time.time() - started:.0f}\n")
     return 0
 
 
