@@ -276,11 +276,17 @@ noiseless in transient, so no error rate is claimed.
      - channel
 
 
+At ss the read lane loses 33 of 127 bits. The pick lands 0.25 UI after the
+eye centre, inside its limit, but the eye closes 10 ps later and the slicer
+decides a few picoseconds after its clock edge, so it samples at the closing
+edge. The write lane at ss loses 58 bits from serialiser timing, with the
+divided clocks later than the serialiser was checked for.
+
 With every wire load doubled, the read lane makes no pick at tt and ss,
 because the detector pulses widen until one run of ones vanishes from the
 snapshot, and at ff the margin drops from 20.5 to 16.0 mV and two bits are
-wrong. The write eye at tt shrinks from 87 to 80 mV. The slow-corner write
-fails at both loads, from serialiser timing.
+wrong. The write eye at tt shrinks from 87 to 80 mV, and the slow-corner
+write fails at both loads.
 
 Plots
 -----

@@ -70,6 +70,7 @@ not built yet, stands in `signoff/pending` with its reason. CI prints that list.
 | command | what it does |
 |---|---|
 | `make lane` | netlists the cells and runs the read and write lanes at the typical corner through `signoff sim`, printing their figures |
+| `make plots` | redraws the datasheet's eye and channel plots from the runs that `make lane` leaves |
 | `make check` | the test command: builds everything from source, runs the RTL testbench and the unit tests, then `signoff run signoff/wakeful_dq.toml` whole, and prints `signoff/pending` |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
