@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from . import waves
+
 
 def supply_energy(time, current, volts, t0, t1):
     """Joules delivered by a voltage source between t0 and t1.
@@ -10,12 +12,7 @@ def supply_energy(time, current, volts, t0, t1):
     source that supplies the circuit shows a negative current and the energy
     is minus the integral of V*I. volts is a number or a wave on the same time axis.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or current.shape != time.shape or len(time) < 2:
-        raise ValueError("time and current must be 1-D arrays of the same length, at least two")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase")
+    time, current = waves.checked(time, current)
     volts = np.asarray(volts, dtype=float)
     if volts.ndim == 0:
         volts = np.full(time.shape, float(volts))

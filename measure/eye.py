@@ -36,12 +36,7 @@ def eye_summary(delays, margins, ui):
     interpolated to zero margin where the sweep goes on past them. With no
     positive margin the width is 0 and the centre is the delay of the best margin.
     """
-    delays = np.asarray(delays, dtype=float)
-    margins = np.asarray(margins, dtype=float)
-    if delays.ndim != 1 or margins.shape != delays.shape or len(delays) < 2:
-        raise ValueError("delays and margins must be 1-D arrays of the same length, at least two")
-    if np.any(np.diff(delays) <= 0):
-        raise ValueError("delays must increase")
+    delays, margins = waves.checked(delays, margins)
     if ui <= 0:
         raise ValueError("ui must be positive")
 

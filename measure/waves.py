@@ -51,7 +51,8 @@ def read_wrdata(path):
     return {name: values[:, column].copy() for column, name in enumerate(names)}
 
 
-def _checked(time, wave):
+def checked(time, wave):
+    """The two as float arrays, after checking that time is 1-D, increasing and as long as wave."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or wave.shape != time.shape:
@@ -65,7 +66,7 @@ def _checked(time, wave):
 
 def sample(time, wave, instants):
     """Linear interpolation of wave at the given instants, which must lie within time."""
-    time, wave = _checked(time, wave)
+    time, wave = checked(time, wave)
     instants = np.asarray(instants, dtype=float)
     if np.any(~np.isfinite(instants)) or np.any(instants < time[0]) or np.any(instants > time[-1]):
         raise ValueError(f"sample instants outside the data ({time[0]:.4e} to {time[-1]:.4e} s)")
@@ -76,7 +77,7 @@ def crossings(time, wave, level, edge):
     """Interpolated times at which wave crosses level, rising, falling or both."""
     if edge not in EDGES:
         raise ValueError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
-    time, wave = _checked(time, wave)
+    time, wave = checked(time, wave)
 
     # Samples exactly at the level are skipped when looking for a change of
     # side, so a wave that touches the level and turns back gives no crossing,
