@@ -48,8 +48,12 @@ plots:
 	@mkdir -p build/channel
 	$(PYTHON) benches/channel_bench.py --plot build/channel
 
+# Every bench point starts at once: the read lanes are the long ones, and queued
+# behind the short ones they would double the wall time.
+SIGNOFF_JOBS ?= 24
+
 signoff: netlists
-	@status=0; signoff run signoff/wakeful_dq.toml || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status
+	@status=0; signoff run signoff/wakeful_dq.toml -j $(SIGNOFF_JOBS) || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status
 
 # wall time of each bench run, from its command file to its last output
 runtimes:
