@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any design work, with only the specification and
-the plan at hand, by reading and arithmetic. Each finding below gives the failing case, its severity, the fix
-taken into the plan, and the run that covers it. A run named as later work
+the plan at hand, by reading and arithmetic. Each finding below gives the
+failing case, its severity, the fix taken into the plan, and the run that
+covers it. A run named as later work
 does not exist yet, and its rows stand in ``signoff/pending``.
 
 First review
