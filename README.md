@@ -10,15 +10,16 @@ snapshot of the data transitions, the logic finds the trailing edges of the two
 runs, and the phase mux is set once. No counter steps through the phases.
 
 ```
- ck0, ck90 (8 GHz) -> clk_in_buf x2 -> phase_blend x8 -> ph0..ph7 (0.25 UI apart)
-                        |                  |                   |
-              clk_div2 x3 (clk4g clk2g clk1g)   phase_mux8 x2     cap_delay x8 -> capture_ff x8
-                                            (clk_even, clk_odd)         ^
- READ   pad -> sa_slicer x4 (vref_hi, vref_lo) -> dfe_mux x2 -> retime_ff -> deserialiser -> rx[7:0] @ 2 GHz
-        pad -> edge_amp -> edge_det (T/2 delay, XNOR) ---------------------------------------+
+ CLOCK  ck0, ck90 (8 GHz) -> clk_in_buf x2 -> phase_blend x8 -> ph0..ph7 (0.25 UI apart)
+          ph0..ph7 -> phase_mux8 x2 (sel) -> clk_even (ph k), clk_odd (ph k+4)
+          ph0..ph7 -> cap_delay x8 -> capture clocks
+          ph0 -> clk_div2 x3 -> clk4g, clk2g, clk1g
+ READ   pad -> sa_slicer x4 (vref_hi, vref_lo) -> dfe_mux x2 -> retime_ff (other half's clock)
+          -> handover to ph0 or ph4 (rt_sel) -> shift on ph4 -> load on clk2g -> rx[7:0]
+ PICK   pad -> edge_amp -> edge_det (half-UI delay, XNOR) -> capture_ff x8 -> logic -> sel
  VREF   vref_ladder -> tap_mux x3 -> vref, vref_hi, vref_lo
- WRITE  d[7:0] @ 2 GHz -> ser2 x4 -> ser2 x2 -> ser_final -> predriver -> pd_leg x6, pu_leg x6 -> dq_pad
-        (the pull-up legs are the 40 ohm ODT during reads)
+ WRITE  d[7:0] on clk2g -> ser2 x4 -> ser2 x2 -> ser_final -> predriver -> pd_leg x6, pu_leg x6 -> dq_pad
+          (the pull-up legs are the 40 ohm ODT during reads)
 ```
 
 The leaf cells are xschem schematics in `cells/`. The levels above them
@@ -62,8 +63,12 @@ noiseless in transient, so no error rate is claimed.
 | transient pulse against IFFT of S21 (%) | 0.04 | | | 5 | channel |
 | far-end crosstalk at 8 GHz (dB) | -37.1 | | | | channel |
 
-Every row of the specification that is not met yet, and every block and fault
-not built yet, stands in `signoff/pending` with its reason. CI prints that list.
+The sign-off verdict is SIGNOFF OPEN: every row that fails stands in
+`signoff/pending`, together with every block and fault of the specification
+that is not built yet, each with its reason. CI prints that list. The slow
+corner fails both lanes (late pick on reads, serialiser timing on writes) and
+the read lane makes no pick at tt and ss with doubled wire loads; the design
+notes give the causes.
 
 ## Commands
 
