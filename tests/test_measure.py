@@ -5,8 +5,9 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import stimulus  # noqa: E402
 from measure import bits, energy, eye, waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -14,13 +15,7 @@ UI = 62.5e-12
 
 
 def prbs7(count, seed=0x5A):
-    state = seed
-    out = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        out.append(bit)
-    return np.array(out)
+    return np.array(stimulus.prbs7(seed, count))
 
 
 # WAVES
