@@ -53,13 +53,23 @@ plots:
 SIGNOFF_JOBS ?= 24
 
 signoff: netlists
-	@status=0; signoff run signoff/wakeful_dq.toml -j $(SIGNOFF_JOBS) || status=$$?; $(MAKE) --no-print-directory runtimes; exit $$status
+	@status=0; signoff run signoff/wakeful_dq.toml -j $(SIGNOFF_JOBS) || status=$$?; $(MAKE) --no-print-directory runtimes || status=1; exit $$status
 
-# wall time of each bench run, from its command file to its last output
+# CPU seconds of every bench point, from the figure that each bench prints
+SIGNOFF_SPEC := build/signoff/wakeful_dq/spec
+
 runtimes:
-	@echo "bench run times (s):"
-	@find build/signoff/wakeful_dq/spec -name command.log.cmd | sort | while read f; do \
-	  d=$$(dirname $$f); echo "  $${d#build/signoff/wakeful_dq/spec/} $$(( $$(stat -c %Y $$d/command.log) - $$(stat -c %Y $$f) ))"; done
+	@mkdir -p build
+	@find $(SIGNOFF_SPEC) -name command.log.cmd 2>/dev/null | sort | sed 's|/command.log.cmd$$||' > build/runtimes.list
+	@test -s build/runtimes.list || { echo "runtimes: no bench points in $(SIGNOFF_SPEC)"; exit 1; }
+	@echo "bench CPU seconds:"
+	@awk -v spec=$(SIGNOFF_SPEC)/ ' \
+	  { point = $$0; file = point "/command.log"; seconds = ""; \
+	    while ((getline line < file) > 0) if (line ~ /^cpu_seconds = [0-9]+(\.[0-9]*)?$$/) { split(line, word, " = "); seconds = word[2] } \
+	    close(file); sub(spec, "", point); \
+	    if (seconds == "") { printf "  %-40s no cpu_seconds\n", point; missing = 1 } \
+	    else { printf "  %-40s %8.0f\n", point, seconds; total += seconds } } \
+	  END { printf "total %.1f CPU minutes\n", total / 60; exit missing }' build/runtimes.list
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -2,6 +2,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import tempfile
@@ -268,6 +269,9 @@ def main():
             return 1
     for name, number in results.items():
         print(f"{name} = {number:.4f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_seconds = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
     return 0
 
 

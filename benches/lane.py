@@ -2,6 +2,8 @@
 
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 
@@ -18,7 +20,8 @@ UI = 62.5e-12
 CLOCK = 2 * UI                  # 8 GHz bench clock
 WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
-LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "slice"]
+TMAX = "2.5p"                   # without it ngspice caps its step at STEP
+READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "legs", "slice"]
 
 # first-cut codes, set by hand at the typical corner from the channel's pulse response
 VREF_CODE = 32
@@ -49,8 +52,65 @@ class Corner:
 # ---------------------------------------------------------------- DECK PARTS
 def includes(corner, levels):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT}/spice/{level}.sp" for level in levels]
+    lines += [f".include {ROOT}/spice/{level}.sp" for level in levels if level != "legs"]
+    if "legs" in levels:
+        netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+        lines.append(merged_instances((ROOT / "spice" / "legs.sp").read_text(), netlist))
     return "\n".join(lines)
+
+
+# ngspice passes m on a subcircuit instance to the resistors and capacitors inside but not to the
+# OSDI transistors. Identical instances that share every node are therefore merged into one copy of
+# the cell with m on each of its elements, which gives the same circuit at one sixth of the devices.
+def parallel_cell(netlist, cell, count):
+    """A copy of a cell, named CELL_xCOUNT, with every device, resistor and capacitor COUNT times."""
+    lines = netlist.splitlines()
+    start = next((i for i, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell]), None)
+    if start is None:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    stop = next((i for i in range(start + 1, len(lines)) if lines[i].strip().lower().startswith(".ends")), None)
+    if stop is None:
+        raise BenchError(f"subcircuit {cell} has no .ends")
+    words = lines[start].split()
+    copy = [" ".join([words[0], f"{cell}_x{count}"] + words[2:])]
+    for line in lines[start + 1:stop]:
+        if line.startswith("+"):
+            raise BenchError(f"continuation line in {cell}, which the merge does not read")
+        kind = line[:1].upper()
+        if kind == "X":
+            raise BenchError(f"{cell} holds a subcircuit, which the merge does not read")
+        if kind in "MNRC":
+            found = re.search(r"\bm=(\S+)", line)
+            if found:
+                try:
+                    line = line[:found.start()] + f"m={float(found.group(1)) * count:g}" + line[found.end():]
+                except ValueError:
+                    raise BenchError(f"unreadable m in {cell}: {line}")
+            else:
+                line += f" m={count}"
+        copy.append(line)
+    copy.append(".ends")
+    return "\n".join(copy)
+
+
+def merged_instances(level, netlist):
+    """A level with every group of identical instances replaced by one parallel copy of the cell."""
+    out, cells = [], {}
+    groups = {}
+    for line in level.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and not any("=" in word for word in words):
+            key = tuple(words[1:])
+            if key in groups:
+                groups[key][1] += 1
+                continue
+            groups[key] = [len(out), 1]
+        out.append(line)
+    for (*nodes, cell), (index, count) in groups.items():
+        if count > 1:
+            out[index] = " ".join([out[index].split()[0], *nodes, f"{cell}_x{count}"])
+            cells[f"{cell}_x{count}"] = parallel_cell(netlist, cell, count)
+    return "\n".join(list(cells.values()) + out)
 
 
 RAMP = 50e-12                   # supplies and logic levels rise from zero, since runs start with uic
@@ -128,9 +188,111 @@ def clk2g_edges(data, vdd, after=0.0):
     return edges[edges > after]
 
 
-# ---------------------------------------------------------------- SLICE INSTANCE
+# ---------------------------------------------------------------- LOADS OF BLOCKS LEFT OUT
+# The logic takes every slice output on an x1 standard cell (the library's DFFHQNx1 D pin is 0.56 fF
+# at tt), which is about one inverter of 3 + 3 fins and its wire.
+LOGIC_FINS = {"nmos_rvt": 3, "pmos_rvt": 3}
+LOGIC_INPUTS = [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["clk2g", "clk1g"]
+
+# shared nets of each block as the lane decks name them
+BLOCK_INPUTS = {
+    "rxpath": {"in": "pad", "clk_even": "clk_even", "clk_odd": "clk_odd", "ph0": "ph0o", "ph4": "ph4o",
+               "clk4g": "clk4g", "clk2g": "clk2g"},
+    "edgepath": {"in": "pad", **{f"capclk{i}": f"capclk{i}" for i in range(8)}},
+    "txpath": {"clk2g": "clk2g", "clk4g": "clk4g", "ph0": "ph0o", "ph4": "ph4o"},
+}
+
+
+def subcircuits(text):
+    """Subcircuit name to (ports, element lines), continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found[words[1]] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def gate_fins(circuits, cell, port):
+    """Fins of every transistor gate that a port of a cell reaches, by model, through the hierarchy."""
+    if cell not in circuits:
+        raise BenchError(f"no subcircuit {cell} in the netlists")
+    ports, elements = circuits[cell]
+    if port not in ports:
+        raise BenchError(f"{cell} has no port {port}")
+    fins = {}
+    for words in elements:
+        kind = words[0][0].upper()
+        if kind in "MN":
+            if len(words) < 6:
+                raise BenchError(f"unreadable device line in {cell}: {' '.join(words)}")
+            if words[2] == port:
+                found = re.search(r"\bnfin=(\d+)", " ".join(words[6:]))
+                if not found:
+                    raise BenchError(f"device {words[0]} in {cell} has no nfin")
+                fins[words[5]] = fins.get(words[5], 0) + int(found.group(1))
+        elif kind == "X":
+            nodes = [word for word in words[1:] if "=" not in word]
+            inner, nodes = nodes[-1], nodes[:-1]
+            if port not in nodes:
+                continue
+            if inner not in circuits:
+                raise BenchError(f"no subcircuit {inner} in the netlists")
+            for inner_port, node in zip(circuits[inner][0], nodes):
+                if node == port:
+                    for model, count in gate_fins(circuits, inner, inner_port).items():
+                        fins[model] = fins.get(model, 0) + count
+    return fins
+
+
+def fin_load(name, node, fins, supply_node):
+    """The gate load of a real input: one device per model with its fins, drains on a wire load."""
+    lines = []
+    for model, count in sorted(fins.items()):
+        rail = supply_node if model.startswith("p") else "0"
+        lines.append(f"N{name}_{model} {name}_out {node} {rail} {rail} {model} l=20n nfin={count}")
+    lines.append(f"C{name}_wire {name}_out 0 '0.15f*wire_scale*cap_scale'")
+    return lines
+
+
+def stand_in_loads(corner, blocks, nets=(), pad="pad"):
+    """Loads of the blocks that a deck leaves out, on the nets it has, and of the logic."""
+    text = pathlib.Path(corner.netlist).read_text(errors="replace")
+    text += "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "edgepath", "txpath", "legs"))
+    circuits = subcircuits(text)
+    lines = [supply("load", "vdd_load", corner.vdd)]
+    for block in blocks:
+        for port, node in BLOCK_INPUTS[block].items():
+            node = pad if node == "pad" else node
+            fins = gate_fins(circuits, block, port)
+            if fins:
+                lines += fin_load(f"{block}_{node}", node, fins, "vdd_load")
+    for node in nets:
+        lines += fin_load(f"logic_{node}", node, LOGIC_FINS, "vdd_load")
+    return lines
+
+
+# ---------------------------------------------------------------- READ SLICE
+# Read-lane hold of the predriver outputs: its final NMOS (115 and 95 fins) in triode at tt.
+PULLUP_GATE_OHMS = 53
+PULLDOWN_GATE_OHMS = 64
+
+
 def slice_instance(corner, sel, rt_sel, edge_en):
-    """The slice with its supplies split so that energy can be booked per block."""
+    """Clocks, receiver, edge path, reference, legs and pad, with supplies split for the energy."""
     vdd = corner.vdd
     lines = [
         supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd), supply("edge", "vdd_edge", vdd),
@@ -140,25 +302,29 @@ def slice_instance(corner, sel, rt_sel, edge_en):
     lines += sel
     lines.append(rt_sel)
     lines.append(edge_en)
-    lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
     lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
               code_bits("lc", VREF_CODE - H1_TAPS, vdd)]
     ports = (["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["rt_sel", "edge_en"]
-             + [f"d{i}" for i in range(8)] + [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)]
              + [f"rc{i}" for i in range(6)] + [f"hc{i}" for i in range(6)] + [f"lc{i}" for i in range(6)]
              + [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
-             + ["clk2g", "clk1g", "pad", "vddq", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "vdd_tx", "0"])
-    lines.append("xslice " + " ".join(ports) + " slice")
+             + ["clk4g", "clk2g", "clk1g", "ph0o", "ph4o", "pad", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "0"])
+    lines.append("xslice " + " ".join(ports) + " slice_core")
+
+    # The pull-up legs are the ODT and the pull-down legs are off, so their gate lines sit still
+    # and the predriver is replaced by its holding resistance.
+    legs = (["pad", "pd", "pu_n"] + [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)]
+            + ["vddq", "vdd_tx", "0"])
+    lines.append("xlegs " + " ".join(legs) + " legs")
+    lines.append(static("pu_n", "pu_n", 0, vdd, PULLUP_GATE_OHMS))
+    lines.append(static("pd", "pd", 0, vdd, PULLDOWN_GATE_OHMS))
+    lines += stand_in_loads(corner, ["txpath"], LOGIC_INPUTS)
 
     # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
     # after power-up, which the lane does not simulate: they start from their settled level.
     settled = {name: tap_volts(code, corner.vddq) for name, code in
                (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS))}
     lines.append(".ic " + " ".join(f"v(xslice.{name})={volts:.4f}" for name, volts in settled.items()))
-    for node in ["rx0", "rx1", "rx2", "rx3", "rx4", "rx5", "rx6", "rx7", "clk2g", "clk1g",
-                 "cap0", "cap1", "cap2", "cap3", "cap4", "cap5", "cap6", "cap7"]:
-        lines.append(f"Cload_{node} {node} 0 0.5f")
     return "\n".join(lines)
 
 
@@ -178,11 +344,13 @@ def one_hot(k, vdd, changes=None):
 
 
 # ---------------------------------------------------------------- READ
-ARRIVAL = 1.0e-9                # burst arrival after the bench starts
+# The burst arrives one clk2g period after the start, so that the clocks are running when the
+# preamble reaches the pad and the data keep the first lane's phase to the clocks and words.
+ARRIVAL = 0.5e-9
 PREAMBLE = 96
 DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
-FLUSH = 36
+FLUSH = 28                      # channel, deserialiser latency and the word that reads the last bit
 SNAPSHOT_START = RESET_RELEASE + WORD
 
 
@@ -254,7 +422,7 @@ def read_bench(corner):
     vectors += ["i(vclk)", "i(vrx)", "i(vedge)", "i(vref)"]
     parts = [
         "wakeful-dq read lane",
-        includes(corner, LEVELS),
+        includes(corner, READ_LEVELS),
         f".include {ROOT}/benches/channel/channel.sp",
         slice_instance(corner, one_hot(0, vdd), static("rt", "rt_sel", 0, vdd), static("een", "edge_en", 1, vdd)),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
@@ -269,7 +437,7 @@ def read_bench(corner):
     # PICK: stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
     now = ARRIVAL + 40 * UI
     spice.command(f"stop when time = {now:.5e}")
-    spice.command(f"tran {STEP} {stop:.5e} uic")
+    spice.command(f"tran {STEP} {stop:.5e} 0 {TMAX} uic")
     while True:
         spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
         caught = waves.read_wrdata(corner.folder / "pick.dat")
@@ -409,8 +577,8 @@ def clock_timing(corner, k=0, stop=1.6e-9):
         clock_lines(corner),
         *one_hot(k, vdd),
         clock_instance(),
-        *clock_loads(),
-        f".tran {STEP} {stop:.4e} uic",
+        *stand_in_loads(corner, ["rxpath", "edgepath", "txpath"], ["clk2g", "clk1g"]),
+        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
         ".end",
     ])
@@ -437,16 +605,6 @@ def clock_instance():
     ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
     ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
     return "xclock " + " ".join(ports) + " clkpath"
-
-
-def clock_loads():
-    """Stand-ins for the loads of the blocks left out of a clock-only run."""
-    lines = []
-    for node in ["clk_even", "clk_odd"]:
-        lines.append(f"Cload_{node} {node} 0 6f")
-    for node in ["ph0o", "ph4o", "clk4g", "clk2g", "clk1g"] + [f"capclk{i}" for i in range(8)]:
-        lines.append(f"Cload_{node} {node} 0 2f")
-    return lines
 
 
 # ---------------------------------------------------------------- WRITE
@@ -476,11 +634,9 @@ def write_bench(corner):
     tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
     tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
 
-    # The receiver and edge path are left out of the write lane: they are not on the write data path,
-    # and their input load (about 15 fF on the 200 fF pad) is small against the pad.
     parts = [
         "wakeful-dq write lane",
-        includes(corner, ["clkpath", "txpath"]),
+        includes(corner, ["clkpath", "txpath", "legs"]),
         f".include {ROOT}/benches/channel/channel.sp",
         supply("clk", "vdd_clk", vdd), supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq),
         clock_lines(corner),
@@ -489,9 +645,7 @@ def write_bench(corner):
         *lines,
         code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
         "xtx " + " ".join(tx_ports) + " txpath",
-        "Cload_clk_even clk_even 0 6f", "Cload_clk_odd clk_odd 0 6f",
-        *[f"Cload_capclk{i} capclk{i} 0 2f" for i in range(8)],
-        "Cload_clk1g clk1g 0 2f",
+        *stand_in_loads(corner, ["rxpath", "edgepath"], ["clk2g", "clk1g"]),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
         stimulus.dram_write_end("dramq", "dram_pad", corner.vddq),
     ]
@@ -499,7 +653,7 @@ def write_bench(corner):
         parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_near", f"agg_{side}_far",
                                         stimulus.prbs7(seed, len(stream)), first_edge + WRITE_START * WORD, UI, corner.vddq,
                                         drive_pad=200e-15, end_pad=250e-15))
-    parts += [f".tran {STEP} {stop:.4e} uic", save(corner, "write", vectors), ".end"]
+    parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "write", vectors), ".end"]
     run_spice(corner, "write", "\n".join(parts))
     return write_figures(corner, waves.read_wrdata(corner.folder / "write.dat"), first_edge + WRITE_START * WORD, data)
 
@@ -601,8 +755,8 @@ def rxclk_bench(corner):
         "Cdin din 0 200f",
         clock_instance(),
         "xrx " + " ".join(rx_ports) + " rxpath",
-        *[f"Cload_rx{i} rx{i} 0 0.5f" for i in range(8)],
-        f".tran {STEP} {stop:.4e} uic",
+        *stand_in_loads(corner, ["edgepath", "txpath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"], pad="din"),
+        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)"]
              + [f"v(rx{i})" for i in range(8)]),
         ".end",
@@ -639,6 +793,13 @@ def rxclk_bench(corner):
 
 
 # ---------------------------------------------------------------- MAIN
+def cpu_seconds():
+    """User and system time of this process and of every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
@@ -654,6 +815,7 @@ def main(argv):
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
 

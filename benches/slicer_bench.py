@@ -12,7 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
-from lane import BenchError, Corner, run_spice, save  # noqa: E402
+from lane import BenchError, Corner, cpu_seconds, run_spice, save  # noqa: E402
 from measure import offset  # noqa: E402
 
 SEEDS = range(1, 41)
@@ -157,6 +157,7 @@ def main():
           f"{SEEDS[0]} to {SEEDS[-1]}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     (corner.folder / "runtime.txt").write_text(f"{time.time() - started:.0f} s wall, {cpu.ru_utime + cpu.ru_stime:.0f} s cpu\n")
     return 0

@@ -19,24 +19,8 @@ xfinal even odd ph0 ph4 serial vdd vss ser_final
 * PREDRIVER
 xpre serial pu_n pd vdd vss predriver
 
-* PULL-DOWN LEGS
-xpd1 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-xpd2 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-xpd3 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-xpd4 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-xpd5 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-xpd6 pad pd pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg
-
-* PULL-UP LEGS
-xpu1 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-xpu2 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-xpu3 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-xpu4 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-xpu5 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-xpu6 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg
-
-* PAD
-xpad pad vss dq_pad
+* LEGS AND PAD
+xlegs pad pd pu_n pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss legs
 
 * WIRE LOADS
 cw1 q04 vss '0.15f*wire_scale*cap_scale'

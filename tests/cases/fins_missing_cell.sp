@@ -1,0 +1,3 @@
+.subckt top in out vdd vss
+x1 in out vdd vss buffer
+.ends

@@ -1,0 +1,84 @@
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lane  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def circuits(name):
+    return lane.subcircuits((CASES / name).read_text())
+
+
+# GATE FINS
+def test_fins_through_the_hierarchy():
+    found = circuits("fins_netlist.sp")
+    assert lane.gate_fins(found, "top", "in") == {"pmos_rvt": 6, "nmos_rvt": 4}
+    assert lane.gate_fins(found, "top", "clk") == {"nmos_lvt": 4, "pmos_rvt": 1, "nmos_rvt": 12}
+
+
+def test_drain_and_source_are_not_gate_load():
+    found = circuits("fins_netlist.sp")
+    assert lane.gate_fins(found, "latch", "d") == {}
+    assert lane.gate_fins(found, "top", "out") == {}
+
+
+def test_continuation_line_is_read():
+    assert lane.gate_fins(circuits("fins_netlist.sp"), "latch", "clk")["nmos_rvt"] == 5
+
+
+@pytest.mark.parametrize("name, cell, port", [
+    ("fins_no_nfin.sp", "top", "in"),
+    ("fins_missing_cell.sp", "top", "in"),
+    ("fins_netlist.sp", "top", "nowhere"),
+    ("fins_netlist.sp", "absent", "in"),
+])
+def test_unreadable_netlist_fails(name, cell, port):
+    with pytest.raises(lane.BenchError):
+        lane.gate_fins(circuits(name), cell, port)
+
+
+# STAND-IN DEVICES
+def test_fin_load_puts_each_model_on_its_rail():
+    lines = lane.fin_load("rx_clk", "clk_even", {"nmos_lvt": 10, "pmos_rvt": 4}, "vdd_load")
+    assert "Nrx_clk_nmos_lvt rx_clk_out clk_even 0 0 nmos_lvt l=20n nfin=10" in lines
+    assert "Nrx_clk_pmos_rvt rx_clk_out clk_even vdd_load vdd_load pmos_rvt l=20n nfin=4" in lines
+    assert any(line.startswith("Crx_clk_wire rx_clk_out 0 ") and "wire_scale*cap_scale" in line for line in lines)
+
+
+# CPU TIME
+def test_cpu_seconds_counts_children():
+    before = lane.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(6_000_000))"], check=True)
+    assert lane.cpu_seconds() - before > 0.1
+
+
+# PARALLEL LEGS
+def test_parallel_cell_multiplies_every_element():
+    copy = lane.parallel_cell((CASES / "parallel_cells.sp").read_text(), "leg", 6).splitlines()
+    assert copy[0] == ".subckt leg_x6 pad gate vss"
+    assert "R1 pad mid '100*res_scale' m=6" in copy
+    assert "N1 mid gate vss vss nmos_rvt l=20n nfin=4 m=12" in copy
+    assert "C1 mid vss '0.15f*wire_scale*cap_scale' m=6" in copy
+    assert copy[-1] == ".ends"
+
+
+def test_only_identical_instances_merge():
+    netlist = (CASES / "parallel_cells.sp").read_text()
+    merged = lane.merged_instances((CASES / "parallel_level.sp").read_text(), netlist).splitlines()
+    assert "x1 pad g1 vss leg_x3" in merged
+    assert "x4 pad g2 vss leg" in merged
+    assert not any(line.startswith(("x2 ", "x3 ")) for line in merged)
+    assert merged.count(".subckt leg_x3 pad gate vss") == 1
+
+
+@pytest.mark.parametrize("cell", ["absent", "nested"])
+def test_parallel_cell_refuses_what_it_cannot_copy(cell):
+    with pytest.raises(lane.BenchError):
+        lane.parallel_cell((CASES / "parallel_cells.sp").read_text(), cell, 2)
