@@ -21,7 +21,7 @@ CLOCK = 2 * UI                  # 8 GHz bench clock
 WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
 TMAX = "2.5p"                   # without it ngspice caps its step at STEP
-READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "legs", "slice"]
+READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "legs", "slice"]
 
 # first-cut codes, set by hand at the typical corner from the channel's pulse response
 VREF_CODE = 32
@@ -190,7 +190,7 @@ def clk2g_edges(data, vdd, after=0.0):
 
 # ---------------------------------------------------------------- LOADS OF BLOCKS LEFT OUT
 # The logic takes every slice output on an x1 standard cell (the library's DFFHQNx1 D pin is 0.56 fF
-# at tt), which is about one inverter of 3 + 3 fins and its wire.
+# at tt), which is about 3 + 3 gate fins.
 LOGIC_FINS = {"nmos_rvt": 3, "pmos_rvt": 3}
 LOGIC_INPUTS = [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["clk2g", "clk1g"]
 
@@ -258,17 +258,21 @@ def gate_fins(circuits, cell, port):
     return fins
 
 
+# Each stand-in is a MOS capacitor, one device per model with the counted fins and its source,
+# drain and body on its own rail. Most counted clock fins sit in clocked stacks, pass gates and
+# tail devices whose drains do not swing against the gate, so an inverter of the same fins, with
+# its Miller charge, loads a net more than the real inputs do. On clk4g, which only the serialiser
+# loads, the real cells put the edge 25.9 ps after ph0o, MOS capacitors 28.3 ps and an inverter 28.9 ps.
 def fin_load(name, node, fins, supply_node):
-    """The gate load of a real input: one device per model with its fins, drains on a wire load."""
+    """The gate load of a real input: one MOS capacitor per model with its fins."""
     lines = []
     for model, count in sorted(fins.items()):
         rail = supply_node if model.startswith("p") else "0"
-        lines.append(f"N{name}_{model} {name}_out {node} {rail} {rail} {model} l=20n nfin={count}")
-    lines.append(f"C{name}_wire {name}_out 0 '0.15f*wire_scale*cap_scale'")
+        lines.append(f"N{name}_{model} {rail} {node} {rail} {rail} {model} l=20n nfin={count}")
     return lines
 
 
-def stand_in_loads(corner, blocks, nets=(), pad="pad"):
+def stand_in_loads(corner, blocks, nets=()):
     """Loads of the blocks that a deck leaves out, on the nets it has, and of the logic."""
     text = pathlib.Path(corner.netlist).read_text(errors="replace")
     text += "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "edgepath", "txpath", "legs"))
@@ -276,7 +280,6 @@ def stand_in_loads(corner, blocks, nets=(), pad="pad"):
     lines = [supply("load", "vdd_load", corner.vdd)]
     for block in blocks:
         for port, node in BLOCK_INPUTS[block].items():
-            node = pad if node == "pad" else node
             fins = gate_fins(circuits, block, port)
             if fins:
                 lines += fin_load(f"{block}_{node}", node, fins, "vdd_load")
@@ -286,13 +289,8 @@ def stand_in_loads(corner, blocks, nets=(), pad="pad"):
 
 
 # ---------------------------------------------------------------- READ SLICE
-# Read-lane hold of the predriver outputs: its final NMOS (115 and 95 fins) in triode at tt.
-PULLUP_GATE_OHMS = 53
-PULLDOWN_GATE_OHMS = 64
-
-
 def slice_instance(corner, sel, rt_sel, edge_en):
-    """Clocks, receiver, edge path, reference, legs and pad, with supplies split for the energy."""
+    """The slice with its supplies split so that energy can be booked per block."""
     vdd = corner.vdd
     lines = [
         supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd), supply("edge", "vdd_edge", vdd),
@@ -311,14 +309,14 @@ def slice_instance(corner, sel, rt_sel, edge_en):
              + ["clk4g", "clk2g", "clk1g", "ph0o", "ph4o", "pad", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "0"])
     lines.append("xslice " + " ".join(ports) + " slice_core")
 
-    # The pull-up legs are the ODT and the pull-down legs are off, so their gate lines sit still
-    # and the predriver is replaced by its holding resistance.
-    legs = (["pad", "pd", "pu_n"] + [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)]
-            + ["vddq", "vdd_tx", "0"])
-    lines.append("xlegs " + " ".join(legs) + " legs")
-    lines.append(static("pu_n", "pu_n", 0, vdd, PULLUP_GATE_OHMS))
-    lines.append(static("pd", "pd", 0, vdd, PULLDOWN_GATE_OHMS))
-    lines += stand_in_loads(corner, ["txpath"], LOGIC_INPUTS)
+    # The serialiser stays in the read lane. Counted as fins, its clock inputs load clk4g and clk2g
+    # more than the real cells do and move clk2g 4 to 9 ps later, onto the race between the word
+    # load and the ph4 shift in the receiver, which then drops bits.
+    lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
+    tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
+    tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
+    lines.append("xtx " + " ".join(tx_ports) + " txpath")
+    lines += stand_in_loads(corner, [], LOGIC_INPUTS)
 
     # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
     # after power-up, which the lane does not simulate: they start from their settled level.
@@ -755,7 +753,7 @@ def rxclk_bench(corner):
         "Cdin din 0 200f",
         clock_instance(),
         "xrx " + " ".join(rx_ports) + " rxpath",
-        *stand_in_loads(corner, ["edgepath", "txpath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"], pad="din"),
+        *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)"]
              + [f"v(rx{i})" for i in range(8)]),

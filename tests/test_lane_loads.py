@@ -47,9 +47,8 @@ def test_unreadable_netlist_fails(name, cell, port):
 # STAND-IN DEVICES
 def test_fin_load_puts_each_model_on_its_rail():
     lines = lane.fin_load("rx_clk", "clk_even", {"nmos_lvt": 10, "pmos_rvt": 4}, "vdd_load")
-    assert "Nrx_clk_nmos_lvt rx_clk_out clk_even 0 0 nmos_lvt l=20n nfin=10" in lines
-    assert "Nrx_clk_pmos_rvt rx_clk_out clk_even vdd_load vdd_load pmos_rvt l=20n nfin=4" in lines
-    assert any(line.startswith("Crx_clk_wire rx_clk_out 0 ") and "wire_scale*cap_scale" in line for line in lines)
+    assert sorted(lines) == ["Nrx_clk_nmos_lvt 0 clk_even 0 0 nmos_lvt l=20n nfin=10",
+                             "Nrx_clk_pmos_rvt vdd_load clk_even vdd_load vdd_load pmos_rvt l=20n nfin=4"]
 
 
 # CPU TIME
