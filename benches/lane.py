@@ -564,7 +564,7 @@ def figure_pairs(text):
 
 
 # ---------------------------------------------------------------- CLOCK CHARACTERISATION
-def clock_timing(corner, k=0, stop=1.6e-9):
+def clock_timing(corner, loads, k=0, stop=1.6e-9):
     """A short run of the clock path alone: phase positions and divided clocks at this corner."""
     vdd = corner.vdd
     phases = [f"v(xclock.ph{i})" for i in range(8)]
@@ -575,7 +575,7 @@ def clock_timing(corner, k=0, stop=1.6e-9):
         clock_lines(corner),
         *one_hot(k, vdd),
         clock_instance(),
-        *stand_in_loads(corner, ["rxpath", "edgepath", "txpath"], ["clk2g", "clk1g"]),
+        *stand_in_loads(corner, loads, ["clk2g", "clk1g"]),
         f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
         ".end",
@@ -613,7 +613,7 @@ LAUNCH = 40e-12                 # logic clock-to-output after clk2g
 
 def write_bench(corner):
     vdd = corner.vdd
-    clocks = clock_timing(corner)
+    clocks = clock_timing(corner, ["rxpath", "edgepath", "txpath"])
     edges = clocks["clk2g"]
     if len(edges) < 1:
         raise BenchError("clk2g never rose in the clock run")
@@ -710,7 +710,8 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
-    clocks = clock_timing(corner)
+    # the bench's netlist holds the receive cells only, so the clock run carries the receiver's loads
+    clocks = clock_timing(corner, ["rxpath"])
     figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
 
     # SEGMENTS: one per k, the data phase moving with the sampling clock
