@@ -1,0 +1,147 @@
+# Lane CPU
+
+ngspice spends the same time on every device at every time point, so a lane's
+CPU grows with its device count times its time points. We cut both where the
+data path and the figures allow it, and compared every cut at tt with the
+first lane, which ran with the step capped at 1 ps. All figures below come
+from schematic transistors in ngspice at tt, wire_scale 1, unless a row says
+otherwise. CPU seconds are those the bench prints (`cpu_seconds`, its own time
+and its children's) on a shared host, so they move by about 10% between runs.
+
+## Cuts that were kept
+
+**Step cap.** Every transient now runs as `tran 1p STOP 0 2.5p`. The print
+step stays at 1 ps, but ngspice keeps every accepted point, so the
+measurements interpolate on the real time points either way. On the cut read
+deck (read at tt, direction split, described below) TMAX 2.5 ps and 2 ps gave
+the same seven failing bits, offsets of 0.044 and 0.045 UI, margins of 53.3
+and 53.8 mV and 0.1207 and 0.1206 pJ/bit, for 1251 and 1379 CPU s. The
+typical step was 1.3 and 1.6 ps, because the local error control cuts it
+below the cap around every clock edge. We kept 2.5 ps.
+
+**Legs merged.** The six pull-down legs share every pin, and so do the six
+pull-up legs. They now sit in their own level (`legs`), which the transmit
+path instantiates. ngspice does not honour m on a subcircuit instance with
+these OSDI transistors: it multiplies the resistors and capacitors inside but
+leaves the transistors at one, so the level as two instances of m = 6 is
+wrong. The lane benches therefore merge identical instances into one copy of
+the cell with m on each element, which ngspice honours. DC levels of the
+legs at code 24:
+
+| case | six instances | one instance, m = 6 | merged copy |
+|---|---|---|---|
+| pull-up on, 40 ohm to ground (V) | 0.3499 | 0.1296 | 0.3499 |
+| pull-down on, 40 ohm to VDDQ (V) | 0.3506 | 0.5845 | 0.3506 |
+| pull-up as ODT, line at 0.35 V behind 40 ohm (V) | 0.5269 | 0.4390 | 0.5269 |
+
+The merged copy agrees to seven digits and takes 40 transistors for the 240
+of the twelve legs.
+
+**Shorter read.** The burst now arrives at 0.5 ns, one clk2g period after the
+start, instead of 1 ns, so the data keep their phase to the clocks and to the
+word boundaries. The flush after the last data bit is 28 UI instead of 36.
+The last data bit needs about 5 UI through the channel and about 16 UI
+through the slicers, the handover and the shift register, and the bench reads
+it one clk2g period after its word loads. At tt it was read 4.3 UI before the
+end of the run. The slower corners need that margin, so the read lane is 259
+UI long in all, not the 235 UI that the plan estimated from the preamble and
+data alone.
+
+**Real loads for the benches' stand-ins.** The capacitors that stood in for
+the logic and for blocks left out of a deck are now the gate fins of the real
+inputs, counted through the hierarchy from the netlists at run time, as MOS
+capacitors (source, drain and body on the rail). The logic's inputs are taken
+as an x1 standard cell of 3 + 3 fins (the library's DFFHQNx1 D pin is
+0.56 fF at tt).
+
+| net | fins of the real inputs |
+|---|---|
+| pad | receiver 256 (nmos_lvt), edge path 8 (nmos_slvt) |
+| clk_even, clk_odd | receiver 101 n and 45 p each |
+| ph0o | receiver 10 + 10, serialiser 5 n and 6 p |
+| ph4o | receiver 50 + 50, serialiser 5 n and 6 p |
+| clk2g | receiver 40 + 40, serialiser 24 + 24, logic 3 + 3 |
+| clk4g | serialiser 12 + 12 |
+| capclk0 to capclk7 | edge path 2 n and 4 p each |
+| rx0 to rx7, cap0 to cap7, clk1g | logic 3 + 3 each |
+
+A MOS capacitor was chosen over an inverter of the same fins because most of
+these fins sit in clocked stacks, pass gates and tail devices whose drains do
+not swing against the gate. An inverter adds Miller charge that they do not
+present. In a clock-path run with the receiver (clock path at tt, 2.2 ns)
+clk4g, which only the serialiser loads, rose 25.9 ps after ph0o with the real
+serialiser, 28.3 ps with MOS capacitors and 28.9 ps with inverters.
+
+**Write lane on its own direction.** The write lane runs the clock path and
+the transmit path. The receiver and the edge path load the clock nets and the
+pad through MOS capacitors of their input fins, in place of the 6 fF and 2 fF
+capacitors of the first lane. The deck has 904 transistors.
+
+## Cuts that were not kept
+
+**Read lane without the serialiser.** The read lane without the serialiser
+and predriver (1783 transistors, gate lines held by their predriver's
+resistance) dropped 7 bits of 127 at TMAX 2.5 ps and at 2 ps, and 4 bits with
+the first lane's lead-in and flush. The pad was good (offset 0.044 UI, margin
+53.3 mV). Every lost one was read as the next bit of its own stream. The
+stand-ins for the serialiser's clock inputs, then inverters, put clk2g 91 ps
+after ph0o and 20 ps after ph4o, so the word flops sampled the ph4 shift
+register 0.3 ps before it changed. With the real serialiser clk2g rises 82 ps
+after ph0o. MOS capacitors still put it at 86 ps, which leaves too little
+margin to trust the stand-in. The read lane therefore keeps the serialiser
+and the predriver, with the data inputs held high, and has 2079 transistors.
+The race itself belongs to the rippling dividers and goes away with the
+retimed dividers of the plan.
+
+**rxclk with 16 bits at each k.** This would give 128 bits, and the
+specification's all_phases_bits row asks for at least 256, so rxclk keeps 32
+bits at each k.
+
+**rxclk with loads for the edge path and serialiser.** rxclk keeps its clock
+nets as the first lane had them, because counted stand-ins for the serialiser
+would move clk2g onto the same race. Only the logic's loads on rx0 to rx7,
+clk2g and clk1g were added. Its netlist holds the receive cells only, so its
+clock-only run, which places the data, carries the receiver's loads and no
+others.
+
+## Final runs
+
+| figure | first lane | read at tt | read at ss |
+|---|---|---|---|
+| transistors | 2243 | 2079 | 2079 |
+| CPU (s) | 1700 to 2243 | 1521 | 1419 |
+| bit errors, of 127 | 0 (ss 33) | 0 | 43 |
+| picked k | 1 (ss 1) | 1 | 1 |
+| pick offset (UI) | 0.048 (ss 0.252) | 0.044 | 0.246 |
+| vertical margin (mV) | 54.8 (ss 31.6) | 53.3 | 30.8 |
+| eye width (UI) | 0.78 (ss 0.74) | 0.78 | 0.74 |
+| energy (pJ/bit) | 0.120 (ss 0.101) | 0.120 | 0.100 |
+| preamble energy (pJ) | 11.6 (ss 9.8) | 11.65 | 9.76 |
+
+The read at tt holds every figure of the first lane and costs 1521 CPU s
+against 2215 s for the first lane at 1 ps on the same host. The slow corner
+still fails as before, with the same k, offset and margin, and lost 43 bits
+where the first lane lost 33. Its pick sits 0.25 UI off the eye centre, so the
+count moves with small shifts of the sampling clock.
+
+| figure | first lane | write at tt |
+|---|---|---|
+| transistors | 1072 | 904 |
+| CPU (s) | about 750 | 480 |
+| bit errors, of 127 | 0 | 0 |
+| eye height (mV) | 87 | 73 |
+| eye width (UI) | 0.32 | 0.29 |
+| energy (pJ/bit) | 0.313 | 0.319 |
+
+The write eye lost 14 mV and 0.03 UI. The write lane now carries the
+receiver's and edge path's input fins on the pad and on the clock nets, where
+the first lane had no pad load and 6 fF or 2 fF on the clocks. We did not run
+the write lane with the loads alone to separate them from the step cap.
+
+| figure | first lane | rxclk at tt |
+|---|---|---|
+| transistors | 1055 | 1075 |
+| CPU (s) | about 1300 | |
+| bit errors | 0 of 256 | |
+| phase spacing error (ps) | 0.51 | |
+| handover window (ps) | 16.7 | |
