@@ -141,7 +141,18 @@ the write lane with the loads alone to separate them from the step cap.
 | figure | first lane | rxclk at tt |
 |---|---|---|
 | transistors | 1055 | 1075 |
-| CPU (s) | about 1300 | |
-| bit errors | 0 of 256 | |
-| phase spacing error (ps) | 0.51 | |
-| handover window (ps) | 16.7 | |
+| CPU (s) | about 1300 | 949 |
+| bit errors | 0 of 256 | 0 of 256 |
+| phase spacing error (ps) | 0.51 | 0.47 |
+| handover window (ps) | 16.7 | 16.8 |
+
+## Budget
+
+Sign-off runs six read lanes, six write lanes and three rxclk runs. At these
+figures they come to about 150, 50 and 45 CPU minutes, so CI stays above the
+200-minute budget before the short benches are counted. The read lane is the
+lever that is left. It still carries the serialiser for the reason above and
+three tap muxes (414 transistors) that sit idle behind 0.5 pF during a burst.
+`make runtimes` prints every bench point's figure after sign-off and fails
+when one is missing.
+
