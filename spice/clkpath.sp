@@ -32,24 +32,50 @@ xcap6 ph6 capclk6 vdd vss cap_delay
 xcap7 ph7 capclk7 vdd vss cap_delay
 
 * RETIME AND SERIALISER CLOCKS
-* Only the true outputs are used. The dividers run from ph0o so that ph0 carries the same load as ph4.
-xbuf_ph0 ph0 ph0o ph0o_unused vdd vss clk_in_buf
-xbuf_ph4 ph4 ph4o ph4o_unused vdd vss clk_in_buf
-
-* LOAD MATCHING
-* The other six phases carry the same buffer as ph0 and ph4. Without it ph0 and ph4 land 1.3 ps late,
-* and the faster edges of the lighter phases also shorten their mux and cap_delay paths.
+* Every phase carries one clk_in_buf, so that all eight see the same load. Without
+* it ph0 and ph4 land 1.3 ps late, and the faster edges of lighter phases also
+* shorten their mux and cap_delay paths.
+xbuf_ph0 ph0 ph0t ph0c vdd vss clk_in_buf
+xbuf_ph2 ph2 ph2t ph2c vdd vss clk_in_buf
+xbuf_ph4 ph4 ph4t ph4c vdd vss clk_in_buf
+xbuf_ph6 ph6 ph6t ph6c vdd vss clk_in_buf
 xmatch1 ph1 match1 match1_b vdd vss clk_in_buf
-xmatch2 ph2 match2 match2_b vdd vss clk_in_buf
 xmatch3 ph3 match3 match3_b vdd vss clk_in_buf
 xmatch5 ph5 match5 match5_b vdd vss clk_in_buf
-xmatch6 ph6 match6 match6_b vdd vss clk_in_buf
 xmatch7 ph7 match7 match7_b vdd vss clk_in_buf
 
-* DIVIDERS
-xdiv4 ph0o rst_n clk4g clk4g_b vdd vss clk_div2
-xdiv2 clk4g rst_n clk2g clk2g_b vdd vss clk_div2
-xdiv1 clk2g rst_n clk1g clk1g_b vdd vss clk_div2
+* The blended phases are high for about 56 percent of a period, so a pair taken from
+* ph0 and its complement would pass that to ser_final as duty-cycle distortion.
+* clk_pair sets its outputs on the rising edges of ph0 and ph4 only, and the two
+* drivers carry equal loads (about 81 fins each in the slice).
+xpair ph0t ph0c ph2t ph2c ph4t ph4c ph6t ph6c pair pair_b vdd vss clk_pair
+xdrv_ph0 pair ph0o vdd vss clk_drv
+xdrv_ph4 pair_b ph4o vdd vss clk_drv
+
+* DIVIDERS AND RETIMING ON PH0
+* Each divider after the first is clocked by a clock that is already retimed, so no
+* path from a ph0o edge to the next one holds more than one flop, a driver and one
+* divider. The clk4g divider hangs on the driven clk4g, so that the three retime
+* flops see the same load.
+* clk2g passes two retime flops because its divider toggles one ph0 period after
+* clk4g rises, and the second flop puts its edges back on clk4g rising edges.
+* clk1g's divider runs from the first of those two flops for the same reason.
+xdiv4 ph0o rst_n div4 div4_b vdd vss clk_div2
+xretime4 div4 ph0o clk4g_ret vdd vss retime_ff
+xdiv2 clk4g rst_n div2 div2_b vdd vss clk_div2
+xretime2a div2 ph0o clk2g_early vdd vss retime_ff
+xretime2 clk2g_early ph0o clk2g_ret vdd vss retime_ff
+xdiv1 clk2g_early rst_n div1 div1_b vdd vss clk_div2
+xretime1 div1 ph0o clk1g_ret vdd vss retime_ff
+
+* ph0o carries the first divider's clock pin and four retime flops, ph4o two more
+* receive flops than ph0o in the slice, so a held divider on ph4o evens the two out.
+xdiv_dummy ph4o vss dummy dummy_b vdd vss clk_div2
+
+* DIVIDED CLOCK DRIVERS
+xdrv_4g clk4g_ret clk4g vdd vss clk_drv
+xdrv_2g clk2g_ret clk2g vdd vss clk_drv
+xdrv_1g clk1g_ret clk1g vdd vss clk_drv
 
 * WIRE LOADS
 cw_p0 p0 vss '0.15f*wire_scale*cap_scale'
@@ -64,11 +90,28 @@ cw_ph4 ph4 vss '0.15f*wire_scale*cap_scale'
 cw_ph5 ph5 vss '0.15f*wire_scale*cap_scale'
 cw_ph6 ph6 vss '0.15f*wire_scale*cap_scale'
 cw_ph7 ph7 vss '0.15f*wire_scale*cap_scale'
-cw_ph0o_unused ph0o_unused vss '0.15f*wire_scale*cap_scale'
-cw_ph4o_unused ph4o_unused vss '0.15f*wire_scale*cap_scale'
-cw_clk4g_b clk4g_b vss '0.15f*wire_scale*cap_scale'
-cw_clk2g_b clk2g_b vss '0.15f*wire_scale*cap_scale'
-cw_clk1g_b clk1g_b vss '0.15f*wire_scale*cap_scale'
+cw_ph0t ph0t vss '0.15f*wire_scale*cap_scale'
+cw_ph0c ph0c vss '0.15f*wire_scale*cap_scale'
+cw_ph2t ph2t vss '0.15f*wire_scale*cap_scale'
+cw_ph2c ph2c vss '0.15f*wire_scale*cap_scale'
+cw_ph4t ph4t vss '0.15f*wire_scale*cap_scale'
+cw_ph4c ph4c vss '0.15f*wire_scale*cap_scale'
+cw_ph6t ph6t vss '0.15f*wire_scale*cap_scale'
+cw_ph6c ph6c vss '0.15f*wire_scale*cap_scale'
+cw_pair pair vss '0.15f*wire_scale*cap_scale'
+cw_pair_b pair_b vss '0.15f*wire_scale*cap_scale'
+cw_div4 div4 vss '0.15f*wire_scale*cap_scale'
+cw_div2 div2 vss '0.15f*wire_scale*cap_scale'
+cw_div1 div1 vss '0.15f*wire_scale*cap_scale'
+cw_div4_b div4_b vss '0.15f*wire_scale*cap_scale'
+cw_div2_b div2_b vss '0.15f*wire_scale*cap_scale'
+cw_div1_b div1_b vss '0.15f*wire_scale*cap_scale'
+cw_clk4g_ret clk4g_ret vss '0.15f*wire_scale*cap_scale'
+cw_clk2g_ret clk2g_ret vss '0.15f*wire_scale*cap_scale'
+cw_clk1g_ret clk1g_ret vss '0.15f*wire_scale*cap_scale'
+cw_clk2g_early clk2g_early vss '0.15f*wire_scale*cap_scale'
+cw_dummy dummy vss '0.15f*wire_scale*cap_scale'
+cw_dummy_b dummy_b vss '0.15f*wire_scale*cap_scale'
 cw_match1 match1 vss '0.15f*wire_scale*cap_scale'
 cw_match1_b match1_b vss '0.15f*wire_scale*cap_scale'
 cw_match3 match3 vss '0.15f*wire_scale*cap_scale'
@@ -77,8 +120,4 @@ cw_match5 match5 vss '0.15f*wire_scale*cap_scale'
 cw_match5_b match5_b vss '0.15f*wire_scale*cap_scale'
 cw_match7 match7 vss '0.15f*wire_scale*cap_scale'
 cw_match7_b match7_b vss '0.15f*wire_scale*cap_scale'
-cw_match2 match2 vss '0.15f*wire_scale*cap_scale'
-cw_match2_b match2_b vss '0.15f*wire_scale*cap_scale'
-cw_match6 match6 vss '0.15f*wire_scale*cap_scale'
-cw_match6_b match6_b vss '0.15f*wire_scale*cap_scale'
 .ends

@@ -31,24 +31,30 @@ Xodd_pick odd_late odd_on_ph4 rt_sel odd_s0 vdd vss dfe_mux
 
 * SHIFT ON PH4
 Xeven_s1 even_s0 ph4 even_s1 vdd vss retime_ff
-Xeven_s2 even_s1 ph4 even_s2 vdd vss retime_ff
-Xeven_s3 even_s2 ph4 even_s3 vdd vss retime_ff
 Xodd_s1 odd_s0 ph4 odd_s1 vdd vss retime_ff
-Xodd_s2 odd_s1 ph4 odd_s2 vdd vss retime_ff
-Xodd_s3 odd_s2 ph4 odd_s3 vdd vss retime_ff
 
-* PARALLEL LOAD ON CLK2G
-* clk2g loads straight from the ph4 shift register. A clk4g stage is not used
-* because clk4g and clk2g both land 5 to 40 ps after ph0 with independent delays,
-* so any clk4g to clk2g transfer would race.
-Xword0 even_s3 clk2g rx0 vdd vss retime_ff
-Xword1 odd_s3 clk2g rx1 vdd vss retime_ff
-Xword2 even_s2 clk2g rx2 vdd vss retime_ff
-Xword3 odd_s2 clk2g rx3 vdd vss retime_ff
-Xword4 even_s1 clk2g rx4 vdd vss retime_ff
-Xword5 odd_s1 clk2g rx5 vdd vss retime_ff
-Xword6 even_s0 clk2g rx6 vdd vss retime_ff
-Xword7 odd_s0 clk2g rx7 vdd vss retime_ff
+* 1:2 ON CLK4G
+* clk4g rises about half a ph4 period after the ph4 shift, and clk2g rises on a
+* clk4g rising edge within a few ps of it, because both come from retime flops on
+* ph0 with equal drivers.
+Xeven_a0 even_s0 clk4g even_a0 vdd vss retime_ff
+Xeven_a1 even_s1 clk4g even_a1 vdd vss retime_ff
+Xeven_b0 even_a0 clk4g even_b0 vdd vss retime_ff
+Xeven_b1 even_a1 clk4g even_b1 vdd vss retime_ff
+Xodd_a0 odd_s0 clk4g odd_a0 vdd vss retime_ff
+Xodd_a1 odd_s1 clk4g odd_a1 vdd vss retime_ff
+Xodd_b0 odd_a0 clk4g odd_b0 vdd vss retime_ff
+Xodd_b1 odd_a1 clk4g odd_b1 vdd vss retime_ff
+
+* 2:4 ON CLK2G
+Xword0 even_b1 clk2g rx0 vdd vss retime_ff
+Xword1 odd_b1 clk2g rx1 vdd vss retime_ff
+Xword2 even_b0 clk2g rx2 vdd vss retime_ff
+Xword3 odd_b0 clk2g rx3 vdd vss retime_ff
+Xword4 even_a1 clk2g rx4 vdd vss retime_ff
+Xword5 odd_a1 clk2g rx5 vdd vss retime_ff
+Xword6 even_a0 clk2g rx6 vdd vss retime_ff
+Xword7 odd_a0 clk2g rx7 vdd vss retime_ff
 
 * WIRE LOADS
 Cw1 even_hi vss '0.15f*wire_scale*cap_scale'
@@ -71,10 +77,14 @@ Cw17 odd_on_ph4 vss '0.15f*wire_scale*cap_scale'
 Cw18 odd_late vss '0.15f*wire_scale*cap_scale'
 Cw19 even_s0 vss '0.15f*wire_scale*cap_scale'
 Cw20 even_s1 vss '0.15f*wire_scale*cap_scale'
-Cw21 even_s2 vss '0.15f*wire_scale*cap_scale'
-Cw22 even_s3 vss '0.15f*wire_scale*cap_scale'
-Cw23 odd_s0 vss '0.15f*wire_scale*cap_scale'
-Cw24 odd_s1 vss '0.15f*wire_scale*cap_scale'
-Cw25 odd_s2 vss '0.15f*wire_scale*cap_scale'
-Cw26 odd_s3 vss '0.15f*wire_scale*cap_scale'
+Cw21 odd_s0 vss '0.15f*wire_scale*cap_scale'
+Cw22 odd_s1 vss '0.15f*wire_scale*cap_scale'
+Cw23 even_a0 vss '0.15f*wire_scale*cap_scale'
+Cw24 even_a1 vss '0.15f*wire_scale*cap_scale'
+Cw25 even_b0 vss '0.15f*wire_scale*cap_scale'
+Cw26 even_b1 vss '0.15f*wire_scale*cap_scale'
+Cw27 odd_a0 vss '0.15f*wire_scale*cap_scale'
+Cw28 odd_a1 vss '0.15f*wire_scale*cap_scale'
+Cw29 odd_b0 vss '0.15f*wire_scale*cap_scale'
+Cw30 odd_b1 vss '0.15f*wire_scale*cap_scale'
 .ends

@@ -36,35 +36,56 @@ x1 ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even clk_odd ph0o 
 + capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 clk4g clk2g clk1g vdd 0 clkpath
 
 * LOADS
-* Each sampling clock drives two slicer tails (12 fins) and four flop clocks.
+* Clock pins of the slice's inputs, each an inverter with the pin's PMOS and NMOS fins,
+* and the slice's wire load on every clock net. The receive flops on ph0o and ph4o are
+* real retime_ff cells, because the ser_final pair must see their exact load.
 .subckt clock_sink in vload vss pfin=2 nfin=2
 n1 out in vload vload pmos_rvt l=20n nfin=pfin
 n2 out in vss vss nmos_rvt l=20n nfin=nfin
-c1 out vss 0.3f
+c1 out vss '0.15f*wire_scale*cap_scale'
 .ends
-.subckt slicer_tail clk vss
-n1 tail clk vss vss nmos_rvt l=20n nfin=12
-c1 tail vss 1f
+.subckt sampling_load clk vload vss
+xslicer clk vload vss clock_sink pfin=20 nfin=48 m=2
+xcatch clk vload vss clock_sink pfin=5 nfin=5
+cw clk vss '0.15f*wire_scale*cap_scale'
 .ends
-xtail_even1 clk_even 0 slicer_tail
-xtail_even2 clk_even 0 slicer_tail
-xtail_odd1 clk_odd 0 slicer_tail
-xtail_odd2 clk_odd 0 slicer_tail
-xflop_even clk_even vload 0 clock_sink m=4
-xflop_odd clk_odd vload 0 clock_sink m=4
-xretime0 ph0o vload 0 clock_sink m=6
-xretime4 ph4o vload 0 clock_sink m=6
-xcap0 capclk0 vload 0 clock_sink pfin=4 nfin=4
-xcap1 capclk1 vload 0 clock_sink pfin=4 nfin=4
-xcap2 capclk2 vload 0 clock_sink pfin=4 nfin=4
-xcap3 capclk3 vload 0 clock_sink pfin=4 nfin=4
-xcap4 capclk4 vload 0 clock_sink pfin=4 nfin=4
-xcap5 capclk5 vload 0 clock_sink pfin=4 nfin=4
-xcap6 capclk6 vload 0 clock_sink pfin=4 nfin=4
-xcap7 capclk7 vload 0 clock_sink pfin=4 nfin=4
-xdes4 clk4g vload 0 clock_sink m=4
-xdes2 clk2g vload 0 clock_sink m=4
-xlogic1 clk1g vload 0 clock_sink m=2
+xload_even clk_even vload 0 sampling_load
+xload_odd clk_odd vload 0 sampling_load
+xrx_ph0a 0 ph0o rx_ph0a vload 0 retime_ff
+xrx_ph0b 0 ph0o rx_ph0b vload 0 retime_ff
+xtx_ph0 ph0o vload 0 clock_sink pfin=6 nfin=5
+cw_ph0o ph0o 0 '0.15f*wire_scale*cap_scale'
+xrx_ph4a 0 ph4o rx_ph4a vload 0 retime_ff
+xrx_ph4b 0 ph4o rx_ph4b vload 0 retime_ff
+xrx_ph4c 0 ph4o rx_ph4c vload 0 retime_ff
+xrx_ph4d 0 ph4o rx_ph4d vload 0 retime_ff
+xrx_ph4e 0 ph4o rx_ph4e vload 0 retime_ff
+xrx_ph4f 0 ph4o rx_ph4f vload 0 retime_ff
+xtx_ph4 ph4o vload 0 clock_sink pfin=6 nfin=5
+cw_ph4o ph4o 0 '0.15f*wire_scale*cap_scale'
+xtx_4g clk4g vload 0 clock_sink pfin=6 nfin=6 m=2
+xrx_4g clk4g vload 0 clock_sink pfin=5 nfin=5 m=8
+cw_clk4g clk4g 0 '0.15f*wire_scale*cap_scale'
+xtx_2g clk2g vload 0 clock_sink pfin=6 nfin=6 m=4
+xrx_2g clk2g vload 0 clock_sink pfin=5 nfin=5 m=8
+xlogic_2g clk2g vload 0 clock_sink pfin=4 nfin=4
+xlogic_1g clk1g vload 0 clock_sink pfin=4 nfin=4
+xcap0 capclk0 vload 0 clock_sink pfin=4 nfin=2
+xcap1 capclk1 vload 0 clock_sink pfin=4 nfin=2
+xcap2 capclk2 vload 0 clock_sink pfin=4 nfin=2
+xcap3 capclk3 vload 0 clock_sink pfin=4 nfin=2
+xcap4 capclk4 vload 0 clock_sink pfin=4 nfin=2
+xcap5 capclk5 vload 0 clock_sink pfin=4 nfin=2
+xcap6 capclk6 vload 0 clock_sink pfin=4 nfin=2
+xcap7 capclk7 vload 0 clock_sink pfin=4 nfin=2
+cw_capclk0 capclk0 0 '0.15f*wire_scale*cap_scale'
+cw_capclk1 capclk1 0 '0.15f*wire_scale*cap_scale'
+cw_capclk2 capclk2 0 '0.15f*wire_scale*cap_scale'
+cw_capclk3 capclk3 0 '0.15f*wire_scale*cap_scale'
+cw_capclk4 capclk4 0 '0.15f*wire_scale*cap_scale'
+cw_capclk5 capclk5 0 '0.15f*wire_scale*cap_scale'
+cw_capclk6 capclk6 0 '0.15f*wire_scale*cap_scale'
+cw_capclk7 capclk7 0 '0.15f*wire_scale*cap_scale'
 
 * The operating point fails at ff, so the run starts from zero and the reset holds the dividers.
 .options method=gear
@@ -241,13 +262,37 @@ let capclk_rise_ps = (capclk_hi - capclk_lo)*1e12
 print edge_path_ps cap_slow_edge_ps cap_slow_swing_pct capclk_rise_ps
 print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps cap_delay_target_ps cap_delay_error_ps
 
+* SERIALISER CLOCK PAIR
+meas tran t_p0o_r when v(ph0o)=$&vh rise=1 from=$&t_ph0
+meas tran t_p4o_f when v(ph4o)=$&vh fall=1 from=$&t_ph0
+meas tran t_p0o_f when v(ph0o)=$&vh fall=1 from=$&t_p0o_r
+meas tran t_p4o_r when v(ph4o)=$&vh rise=1 from=$&t_p0o_r
+meas tran t_p0o_n when v(ph0o)=$&vh rise=1 from=$&t_p0o_f
+let ph0_to_ph0o_ps = (t_p0o_r - t_ph0)*1e12
+let pair_rise_skew_ps = (t_p4o_f - t_p0o_r)*1e12
+let pair_fall_skew_ps = (t_p4o_r - t_p0o_f)*1e12
+let pair = vector(2)
+let pair[0] = abs(pair_rise_skew_ps)
+let pair[1] = abs(pair_fall_skew_ps)
+let pair_skew_ps = vecmax(pair)
+let ph0o_duty_pct = (t_p0o_f - t_p0o_r)/(t_p0o_n - t_p0o_r)*100
+let ph0o_dcd_ps = abs((t_p0o_f - t_p0o_r) - (t_p0o_n - t_p0o_f))/2*1e12
+meas tran t_ph0f when v(x1.ph0)=$&vh fall=1 from=$&t_ph0
+let ph0_duty_pct = (t_ph0f - t_ph0)/period*100
+print ph0_to_ph0o_ps pair_rise_skew_ps pair_fall_skew_ps pair_skew_ps ph0_duty_pct ph0o_duty_pct ph0o_dcd_ps
+
 * DIVIDERS
-meas tran reset_level_max max v(clk4g) from=100p to=380p
+* After the reset release, clk4g must first rise on the second ph0 edge and clk2g
+* and clk1g on the fourth (edge index 1 and 3), each one flop delay after ph0.
+meas tran reset_level_max max v(clk4g) from=300p to=380p
 meas tran t_rel when v(rst_n)=$&vh rise=1
 meas tran t_edge when v(x1.ph0)=$&vh rise=1 from=$&t_rel
 meas tran t_c4 when v(clk4g)=$&vh rise=1 from=$&t_rel
 meas tran t_c2 when v(clk2g)=$&vh rise=1 from=$&t_rel
 meas tran t_c1 when v(clk1g)=$&vh rise=1 from=$&t_rel
+meas tran t_c4f when v(clk4g)=$&vh fall=1 from=$&t_c4
+meas tran t_c2f when v(clk2g)=$&vh fall=1 from=$&t_c2
+meas tran t_c1f when v(clk1g)=$&vh fall=1 from=$&t_c1
 meas tran t_c4b when v(clk4g)=$&vh rise=2 from=$&t_rel
 meas tran t_c2b when v(clk2g)=$&vh rise=2 from=$&t_rel
 meas tran t_c1b when v(clk1g)=$&vh rise=2 from=$&t_rel
@@ -260,8 +305,35 @@ let clk1g_delay_ps = (t_c1 - t_edge - clk1g_edge_index*period)*1e12
 let clk4g_period_ps = (t_c4b - t_c4)*1e12
 let clk2g_period_ps = (t_c2b - t_c2)*1e12
 let clk1g_period_ps = (t_c1b - t_c1)*1e12
+let clk4g_duty_pct = (t_c4f - t_c4)/(t_c4b - t_c4)*100
+let clk2g_duty_pct = (t_c2f - t_c2)/(t_c2b - t_c2)*100
+let clk1g_duty_pct = (t_c1f - t_c1)/(t_c1b - t_c1)*100
+let spread = vector(3)
+let spread[0] = clk4g_delay_ps
+let spread[1] = clk2g_delay_ps
+let spread[2] = clk1g_delay_ps
+let divided_spread_ps = vecmax(spread) - vecmin(spread)
 print reset_level_max clk4g_edge_index clk2g_edge_index clk1g_edge_index
-print clk4g_delay_ps clk2g_delay_ps clk1g_delay_ps clk4g_period_ps clk2g_period_ps clk1g_period_ps
+print clk4g_delay_ps clk2g_delay_ps clk1g_delay_ps divided_spread_ps clk4g_period_ps clk2g_period_ps clk1g_period_ps
+print clk4g_duty_pct clk2g_duty_pct clk1g_duty_pct
+
+* DIVIDER SETTLING
+* Each divider output must settle before the next ph0o edge samples it. Its change
+* is taken from the ph0o edge that started it.
+meas tran t_o1 when v(ph0o)=$&vh rise=1 from=$&t_rel
+meas tran t_d4 when v(x1.div4)=$&vh rise=1 from=$&t_rel
+meas tran t_d2 when v(x1.div2)=$&vh rise=1 from=$&t_rel
+meas tran t_d1 when v(x1.div1)=$&vh rise=1 from=$&t_rel
+let settle = vector(3)
+let settle[0] = (t_d4 - t_o1) - period*floor((t_d4 - t_o1)/period)
+let settle[1] = (t_d2 - t_o1) - period*floor((t_d2 - t_o1)/period)
+let settle[2] = (t_d1 - t_o1) - period*floor((t_d1 - t_o1)/period)
+let divider_settle_ps = vecmax(settle)*1e12
+let divider_slack_ps = 125 - divider_settle_ps
+meas tran c2_lo when v(clk2g)=$&v20 rise=2 from=$&t_rel
+meas tran c2_hi when v(clk2g)=$&v80 rise=2 from=$&t_rel
+let clk2g_rise_ps = (c2_hi - c2_lo)*1e12
+print divider_settle_ps divider_slack_ps clk2g_rise_ps
 
 * POWER
 meas tran supply_current avg i(vdd) from=1400p to=2400p

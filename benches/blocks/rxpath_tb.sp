@@ -8,7 +8,9 @@ rxpath data, DFE loop, retime and deserialiser at three clock phases
 * moves instead, so clk_even sits theta = k*15.625 ps after ph0. The data
 * carries one tap of ISI (60 mV) larger than its own half swing (50 mV), so a
 * bit is only right when the DFE picks the right slicer.
-.subckt lane vdd vss td0=0 rt=0
+* clk4g and clk2g land together, tdiv after ph0o, as the clock path drives them
+* (26 ps at tt and 40 ps at ss in the clock path testbench).
+.subckt lane vdd vss td0=0 rt=0 tdiv=30p
 Vdata data_src 0 PWL(
 + 0p 0.680 904.75p 0.680 919.75p 0.580 967.25p 0.580 982.25p 0.460 1279.75p 0.460
 + 1294.75p 0.560 1342.25p 0.560 1357.25p 0.580 1404.75p 0.580 1419.75p 0.460 1654.75p 0.460
@@ -41,23 +43,40 @@ Vph0 ph0_src 0 PULSE(0 'vdd' 'td0' 12p 12p 50.5p 125p)
 Rph0 ph0_src ph0 100
 Vph4 ph4_src 0 PULSE(0 'vdd' 'td0+62.5p-125p*floor((td0+62.5p)/125p)' 12p 12p 50.5p 125p)
 Rph4 ph4_src ph4 100
-V4g c4_src 0 PULSE(0 'vdd' 'td0+15p' 12p 12p 113p 250p)
+V4g c4_src 0 PULSE(0 'vdd' 'td0+tdiv' 12p 12p 113p 250p)
 R4g c4_src clk4g 100
-V2g c2_src 0 PULSE(0 'vdd' 'td0+15p' 12p 12p 238p 500p)
+V2g c2_src 0 PULSE(0 'vdd' 'td0+tdiv' 12p 12p 238p 500p)
 R2g c2_src clk2g 100
 Vrt rt_src 0 'rt*vdd'
 Rrt rt_src rt_sel 100
 
 Xrx in vref_hi vref_lo clk_even clk_odd ph0 ph4 rt_sel clk4g clk2g
 + rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 vdd vss rxpath
-C0 rx0 0 1f
-C1 rx1 0 1f
-C2 rx2 0 1f
-C3 rx3 0 1f
-C4 rx4 0 1f
-C5 rx5 0 1f
-C6 rx6 0 1f
-C7 rx7 0 1f
+* logic flop inputs
+N0p rx0_l rx0 vdd vdd pmos_rvt l=20n nfin=2
+N0n rx0_l rx0 0 0 nmos_rvt l=20n nfin=2
+N1p rx1_l rx1 vdd vdd pmos_rvt l=20n nfin=2
+N1n rx1_l rx1 0 0 nmos_rvt l=20n nfin=2
+N2p rx2_l rx2 vdd vdd pmos_rvt l=20n nfin=2
+N2n rx2_l rx2 0 0 nmos_rvt l=20n nfin=2
+N3p rx3_l rx3 vdd vdd pmos_rvt l=20n nfin=2
+N3n rx3_l rx3 0 0 nmos_rvt l=20n nfin=2
+N4p rx4_l rx4 vdd vdd pmos_rvt l=20n nfin=2
+N4n rx4_l rx4 0 0 nmos_rvt l=20n nfin=2
+N5p rx5_l rx5 vdd vdd pmos_rvt l=20n nfin=2
+N5n rx5_l rx5 0 0 nmos_rvt l=20n nfin=2
+N6p rx6_l rx6 vdd vdd pmos_rvt l=20n nfin=2
+N6n rx6_l rx6 0 0 nmos_rvt l=20n nfin=2
+N7p rx7_l rx7 vdd vdd pmos_rvt l=20n nfin=2
+N7n rx7_l rx7 0 0 nmos_rvt l=20n nfin=2
+C0 rx0 0 '0.15f*wire_scale*cap_scale'
+C1 rx1 0 '0.15f*wire_scale*cap_scale'
+C2 rx2 0 '0.15f*wire_scale*cap_scale'
+C3 rx3 0 '0.15f*wire_scale*cap_scale'
+C4 rx4 0 '0.15f*wire_scale*cap_scale'
+C5 rx5 0 '0.15f*wire_scale*cap_scale'
+C6 rx6 0 '0.15f*wire_scale*cap_scale'
+C7 rx7 0 '0.15f*wire_scale*cap_scale'
 .ends
 
 * LANES AT k = 0, 3 AND 6
@@ -160,34 +179,48 @@ foreach k k0 k3 k6
   let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
   let s7 = vecmin(tr*((tc0-tt) - 125p*floor((tc0-tt)/125p)) + (1 - tr + late)*1)
   let h7 = vecmin(tr*((tt-tc0) - 125p*floor((tt-tc0)/125p)) + (1 - tr + late)*1)
-  let dd = v(x{$k}.xrx.even_s3) gt vhalf
+  let dd = v(x{$k}.xrx.even_b1) gt vhalf
   let cc = v(x{$k}.clk2g) gt vhalf
   let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
   let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
   let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
   let s8 = vecmin(tr*((tc0-tt) - 500p*floor((tc0-tt)/500p)) + (1 - tr + late)*1)
   let h8 = vecmin(tr*((tt-tc0) - 500p*floor((tt-tc0)/500p)) + (1 - tr + late)*1)
-  let dd = v(x{$k}.xrx.odd_s3) gt vhalf
+  let dd = v(x{$k}.xrx.odd_b1) gt vhalf
   let cc = v(x{$k}.clk2g) gt vhalf
   let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
   let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
   let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
   let s9 = vecmin(tr*((tc0-tt) - 500p*floor((tc0-tt)/500p)) + (1 - tr + late)*1)
   let h9 = vecmin(tr*((tt-tc0) - 500p*floor((tt-tc0)/500p)) + (1 - tr + late)*1)
-  let dd = v(x{$k}.xrx.even_s0) gt vhalf
+  let dd = v(x{$k}.xrx.even_a0) gt vhalf
   let cc = v(x{$k}.clk2g) gt vhalf
   let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
   let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
   let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
   let s10 = vecmin(tr*((tc0-tt) - 500p*floor((tc0-tt)/500p)) + (1 - tr + late)*1)
   let h10 = vecmin(tr*((tt-tc0) - 500p*floor((tt-tc0)/500p)) + (1 - tr + late)*1)
-  let dd = v(x{$k}.xrx.odd_s0) gt vhalf
+  let dd = v(x{$k}.xrx.odd_a0) gt vhalf
   let cc = v(x{$k}.clk2g) gt vhalf
   let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
   let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
   let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
   let s11 = vecmin(tr*((tc0-tt) - 500p*floor((tc0-tt)/500p)) + (1 - tr + late)*1)
   let h11 = vecmin(tr*((tt-tc0) - 500p*floor((tt-tc0)/500p)) + (1 - tr + late)*1)
+  let dd = v(x{$k}.xrx.even_s1) gt vhalf
+  let cc = v(x{$k}.clk4g) gt vhalf
+  let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
+  let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
+  let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
+  let s12 = vecmin(tr*((tc0-tt) - 250p*floor((tc0-tt)/250p)) + (1 - tr + late)*1)
+  let h12 = vecmin(tr*((tt-tc0) - 250p*floor((tt-tc0)/250p)) + (1 - tr + late)*1)
+  let dd = v(x{$k}.xrx.odd_s0) gt vhalf
+  let cc = v(x{$k}.clk4g) gt vhalf
+  let tr = abs(dd[1,$&nm1] - dd[0,$&nm2])
+  let up = (cc[1,$&nm1] - cc[0,$&nm2]) gt 0.5
+  let tc0 = vecmin(up*tt + (1 - up + (tt lt 1n))*1)
+  let s13 = vecmin(tr*((tc0-tt) - 250p*floor((tc0-tt)/250p)) + (1 - tr + late)*1)
+  let h13 = vecmin(tr*((tt-tc0) - 250p*floor((tt-tc0)/250p)) + (1 - tr + late)*1)
   let catch_s = ((s0)+(s1)-abs((s0)-(s1)))/2
   let catch_h = ((h0)+(h1)-abs((h0)-(h1)))/2
   let hand0_s = ((s2)+(s3)-abs((s2)-(s3)))/2
@@ -198,9 +231,11 @@ foreach k k0 k3 k6
   let shift_h = ((h6)+(h7)-abs((h6)-(h7)))/2
   let load_s = ((((((s8)+(s9)-abs((s8)-(s9)))/2)+(s10)-abs((((s8)+(s9)-abs((s8)-(s9)))/2)-(s10)))/2)+(s11)-abs((((((s8)+(s9)-abs((s8)-(s9)))/2)+(s10)-abs((((s8)+(s9)-abs((s8)-(s9)))/2)-(s10)))/2)-(s11)))/2
   let load_h = ((((((h8)+(h9)-abs((h8)-(h9)))/2)+(h10)-abs((((h8)+(h9)-abs((h8)-(h9)))/2)-(h10)))/2)+(h11)-abs((((((h8)+(h9)-abs((h8)-(h9)))/2)+(h10)-abs((((h8)+(h9)-abs((h8)-(h9)))/2)-(h10)))/2)-(h11)))/2
+  let split_s = ((s12)+(s13)-abs((s12)-(s13)))/2
+  let split_h = ((h12)+(h13)-abs((h12)-(h13)))/2
   let hand_s = rt*hand1_s + (1 - rt)*hand0_s
   let hand_h = rt*hand1_h + (1 - rt)*hand0_h
-  foreach w catch_s catch_h hand_s hand_h shift_s shift_h load_s load_h
+  foreach w catch_s catch_h hand_s hand_h shift_s shift_h split_s split_h load_s load_h
     let x = {$w}*1e12
     echo "{$w}_ps_{$k} = $&x"
   end

@@ -1,24 +1,88 @@
 transmit path, PRBS7 into 40 ohm and 250 fF
 .include header.spice
 .include cells.spice
+.include /work/main/spice/clkpath.sp
 .include /work/main/spice/txpath.sp
 
 * SUPPLIES
 vvss vss 0 0
 vvdd vdd 0 {vdd}
+vvdd_clk vdd_clk 0 {vdd}
 vvddq vddq 0 {vdd}
 
-* CLOCKS
-vph0 ph0_src 0 pulse(0 {vdd} 0 12p 12p 50.5p 125p)
-vph4 ph4_src 0 pulse({vdd} 0 0 12p 12p 50.5p 125p)
-vclk4g clk4g_src 0 pulse(0 {vdd} 15p 12p 12p 113p 250p)
-vclk2g clk2g_src 0 pulse(0 {vdd} 15p 12p 12p 238p 500p)
-rph0 ph0_src ph0 100
-rph4 ph4_src ph4 100
-rclk4g clk4g_src clk4g 100
-rclk2g clk2g_src clk2g 100
+* CLOCK PATH
+* The serialiser runs on the clock path's own ph0o, ph4o, clk4g and clk2g, loaded as in
+* the slice. rst_n is released in a ph0 low phase, so clk2g first rises on the fourth
+* ph0 edge after it (960 to 1020 ps over the corners) and then every 500 ps.
+vck0 ck0_src 0 pulse(0 {vdd} 119p 12p 12p 50.5p 125p)
+vck90 ck90_src 0 pulse(0 {vdd} 150.25p 12p 12p 50.5p 125p)
+rck0 ck0_src ck0 100
+rck90 ck90_src ck90 100
+vrst rst_src 0 pwl(0 0 505p 0 520p {vdd})
+rrst rst_src rst_n 100
+vsel0 sel0_src 0 {vdd}
+rsel0 sel0_src sel0 100
+rsel1 sel1 0 100
+rsel2 sel2 0 100
+rsel3 sel3 0 100
+rsel4 sel4 0 100
+rsel5 sel5 0 100
+rsel6 sel6 0 100
+rsel7 sel7 0 100
+xclock ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even clk_odd ph0 ph4
++ capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 clk4g clk2g clk1g vdd_clk vss clkpath
 
-* DATA, A NEW WORD 30 PS AFTER EACH CLK2G RISING EDGE
+* RECEIVE SIDE CLOCK LOADS
+* Clock pins of the slice's receive path and logic, each an inverter with the pin's fins,
+* except the receive flops on ph0 and ph4, which are real retime_ff cells because the
+* ser_final pair must see their exact load. The clock path and these loads run from
+* vdd_clk, so that the energy figures cover the transmit path alone.
+.subckt clock_sink in vdd vss pfin=2 nfin=2
+n1 out in vdd vdd pmos_rvt l=20n nfin=pfin
+n2 out in vss vss nmos_rvt l=20n nfin=nfin
+c1 out vss '0.15f*wire_scale*cap_scale'
+.ends
+xrx_even clk_even vdd_clk vss clock_sink pfin=20 nfin=48 m=2
+xrx_even_ff clk_even vdd_clk vss clock_sink pfin=5 nfin=5
+xrx_odd clk_odd vdd_clk vss clock_sink pfin=20 nfin=48 m=2
+xrx_odd_ff clk_odd vdd_clk vss clock_sink pfin=5 nfin=5
+xrx_ph0a vss ph0 rx_ph0a vdd_clk vss retime_ff
+xrx_ph0b vss ph0 rx_ph0b vdd_clk vss retime_ff
+xrx_ph4a vss ph4 rx_ph4a vdd_clk vss retime_ff
+xrx_ph4b vss ph4 rx_ph4b vdd_clk vss retime_ff
+xrx_ph4c vss ph4 rx_ph4c vdd_clk vss retime_ff
+xrx_ph4d vss ph4 rx_ph4d vdd_clk vss retime_ff
+xrx_ph4e vss ph4 rx_ph4e vdd_clk vss retime_ff
+xrx_ph4f vss ph4 rx_ph4f vdd_clk vss retime_ff
+xrx_4g clk4g vdd_clk vss clock_sink pfin=5 nfin=5 m=8
+xrx_2g clk2g vdd_clk vss clock_sink pfin=5 nfin=5 m=8
+xlogic_2g clk2g vdd_clk vss clock_sink pfin=4 nfin=4
+xlogic_1g clk1g vdd_clk vss clock_sink pfin=4 nfin=4
+xcap0 capclk0 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap1 capclk1 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap2 capclk2 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap3 capclk3 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap4 capclk4 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap5 capclk5 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap6 capclk6 vdd_clk vss clock_sink pfin=4 nfin=2
+xcap7 capclk7 vdd_clk vss clock_sink pfin=4 nfin=2
+cw_even clk_even vss '0.15f*wire_scale*cap_scale'
+cw_odd clk_odd vss '0.15f*wire_scale*cap_scale'
+cw_ph0 ph0 vss '0.15f*wire_scale*cap_scale'
+cw_ph4 ph4 vss '0.15f*wire_scale*cap_scale'
+cw_clk4g clk4g vss '0.15f*wire_scale*cap_scale'
+cw_capclk0 capclk0 vss '0.15f*wire_scale*cap_scale'
+cw_capclk1 capclk1 vss '0.15f*wire_scale*cap_scale'
+cw_capclk2 capclk2 vss '0.15f*wire_scale*cap_scale'
+cw_capclk3 capclk3 vss '0.15f*wire_scale*cap_scale'
+cw_capclk4 capclk4 vss '0.15f*wire_scale*cap_scale'
+cw_capclk5 capclk5 vss '0.15f*wire_scale*cap_scale'
+cw_capclk6 capclk6 vss '0.15f*wire_scale*cap_scale'
+cw_capclk7 capclk7 vss '0.15f*wire_scale*cap_scale'
+
+* DATA, A NEW WORD EVERY 500 PS FROM 1045 PS
+* Each word changes 25 to 85 ps after a clk2g rising edge, and the 8:4 stage captures
+* it on the falling edge.
 vd0 d0_src 0 pwl(0 {1*vdd} 1045p {1*vdd} 1065p {0*vdd} 2545p {0*vdd} 2565p {1*vdd} 3045p {1*vdd} 3065p {0*vdd} 3545p {0*vdd} 3565p {1*vdd} 4045p {1*vdd} 4065p {0*vdd} 5045p {0*vdd} 5065p {1*vdd})
 rd0 d0_src d0 1k
 vd1 d1_src 0 pwl(0 {1*vdd} 1045p {1*vdd} 1065p {0*vdd} 2545p {0*vdd} 2565p {1*vdd} 3045p {1*vdd} 3065p {0*vdd} 3545p {0*vdd} 3565p {1*vdd} 4545p {1*vdd} 4565p {0*vdd} 6545p {0*vdd} 6565p {1*vdd})
@@ -82,11 +146,13 @@ run
 compose sent values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 let ui = 62.5e-12
 let vref = 0.75*v(vddq)[0]
+let half_vdd = v(vdd)[0]/2
 
 * LATENCY FROM THE CLK2G EDGE THAT LAUNCHES THE WORD
 * The first PRBS bit is a zero after idle ones, so the first falling crossing starts bit 0.
 meas tran pad_first when v(pad)=$&vref fall=1 td=1045p
-let latency_ps = (pad_first - 1015e-12)*1e12
+meas tran launch_edge when v(clk2g)=$&half_vdd rise=1 td=900p
+let latency_ps = (pad_first - launch_edge)*1e12
 let first = pad_first
 
 * CROSSINGS OF THE REFERENCE
