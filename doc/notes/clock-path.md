@@ -8,7 +8,27 @@ Eight phase_blend cells make ph0 to ph7. Every blender has the same path: a 2-fi
 
 Two phase_mux8 cells give clk_even and clk_odd. Each branch is a clocked inverter of 16-fin devices, with the clock devices at the rails and the select devices next to the shared node, so that idle branches toggle only their own stack nodes. The odd mux takes the phases rotated by four, so one one-hot select gives ph k and ph k+4.
 
-Every phase carries the same load: two mux inputs, one cap_delay, and one clk_in_buf. The buffers on ph0 and ph4 drive ph0o and ph4o, and the other six are load-matching dummies. The dividers run from ph0o.
+Every phase carries the same load: two mux inputs, one cap_delay, and one clk_in_buf. The buffers on ph0, ph2, ph4 and ph6 feed clk_pair, and the other four are load-matching dummies.
+
+## Serialiser and retime clocks
+
+The blended phases are high for about 56 percent of a period at tt, because the slow nodes of the blenders rise more slowly than they fall. Only rising edges of the sampling and capture clocks are used, so this does no harm there. ser_final switches on both edges of ph0o and ph4o, however, so a true and complement pair taken from ph0 would pass the distortion on to the transmitted bits (about 6 ps).
+
+clk_pair therefore builds ph0o and ph4o from rising edges only. Its output out is pulled up through two PMOS in series while ph0 is high and ph2 is still low, and pulled down through two NMOS while ph4 is high and ph6 is still low. outb is the mirror image, and a pair of 1-fin cross-coupled inverters holds both between the two 31 ps windows. The start devices sit next to the output and the stop devices at the rail. The gates are driven by the true and complement outputs of the clk_in_buf on each of the four phases, so out and outb switch together within the buffers' complement skew. The PMOS have 5 fins against 4 for the NMOS, so that both edges of the pair take the same time.
+
+Each of pair and pair_b drives a clk_drv (4/4 then 16/16 fins) that gives ph0o and ph4o. The two nets must carry the same load, so ph4o holds a divider with its reset held low as a dummy for the divider on ph0o.
+
+| net | loads in the slice | clock pin fins | driver |
+|---|---|---|---|
+| ph0o | ser_final clk, 2 receive flops, clk4g divider, 4 retime flops | 81 | clk_drv |
+| ph4o | ser_final clkb, 6 receive flops, dummy divider | 81 | clk_drv |
+| clk4g | 2 ser2, 8 receive flops, clk2g divider | 114 | clk_drv |
+| clk2g | 4 ser2, 8 receive flops, logic | 136 | clk_drv |
+| clk1g | logic | 8 | clk_drv |
+| clk_even, clk_odd | 2 slicers, 1 catch flop | 146 | phase_mux8 output (16/16) |
+| capclk0 to capclk7 | capture_ff | 6 | cap_delay |
+
+The loads in the clock path testbench are these clock pins, each modelled as an inverter with the pin's PMOS and NMOS fins, plus the slice's wire load on every clock net. The receive flops on ph0o and ph4o are real retime_ff cells, because the balance of the ser_final pair depends on their exact load.
 
 ## Capture delay
 
@@ -34,39 +54,27 @@ Note that every chain node must settle within a half period. At ss the last node
 
 ## Dividers
 
-clk_div2 is a TSPC toggle stage with its D input taken from its own output node. While rst_n is low the first node is forced high, the input and output pull-downs are cut, and the output node is held high, so out sits low and outb high. After release the output node can only fall on a clock rising edge, so the first rising edge of out always follows a rising edge of its clock.
+clk_div2 is a static master-slave toggle flop with C2MOS stages. Each latch has a clocked keeper, so no node floats while the divided clocks hold for up to 500 ps. The forward gate of each latch is a NAND with rst_n. While rst_n is low both NANDs force their outputs high, so out is held low and outb high whether the clock runs or not, and the reset devices sit at the rail of static gates, outside the clocked stacks.
 
-In the testbench rst_n crossed mid-supply 34 ps before a ph0 rising edge, and clk4g, clk2g and clk1g all rose on that same edge. After that, every clk1g rising edge coincides with every eighth ph0 rising edge, counted from the first one after rst_n rises. The delays below are from that ph0 edge.
+A chain of three dividers ripples, and the first cut on ph0 gave clk4g, clk2g and clk1g 29, 48 and 64 ps after ph0 at tt. Every divided clock is now taken from a retime_ff on ph0o and driven by a clk_drv, so all three leave the same kind of flop on the same ph0o edge.
+
+- The clk4g divider runs on ph0o, and its output is retimed on the next ph0o edge.
+- The clk2g divider runs on the driven clk4g. Its output passes two retime flops on ph0o, because it changes one ph0 period after clk4g rises and the second flop puts its edges back on clk4g rising edges.
+- The clk1g divider runs on the output of the first of those two flops, and one retime flop puts its edges on clk2g rising edges.
+
+No path from a ph0o edge to the next one then holds more than one flop, at most one driver and one divider. The settling time from the ph0o edge to a divider output is given below as divider settling, and it must stay below one ph0 period less the retime flop's setup time.
+
+After rst_n rises, clk4g first rises on the second ph0 edge and clk2g and clk1g on the fourth. In the testbench rst_n crosses mid-supply 35 ps before a ph0 rising edge. The edge index in the table counts ph0 periods from the first ph0 edge after the release, so clk4g must read 1 and the others 3.
 
 ## Results
 
-Testbench benches/blocks/clkpath_tb.sp with real loads (two 12-fin slicer tails and four flop clocks on each sampling clock, six flop clocks on ph0o and ph4o, a 4/4 flop clock on each capclk). sel holds k = 2 and then k = 5. Positions and spacing use rising crossings at mid-supply after 1 ns. Every figure is from schematic transistors in ngspice.
+The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's clock loads described above. sel holds k = 2 and then k = 5. Positions and spacing use rising crossings at mid-supply after 1 ns. The serialiser figures come from benches/blocks/txpath_tb.sp, which runs the transmit path on the clock path's own ph0o, ph4o, clk4g and clk2g with the same loads: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF, codes pd 24 and pu 24 at every corner. The corners are those of tools/blocksim, with ssc at ss devices, 0.665 V and -10 C, and ffh at ff devices, 0.665 V, 110 C and nominal passives. Every figure is from schematic transistors in ngspice.
 
-| figure | tt | ss | ff | budget |
-|---|---|---|---|---|
-| phase spacing error, ps | 0.38 | 0.53 | 1.02 | 1.5 |
-| capclk spacing error, ps | 0.62 | 1.46 | 0.84 | |
-| complement skew, ps | 0.87 | 0.97 | 0.70 | 1.0 |
-| mux delay ph k to clk_even, ps | 17.5 to 17.6 | 21.3 to 21.7 | 13.4 | |
-| mux skew over both muxes and k = 2, 5, ps | 0.06 | 0.40 | 0.04 | 1.0 |
-| cap_delay, ps | 84.4 | 105.6 | 62.9 | |
-| cap_delay minus target, ps | 1.64 | -1.98 | -1.57 | 2.0 |
-| cap_delay spread over the eight phases, ps | 0.24 | 1.62 | 0.21 | |
-| cap_delay last node edge 20 to 80 percent, ps | 16.4 | 21.8 | 12.7 | |
-| cap_delay last node swing, percent of supply | 100 | 91 | 100 | |
-| capclk rise 20 to 80 percent, ps | 3.5 | 4.6 | 2.7 | 15 |
-| blender slow node edge 20 to 80 percent, ps | 27.5 | 37.7 | 23.3 | |
-| blender slow node swing, percent of supply | 91 | 76 | 97 | |
-| ck0 to ph0, ps | 55.6 | 65.9 | 46.5 | |
-| ph0 to clk4g rising, ps | 29.4 | 42.4 | 22.1 | |
-| ph0 to clk2g rising, ps | 47.8 | 67.5 | 36.3 | |
-| ph0 to clk1g rising, ps | 63.5 | 88.9 | 48.5 | |
-| supply power, mW | 1.60 | 1.34 | 1.91 | |
-| energy at 16 Gb/s, pJ/bit | 0.100 | 0.084 | 0.12 | 0.18 |
+TABLE
 
-Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps. On the 10 to 90 percent measure the blender slow node edge is 41.6 ps at tt and 35.3 ps at ff.
+ser_final duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at its output. Pair skew is the larger of the two offsets between a ph0o edge and the opposite ph4o edge. The cap_delay target depends on the edge path, which has only been measured at tt, ss and ff. The energy counts the whole clock path, including the six load-matching buffers, clk_pair and the five clk_drv cells.
 
-Compared with the mux-replica cap_delay, the phases now see a full-swing inverter drain behind the cap_delay input, so their edges are slightly slower. The mux delay and the divider delays grew by about 0.5 ps at tt for that reason. The eight resistor chains cost about 0.23 mW at tt.
+Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 
 ## Failures met during design
 
@@ -77,12 +85,18 @@ Compared with the mux-replica cap_delay, the phases now see a full-swing inverte
 - The ff operating point failed under gear integration. The testbench now starts from `uic`.
 - A cap_delay of ideal capacitors on inverter outputs tracked the corners far too strongly (about 1.5 at ss and 0.7 at ff). With resistors into gate loads alone it tracked too weakly (1.14 and 0.87). Mixing a series resistor with a node capacitor gave about 1.25 and 0.78.
 - A six-inverter chain (12 devices, 3.5 kohm and 2 fF) hit its tt target, but at ss its slow nodes swung less each stage and capclk stopped toggling. We went to eight inverters with less delay on each node, so every node swings fully at tt and ff and 91 percent at ss.
+- Retiming the three ripple outputs of a plain divider chain on the next ph0o edge left too little time. ph0o to the last divider output took 99 ps at tt against a 125 ps period, and it grows by about 1.4 at ss. The later dividers now run from already retimed clocks (see Dividers), which brought the worst settling to 57 ps at tt.
+- With the clk2g divider on the retime flop's own output, clk4g landed 4 ps after clk2g and clk1g, because that flop drove a divider clock pin as well as its clk_drv. The divider moved to the driven clk4g, and the three flops now carry equal loads.
+- A true and complement pair from the ph0 buffer gave ph0o a 54.9 percent duty cycle at tt, which is about 6 ps of distortion at ser_final. Resizing the blenders' slew shapers to 5/4 fins with 80-fin loads and a 2-fin sharpening PMOS brought tt to 50.4 percent, but ss stayed at 52.4 percent, and the heavier blender inputs raised the clk_in_buf complement skew to 1.7 ps at tt and 2.2 ps at ss. The blenders were left as they were and clk_pair now builds the pair from rising edges.
+- The first clk_pair (4-fin PMOS and NMOS) put ph4o 2.5 ps ahead of ph0o at their common edge, partly because the stand-in loads for the receive flops were lighter than the divider and retime flops on ph0o. The testbenches now use real retime_ff cells on both nets, a held divider on ph4o matches the one on ph0o, and the PMOS went to 5 fins.
 
 ## Open points
 
 - cap_delay tracks the mean of the rising and falling edge paths. At ss these differ by 10 ps, which the pick cancels by averaging both trailing edges.
 - The ss capclk spacing error (1.46 ps) comes from the partial swing of the cap_delay nodes. Fewer stages would make it worse.
 - At ss the slow nodes swing only 76 percent of the supply. The phases are correct, but the blender's delay then depends on the clock's duty cycle, which is exact only in the testbench.
+- The blended phases and clk_even carry a duty cycle of about 56 and 60 percent. The slicers, capture flops and retime flops use rising edges only, and ser_final is now fed from rising edges, so nothing depends on it, but a later block that uses both edges of a phase must not assume 50 percent.
+- The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
 - No mismatch run has been made. The slew shapers and blend inverters are 2 and 3 fins, and the cap_delay resistors carry no mismatch model.
 - The ff operating point fails, so the testbench starts with `uic` and holds the dividers in reset.
-- The power includes the six load-matching buffers (about 0.1 mW).
+- The power includes the four load-matching buffers (about 0.07 mW) and the dummy divider on ph4o.

@@ -37,22 +37,22 @@ With this rule the data window at the handover flop is at least 31 ps on each si
 
 ## Deserialiser
 
-Each stream runs through a shift register of four retime_ff on ph4. Eight retime_ff on clk2g load the two registers in parallel. The ph4 data changes half a period away from every ph0 edge, so clk2g can land anywhere from 5 to 40 ps after ph0.
+Each stream is shifted once more on ph4 (s0, s1), so two consecutive bits of the stream sit side by side. On every clk4g rising edge four retime_ff take s0 and s1 of both streams into a0 and a1, and four more pass the previous a0 and a1 on to b0 and b1. On every clk2g rising edge eight retime_ff load a and b of both streams into rx0 to rx7. This is the 1:4 per stream of the plan, split 1:2 on clk4g and 2:1 on clk2g.
 
-We do not use clk4g. It arrives in the same 5 to 40 ps window as clk2g but with its own delay, so any clk4g to clk2g transfer would race. The clk4g port is left unconnected inside rxpath.
+The ph4 data changes about 20 ps after each ph4 edge, half a ph0 period away from the ph0o edge that clk4g follows, so the clk4g capture sits near the middle of its window. clk4g and clk2g leave retime flops on the same ph0o edge through equal drivers and land within about 2 ps of each other, so the a and b registers hand over to the clk2g flops like a shift register on one clock. The first cut did without clk4g because its dividers rippled and clk4g and clk2g could land up to 35 ps apart.
 
 | output | source | bit on the line |
 |---|---|---|
-| rx0 | even_s3 | n |
-| rx1 | odd_s3 | n + 1 |
-| rx2 | even_s2 | n + 2 |
-| rx3 | odd_s2 | n + 3 |
-| rx4 | even_s1 | n + 4 |
-| rx5 | odd_s1 | n + 5 |
-| rx6 | even_s0 | n + 6 |
-| rx7 | odd_s0 | n + 7 |
+| rx0 | even_b1 | n |
+| rx1 | odd_b1 | n + 1 |
+| rx2 | even_b0 | n + 2 |
+| rx3 | odd_b0 | n + 3 |
+| rx4 | even_a1 | n + 4 |
+| rx5 | odd_a1 | n + 5 |
+| rx6 | even_a0 | n + 6 |
+| rx7 | odd_a0 | n + 7 |
 
-rx0 always carries an even bit. The word boundary is fixed by the clk2g phase after reset, and rx_gear does the framing. Latency from the centre of the rx0 bit on the line to the clk2g edge on which rx0 holds it is 1141 to 1219 ps (18 to 20 UI), depending on k and rt_sel.
+rx0 always carries an even bit. The word boundary is fixed by the clk2g phase after reset, and rx_gear does the framing. The deserialiser holds 22 flops on ph4, clk4g and clk2g against 14 in the first cut, and it moves four flop clock pins from ph4 to clk4g.
 
 ## Results
 

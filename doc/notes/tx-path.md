@@ -15,15 +15,15 @@ The level is `txpath` in spice/txpath.sp.
 
 ## Serialiser
 
-A plain latch and mux cell samples one input at the clock edge and lets the other pass straight to the mux. That input must then settle within the half period before it is selected. With clk2g and clk4g anywhere from 5 to 40 ps after ph0, and clock-to-output times that change by about 2:1 over the corners, the window was too small at every stage. We therefore sample both inputs of a cell on the same edge:
+A plain latch and mux cell samples one input at the clock edge and lets the other pass straight to the mux. That input must then settle within the half period before it is selected. With the first cut's rippling dividers, clk4g and clk2g landed 29 and 48 ps after ph0 at tt and 42 and 68 ps at ss, and clock-to-output times change by about 2:1 over the corners, so the window was too small at every stage. We therefore sample both inputs of a cell on the same edge:
 
 - d0 and d1 each go through a latch that is transparent while clk is high, so both are captured on the falling edge.
 - d1 then passes a second latch, transparent while clk is low, so it is stable for the whole high phase.
 - The mux sends d0 while clk is low and d1 while clk is high.
 
-In the 8:4 stage this gives the capture on the falling edge of clk2g, 220 ps after the logic changes its data at tt. In the 4:2 stage the inputs change one ser2 clock-to-output delay after a clk4g edge when both clocks have the same delay. With clk2g and clk4g at opposite ends of the 5 to 40 ps range and clock-to-output times of 15 to 45 ps, they change between -20 and 80 ps after clk4g rising. The capture on the falling edge of clk4g (125 ps) clears both cases.
+The clock path now retimes clk4g, clk2g and clk1g on ph0o, so all three land together, one retime flop and one clk_drv after ph0o (27 ps at tt, see the clock path note for every corner). In the 8:4 stage the capture falls on the falling edge of clk2g, about 200 ps after the logic changes its data. In the 4:2 stage the inputs change one ser2 clock-to-output delay after a clk4g edge, and the capture on the falling edge of clk4g leaves about 100 ps on either side.
 
-ser_final uses the opposite phases (capture on ph0 rising, d0 sent while ph0 is high). Its inputs change 31 to 43 ps after the ph0 crossing at tt with 15 ps clock delay. At 40 ps delay this leaves about 55 ps of setup to the next ph0 edge. Its mux is driven directly by ph0 and ph4 with no local inverter, so its duty cycle follows the complement skew of the clocks. The PMOS of the mux legs and of the output inverter have 3 fins against 2 for the NMOS, to even out rise and fall at the hot corner and to drive the larger first stages of the predriver.
+ser_final uses the opposite phases (capture on ph0o rising, d0 sent while ph0o is high). Its inputs change one clk4g delay plus one ser2 clock-to-output delay after ph0o, about 45 ps at tt, which leaves about 80 ps of setup to the next ph0o edge. Its mux is driven directly by ph0o and ph4o with no local inverter, so its duty cycle follows that pair. clk_pair in the clock path builds the pair from the rising edges of ph0 and ph4, because the blended phases themselves are high for about 56 percent of a period. The PMOS of the mux legs and of the output inverter have 3 fins against 2 for the NMOS, to even out rise and fall at the hot corner and to drive the larger first stages of the predriver.
 
 ## Predriver
 
