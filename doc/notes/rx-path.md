@@ -33,7 +33,7 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule.
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o now passes clk_pair and a clk_drv and lands 35 ps after the blended ph0 at tt, against about 13 ps in the first cut, so θ is about 22 ps smaller for the same k. The rt_sel map against k in the lanes was set for the old delay and must be checked again in the rxclk bench.
 
 ## Deserialiser
 
