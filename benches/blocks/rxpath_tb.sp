@@ -9,7 +9,7 @@ rxpath data, DFE loop, retime and deserialiser at three clock phases
 * carries one tap of ISI (60 mV) larger than its own half swing (50 mV), so a
 * bit is only right when the DFE picks the right slicer.
 * clk4g and clk2g land together, tdiv after ph0o, as the clock path drives them
-* (26 ps at tt and 40 ps at ss in the clock path testbench).
+* (27 ps at tt, 38 ps at ss and 21 ps at ff in the clock path testbench).
 .subckt lane vdd vss td0=0 rt=0 tdiv=30p
 Vdata data_src 0 PWL(
 + 0p 0.680 904.75p 0.680 919.75p 0.580 967.25p 0.580 982.25p 0.460 1279.75p 0.460

@@ -216,6 +216,24 @@ let bit_errors = errors
 let bits_checked = bit
 let eye_height_mv = (high_min - low_max)*1000
 
+* BITS AT THE SER_FINAL OUTPUT
+* The serialiser is checked on its own output as well, so that a driver or code
+* problem at the pad cannot hide or mimic a serialiser error.
+meas tran serial_first when v(xtx.serial)=$&half_vdd fall=1 td=1045p
+let serial_errors = 0
+let bit = 0
+while bit lt 64
+  let when = serial_first + (bit + 0.5)*ui
+  meas tran slevel find v(xtx.serial) at=$&when
+  let got = slevel gt half_vdd
+  if got ne sent[$&bit]
+    let serial_errors = serial_errors + 1
+  end
+  let bit = bit + 1
+end
+let serial_bit_errors = serial_errors
+print serial_bit_errors
+
 * ENERGY OVER THE 64 BITS, FAR-END TERMINATION INCLUDED
 let stop = first + 64*ui
 meas tran q_vdd integ i(vvdd) from=$&first to=$&stop

@@ -70,9 +70,42 @@ After rst_n rises, clk4g first rises on the second ph0 edge and clk2g and clk1g 
 
 The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's clock loads described above. sel holds k = 2 and then k = 5. Positions and spacing use rising crossings at mid-supply after 1 ns. The serialiser figures come from benches/blocks/txpath_tb.sp, which runs the transmit path on the clock path's own ph0o, ph4o, clk4g and clk2g with the same loads: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF, codes pd 24 and pu 24 at every corner. The corners are those of tools/blocksim, with ssc at ss devices, 0.665 V and -10 C, and ffh at ff devices, 0.665 V, 110 C and nominal passives. Every figure is from schematic transistors in ngspice.
 
-TABLE
+| figure | tt | ss | ff | ssc | ffh | testbench |
+|---|---|---|---|---|---|---|
+| ph0 to clk4g rising, ps | 62.0 | 87.0 | 47.2 | 79.3 | 61.4 | clkpath_tb |
+| ph0 to clk2g rising, ps | 62.0 | 86.9 | 47.3 | 79.2 | 61.4 | clkpath_tb |
+| ph0 to clk1g rising, ps | 60.7 | 85.1 | 46.2 | 77.7 | 60.0 | clkpath_tb |
+| spread of the three, ps | 1.34 | 1.92 | 1.09 | 1.63 | 1.38 | clkpath_tb |
+| first rising edge after reset, ph0 periods (clk4g, clk2g, clk1g) | 1, 3, 3 | 1, 3, 3 | 1, 3, 3 | 1, 3, 3 | 1, 3, 3 | clkpath_tb |
+| divider settling after ph0o, ps | 57.1 | 83.8 | 42.4 | 76.4 | 56.0 | clkpath_tb |
+| clk4g duty cycle, percent | 51.5 | 52.4 | 51.0 | 52.1 | 51.4 | clkpath_tb |
+| clk2g duty cycle, percent | 50.7 | 51.2 | 50.5 | 51.0 | 50.7 | clkpath_tb |
+| clk1g duty cycle, percent | 50.4 | 50.6 | 50.3 | 50.5 | 50.4 | clkpath_tb |
+| clk2g rise 20 to 80 percent, ps | 3.7 | 5.2 | 3.1 | 4.1 | 4.1 | clkpath_tb |
+| phase spacing error, ps | 0.38 | 0.51 | 1.02 | 2.39 | 1.02 | clkpath_tb |
+| complement skew p0 to p4 and p2 to p6, ps | 0.87 | 0.97 | 0.70 | 1.25 | 0.74 | clkpath_tb |
+| ph0o to ph4o pair skew, ps | 0.34 | 0.25 | 0.19 | 0.34 | 0.50 | clkpath_tb |
+| ph0 duty cycle, percent | 55.8 | 64.4 | 52.9 | 58.6 | 56.6 | clkpath_tb |
+| ph0o duty-cycle distortion, ps | 0.65 | 0.34 | 0.46 | 0.88 | 0.65 | clkpath_tb |
+| mux skew over both muxes and k = 2, 5, ps | 0.05 | 0.39 | 0.09 | 0.06 | 0.02 | clkpath_tb |
+| mux delay ph k to clk_even, ps | 20.6 | 25.6 | 15.9 | 25.5 | 20.2 | clkpath_tb |
+| ck0 to ph0, ps | 55.6 | 65.8 | 46.5 | 65.4 | 54.4 | clkpath_tb |
+| ph0 to ph0o, ps | 34.8 | 49.1 | 26.5 | 44.3 | 34.5 | clkpath_tb |
+| cap_delay, ps | 84.6 | 106.1 | 63.0 | 112.3 | 84.2 | clkpath_tb |
+| clock path supply power, mW | 1.73 | 1.46 | 2.08 | 1.43 | 1.78 | clkpath_tb |
+| clock path energy at 16 Gb/s, pJ/bit | 0.108 | 0.091 | 0.130 | 0.089 | 0.111 | clkpath_tb |
+| serialiser PRBS7 bit errors | 0 of 64 | not run | not run | not run | not run | txpath_tb |
+| ser_final duty-cycle distortion, ps | 0.67 | not run | not run | not run | not run | txpath_tb |
+| pad duty-cycle distortion, ps | 3.21 | not run | not run | not run | not run | txpath_tb |
+| eye height at the far end, mV | 316 | not run | not run | not run | not run | txpath_tb |
+| eye width, UI | 0.90 | not run | not run | not run | not run | txpath_tb |
+| latency from clk2g to the pad, ps | 541.4 | not run | not run | not run | not run | txpath_tb |
 
-ser_final duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at its output. Pair skew is the larger of the two offsets between a ph0o edge and the opposite ph4o edge. The cap_delay target depends on the edge path, which has only been measured at tt, ss and ff. The energy counts the whole clock path, including the six load-matching buffers, clk_pair and the five clk_drv cells.
+ser_final duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at its output. Pair skew is the larger of the two offsets between a ph0o edge and the opposite ph4o edge. The cap_delay target depends on the edge path, which has only been measured at tt, ss and ff. The energy counts the whole clock path, including the four load-matching buffers, clk_pair, the dummy divider and the five clk_drv cells.
+
+The three divided clocks now land within 2 ps of each other at every corner. Their delay from the blended ph0 is the ph0o delay (clk_in_buf, clk_pair and clk_drv) plus one retime flop and one clk_drv, 47 to 87 ps over the corners. The serialiser and the deserialiser only need them to land together and at a known place in the ph0 period, which the table shows.
+
+With the slice's 146 fins on clk_even and clk_odd instead of the 40 of the first testbench, the mux delay grew from 17.6 to 20.6 ps at tt, from 21.5 to 25.6 ps at ss and from 13.4 to 15.9 ps at ff. The cap_delay target (mux delay plus edge path plus half a phase) moves by the same amounts.
 
 Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 
