@@ -56,7 +56,7 @@ rx0 always carries an even bit. The word boundary is fixed by the clk2g phase af
 
 ## Results
 
-Every figure below is from schematic transistors. The rxpath bench runs three lanes at once, with clk_even at k = 0, 3 and 6 against ph0, clk4g and clk2g 15 ps after ph0, and data with one tap of ISI (60 mV) that only a working DFE can resolve. A window is the time between a data crossing and the capturing clock crossing. The flop's own setup or hold time is not subtracted.
+Every figure below is from schematic transistors. The slicer figures come from the slicer testbench and were not changed here.
 
 | figure | tt | ss | bench |
 |---|---|---|---|
@@ -65,17 +65,24 @@ Every figure below is from schematic transistors. The rxpath bench runs three la
 | slicer offset sigma and mean, 8 seeds (mV) | 6.7, -2.4 | | slicer_tb |
 | slicer supply energy (fJ per decision) | 4.8 | | slicer_tb |
 | slicer clock pin energy (fJ per decision) | 0.34 | | slicer_tb |
-| bit errors at k = 0, 3, 6 | 0 of 58 each | 0 of 58 each | rxpath_tb |
-| DFE loop, clk_even to even_bit (ps) | 32.5 | 44.5 | rxpath_tb |
-| catch window, setup and hold (ps) | 30, 42 | 18, 59 | rxpath_tb |
-| handover window at k = 0, 3, 6 (ps) | 44/77, 61/61, 76/46 | 37/82, 53/67, 69/51 | rxpath_tb |
-| clk2g load window, setup and hold (ps) | 49, 59 | 37, 63 | rxpath_tb |
-| rxpath supply power (uW) | 215 | 194 | rxpath_tb |
-| power into the clock pins (uW) | 18 | 15 | rxpath_tb |
 
-At ff the slicer resolves 10 mV in 14.8 ps. Four slicers at 8 GHz draw about 170 uW at tt (0.011 pJ/bit), well inside their share of the read energy. The whole rxpath at tt is 0.013 pJ/bit from its supply and 0.001 pJ/bit into its clock pins.
+At ff the slicer resolves 10 mV in 14.8 ps. Four slicers at 8 GHz draw about 170 uW at tt (0.011 pJ/bit), well inside their share of the read energy. The DFE loop (clk_even to even_bit) took 32.5 ps at tt and 44.5 ps at ss.
 
-The clk2g windows were taken with clk2g 15 ps after ph0. Across the 5 to 40 ps range they shrink to 27 ps of setup and 38 ps of hold at ss, which leaves more than 15 ps once the flop's own setup and hold time are subtracted. The shift register's hold window (17 ps at ss) is the clock-to-output time of a same-edge transfer on ph4 and is not a retiming margin.
+The rxpath testbench (benches/blocks/rxpath_tb.sp) runs three lanes at once, with clk_even at k = 0, 3 and 6 against ph0, clk4g and clk2g together 30 ps after ph0 (the clock path puts them 21 to 38 ps after ph0o), and data with one tap of ISI (60 mV) that only a working DFE can resolve. The rx outputs carry the gate of a 2/2-fin logic input. A window is the time between a data crossing and the capturing clock crossing, the worst over the three lanes where one figure is given. The flop's own setup or hold time is not subtracted.
+
+| figure | tt | ss | ff | ssc |
+|---|---|---|---|---|
+| bit errors at k = 0, 3, 6 | 0 of 62, 0 of 62, 0 of 62 | not run | not run | not run |
+| catch window, setup and hold (ps) | 30, 42 | not run | not run | not run |
+| handover window at k = 0, 3, 6 (ps) | 44/77, 61/62, 75/46 | not run | not run | not run |
+| ph4 shift window, setup and hold (ps) | 34, 13 | not run | not run | not run |
+| clk4g capture from ph4, setup and hold (ps) | 64, 44 | not run | not run | not run |
+| clk2g load from clk4g, setup and hold (ps) | 233, 12 | not run | not run | not run |
+| rx0 latency at k = 0, 3, 6 (ps) | 1406, 1484, 1437 | not run | not run | not run |
+| rxpath supply power (uW) | 213 | not run | not run | not run |
+| power into the clock pins (uW) | 18 | not run | not run | not run |
+
+The clk2g hold window is the clock-to-output time of a same-edge transfer from the clk4g registers and is not a retiming margin, like the ph4 shift register's. In the slice clk2g lands within 2 ps of clk4g at every corner (clock path note), which that clock-to-output time covers. The rx0 latency grew by about 265 ps over the first cut because every word now passes the two clk4g registers.
 
 The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
 
