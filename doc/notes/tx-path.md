@@ -91,7 +91,7 @@ Figures from benches/blocks/txpath_tb.sp on schematic transistors: 64 bits of PR
 | tt | 64 of 64 right | not checked | 316 | 0.90 | 0.259 | 0.022 | 541.4 | 0.67 | 3.2 |
 | ss | 61 of 64 right | not checked | 20 | 0.05 | 0.193 | 0.018 | 567.5 | 0.81 | 13.9 |
 | ff | not run | | | | | | | | |
-| ssc | not run | | | | | | | | |
+| ssc | 64 of 64 right | not checked | 256 | 0.75 | 0.203 | 0.017 | 552.9 | 0.81 | 10.0 |
 | ffh | not run | | | | | | | | |
 
 Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Bits are checked twice, at the pad against 0.75 VDDQ and at the ser_final output against mid-supply, so that a driver problem does not hide a serialiser error or pass for one. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern, at the ser_final output and at the pad. The bit order at the pad is d0 first, as in the table above.
