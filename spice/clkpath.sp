@@ -53,13 +53,10 @@ xdrv_ph0 pair ph0o vdd vss clk_drv
 xdrv_ph4 pair_b ph4o vdd vss clk_drv
 
 * DIVIDERS AND RETIMING ON PH0
-* Each divider after the first is clocked by a clock that is already retimed, so no
-* path from a ph0o edge to the next one holds more than one flop, a driver and one
-* divider. The clk4g divider hangs on the driven clk4g, so that the three retime
-* flops see the same load.
-* clk2g passes two retime flops because its divider toggles one ph0 period after
-* clk4g rises, and the second flop puts its edges back on clk4g rising edges.
-* clk1g's divider runs from the first of those two flops for the same reason.
+* The later dividers run from clocks that are already retimed, so no path from one
+* ph0o edge to the next holds more than a flop, a driver and a divider. clk2g passes
+* a second retime flop to put its edges back on clk4g rising edges, and the clk1g
+* divider runs from the first of the two for the same reason.
 xdiv4 ph0o rst_n div4 div4_b vdd vss clk_div2
 xretime4 div4 ph0o clk4g_ret vdd vss retime_ff
 xdiv2 clk4g rst_n div2 div2_b vdd vss clk_div2
@@ -68,8 +65,8 @@ xretime2 clk2g_early ph0o clk2g_ret vdd vss retime_ff
 xdiv1 clk2g_early rst_n div1 div1_b vdd vss clk_div2
 xretime1 div1 ph0o clk1g_ret vdd vss retime_ff
 
-* ph0o carries the first divider's clock pin and four retime flops, ph4o two more
-* receive flops than ph0o in the slice, so a held divider on ph4o evens the two out.
+* ph0o carries the first divider and four retime flops here and two receive flops in
+* the slice, ph4o six receive flops, so a held divider on ph4o evens the two out.
 xdiv_dummy ph4o vss dummy dummy_b vdd vss clk_div2
 
 * DIVIDED CLOCK DRIVERS
