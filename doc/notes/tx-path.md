@@ -90,7 +90,7 @@ Figures from benches/blocks/txpath_tb.sp on schematic transistors: 64 bits of PR
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 64 of 64 right | not checked | 316 | 0.90 | 0.259 | 0.022 | 541.4 | 0.67 | 3.2 |
 | ss | 61 of 64 right | not checked | 20 | 0.05 | 0.193 | 0.018 | 567.5 | 0.81 | 13.9 |
-| ff | not run | | | | | | | | |
+| ff | 64 of 64 right | 64 of 64 right | 391 | 0.94 | 0.330 | 0.029 | 531.0 | 0.43 | 1.5 |
 | ssc | 64 of 64 right | not checked | 256 | 0.75 | 0.203 | 0.017 | 552.9 | 0.81 | 10.0 |
 | ffh | not run | | | | | | | | |
 
