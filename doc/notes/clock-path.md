@@ -131,6 +131,8 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - At ss the slow nodes swing only 76 percent of the supply. The phases are correct, but the blender's delay then depends on the clock's duty cycle, which is exact only in the testbench.
 - The blended phases and clk_even carry a duty cycle of about 56 and 60 percent. The slicers, capture flops and retime flops use rising edges only, and ser_final is now fed from rising edges, so nothing depends on it, but a later block that uses both edges of a phase must not assume 50 percent.
 - The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
+- At ssc the phase spacing error (2.39 ps) and the clk_in_buf complement skew (1.25 ps) miss their budgets. The note on the slow-cold corner gives the cause and the fix to make.
+- ph0o lands 35 ps after ph0 at tt, about 22 ps later than in the first cut, which moves the receive handover windows against k (see the receive path note).
 - No mismatch run has been made. The slew shapers and blend inverters are 2 and 3 fins, and the cap_delay resistors carry no mismatch model.
 - The ff operating point fails, so the testbench starts with `uic` and holds the dividers in reset.
 - The power includes the four load-matching buffers (about 0.07 mW) and the dummy divider on ph4o.

@@ -94,7 +94,7 @@ Figures from benches/blocks/txpath_tb.sp on schematic transistors: 64 bits of PR
 | ssc | 64 of 64 right | not checked | 256 | 0.75 | 0.203 | 0.017 | 552.9 | 0.81 | 10.0 |
 | ffh | not run | | | | | | | | |
 
-Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Bits are checked twice, at the pad against 0.75 VDDQ and at the ser_final output against mid-supply, so that a driver problem does not hide a serialiser error or pass for one. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern, at the ser_final output and at the pad. The bit order at the pad is d0 first, as in the table above.
+Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Bits are checked twice, at the pad against 0.75 VDDQ and at the ser_final output against mid-supply, so that a driver problem does not hide a serialiser error or pass for one. The tt and ssc runs were made before the second check was added, and every pad bit was right there. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern, at the ser_final output and at the pad. The bit order at the pad is d0 first, as in the table above.
 
 At ss the pad eye nearly closes on the tt codes, and the errors are zeros after runs of ones that stay just above the reference. The pad DCD (falling edge late) and the weaker legs at code 24 cause them, not the serialiser.
 
