@@ -94,13 +94,13 @@ The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's c
 | cap_delay, ps | 84.6 | 106.1 | 63.0 | 112.3 | 84.2 | clkpath_tb |
 | clock path supply power, mW | 1.73 | 1.46 | 2.08 | 1.43 | 1.78 | clkpath_tb |
 | clock path energy at 16 Gb/s, pJ/bit | 0.108 | 0.091 | 0.130 | 0.089 | 0.111 | clkpath_tb |
-| PRBS7 bit errors at the pad | 0 of 64 | 3 of 64 | 0 of 64 | 0 of 64 | not run | txpath_tb |
-| PRBS7 bit errors at the ser_final output | not run | not run | 0 of 64 | not run | not run | txpath_tb |
-| ser_final duty-cycle distortion, ps | 0.67 | 0.81 | 0.43 | 0.81 | not run | txpath_tb |
-| pad duty-cycle distortion, ps | 3.21 | 13.88 | 1.51 | 9.97 | not run | txpath_tb |
-| eye height at the far end, mV | 316 | 20 | 391 | 256 | not run | txpath_tb |
-| eye width, UI | 0.90 | 0.05 | 0.94 | 0.75 | not run | txpath_tb |
-| latency from clk2g to the pad, ps | 541.4 | 567.5 | 531.0 | 552.9 | not run | txpath_tb |
+| PRBS7 bit errors at the pad | 0 of 64 | 3 of 64 | 0 of 64 | 0 of 64 | 0 of 64 | txpath_tb |
+| PRBS7 bit errors at the ser_final output | not run | 0 of 64 | 0 of 64 | not run | 0 of 64 | txpath_tb |
+| ser_final duty-cycle distortion, ps | 0.67 | 0.81 | 0.43 | 0.81 | 0.84 | txpath_tb |
+| pad duty-cycle distortion, ps | 3.21 | 13.88 | 1.51 | 9.97 | 2.64 | txpath_tb |
+| eye height at the far end, mV | 316 | 20 | 391 | 256 | 299 | txpath_tb |
+| eye width, UI | 0.90 | 0.05 | 0.94 | 0.75 | 0.91 | txpath_tb |
+| latency from clk2g to the pad, ps | 541.4 | 567.5 | 531.0 | 552.9 | 541.4 | txpath_tb |
 
 ser_final duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at its output. Pair skew is the larger of the two offsets between a ph0o edge and the opposite ph4o edge. The cap_delay target depends on the edge path, which has only been measured at tt, ss and ff. The energy counts the whole clock path, including the four load-matching buffers, clk_pair, the dummy divider and the five clk_drv cells.
 

@@ -89,14 +89,14 @@ Figures from benches/blocks/txpath_tb.sp on schematic transistors: 64 bits of PR
 | corner | bits at the pad | bits at ser_final | eye height (mV) | eye width (UI) | energy (pJ/bit) | vdd part (pJ/bit) | latency (ps) | DCD at ser_final (ps) | DCD at the pad (ps) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 64 of 64 right | not checked | 316 | 0.90 | 0.259 | 0.022 | 541.4 | 0.67 | 3.2 |
-| ss | 61 of 64 right | not checked | 20 | 0.05 | 0.193 | 0.018 | 567.5 | 0.81 | 13.9 |
+| ss | 61 of 64 right | 64 of 64 right | 20 | 0.05 | 0.193 | 0.018 | 567.5 | 0.81 | 13.9 |
 | ff | 64 of 64 right | 64 of 64 right | 391 | 0.94 | 0.330 | 0.029 | 531.0 | 0.43 | 1.5 |
 | ssc | 64 of 64 right | not checked | 256 | 0.75 | 0.203 | 0.017 | 552.9 | 0.81 | 10.0 |
-| ffh | not run | | | | | | | | |
+| ffh | 64 of 64 right | 64 of 64 right | 299 | 0.91 | 0.241 | 0.024 | 541.4 | 0.84 | 2.6 |
 
 Eye height is taken at the eye centre and eye width from the spread of the reference crossings. Bits are checked twice, at the pad against 0.75 VDDQ and at the ser_final output against mid-supply, so that a driver problem does not hide a serialiser error or pass for one. The tt and ssc runs were made before the second check was added, and every pad bit was right there. Duty-cycle distortion is half the difference between the high and low times of a 1010 pattern, at the ser_final output and at the pad. The bit order at the pad is d0 first, as in the table above.
 
-At ss the pad eye nearly closes on the tt codes, and the errors are zeros after runs of ones that stay just above the reference. The pad DCD (falling edge late) and the weaker legs at code 24 cause them, not the serialiser.
+At ss the pad eye nearly closes on the tt codes, and the three errors are zeros after runs of ones that stay just above the reference. The ser_final output carries all 64 bits right in the same run, so the pad DCD (falling edge late) and the weaker legs at code 24 cause them, not the serialiser.
 
 ## Open items
 
