@@ -95,7 +95,7 @@ The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's c
 | clock path supply power, mW | 1.73 | 1.46 | 2.08 | 1.43 | 1.78 | clkpath_tb |
 | clock path energy at 16 Gb/s, pJ/bit | 0.108 | 0.091 | 0.130 | 0.089 | 0.111 | clkpath_tb |
 | PRBS7 bit errors at the pad | 0 of 64 | 3 of 64 | 0 of 64 | 0 of 64 | 0 of 64 | txpath_tb |
-| PRBS7 bit errors at the ser_final output | not run | 0 of 64 | 0 of 64 | not run | 0 of 64 | txpath_tb |
+| PRBS7 bit errors at the ser_final output | not checked | 0 of 64 | 0 of 64 | not checked | 0 of 64 | txpath_tb |
 | ser_final duty-cycle distortion, ps | 0.67 | 0.81 | 0.43 | 0.81 | 0.84 | txpath_tb |
 | pad duty-cycle distortion, ps | 3.21 | 13.88 | 1.51 | 9.97 | 2.64 | txpath_tb |
 | eye height at the far end, mV | 316 | 20 | 391 | 256 | 299 | txpath_tb |
