@@ -72,17 +72,17 @@ The rxpath testbench (benches/blocks/rxpath_tb.sp) runs three lanes at once, wit
 
 | figure | tt | ss | ff | ssc |
 |---|---|---|---|---|
-| bit errors at k = 0, 3, 6 | 0 of 62, 0 of 62, 0 of 62 | not run | not run | not run |
-| catch window, setup and hold (ps) | 30, 42 | not run | not run | not run |
-| handover window at k = 0, 3, 6 (ps) | 44/77, 61/62, 75/46 | not run | not run | not run |
-| ph4 shift window, setup and hold (ps) | 34, 13 | not run | not run | not run |
-| clk4g capture from ph4, setup and hold (ps) | 64, 44 | not run | not run | not run |
-| clk2g load from clk4g, setup and hold (ps) | 233, 12 | not run | not run | not run |
-| rx0 latency at k = 0, 3, 6 (ps) | 1406, 1484, 1437 | not run | not run | not run |
-| rxpath supply power (uW) | 213 | not run | not run | not run |
-| power into the clock pins (uW) | 18 | not run | not run | not run |
+| bit errors at k = 0, 3, 6 | 0 of 62, 0 of 62, 0 of 62 | 0 of 62, 0 of 62, 0 of 62 | 0 of 62, 0 of 62, 0 of 62 | not run |
+| catch window, setup and hold (ps) | 30, 42 | 18, 59 | 37, 33 | not run |
+| handover window at k = 0, 3, 6 (ps) | 44/77, 61/62, 75/46 | 37/82, 53/67, 68/52 | 48/74, 64/58, 80/43 | not run |
+| ph4 shift window, setup and hold (ps) | 34, 13 | 22, 17 | 41, 9 | not run |
+| clk4g capture from ph4, setup and hold (ps) | 64, 44 | 52, 48 | 71, 41 | not run |
+| clk2g load from clk4g, setup and hold (ps) | 233, 12 | 226, 17 | 237, 9 | not run |
+| rx0 latency at k = 0, 3, 6 (ps) | 1406, 1484, 1437 | 1406, 1484, 1437 | 1406, 1484, 1437 | not run |
+| rxpath supply power (uW) | 213 | 193 | 249 | not run |
+| power into the clock pins (uW) | 18 | 15 | 22 | not run |
 
-The clk2g hold window is the clock-to-output time of a same-edge transfer from the clk4g registers and is not a retiming margin, like the ph4 shift register's. In the slice clk2g lands within 2 ps of clk4g at every corner (clock path note), which that clock-to-output time covers. The rx0 latency grew by about 265 ps over the first cut because every word now passes the two clk4g registers.
+The clk2g hold window is the clock-to-output time of a same-edge transfer from the clk4g registers and is not a retiming margin, like the ph4 shift register's. In the slice clk2g lands within 2 ps of clk4g at every corner (clock path note), which that clock-to-output time covers. The rx0 latency grew by about 265 ps over the first cut because every word now passes the two clk4g registers. The ssc run of this testbench has not been made yet. At ff the clk2g hold window (9 ps) still covers the 1.1 ps by which clk2g can trail clk4g there.
 
 The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
 
