@@ -1,0 +1,745 @@
+#!/usr/bin/env python3
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import types
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import stimulus  # noqa: E402
+from measure import eye, offset, waves  # noqa: E402
+
+UI = 62.5e-12
+CLOCK = 2 * UI
+WORD = 8 * UI                   # one clk2g cycle
+PHASE = CLOCK / 8               # capture phase spacing
+STEP = "1p"
+TMAX = "2.5p"
+RAMP = 50e-12                   # supplies and logic levels rise from zero, since runs start with uic
+RESET_RELEASE = 0.2e-9
+SNAPSHOT_START = RESET_RELEASE + WORD
+
+# codes, set by hand at the typical corner until the logic trains them on the model
+VREF_CODE = 32
+H1_TAPS = 5
+PULLDOWN_CODE = 24
+PULLUP_CODE = 24
+EDGE_CODE = 32
+DET_CODE = 6
+
+ARRIVAL = 0.8e-9                # earliest burst arrival, after the line has charged from zero
+SETTLE = 16 * UI                # the line settles from idle before the pick looks
+SPREAD = 5                      # arrivals spread evenly over one phase spacing
+SEARCH = 3                      # further arrivals to find edges five phases apart
+PREAMBLE = 96
+DATA_SEED = 0x5A
+DATA_BITS = 127
+
+
+class PickError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- CORNER
+def corner_from_environment():
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        return types.SimpleNamespace(
+            name=os.environ["SIGNOFF_CORNER"], vdd=vdd, vddq=vdd,
+            header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+            folder=pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            wire_scale=float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")))
+    except KeyError as missing:
+        raise PickError(f"run under the sign-off command: {missing} is not set")
+
+
+# ---------------------------------------------------------------- DECK PARTS
+def includes(corner, files):
+    return "\n".join([f".include {corner.header}", f".include {corner.netlist}"]
+                     + [f".include {ROOT / name}" for name in files])
+
+
+def supply(name, node, volts):
+    return f"V{name} {node} 0 PWL(0 0 {RAMP:.3e} {volts})"
+
+
+def held(name, node, level, vdd, resistance=1e3, ramp=True):
+    """A logic level behind its driver's resistance, rising from zero unless the run starts from its operating point."""
+    source = f"PWL(0 0 {RAMP:.3e} {level * vdd:.4f})" if ramp else f"{level * vdd:.4f}"
+    return f"V{name} {node}_src 0 {source}\nR{name} {node}_src {node} {resistance}"
+
+
+def logic_edges(name, node, times_levels, vdd, edge=20e-12, resistance=1e3):
+    points = [(0.0, 0.0), (RAMP, times_levels[0][1])]
+    level = times_levels[0][1]
+    for when, new in times_levels[1:]:
+        points += [(when, level), (when + edge, new)]
+        level = new
+    text = " ".join(f"{t:.5e} {v * vdd:.4f}" for t, v in points)
+    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {resistance}"
+
+
+def code_lines(prefix, code, vdd, width, ramp=True):
+    return [held(f"{prefix}{i}", f"{prefix}{i}", (code >> i) & 1, vdd, ramp=ramp) for i in range(width)]
+
+
+def tap_volts(code, vddq):
+    return vddq * (64 + code + 0.5) / 128
+
+
+def wire(net):
+    return f"Cw_{net} {net} 0 '0.15f*wire_scale*cap_scale'"
+
+
+def run_spice(corner, name, deck):
+    path = corner.folder / f"{name}.sp"
+    path.write_text(deck)
+    log = corner.folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if done.returncode != 0 or bad:
+        raise PickError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+    data = waves.read_wrdata(corner.folder / f"{name}.dat")
+    return data
+
+
+def transient(name, stop, vectors, start="uic"):
+    return "\n".join([
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {STEP} {stop:.5e} 0 {TMAX} {start}",
+        f"wrdata {name}.dat " + " ".join(vectors),
+        "quit",
+        ".endc",
+        ".end",
+    ])
+
+
+class Pipe:
+    """ngspice in pipe mode, so that a run can stop each clk2g cycle, ask the logic and go on."""
+
+    def __init__(self, corner, name, deck):
+        (corner.folder / f"{name}.sp").write_text(deck)
+        self.log = open(corner.folder / f"{name}.log", "w", buffering=1)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marks = 0
+        for line in ("set wr_singlescale", "set wr_vecnames", "option numdgt=7"):
+            self.command(line)
+
+    def command(self, line):
+        self.marks += 1
+        mark = f"pick_mark_{self.marks}"
+        self.process.stdin.write(f"{line}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise PickError(f"ngspice stopped during '{line}'")
+            self.log.write(text)
+            if text.strip() == mark:
+                break
+            lines.append(text)
+        bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
+               or "timestep too small" in text.lower() or "aborted" in text.lower()]
+        if bad:
+            raise PickError(f"ngspice failed at '{line}': {bad[0].strip()}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+# ---------------------------------------------------------------- FIN LOADS
+def subcircuits(text):
+    """Ports and body lines of every .subckt in a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = {}
+    current = None
+    for line in joined:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def gate_fins(cells, cell, port):
+    """(model, nfin) of every device of a leaf cell whose gate is on the given port."""
+    if cell not in cells:
+        raise PickError(f"the netlist has no subcircuit {cell}")
+    ports, body = cells[cell]
+    if port not in ports:
+        raise PickError(f"{cell} has no port {port}")
+    found = []
+    for words in body:
+        if words[0][0] not in "MmNn" or len(words) < 6:
+            continue
+        if words[2] != port:
+            continue
+        fins = [word.split("=", 1)[1] for word in words if word.lower().startswith("nfin=")]
+        if not fins:
+            raise PickError(f"device {words[0]} of {cell} has no nfin")
+        found.append((words[5], int(float(fins[0]))))
+    return found
+
+
+def level_loads(cells, level, port, skip=()):
+    """Gate fins that a level hangs on one of its ports, through its leaf instances."""
+    if level not in cells:
+        raise PickError(f"no level {level}")
+    ports, body = cells[level]
+    if port not in ports:
+        raise PickError(f"{level} has no port {port}")
+    found = []
+    for words in body:
+        if words[0][0] not in "Xx":
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        cell, nets = nets[-1], nets[:-1]
+        if cell in skip or port not in nets:
+            continue
+        if cell not in cells:
+            raise PickError(f"{level} uses {cell}, which is not in the netlist")
+        cell_ports = cells[cell][0]
+        if len(cell_ports) != len(nets):
+            raise PickError(f"{words[0]} in {level} has {len(nets)} nets for the {len(cell_ports)} ports of {cell}")
+        for net, cell_port in zip(nets, cell_ports):
+            if net == port:
+                found += gate_fins(cells, cell, cell_port)
+    return found
+
+
+def fin_load(name, net, fins):
+    """The gates of the real inputs on a net, each device with its channel tied to its own rail."""
+    lines = []
+    for index, (model, count) in enumerate(fins):
+        rail = "vdd" if model.lower().startswith("pmos") else "0"
+        lines.append(f"Nload_{name}_{index} {rail} {net} {rail} {rail} {model} l=20n nfin={count}")
+    return lines
+
+
+# ---------------------------------------------------------------- LINE
+def line(corner, cells, bits, start, with_edge_input, ramp=True):
+    """DRAM end, channel with quiet neighbours, pad, legs as ODT and the receiver's input gates."""
+    vdd, vddq = corner.vdd, corner.vddq
+    quiet = [1] * 4
+    lines = [
+        stimulus.dram_read_end("dram", "dram_pad", bits, start, UI, vddq),
+        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
+        stimulus.aggressor("agg_a", "agg_a_far", "agg_a_near", quiet, start, UI, vddq),
+        stimulus.aggressor("agg_b", "agg_b_far", "agg_b_near", quiet, start, UI, vddq),
+        "xpad pad 0 dq_pad",
+        held("pu_n", "pu_n", 0, vdd, ramp=ramp), held("pd", "pd", 0, vdd, ramp=ramp),
+        *code_lines("puc", PULLUP_CODE, vdd, 6, ramp), *code_lines("pdc", PULLDOWN_CODE, vdd, 6, ramp),
+    ]
+    for leg in range(1, 7):
+        lines.append(f"xpu{leg} pad pu_n " + " ".join(f"puc{i}" for i in range(6)) + " vddq vdd 0 pu_leg")
+        lines.append(f"xpd{leg} pad pd " + " ".join(f"pdc{i}" for i in range(6)) + " vdd 0 pd_leg")
+    lines += fin_load("rx_in", "pad", level_loads(cells, "rxpath", "in"))
+    if with_edge_input:
+        lines += fin_load("edge_in", "pad", level_loads(cells, "edgepath", "in"))
+    return lines
+
+
+def eye_line_bits():
+    return [i % 2 for i in range(PREAMBLE)] + stimulus.prbs7(DATA_SEED, DATA_BITS)
+
+
+# ---------------------------------------------------------------- EYE FROM A PULSE
+PULSE_AT = 0.3e-9
+PULSE_TAIL = 64
+
+
+def pulse_run(corner, cells):
+    vdd, vddq = corner.vdd, corner.vddq
+    bits = [1] * 4 + [0] + [1] * PULSE_TAIL
+    start = PULSE_AT - 4 * UI
+    stop = PULSE_AT + PULSE_TAIL * UI
+    deck = "\n".join([
+        "wakeful-dq read line pulse",
+        includes(corner, ["benches/channel/channel.sp"]),
+        f"Vdd vdd 0 {vdd}", f"Vq vddq 0 {vddq}",
+        *line(corner, cells, bits, start, with_edge_input=True, ramp=False),
+        transient("pulse", stop, ["v(pad)"], start=""),
+    ])
+    data = run_spice(corner, "pulse", deck)
+    return data["time"], data["v(pad)"]
+
+
+def pulse_response(time, wave, at, idle_from, resolution):
+    """Pad voltage less its idle level, on a grid from the pulse's start at the DRAM source."""
+    time, wave = waves.checked(time, wave)
+    if not time[0] <= idle_from < at < time[-1]:
+        raise ValueError("the pulse and its idle reference must lie within the run")
+    idle = float(np.mean(wave[(time >= idle_from) & (time < at)]))
+    grid = np.arange(0.0, time[-1] - at, resolution)
+    return grid, waves.sample(time, wave, at + grid) - idle, idle
+
+
+def superpose(response, idle, bits, per_ui):
+    """Line of a bit pattern, idle high, from the response to one low bit among ones."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or len(bits) < 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a 1-D sequence of 0 and 1")
+    if per_ui < 1 or int(per_ui) != per_ui:
+        raise ValueError("samples per UI must be a whole number")
+    impulses = np.zeros(len(bits) * int(per_ui))
+    impulses[::int(per_ui)] = 1 - bits
+    return idle + np.convolve(impulses, response)[:len(impulses)]
+
+
+def eye_centre(corner, time, wave):
+    """Centre delay after a bit's start at the DRAM source, width and best margin of the noiseless eye."""
+    per_ui = 32
+    response, idle = pulse_response(time, wave, PULSE_AT, PULSE_AT - 3 * UI, UI / per_ui)[1:]
+    bits = eye_line_bits()
+    padded = bits + [1] * 16
+    line_wave = superpose(response, idle, padded, per_ui)
+    line_time = np.arange(len(line_wave)) * UI / per_ui
+    data_start = PREAMBLE * UI
+    vref_hi = tap_volts(VREF_CODE + H1_TAPS, corner.vddq)
+    vref_lo = tap_volts(VREF_CODE - H1_TAPS, corner.vddq)
+    delays = np.arange(0, 12 * UI, UI / 32)
+    sent = [bits[PREAMBLE - 1]] + bits[PREAMBLE:]
+    margins = eye.dfe_eye(line_time, line_wave, sent, data_start - UI, UI, vref_hi, vref_lo, delays)
+    np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
+    return eye.eye_summary(delays, margins, UI)
+
+
+# ---------------------------------------------------------------- SNAPSHOTS
+def trailing_edges(snapshot):
+    """Phases i with capture[i] high and capture[i+1] low, from a line written capture[7] first."""
+    if len(snapshot) != 8 or set(snapshot) - {"0", "1"}:
+        raise ValueError(f"a snapshot is 8 characters of 0 and 1, not {snapshot!r}")
+    level = [snapshot[7 - i] == "1" for i in range(8)]
+    return [i for i in range(8) if level[i] and not level[(i + 1) % 8]]
+
+
+def decode(snapshot):
+    """k and the spacing of the two trailing edges, as the pick logic decodes a good snapshot."""
+    edges = trailing_edges(snapshot)
+    if len(edges) != 2:
+        return None, None
+    spacing = edges[1] - edges[0]
+    if not 3 <= spacing <= 5:
+        return None, spacing
+    return (edges[0] + spacing // 2 - 2) % 8, spacing
+
+
+def snapshots(data, vdd, after):
+    edges = waves.crossings(data["time"], data["v(clk2g)"], vdd / 2, "rise")
+    edges = edges[edges > after]
+    lines = []
+    for when in edges:
+        levels = [waves.sample(data["time"], data[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
+        lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
+    return lines
+
+
+def replay(folder, lines):
+    binary = folder / "pick_replay"
+    if not binary.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/phase_pick.sv"),
+                        str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
+    path = folder / "snapshots.txt"
+    path.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+snapshots={path}"], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise PickError(f"the pick replay failed: {done.stdout[-200:]}{done.stderr[-200:]}")
+    found = {}
+    for text in done.stdout.splitlines():
+        key, _, value = text.partition("=")
+        if value.strip().lstrip("-").isdigit():
+            found[key.strip()] = int(value)
+    try:
+        return found["k"], found["sel_cycle"], found["fail"]
+    except KeyError as missing:
+        raise PickError(f"the pick replay printed no {missing}")
+
+
+# ---------------------------------------------------------------- PREAMBLE AT ONE ARRIVAL
+CLOCK_NETS = {                  # clock path output: the ports of the receive and transmit levels on it
+    "clk_even": [("rxpath", "clk_even")],
+    "clk_odd": [("rxpath", "clk_odd")],
+    "ph0o": [("rxpath", "ph0"), ("txpath", "ph0")],
+    "ph4o": [("rxpath", "ph4"), ("txpath", "ph4")],
+    "clk4g": [("rxpath", "clk4g"), ("txpath", "clk4g")],
+    "clk2g": [("rxpath", "clk2g"), ("txpath", "clk2g")],
+}
+
+
+def clock_part(corner, cells, sel_changes, skip=()):
+    vdd = corner.vdd
+    lines = [
+        stimulus.clock_source("ck0", "ck0", 0.0, vdd),
+        stimulus.clock_source("ck90", "ck90", UI / 2, vdd),
+        logic_edges("rst", "rst_n", [(0, 0), (RESET_RELEASE, 1)], vdd),
+    ]
+    for i in range(8):
+        lines.append(logic_edges(f"sel{i}", f"sel{i}", [(when, int(k == i)) for when, k in sel_changes], vdd))
+    ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
+    ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd", "0"]
+    lines.append("xclock " + " ".join(ports) + " clkpath")
+    for net, pins in CLOCK_NETS.items():
+        for level, port in pins:
+            lines += fin_load(f"{net}_{level}", net, level_loads(cells, level, port, skip))
+        lines.append(wire(net))
+    lines += ["Cload_clk1g clk1g 0 0.5f"] + [wire(f"capclk{i}") for i in range(8)]
+    return lines
+
+
+def arrival_deck(corner, cells, arrival, det_code, edge_code):
+    vdd, vddq = corner.vdd, corner.vddq
+    bits = [i % 2 for i in range(PREAMBLE)]
+    references = {"vref": VREF_CODE, "vref_hi": VREF_CODE + H1_TAPS, "vref_lo": VREF_CODE - H1_TAPS,
+                  "vref_edge": edge_code}
+    capture = [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
+    vectors = ["v(clk2g)", "v(clk_even)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + [f"v(xclock.ph{i})" for i in range(8)]
+    return "\n".join([
+        "wakeful-dq preamble at one arrival",
+        includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "spice/vrefgen.sp", "benches/channel/channel.sp"]),
+        supply("dd", "vdd", vdd), supply("q", "vddq", vddq),
+        *clock_part(corner, cells, [(0.0, 0)]),
+
+        # EDGE PATH, detector trimmed, calibration off
+        held("een", "edge_en", 1, vdd), held("cal", "cal", 0, vdd),
+        *code_lines("det_code", det_code, vdd, 4),
+        "xedge pad vref_edge edge_en cal clk_even " + " ".join(f"det_code{i}" for i in range(4)) + " "
+        + " ".join(capture) + " vdd 0 edgepath",
+        *[f"Cload_cap{i} cap{i} 0 0.5f" for i in range(8)],
+
+        # REFERENCE, outputs settled long before the burst
+        *code_lines("rc", VREF_CODE, vdd, 6), *code_lines("hc", VREF_CODE + H1_TAPS, vdd, 6),
+        *code_lines("lc", VREF_CODE - H1_TAPS, vdd, 6), *code_lines("ec", edge_code, vdd, 6),
+        "xvref vddq " + " ".join(f"{prefix}{i}" for prefix in ("rc", "hc", "lc", "ec") for i in range(6))
+        + " vref vref_hi vref_lo vref_edge mid vdd 0 vrefgen",
+        *[wire(net) for net in references] + [wire("mid")],
+        ".ic " + " ".join(f"v({net})={tap_volts(code, vddq):.4f}" for net, code in references.items()),
+
+        *line(corner, cells, bits, arrival, with_edge_input=False),
+        ".save " + " ".join(vectors),
+        ".end",
+    ]), vectors
+
+
+FIRST_LOOK = 1.5e-9             # no pick can come sooner after the arrival
+
+
+def pick_at_arrival(corner, cells, index, arrival, det_code, edge_code):
+    """Preamble from one arrival until the logic has picked, or until the preamble ends."""
+    name = f"arrival{index}"
+    deck, vectors = arrival_deck(corner, cells, arrival, det_code, edge_code)
+    spice = Pipe(corner, name, deck)
+    try:
+        now = arrival + FIRST_LOOK
+        spice.command(f"stop when time = {now:.5e}")
+        spice.command(f"tran {STEP} {arrival + (PREAMBLE + 4) * UI:.5e} 0 {TMAX} uic")
+        while True:
+            spice.command(f"wrdata {name}.dat " + " ".join(vectors))
+            data = waves.read_wrdata(corner.folder / f"{name}.dat")
+            lines = snapshots(data, corner.vdd, SNAPSHOT_START)
+            k, sel_cycle, fail = replay(corner.folder, lines)
+            if sel_cycle >= 0 or now > arrival + PREAMBLE * UI:
+                break
+            now += WORD
+            spice.command(f"stop when time = {now:.5e}")
+            spice.command("resume")
+    finally:
+        spice.close()
+    (corner.folder / f"{name}_snapshots.txt").write_text("\n".join(lines) + "\n")
+    result = {"arrival": arrival, "data": data, "snapshots": lines, "k": None, "snapshot": None, "apart": None}
+    if sel_cycle < 0:
+        return result
+    picked = lines[sel_cycle - 3]
+    decoded, apart = decode(picked)
+    if decoded != k:
+        raise PickError(f"{name}: the logic picked k = {k} from {picked}, which decodes to {decoded}")
+    result.update(k=k, snapshot=picked, apart=apart, edges=trailing_edges(picked))
+    return result
+
+
+# ---------------------------------------------------------------- ARRIVALS
+def spread_arrivals(count, first=ARRIVAL):
+    return [first + index * PHASE / count for index in range(count)]
+
+
+def next_arrival(results):
+    """Where to look for a snapshot with edges five phases apart, or None once one is found.
+
+    Edges three apart become five apart one UI later, because the preamble's polarity
+    turns over. Otherwise the search halves the gap between neighbouring arrivals where
+    both trailing edges moved at once, since the edges moved one at a time in between.
+    """
+    picked = sorted((result for result in results if result["k"] is not None), key=lambda result: result["arrival"])
+    if any(result["apart"] == 5 for result in picked):
+        return None
+    threes = [result for result in picked if result["apart"] == 3]
+    if threes:
+        return threes[0]["arrival"] + UI
+    if len(picked) < 2:
+        return None
+    pairs = list(zip(picked, picked[1:]))
+    wrapped = dict(picked[0], arrival=picked[0]["arrival"] + PHASE, edges=[(edge + 1) % 8 for edge in picked[0]["edges"]])
+    if picked[-1]["arrival"] < wrapped["arrival"]:
+        pairs.append((picked[-1], wrapped))
+    for early, late in pairs:
+        if sorted(early["edges"]) != sorted(late["edges"]):
+            return (early["arrival"] + late["arrival"]) / 2
+    return None
+
+
+# ---------------------------------------------------------------- SLICER DECISION
+SWEEP_FIRST = -14e-12           # step instants against the clock crossing
+SWEEP_STEP = 2e-12
+SWEEP_POINTS = 22
+SWEEP_START = 0.5e-9
+STEP_HELD = 60e-12              # the input goes back before the next decision
+SLICER_EDGE = 15e-12
+READ_AFTER = 110e-12            # decisions are read late in the period, while the latch holds them
+
+
+def sweep_offsets():
+    return SWEEP_FIRST + SWEEP_STEP * np.arange(SWEEP_POINTS)
+
+
+def step_source(name, node, planned, offsets, low, high, rising):
+    """Steps of one slicer input, one per clock, behind the line's Thevenin resistance."""
+    before, after = (low, high) if rising else (high, low)
+    points = [(0.0, before)]
+    for clock, offset_s in zip(planned, offsets):
+        for when, level, other in ((clock + offset_s, after, before), (clock + offset_s + STEP_HELD, before, after)):
+            points += [(when - SLICER_EDGE / 2, other), (when + SLICER_EDGE / 2, level)]
+    text = " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
+    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} 20"
+
+
+def slicer_run(corner, cells, planned_even, ks, amplitude):
+    """Real slicers on clk_even and clk_odd: input steps swept across the clock, then each picked k."""
+    vdd, vddq = corner.vdd, corner.vddq
+    threshold = tap_volts(VREF_CODE, vddq)
+    offsets = sweep_offsets()
+    even_clocks = planned_even[:SWEEP_POINTS // 2]
+    odd_clocks = [when + UI for when in even_clocks]
+    sweep_end = even_clocks[-1] + CLOCK
+    changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
+    stop = sweep_end + 3 * CLOCK * len(ks) + CLOCK
+    slicers = []
+    for net, clocks, parity in (("clk_even", even_clocks, 0), ("clk_odd", odd_clocks, 1)):
+        for rising in (True, False):
+            tag = f"{net[4:]}_{'rise' if rising else 'fall'}"
+            slicers.append(step_source(f"in_{tag}", f"in_{tag}", clocks, offsets[parity::2], threshold - amplitude,
+                                       threshold + amplitude, rising))
+            slicers.append(f"xs_{tag} in_{tag} vth {net} out_{tag} outn_{tag} vdd 0 sa_slicer")
+            slicers += fin_load(f"out_{tag}", f"out_{tag}", gate_fins(cells, "dfe_mux", "hi"))
+            slicers += [wire(f"out_{tag}"), wire(f"outn_{tag}"), wire(f"in_{tag}")]
+    capture_loads = []
+    for i in range(8):
+        capture_loads += fin_load(f"capclk{i}", f"capclk{i}", level_loads(cells, "edgepath", f"capclk{i}"))
+    deck = "\n".join([
+        "wakeful-dq slicer decision on the sampling clocks",
+        includes(corner, ["spice/clkpath.sp"]),
+        supply("dd", "vdd", vdd),
+        *clock_part(corner, cells, changes, skip=("sa_slicer",)),
+        *capture_loads,
+        f"Vth vth_src 0 {threshold:.5f}", "Rth vth_src vth 1k", "Cth vth 0 0.5p", f".ic v(vth)={threshold:.5f}",
+        *slicers,
+        transient("slicer", stop, ["v(clk_even)", "v(clk_odd)"] + [f"v(xclock.ph{i})" for i in range(8)]
+                  + [f"v({kind}_{net}_{edge})" for kind in ("out", "outn") for net in ("even", "odd")
+                     for edge in ("rise", "fall")]),
+    ])
+    data = run_spice(corner, "slicer", deck)
+    return data, offsets, even_clocks, sweep_end, changes
+
+
+def decision_delay(data, vdd, offsets, even_clocks):
+    """Delay from the clock crossing to the instant the slicer decides on, for rising and falling steps."""
+    found = {}
+    for rising in (True, False):
+        actual, caught = [], []
+        for parity, net in enumerate(("even", "odd")):
+            planned = [when + parity * UI for when in even_clocks]
+            crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
+            tag = f"{net}_{'rise' if rising else 'fall'}"
+            for when, offset_s in zip(planned, offsets[parity::2]):
+                clock = nearest(crossings, when)
+                decided = offset.decisions(data["time"], data[f"v(out_{tag})"], data[f"v(outn_{tag})"],
+                                           [clock + READ_AFTER], vdd)[0]
+                actual.append(when + offset_s - clock)
+                caught.append(decided if rising else -decided)
+        found["rise" if rising else "fall"] = flip_point(actual, caught)
+    return found
+
+
+def flip_point(step_instants, caught):
+    """Step instant after the clock where a step stops being caught, from +1 (caught) and -1 (missed)."""
+    step_instants = np.asarray(step_instants, dtype=float)
+    caught = np.asarray(caught)
+    if step_instants.ndim != 1 or caught.shape != step_instants.shape:
+        raise ValueError("step instants and decisions must be 1-D and of the same length")
+    order = np.argsort(-step_instants)
+    return -offset.switching_level(-step_instants[order], caught[order])
+
+
+def nearest(crossings, when, within=PHASE):
+    if len(crossings) == 0:
+        raise PickError("a clock never crosses mid-supply")
+    index = int(np.argmin(np.abs(crossings - when)))
+    if abs(crossings[index] - when) > within:
+        raise PickError(f"no clock crossing within {within * 1e12:.1f} ps of {when:.4e} s")
+    return float(crossings[index])
+
+
+def mux_delays(data, vdd, changes, stop):
+    """clk_even crossing less the phase crossing before it, for the phase selected in each interval."""
+    found = {}
+    bounds = [when for when, _ in changes[1:]] + [stop]
+    for (start, k), end in zip(changes, bounds):
+        phases = waves.crossings(data["time"], data[f"v(xclock.ph{k})"], vdd / 2, "rise")
+        evens = waves.crossings(data["time"], data["v(clk_even)"], vdd / 2, "rise")
+        settled = evens[(evens > max(start + CLOCK, SWEEP_START)) & (evens < end)]
+        if len(settled) == 0:
+            raise PickError(f"clk_even does not run while k = {k} is selected")
+        delays = []
+        for when in settled:
+            before = phases[phases < when]
+            if len(before) == 0:
+                raise PickError(f"no ph{k} crossing before clk_even at {when:.4e} s")
+            delays.append(when - before[-1])
+        found.setdefault(k, []).extend(delays)
+    return {k: float(np.median(values)) for k, values in found.items()}
+
+
+# ---------------------------------------------------------------- OFFSET
+def arrival_offset(phase_rises, arrival, centre, delay, after):
+    """Median of the decision instants less the eye centre, in UI, wrapped to -0.5..0.5."""
+    phase_rises = np.asarray(phase_rises, dtype=float)
+    chosen = phase_rises[phase_rises > after]
+    if len(chosen) < 2:
+        raise ValueError("fewer than two clock crossings in the preamble")
+    offsets = eye.wrap_ui(chosen + delay - (arrival + centre), UI)
+    spread = float(np.max(offsets) - np.min(offsets))
+    if spread > 0.5:
+        raise ValueError("the decision instants wrap across the eye's edge")
+    return float(np.median(offsets)), spread
+
+
+def signed_worst(values):
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no offsets, or an offset that is not a number")
+    return max(values, key=abs)
+
+
+def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = usage.ru_utime + usage.ru_stime
+    cells = subcircuits(pathlib.Path(corner.netlist).read_text() + "".join(
+        (ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "txpath", "edgepath")))
+
+    # EYE CENTRE from the line's pulse
+    centre, width, best = eye_centre(corner, *pulse_run(corner, cells))
+    if width <= 0:
+        raise PickError("the noiseless eye at the slicer input is closed")
+
+    # PREAMBLE AT SPREAD ARRIVALS, then at arrivals that can show edges five apart
+    results = []
+    for arrival in spread_arrivals(SPREAD):
+        results.append(pick_at_arrival(corner, cells, len(results), arrival, det_code, edge_code))
+    for _ in range(SEARCH):
+        arrival = next_arrival(results)
+        if arrival is None:
+            break
+        results.append(pick_at_arrival(corner, cells, len(results), arrival, det_code, edge_code))
+    missed = [result for result in results if result["k"] is None]
+    table = corner.folder / "arrivals.txt"
+    table.write_text("".join(f"{(result['arrival'] - ARRIVAL) * 1e12:.2f} {result['k']} {result['apart']} "
+                             f"{result['snapshot']}\n" for result in results))
+    if missed:
+        raise PickError("no pick at arrival " + ", ".join(f"+{(result['arrival'] - ARRIVAL) * 1e12:.2f} ps"
+                                                           for result in missed))
+
+    # SLICER DECISION on the corner's clk_even
+    first = results[0]["data"]
+    evens = waves.crossings(first["time"], first["v(clk_even)"], corner.vdd / 2, "rise")
+    evens = evens[evens > SWEEP_START]
+    ks = sorted({result["k"] for result in results})
+    data, offsets, even_clocks, sweep_end, changes = slicer_run(corner, cells, list(evens), ks, best)
+    decided = decision_delay(data, corner.vdd, offsets, even_clocks)
+    delay = 0.5 * (decided["rise"] + decided["fall"])
+    to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
+
+    # OFFSET at each arrival
+    per_arrival = []
+    for result in results:
+        k = result["k"]
+        rises = waves.crossings(result["data"]["time"], result["data"][f"v(xclock.ph{k})"], corner.vdd / 2, "rise")
+        value, spread = arrival_offset(rises, result["arrival"], centre, to_clock[k] + delay, result["arrival"] + SETTLE)
+        per_arrival.append({"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
+                            "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread})
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
+        "arrivals": per_arrival,
+        "decision_delay_ps": delay * 1e12,
+        "decision_delay_rise_ps": decided["rise"] * 1e12,
+        "decision_delay_fall_ps": decided["fall"] * 1e12,
+        "clock_delay_ps": {k: value * 1e12 for k, value in to_clock.items()},
+        "eye_centre_ps": centre * 1e12,
+        "eye_width_ui": width,
+        "eye_amplitude_mv": best * 1e3,
+        "cpu_seconds": usage.ru_utime + usage.ru_stime - cpu_before,
+    }
+
+
+# ---------------------------------------------------------------- MAIN
+def main():
+    try:
+        figures = pick_offset_over_arrival(corner_from_environment())
+    except (PickError, ValueError, OSError, subprocess.CalledProcessError) as error:
+        print(f"pick_arrivals: {error}", file=sys.stderr)
+        return 1
+    for entry in figures["arrivals"]:
+        print(f"arrival +{entry['arrival_ps']:.2f} ps: {entry['snapshot']} edges {entry['edges_apart']} apart, "
+              f"k = {entry['k']}, offset {entry['offset_ui']:+.3f} UI")
+    for k, value in figures["clock_delay_ps"].items():
+        print(f"clock_delay_k{k}_ps = {value:.4g}")
+    for key, value in figures.items():
+        if isinstance(value, float):
+            print(f"{key} = {value:.6g}")
+    print(f"arrivals = {len(figures['arrivals'])}")
+    print(f"arrivals_five_apart = {sum(entry['edges_apart'] == 5 for entry in figures['arrivals'])}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,270 @@
+import pathlib
+import shutil
+import sys
+import types
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import pick_arrivals as pick  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI = pick.UI
+PS = 1e-12
+
+
+# SNAPSHOT DECODE
+def test_trailing_edges_read_capture7_first():
+    assert pick.trailing_edges("00100111") == [2, 5]
+    assert pick.trailing_edges("11100100") == [2, 7]
+
+
+def test_decode_rounds_to_the_earlier_phase():
+    assert pick.decode("00100111") == (1, 3)          # edges 2 and 5
+    assert pick.decode("11011001") == (0, 4)          # edges 0 and 4
+    assert pick.decode("00111001") == (0, 5)          # edges 0 and 5
+    assert pick.decode("01110111") == (2, 4)          # edges 2 and 6
+
+
+def test_decode_drops_bubbles():
+    assert pick.decode("10101011") == (None, None)    # three runs
+    assert pick.decode("01111111") == (None, None)    # one run
+    assert pick.decode("01111101") == (None, 6)       # edges 0 and 6
+
+
+@pytest.mark.parametrize("text", ["0010011", "001001111", "0010a111", ""])
+def test_garbled_snapshot_fails(text):
+    with pytest.raises(ValueError):
+        pick.trailing_edges(text)
+
+
+def test_snapshots_sampled_on_clk2g():
+    time = np.arange(0, 2e-9, 1 * PS)
+    clk2g = np.where((time % 500e-12) < 250e-12, 0.0, 0.7)
+    data = {"time": time, "v(clk2g)": clk2g}
+    pattern = "00100111"
+    for i in range(8):
+        level = 0.7 if pattern[7 - i] == "1" else 0.0
+        data[f"v(cap{i})"] = np.where(time > 1.2e-9, level, 0.7)
+    lines = pick.snapshots(data, 0.7, 0.0)
+    assert lines == ["11111111", "11111111", pattern, pattern]
+
+
+def test_replay_of_a_known_file(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    lines = [line for line in (CASES / "snapshots_edges_2_5.txt").read_text().splitlines() if not line.startswith("#")]
+    assert pick.replay(tmp_path, lines) == (1, 7, 0)
+
+
+def test_replay_of_a_garbled_file_fails(tmp_path):
+    with pytest.raises(pick.PickError):
+        pick.replay(tmp_path, ["11111111", "0010x111"])
+
+
+# ARRIVAL SEARCH
+def result(arrival, edges):
+    edges = sorted(edges)
+    return {"arrival": arrival, "k": 0, "edges": edges, "apart": edges[1] - edges[0]}
+
+
+def test_search_stops_once_five_apart_is_seen():
+    seen = [result(0.0, [1, 5]), result(3 * PS, [1, 6]), result(6 * PS, [2, 6])]
+    assert pick.next_arrival(seen) is None
+    assert pick.next_arrival(seen[::-1]) is None
+
+
+def test_search_moves_three_apart_by_one_ui():
+    seen = [result(0.0, [1, 5]), result(3 * PS, [2, 5]), result(6 * PS, [2, 6])]
+    assert pick.next_arrival(seen) == pytest.approx(3 * PS + UI)
+
+
+def test_search_halves_the_gap_where_both_edges_moved():
+    seen = [result(0.0, [1, 5]), result(3 * PS, [1, 5]), result(6 * PS, [2, 6]), result(9 * PS, [2, 6])]
+    assert pick.next_arrival(seen) == pytest.approx(4.5 * PS)
+    assert pick.next_arrival(seen[::-1]) == pytest.approx(4.5 * PS)
+
+
+def test_search_wraps_past_the_last_arrival():
+    step = pick.PHASE / 5
+    seen = [result(index * step, [1, 5]) for index in range(5)]
+    assert pick.next_arrival(seen) == pytest.approx(4.5 * step)
+
+
+# EYE FROM A PULSE
+def test_superpose_adds_the_tail_of_earlier_bits():
+    response = np.array([-1.0, -1.0, -0.5, -0.5])
+    line = pick.superpose(response, 0.7, [1, 0, 0, 1], per_ui=2)
+    assert line == pytest.approx([0.7, 0.7, -0.3, -0.3, -0.8, -0.8, 0.2, 0.2])
+
+
+@pytest.mark.parametrize("bits, per_ui", [([1, 2], 2), ([], 2), ([1, 0], 2.5), ([[1, 0]], 2)])
+def test_superpose_rejects_bad_input(bits, per_ui):
+    with pytest.raises(ValueError):
+        pick.superpose(np.array([-1.0, -1.0]), 0.7, bits, per_ui)
+
+
+def trapezoid_pulse(at, delay, depth, edge=15 * PS, stop=6e-9):
+    time = np.arange(0, stop, 0.5 * PS)
+    start = at + delay
+    down = np.clip((time - (start - edge / 2)) / edge, 0, 1)
+    up = np.clip((time - (start + UI - edge / 2)) / edge, 0, 1)
+    return time, 0.7 - depth * (down - up)
+
+
+def test_pulse_response_from_the_idle_level():
+    time, wave = trapezoid_pulse(1e-9, 100 * PS, 0.35)
+    grid, response, idle = pick.pulse_response(time, wave, 1e-9, 0.8e-9, UI / 32)
+    assert idle == pytest.approx(0.7)
+    assert np.interp(100 * PS + UI / 2, grid, response) == pytest.approx(-0.35)
+    with pytest.raises(ValueError):
+        pick.pulse_response(time, wave, 7e-9, 0.8e-9, UI / 32)
+
+
+def test_eye_centre_follows_the_line_delay(tmp_path):
+    # With 15 ps edges from 0.35 to 0.7 V the eye opens where a rising edge crosses vref_lo
+    # and closes where a falling edge crosses vref_hi, both a little before the bit boundary.
+    corner = types.SimpleNamespace(vddq=0.7, folder=tmp_path)
+    vref_hi = pick.tap_volts(pick.VREF_CODE + pick.H1_TAPS, 0.7)
+    vref_lo = pick.tap_volts(pick.VREF_CODE - pick.H1_TAPS, 0.7)
+    opens = -7.5 * PS + 15 * PS * (vref_lo - 0.35) / 0.35
+    closes = UI - 7.5 * PS + 15 * PS * (0.7 - vref_hi) / 0.35
+    for delay in (300 * PS, 340 * PS):
+        time, wave = trapezoid_pulse(pick.PULSE_AT, delay, 0.35)
+        centre, width, best = pick.eye_centre(corner, time, wave)
+        assert centre == pytest.approx(delay + (opens + closes) / 2, abs=0.3 * PS)
+        assert width == pytest.approx((closes - opens) / UI, abs=0.01)
+        assert best == pytest.approx(0.7 - vref_hi, abs=1e-3)
+
+
+# SLICER DECISION
+def sweep_record(rise_at, fall_at, vdd=0.7):
+    """Slicer outputs as a slicer deciding on the input rise_at or fall_at after its clock would give them."""
+    offsets = pick.sweep_offsets()
+    even_clocks = [pick.SWEEP_START + 40 * PS + n * pick.CLOCK for n in range(pick.SWEEP_POINTS // 2)]
+    time = np.arange(0, even_clocks[-1] + 3 * pick.CLOCK, 0.5 * PS)
+    data = {"time": time}
+    for parity, net in enumerate(("even", "odd")):
+        clocks = [when + parity * UI for when in even_clocks]
+        phase = (time - clocks[0]) % pick.CLOCK
+        data[f"v(clk_{net})"] = np.where(phase < pick.CLOCK / 2, vdd, 0.0)
+        for rising, instant in ((True, rise_at), (False, fall_at)):
+            tag = f"{net}_{'rise' if rising else 'fall'}"
+            outp = np.full(time.shape, 0.0 if rising else vdd)
+            for clock, offset_s in zip(clocks, offsets[parity::2]):
+                caught = offset_s < instant
+                high = caught if rising else not caught
+                window = (time > clock + 40 * PS) & (time <= clock + pick.CLOCK + 40 * PS)
+                outp[window] = vdd if high else 0.0
+            data[f"v(out_{tag})"] = outp
+            data[f"v(outn_{tag})"] = vdd - outp
+    return data, offsets, even_clocks
+
+
+def test_decision_delay_known_answer():
+    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    found = pick.decision_delay(data, 0.7, offsets, clocks)
+    assert found["rise"] == pytest.approx(5 * PS, abs=1.01 * PS)
+    assert found["fall"] == pytest.approx(9 * PS, abs=1.01 * PS)
+
+
+def test_decision_delay_of_a_garbled_output_fails():
+    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    data["v(out_even_rise)"] = np.full(data["time"].shape, 0.35)
+    with pytest.raises(ValueError):
+        pick.decision_delay(data, 0.7, offsets, clocks)
+    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    del data["v(out_odd_fall)"]
+    with pytest.raises(KeyError):
+        pick.decision_delay(data, 0.7, offsets, clocks)
+
+
+def test_flip_point_in_any_order():
+    instants = np.arange(-6, 12, 2) * PS
+    caught = np.where(instants < 3 * PS, 1, -1)
+    assert pick.flip_point(instants, caught) == pytest.approx(3 * PS)
+    order = np.random.default_rng(1).permutation(len(instants))
+    assert pick.flip_point(instants[order], caught[order]) == pytest.approx(3 * PS)
+
+
+@pytest.mark.parametrize("caught", [
+    [-1, -1, -1, 1, 1, 1],          # caught only late: the sense is reversed
+    [1, 1, 1, 1, 1, 1],             # never missed
+    [1, 1, 0, -1, -1, -1],          # no decision
+])
+def test_flip_point_rejects(caught):
+    with pytest.raises(ValueError):
+        pick.flip_point(np.arange(6) * 2 * PS, np.array(caught))
+
+
+def test_mux_delay_per_selected_phase():
+    vdd = 0.7
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    data = {"time": time}
+    for i in range(8):
+        phase = (time - i * pick.PHASE) % pick.CLOCK
+        data[f"v(xclock.ph{i})"] = np.where(phase < pick.CLOCK / 2, vdd, 0.0)
+    switch = 1.5e-9
+    even = np.where(time < switch, (time - 20 * PS) % pick.CLOCK, (time - 3 * pick.PHASE - 23 * PS) % pick.CLOCK)
+    data["v(clk_even)"] = np.where(even < pick.CLOCK / 2, vdd, 0.0)
+    found = pick.mux_delays(data, vdd, [(0.0, 0), (switch, 3)], time[-1])
+    assert found[0] == pytest.approx(20 * PS, abs=1 * PS)
+    assert found[3] == pytest.approx(23 * PS, abs=1 * PS)
+
+
+# OFFSET
+def test_arrival_offset_known_answer_and_sign():
+    rises = np.arange(40) * pick.CLOCK + 10 * PS
+    value, spread = pick.arrival_offset(rises, 0.0, 341 * PS, 30 * PS, 1e-9)
+    assert value == pytest.approx((10 + 30 - 341) * PS / UI + 5)
+    assert spread == pytest.approx(0, abs=1e-9)
+    later, _ = pick.arrival_offset(rises, 0.0, 341 * PS, 40 * PS, 1e-9)
+    assert later - value == pytest.approx(10 * PS / UI)
+    earlier_arrival, _ = pick.arrival_offset(rises, 5 * PS, 341 * PS, 30 * PS, 1e-9)
+    assert earlier_arrival - value == pytest.approx(-5 * PS / UI)
+
+
+def test_arrival_offset_without_clocks_fails():
+    with pytest.raises(ValueError):
+        pick.arrival_offset([1e-10], 0.0, 341 * PS, 30 * PS, 0.0)
+
+
+def test_signed_worst_in_both_orders():
+    values = [0.10, -0.21, 0.15]
+    assert pick.signed_worst(values) == pytest.approx(-0.21)
+    assert pick.signed_worst(values[::-1]) == pytest.approx(-0.21)
+    assert pick.signed_worst([0.3, -0.1]) == pytest.approx(0.3)
+    assert pick.signed_worst([-0.1, 0.3]) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")]])
+def test_signed_worst_rejects(values):
+    with pytest.raises(ValueError):
+        pick.signed_worst(values)
+
+
+# FIN LOADS
+def test_fin_loads_through_a_level():
+    cells = pick.subcircuits((CASES / "fin_loads.sp").read_text())
+    assert pick.gate_fins(cells, "buffer", "a") == [("nmos_rvt", 2), ("pmos_rvt", 3)]
+    assert sorted(pick.level_loads(cells, "level", "clk")) == [("nmos_lvt", 4), ("nmos_rvt", 2), ("nmos_rvt", 2),
+                                                               ("pmos_rvt", 3), ("pmos_rvt", 3)]
+    assert pick.level_loads(cells, "level", "clk", skip=("buffer",)) == [("nmos_lvt", 4)]
+    lines = pick.fin_load("x", "clk", [("nmos_lvt", 4), ("pmos_rvt", 3)])
+    assert lines == ["Nload_x_0 0 clk 0 0 nmos_lvt l=20n nfin=4", "Nload_x_1 vdd clk vdd vdd pmos_rvt l=20n nfin=3"]
+
+
+@pytest.mark.parametrize("level, port", [("level", "nowhere"), ("missing", "clk"), ("broken", "clk")])
+def test_fin_loads_reject(level, port):
+    cells = pick.subcircuits((CASES / "fin_loads.sp").read_text())
+    with pytest.raises(pick.PickError):
+        pick.level_loads(cells, level, port)
+
+
+def test_corner_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(pick.PickError):
+        pick.corner_from_environment()
