@@ -34,7 +34,7 @@ PULLUP_CODE = 24
 EDGE_CODE = 32
 DET_CODE = 6
 
-ARRIVAL = 0.8e-9                # earliest burst arrival, after the line has charged from zero
+ARRIVAL = 0.4e-9                # earliest burst arrival, once the clock path runs
 SETTLE = 16 * UI                # the line settles from idle before the pick looks
 SPREAD = 5                      # arrivals spread evenly over one phase spacing
 SEARCH = 3                      # further arrivals to find edges five phases apart
@@ -248,6 +248,39 @@ def fin_load(name, net, fins):
     return lines
 
 
+def edge_reference(level_text, cells, output="vref_edge"):
+    """The reference level as subcircuit vrefgen_edge, keeping only the tap mux that drives vref_edge.
+
+    The slicer references do not move in a preamble run, and their three muxes cost
+    about a third of the run's time at every step.
+    """
+    lines = []
+    inside = False
+    kept = 0
+    for text in level_text.replace("\n+", " ").splitlines():
+        words = text.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "vrefgen":
+            inside = True
+            lines.append(text.replace("vrefgen", "vrefgen_edge", 1))
+            continue
+        if not inside:
+            continue
+        if words and words[0].lower().startswith(".ends"):
+            lines.append(".ends")
+            break
+        if words and words[0][0] in "Xx" and words[-1] == "tap_mux":
+            ports = cells["tap_mux"][0] if "tap_mux" in cells else None
+            if ports is None or len(ports) != len(words) - 2:
+                raise PickError(f"{words[0]} in vrefgen does not match the ports of tap_mux")
+            if words[1 + ports.index("out")] != output:
+                continue
+            kept += 1
+        lines.append(" ".join(words))
+    if not inside or kept != 1:
+        raise PickError(f"vrefgen must have exactly one tap mux driving {output}, found {kept}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- LINE
 def line(corner, cells, bits, start, with_edge_input, ramp=True):
     """DRAM end, channel with quiet neighbours, pad, legs as ODT and the receiver's input gates."""
@@ -269,6 +302,25 @@ def line(corner, cells, bits, start, with_edge_input, ramp=True):
     if with_edge_input:
         lines += fin_load("edge_in", "pad", level_loads(cells, "edgepath", "in"))
     return lines
+
+
+CHANNEL_ENDS = {"near_a": "agg_a_near", "near_v": "pad", "near_b": "agg_b_near",
+                "far_a": "agg_a_far", "far_v": "dram_pad", "far_b": "agg_b_far"}
+
+
+def idle_line(channel_text, vddq):
+    """.ic of every node of the channel at VDDQ, where a line terminated to VDDQ at both ends rests."""
+    found = subcircuits(channel_text)
+    if "channel" not in found:
+        raise PickError("the channel model has no subcircuit channel")
+    ports, body = found["channel"]
+    nodes = set()
+    for words in body:
+        if words[0][0] in "RLCrlc" and len(words) >= 4:
+            nodes.update(words[1:3])
+    nodes.discard("0")
+    names = [CHANNEL_ENDS[node] if node in ports else f"xchannel.{node}" for node in sorted(nodes)]
+    return ".ic " + " ".join(f"v({name})={vddq:.4f}" for name in names)
 
 
 def eye_line_bits():
@@ -427,8 +479,9 @@ def arrival_deck(corner, cells, arrival, det_code, edge_code):
     vectors = ["v(clk2g)", "v(clk_even)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + [f"v(xclock.ph{i})" for i in range(8)]
     return "\n".join([
         "wakeful-dq preamble at one arrival",
-        includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "spice/vrefgen.sp", "benches/channel/channel.sp"]),
-        supply("dd", "vdd", vdd), supply("q", "vddq", vddq),
+        includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "benches/channel/channel.sp"]),
+        edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
+        supply("dd", "vdd", vdd), f"Vq vddq 0 {vddq}",
         *clock_part(corner, cells, [(0.0, 0)]),
 
         # EDGE PATH, detector trimmed, calibration off
@@ -438,15 +491,17 @@ def arrival_deck(corner, cells, arrival, det_code, edge_code):
         + " ".join(capture) + " vdd 0 edgepath",
         *[f"Cload_cap{i} cap{i} 0 0.5f" for i in range(8)],
 
-        # REFERENCE, outputs settled long before the burst
+        # REFERENCE, settled long before the burst
         *code_lines("rc", VREF_CODE, vdd, 6), *code_lines("hc", VREF_CODE + H1_TAPS, vdd, 6),
         *code_lines("lc", VREF_CODE - H1_TAPS, vdd, 6), *code_lines("ec", edge_code, vdd, 6),
         "xvref vddq " + " ".join(f"{prefix}{i}" for prefix in ("rc", "hc", "lc", "ec") for i in range(6))
-        + " vref vref_hi vref_lo vref_edge mid vdd 0 vrefgen",
+        + " vref vref_hi vref_lo vref_edge mid vdd 0 vrefgen_edge",
         *[wire(net) for net in references] + [wire("mid")],
         ".ic " + " ".join(f"v({net})={tap_volts(code, vddq):.4f}" for net, code in references.items()),
 
+        # LINE, at rest from a long idle
         *line(corner, cells, bits, arrival, with_edge_input=False),
+        idle_line((ROOT / "benches/channel/channel.sp").read_text(), vddq),
         ".save " + " ".join(vectors),
         ".end",
     ]), vectors
@@ -519,9 +574,9 @@ def next_arrival(results):
 
 
 # ---------------------------------------------------------------- SLICER DECISION
-SWEEP_FIRST = -14e-12           # step instants against the clock crossing
-SWEEP_STEP = 2e-12
-SWEEP_POINTS = 22
+SWEEP_FIRST = -8e-12            # step instants against the clock crossing
+SWEEP_STEP = 1.25e-12
+SWEEP_POINTS = 24
 SWEEP_START = 0.5e-9
 STEP_HELD = 60e-12              # the input goes back before the next decision
 SLICER_EDGE = 15e-12

@@ -167,8 +167,8 @@ def sweep_record(rise_at, fall_at, vdd=0.7):
 def test_decision_delay_known_answer():
     data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
     found = pick.decision_delay(data, 0.7, offsets, clocks)
-    assert found["rise"] == pytest.approx(5 * PS, abs=1.01 * PS)
-    assert found["fall"] == pytest.approx(9 * PS, abs=1.01 * PS)
+    assert found["rise"] == pytest.approx(5 * PS, abs=0.7 * PS)
+    assert found["fall"] == pytest.approx(9 * PS, abs=0.7 * PS)
 
 
 def test_decision_delay_of_a_garbled_output_fails():
@@ -268,3 +268,23 @@ def test_corner_needs_the_signoff_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(pick.PickError):
         pick.corner_from_environment()
+
+
+def test_idle_line_sets_every_channel_node():
+    text = (CASES / "channel_short.sp").read_text()
+    assert pick.idle_line(text, 0.7) == ".ic v(dram_pad)=0.7000 v(pad)=0.7000 v(xchannel.v1)=0.7000"
+    with pytest.raises(pick.PickError):
+        pick.idle_line(text.replace("channel near_a", "line near_a"), 0.7)
+
+
+def test_edge_reference_keeps_only_the_vref_edge_mux():
+    text = (CASES / "vrefgen_short.sp").read_text()
+    cells = pick.subcircuits(text)
+    kept = pick.edge_reference(text, cells)
+    assert kept.splitlines()[0] == ".subckt vrefgen_edge vddq rc0 ec0 vref vref_edge mid vdd vss"
+    assert "Xladder" in kept and "Xedge tap0 tap1 ec0 vref_edge vdd vss tap_mux" in kept and "Cw0" in kept
+    assert "Xref" not in kept
+    with pytest.raises(pick.PickError):
+        pick.edge_reference(text.replace("ec0 vref_edge vdd vss tap_mux", "ec0 vref_spare vdd vss tap_mux"), cells)
+    with pytest.raises(pick.PickError):
+        pick.edge_reference(text.replace("Xref tap0 tap1 rc0", "Xref tap0 rc0"), cells)
