@@ -1,8 +1,8 @@
-.subckt edgepath in vref en capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd vss
+.subckt edgepath in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd vss
 
 * AMPLIFIER AND DETECTOR
-Xamp in vref en amp_out vdd vss edge_amp
-Xdet amp_out en det_out vdd vss edge_det
+Xamp in vref_edge en amp_out vdd vss edge_amp
+Xdet amp_out cal ph_cal det_code0 det_code1 det_code2 det_code3 en det_out vdd vss edge_det
 
 * CAPTURE FLOPS
 Xcap0 det_out capclk0 cap0 vdd vss capture_ff

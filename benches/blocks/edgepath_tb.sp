@@ -3,7 +3,7 @@ edge path block bench: toggling preamble, eight capture phases, capture_ff apert
 .include cells.spice
 .include /work/main/spice/edgepath.sp
 
-.param tstart=1n ten=2.25n tsetup=4n
+.param tstart=1n ten=2.25n tsetup=4n det_code=6
 
 * SUPPLIES
 Vdut vdd_dut 0 'vdd'
@@ -14,9 +14,23 @@ Vaux vdd_aux 0 'vdd'
 Vdata data_src 0 PULSE(0.60 0.45 'tstart' 20p 20p 42.5p 125p)
 Rdata data_src in 40
 Vvref vref_src 0 0.525
-Rvref vref_src vref 1k
+Rvref vref_src vref_edge 1k
 Ven en_src 0 PWL(0 0 'ten' 0 'ten+20p' 'vdd')
 Ren en_src en 100
+
+* DETECTOR TRIM AND CALIBRATION CLOCK
+Vcal cal_src 0 0
+Rcal cal_src cal 100
+Vphcal phcal_src 0 PULSE(0 'vdd' 'tstart-6p' 12p 12p 50.5p 125p)
+Rphcal phcal_src ph_cal 100
+Vcode0 code0_src 0 'vdd*(det_code%2)'
+Vcode1 code1_src 0 'vdd*(floor(det_code/2)%2)'
+Vcode2 code2_src 0 'vdd*(floor(det_code/4)%2)'
+Vcode3 code3_src 0 'vdd*(floor(det_code/8)%2)'
+Rcode0 code0_src det_code0 100
+Rcode1 code1_src det_code1 100
+Rcode2 code2_src det_code2 100
+Rcode3 code3_src det_code3 100
 
 * CAPTURE CLOCKS
 * Clocks stay low until tstart, standing in for the gating upstream of the flops
@@ -38,7 +52,7 @@ Rck6 ck6_src capclk6 100
 Rck7 ck7_src capclk7 100
 
 * DEVICE UNDER TEST
-Xdut in vref en capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7
+Xdut in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd_dut 0 edgepath
 
 * The DC solution leaves each output latch balanced at mid-supply, drawing crowbar
@@ -108,7 +122,7 @@ Cqf8 qf8 0 1f
 set num_threads=1
 tran 1p 5.25n
 let vhalf = vdd_dut[0] / 2
-let dv = v(in) - v(vref)
+let dv = v(in) - v(vref_edge)
 
 * EDGE DELAY AND PULSE WIDTH
 meas tran tin_fall when dv=0 fall=1 td=3.5n
