@@ -708,6 +708,22 @@ def arrival_offset(phase_rises, arrival, centre, delay, after):
     return float(np.median(offsets)), spread
 
 
+def arrival_offsets(results, vdd, centre, to_clock, delay):
+    """Offset of the decision instant of the picked phase from the eye centre, at each arrival."""
+    found = []
+    for result in results:
+        k = result["k"]
+        if k not in to_clock:
+            raise PickError(f"no clock delay was measured for k = {k}")
+        data = result["data"]
+        rises = waves.crossings(data["time"], data[f"v(xclock.ph{k})"], vdd / 2, "rise")
+        value, spread = arrival_offset(rises, result["arrival"], centre, to_clock[k] + delay,
+                                       result["arrival"] + SETTLE)
+        found.append({"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
+                      "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread})
+    return found
+
+
 def signed_worst(values):
     values = [float(value) for value in values]
     if not values or not all(np.isfinite(values)):
@@ -753,14 +769,7 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
     delay = 0.5 * (decided["rise"] + decided["fall"])
     to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
 
-    # OFFSET at each arrival
-    per_arrival = []
-    for result in results:
-        k = result["k"]
-        rises = waves.crossings(result["data"]["time"], result["data"][f"v(xclock.ph{k})"], corner.vdd / 2, "rise")
-        value, spread = arrival_offset(rises, result["arrival"], centre, to_clock[k] + delay, result["arrival"] + SETTLE)
-        per_arrival.append({"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
-                            "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread})
+    per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
