@@ -404,172 +404,152 @@ C {devices/lab_pin.sym} 9020 30 0 0 {name=l402 sig_type=std_logic lab=late_b}
 C {devices/lab_pin.sym} 8980 0 0 0 {name=l403 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 9020 -30 0 0 {name=l404 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 9020 0 0 0 {name=l405 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 9120 0 0 0 {name=MK5 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 9140 -30 0 0 {name=l407 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 9100 0 0 0 {name=l408 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 9140 30 0 0 {name=l409 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 9120 0 0 0 {name=MX1 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 9140 -30 0 0 {name=l407 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 9100 0 0 0 {name=l408 sig_type=std_logic lab=early}
+C {devices/lab_pin.sym} 9140 30 0 0 {name=l409 sig_type=std_logic lab=pd1}
 C {devices/lab_pin.sym} 9140 0 0 0 {name=l410 sig_type=std_logic lab=vss}
-C {devices/pmos4.sym} 9240 0 0 0 {name=MK6 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 9260 30 0 0 {name=l412 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 9220 0 0 0 {name=l413 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 9260 -30 0 0 {name=l414 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 9260 0 0 0 {name=l415 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 9360 0 0 0 {name=MK7 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 9380 -30 0 0 {name=l417 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 9340 0 0 0 {name=l418 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 9380 30 0 0 {name=l419 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 9380 0 0 0 {name=l420 sig_type=std_logic lab=vss}
-C {devices/pmos4.sym} 9480 0 0 0 {name=MK8 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 9500 30 0 0 {name=l422 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 9460 0 0 0 {name=l423 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 9500 -30 0 0 {name=l424 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 9500 0 0 0 {name=l425 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 9600 0 0 0 {name=MX1 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 9620 -30 0 0 {name=l427 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 9580 0 0 0 {name=l428 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 9620 30 0 0 {name=l429 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 9620 0 0 0 {name=l430 sig_type=std_logic lab=vss}
-T {3 fins: XNOR pull-down} 9560 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 9720 0 0 0 {name=MX2 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 9740 -30 0 0 {name=l433 sig_type=std_logic lab=pd1}
-C {devices/lab_pin.sym} 9700 0 0 0 {name=l434 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 9740 30 0 0 {name=l435 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 9740 0 0 0 {name=l436 sig_type=std_logic lab=vss}
-C {devices/nmos4.sym} 9840 0 0 0 {name=MX3 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 9860 -30 0 0 {name=l438 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 9820 0 0 0 {name=l439 sig_type=std_logic lab=early_b}
-C {devices/lab_pin.sym} 9860 30 0 0 {name=l440 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 9860 0 0 0 {name=l441 sig_type=std_logic lab=vss}
-C {devices/nmos4.sym} 9960 0 0 0 {name=MX4 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/lab_pin.sym} 9980 -30 0 0 {name=l443 sig_type=std_logic lab=pd2}
-C {devices/lab_pin.sym} 9940 0 0 0 {name=l444 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 9980 30 0 0 {name=l445 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 9980 0 0 0 {name=l446 sig_type=std_logic lab=vss}
-C {devices/nmos4.sym} 10080 0 0 0 {name=MX5 model=nmos_slvt w=0 l=20n extra="nfin=6" m=1}
-C {devices/lab_pin.sym} 10100 -30 0 0 {name=l448 sig_type=std_logic lab=foot}
-C {devices/lab_pin.sym} 10060 0 0 0 {name=l449 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 10100 30 0 0 {name=l450 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 10100 0 0 0 {name=l451 sig_type=std_logic lab=vss}
-T {6 fins: footer} 10040 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 10200 0 0 0 {name=MX6 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10220 30 0 0 {name=l454 sig_type=std_logic lab=pu1}
-C {devices/lab_pin.sym} 10180 0 0 0 {name=l455 sig_type=std_logic lab=early}
-C {devices/lab_pin.sym} 10220 -30 0 0 {name=l456 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 10220 0 0 0 {name=l457 sig_type=std_logic lab=vdd}
-T {2 fins: XNOR pull-up} 10160 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 10320 0 0 0 {name=MX7 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10340 30 0 0 {name=l460 sig_type=std_logic lab=pu1}
-C {devices/lab_pin.sym} 10300 0 0 0 {name=l461 sig_type=std_logic lab=early_b}
-C {devices/lab_pin.sym} 10340 -30 0 0 {name=l462 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 10340 0 0 0 {name=l463 sig_type=std_logic lab=vdd}
-C {devices/pmos4.sym} 10440 0 0 0 {name=MX8 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10460 30 0 0 {name=l465 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 10420 0 0 0 {name=l466 sig_type=std_logic lab=late_b}
-C {devices/lab_pin.sym} 10460 -30 0 0 {name=l467 sig_type=std_logic lab=pu1}
-C {devices/lab_pin.sym} 10460 0 0 0 {name=l468 sig_type=std_logic lab=vdd}
-C {devices/pmos4.sym} 10560 0 0 0 {name=MX9 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10580 30 0 0 {name=l470 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 10540 0 0 0 {name=l471 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 10580 -30 0 0 {name=l472 sig_type=std_logic lab=pu1}
-C {devices/lab_pin.sym} 10580 0 0 0 {name=l473 sig_type=std_logic lab=vdd}
-C {devices/pmos4.sym} 10680 0 0 0 {name=MX10 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 10700 30 0 0 {name=l475 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 10660 0 0 0 {name=l476 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 10700 -30 0 0 {name=l477 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 10700 0 0 0 {name=l478 sig_type=std_logic lab=vdd}
-T {holds xn high when off} 10640 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 10800 0 0 0 {name=MO1 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10820 -30 0 0 {name=l481 sig_type=std_logic lab=xn_b}
-C {devices/lab_pin.sym} 10780 0 0 0 {name=l482 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 10820 30 0 0 {name=l483 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 10820 0 0 0 {name=l484 sig_type=std_logic lab=vss}
-C {devices/pmos4.sym} 10920 0 0 0 {name=MO2 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 10940 30 0 0 {name=l486 sig_type=std_logic lab=xn_b}
-C {devices/lab_pin.sym} 10900 0 0 0 {name=l487 sig_type=std_logic lab=xn}
-C {devices/lab_pin.sym} 10940 -30 0 0 {name=l488 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 10940 0 0 0 {name=l489 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 11040 0 0 0 {name=MO3 model=nmos_slvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 11060 -30 0 0 {name=l491 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 11020 0 0 0 {name=l492 sig_type=std_logic lab=xn_b}
-C {devices/lab_pin.sym} 11060 30 0 0 {name=l493 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 11060 0 0 0 {name=l494 sig_type=std_logic lab=vss}
-T {4 fins: drives eight flops} 11000 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 11160 0 0 0 {name=MO4 model=pmos_slvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 11180 30 0 0 {name=l497 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 11140 0 0 0 {name=l498 sig_type=std_logic lab=xn_b}
-C {devices/lab_pin.sym} 11180 -30 0 0 {name=l499 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 11180 0 0 0 {name=l500 sig_type=std_logic lab=vdd}
-C {devices/parax_cap.sym} 11280 0 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11280 -10 0 0 {name=l502 sig_type=std_logic lab=cal_b}
-C {devices/parax_cap.sym} 11400 0 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11400 -10 0 0 {name=l504 sig_type=std_logic lab=code0_b}
-C {devices/parax_cap.sym} 11520 0 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11520 -10 0 0 {name=l506 sig_type=std_logic lab=code1_b}
-C {devices/parax_cap.sym} 11640 0 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11640 -10 0 0 {name=l508 sig_type=std_logic lab=code2_b}
-C {devices/parax_cap.sym} 11760 0 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11760 -10 0 0 {name=l510 sig_type=std_logic lab=code3_b}
-C {devices/parax_cap.sym} 11880 0 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 11880 -10 0 0 {name=l512 sig_type=std_logic lab=dummy0}
-C {devices/parax_cap.sym} 12000 0 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12000 -10 0 0 {name=l514 sig_type=std_logic lab=dummy0_b}
-C {devices/parax_cap.sym} 12120 0 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12120 -10 0 0 {name=l516 sig_type=std_logic lab=dummy1}
-C {devices/parax_cap.sym} 12240 0 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12240 -10 0 0 {name=l518 sig_type=std_logic lab=dummy1_b}
-C {devices/parax_cap.sym} 12360 0 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12360 -10 0 0 {name=l520 sig_type=std_logic lab=dummy2}
-C {devices/parax_cap.sym} 12480 0 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12480 -10 0 0 {name=l522 sig_type=std_logic lab=dummy2_b}
-C {devices/parax_cap.sym} 12600 0 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12600 -10 0 0 {name=l524 sig_type=std_logic lab=dummy3}
-C {devices/parax_cap.sym} 12720 0 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12720 -10 0 0 {name=l526 sig_type=std_logic lab=dummy3_b}
-C {devices/parax_cap.sym} 12840 0 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12840 -10 0 0 {name=l528 sig_type=std_logic lab=early}
-C {devices/parax_cap.sym} 12960 0 0 0 {name=C15 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 12960 -10 0 0 {name=l530 sig_type=std_logic lab=early_b}
-C {devices/parax_cap.sym} 13080 0 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13080 -10 0 0 {name=l532 sig_type=std_logic lab=foot}
-C {devices/parax_cap.sym} 13200 0 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13200 -10 0 0 {name=l534 sig_type=std_logic lab=late}
-C {devices/parax_cap.sym} 13320 0 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13320 -10 0 0 {name=l536 sig_type=std_logic lab=late_b}
-C {devices/parax_cap.sym} 13440 0 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13440 -10 0 0 {name=l538 sig_type=std_logic lab=load0}
-C {devices/parax_cap.sym} 13560 0 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13560 -10 0 0 {name=l540 sig_type=std_logic lab=load0_b}
-C {devices/parax_cap.sym} 13680 0 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13680 -10 0 0 {name=l542 sig_type=std_logic lab=load1}
-C {devices/parax_cap.sym} 13800 0 0 0 {name=C22 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13800 -10 0 0 {name=l544 sig_type=std_logic lab=load1_b}
-C {devices/parax_cap.sym} 13920 0 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 13920 -10 0 0 {name=l546 sig_type=std_logic lab=load2}
-C {devices/parax_cap.sym} 14040 0 0 0 {name=C24 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14040 -10 0 0 {name=l548 sig_type=std_logic lab=load2_b}
-C {devices/parax_cap.sym} 14160 0 0 0 {name=C25 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14160 -10 0 0 {name=l550 sig_type=std_logic lab=load3}
-C {devices/parax_cap.sym} 14280 0 0 0 {name=C26 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14280 -10 0 0 {name=l552 sig_type=std_logic lab=load3_b}
-C {devices/parax_cap.sym} 14400 0 0 0 {name=C27 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14400 -10 0 0 {name=l554 sig_type=std_logic lab=mid}
-C {devices/parax_cap.sym} 14520 0 0 0 {name=C28 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14520 -10 0 0 {name=l556 sig_type=std_logic lab=mid_b}
-C {devices/parax_cap.sym} 14640 0 0 0 {name=C29 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14640 -10 0 0 {name=l558 sig_type=std_logic lab=pcal}
-C {devices/parax_cap.sym} 14760 0 0 0 {name=C30 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14760 -10 0 0 {name=l560 sig_type=std_logic lab=pcal_b}
-C {devices/parax_cap.sym} 14880 0 0 0 {name=C31 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 14880 -10 0 0 {name=l562 sig_type=std_logic lab=pd1}
-C {devices/parax_cap.sym} 15000 0 0 0 {name=C32 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15000 -10 0 0 {name=l564 sig_type=std_logic lab=pd2}
-C {devices/parax_cap.sym} 15120 0 0 0 {name=C33 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15120 -10 0 0 {name=l566 sig_type=std_logic lab=pu1}
-C {devices/parax_cap.sym} 15240 0 0 0 {name=C34 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15240 -10 0 0 {name=l568 sig_type=std_logic lab=sel}
-C {devices/parax_cap.sym} 15360 0 0 0 {name=C35 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15360 -10 0 0 {name=l570 sig_type=std_logic lab=sel_b}
-C {devices/parax_cap.sym} 15480 0 0 0 {name=C36 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15480 -10 0 0 {name=l572 sig_type=std_logic lab=xn}
-C {devices/parax_cap.sym} 15600 0 0 0 {name=C37 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 15600 -10 0 0 {name=l574 sig_type=std_logic lab=xn_b}
+T {3 fins: XNOR pull-down} 9080 45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 9240 0 0 0 {name=MX2 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 9260 -30 0 0 {name=l413 sig_type=std_logic lab=pd1}
+C {devices/lab_pin.sym} 9220 0 0 0 {name=l414 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 9260 30 0 0 {name=l415 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 9260 0 0 0 {name=l416 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 9360 0 0 0 {name=MX3 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 9380 -30 0 0 {name=l418 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 9340 0 0 0 {name=l419 sig_type=std_logic lab=early_b}
+C {devices/lab_pin.sym} 9380 30 0 0 {name=l420 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 9380 0 0 0 {name=l421 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 9480 0 0 0 {name=MX4 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/lab_pin.sym} 9500 -30 0 0 {name=l423 sig_type=std_logic lab=pd2}
+C {devices/lab_pin.sym} 9460 0 0 0 {name=l424 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 9500 30 0 0 {name=l425 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 9500 0 0 0 {name=l426 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 9600 0 0 0 {name=MX5 model=nmos_slvt w=0 l=20n extra="nfin=6" m=1}
+C {devices/lab_pin.sym} 9620 -30 0 0 {name=l428 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 9580 0 0 0 {name=l429 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 9620 30 0 0 {name=l430 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 9620 0 0 0 {name=l431 sig_type=std_logic lab=vss}
+T {6 fins: footer} 9560 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 9720 0 0 0 {name=MX6 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 9740 30 0 0 {name=l434 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 9700 0 0 0 {name=l435 sig_type=std_logic lab=early}
+C {devices/lab_pin.sym} 9740 -30 0 0 {name=l436 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9740 0 0 0 {name=l437 sig_type=std_logic lab=vdd}
+T {2 fins: XNOR pull-up} 9680 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 9840 0 0 0 {name=MX7 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 9860 30 0 0 {name=l440 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 9820 0 0 0 {name=l441 sig_type=std_logic lab=early_b}
+C {devices/lab_pin.sym} 9860 -30 0 0 {name=l442 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 9860 0 0 0 {name=l443 sig_type=std_logic lab=vdd}
+C {devices/pmos4.sym} 9960 0 0 0 {name=MX8 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 9980 30 0 0 {name=l445 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 9940 0 0 0 {name=l446 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 9980 -30 0 0 {name=l447 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 9980 0 0 0 {name=l448 sig_type=std_logic lab=vdd}
+C {devices/pmos4.sym} 10080 0 0 0 {name=MX9 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 10100 30 0 0 {name=l450 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 10060 0 0 0 {name=l451 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 10100 -30 0 0 {name=l452 sig_type=std_logic lab=pu1}
+C {devices/lab_pin.sym} 10100 0 0 0 {name=l453 sig_type=std_logic lab=vdd}
+C {devices/pmos4.sym} 10200 0 0 0 {name=MX10 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/lab_pin.sym} 10220 30 0 0 {name=l455 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 10180 0 0 0 {name=l456 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 10220 -30 0 0 {name=l457 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 10220 0 0 0 {name=l458 sig_type=std_logic lab=vdd}
+T {holds xn high when off} 10160 45 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 10320 0 0 0 {name=MO1 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 10340 -30 0 0 {name=l461 sig_type=std_logic lab=xn_b}
+C {devices/lab_pin.sym} 10300 0 0 0 {name=l462 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 10340 30 0 0 {name=l463 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 10340 0 0 0 {name=l464 sig_type=std_logic lab=vss}
+C {devices/pmos4.sym} 10440 0 0 0 {name=MO2 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 10460 30 0 0 {name=l466 sig_type=std_logic lab=xn_b}
+C {devices/lab_pin.sym} 10420 0 0 0 {name=l467 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 10460 -30 0 0 {name=l468 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 10460 0 0 0 {name=l469 sig_type=std_logic lab=vdd}
+C {devices/nmos4.sym} 10560 0 0 0 {name=MO3 model=nmos_slvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 10580 -30 0 0 {name=l471 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 10540 0 0 0 {name=l472 sig_type=std_logic lab=xn_b}
+C {devices/lab_pin.sym} 10580 30 0 0 {name=l473 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 10580 0 0 0 {name=l474 sig_type=std_logic lab=vss}
+T {4 fins: drives eight flops} 10520 45 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 10680 0 0 0 {name=MO4 model=pmos_slvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 10700 30 0 0 {name=l477 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 10660 0 0 0 {name=l478 sig_type=std_logic lab=xn_b}
+C {devices/lab_pin.sym} 10700 -30 0 0 {name=l479 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 10700 0 0 0 {name=l480 sig_type=std_logic lab=vdd}
+C {devices/parax_cap.sym} 10800 0 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 10800 -10 0 0 {name=l482 sig_type=std_logic lab=cal_b}
+C {devices/parax_cap.sym} 10920 0 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 10920 -10 0 0 {name=l484 sig_type=std_logic lab=code0_b}
+C {devices/parax_cap.sym} 11040 0 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11040 -10 0 0 {name=l486 sig_type=std_logic lab=code1_b}
+C {devices/parax_cap.sym} 11160 0 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11160 -10 0 0 {name=l488 sig_type=std_logic lab=code2_b}
+C {devices/parax_cap.sym} 11280 0 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11280 -10 0 0 {name=l490 sig_type=std_logic lab=code3_b}
+C {devices/parax_cap.sym} 11400 0 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11400 -10 0 0 {name=l492 sig_type=std_logic lab=dummy0}
+C {devices/parax_cap.sym} 11520 0 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11520 -10 0 0 {name=l494 sig_type=std_logic lab=dummy0_b}
+C {devices/parax_cap.sym} 11640 0 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11640 -10 0 0 {name=l496 sig_type=std_logic lab=dummy1}
+C {devices/parax_cap.sym} 11760 0 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11760 -10 0 0 {name=l498 sig_type=std_logic lab=dummy1_b}
+C {devices/parax_cap.sym} 11880 0 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 11880 -10 0 0 {name=l500 sig_type=std_logic lab=dummy2}
+C {devices/parax_cap.sym} 12000 0 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12000 -10 0 0 {name=l502 sig_type=std_logic lab=dummy2_b}
+C {devices/parax_cap.sym} 12120 0 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12120 -10 0 0 {name=l504 sig_type=std_logic lab=dummy3}
+C {devices/parax_cap.sym} 12240 0 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12240 -10 0 0 {name=l506 sig_type=std_logic lab=dummy3_b}
+C {devices/parax_cap.sym} 12360 0 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12360 -10 0 0 {name=l508 sig_type=std_logic lab=early}
+C {devices/parax_cap.sym} 12480 0 0 0 {name=C15 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12480 -10 0 0 {name=l510 sig_type=std_logic lab=early_b}
+C {devices/parax_cap.sym} 12600 0 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12600 -10 0 0 {name=l512 sig_type=std_logic lab=foot}
+C {devices/parax_cap.sym} 12720 0 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12720 -10 0 0 {name=l514 sig_type=std_logic lab=late}
+C {devices/parax_cap.sym} 12840 0 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12840 -10 0 0 {name=l516 sig_type=std_logic lab=late_b}
+C {devices/parax_cap.sym} 12960 0 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 12960 -10 0 0 {name=l518 sig_type=std_logic lab=load0}
+C {devices/parax_cap.sym} 13080 0 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13080 -10 0 0 {name=l520 sig_type=std_logic lab=load0_b}
+C {devices/parax_cap.sym} 13200 0 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13200 -10 0 0 {name=l522 sig_type=std_logic lab=load1}
+C {devices/parax_cap.sym} 13320 0 0 0 {name=C22 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13320 -10 0 0 {name=l524 sig_type=std_logic lab=load1_b}
+C {devices/parax_cap.sym} 13440 0 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13440 -10 0 0 {name=l526 sig_type=std_logic lab=load2}
+C {devices/parax_cap.sym} 13560 0 0 0 {name=C24 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13560 -10 0 0 {name=l528 sig_type=std_logic lab=load2_b}
+C {devices/parax_cap.sym} 13680 0 0 0 {name=C25 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13680 -10 0 0 {name=l530 sig_type=std_logic lab=load3}
+C {devices/parax_cap.sym} 13800 0 0 0 {name=C26 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13800 -10 0 0 {name=l532 sig_type=std_logic lab=load3_b}
+C {devices/parax_cap.sym} 13920 0 0 0 {name=C27 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 13920 -10 0 0 {name=l534 sig_type=std_logic lab=mid}
+C {devices/parax_cap.sym} 14040 0 0 0 {name=C28 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14040 -10 0 0 {name=l536 sig_type=std_logic lab=mid_b}
+C {devices/parax_cap.sym} 14160 0 0 0 {name=C29 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14160 -10 0 0 {name=l538 sig_type=std_logic lab=pcal}
+C {devices/parax_cap.sym} 14280 0 0 0 {name=C30 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14280 -10 0 0 {name=l540 sig_type=std_logic lab=pcal_b}
+C {devices/parax_cap.sym} 14400 0 0 0 {name=C31 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14400 -10 0 0 {name=l542 sig_type=std_logic lab=pd1}
+C {devices/parax_cap.sym} 14520 0 0 0 {name=C32 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14520 -10 0 0 {name=l544 sig_type=std_logic lab=pd2}
+C {devices/parax_cap.sym} 14640 0 0 0 {name=C33 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14640 -10 0 0 {name=l546 sig_type=std_logic lab=pu1}
+C {devices/parax_cap.sym} 14760 0 0 0 {name=C34 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14760 -10 0 0 {name=l548 sig_type=std_logic lab=sel}
+C {devices/parax_cap.sym} 14880 0 0 0 {name=C35 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 14880 -10 0 0 {name=l550 sig_type=std_logic lab=sel_b}
+C {devices/parax_cap.sym} 15000 0 0 0 {name=C36 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 15000 -10 0 0 {name=l552 sig_type=std_logic lab=xn}
+C {devices/parax_cap.sym} 15120 0 0 0 {name=C37 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/lab_pin.sym} 15120 -10 0 0 {name=l554 sig_type=std_logic lab=xn_b}
