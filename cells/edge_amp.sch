@@ -4,181 +4,273 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=in}
-C {devices/ipin.sym} -200 20 0 0 {name=p7 lab=vref_edge}
-C {devices/ipin.sym} -200 40 0 0 {name=p8 lab=en}
-C {devices/opin.sym} -200 60 0 0 {name=p9 lab=out}
-C {devices/iopin.sym} -200 80 0 0 {name=p10 lab=vdd}
-C {devices/iopin.sym} -200 100 0 0 {name=p11 lab=vss}
-C {devices/res.sym} 0 0 0 0 {name=R1 value="'8000*res_scale'" m=1}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l14 sig_type=std_logic lab=cmln}
-T {8k: CML swing near 0.3 V at tt} -40 45 0 0 0.2 0.2 {}
-C {devices/res.sym} 120 0 0 0 {name=R2 value="'8000*res_scale'" m=1}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l18 sig_type=std_logic lab=cmlp}
-T {8k: matches R1} 80 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 240 0 0 0 {name=M1 model=nmos_slvt w=0 l=20n extra="nfin=8" m=1}
-C {devices/lab_pin.sym} 260 -30 0 0 {name=l21 sig_type=std_logic lab=cmln}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l22 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 260 30 0 0 {name=l23 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 260 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {8 fins: steers the tail on 75 mV} 200 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 360 0 0 0 {name=M2 model=nmos_slvt w=0 l=20n extra="nfin=8" m=1}
-C {devices/lab_pin.sym} 380 -30 0 0 {name=l27 sig_type=std_logic lab=cmlp}
-C {devices/lab_pin.sym} 340 0 0 0 {name=l28 sig_type=std_logic lab=vref_edge}
-C {devices/lab_pin.sym} 380 30 0 0 {name=l29 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {8 fins: matches M1} 320 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 480 0 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l33 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 460 0 0 0 {name=l34 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 500 30 0 0 {name=l35 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 500 0 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {2 fins stacked: about 30 uA tail} 440 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 600 0 0 0 {name=M4 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l39 sig_type=std_logic lab=tail_mid}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l40 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {stack with M3} 560 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 720 0 0 0 {name=M5 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 740 -30 0 0 {name=l45 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 700 0 0 0 {name=l46 sig_type=std_logic lab=cmln}
-C {devices/lab_pin.sym} 740 30 0 0 {name=l47 sig_type=std_logic lab=conv_tail}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {2 fins: converter pair} 680 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 840 0 0 0 {name=M6 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=l51 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l52 sig_type=std_logic lab=cmlp}
-C {devices/lab_pin.sym} 860 30 0 0 {name=l53 sig_type=std_logic lab=conv_tail}
-C {devices/lab_pin.sym} 860 0 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {matches M5} 800 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 960 0 0 0 {name=M7 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 980 -30 0 0 {name=l57 sig_type=std_logic lab=conv_tail}
-C {devices/lab_pin.sym} 940 0 0 0 {name=l58 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 980 30 0 0 {name=l59 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 980 0 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {converter tail} 920 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1080 0 0 0 {name=M8 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l63 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1060 0 0 0 {name=l64 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1100 0 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {2 fins: diode load, stronger than M10 so the pair has no hysteresis} 1040 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1200 0 0 0 {name=M9 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l69 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l70 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {matches M8} 1160 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1320 0 0 0 {name=M10 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1340 30 0 0 {name=l75 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1300 0 0 0 {name=l76 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 1340 -30 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1340 0 0 0 {name=l78 sig_type=std_logic lab=vdd}
-T {1 fin: cross load for gain} 1280 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1440 0 0 0 {name=M11 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l81 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 1420 0 0 0 {name=l82 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1460 0 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {matches M10} 1400 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1560 0 0 0 {name=M12 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l87 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1540 0 0 0 {name=l88 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {holds convp high when off} 1520 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1680 0 0 0 {name=M13 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l93 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 1660 0 0 0 {name=l94 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1700 0 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {holds convn high when off} 1640 45 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1800 0 0 0 {name=M14 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l99 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l100 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l101 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {2 fins} 1760 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1920 0 0 0 {name=M15 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 1940 30 0 0 {name=l105 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 1900 0 0 0 {name=l106 sig_type=std_logic lab=convp}
-C {devices/lab_pin.sym} 1940 -30 0 0 {name=l107 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1940 0 0 0 {name=l108 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 2040 0 0 0 {name=M16 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2060 -30 0 0 {name=l110 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l111 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 2060 30 0 0 {name=l112 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2060 0 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {2 fins, matches M14} 2000 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2160 0 0 0 {name=M17 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2180 30 0 0 {name=l116 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2140 0 0 0 {name=l117 sig_type=std_logic lab=convn}
-C {devices/lab_pin.sym} 2180 -30 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2180 0 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 2280 0 0 0 {name=M18 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2300 -30 0 0 {name=l121 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2260 0 0 0 {name=l122 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2300 30 0 0 {name=l123 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2300 0 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {1 fin: aligns bufn and bufp} 2240 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2400 0 0 0 {name=M19 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l127 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l128 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l129 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l130 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 2520 0 0 0 {name=M20 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2540 -30 0 0 {name=l132 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2500 0 0 0 {name=l133 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2540 30 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2540 0 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {1 fin: aligns bufn and bufp} 2480 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2640 0 0 0 {name=M21 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/lab_pin.sym} 2660 30 0 0 {name=l138 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2620 0 0 0 {name=l139 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 2660 -30 0 0 {name=l140 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2660 0 0 0 {name=l141 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 2760 0 0 0 {name=M22 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2780 -30 0 0 {name=l143 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2740 0 0 0 {name=l144 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2780 30 0 0 {name=l145 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {2 fins: drives the detector} 2720 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2880 0 0 0 {name=M23 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 2900 30 0 0 {name=l149 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 2860 0 0 0 {name=l150 sig_type=std_logic lab=bufn}
-C {devices/lab_pin.sym} 2900 -30 0 0 {name=l151 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2900 0 0 0 {name=l152 sig_type=std_logic lab=vdd}
-C {devices/nmos4.sym} 3000 0 0 0 {name=M24 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 3020 -30 0 0 {name=l154 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 2980 0 0 0 {name=l155 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 3020 30 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 3020 0 0 0 {name=l157 sig_type=std_logic lab=vss}
-T {dummy: equal load on bufp} 2960 45 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 3120 0 0 0 {name=M25 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/lab_pin.sym} 3140 30 0 0 {name=l160 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 3100 0 0 0 {name=l161 sig_type=std_logic lab=bufp}
-C {devices/lab_pin.sym} 3140 -30 0 0 {name=l162 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 3140 0 0 0 {name=l163 sig_type=std_logic lab=vdd}
-C {devices/parax_cap.sym} 3240 0 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3240 -10 0 0 {name=l165 sig_type=std_logic lab=bufn}
-C {devices/parax_cap.sym} 3360 0 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3360 -10 0 0 {name=l167 sig_type=std_logic lab=bufp}
-C {devices/parax_cap.sym} 3480 0 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3480 -10 0 0 {name=l169 sig_type=std_logic lab=cmln}
-C {devices/parax_cap.sym} 3600 0 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3600 -10 0 0 {name=l171 sig_type=std_logic lab=cmlp}
-C {devices/parax_cap.sym} 3720 0 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3720 -10 0 0 {name=l173 sig_type=std_logic lab=conv_tail}
-C {devices/parax_cap.sym} 3840 0 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3840 -10 0 0 {name=l175 sig_type=std_logic lab=convn}
-C {devices/parax_cap.sym} 3960 0 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3960 -10 0 0 {name=l177 sig_type=std_logic lab=convp}
-C {devices/parax_cap.sym} 4080 0 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 4080 -10 0 0 {name=l179 sig_type=std_logic lab=dummy}
-C {devices/parax_cap.sym} 4200 0 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 4200 -10 0 0 {name=l181 sig_type=std_logic lab=tail}
-C {devices/parax_cap.sym} 4320 0 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 4320 -10 0 0 {name=l183 sig_type=std_logic lab=tail_mid}
+N -200 -400 0 -400 {lab=vdd}
+N 0 -400 200 -400 {lab=vdd}
+N 200 -400 320 -400 {lab=vdd}
+N 320 -400 420 -400 {lab=vdd}
+N 420 -400 520 -400 {lab=vdd}
+N 520 -400 720 -400 {lab=vdd}
+N 720 -400 820 -400 {lab=vdd}
+N 820 -400 920 -400 {lab=vdd}
+N 920 -400 1050 -400 {lab=vdd}
+N 1050 -400 1760 -400 {lab=vdd}
+N -200 400 100 400 {lab=vss}
+N 100 400 620 400 {lab=vss}
+N 620 400 1050 400 {lab=vss}
+N 1050 400 1760 400 {lab=vss}
+N 0 -400 0 -280 {lab=vdd}
+N 200 -400 200 -280 {lab=vdd}
+N 0 -220 0 -190 {lab=cmln}
+N 0 -190 0 -170 {lab=cmln}
+N 0 -170 0 -130 {lab=cmln}
+N 200 -220 200 -160 {lab=cmlp}
+N 200 -160 200 -130 {lab=cmlp}
+N -200 -100 -40 -100 {lab=in}
+N 120 -100 160 -100 {lab=vref_edge}
+N 0 -70 0 -40 {lab=tail}
+N 0 -40 50 -40 {lab=tail}
+N 50 -40 100 -40 {lab=tail}
+N 100 -40 200 -40 {lab=tail}
+N 200 -70 200 -40 {lab=tail}
+N 0 -100 40 -100 {lab=vss}
+N 200 -100 240 -100 {lab=vss}
+N 100 -40 100 -20 {lab=tail}
+N 100 40 100 60 {lab=tail_mid}
+N 100 60 100 80 {lab=tail_mid}
+N 100 140 100 400 {lab=vss}
+N 100 110 100 140 {lab=vss}
+N 100 10 140 10 {lab=vss}
+N 60 10 60 60 {lab=en}
+N 60 60 60 110 {lab=en}
+N -200 60 60 60 {lab=en}
+N 520 30 520 50 {lab=conv_tail}
+N 520 50 620 50 {lab=conv_tail}
+N 620 50 660 50 {lab=conv_tail}
+N 660 50 720 50 {lab=conv_tail}
+N 720 30 720 50 {lab=conv_tail}
+N 620 50 620 70 {lab=conv_tail}
+N 620 130 620 400 {lab=vss}
+N 620 100 620 130 {lab=vss}
+N 520 0 560 0 {lab=vss}
+N 720 0 760 0 {lab=vss}
+N 560 100 580 100 {lab=en}
+N 320 -400 320 -230 {lab=vdd}
+N 320 -230 320 -200 {lab=vdd}
+N 420 -400 420 -230 {lab=vdd}
+N 420 -230 420 -200 {lab=vdd}
+N 520 -400 520 -230 {lab=vdd}
+N 520 -230 520 -200 {lab=vdd}
+N 720 -400 720 -230 {lab=vdd}
+N 720 -230 720 -200 {lab=vdd}
+N 820 -400 820 -230 {lab=vdd}
+N 820 -230 820 -200 {lab=vdd}
+N 920 -400 920 -230 {lab=vdd}
+N 920 -230 920 -200 {lab=vdd}
+N 320 -170 320 -120 {lab=convp}
+N 320 -120 420 -120 {lab=convp}
+N 420 -120 500 -120 {lab=convp}
+N 500 -120 520 -120 {lab=convp}
+N 420 -170 420 -120 {lab=convp}
+N 520 -170 520 -150 {lab=convp}
+N 520 -150 520 -120 {lab=convp}
+N 520 -120 520 -80 {lab=convp}
+N 520 -80 520 -30 {lab=convp}
+N 720 -170 720 -150 {lab=convn}
+N 720 -150 720 -120 {lab=convn}
+N 720 -120 720 -60 {lab=convn}
+N 720 -60 720 -30 {lab=convn}
+N 720 -120 740 -120 {lab=convn}
+N 740 -120 820 -120 {lab=convn}
+N 820 -120 920 -120 {lab=convn}
+N 920 -170 920 -120 {lab=convn}
+N 820 -170 820 -120 {lab=convn}
+N 480 -200 480 -150 {lab=convp}
+N 480 -150 520 -150 {lab=convp}
+N 680 -200 680 -150 {lab=convn}
+N 680 -150 720 -150 {lab=convn}
+N 380 -270 380 -200 {lab=convn}
+N 380 -270 740 -270 {lab=convn}
+N 740 -270 740 -120 {lab=convn}
+N 780 -290 780 -200 {lab=convp}
+N 500 -290 780 -290 {lab=convp}
+N 500 -290 500 -120 {lab=convp}
+N 260 -200 280 -200 {lab=en}
+N 860 -200 880 -200 {lab=en}
+N 0 -190 260 -190 {lab=cmln}
+N 260 -190 260 0 {lab=cmln}
+N 260 0 480 0 {lab=cmln}
+N 200 -160 230 -160 {lab=cmlp}
+N 230 -160 230 200 {lab=cmlp}
+N 230 200 680 200 {lab=cmlp}
+N 680 0 680 200 {lab=cmlp}
+N 1050 -400 1050 -250 {lab=vdd}
+N 1050 -250 1120 -250 {lab=vdd}
+N 1120 -250 1220 -250 {lab=vdd}
+N 1220 -250 1320 -250 {lab=vdd}
+N 1320 -250 1420 -250 {lab=vdd}
+N 1420 -250 1620 -250 {lab=vdd}
+N 1620 -250 1720 -250 {lab=vdd}
+N 1720 -250 1750 -250 {lab=vdd}
+N 1050 50 1050 400 {lab=vss}
+N 1050 50 1120 50 {lab=vss}
+N 1120 50 1220 50 {lab=vss}
+N 1220 50 1320 50 {lab=vss}
+N 1320 50 1420 50 {lab=vss}
+N 1420 50 1620 50 {lab=vss}
+N 1620 50 1720 50 {lab=vss}
+N 1720 50 1750 50 {lab=vss}
+N 1120 -120 1120 -100 {lab=bufn}
+N 1120 -100 1120 -80 {lab=bufn}
+N 1080 -150 1080 -80 {lab=convp}
+N 1080 -80 1080 -50 {lab=convp}
+N 1120 -180 1120 -150 {lab=vdd}
+N 1120 -50 1120 -20 {lab=vss}
+N 1120 -250 1120 -180 {lab=vdd}
+N 1120 -20 1120 50 {lab=vss}
+N 1220 -120 1220 -100 {lab=bufp}
+N 1220 -100 1220 -80 {lab=bufp}
+N 1180 -150 1180 -100 {lab=bufn}
+N 1180 -100 1180 -50 {lab=bufn}
+N 1220 -180 1220 -150 {lab=vdd}
+N 1220 -50 1220 -20 {lab=vss}
+N 1220 -250 1220 -180 {lab=vdd}
+N 1220 -20 1220 50 {lab=vss}
+N 1320 -120 1320 -90 {lab=bufn}
+N 1320 -90 1320 -80 {lab=bufn}
+N 1280 -150 1280 -100 {lab=bufp}
+N 1280 -100 1280 -50 {lab=bufp}
+N 1320 -180 1320 -150 {lab=vdd}
+N 1320 -50 1320 -20 {lab=vss}
+N 1320 -250 1320 -180 {lab=vdd}
+N 1320 -20 1320 50 {lab=vss}
+N 1420 -120 1420 -90 {lab=bufp}
+N 1420 -90 1420 -80 {lab=bufp}
+N 1380 -150 1380 -60 {lab=convn}
+N 1380 -60 1380 -50 {lab=convn}
+N 1420 -180 1420 -150 {lab=vdd}
+N 1420 -50 1420 -20 {lab=vss}
+N 1420 -250 1420 -180 {lab=vdd}
+N 1420 -20 1420 50 {lab=vss}
+N 1620 -120 1620 -90 {lab=out}
+N 1620 -90 1620 -80 {lab=out}
+N 1580 -150 1580 -100 {lab=bufn}
+N 1580 -100 1580 -50 {lab=bufn}
+N 1620 -180 1620 -150 {lab=vdd}
+N 1620 -50 1620 -20 {lab=vss}
+N 1620 -250 1620 -180 {lab=vdd}
+N 1620 -20 1620 50 {lab=vss}
+N 1720 -120 1720 -90 {lab=dummy}
+N 1720 -90 1720 -80 {lab=dummy}
+N 1680 -150 1680 -100 {lab=bufp}
+N 1680 -100 1680 -50 {lab=bufp}
+N 1720 -180 1720 -150 {lab=vdd}
+N 1720 -50 1720 -20 {lab=vss}
+N 1720 -250 1720 -180 {lab=vdd}
+N 1720 -20 1720 50 {lab=vss}
+N 520 -80 560 -80 {lab=convp}
+N 560 -80 1080 -80 {lab=convp}
+N 720 -60 760 -60 {lab=convn}
+N 760 -60 1380 -60 {lab=convn}
+N 1120 -100 1160 -100 {lab=bufn}
+N 1160 -100 1180 -100 {lab=bufn}
+N 1220 -100 1250 -100 {lab=bufp}
+N 1250 -100 1280 -100 {lab=bufp}
+N 1320 -90 1340 -90 {lab=bufn}
+N 1340 -270 1340 -90 {lab=bufn}
+N 1340 -270 1480 -270 {lab=bufn}
+N 1480 -270 1560 -270 {lab=bufn}
+N 1560 -270 1560 -100 {lab=bufn}
+N 1560 -100 1580 -100 {lab=bufn}
+N 1160 -270 1340 -270 {lab=bufn}
+N 1160 -270 1160 -100 {lab=bufn}
+N 1420 -90 1440 -90 {lab=bufp}
+N 1440 -90 1440 100 {lab=bufp}
+N 1440 100 1660 100 {lab=bufp}
+N 1660 -100 1660 100 {lab=bufp}
+N 1660 -100 1680 -100 {lab=bufp}
+N 1250 100 1440 100 {lab=bufp}
+N 1250 -100 1250 100 {lab=bufp}
+N 1620 -90 1640 -90 {lab=out}
+N 1640 -330 1640 -90 {lab=out}
+N -80 -170 0 -170 {lab=cmln}
+N 230 200 230 250 {lab=cmlp}
+N 50 -40 50 -30 {lab=tail}
+N 100 60 150 60 {lab=tail_mid}
+N 660 50 660 70 {lab=conv_tail}
+N 560 -80 560 -70 {lab=convp}
+N 760 -60 760 -50 {lab=convn}
+N 1480 -270 1480 -240 {lab=bufn}
+N 1250 100 1250 150 {lab=bufp}
+N 1760 -90 1760 -70 {lab=dummy}
+N 1720 -90 1760 -90 {lab=dummy}
+C {devices/ipin.sym} -200 -100 0 0 {name=p0 lab=in}
+C {devices/ipin.sym} 120 -100 0 0 {name=p1 lab=vref_edge}
+C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=en}
+C {devices/opin.sym} 1640 -330 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} -200 -400 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -200 400 0 0 {name=p5 lab=vss}
+C {devices/res.sym} 0 -250 0 0 {name=R1 value="'8000*res_scale'" m=1}
+T {8k: swing near 0.3 V at tt} 15 -260 0 0 0.2 0.2 {}
+C {devices/res.sym} 200 -250 0 0 {name=R2 value="'8000*res_scale'" m=1}
+T {8k: matches R1} 215 -260 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} -20 -100 0 0 {name=M1 model=nmos_slvt w=0 l=20n extra="nfin=8" m=1}
+T {8 fins: steers the tail on 75 mV} -170 -70 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 180 -100 0 0 {name=M2 model=nmos_slvt w=0 l=20n extra="nfin=8" m=1}
+T {8 fins: matches M1} 210 -70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 40 -100 0 0 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 -100 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 80 10 0 0 {name=M3 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {2 fins stacked: about 30 uA tail} 110 0 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 80 110 0 0 {name=M4 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 140 10 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/nmos4.sym} 500 0 0 0 {name=M5 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {2 fins: converter pair} 390 40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 700 0 0 0 {name=M6 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {matches M5} 730 40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 600 100 0 0 {name=M7 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {converter tail} 630 90 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 560 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 0 0 0 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 560 100 0 0 {name=l6 sig_type=std_logic lab=en}
+C {devices/pmos4.sym} 300 -200 0 0 {name=M12 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+T {holds convp high when off} 260 -260 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 400 -200 0 0 {name=M10 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+T {1 fin: cross load} 430 -260 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 500 -200 0 0 {name=M8 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {2 fins: diode, stronger than M10, no hysteresis} 460 -290 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 700 -200 0 0 {name=M9 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {matches M8} 730 -260 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 800 -200 0 0 {name=M11 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+T {matches M10} 830 -260 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 900 -200 0 0 {name=M13 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+T {holds convn high when off} 930 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 260 -200 0 0 {name=l7 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 860 -200 0 0 {name=l8 sig_type=std_logic lab=en}
+C {devices/pmos4.sym} 1100 -150 0 0 {name=M15 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {2 fins} 1130 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1100 -50 0 0 {name=M14 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 1200 -150 0 0 {name=M19 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+T {1 fin: aligns bufn and bufp} 1230 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1200 -50 0 0 {name=M18 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 1300 -150 0 0 {name=M21 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/nmos4.sym} 1300 -50 0 0 {name=M20 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 1400 -150 0 0 {name=M17 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {matches M15} 1430 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1400 -50 0 0 {name=M16 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 1600 -150 0 0 {name=M23 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {2 fins} 1630 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1600 -50 0 0 {name=M22 model=nmos_slvt w=0 l=20n extra="nfin=3" m=1}
+T {3 fins: evens rise and fall} 1630 -60 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1700 -150 0 0 {name=M25 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {dummy: equal load on bufp} 1730 -160 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1700 -50 0 0 {name=M24 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/parax_cap.sym} -80 -160 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 230 260 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 50 -20 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 150 70 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 660 80 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 560 -60 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 760 -40 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1480 -230 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1250 160 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1760 -60 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}

@@ -47,15 +47,29 @@ Rlc2 lc2_src lc2 100
 Rlc3 lc3_src lc3 100
 Rlc4 lc4_src lc4 100
 Rlc5 lc5_src lc5 100
+* ec holds tap 31 throughout, so vref_edge shows the pull of the other three steps
+Vec0 ec0_src 0 'vdd'
+Vec1 ec1_src 0 'vdd'
+Vec2 ec2_src 0 'vdd'
+Vec3 ec3_src 0 'vdd'
+Vec4 ec4_src 0 'vdd'
+Vec5 ec5_src 0 0
+Rec0 ec0_src ec0 100
+Rec1 ec1_src ec1 100
+Rec2 ec2_src ec2 100
+Rec3 ec3_src ec3 100
+Rec4 ec4_src ec4 100
+Rec5 ec5_src ec5 100
 
 * DEVICE UNDER TEST
-Xdut vddq rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5
-+ vref vref_hi vref_lo mid vdd 0 vrefgen
+Xdut vddq rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5 ec0 ec1 ec2 ec3 ec4 ec5
++ vref vref_hi vref_lo vref_edge mid vdd 0 vrefgen
 
-* SLICER INPUT LOADS
+* SLICER AND EDGE AMPLIFIER INPUT LOADS
 Cl1 vref 0 2f
 Cl2 vref_hi 0 2f
 Cl3 vref_lo 0 2f
+Cl4 vref_edge 0 2f
 
 * The ff operating point does not converge without a shunt on every node (1e12 ohm, under 1 pA)
 .options method=gear rshunt=1e12
@@ -80,7 +94,9 @@ meas tran vref_code31 find v(vref) at=1.9n
 meas tran vref_hi_code35 find v(vref_hi) at=1.9n
 meas tran vref_lo_code27 find v(vref_lo) at=1.9n
 let vref_offset_mv = (vref_code31 - v_tap31) * 1000
-print vref_offset_mv
+meas tran vref_edge_code31 find v(vref_edge) at=1.9n
+let vref_edge_offset_mv = (vref_edge_code31 - v_tap31) * 1000
+print vref_offset_mv vref_edge_offset_mv
 
 * SETTLING TO 1 MV
 * vref also moves while the other two muxes draw their step through the shared ladder
@@ -98,7 +114,11 @@ let settle_hi_10lsb_ns = (t_hi - 2n) * 1e9
 let settle_lo_27lsb_ns = (t_lo - 2n) * 1e9
 print settle_ref_1lsb_ns settle_hi_10lsb_ns settle_lo_27lsb_ns
 meas tran vref_peak_error max err_ref from=10n to=152n
+let err_edge = abs(v(vref_edge) - vref_edge_code31)
+meas tran vref_edge_peak_error max err_edge from=2n to=152n
+let vref_edge_peak_error_mv = vref_edge_peak_error * 1000
+print vref_edge_peak_error_mv
 set filetype=ascii
-write vref_tb.raw v(vref) v(vref_hi) v(vref_lo)
+write vref_tb.raw v(vref) v(vref_hi) v(vref_lo) v(vref_edge)
 .endc
 .end
