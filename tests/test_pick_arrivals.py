@@ -288,3 +288,20 @@ def test_edge_reference_keeps_only_the_vref_edge_mux():
         pick.edge_reference(text.replace("ec0 vref_edge vdd vss tap_mux", "ec0 vref_spare vdd vss tap_mux"), cells)
     with pytest.raises(pick.PickError):
         pick.edge_reference(text.replace("Xref tap0 tap1 rc0", "Xref tap0 rc0"), cells)
+
+
+def test_arrival_offsets_use_the_picked_phase():
+    vdd = 0.7
+    time = np.arange(0, 3e-9, 0.5 * PS)
+    data = {"time": time}
+    for i in range(8):
+        phase = (time - i * pick.PHASE - 10 * PS) % pick.CLOCK
+        data[f"v(xclock.ph{i})"] = np.where(phase < pick.CLOCK / 2, vdd, 0.0)
+    results = [{"arrival": pick.ARRIVAL, "data": data, "k": 2, "snapshot": "11100110", "apart": 4},
+               {"arrival": pick.ARRIVAL, "data": data, "k": 3, "snapshot": "11001110", "apart": 4}]
+    found = pick.arrival_offsets(results, vdd, 341 * PS, {2: 20 * PS, 3: 20 * PS}, 4 * PS)
+    first = (pick.ARRIVAL - 10 * PS - 2 * pick.PHASE - 20 * PS - 4 * PS + 341 * PS) / UI
+    assert found[0]["offset_ui"] == pytest.approx(-(first - round(first)), abs=0.01)
+    assert found[1]["offset_ui"] - found[0]["offset_ui"] == pytest.approx(0.25, abs=0.01)
+    with pytest.raises(pick.PickError):
+        pick.arrival_offsets(results, vdd, 341 * PS, {2: 20 * PS}, 4 * PS)
