@@ -708,7 +708,17 @@ def arrival_offset(phase_rises, arrival, centre, delay, after):
     return float(np.median(offsets)), spread
 
 
-def arrival_offsets(results, vdd, centre, to_clock, delay):
+def preamble_lag(time, pad, threshold, arrival, centre, after):
+    """Eye centre less the midpoint between the preamble's crossings of vref_edge at the pad, in UI."""
+    crossings = waves.crossings(time, pad, threshold, "both")
+    crossings = crossings[crossings > after]
+    if len(crossings) < 4:
+        raise ValueError("fewer than four preamble crossings at the pad")
+    lags = eye.wrap_ui(arrival + centre - (crossings + UI / 2), UI)
+    return float(np.median(lags))
+
+
+def arrival_offsets(results, vdd, centre, to_clock, delay, threshold=None):
     """Offset of the decision instant of the picked phase from the eye centre, at each arrival."""
     found = []
     for result in results:
@@ -719,8 +729,12 @@ def arrival_offsets(results, vdd, centre, to_clock, delay):
         rises = waves.crossings(data["time"], data[f"v(xclock.ph{k})"], vdd / 2, "rise")
         value, spread = arrival_offset(rises, result["arrival"], centre, to_clock[k] + delay,
                                        result["arrival"] + SETTLE)
-        found.append({"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
-                      "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread})
+        entry = {"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
+                 "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread}
+        if threshold is not None:
+            entry["preamble_lag_ui"] = preamble_lag(data["time"], data["v(pad)"], threshold, result["arrival"], centre,
+                                                    result["arrival"] + SETTLE)
+        found.append(entry)
     return found
 
 
@@ -769,7 +783,7 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
     delay = 0.5 * (decided["rise"] + decided["fall"])
     to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
 
-    per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay)
+    per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay, tap_volts(edge_code, corner.vddq))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
@@ -794,7 +808,8 @@ def main():
         return 1
     for entry in figures["arrivals"]:
         print(f"arrival +{entry['arrival_ps']:.2f} ps: {entry['snapshot']} edges {entry['edges_apart']} apart, "
-              f"k = {entry['k']}, offset {entry['offset_ui']:+.3f} UI")
+              f"k = {entry['k']}, offset {entry['offset_ui']:+.3f} UI, eye centre {entry['preamble_lag_ui']:+.3f} UI "
+              "after the preamble's mid-bit")
     for k, value in figures["clock_delay_ps"].items():
         print(f"clock_delay_k{k}_ps = {value:.4g}")
     for key, value in figures.items():

@@ -305,3 +305,15 @@ def test_arrival_offsets_use_the_picked_phase():
     assert found[1]["offset_ui"] - found[0]["offset_ui"] == pytest.approx(0.25, abs=0.01)
     with pytest.raises(pick.PickError):
         pick.arrival_offsets(results, vdd, 341 * PS, {2: 20 * PS}, 4 * PS)
+
+
+def test_preamble_lag_known_answer_and_sign():
+    time = np.arange(0, 2e-9, 0.5 * PS)
+    arrival = 100 * PS
+    for delay in (300 * PS, 310 * PS):
+        pad = 0.525 + 0.1 * np.sin(np.pi * (time - arrival - delay) / UI)
+        lag = pick.preamble_lag(time, pad, 0.525, arrival, 341 * PS, 0.5e-9)
+        expected = (341 * PS - delay - UI / 2) / UI
+        assert lag == pytest.approx(expected - round(expected), abs=0.01)
+    with pytest.raises(ValueError):
+        pick.preamble_lag(time, np.full(time.shape, 0.7), 0.525, arrival, 341 * PS, 0.5e-9)
