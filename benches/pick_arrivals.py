@@ -551,16 +551,21 @@ def spread_arrivals(count, first=ARRIVAL):
 def next_arrival(results):
     """Where to look for a snapshot with edges five phases apart, or None once one is found.
 
-    Edges three apart become five apart one UI later, because the preamble's polarity
-    turns over. Otherwise the search halves the gap between neighbouring arrivals where
-    both trailing edges moved at once, since the edges moved one at a time in between.
+    A whole number of phases later the same two edges come round to phases 5 and 0,
+    where the logic reads them as five apart, so edges three apart at phases x and x+3
+    are moved on by 5 - x phases. Otherwise the search halves the gap between
+    neighbouring arrivals where both trailing edges moved at once, since the edges
+    moved one at a time in between.
     """
     picked = sorted((result for result in results if result["k"] is not None), key=lambda result: result["arrival"])
     if any(result["apart"] == 5 for result in picked):
         return None
-    threes = [result for result in picked if result["apart"] == 3]
-    if threes:
-        return threes[0]["arrival"] + UI
+    tried = [result["arrival"] for result in results]
+    for result in picked:
+        if result["apart"] == 3:
+            arrival = result["arrival"] + (5 - min(result["edges"])) % 8 * PHASE
+            if all(abs(arrival - other) > 0.1e-12 for other in tried):
+                return arrival
     if len(picked) < 2:
         return None
     pairs = list(zip(picked, picked[1:]))

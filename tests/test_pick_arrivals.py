@@ -77,9 +77,18 @@ def test_search_stops_once_five_apart_is_seen():
     assert pick.next_arrival(seen[::-1]) is None
 
 
-def test_search_moves_three_apart_by_one_ui():
+def test_search_moves_three_apart_round_to_phase_five():
     seen = [result(0.0, [1, 5]), result(3 * PS, [2, 5]), result(6 * PS, [2, 6])]
-    assert pick.next_arrival(seen) == pytest.approx(3 * PS + UI)
+    assert pick.next_arrival(seen) == pytest.approx(3 * PS + 3 * pick.PHASE)
+    seen = [result(0.0, [0, 3])]
+    assert pick.next_arrival(seen) == pytest.approx(5 * pick.PHASE)
+
+
+def test_search_does_not_repeat_an_arrival():
+    seen = [result(0.0, [0, 3]), result(5 * pick.PHASE, [0, 3])]
+    assert pick.next_arrival(seen) == pytest.approx(10 * pick.PHASE)
+    seen = [result(0.0, [0, 3]), result(5 * pick.PHASE, [0, 3]), result(10 * pick.PHASE, [0, 4])]
+    assert pick.next_arrival(seen) not in [entry["arrival"] for entry in seen]
 
 
 def test_search_halves_the_gap_where_both_edges_moved():
