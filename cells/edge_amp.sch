@@ -103,70 +103,100 @@ N 200 -160 230 -160 {lab=cmlp}
 N 230 -160 230 200 {lab=cmlp}
 N 230 200 680 200 {lab=cmlp}
 N 680 0 680 200 {lab=cmlp}
-N 1050 -400 1050 -250 {lab=vdd}
-N 1050 -250 1120 -250 {lab=vdd}
-N 1120 -250 1220 -250 {lab=vdd}
-N 1220 -250 1320 -250 {lab=vdd}
-N 1320 -250 1420 -250 {lab=vdd}
-N 1420 -250 1620 -250 {lab=vdd}
-N 1620 -250 1720 -250 {lab=vdd}
-N 1720 -250 1750 -250 {lab=vdd}
-N 1050 50 1050 400 {lab=vss}
-N 1050 50 1120 50 {lab=vss}
-N 1120 50 1220 50 {lab=vss}
-N 1220 50 1320 50 {lab=vss}
-N 1320 50 1420 50 {lab=vss}
-N 1420 50 1620 50 {lab=vss}
-N 1620 50 1720 50 {lab=vss}
-N 1720 50 1750 50 {lab=vss}
+N 1050 -400 1050 -300 {lab=vdd}
+N 1050 -300 1120 -300 {lab=vdd}
+N 1120 -300 1235 -300 {lab=vdd}
+N 1235 -300 1270 -300 {lab=vdd}
+N 1270 -300 1335 -300 {lab=vdd}
+N 1335 -300 1420 -300 {lab=vdd}
+N 1420 -300 1620 -300 {lab=vdd}
+N 1620 -300 1720 -300 {lab=vdd}
+N 1720 -300 1870 -300 {lab=vdd}
+N 1870 -300 1900 -300 {lab=vdd}
+N 1050 100 1050 400 {lab=vss}
+N 1050 100 1120 100 {lab=vss}
+N 1120 100 1235 100 {lab=vss}
+N 1235 100 1270 100 {lab=vss}
+N 1270 100 1335 100 {lab=vss}
+N 1335 100 1420 100 {lab=vss}
+N 1420 100 1620 100 {lab=vss}
+N 1620 100 1720 100 {lab=vss}
+N 1720 100 1870 100 {lab=vss}
+N 1870 100 1900 100 {lab=vss}
 N 1120 -120 1120 -100 {lab=bufn}
 N 1120 -100 1120 -80 {lab=bufn}
 N 1080 -150 1080 -80 {lab=convp}
 N 1080 -80 1080 -50 {lab=convp}
 N 1120 -180 1120 -150 {lab=vdd}
 N 1120 -50 1120 -20 {lab=vss}
-N 1120 -250 1120 -180 {lab=vdd}
-N 1120 -20 1120 50 {lab=vss}
+N 1120 -300 1120 -180 {lab=vdd}
+N 1120 -20 1120 100 {lab=vss}
 N 1220 -120 1220 -100 {lab=bufp}
 N 1220 -100 1220 -80 {lab=bufp}
 N 1180 -150 1180 -100 {lab=bufn}
 N 1180 -100 1180 -50 {lab=bufn}
-N 1220 -180 1220 -150 {lab=vdd}
-N 1220 -50 1220 -20 {lab=vss}
-N 1220 -250 1220 -180 {lab=vdd}
-N 1220 -20 1220 50 {lab=vss}
+N 1220 -210 1220 -180 {lab=couple_p}
+N 1220 -20 1220 10 {lab=couple_n}
+N 1220 -150 1235 -150 {lab=vdd}
+N 1235 -300 1235 -150 {lab=vdd}
+N 1220 -50 1235 -50 {lab=vss}
+N 1235 -50 1235 100 {lab=vss}
 N 1320 -120 1320 -90 {lab=bufn}
 N 1320 -90 1320 -80 {lab=bufn}
 N 1280 -150 1280 -100 {lab=bufp}
 N 1280 -100 1280 -50 {lab=bufp}
-N 1320 -180 1320 -150 {lab=vdd}
-N 1320 -50 1320 -20 {lab=vss}
-N 1320 -250 1320 -180 {lab=vdd}
-N 1320 -20 1320 50 {lab=vss}
+N 1320 -210 1320 -180 {lab=couple_p}
+N 1320 -20 1320 10 {lab=couple_n}
+N 1320 -150 1335 -150 {lab=vdd}
+N 1335 -300 1335 -150 {lab=vdd}
+N 1320 -50 1335 -50 {lab=vss}
+N 1335 -50 1335 100 {lab=vss}
+N 1220 -210 1270 -210 {lab=couple_p}
+N 1270 -210 1320 -210 {lab=couple_p}
+N 1220 10 1270 10 {lab=couple_n}
+N 1270 10 1320 10 {lab=couple_n}
+N 1270 -230 1270 -210 {lab=couple_p}
+N 1270 -300 1270 -290 {lab=vdd}
+N 1270 -290 1270 -260 {lab=vdd}
+N 1210 -260 1230 -260 {lab=en_b}
+N 1270 10 1270 30 {lab=couple_n}
+N 1270 90 1270 100 {lab=vss}
+N 1270 60 1270 90 {lab=vss}
+N 1210 60 1230 60 {lab=en}
+N 1870 -120 1870 -100 {lab=en_b}
+N 1870 -100 1870 -80 {lab=en_b}
+N 1830 -150 1830 -100 {lab=en}
+N 1830 -100 1830 -50 {lab=en}
+N 1870 -180 1870 -150 {lab=vdd}
+N 1870 -50 1870 -20 {lab=vss}
+N 1870 -300 1870 -180 {lab=vdd}
+N 1870 -20 1870 100 {lab=vss}
+N 1810 -100 1830 -100 {lab=en}
+N 1870 -100 1890 -100 {lab=en_b}
 N 1420 -120 1420 -90 {lab=bufp}
 N 1420 -90 1420 -80 {lab=bufp}
 N 1380 -150 1380 -60 {lab=convn}
 N 1380 -60 1380 -50 {lab=convn}
 N 1420 -180 1420 -150 {lab=vdd}
 N 1420 -50 1420 -20 {lab=vss}
-N 1420 -250 1420 -180 {lab=vdd}
-N 1420 -20 1420 50 {lab=vss}
+N 1420 -300 1420 -180 {lab=vdd}
+N 1420 -20 1420 100 {lab=vss}
 N 1620 -120 1620 -90 {lab=out}
 N 1620 -90 1620 -80 {lab=out}
 N 1580 -150 1580 -100 {lab=bufn}
 N 1580 -100 1580 -50 {lab=bufn}
 N 1620 -180 1620 -150 {lab=vdd}
 N 1620 -50 1620 -20 {lab=vss}
-N 1620 -250 1620 -180 {lab=vdd}
-N 1620 -20 1620 50 {lab=vss}
+N 1620 -300 1620 -180 {lab=vdd}
+N 1620 -20 1620 100 {lab=vss}
 N 1720 -120 1720 -90 {lab=dummy}
 N 1720 -90 1720 -80 {lab=dummy}
 N 1680 -150 1680 -100 {lab=bufp}
 N 1680 -100 1680 -50 {lab=bufp}
 N 1720 -180 1720 -150 {lab=vdd}
 N 1720 -50 1720 -20 {lab=vss}
-N 1720 -250 1720 -180 {lab=vdd}
-N 1720 -20 1720 50 {lab=vss}
+N 1720 -300 1720 -180 {lab=vdd}
+N 1720 -20 1720 100 {lab=vss}
 N 520 -80 560 -80 {lab=convp}
 N 560 -80 1080 -80 {lab=convp}
 N 720 -60 760 -60 {lab=convn}
@@ -176,20 +206,21 @@ N 1160 -100 1180 -100 {lab=bufn}
 N 1220 -100 1250 -100 {lab=bufp}
 N 1250 -100 1280 -100 {lab=bufp}
 N 1320 -90 1340 -90 {lab=bufn}
-N 1340 -270 1340 -90 {lab=bufn}
-N 1340 -270 1480 -270 {lab=bufn}
-N 1480 -270 1560 -270 {lab=bufn}
-N 1560 -270 1560 -100 {lab=bufn}
+N 1340 -340 1340 -90 {lab=bufn}
+N 1340 -340 1480 -340 {lab=bufn}
+N 1480 -340 1560 -340 {lab=bufn}
+N 1560 -340 1560 -100 {lab=bufn}
 N 1560 -100 1580 -100 {lab=bufn}
-N 1160 -270 1340 -270 {lab=bufn}
-N 1160 -270 1160 -100 {lab=bufn}
+N 1160 -340 1340 -340 {lab=bufn}
+N 1160 -340 1160 -100 {lab=bufn}
 N 1420 -90 1440 -90 {lab=bufp}
-N 1440 -90 1440 100 {lab=bufp}
-N 1440 100 1660 100 {lab=bufp}
-N 1660 -100 1660 100 {lab=bufp}
+N 1440 -90 1440 160 {lab=bufp}
+N 1440 160 1660 160 {lab=bufp}
+N 1660 -100 1660 160 {lab=bufp}
 N 1660 -100 1680 -100 {lab=bufp}
-N 1250 100 1440 100 {lab=bufp}
-N 1250 -100 1250 100 {lab=bufp}
+N 1250 160 1300 160 {lab=bufp}
+N 1300 160 1440 160 {lab=bufp}
+N 1250 -100 1250 160 {lab=bufp}
 N 1620 -90 1640 -90 {lab=out}
 N 1640 -330 1640 -90 {lab=out}
 N -80 -170 0 -170 {lab=cmln}
@@ -199,10 +230,16 @@ N 100 60 150 60 {lab=tail_mid}
 N 660 50 660 70 {lab=conv_tail}
 N 560 -80 560 -70 {lab=convp}
 N 760 -60 760 -50 {lab=convn}
-N 1480 -270 1480 -240 {lab=bufn}
-N 1250 100 1250 150 {lab=bufp}
+N 1480 -340 1480 -320 {lab=bufn}
+N 1300 160 1300 210 {lab=bufp}
 N 1760 -90 1760 -70 {lab=dummy}
 N 1720 -90 1760 -90 {lab=dummy}
+N 1180 -210 1180 -200 {lab=couple_p}
+N 1180 -210 1220 -210 {lab=couple_p}
+N 1180 10 1180 20 {lab=couple_n}
+N 1180 10 1220 10 {lab=couple_n}
+N 1910 -100 1910 -70 {lab=en_b}
+N 1890 -100 1910 -100 {lab=en_b}
 C {devices/ipin.sym} -200 -100 0 0 {name=p0 lab=in}
 C {devices/ipin.sym} 120 -100 0 0 {name=p1 lab=vref_edge}
 C {devices/ipin.sym} -200 60 0 0 {name=p2 lab=en}
@@ -254,6 +291,15 @@ T {1 fin: aligns bufn and bufp} 1230 -160 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1200 -50 0 0 {name=M18 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/pmos4.sym} 1300 -150 0 0 {name=M21 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/nmos4.sym} 1300 -50 0 0 {name=M20 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 1250 -260 0 0 {name=M26 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
+T {cuts the aligning pair while en is low} 1050 -300 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1210 -260 0 0 {name=l9 sig_type=std_logic lab=en_b}
+C {devices/nmos4.sym} 1250 60 0 0 {name=M27 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/lab_pin.sym} 1210 60 0 0 {name=l10 sig_type=std_logic lab=en}
+C {devices/pmos4.sym} 1850 -150 0 0 {name=M29 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/nmos4.sym} 1850 -50 0 0 {name=M28 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/lab_pin.sym} 1810 -100 0 0 {name=l11 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1890 -100 0 0 {name=l12 sig_type=std_logic lab=en_b}
 C {devices/pmos4.sym} 1400 -150 0 0 {name=M17 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
 T {matches M15} 1430 -160 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 1400 -50 0 0 {name=M16 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
@@ -271,6 +317,9 @@ C {devices/parax_cap.sym} 150 70 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*
 C {devices/parax_cap.sym} 660 80 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 560 -60 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 760 -40 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/parax_cap.sym} 1480 -230 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/parax_cap.sym} 1250 160 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1480 -310 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1300 220 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 1760 -60 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1180 -190 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1180 30 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1910 -60 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}

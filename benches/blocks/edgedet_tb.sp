@@ -99,7 +99,7 @@ Cw15 out15 0 '0.6f*wire_scale*cap_scale'
 .options method=gear
 .control
 set num_threads=1
-tran 1p 1.25n 0 1p
+tran 1p 1.3n 0 1p
 let vhalf = v(vdd)[0] / 2
 let spacing = 15.625p
 let target = 1.5 * spacing
@@ -110,25 +110,25 @@ let max_step = 0
 let longest = 0
 
 * PULSE AT EVERY CODE
-* A pulse too short to cross mid-supply counts as zero, so each measure starts at its own clock edge
+* Low runs are taken in order from 0.75n, because at the slow corners a pulse can start after
+* the next clock edge. A code whose output never falls, or falls once a period, counts zero.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran tck_rise when v(ph$k)=vhalf rise=1 td=0.7n
-  meas tran tck_fall when v(ph$k)=vhalf fall=1 td=$&tck_rise
-  meas tran tck_next when v(ph$k)=vhalf rise=1 td=$&tck_fall
-  meas tran f1 when v(out$k)=vhalf fall=1 td=$&tck_rise
-  meas tran r1 when v(out$k)=vhalf rise=1 td=$&f1
-  meas tran f2 when v(out$k)=vhalf fall=1 td=$&tck_fall
-  meas tran r2 when v(out$k)=vhalf rise=1 td=$&f2
-  if f1 gt tck_fall
-    let r1 = f1
+  let w1 = 0
+  let w2 = 0
+  meas tran out_min min v(out$k) from=0.75n to=1.25n
+  if out_min lt vhalf
+    meas tran f1 when v(out$k)=vhalf fall=1 td=0.75n
+    meas tran r1 when v(out$k)=vhalf rise=1 td=$&f1
+    meas tran f2 when v(out$k)=vhalf fall=1 td=$&r1
+    meas tran r2 when v(out$k)=vhalf rise=1 td=$&f2
+    let w1 = (r1 - f1) * 1e12
+    let w2 = (r2 - f2) * 1e12
+    if (f2 - f1) gt 93e-12
+      let w2 = 0
+    end
   end
-  if f2 gt tck_next
-    let r2 = f2
-  end
-  let w1 = (r1 - f1) * 1e12
-  let w2 = (r2 - f2) * 1e12
   let wmin = min(w1, w2)
-  echo "pulse_code$k = $&wmin rising $&w1 falling $&w2"
+  echo "pulse_code$k = $&wmin first $&w1 second $&w2"
   if prev_pulse gt spacing * 1e12
     let step = wmin - prev_pulse
     if step gt max_step
