@@ -579,9 +579,9 @@ def next_arrival(results):
 
 
 # ---------------------------------------------------------------- SLICER DECISION
-SWEEP_FIRST = -8e-12            # step instants against the clock crossing
-SWEEP_STEP = 1.25e-12
-SWEEP_POINTS = 24
+SWEEP_FIRST = -4e-12            # step instants against the clock crossing
+SWEEP_STEP = 1.5e-12
+SWEEP_POINTS = 20
 SWEEP_START = 0.5e-9
 STEP_HELD = 60e-12              # the input goes back before the next decision
 SLICER_EDGE = 15e-12
@@ -607,8 +607,10 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
     """Real slicers on clk_even and clk_odd: input steps swept across the clock, then each picked k."""
     vdd, vddq = corner.vdd, corner.vddq
     threshold = tap_volts(VREF_CODE, vddq)
+    # Every step follows a cycle that decided the level before the step, as a data transition
+    # does, because at ss a slicer keeps some memory of its last decision.
     offsets = sweep_offsets()
-    even_clocks = planned_even[:SWEEP_POINTS // 2]
+    even_clocks = planned_even[1:SWEEP_POINTS:2]
     odd_clocks = [when + UI for when in even_clocks]
     sweep_end = even_clocks[-1] + CLOCK
     changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
@@ -642,32 +644,46 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
 
 
 def decision_delay(data, vdd, offsets, even_clocks):
-    """Delay from the clock crossing to the instant the slicer decides on, for rising and falling steps."""
+    """Delay from the clock crossing to the instant the slicers decide on, for rising and falling steps."""
     found = {}
     for rising in (True, False):
-        actual, caught = [], []
+        brackets = []
         for parity, net in enumerate(("even", "odd")):
             planned = [when + parity * UI for when in even_clocks]
             crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
             tag = f"{net}_{'rise' if rising else 'fall'}"
+            actual, caught = [], []
             for when, offset_s in zip(planned, offsets[parity::2]):
                 clock = nearest(crossings, when)
                 decided = offset.decisions(data["time"], data[f"v(out_{tag})"], data[f"v(outn_{tag})"],
                                            [clock + READ_AFTER], vdd)[0]
                 actual.append(when + offset_s - clock)
                 caught.append(decided if rising else -decided)
-        found["rise" if rising else "fall"] = flip_point(actual, caught)
+            brackets.append(flip_bracket(actual, caught))
+        low = max(bracket[0] for bracket in brackets)
+        high = min(bracket[1] for bracket in brackets)
+        if low > high:
+            raise ValueError(f"the even and odd slicers decide {'rising' if rising else 'falling'} steps apart: "
+                             + ", ".join(f"{a * 1e12:.1f} to {b * 1e12:.1f} ps" for a, b in brackets))
+        found["rise" if rising else "fall"] = 0.5 * (low + high)
     return found
 
 
-def flip_point(step_instants, caught):
-    """Step instant after the clock where a step stops being caught, from +1 (caught) and -1 (missed)."""
+def flip_bracket(step_instants, caught):
+    """Last step instant still caught (+1) and first one missed (-1), which must follow each other."""
     step_instants = np.asarray(step_instants, dtype=float)
     caught = np.asarray(caught)
-    if step_instants.ndim != 1 or caught.shape != step_instants.shape:
-        raise ValueError("step instants and decisions must be 1-D and of the same length")
-    order = np.argsort(-step_instants)
-    return -offset.switching_level(-step_instants[order], caught[order])
+    if step_instants.ndim != 1 or caught.shape != step_instants.shape or len(caught) < 2:
+        raise ValueError("step instants and decisions must be 1-D, of the same length and at least two")
+    if not np.all((caught == 1) | (caught == -1)):
+        raise ValueError("decisions must be +1 or -1")
+    order = np.argsort(step_instants)
+    step_instants, caught = step_instants[order], caught[order]
+    changes = np.flatnonzero(np.diff(caught) != 0)
+    if len(changes) != 1 or caught[0] != 1:
+        raise ValueError("the decisions do not go once from caught to missed as the step comes later: "
+                         + " ".join(f"{when * 1e12:.1f}:{sign:+d}" for when, sign in zip(step_instants, caught)))
+    return float(step_instants[changes[0]]), float(step_instants[changes[0] + 1])
 
 
 def nearest(crossings, when, within=PHASE):

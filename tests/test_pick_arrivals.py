@@ -153,7 +153,7 @@ def test_eye_centre_follows_the_line_delay(tmp_path):
 def sweep_record(rise_at, fall_at, vdd=0.7):
     """Slicer outputs as a slicer deciding on the input rise_at or fall_at after its clock would give them."""
     offsets = pick.sweep_offsets()
-    even_clocks = [pick.SWEEP_START + 40 * PS + n * pick.CLOCK for n in range(pick.SWEEP_POINTS // 2)]
+    even_clocks = [pick.SWEEP_START + 40 * PS + (2 * n + 1) * pick.CLOCK for n in range(pick.SWEEP_POINTS // 2)]
     time = np.arange(0, even_clocks[-1] + 3 * pick.CLOCK, 0.5 * PS)
     data = {"time": time}
     for parity, net in enumerate(("even", "odd")):
@@ -174,39 +174,48 @@ def sweep_record(rise_at, fall_at, vdd=0.7):
 
 
 def test_decision_delay_known_answer():
-    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
     found = pick.decision_delay(data, 0.7, offsets, clocks)
-    assert found["rise"] == pytest.approx(5 * PS, abs=0.7 * PS)
-    assert found["fall"] == pytest.approx(9 * PS, abs=0.7 * PS)
+    assert found["rise"] == pytest.approx(5.6 * PS, abs=1.0 * PS)
+    assert found["fall"] == pytest.approx(9.4 * PS, abs=1.0 * PS)
 
 
 def test_decision_delay_of_a_garbled_output_fails():
-    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
     data["v(out_even_rise)"] = np.full(data["time"].shape, 0.35)
     with pytest.raises(ValueError):
         pick.decision_delay(data, 0.7, offsets, clocks)
-    data, offsets, clocks = sweep_record(5 * PS, 9 * PS)
+    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
     del data["v(out_odd_fall)"]
     with pytest.raises(KeyError):
         pick.decision_delay(data, 0.7, offsets, clocks)
 
 
-def test_flip_point_in_any_order():
+def test_a_stuck_slicer_fails():
+    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
+    data["v(out_odd_rise)"] = np.zeros(data["time"].shape)
+    data["v(outn_odd_rise)"] = np.full(data["time"].shape, 0.7)
+    with pytest.raises(ValueError):
+        pick.decision_delay(data, 0.7, offsets, clocks)
+
+
+def test_flip_bracket_in_any_order():
     instants = np.arange(-6, 12, 2) * PS
     caught = np.where(instants < 3 * PS, 1, -1)
-    assert pick.flip_point(instants, caught) == pytest.approx(3 * PS)
+    assert pick.flip_bracket(instants, caught) == pytest.approx((2 * PS, 4 * PS))
     order = np.random.default_rng(1).permutation(len(instants))
-    assert pick.flip_point(instants[order], caught[order]) == pytest.approx(3 * PS)
+    assert pick.flip_bracket(instants[order], caught[order]) == pytest.approx((2 * PS, 4 * PS))
 
 
 @pytest.mark.parametrize("caught", [
     [-1, -1, -1, 1, 1, 1],          # caught only late: the sense is reversed
     [1, 1, 1, 1, 1, 1],             # never missed
+    [1, 1, -1, 1, -1, -1],          # changes back
     [1, 1, 0, -1, -1, -1],          # no decision
 ])
-def test_flip_point_rejects(caught):
+def test_flip_bracket_rejects(caught):
     with pytest.raises(ValueError):
-        pick.flip_point(np.arange(6) * 2 * PS, np.array(caught))
+        pick.flip_bracket(np.arange(6) * 2 * PS, np.array(caught))
 
 
 def test_mux_delay_per_selected_phase():
