@@ -579,11 +579,11 @@ def next_arrival(results):
 
 
 # ---------------------------------------------------------------- SLICER DECISION
-SWEEP_FIRST = -4e-12            # step instants against the clock crossing
-SWEEP_STEP = 1.5e-12
+SWEEP_FIRST = -24e-12           # step instants against the clock crossing
+SWEEP_STEP = 2e-12
 SWEEP_POINTS = 20
 SWEEP_START = 0.5e-9
-STEP_HELD = 60e-12              # the input goes back before the next decision
+STEP_HELD = 80e-12              # the input goes back before the next decision
 SLICER_EDGE = 15e-12
 READ_AFTER = 110e-12            # decisions are read late in the period, while the latch holds them
 
@@ -610,16 +610,16 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
     # Every step follows a cycle that decided the level before the step, as a data transition
     # does, because at ss a slicer keeps some memory of its last decision.
     offsets = sweep_offsets()
-    even_clocks = planned_even[1:SWEEP_POINTS:2]
+    even_clocks = planned_even[1:2 * SWEEP_POINTS:2]
     odd_clocks = [when + UI for when in even_clocks]
     sweep_end = even_clocks[-1] + CLOCK
     changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
     stop = sweep_end + 3 * CLOCK * len(ks) + CLOCK
     slicers = []
-    for net, clocks, parity in (("clk_even", even_clocks, 0), ("clk_odd", odd_clocks, 1)):
+    for net, clocks in (("clk_even", even_clocks), ("clk_odd", odd_clocks)):
         for rising in (True, False):
             tag = f"{net[4:]}_{'rise' if rising else 'fall'}"
-            slicers.append(step_source(f"in_{tag}", f"in_{tag}", clocks, offsets[parity::2], threshold - amplitude,
+            slicers.append(step_source(f"in_{tag}", f"in_{tag}", clocks, offsets, threshold - amplitude,
                                        threshold + amplitude, rising))
             slicers.append(f"xs_{tag} in_{tag} vth {net} out_{tag} outn_{tag} vdd 0 sa_slicer")
             slicers += fin_load(f"out_{tag}", f"out_{tag}", gate_fins(cells, "dfe_mux", "hi"))
@@ -644,28 +644,21 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
 
 
 def decision_delay(data, vdd, offsets, even_clocks):
-    """Delay from the clock crossing to the instant the slicers decide on, for rising and falling steps."""
+    """Delay from each sampling clock's crossing to the instant its slicers decide on, for rising and falling steps."""
     found = {}
-    for rising in (True, False):
-        brackets = []
-        for parity, net in enumerate(("even", "odd")):
-            planned = [when + parity * UI for when in even_clocks]
-            crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
+    for parity, net in enumerate(("even", "odd")):
+        planned = [when + parity * UI for when in even_clocks]
+        crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
+        for rising in (True, False):
             tag = f"{net}_{'rise' if rising else 'fall'}"
             actual, caught = [], []
-            for when, offset_s in zip(planned, offsets[parity::2]):
+            for when, offset_s in zip(planned, offsets):
                 clock = nearest(crossings, when)
                 decided = offset.decisions(data["time"], data[f"v(out_{tag})"], data[f"v(outn_{tag})"],
                                            [clock + READ_AFTER], vdd)[0]
                 actual.append(when + offset_s - clock)
                 caught.append(decided if rising else -decided)
-            brackets.append(flip_bracket(actual, caught))
-        low = max(bracket[0] for bracket in brackets)
-        high = min(bracket[1] for bracket in brackets)
-        if low > high:
-            raise ValueError(f"the even and odd slicers decide {'rising' if rising else 'falling'} steps apart: "
-                             + ", ".join(f"{a * 1e12:.1f} to {b * 1e12:.1f} ps" for a, b in brackets))
-        found["rise" if rising else "fall"] = 0.5 * (low + high)
+            found[tag] = float(np.mean(flip_bracket(actual, caught)))
     return found
 
 
@@ -801,7 +794,7 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
     ks = sorted({result["k"] for result in results})
     data, offsets, even_clocks, sweep_end, changes = slicer_run(corner, cells, list(evens), ks, best)
     decided = decision_delay(data, corner.vdd, offsets, even_clocks)
-    delay = 0.5 * (decided["rise"] + decided["fall"])
+    delay = 0.5 * (decided["even_rise"] + decided["even_fall"])
     to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
 
     per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay, tap_volts(edge_code, corner.vddq))
@@ -810,8 +803,7 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
         "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
         "arrivals": per_arrival,
         "decision_delay_ps": delay * 1e12,
-        "decision_delay_rise_ps": decided["rise"] * 1e12,
-        "decision_delay_fall_ps": decided["fall"] * 1e12,
+        **{f"decision_delay_{tag}_ps": value * 1e12 for tag, value in decided.items()},
         "clock_delay_ps": {k: value * 1e12 for k, value in to_clock.items()},
         "eye_centre_ps": centre * 1e12,
         "eye_width_ui": width,

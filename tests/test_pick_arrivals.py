@@ -150,21 +150,21 @@ def test_eye_centre_follows_the_line_delay(tmp_path):
 
 
 # SLICER DECISION
-def sweep_record(rise_at, fall_at, vdd=0.7):
-    """Slicer outputs as a slicer deciding on the input rise_at or fall_at after its clock would give them."""
+def sweep_record(instants, vdd=0.7):
+    """Slicer outputs as slicers deciding on the input at the given instants after their clocks would give them."""
     offsets = pick.sweep_offsets()
-    even_clocks = [pick.SWEEP_START + 40 * PS + (2 * n + 1) * pick.CLOCK for n in range(pick.SWEEP_POINTS // 2)]
+    even_clocks = [pick.SWEEP_START + 40 * PS + (2 * n + 1) * pick.CLOCK for n in range(pick.SWEEP_POINTS)]
     time = np.arange(0, even_clocks[-1] + 3 * pick.CLOCK, 0.5 * PS)
     data = {"time": time}
     for parity, net in enumerate(("even", "odd")):
         clocks = [when + parity * UI for when in even_clocks]
         phase = (time - clocks[0]) % pick.CLOCK
         data[f"v(clk_{net})"] = np.where(phase < pick.CLOCK / 2, vdd, 0.0)
-        for rising, instant in ((True, rise_at), (False, fall_at)):
+        for rising in (True, False):
             tag = f"{net}_{'rise' if rising else 'fall'}"
             outp = np.full(time.shape, 0.0 if rising else vdd)
-            for clock, offset_s in zip(clocks, offsets[parity::2]):
-                caught = offset_s < instant
+            for clock, offset_s in zip(clocks, offsets):
+                caught = offset_s < instants[tag]
                 high = caught if rising else not caught
                 window = (time > clock + 40 * PS) & (time <= clock + pick.CLOCK + 40 * PS)
                 outp[window] = vdd if high else 0.0
@@ -173,26 +173,29 @@ def sweep_record(rise_at, fall_at, vdd=0.7):
     return data, offsets, even_clocks
 
 
+INSTANTS = {"even_rise": 5.1 * PS, "even_fall": 8.9 * PS, "odd_rise": -9.1 * PS, "odd_fall": 1.1 * PS}
+
+
 def test_decision_delay_known_answer():
-    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
+    data, offsets, clocks = sweep_record(INSTANTS)
     found = pick.decision_delay(data, 0.7, offsets, clocks)
-    assert found["rise"] == pytest.approx(5.6 * PS, abs=1.0 * PS)
-    assert found["fall"] == pytest.approx(9.4 * PS, abs=1.0 * PS)
+    for tag, instant in INSTANTS.items():
+        assert found[tag] == pytest.approx(instant, abs=1.0 * PS)
 
 
 def test_decision_delay_of_a_garbled_output_fails():
-    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
+    data, offsets, clocks = sweep_record(INSTANTS)
     data["v(out_even_rise)"] = np.full(data["time"].shape, 0.35)
     with pytest.raises(ValueError):
         pick.decision_delay(data, 0.7, offsets, clocks)
-    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
+    data, offsets, clocks = sweep_record(INSTANTS)
     del data["v(out_odd_fall)"]
     with pytest.raises(KeyError):
         pick.decision_delay(data, 0.7, offsets, clocks)
 
 
 def test_a_stuck_slicer_fails():
-    data, offsets, clocks = sweep_record(5.6 * PS, 9.4 * PS)
+    data, offsets, clocks = sweep_record(INSTANTS)
     data["v(out_odd_rise)"] = np.zeros(data["time"].shape)
     data["v(outn_odd_rise)"] = np.full(data["time"].shape, 0.7)
     with pytest.raises(ValueError):
