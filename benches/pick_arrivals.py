@@ -610,7 +610,9 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
     # Every step follows a cycle that decided the level before the step, as a data transition
     # does, because at ss a slicer keeps some memory of its last decision.
     offsets = sweep_offsets()
-    even_clocks = planned_even[1:2 * SWEEP_POINTS:2]
+    if len(planned_even) == 0:
+        raise PickError("no clk_even crossing to plan the slicer steps on")
+    even_clocks = [planned_even[0] + (2 * index + 1) * CLOCK for index in range(SWEEP_POINTS)]
     odd_clocks = [when + UI for when in even_clocks]
     sweep_end = even_clocks[-1] + CLOCK
     changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
