@@ -2,7 +2,6 @@
 
 import os
 import pathlib
-import re
 import resource
 import subprocess
 import sys
@@ -32,7 +31,7 @@ H1_TAPS = 5
 PULLDOWN_CODE = 24
 PULLUP_CODE = 24
 EDGE_CODE = 32
-DET_CODE = 6
+DET_CODE = 6                    # edge path block bench at tt
 
 ARRIVAL = 0.4e-9                # earliest burst arrival, once the clock path runs
 SETTLE = 16 * UI                # the line settles from idle before the pick looks
