@@ -104,7 +104,7 @@ made before the search moved by whole phases. It took one UI instead, which
 also left the pair of edges five apart (phases 7 and 2).
 
 At tt the worst offset is 0.003 UI over the specification's 0.3 UI limit. At
-ss it is inside, but only because the slicers decide before their clock
+ss it is inside, largely because the slicers decide before their clock
 crosses mid-supply there (see below).
 
 ## Pick budget
@@ -150,10 +150,9 @@ StrongARM's internal nodes. They do not fully recover, so a slicer keeps
 memory of its last decision. A step of the eye's best margin (48.7 mV) that
 follows a decision of the opposite level is caught only when it arrives
 7.3 ps (rising) or 1.3 ps (falling) before clk_even's crossing, and 17.3 or
-5.3 ps before clk_odd's.
-The odd half's slicers therefore sample about 12 ps earlier than the even
-half's. The measure keeps clk_even's delay because phase k is on clk_even,
-and it does not move the clk_odd half's error into the figure.
+5.3 ps before clk_odd's. The odd half therefore decides about 7 ps earlier
+than the even half. pick_offset_ui takes clk_even's delay because phase k is
+on clk_even, so the odd half's earlier decision is not in it.
 
 This memory is a dynamic offset of the same order as the eye margin, and it
 can explain part of the ss read lane's bit errors together with the late
@@ -172,12 +171,13 @@ arrivals or a coarser slicer sweep are the remaining levers.
 
 ## Failures met
 
-- The first slicer sweep let the two slicers of one clock catch each step
-  with no prior decision of the opposite level. At ss the odd rising-step
-  slicer started from a low decision and never caught a step, and the count
-  of caught steps still placed a flip point (0.5 ps) from the other slicer
-  alone. Every slicer must now flip exactly once, and every step follows a
-  cycle that decided the level before it, as a data transition does.
+- In the first slicer sweep a step did not follow a decision of the
+  opposite level, and the even and odd slicers' decisions were counted
+  together. At ss the odd rising-step slicer started from a low decision and
+  never caught a step, yet the count still placed a flip point (0.5 ps) from
+  the even slicer alone. Every slicer must now flip exactly once, and every
+  step follows a cycle that decided the level before it, as a data
+  transition does.
 - The first search for edges five apart repeated an arrival one UI later.
   At tt the edges were at phases 0 and 3, and one UI later they were at 4
   and 7, still three apart, so the same arrival was run three times. The
