@@ -63,6 +63,25 @@ decision delay. The offset is that instant less the eye centre, in UI and
 wrapped to -0.5 to 0.5, as the median over the clock cycles after 16 UI.
 pick_offset_ui is the signed worst over the arrivals.
 
+## Interface
+
+`pick_offset_over_arrival(corner, det_code=6, edge_code=32)` takes the read
+bench's corner (name, vdd, vddq, header, netlist, folder, wire_scale) and
+writes its decks, waveforms and snapshot files in the corner's folder. It
+raises PickError when a run fails, when an arrival makes no pick (the
+arrivals are then listed in arrivals.txt) or when the eye is closed, and
+ValueError when a measurement finds no answer.
+
+| key | meaning |
+|---|---|
+| pick_offset_ui | signed worst offset over the arrivals, UI |
+| arrivals | per arrival: arrival_ps, snapshot, edges_apart, k, offset_ui, spread_ui, preamble_lag_ui |
+| decision_delay_ps | clk_even's decision delay used in the offset |
+| decision_delay_even_rise_ps and the like | each slicer's flip point, for even and odd, rising and falling |
+| clock_delay_ps | clk_even's crossing after ph k, for each picked k |
+| eye_centre_ps, eye_width_ui, eye_amplitude_mv | the noiseless eye at the slicer input |
+| cpu_seconds | CPU time of every ngspice and Icarus run of the call |
+
 ## Results
 
 The figures below come from schematic transistors, in the runs
