@@ -69,8 +69,11 @@ let mux_delay_ps = (tmux - tph) * 1e12
 * EDGE PATH DELAY
 meas tran tin_fall when dv=0 fall=1 td=1n
 meas tran tin_rise when dv=0 rise=1 td=1n
-meas tran tdet_fall when v(det_out)=vhalf fall=1 td=$&tin_fall
-meas tran tdet_rise when v(det_out)=vhalf fall=1 td=$&tin_rise
+* T_EDGE passes one UI at ss, so skip the fall left by the previous transition
+let tnext_fall = tin_fall + 30p
+let tnext_rise = tin_rise + 30p
+meas tran tdet_fall when v(det_out)=vhalf fall=1 td=$&tnext_fall
+meas tran tdet_rise when v(det_out)=vhalf fall=1 td=$&tnext_rise
 let t_edge_fall_ps = (tdet_fall - tin_fall) * 1e12
 let t_edge_rise_ps = (tdet_rise - tin_rise) * 1e12
 let t_edge_ps = (t_edge_fall_ps + t_edge_rise_ps) / 2

@@ -1,58 +1,118 @@
 # Edge path
 
-The edge path finds the data transitions of the read preamble so that the logic can pick the sampling phase. It is made of edge_amp, edge_det and eight capture_ff, and the level spice/edgepath.sp wires them together. It runs only while edge_en is high, during the 96 UI toggling preamble, so its power is reported apart from the read energy.
+The edge path finds the data transitions of the read preamble so that the logic can pick the sampling phase. edge_amp compares the pad with its own reference vref_edge, edge_det turns every transition into a low pulse of trimmed width, and eight capture_ff take one snapshot of the pulses on the capture clocks. The level spice/edgepath.sp wires them together. The path runs while edge_en is high, so its power is reported apart from the read energy.
 
-## Design
+## Amplifier
 
-edge_amp compares the pad with vref in an NMOS pair (8 fins slvt each) with 12 kohm resistor loads and a 1-fin tail whose gate is en. The pair sits in weak inversion at the preamble's common mode, which lets the 75 mV input swing steer most of the tail current. A 5-transistor stage converts the CML pair to a single-ended level, and two inverters square it up. With en low both tails are off, a PMOS holds the converter output high, and out rests high with no static current.
+edge_amp is an NMOS pair (8 fins slvt each) against vref_edge with 8 kohm loads and a tail of two stacked 2-fin devices gated by en. The pair does not steer its whole tail on 75 mV of input, so the CML swing on the preamble stays short of the 0.3 V that a fully switched stage would give.
 
-edge_det delays its input through eight lvt inverters of 2 fins and compares the delayed copy with the input in an AOI22 XNOR. The XNOR is lvt too, with 2-fin NMOS and 4-fin PMOS, because its output has to rise within the short high time at ss. It has an en footer and an en pull-up, so out is held high while en is low. A 3-fin and a 5-fin inverter drive det_out into the eight flops.
+The CML outputs drive a second NMOS pair whose PMOS loads are diode-connected (2 fins) in parallel with a cross-coupled pair (1 fin). The cross-coupled pair raises the gain, and because it is weaker than the diodes the stage has no hysteresis. There is no current mirror, so neither output has a slow mirror pole. Both converter outputs are inverted (bufn and bufp), and a pair of 1-fin inverters joins bufn and bufp so that the two cross together. out is taken from bufn and a dummy inverter loads bufp the same way. The NMOS of the out inverter has 3 fins against 2 in the PMOS, which evens the rise and fall delays.
 
-capture_ff is a StrongARM front end with a NAND SR latch and an output inverter. The data input is compared with its own inverted copy, so no reference is needed. The latch holds through precharge, so q is valid for a whole 8 GHz period after each decision and the logic can sample it at 2 GHz.
+Every device is slvt. With en low both tails are off, two PMOS hold the converter outputs high, and the aligning pair is cut from its supplies by a head and a foot device, because otherwise it fights the two buffers, which both sit low. out then rests high.
+
+## Detector
+
+edge_det selects its input with two transmission gates: the amplifier output when cal is low, and the calibration clock ph_cal when cal is high. ph_cal first passes two inverters sized like the amplifier's output stage, so that it arrives with the same kind of edge. A splitter makes early and early_b. The true side has two inverters and the complement side a pass gate (1 fin NMOS, 2 fins PMOS, held on) and one inverter. The pass gate's unequal sizes keep the two crossings close at every corner, where an aligning inverter pair could not be used (see Failures met).
+
+Each side then passes one inverter whose output (mid, mid_b) carries the trim loads, and a second inverter (late, late_b). A trim unit is a transmission gate from mid to a load node that drives the gate of a dummy inverter. A pull-down holds the load node low while its bit is off, so no node floats. The four bits switch 2, 5, 10 and 20 fins of load on each side. The weights rise faster than binary because a wide switch passes less of its load within the edge.
+
+The XNOR pulls xn low through early and late_b or through early_b and late (3 fins each, with a 6-fin en footer). Its pull-up is two separate PMOS stacks, early with late and early_b with late_b, with the late device next to xn. Both pulse ends then switch the lower device of a stack, so the pulses after rising and falling inputs have the same width. Two inverters (3 and 8 fins) drive det_out into the eight flops. With en low the footer is off and a PMOS holds xn high, so det_out rests high.
+
+## Calibration
+
+With cal high the detector sees a 125 ps clock, and every transition of it gives a low pulse. The logic steps det_code up from 0 and keeps the first code whose two low runs both count two capture phases. Because the calibration edge lands half a phase (7.8 ps) before a capture sample, a low run counts two once it is longer than 1.5 phase spacings (23.4 ps), so the kept pulse lies between 23.4 ps and 23.4 ps plus one step.
+
+In the slice ph_cal is tied to clk_even. That edge is late on ph k by the mux delay, and the capture clock by the mux delay, T_EDGE and half a phase. The calibration edge, though, reaches the XNOR through the select gate and the copy of the amplifier's output stage only, so it misses the amplifier's CML stage and converter. Its offset to the next capture sample is then half a phase plus that missing delay, taken modulo one phase spacing, and the kept pulse moves with it. The missing delay grows at ss and shrinks at ff, so the kept pulse moves over the corners. edgedet_tb counts phases as if the offset were exactly half a phase. A better source would carry the calibration clock through a copy of the whole amplifier (for example a tap after the amplifier copy inside a like-for-like cap_delay), so that it lands exactly half a phase before the sample at every corner. We have not measured the error in a lane.
+
+## Capture flops
+
+capture_ff is unchanged: a StrongARM front end with a NAND SR latch. It has no enable, so its front end keeps clocking with edge_en low (about 24 uW, the first lane's figure) unless the capture clocks are stopped upstream.
+
+## Ports
 
 | cell | ports |
 |---|---|
-| edge_amp | in vref en out vdd vss |
-| edge_det | in en out vdd vss |
+| edge_amp | in vref_edge en out vdd vss |
+| edge_det | in cal ph_cal det_code0..det_code3 en out vdd vss |
 | capture_ff | d clk q vdd vss |
-| edgepath | in vref en capclk0..capclk7 cap0..cap7 vdd vss |
+| edgepath | in vref_edge en cal ph_cal det_code0..det_code3 capclk0..capclk7 cap0..cap7 vdd vss |
 
 ## Results
 
-Figures come from benches/blocks/edgepath_tb.sp on schematic netlists. The preamble is 0.45 to 0.60 V with 20 ps edges behind 40 ohm, vref is 0.525 V behind 1 kohm, and the eight capture clocks are 8 GHz with 12 ps edges behind 100 ohm, 15.625 ps apart. T_EDGE is taken from `in` crossing vref to det_out falling through VDD/2.
+Every figure below comes from schematic transistors in ngspice, run with tools/blocksim on the bench named in each subsection. The crossed corners of capdelay_tb (ss transistors with passives at 0.8, ff transistors with passives at 1.2) come from a copy of blocksim with those two corners added.
+
+### Detector trim
+
+benches/blocks/edgedet_tb.sp holds sixteen detectors, one at each det_code, with cal high and a 125 ps clock with 12 ps edges behind 100 ohm on each ph_cal. Each output carries the inputs of eight capture_ff and 0.6 fF of wire. The table gives the two low runs of one period at mid-supply. "none" means the output never falls, "one run" that it falls once a period, and "merged" that the two pulses have joined into one low run of about 110 ps.
+
+| det_code | tt | ss | ff | ssc | tt, 2x wire | ss, 2x wire | ff, 2x wire |
+|---|---|---|---|---|---|---|---|
+| 0 | none | none | none | none | none | none | none |
+| 1 | none | none | none | none | none | none | none |
+| 2 | none | 3.0 (one run) | none | 3.0 / 4.0 | 2.0 (one run) | 8.5 (one run) | none |
+| 3 | 8.7 / 8.4 | 12.3 / 13.1 | 5.6 / 5.5 | 11.5 / 11.7 | 10.6 / 11.8 | 16.2 / 18.9 | 7.5 / 6.8 |
+| 4 | 11.6 / 11.4 | 15.6 / 16.3 | 8.7 / 8.7 | 14.1 / 14.4 | 12.7 / 13.8 | 18.2 / 20.7 | 9.9 / 9.4 |
+| 5 | 14.9 / 14.7 | 20.1 / 20.7 | 11.4 / 11.4 | 17.9 / 18.0 | 17.0 / 17.8 | 24.4 / 26.5 | 13.1 / 12.7 |
+| 6 | 17.5 / 17.3 | 23.4 / 24.0 | 13.7 / 13.7 | 20.6 / 20.8 | 19.6 / 20.4 | 28.1 / 30.1 | 15.4 / 15.0 |
+| 7 | 20.0 / 19.7 | 26.7 / 27.3 | 15.8 / 15.7 | 23.4 / 23.7 | 22.5 / 23.3 | 32.8 / 35.1 | 17.8 / 17.4 |
+| 8 | 21.3 / 21.0 | 27.9 / 28.5 | 17.1 / 17.1 | 24.4 / 24.6 | 22.7 / 23.5 | 32.4 / 34.7 | 18.5 / 18.1 |
+| 9 | 23.5 / 23.2 | 30.9 / 31.5 | 19.0 / 18.9 | 27.1 / 27.3 | 25.5 / 26.3 | 37.4 / 40.6 | 20.6 / 20.2 |
+| 10 | 25.5 / 25.2 | 33.7 / 34.2 | 20.8 / 20.7 | 29.2 / 29.5 | 27.4 / 28.3 | 42.7 / 48.3 | 22.4 / 21.9 |
+| 11 | 27.4 / 27.1 | 36.6 / 37.2 | 22.4 / 22.3 | 31.4 / 31.7 | 29.6 / 30.6 | merged | 24.3 / 23.8 |
+| 12 | 28.8 / 28.5 | 38.5 / 39.3 | 23.8 / 23.6 | 32.9 / 33.2 | 30.7 / 31.6 | merged | 25.3 / 24.8 |
+| 13 | 30.5 / 30.1 | 41.6 / 42.7 | 25.2 / 24.9 | 35.0 / 35.3 | 32.7 / 33.7 | merged | 27.0 / 26.3 |
+| 14 | 32.1 / 31.7 | 45.0 / 47.4 | 26.6 / 26.3 | 37.0 / 37.2 | 34.4 / 35.4 | merged | 28.3 / 27.6 |
+| 15 | 33.6 / 33.1 | merged | 27.8 / 27.4 | 39.2 / 39.3 | 36.3 / 37.3 | merged | 29.7 / 28.9 |
+
+| figure | tt | ss | ff | ssc | tt, 2x wire | ss, 2x wire | ff, 2x wire |
+|---|---|---|---|---|---|---|---|
+| first code counting two | 10 | 7 | 12 | 8 | 9 | 5 | 11 |
+| its shorter pulse (ps) | 25.2 | 26.7 | 23.6 | 24.4 | 25.5 | 24.4 | 23.8 |
+| excess over 23.4 ps (ps) | 1.8 | 3.3 | 0.1 | 1.0 | 2.0 | 1.0 | 0.3 |
+| largest step past 15.6 ps (ps) | 2.5 | 3.4 | 1.8 | 2.8 | 2.9 | 6.2 | 2.1 |
+
+At tt the pulse spans 8.4 to 33.6 ps over codes 3 to 15, a narrower range than the 12 to 50 ps of the plan, and codes 0 to 2 are too short to leave a pulse. The first code whose two runs both pass 23.4 ps is the code that the calibration keeps. At every corner and wire load it lands between 23.4 ps and 23.4 ps plus one step. Steps are 3.4 ps or less at every corner with nominal wire loads and at tt and ff with doubled loads. At ss with doubled loads the step from code 4 to code 5 is 6.2 ps, which fails the 4 ps limit. The kept pulse is still 24.4 ps there, but a step that size could leave it as long as 29.6 ps.
+
+No low run reaches 62.5 ps before the pulses merge (47.4 ps at ss, code 14, is the longest), so the calibration never sees the fold-back of a delay past half the calibration period. Past the merge the output is low for about 110 ps of every 125 ps, which shows one run or none and cannot count two, so a code above the kept one can never be mistaken for it.
+
+### Edge path
+
+benches/blocks/edgepath_tb.sp drives the preamble (0.45 to 0.60 V, 20 ps edges, behind 40 ohm) against vref_edge at 0.525 V behind 1 kohm, with cal low and det_code set to the code that edgedet_tb keeps at the same corner. The capture clocks are ideal-phase sources 15.625 ps apart, so the snapshots show the detector alone. T_EDGE runs from the pad crossing vref_edge to det_out falling through mid-supply.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| T_EDGE, rising input (ps) | 56.5 | 73.4 | 42.7 |
-| T_EDGE, falling input (ps) | 58.3 | 83.2 | 43.8 |
-| det_out low pulse after a rising input (ps) | 18.4 | 37.4 | 13.3 |
-| det_out low pulse after a falling input (ps) | 20.4 | 31.9 | 15.3 |
-| snapshot, cycles 20 to 25 | 01110011 | 10011100 | 11110110 |
-| capture_ff decision point, rising d (ps after clk) | 6 to 8 | 8 to 10 | 4 to 6 |
-| capture_ff decision point, falling d (ps after clk) | 10 to 12 | 10 to 12 | 8 to 10 |
-| capture_ff clk to q (ps) | 52.5 | 76.8 | 37.7 |
-| supply power, en high, clocks running (uW) | 133.6 | 112.3 | 161.9 |
-| supply power, en low, clocks running (uW) | 23.7 | 22.9 | 25.1 |
-| supply power, en low, clocks stopped (uW) | 1.8 | 6.5 | 0.05 |
+| det_code (first code counting two in edgedet_tb) | 10 | 7 | 12 |
+| T_EDGE after a rising input (ps) | 54.4 | 75.6 | 43.1 |
+| T_EDGE after a falling input (ps) | 55.5 | 75.6 | 45.3 |
+| rise minus fall (ps) | -1.1 | -0.1 | -2.2 |
+| low pulse after a rising input (ps) | 24.7 | 26.3 | 23.1 |
+| low pulse after a falling input (ps) | 25.4 | 27.2 | 23.6 |
+| snapshots, cycles 20 to 25 | 00110011 | 11011001 | 01110110 |
+| supply power, en high, clocks running (uW) | 325.2 | 244.8 | 464.9 |
+| supply power, en low, clocks running (uW) | 27.2 | 27.3 | 29.1 |
+| supply power, en low, clocks stopped (uW) | 0.5 | 15.4 | 0.1 |
 
-Every snapshot shows two runs of ones, as the pick expects. At ss T_EDGE is longer than one UI, so the bench now skips any detector fall within 30 ps of the input crossing, because that fall belongs to the previous transition. The ss figures in the table were read from the run's waveforms with the same rule. Rising and falling inputs differ by 2 ps in T_EDGE at tt and by 10 ps at ss, because the falling branch of the XNOR waits for the input inverter. The pick averages the two trailing edges, which cancels this skew, but the replica in cap_delay should track the mean of the two delays.
+Every snapshot shows two runs of ones, of two or three phases. The rise and fall delays differ by 1.1 ps at tt, 0.1 ps at ss and 2.2 ps at ff, so ff misses the 2 ps budget by 0.2 ps. In capdelay_tb, with the same loads, the difference is 1.2, 0.0 and 2.1 ps at tt, ss and ff, 0.8 ps at ff with passives at 1.2, and 4.0 ps at ss with passives at 0.8, where the smaller load resistors shrink the CML swing. The supply power with en high is about 2.4 times that of the first lane's path (133.6 uW at tt), mostly from the trim loads and the 8-fin output driver, and is drawn only during a preamble or a calibration.
 
-The low pulse is the weak point across corners. It must stay wider than the phase spacing (15.6 ps) and leave a high time wider than that too. At ff it is 13 to 15 ps, so a pulse can fall between two capture phases and the snapshot becomes a bubble that the logic drops. At ss it is 32 to 37 ps, which leaves about 25 ps of high time. A longer chain widens the ff pulse but then the two pulses merge at ss (see below).
+### Capture delay
 
-The aperture bench places a single data edge on each of nine flop pairs at offsets from -4 to 16 ps against one clock edge. A flop decides on the data present 6 to 8 ps after the clock crossing for a rising d and 10 to 12 ps after it for a falling d, so the flops see the detector's low pulse about 4 ps shorter than det_out shows.
+benches/blocks/capdelay_tb.sp measures the present cap_delay (the resistor and capacitor chain of the first lane) against the real paths: phase_mux8 with the sampling clock's loads, edge_amp and edge_det with the capture flops' inputs on det_out, and half a phase. The replica that would replace it is described in the note on the like-for-like capture delay.
 
-With en low the amplifier output moves by less than 0.1 mV, det_out by at most 5 mV of coupling and q by less than 1 mV, so nothing switches. capture_ff has no en input, though, and its front end still precharges and evaluates on every capture clock. That costs about 24 uW unless the capture clocks are stopped upstream while edge_en is low. The bench holds them low until 1 ns to show the stopped case. The stopped figure is leakage, and it grows to 6.5 uW at 110 C. We have not yet split it by device.
+| figure | tt | ss | ff | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|---|
+| mux delay (ps) | 13.8 | 17.4 | 11.1 | 16.9 | 11.3 |
+| T_EDGE, mean of both edges (ps) | 53.5 | 74.0 | 42.8 | 80.1 | 45.7 |
+| target: mux + T_EDGE + 7.8 ps (ps) | 75.1 | 99.2 | 61.7 | 104.9 | 64.8 |
+| cap_delay (ps) | 82.6 | 109.3 | 61.9 | 77.5 | 91.7 |
+| cap_delay minus target (ps) | 7.5 | 10.1 | 0.2 | -27.3 | 26.9 |
 
-At tt the path draws 133.6 uW with en high, about 0.8 pJ over a 6 ns preamble.
+The chain now sits 7.5 ps late at tt and 10.1 ps late at ss, because the new edge path is about 4 ps faster than the first lane's at tt and the chain was trimmed to the old target. At the crossed corners it misses by 27 ps either way, nearly two phase spacings, which is the failure that review finding L4 describes. Its tracking is therefore not within 2 ps at any corner but ff.
 
 ## Failures met
 
-- The first amplifier had an rvt pair of 4 fins and 3 kohm loads. It gave 75 mV of CML swing and the converter never left its low state. The pair was in strong inversion with little gain, so we moved to 8 fins of slvt, 12 kohm loads and a 1-fin tail, which gives 0.24 V of swing at tt.
-- Larger loads did not raise the swing further (15 kohm gave 0.245 V with the low level at 0.37 V), so the swing stays short of 0.3 V. The converter still reaches both rails.
-- The first detector used 1-fin XNOR devices and a 3-fin driver, and det_out reached only 0.5 V. We widened the XNOR to 2 fins with a 4-fin footer and made the driver 2 and 5 fins.
-- An odd delay chain swapped the delayed true and complement between the XNOR branches, giving 17 ps pulses after one edge and 37 ps after the other. The chain must have an even number of stages.
-- Pulse width does not follow chain delay in a simple way. Six 2-fin stages gave 21 and 24 ps at tt, eight 2-fin stages 34 and 39 ps, and eight 3-fin stages 26 and 30 ps.
-- Eight 3-fin rvt stages failed at ss. The rvt XNOR pull-up needed about 25 ps to rise, so the high time between pulses vanished and det_out stayed low for 117 ps of every 125. Making the XNOR lvt with 4-fin PMOS fixed the rise, but the rvt chains long enough for a 16 ps pulse at ff still merged at ss. Of the lvt chains tried, eight 2-fin stages passes ss and ten do not, so the ff pulse is left short.
-- Ten lvt stages with an slvt XNOR pull-up (4 fins) were tried to widen the ff pulse. At ss the two pulses merged into one of 101 ps and the snapshots showed a single run of ones, so the detector keeps eight stages and the lvt pull-up.
-- The DC solution leaves the capture latches balanced at mid-supply. The bench starts them resolved with `.nodeset`, because the first clock would resolve them anyway.
-- In an ngspice control block, `let x = a > b` redirects output to a file named b. The bench uses `gt` and `lt`.
+- The first converter had cross-coupled loads as strong as its diode loads. The operating point failed (the stage has infinite differential resistance at balance), so the diodes were made 2 fins against 1 fin of cross-coupled load.
+- Trim loads built as MOS capacitors with drain, source and bulk on a rail, behind an NMOS switch, stalled the operating point (singular internal nodes of the load devices). The loads are now the gates of dummy inverters behind transmission gates, with the load node held low while its bit is off.
+- An aligning inverter pair on the early outputs, and a second one on the late outputs, made the operating point of the whole edge path fail whenever en was low and the pad high. Gating the pair with en moved the failure to en high. The splitter now matches its two sides with a pass gate instead.
+- The first XNOR pull-up was (early or early_b) in series with (late or late_b). One device of each pair is always on, so xn was pulled up at all times and the pulse came only from the ratio of the pull-down to the pull-up. Pulses shrank by about 10 ps, and with 4-fin pull-ups they vanished at every code. The pull-up is now the dual of the pull-down.
+- With a shared node in the pull-up, the pulse after one input edge ended by switching the upper device and the other by switching the lower one. The two widths differed by 4.5 ps at tt and 6 ps at ss. Two separate stacks fixed it.
+- The aligning pair in edge_amp still makes the operating point fail when en is high at time zero. The lane raises edge_en only before a read, and the benches raise en after the operating point, but a deck that holds en high from the start will not converge.

@@ -1,6 +1,6 @@
 # Reference generator
 
-The slicer references come from one resistor ladder and three 64:1 tap muxes, wired in spice/vrefgen.sp. vref takes code rc, vref_hi code hc and vref_lo code lc, and mid gives VDDQ/2 to the ZQ comparator.
+The references come from one resistor ladder and four 64:1 tap muxes, wired in spice/vrefgen.sp. vref takes code rc, vref_hi code hc and vref_lo code lc for the slicers, vref_edge takes code ec for the edge amplifier, and mid gives VDDQ/2 to the ZQ comparator. vref_edge has its own mux so that training it on preambles cancels the edge amplifier's offset and skew without moving the slicers' reference.
 
 ## Design
 
@@ -20,7 +20,7 @@ A PMOS branch that is off has its gate at vdd, but next to the top taps its sour
 |---|---|
 | vref_ladder | vddq vss mid tap0..tap63 |
 | tap_mux | tap0..tap63 code0..code5 out vdd vss |
-| vrefgen | vddq rc0..rc5 hc0..hc5 lc0..lc5 vref vref_hi vref_lo mid vdd vss |
+| vrefgen | vddq rc0..rc5 hc0..hc5 lc0..lc5 ec0..ec5 vref vref_hi vref_lo vref_edge mid vdd vss |
 
 ## Results
 
