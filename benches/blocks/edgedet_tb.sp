@@ -111,12 +111,17 @@ let longest = 0
 
 * PULSE AT EVERY CODE
 * Low runs are taken in order from 0.75n, because at the slow corners a pulse can start after
-* the next clock edge. A code whose output never falls, or falls once a period, counts zero.
+* the next clock edge. A code whose output never falls, or falls once a period, counts zero,
+* and one whose output stays low is given a single run of the whole period.
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let w1 = 0
   let w2 = 0
   meas tran out_min min v(out$k) from=0.75n to=1.25n
-  if out_min lt vhalf
+  meas tran out_max max v(out$k) from=0.75n to=1.25n
+  if out_max lt vhalf
+    let w1 = 125
+  end
+  if out_min lt vhalf and out_max gt vhalf
     meas tran f1 when v(out$k)=vhalf fall=1 td=0.75n
     meas tran r1 when v(out$k)=vhalf rise=1 td=$&f1
     meas tran f2 when v(out$k)=vhalf fall=1 td=$&r1
