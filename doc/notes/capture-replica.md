@@ -17,9 +17,9 @@ A probe deck of the replica alone at tt, loaded by 1 fF, gave these delays and c
 | wire loads as drawn, short detector copy | 15.2 | 12.6 | 10.8 | 38.6 | 0.97 |
 | wire loads scaled by eight, full detector copy | 15.2 | 17.6 | 26.3 | 59.0 | 1.30 |
 
-The target at tt is 77.3 ps (capdelay_tb at tt: mux 13.8 ps, T_EDGE 55.7 ps, plus 7.8 ps).
+The target at tt is 75.1 ps (capdelay_tb at tt: mux 13.8 ps, T_EDGE 53.5 ps, plus 7.8 ps).
 
-- The copy is about 18 ps short. Most of it is the amplifier: driven full swing, its CML stage switches in a few picoseconds, while the real pair follows a 75 mV input and takes about 27 ps. A second CML stage that first reduces the phase to a preamble-like swing would close most of the gap, at another 0.2 mA.
+- The copy is about 16 ps short. Most of it is the amplifier: driven full swing, its CML stage switches in a few picoseconds, while the real pair follows a 75 mV input and takes about 27 ps. A second CML stage that first reduces the phase to a preamble-like swing would close most of the gap, at another 0.2 mA.
 - Eight replicas draw 8 to 10 mA, that is 6 to 7 mW, against 1.6 mW for the whole clock path. At 16 Gb/s this adds about 0.4 pJ/bit to the read energy. The read path would then sit near 0.52 pJ/bit at tt, over the stretch row and within 15% of the specification's 0.6 pJ/bit limit.
 
 A replica can only be afforded if it runs while the capture clocks are needed (preamble and calibration), which needs an enable on cap_delay, or if one replica serves all eight phases through a delay-locked loop. Both change the clock path's ports, so we left the choice open. Until then the crossed-corner error of the present chain (review finding L4) remains, and capdelay_tb measures it.

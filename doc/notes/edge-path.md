@@ -43,7 +43,7 @@ Every figure below comes from schematic transistors in ngspice, run with tools/b
 
 ### Detector trim
 
-benches/blocks/edgedet_tb.sp holds sixteen detectors, one at each det_code, with cal high and a 125 ps clock with 12 ps edges behind 100 ohm on each ph_cal. Each output carries the inputs of eight capture_ff and 0.6 fF of wire. The table gives the two low runs of one period at mid-supply. "none" means the output never falls, "one run" that it falls once a period, and "merged" that the two pulses have joined into one low run of about 110 ps.
+benches/blocks/edgedet_tb.sp holds sixteen detectors, one at each det_code, with cal high and a 125 ps clock with 12 ps edges behind 100 ohm on each ph_cal. Each output carries the inputs of eight capture_ff and 0.6 fF of wire. The table gives the two low runs of one period at mid-supply. "none" means the output never falls, "one run" that it falls once a period, "merged" that the two pulses have joined into one low run of about 110 ps, and "low throughout" that the output never rises.
 
 | det_code | tt | ss | ff | ssc | tt, 2x wire | ss, 2x wire | ff, 2x wire |
 |---|---|---|---|---|---|---|---|
@@ -61,8 +61,8 @@ benches/blocks/edgedet_tb.sp holds sixteen detectors, one at each det_code, with
 | 11 | 27.4 / 27.1 | 36.6 / 37.2 | 22.4 / 22.3 | 31.4 / 31.7 | 29.6 / 30.6 | merged | 24.3 / 23.8 |
 | 12 | 28.8 / 28.5 | 38.5 / 39.3 | 23.8 / 23.6 | 32.9 / 33.2 | 30.7 / 31.6 | merged | 25.3 / 24.8 |
 | 13 | 30.5 / 30.1 | 41.6 / 42.7 | 25.2 / 24.9 | 35.0 / 35.3 | 32.7 / 33.7 | merged | 27.0 / 26.3 |
-| 14 | 32.1 / 31.7 | 45.0 / 47.4 | 26.6 / 26.3 | 37.0 / 37.2 | 34.4 / 35.4 | merged | 28.3 / 27.6 |
-| 15 | 33.6 / 33.1 | merged | 27.8 / 27.4 | 39.2 / 39.3 | 36.3 / 37.3 | merged | 29.7 / 28.9 |
+| 14 | 32.1 / 31.7 | 45.0 / 47.4 | 26.6 / 26.3 | 37.0 / 37.2 | 34.4 / 35.4 | low throughout | 28.3 / 27.6 |
+| 15 | 33.6 / 33.1 | merged | 27.8 / 27.4 | 39.2 / 39.3 | 36.3 / 37.3 | low throughout | 29.7 / 28.9 |
 
 | figure | tt | ss | ff | ssc | tt, 2x wire | ss, 2x wire | ff, 2x wire |
 |---|---|---|---|---|---|---|---|
@@ -71,28 +71,28 @@ benches/blocks/edgedet_tb.sp holds sixteen detectors, one at each det_code, with
 | excess over 23.4 ps (ps) | 1.8 | 3.3 | 0.1 | 1.0 | 2.0 | 1.0 | 0.3 |
 | largest step past 15.6 ps (ps) | 2.5 | 3.4 | 1.8 | 2.8 | 2.9 | 6.2 | 2.1 |
 
-At tt the pulse spans 8.4 to 33.6 ps over codes 3 to 15, a narrower range than the 12 to 50 ps of the plan, and codes 0 to 2 are too short to leave a pulse. The first code whose two runs both pass 23.4 ps is the code that the calibration keeps. At every corner and wire load it lands between 23.4 ps and 23.4 ps plus one step. Steps are 3.4 ps or less at every corner with nominal wire loads and at tt and ff with doubled loads. At ss with doubled loads the step from code 4 to code 5 is 6.2 ps, which fails the 4 ps limit. The kept pulse is still 24.4 ps there, but a step that size could leave it as long as 29.6 ps.
+At tt the pulse spans 8.4 to 33.6 ps over codes 3 to 15, a narrower range than the 12 to 50 ps of the plan, and codes 0 to 2 are too short to leave a pulse. The first code whose two runs both pass 23.4 ps is the code that the calibration keeps. At every corner and wire load it lands between 23.4 ps and 23.4 ps plus one step. Steps are 3.4 ps or less at every corner with nominal wire loads and at tt and ff with doubled loads. At ss with doubled loads the step from code 4 to code 5 is 6.2 ps, which fails the 4 ps limit. The kept pulse is still 24.4 ps there, but a step that size could leave it as long as 29.6 ps. The pulse there is also not strictly monotonic (code 8 is 0.4 ps shorter than code 7), which does not change the count.
 
-No low run reaches 62.5 ps before the pulses merge (47.4 ps at ss, code 14, is the longest), so the calibration never sees the fold-back of a delay past half the calibration period. Past the merge the output is low for about 110 ps of every 125 ps, which shows one run or none and cannot count two, so a code above the kept one can never be mistaken for it.
+No low run reaches 62.5 ps before the pulses merge (47.4 ps at ss, code 14, is the longest), so the calibration never sees the fold-back of a delay past half the calibration period. Past the merge the output is low for about 110 ps of every 125 ps, or throughout (ss with doubled loads, codes 14 and 15), which shows one run or none and cannot count two, so a code above the kept one can never be mistaken for it.
 
 ### Edge path
 
-benches/blocks/edgepath_tb.sp drives the preamble (0.45 to 0.60 V, 20 ps edges, behind 40 ohm) against vref_edge at 0.525 V behind 1 kohm, with cal low and det_code set to the code that edgedet_tb keeps at the same corner. The capture clocks are ideal-phase sources 15.625 ps apart, so the snapshots show the detector alone. T_EDGE runs from the pad crossing vref_edge to det_out falling through mid-supply.
+benches/blocks/edgepath_tb.sp drives the preamble (0.45 to 0.60 V, 20 ps edges, behind 40 ohm) against vref_edge at 0.525 V behind 1 kohm, with cal low and det_code set to the code that edgedet_tb keeps at the same corner. The capture clocks are bench sources 15.625 ps apart with 12 ps edges behind 100 ohm, so the snapshots show the detector without the clock path. T_EDGE runs from the pad crossing vref_edge to det_out falling through mid-supply.
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| det_code (first code counting two in edgedet_tb) | 10 | 7 | 12 |
-| T_EDGE after a rising input (ps) | 54.4 | 75.6 | 43.1 |
-| T_EDGE after a falling input (ps) | 55.5 | 75.6 | 45.3 |
-| rise minus fall (ps) | -1.1 | -0.1 | -2.2 |
-| low pulse after a rising input (ps) | 24.7 | 26.3 | 23.1 |
-| low pulse after a falling input (ps) | 25.4 | 27.2 | 23.6 |
-| snapshots, cycles 20 to 25 | 00110011 | 11011001 | 01110110 |
-| supply power, en high, clocks running (uW) | 325.2 | 244.8 | 464.9 |
-| supply power, en low, clocks running (uW) | 27.2 | 27.3 | 29.1 |
-| supply power, en low, clocks stopped (uW) | 0.5 | 15.4 | 0.1 |
+| figure | tt | ss | ff | ssc |
+|---|---|---|---|---|
+| det_code (first code counting two in edgedet_tb) | 10 | 7 | 12 | 8 |
+| T_EDGE after a rising input (ps) | 54.4 | 75.6 | 43.1 | 65.7 |
+| T_EDGE after a falling input (ps) | 55.5 | 75.6 | 45.3 | 65.1 |
+| rise minus fall (ps) | -1.1 | -0.1 | -2.2 | 0.6 |
+| low pulse after a rising input (ps) | 24.7 | 26.3 | 23.1 | 24.2 |
+| low pulse after a falling input (ps) | 25.4 | 27.2 | 23.6 | 24.5 |
+| snapshots, cycles 20 to 25 | 00110011 | 11011001 | 01110110 | 10111011 |
+| supply power, en high, clocks running (uW) | 325.2 | 244.8 | 464.9 | 214.5 |
+| supply power, en low, clocks running (uW) | 27.2 | 27.3 | 29.1 | 25.0 |
+| supply power, en low, clocks stopped (uW) | 0.5 | 15.4 | 0.1 | 6.3 |
 
-Every snapshot shows two runs of ones, of two or three phases. The rise and fall delays differ by 1.1 ps at tt, 0.1 ps at ss and 2.2 ps at ff, so ff misses the 2 ps budget by 0.2 ps. In capdelay_tb, with the same loads, the difference is 1.2, 0.0 and 2.1 ps at tt, ss and ff, 0.8 ps at ff with passives at 1.2, and 4.0 ps at ss with passives at 0.8, where the smaller load resistors shrink the CML swing. The supply power with en high is about 2.4 times that of the first lane's path (133.6 uW at tt), mostly from the trim loads and the 8-fin output driver, and is drawn only during a preamble or a calibration.
+Every snapshot shows two runs of ones, of two or three phases. The rise and fall delays differ by 1.1 ps at tt, 0.1 ps at ss, 2.2 ps at ff and 0.6 ps at ssc, so ff misses the 2 ps budget by 0.2 ps. In capdelay_tb, with the same loads, the difference is 1.2, 0.0 and 2.1 ps at tt, ss and ff, 0.8 ps at ff with passives at 1.2, and 4.0 ps at ss with passives at 0.8, where the smaller load resistors shrink the CML swing. The supply power with en high is about 2.4 times that of the first lane's path (133.6 uW at tt), mostly from the trim loads and the 8-fin output driver, and is drawn only during a preamble or a calibration.
 
 ### Capture delay
 
@@ -107,6 +107,10 @@ benches/blocks/capdelay_tb.sp measures the present cap_delay (the resistor and c
 | cap_delay minus target (ps) | 7.5 | 10.1 | 0.2 | -27.3 | 26.9 |
 
 The chain now sits 7.5 ps late at tt and 10.1 ps late at ss, because the new edge path is about 4 ps faster than the first lane's at tt and the chain was trimmed to the old target. At the crossed corners it misses by 27 ps either way, nearly two phase spacings, which is the failure that review finding L4 describes. Its tracking is therefore not within 2 ps at any corner but ff.
+
+### Reference
+
+benches/blocks/vref_tb.sp now drives ec at tap 31 and loads vref_edge like the other outputs. At tt vref_edge sits 0.02 mV above tap 31 before the other codes step, and moves by at most 4.1 mV while vref, vref_hi and vref_lo draw their steps through the shared ladder, against 3.5 mV for vref itself.
 
 ## Failures met
 
