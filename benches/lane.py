@@ -28,6 +28,18 @@ VREF_CODE = 32
 H1_TAPS = 5
 PULLDOWN_CODE = 24             # 240 ohm a leg at the typical corner, leg testbench
 PULLUP_CODE = 24
+EDGE_CODE = VREF_CODE           # vref_edge tap, untrimmed
+
+# Detector delay codes, by hand from the edge_det testbench: the first code whose calibration
+# low runs both count two phases, at each corner and wire load.
+DET_CODES = {("tt", 1): 10, ("ss", 1): 7, ("ff", 1): 12, ("tt", 2): 9, ("ss", 2): 5, ("ff", 2): 11}
+
+
+def det_code(corner):
+    key = (corner.name, int(round(corner.wire_scale)))
+    if key not in DET_CODES:
+        raise BenchError(f"no detector code for corner {corner.name} at wire scale {corner.wire_scale}")
+    return DET_CODES[key]
 
 
 class BenchError(Exception):
@@ -198,7 +210,7 @@ LOGIC_INPUTS = [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["
 BLOCK_INPUTS = {
     "rxpath": {"in": "pad", "clk_even": "clk_even", "clk_odd": "clk_odd", "ph0": "ph0o", "ph4": "ph4o",
                "clk4g": "clk4g", "clk2g": "clk2g"},
-    "edgepath": {"in": "pad", **{f"capclk{i}": f"capclk{i}" for i in range(8)}},
+    "edgepath": {"in": "pad", "ph_cal": "clk_even", **{f"capclk{i}": f"capclk{i}" for i in range(8)}},
     "txpath": {"clk2g": "clk2g", "clk4g": "clk4g", "ph0": "ph0o", "ph4": "ph4o"},
 }
 
@@ -302,9 +314,11 @@ def slice_instance(corner, sel, rt_sel, edge_en):
     lines.append(edge_en)
     lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
-              code_bits("lc", VREF_CODE - H1_TAPS, vdd)]
+              code_bits("lc", VREF_CODE - H1_TAPS, vdd), code_bits("ec", EDGE_CODE, vdd),
+              code_bits("dc", det_code(corner), vdd, width=4), static("cal", "det_cal", 0, vdd)]
     ports = (["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["rt_sel", "edge_en"]
              + [f"rc{i}" for i in range(6)] + [f"hc{i}" for i in range(6)] + [f"lc{i}" for i in range(6)]
+             + [f"ec{i}" for i in range(6)] + ["det_cal"] + [f"dc{i}" for i in range(4)]
              + [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
              + ["clk4g", "clk2g", "clk1g", "ph0o", "ph4o", "pad", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "0"])
     lines.append("xslice " + " ".join(ports) + " slice_core")
@@ -321,7 +335,8 @@ def slice_instance(corner, sel, rt_sel, edge_en):
     # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
     # after power-up, which the lane does not simulate: they start from their settled level.
     settled = {name: tap_volts(code, corner.vddq) for name, code in
-               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS))}
+               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS),
+                 ("vref_edge", EDGE_CODE))}
     lines.append(".ic " + " ".join(f"v(xslice.{name})={volts:.4f}" for name, volts in settled.items()))
     return "\n".join(lines)
 
@@ -514,9 +529,12 @@ def read_figures(corner, burst):
 
     # ENERGY: receiver and clock path over the data, detector off
     window = (data_start + centre, data_start + centre + 127 * UI)
-    joules = sum(energy.supply_energy(time_axis, burst[f"i({source})"], vdd, *window) for source in ("vclk", "vrx", "vedge"))
-    joules += energy.supply_energy(time_axis, burst["i(vref)"], corner.vddq, *window)
-    figures["energy_pj_per_bit"] = joules / 127 * 1e12
+    booked = {source: energy.supply_energy(time_axis, burst[f"i({source})"], volts, *window) / 127 * 1e12
+              for source, volts in (("vclk", vdd), ("vrx", vdd), ("vedge", vdd), ("vref", corner.vddq))}
+    figures["energy_pj_per_bit"] = sum(booked.values())
+    figures["energy_clock_pj_per_bit"] = booked["vclk"]
+    figures["energy_receiver_pj_per_bit"] = booked["vrx"] + booked["vedge"]
+    figures["energy_reference_pj_per_bit"] = booked["vref"]
     preamble_window = (ARRIVAL + centre, data_start + centre)
     joules = sum(energy.supply_energy(time_axis, burst[f"i({source})"], vdd, *preamble_window) for source in ("vclk", "vrx", "vedge"))
     joules += energy.supply_energy(time_axis, burst["i(vref)"], corner.vddq, *preamble_window)
@@ -681,9 +699,12 @@ def write_figures(corner, result, launch, data):
 
     # ENERGY: serialiser, clock path, driver and both terminations over the data
     window = (launch + centre - UI / 2, launch + centre + 126.5 * UI)
-    joules = sum(energy.supply_energy(time_axis, result[f"i({source})"], vdd, *window) for source in ("vclk", "vtx"))
-    joules += sum(energy.supply_energy(time_axis, result[f"i({source})"], corner.vddq, *window) for source in ("vq", "vdramq"))
-    figures["energy_pj_per_bit"] = joules / 127 * 1e12
+    booked = {source: energy.supply_energy(time_axis, result[f"i({source})"], volts, *window) / 127 * 1e12
+              for source, volts in (("vclk", vdd), ("vtx", vdd), ("vq", corner.vddq), ("vdramq", corner.vddq))}
+    figures["energy_pj_per_bit"] = sum(booked.values())
+    figures["energy_clock_pj_per_bit"] = booked["vclk"]
+    figures["energy_transmitter_pj_per_bit"] = booked["vtx"]
+    figures["energy_terminations_pj_per_bit"] = booked["vq"] + booked["vdramq"]
     return figures
 
 
