@@ -185,3 +185,156 @@ also without simulation. Each is entered here with what was done.
        0.665 V and -10 C, keeping the locked corners.
      - Still open and listed in ``signoff/pending``; block benches run
        at ss and -10 C through ``tools/blocksim DECK ssc``.
+
+Review of the first lane
+------------------------
+
+The landed first lane was read as a whole, cells, levels, benches, notes and
+the figures of a fresh CI run, without new simulation. Each finding is entered
+with what was done and the run that covers it. Figures are from schematic
+transistors unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Status and cover
+   * - L1
+     - Clock nets carry their real loads only in the full slice: clk2g
+       about 138 fins from a 2+2-fin inverter, ph4o 111 and ph0o 39 fins
+       from one buffer, clk_even and clk_odd 146 fins against 40 in the
+       clock bench. ser_final's PMOS and NMOS were clocked from two
+       differently loaded nets.
+     - high
+     - Every divided clock and the serialiser clocks are driven by
+       ``clk_drv``; ph0o and ph4o come from ``clk_pair``, which sets both
+       on the rising edges of ph0 and ph4 and drives two equally loaded
+       nets (81 fins each). Block benches and the lanes load each shared
+       net with the gate fins of the real inputs, counted from the
+       netlists and scaled with the corner.
+     - Done. ``clkpath_tb`` and ``txpath_tb`` at tt, ss, ff, ssc and ffh
+       (clock-path note); ser_final duty-cycle distortion 0.43 to
+       0.84 ps. The read and write lanes at every corner.
+   * - L2
+     - The detector's low pulse, 14 ps at tt and 9 ps at ff, is shorter
+       than the phase spacing, so some arrivals never show two runs.
+     - high
+     - ``edge_det`` has a 4-bit trimmed delay and a calibration input;
+       the logic keeps the first code whose calibration low runs both
+       count two phases.
+     - Done in the cells and the logic. ``edgedet_tb`` at tt, ss, ff and
+       ssc and at doubled wire loads (edge-path note); the step is 6.2 ps
+       at ss with doubled wire loads against 4 ps, listed in
+       ``signoff/pending``. The lane takes the code by hand for its corner
+       (``codes_by_hand``).
+   * - L3
+     - The slow and fast lanes ran on the typical corner's codes.
+     - high
+     - The lanes take every code from the logic trained on the model at
+       the same corner.
+     - Still open and listed (``codes_by_hand``): the logic and the model
+       exist, but the lanes do not call them yet.
+   * - L4
+     - cap_delay tracks only because the corners move R and C with the
+       transistors; at a crossed corner it moves about 20 ps against the
+       edge path.
+     - medium
+     - cap_delay as a like-for-like replica of devices only.
+     - Still open and listed (``cap_delay_replica``): the old chain misses
+       by -27.3 ps at ss with passives at 0.8 and +26.9 ps at ff with
+       passives at 1.2 (``capdelay_tb``); a replica of the amplifier at
+       16 fins would cost about 6 mW for eight and needs an enable.
+   * - L5
+     - The edge path's rise and fall skew comes from two opposite
+       asymmetries (1.9 ps at tt, 9.8 ps at ss).
+     - medium
+     - ``edge_amp`` has a differential converter with no mirror pole and
+       matched outputs, one threshold flavour; ``edge_det`` has a matched
+       splitter and an XNOR pull-up that is the dual of its pull-down.
+     - Done at tt, ss and ssc (1.1, 0.1 and 0.6 ps); 2.2 ps at ff
+       against 2 ps, listed (``edgepath_tb``).
+   * - L6
+     - The divided clocks ripple 29 to 89 ps after ph0, the serialiser was
+       closed for 5 to 40 ps, and the dividers' dynamic nodes have no
+       keepers.
+     - high
+     - ``clk_div2`` is a static toggle flop with keepers and reset at the
+       rails; each divided clock is retimed on ph0o and driven by
+       ``clk_drv``. The deserialiser shifts on clk4g and loads on clk2g.
+     - Done. ph0 to clk4g, clk2g and clk1g 62, 62 and 61 ps at tt, 87,
+       87 and 85 ps at ss (``clkpath_tb``); serialiser bits clean at every
+       corner at the ser_final output (``txpath_tb``).
+   * - L7
+     - A read lane costs 1700 to 2200 CPU s, so CI was about 270 CPU
+       minutes.
+     - high
+     - Step cap of 2.5 ps, legs merged into one copy of each cell with m on
+       every element, the write lane without the receive side, fin loads
+       for every block left out, a shorter read.
+     - Partly done: see the lane CPU note and the CPU seconds that CI
+       prints; the total is still above 200 CPU minutes, listed
+       (``ci_cpu_budget``).
+   * - L8
+     - The schematics are netlists placed as symbols.
+     - medium
+     - Cells are redrawn with devices placed by function and wired.
+     - ``edge_amp``, ``edge_det``, ``clk_div2``, ``clk_drv`` and
+       ``clk_pair`` are drawn with wires; the other cells follow later
+       (reading only, style is not checked in CI).
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Status and cover
+   * - C1
+     - With a 125 ps calibration clock the detector's pulse folds back
+       past 62.5 ps, so a symmetric search can lock onto an aliased code.
+     - high
+     - Upward sweep from the shortest code, the first code whose runs both
+       count two is kept, det_fail when none counts two or the count falls
+       while the code rises.
+     - Done in ``det_cal``; ``det_cal_tb`` has the count sequence 2, 3, 4,
+       3, 3, 2, 1, 0 (logic bench). ``edgedet_tb`` finds no low run that
+       reaches 62.5 ps before the pulses merge.
+   * - C2
+     - A pulse of half a UI leaves no room for the edge path's skew.
+     - high
+     - The pulse is aimed at 1.5 phase spacings, with steps of 4 ps or
+       less, and the calibration is rerun between bursts.
+     - Done at every corner but ss with doubled wire loads (step 6.2 ps);
+       the kept pulse lies between 23.4 ps and 23.4 ps plus one step
+       everywhere (``edgedet_tb``). The rerun is in ``dq_train``.
+   * - C3
+     - The vref search would centre vref on the edge amplifier.
+     - high
+     - A fourth tap mux gives the amplifier its own ``vref_edge``, trimmed
+       on preambles; vref and h1 searches count failed picks apart.
+     - Done in ``vrefgen`` and ``edge_trim``; ``vref_tb`` shows
+       ``vref_edge`` moving by 4.1 mV at most while the others step.
+   * - C4
+     - The pick budget did not close with skew left in the edge path, and
+       a replica of devices only moves twice as much as a resistor-loaded
+       CML stage.
+     - medium
+     - Trim the skew first, restate the budget, build cap_delay like for
+       like.
+     - Skew done except ff (above); the replica is still open (L4). The
+       pick offset over arrival is measured at the slicer's decision
+       instant (pick-over-arrival note).
+   * - C5
+     - The CPU budget did not close.
+     - high
+     - As L7.
+     - As L7.
