@@ -88,11 +88,11 @@ The figures below come from schematic transistors, in the runs
 "pick_arrivals at tt" and "pick_arrivals at ss". They use the edge path as
 first rebuilt with the vref_edge port and the trimmed detector, with
 det_code 6 (the edge path block bench's code at tt) and vref_edge code 32 at
-both corners, since the logic does not train them yet. The pulse and
-preamble runs come from one call of the function at each corner. The slicer
-figures come from a second run of its slicer stage at the same corner, made
-after the sweep was changed to follow a decision of the opposite level (see
-Failures met).
+both corners, since the logic does not train them yet. At tt every figure
+comes from one call of the function as committed. At ss the pulse and
+preamble runs come from one call, and the slicer figures from a second run
+of its slicer stage, made after the sweep was changed to follow a decision
+of the opposite level (see Failures met).
 
 | figure | tt | ss |
 |---|---|---|
@@ -105,7 +105,7 @@ Failures met).
 | eye width (UI), best margin (mV) | 0.82, 55.2 | 0.73, 48.7 |
 | eye centre after the preamble's mid-bit at the pad (UI) | -0.006 | -0.012 |
 | arrivals run, of them with edges five apart | 6, 1 | 6, 1 |
-| CPU seconds (pulse, six preamble runs, slicer) | about 1330 | about 1150 |
+| CPU seconds (pulse, six preamble runs, slicer) | 1354 | about 1150 |
 
 | arrival (ps) | tt snapshot | tt edges apart, k | tt offset (UI) | ss snapshot | ss edges apart, k | ss offset (UI) |
 |---|---|---|---|---|---|---|
