@@ -26,8 +26,14 @@ READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "legs", "sl
 # first-cut codes, set by hand at the typical corner from the channel's pulse response
 VREF_CODE = 32
 H1_TAPS = 5
-PULLDOWN_CODE = 24             # 240 ohm a leg at the typical corner, leg testbench
-PULLUP_CODE = 24
+# Leg codes for 240 ohm a leg at each corner, by hand from the leg testbench
+LEG_CODES = {"tt": (24, 24), "ss": (47, 49), "ff": (8, 7)}
+
+
+def leg_codes(corner):
+    if corner.name not in LEG_CODES:
+        raise BenchError(f"no leg codes for corner {corner.name}")
+    return LEG_CODES[corner.name]
 EDGE_CODE = VREF_CODE           # vref_edge tap, untrimmed
 
 # Detector delay codes, by hand from the edge_det testbench: the first code whose calibration
@@ -174,7 +180,7 @@ def save(corner, name, vectors):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=12",
         "run",
         f"wrdata {name}.dat " + " ".join(vectors),
         "quit",
@@ -312,7 +318,8 @@ def slice_instance(corner, sel, rt_sel, edge_en):
     lines += sel
     lines.append(rt_sel)
     lines.append(edge_en)
-    lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
+    pulldown, pullup = leg_codes(corner)
+    lines += [code_bits("pdc", pulldown, vdd), code_bits("puc", pullup, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
               code_bits("lc", VREF_CODE - H1_TAPS, vdd), code_bits("ec", EDGE_CODE, vdd),
               code_bits("dc", det_code(corner), vdd, width=4), static("cal", "det_cal", 0, vdd)]
@@ -386,7 +393,7 @@ class Spice:
         self.marks = 0
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
-        self.command("option numdgt=7")
+        self.command("option numdgt=12")
 
     def command(self, line):
         self.marks += 1
@@ -659,7 +666,7 @@ def write_bench(corner):
         *one_hot(0, vdd),
         clock_instance(),
         *lines,
-        code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
+        code_bits("pdc", leg_codes(corner)[0], vdd), code_bits("puc", leg_codes(corner)[1], vdd),
         "xtx " + " ".join(tx_ports) + " txpath",
         *stand_in_loads(corner, ["rxpath", "edgepath"], ["clk2g", "clk1g"]),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
@@ -827,9 +834,21 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in STAGES:
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
+    global TMAX
     try:
         corner = Corner()
-        figures = STAGES[argv[1]](corner)
+        try:
+            figures = STAGES[argv[1]](corner)
+        except BenchError as error:
+            # ngspice's step control at a 2.5 ps cap can stall on a clock edge ("timestep too
+            # small") where the same deck runs at the 1 ps cap of the first lane, so the stage
+            # is run again once at 1 ps, and the cap used is printed with the figures.
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"lane {argv[1]}: {error}; run again with the step capped at {STEP}", file=sys.stderr)
+            TMAX = STEP
+            figures = STAGES[argv[1]](corner)
+        figures["step_cap_ps"] = float(TMAX.rstrip("p"))
     except (BenchError, ValueError, KeyError, IndexError, subprocess.CalledProcessError) as error:
         print(f"lane {argv[1]}: {error}", file=sys.stderr)
         return 1
