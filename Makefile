@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 
-.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test clean
+.PHONY: all netlists lane plots check test signoff pending runtimes energy pick-arrivals rtl-test clean
 
 all: netlists
 
@@ -71,8 +71,20 @@ runtimes:
 	    else { printf "  %-40s %8.0f\n", point, seconds; total += seconds } } \
 	  END { printf "total %.1f CPU minutes\n", total / 60; exit missing }' build/runtimes.list
 
+# energy budget of the plan beside the typical lanes' energies, after sign-off
+energy:
+	@read=$$(ls -d $(SIGNOFF_SPEC)/read/tt* 2>/dev/null | grep -v 'wire_scale_2' | head -1); \
+	write=$$(ls -d $(SIGNOFF_SPEC)/write/tt* 2>/dev/null | grep -v 'wire_scale_2' | head -1); \
+	$(PYTHON) benches/energy_budget.py "$$read/command.log" "$$write/command.log"
+
+# pick offset over arrival at one corner, outside CI because it costs about 20 CPU minutes a corner
+PICK_CORNER ?= tt
+pick-arrivals: netlists
+	tools/blocksim benches/pick_arrivals.py $(PICK_CORNER) build/pick/$(PICK_CORNER)
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: test
-	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; $(MAKE) --no-print-directory energy || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status

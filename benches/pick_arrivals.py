@@ -815,9 +815,12 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
 
 # ---------------------------------------------------------------- MAIN
 def main():
+    import lane
+
     try:
-        figures = pick_offset_over_arrival(corner_from_environment())
-    except (PickError, ValueError, OSError, subprocess.CalledProcessError) as error:
+        corner = corner_from_environment()
+        figures = pick_offset_over_arrival(corner, det_code=lane.det_code(corner), edge_code=lane.EDGE_CODE)
+    except (PickError, lane.BenchError, ValueError, OSError, subprocess.CalledProcessError) as error:
         print(f"pick_arrivals: {error}", file=sys.stderr)
         return 1
     for entry in figures["arrivals"]:
