@@ -1,0 +1,76 @@
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SMOKE = CASES / "model_smoke.params"
+
+
+@pytest.fixture(scope="module")
+def pick_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    sources = [ROOT / "model/dq_model.sv", ROOT / "model/pick_tb.sv", ROOT / "rtl/phase_pick.sv"]
+    subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+                    "--top-module", "pick_tb", "-o", "pick_tb", "--Mdir", str(folder / "obj"), *map(str, sources)],
+                   cwd=folder, check=True, capture_output=True)
+    return folder / "obj" / "pick_tb"
+
+
+def run(binary, *arguments):
+    done = subprocess.run([str(binary), *arguments], capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figures(text):
+    return {key: float(value) for key, value in re.findall(r"^(\w+) = (-?[\d.]+)$", text, re.M)}
+
+
+def test_smoke_bursts_pick_inside_the_preamble(pick_bench):
+    code, text = run(pick_bench, f"+params={SMOKE}", "+bursts=40")
+    assert code == 0, text
+    found = figures(text)
+    assert found["bursts"] == 40
+    assert found["lane_picks"] == 320
+    assert found["lane_fails"] == 0
+    assert found["model_picks_checked"] == 320
+    assert found["model_pick_misses"] == 0
+
+
+def test_matched_pass_is_repeatable_and_wider_than_with_jitter(pick_bench):
+    first = figures(run(pick_bench, f"+params={SMOKE}", "+bursts=4", "+matched")[1])
+    second = figures(run(pick_bench, f"+params={SMOKE}", "+bursts=4", "+matched")[1])
+    jittered = figures(run(pick_bench, f"+params={SMOKE}", "+bursts=4")[1])
+    assert first["model_margin_mv"] == second["model_margin_mv"]
+    assert 20 < first["model_margin_mv"] < 175  # half of the 0.35 V swing at most
+    assert jittered["model_margin_mv"] < first["model_margin_mv"]
+
+
+def test_missing_parameter_file_fails(pick_bench, tmp_path):
+    code, text = run(pick_bench, f"+params={tmp_path / 'absent.params'}")
+    assert code != 0
+    assert "cannot open" in text
+
+
+def test_missing_parameter_fails(pick_bench, tmp_path):
+    short = tmp_path / "short.params"
+    short.write_text("".join(line + "\n" for line in SMOKE.read_text().splitlines() if not line.startswith("mux_delay_s")))
+    code, text = run(pick_bench, f"+params={short}")
+    assert code != 0
+    assert "mux_delay_s is missing" in text
+
+
+def test_garbled_parameter_fails(pick_bench, tmp_path):
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text(SMOKE.read_text().replace("mux_delay_s = ", "mux_delay_s = fast"))
+    code, text = run(pick_bench, f"+params={garbled}")
+    assert code != 0
+    assert "unparsed" in text
+
+
+def test_no_parameter_file_fails(pick_bench):
+    code, text = run(pick_bench)
+    assert code != 0
+    assert "+params" in text
