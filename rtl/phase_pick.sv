@@ -10,7 +10,10 @@ module phase_pick #(
     input  logic       clk2g,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       cal,       // detector calibration, snapshots are not picked
+    input  logic       hold,      // keep edge_en through the preamble after the pick
     input  logic [7:0] capture,
+    output logic [7:0] snapshot,  // synchronised capture
     output logic       edge_en,
     output logic [7:0] sel,
     output logic [2:0] k,
@@ -26,8 +29,8 @@ module phase_pick #(
     // A bit caught mid-transition can resolve either way, which turns the
     // snapshot into a bubble that the decode below drops.
     logic [7:0] capture_meta;
-    logic [7:0] snapshot;
     logic       live_meta;
+    logic [1:0] cal_recent;
     logic       live;  // snapshot was taken during this search
 
     always_ff @(posedge clk2g or negedge rst_n) begin
@@ -36,13 +39,16 @@ module phase_pick #(
             snapshot     <= 8'hff;
             live_meta    <= 1'b0;
             live         <= 1'b0;
+            cal_recent   <= 2'b00;
         end else begin
             capture_meta <= capture;
             snapshot     <= capture_meta;
             // start clears the flags here and in the pick stage, so snapshots of
             // the previous burst still in the pipeline are not used
-            live_meta    <= start | edge_en;
-            live         <= live_meta & ~start;
+            live_meta    <= (start | edge_en) & ~cal & ~|cal_recent;
+            live         <= live_meta & ~start & ~cal;
+            // snapshots caught up to two cycles after cal falls are still in the synchroniser
+            cal_recent   <= {cal_recent[0], cal};
         end
     end
 
@@ -147,8 +153,11 @@ module phase_pick #(
                 end else begin
                     waited <= waited + 1'b1;
                 end
+            end else if (done) begin
+                if (age == AGE_BITS'(PREAMBLE_SNAPSHOTS - 1)) edge_en <= 1'b0;
+                else age <= age + 1'b1;
             end else if (usable && agrees) begin
-                edge_en <= 1'b0;
+                edge_en <= hold;
                 sel     <= 8'b0000_0001 << candidate_k;
                 k       <= candidate_k;
                 rt_sel  <= RT_SEL_MAP[candidate_k];

@@ -11,6 +11,7 @@ module phase_pick_tb;
     logic       clk2g = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
+    logic       cal = 1'b0;
     logic [7:0] capture = IDLE;
     logic       edge_en;
     logic [7:0] sel;
@@ -20,7 +21,7 @@ module phase_pick_tb;
     logic       fail;
 
     phase_pick #(.RT_SEL_MAP(MAP)) dut (
-        .clk2g(clk2g), .rst_n(rst_n), .start(start), .capture(capture),
+        .clk2g(clk2g), .rst_n(rst_n), .start(start), .cal(cal), .hold(1'b0), .capture(capture), .snapshot(),
         .edge_en(edge_en), .sel(sel), .k(k), .rt_sel(rt_sel), .done(done), .fail(fail)
     );
 
@@ -29,6 +30,7 @@ module phase_pick_tb;
     // STIMULUS AND RESULTS
     logic [7:0] lines [MAX_LINES];
     int line_count;
+    int cal_lines = 0;  // lines presented with cal high
     int done_cycle;
     int fail_cycle;
     int failures = 0;
@@ -70,6 +72,7 @@ module phase_pick_tb;
             @(negedge clk2g);
             capture = (cycle < line_count) ? lines[cycle] : IDLE;
             start = (cycle == 0);
+            cal = (cycle < cal_lines);
             @(posedge clk2g);
             #1;
             if (cycle == 0 && (done || fail || !edge_en)) early_flag = 1'b1;
@@ -163,6 +166,12 @@ module phase_pick_tb;
         check_fail("no agreement within the preamble", 14, 0);
         clear_lines(); put(24, IDLE); run();
         check_fail("no preamble", 18, 0);
+
+        // calibration snapshots, including the two still in the synchroniser when cal falls
+        clear_lines(); put(12, snapshot(1, 5)); cal_lines = 4; run(); cal_lines = 0;
+        check_pick("snapshots under cal dropped", 1, 12);
+        clear_lines(); put(6, snapshot(2, 6)); put(12, snapshot(0, 4)); cal_lines = 4; run(); cal_lines = 0;
+        check_pick("pick from snapshots after cal only", 0, 12);
 
         // restart after a time-out
         clear_lines(); put(12, snapshot(3, 7)); run();

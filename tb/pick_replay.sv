@@ -20,7 +20,7 @@ module pick_replay;
     logic       fail;
 
     phase_pick #(.RT_SEL_MAP(RT_SEL_MAP)) dut (
-        .clk2g(clk2g), .rst_n(rst_n), .start(start), .capture(capture),
+        .clk2g(clk2g), .rst_n(rst_n), .start(start), .cal(1'b0), .hold(1'b0), .capture(capture), .snapshot(),
         .edge_en(edge_en), .sel(sel), .k(k), .rt_sel(rt_sel), .done(done), .fail(fail)
     );
 

@@ -1,0 +1,111 @@
+// Trims the edge detector's pulse against the calibration clock.
+`timescale 1ps / 1ps
+
+module det_cal #(
+    parameter int SETTLE_CYCLES = 2,  // clk1g cycles from a code step to the snapshot used
+    parameter logic [3:0] RESET_CODE = 4'd0
+) (
+    input  logic       clk1g,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       abort,     // a read is due, restore the last good code
+    input  logic [7:0] snapshot,  // synchronised capture, static while cal is high
+    output logic       det_cal,
+    output logic [3:0] det_code,
+    output logic       done,      // pulse
+    output logic       det_fail,  // held until the next start
+    output logic [3:0] runs       // low run lengths of the last snapshot, {longer, shorter} clipped to 3
+);
+
+    localparam int WAIT_BITS = $clog2(SETTLE_CYCLES + 1);
+
+    // LOW RUNS
+    // The snapshot is circular, so a run may wrap from bit 7 to bit 0.
+    logic [3:0] run_count;
+    logic [3:0] shorter;
+    logic [3:0] longer;
+
+    always_comb begin
+        logic [3:0] length;
+        run_count = '0;
+        shorter = 4'd8;
+        longer = '0;
+        for (int i = 0; i < 8; i++) begin
+            if (!snapshot[i] && snapshot[(i + 7) % 8]) begin
+                run_count = run_count + 1'b1;
+                length = '0;
+                for (int j = 0; j < 8; j++) begin
+                    if (32'(length) == j && !snapshot[(i + j) % 8]) length = length + 1'b1;
+                end
+                if (length < shorter) shorter = length;
+                if (length > longer) longer = length;
+            end
+        end
+        if (snapshot == 8'h00) begin
+            run_count = 4'd1;
+            shorter = 4'd8;
+            longer = 4'd8;
+        end
+        if (run_count == 0) shorter = '0;
+    end
+
+    logic two_of_two;
+
+    assign two_of_two = (run_count == 4'd2) && (shorter == 4'd2) && (longer == 4'd2);
+    assign runs = {longer > 4'd3 ? 2'd3 : longer[1:0], shorter > 4'd3 ? 2'd3 : shorter[1:0]};
+
+    // SWEEP
+    logic                 sweeping;
+    logic [3:0]           code;
+    logic [3:0]           good_code;
+    logic [3:0]           last_count;
+    logic [WAIT_BITS-1:0] waited;
+
+    assign det_code = sweeping ? code : good_code;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            sweeping   <= 1'b0;
+            det_cal    <= 1'b0;
+            code       <= '0;
+            good_code  <= RESET_CODE;
+            last_count <= '0;
+            waited     <= '0;
+            done       <= 1'b0;
+            det_fail   <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (abort) begin
+                sweeping <= 1'b0;
+                det_cal  <= 1'b0;
+            end else if (start) begin
+                sweeping   <= 1'b1;
+                det_cal    <= 1'b1;
+                code       <= '0;
+                last_count <= '0;
+                waited     <= '0;
+                det_fail   <= 1'b0;
+            end else if (sweeping) begin
+                if (waited != WAIT_BITS'(SETTLE_CYCLES)) begin
+                    waited <= waited + 1'b1;
+                end else if (two_of_two) begin
+                    good_code <= code;
+                    sweeping  <= 1'b0;
+                    det_cal   <= 1'b0;
+                    done      <= 1'b1;
+                end else if (longer < last_count || code == 4'd15) begin
+                    // past the fold at half the calibration period, a count of two is an alias
+                    det_fail <= 1'b1;
+                    sweeping <= 1'b0;
+                    det_cal  <= 1'b0;
+                    done     <= 1'b1;
+                end else begin
+                    last_count <= longer;
+                    code       <= code + 1'b1;
+                    waited     <= '0;
+                end
+            end
+        end
+    end
+
+endmodule
