@@ -2,15 +2,18 @@
 `timescale 1ps / 1ps
 
 module det_cal #(
-    parameter int SETTLE_CYCLES = 2,  // clk1g cycles from a code step to the snapshot used
+    parameter int SETTLE_CYCLES = 2,  // clk1g cycles from a code step to the first snapshot used
+    parameter int READS = 3,          // snapshots judged at each code
     parameter logic [3:0] RESET_CODE = 4'd0
 ) (
     input  logic       clk1g,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       resume,    // go on from the code reached before an abort
     input  logic       abort,     // a read is due, restore the last good code
     input  logic [7:0] snapshot,  // synchronised capture, static while cal is high
     output logic       det_cal,
+    output logic       paused,    // aborted, waiting for resume
     output logic [3:0] det_code,
     output logic       done,      // pulse
     output logic       det_fail,  // held until the next start
@@ -55,54 +58,103 @@ module det_cal #(
     assign runs = {longer > 4'd3 ? 2'd3 : longer[1:0], shorter > 4'd3 ? 2'd3 : shorter[1:0]};
 
     // SWEEP
+    // A capture flop whose sample sits on an edge of the pulse resolves either
+    // way, so each code is judged on several snapshots. It counts two only when
+    // every snapshot does, and the count has fallen only when every snapshot
+    // counts less than every one of the code before.
+    localparam int READ_BITS = $clog2(READS + 1);
+
     logic                 sweeping;
     logic [3:0]           code;
     logic [3:0]           good_code;
-    logic [3:0]           last_count;
+    logic [3:0]           last_lowest;
     logic [WAIT_BITS-1:0] waited;
+    logic [READ_BITS-1:0] reads_done;
+    logic                 all_two;
+    logic [3:0]           highest;
+    logic [3:0]           lowest;
+    logic                 code_all_two;
+    logic [3:0]           code_highest;
+    logic [3:0]           code_lowest;
+
+    assign code_all_two = all_two && two_of_two;
+    assign code_highest = (longer > highest) ? longer : highest;
+    assign code_lowest  = (longer < lowest) ? longer : lowest;
 
     assign det_code = sweeping ? code : good_code;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
-            sweeping   <= 1'b0;
-            det_cal    <= 1'b0;
-            code       <= '0;
-            good_code  <= RESET_CODE;
-            last_count <= '0;
-            waited     <= '0;
-            done       <= 1'b0;
-            det_fail   <= 1'b0;
+            sweeping    <= 1'b0;
+            det_cal     <= 1'b0;
+            code        <= '0;
+            good_code   <= RESET_CODE;
+            last_lowest <= '0;
+            waited      <= '0;
+            reads_done  <= '0;
+            all_two     <= 1'b1;
+            highest     <= '0;
+            lowest      <= 4'd15;
+            done        <= 1'b0;
+            det_fail    <= 1'b0;
+            paused      <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) begin
+                paused   <= sweeping || paused;
                 sweeping <= 1'b0;
                 det_cal  <= 1'b0;
-            end else if (start) begin
+            end else if (resume && paused) begin
+                // the code reached is judged again from its settling wait
+                paused     <= 1'b0;
                 sweeping   <= 1'b1;
                 det_cal    <= 1'b1;
-                code       <= '0;
-                last_count <= '0;
                 waited     <= '0;
-                det_fail   <= 1'b0;
+                reads_done <= '0;
+                all_two    <= 1'b1;
+                highest    <= '0;
+                lowest     <= 4'd15;
+            end else if (start) begin
+                paused      <= 1'b0;
+                sweeping    <= 1'b1;
+                det_cal     <= 1'b1;
+                code        <= '0;
+                last_lowest <= '0;
+                waited      <= '0;
+                reads_done  <= '0;
+                all_two     <= 1'b1;
+                highest     <= '0;
+                lowest      <= 4'd15;
+                det_fail    <= 1'b0;
             end else if (sweeping) begin
                 if (waited != WAIT_BITS'(SETTLE_CYCLES)) begin
                     waited <= waited + 1'b1;
-                end else if (two_of_two) begin
-                    good_code <= code;
-                    sweeping  <= 1'b0;
-                    det_cal   <= 1'b0;
-                    done      <= 1'b1;
-                end else if (longer < last_count || code == 4'd15) begin
-                    // past the fold at half the calibration period, a count of two is an alias
-                    det_fail <= 1'b1;
-                    sweeping <= 1'b0;
-                    det_cal  <= 1'b0;
-                    done     <= 1'b1;
+                end else if (reads_done != READ_BITS'(READS - 1)) begin
+                    reads_done <= reads_done + 1'b1;
+                    all_two    <= code_all_two;
+                    highest    <= code_highest;
+                    lowest     <= code_lowest;
                 end else begin
-                    last_count <= longer;
-                    code       <= code + 1'b1;
+                    reads_done <= '0;
                     waited     <= '0;
+                    all_two    <= 1'b1;
+                    highest    <= '0;
+                    lowest     <= 4'd15;
+                    if (code_all_two) begin
+                        good_code <= code;
+                        sweeping  <= 1'b0;
+                        det_cal   <= 1'b0;
+                        done      <= 1'b1;
+                    end else if (code_highest < last_lowest || code == 4'd15) begin
+                        // past the fold at half the calibration period, a count of two is an alias
+                        det_fail <= 1'b1;
+                        sweeping <= 1'b0;
+                        det_cal  <= 1'b0;
+                        done     <= 1'b1;
+                    end else begin
+                        last_lowest <= code_lowest;
+                        code        <= code + 1'b1;
+                    end
                 end
             end
         end

@@ -4,9 +4,11 @@
 module dq_lane #(
     parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000,
     parameter logic EDGE_ORDER = 1'b0,
+    parameter logic [1:0] SLOT_PHASE = 2'd3,
     parameter int DATA_WORDS = 8,
     parameter int DET_SETTLE_CYCLES = 2,
-    parameter int TAP_SETTLE_CYCLES = 16
+    parameter int TAP_SETTLE_CYCLES = 16,
+    parameter logic signed [5:0] H1_START = 6'sd5
 ) (
     input  logic              clk1g,
     input  logic              clk2g,
@@ -33,6 +35,7 @@ module dq_lane #(
     // sequencer
     input  logic              burst_start,
     input  logic              cal_start,
+    input  logic              cal_resume,
     input  logic              cal_abort,
     input  logic              trim_start,
     input  logic              search_start,
@@ -44,6 +47,7 @@ module dq_lane #(
     output logic              burst_ok,       // last burst picked and framed
     output logic [15:0]       burst_errors,   // PRBS errors of the last burst
     output logic              cal_busy,
+    output logic              cal_paused,
     output logic              cal_done,       // pulse
     output logic              det_fail,
     output logic              trim_busy,
@@ -105,9 +109,9 @@ module dq_lane #(
         .raw_word(raw_word), .rx_data(rx_data)
     );
 
-    frame_align #(.DATA_WORDS(DATA_WORDS)) frame (
+    frame_align #(.DATA_WORDS(DATA_WORDS), .SLOT_PHASE(SLOT_PHASE)) frame (
         .clk1g(clk1g), .rst_n(rst_n), .arm(burst_start), .raw_word(raw_word),
-        .offset(offset_search ? 4'd0 : offset), .slip(slip), .check_start(check_start),
+        .offset(offset_search ? 4'd0 : offset), .k(k), .slip(slip), .check_start(check_start),
         .check_valid(check_valid), .burst_done(burst_end), .frame_fail(frame_fail),
         .arrival(arrival), .lows_even(lows_even)
     );
@@ -137,8 +141,8 @@ module dq_lane #(
     logic [3:0] runs;
 
     det_cal #(.SETTLE_CYCLES(DET_SETTLE_CYCLES)) detector (
-        .clk1g(clk1g), .rst_n(rst_n), .start(cal_start), .abort(cal_abort), .snapshot(snapshot),
-        .det_cal(det_cal), .det_code(det_trained), .done(cal_done), .det_fail(det_fail), .runs(runs)
+        .clk1g(clk1g), .rst_n(rst_n), .start(cal_start), .resume(cal_resume), .abort(cal_abort),
+        .snapshot(snapshot), .det_cal(det_cal), .paused(cal_paused), .det_code(det_trained), .done(cal_done), .det_fail(det_fail), .runs(runs)
     );
 
     assign cal_busy = det_cal;
@@ -156,13 +160,18 @@ module dq_lane #(
     assign trim_hold = trim_busy;
 
     // VREF AND H1
+    // A preamble too broken to frame on is a slicer failure, not a failed pick.
+    logic [15:0] search_errors;
+
+    assign search_errors = frame_fail ? 16'hffff : burst_errors;
+
     logic [5:0]        vref_trained;
     logic signed [5:0] h1_trained;
     logic              search_done;
 
-    h1_search #(.SETTLE_CYCLES(TAP_SETTLE_CYCLES)) search (
+    h1_search #(.SETTLE_CYCLES(TAP_SETTLE_CYCLES), .H1_RESET(H1_START)) search (
         .clk1g(clk1g), .rst_n(rst_n), .start(search_start), .burst_start(burst_start),
-        .result_valid(burst_end), .pick_ok(burst_ok), .errors(burst_errors),
+        .result_valid(burst_end), .pick_ok(pick_done), .errors(search_errors),
         .vref_code(vref_trained), .h1_code(h1_trained), .busy(search_busy), .done(search_done),
         .flags(search_flags), .pick_misses(pick_misses)
     );

@@ -5,11 +5,13 @@ module dq_top #(
     parameter int READ_LATENCY = 4,             // clk1g cycles from read_due to the arrival window
     parameter logic [7:0] RT_SEL_MAP = 8'b0000_1111,
     parameter logic EDGE_ORDER = 1'b0,
+    parameter logic [1:0] SLOT_PHASE = 2'd3,          // (k + SLOT_PHASE) mod 4 is k's slot order in a deserialiser word
     parameter int DATA_WORDS = 8,               // PRBS words checked in a training burst
     parameter int RECAL_PERIOD = 2048,
     parameter int ZQ_SETTLE_CYCLES = 8,
     parameter int DET_SETTLE_CYCLES = 2,
-    parameter int TAP_SETTLE_CYCLES = 16
+    parameter int TAP_SETTLE_CYCLES = 16,
+    parameter logic signed [5:0] H1_START = 6'sd5   // h1 while vref is centred
 ) (
   input  logic              clk1g, clk2g, rst_n,
   // register bus (simple, synchronous to clk1g)
@@ -68,7 +70,7 @@ module dq_top #(
     logic [7:0][3:0]  offset;
     logic             zq_start, zq_busy, zq_done;
     logic [3:0][5:0]  zq_search_codes;
-    logic             burst_start, cal_start, cal_abort, trim_start, search_start, offset_search;
+    logic             burst_start, cal_start, cal_resume, cal_abort, trim_start, search_start, offset_search;
     logic             train_busy;
     logic [2:0]       timeout_state;
     logic [7:0]       offset_store, offset_fail;
@@ -81,7 +83,7 @@ module dq_top #(
     );
 
     // LANES
-    logic [7:0]       burst_busy, burst_end, burst_ok, cal_busy, cal_done;
+    logic [7:0]       burst_busy, burst_end, burst_ok, cal_busy, cal_paused, cal_done;
     logic [7:0]       trim_busy, trim_fail, search_busy, offset_found;
     logic [7:0][15:0] burst_errors;
     logic [7:0][3:0]  search_flags, offset_measured;
@@ -91,8 +93,9 @@ module dq_top #(
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_lane
         dq_lane #(
-            .RT_SEL_MAP(RT_SEL_MAP), .EDGE_ORDER(EDGE_ORDER), .DATA_WORDS(DATA_WORDS),
-            .DET_SETTLE_CYCLES(DET_SETTLE_CYCLES), .TAP_SETTLE_CYCLES(TAP_SETTLE_CYCLES)
+            .RT_SEL_MAP(RT_SEL_MAP), .EDGE_ORDER(EDGE_ORDER), .SLOT_PHASE(SLOT_PHASE), .DATA_WORDS(DATA_WORDS),
+            .DET_SETTLE_CYCLES(DET_SETTLE_CYCLES), .TAP_SETTLE_CYCLES(TAP_SETTLE_CYCLES),
+            .H1_START(H1_START)
         ) lane_logic (
             .clk1g(clk1g), .clk2g(clk2g), .rst_n(rst_n),
             .tx_data(tx_data[lane]), .rx_data(rx_data[lane]), .ser_data(ser_data[lane]),
@@ -100,11 +103,11 @@ module dq_top #(
             .sel(sel[lane]), .rt_sel(rt_sel[lane]), .edge_en(edge_en[lane]), .det_cal(det_cal[lane]),
             .odt_en(odt_en[lane]), .det_code(det_code[lane]), .edge_code(edge_code[lane]),
             .vref_code(vref_code[lane]), .h1_code(h1_code[lane]),
-            .burst_start(burst_start), .cal_start(cal_start), .cal_abort(cal_abort),
+            .burst_start(burst_start), .cal_start(cal_start), .cal_resume(cal_resume), .cal_abort(cal_abort),
             .trim_start(trim_start), .search_start(search_start), .offset_search(offset_search),
             .tx_prbs(tx_prbs), .odt_force(odt_force),
             .burst_busy(burst_busy[lane]), .burst_end(burst_end[lane]), .burst_ok(burst_ok[lane]),
-            .burst_errors(burst_errors[lane]), .cal_busy(cal_busy[lane]), .cal_done(cal_done[lane]),
+            .burst_errors(burst_errors[lane]), .cal_busy(cal_busy[lane]), .cal_paused(cal_paused[lane]), .cal_done(cal_done[lane]),
             .det_fail(det_fail[lane]), .trim_busy(trim_busy[lane]), .trim_fail(trim_fail[lane]),
             .search_busy(search_busy[lane]), .search_flags(search_flags[lane]),
             .pick_misses(pick_misses[lane]), .offset_found(offset_found[lane]),
@@ -119,9 +122,10 @@ module dq_top #(
     dq_train #(.RECAL_PERIOD(RECAL_PERIOD)) sequencer (
         .clk1g(clk1g), .rst_n(rst_n), .train(train), .recal_enable(recal_enable), .read_due(read_notice),
         .zq_start(zq_start), .zq_done(zq_done),
-        .burst_start(burst_start), .cal_start(cal_start), .cal_abort(cal_abort), .trim_start(trim_start),
+        .burst_start(burst_start), .cal_start(cal_start), .cal_resume(cal_resume), .cal_abort(cal_abort),
+        .trim_start(trim_start),
         .search_start(search_start), .offset_search(offset_search), .burst_busy(burst_busy),
-        .cal_busy(cal_busy), .trim_busy(trim_busy), .trim_fail(trim_fail), .search_busy(search_busy),
+        .cal_busy(cal_busy), .cal_paused(cal_paused), .trim_busy(trim_busy), .trim_fail(trim_fail), .search_busy(search_busy),
         .search_flags(search_flags), .offset_found(offset_found), .offset_store(offset_store),
         .ready(ready), .busy(train_busy), .timeout_state(timeout_state), .offset_fail(offset_fail),
         .train_fail(sequencer_fail)

@@ -21,12 +21,14 @@ module dq_train #(
     // lanes
     output logic       burst_start,
     output logic       cal_start,
+    output logic       cal_resume,
     output logic       cal_abort,
     output logic       trim_start,
     output logic       search_start,
     output logic       offset_search,
     input  logic [7:0] burst_busy,
     input  logic [7:0] cal_busy,
+    input  logic [7:0] cal_paused,
     input  logic [7:0] trim_busy,
     input  logic [7:0] trim_fail,
     input  logic [7:0] search_busy,
@@ -49,14 +51,14 @@ module dq_train #(
     localparam int RECAL_BITS = $clog2(RECAL_PERIOD + 1);
 
     // READ SCHEDULING
-    // A read_due that comes during a detector calibration aborts it and
+    // A read_due that comes during a detector calibration pauses it and
     // starts the pick a guard time later, so the burst is never lost. The
-    // calibration runs again after the burst.
+    // calibration resumes after the burst at the code it had reached.
     logic       pending;
     logic       in_burst;
     logic [1:0] guard;
     logic       cal_running;
-    logic       cal_wanted;    // a calibration is due or was aborted
+    logic       cal_fresh;     // a calibration from the shortest code is due
     logic       lanes_idle;
 
     assign cal_running = |cal_busy;
@@ -77,7 +79,7 @@ module dq_train #(
             if (in_burst) begin
                 if (lanes_idle && !burst_start) in_burst <= 1'b0;
             end else if (pending || read_due) begin
-                if (cal_running || cal_start) begin
+                if (cal_running || cal_start || cal_resume) begin
                     cal_abort <= 1'b1;
                     guard     <= 2'(CAL_GUARD_CYCLES);
                 end else if (guard != 2'd0) begin
@@ -103,7 +105,7 @@ module dq_train #(
 
     assign busy       = (state != IDLE) && (state != READY);
     assign burst_over = in_burst_last && !in_burst;
-    assign can_cal = !in_burst && !pending && !read_due && !burst_start && !cal_running && !cal_start;
+    assign can_cal = !in_burst && !pending && !read_due && !burst_start && !cal_running && !cal_start && !cal_resume;
 
     function automatic logic timed_out(input state_t current, input logic [TIME_BITS-1:0] count);
         if (current == ZQ || current == DETECTOR) return count == TIME_BITS'(SHORT_TIMEOUT);
@@ -118,6 +120,7 @@ module dq_train #(
             since_cal     <= '0;
             zq_start      <= 1'b0;
             cal_start     <= 1'b0;
+            cal_resume    <= 1'b0;
             trim_start    <= 1'b0;
             search_start  <= 1'b0;
             offset_search <= 1'b0;
@@ -127,19 +130,19 @@ module dq_train #(
             offset_fail   <= '0;
             train_fail    <= '0;
             timeout_state <= '0;
-            cal_wanted    <= 1'b0;
+            cal_fresh     <= 1'b0;
             in_burst_last <= 1'b0;
             ready         <= 1'b0;
         end else begin
             in_burst_last <= in_burst;
             zq_start     <= 1'b0;
             cal_start    <= 1'b0;
+            cal_resume   <= 1'b0;
             trim_start   <= 1'b0;
             search_start <= 1'b0;
             offset_store <= '0;
             entered      <= 1'b0;
             elapsed      <= elapsed + 1'b1;
-            if (cal_abort) cal_wanted <= 1'b1;
 
             if (train) begin
                 state         <= ZQ;
@@ -164,21 +167,23 @@ module dq_train #(
                 offset_done   <= '0;
                 entered       <= 1'b1;
                 elapsed       <= '0;
-                cal_wanted    <= (state == ZQ);
+                cal_fresh     <= (state == ZQ);
             end else begin
                 case (state)
                     ZQ: if (zq_done) begin
                         state      <= DETECTOR;
                         entered    <= 1'b1;
                         elapsed    <= '0;
-                        cal_wanted <= 1'b1;
+                        cal_fresh  <= 1'b1;
                     end
 
                     DETECTOR: begin
-                        if (cal_wanted && can_cal) begin
-                            cal_start  <= 1'b1;
-                            cal_wanted <= 1'b0;
-                        end else if (!cal_wanted && !cal_running && !cal_start && !in_burst) begin
+                        if (cal_fresh && can_cal) begin
+                            cal_start <= 1'b1;
+                            cal_fresh <= 1'b0;
+                        end else if (|cal_paused && can_cal) begin
+                            cal_resume <= 1'b1;
+                        end else if (!cal_fresh && !cal_running && ~|cal_paused && !cal_start && !cal_resume && !in_burst) begin
                             state      <= TRIM;
                             trim_start <= 1'b1;
                             entered    <= 1'b1;
@@ -233,12 +238,13 @@ module dq_train #(
 
                     // detector calibration again on the timer, between bursts
                     READY: begin
-                        if (!recal_enable || cal_running || in_burst) since_cal <= '0;
+                        if (!recal_enable) since_cal <= '0;
                         else if (since_cal != RECAL_BITS'(RECAL_PERIOD)) since_cal <= since_cal + 1'b1;
-                        if ((cal_wanted || since_cal == RECAL_BITS'(RECAL_PERIOD)) && recal_enable && can_cal) begin
-                            cal_start  <= 1'b1;
-                            cal_wanted <= 1'b0;
-                            since_cal  <= '0;
+                        if (since_cal == RECAL_BITS'(RECAL_PERIOD) && recal_enable && can_cal) begin
+                            cal_start <= 1'b1;
+                            since_cal <= '0;
+                        end else if (|cal_paused && can_cal) begin
+                            cal_resume <= 1'b1;
                         end
                     end
 

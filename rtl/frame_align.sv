@@ -3,35 +3,37 @@
 
 module frame_align #(
     parameter int PREAMBLE_UI = 96,
-    parameter int OFFSET_CENTRE = 8,   // a trained offset of 8 means no correction
-    parameter int ARRIVAL_WORDS = 12,  // words after arm without a low before frame_fail
-    parameter int DATA_WORDS = 8
+    parameter int OFFSET_CENTRE = 8,     // a trained offset of 8 means no correction
+    parameter int ARRIVAL_WORDS = 12,    // words after arm without a low before frame_fail
+    parameter int DATA_WORDS = 8,
+    parameter logic [1:0] SLOT_PHASE = 2'd3  // (k + SLOT_PHASE) mod 4 orders the k by their slot within a UI
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
     input  logic        arm,           // a read burst is due
     input  logic [15:0] raw_word,      // from rx_gear, unslipped
     input  logic [3:0]  offset,        // trained bit offset
+    input  logic [2:0]  k,             // from the pick, the previous burst's until it is done
     output logic [3:0]  slip,
     output logic        check_start,   // rx_data holds the first data word
     output logic        check_valid,   // rx_data holds a later data word
     output logic        burst_done,    // one cycle after the last data word
     output logic        frame_fail,    // held until the next arm
     output logic [3:0]  arrival,       // bit of the preamble's first low in its word
-    output logic        lows_even      // preamble polarity
+    output logic        lows_even      // preamble polarity after the pick
 );
 
     localparam int WAIT_BITS = $clog2(ARRIVAL_WORDS + 1);
     localparam int COUNT_BITS = $clog2(DATA_WORDS + 16);
 
-    typedef enum logic [2:0] {IDLE, WAIT_LOW, WAIT_POLARITY, WAIT_DATA, DATA} state_t;
+    typedef enum logic [2:0] {IDLE, WAIT_LOW, PREAMBLE, WAIT_DATA, DATA} state_t;
     state_t state;
 
     logic [WAIT_BITS-1:0]  waited;
     logic [COUNT_BITS-1:0] count;
     logic                  found;
     logic [3:0]            first_low;
-    logic [7:0]            start_bit;  // of the data, counted from the arrival word
+    logic [7:0]            start_bit;   // of the data, counted from the arrival word
 
     // FIRST LOW
     always_comb begin
@@ -46,15 +48,40 @@ module frame_align #(
     end
 
     // POLARITY
-    // A first low of the wrong parity was caught on the falling edge before
-    // the first preamble bit, so the arrival moves one UI later.
-    logic       settled;
-    logic       settled_even;
-    logic [4:0] corrected;
+    // After the pick the polarity is read as late as the preamble allows, so
+    // that the new k has reached the deserialiser. From an arrival at bit 10
+    // of its word, the preamble bits of word 6 below the arrival less two
+    // are used, and otherwise the whole of word 5.
+    localparam int LATE_ARRIVAL = 10;
 
-    assign settled      = (raw_word == 16'haaaa) || (raw_word == 16'h5555);
-    assign settled_even = (raw_word == 16'haaaa);
-    assign corrected    = {1'b0, arrival} + 5'((arrival[0] == settled_even) ? 1 : 0);
+    logic        late_word;
+    logic [15:0] mask;
+    logic        settled;
+    logic        settled_even;
+
+    assign late_word    = (arrival >= 4'(LATE_ARRIVAL));
+    assign mask         = (count == COUNT_BITS'(6)) ? ((16'd1 << (arrival - 4'd2)) - 16'd1) : 16'hffff;
+    assign settled_even = ((raw_word ^ 16'haaaa) & mask) == 16'd0;
+    assign settled      = settled_even || (((raw_word ^ 16'h5555) & mask) == 16'd0);
+
+    // ARRIVAL BEFORE AND AFTER THE PICK
+    // A first low of the wrong parity for the settled preamble was caught on
+    // the falling edge ahead of the first bit, so the arrival moves one UI
+    // later. When the pick then moves the sampling slot by more than half a UI
+    // within the deserialiser word, every later bit moves one slot, and the
+    // polarity after the pick shows it. The direction follows from the slot
+    // order of the old and new k.
+    logic [2:0] k_before;
+    logic [5:0] arrival_old;  // first low + 1 under the old k
+    logic [1:0] slot_before;
+    logic [1:0] slot_after;
+    logic       later_slot;
+    logic [5:0] arrival_new;  // first low + 1 under the picked k
+
+    assign slot_before = k_before[1:0] + SLOT_PHASE;
+    assign slot_after  = k[1:0] + SLOT_PHASE;
+    assign later_slot  = slot_after > slot_before;
+    assign arrival_new = (arrival_old[0] == settled_even) ? arrival_old : (later_slot ? arrival_old - 6'd1 : arrival_old + 6'd1);
 
     // SEQUENCE
     always_ff @(posedge clk1g or negedge rst_n) begin
@@ -70,6 +97,8 @@ module frame_align #(
             arrival     <= '0;
             lows_even   <= 1'b0;
             start_bit   <= '0;
+            k_before    <= '0;
+            arrival_old <= '0;
         end else begin
             check_start <= 1'b0;
             check_valid <= 1'b0;
@@ -79,13 +108,15 @@ module frame_align #(
                 state      <= WAIT_LOW;
                 waited     <= '0;
                 frame_fail <= 1'b0;
+                k_before   <= k;
             end else begin
                 case (state)
                     WAIT_LOW: begin
                         if (found) begin
                             arrival <= first_low;
+                            arrival_old <= 6'(first_low) + 6'd1;
                             count   <= COUNT_BITS'(1);
-                            state   <= WAIT_POLARITY;
+                            state   <= PREAMBLE;
                         end else if (waited == WAIT_BITS'(ARRIVAL_WORDS - 1)) begin
                             frame_fail <= 1'b1;
                             burst_done <= 1'b1;
@@ -95,12 +126,14 @@ module frame_align #(
                         end
                     end
 
-                    // the word two after the arrival word lies inside the preamble
-                    WAIT_POLARITY: begin
-                        if (count == COUNT_BITS'(2)) begin
+                    // word 1 after the arrival word is read under the old k
+                    PREAMBLE: begin
+                        if (count == COUNT_BITS'(1) && settled && (arrival_old[0] != settled_even)) arrival_old <= arrival_old + 6'd1;
+                        if ((count == COUNT_BITS'(5) && !late_word) || count == COUNT_BITS'(6)) begin
                             lows_even <= settled_even;
                             if (!settled) frame_fail <= 1'b1;
-                            start_bit <= 8'(corrected) + 8'(PREAMBLE_UI - OFFSET_CENTRE) + 8'(offset);
+                            start_bit <= 8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 1) + 8'(offset);
+                            slip      <= 4'(8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 1) + 8'(offset));
                             state     <= WAIT_DATA;
                         end
                         count <= count + 1'b1;
@@ -108,7 +141,6 @@ module frame_align #(
 
                     // rx_data starts at bit 16 * (cycle - 2) + slip of the arrival word
                     WAIT_DATA: begin
-                        slip <= start_bit[3:0];
                         if (count == COUNT_BITS'(start_bit[7:4] + 1)) begin
                             check_start <= 1'b1;
                             count       <= COUNT_BITS'(1);

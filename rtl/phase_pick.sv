@@ -5,13 +5,14 @@ module phase_pick #(
     parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000,  // retime select for each k
     parameter int SETTLE_SNAPSHOTS = 2,                // 16 UI of settling after idle
     parameter int PREAMBLE_SNAPSHOTS = 12,             // 96 UI of preamble
-    parameter int ARRIVAL_SNAPSHOTS = 16               // wait for the preamble after start
+    parameter int ARRIVAL_SNAPSHOTS = 16,              // wait for the preamble after start
+    parameter int HOLD_SNAPSHOTS = 8                   // edge_en under hold, ends inside the preamble
 ) (
     input  logic       clk2g,
     input  logic       rst_n,
     input  logic       start,
-    input  logic       cal,       // detector calibration, snapshots are not picked
-    input  logic       hold,      // keep edge_en through the preamble after the pick
+    input  logic       cal = 1'b0,   // detector calibration, snapshots are not picked
+    input  logic       hold = 1'b0,  // keep edge_en through the preamble after the pick
     input  logic [7:0] capture,
     output logic [7:0] snapshot,  // synchronised capture
     output logic       edge_en,
@@ -154,7 +155,7 @@ module phase_pick #(
                     waited <= waited + 1'b1;
                 end
             end else if (done) begin
-                if (age == AGE_BITS'(PREAMBLE_SNAPSHOTS - 1)) edge_en <= 1'b0;
+                if (age == AGE_BITS'(HOLD_SNAPSHOTS)) edge_en <= 1'b0;
                 else age <= age + 1'b1;
             end else if (usable && agrees) begin
                 edge_en <= hold;

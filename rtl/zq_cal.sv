@@ -43,8 +43,9 @@ module zq_cal #(
     logic [5:0]           pd_average;
     logic [5:0]           pu_average;
 
-    // The swap inverts the comparator's sense, and the offset with it.
-    assign node_high = comp_sync[1] ^ zq_swap;
+    // swap2 exchanges the comparator's outputs with its inputs, so only the
+    // sign of the offset changes with zq_swap.
+    assign node_high = comp_sync[1];
     assign keep      = pass[1] ? ~node_high : node_high;
     assign kept      = keep ? trial : (trial & ~(6'd1 << bit_index));
 

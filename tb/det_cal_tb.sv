@@ -6,7 +6,9 @@ module det_cal_tb;
     logic       clk1g = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
+    logic       resume = 1'b0;
     logic       abort = 1'b0;
+    logic       paused;
     logic [7:0] snapshot;
     logic       det_cal;
     logic [3:0] det_code;
@@ -101,8 +103,16 @@ module det_cal_tb;
         abort = 1'b1;
         @(negedge clk1g) abort = 1'b0;
         cases++;
-        if (det_cal || det_code != 4'd2 || done) failures++;
-        $display("%s abort: det_cal = %0d det_code = %0d", (!det_cal && det_code == 4'd2) ? "PASS" : "FAIL", det_cal, det_code);
+        if (det_cal || det_code != 4'd2 || done || !paused) failures++;
+        $display("%s abort: det_cal = %0d det_code = %0d paused = %0d", (!det_cal && det_code == 4'd2 && paused) ? "PASS" : "FAIL",
+                 det_cal, det_code, paused);
+
+        // resume goes on upward from the code reached
+        repeat (5) @(negedge clk1g);
+        @(negedge clk1g) resume = 1'b1;
+        @(negedge clk1g) resume = 1'b0;
+        while (!done) @(negedge clk1g);
+        check("resumed sweep finds code 6", 0, 6);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

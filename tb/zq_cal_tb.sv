@@ -35,8 +35,8 @@ module zq_cal_tb;
 
     // LEGS AND COMPARATOR
     // Both legs fall 1.2% a code from 400 ohm at code 0, so 240 ohm sits near code 42.
-    real offset = 0.0;    // V, at the comparator's positive input
-    bit  open_reference = 1'b0;
+    real offset = 0.0;    // V, at the comparator's positive input, exchanged by the swap
+    int  open_reference = 0;  // 1 pin at ground, 2 pin at VDDQ
     int  stuck = -1;      // -1 none, else the comparator's fixed output
 
     function automatic real leg_ohm(input logic [5:0] code);
@@ -49,10 +49,10 @@ module zq_cal_tb;
         real difference;
         reference = VDDQ / 2.0;
         if (select) node = VDDQ * leg_ohm(pd) / (leg_ohm(pd) + leg_ohm(pu));
-        else if (open_reference) node = 0.0;
+        else if (open_reference != 0) node = (open_reference == 2) ? VDDQ : 0.0;
         else node = VDDQ * leg_ohm(pd) / (leg_ohm(pd) + R_EXTERNAL);
-        difference = swap ? (reference - node) : (node - reference);
-        return (difference + offset) > 0.0;
+        difference = node - reference;
+        return (difference + (swap ? -offset : offset)) > 0.0;
     endfunction
 
     always @(negedge clk1g) begin
@@ -120,10 +120,13 @@ module zq_cal_tb;
 
         // failures
         offset = 0.0;
-        open_reference = 1'b1; calibrate();
-        check("open reference", 1, 0, 0);
+        open_reference = 1; calibrate();
+        check("open reference, pin at ground", 1, 0, 0);
         open_flagged = done && zq_fail;
-        open_reference = 1'b0;
+        open_reference = 2; calibrate();
+        check("open reference, pin at VDDQ", 1, 0, 0);
+        open_flagged = open_flagged && done && zq_fail;
+        open_reference = 0;
         stuck = 0; calibrate();
         check("comparator stuck low", 1, 0, 0);
         stuck = 1; calibrate();
