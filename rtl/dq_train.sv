@@ -3,7 +3,6 @@
 
 module dq_train #(
     parameter int RECAL_PERIOD = 2048,       // clk1g cycles between detector calibrations when ready
-    parameter int CAL_GUARD_CYCLES = 1,      // after an aborted calibration, before the pick starts
     parameter int SHORT_TIMEOUT = 1024,      // states that need no read burst
     parameter int BURST_TIMEOUT = 1 << 20,   // states that wait for read bursts
     parameter int OFFSET_BURSTS = 8
@@ -56,7 +55,6 @@ module dq_train #(
     // calibration resumes after the burst at the code it had reached.
     logic       pending;
     logic       in_burst;
-    logic [1:0] guard;
     logic       cal_running;
     logic       cal_fresh;     // a calibration from the shortest code is due
     logic       lanes_idle;
@@ -64,11 +62,12 @@ module dq_train #(
     assign cal_running = |cal_busy;
     assign lanes_idle  = ~|burst_busy;
 
+    // The pick drops the snapshots of the two clk2g cycles after det_cal
+    // falls, so the burst starts as soon as the calibration has stopped.
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             pending     <= 1'b0;
             in_burst    <= 1'b0;
-            guard       <= '0;
             burst_start <= 1'b0;
             cal_abort   <= 1'b0;
         end else begin
@@ -79,12 +78,9 @@ module dq_train #(
             if (in_burst) begin
                 if (lanes_idle && !burst_start) in_burst <= 1'b0;
             end else if (pending || read_due) begin
-                if (cal_running || cal_start || cal_resume) begin
+                if (cal_start || cal_resume || (cal_running && !cal_abort)) begin
                     cal_abort <= 1'b1;
-                    guard     <= 2'(CAL_GUARD_CYCLES);
-                end else if (guard != 2'd0) begin
-                    guard <= guard - 1'b1;
-                end else begin
+                end else if (!cal_running) begin
                     burst_start <= 1'b1;
                     in_burst    <= 1'b1;
                     pending     <= 1'b0;

@@ -62,6 +62,7 @@ module edge_trim #(
     // COUNTS AND STEPS
     logic [5:0]            late_count;
     logic [5:0]            early_count;
+    logic                  seen;        // a snapshot with two runs in this burst
     logic                  done_seen;
     logic                  start_seen;
     logic [1:0]            last_move;   // {moved, up}
@@ -78,6 +79,7 @@ module edge_trim #(
             fail        <= 1'b0;
             late_count  <= '0;
             early_count <= '0;
+            seen        <= 1'b0;
             done_seen   <= 1'b0;
             start_seen  <= 1'b0;
             last_move   <= '0;
@@ -92,16 +94,18 @@ module edge_trim #(
                 edge_code   <= RESET_CODE;
                 late_count  <= '0;
                 early_count <= '0;
+                seen        <= 1'b0;
                 last_move   <= '0;
                 bursts      <= '0;
             end else if (busy && end_of_burst) begin
                 late_count  <= '0;
                 early_count <= '0;
+                seen        <= 1'b0;
                 bursts      <= bursts + 1'b1;
                 if (bursts == BURST_BITS'(MAX_BURSTS - 1)) begin
                     busy <= 1'b0;
                     fail <= 1'b1;
-                end else if (!burst_ok || (late_count == early_count && late_count == 6'd0)) begin
+                end else if (!burst_ok || !seen) begin
                     // nothing to judge, take another preamble
                 end else if (late_count == early_count
                              || (last_move == 2'b11 && late_count > early_count)
@@ -127,6 +131,7 @@ module edge_trim #(
                     end
                 end
             end else if (busy && count_enable) begin
+                if (edge_count == 4'd2) seen <= 1'b1;
                 if (rise_late && late_count != 6'd63) late_count <= late_count + 1'b1;
                 if (rise_early && early_count != 6'd63) early_count <= early_count + 1'b1;
             end

@@ -1,0 +1,160 @@
+// Self-checking bench of the read framing: rx_gear, frame_align and the PRBS checker.
+`timescale 1ps / 1ps
+
+module frame_tb;
+
+    localparam int PREAMBLE = 96;
+    localparam int DATA_BITS = 254;
+    localparam int STREAM_BITS = 512;
+    localparam logic [1:0] SLOT_PHASE = 2'd3;
+
+    logic        clk1g = 1'b0, clk2g = 1'b0, rst_n = 1'b0;
+    logic [7:0]  deser_data = 8'hff;
+    logic [3:0]  slip;
+    logic [15:0] raw_word, rx_data;
+    logic        arm = 1'b0;
+    logic [3:0]  offset = 4'd8;
+    logic [2:0]  k = 3'd0;
+    logic        check_start, check_valid, burst_done, frame_fail, lows_even;
+    logic [3:0]  arrival;
+    logic        search = 1'b0;
+    logic [15:0] errors;
+    logic        offset_found;
+    logic [3:0]  offset_measured;
+    logic [15:0] unused_data;
+
+    rx_gear gear (.clk1g, .clk2g, .rst_n, .deser_data, .slip, .raw_word, .rx_data);
+
+    frame_align #(.SLOT_PHASE(SLOT_PHASE)) frame (
+        .clk1g, .rst_n, .arm, .raw_word, .offset, .k, .slip, .check_start, .check_valid,
+        .burst_done, .frame_fail, .arrival, .lows_even
+    );
+
+    prbs7 prbs (
+        .clk1g, .rst_n, .gen_restart(1'b0), .gen_data(unused_data), .check_start, .check_valid, .search,
+        .rx_data, .clear_errors(arm), .errors, .offset_found, .offset(offset_measured)
+    );
+
+    always #250 begin
+        clk2g = ~clk2g;
+        if (clk2g) clk1g = ~clk1g;
+    end
+
+    // LINE
+    // Bit n of the burst: idle ones before it, the preamble from a low, then
+    // PRBS7 from state 7'h7f.
+    bit data_bits [DATA_BITS];
+
+    initial begin
+        logic [6:0] state;
+        state = 7'h7f;
+        for (int i = 0; i < DATA_BITS; i++) begin
+            data_bits[i] = state[6] ^ state[5];
+            state = {state[5:0], data_bits[i]};
+        end
+    end
+
+    function automatic bit burst_bit(input int n);
+        if (n < 0 || n >= PREAMBLE + DATA_BITS) return 1'b1;
+        if (n < PREAMBLE) return n % 2;
+        return data_bits[n - PREAMBLE];
+    endfunction
+
+    // DESERIALISED STREAM
+    // Before the switch of k the slots catch the burst `shift` bits later or
+    // earlier than after it, and a stray low may sit one slot ahead of the
+    // first preamble bit.
+    bit stream [STREAM_BITS];
+
+    task automatic build(input int first_new, input int shift, input int switch_bit, input bit stray);
+        for (int i = 0; i < STREAM_BITS; i++)
+            stream[i] = (i < switch_bit) ? burst_bit(i - (first_new - shift)) : burst_bit(i - first_new);
+        if (stray) stream[first_new - shift - 1] = 1'b0;
+    endtask
+
+    // The burst's bit stream starts two clk2g cycles after arm; k takes its
+    // new value on the word that holds the switch.
+    task automatic run(input logic [2:0] k_old, input logic [2:0] k_new, input int switch_bit);
+        k = k_old;
+        @(negedge clk1g) arm = 1'b1;
+        @(negedge clk1g) arm = 1'b0;
+        for (int word = 0; word < STREAM_BITS / 8; word++) begin
+            @(negedge clk2g);
+            for (int i = 0; i < 8; i++) deser_data[i] = stream[8 * word + i];
+            if (8 * word + 7 >= switch_bit) k = k_new;
+        end
+        deser_data = 8'hff;
+    endtask
+
+    int failures = 0;
+    int cases = 0;
+    int done_errors;
+    bit done_fail;
+
+    always @(posedge clk1g) begin
+        if (burst_done) begin
+            done_errors = errors;
+            done_fail = frame_fail;
+        end
+    end
+
+    function automatic int shift_for(input logic [2:0] k_old, input logic [2:0] k_new);
+        int distance;
+        distance = int'(2'(k_new[1:0] + SLOT_PHASE)) - int'(2'(k_old[1:0] + SLOT_PHASE));
+        if (distance >= 2) return -1;
+        if (distance <= -2) return 1;
+        return 0;
+    endfunction
+
+    initial begin
+        logic [2:0] pairs [8][2];
+        repeat (4) @(negedge clk1g);
+        rst_n = 1'b1;
+
+        pairs = '{'{0, 0}, '{1, 2}, '{2, 1}, '{1, 0}, '{0, 1}, '{1, 3}, '{3, 1}, '{7, 2}};
+
+        // offset measured on a burst framed with offset 0
+        offset = 4'd0;
+        search = 1'b1;
+        build(37, 0, 37 + 40, 1'b0);
+        run(3'd1, 3'd1, 37 + 40);
+        search = 1'b0;
+        cases++;
+        if (!offset_found || offset_measured != 4'd8) failures++;
+        $display("%s offset search: found %0d offset %0d (expected 8)", (offset_found && offset_measured == 4'd8) ? "PASS" : "FAIL",
+                 offset_found, offset_measured);
+        offset = offset_measured;
+
+        // every UI of arrival, with a pick that moves the slot every way
+        for (int arrival_ui = 0; arrival_ui < 16; arrival_ui++) begin
+            for (int pair = 0; pair < 8; pair++) begin
+                int first;
+                int shift;
+                bit stray;
+                first = 32 + arrival_ui;
+                shift = shift_for(pairs[pair][0], pairs[pair][1]);
+                stray = (pair == 0) || (pair == 5);
+                build(first, shift, first + 48, stray);
+                run(pairs[pair][0], pairs[pair][1], first + 48);
+                cases++;
+                if (done_errors != 0 || done_fail) failures++;
+                if (done_errors != 0 || done_fail || arrival_ui == 0)
+                    $display("%s arrival %0d k %0d to %0d shift %0d stray %0d: errors %0d frame_fail %0d slip %0d",
+                             (done_errors == 0 && !done_fail) ? "PASS" : "FAIL", arrival_ui, pairs[pair][0],
+                             pairs[pair][1], shift, stray, done_errors, done_fail, slip);
+            end
+        end
+
+        // no preamble within the arrival window
+        build(400, 0, 0, 1'b0);
+        run(3'd0, 3'd0, 0);
+        cases++;
+        if (!done_fail) failures++;
+        $display("%s no preamble: frame_fail %0d", done_fail ? "PASS" : "FAIL", done_fail);
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule
