@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 
-.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test clean
+.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test logic-bench clean
 
 all: netlists
 
@@ -23,13 +23,36 @@ clean:
 	rm -rf build
 
 # LOGIC
-build/rtl/phase_pick_tb: rtl/phase_pick.sv tb/phase_pick_tb.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ $^
+# module benches in Icarus, each printing failures and cases
+RTL_BENCHES := phase_pick_tb prbs7_tb gear_tb frame_tb det_cal_tb zq_cal_tb h1_search_tb edge_trim_tb dq_train_tb dq_regs_tb dq_top_reset_tb
 
-rtl-test: build/rtl/phase_pick_tb
-	vvp -n $< | tee build/rtl/phase_pick_tb.log
-	@grep -q '^failures = 0$$' build/rtl/phase_pick_tb.log
+build/rtl/phase_pick_tb: rtl/phase_pick.sv
+build/rtl/prbs7_tb: rtl/prbs7.sv
+build/rtl/gear_tb: rtl/tx_gear.sv rtl/rx_gear.sv
+build/rtl/frame_tb: rtl/rx_gear.sv rtl/frame_align.sv rtl/prbs7.sv
+build/rtl/det_cal_tb: rtl/det_cal.sv
+build/rtl/zq_cal_tb: rtl/zq_cal.sv
+build/rtl/h1_search_tb: rtl/h1_search.sv
+build/rtl/edge_trim_tb: rtl/edge_trim.sv
+build/rtl/dq_train_tb: rtl/dq_train.sv rtl/det_cal.sv
+build/rtl/dq_regs_tb: rtl/dq_regs.sv
+build/rtl/dq_top_reset_tb: $(wildcard rtl/*.sv)
+
+build/rtl/%_tb: tb/%_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(filter %.sv,$^)
+
+rtl-test: $(RTL_BENCHES:%=build/rtl/%)
+	@status=0; for bench in $(RTL_BENCHES); do \
+	  vvp -n build/rtl/$$bench > build/rtl/$$bench.log 2>&1 || status=1; \
+	  grep -q '^failures = 0$$' build/rtl/$$bench.log || { echo "$$bench failed, see build/rtl/$$bench.log"; status=1; }; \
+	  echo "$$bench: $$(grep -E '^(failures|cases|unknown_outputs) = ' build/rtl/$$bench.log | tr '\n' ' ')"; \
+	done; exit $$status
+
+# the whole logic bench, with the closed loop around the model in Verilator
+logic-bench:
+	@mkdir -p build/logic_bench
+	SIGNOFF_DIR=build/logic_bench $(PYTHON) benches/logic_bench.py
 
 # TESTS AND SIGN-OFF
 test: netlists rtl-test

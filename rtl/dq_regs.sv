@@ -56,11 +56,15 @@ module dq_regs (
 
     localparam logic [3:0] OFFSET_RESET = 4'd8;
 
-    logic [2:0] lane;
-    logic       lane_low;  // lower half of a 16-register page
+    logic [3:0]  page;
+    logic [2:0]  lane;
+    logic        lane_low;  // lower half of a 16-register page
+    logic [31:0] search_codes;
 
-    assign lane     = addr[2:0];
-    assign lane_low = !addr[3];
+    assign page         = addr[7:4];
+    assign lane         = addr[2:0];
+    assign lane_low     = !addr[3];
+    assign search_codes = {2'd0, zq_search_codes[3], 2'd0, zq_search_codes[2], 2'd0, zq_search_codes[1], 2'd0, zq_search_codes[0]};
 
     // WRITES AND COUNTERS
     logic [7:0][31:0] errors;
@@ -95,9 +99,9 @@ module dq_regs (
                     recal_enable <= wdata[4];
                 end
                 if (addr == OVERRIDE) override <= wdata[7:0];
-                if (addr[7:4] == LANE_CODES && lane_low) override_codes[lane] <= {2'b00, wdata[21:0]};
-                if (addr[7:4] == LANE_FRAME && lane_low) offset[lane] <= wdata[3:0];
-                if (addr[7:4] == LANE_ERRORS && lane_low) errors[lane] <= '0;
+                if (page == LANE_CODES && lane_low) override_codes[lane] <= {2'b00, wdata[21:0]};
+                if (page == LANE_FRAME && lane_low) offset[lane] <= wdata[3:0];
+                if (page == LANE_ERRORS && lane_low) errors[lane] <= '0;
             end
         end
     end
@@ -111,14 +115,14 @@ module dq_regs (
             CONTROL:   value = {27'd0, recal_enable, odt_force, tx_prbs, check_enable, 1'b0};
             STATUS:    value = {8'd0, train_fail, det_fail, 1'b0, timeout_state, 1'b0, busy, zq_fail, ready};
             ZQ_CODES:  value = {18'd0, zq_pu_code, 2'd0, zq_pd_code};
-            ZQ_SEARCH: value = {2'd0, zq_search_codes[3], 2'd0, zq_search_codes[2], 2'd0, zq_search_codes[1], 2'd0, zq_search_codes[0]};
+            ZQ_SEARCH: value = search_codes;
             OVERRIDE:  value = {24'd0, override};
             default: begin
-                if (addr[7:4] == LANE_CODES && lane_low) value = {10'd0, lane_codes[lane]};
-                if (addr[7:4] == LANE_FRAME && lane_low) value = {17'd0, k[lane], 3'd0, offset_fail[lane], 4'd0, offset[lane]};
-                if (addr[7:4] == LANE_SEARCH && !lane_low)
+                if (page == LANE_CODES && lane_low) value = {10'd0, lane_codes[lane]};
+                if (page == LANE_FRAME && lane_low) value = {17'd0, k[lane], 3'd0, offset_fail[lane], 4'd0, offset[lane]};
+                if (page == LANE_SEARCH && !lane_low)
                     value = {13'd0, burst_ok[lane], trim_fail[lane], det_fail[lane], pick_misses[lane], 4'd0, search_flags[lane]};
-                if (addr[7:4] == LANE_ERRORS && lane_low) value = errors[lane];
+                if (page == LANE_ERRORS && lane_low) value = errors[lane];
             end
         endcase
     end

@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PARAMS = ROOT / "tests/cases/model_smoke.params"
+
+# Icarus benches of single modules and of the sequencer: name, sources
+UNIT_BENCHES = [
+    ("phase_pick_tb", ["rtl/phase_pick.sv"]),
+    ("prbs7_tb", ["rtl/prbs7.sv"]),
+    ("gear_tb", ["rtl/tx_gear.sv", "rtl/rx_gear.sv"]),
+    ("frame_tb", ["rtl/rx_gear.sv", "rtl/frame_align.sv", "rtl/prbs7.sv"]),
+    ("det_cal_tb", ["rtl/det_cal.sv"]),
+    ("zq_cal_tb", ["rtl/zq_cal.sv"]),
+    ("h1_search_tb", ["rtl/h1_search.sv"]),
+    ("edge_trim_tb", ["rtl/edge_trim.sv"]),
+    ("dq_train_tb", ["rtl/dq_train.sv", "rtl/det_cal.sv"]),
+    ("dq_regs_tb", ["rtl/dq_regs.sv"]),
+]
+
+# closed-loop runs around the model: case name, plusargs
+MODEL_CASES = [
+    ("train", []),
+    ("train", ["+matched"]),
+    ("zq_open", ["+zq_open"]),
+    ("det_counts", ["+det_counts=2,3,4,3,3,2,1,0"]),
+    ("h1_window", ["+h1_window=2,9"]),
+]
+
+RUN_SECONDS = 900
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command, log, cwd):
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=RUN_SECONDS)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"{command[0]} did not finish: {error}")
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"{' '.join(map(str, command))} exited with {done.returncode}, see {log}")
+    return done.stdout
+
+
+def figure(text, name, source):
+    found = re.findall(rf"^{name} = (\d+)$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"{source} printed {len(found)} lines '{name} = N'")
+    return int(found[0])
+
+
+def unit_bench(name, sources, folder):
+    binary = folder / name
+    run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / s) for s in sources], str(ROOT / f"tb/{name}.sv")],
+        folder / f"{name}.build.log", folder)
+    text = run(["vvp", "-n", str(binary)], folder / f"{name}.log", folder)
+    return figure(text, "failures", name), figure(text, "cases", name), text
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    failures = 0
+    cases = 0
+    zq_open = []
+
+    # MODULE BENCHES
+    for name, sources in UNIT_BENCHES:
+        bench_failures, bench_cases, text = unit_bench(name, sources, folder)
+        print(f"{name}: failures {bench_failures} of {bench_cases} cases")
+        failures += bench_failures
+        cases += bench_cases
+        if name == "zq_cal_tb":
+            zq_open.append(figure(text, "zq_open_flagged", name))
+
+    # RESET TEST
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    run(["iverilog", "-g2012", "-o", str(folder / "dq_top_reset_tb"), *sources, str(ROOT / "tb/dq_top_reset_tb.sv")],
+        folder / "dq_top_reset_tb.build.log", folder)
+    text = run(["vvp", "-n", str(folder / "dq_top_reset_tb")], folder / "dq_top_reset_tb.log", folder)
+    unknown = figure(text, "unknown_outputs", "dq_top_reset_tb")
+    if figure(text, "sampled_edges", "dq_top_reset_tb") == 0:
+        raise BenchError("the reset test sampled no clk1g edge")
+    print(f"dq_top_reset_tb: {unknown} unknown outputs")
+
+    # CLOSED LOOP AROUND THE MODEL
+    if not PARAMS.is_file():
+        raise BenchError(f"model parameter file {PARAMS} is missing")
+    model_sources = [*sources, str(ROOT / "model/dq_model.sv"), str(ROOT / "tb/logic_model_tb.sv")]
+    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+         "--top-module", "logic_model_tb", "-o", "logic_model_tb", "--Mdir", str(folder / "obj"), *model_sources],
+        folder / "logic_model_tb.build.log", folder)
+    for number, (case, plusargs) in enumerate(MODEL_CASES):
+        log = folder / f"logic_model_{number}_{case}.log"
+        text = run([str(folder / "obj/logic_model_tb"), f"+params={PARAMS}", f"+case={case}", *plusargs], log, folder)
+        case_failures = figure(text, "failures", log.name)
+        case_cases = figure(text, "cases", log.name)
+        print(f"logic_model_tb {case} {' '.join(plusargs)}: failures {case_failures} of {case_cases} cases")
+        failures += case_failures
+        cases += case_cases
+        if case == "zq_open":
+            zq_open.append(figure(text, "zq_open_flagged", log.name))
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"zq_open_flagged = {1 if zq_open and all(zq_open) else 0}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)
