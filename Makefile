@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 
-.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test logic-bench clean
+.PHONY: all netlists lane plots check test signoff pending runtimes rtl-test clean
 
 all: netlists
 
@@ -48,11 +48,6 @@ rtl-test: $(RTL_BENCHES:%=build/rtl/%)
 	  grep -q '^failures = 0$$' build/rtl/$$bench.log || { echo "$$bench failed, see build/rtl/$$bench.log"; status=1; }; \
 	  echo "$$bench: $$(grep -E '^(failures|cases|unknown_outputs) = ' build/rtl/$$bench.log | tr '\n' ' ')"; \
 	done; exit $$status
-
-# the whole logic bench, with the closed loop around the model in Verilator
-logic-bench:
-	@mkdir -p build/logic_bench
-	SIGNOFF_DIR=build/logic_bench $(PYTHON) benches/logic_bench.py
 
 # TESTS AND SIGN-OFF
 test: netlists rtl-test
