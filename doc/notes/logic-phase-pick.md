@@ -9,7 +9,10 @@ The phase pick turns the snapshots of the eight capture flops into the sampling 
 | clk2g | in | 1 | 2 GHz logic clock |
 | rst_n | in | 1 | asynchronous reset, active low |
 | start | in | 1 | one-cycle pulse from the sequencer, a read is due |
+| cal | in | 1 | detector calibration, default 0 |
+| hold | in | 1 | keep edge_en after the pick for the edge trim, default 0 |
 | capture | in | 8 | capture flop outputs, bit i on phase i, asynchronous |
+| snapshot | out | 8 | synchronised capture, for the detector calibration and the edge trim |
 | edge_en | out | 1 | detector enable, high from start until done or fail |
 | sel | out | 8 | one-hot phase k for the first mux (the second mux takes k+4 by wiring) |
 | k | out | 3 | picked phase |
@@ -23,6 +26,7 @@ The phase pick turns the snapshots of the eight capture flops into the sampling 
 | SETTLE_SNAPSHOTS | 2 | snapshots skipped after the first one with two runs (16 UI) |
 | PREAMBLE_SNAPSHOTS | 12 | snapshots in the 96 UI preamble, counted from the first one with two runs |
 | ARRIVAL_SNAPSHOTS | 16 | snapshots after start without two runs before fail |
+| HOLD_SNAPSHOTS | 8 | with hold, edge_en falls once this many snapshots have followed the first one with two runs |
 
 After reset sel is 8'b0000_0001 (k = 0). On fail, sel, k and rt_sel keep their last values.
 
@@ -49,6 +53,8 @@ The snapshot taken on the start edge is the first one considered. The first snap
 
 With the first good snapshot on edge L and an agreeing one on L+1, sel is written on edge L+4, which is 4 cycles (2 ns) after the first good snapshot is caught. Every retake adds one cycle. Counted from the first snapshot with two runs (edge F), the earliest pick is on edge F+6 (3 ns). The last snapshot of the preamble is the one caught on F+11, so the latest pick and the preamble time-out are both on edge F+14. Without any snapshot with two runs, fail rises on edge ARRIVAL_SNAPSHOTS + 2 (edge 18) after start.
 
+Snapshots caught while cal is high, and on the two clk2g edges after it falls, never become live, so nothing taken in calibration reaches the pick. The new inputs have default values, so benches that leave them out keep working.
+
 A start on the edge after done or fail is safe. The `live` flag beside the synchroniser and the candidate flag are both cleared by start, so snapshots of the previous burst still in the pipeline are never used.
 
 ## Verification
@@ -68,9 +74,10 @@ vvp -n build/rtl/phase_pick_tb
 | disagreement and retake, agreement within one phase, agreement with an earlier snapshot only, k 3 against k 0 | 4 |
 | settling snapshots ignored, idle before the preamble | 2 |
 | pick on the last preamble snapshot, preamble time-out, no preamble, restart after a time-out | 4 |
+| snapshots under cal and just after it dropped, pick from the later ones | 2 |
 | no X or Z after reset | 1 |
 
-The result is `failures = 0` and `cases = 20`. We also checked that the bench catches single edits of the RTL: rounding up, no settling, agreement only on equal k mod 4, spacing limits of 2 or 6, the preamble time-out one snapshot late, and either of the two start clears removed.
+The result is `failures = 0` and `cases = 22`. We also checked that the bench catches single edits of the RTL: rounding up, no settling, agreement only on equal k mod 4, spacing limits of 2 or 6, the preamble time-out one snapshot late, and either of the two start clears removed.
 
 Yosys (read_slang, synth) reads the module with no warnings and finds no latches.
 

@@ -1,0 +1,114 @@
+# Logic of the slice
+
+The logic is synthesisable SystemVerilog, one module a file. dq_top holds eight copies of dq_lane and the shared blocks: zq_cal, the sequencer dq_train and the register block dq_regs (see the register map). Everything runs on clk1g except the pick, the edge trim and the byte side of the gearboxes, which run on clk2g. The two clocks come from the same divider chain, so a clk1g edge always coincides with a clk2g edge and the crossings between them are synchronous.
+
+| module | clock | function |
+|---|---|---|
+| dq_top | both | eight lanes, ZQ, sequencer, registers |
+| dq_lane | both | one lane: gearboxes, pick, framing, PRBS, detector calibration, edge trim, vref and h1 search |
+| dq_train | clk1g | training sequence, read scheduling, detector calibration timer, time-outs |
+| dq_regs | clk1g | register bus |
+| zq_cal | clk1g | ZQ search in both swap positions, pull-down then pull-up |
+| det_cal | clk1g | det_code sweep against the calibration clock |
+| edge_trim | clk2g | edge_code trim on preambles |
+| h1_search | clk1g | vref and then h1 by PRBS errors |
+| frame_align | clk1g | arrival of each burst, bit slip, data word strobes |
+| prbs7 | clk1g | generator, checker and bit offset search |
+| phase_pick | clk2g | snapshots to k |
+| tx_gear, rx_gear | both | 16:8 and 8:16 with a bit slip |
+
+## Read bursts
+
+read_due is taken on a clk1g edge. When no detector calibration runs, burst_start goes to every lane on the next edge. The pick starts on the first clk2g edge of that cycle with edge_en, odt_en rises, and frame_align starts looking for the preamble. A READ_LATENCY above 4 delays read_due inside dq_top, so the pick always starts three cycles ahead of the earliest arrival.
+
+When a calibration is running, the sequencer pauses it, and burst_start follows when det_cal has fallen, three cycles after read_due. The pick drops the snapshots of the two clk2g cycles after det_cal falls, so nothing taken in calibration reaches it. The paused calibration resumes after the burst at the code it had reached, because the gaps between bursts in training are often shorter than a whole sweep.
+
+## Detector calibration
+
+det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, both two phases long, and the sweep stops at the first such code. det_fail is set when code 15 is passed, or when every snapshot of a code has a longer run shorter than every snapshot of the code before. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
+
+Once trained, the calibration runs again every RECAL_PERIOD cycles (2048 by default) between bursts, with read_due handled as above. A sweep takes five cycles a code.
+
+## ZQ
+
+zq_cal runs a 6-bit binary search of zq_pd_code with zq_swap at 0 and then at 1, each step followed by SETTLE_CYCLES (8) and a two-flop synchroniser on zq_comp. The pull-down code is the rounded mean of the two results. It then searches zq_pu_code with zq_select = 1 in both swap positions and averages again. zq_comp reads 1 when the node is above the reference in both swap positions, because swap2 also exchanges the comparator's outputs, so only the sign of the offset follows zq_swap.
+
+zq_fail is set when an averaged code is 0 or 63, when both searches of a step end at an end of the range, or on the time-out (512 cycles). We also fail two searches that end at opposite ends, since a comparator stuck at either level would otherwise average to mid-range.
+
+## vref_edge trim
+
+While the trim runs, phase_pick keeps edge_en high after the pick for HOLD_SNAPSHOTS (8) snapshots, which ends inside the preamble, and edge_trim classifies every snapshot with two runs taken after the pick. The trailing edge within two phases of k is the transition from the bit sampled on k to the one on k+4, so it is rising when the preamble's lows sit on even bits (lows_even from framing, inverted by EDGE_ORDER if the deserialiser puts the clk_even sample on odd bits). A rising edge closer than four phases to the falling one that follows it is late, which means vref_edge sits high.
+
+At the end of each burst the code moves one step down when late edges outnumber early ones and one step up in the opposite case. The trim ends when the counts are equal, including a burst with only edges four apart, or when the direction reverses. It fails at either end of the code or after 96 bursts.
+
+## vref and h1
+
+h1_search first sweeps vref_code from 0 to 63 with h1 held at H1_START (5 taps), then h1_code from -32 to +31. Each code takes the first burst that starts after the settling wait (16 cycles). A burst is error-free when it was picked, framed and its 128 checked bits have no PRBS error. A preamble that fails to frame counts as errors. A burst without a pick is retried up to three times and counted in the lane's pick misses instead. The result is the middle of the longest run of error-free codes, rounded down. An empty run or a run that touches either end of the code is flagged and fails the lane.
+
+We started with h1 at 0 during the vref sweep, and two lanes of the model found no error-free vref at all, because the eye is closed without the DFE. H1_START gives the sweep a working tap.
+
+## Framing
+
+frame_align takes the first zero after idle in the unslipped 16-bit word as the preamble's first bit. The preamble's polarity on the next word corrects a first low caught on the falling edge ahead of the first bit. The pick then moves the sampling instants, and if it moves them by more than half a UI inside a deserialiser word, every later bit moves one slot. The polarity read as late as the preamble allows (word 5 after the arrival word, or the preamble bits of word 6 from an arrival at bit 10) shows the move, and the slot order of the old and new k gives its direction. SLOT_PHASE sets that order: (k + SLOT_PHASE) mod 4 ranks the k by the position of their sample within a UI of the word. It is 3 for the receive path's nominal phase positions and mux delay.
+
+The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
+
+## Parameters of dq_top
+
+| parameter | default | function |
+|---|---|---|
+| READ_LATENCY | 4 | clk1g cycles from read_due to the arrival window |
+| RT_SEL_MAP | 8'b0000_1111 | rt_sel for each k, from the receive path's handover rule |
+| EDGE_ORDER | 0 | 1 when the clk_even sample lands on odd bits of the deserialiser word |
+| SLOT_PHASE | 3 | slot order of k within a UI of the deserialiser word |
+| DATA_WORDS | 8 | PRBS words checked in a training burst |
+| RECAL_PERIOD | 2048 | clk1g cycles between detector calibrations after training |
+| ZQ_SETTLE_CYCLES | 8 | wait after each ZQ code step |
+| DET_SETTLE_CYCLES | 2 | wait after each det_code step |
+| TAP_SETTLE_CYCLES | 16 | wait after each vref or h1 step |
+| H1_START | 5 | h1 during the vref sweep |
+
+## Verification
+
+benches/logic_bench.py builds and runs every bench below and prints the sums. The module benches run in Icarus. The closed loop runs dq_top around the real-number model (model/dq_model.sv) in Verilator with the parameter set tests/cases/model_smoke.params, with reads at random spacing of 40 to 70 cycles and random arrival.
+
+| bench | what it checks | cases |
+|---|---|---|
+| phase_pick_tb | picks, rounding, bubbles, retakes, time-outs, snapshots under cal dropped | 22 |
+| prbs7_tb | generator against the reference, error count, saturation, offset at all 16 positions | 22 |
+| gear_tb | write order, read slip 0 to 15 | 17 |
+| frame_tb | every UI of arrival with eight moves of k, stray lows, offset search, no preamble | 130 |
+| det_cal_tb | count sequence 2, 3, 4, 3, 3, 2, 1, 0 returns code 0, fall, no code, unequal runs, abort and resume | 9 |
+| zq_cal_tb | offsets of +15, -15 and +45 mV averaged out, open reference both ways, comparator stuck, time-out | 10 |
+| h1_search_tb | inner ranges, h1 range at either end, empty ranges, pick misses, settling | 8 |
+| edge_trim_tb | balance at three codes, balance out of range | 4 |
+| dq_train_tb | read_due during calibration in training and on the timer, state time-out | 6 |
+| dq_regs_tb | reset values, pulses, overrides, offsets, error counters | 14 |
+| dq_top_reset_tb | X or Z on any output at 400 clk1g edges after reset | 1 |
+| logic_model_tb, train | training, 64 reads over all 16 UI of arrival, picks, reads during calibration | 14 |
+| logic_model_tb, train, matched | the same with no jitter, noise or offset, and no PRBS error | 15 |
+| logic_model_tb, zq_open | zq_fail against the open reference | 2 |
+| logic_model_tb, det_counts | forced count sequence 2, 3, 4, 3, 3, 2, 1, 0 keeps code 0 | 2 |
+| logic_model_tb, h1_window | h1 centred on a forced error-free window of 2 to 9 | 10 |
+
+The logic bench at tt gives failures = 0, cases = 285, zq_open_flagged = 1, unknown_outputs = 0 and about 115 CPU seconds. In the closed loop with noise and jitter, none of the 512 lane bursts after training was misframed, and the model's slicers made 19 bit errors in them, which are the model's errors and not framing. In the matched run there were none. These figures come from the real-number model, not from transistors.
+
+Yosys (read_slang, synth) reads dq_top with no latch and gives 22,007 generic cells. The error counters and the offset search are most of it.
+
+## Problems met
+
+- The detector calibration failed on three lanes because one snapshot a code let a capture flop on the pulse edge fake a fall of the count. Each code is now judged on three snapshots.
+- The calibration never finished in training, because reads every 40 to 55 cycles aborted it and it restarted from code 0. It now pauses and resumes.
+- Half of the bursts were misframed by one or two bits whenever the pick moved the sampling slot. The arrival is now corrected with the polarity after the pick and the slot order of the old and new k.
+- A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
+- The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
+- Verilator stopped on a reference to an enum item through the hierarchy in the closed-loop bench. The bench compares the state as an integer.
+- `before` is a keyword in SystemVerilog and cannot name a signal.
+
+## Open
+
+- SLOT_PHASE, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
+- The closed loop cannot reach the ends of the h1 code, because the model forces error-free decisions only on data bits, and the preamble stops framing first. The flags at either end are checked in h1_search_tb only.
+- The edge trim needs a pick, so it cannot start from a skew of more than about 1.5 phases.
+- A full detector sweep takes up to 80 cycles, longer than the 50 ns that the plan gives. It is paused by every read and resumes after it, so no read is lost, but a sweep can take several gaps between bursts.
+- The OpenROAD flow of the logic is not built.
