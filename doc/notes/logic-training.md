@@ -93,7 +93,7 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 
 The logic bench at tt gives failures = 0, cases = 285, zq_open_flagged = 1, unknown_outputs = 0 and about 115 CPU seconds. In the closed loop with noise and jitter, none of the 512 lane bursts after training was misframed, and the model's slicers made 19 bit errors in them, which are the model's errors and not framing. In the matched run there were none. These figures come from the real-number model, not from transistors.
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 22,007 generic cells. The error counters and the offset search are most of it.
+Yosys (read_slang, synth) reads dq_top with no latch and gives 24,986 generic cells, 3,886 of them flip-flops.
 
 ## Problems met
 
