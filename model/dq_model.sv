@@ -8,6 +8,9 @@
 //   +h1_window=LO,HI        decisions are error-free only for h1_code (signed) in LO..HI, and random outside
 //   +model_seed=N           seed of the jitter, noise and offset draws (default 1)
 //
+// deser_data bit 0 is always an even (clk_even) decision: each word holds the four (even, odd) pairs that
+// entered the ph4 shift register in the last clk2g period, oldest first, as the receive path wires them.
+//
 // zq_comp is 1 when the compared node is above the reference in both swap positions, because swap2
 // also exchanges the comparator outputs. The comparator offset changes sign with zq_swap.
 `timescale 1ps / 1fs
@@ -55,8 +58,10 @@ module dq_model (
     real phase_position[8], capture_clock[8], mux_delay;
     real slicer_delay, slicer_tau, slicer_swing, dfe_mux_delay;
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
-    real retime_setup, retime_hold, retime_clkq, deser_latency;
+    real retime_setup, retime_hold, retime_clkq;
     real edge_delay_rise, edge_delay_fall, edge_offset, edge_pulse[16], capture_aperture, cal_edge;
+    real cal_width[16];
+    bit  cal_measured;                    // the detector's own pulse on the calibration clock, when characterised
     real pd_leg_ohm[64], pu_leg_ohm[64], ladder_tap[64], ladder_mid, tap_tau;
     real zq_offset_sigma;
     real rj_rms, sj_peak, sj_hz;
@@ -87,6 +92,9 @@ module dq_model (
     bit  last_odd[LANES];
     bit  ring_bit[LANES][RING];
     real ring_time[LANES][RING];
+    bit  ring_odd[LANES][RING];
+    int  ring_k[LANES][RING];
+    bit  ring_rt[LANES][RING];
     int  ring_head[LANES];
 
     // figures kept for the bench
@@ -95,10 +103,16 @@ module dq_model (
     real eye_centre;                      // line eye centre after the bit's launch
     real clk2g_edge;
     real margin_min[LANES];
+    real lowest_one[LANES][2];            // per previous bit, at the sampling instants
+    real highest_zero[LANES][2];
     int  margin_bits[LANES];
     real ber_sum_log;                     // log10 of the summed estimated error probability
     int  ber_bits;
     bit  edge_was_on[LANES];
+    bit  pick_pending[LANES];
+    real pick_miss_time[$];
+    int  pick_miss_lane[$];
+    real pick_miss_offset[$];
     real pick_arrival[LANES];
     int  pick_failures_listed;
 
@@ -190,12 +204,13 @@ module dq_model (
         retime_setup = seconds("retime_setup_s");
         retime_hold = seconds("retime_hold_s");
         retime_clkq = seconds("retime_clkq_s");
-        deser_latency = seconds("deser_latency_s");
         edge_delay_rise = seconds("edge_delay_rise_s");
         edge_delay_fall = seconds("edge_delay_fall_s");
         edge_offset = need("edge_offset_v");
         for (int c = 0; c < 16; c++) edge_pulse[c] = seconds(indexed("edge_pulse_s", c));
         capture_aperture = seconds("capture_aperture_s");
+        cal_measured = table_value.exists("cal_pulse_s[0]");
+        if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
         cal_edge = seconds("cal_edge_s");
         for (int c = 0; c < 64; c++) begin
             pd_leg_ohm[c] = need(indexed("pd_leg_ohm", c));
@@ -208,7 +223,6 @@ module dq_model (
         rj_rms = seconds("jitter_rj_rms_s");
         sj_peak = seconds("jitter_sj_peak_s");
         sj_hz = need("jitter_sj_hz");
-        if (deser_latency < WORD) $fatal(1, "dq_model: deser_latency_s must be at least one clk2g period");
     endtask
 
     function automatic void parse_overrides();
@@ -380,6 +394,7 @@ module dq_model (
     function automatic real cal_pulse(input int lane);
         real width;
         if (forced_counts) return (real'(det_counts[det_code[lane]])) * SPACING;
+        if (cal_measured) return cal_width[det_code[lane]];
         width = wrap(edge_pulse[det_code[lane]], CLOCK);
         return width < CLOCK - width ? width : CLOCK - width;
     endfunction
@@ -479,6 +494,15 @@ module dq_model (
             prbs7(seed, data_bits, lane, slot, 0, PREAMBLE);
             prbs7(aggressor_a, length, lane, slot, 1, 0);
             prbs7(aggressor_b, length, lane, slot, 2, 0);
+            if (pick_pending[lane]) begin
+                // the previous burst never saw edge_en fall
+                pick_checked++;
+                pick_bad++;
+                pick_miss_time.push_back(burst_start[lane][(slot + SLOTS - 1) % SLOTS]);
+                pick_miss_lane.push_back(lane);
+                pick_miss_offset.push_back(1.0);
+            end
+            pick_pending[lane] = 1;
             pick_arrival[lane] = start_ps;
         end
         bursts_seen++;
@@ -600,6 +624,8 @@ module dq_model (
                     threshold = tap_voltage(lane, sent_before ? 1 : 2, instant);
                     margin = (expected ? 1.0 : -1.0) * (v - threshold);
                     if (margin < margin_min[lane]) margin_min[lane] = margin;
+                    if (expected && v < lowest_one[lane][sent_before]) lowest_one[lane][sent_before] = v;
+                    if (!expected && v > highest_zero[lane][sent_before]) highest_zero[lane][sent_before] = v;
                     margin_bits[lane]++;
 
                     // Gaussian tail: noise and random jitter through the slope, at the offset and sinusoidal jitter drawn
@@ -617,6 +643,9 @@ module dq_model (
             last_odd[lane] = decision;
             ring_bit[lane][ring_head[lane]] = decision;
             ring_time[lane][ring_head[lane]] = nominal;
+            ring_odd[lane][ring_head[lane]] = odd;
+            ring_k[lane][ring_head[lane]] = k;
+            ring_rt[lane][ring_head[lane]] = rt_sel[lane];
             ring_head[lane] = (ring_head[lane] + 1) % RING;
         end
     endfunction
@@ -626,22 +655,45 @@ module dq_model (
         return slicer_offset[lane][(odd ? 2 : 0) + (high ? 0 : 1)];
     endfunction
 
+    // Time at which an even decision sampled at t enters the first ph4 shift stage: caught on clk_odd,
+    // handed to ph4 directly (rt_sel = 1) or through ph0, then loaded on the next ph4 edge.
+    function automatic real next_edge(input real position, input real after);
+        return after + wrap(position - after, CLOCK);
+    endfunction
+
+    function automatic real shift_entry(input real t, input int k, input bit rt);
+        real caught, handed;
+        caught = next_edge(phase_position[(k + 4) % 8] + mux_delay, t + 1.0) + retime_clkq;
+        handed = next_edge(phase_position[rt ? 4 : 0], caught + retime_setup);
+        return next_edge(phase_position[4], handed + 1.0);
+    endfunction
+
+    // DESERIALISER: the word loaded by clk2g holds the four (even, odd) pairs that entered the ph4
+    // shift register in the last clk2g period, oldest first, so bit 0 is always an even decision.
     function automatic logic [7:0] deser_word(input int lane, input real from, input real to);
         logic [7:0] word;
-        int count, index;
-        real times[8];
-        bit values[8];
+        real entry, found[4];
+        bit  even_bit[4], odd_bit[4];
+        int  count, index, partner;
         count = 0;
         for (int i = 0; i < RING; i++) begin
             index = (ring_head[lane] + i) % RING;
-            if (ring_time[lane][index] >= from && ring_time[lane][index] < to && count < 8) begin
-                times[count] = ring_time[lane][index];
-                values[count] = ring_bit[lane][index];
-                count++;
-            end
+            if (ring_odd[lane][index] || ring_time[lane][index] < -1e29) continue;
+            entry = clk2g_edge + shift_entry(ring_time[lane][index] - clk2g_edge, ring_k[lane][index], ring_rt[lane][index]);
+            if (entry <= from || entry > to || count == 4) continue;
+            partner = (index + 1) % RING;
+            found[count] = entry;
+            if (!ring_odd[lane][partner] || ring_time[lane][partner] <= ring_time[lane][index]
+                || ring_time[lane][partner] > ring_time[lane][index] + CLOCK) partner = index;
+            even_bit[count] = ring_bit[lane][index];
+            odd_bit[count] = partner != index ? ring_bit[lane][partner] : 1'b1;
+            count++;
         end
         word = 8'hff;
-        for (int i = 0; i < count; i++) word[i] = values[i];
+        for (int j = 0; j < count; j++) begin
+            word[2 * j] = even_bit[j];
+            word[2 * j + 1] = odd_bit[j];
+        end
         return word;
     endfunction
 
@@ -677,9 +729,6 @@ module dq_model (
     endfunction
 
     // PICK CHECK: once edge_en falls, k must sit within 0.3 UI of the eye centre, inside the preamble.
-    real pick_miss_time[$];
-    int  pick_miss_lane[$];
-    real pick_miss_offset[$];
 
     function automatic void check_pick(input int lane, input real now);
         int k;
@@ -687,7 +736,7 @@ module dq_model (
         bit late;
         k = sel_phase(lane);
         offset = k < 0 ? 1.0 : pick_offset_ui(lane, k);
-        late = now > burst_start[lane][newest[lane]] + PREAMBLE * UI;
+        late = now > burst_start[lane][newest[lane]] + PREAMBLE * UI || now < burst_start[lane][newest[lane]];
         pick_checked++;
         if (late) pick_late++;
         if (k < 0 || late || offset > 0.3 || offset < -0.3) begin
@@ -720,6 +769,11 @@ module dq_model (
             margin_min[lane] = 1e9;
             margin_bits[lane] = 0;
             edge_was_on[lane] = 0;
+            pick_pending[lane] = 0;
+            for (int b = 0; b < 2; b++) begin
+                lowest_one[lane][b] = 1e9;
+                highest_zero[lane][b] = -1e9;
+            end
         end
         zq_offset = zq_offset_sigma * gauss();
         eye_centre = find_eye_centre();
@@ -742,11 +796,12 @@ module dq_model (
             set_tap(lane, 2, ladder_tap_v(int'(vref_code[lane]) - signed_h1(lane)), now);
             set_tap(lane, 3, ladder_tap_v(edge_code[lane]), now);
             slice_lane(lane, now);
-            deser_data[lane] <= deser_word(lane, now + WORD - deser_latency - WORD, now + WORD - deser_latency);
+            deser_data[lane] <= deser_word(lane, now, now + WORD);
             capture[lane] <= capture_word(lane, now + WORD);
-            if (edge_was_on[lane] && !edge_en[lane] && burst_length[lane][newest[lane]] != 0
-                && now > burst_start[lane][newest[lane]] - 4 * WORD)
+            if (edge_was_on[lane] && !edge_en[lane] && !det_cal[lane] && pick_pending[lane]) begin
                 check_pick(lane, now);
+                pick_pending[lane] = 0;
+            end
             edge_was_on[lane] = edge_en[lane];
         end
     end
@@ -760,8 +815,60 @@ module dq_model (
     end
 
     // FIGURES
+    // A burst still waiting for its pick counts as a miss.
+    function automatic void settle_picks();
+        for (int lane = 0; lane < LANES; lane++)
+            if (pick_pending[lane] && $realtime > burst_start[lane][newest[lane]] + PREAMBLE * UI) begin
+                pick_checked++;
+                pick_bad++;
+                pick_miss_time.push_back(burst_start[lane][newest[lane]]);
+                pick_miss_lane.push_back(lane);
+                pick_miss_offset.push_back(1.0);
+                pick_pending[lane] = 0;
+            end
+    endfunction
+
+    function automatic void clear_figures();
+        pick_checked = 0;
+        pick_bad = 0;
+        pick_late = 0;
+        bursts_seen = 0;
+        pick_miss_time.delete();
+        pick_miss_lane.delete();
+        pick_miss_offset.delete();
+        ber_sum_log = -1000.0;
+        ber_bits = 0;
+        for (int lane = 0; lane < LANES; lane++) begin
+            margin_min[lane] = 1e9;
+            margin_bits[lane] = 0;
+            for (int b = 0; b < 2; b++) begin
+                lowest_one[lane][b] = 1e9;
+                highest_zero[lane][b] = -1e9;
+            end
+        end
+    endfunction
+
     function automatic real matched_margin_mv(input int lane);
         return margin_min[lane] * 1e3;
+    endfunction
+
+    // Middle of the DFE eye: the mean of the two branch centres, each midway between the lowest one and the highest zero.
+    function automatic real eye_middle(input int lane);
+        return (lowest_one[lane][0] + highest_zero[lane][0] + lowest_one[lane][1] + highest_zero[lane][1]) / 4.0;
+    endfunction
+
+    function automatic real vref_offset_mv(input int lane);
+        return (ladder_tap_v(vref_code[lane]) - eye_middle(lane)) * 1e3;
+    endfunction
+
+    // h1 that centres each branch, in volts
+    function automatic real best_h1(input int lane);
+        return ((lowest_one[lane][1] + highest_zero[lane][1]) - (lowest_one[lane][0] + highest_zero[lane][0])) / 4.0;
+    endfunction
+
+    function automatic void report_lane(input int lane);
+        $display("lane %0d margin_mv %.3f vref_offset_mv %.3f best_h1_mv %.3f bits %0d", lane, matched_margin_mv(lane),
+                 vref_offset_mv(lane), best_h1(lane) * 1e3, margin_bits[lane]);
     endfunction
 
     function automatic void report();

@@ -27,49 +27,67 @@ module pick_tb;
             .done(done[lane]), .fail(fail[lane]));
     end
 
-    always #(WORD / 2.0) clk2g = ~clk2g;
-    always @(posedge clk2g) clk1g <= ~clk1g;
+    always #250 begin
+        clk2g = ~clk2g;
+        if (clk2g) clk1g = ~clk1g;
+    end
 
     int bursts, picked, failed, seed_state;
+
+    always @(posedge clk2g)
+        if ($test$plusargs("snapshots") && edge_en[0])
+            $display("%t snapshot %b done %b fail %b", $realtime, capture[0], done[0], fail[0]);
     real arrival;
 
     initial begin
-        int count, codes;
+        int count, code, missed, misses_before;
         count = 20;
         void'($value$plusargs("bursts=%d", count));
-        codes = 0;
         det_code = {8{4'd5}};
         edge_code = {8{6'd32}};
         vref_code = {8{6'd32}};
         h1_code = {8{6'd4}};
         zq_pd_code = 6'd26;
         zq_pu_code = 6'd28;
-        void'($value$plusargs("det_code=%d", codes));
-        if (codes != 0) det_code = {8{4'(codes)}};
+        if ($value$plusargs("det_code=%d", code)) det_code = {8{4'(code)}};
+        if ($value$plusargs("edge_code=%d", code)) edge_code = {8{6'(code)}};
+        if ($value$plusargs("vref_code=%d", code)) vref_code = {8{6'(code)}};
+        if ($value$plusargs("h1_code=%d", code)) h1_code = {8{6'(code)}};
+        if ($value$plusargs("pd_code=%d", code)) zq_pd_code = 6'(code);
+        if ($value$plusargs("pu_code=%d", code)) zq_pu_code = 6'(code);
         seed_state = 7;
+        missed = 0;
         repeat (4) @(posedge clk2g);
         rst_n = 1'b1;
-        repeat (4) @(posedge clk2g);
+
+        // taps settle misses_before the first burst
+        repeat (400) @(posedge clk2g);
         for (int b = 0; b < count; b++) begin
+            misses_before = model.pick_bad;
             @(posedge clk2g);
             start <= '1;
             @(posedge clk2g);
             start <= '0;
             arrival = $realtime + READ_LATENCY * 1000.0 + 1000.0 * model.uniform();
             model.dram_read(8'hff, arrival, 1 + (b % 120), 127);
-            repeat (12 + 2 * READ_LATENCY + 12) @(posedge clk2g);
+            repeat (80 + int'(30.0 * model.uniform())) @(posedge clk2g);
+            model.settle_picks();
+            if (model.pick_bad != misses_before) missed++;
             bursts++;
-            if ($test$plusargs("trace"))
-                $display("burst %0d arrival mod 125 = %.2f k = %0d capture = %b offset = %.3f", b,
-                         (arrival - model.clk2g_edge) - 125.0 * $floor((arrival - model.clk2g_edge) / 125.0), k[0],
-                         capture[0], model.pick_offset_ui(0, k[0]));
             picked += $countones(done);
             failed += $countones(fail);
+            if ($test$plusargs("trace"))
+                $display("burst %0d arrival mod 125 = %.2f k = %0d offset = %.3f", b,
+                         (arrival - model.clk2g_edge) - 125.0 * $floor((arrival - model.clk2g_edge) / 125.0), k[0],
+                         model.pick_offset_ui(0, k[0]));
         end
         repeat (8) @(posedge clk2g);
         $display("bursts = %0d", bursts);
+        $display("missed_bursts = %0d", missed);
         $display("lane_picks = %0d", picked);
         $display("lane_fails = %0d", failed);
+        $display("k = %0d", k[0]);
+        $display("last_arrival_ps = %.3f", arrival);
         model.report();
         $finish;
     end

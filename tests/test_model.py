@@ -14,7 +14,7 @@ def pick_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     sources = [ROOT / "model/dq_model.sv", ROOT / "model/pick_tb.sv", ROOT / "rtl/phase_pick.sv"]
     subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                    "--top-module", "pick_tb", "-o", "pick_tb", "--Mdir", str(folder / "obj"), *map(str, sources)],
+                    "--unroll-count", "4", "--top-module", "pick_tb", "-o", "pick_tb", "--Mdir", str(folder / "obj"), *map(str, sources)],
                    cwd=folder, check=True, capture_output=True)
     return folder / "obj" / "pick_tb"
 

@@ -1,0 +1,757 @@
+#!/usr/bin/env python3
+
+import math
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lane  # noqa: E402
+import slicer_bench  # noqa: E402
+import stimulus  # noqa: E402
+from lane import BenchError  # noqa: E402
+from measure import offset, waves  # noqa: E402
+
+UI = 62.5e-12
+CLOCK = 2 * UI
+SPACING = CLOCK / 8
+WORD = 8 * UI
+PULSE_STEP = UI / 4
+PULSE_UI = 44
+LEG_OHM = 240.0
+COMMON_MODE = 0.525
+
+# Assumed, not simulated: ngspice's devices are silent in transient.
+SLICER_NOISE_V = 1.0e-3
+ZQ_OFFSET_SIGMA_V = 3.0e-3      # zq_comp design target; the comparator is not drawn yet
+JITTER_RJ_RMS_S = 1.5e-12
+JITTER_SJ_PEAK_S = 5.0e-12
+JITTER_SJ_HZ = 37e6
+SLICER_SEEDS = range(1, 7)
+
+ARRAYS = {"pulse_victim": None, "pulse_neighbour_a": None, "pulse_neighbour_b": None,
+          "phase_position_s": 8, "capture_clock_s": 8, "edge_pulse_s": 16,
+          "pd_leg_ohm": 64, "pu_leg_ohm": 64, "ladder_tap_v": 64}
+SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points", "mux_delay_s",
+           "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
+           "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
+           "retime_setup_s", "retime_hold_s", "retime_clkq_s",
+           "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_edge_s",
+           "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
+           "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
+
+
+# ---------------------------------------------------------------- PARAMETER FILE
+def write_params(path, params):
+    missing = [name for name in SCALARS + list(ARRAYS) if name not in params]
+    if missing:
+        raise BenchError(f"parameters not measured: {', '.join(missing)}")
+    lines = []
+    for name, value in params.items():
+        if isinstance(value, (list, tuple, np.ndarray)):
+            lines += [f"{name}[{i}] = {float(item):.9g}" for i, item in enumerate(value)]
+        else:
+            lines.append(f"{name} = {float(value):.9g}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_params(path):
+    """The parameter file as a dict, arrays as lists; any garbled line or missing entry raises ValueError."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
+    scalars, indexed = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        match = re.fullmatch(r"\s*([a-z_0-9]+)(?:\[(\d+)\])?\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise ValueError(f"{path} line {number}: not a 'name = value' line")
+        name, index, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise ValueError(f"{path} line {number}: '{field}' is not a number") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{path} line {number}: '{field}' is not finite")
+        if index is None:
+            scalars[name] = value
+        else:
+            indexed.setdefault(name, {})[int(index)] = value
+    params = dict(scalars)
+    for name, entries in indexed.items():
+        if sorted(entries) != list(range(len(entries))):
+            raise ValueError(f"{path}: {name} has gaps in its indices")
+        params[name] = [entries[i] for i in range(len(entries))]
+    missing = [name for name in SCALARS + list(ARRAYS) if name not in params]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    for name, length in ARRAYS.items():
+        expected = int(params["pulse_points"]) if length is None else length
+        if len(params[name]) != expected:
+            raise ValueError(f"{path}: {name} has {len(params[name])} entries, expected {expected}")
+    return params
+
+
+# ---------------------------------------------------------------- MEASUREMENTS
+def leg_ohms(pad_volts, currents, across):
+    """Leg resistance from the voltage across it and its current, which must flow the right way."""
+    pad_volts = np.asarray(pad_volts, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if pad_volts.shape != currents.shape or pad_volts.ndim != 1 or len(pad_volts) == 0:
+        raise ValueError("voltages and currents must be 1-D and of the same length")
+    if np.any(currents <= 0):
+        raise ValueError("a leg carries no current or carries it the wrong way")
+    return np.asarray(across, dtype=float) / currents
+
+
+def settling_tau(time, wave, final, start, stop):
+    """Time constant of an exponential settling towards final, fitted over [start, stop]."""
+    time, wave = waves.checked(time, wave)
+    chosen = (time >= start) & (time <= stop)
+    error = np.abs(wave[chosen] - final)
+    if chosen.sum() < 4:
+        raise ValueError("too few points in the settling window")
+    if np.any(error <= 0):
+        raise ValueError("the wave reaches its final value inside the window, no time constant can be fitted")
+    slope = np.polyfit(time[chosen], np.log(error), 1)[0]
+    if slope >= 0:
+        raise ValueError("the wave does not settle towards its final value")
+    return -1.0 / slope
+
+
+def pulse_samples(time, wave, launch, step, count):
+    """The wave after launch at the given step, less its level just before launch."""
+    time, wave = waves.checked(time, wave)
+    instants = launch + step * np.arange(count)
+    if instants[-1] > time[-1] or launch - step < time[0]:
+        raise ValueError("the run does not cover the pulse window")
+    idle = waves.sample(time, wave, [launch - step])[0]
+    return waves.sample(time, wave, instants) - idle, idle
+
+
+def phase_positions(edges, reference, period=CLOCK):
+    """Each edge time less the reference, modulo the period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise ValueError("edge times must be finite")
+    return np.mod(edges - reference, period)
+
+
+def follow_delays(causes, effects, longest):
+    """Delay from each cause to the first effect after it, for causes followed within longest."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.sort(np.asarray(effects, dtype=float))
+    delays = []
+    for when in causes:
+        place = np.searchsorted(effects, when)
+        if place < len(effects) and effects[place] - when <= longest:
+            delays.append(effects[place] - when)
+    if not delays:
+        raise ValueError("no effect follows any cause")
+    return np.array(delays)
+
+
+def chained_delay(causes, middles, effects, longest=UI):
+    """Median delay from each cause through the first middle event after it to the first effect after that.
+
+    The whole edge path takes about a UI, so an input crossing is paired with its detector pulse
+    through the amplifier's output, not with whichever pulse comes next. A cause whose chain does not
+    complete within longest at each step (a runt that the detector merges) is left out, and at least
+    three quarters must complete.
+    """
+    causes = np.sort(np.asarray(causes, dtype=float))
+    middles = np.sort(np.asarray(middles, dtype=float))
+    effects = np.sort(np.asarray(effects, dtype=float))
+    if len(causes) == 0:
+        raise ValueError("no input crossing to follow")
+    totals = []
+    for when in causes:
+        place = np.searchsorted(middles, when)
+        if place == len(middles) or middles[place] - when > longest:
+            continue
+        middle = middles[place]
+        place = np.searchsorted(effects, middle)
+        if place == len(effects) or effects[place] - middle > longest:
+            continue
+        totals.append(effects[place] - when)
+    if len(totals) < 0.75 * len(causes):
+        raise ValueError(f"only {len(totals)} of {len(causes)} input crossings reach the detector output")
+    return float(np.median(totals))
+
+
+def low_widths(falls, rises):
+    """Width of each low pulse, from a falling crossing to the next rising one."""
+    return follow_delays(falls, rises, 1.0)
+
+
+def resolve_fit(overdrives, delays):
+    """Decision delay at the largest overdrive and the regeneration time constant.
+
+    delay = base + tau * ln(largest / |overdrive|), fitted by least squares.
+    """
+    overdrives = np.abs(np.asarray(overdrives, dtype=float))
+    delays = np.asarray(delays, dtype=float)
+    if overdrives.shape != delays.shape or len(overdrives) < 2:
+        raise ValueError("need at least two overdrives with a delay each")
+    if np.any(overdrives <= 0) or len(set(overdrives)) < 2:
+        raise ValueError("overdrives must be positive and not all equal")
+    largest = overdrives.max()
+    tau, base = np.polyfit(np.log(largest / overdrives), delays, 1)
+    if tau <= 0:
+        raise ValueError("the decision does not slow down as the overdrive shrinks")
+    return base, tau, largest
+
+
+def flop_window(offsets, caught):
+    """Unsafe window of a flop from data edges at offsets after the clock, True where the new value was caught.
+
+    Returns (lo, hi): every offset at or below lo was caught and every one at or above hi was not.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    caught = np.asarray(caught, dtype=bool)
+    if offsets.shape != caught.shape or len(offsets) < 2:
+        raise ValueError("need offsets with one result each")
+    order = np.argsort(offsets)
+    offsets, caught = offsets[order], caught[order]
+    if not caught[0] or caught[-1]:
+        raise ValueError("the sweep must start caught and end missed")
+    lo = offsets[np.argmin(caught) - 1]
+    hi = offsets[len(caught) - np.argmax(caught[::-1])]
+    return lo, hi
+
+
+def worst_window(*windows):
+    """The union of unsafe windows: the lowest lo and the highest hi."""
+    if not windows:
+        raise ValueError("no window")
+    return min(w[0] for w in windows), max(w[1] for w in windows)
+
+
+def folded_pulse(width, period=CLOCK):
+    """Low time after each edge of a clock of the period, XNORed with a copy delayed by width."""
+    width = np.mod(width, period)
+    return np.minimum(width, period - width)
+
+
+# ---------------------------------------------------------------- DECK PARTS
+def edgepath_ports():
+    text = (ROOT / "spice" / "edgepath.sp").read_text()
+    header = re.search(r"^\.subckt\s+edgepath\s+(.*?)\n(?!\+)", text, re.M | re.S)
+    if not header:
+        raise BenchError("spice/edgepath.sp holds no edgepath subcircuit")
+    return header.group(1).replace("\n+", " ").split()
+
+
+def header(corner, title, levels=()):
+    return "\n".join([title, lane.includes(corner, list(levels)), "Vss vss 0 0"])
+
+
+CPU_TABLE = []
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(corner, name, parts, stop, vectors, step="1p", tmax=None, options="", uic=True):
+    tran = f".tran {step} {stop:.5e} 0 {tmax}" if tmax else f".tran {step} {stop:.5e}"
+    tran += " uic" if uic else ""
+    started = child_seconds()
+    lane.run_spice(corner, name, "\n".join([*parts, f".options method=gear {options}", tran, lane.save(corner, name, vectors), ".end", ""]))
+    CPU_TABLE.append((name, child_seconds() - started))
+    data = waves.read_wrdata(corner.folder / f"{name}.dat")
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"{name}: the run ended at {data['time'][-1]:.3e} s, before {stop:.3e} s")
+    return data
+
+
+def code_sources(prefix, codes, hold, start, vdd):
+    """Six code bits stepping through codes, each held for hold from start."""
+    lines = []
+    for bit in range(6):
+        levels = [(0.0, (codes[0] >> bit) & 1)]
+        levels += [(start + n * hold, (code >> bit) & 1) for n, code in enumerate(codes) if n > 0]
+        lines.append(lane.logic_edge(f"{prefix}{bit}", f"{prefix}{bit}", levels, vdd, resistance=100))
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- LEGS
+LEG_HOLD = 300e-12
+LEG_START = 300e-12
+
+
+def legs(corner):
+    vdd = corner.vdd
+    codes = list(range(64))
+    parts = [
+        header(corner, "leg resistance against code at VDDQ/2"),
+        lane.supply("dd", "vdd", vdd), lane.supply("ddq", "vddq", corner.vddq),
+        lane.supply("pd", "pad_pd", corner.vddq / 2), lane.supply("pu", "pad_pu", corner.vddq / 2),
+        lane.static("gate", "gate", 1, vdd, 100), lane.static("gaten", "gate_n", 0, vdd, 100),
+        code_sources("code", codes, LEG_HOLD, LEG_START, vdd),
+        "xpd pad_pd gate code0 code1 code2 code3 code4 code5 vdd vss pd_leg",
+        "xpu pad_pu gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss pu_leg",
+    ]
+    stop = LEG_START + 65 * LEG_HOLD
+    data = run(corner, "legs", parts, stop, ["v(pad_pd)", "v(pad_pu)", "v(vddq)", "i(vpd)", "i(vpu)"], step="2p", tmax="5p")
+    instants = LEG_START + (np.arange(64) + 0.95) * LEG_HOLD
+    sample = {name: waves.sample(data["time"], data[name], instants) for name in data if name != "time"}
+    pull_down = leg_ohms(sample["v(pad_pd)"], -sample["i(vpd)"], sample["v(pad_pd)"])
+    pull_up = leg_ohms(sample["v(pad_pu)"], sample["i(vpu)"], sample["v(vddq)"] - sample["v(pad_pu)"])
+    return {"pd_leg_ohm": list(pull_down), "pu_leg_ohm": list(pull_up)}
+
+
+def nearest_code(table, target=LEG_OHM):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or len(table) == 0 or not np.all(np.isfinite(table)):
+        raise ValueError("the leg table must be a list of finite resistances")
+    return int(np.argmin(np.abs(table - target)))
+
+
+# ---------------------------------------------------------------- LADDER
+LADDER_STEP_AT = 2e-9
+LADDER_STOP = 22e-9
+LADDER_FROM, LADDER_TO = 32, 36
+
+
+def ladder(corner):
+    vdd = corner.vdd
+    taps = " ".join(f"tap{i}" for i in range(64))
+    parts = [
+        header(corner, "ladder taps and tap mux settling"),
+        f"Vdd vdd 0 {vdd}", f"Vddq vddq 0 {corner.vddq}",
+        *[f"Vc{bit} c{bit} 0 PWL(0 {vdd * ((LADDER_FROM >> bit) & 1)} {LADDER_STEP_AT:.4e} {vdd * ((LADDER_FROM >> bit) & 1)} "
+          f"{LADDER_STEP_AT + 20e-12:.4e} {vdd * ((LADDER_TO >> bit) & 1)})" for bit in range(6)],
+        f"xladder vddq vss mid {taps} vref_ladder",
+        f"xmux {taps} c0 c1 c2 c3 c4 c5 out vdd vss tap_mux",
+        "* two slicer inputs on the tap, as in the receiver",
+        "Cload out 0 2f",
+    ]
+    vectors = ["v(out)", "v(mid)"] + [f"v(tap{i})" for i in range(64)]
+    # The ff operating point needs a shunt on every node (1e12 ohm, under 1 pA), as in the vref block bench.
+    data = run(corner, "ladder", parts, LADDER_STOP, vectors, step="10p", tmax="20p", options="rshunt=1e12", uic=False)
+    at = LADDER_STEP_AT * 0.9
+    values = [waves.sample(data["time"], data[f"v(tap{i})"], [at])[0] for i in range(64)]
+    final = values[LADDER_TO]
+    tau = settling_tau(data["time"], data["v(out)"], final, LADDER_STEP_AT + 1e-9, LADDER_STOP - 1e-9)
+    mid = waves.sample(data["time"], data["v(mid)"], [at])[0]
+    return {"ladder_tap_v": values, "ladder_mid_v": mid, "tap_tau_s": tau}
+
+
+# ---------------------------------------------------------------- CLOCK PATH
+CLOCK_STOP = 1.6e-9
+
+
+def clocks(corner):
+    vdd = corner.vdd
+    parts = [
+        header(corner, "clock path phase positions", ["clkpath"]),
+        lane.supply("clk", "vdd_clk", vdd),
+        lane.clock_lines(corner),
+        *lane.one_hot(0, vdd),
+        lane.clock_instance(),
+        *lane.clock_loads(),
+    ]
+    vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
+    vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)"]
+    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p")
+    late = CLOCK_STOP - 4 * CLOCK
+    reference = waves.crossings(data["time"], data["v(clk2g)"], vdd / 2, "rise")
+    reference = reference[reference < late]
+    if len(reference) == 0:
+        raise BenchError("clk2g never rose in the clock run")
+    reference = reference[-1]
+
+    def first_after(name):
+        edges = waves.crossings(data["time"], data[name], vdd / 2, "rise")
+        edges = edges[edges > late]
+        if len(edges) == 0:
+            raise BenchError(f"{name} does not run at the end of the clock run")
+        return edges[0]
+
+    phases = [first_after(f"v(xclock.ph{i})") for i in range(8)]
+    captures = [first_after(f"v(capclk{i})") for i in range(8)]
+    even = first_after("v(clk_even)")
+    return {
+        "phase_position_s": list(phase_positions(phases, reference)),
+        "capclk_s": list(phase_positions(captures, reference)),
+        "mux_delay_s": float(np.mod(even - phases[0], CLOCK)),
+    }
+
+
+# ---------------------------------------------------------------- PULSES
+PULSE_LAUNCH = 0.5e-9
+PULSE_GAP = (PULSE_UI + 4) * UI
+
+
+def level(name, node, volts, resistance=100):
+    """A DC level behind a resistance, so that the run can start from its operating point."""
+    return f"V{name} {node}_src 0 {volts:.5f}\nR{name} {node}_src {node} {resistance}"
+
+
+def receiver_loads():
+    """The inputs on the pad: four slicers (clock low) and the edge amplifier (off)."""
+    return "\n".join([
+        *[f"Xslicer{i} pad vref slicer_clk outp{i} outn{i} vdd vss sa_slicer" for i in range(4)],
+        "Vslicer_clk slicer_clk 0 0", "Ven_amp en_amp 0 0",
+        "Xamp pad vref en_amp amp_out vdd vss edge_amp",
+        f"Vvref vref_src 0 {COMMON_MODE:.4f}", "Rvref vref_src vref 1k",
+    ])
+
+
+def pulses(corner, pu_code):
+    vdd = corner.vdd
+    launches = [PULSE_LAUNCH + n * PULSE_GAP for n in range(3)]
+    one = [0]
+    # The run starts from its operating point, with the line idle high, so no start-up tail is left in it.
+    lines = [
+        header(corner, "pulse responses of the victim and both neighbours at the controller pad"),
+        f".include {ROOT}/benches/channel/channel.sp",
+        f"Vdd vdd 0 {vdd}", f"Vq vddq 0 {corner.vddq}",
+        *[level(f"puc{i}", f"puc{i}", vdd * ((pu_code >> i) & 1)) for i in range(6)],
+        *[level(f"pdc{i}", f"pdc{i}", 0.0) for i in range(6)],
+        level("pun", "pu_n", 0.0), level("pdg", "pd_gate", 0.0),
+        "* ODT: six pull-up legs on, six pull-down legs off, the pad",
+        "* Legs are separate instances because m on a subcircuit line does not scale their resistors.",
+        *[f"xpu{i} pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg" for i in range(6)],
+        *[f"xpd{i} pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg" for i in range(6)],
+        "xpad pad vss dq_pad",
+        receiver_loads(),
+        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
+        stimulus.dram_read_end("dram", "dram_pad", one, launches[0], UI, corner.vddq),
+        stimulus.aggressor("agg_a", "agg_a_far", "agg_a_near", one, launches[1], UI, corner.vddq),
+        stimulus.aggressor("agg_b", "agg_b_far", "agg_b_near", one, launches[2], UI, corner.vddq),
+    ]
+    stop = launches[2] + PULSE_UI * UI + UI
+    data = run(corner, "pulses", lines, stop, ["v(pad)"], tmax="2p", uic=False)
+    count = int(PULSE_UI * UI / PULSE_STEP)
+    # The DRAM source's edge is centred on the bit boundary, so the bit starts at its launch time.
+    shapes = []
+    idle = None
+    for launch in launches:
+        shape, at_launch = pulse_samples(data["time"], data["v(pad)"], launch, PULSE_STEP, count)
+        shapes.append(shape)
+        idle = at_launch if idle is None else idle
+    fine, _ = pulse_samples(data["time"], data["v(pad)"], launches[0], 1e-12, int(PULSE_UI * UI / 1e-12))
+    return {
+        "line_idle_v": idle, "pulse_step_s": PULSE_STEP, "pulse_points": count,
+        "pulse_victim": list(shapes[0]), "pulse_neighbour_a": list(shapes[1]), "pulse_neighbour_b": list(shapes[2]),
+    }, fine
+
+
+def line_pwl(fine_pulse, idle, bits, start, step=1e-12):
+    """Pad voltage for a bit stream by superposition of the victim's pulse (1 ps samples)."""
+    length = len(fine_pulse)
+    total = int(round((len(bits) * UI) / step)) + length
+    wave = np.full(total, idle)
+    per_bit = UI / step
+    for n, bit in enumerate(bits):
+        if not bit:
+            first = int(round(n * per_bit))
+            wave[first:first + length] += fine_pulse[:total - first]
+    times = start + step * np.arange(total)
+    return times, wave
+
+
+# ---------------------------------------------------------------- SLICER
+SLICER_OVERDRIVES = [0.1, 0.03, 0.01, 0.003, 0.001]
+SLICER_LEAD = 2
+
+
+def slicer_timing(corner):
+    vdd = corner.vdd
+    # Signs alternate so that every decision flips the latch, and the lead level is the opposite of the first.
+    levels = [-SLICER_OVERDRIVES[0]]
+    for value in SLICER_OVERDRIVES:
+        levels += [value, -value]
+    stop = (SLICER_LEAD + len(levels) + 1) * CLOCK
+    parts = [
+        header(corner, "slicer decision delay against overdrive, into a dfe_mux"),
+        lane.supply("dd", "vdd", vdd),
+        f"Vck ck_src 0 PULSE(0 {vdd} 0 12p 12p 50.5p 125p)", "Rck ck_src clk '100*res_scale'",
+        slicer_bench.staircase("inp", "inp", levels, +1, lead=SLICER_LEAD),
+        slicer_bench.staircase("inn", "inn", levels, -1, lead=SLICER_LEAD),
+        "Xdut inp inn clk outp outn vdd vss sa_slicer",
+        lane.static("prev", "prev", 1, vdd, 100), lane.static("lo", "lo", 0, vdd, 100),
+        "Xmux outp lo prev out vdd vss dfe_mux",
+        "Xnext out clk_odd_stub q vdd vss retime_ff", "Vstub clk_odd_stub 0 0",
+        "Cout out 0 '0.15f*wire_scale*cap_scale'", "Coutp outp 0 '0.15f*wire_scale*cap_scale'",
+        "Coutn outn 0 '0.15f*wire_scale*cap_scale'",
+    ]
+    data = run(corner, "slicer_timing", parts, stop, ["v(clk)", "v(outp)", "v(out)"])
+    clock_edges = waves.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")
+    decided = waves.crossings(data["time"], data["v(outp)"], vdd / 2, "both")
+    muxed = waves.crossings(data["time"], data["v(out)"], vdd / 2, "both")
+    overdrives, delays, mux = [], [], []
+    for k, level in enumerate(levels):
+        if k == 0:
+            continue
+        edge = clock_edges[np.argmin(np.abs(clock_edges - (SLICER_LEAD + k) * CLOCK))]
+        after = decided[(decided > edge) & (decided < edge + CLOCK)]
+        if len(after) == 0:
+            raise BenchError(f"the slicer did not decide {level * 1e3:+.0f} mV within a clock")
+        overdrives.append(level)
+        delays.append(after[0] - edge)
+        out_after = muxed[(muxed > after[0]) & (muxed < after[0] + UI)]
+        if len(out_after):
+            mux.append(out_after[0] - after[0])
+    if not mux:
+        raise BenchError("the dfe_mux output never followed the slicer")
+    base, tau, largest = resolve_fit(overdrives, delays)
+    return {"slicer_delay_s": base, "slicer_tau_s": tau, "slicer_overdrive_v": largest,
+            "dfe_mux_delay_s": float(np.median(mux))}
+
+
+OFFSET_SPAN = 0.030
+OFFSET_STEP = 0.003
+
+
+def offset_levels():
+    """A shorter sweep than the slicer bench's: up in whole steps and back down between them."""
+    count = int(round(OFFSET_SPAN / OFFSET_STEP))
+    up = [OFFSET_STEP * k for k in range(-count, count + 1)]
+    down = [OFFSET_STEP * (k - 0.5) for k in range(count, -count, -1)]
+    return up + down
+
+
+def slicer_offsets(corner):
+    source = pathlib.Path(corner.netlist).read_text()
+    levels = offset_levels()
+    values = []
+    for seed in SLICER_SEEDS:
+        name = f"slicer_seed_{seed:02d}"
+        netlist, _ = slicer_bench.draw_mismatch(source, seed)
+        (corner.folder / f"{name}.spice").write_text(netlist)
+        text = slicer_bench.deck(corner, seed, f"{name}.spice", levels).replace(f"seed_{seed:02d}.dat", f"{name}.dat")
+        started = child_seconds()
+        lane.run_spice(corner, name, text)
+        CPU_TABLE.append((name, child_seconds() - started))
+        values.append(offset.seed_offset(corner.folder / f"{name}.dat", corner.vdd, len(levels),
+                                         (slicer_bench.LEAD - 0.5) * CLOCK)[0])
+        (corner.folder / f"{name}.dat").unlink()
+    mean, sigma = offset.spread(values)
+    return {"slicer_offset_mean_v": mean, "slicer_offset_sigma_v": sigma}
+
+
+# ---------------------------------------------------------------- FLOPS
+FLOP_OFFSETS = [-12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 9e-12, 12e-12, 18e-12]
+FLOP_CLOCK = 0.3e-9
+
+
+def flops(corner):
+    """Retime and capture flops: data edges at each offset from one clock edge, rising and falling."""
+    vdd = corner.vdd
+    parts = [
+        header(corner, "retime_ff and capture_ff windows and clock to output"),
+        lane.supply("dd", "vdd", vdd),
+        "* a first clock edge loads the old data, the second is the one under test",
+        f"Vck ck_src 0 PWL(0 0 {FLOP_CLOCK - 156e-12:.4e} 0 {FLOP_CLOCK - 144e-12:.4e} {vdd} "
+        f"{FLOP_CLOCK - 86e-12:.4e} {vdd} {FLOP_CLOCK - 74e-12:.4e} 0 {FLOP_CLOCK - 6e-12:.4e} 0 {FLOP_CLOCK + 6e-12:.4e} {vdd})",
+        "Rck ck_src clk '100*res_scale'",
+    ]
+    vectors = ["v(clk)"]
+    for n, shift in enumerate(FLOP_OFFSETS):
+        when = FLOP_CLOCK + shift
+        parts.append(f"Vr{n} dr{n}_src 0 PWL(0 0 {when - 5e-12:.4e} 0 {when + 5e-12:.4e} {vdd})")
+        parts.append(f"Rr{n} dr{n}_src dr{n} 100")
+        parts.append(f"Vf{n} df{n}_src 0 PWL(0 {vdd} {when - 5e-12:.4e} {vdd} {when + 5e-12:.4e} 0)")
+        parts.append(f"Rf{n} df{n}_src df{n} 100")
+        for kind in ("retime_ff", "capture_ff"):
+            tag = kind[0]
+            parts.append(f"X{tag}r{n} dr{n} clk {tag}qr{n} vdd vss {kind}")
+            parts.append(f"X{tag}f{n} df{n} clk {tag}qf{n} vdd vss {kind}")
+            parts.append(f"C{tag}qr{n} {tag}qr{n} 0 1f")
+            parts.append(f"C{tag}qf{n} {tag}qf{n} 0 1f")
+            vectors += [f"v({tag}qr{n})", f"v({tag}qf{n})"]
+    stop = FLOP_CLOCK + 0.12e-9
+    data = run(corner, "flops", parts, stop, vectors)
+    clock_at = waves.crossings(data["time"], data["v(clk)"], vdd / 2, "rise")[-1]
+    read_at = stop - 5e-12
+    result = {}
+    for kind, tag in (("retime", "r"), ("capture", "c")):
+        rising = [waves.sample(data["time"], data[f"v({tag}qr{n})"], [read_at])[0] > vdd / 2 for n in range(len(FLOP_OFFSETS))]
+        falling = [waves.sample(data["time"], data[f"v({tag}qf{n})"], [read_at])[0] < vdd / 2 for n in range(len(FLOP_OFFSETS))]
+        window = worst_window(flop_window(FLOP_OFFSETS, rising), flop_window(FLOP_OFFSETS, falling))
+        q = waves.crossings(data["time"], data[f"v({tag}qr0)"], vdd / 2, "rise")
+        q = q[q > clock_at]
+        if len(q) == 0:
+            raise BenchError(f"{kind}_ff never caught the earliest data")
+        result[kind] = (window, q[0] - clock_at)
+    (retime_lo, retime_hi), retime_clkq = result["retime"]
+    (capture_lo, capture_hi), _ = result["capture"]
+    return {"retime_setup_s": -retime_lo, "retime_hold_s": retime_hi, "retime_clkq_s": retime_clkq,
+            "capture_aperture_s": capture_hi - capture_lo, "capture_centre_s": (capture_lo + capture_hi) / 2}
+
+
+# ---------------------------------------------------------------- EDGE PATH
+EDGE_RAMP = 0.3e-9
+EDGE_SPAN = 0.03
+EDGE_DATA_START = 0.9e-9
+EDGE_HOLD_UI = 6
+CAL_PERIODS = 3
+
+
+def edge_path(corner, fine_pulse, idle, vref_edge, ph0_position):
+    vdd = corner.vdd
+    ports = edgepath_ports()
+    trimmed = "det_code0" in ports
+    if not trimmed and ports[:3] != ["in", "vref", "en"]:
+        raise BenchError(f"unknown edgepath ports: {' '.join(ports)}")
+    codes = list(range(16)) if trimmed else [0, 0, 0]
+
+    # The flight time through the channel is dropped so that line transitions follow the bit times.
+    peak = np.max(np.abs(fine_pulse))
+    lead = max(0, int(np.argmax(np.abs(fine_pulse) > 0.01 * peak)) - 100)
+    fine_pulse = fine_pulse[lead:]
+
+    # OFFSET RAMP, then a toggling line from the measured pulse with det_code stepping
+    ramp = [(0.0, vref_edge - EDGE_SPAN), (0.2e-9, vref_edge - EDGE_SPAN), (0.2e-9 + EDGE_RAMP, vref_edge + EDGE_SPAN),
+            (0.2e-9 + 2 * EDGE_RAMP, vref_edge - EDGE_SPAN)]
+    bits = [1] * 4 + [i % 2 for i in range(EDGE_HOLD_UI * len(codes))] + [1] * 8
+    times, line = line_pwl(fine_pulse, idle, bits, EDGE_DATA_START)
+    short = times < EDGE_DATA_START + (len(bits) + 2) * UI
+    times, line = times[short], line[short]
+    keep = np.concatenate([[True], np.abs(np.diff(line, 2)) > 1e-5, [True]])
+    points = ramp + [(EDGE_DATA_START - 0.05e-9, idle)] + list(zip(times[keep], line[keep]))
+    data_stop = times[-1]
+    source = "Vin in_src 0 PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")"
+    segment = EDGE_HOLD_UI * UI
+    first_bit = EDGE_DATA_START + 4 * UI
+    parts = [
+        header(corner, "edge path delay, skew, offset and pulse at each det_code", ["edgepath"]),
+        lane.supply("dd", "vdd", vdd),
+        source, "Rin in_src in '20*res_scale'",
+        f"Vvref vref_src 0 {vref_edge:.5f}", "Rvref vref_src vref_edge 1k", "Cvref vref_edge 0 0.5p",
+        f".ic v(vref_edge)={vref_edge:.5f}",
+        lane.static("en", "en", 1, vdd, 100),
+        *[lane.static(f"ck{i}", f"capclk{i}", 0, vdd, 100) for i in range(8)],
+        *[f"Cq{i} cap{i} 0 1f" for i in range(8)],
+    ]
+    stop = data_stop
+    if trimmed:
+        cal_start = data_stop + 0.2e-9
+        cal_hold = CAL_PERIODS * CLOCK
+        stop = cal_start + 16 * cal_hold
+        det = [(0.0, 0)] + [(first_bit + n * segment, n) for n in range(1, 16)]
+        det += [(cal_start, 0)] + [(cal_start + n * cal_hold, n) for n in range(1, 16)]
+        for bit in range(4):
+            parts.append(lane.logic_edge(f"dc{bit}", f"det_code{bit}", [(t, (c >> bit) & 1) for t, c in det], vdd, resistance=100))
+        parts.append(lane.logic_edge("cal", "cal", [(0.0, 0), (cal_start - 0.1e-9, 1)], vdd, resistance=100))
+        parts.append(f"Vphcal phcal_src 0 PULSE(0 {vdd} {cal_start:.5e} 12p 12p 50.5p 125p)")
+        parts.append("Rphcal phcal_src ph_cal '100*res_scale'")
+        instance = ["in", "vref_edge", "en", "cal", "ph_cal"] + [f"det_code{i}" for i in range(4)]
+    else:
+        instance = ["in", "vref_edge", "en"]
+    instance += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd", "vss"]
+    parts.append("xedge " + " ".join(instance) + " edgepath")
+    vectors = ["v(in)", "v(xedge.amp_out)", "v(xedge.det_out)"] + (["v(ph_cal)"] if trimmed else [])
+    data = run(corner, "edge", parts, stop, vectors, tmax="2p")
+    time_axis = data["time"]
+
+    # OFFSET: the input at the amplifier's switching points, up and down, averaged
+    switching = []
+    for direction, window in (("both", (0.2e-9, 0.2e-9 + EDGE_RAMP)), ("both", (0.2e-9 + EDGE_RAMP, 0.2e-9 + 2 * EDGE_RAMP))):
+        found = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, direction)
+        found = found[(found > window[0]) & (found < window[1])]
+        if len(found) != 1:
+            raise BenchError(f"the edge amplifier switched {len(found)} times on one slow ramp")
+        switching.append(waves.sample(time_axis, data["v(in)"], found)[0])
+    edge_offset = float(np.mean(switching)) - vref_edge
+
+    # DELAY AND SKEW from the line crossing, offset included, to the start of the low pulse
+    threshold = vref_edge + edge_offset
+    window = (first_bit + 3 * UI, data_stop)
+    rises = waves.crossings(time_axis, data["v(in)"], threshold, "rise")
+    falls = waves.crossings(time_axis, data["v(in)"], threshold, "fall")
+    rises, falls = [edges[(edges > window[0]) & (edges < window[1])] for edges in (rises, falls)]
+    det_fall = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "fall")
+    det_rise = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "rise")
+    amp_rise = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "rise")
+    amp_fall = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "fall")
+    delay_rise = chained_delay(rises, amp_rise, det_fall)
+    delay_fall = chained_delay(falls, amp_fall, det_fall)
+
+    # PULSE at each code, the first two transitions of a segment left out
+    pulses = []
+    for n in range(len(codes)):
+        start = first_bit + n * segment + 2 * UI
+        chosen = det_fall[(det_fall > start) & (det_fall < first_bit + (n + 1) * segment)]
+        pulses.append(float(np.median(low_widths(chosen, det_rise))))
+    result = {"edge_offset_v": edge_offset, "edge_delay_rise_s": delay_rise, "edge_delay_fall_s": delay_fall,
+              "edge_trimmed": 1 if trimmed else 0}
+    if trimmed:
+        result["edge_pulse_s"] = pulses
+        ph_edges = waves.crossings(time_axis, data["v(ph_cal)"], vdd / 2, "both")
+        ph_edges = ph_edges[ph_edges > cal_start + 2 * CLOCK]
+        cal_delay = float(np.median(follow_delays(ph_edges, det_fall, UI)))
+        result["cal_edge_s"] = float(np.mod(ph0_position + cal_delay, UI))
+        cal_pulses = []
+        for n in range(16):
+            start = cal_start + n * cal_hold + CLOCK
+            chosen = det_fall[(det_fall > start) & (det_fall < cal_start + (n + 1) * cal_hold)]
+            cal_pulses.append(float(np.median(low_widths(chosen, det_rise))))
+        result["cal_pulse_s"] = cal_pulses
+    else:
+        result["edge_pulse_s"] = [float(np.median(pulses))] * 16
+    return result
+
+
+# ---------------------------------------------------------------- ALL
+def characterise(corner):
+    params = {"vddq": corner.vddq}
+    found = legs(corner)
+    params.update(found)
+    pu_code = nearest_code(found["pu_leg_ohm"])
+    params["pulse_odt_ohm"] = found["pu_leg_ohm"][pu_code] / 6
+    params.update(ladder(corner))
+    timing = clocks(corner)
+    shapes, fine = pulses(corner, pu_code)
+    params.update(shapes)
+    params.update(slicer_timing(corner))
+    params.update(slicer_offsets(corner))
+    flop = flops(corner)
+    params.update({key: value for key, value in flop.items() if key != "capture_centre_s"})
+    params["phase_position_s"] = timing["phase_position_s"]
+    params["mux_delay_s"] = timing["mux_delay_s"]
+    params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in timing["capclk_s"]]
+    edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32], timing["phase_position_s"][0])
+    if "cal_edge_s" not in edge:
+        # Without the trimmed detector there is no calibration path: its edge is placed where the plan
+        # puts it, half a phase before capture sample 0.
+        edge["cal_edge_s"] = float(np.mod(params["capture_clock_s"][0] - SPACING / 2, UI))
+    params.update(edge)
+    params.update({"slicer_noise_v": SLICER_NOISE_V, "zq_offset_sigma_v": ZQ_OFFSET_SIGMA_V,
+"jitter_rj_rms_s": JITTER_RJ_RMS_S,
+                   "jitter_sj_peak_s": JITTER_SJ_PEAK_S, "jitter_sj_hz": JITTER_SJ_HZ,
+                   "pulse_code": pu_code, "slicer_offset_seeds": len(SLICER_SEEDS)})
+    path = corner.folder / "model.params"
+    write_params(path, params)
+    (corner.folder / "characterise_cpu.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_TABLE))
+    return path, params
+
+
+def main():
+    try:
+        corner = lane.Corner()
+        path, params = characterise(corner)
+    except (BenchError, ValueError, KeyError, IndexError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"# parameters in {path}")
+    for name in ("pulse_odt_ohm", "mux_delay_s", "slicer_delay_s", "slicer_offset_sigma_v", "edge_delay_rise_s",
+                 "edge_delay_fall_s", "edge_offset_v", "retime_setup_s", "retime_hold_s", "tap_tau_s", "edge_trimmed"):
+        print(f"{name} = {params[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

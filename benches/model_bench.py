@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import characterise as measured  # noqa: E402
+import lane  # noqa: E402
+from lane import BenchError  # noqa: E402
+
+BURSTS = 1000
+TRAIN_BURSTS = 16
+DATA_BITS = 254
+RUN_SECONDS = 3600
+# Verilator unrolls and inlines the model's per-lane loops into one huge function unless unrolling is capped.
+VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4"]
+RT_SEL_MAP = 0b0000_1111        # dq_top's default map from k to rt_sel
+
+
+# ---------------------------------------------------------------- BUILD AND RUN
+def with_logic():
+    return (ROOT / "rtl" / "dq_top.sv").exists()
+
+
+def build(folder, top):
+    folder = pathlib.Path(folder)
+    binary = folder / f"obj_{top}" / top
+    if binary.exists():
+        return binary
+    sources = [ROOT / "model" / "dq_model.sv", ROOT / "model" / f"{top}.sv"]
+    if top == "model_tb":
+        sources += sorted((ROOT / "rtl").glob("*.sv"))
+    elif top == "pick_tb":
+        sources.append(ROOT / "rtl" / "phase_pick.sv")
+    command = VERILATOR + ["--top-module", top, "-o", top, "--Mdir", str(folder / f"obj_{top}")] + [str(path) for path in sources]
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"build_{top}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not binary.exists():
+        raise BenchError(f"verilator could not build {top} (see build_{top}.log)")
+    return binary
+
+
+def simulate(binary, params, arguments, log):
+    command = [str(binary), f"+params={params}", *arguments]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=RUN_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{binary.name} did not finish within {RUN_SECONDS} s")
+    pathlib.Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "$finish" not in done.stdout + done.stderr:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
+        raise BenchError(f"{binary.name} failed: {' / '.join(tail)}")
+    return done.stdout
+
+
+def figures(text):
+    """name = number lines of a run, numbers as floats."""
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$", text, re.M):
+        found[name] = float(value)
+    return found
+
+
+def need(found, names, where):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{where} printed no {', '.join(missing)}")
+    return found
+
+
+# ---------------------------------------------------------------- INTERFACE FOR THE LANES
+def characterise(corner):
+    """Measure every model parameter at the corner; returns the parameter file's path."""
+    path, _ = measured.characterise(corner)
+    return path
+
+
+def train(corner, params):
+    """Codes that the logic finds on the model at this corner."""
+    folder = corner.folder
+    if with_logic():
+        text = simulate(build(folder, "model_tb"), params, [f"+bursts={TRAIN_BURSTS}"], folder / "train.log")
+        found = need(figures(text), ["ready", "pd_code", "pu_code", "k", "det_code", "edge_code", "vref_code", "h1_code"], "training")
+        if found["ready"] != 1:
+            raise BenchError("the logic did not finish training on the model")
+        return {name: int(found[name]) for name in ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")}
+    return bench_codes(corner, params)
+
+
+def bench_codes(corner, params):
+    """Without dq_top the bench sets the codes itself: legs nearest 240 ohm and the slicer eye's own middle."""
+    table = measured.read_params(params)
+    codes = {"pd_code": measured.nearest_code(table["pd_leg_ohm"]), "pu_code": measured.nearest_code(table["pu_leg_ohm"]),
+             "det_code": 0, "vref_code": 32, "h1_code": 5}
+    found = matched_pass(corner, params, 0.0, 0, codes, 0x7F, (0x1F, 0x63), "bench_codes")
+    taps = table["ladder_tap_v"]
+    step = (taps[63] - taps[0]) / 63
+    middle = taps[32] - found["vref_offset_mv"] * 1e-3
+    codes["vref_code"] = min(range(64), key=lambda code: abs(taps[code] - middle))
+    codes["h1_code"] = max(1, round(found["best_h1_mv"] * 1e-3 / step))
+    codes["edge_code"] = codes["vref_code"]
+    return codes
+
+
+def matched_pass(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds, name="matched"):
+    folder = corner.folder
+    arguments = [f"+k={k}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code'] & 63}",
+                 f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={(RT_SEL_MAP >> k) & 1}",
+                 f"+arrival_ps={arrival_s * 1e12:.4f}", f"+seed={data_seed}", f"+aggressor_a={aggressor_seeds[0]}",
+                 f"+aggressor_b={aggressor_seeds[1]}", f"+data_bits={DATA_BITS}", "+matched"]
+    text = simulate(build(folder, "matched_tb"), params, arguments, folder / f"{name}.log")
+    return need(figures(text), ["margin_mv", "vref_offset_mv", "best_h1_mv"], "the matched pass")
+
+
+def matched_margin(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds):
+    """Vertical margin in mV at phase k with no jitter, noise or offset.
+
+    arrival_s is the DRAM launch of the first preamble bit after a rising edge of clk2g.
+    """
+    return matched_pass(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds)["margin_mv"]
+
+
+# ---------------------------------------------------------------- BENCH
+def run_bench(corner):
+    folder = corner.folder
+    params = characterise(corner)
+    failures = []
+    if with_logic():
+        text = simulate(build(folder, "model_tb"), params, [f"+bursts={BURSTS}"], folder / "bursts.log")
+        found = need(figures(text), ["ready", "bursts", "pick_ok_bursts", "pd_code", "pu_code", "k", "det_code", "edge_code",
+                                     "vref_code", "h1_code", "last_arrival_ps", "last_burst", "misframed_lane_bursts",
+                                     "lost_lane_bursts", "code_errors", "unknown_cycles", "model_margin_mv",
+                                     "model_ber_log10", "model_x_inputs", "bit_errors", "bits_checked"], "the burst run")
+        for name, label in (("misframed_lane_bursts", "misframed lane bursts"), ("lost_lane_bursts", "lane bursts not received"),
+                            ("code_errors", "trained codes out of range"), ("unknown_cycles", "cycles with unknown outputs"),
+                            ("model_x_inputs", "unknown inputs to the model")):
+            if found[name] != 0:
+                failures.append(f"{int(found[name])} {label}")
+        for flag in ("zq_fail", "det_fail_lanes", "train_fail_lanes"):
+            if found.get(flag, 1) != 0:
+                failures.append(f"{flag} = {found.get(flag)}")
+        if found["ready"] != 1:
+            failures.append("training did not finish")
+        codes = {name: int(found[name]) for name in ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")}
+        k = int(found["k"])
+        burst = int(found["last_burst"])
+        seeds = (1 + (burst * 29 + 61 + 5) % 127, 1 + (burst * 29 + 122 + 5) % 127)
+        # the matched pass takes the last burst's arrival after its clk2g edge; clk2g rises at 250 ps + n * 500 ps
+        arrival_s = ((found["last_arrival_ps"] - 250.0) % 500.0) * 1e-12
+        misses = re.findall(r"^pick_miss.*$", text, re.M)
+    else:
+        print("# rtl/dq_top.sv does not exist: phase_pick alone picks, and the bench sets the other codes", file=sys.stderr)
+        codes = bench_codes(corner, params)
+        arguments = [f"+bursts={BURSTS}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code']}",
+                     f"+pd_code={codes['pd_code']}", f"+pu_code={codes['pu_code']}", f"+edge_code={codes['edge_code']}"]
+        text = simulate(build(folder, "pick_tb"), params, arguments, folder / "bursts.log")
+        found = need(figures(text), ["bursts", "lane_picks", "model_margin_mv", "model_ber_log10", "model_pick_misses",
+                                     "last_arrival_ps", "k"], "the burst run")
+        found["pick_ok_bursts"] = found["bursts"] - found.get("missed_bursts", found["model_pick_misses"])
+        k = int(found["k"])
+        seeds = (0x1F, 0x63)
+        arrival_s = ((found["last_arrival_ps"] - 250.0) % 500.0) * 1e-12
+        misses = re.findall(r"^pick_miss.*$", text, re.M)
+
+    (folder / "pick_misses.txt").write_text("".join(line + "\n" for line in misses))
+    for line in misses:
+        print(line, file=sys.stderr)
+    matched = matched_pass(corner, params, arrival_s, k, codes, 0x7F, seeds)
+    result = {
+        "bursts": int(found["bursts"]),
+        "pick_ok_bursts": int(found["pick_ok_bursts"]),
+        "margin_mv": matched["margin_mv"],
+        "margin_jitter_mv": found["model_margin_mv"],
+        "ber_log10_estimate": found["model_ber_log10"],
+        "k": k,
+        "det_code": codes["det_code"],
+        "edge_code": codes["edge_code"],
+        "vref_code": codes["vref_code"],
+        "vref_offset_mv": matched["vref_offset_mv"],
+        "h1_code": codes["h1_code"],
+        "pd_code": codes["pd_code"],
+        "pu_code": codes["pu_code"],
+    }
+    return result, failures
+
+
+def main():
+    try:
+        corner = lane.Corner()
+        result, failures = run_bench(corner)
+    except (BenchError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    result["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    print("# from the model, with 1.5 ps rms random and 5 ps peak sinusoidal jitter and 1 mV rms slicer noise assumed;"
+          " the error rate is a Gaussian-tail estimate")
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for failure in failures:
+        print(f"model: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
