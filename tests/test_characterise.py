@@ -1,0 +1,244 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import characterise  # noqa: E402
+import model_bench  # noqa: E402
+from lane import BenchError  # noqa: E402
+
+SMOKE = ROOT / "tests" / "cases" / "model_smoke.params"
+PS = 1e-12
+
+
+# LEGS
+def test_leg_ohms_known_answer():
+    ohms = characterise.leg_ohms([0.35, 0.35], [0.35 / 240, 0.35 / 120], [0.35, 0.35])
+    assert ohms == pytest.approx([240.0, 120.0])
+
+
+def test_leg_ohms_rejects_current_the_wrong_way():
+    with pytest.raises(ValueError, match="wrong way"):
+        characterise.leg_ohms([0.35], [-1e-3], [0.35])
+
+
+def test_leg_ohms_rejects_mismatched_lengths():
+    with pytest.raises(ValueError):
+        characterise.leg_ohms([0.35, 0.35], [1e-3], [0.35, 0.35])
+
+
+def test_nearest_code_both_orders():
+    assert characterise.nearest_code([300, 250, 241, 200]) == 2
+    assert characterise.nearest_code([200, 239, 250, 300]) == 1
+
+
+def test_nearest_code_rejects_garbage():
+    with pytest.raises(ValueError):
+        characterise.nearest_code([240, float("nan")])
+
+
+# SETTLING
+def test_settling_tau_known_answer_and_factor_of_two():
+    time = np.linspace(0, 40e-9, 4001)
+    fast = 0.5 + 0.02 * np.exp(-time / 5e-9)
+    slow = 0.5 - 0.02 * np.exp(-time / 10e-9)
+    assert characterise.settling_tau(time, fast, 0.5, 1e-9, 30e-9) == pytest.approx(5e-9, rel=1e-3)
+    assert characterise.settling_tau(time, slow, 0.5, 1e-9, 30e-9) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_settling_tau_rejects_a_wave_moving_away():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError, match="does not settle"):
+        characterise.settling_tau(time, 0.5 + 0.01 * np.exp(time / 5e-9), 0.5, 1e-9, 9e-9)
+
+
+def test_settling_tau_rejects_an_empty_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError, match="too few"):
+        characterise.settling_tau(time, np.ones(11), 0.5, 20e-9, 30e-9)
+
+
+# PULSES
+def test_pulse_samples_less_the_idle_level():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.7 - 0.2 * ((time > 1.0e-9) & (time < 1.0625e-9))
+    shape, idle = characterise.pulse_samples(time, wave, 0.9e-9, 15.625e-12, 16)
+    assert idle == pytest.approx(0.7)
+    assert min(shape) == pytest.approx(-0.2)
+    assert shape[0] == pytest.approx(0.0)
+    assert int(np.argmin(shape)) == 7  # 100 ps after launch, the first sample past the step at 109 ps
+
+
+def test_pulse_samples_rejects_a_short_run():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError, match="does not cover"):
+        characterise.pulse_samples(time, np.full(len(time), 0.7), 0.9e-9, 15.625e-12, 16)
+
+
+def test_line_pwl_sums_pulses_of_the_low_bits():
+    pulse = np.zeros(200)
+    pulse[10:100] = -0.1
+    times, line = characterise.line_pwl(pulse, 0.7, [1, 0, 0, 1], 0.0)
+    assert line[0] == pytest.approx(0.7)
+    assert line[62 + 20] == pytest.approx(0.6)
+    assert line[140] == pytest.approx(0.5)  # both low bits' pulses overlap
+    assert line[125 + 99] == pytest.approx(0.6)
+    assert line[125 + 101] == pytest.approx(0.7)
+    assert times[1] - times[0] == pytest.approx(PS)
+
+
+# CLOCKS AND EDGES
+def test_phase_positions_wrap_to_the_period():
+    positions = characterise.phase_positions([1.030e-9, 1.1e-9, 0.98e-9], 1.0e-9)
+    assert positions == pytest.approx([30 * PS, 100 * PS, 105 * PS])
+
+
+def test_follow_delays_pairs_each_cause_with_the_next_effect():
+    delays = characterise.follow_delays([0.0, 100 * PS], [20 * PS, 130 * PS, 300 * PS], 50 * PS)
+    assert delays == pytest.approx([20 * PS, 30 * PS])
+
+
+def test_follow_delays_fails_with_no_effect():
+    with pytest.raises(ValueError):
+        characterise.follow_delays([0.0], [200 * PS], 50 * PS)
+
+
+def test_chained_delay_through_the_amplifier_not_the_next_pulse():
+    # input at 0 and 62.5 ps, amplifier 28 ps later, detector 29 ps after that: 57 ps in all,
+    # although a detector pulse from the previous edge lands 2 ps after the second input edge
+    causes = [0.0, 62.5 * PS, 125 * PS]
+    middles = [28 * PS, 90.5 * PS, 153 * PS]
+    effects = [-5 * PS, 57 * PS, 119.5 * PS, 182 * PS]
+    assert characterise.chained_delay(causes, middles, effects) == pytest.approx(57 * PS)
+
+
+def test_chained_delay_skips_a_runt_but_fails_on_many():
+    causes = [0.0, 10 * PS, 62.5 * PS, 125 * PS, 187.5 * PS]
+    middles = [28 * PS, 90.5 * PS, 153 * PS, 215.5 * PS]
+    effects = [57 * PS, 119.5 * PS, 182 * PS, 244.5 * PS]
+    assert characterise.chained_delay(causes, middles, effects) == pytest.approx(57 * PS, abs=0.1 * PS)
+    with pytest.raises(ValueError, match="reach the detector"):
+        characterise.chained_delay(causes, middles[:1], effects)
+
+
+def test_low_widths():
+    assert characterise.low_widths([0.0, 62.5 * PS], [20 * PS, 84 * PS]) == pytest.approx([20 * PS, 21.5 * PS])
+
+
+def test_folded_pulse_against_the_calibration_clock():
+    assert characterise.folded_pulse(20 * PS) == pytest.approx(20 * PS)
+    assert characterise.folded_pulse(100 * PS) == pytest.approx(25 * PS)
+    assert characterise.folded_pulse(130 * PS) == pytest.approx(5 * PS)
+
+
+# SLICER AND FLOPS
+def test_resolve_fit_known_answer_either_sign():
+    overdrives = [0.1, -0.03, 0.01, -0.003, 0.001]
+    delays = [15 * PS + 1 * PS * math.log(0.1 / abs(v)) for v in overdrives]
+    base, tau, largest = characterise.resolve_fit(overdrives, delays)
+    assert base == pytest.approx(15 * PS)
+    assert tau == pytest.approx(1 * PS)
+    assert largest == pytest.approx(0.1)
+    doubled = [15 * PS + 2 * PS * math.log(0.1 / abs(v)) for v in overdrives]
+    assert characterise.resolve_fit(overdrives, doubled)[1] == pytest.approx(2 * PS)
+
+
+def test_resolve_fit_rejects_a_decision_that_speeds_up():
+    with pytest.raises(ValueError, match="slow down"):
+        characterise.resolve_fit([0.1, 0.001], [20 * PS, 10 * PS])
+
+
+def test_flop_window_from_an_unsorted_sweep():
+    offsets = [6 * PS, -6 * PS, 0.0, 3 * PS, -3 * PS, 12 * PS]
+    caught = [False, True, True, False, True, False]
+    assert characterise.flop_window(offsets, caught) == pytest.approx((0.0, 3 * PS))
+
+
+def test_flop_window_with_a_late_miss_inside():
+    offsets = [-6 * PS, -3 * PS, 0.0, 3 * PS, 6 * PS]
+    caught = [True, False, True, False, False]
+    assert characterise.flop_window(offsets, caught) == pytest.approx((-6 * PS, 3 * PS))
+
+
+def test_flop_window_must_start_caught_and_end_missed():
+    with pytest.raises(ValueError):
+        characterise.flop_window([0.0, 3 * PS], [False, False])
+    with pytest.raises(ValueError):
+        characterise.flop_window([0.0, 3 * PS], [True, True])
+
+
+def test_worst_window_both_orders():
+    early, late = (-3 * PS, 0.0), (0.0, 6 * PS)
+    assert characterise.worst_window(early, late) == pytest.approx((-3 * PS, 6 * PS))
+    assert characterise.worst_window(late, early) == pytest.approx((-3 * PS, 6 * PS))
+
+
+# PARAMETER FILE
+def test_params_round_trip(tmp_path):
+    params = characterise.read_params(SMOKE)
+    path = tmp_path / "copy.params"
+    characterise.write_params(path, params)
+    again = characterise.read_params(path)
+    assert again["mux_delay_s"] == pytest.approx(params["mux_delay_s"])
+    assert again["pulse_victim"] == pytest.approx(params["pulse_victim"])
+    assert len(again["ladder_tap_v"]) == 64
+
+
+def test_params_missing_entry_fails(tmp_path):
+    path = tmp_path / "short.params"
+    path.write_text("".join(line + "\n" for line in SMOKE.read_text().splitlines() if not line.startswith("slicer_tau_s")))
+    with pytest.raises(ValueError, match="slicer_tau_s"):
+        characterise.read_params(path)
+
+
+def test_params_garbled_value_fails(tmp_path):
+    path = tmp_path / "garbled.params"
+    path.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = 4 ps"))
+    with pytest.raises(ValueError, match="line"):
+        characterise.read_params(path)
+
+
+def test_params_gap_and_short_array_fail(tmp_path):
+    text = SMOKE.read_text()
+    gap = tmp_path / "gap.params"
+    gap.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ladder_tap_v[7] ")))
+    with pytest.raises(ValueError, match="gaps"):
+        characterise.read_params(gap)
+    short = tmp_path / "short_array.params"
+    short.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ladder_tap_v[63] ")))
+    with pytest.raises(ValueError, match="ladder_tap_v has 63"):
+        characterise.read_params(short)
+
+
+def test_params_not_finite_fails(tmp_path):
+    path = tmp_path / "nan.params"
+    path.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = nan"))
+    with pytest.raises(ValueError, match="finite"):
+        characterise.read_params(path)
+
+
+def test_params_absent_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        characterise.read_params(tmp_path / "none.params")
+
+
+def test_write_params_refuses_an_incomplete_set(tmp_path):
+    with pytest.raises(BenchError, match="not measured"):
+        characterise.write_params(tmp_path / "x.params", {"vddq": 0.7})
+
+
+# MODEL BENCH OUTPUT
+def test_figures_parse_numbers_only():
+    text = "bursts = 1000\npick_ok_bursts = 998\nmodel_margin_mv = -3.25\nnote = high\nmodel_ber_log10 = -1.2e+01\n"
+    found = model_bench.figures(text)
+    assert found == {"bursts": 1000.0, "pick_ok_bursts": 998.0, "model_margin_mv": -3.25, "model_ber_log10": -12.0}
+
+
+def test_need_fails_on_a_missing_figure():
+    with pytest.raises(BenchError, match="pick_ok_bursts"):
+        model_bench.need({"bursts": 1000.0}, ["bursts", "pick_ok_bursts"], "the run")
