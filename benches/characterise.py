@@ -41,7 +41,7 @@ SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points
            "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
            "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
            "retime_setup_s", "retime_hold_s", "retime_clkq_s",
-           "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_edge_s",
+           "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_delay_s",
            "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
            "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
 
@@ -600,7 +600,7 @@ EDGE_HOLD_UI = 6
 CAL_PERIODS = 3
 
 
-def edge_path(corner, fine_pulse, idle, vref_edge, ph0_position):
+def edge_path(corner, fine_pulse, idle, vref_edge):
     vdd = corner.vdd
     ports = edgepath_ports()
     trimmed = "det_code0" in ports
@@ -692,8 +692,8 @@ def edge_path(corner, fine_pulse, idle, vref_edge, ph0_position):
         result["edge_pulse_s"] = pulses
         ph_edges = waves.crossings(time_axis, data["v(ph_cal)"], vdd / 2, "both")
         ph_edges = ph_edges[ph_edges > cal_start + 2 * CLOCK]
-        cal_delay = float(np.median(follow_delays(ph_edges, det_fall, UI)))
-        result["cal_edge_s"] = float(np.mod(ph0_position + cal_delay, UI))
+        # Calibration edges come every UI, so only the delay modulo a UI matters.
+        result["cal_delay_s"] = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
         cal_pulses = []
         for n in range(16):
             start = cal_start + n * cal_hold + CLOCK
@@ -723,11 +723,12 @@ def characterise(corner):
     params["phase_position_s"] = timing["phase_position_s"]
     params["mux_delay_s"] = timing["mux_delay_s"]
     params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in timing["capclk_s"]]
-    edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32], timing["phase_position_s"][0])
-    if "cal_edge_s" not in edge:
+    edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32])
+    if "cal_delay_s" not in edge:
         # Without the trimmed detector there is no calibration path: its edge is placed where the plan
-        # puts it, half a phase before capture sample 0.
-        edge["cal_edge_s"] = float(np.mod(params["capture_clock_s"][0] - SPACING / 2, UI))
+        # puts it, half a phase before capture sample 0 with k = 0 on ph_cal (clk_even).
+        edge["cal_delay_s"] = float(np.mod(params["capture_clock_s"][0] - SPACING / 2 - timing["phase_position_s"][0]
+                                           - timing["mux_delay_s"], UI))
     params.update(edge)
     params.update({"slicer_noise_v": SLICER_NOISE_V, "zq_offset_sigma_v": ZQ_OFFSET_SIGMA_V,
 "jitter_rj_rms_s": JITTER_RJ_RMS_S,

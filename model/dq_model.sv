@@ -59,7 +59,7 @@ module dq_model (
     real slicer_delay, slicer_tau, slicer_swing, dfe_mux_delay;
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
     real retime_setup, retime_hold, retime_clkq;
-    real edge_delay_rise, edge_delay_fall, edge_offset, edge_pulse[16], capture_aperture, cal_edge;
+    real edge_delay_rise, edge_delay_fall, edge_offset, edge_pulse[16], capture_aperture, cal_delay;
     real cal_width[16];
     bit  cal_measured;                    // the detector's own pulse on the calibration clock, when characterised
     real pd_leg_ohm[64], pu_leg_ohm[64], ladder_tap[64], ladder_mid, tap_tau;
@@ -211,7 +211,8 @@ module dq_model (
         capture_aperture = seconds("capture_aperture_s");
         cal_measured = table_value.exists("cal_pulse_s[0]");
         if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
-        cal_edge = seconds("cal_edge_s");
+        // ph_cal is clk_even, so the calibration edges follow phase k through the mux and the detector
+        cal_delay = seconds("cal_delay_s");
         for (int c = 0; c < 64; c++) begin
             pd_leg_ohm[c] = need(indexed("pd_leg_ohm", c));
             pu_leg_ohm[c] = need(indexed("pu_leg_ohm", c));
@@ -435,11 +436,14 @@ module dq_model (
     function automatic bit capture_snapshot_bit(input int lane, input real t, input bit cal);
         real start, width, close;
         bit low, near;
+        int k;
         low = 0;
         near = 0;
         if (cal) begin
             width = cal_pulse(lane);
-            start = t - wrap(t - cal_edge, UI);
+            k = sel_phase(lane);
+            if (k < 0) k = 0;
+            start = t - wrap(t - (clk2g_edge + phase_position[k] + mux_delay + cal_delay), UI);
             for (int n = 0; n < 3; n++) begin
                 close = start - n * UI;
                 if (t >= close && t < close + width) low = 1;
