@@ -594,7 +594,7 @@ def flops(corner):
 
 # ---------------------------------------------------------------- EDGE PATH
 EDGE_RAMP = 0.3e-9
-EDGE_SPAN = 0.03
+EDGE_SPAN = 0.08
 EDGE_DATA_START = 0.9e-9
 EDGE_HOLD_UI = 6
 CAL_PERIODS = 3

@@ -15,7 +15,7 @@ from lane import BenchError  # noqa: E402
 
 BURSTS = 1000
 TRAIN_BURSTS = 16
-DATA_BITS = 254
+DATA_BITS = 160
 RUN_SECONDS = 3600
 # Verilator unrolls and inlines the model's per-lane loops into one huge function unless unrolling is capped.
 VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4"]
@@ -112,7 +112,7 @@ def matched_pass(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds
     arguments = [f"+k={k}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code'] & 63}",
                  f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={(RT_SEL_MAP >> k) & 1}",
                  f"+arrival_ps={arrival_s * 1e12:.4f}", f"+seed={data_seed}", f"+aggressor_a={aggressor_seeds[0]}",
-                 f"+aggressor_b={aggressor_seeds[1]}", f"+data_bits={DATA_BITS}", "+matched"]
+                 f"+aggressor_b={aggressor_seeds[1]}", f"+data_bits={DATA_BITS}", "+matched", "+no_pick"]
     text = simulate(build(folder, "matched_tb"), params, arguments, folder / f"{name}.log")
     return need(figures(text), ["margin_mv", "vref_offset_mv", "best_h1_mv"], "the matched pass")
 

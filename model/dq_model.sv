@@ -3,6 +3,7 @@
 // Plusargs:
 //   +params=FILE            parameter file, name = value lines, arrays as name[i] = value (required)
 //   +matched                no jitter, noise or offset
+//   +no_pick                the bench drives sel itself, so every burst counts in the margin figures
 //   +zq_open                the ZQ reference is open and the pin sits at VDDQ
 //   +det_counts=2,3,4,...   forced count of low phases at each det_code in calibration, from code 0
 //   +h1_window=LO,HI        decisions are error-free only for h1_code (signed) in LO..HI, and random outside
@@ -45,6 +46,7 @@ module dq_model (
     localparam real ZQ_REFERENCE_OHM = 240.0;
     localparam int  LANES = 8;
     localparam int  PREAMBLE = 96;
+    localparam int  CHECKED_BITS = 127;  // one PRBS7 period after the preamble carries the figures
     localparam int  MAX_BITS = 96 + 127 * 10;
     localparam int  SLOTS = 2;            // bursts kept per lane, so a tail can overlap the next burst
     localparam int  MAX_PULSE = 1024;
@@ -110,6 +112,11 @@ module dq_model (
     int  ber_bits;
     bit  edge_was_on[LANES];
     bit  pick_pending[LANES];
+    bit  pick_good[LANES];                // margin and error figures count only bursts whose pick passed
+    bit  no_pick;
+    int  held_k[LANES];
+    bit  moved[LANES];
+    int  sel_moves;                       // bursts whose sel changed between the pick and the last checked bit
     real pick_miss_time[$];
     int  pick_miss_lane[$];
     real pick_miss_offset[$];
@@ -230,6 +237,7 @@ module dq_model (
         string text;
         int seed;
         matched = $test$plusargs("matched");
+        no_pick = $test$plusargs("no_pick");
         zq_open = $test$plusargs("zq_open");
         seed = 1;
         void'($value$plusargs("model_seed=%d", seed));
@@ -507,6 +515,7 @@ module dq_model (
                 pick_miss_offset.push_back(1.0);
             end
             pick_pending[lane] = 1;
+            pick_good[lane] = 0;
             pick_arrival[lane] = start_ps;
         end
         bursts_seen++;
@@ -618,16 +627,20 @@ module dq_model (
             // bit n of the newest burst is the one whose eye holds this instant
             slot = newest[lane];
             n = int'($floor((nominal - burst_start[lane][slot] - eye_centre) / UI + 0.5));
-            if (burst_length[lane][slot] != 0 && burst_data_bit(lane, slot, n, expected)) begin
+            if (burst_length[lane][slot] != 0 && burst_data_bit(lane, slot, n, expected) && n < PREAMBLE + CHECKED_BITS) begin
                 sent_before = burst_bits[lane][slot][0][n - 1];
                 if (forced_h1) begin
                     if (signed_h1(lane) >= h1_low && signed_h1(lane) <= h1_high) decision = expected;
                     else decision = uniform() < 0.5;
-                end else begin
-                    // vertical margin against the bit really sent before, with jitter and no offset or noise
+                end else if (no_pick || pick_good[lane]) begin
+                    // A missed pick is counted by the pick check, not in the margin.
+                    // Vertical margin against the bit really sent before, with jitter and no offset or noise
                     threshold = tap_voltage(lane, sent_before ? 1 : 2, instant);
                     margin = (expected ? 1.0 : -1.0) * (v - threshold);
                     if (margin < margin_min[lane]) margin_min[lane] = margin;
+                    if (margin < -0.05 && $test$plusargs("debug_margin"))
+                        $display("%t lane %0d k %0d odd %0d offset %.3f n %0d v %.3f threshold %.3f expected %0d start %.1f",
+                                 $realtime, lane, k, odd, pick_offset_ui(lane, k), n, v, threshold, expected, burst_start[lane][slot]);
                     if (expected && v < lowest_one[lane][sent_before]) lowest_one[lane][sent_before] = v;
                     if (!expected && v > highest_zero[lane][sent_before]) highest_zero[lane][sent_before] = v;
                     margin_bits[lane]++;
@@ -743,7 +756,10 @@ module dq_model (
         late = now > burst_start[lane][newest[lane]] + PREAMBLE * UI || now < burst_start[lane][newest[lane]];
         pick_checked++;
         if (late) pick_late++;
-        if (k < 0 || late || offset > 0.3 || offset < -0.3) begin
+        pick_good[lane] = !(k < 0 || late || offset > 0.3 || offset < -0.3);
+        held_k[lane] = k;
+        moved[lane] = 0;
+        if (!pick_good[lane]) begin
             pick_bad++;
             pick_miss_time.push_back(burst_start[lane][newest[lane]]);
             pick_miss_lane.push_back(lane);
@@ -802,6 +818,11 @@ module dq_model (
             slice_lane(lane, now);
             deser_data[lane] <= deser_word(lane, now, now + WORD);
             capture[lane] <= capture_word(lane, now + WORD);
+            if (!pick_pending[lane] && pick_good[lane] && !moved[lane] && sel_phase(lane) != held_k[lane]
+                && now < burst_start[lane][newest[lane]] + (PREAMBLE + CHECKED_BITS) * UI + 2 * WORD) begin
+                moved[lane] = 1;
+                sel_moves++;
+            end
             if (edge_was_on[lane] && !edge_en[lane] && !det_cal[lane] && pick_pending[lane]) begin
                 check_pick(lane, now);
                 pick_pending[lane] = 0;
@@ -837,6 +858,7 @@ module dq_model (
         pick_bad = 0;
         pick_late = 0;
         bursts_seen = 0;
+        sel_moves = 0;
         pick_miss_time.delete();
         pick_miss_lane.delete();
         pick_miss_offset.delete();
@@ -884,6 +906,7 @@ module dq_model (
         $display("model_pick_misses = %0d", pick_bad);
         $display("model_pick_late = %0d", pick_late);
         $display("model_x_inputs = %0d", x_inputs);
+        $display("model_sel_moves = %0d", sel_moves);
         $display("model_margin_mv = %.3f", worst * 1e3);
         $display("model_ber_log10 = %.3f", ber_bits > 0 ? ber_sum_log - $log10(real'(ber_bits)) : 0.0);
         $display("model_eye_centre_ps = %.3f", eye_centre);

@@ -4,7 +4,7 @@
 module model_tb;
 
     localparam int READ_LATENCY = 4;
-    localparam int DATA_BITS = 254;
+    localparam int DATA_BITS = 160;
     localparam int CHECKED_WORDS = 7;
     localparam logic [6:0] DATA_SEED = 7'h7f;
     localparam int HISTORY = 64;
@@ -240,7 +240,10 @@ module model_tb;
         $display("h1_code = %0d", signed_h1(0));
         $display("last_arrival_ps = %.3f", last_arrival);
         $display("last_burst = %0d", last_burst);
-        for (int lane = 0; lane < 8; lane++) $display("lane %0d k %0d", lane, model.sel_phase(lane));
+        for (int lane = 0; lane < 8; lane++) begin
+            $display("lane %0d k %0d", lane, model.sel_phase(lane));
+            model.report_lane(lane);
+        end
         model.report();
         $finish;
     end
