@@ -34,9 +34,9 @@ module det_cal #(
         shorter = 4'd8;
         longer = '0;
         for (int i = 0; i < 8; i++) begin
+            length = '0;
             if (!snapshot[i] && snapshot[(i + 7) % 8]) begin
                 run_count = run_count + 1'b1;
-                length = '0;
                 for (int j = 0; j < 8; j++) begin
                     if (32'(length) == j && !snapshot[(i + j) % 8]) length = length + 1'b1;
                 end

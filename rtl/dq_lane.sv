@@ -4,7 +4,7 @@
 module dq_lane #(
     parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000,
     parameter logic EDGE_ORDER = 1'b0,
-    parameter logic [1:0] SLOT_PHASE = 2'd3,
+    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
     parameter int DATA_WORDS = 8,
     parameter int DET_SETTLE_CYCLES = 2,
     parameter int TAP_SETTLE_CYCLES = 16,
@@ -109,7 +109,7 @@ module dq_lane #(
         .raw_word(raw_word), .rx_data(rx_data)
     );
 
-    frame_align #(.DATA_WORDS(DATA_WORDS), .SLOT_PHASE(SLOT_PHASE)) frame (
+    frame_align #(.DATA_WORDS(DATA_WORDS), .STREAM_LATENCY(STREAM_LATENCY)) frame (
         .clk1g(clk1g), .rst_n(rst_n), .arm(burst_start), .raw_word(raw_word),
         .offset(offset_search ? 4'd0 : offset), .k(k), .slip(slip), .check_start(check_start),
         .check_valid(check_valid), .burst_done(burst_end), .frame_fail(frame_fail),
@@ -138,23 +138,21 @@ module dq_lane #(
 
     // DETECTOR CALIBRATION
     logic [3:0] det_trained;
-    logic [3:0] runs;
 
     det_cal #(.SETTLE_CYCLES(DET_SETTLE_CYCLES)) detector (
         .clk1g(clk1g), .rst_n(rst_n), .start(cal_start), .resume(cal_resume), .abort(cal_abort),
-        .snapshot(snapshot), .det_cal(det_cal), .paused(cal_paused), .det_code(det_trained), .done(cal_done), .det_fail(det_fail), .runs(runs)
+        .snapshot(snapshot), .det_cal(det_cal), .paused(cal_paused), .det_code(det_trained), .done(cal_done), .det_fail(det_fail), .runs()
     );
 
     assign cal_busy = det_cal;
 
     // EDGE REFERENCE TRIM
     logic [5:0] edge_trained;
-    logic       trim_done;
 
     edge_trim #(.EDGE_ORDER(EDGE_ORDER)) trim (
         .clk2g(clk2g), .rst_n(rst_n), .start(trim_start), .count_enable(pick_done && edge_en),
         .snapshot(snapshot), .k(k), .lows_even(lows_even), .burst_done(burst_end), .burst_ok(burst_ok),
-        .edge_code(edge_trained), .busy(trim_busy), .done(trim_done), .fail(trim_fail)
+        .edge_code(edge_trained), .busy(trim_busy), .done(), .fail(trim_fail)
     );
 
     assign trim_hold = trim_busy;
@@ -167,12 +165,11 @@ module dq_lane #(
 
     logic [5:0]        vref_trained;
     logic signed [5:0] h1_trained;
-    logic              search_done;
 
     h1_search #(.SETTLE_CYCLES(TAP_SETTLE_CYCLES), .H1_RESET(H1_START)) search (
         .clk1g(clk1g), .rst_n(rst_n), .start(search_start), .burst_start(burst_start),
         .result_valid(burst_end), .pick_ok(pick_done), .errors(search_errors),
-        .vref_code(vref_trained), .h1_code(h1_trained), .busy(search_busy), .done(search_done),
+        .vref_code(vref_trained), .h1_code(h1_trained), .busy(search_busy), .done(),
         .flags(search_flags), .pick_misses(pick_misses)
     );
 

@@ -5,7 +5,8 @@ module dq_top #(
     parameter int READ_LATENCY = 4,             // clk1g cycles from read_due to the arrival window
     parameter logic [7:0] RT_SEL_MAP = 8'b0000_1111,
     parameter logic EDGE_ORDER = 1'b0,
-    parameter logic [1:0] SLOT_PHASE = 2'd3,          // (k + SLOT_PHASE) mod 4 is k's slot order in a deserialiser word
+    // quarter UI from a sample on phase k to its deserialiser slot, for RT_SEL_MAP above
+    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
     parameter int DATA_WORDS = 8,               // PRBS words checked in a training burst
     parameter int RECAL_PERIOD = 2048,
     parameter int ZQ_SETTLE_CYCLES = 8,
@@ -93,7 +94,7 @@ module dq_top #(
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_lane
         dq_lane #(
-            .RT_SEL_MAP(RT_SEL_MAP), .EDGE_ORDER(EDGE_ORDER), .SLOT_PHASE(SLOT_PHASE), .DATA_WORDS(DATA_WORDS),
+            .RT_SEL_MAP(RT_SEL_MAP), .EDGE_ORDER(EDGE_ORDER), .STREAM_LATENCY(STREAM_LATENCY), .DATA_WORDS(DATA_WORDS),
             .DET_SETTLE_CYCLES(DET_SETTLE_CYCLES), .TAP_SETTLE_CYCLES(TAP_SETTLE_CYCLES),
             .H1_START(H1_START)
         ) lane_logic (

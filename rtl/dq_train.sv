@@ -3,7 +3,8 @@
 
 module dq_train #(
     parameter int RECAL_PERIOD = 2048,       // clk1g cycles between detector calibrations when ready
-    parameter int SHORT_TIMEOUT = 1024,      // states that need no read burst
+    parameter int ZQ_TIMEOUT = 1024,
+    parameter int CAL_TIMEOUT = 8192,        // detector calibration, paused by every read
     parameter int BURST_TIMEOUT = 1 << 20,   // states that wait for read bursts
     parameter int OFFSET_BURSTS = 8
 ) (
@@ -46,7 +47,8 @@ module dq_train #(
     typedef enum logic [2:0] {IDLE, ZQ, DETECTOR, TRIM, OFFSET, SEARCH, FRAMING, READY} state_t;
     state_t state;
 
-    localparam int TIME_BITS = $clog2(BURST_TIMEOUT + 1);
+    localparam int LONGEST = (BURST_TIMEOUT > CAL_TIMEOUT) ? BURST_TIMEOUT : CAL_TIMEOUT;
+    localparam int TIME_BITS = $clog2(LONGEST + 1);
     localparam int RECAL_BITS = $clog2(RECAL_PERIOD + 1);
 
     // READ SCHEDULING
@@ -104,7 +106,8 @@ module dq_train #(
     assign can_cal = !in_burst && !pending && !read_due && !burst_start && !cal_running && !cal_start && !cal_resume;
 
     function automatic logic timed_out(input state_t current, input logic [TIME_BITS-1:0] count);
-        if (current == ZQ || current == DETECTOR) return count == TIME_BITS'(SHORT_TIMEOUT);
+        if (current == ZQ) return count == TIME_BITS'(ZQ_TIMEOUT);
+        if (current == DETECTOR) return count == TIME_BITS'(CAL_TIMEOUT);
         return count == TIME_BITS'(BURST_TIMEOUT - 1);
     endfunction
 

@@ -6,7 +6,9 @@ module frame_align #(
     parameter int OFFSET_CENTRE = 8,     // a trained offset of 8 means no correction
     parameter int ARRIVAL_WORDS = 12,    // words after arm without a low before frame_fail
     parameter int DATA_WORDS = 8,
-    parameter logic [1:0] SLOT_PHASE = 2'd3  // (k + SLOT_PHASE) mod 4 orders the k by their slot within a UI
+    // quarter UI from a sample on phase k to its slot in the deserialised stream, less a
+    // constant, six bits for each k from k = 0 in the low bits
+    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18}
 ) (
     input  logic        clk1g,
     input  logic        rst_n,
@@ -49,9 +51,10 @@ module frame_align #(
 
     // POLARITY
     // After the pick the polarity is read as late as the preamble allows, so
-    // that the new k has reached the deserialiser. From an arrival at bit 10
-    // of its word, the preamble bits of word 6 below the arrival less two
-    // are used, and otherwise the whole of word 5.
+    // that the new k has reached the deserialiser. The pick can move the
+    // burst by up to two slots, so from an arrival at bit 10 of its word the
+    // bits of word 6 below the arrival less two are used, and otherwise the
+    // low 14 bits of word 5.
     localparam int LATE_ARRIVAL = 10;
 
     logic        late_word;
@@ -60,28 +63,33 @@ module frame_align #(
     logic        settled_even;
 
     assign late_word    = (arrival >= 4'(LATE_ARRIVAL));
-    assign mask         = (count == COUNT_BITS'(6)) ? ((16'd1 << (arrival - 4'd2)) - 16'd1) : 16'hffff;
+    assign mask         = (count == COUNT_BITS'(6)) ? ((16'd1 << (arrival - 4'd2)) - 16'd1)
+                        : (count == COUNT_BITS'(5)) ? 16'h3fff : 16'hffff;
     assign settled_even = ((raw_word ^ 16'haaaa) & mask) == 16'd0;
     assign settled      = settled_even || (((raw_word ^ 16'h5555) & mask) == 16'd0);
 
     // ARRIVAL BEFORE AND AFTER THE PICK
     // A first low of the wrong parity for the settled preamble was caught on
     // the falling edge ahead of the first bit, so the arrival moves one UI
-    // later. When the pick then moves the sampling slot by more than half a UI
-    // within the deserialiser word, every later bit moves one slot, and the
-    // polarity after the pick shows it. The direction follows from the slot
-    // order of the old and new k.
-    logic [2:0] k_before;
-    logic [5:0] arrival_old;  // first low + 1 under the old k
-    logic [1:0] slot_before;
-    logic [1:0] slot_after;
-    logic       later_slot;
-    logic [5:0] arrival_new;  // first low + 1 under the picked k
+    // later. The pick then moves the sampling instants, and the bits after it
+    // land in other slots of the stream: by the latency difference of the two
+    // k plus the move of the instant, which is the phase difference modulo a
+    // UI or that less one UI. Even moves are invisible in the toggling
+    // preamble, so they come from STREAM_LATENCY, and the polarity after the
+    // pick chooses between the two candidates.
+    logic [2:0]        k_before;
+    logic [5:0]        arrival_old;  // first low + 4 under the old k
+    logic [5:0]        arrival_new;  // first low + 4 under the picked k
+    logic [1:0]        phase_move;   // quarter UI
+    logic signed [7:0] move;         // quarter UI
+    logic signed [7:0] slots;        // nearest whole UI
+    logic [5:0]        candidate;
 
-    assign slot_before = k_before[1:0] + SLOT_PHASE;
-    assign slot_after  = k[1:0] + SLOT_PHASE;
-    assign later_slot  = slot_after > slot_before;
-    assign arrival_new = (arrival_old[0] == settled_even) ? arrival_old : (later_slot ? arrival_old - 6'd1 : arrival_old + 6'd1);
+    assign phase_move  = k[1:0] - k_before[1:0];
+    assign move        = 8'(phase_move) + 8'(STREAM_LATENCY[6 * k +: 6]) - 8'(STREAM_LATENCY[6 * k_before +: 6]);
+    assign slots       = (move + 8'sd2) >>> 2;
+    assign candidate   = arrival_old + 6'(slots) - ((phase_move != 2'd0) ? 6'd1 : 6'd0);
+    assign arrival_new = (candidate[0] != settled_even) ? candidate : candidate + 6'd1;
 
     // SEQUENCE
     always_ff @(posedge clk1g or negedge rst_n) begin
@@ -114,7 +122,7 @@ module frame_align #(
                     WAIT_LOW: begin
                         if (found) begin
                             arrival <= first_low;
-                            arrival_old <= 6'(first_low) + 6'd1;
+                            arrival_old <= 6'(first_low) + 6'd4;
                             count   <= COUNT_BITS'(1);
                             state   <= PREAMBLE;
                         end else if (waited == WAIT_BITS'(ARRIVAL_WORDS - 1)) begin
@@ -128,12 +136,12 @@ module frame_align #(
 
                     // word 1 after the arrival word is read under the old k
                     PREAMBLE: begin
-                        if (count == COUNT_BITS'(1) && settled && (arrival_old[0] != settled_even)) arrival_old <= arrival_old + 6'd1;
+                        if (count == COUNT_BITS'(1) && settled && (arrival_old[0] == settled_even)) arrival_old <= arrival_old + 6'd1;
                         if ((count == COUNT_BITS'(5) && !late_word) || count == COUNT_BITS'(6)) begin
                             lows_even <= settled_even;
                             if (!settled) frame_fail <= 1'b1;
-                            start_bit <= 8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 1) + 8'(offset);
-                            slip      <= 4'(8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 1) + 8'(offset));
+                            start_bit <= 8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset);
+                            slip      <= 4'(8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset));
                             state     <= WAIT_DATA;
                         end
                         count <= count + 1'b1;

@@ -40,7 +40,7 @@ module rx_gear (
         end else begin
             raw_word  <= pair;
             word_last <= raw_word;
-            rx_data   <= history[slip +: 16];
+            rx_data   <= history[{1'b0, slip} +: 16];
         end
     end
 

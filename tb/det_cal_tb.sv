@@ -33,6 +33,12 @@ module det_cal_tb;
         if (!det_cal) snapshot = 8'hff;
     end
 
+    // a bench that hangs fails
+    initial begin
+        #5_000_000;
+        $fatal(1, "watchdog: the bench did not finish");
+    end
+
     int failures = 0;
     int cases = 0;
 

@@ -99,6 +99,12 @@ module dq_train_tb;
         read_now();
     endtask
 
+    // a bench that hangs fails
+    initial begin
+        #20_000_000;
+        $fatal(1, "watchdog: the bench did not finish");
+    end
+
     int failures = 0;
     int cases = 0;
 

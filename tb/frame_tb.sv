@@ -6,7 +6,7 @@ module frame_tb;
     localparam int PREAMBLE = 96;
     localparam int DATA_BITS = 254;
     localparam int STREAM_BITS = 512;
-    localparam logic [1:0] SLOT_PHASE = 2'd3;
+    localparam logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18};
 
     logic        clk1g = 1'b0, clk2g = 1'b0, rst_n = 1'b0;
     logic [7:0]  deser_data = 8'hff;
@@ -25,7 +25,7 @@ module frame_tb;
 
     rx_gear gear (.clk1g, .clk2g, .rst_n, .deser_data, .slip, .raw_word, .rx_data);
 
-    frame_align #(.SLOT_PHASE(SLOT_PHASE)) frame (
+    frame_align #(.STREAM_LATENCY(STREAM_LATENCY)) frame (
         .clk1g, .rst_n, .arm, .raw_word, .offset, .k, .slip, .check_start, .check_valid,
         .burst_done, .frame_fail, .arrival, .lows_even
     );
@@ -98,20 +98,23 @@ module frame_tb;
         end
     end
 
-    function automatic int shift_for(input logic [2:0] k_old, input logic [2:0] k_new);
-        int distance;
-        distance = int'(2'(k_new[1:0] + SLOT_PHASE)) - int'(2'(k_old[1:0] + SLOT_PHASE));
-        if (distance >= 2) return -1;
-        if (distance <= -2) return 1;
-        return 0;
+    // Slots that the burst moves by when the pick goes from k_old to k_new:
+    // the latency difference plus the move of the instant, which is the phase
+    // difference modulo a UI (late) or that less one UI.
+    function automatic int shift_for(input logic [2:0] k_old, input logic [2:0] k_new, input bit late);
+        int quarters;
+        int phase;
+        phase = int'(2'(k_new[1:0] - k_old[1:0]));
+        quarters = phase + int'(STREAM_LATENCY[6 * k_new +: 6]) - int'(STREAM_LATENCY[6 * k_old +: 6]);
+        return quarters / 4 - ((phase != 0 && !late) ? 1 : 0);
     endfunction
 
     initial begin
-        logic [2:0] pairs [8][2];
+        logic [2:0] pairs [10][2];
         repeat (4) @(negedge clk1g);
         rst_n = 1'b1;
 
-        pairs = '{'{0, 0}, '{1, 2}, '{2, 1}, '{1, 0}, '{0, 1}, '{1, 3}, '{3, 1}, '{7, 2}};
+        pairs = '{'{0, 0}, '{1, 2}, '{2, 1}, '{1, 0}, '{0, 1}, '{1, 3}, '{3, 1}, '{7, 2}, '{3, 7}, '{0, 7}};
 
         // offset measured on a burst framed with offset 0
         offset = 4'd0;
@@ -125,23 +128,26 @@ module frame_tb;
                  offset_found, offset_measured);
         offset = offset_measured;
 
-        // every UI of arrival, with a pick that moves the slot every way
+        // every UI of arrival, with picks that move the instant each way
         for (int arrival_ui = 0; arrival_ui < 16; arrival_ui++) begin
-            for (int pair = 0; pair < 8; pair++) begin
-                int first;
-                int shift;
-                bit stray;
-                first = 32 + arrival_ui;
-                shift = shift_for(pairs[pair][0], pairs[pair][1]);
-                stray = (pair == 0) || (pair == 5);
-                build(first, shift, first + 48, stray);
-                run(pairs[pair][0], pairs[pair][1], first + 48);
-                cases++;
-                if (done_errors != 0 || done_fail) failures++;
-                if (done_errors != 0 || done_fail || arrival_ui == 0)
-                    $display("%s arrival %0d k %0d to %0d shift %0d stray %0d: errors %0d frame_fail %0d slip %0d",
-                             (done_errors == 0 && !done_fail) ? "PASS" : "FAIL", arrival_ui, pairs[pair][0],
-                             pairs[pair][1], shift, stray, done_errors, done_fail, slip);
+            for (int pair = 0; pair < 10; pair++) begin
+                for (int late = 0; late < 2; late++) begin
+                    int first;
+                    int shift;
+                    bit stray;
+                    if (late == 1 && pairs[pair][0][1:0] == pairs[pair][1][1:0]) continue;
+                    first = 32 + arrival_ui;
+                    shift = shift_for(pairs[pair][0], pairs[pair][1], late);
+                    stray = (pair == 0) || (pair == 5);
+                    build(first, shift, first + 48, stray);
+                    run(pairs[pair][0], pairs[pair][1], first + 48);
+                    cases++;
+                    if (done_errors != 0 || done_fail) failures++;
+                    if (done_errors != 0 || done_fail || arrival_ui == 0)
+                        $display("%s arrival %0d k %0d to %0d shift %0d stray %0d: errors %0d frame_fail %0d slip %0d",
+                                 (done_errors == 0 && !done_fail) ? "PASS" : "FAIL", arrival_ui, pairs[pair][0],
+                                 pairs[pair][1], shift, stray, done_errors, done_fail, slip);
+                end
             end
         end
 

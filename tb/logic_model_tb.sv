@@ -128,13 +128,26 @@ module logic_model_tb;
             if (dut.burst_end[lane] && ready && dut.check_enable && dut.burst_errors[lane] >= 32) misframed++;
         always @(posedge clk1g)
             if (trace && dut.burst_end[lane] && ready && dut.burst_errors[lane] != 0)
-                $display("%t errors lane %0d: %0d k %0d k_before %0d arrival %0d lows_even %0d frame_fail %0d", $realtime, lane,
+                $display("%t errors lane %0d: %0d k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d frame_fail %0d", $realtime, lane,
                          dut.burst_errors[lane], dut.k[lane], dut.g_lane[lane].lane_logic.frame.k_before,
-                         dut.g_lane[lane].lane_logic.arrival, dut.g_lane[lane].lane_logic.lows_even,
+                         dut.g_lane[lane].lane_logic.arrival, dut.g_lane[lane].lane_logic.frame.arrival_old,
+                         dut.g_lane[lane].lane_logic.frame.arrival_new, dut.g_lane[lane].lane_logic.lows_even,
                          dut.g_lane[lane].lane_logic.frame_fail);
+        always @(posedge clk1g)
+            if (trace && dut.burst_end[lane] && ready && dut.burst_errors[lane] == 0)
+                $display("%t clean lane %0d: k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d", $realtime, lane,
+                         dut.k[lane], dut.g_lane[lane].lane_logic.frame.k_before,
+                         dut.g_lane[lane].lane_logic.arrival, dut.g_lane[lane].lane_logic.frame.arrival_old,
+                         dut.g_lane[lane].lane_logic.frame.arrival_new, dut.g_lane[lane].lane_logic.lows_even);
     end
 
     // CASES
+    // a bench that hangs fails
+    initial begin
+        #200_000_000;
+        $fatal(1, "watchdog: the bench did not finish");
+    end
+
     int failures = 0;
     int cases = 0;
 
@@ -150,8 +163,10 @@ module logic_model_tb;
         int limit;
         int errors_total;
         int first_misses;
+        int read_count;
 
         if (!$value$plusargs("case=%s", mode)) mode = "train";
+        if (!$value$plusargs("reads=%d", read_count)) read_count = 128;
         $display("case %s", mode);
 
         repeat (4) @(negedge clk1g);
@@ -206,7 +221,7 @@ module logic_model_tb;
                     check($sformatf("lane %0d offset found", lane), !frame[8]);
                 end
 
-                // Reads with the trained codes, four at every UI of arrival over a
+                // Reads with the trained codes, eight (by default) at every UI of arrival over a
                 // clk1g period. The detector calibration runs every 300 cycles, so
                 // some read_due come while it runs.
                 first_misses = model.pick_bad;
@@ -214,7 +229,7 @@ module logic_model_tb;
                 reading = 1'b0;
                 repeat (60) @(negedge clk1g);
                 reads_during_cal = 0;
-                for (int read = 0; read < 64; read++) begin
+                for (int read = 0; read < read_count; read++) begin
                     repeat (40 + int'(30.0 * uniform())) @(negedge clk1g);
                     issue_read(real'(read % 16) + uniform());
                 end
@@ -224,7 +239,8 @@ module logic_model_tb;
                     read_register(8'h30 + 8'(lane), value);
                     errors_total += value;
                 end
-                check($sformatf("64 reads over all 16 UI of arrival framed (%0d of 512 bursts misframed)", misframed),
+                check($sformatf("%0d reads over all 16 UI of arrival framed (%0d of %0d lane bursts misframed)",
+                                read_count, misframed, 8 * read_count),
                       misframed == 0);
                 if ($test$plusargs("matched"))
                     check($sformatf("no PRBS errors without noise, jitter or offset (%0d)", errors_total), errors_total == 0);
