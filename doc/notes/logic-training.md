@@ -23,6 +23,10 @@ read_due is taken on a clk1g edge. When no detector calibration runs, burst_star
 
 When a calibration is running, the sequencer pauses it, and burst_start follows when det_cal has fallen, three cycles after read_due. The pick drops the snapshots of the two clk2g cycles after det_cal falls, so nothing taken in calibration reaches it. The paused calibration resumes after the burst at the code it had reached, because the gaps between bursts in training are often shorter than a whole sweep.
 
+## Sequence
+
+dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offset, the vref and h1 search and the final bit offset, then sets ready. Every state has a time-out: 1024 cycles for ZQ, 8192 for the detector calibration and 2^20 for the states that wait for read bursts. A time-out sets train_fail on the lanes still working, records the state in STATUS, and training goes on with the next state.
+
 ## Detector calibration
 
 det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, both two phases long, and the sweep stops at the first such code. det_fail is set when code 15 is passed, or when every snapshot of a code has a longer run shorter than every snapshot of the code before. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
@@ -49,7 +53,11 @@ We started with h1 at 0 during the vref sweep, and two lanes of the model found 
 
 ## Framing
 
-frame_align takes the first zero after idle in the unslipped 16-bit word as the preamble's first bit. The preamble's polarity on the next word corrects a first low caught on the falling edge ahead of the first bit. The pick then moves the sampling instants, and if it moves them by more than half a UI inside a deserialiser word, every later bit moves one slot. The polarity read as late as the preamble allows (word 5 after the arrival word, or the preamble bits of word 6 from an arrival at bit 10) shows the move, and the slot order of the old and new k gives its direction. SLOT_PHASE sets that order: (k + SLOT_PHASE) mod 4 ranks the k by the position of their sample within a UI of the word. It is 3 for the receive path's nominal phase positions and mux delay.
+frame_align takes the first zero after idle in the unslipped 16-bit word as the preamble's first bit. The preamble's polarity on the next word corrects a first low caught on the falling edge ahead of the first bit.
+
+The pick then changes k while the preamble is still coming in, and every later bit lands in another slot of the deserialised stream. The move has two parts. The first is the difference in latency from a sample on phase k to its slot, which STREAM_LATENCY gives per k in quarter UI. It moves whole pairs of bits, which the toggling preamble cannot show. The second is the move of the sampling instant itself, which is the phase difference modulo one UI, or that less one UI, depending on where the old instant sat in the bit. The polarity read after the pick chooses between those two. It is read as late as the preamble allows, on the low 14 bits of word 5 after the arrival word, or from an arrival at bit 10 on the bits of word 6 below the arrival less two, because the move can reach two slots.
+
+STREAM_LATENCY defaults to 18 - k quarter UI, which is what the receive path's nominal phases, mux delay and retime timing give with RT_SEL_MAP = 8'b0000_1111 (even samples enter the deserialiser on the same ph4 edge for k = 0 to 3, and k = 7 one 8 GHz period earlier).
 
 The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
 
@@ -60,7 +68,7 @@ The data start 96 UI after the first preamble bit, plus the trained offset less 
 | READ_LATENCY | 4 | clk1g cycles from read_due to the arrival window |
 | RT_SEL_MAP | 8'b0000_1111 | rt_sel for each k, from the receive path's handover rule |
 | EDGE_ORDER | 0 | 1 when the clk_even sample lands on odd bits of the deserialiser word |
-| SLOT_PHASE | 3 | slot order of k within a UI of the deserialiser word |
+| STREAM_LATENCY | 18 - k for each k | quarter UI from a sample on phase k to its deserialiser slot, six bits a k |
 | DATA_WORDS | 8 | PRBS words checked in a training burst |
 | RECAL_PERIOD | 2048 | clk1g cycles between detector calibrations after training |
 | ZQ_SETTLE_CYCLES | 8 | wait after each ZQ code step |
@@ -77,7 +85,7 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 | phase_pick_tb | picks, rounding, bubbles, retakes, time-outs, snapshots under cal dropped | 22 |
 | prbs7_tb | generator against the reference, error count, saturation, offset at all 16 positions | 22 |
 | gear_tb | write order, read slip 0 to 15 | 17 |
-| frame_tb | every UI of arrival with eight moves of k, stray lows, offset search, no preamble | 130 |
+| frame_tb | every UI of arrival with ten moves of k, both positions of the old instant, stray lows, offset search, no preamble | 290 |
 | det_cal_tb | count sequence 2, 3, 4, 3, 3, 2, 1, 0 returns code 0, fall, no code, unequal runs, abort and resume | 9 |
 | zq_cal_tb | offsets of +15, -15 and +45 mV averaged out, open reference both ways, comparator stuck, time-out | 10 |
 | h1_search_tb | inner ranges, h1 range at either end, empty ranges, pick misses, settling | 8 |
@@ -85,21 +93,30 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 | dq_train_tb | read_due during calibration in training and on the timer, state time-out | 6 |
 | dq_regs_tb | reset values, pulses, overrides, offsets, error counters | 14 |
 | dq_top_reset_tb | X or Z on any output at 400 clk1g edges after reset | 1 |
-| logic_model_tb, train | training, 64 reads over all 16 UI of arrival, picks, reads during calibration | 14 |
+| logic_model_tb, train | training, 128 reads over all 16 UI of arrival, picks, reads during calibration | 14 |
 | logic_model_tb, train, matched | the same with no jitter, noise or offset, and no PRBS error | 15 |
 | logic_model_tb, zq_open | zq_fail against the open reference | 2 |
 | logic_model_tb, det_counts | forced count sequence 2, 3, 4, 3, 3, 2, 1, 0 keeps code 0 | 2 |
 | logic_model_tb, h1_window | h1 centred on a forced error-free window of 2 to 9 | 10 |
 
-The logic bench at tt gives failures = 0, cases = 285, zq_open_flagged = 1, unknown_outputs = 0 and about 115 CPU seconds. In the closed loop with noise and jitter, none of the 512 lane bursts after training was misframed, and the model's slicers made 19 bit errors in them, which are the model's errors and not framing. In the matched run there were none. These figures come from the real-number model, not from transistors.
+The logic bench at tt gives failures = 1, cases = 445, zq_open_flagged = 1, unknown_outputs = 0 and 131 CPU seconds. The one failure is the framing case of the closed loop with noise and jitter, where 1 of the 1024 lane bursts read after training was misframed. The other bursts carried 84 bit errors, which are the model's slicer errors and not framing. The matched run, with no jitter, noise or offset, misframed none of 1024 and had no bit error. A longer run of 1024 reads (`+reads=1024`) misframed 17 of 8192 lane bursts with noise and jitter and none of 8192 in the matched pass. These figures come from the real-number model, not from transistors.
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 24,986 generic cells, 3,886 of them flip-flops.
+| closed loop, after training | lane bursts | misframed | bit errors |
+|---|---|---|---|
+| noise and jitter, 128 reads | 1024 | 1 | 84 |
+| matched, 128 reads | 1024 | 0 | 0 |
+| noise and jitter, 1024 reads | 8192 | 17 | 1204 |
+| matched, 1024 reads | 8192 | 0 | 0 |
+
+Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic cells, 3,894 of them flip-flops.
 
 ## Problems met
 
 - The detector calibration failed on three lanes because one snapshot a code let a capture flop on the pulse edge fake a fall of the count. Each code is now judged on three snapshots.
 - The calibration never finished in training, because reads every 40 to 55 cycles aborted it and it restarted from code 0. It now pauses and resumes.
-- Half of the bursts were misframed by one or two bits whenever the pick moved the sampling slot. The arrival is now corrected with the polarity after the pick and the slot order of the old and new k.
+- Half of the bursts were misframed by one or two bits whenever the pick moved the sampling slot. The arrival was then corrected with the polarity after the pick and the slot order of the old and new k.
+- When the model's deserialiser was made structural (even samples on even bits, pairs entering on ph4), 97 of 512 lane bursts were misframed again, because the pick now moves the burst by whole pairs, which the preamble cannot show. The move is now taken from STREAM_LATENCY, and the polarity after the pick is read clear of a two-slot move.
+- We tried holding the new k off sel until framing had read the first low and the word after it. It misframed 21 of 8192 lane bursts against 17 without it, so we left it out.
 - A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
 - The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
 - Verilator stopped on a reference to an enum item through the hierarchy in the closed-loop bench. The bench compares the state as an integer.
@@ -107,7 +124,8 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 24,986 generic ce
 
 ## Open
 
-- SLOT_PHASE, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
+- About 0.2% of lane bursts are misframed in the model with noise and jitter, so the logic bench fails its framing case. In the run of 8192 lane bursts, 12 of the 17 misframed ones had the pick move k by two phases, so the old k sampled the preamble's first bits on their edges and the first low is off by two, which the polarity cannot show. A fix needs an arrival reference that does not depend on the old k.
+- STREAM_LATENCY, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
 - The closed loop cannot reach the ends of the h1 code, because the model forces error-free decisions only on data bits, and the preamble stops framing first. The flags at either end are checked in h1_search_tb only.
 - The edge trim needs a pick, so it cannot start from a skew of more than about 1.5 phases.
 - A full detector sweep takes up to 80 cycles, longer than the 50 ns that the plan gives. It is paused by every read and resumes after it, so no read is lost, but a sweep can take several gaps between bursts.
