@@ -29,7 +29,7 @@ dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offs
 
 ## Detector calibration
 
-det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, both two phases long, and the sweep stops at the first such code. det_fail is set when code 15 is passed, or when every snapshot of a code has a longer run shorter than every snapshot of the code before. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
+det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, both two phases long, and the sweep stops at the first such code. det_fail is set when code 15 does not count two either, or when every snapshot of a code has a longer run shorter than every snapshot of the code before. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
 
 Once trained, the calibration runs again every RECAL_PERIOD cycles (2048 by default) between bursts, with read_due handled as above. A sweep takes five cycles a code.
 
@@ -49,7 +49,7 @@ At the end of each burst the code moves one step down when late edges outnumber 
 
 h1_search first sweeps vref_code from 0 to 63 with h1 held at H1_START (5 taps), then h1_code from -32 to +31. Each code takes the first burst that starts after the settling wait (16 cycles). A burst is error-free when it was picked, framed and its 128 checked bits have no PRBS error. A preamble that fails to frame counts as errors. A burst without a pick is retried up to three times and counted in the lane's pick misses instead. The result is the middle of the longest run of error-free codes, rounded down. An empty run or a run that touches either end of the code is flagged and fails the lane.
 
-We started with h1 at 0 during the vref sweep, and two lanes of the model found no error-free vref at all, because the eye is closed without the DFE. H1_START gives the sweep a working tap.
+We started with h1 at 0 during the vref sweep, and two lanes of the model found no error-free vref at all. With H1_START every lane finds a range.
 
 ## Framing
 
