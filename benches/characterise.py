@@ -35,7 +35,7 @@ JITTER_SJ_HZ = 37e6
 SLICER_SEEDS = range(1, 7)
 
 ARRAYS = {"pulse_victim": None, "pulse_neighbour_a": None, "pulse_neighbour_b": None,
-          "phase_position_s": 8, "capture_clock_s": 8, "edge_pulse_s": 16,
+          "phase_position_s": 8, "capture_clock_s": 8, "edge_pulse_rise_s": 16, "edge_pulse_fall_s": 16,
           "pd_leg_ohm": 64, "pu_leg_ohm": 64, "ladder_tap_v": 64}
 SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points", "mux_delay_s",
            "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
@@ -159,32 +159,32 @@ def follow_delays(causes, effects, longest):
     return np.array(delays)
 
 
-def chained_delay(causes, middles, effects, longest=UI):
-    """Median delay from each cause through the first middle event after it to the first effect after that.
+def attribute_pulses(rises, falls, amp_edges, det_falls, det_rises, longest=UI):
+    """Each detector pulse with the input edge that caused it: (rising, cause, delay, width).
 
-    The whole edge path takes about a UI, so an input crossing is paired with its detector pulse
-    through the amplifier's output, not with whichever pulse comes next. A cause whose chain does not
-    complete within longest at each step (a runt that the detector merges) is left out, and at least
-    three quarters must complete.
+    The whole edge path takes about a UI, so a pulse is traced back through the last amplifier
+    edge before it to the last input crossing before that, not to whichever crossing came last.
+    A crossing whose pulse the detector swallows inside an earlier one has no entry.
     """
-    causes = np.sort(np.asarray(causes, dtype=float))
-    middles = np.sort(np.asarray(middles, dtype=float))
-    effects = np.sort(np.asarray(effects, dtype=float))
-    if len(causes) == 0:
-        raise ValueError("no input crossing to follow")
-    totals = []
-    for when in causes:
-        place = np.searchsorted(middles, when)
-        if place == len(middles) or middles[place] - when > longest:
+    inputs = sorted([(when, True) for when in rises] + [(when, False) for when in falls])
+    times = np.array([when for when, _ in inputs])
+    amp_edges = np.sort(np.asarray(amp_edges, dtype=float))
+    det_rises = np.sort(np.asarray(det_rises, dtype=float))
+    found = []
+    for fall in np.sort(np.asarray(det_falls, dtype=float)):
+        place = np.searchsorted(amp_edges, fall) - 1
+        if place < 0 or fall - amp_edges[place] > longest:
             continue
-        middle = middles[place]
-        place = np.searchsorted(effects, middle)
-        if place == len(effects) or effects[place] - middle > longest:
+        middle = amp_edges[place]
+        place = np.searchsorted(times, middle) - 1
+        if place < 0 or middle - times[place] > longest:
             continue
-        totals.append(effects[place] - when)
-    if len(totals) < 0.75 * len(causes):
-        raise ValueError(f"only {len(totals)} of {len(causes)} input crossings reach the detector output")
-    return float(np.median(totals))
+        cause, rising = inputs[place]
+        after = np.searchsorted(det_rises, fall)
+        if after == len(det_rises):
+            continue
+        found.append((rising, cause, fall - cause, det_rises[after] - fall))
+    return found
 
 
 def low_widths(falls, rises):
@@ -596,8 +596,8 @@ def flops(corner):
 EDGE_RAMP = 0.3e-9
 EDGE_SPAN = 0.08
 EDGE_DATA_START = 0.9e-9
-EDGE_HOLD_UI = 6
-CAL_PERIODS = 3
+EDGE_HOLD_UI = 5
+CAL_PERIODS = 2
 
 
 def edge_path(corner, fine_pulse, idle, vref_edge):
@@ -667,41 +667,53 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
         switching.append(waves.sample(time_axis, data["v(in)"], found)[0])
     edge_offset = float(np.mean(switching)) - vref_edge
 
-    # DELAY AND SKEW from the line crossing, offset included, to the start of the low pulse
+    # PULSES AFTER EACH KIND OF EDGE, the first two transitions of a code's segment left out
     threshold = vref_edge + edge_offset
-    window = (first_bit + 3 * UI, data_stop)
     rises = waves.crossings(time_axis, data["v(in)"], threshold, "rise")
     falls = waves.crossings(time_axis, data["v(in)"], threshold, "fall")
-    rises, falls = [edges[(edges > window[0]) & (edges < window[1])] for edges in (rises, falls)]
+    amp = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "both")
     det_fall = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "fall")
     det_rise = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "rise")
-    amp_rise = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "rise")
-    amp_fall = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "fall")
-    delay_rise = chained_delay(rises, amp_rise, det_fall)
-    delay_fall = chained_delay(falls, amp_fall, det_fall)
+    found = attribute_pulses(rises, falls, amp, det_fall, det_rise)
+    delays = {True: [], False: []}
+    widths = {True: [[] for _ in codes], False: [[] for _ in codes]}
+    for rising, cause, delay, width in found:
+        segment_index = int((cause - first_bit) // segment)
+        if cause < first_bit + 3 * UI or not 0 <= segment_index < len(codes):
+            continue
+        if cause - (first_bit + segment_index * segment) < 2 * UI:
+            continue
+        delays[rising].append(delay)
+        widths[rising][segment_index].append(width)
+    if not delays[True] and not delays[False]:
+        raise BenchError("the detector output never pulses in the preamble")
 
-    # PULSE at each code, the first two transitions of a segment left out
-    pulses = []
-    for n in range(len(codes)):
-        start = first_bit + n * segment + 2 * UI
-        chosen = det_fall[(det_fall > start) & (det_fall < first_bit + (n + 1) * segment)]
-        pulses.append(float(np.median(low_widths(chosen, det_rise))))
+    # An edge whose pulse the detector swallows has no delay of its own: it takes the other edge's.
+    delay_rise = float(np.median(delays[True] or delays[False]))
+    delay_fall = float(np.median(delays[False] or delays[True]))
+    pulse_rise = [float(np.median(items)) if items else 0.0 for items in widths[True]]
+    pulse_fall = [float(np.median(items)) if items else 0.0 for items in widths[False]]
     result = {"edge_offset_v": edge_offset, "edge_delay_rise_s": delay_rise, "edge_delay_fall_s": delay_fall,
               "edge_trimmed": 1 if trimmed else 0}
     if trimmed:
-        result["edge_pulse_s"] = pulses
+        result["edge_pulse_rise_s"] = pulse_rise
+        result["edge_pulse_fall_s"] = pulse_fall
         ph_edges = waves.crossings(time_axis, data["v(ph_cal)"], vdd / 2, "both")
         ph_edges = ph_edges[ph_edges > cal_start + 2 * CLOCK]
         # Calibration edges come every UI, so only the delay modulo a UI matters.
-        result["cal_delay_s"] = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
+        try:
+            result["cal_delay_s"] = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
+        except ValueError:
+            raise BenchError("the detector output never pulses on the calibration clock")
         cal_pulses = []
         for n in range(16):
             start = cal_start + n * cal_hold + CLOCK
             chosen = det_fall[(det_fall > start) & (det_fall < cal_start + (n + 1) * cal_hold)]
-            cal_pulses.append(float(np.median(low_widths(chosen, det_rise))))
+            cal_pulses.append(float(np.median(low_widths(chosen, det_rise))) if len(chosen) else 0.0)
         result["cal_pulse_s"] = cal_pulses
     else:
-        result["edge_pulse_s"] = [float(np.median(pulses))] * 16
+        result["edge_pulse_rise_s"] = [float(np.median([w for w in pulse_rise if w > 0] or [0.0]))] * 16
+        result["edge_pulse_fall_s"] = [float(np.median([w for w in pulse_fall if w > 0] or [0.0]))] * 16
     return result
 
 

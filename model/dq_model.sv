@@ -61,7 +61,8 @@ module dq_model (
     real slicer_delay, slicer_tau, slicer_swing, dfe_mux_delay;
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
     real retime_setup, retime_hold, retime_clkq;
-    real edge_delay_rise, edge_delay_fall, edge_offset, edge_pulse[16], capture_aperture, cal_delay;
+    real edge_delay_rise, edge_delay_fall, edge_offset, capture_aperture, cal_delay;
+    real edge_pulse_rise[16], edge_pulse_fall[16];  // low time after a rising and a falling line, 0 where swallowed
     real cal_width[16];
     bit  cal_measured;                    // the detector's own pulse on the calibration clock, when characterised
     real pd_leg_ohm[64], pu_leg_ohm[64], ladder_tap[64], ladder_mid, tap_tau;
@@ -214,7 +215,10 @@ module dq_model (
         edge_delay_rise = seconds("edge_delay_rise_s");
         edge_delay_fall = seconds("edge_delay_fall_s");
         edge_offset = need("edge_offset_v");
-        for (int c = 0; c < 16; c++) edge_pulse[c] = seconds(indexed("edge_pulse_s", c));
+        for (int c = 0; c < 16; c++) begin
+            edge_pulse_rise[c] = seconds(indexed("edge_pulse_rise_s", c));
+            edge_pulse_fall[c] = seconds(indexed("edge_pulse_fall_s", c));
+        end
         capture_aperture = seconds("capture_aperture_s");
         cal_measured = table_value.exists("cal_pulse_s[0]");
         if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
@@ -396,15 +400,15 @@ module dq_model (
     endfunction
 
     // Edge detector: low for its pulse width after each edge at its output.
-    function automatic real detector_pulse(input int lane);
-        return edge_pulse[det_code[lane]];
+    function automatic real detector_pulse(input int lane, input bit rising);
+        return rising ? edge_pulse_rise[det_code[lane]] : edge_pulse_fall[det_code[lane]];
     endfunction
 
     function automatic real cal_pulse(input int lane);
         real width;
         if (forced_counts) return (real'(det_counts[det_code[lane]])) * SPACING;
         if (cal_measured) return cal_width[det_code[lane]];
-        width = wrap(edge_pulse[det_code[lane]], CLOCK);
+        width = wrap((edge_pulse_rise[det_code[lane]] + edge_pulse_fall[det_code[lane]]) / 2.0, CLOCK);
         return width < CLOCK - width ? width : CLOCK - width;
     endfunction
 
@@ -458,8 +462,8 @@ module dq_model (
                 if (t - close < capture_aperture / 2.0 || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0)) near = 1;
             end
         end else begin
-            width = detector_pulse(lane);
             for (int i = 0; i < crossing_count; i++) begin
+                width = detector_pulse(lane, crossing_rise[i]);
                 close = crossing_time[i] + (crossing_rise[i] ? edge_delay_rise : edge_delay_fall);
                 if (t >= close && t < close + width) low = 1;
                 if ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
@@ -724,7 +728,8 @@ module dq_model (
         if (!edge_en[lane] && !cal) return 8'hff;
         earliest = next_edge - CLOCK - 2.0 * rj_rms - sj_peak;
         if (!cal) edge_crossings(lane, earliest - (edge_delay_rise > edge_delay_fall ? edge_delay_rise : edge_delay_fall)
-                                 - detector_pulse(lane) - capture_aperture, next_edge);
+                                 - (detector_pulse(lane, 1) > detector_pulse(lane, 0) ? detector_pulse(lane, 1) : detector_pulse(lane, 0))
+                                 - capture_aperture, next_edge);
         for (int i = 0; i < 8; i++) begin
             instant = next_edge - wrap(-capture_clock[i] - 0.001, CLOCK) - 0.001;
             instant = instant + sinusoidal_jitter(instant) + random_jitter();

@@ -108,22 +108,34 @@ def test_follow_delays_fails_with_no_effect():
         characterise.follow_delays([0.0], [200 * PS], 50 * PS)
 
 
-def test_chained_delay_through_the_amplifier_not_the_next_pulse():
-    # input at 0 and 62.5 ps, amplifier 28 ps later, detector 29 ps after that: 57 ps in all,
-    # although a detector pulse from the previous edge lands 2 ps after the second input edge
-    causes = [0.0, 62.5 * PS, 125 * PS]
-    middles = [28 * PS, 90.5 * PS, 153 * PS]
-    effects = [-5 * PS, 57 * PS, 119.5 * PS, 182 * PS]
-    assert characterise.chained_delay(causes, middles, effects) == pytest.approx(57 * PS)
+def test_attribute_pulses_traces_each_pulse_to_its_own_edge():
+    # input edges every 62.5 ps, amplifier 28 ps later, detector 29 ps after that (57 ps in all),
+    # so a pulse lands 2 ps after the next input edge; widths 20 ps after a rise and 24 ps after a fall
+    rises = [0.0, 125 * PS]
+    falls = [62.5 * PS, 187.5 * PS]
+    amp = [28 * PS, 90.5 * PS, 153 * PS, 215.5 * PS]
+    det_falls = [57 * PS, 121 * PS, 182 * PS, 246 * PS]
+    det_rises = [77 * PS, 145 * PS, 202 * PS, 270 * PS]
+    found = characterise.attribute_pulses(rises, falls, amp, det_falls, det_rises)
+    assert [item[0] for item in found] == [True, False, True, False]
+    assert [item[2] for item in found] == pytest.approx([57 * PS, 58.5 * PS, 57 * PS, 58.5 * PS])
+    assert [item[3] for item in found] == pytest.approx([20 * PS, 24 * PS, 20 * PS, 24 * PS])
 
 
-def test_chained_delay_skips_a_runt_but_fails_on_many():
-    causes = [0.0, 10 * PS, 62.5 * PS, 125 * PS, 187.5 * PS]
-    middles = [28 * PS, 90.5 * PS, 153 * PS, 215.5 * PS]
-    effects = [57 * PS, 119.5 * PS, 182 * PS, 244.5 * PS]
-    assert characterise.chained_delay(causes, middles, effects) == pytest.approx(57 * PS, abs=0.1 * PS)
-    with pytest.raises(ValueError, match="reach the detector"):
-        characterise.chained_delay(causes, middles[:1], effects)
+def test_attribute_pulses_with_one_edge_swallowed():
+    # one 70 ps pulse a period, after the falling edges only
+    rises = [0.0, 125 * PS]
+    falls = [62.5 * PS, 187.5 * PS]
+    amp = [40 * PS, 102.5 * PS, 165 * PS, 227.5 * PS]
+    det_falls = [143.5 * PS, 268.5 * PS]
+    det_rises = [213.5 * PS, 338.5 * PS]
+    found = characterise.attribute_pulses(rises, falls, amp, det_falls, det_rises)
+    assert [item[0] for item in found] == [False, False]
+    assert [item[3] for item in found] == pytest.approx([70 * PS, 70 * PS])
+
+
+def test_attribute_pulses_ignores_a_pulse_with_no_cause():
+    assert characterise.attribute_pulses([0.0], [], [200 * PS], [300 * PS], [320 * PS]) == []
 
 
 def test_low_widths():
