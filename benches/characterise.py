@@ -390,6 +390,7 @@ def clocks(corner):
 
 # ---------------------------------------------------------------- PULSES
 PULSE_LAUNCH = 0.5e-9
+SETTLED_LAUNCH = 2.5e-9
 PULSE_GAP = (PULSE_UI + 4) * UI
 
 
@@ -409,10 +410,20 @@ def receiver_loads():
 
 
 def pulses(corner, pu_code):
+    try:
+        return pulse_run(corner, pu_code, PULSE_LAUNCH, from_rest=True)
+    except BenchError as error:
+        # The ff operating point of the legs can fail. The run then starts from zero and waits for
+        # the line to settle before the first bit.
+        if "Timestep too small" not in str(error):
+            raise
+        return pulse_run(corner, pu_code, SETTLED_LAUNCH, from_rest=False)
+
+
+def pulse_run(corner, pu_code, first_launch, from_rest):
     vdd = corner.vdd
-    launches = [PULSE_LAUNCH + n * PULSE_GAP for n in range(3)]
+    launches = [first_launch + n * PULSE_GAP for n in range(3)]
     one = [0]
-    # The run starts from its operating point, with the line idle high, so no start-up tail is left in it.
     lines = [
         header(corner, "pulse responses of the victim and both neighbours at the controller pad"),
         f".include {ROOT}/benches/channel/channel.sp",
@@ -432,7 +443,10 @@ def pulses(corner, pu_code):
         stimulus.aggressor("agg_b", "agg_b_far", "agg_b_near", one, launches[2], UI, corner.vddq),
     ]
     stop = launches[2] + PULSE_UI * UI + UI
-    data = run(corner, "pulses", lines, stop, ["v(pad)"], tmax="2p", uic=False)
+    data = run(corner, "pulses", lines, stop, ["v(pad)"], tmax="2p", uic=not from_rest)
+    drift = np.ptp(waves.sample(data["time"], data["v(pad)"], np.linspace(first_launch - 0.2e-9, first_launch, 9)))
+    if drift > 0.5e-3:
+        raise BenchError(f"the idle line still moves by {drift * 1e3:.2f} mV before the first bit")
     count = int(PULSE_UI * UI / PULSE_STEP)
     # The DRAM source's edge is centred on the bit boundary, so the bit starts at its launch time.
     shapes = []
