@@ -117,7 +117,9 @@ module dq_model (
     bit  no_pick;
     int  held_k[LANES];
     bit  moved[LANES];
-    int  sel_moves;                       // bursts whose sel changed between the pick and the last checked bit
+    int  sel_moves;
+    real offset_sum, offset_square_sum;   // picks that completed inside the preamble
+    int  offset_count;                       // bursts whose sel changed between the pick and the last checked bit
     real pick_miss_time[$];
     int  pick_miss_lane[$];
     real pick_miss_offset[$];
@@ -762,6 +764,11 @@ module dq_model (
         pick_checked++;
         if (late) pick_late++;
         pick_good[lane] = !(k < 0 || late || offset > 0.3 || offset < -0.3);
+        if (k >= 0 && !late) begin
+            offset_sum += offset;
+            offset_square_sum += offset * offset;
+            offset_count++;
+        end
         held_k[lane] = k;
         moved[lane] = 0;
         if (!pick_good[lane]) begin
@@ -864,6 +871,9 @@ module dq_model (
         pick_late = 0;
         bursts_seen = 0;
         sel_moves = 0;
+        offset_sum = 0.0;
+        offset_square_sum = 0.0;
+        offset_count = 0;
         pick_miss_time.delete();
         pick_miss_lane.delete();
         pick_miss_offset.delete();
@@ -912,6 +922,10 @@ module dq_model (
         $display("model_pick_late = %0d", pick_late);
         $display("model_x_inputs = %0d", x_inputs);
         $display("model_sel_moves = %0d", sel_moves);
+        if (offset_count > 0) begin
+            $display("model_pick_offset_mean_ui = %.4f", offset_sum / offset_count);
+            $display("model_pick_offset_rms_ui = %.4f", $sqrt(offset_square_sum / offset_count));
+        end
         $display("model_margin_mv = %.3f", worst * 1e3);
         $display("model_ber_log10 = %.3f", ber_bits > 0 ? ber_sum_log - $log10(real'(ber_bits)) : 0.0);
         $display("model_eye_centre_ps = %.3f", eye_centre);

@@ -89,7 +89,50 @@ A burst's pick passes when edge_en falls inside its preamble with sel one-hot an
 
 The bench exits non-zero when training does not finish, when a calibration flag is set, when a trained code is out of range, when a lane burst is misframed or lost, or when an output is unknown. Verilator is two-state, so the unknown-output count is meaningful only in Icarus. Misses of the pick are a figure and leave the exit code alone.
 
-## Results at tt
+## Results
+
+Every figure here is from the model, with parameters that `benches/characterise.py` measured on schematic transistors at the corner, in the bench model (`signoff sim signoff/wakeful_dq.toml model --corner C`). The runs used the first edge path, whose detector has no trim (edge_trimmed = 0), and dq_top as it stood in the worktree at the time, so they show how far the pair was from closing rather than the design's final figures.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bursts | 1000 | 1000 | 1000 |
+| pick_ok_bursts | 958 | 3 | 179 |
+| margin_mv (matched pass) | 12.1 | 34.0 | 59.0 |
+| margin_jitter_mv | -56.5 | -40.9 | -32.5 |
+| ber_log10_estimate | -2.2 | -2.5 | -3.9 |
+| k, det_code, edge_code, vref_code, h1_code (lane 0) | 3, 11, 33, 30, 11 | 3, 12, 34, 32, 5 | 1, 0, 30, 32, 5 |
+| vref_offset_mv | -14.5 | -7.3 | -3.8 |
+| pd_code, pu_code | 24, 23 | 47, 50 | 8, 6 |
+| lane bursts misframed, of 8000 | 2523 | 3854 | 2812 |
+| lanes with det_fail, train_fail | 8, 1 | 4, 3 | 8, 1 |
+| cpu_seconds (characterisation) | 297 (181) | 311 (182) | 358 (216) |
+
+The bench exited 1 at every corner, because of the misframed bursts and the calibration flags, so sign-off printed the model rows as not measured.
+
+- At tt 69 of the 72 lane misses (in 42 bursts) are picks made inside the preamble with k more than 0.3 UI from the eye centre, and 3 came after the preamble. Over 300 bursts the picks lie 0.073 UI late on average, 0.127 UI rms.
+- At ff the first detector's low pulse is 13 to 15 ps, shorter than the 15.6 ps phase spacing, so many snapshots show a single run. Of the 1558 lane misses, 1475 picked after the preamble, as the first lane's review predicted.
+- At ss the first detector gives one 80 ps low pulse a period, after falling edges only, so a snapshot rarely shows two runs of ones and nearly every burst misses (4650 of the 6101 lane misses picked after the preamble). The edge path's block bench at ss, with a 0.45 to 0.60 V input of 20 ps edges, showed 37 and 32 ps pulses. The model's input is the line built from the measured pulse (0.44 to 0.64 V, the channel's edges). We did not resolve the difference.
+- The trained ZQ codes sit within one code of the leg closest to 240 ohm (24 and 24 at tt, 47 and 49 at ss, 8 and 7 at ff).
+- The matched margin follows the trained codes. With vref at code 32, h1 at 5 taps and the best k for the arrival, the matched pass gives 58.9 mV at tt and 46.1 mV at ss.
+
+The trimmed edge path (new edgepath and edge_det ports) was characterised at tt from the edge path's own development netlists, outside sign-off. Its low pulse grows from nothing at codes 0 to 2 to 32 ps after a rising line and 35 ps after a falling one at code 15, in steps of 4 ps or less, and the calibration pulse follows within 1 ps. With those parameters the logic trained det_code to 14 on seven lanes (det_fail on one), and 906 of 1000 bursts picked on every lane. Of the 145 lane misses, 135 picked inside the preamble with k beyond 0.3 UI and 10 outside it, and the picks lie 0.086 UI late on average, 0.139 UI rms (300 bursts). The edge deck of that path took 303 CPU seconds, against 53 for the first path, because of its sixteen codes and the calibration clock.
+
+Characterised parameters:
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| victim pulse peak (mV), at UI after launch | -198, 5.5 | -186, 5.5 | -209, 5.5 |
+| neighbour pulses (mV) | -4.3 to 2.2 | -4.0 to 2.1 | -4.5 to 2.4 |
+| mux delay (ps) | 23.9 | 30.6 | 17.9 |
+| slicer decision delay at 100 mV, τ (ps) | 14.7, 0.97 | 19.2, 1.56 | 11.7, 0.76 |
+| slicer offset mean, sigma over 6 seeds (mV) | 5.0, 9.1 | 6.5, 10.6 | 4.5, 8.7 |
+| dfe_mux delay (ps) | 12.2 | 17.3 | 9.3 |
+| retime_ff setup, hold, clock to q (ps) | 12, 0, 17.8 | 12, -3, 26.5 | 6, 0, 13.3 |
+| capture_ff aperture (ps) | 6 | 9 | 9 |
+| edge delay after rising, falling line (ps) | 56.2, 60.0 | 87.4 (falling only) | 42.7, 44.7 |
+| detector low time after rising, falling line (ps) | 19.2, 20.9 | 0, 80.0 | 13.4, 15.4 |
+| edge amplifier offset (mV) | 2.8 | 5.8 | 2.1 |
+| tap mux settling τ (ns) | 8.3 | 14.5 | 4.9 |
 
 ## Failures met
 
@@ -99,4 +142,5 @@ The bench exits non-zero when training does not finish, when a calibration flag 
 - At ss the first edge path's detector gives one 70 ps pulse a period, after one kind of edge only, and a measurement that expected a pulse after every crossing failed. The pulse widths are now kept for each kind of edge, with zero for a swallowed one.
 - Verilator inlined and unrolled the model's per-lane loops into a 64 MB C++ file that took minutes to compile. With `--unroll-count 4` the build is 1 MB and about a minute.
 - The ladder deck first stepped its codes from zero, and the tap mux output charged its 0.5 pF through the ladder, which pulled every tap 20 mV down for nanoseconds. DC code sources and the operating point fixed it.
+- The ff operating point of the pulse deck fails in the pull-up legs' code inputs, as the vref and leg block benches found before. The deck then starts from zero and launches the first bit after 2.5 ns, once the idle line moves by less than 0.5 mV.
 - With bursts of two PRBS periods the data bits beyond about 200 showed margins of -80 to -150 mV on lanes whose pick lay within 0.25 UI, while the first period was sound. We did not isolate the cause. The figures now count the specification's one period (the first 127 data bits), bursts carry 160 data bits so that the logic's eight checked words fit after any bit slip, and the model counts bursts whose sel moves before their last checked bit (`model_sel_moves`).
