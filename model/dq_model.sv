@@ -285,7 +285,7 @@ module dq_model (
     endfunction
 
     function automatic real odt_ohm();
-        return pu_leg_ohm[zq_pu_code] / 6.0;
+        return leg_impedance(1, zq_pu_code) / 6.0;
     endfunction
 
     // The measured pulses hold for the ODT they were taken with. Another ODT scales the swing
@@ -644,9 +644,6 @@ module dq_model (
                     threshold = tap_voltage(lane, sent_before ? 1 : 2, instant);
                     margin = (expected ? 1.0 : -1.0) * (v - threshold);
                     if (margin < margin_min[lane]) margin_min[lane] = margin;
-                    if (margin < -0.05 && $test$plusargs("debug_margin"))
-                        $display("%t lane %0d k %0d odd %0d offset %.3f n %0d v %.3f threshold %.3f expected %0d start %.1f",
-                                 $realtime, lane, k, odd, pick_offset_ui(lane, k), n, v, threshold, expected, burst_start[lane][slot]);
                     if (expected && v < lowest_one[lane][sent_before]) lowest_one[lane][sent_before] = v;
                     if (!expected && v > highest_zero[lane][sent_before]) highest_zero[lane][sent_before] = v;
                     margin_bits[lane]++;
@@ -743,12 +740,9 @@ module dq_model (
     // ZQ
     function automatic real zq_node();
         real pd;
-        if (zq_select) begin
-            pd = pd_leg_ohm[zq_pd_code];
-            return vddq * pd / (pd + pu_leg_ohm[zq_pu_code]);
-        end
+        pd = leg_impedance(0, zq_pd_code);
+        if (zq_select) return vddq * pd / (pd + leg_impedance(1, zq_pu_code));
         if (zq_open) return vddq;
-        pd = pd_leg_ohm[zq_pd_code];
         return vddq * pd / (pd + ZQ_REFERENCE_OHM);
     endfunction
 

@@ -3,7 +3,6 @@
 
 module pick_tb;
 
-    localparam real WORD = 500.0;
     localparam int  READ_LATENCY = 4;
 
     logic clk1g = 1'b0, clk2g = 1'b0, rst_n = 1'b0;
@@ -33,10 +32,6 @@ module pick_tb;
     end
 
     int bursts, picked, failed, seed_state;
-
-    always @(posedge clk2g)
-        if ($test$plusargs("snapshots") && edge_en[0])
-            $display("%t snapshot %b done %b fail %b", $realtime, capture[0], done[0], fail[0]);
     real arrival;
 
     initial begin
