@@ -14,7 +14,7 @@ v(t) = V_idle + g(R_odt) × Σ_bursts Σ_n [b_n = 0] × (p_v(t − t_a − nT) +
 - The pulses are sampled every 0.25 UI over 44 UI and interpolated linearly. A response is zero outside its window, and the tail at 40 UI is below 0.1 mV.
 - g scales the swing when the ODT differs from the one the pulses were measured with. A DRAM pull-down of 40 ohm against an ODT R gives a swing in proportion to R / (R + 40), so g is that ratio against the measured one. R is a pull-up leg at zq_pu_code divided by six, and with odt_en low R is taken as open.
 
-Superposition holds because the DRAM end and the channel are linear and the ODT legs move little over the swing. Note that superposition needs the pulse of the full six-leg ODT: with one leg the DC gain is 0.86 instead of 0.5 and the line sits 100 mV lower in a preamble.
+Superposition holds for the DRAM end and the channel, which are linear. The pull-up legs are not, but the pulse sum at tt gives a low level of 0.37 V for a long run of zeros against 0.35 V at DC, so the error stays near 20 mV at the bottom of the swing. Note that the pulse must be measured with all six legs: with the current of fewer legs the line moved 0.71 of the DRAM's swing instead of 0.47, and a preamble sat 85 mV lower.
 
 ## Slicers, DFE and retiming
 
@@ -30,7 +30,7 @@ The deserialiser follows the receive path's wiring. An even decision enters the 
 
 ## Edge path and capture
 
-The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 70 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A pulse edge inside the flop's measured aperture gives a random bit. With edge_en and det_cal low the snapshot is all ones.
+The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 80 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A pulse edge inside the flop's measured aperture gives a random bit. With edge_en and det_cal low the snapshot is all ones.
 
 In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
 
@@ -51,9 +51,9 @@ These are assumed, not simulated, because ngspice's devices are silent in transi
 | slicer input noise | 1 mV rms, Gaussian |
 | zq_comp offset | 3 mV sigma, the comparator's design target (zq_comp is not drawn yet) |
 
-The 37 MHz period (27 ns) is about twice a burst's length, so the pick (the first 6 ns) and the data see different phases of it. Bursts come 40 to 55 clk1g cycles apart, which is not a multiple of the period, so each burst starts at an unrelated phase.
+The 37 MHz period (27 ns) is about twice a burst's length, so the pick (the first 6 ns) and the data see different phases of it. Bursts come 41 to 57 clk1g cycles apart, which is not a multiple of the period, so each burst starts at an unrelated phase.
 
-The error rate is an estimate. For every checked bit it takes the margin at the sampling instant with the sinusoidal jitter and the slicer offset, and a Gaussian of sigma sqrt(σ_n² + (dv/dt × σ_rj)²) for noise and random jitter, and it sums the tail probabilities over the bits.
+The error rate is an estimate. For every checked bit it takes the margin at the sampling instant with the sinusoidal jitter and the slicer offset, and a Gaussian of sigma sqrt(σ_n² + (dv/dt × σ_rj)²) for noise and random jitter, and it averages the tail probabilities over the bits.
 
 ## Parameters
 
@@ -62,7 +62,7 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point |
 | pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
 | ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
-| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's loads, 1.6 ns, last two clocks, plus the capture flop's sampling point |
+| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's loads for 1.6 ns, the first edges after 1.1 ns, plus the capture flop's sampling point |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge |
