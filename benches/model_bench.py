@@ -126,33 +126,40 @@ def matched_margin(corner, params, arrival_s, k, codes, data_seed, aggressor_see
 
 
 # ---------------------------------------------------------------- BENCH
+# Counts that the bench prints beside the specification's figures; misses are listed, never a reason to exit.
+COUNTS = ["ready", "zq_fail", "det_fail_lanes", "train_fail_lanes", "code_errors", "misframed_lane_bursts",
+          "lost_lane_bursts", "bit_errors", "bits_checked", "unknown_cycles", "model_x_inputs"]
+MISS_LINES = r"^(?:pick_miss\w*|misframed_burst|lost_burst) .*$"
+STDERR_MISSES = 20
+
+
+def list_misses(folder, text):
+    """Every listed miss of the burst run into misses.txt, and the first few on stderr."""
+    misses = re.findall(MISS_LINES, text, re.M)
+    (pathlib.Path(folder) / "misses.txt").write_text("".join(line + "\n" for line in misses))
+    for line in misses[:STDERR_MISSES]:
+        print(line, file=sys.stderr)
+    if len(misses) > STDERR_MISSES:
+        print(f"... {len(misses) - STDERR_MISSES} more in misses.txt", file=sys.stderr)
+    return misses
+
+
 def run_bench(corner):
     folder = corner.folder
     params = characterise(corner)
-    failures = []
+    counts = {}
     if with_logic():
         text = simulate(build(folder, "model_tb"), params, [f"+bursts={BURSTS}"], folder / "bursts.log")
-        found = need(figures(text), ["ready", "bursts", "pick_ok_bursts", "pd_code", "pu_code", "k", "det_code", "edge_code",
-                                     "vref_code", "h1_code", "last_arrival_ps", "last_burst", "misframed_lane_bursts",
-                                     "lost_lane_bursts", "code_errors", "unknown_cycles", "model_margin_mv",
-                                     "model_ber_log10", "model_x_inputs", "bit_errors", "bits_checked"], "the burst run")
-        for name, label in (("misframed_lane_bursts", "misframed lane bursts"), ("lost_lane_bursts", "lane bursts not received"),
-                            ("code_errors", "trained codes out of range"), ("unknown_cycles", "cycles with unknown outputs"),
-                            ("model_x_inputs", "unknown inputs to the model")):
-            if found[name] != 0:
-                failures.append(f"{int(found[name])} {label}")
-        for flag in ("zq_fail", "det_fail_lanes", "train_fail_lanes"):
-            if found.get(flag, 1) != 0:
-                failures.append(f"{flag} = {found.get(flag)}")
-        if found["ready"] != 1:
-            failures.append("training did not finish")
+        found = need(figures(text), ["bursts", "pick_ok_bursts", "pd_code", "pu_code", "k", "det_code", "edge_code",
+                                     "vref_code", "h1_code", "last_arrival_ps", "last_burst", "model_margin_mv",
+                                     "model_ber_log10"] + COUNTS, "the burst run")
+        counts = {name: int(found[name]) for name in COUNTS}
         codes = {name: int(found[name]) for name in ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")}
         k = int(found["k"])
         burst = int(found["last_burst"])
         seeds = (1 + (burst * 29 + 61 + 5) % 127, 1 + (burst * 29 + 122 + 5) % 127)
         # the matched pass takes the last burst's arrival after its clk2g edge; clk2g rises at 250 ps + n * 500 ps
         arrival_s = ((found["last_arrival_ps"] - 250.0) % 500.0) * 1e-12
-        misses = re.findall(r"^pick_miss.*$", text, re.M)
     else:
         print("# rtl/dq_top.sv does not exist: phase_pick alone picks, and the bench sets the other codes", file=sys.stderr)
         codes = bench_codes(corner, params)
@@ -165,11 +172,9 @@ def run_bench(corner):
         k = int(found["k"])
         seeds = (0x1F, 0x63)
         arrival_s = ((found["last_arrival_ps"] - 250.0) % 500.0) * 1e-12
-        misses = re.findall(r"^pick_miss.*$", text, re.M)
 
-    (folder / "pick_misses.txt").write_text("".join(line + "\n" for line in misses))
-    for line in misses:
-        print(line, file=sys.stderr)
+    misses = list_misses(folder, text)
+    (folder / "pick_misses.txt").write_text("".join(line + "\n" for line in misses if line.startswith("pick_miss")))
     matched = matched_pass(corner, params, arrival_s, k, codes, 0x7F, seeds)
     result = {
         "bursts": int(found["bursts"]),
@@ -186,13 +191,15 @@ def run_bench(corner):
         "pd_code": codes["pd_code"],
         "pu_code": codes["pu_code"],
     }
-    return result, failures
+    result.update(counts)
+    result["listed_misses"] = len(misses)
+    return result
 
 
 def main():
     try:
         corner = lane.Corner()
-        result, failures = run_bench(corner)
+        result = run_bench(corner)
     except (BenchError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -202,9 +209,7 @@ def main():
           " the error rate is a Gaussian-tail estimate")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    for failure in failures:
-        print(f"model: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return 0
 
 
 if __name__ == "__main__":

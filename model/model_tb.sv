@@ -118,7 +118,7 @@ module model_tb;
         return errors;
     endfunction
 
-    function automatic void check_lane_framing(input int lane);
+    function automatic void check_lane_framing(input int lane, input int burst);
         int best, best_slip, errors;
         best = 1 << 30;
         best_slip = 0;
@@ -129,9 +129,14 @@ module model_tb;
             end
             if (slip == 0 && best == 0) break;
         end
-        if (best > CHECKED_WORDS * 4) lost_bursts++;
-        else if (best_slip != 0) misframed++;
-        else begin
+        if (best > CHECKED_WORDS * 4) begin
+            lost_bursts++;
+            $display("lost_burst %0d lane %0d arrival_ps %.3f", burst, lane, last_arrival);
+        end else if (best_slip != 0) begin
+            misframed++;
+            $display("misframed_burst %0d lane %0d arrival_ps %.3f slip %0d k %0d", burst, lane, last_arrival, best_slip,
+                     model.sel_phase(lane));
+        end else begin
             bit_errors += best;
             bits_checked += CHECKED_WORDS * 16;
         end
@@ -218,7 +223,7 @@ module model_tb;
             issue_read(16.0 * uniform(), burst);
             repeat (39 + int'(16.0 * uniform())) @(negedge clk1g);
             model.settle_picks();
-            for (int lane = 0; lane < 8; lane++) check_lane_framing(lane);
+            for (int lane = 0; lane < 8; lane++) check_lane_framing(lane, burst);
             if (model.pick_bad == misses_before) bursts_ok++;
             else $display("pick_miss_burst %0d arrival_ps %.3f", burst, last_arrival);
         end

@@ -74,3 +74,20 @@ def test_no_parameter_file_fails(pick_bench):
     code, text = run(pick_bench)
     assert code != 0
     assert "+params" in text
+
+
+def test_bench_lists_misses_without_failing(tmp_path, capsys):
+    import sys
+    sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+    import model_bench
+    text = ("trained lane 0 det 5 edge 33 vref 31 h1 5\n"
+            "pick_miss_burst 7 arrival_ps 4100.500\n"
+            "misframed_burst 9 lane 3 arrival_ps 5200.000 slip 2 k 1\n"
+            "lost_burst 11 lane 0 arrival_ps 6000.000\n"
+            "misframed_lane_bursts = 1\n")
+    misses = model_bench.list_misses(tmp_path, text)
+    assert [line.split()[0] for line in misses] == ["pick_miss_burst", "misframed_burst", "lost_burst"]
+    assert (tmp_path / "misses.txt").read_text().splitlines() == misses
+    assert "slip 2" in capsys.readouterr().err
+    assert model_bench.list_misses(tmp_path, "bursts = 4\n") == []
+    assert (tmp_path / "misses.txt").read_text() == ""
