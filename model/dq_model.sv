@@ -93,6 +93,11 @@ module dq_model (
     real tap_from[LANES][4];
 
     bit  last_odd[LANES];
+    real first_low_ui[LANES];             // first low decision of the newest burst against its first bit's eye centre
+    bit  first_low_seen[LANES];
+    logic [15:0] first_bits[LANES];        // decisions from one UI ahead of the first bit, oldest in bit 0
+    int  first_bits_count[LANES];
+    real first_bits_ui[LANES];
     bit  ring_bit[LANES][RING];
     real ring_time[LANES][RING];
     bit  ring_odd[LANES][RING];
@@ -522,6 +527,10 @@ module dq_model (
             end
             pick_pending[lane] = 1;
             pick_good[lane] = 0;
+            first_low_seen[lane] = 0;
+            first_low_ui[lane] = 1.0e6;
+            first_bits_count[lane] = 0;
+            first_bits[lane] = '0;
             pick_arrival[lane] = start_ps;
         end
         bursts_seen++;
@@ -658,6 +667,16 @@ module dq_model (
                         ber_bits++;
                     end
                 end
+            end
+
+            if (first_bits_count[lane] < 16 && nominal >= burst_start[lane][newest[lane]] + eye_centre - UI) begin
+                if (first_bits_count[lane] == 0) first_bits_ui[lane] = (nominal - burst_start[lane][newest[lane]] - eye_centre) / UI;
+                first_bits[lane][first_bits_count[lane]] = decision;
+                first_bits_count[lane]++;
+            end
+            if (!decision && !first_low_seen[lane] && nominal > burst_start[lane][newest[lane]]) begin
+                first_low_seen[lane] = 1;
+                first_low_ui[lane] = (nominal - burst_start[lane][newest[lane]] - eye_centre) / UI;
             end
 
             last_odd[lane] = decision;

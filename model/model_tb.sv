@@ -151,6 +151,15 @@ module model_tb;
                                  det_fail, train_fail}))
             unknown_cycles++;
 
+    // SEARCH TRACE of lane 0, with +trace_search
+    bit trace_search = 1'b0;
+
+    always @(posedge clk1g)
+        if (trace_search && dut.g_lane[0].lane_logic.search.use_result)
+            $display("search lane 0 h1_sweep %0d code %0d errors %0d pick_ok %0d k %0d", dut.g_lane[0].lane_logic.search.sweep_h1,
+                     dut.g_lane[0].lane_logic.search.code, dut.g_lane[0].lane_logic.search.errors,
+                     dut.g_lane[0].lane_logic.search.pick_ok, model.sel_phase(0));
+
     // CODES
     int code_errors = 0;
 
@@ -186,6 +195,7 @@ module model_tb;
         seed = 1;
         void'($value$plusargs("bursts=%d", bursts));
         void'($value$plusargs("seed=%d", seed));
+        trace_search = $test$plusargs("trace_search");
         seed_state = seed;
         make_data();
 

@@ -40,6 +40,7 @@ module h1_search #(
     logic              settled;
     logic              burst_settled;  // the current burst started after settling
     logic [1:0]        retries;
+    logic              retaken;        // the current code already had a second burst
 
     assign first_code = sweep_h1 ? -7'sd32 : 7'sd0;
     assign last_code  = sweep_h1 ? 7'sd31 : 7'sd63;
@@ -49,6 +50,7 @@ module h1_search #(
     logic              use_result;
     logic              error_free;
     logic              give_up;
+    logic              retake;
     logic [6:0]        length_now;
     logic signed [7:0] middle_sum;
     logic signed [6:0] middle;
@@ -58,6 +60,7 @@ module h1_search #(
     assign use_result = busy && result_valid && burst_settled;
     assign give_up    = !pick_ok && (retries == 2'(MAX_RETRIES - 1));
     assign error_free = pick_ok && (errors == 16'd0);
+    assign retake     = in_run && !error_free && !retaken;
     assign length_now = in_run ? run_length + 1'b1 : 7'd1;
 
     // range at the end of the sweep, the last code included
@@ -101,6 +104,7 @@ module h1_search #(
             waited        <= '0;
             burst_settled <= 1'b0;
             retries       <= '0;
+            retaken       <= 1'b0;
         end else begin
             done <= 1'b0;
             if (!settled) waited <= waited + 1'b1;
@@ -118,14 +122,22 @@ module h1_search #(
                 best_length <= '0;
                 waited      <= '0;
                 retries     <= '0;
+                retaken     <= 1'b0;
                 burst_settled <= 1'b0;
             end else if (use_result) begin
                 if (!pick_ok && pick_misses != 8'hff) pick_misses <= pick_misses + 1'b1;
 
+                // A failing code inside a run gets a second burst before it ends the run,
+                // because a single misframed burst would otherwise split the range.
                 if (!pick_ok && !give_up) begin
                     retries <= retries + 1'b1;
+                end else if (retake) begin
+                    retries       <= '0;
+                    retaken       <= 1'b1;
+                    burst_settled <= 1'b0;
                 end else begin
                     retries <= '0;
+                    retaken <= 1'b0;
 
                     // running range
                     if (error_free) begin

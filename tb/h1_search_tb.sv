@@ -29,6 +29,7 @@ module h1_search_tb;
     // the wait finds no error-free code.
     int vref_low, vref_high, h1_low, h1_high;
     int miss_every = 0;
+    int glitch_vref = -99, glitch_h1 = -99;   // codes whose first burst fails once
     int cycle = 0;
     int changed_at = 0;
     logic [5:0]        last_vref;
@@ -60,7 +61,9 @@ module h1_search_tb;
             repeat (6) @(negedge clk1g);
             bursts++;
             pick_ok = !(miss_every > 0 && bursts % miss_every == 0);
-            errors = clean ? 16'd0 : 16'd37;
+            if (clean && !dut.sweep_h1 && int'(vref_code) == glitch_vref) begin clean = 1'b0; glitch_vref = -99; end
+            if (clean && dut.sweep_h1 && int'(h1_code) == glitch_h1) begin clean = 1'b0; glitch_h1 = -99; end
+            errors = clean ? 16'd0 : 16'd64;
             result_valid = 1'b1;
             @(negedge clk1g) result_valid = 1'b0;
         end
@@ -98,6 +101,10 @@ module h1_search_tb;
 
         vref_low = 70; vref_high = 80; h1_low = -4; h1_high = 4;
         search(); check("vref range empty", 32, 0, 4'b0101);
+
+        // one failing burst inside each range, as a misframed burst gives
+        vref_low = 20; vref_high = 44; h1_low = -10; h1_high = 6; glitch_vref = 27; glitch_h1 = -6;
+        search(); check("single failing bursts inside the ranges", 32, -2, 4'b0000);
 
         // pick misses retried and counted apart from errors
         miss_every = 4; vref_low = 20; vref_high = 44; h1_low = -10; h1_high = 6;

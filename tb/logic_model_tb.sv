@@ -125,20 +125,24 @@ module logic_model_tb;
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_trace
         always @(posedge clk1g)
-            if (dut.burst_end[lane] && ready && dut.check_enable && dut.burst_errors[lane] >= 32) misframed++;
+            if (dut.burst_end[lane] && ready && dut.check_enable && dut.burst_errors[lane] >= 32) begin
+                misframed++;
+                $display("misframed lane %0d at %0t: errors %0d k %0d k_before %0d first_low_ui %.3f", lane, $realtime,
+                         dut.burst_errors[lane], dut.k[lane], dut.g_lane[lane].lane_logic.frame.k_before, model.first_low_ui[lane]);
+            end
         always @(posedge clk1g)
             if (trace && dut.burst_end[lane] && ready && dut.burst_errors[lane] != 0)
-                $display("%t errors lane %0d: %0d k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d frame_fail %0d", $realtime, lane,
+                $display("%t errors lane %0d: %0d k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d frame_fail %0d first_low_ui %.3f first_bits %b from %.3f", $realtime, lane,
                          dut.burst_errors[lane], dut.k[lane], dut.g_lane[lane].lane_logic.frame.k_before,
                          dut.g_lane[lane].lane_logic.arrival, dut.g_lane[lane].lane_logic.frame.arrival_old,
                          dut.g_lane[lane].lane_logic.frame.arrival_new, dut.g_lane[lane].lane_logic.lows_even,
-                         dut.g_lane[lane].lane_logic.frame_fail);
+                         dut.g_lane[lane].lane_logic.frame_fail, model.first_low_ui[lane], model.first_bits[lane], model.first_bits_ui[lane]);
         always @(posedge clk1g)
             if (trace && dut.burst_end[lane] && ready && dut.burst_errors[lane] == 0)
-                $display("%t clean lane %0d: k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d", $realtime, lane,
+                $display("%t clean lane %0d: k %0d k_before %0d arrival %0d old %0d new %0d lows_even %0d first_low_ui %.3f first_bits %b from %.3f", $realtime, lane,
                          dut.k[lane], dut.g_lane[lane].lane_logic.frame.k_before,
                          dut.g_lane[lane].lane_logic.arrival, dut.g_lane[lane].lane_logic.frame.arrival_old,
-                         dut.g_lane[lane].lane_logic.frame.arrival_new, dut.g_lane[lane].lane_logic.lows_even);
+                         dut.g_lane[lane].lane_logic.frame.arrival_new, dut.g_lane[lane].lane_logic.lows_even, model.first_low_ui[lane], model.first_bits[lane], model.first_bits_ui[lane]);
     end
 
     // CASES
