@@ -2,6 +2,8 @@
 
 import os
 import pathlib
+import re
+import resource
 import subprocess
 import sys
 
@@ -18,13 +20,26 @@ UI = 62.5e-12
 CLOCK = 2 * UI                  # 8 GHz bench clock
 WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
-LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "slice"]
+TMAX = "2.5p"                   # without it ngspice caps its step at STEP
+READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "legs", "slice"]
 
 # first-cut codes, set by hand at the typical corner from the channel's pulse response
 VREF_CODE = 32
 H1_TAPS = 5
 PULLDOWN_CODE = 24             # 240 ohm a leg at the typical corner, leg testbench
 PULLUP_CODE = 24
+EDGE_CODE = VREF_CODE           # vref_edge tap, untrimmed
+
+# Detector delay codes, by hand from the edge_det testbench: the first code whose calibration
+# low runs both count two phases, at each corner and wire load.
+DET_CODES = {("tt", 1): 10, ("ss", 1): 7, ("ff", 1): 12, ("tt", 2): 9, ("ss", 2): 5, ("ff", 2): 11}
+
+
+def det_code(corner):
+    key = (corner.name, int(round(corner.wire_scale)))
+    if key not in DET_CODES:
+        raise BenchError(f"no detector code for corner {corner.name} at wire scale {corner.wire_scale}")
+    return DET_CODES[key]
 
 
 class BenchError(Exception):
@@ -49,8 +64,65 @@ class Corner:
 # ---------------------------------------------------------------- DECK PARTS
 def includes(corner, levels):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT}/spice/{level}.sp" for level in levels]
+    lines += [f".include {ROOT}/spice/{level}.sp" for level in levels if level != "legs"]
+    if "legs" in levels:
+        netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+        lines.append(merged_instances((ROOT / "spice" / "legs.sp").read_text(), netlist))
     return "\n".join(lines)
+
+
+# ngspice passes m on a subcircuit instance to the resistors and capacitors inside but not to the
+# OSDI transistors. Identical instances that share every node are therefore merged into one copy of
+# the cell with m on each of its elements, which gives the same circuit at one sixth of the devices.
+def parallel_cell(netlist, cell, count):
+    """A copy of a cell, named CELL_xCOUNT, with every device, resistor and capacitor COUNT times."""
+    lines = netlist.splitlines()
+    start = next((i for i, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell]), None)
+    if start is None:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    stop = next((i for i in range(start + 1, len(lines)) if lines[i].strip().lower().startswith(".ends")), None)
+    if stop is None:
+        raise BenchError(f"subcircuit {cell} has no .ends")
+    words = lines[start].split()
+    copy = [" ".join([words[0], f"{cell}_x{count}"] + words[2:])]
+    for line in lines[start + 1:stop]:
+        if line.startswith("+"):
+            raise BenchError(f"continuation line in {cell}, which the merge does not read")
+        kind = line[:1].upper()
+        if kind == "X":
+            raise BenchError(f"{cell} holds a subcircuit, which the merge does not read")
+        if kind in "MNRC":
+            found = re.search(r"\bm=(\S+)", line)
+            if found:
+                try:
+                    line = line[:found.start()] + f"m={float(found.group(1)) * count:g}" + line[found.end():]
+                except ValueError:
+                    raise BenchError(f"unreadable m in {cell}: {line}")
+            else:
+                line += f" m={count}"
+        copy.append(line)
+    copy.append(".ends")
+    return "\n".join(copy)
+
+
+def merged_instances(level, netlist):
+    """A level with every group of identical instances replaced by one parallel copy of the cell."""
+    out, cells = [], {}
+    groups = {}
+    for line in level.splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and not any("=" in word for word in words):
+            key = tuple(words[1:])
+            if key in groups:
+                groups[key][1] += 1
+                continue
+            groups[key] = [len(out), 1]
+        out.append(line)
+    for (*nodes, cell), (index, count) in groups.items():
+        if count > 1:
+            out[index] = " ".join([out[index].split()[0], *nodes, f"{cell}_x{count}"])
+            cells[f"{cell}_x{count}"] = parallel_cell(netlist, cell, count)
+    return "\n".join(list(cells.values()) + out)
 
 
 RAMP = 50e-12                   # supplies and logic levels rise from zero, since runs start with uic
@@ -128,7 +200,107 @@ def clk2g_edges(data, vdd, after=0.0):
     return edges[edges > after]
 
 
-# ---------------------------------------------------------------- SLICE INSTANCE
+# ---------------------------------------------------------------- LOADS OF BLOCKS LEFT OUT
+# The logic takes every slice output on an x1 standard cell (the library's DFFHQNx1 D pin is 0.56 fF
+# at tt), which is about 3 + 3 gate fins.
+LOGIC_FINS = {"nmos_rvt": 3, "pmos_rvt": 3}
+LOGIC_INPUTS = [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["clk2g", "clk1g"]
+
+# shared nets of each block as the lane decks name them
+BLOCK_INPUTS = {
+    "rxpath": {"in": "pad", "clk_even": "clk_even", "clk_odd": "clk_odd", "ph0": "ph0o", "ph4": "ph4o",
+               "clk4g": "clk4g", "clk2g": "clk2g"},
+    "edgepath": {"in": "pad", "ph_cal": "clk_even", **{f"capclk{i}": f"capclk{i}" for i in range(8)}},
+    "txpath": {"clk2g": "clk2g", "clk4g": "clk4g", "ph0": "ph0o", "ph4": "ph4o"},
+}
+
+
+def subcircuits(text):
+    """Subcircuit name to (ports, element lines), continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            current = found[words[1]] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(words)
+    return found
+
+
+def gate_fins(circuits, cell, port):
+    """Fins of every transistor gate that a port of a cell reaches, by model, through the hierarchy."""
+    if cell not in circuits:
+        raise BenchError(f"no subcircuit {cell} in the netlists")
+    ports, elements = circuits[cell]
+    if port not in ports:
+        raise BenchError(f"{cell} has no port {port}")
+    fins = {}
+    for words in elements:
+        kind = words[0][0].upper()
+        if kind in "MN":
+            if len(words) < 6:
+                raise BenchError(f"unreadable device line in {cell}: {' '.join(words)}")
+            if words[2] == port:
+                found = re.search(r"\bnfin=(\d+)", " ".join(words[6:]))
+                if not found:
+                    raise BenchError(f"device {words[0]} in {cell} has no nfin")
+                fins[words[5]] = fins.get(words[5], 0) + int(found.group(1))
+        elif kind == "X":
+            nodes = [word for word in words[1:] if "=" not in word]
+            inner, nodes = nodes[-1], nodes[:-1]
+            if port not in nodes:
+                continue
+            if inner not in circuits:
+                raise BenchError(f"no subcircuit {inner} in the netlists")
+            for inner_port, node in zip(circuits[inner][0], nodes):
+                if node == port:
+                    for model, count in gate_fins(circuits, inner, inner_port).items():
+                        fins[model] = fins.get(model, 0) + count
+    return fins
+
+
+# Each stand-in is a MOS capacitor, one device per model with the counted fins and its source,
+# drain and body on its own rail. Most counted clock fins sit in clocked stacks, pass gates and
+# tail devices whose drains do not swing against the gate, so an inverter of the same fins, with
+# its Miller charge, loads a net more than the real inputs do. On clk4g, which only the serialiser
+# loads, the real cells put the edge 25.9 ps after ph0o, MOS capacitors 28.3 ps and an inverter 28.9 ps.
+def fin_load(name, node, fins, supply_node):
+    """The gate load of a real input: one MOS capacitor per model with its fins."""
+    lines = []
+    for model, count in sorted(fins.items()):
+        rail = supply_node if model.startswith("p") else "0"
+        lines.append(f"N{name}_{model} {rail} {node} {rail} {rail} {model} l=20n nfin={count}")
+    return lines
+
+
+def stand_in_loads(corner, blocks, nets=()):
+    """Loads of the blocks that a deck leaves out, on the nets it has, and of the logic."""
+    text = pathlib.Path(corner.netlist).read_text(errors="replace")
+    text += "\n".join((ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "edgepath", "txpath", "legs"))
+    circuits = subcircuits(text)
+    lines = [supply("load", "vdd_load", corner.vdd)]
+    for block in blocks:
+        for port, node in BLOCK_INPUTS[block].items():
+            fins = gate_fins(circuits, block, port)
+            if fins:
+                lines += fin_load(f"{block}_{node}", node, fins, "vdd_load")
+    for node in nets:
+        lines += fin_load(f"logic_{node}", node, LOGIC_FINS, "vdd_load")
+    return lines
+
+
+# ---------------------------------------------------------------- READ SLICE
 def slice_instance(corner, sel, rt_sel, edge_en):
     """The slice with its supplies split so that energy can be booked per block."""
     vdd = corner.vdd
@@ -140,25 +312,32 @@ def slice_instance(corner, sel, rt_sel, edge_en):
     lines += sel
     lines.append(rt_sel)
     lines.append(edge_en)
-    lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
     lines += [code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
               code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
-              code_bits("lc", VREF_CODE - H1_TAPS, vdd)]
+              code_bits("lc", VREF_CODE - H1_TAPS, vdd), code_bits("ec", EDGE_CODE, vdd),
+              code_bits("dc", det_code(corner), vdd, width=4), static("cal", "det_cal", 0, vdd)]
     ports = (["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["rt_sel", "edge_en"]
-             + [f"d{i}" for i in range(8)] + [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)]
              + [f"rc{i}" for i in range(6)] + [f"hc{i}" for i in range(6)] + [f"lc{i}" for i in range(6)]
+             + [f"ec{i}" for i in range(6)] + ["det_cal"] + [f"dc{i}" for i in range(4)]
              + [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
-             + ["clk2g", "clk1g", "pad", "vddq", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "vdd_tx", "0"])
-    lines.append("xslice " + " ".join(ports) + " slice")
+             + ["clk4g", "clk2g", "clk1g", "ph0o", "ph4o", "pad", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "0"])
+    lines.append("xslice " + " ".join(ports) + " slice_core")
+
+    # The serialiser stays in the read lane. Counted as fins, its clock inputs load clk4g and clk2g
+    # more than the real cells do and move clk2g 4 to 9 ps later, onto the race between the word
+    # load and the ph4 shift in the receiver, which then drops bits.
+    lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
+    tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
+    tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
+    lines.append("xtx " + " ".join(tx_ports) + " txpath")
+    lines += stand_in_loads(corner, [], LOGIC_INPUTS)
 
     # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
     # after power-up, which the lane does not simulate: they start from their settled level.
     settled = {name: tap_volts(code, corner.vddq) for name, code in
-               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS))}
+               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS),
+                 ("vref_edge", EDGE_CODE))}
     lines.append(".ic " + " ".join(f"v(xslice.{name})={volts:.4f}" for name, volts in settled.items()))
-    for node in ["rx0", "rx1", "rx2", "rx3", "rx4", "rx5", "rx6", "rx7", "clk2g", "clk1g",
-                 "cap0", "cap1", "cap2", "cap3", "cap4", "cap5", "cap6", "cap7"]:
-        lines.append(f"Cload_{node} {node} 0 0.5f")
     return "\n".join(lines)
 
 
@@ -178,11 +357,13 @@ def one_hot(k, vdd, changes=None):
 
 
 # ---------------------------------------------------------------- READ
-ARRIVAL = 1.0e-9                # burst arrival after the bench starts
+# The burst arrives one clk2g period after the start, so that the clocks are running when the
+# preamble reaches the pad and the data keep the first lane's phase to the clocks and words.
+ARRIVAL = 0.5e-9
 PREAMBLE = 96
 DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
-FLUSH = 36
+FLUSH = 28                      # channel, deserialiser latency and the word that reads the last bit
 SNAPSHOT_START = RESET_RELEASE + WORD
 
 
@@ -254,7 +435,7 @@ def read_bench(corner):
     vectors += ["i(vclk)", "i(vrx)", "i(vedge)", "i(vref)"]
     parts = [
         "wakeful-dq read lane",
-        includes(corner, LEVELS),
+        includes(corner, READ_LEVELS),
         f".include {ROOT}/benches/channel/channel.sp",
         slice_instance(corner, one_hot(0, vdd), static("rt", "rt_sel", 0, vdd), static("een", "edge_en", 1, vdd)),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
@@ -269,7 +450,7 @@ def read_bench(corner):
     # PICK: stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
     now = ARRIVAL + 40 * UI
     spice.command(f"stop when time = {now:.5e}")
-    spice.command(f"tran {STEP} {stop:.5e} uic")
+    spice.command(f"tran {STEP} {stop:.5e} 0 {TMAX} uic")
     while True:
         spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
         caught = waves.read_wrdata(corner.folder / "pick.dat")
@@ -348,9 +529,12 @@ def read_figures(corner, burst):
 
     # ENERGY: receiver and clock path over the data, detector off
     window = (data_start + centre, data_start + centre + 127 * UI)
-    joules = sum(energy.supply_energy(time_axis, burst[f"i({source})"], vdd, *window) for source in ("vclk", "vrx", "vedge"))
-    joules += energy.supply_energy(time_axis, burst["i(vref)"], corner.vddq, *window)
-    figures["energy_pj_per_bit"] = joules / 127 * 1e12
+    booked = {source: energy.supply_energy(time_axis, burst[f"i({source})"], volts, *window) / 127 * 1e12
+              for source, volts in (("vclk", vdd), ("vrx", vdd), ("vedge", vdd), ("vref", corner.vddq))}
+    figures["energy_pj_per_bit"] = sum(booked.values())
+    figures["energy_clock_pj_per_bit"] = booked["vclk"]
+    figures["energy_receiver_pj_per_bit"] = booked["vrx"] + booked["vedge"]
+    figures["energy_reference_pj_per_bit"] = booked["vref"]
     preamble_window = (ARRIVAL + centre, data_start + centre)
     joules = sum(energy.supply_energy(time_axis, burst[f"i({source})"], vdd, *preamble_window) for source in ("vclk", "vrx", "vedge"))
     joules += energy.supply_energy(time_axis, burst["i(vref)"], corner.vddq, *preamble_window)
@@ -398,7 +582,7 @@ def figure_pairs(text):
 
 
 # ---------------------------------------------------------------- CLOCK CHARACTERISATION
-def clock_timing(corner, k=0, stop=1.6e-9):
+def clock_timing(corner, loads, k=0, stop=1.6e-9):
     """A short run of the clock path alone: phase positions and divided clocks at this corner."""
     vdd = corner.vdd
     phases = [f"v(xclock.ph{i})" for i in range(8)]
@@ -409,8 +593,8 @@ def clock_timing(corner, k=0, stop=1.6e-9):
         clock_lines(corner),
         *one_hot(k, vdd),
         clock_instance(),
-        *clock_loads(),
-        f".tran {STEP} {stop:.4e} uic",
+        *stand_in_loads(corner, loads, ["clk2g", "clk1g"]),
+        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
         ".end",
     ])
@@ -439,16 +623,6 @@ def clock_instance():
     return "xclock " + " ".join(ports) + " clkpath"
 
 
-def clock_loads():
-    """Stand-ins for the loads of the blocks left out of a clock-only run."""
-    lines = []
-    for node in ["clk_even", "clk_odd"]:
-        lines.append(f"Cload_{node} {node} 0 6f")
-    for node in ["ph0o", "ph4o", "clk4g", "clk2g", "clk1g"] + [f"capclk{i}" for i in range(8)]:
-        lines.append(f"Cload_{node} {node} 0 2f")
-    return lines
-
-
 # ---------------------------------------------------------------- WRITE
 WRITE_SEED = 0x2B
 WRITE_START = 2                 # first clk2g cycle after reset that carries data
@@ -457,7 +631,7 @@ LAUNCH = 40e-12                 # logic clock-to-output after clk2g
 
 def write_bench(corner):
     vdd = corner.vdd
-    clocks = clock_timing(corner)
+    clocks = clock_timing(corner, ["rxpath", "edgepath", "txpath"])
     edges = clocks["clk2g"]
     if len(edges) < 1:
         raise BenchError("clk2g never rose in the clock run")
@@ -476,11 +650,9 @@ def write_bench(corner):
     tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
     tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
 
-    # The receiver and edge path are left out of the write lane: they are not on the write data path,
-    # and their input load (about 15 fF on the 200 fF pad) is small against the pad.
     parts = [
         "wakeful-dq write lane",
-        includes(corner, ["clkpath", "txpath"]),
+        includes(corner, ["clkpath", "txpath", "legs"]),
         f".include {ROOT}/benches/channel/channel.sp",
         supply("clk", "vdd_clk", vdd), supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq),
         clock_lines(corner),
@@ -489,9 +661,7 @@ def write_bench(corner):
         *lines,
         code_bits("pdc", PULLDOWN_CODE, vdd), code_bits("puc", PULLUP_CODE, vdd),
         "xtx " + " ".join(tx_ports) + " txpath",
-        "Cload_clk_even clk_even 0 6f", "Cload_clk_odd clk_odd 0 6f",
-        *[f"Cload_capclk{i} capclk{i} 0 2f" for i in range(8)],
-        "Cload_clk1g clk1g 0 2f",
+        *stand_in_loads(corner, ["rxpath", "edgepath"], ["clk2g", "clk1g"]),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
         stimulus.dram_write_end("dramq", "dram_pad", corner.vddq),
     ]
@@ -499,7 +669,7 @@ def write_bench(corner):
         parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_near", f"agg_{side}_far",
                                         stimulus.prbs7(seed, len(stream)), first_edge + WRITE_START * WORD, UI, corner.vddq,
                                         drive_pad=200e-15, end_pad=250e-15))
-    parts += [f".tran {STEP} {stop:.4e} uic", save(corner, "write", vectors), ".end"]
+    parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "write", vectors), ".end"]
     run_spice(corner, "write", "\n".join(parts))
     return write_figures(corner, waves.read_wrdata(corner.folder / "write.dat"), first_edge + WRITE_START * WORD, data)
 
@@ -529,9 +699,12 @@ def write_figures(corner, result, launch, data):
 
     # ENERGY: serialiser, clock path, driver and both terminations over the data
     window = (launch + centre - UI / 2, launch + centre + 126.5 * UI)
-    joules = sum(energy.supply_energy(time_axis, result[f"i({source})"], vdd, *window) for source in ("vclk", "vtx"))
-    joules += sum(energy.supply_energy(time_axis, result[f"i({source})"], corner.vddq, *window) for source in ("vq", "vdramq"))
-    figures["energy_pj_per_bit"] = joules / 127 * 1e12
+    booked = {source: energy.supply_energy(time_axis, result[f"i({source})"], volts, *window) / 127 * 1e12
+              for source, volts in (("vclk", vdd), ("vtx", vdd), ("vq", corner.vddq), ("vdramq", corner.vddq))}
+    figures["energy_pj_per_bit"] = sum(booked.values())
+    figures["energy_clock_pj_per_bit"] = booked["vclk"]
+    figures["energy_transmitter_pj_per_bit"] = booked["vtx"]
+    figures["energy_terminations_pj_per_bit"] = booked["vq"] + booked["vdramq"]
     return figures
 
 
@@ -558,7 +731,8 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
-    clocks = clock_timing(corner)
+    # the bench's netlist holds the receive cells only, so the clock run carries the receiver's loads
+    clocks = clock_timing(corner, ["rxpath"])
     figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
 
     # SEGMENTS: one per k, the data phase moving with the sampling clock
@@ -601,8 +775,8 @@ def rxclk_bench(corner):
         "Cdin din 0 200f",
         clock_instance(),
         "xrx " + " ".join(rx_ports) + " rxpath",
-        *[f"Cload_rx{i} rx{i} 0 0.5f" for i in range(8)],
-        f".tran {STEP} {stop:.4e} uic",
+        *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
         save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)"]
              + [f"v(rx{i})" for i in range(8)]),
         ".end",
@@ -639,6 +813,13 @@ def rxclk_bench(corner):
 
 
 # ---------------------------------------------------------------- MAIN
+def cpu_seconds():
+    """User and system time of this process and of every child it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
@@ -654,6 +835,7 @@ def main(argv):
         return 1
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
     return 0
 
 

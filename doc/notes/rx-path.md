@@ -33,30 +33,30 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule.
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o now passes clk_pair and a clk_drv and lands 35 ps after the blended ph0 at tt, against about 13 ps in the first cut, so θ is about 22 ps smaller for the same k. The rt_sel map against k in the lanes was set for the old delay and must be checked again in the rxclk bench.
 
 ## Deserialiser
 
-Each stream runs through a shift register of four retime_ff on ph4. Eight retime_ff on clk2g load the two registers in parallel. The ph4 data changes half a period away from every ph0 edge, so clk2g can land anywhere from 5 to 40 ps after ph0.
+Each stream is shifted once more on ph4 (s0, s1), so two consecutive bits of the stream sit side by side. On every clk4g rising edge four retime_ff take s0 and s1 of both streams into a0 and a1, and four more pass the previous a0 and a1 on to b0 and b1. On every clk2g rising edge eight retime_ff load a and b of both streams into rx0 to rx7. This is the 1:4 per stream of the plan, split 1:2 on clk4g and 2:1 on clk2g.
 
-We do not use clk4g. It arrives in the same 5 to 40 ps window as clk2g but with its own delay, so any clk4g to clk2g transfer would race. The clk4g port is left unconnected inside rxpath.
+The ph4 data changes about 20 ps after each ph4 edge, half a ph0 period away from the ph0o edge that clk4g follows, so the clk4g capture sits near the middle of its window. clk4g and clk2g leave retime flops on the same ph0o edge through equal drivers and land within about 2 ps of each other, so the a and b registers hand over to the clk2g flops like a shift register on one clock. The first cut did without clk4g because its dividers rippled and clk4g and clk2g could land up to 35 ps apart.
 
 | output | source | bit on the line |
 |---|---|---|
-| rx0 | even_s3 | n |
-| rx1 | odd_s3 | n + 1 |
-| rx2 | even_s2 | n + 2 |
-| rx3 | odd_s2 | n + 3 |
-| rx4 | even_s1 | n + 4 |
-| rx5 | odd_s1 | n + 5 |
-| rx6 | even_s0 | n + 6 |
-| rx7 | odd_s0 | n + 7 |
+| rx0 | even_b1 | n |
+| rx1 | odd_b1 | n + 1 |
+| rx2 | even_b0 | n + 2 |
+| rx3 | odd_b0 | n + 3 |
+| rx4 | even_a1 | n + 4 |
+| rx5 | odd_a1 | n + 5 |
+| rx6 | even_a0 | n + 6 |
+| rx7 | odd_a0 | n + 7 |
 
-rx0 always carries an even bit. The word boundary is fixed by the clk2g phase after reset, and rx_gear does the framing. Latency from the centre of the rx0 bit on the line to the clk2g edge on which rx0 holds it is 1141 to 1219 ps (18 to 20 UI), depending on k and rt_sel.
+rx0 always carries an even bit. The word boundary is fixed by the clk2g phase after reset, and rx_gear does the framing. The deserialiser holds 22 flops on ph4, clk4g and clk2g against 14 in the first cut, and it moves four flop clock pins from ph4 to clk4g.
 
 ## Results
 
-Every figure below is from schematic transistors. The rxpath bench runs three lanes at once, with clk_even at k = 0, 3 and 6 against ph0, clk4g and clk2g 15 ps after ph0, and data with one tap of ISI (60 mV) that only a working DFE can resolve. A window is the time between a data crossing and the capturing clock crossing. The flop's own setup or hold time is not subtracted.
+Every figure below is from schematic transistors. The slicer figures come from the slicer testbench and were not changed here.
 
 | figure | tt | ss | bench |
 |---|---|---|---|
@@ -65,17 +65,24 @@ Every figure below is from schematic transistors. The rxpath bench runs three la
 | slicer offset sigma and mean, 8 seeds (mV) | 6.7, -2.4 | | slicer_tb |
 | slicer supply energy (fJ per decision) | 4.8 | | slicer_tb |
 | slicer clock pin energy (fJ per decision) | 0.34 | | slicer_tb |
-| bit errors at k = 0, 3, 6 | 0 of 58 each | 0 of 58 each | rxpath_tb |
-| DFE loop, clk_even to even_bit (ps) | 32.5 | 44.5 | rxpath_tb |
-| catch window, setup and hold (ps) | 30, 42 | 18, 59 | rxpath_tb |
-| handover window at k = 0, 3, 6 (ps) | 44/77, 61/61, 76/46 | 37/82, 53/67, 69/51 | rxpath_tb |
-| clk2g load window, setup and hold (ps) | 49, 59 | 37, 63 | rxpath_tb |
-| rxpath supply power (uW) | 215 | 194 | rxpath_tb |
-| power into the clock pins (uW) | 18 | 15 | rxpath_tb |
 
-At ff the slicer resolves 10 mV in 14.8 ps. Four slicers at 8 GHz draw about 170 uW at tt (0.011 pJ/bit), well inside their share of the read energy. The whole rxpath at tt is 0.013 pJ/bit from its supply and 0.001 pJ/bit into its clock pins.
+At ff the slicer resolves 10 mV in 14.8 ps. Four slicers at 8 GHz draw about 170 uW at tt (0.011 pJ/bit), well inside their share of the read energy. The DFE loop (clk_even to even_bit) took 32.5 ps at tt and 44.5 ps at ss.
 
-The clk2g windows were taken with clk2g 15 ps after ph0. Across the 5 to 40 ps range they shrink to 27 ps of setup and 38 ps of hold at ss, which leaves more than 15 ps once the flop's own setup and hold time are subtracted. The shift register's hold window (17 ps at ss) is the clock-to-output time of a same-edge transfer on ph4 and is not a retiming margin.
+The rxpath testbench (benches/blocks/rxpath_tb.sp) runs three lanes at once, with clk_even at k = 0, 3 and 6 against ph0, clk4g and clk2g together 30 ps after ph0 (the clock path puts them 21 to 38 ps after ph0o), and data with one tap of ISI (60 mV) that only a working DFE can resolve. The rx outputs carry the gate of a 2/2-fin logic input. A window is the time between a data crossing and the capturing clock crossing, the worst over the three lanes where one figure is given. The flop's own setup or hold time is not subtracted.
+
+| figure | tt | ss | ff | ssc |
+|---|---|---|---|---|
+| bit errors at k = 0, 3, 6 | 0 of 62, 0 of 62, 0 of 62 | 0 of 62, 0 of 62, 0 of 62 | 0 of 62, 0 of 62, 0 of 62 | not run |
+| catch window, setup and hold (ps) | 30, 42 | 18, 59 | 37, 33 | not run |
+| handover window at k = 0, 3, 6 (ps) | 44/77, 61/62, 75/46 | 37/82, 53/67, 68/52 | 48/74, 64/58, 80/43 | not run |
+| ph4 shift window, setup and hold (ps) | 34, 13 | 22, 17 | 41, 9 | not run |
+| clk4g capture from ph4, setup and hold (ps) | 64, 44 | 52, 48 | 71, 41 | not run |
+| clk2g load from clk4g, setup and hold (ps) | 233, 12 | 226, 17 | 237, 9 | not run |
+| rx0 latency at k = 0, 3, 6 (ps) | 1406, 1484, 1437 | 1406, 1484, 1437 | 1406, 1484, 1437 | not run |
+| rxpath supply power (uW) | 213 | 193 | 249 | not run |
+| power into the clock pins (uW) | 18 | 15 | 22 | not run |
+
+The clk2g hold window is the clock-to-output time of a same-edge transfer from the clk4g registers and is not a retiming margin, like the ph4 shift register's. In the slice clk2g lands within 2 ps of clk4g at every corner (clock path note), which that clock-to-output time covers. The rx0 latency grew by about 265 ps over the first cut because every word now passes the two clk4g registers. The ssc run of this testbench has not been made yet. At ff the clk2g hold window (9 ps) still covers the 1.1 ps by which clk2g can trail clk4g there.
 
 The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
 
