@@ -348,7 +348,7 @@ def ladder(corner):
 
 
 # ---------------------------------------------------------------- CLOCK PATH
-CLOCK_STOP = 1.6e-9
+CLOCK_STOP = 1.2e-9
 
 
 def clocks(corner):
@@ -359,7 +359,7 @@ def clocks(corner):
         lane.clock_lines(corner),
         *lane.one_hot(0, vdd),
         lane.clock_instance(),
-        *lane.clock_loads(),
+        *lane.stand_in_loads(corner, ["rxpath", "edgepath", "txpath"], ["clk2g", "clk1g"]),
     ]
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
     vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)"]
@@ -392,6 +392,9 @@ def clocks(corner):
 PULSE_LAUNCH = 0.5e-9
 SETTLED_LAUNCH = 2.5e-9
 PULSE_GAP = (PULSE_UI + 4) * UI
+NEIGHBOUR_UI = 20               # crosstalk pulses are below 0.2 mV after 16 UI at every corner
+NEIGHBOUR_GAP = (NEIGHBOUR_UI + 4) * UI
+PULSE_TMAX = "2p"
 
 
 def level(name, node, volts, resistance=100):
@@ -422,7 +425,7 @@ def pulses(corner, pu_code):
 
 def pulse_run(corner, pu_code, first_launch, from_rest):
     vdd = corner.vdd
-    launches = [first_launch + n * PULSE_GAP for n in range(3)]
+    launches = [first_launch, first_launch + PULSE_GAP, first_launch + PULSE_GAP + NEIGHBOUR_GAP]
     one = [0]
     lines = [
         header(corner, "pulse responses of the victim and both neighbours at the controller pad"),
@@ -442,24 +445,58 @@ def pulse_run(corner, pu_code, first_launch, from_rest):
         stimulus.aggressor("agg_a", "agg_a_far", "agg_a_near", one, launches[1], UI, corner.vddq),
         stimulus.aggressor("agg_b", "agg_b_far", "agg_b_near", one, launches[2], UI, corner.vddq),
     ]
-    stop = launches[2] + PULSE_UI * UI + UI
-    data = run(corner, "pulses", lines, stop, ["v(pad)"], tmax="2p", uic=not from_rest)
+    stop = launches[2] + NEIGHBOUR_UI * UI + UI
+    data = run(corner, "pulses", lines, stop, ["v(pad)"], tmax=PULSE_TMAX, uic=not from_rest)
     drift = np.ptp(waves.sample(data["time"], data["v(pad)"], np.linspace(first_launch - 0.2e-9, first_launch, 9)))
     if drift > 0.5e-3:
         raise BenchError(f"the idle line still moves by {drift * 1e3:.2f} mV before the first bit")
     count = int(PULSE_UI * UI / PULSE_STEP)
     # The DRAM source's edge is centred on the bit boundary, so the bit starts at its launch time.
+    # Neighbour pulses are measured over their own shorter window and are zero beyond it.
     shapes = []
     idle = None
-    for launch in launches:
-        shape, at_launch = pulse_samples(data["time"], data["v(pad)"], launch, PULSE_STEP, count)
-        shapes.append(shape)
+    for n, launch in enumerate(launches):
+        points = count if n == 0 else int(NEIGHBOUR_UI * UI / PULSE_STEP)
+        shape, at_launch = pulse_samples(data["time"], data["v(pad)"], launch, PULSE_STEP, points)
+        shapes.append(np.concatenate([shape, np.zeros(count - points)]))
         idle = at_launch if idle is None else idle
     fine, _ = pulse_samples(data["time"], data["v(pad)"], launches[0], 1e-12, int(PULSE_UI * UI / 1e-12))
     return {
         "line_idle_v": idle, "pulse_step_s": PULSE_STEP, "pulse_points": count,
         "pulse_victim": list(shapes[0]), "pulse_neighbour_a": list(shapes[1]), "pulse_neighbour_b": list(shapes[2]),
     }, fine
+
+
+def simplify_pwl(times, values, tolerance):
+    """Corner points of a sampled wave such that straight lines between them stay within tolerance.
+
+    Every kept point is a breakpoint of the source, and ngspice shortens its step at each one.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or len(times) < 2:
+        raise ValueError("need at least two samples of equal length")
+    kept = [0]
+    start = 0
+    while start < len(times) - 1:
+        end = start + 1
+        step = 1
+        # grow the segment while the chord stays within tolerance, doubling and then backing off
+        while True:
+            trial = min(end + step, len(times) - 1)
+            chord = values[start] + (values[trial] - values[start]) * (times[start:trial + 1] - times[start]) / (times[trial] - times[start])
+            if np.max(np.abs(chord - values[start:trial + 1])) > tolerance:
+                if step == 1:
+                    break
+                step //= 2
+                continue
+            end = trial
+            if trial == len(times) - 1:
+                break
+            step *= 2
+        kept.append(end)
+        start = end
+    return times[kept], values[kept]
 
 
 def line_pwl(fine_pulse, idle, bits, start, step=1e-12):
@@ -610,8 +647,97 @@ def flops(corner):
 EDGE_RAMP = 0.3e-9
 EDGE_SPAN = 0.08
 EDGE_DATA_START = 0.9e-9
-EDGE_HOLD_UI = 5
-CAL_PERIODS = 2
+EDGE_LEAD_UI = 4                # toggling ahead of the first measured code, as the line settles from idle
+EDGE_HOLD_UI = 6
+EDGE_SETTLE_UI = 2              # crossings this soon after a det_code step are left out
+CAL_START = 0.3e-9
+CAL_HOLD = 1.5 * CLOCK
+CAL_SETTLE = UI
+REACH_MARGIN = 2                # codes measured on the line either side of the calibration's stopping code
+PWL_TOLERANCE = 0.5e-3
+EDGE_TMAX = "2p"
+
+
+def edgepath_instance(trimmed):
+    ports = ["in", "vref_edge", "en"] + (["cal", "ph_cal"] + [f"det_code{i}" for i in range(4)] if trimmed else [])
+    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd", "vss"]
+    return "xedge " + " ".join(ports) + " edgepath"
+
+
+def edge_common(corner, title, vref_edge):
+    vdd = corner.vdd
+    return [
+        header(corner, title, ["edgepath"]),
+        lane.supply("dd", "vdd", vdd),
+        f"Vvref vref_src 0 {vref_edge:.5f}", "Rvref vref_src vref_edge 1k", "Cvref vref_edge 0 0.5p",
+        f".ic v(vref_edge)={vref_edge:.5f}",
+        lane.static("en", "en", 1, vdd, 100),
+        *[lane.static(f"ck{i}", f"capclk{i}", 0, vdd, 100) for i in range(8)],
+        *[f"Cq{i} cap{i} 0 1f" for i in range(8)],
+    ]
+
+
+def det_code_sources(steps, vdd):
+    """det_code bits from (time, code) steps."""
+    return [lane.logic_edge(f"dc{bit}", f"det_code{bit}", [(t, (c >> bit) & 1) for t, c in steps], vdd, resistance=100)
+            for bit in range(4)]
+
+
+def calibration_stop(cal_pulses):
+    """The code at which the upward detector calibration stops: the first whose pulse covers 1.5 phase spacings."""
+    pulses = np.asarray(cal_pulses, dtype=float)
+    if pulses.ndim != 1 or len(pulses) == 0 or not np.all(np.isfinite(pulses)):
+        raise ValueError("calibration pulses must be a list of finite widths")
+    reached = np.flatnonzero(pulses >= 1.5 * SPACING)
+    return int(reached[0]) if len(reached) else len(pulses) - 1
+
+
+def edge_calibration(corner):
+    """Calibration pulse at every det_code and the delay from ph_cal, in one run stepping the code."""
+    vdd = corner.vdd
+    stop = CAL_START + 16 * CAL_HOLD
+    parts = edge_common(corner, "edge detector on the calibration clock at each det_code", 0.5 * corner.vddq)
+    parts += det_code_sources([(0.0, 0)] + [(CAL_START + n * CAL_HOLD, n) for n in range(1, 16)], vdd)
+    parts.append(lane.static("cal", "cal", 1, vdd, 100))
+    parts.append(f"Vphcal phcal_src 0 PULSE(0 {vdd} {CAL_START - CLOCK:.5e} 12p 12p 50.5p 125p)")
+    parts.append("Rphcal phcal_src ph_cal '100*res_scale'")
+    parts.append("Vin in_src 0 0\nRin in_src in '20*res_scale'")
+    parts.append(edgepath_instance(True))
+    data = run(corner, "edge_cal", parts, stop, ["v(xedge.det_out)", "v(ph_cal)"], tmax=EDGE_TMAX)
+    time_axis = data["time"]
+    det_fall = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "fall")
+    det_rise = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "rise")
+    ph_edges = waves.crossings(time_axis, data["v(ph_cal)"], vdd / 2, "both")
+    ph_edges = ph_edges[ph_edges > CAL_START]
+    # Calibration edges come every UI, so only the delay modulo a UI matters.
+    try:
+        cal_delay = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
+    except ValueError:
+        raise BenchError("the detector output never pulses on the calibration clock")
+    pulses = []
+    for n in range(16):
+        begin = CAL_START + n * CAL_HOLD + CAL_SETTLE
+        chosen = det_fall[(det_fall > begin) & (det_fall < CAL_START + (n + 1) * CAL_HOLD)]
+        pulses.append(float(np.median(low_widths(chosen, det_rise))) if len(chosen) else 0.0)
+    return {"cal_delay_s": cal_delay, "cal_pulse_s": pulses}
+
+
+def fill_from_calibration(measured, cal_pulses):
+    """A width at every code: measured ones kept, the others the nearest measured width moved by the calibration pulse's change."""
+    cal = np.asarray(cal_pulses, dtype=float)
+    if not measured:
+        raise ValueError("no code was measured on the line")
+    filled = []
+    for code in range(len(cal)):
+        if code in measured:
+            filled.append(measured[code])
+            continue
+        nearest = min(measured, key=lambda c: (abs(c - code), c))
+        if measured[nearest] <= 0 or cal[code] <= 0:
+            filled.append(0.0)
+        else:
+            filled.append(max(0.0, measured[nearest] + cal[code] - cal[nearest]))
+    return filled
 
 
 def edge_path(corner, fine_pulse, idle, vref_edge):
@@ -620,7 +746,14 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     trimmed = "det_code0" in ports
     if not trimmed and ports[:3] != ["in", "vref", "en"]:
         raise BenchError(f"unknown edgepath ports: {' '.join(ports)}")
-    codes = list(range(16)) if trimmed else [0, 0, 0]
+    result = {"edge_trimmed": 1 if trimmed else 0}
+    if trimmed:
+        result.update(edge_calibration(corner))
+        reach = calibration_stop(result["cal_pulse_s"])
+        codes = list(range(max(0, reach - REACH_MARGIN), min(15, reach + REACH_MARGIN) + 1))
+        result["edge_reach_code"] = reach
+    else:
+        codes = [0, 0, 0]
 
     # The flight time through the channel is dropped so that line transitions follow the bit times.
     peak = np.max(np.abs(fine_pulse))
@@ -630,104 +763,64 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     # OFFSET RAMP, then a toggling line from the measured pulse with det_code stepping
     ramp = [(0.0, vref_edge - EDGE_SPAN), (0.2e-9, vref_edge - EDGE_SPAN), (0.2e-9 + EDGE_RAMP, vref_edge + EDGE_SPAN),
             (0.2e-9 + 2 * EDGE_RAMP, vref_edge - EDGE_SPAN)]
-    bits = [1] * 4 + [i % 2 for i in range(EDGE_HOLD_UI * len(codes))] + [1] * 8
+    bits = [1] * 4 + [i % 2 for i in range(EDGE_LEAD_UI + EDGE_HOLD_UI * len(codes))] + [1] * 8
     times, line = line_pwl(fine_pulse, idle, bits, EDGE_DATA_START)
     short = times < EDGE_DATA_START + (len(bits) + 2) * UI
-    times, line = times[short], line[short]
-    keep = np.concatenate([[True], np.abs(np.diff(line, 2)) > 1e-5, [True]])
-    points = ramp + [(EDGE_DATA_START - 0.05e-9, idle)] + list(zip(times[keep], line[keep]))
-    data_stop = times[-1]
-    source = "Vin in_src 0 PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")"
+    times, line = simplify_pwl(times[short], line[short], PWL_TOLERANCE)
+    points = ramp + [(EDGE_DATA_START - 0.05e-9, idle)] + list(zip(times, line))
+    stop = times[-1]
     segment = EDGE_HOLD_UI * UI
-    first_bit = EDGE_DATA_START + 4 * UI
-    parts = [
-        header(corner, "edge path delay, skew, offset and pulse at each det_code", ["edgepath"]),
-        lane.supply("dd", "vdd", vdd),
-        source, "Rin in_src in '20*res_scale'",
-        f"Vvref vref_src 0 {vref_edge:.5f}", "Rvref vref_src vref_edge 1k", "Cvref vref_edge 0 0.5p",
-        f".ic v(vref_edge)={vref_edge:.5f}",
-        lane.static("en", "en", 1, vdd, 100),
-        *[lane.static(f"ck{i}", f"capclk{i}", 0, vdd, 100) for i in range(8)],
-        *[f"Cq{i} cap{i} 0 1f" for i in range(8)],
-    ]
-    stop = data_stop
+    first_bit = EDGE_DATA_START + (4 + EDGE_LEAD_UI) * UI
+    parts = edge_common(corner, "edge path delay, skew, offset and pulse on the line", vref_edge)
+    parts += ["Vin in_src 0 PWL(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")", "Rin in_src in '20*res_scale'"]
     if trimmed:
-        cal_start = data_stop + 0.2e-9
-        cal_hold = CAL_PERIODS * CLOCK
-        stop = cal_start + 16 * cal_hold
-        det = [(0.0, 0)] + [(first_bit + n * segment, n) for n in range(1, 16)]
-        det += [(cal_start, 0)] + [(cal_start + n * cal_hold, n) for n in range(1, 16)]
-        for bit in range(4):
-            parts.append(lane.logic_edge(f"dc{bit}", f"det_code{bit}", [(t, (c >> bit) & 1) for t, c in det], vdd, resistance=100))
-        parts.append(lane.logic_edge("cal", "cal", [(0.0, 0), (cal_start - 0.1e-9, 1)], vdd, resistance=100))
-        parts.append(f"Vphcal phcal_src 0 PULSE(0 {vdd} {cal_start:.5e} 12p 12p 50.5p 125p)")
-        parts.append("Rphcal phcal_src ph_cal '100*res_scale'")
-        instance = ["in", "vref_edge", "en", "cal", "ph_cal"] + [f"det_code{i}" for i in range(4)]
-    else:
-        instance = ["in", "vref_edge", "en"]
-    instance += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd", "vss"]
-    parts.append("xedge " + " ".join(instance) + " edgepath")
-    vectors = ["v(in)", "v(xedge.amp_out)", "v(xedge.det_out)"] + (["v(ph_cal)"] if trimmed else [])
-    data = run(corner, "edge", parts, stop, vectors, tmax="2p")
+        parts += det_code_sources([(0.0, codes[0])] + [(first_bit + n * segment, c) for n, c in enumerate(codes) if n > 0], vdd)
+        parts += [lane.static("cal", "cal", 0, vdd, 100), "Vphcal ph_cal 0 0"]
+    parts.append(edgepath_instance(trimmed))
+    data = run(corner, "edge", parts, stop, ["v(in)", "v(xedge.amp_out)", "v(xedge.det_out)"], tmax=EDGE_TMAX)
     time_axis = data["time"]
 
     # OFFSET: the input at the amplifier's switching points, up and down, averaged
     switching = []
-    for direction, window in (("both", (0.2e-9, 0.2e-9 + EDGE_RAMP)), ("both", (0.2e-9 + EDGE_RAMP, 0.2e-9 + 2 * EDGE_RAMP))):
-        found = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, direction)
+    for window in ((0.2e-9, 0.2e-9 + EDGE_RAMP), (0.2e-9 + EDGE_RAMP, 0.2e-9 + 2 * EDGE_RAMP)):
+        found = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "both")
         found = found[(found > window[0]) & (found < window[1])]
         if len(found) != 1:
             raise BenchError(f"the edge amplifier switched {len(found)} times on one slow ramp")
         switching.append(waves.sample(time_axis, data["v(in)"], found)[0])
     edge_offset = float(np.mean(switching)) - vref_edge
 
-    # PULSES AFTER EACH KIND OF EDGE, the first two transitions of a code's segment left out
+    # PULSES AFTER EACH KIND OF EDGE, the first transitions of a code's segment left out
     threshold = vref_edge + edge_offset
     rises = waves.crossings(time_axis, data["v(in)"], threshold, "rise")
     falls = waves.crossings(time_axis, data["v(in)"], threshold, "fall")
     amp = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "both")
     det_fall = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "fall")
     det_rise = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "rise")
-    found = attribute_pulses(rises, falls, amp, det_fall, det_rise)
     delays = {True: [], False: []}
     widths = {True: [[] for _ in codes], False: [[] for _ in codes]}
-    for rising, cause, delay, width in found:
-        segment_index = int((cause - first_bit) // segment)
-        if cause < first_bit + 3 * UI or not 0 <= segment_index < len(codes):
+    for rising, cause, delay, width in attribute_pulses(rises, falls, amp, det_fall, det_rise):
+        index = int((cause - first_bit) // segment)
+        if not 0 <= index < len(codes):
             continue
-        if cause - (first_bit + segment_index * segment) < 2 * UI:
+        if cause - (first_bit + index * segment) < EDGE_SETTLE_UI * UI:
             continue
         delays[rising].append(delay)
-        widths[rising][segment_index].append(width)
+        widths[rising][index].append(width)
     if not delays[True] and not delays[False]:
         raise BenchError("the detector output never pulses in the preamble")
 
     # An edge whose pulse the detector swallows has no delay of its own: it takes the other edge's.
-    delay_rise = float(np.median(delays[True] or delays[False]))
-    delay_fall = float(np.median(delays[False] or delays[True]))
-    pulse_rise = [float(np.median(items)) if items else 0.0 for items in widths[True]]
-    pulse_fall = [float(np.median(items)) if items else 0.0 for items in widths[False]]
-    result = {"edge_offset_v": edge_offset, "edge_delay_rise_s": delay_rise, "edge_delay_fall_s": delay_fall,
-              "edge_trimmed": 1 if trimmed else 0}
+    result.update({"edge_offset_v": edge_offset,
+                   "edge_delay_rise_s": float(np.median(delays[True] or delays[False])),
+                   "edge_delay_fall_s": float(np.median(delays[False] or delays[True]))})
+    pulse = {kind: [float(np.median(items)) if items else 0.0 for items in widths[kind]] for kind in (True, False)}
     if trimmed:
-        result["edge_pulse_rise_s"] = pulse_rise
-        result["edge_pulse_fall_s"] = pulse_fall
-        ph_edges = waves.crossings(time_axis, data["v(ph_cal)"], vdd / 2, "both")
-        ph_edges = ph_edges[ph_edges > cal_start + 2 * CLOCK]
-        # Calibration edges come every UI, so only the delay modulo a UI matters.
-        try:
-            result["cal_delay_s"] = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
-        except ValueError:
-            raise BenchError("the detector output never pulses on the calibration clock")
-        cal_pulses = []
-        for n in range(16):
-            start = cal_start + n * cal_hold + CLOCK
-            chosen = det_fall[(det_fall > start) & (det_fall < cal_start + (n + 1) * cal_hold)]
-            cal_pulses.append(float(np.median(low_widths(chosen, det_rise))) if len(chosen) else 0.0)
-        result["cal_pulse_s"] = cal_pulses
+        result["edge_pulse_rise_s"] = fill_from_calibration(dict(zip(codes, pulse[True])), result["cal_pulse_s"])
+        result["edge_pulse_fall_s"] = fill_from_calibration(dict(zip(codes, pulse[False])), result["cal_pulse_s"])
     else:
-        result["edge_pulse_rise_s"] = [float(np.median([w for w in pulse_rise if w > 0] or [0.0]))] * 16
-        result["edge_pulse_fall_s"] = [float(np.median([w for w in pulse_fall if w > 0] or [0.0]))] * 16
+        result["edge_pulse_rise_s"] = [float(np.median([w for w in pulse[True] if w > 0] or [0.0]))] * 16
+        result["edge_pulse_fall_s"] = [float(np.median([w for w in pulse[False] if w > 0] or [0.0]))] * 16
     return result
 
 

@@ -93,6 +93,55 @@ def test_line_pwl_sums_pulses_of_the_low_bits():
 
 
 # CLOCKS AND EDGES
+def test_simplify_pwl_keeps_the_corners_of_a_triangle():
+    time = np.arange(0, 101) * PS
+    wave = np.interp(time, [0, 40 * PS, 100 * PS], [0.0, 0.2, 0.05])
+    kept_time, kept_wave = characterise.simplify_pwl(time, wave, 1e-4)
+    assert list(np.round(kept_time / PS)) == [0, 40, 100]
+    assert kept_wave == pytest.approx([0.0, 0.2, 0.05])
+
+
+def test_simplify_pwl_stays_within_tolerance_and_drops_points():
+    time = np.arange(0, 400) * PS
+    wave = 0.1 * np.sin(time / (20 * PS))
+    for tolerance in (2e-4, 1e-3):
+        kept_time, kept_wave = characterise.simplify_pwl(time, wave, tolerance)
+        assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - wave)) <= tolerance
+        assert len(kept_time) < len(time) / 2
+    assert len(characterise.simplify_pwl(time, wave, 1e-3)[0]) < len(characterise.simplify_pwl(time, wave, 2e-4)[0])
+
+
+def test_simplify_pwl_rejects_mismatched_input():
+    with pytest.raises(ValueError):
+        characterise.simplify_pwl([0.0, 1.0], [0.0], 1e-3)
+    with pytest.raises(ValueError):
+        characterise.simplify_pwl([0.0], [0.0], 1e-3)
+
+
+def test_calibration_stop_first_code_over_one_and_a_half_spacings():
+    spacing = characterise.SPACING
+    rising = [0, 0, 8 * PS, 16 * PS, 22 * PS, 1.5 * spacing + PS, 30 * PS, 40 * PS]
+    assert characterise.calibration_stop(rising) == 5
+    # a code past the fold that shortens again must not move the stop
+    assert characterise.calibration_stop(rising[:6] + [20 * PS, 10 * PS]) == 5
+    assert characterise.calibration_stop([0, 10 * PS, 20 * PS]) == 2
+
+
+def test_calibration_stop_rejects_garbage():
+    with pytest.raises(ValueError):
+        characterise.calibration_stop([0, float("nan")])
+
+
+def test_fill_from_calibration_moves_with_the_calibration_pulse():
+    cal = [0, 0, 10, 14, 18, 22]
+    filled = characterise.fill_from_calibration({3: 15.0, 4: 20.0}, cal)
+    assert filled == pytest.approx([0.0, 0.0, 11.0, 15.0, 20.0, 24.0])
+    # a swallowed edge stays swallowed
+    assert characterise.fill_from_calibration({3: 0.0}, cal)[5] == 0.0
+    with pytest.raises(ValueError):
+        characterise.fill_from_calibration({}, cal)
+
+
 def test_phase_positions_wrap_to_the_period():
     positions = characterise.phase_positions([1.030e-9, 1.1e-9, 0.98e-9], 1.0e-9)
     assert positions == pytest.approx([30 * PS, 100 * PS, 105 * PS])
