@@ -714,12 +714,24 @@ def edge_calibration(corner):
         cal_delay = float(np.mod(np.median(follow_delays(ph_edges, det_fall, UI)), UI))
     except ValueError:
         raise BenchError("the detector output never pulses on the calibration clock")
-    pulses = []
-    for n in range(16):
-        begin = CAL_START + n * CAL_HOLD + CAL_SETTLE
-        chosen = det_fall[(det_fall > begin) & (det_fall < CAL_START + (n + 1) * CAL_HOLD)]
-        pulses.append(float(np.median(low_widths(chosen, det_rise))) if len(chosen) else 0.0)
+    pulses = [segment_low_time(det_fall, det_rise, CAL_START + n * CAL_HOLD + CAL_SETTLE, CAL_START + (n + 1) * CAL_HOLD)
+              for n in range(16)]
     return {"cal_delay_s": cal_delay, "cal_pulse_s": pulses}
+
+
+def segment_low_time(falls, rises, begin, end):
+    """Median low time of the pulses that start in [begin, end): 0 without a fall, a UI when the output stays low."""
+    falls = np.sort(np.asarray(falls, dtype=float))
+    rises = np.sort(np.asarray(rises, dtype=float))
+    chosen = falls[(falls >= begin) & (falls < end)]
+    if len(chosen) == 0:
+        return 0.0
+    widths = []
+    for fall in chosen:
+        after = rises[rises > fall]
+        # past a UI the pulses of neighbouring calibration edges have merged, and the capture sees the output low
+        widths.append(min(after[0] - fall, UI) if len(after) else UI)
+    return float(np.median(widths))
 
 
 def fill_from_calibration(measured, cal_pulses):

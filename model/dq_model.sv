@@ -452,6 +452,7 @@ module dq_model (
     endfunction
 
     // Level of the detector output at one capture instant, random when an edge of it is inside the aperture.
+    // A swallowed pulse has no edges, so it never makes a random bit.
     function automatic bit capture_snapshot_bit(input int lane, input real t, input bit cal);
         real start, width, close;
         bit low, near;
@@ -462,19 +463,22 @@ module dq_model (
             width = cal_pulse(lane);
             k = sel_phase(lane);
             if (k < 0) k = 0;
-            start = t - wrap(t - (clk2g_edge + phase_position[k] + mux_delay + cal_delay), UI);
-            for (int n = 0; n < 3; n++) begin
+            // ph_cal and the capture clocks come from the same phases, so the calibration edges carry
+            // the capture instants' sinusoidal wander and only the random jitter is left between them.
+            start = t - wrap(t - (clk2g_edge + phase_position[k] + mux_delay + cal_delay + sinusoidal_jitter(t)), UI);
+            for (int n = -1; n < 3; n++) begin
                 close = start - n * UI;
                 if (t >= close && t < close + width) low = 1;
-                if (t - close < capture_aperture / 2.0 || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0)) near = 1;
+                if (width > 0.0 && ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
+                    || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0))) near = 1;
             end
         end else begin
             for (int i = 0; i < crossing_count; i++) begin
                 width = detector_pulse(lane, crossing_rise[i]);
                 close = crossing_time[i] + (crossing_rise[i] ? edge_delay_rise : edge_delay_fall);
                 if (t >= close && t < close + width) low = 1;
-                if ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
-                    || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0)) near = 1;
+                if (width > 0.0 && ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
+                    || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0))) near = 1;
             end
         end
         if (near && !matched) return uniform() < 0.5;

@@ -132,6 +132,16 @@ def test_calibration_stop_rejects_garbage():
         characterise.calibration_stop([0, float("nan")])
 
 
+def test_segment_low_time_known_answer_and_merged_output():
+    falls = [10 * PS, 72.5 * PS, 135 * PS]
+    rises = [30 * PS, 94.5 * PS, 157 * PS]
+    assert characterise.segment_low_time(falls, rises, 0.0, 125 * PS) == pytest.approx(21 * PS)
+    assert characterise.segment_low_time(falls, rises, 60 * PS, 200 * PS) == pytest.approx(22 * PS)
+    assert characterise.segment_low_time(falls, rises, 200 * PS, 300 * PS) == 0.0
+    # an output that falls and never rises again is low for the whole UI
+    assert characterise.segment_low_time([10 * PS], [], 0.0, 125 * PS) == pytest.approx(characterise.UI)
+
+
 def test_fill_from_calibration_moves_with_the_calibration_pulse():
     cal = [0, 0, 10, 14, 18, 22]
     filled = characterise.fill_from_calibration({3: 15.0, 4: 20.0}, cal)
