@@ -57,6 +57,8 @@ module dq_lane #(
     output logic [7:0]        pick_misses,
     output logic              offset_found,
     output logic [3:0]        offset_measured,
+    input  logic              offset_store,   // keep the offset just measured
+    output logic              offset_full,    // an offset is confirmed for every move of k
     output logic [2:0]        k,
 
     // registers
@@ -103,6 +105,8 @@ module dq_lane #(
     logic        frame_fail;
     logic [3:0]  arrival;
     logic        lows_even;
+    logic [1:0]  move;
+    logic [3:0]  frame_offset;
 
     rx_gear rx (
         .clk1g(clk1g), .clk2g(clk2g), .rst_n(rst_n), .deser_data(deser_data), .slip(slip),
@@ -111,10 +115,43 @@ module dq_lane #(
 
     frame_align #(.DATA_WORDS(DATA_WORDS), .STREAM_LATENCY(STREAM_LATENCY)) frame (
         .clk1g(clk1g), .rst_n(rst_n), .arm(burst_start), .raw_word(raw_word),
-        .offset(offset_search ? 4'd0 : offset), .k(k), .slip(slip), .check_start(check_start),
+        .offset(frame_offset), .k(k), .slip(slip), .check_start(check_start),
         .check_valid(check_valid), .burst_done(burst_end), .frame_fail(frame_fail),
-        .arrival(arrival), .lows_even(lows_even)
+        .arrival(arrival), .lows_even(lows_even), .phase_move(move)
     );
+
+    // OFFSET FOR EACH MOVE OF k
+    // Where the old k sampled the first preamble bits near their edges, the first low shows up a
+    // level-dependent number of UI late, and the polarity only corrects an odd error. The offset is
+    // therefore trained apart for each move of k from the previous burst, and an entry is kept once
+    // two measurements in a row agree. Until every entry is confirmed, the register's offset frames
+    // every burst.
+    logic [3:0][3:0] move_offset;
+    logic [3:0]      move_seen;
+    logic [3:0]      move_confirmed;
+    logic            search_before;
+
+    assign offset_full  = &move_confirmed;
+    assign frame_offset = offset_search ? 4'd0 : offset_full ? move_offset[move] : offset;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            move_offset    <= '0;
+            move_seen      <= '0;
+            move_confirmed <= '0;
+            search_before  <= 1'b0;
+        end else begin
+            search_before <= offset_search;
+            if (offset_search && !search_before) begin
+                move_seen      <= '0;
+                move_confirmed <= '0;
+            end else if (offset_store && !move_confirmed[move]) begin
+                move_offset[move] <= offset_measured;
+                move_seen[move]   <= 1'b1;
+                if (move_seen[move] && move_offset[move] == offset_measured) move_confirmed[move] <= 1'b1;
+            end
+        end
+    end
 
     prbs7 prbs (
         .clk1g(clk1g), .rst_n(rst_n), .gen_restart(1'b0), .gen_data(prbs_data),

@@ -74,7 +74,7 @@ module dq_top #(
     logic             burst_start, cal_start, cal_resume, cal_abort, trim_start, search_start, offset_search;
     logic             train_busy;
     logic [2:0]       timeout_state;
-    logic [7:0]       offset_store, offset_fail;
+    logic [7:0]       offset_store, offset_fail, offset_full;
     logic [7:0]       sequencer_fail;
 
     zq_cal #(.SETTLE_CYCLES(ZQ_SETTLE_CYCLES)) zq (
@@ -112,7 +112,8 @@ module dq_top #(
             .det_fail(det_fail[lane]), .trim_busy(trim_busy[lane]), .trim_fail(trim_fail[lane]),
             .search_busy(search_busy[lane]), .search_flags(search_flags[lane]),
             .pick_misses(pick_misses[lane]), .offset_found(offset_found[lane]),
-            .offset_measured(offset_measured[lane]), .k(k[lane]),
+            .offset_measured(offset_measured[lane]), .offset_store(offset_store[lane]),
+            .offset_full(offset_full[lane]), .k(k[lane]),
             .offset(offset[lane]), .override(override[lane]), .override_codes(override_codes[lane])
         );
 
@@ -127,7 +128,7 @@ module dq_top #(
         .trim_start(trim_start),
         .search_start(search_start), .offset_search(offset_search), .burst_busy(burst_busy),
         .cal_busy(cal_busy), .cal_paused(cal_paused), .trim_busy(trim_busy), .trim_fail(trim_fail), .search_busy(search_busy),
-        .search_flags(search_flags), .offset_found(offset_found), .offset_store(offset_store),
+        .search_flags(search_flags), .offset_found(offset_found), .offset_full(offset_full), .offset_store(offset_store),
         .ready(ready), .busy(train_busy), .timeout_state(timeout_state), .offset_fail(offset_fail),
         .train_fail(sequencer_fail)
     );

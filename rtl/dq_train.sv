@@ -6,7 +6,7 @@ module dq_train #(
     parameter int ZQ_TIMEOUT = 1024,
     parameter int CAL_TIMEOUT = 8192,        // detector calibration, paused by every read
     parameter int BURST_TIMEOUT = 1 << 20,   // states that wait for read bursts
-    parameter int OFFSET_BURSTS = 8
+    parameter int OFFSET_BURSTS = 48        // enough for two agreeing bursts at each of the four moves of k
 ) (
     input  logic       clk1g,
     input  logic       rst_n,
@@ -34,6 +34,7 @@ module dq_train #(
     input  logic [7:0] search_busy,
     input  logic [7:0][3:0] search_flags,
     input  logic [7:0] offset_found,
+    input  logic [7:0] offset_full,    // the lane has an offset for every move of k
     output logic [7:0] offset_store,   // pulse, the lane's measured offset is kept
 
     // status
@@ -95,8 +96,7 @@ module dq_train #(
     logic [TIME_BITS-1:0]  elapsed;
     logic [RECAL_BITS-1:0] since_cal;
     logic                  entered;     // first cycle of a state
-    logic [3:0]            offset_tries;
-    logic [7:0]            offset_done;
+    logic [5:0]            offset_tries;
     logic                  in_burst_last;
     logic                  burst_over;
     logic                  can_cal;
@@ -125,7 +125,6 @@ module dq_train #(
             offset_search <= 1'b0;
             offset_store  <= '0;
             offset_tries  <= '0;
-            offset_done   <= '0;
             offset_fail   <= '0;
             train_fail    <= '0;
             timeout_state <= '0;
@@ -156,14 +155,13 @@ module dq_train #(
             end else if (busy && timed_out(state, elapsed)) begin
                 // flag the lanes still working and go on with the next state
                 timeout_state <= state;
-                train_fail    <= train_fail | cal_busy | trim_busy | search_busy | (~offset_done & {8{state == OFFSET || state == FRAMING}});
+                train_fail    <= train_fail | cal_busy | trim_busy | search_busy | (~offset_full & {8{state == OFFSET || state == FRAMING}});
                 state         <= state_t'(state + 1'b1);
                 ready         <= (state == FRAMING);
                 trim_start    <= (state == DETECTOR);
                 search_start  <= (state == OFFSET);
                 offset_search <= (state == TRIM || state == SEARCH);
                 offset_tries  <= '0;
-                offset_done   <= '0;
                 entered       <= 1'b1;
                 elapsed       <= '0;
                 cal_fresh     <= (state == ZQ);
@@ -195,7 +193,6 @@ module dq_train #(
                         state         <= OFFSET;
                         offset_search <= 1'b1;
                         offset_tries  <= '0;
-                        offset_done   <= '0;
                         entered       <= 1'b1;
                         elapsed       <= '0;
                     end
@@ -205,11 +202,10 @@ module dq_train #(
                     OFFSET, FRAMING: begin
                         if (burst_over) begin
                             offset_tries <= offset_tries + 1'b1;
-                            offset_store <= offset_found & ~offset_done;
-                            offset_done  <= offset_done | offset_found;
-                        end else if (&offset_done || offset_tries == 4'(OFFSET_BURSTS)) begin
-                            offset_fail   <= offset_fail | ~offset_done;
-                            train_fail    <= train_fail | ~offset_done;
+                            offset_store <= offset_found & ~offset_full;
+                        end else if (!entered && (&offset_full || offset_tries == 6'(OFFSET_BURSTS))) begin
+                            offset_fail   <= offset_fail | ~offset_full;
+                            train_fail    <= train_fail | ~offset_full;
                             offset_search <= 1'b0;
                             entered       <= 1'b1;
                             elapsed       <= '0;
@@ -230,7 +226,6 @@ module dq_train #(
                         state         <= FRAMING;
                         offset_search <= 1'b1;
                         offset_tries  <= '0;
-                        offset_done   <= '0;
                         entered       <= 1'b1;
                         elapsed       <= '0;
                     end

@@ -22,7 +22,8 @@ module frame_align #(
     output logic        burst_done,    // one cycle after the last data word
     output logic        frame_fail,    // held until the next arm
     output logic [3:0]  arrival,       // bit of the preamble's first low in its word
-    output logic        lows_even      // preamble polarity after the pick
+    output logic        lows_even,     // preamble polarity after the pick
+    output logic [1:0]  phase_move     // phases from the previous burst's k to the picked one, modulo four
 );
 
     localparam int WAIT_BITS = $clog2(ARRIVAL_WORDS + 1);
@@ -80,7 +81,6 @@ module frame_align #(
     logic [2:0]        k_before;
     logic [5:0]        arrival_old;  // first low + 4 under the old k
     logic [5:0]        arrival_new;  // first low + 4 under the picked k
-    logic [1:0]        phase_move;   // quarter UI
     logic signed [7:0] move;         // quarter UI
     logic signed [7:0] slots;        // nearest whole UI
     logic [5:0]        candidate;

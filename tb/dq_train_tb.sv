@@ -9,7 +9,7 @@ module dq_train_tb;
     logic burst_start, cal_start, cal_resume, cal_abort, trim_start, search_start, offset_search;
     logic [7:0] burst_busy = '0, cal_busy, cal_paused, trim_busy = '0, trim_fail = '0, search_busy = '0;
     logic [7:0][3:0] search_flags = '0;
-    logic [7:0] offset_found = '0, offset_store;
+    logic [7:0] offset_found = '0, offset_store, offset_full = '0;
     logic ready, busy;
     logic [2:0] timeout_state;
     logic [7:0] offset_fail, train_fail;
@@ -52,6 +52,21 @@ module dq_train_tb;
 
         if (trim_start) begin trim_busy <= '1; trim_bursts <= 0; end
         if (search_start) begin search_busy <= '1; search_bursts <= 0; end
+    end
+
+    // A stand-in lane has an offset for every move of k after two stores.
+    int stores = 0;
+    logic search_before = 1'b0;
+
+    always @(posedge clk1g) begin
+        search_before <= offset_search;
+        if (offset_search && !search_before) begin
+            stores = 0;
+            offset_full <= '0;
+        end else if (|offset_store) begin
+            stores++;
+            if (stores >= 2) offset_full <= '1;
+        end
     end
 
     initial begin
