@@ -42,6 +42,7 @@ SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points
            "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
            "retime_setup_s", "retime_hold_s", "retime_clkq_s",
            "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_delay_s",
+           "capture_rise_shift_s", "capture_fall_shift_s",
            "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
            "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
 
@@ -631,16 +632,19 @@ def flops(corner):
     for kind, tag in (("retime", "r"), ("capture", "c")):
         rising = [waves.sample(data["time"], data[f"v({tag}qr{n})"], [read_at])[0] > vdd / 2 for n in range(len(FLOP_OFFSETS))]
         falling = [waves.sample(data["time"], data[f"v({tag}qf{n})"], [read_at])[0] < vdd / 2 for n in range(len(FLOP_OFFSETS))]
-        window = worst_window(flop_window(FLOP_OFFSETS, rising), flop_window(FLOP_OFFSETS, falling))
+        windows = {"rise": flop_window(FLOP_OFFSETS, rising), "fall": flop_window(FLOP_OFFSETS, falling)}
         q = waves.crossings(data["time"], data[f"v({tag}qr0)"], vdd / 2, "rise")
         q = q[q > clock_at]
         if len(q) == 0:
             raise BenchError(f"{kind}_ff never caught the earliest data")
-        result[kind] = (window, q[0] - clock_at)
-    (retime_lo, retime_hi), retime_clkq = result["retime"]
-    (capture_lo, capture_hi), _ = result["capture"]
+        result[kind] = (worst_window(windows["rise"], windows["fall"]), q[0] - clock_at, windows)
+    (retime_lo, retime_hi), retime_clkq, _ = result["retime"]
+    (capture_lo, capture_hi), _, capture_windows = result["capture"]
+    centre = (capture_lo + capture_hi) / 2
     return {"retime_setup_s": -retime_lo, "retime_hold_s": retime_hi, "retime_clkq_s": retime_clkq,
-            "capture_aperture_s": capture_hi - capture_lo, "capture_centre_s": (capture_lo + capture_hi) / 2}
+            "capture_aperture_s": capture_hi - capture_lo, "capture_centre_s": centre,
+            "capture_rise_shift_s": sum(capture_windows["rise"]) / 2 - centre,
+            "capture_fall_shift_s": sum(capture_windows["fall"]) / 2 - centre}
 
 
 # ---------------------------------------------------------------- EDGE PATH

@@ -62,6 +62,7 @@ module dq_model (
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
     real retime_setup, retime_hold, retime_clkq;
     real edge_delay_rise, edge_delay_fall, edge_offset, capture_aperture, cal_delay;
+    real capture_rise_shift, capture_fall_shift;  // each data polarity's switching point against capture_clock
     real edge_pulse_rise[16], edge_pulse_fall[16];  // low time after a rising and a falling line, 0 where swallowed
     real cal_width[16];
     bit  cal_measured;                    // the detector's own pulse on the calibration clock, when characterised
@@ -227,6 +228,8 @@ module dq_model (
             edge_pulse_fall[c] = seconds(indexed("edge_pulse_fall_s", c));
         end
         capture_aperture = seconds("capture_aperture_s");
+        capture_rise_shift = seconds("capture_rise_shift_s");
+        capture_fall_shift = seconds("capture_fall_shift_s");
         cal_measured = table_value.exists("cal_pulse_s[0]");
         if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
         // ph_cal is clk_even, so the calibration edges follow phase k through the mux and the detector
@@ -451,14 +454,15 @@ module dq_model (
         end
     endfunction
 
-    // Level of the detector output at one capture instant, random when an edge of it is inside the aperture.
-    // A swallowed pulse has no edges, so it never makes a random bit.
+    // Level of the detector output at one capture instant. A falling and a rising det_out are each caught
+    // at their own switching point, the middle of that polarity's window in the flop sweep. The sweep's
+    // 3 ps steps only bound those points, so the model draws no random bit inside the window and leaves
+    // the scatter to the jitter. A swallowed pulse has no edges.
     function automatic bit capture_snapshot_bit(input int lane, input real t, input bit cal);
         real start, width, close;
-        bit low, near;
+        bit low;
         int k;
         low = 0;
-        near = 0;
         if (cal) begin
             width = cal_pulse(lane);
             k = sel_phase(lane);
@@ -468,20 +472,15 @@ module dq_model (
             start = t - wrap(t - (clk2g_edge + phase_position[k] + mux_delay + cal_delay + sinusoidal_jitter(t)), UI);
             for (int n = -1; n < 3; n++) begin
                 close = start - n * UI;
-                if (t >= close && t < close + width) low = 1;
-                if (width > 0.0 && ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
-                    || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0))) near = 1;
+                if (width > 0.0 && t + capture_fall_shift >= close && t + capture_rise_shift < close + width) low = 1;
             end
         end else begin
             for (int i = 0; i < crossing_count; i++) begin
                 width = detector_pulse(lane, crossing_rise[i]);
                 close = crossing_time[i] + (crossing_rise[i] ? edge_delay_rise : edge_delay_fall);
-                if (t >= close && t < close + width) low = 1;
-                if (width > 0.0 && ((t - close < capture_aperture / 2.0 && close - t < capture_aperture / 2.0)
-                    || (t - close - width < capture_aperture / 2.0 && close + width - t < capture_aperture / 2.0))) near = 1;
+                if (width > 0.0 && t + capture_fall_shift >= close && t + capture_rise_shift < close + width) low = 1;
             end
         end
-        if (near && !matched) return uniform() < 0.5;
         return !low;
     endfunction
 

@@ -134,8 +134,8 @@ module model_tb;
             $display("lost_burst %0d lane %0d arrival_ps %.3f", burst, lane, last_arrival);
         end else if (best_slip != 0) begin
             misframed++;
-            $display("misframed_burst %0d lane %0d arrival_ps %.3f slip %0d k %0d", burst, lane, last_arrival, best_slip,
-                     model.sel_phase(lane));
+            $display("misframed_burst %0d lane %0d arrival_ps %.3f slip %0d k %0d first_low_ui %.3f", burst, lane, last_arrival,
+                     best_slip, model.sel_phase(lane), model.first_low_ui[lane]);
         end else begin
             bit_errors += best;
             bits_checked += CHECKED_WORDS * 16;
@@ -151,14 +151,17 @@ module model_tb;
                                  det_fail, train_fail}))
             unknown_cycles++;
 
-    // SEARCH TRACE of lane 0, with +trace_search
-    bit trace_search = 1'b0;
+    // SEARCH TRACE of one lane, with +trace_search=LANE
+    int trace_lane = -1;
 
-    always @(posedge clk1g)
-        if (trace_search && dut.g_lane[0].lane_logic.search.use_result)
-            $display("search lane 0 h1_sweep %0d code %0d errors %0d pick_ok %0d k %0d", dut.g_lane[0].lane_logic.search.sweep_h1,
-                     dut.g_lane[0].lane_logic.search.code, dut.g_lane[0].lane_logic.search.errors,
-                     dut.g_lane[0].lane_logic.search.pick_ok, model.sel_phase(0));
+    for (genvar lane = 0; lane < 8; lane++) begin : g_trace
+        always @(posedge clk1g)
+            if (trace_lane == lane && dut.g_lane[lane].lane_logic.search.use_result)
+                $display("search lane %0d h1_sweep %0d code %0d errors %0d pick_ok %0d k %0d", lane,
+                         dut.g_lane[lane].lane_logic.search.sweep_h1, dut.g_lane[lane].lane_logic.search.code,
+                         dut.g_lane[lane].lane_logic.search.errors, dut.g_lane[lane].lane_logic.search.pick_ok,
+                         model.sel_phase(lane));
+    end
 
     // CODES
     int code_errors = 0;
@@ -195,7 +198,7 @@ module model_tb;
         seed = 1;
         void'($value$plusargs("bursts=%d", bursts));
         void'($value$plusargs("seed=%d", seed));
-        trace_search = $test$plusargs("trace_search");
+        void'($value$plusargs("trace_search=%d", trace_lane));
         seed_state = seed;
         make_data();
 
