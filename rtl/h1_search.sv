@@ -4,6 +4,7 @@
 module h1_search #(
     parameter int SETTLE_CYCLES = 16,   // tap mux settling after each code step, clk1g cycles
     parameter int MAX_RETRIES = 3,      // bursts without a pick before a code counts as failing
+    parameter int RETAKES = 2,          // more bursts for a failing code inside a run
     parameter logic [5:0] VREF_RESET = 6'd32,
     parameter logic signed [5:0] H1_RESET = 6'sd0
 ) (
@@ -40,7 +41,7 @@ module h1_search #(
     logic              settled;
     logic              burst_settled;  // the current burst started after settling
     logic [1:0]        retries;
-    logic              retaken;        // the current code already had a second burst
+    logic [1:0]        retaken;        // bursts the current code had after its first failure
 
     assign first_code = sweep_h1 ? -7'sd32 : 7'sd0;
     assign last_code  = sweep_h1 ? 7'sd31 : 7'sd63;
@@ -60,7 +61,7 @@ module h1_search #(
     assign use_result = busy && result_valid && burst_settled;
     assign give_up    = !pick_ok && (retries == 2'(MAX_RETRIES - 1));
     assign error_free = pick_ok && (errors == 16'd0);
-    assign retake     = in_run && !error_free && !retaken;
+    assign retake     = in_run && !error_free && (retaken != 2'(RETAKES));
     assign length_now = in_run ? run_length + 1'b1 : 7'd1;
 
     // range at the end of the sweep, the last code included
@@ -104,7 +105,7 @@ module h1_search #(
             waited        <= '0;
             burst_settled <= 1'b0;
             retries       <= '0;
-            retaken       <= 1'b0;
+            retaken       <= '0;
         end else begin
             done <= 1'b0;
             if (!settled) waited <= waited + 1'b1;
@@ -122,22 +123,22 @@ module h1_search #(
                 best_length <= '0;
                 waited      <= '0;
                 retries     <= '0;
-                retaken     <= 1'b0;
+                retaken     <= '0;
                 burst_settled <= 1'b0;
             end else if (use_result) begin
                 if (!pick_ok && pick_misses != 8'hff) pick_misses <= pick_misses + 1'b1;
 
-                // A failing code inside a run gets a second burst before it ends the run,
-                // because a single misframed burst would otherwise split the range.
+                // A failing code inside a run gets more bursts before it ends the run,
+                // because a misframed burst would otherwise split the range.
                 if (!pick_ok && !give_up) begin
                     retries <= retries + 1'b1;
                 end else if (retake) begin
                     retries       <= '0;
-                    retaken       <= 1'b1;
+                    retaken       <= retaken + 1'b1;
                     burst_settled <= 1'b0;
                 end else begin
                     retries <= '0;
-                    retaken <= 1'b0;
+                    retaken <= '0;
 
                     // running range
                     if (error_free) begin

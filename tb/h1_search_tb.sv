@@ -29,7 +29,8 @@ module h1_search_tb;
     // the wait finds no error-free code.
     int vref_low, vref_high, h1_low, h1_high;
     int miss_every = 0;
-    int glitch_vref = -99, glitch_h1 = -99;   // codes whose first burst fails once
+    int glitch_vref = -99, glitch_h1 = -99;   // codes whose first bursts fail
+    int glitch_count = 1, glitch_vref_left, glitch_h1_left;
     int cycle = 0;
     int changed_at = 0;
     logic [5:0]        last_vref;
@@ -49,6 +50,8 @@ module h1_search_tb;
     task automatic search();
         bit clean;
         bursts = 0;
+        glitch_vref_left = glitch_count;
+        glitch_h1_left = glitch_count;
         @(negedge clk1g) start = 1'b1;
         @(negedge clk1g) start = 1'b0;
         while (busy && bursts < 2000) begin
@@ -61,8 +64,8 @@ module h1_search_tb;
             repeat (6) @(negedge clk1g);
             bursts++;
             pick_ok = !(miss_every > 0 && bursts % miss_every == 0);
-            if (clean && !dut.sweep_h1 && int'(vref_code) == glitch_vref) begin clean = 1'b0; glitch_vref = -99; end
-            if (clean && dut.sweep_h1 && int'(h1_code) == glitch_h1) begin clean = 1'b0; glitch_h1 = -99; end
+            if (clean && !dut.sweep_h1 && int'(vref_code) == glitch_vref && glitch_vref_left > 0) begin clean = 1'b0; glitch_vref_left--; end
+            if (clean && dut.sweep_h1 && int'(h1_code) == glitch_h1 && glitch_h1_left > 0) begin clean = 1'b0; glitch_h1_left--; end
             errors = clean ? 16'd0 : 16'd64;
             result_valid = 1'b1;
             @(negedge clk1g) result_valid = 1'b0;
@@ -105,6 +108,11 @@ module h1_search_tb;
         // one failing burst inside each range, as a misframed burst gives
         vref_low = 20; vref_high = 44; h1_low = -10; h1_high = 6; glitch_vref = 27; glitch_h1 = -6;
         search(); check("single failing bursts inside the ranges", 32, -2, 4'b0000);
+        glitch_count = 2;
+        search(); check("two failing bursts in a row inside the ranges", 32, -2, 4'b0000);
+        glitch_count = 3;
+        search(); check("three failing bursts end the runs", 36, 0, 4'b0000);
+        glitch_vref = -99; glitch_h1 = -99;
 
         // pick misses retried and counted apart from errors
         miss_every = 4; vref_low = 20; vref_high = 44; h1_low = -10; h1_high = 6;
