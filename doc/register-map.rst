@@ -143,8 +143,9 @@ Registers
      - 3:0
      - RW
      - 8
-     - Bit offset of the lane, written by training and writable. 8 means the
-       data start 96 UI after the preamble's first bit.
+     - Bit offset of the lane, the last one measured in training, and
+       writable. 8 means the data start 96 UI after the preamble's first bit.
+       It frames every burst until training has an offset for each move of k.
    * -
      -
      - 8
@@ -204,7 +205,10 @@ is set, so an override can be tried and dropped without training again. The
 codes in LANE_CODES read back as driven, which is the override while it is
 set and the trained code otherwise.
 
-The bit offset in LANE_FRAME is measured on a PRBS7 burst from state 7'h7f,
+The bit offset in LANE_FRAME is measured on PRBS7 bursts from state 7'h7f,
 first with the reset codes so that the searches can count errors, and again
-once vref and h1 are trained. A value written there holds until the next
-training.
+once vref and h1 are trained. Each time the lane keeps one offset for each
+move of k from the previous burst (modulo four phases), once two bursts with
+that move agree, and frames with it from then on. Those four offsets are not
+registers. A value written to LANE_FRAME frames every burst only while the
+lane has no complete set, that is before training or after a failed one.

@@ -25,7 +25,7 @@ When a calibration is running, the sequencer pauses it, and burst_start follows 
 
 ## Sequence
 
-dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offset, the vref and h1 search and the final bit offset, then sets ready. Every state has a time-out: 1024 cycles for ZQ, 8192 for the detector calibration and 2^20 for the states that wait for read bursts. A time-out sets train_fail on the lanes still working, records the state in STATUS, and training goes on with the next state.
+dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offset, the vref and h1 search and the final bit offset, then sets ready. Each offset step reads bursts until every lane has an offset for all four moves of k, or for OFFSET_BURSTS (48) bursts, after which the lanes still short of one fail. Every state has a time-out: 1024 cycles for ZQ, 8192 for the detector calibration and 2^20 for the states that wait for read bursts. A time-out sets train_fail on the lanes still working, records the state in STATUS, and training goes on with the next state.
 
 ## Detector calibration
 
@@ -47,7 +47,7 @@ At the end of each burst the code moves one step down when late edges outnumber 
 
 ## vref and h1
 
-h1_search first sweeps vref_code from 0 to 63 with h1 held at H1_START (5 taps), then h1_code from -32 to +31. Each code takes the first burst that starts after the settling wait (16 cycles). A burst is error-free when it was picked, framed and its 128 checked bits have no PRBS error. A preamble that fails to frame counts as errors. A burst without a pick is retried up to three times and counted in the lane's pick misses instead. The result is the middle of the longest run of error-free codes, rounded down. An empty run or a run that touches either end of the code is flagged and fails the lane.
+h1_search first sweeps vref_code from 0 to 63 with h1 held at H1_START (5 taps), then h1_code from -32 to +31. Each code takes the first burst that starts after the settling wait (16 cycles). A burst is error-free when it was picked, framed and its 128 checked bits have no PRBS error. A preamble that fails to frame counts as errors. A burst without a pick is retried up to three times and counted in the lane's pick misses instead. A code with errors that follows an error-free one gets a second burst, and it ends the run only when that burst fails too. The result is the middle of the longest run of error-free codes, rounded down. An empty run or a run that touches either end of the code is flagged and fails the lane.
 
 We started with h1 at 0 during the vref sweep, and two lanes of the model found no error-free vref at all. With H1_START every lane finds a range.
 
@@ -59,7 +59,7 @@ The pick then changes k while the preamble is still coming in, and every later b
 
 STREAM_LATENCY defaults to 18 - k quarter UI, which is what the receive path's nominal phases, mux delay and retime timing give with RT_SEL_MAP = 8'b0000_1111 (even samples enter the deserialiser on the same ph4 edge for k = 0 to 3, and k = 7 one 8 GHz period earlier).
 
-The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
+The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is kept apart for each move of k from the previous burst to the picked one, modulo four phases, because the first low comes late by a different amount for each move (see Problems met). frame_align reports the move, and dq_lane keeps an offset for each of the four moves once two measurements of it in a row agree. Until all four are kept, the register's offset frames every burst. The register still holds the last offset measured. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
 
 ## Parameters of dq_top
 
@@ -88,27 +88,29 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 | frame_tb | every UI of arrival with ten moves of k, both positions of the old instant, stray lows, offset search, no preamble | 290 |
 | det_cal_tb | count sequence 2, 3, 4, 3, 3, 2, 1, 0 returns code 0, fall, no code, unequal runs, abort and resume | 9 |
 | zq_cal_tb | offsets of +15, -15 and +45 mV averaged out, open reference both ways, comparator stuck, time-out | 10 |
-| h1_search_tb | inner ranges, h1 range at either end, empty ranges, pick misses, settling | 8 |
+| h1_search_tb | inner ranges, h1 range at either end, empty ranges, one, two and three failing bursts inside a range, pick misses, settling | 11 |
 | edge_trim_tb | balance at three codes, balance out of range | 4 |
 | dq_train_tb | read_due during calibration in training and on the timer, state time-out | 6 |
 | dq_regs_tb | reset values, pulses, overrides, offsets, error counters | 14 |
 | dq_top_reset_tb | X or Z on any output at 400 clk1g edges after reset | 1 |
 | logic_model_tb, train | training, 128 reads over all 16 UI of arrival, picks, reads during calibration | 14 |
 | logic_model_tb, train, matched | the same with no jitter, noise or offset, and no PRBS error | 15 |
+| logic_model_tb, train, 1024 reads | the first case with 1024 reads | 14 |
 | logic_model_tb, zq_open | zq_fail against the open reference | 2 |
 | logic_model_tb, det_counts | forced count sequence 2, 3, 4, 3, 3, 2, 1, 0 keeps code 0 | 2 |
 | logic_model_tb, h1_window | h1 centred on a forced error-free window of 2 to 9 | 10 |
 
-The logic bench at tt gives failures = 1, cases = 445, zq_open_flagged = 1, unknown_outputs = 0 and 131 CPU seconds. The one failure is the framing case of the closed loop with noise and jitter, where 1 of the 1024 lane bursts read after training was misframed. The other bursts carried 84 bit errors, which are the model's slicer errors and not framing. The matched run, with no jitter, noise or offset, misframed none of 1024 and had no bit error. A longer run of 1024 reads (`+reads=1024`) misframed 17 of 8192 lane bursts with noise and jitter and none of 8192 in the matched pass. These figures come from the real-number model, not from transistors.
+The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`) gives failures = 1, cases = 462, zq_open_flagged = 1, unknown_outputs = 0 and 178 CPU seconds. The one failure is the closed loop of 1024 reads with noise and jitter, where 5 of 8192 lane bursts were misframed. Each is listed in the run's log with its k, the previous burst's k and how late its first low came (first_low_ui). The 128-read runs misframed none. The figures come from the real-number model with tests/cases/model_smoke.params, not from transistors.
 
 | closed loop, after training | lane bursts | misframed | bit errors |
 |---|---|---|---|
-| noise and jitter, 128 reads | 1024 | 1 | 84 |
+| noise and jitter, 128 reads | 1024 | 0 | 2 |
 | matched, 128 reads | 1024 | 0 | 0 |
-| noise and jitter, 1024 reads | 8192 | 17 | 1204 |
-| matched, 1024 reads | 8192 | 0 | 0 |
+| noise and jitter, 1024 reads | 8192 | 5 | 334 |
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic cells, 3,894 of them flip-flops.
+With the parameters measured at each corner the same logic misframes far more, 1332 of 8000 lane bursts at tt, 1416 at ss and 1008 at ff (bench model, see the model's note). Most of these had their first low 1.25 UI or more late.
+
+Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic cells, 3,894 of them flip-flops. We have not run it again since the offset for each move of k was added.
 
 ## Problems met
 
@@ -117,6 +119,9 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic ce
 - Half of the bursts were misframed by one or two bits whenever the pick moved the sampling slot. The arrival was then corrected with the polarity after the pick and the slot order of the old and new k.
 - When the model's deserialiser was made structural (even samples on even bits, pairs entering on ph4), 97 of 512 lane bursts were misframed again, because the pick now moves the burst by whole pairs, which the preamble cannot show. The move is now taken from STREAM_LATENCY, and the polarity after the pick is read clear of a two-slot move.
 - We tried holding the new k off sel until framing had read the first low and the word after it. It misframed 21 of 8192 lane bursts against 17 without it, so we left it out.
+- h1 trained to 11 taps at tt on the model, where 5 taps give 58.9 mV in the matched pass, and the lanes scattered from -4 to 11. A trace of the search showed bursts with 64 errors (misframed, not slicer errors) in the middle of the error-free range, which split it, and the middle of the longest piece was far from the range's. A failing code inside a run now gets up to two more bursts before it ends the run. At tt h1 trains to 3 to 7 taps and the matched margin is 60.0 mV. The same split had left one lane of the closed loop at h1 = 2, where the DFE no longer pulls the first low after idle below its threshold, and that lane caused most of the 17 misframed bursts.
+- Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both.
+- We looked for an arrival reference that does not depend on the previous burst's k. The stream sampled on the old k holds no more than its first low. The capture snapshots see 2 UI of every 8, so the first snapshot with activity places the arrival only within 8 UI. Parking the sampling phase before a read cannot help, because the arrival is random over a whole clk1g period. None of these gives the whole-UI arrival when the old instants sit on the edges.
 - A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
 - The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
 - Verilator stopped on a reference to an enum item through the hierarchy in the closed-loop bench. The bench compares the state as an integer.
@@ -124,7 +129,7 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic ce
 
 ## Open
 
-- About 0.2% of lane bursts are misframed in the model with noise and jitter, so the logic bench fails its framing case. In the run of 8192 lane bursts, 12 of the 17 misframed ones had the pick move k by two phases, so the old k sampled the preamble's first bits on their edges and the first low is off by two, which the polarity cannot show. A fix needs an arrival reference that does not depend on the old k.
+- With the measured parameters 13 to 18% of lane bursts are misframed, and 5 of 8192 with the smoke set, so the logic bench fails its 1024-read case. The first low after idle is not a reliable arrival when the old k samples the preamble's first bits near their edges. A reference that does not depend on the old k needs the analog side, for example a flop that holds the first detector pulse after edge_en rises, or a preamble that starts with a pattern the slicers read at any phase.
 - STREAM_LATENCY, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
 - The closed loop cannot reach the ends of the h1 code, because the model forces error-free decisions only on data bits, and the preamble stops framing first. The flags at either end are checked in h1_search_tb only.
 - The edge trim needs a pick, so it cannot start from a skew of more than about 1.5 phases.

@@ -30,9 +30,9 @@ The deserialiser follows the receive path's wiring. An even decision enters the 
 
 ## Edge path and capture
 
-The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 80 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A pulse edge inside the flop's measured aperture gives a random bit. With edge_en and det_cal low the snapshot is all ones.
+The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 80 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A falling and a rising det_out are each caught at their own switching point, the middle of that data polarity's window in the flop sweep. The sweep's 3 ps steps only bound those points, so the model draws no random bit inside the window and leaves the scatter to the jitter. A swallowed pulse has no edges and is never caught. With edge_en and det_cal low the snapshot is all ones.
 
-In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
+In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. ph_cal and the capture clocks come from the same phases, so the calibration edges carry the capture instants' sinusoidal wander and only the random jitter lies between them. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
 
 ## Legs, ZQ and ladder
 
@@ -59,14 +59,15 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 
 | parameter | meaning | measured by |
 |---|---|---|
-| pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point |
+| pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
 | pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
 | ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
-| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's loads for 1.6 ns, the first edges after 1.1 ns, plus the capture flop's sampling point |
+| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's stand-in loads for 1.2 ns, the first edges after 0.7 ns, plus the capture flop's sampling point |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
-| retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge |
-| edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s, cal_delay_s, cal_pulse_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse with det_code stepped every 5 UI, then the calibration clock on ph_cal for two periods at each det_code. Every detector pulse is traced through the amplifier's output to the input edge that caused it |
+| retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
+| cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
+| edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
 
 `characterise_cpu.txt` in the run folder lists the CPU seconds of each deck.
 
@@ -87,55 +88,97 @@ A burst's pick passes when edge_en falls inside its preamble with sel one-hot an
 | pd_code, pu_code | ZQ codes |
 | cpu_seconds | the bench's own and its children's CPU time |
 
-The bench exits non-zero when training does not finish, when a calibration flag is set, when a trained code is out of range, when a lane burst is misframed or lost, or when an output is unknown. Verilator is two-state, so the unknown-output count is meaningful only in Icarus. Misses of the pick are a figure and leave the exit code alone.
+The bench also prints the counts below. Every missed pick, misframed lane burst and lost lane burst is listed with its arrival in `misses.txt` in the run folder, and the first twenty on stderr. The bench exits non-zero only when a simulation, a build or the parsing of a result fails, so a run that misses is still measured.
+
+| count | meaning |
+|---|---|
+| ready, zq_fail | training finished, ZQ flag |
+| det_fail_lanes, train_fail_lanes | lanes with a flag set after training |
+| code_errors | trained codes at the end of their range |
+| misframed_lane_bursts, lost_lane_bursts | lane bursts whose data start on the wrong bit, or that were not found |
+| bit_errors, bits_checked | PRBS errors in the framed lane bursts |
+| unknown_cycles, model_x_inputs | unknown logic outputs, meaningful only in Icarus because Verilator is two-state |
+| listed_misses | lines in misses.txt |
+
+## Characterisation cost
+
+Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at ss, 194 at ff in the model bench runs below), against 180 to 216 seconds with the first edge path and about 480 seconds at tt with the trimmed one as first written. That is still about three times the plan's minute a corner. The decks, in CPU seconds of the model bench runs:
+
+| deck | tt | ss | ff |
+|---|---|---|---|
+| legs | 4.0 | 4.1 | 4.9 |
+| ladder | 5.3 | 4.1 | 4.9 |
+| clocks | 31.1 | 28.2 | 36.4 |
+| pulses | 31.4 | 32.7 | 48.8 |
+| slicer_timing | 2.6 | 2.6 | 2.8 |
+| slicer_seed_01 to 06 | 19.0 | 17.9 | 18.4 |
+| flops | 11.4 | 10.7 | 12.6 |
+| edge_cal | 23.0 | 28.6 | 23.3 |
+| edge | 33.6 | 32.2 | 41.5 |
+
+What each cut changed, measured at tt on schematic transistors:
+
+- Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
+- Pulses. The neighbours' pulses are below 0.2 mV after 16 UI, so each is measured over 20 UI instead of 44 and launched closer. The victim did not move and the neighbours moved by 0.05 mV or less. A maximum step of 5 ps instead of 2 ps moved the victim by 11 mV, so the 2 ps step stays.
+- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck now carries lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving.
+- The slicer seeds, flops, legs and ladder are unchanged. Most of what is left is the clock path and the channel, which we could not shorten further without dropping a measurement.
+
+Building the two Verilator benches takes about 100 CPU seconds and the 1000 bursts about 55, so a model bench costs 290 to 350 CPU seconds at a corner.
 
 ## Results
 
-Every figure here is from the model, with parameters that `benches/characterise.py` measured on schematic transistors at the corner, in the bench model (`signoff sim signoff/wakeful_dq.toml model --corner C`). The runs used the first edge path, whose detector has no trim (edge_trimmed = 0), and dq_top as it stood in the worktree at the time, so they show how far the pair was from closing rather than the design's final figures.
+Every figure here is from the model, with parameters that `benches/characterise.py` measured on schematic transistors at the corner with the trimmed edge path, in the bench model (`signoff sim signoff/wakeful_dq.toml model --corner C`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bursts | 1000 | 1000 | 1000 |
-| pick_ok_bursts | 958 | 3 | 179 |
-| margin_mv (matched pass) | 12.1 | 34.0 | 59.0 |
-| margin_jitter_mv | -56.5 | -40.9 | -32.5 |
-| ber_log10_estimate | -2.2 | -2.5 | -3.9 |
-| k, det_code, edge_code, vref_code, h1_code (lane 0) | 3, 11, 33, 30, 11 | 3, 12, 34, 32, 5 | 1, 0, 30, 32, 5 |
-| vref_offset_mv | -14.5 | -7.3 | -3.8 |
+| pick_ok_bursts | 978 | 990 | 863 |
+| pick offset mean, rms (UI, late positive) | 0.059, 0.114 | 0.067, 0.117 | 0.161, 0.187 |
+| margin_mv (matched pass) | 60.0 | 33.1 | 17.3 |
+| margin_jitter_mv | -24.4 | -14.8 | -63.0 |
+| ber_log10_estimate | -4.0 | -4.6 | -2.2 |
+| k, det_code, edge_code, vref_code, h1_code (lane 0) | 2, 7, 31, 32, 3 | 1, 6, 31, 33, 5 | 2, 10, 33, 31, 8 |
+| vref_offset_mv | -4.9 | -2.5 | -10.4 |
 | pd_code, pu_code | 24, 23 | 47, 50 | 8, 6 |
-| lane bursts misframed, of 8000 | 2523 | 3854 | 2812 |
-| lanes with det_fail, train_fail | 8, 1 | 4, 3 | 8, 1 |
-| cpu_seconds (characterisation) | 297 (181) | 311 (182) | 358 (216) |
+| det_fail_lanes, train_fail_lanes | 0, 0 | 0, 0 | 0, 2 |
+| misframed_lane_bursts (of 8000) | 1332 | 1416 | 1008 |
+| bit_errors, bits_checked | 112, 746,820 | 23, 737,410 | 10,151, 783,100 |
+| cpu_seconds | 309 | 292 | 350 |
 
-The bench exited 1 at every corner, because of the misframed bursts and the calibration flags, so sign-off printed the model rows as not measured.
+The runs are in build/signoff/model_tt4, model_ss4 and model_ff3, and every miss is listed with its arrival in their misses.txt.
 
-- At tt 69 of the 72 lane misses (in 42 bursts) are picks made inside the preamble with k more than 0.3 UI from the eye centre, and 3 came after the preamble. Over 300 bursts the picks lie 0.073 UI late on average, 0.127 UI rms.
-- At ff the first detector's low pulse is 13 to 15 ps, shorter than the 15.6 ps phase spacing, so many snapshots show a single run. Of the 1558 lane misses, 1475 picked after the preamble, as the first lane's review predicted.
-- At ss the first detector gives one 80 ps low pulse a period, after falling edges only, so a snapshot rarely shows two runs of ones and nearly every burst misses (4650 of the 6101 lane misses picked after the preamble). The edge path's block bench at ss, with a 0.45 to 0.60 V input of 20 ps edges, showed 37 and 32 ps pulses. The model's input is the line built from the measured pulse (0.44 to 0.64 V, the channel's edges). We did not resolve the difference.
-- The trained ZQ codes sit within one code of the leg closest to 240 ohm (24 and 24 at tt, 47 and 49 at ss, 8 and 7 at ff).
-- The matched margin follows the trained codes. With vref at code 32, h1 at 5 taps and the best k for the arrival, the matched pass gives 58.9 mV at tt and 46.1 mV at ss.
-
-The trimmed edge path (new edgepath and edge_det ports) was characterised at tt from the edge path's own development netlists, outside sign-off. Its low pulse grows from nothing at codes 0 to 2 to 32 ps after a rising line and 35 ps after a falling one at code 15, in steps of 4 ps or less, and the calibration pulse follows within 1 ps. With those parameters the logic trained det_code to 14 on seven lanes (det_fail on one), and 906 of 1000 bursts picked on every lane. Of the 145 lane misses, 135 picked inside the preamble with k beyond 0.3 UI and 10 outside it, and the picks lie 0.086 UI late on average, 0.139 UI rms (300 bursts). The edge deck of that path took 303 CPU seconds, against 53 for the first path, because of its sixteen codes and the calibration clock.
+- The misses at tt and ss are picks that land just past 0.3 UI. At tt, 20 of the 23 lane misses are on lane 1, whose detector calibration stopped at code 9 while the other lanes stopped at 6 to 8. At ss, 6 lane misses are past 0.3 UI and 7 picked after the preamble.
+- At ff, 645 of the 647 lane misses are picks past 0.3 UI, and the picks are 0.161 UI late on average. The capture clocks sit 0.8 ps from the mux delay, the edge delay and half a phase at ff (5.3 ps late at tt, 3.4 ps at ss), so the static alignment does not explain it. We did not find the cause.
+- The calibration edge should land half a phase (7.8 ps) before a capture sample. From the measured calibration delay, mux delay and capture clocks it lands 0.0 to 0.6 ps before one at tt, 6.2 to 8.0 ps at ss and 4.9 to 6.4 ps at ff. At tt a capture sample therefore sits on the leading edge of every calibration pulse, the count of a run is one or two at random, and the calibration stops anywhere from code 6 to 9 (17 to 23 ps) instead of at 23.4 ps plus at most one step. This is the calibration path of edge_det, which misses the amplifier's CML stage and converter, and the edge path's note describes the fix.
+- The trained vref lies within 5 mV of the slicers' eye centre at tt and ss and 10 mV at ff (vref_offset_mv, matched pass of lane 0). h1 trains to 3 to 7 taps at tt, against 11 before the search took a failing code again (see Failures met).
+- Between 13 and 18% of the lane bursts are misframed at every corner. Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With a single bit offset for every move of k, instead of one for each move, 3445 of 8000 lane bursts were misframed at tt.
+- The trained ZQ codes sit within one code of the leg closest to 240 ohm.
 
 Characterised parameters:
 
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | victim pulse peak (mV), at UI after launch | -198, 5.5 | -186, 5.5 | -209, 5.5 |
-| neighbour pulses (mV) | -4.3 to 2.2 | -4.0 to 2.1 | -4.5 to 2.4 |
-| mux delay (ps) | 23.9 | 30.6 | 17.9 |
+| neighbour pulses (mV) | -4.2 to 2.2 | -4.0 to 2.1 | -4.5 to 2.4 |
+| mux delay (ps) | 23.5 | 29.1 | 18.2 |
 | slicer decision delay at 100 mV, τ (ps) | 14.7, 0.97 | 19.2, 1.56 | 11.7, 0.76 |
 | slicer offset mean, sigma over 6 seeds (mV) | 5.0, 9.1 | 6.5, 10.6 | 4.5, 8.7 |
 | dfe_mux delay (ps) | 12.2 | 17.3 | 9.3 |
 | retime_ff setup, hold, clock to q (ps) | 12, 0, 17.8 | 12, -3, 26.5 | 6, 0, 13.3 |
-| capture_ff aperture (ps) | 6 | 9 | 9 |
-| edge delay after rising, falling line (ps) | 56.2, 60.0 | 87.4 (falling only) | 42.7, 44.7 |
-| detector low time after rising, falling line (ps) | 19.2, 20.9 | 0, 80.0 | 13.4, 15.4 |
-| edge amplifier offset (mV) | 2.8 | 5.8 | 2.1 |
+| capture_ff window, rising and falling data shifts (ps) | 6, -1.5, 1.5 | 9, -3.0, 1.5 | 9, -3.0, 3.0 |
+| edge delay after rising, falling line (ps) | 56.2, 58.0 | 76.6, 80.7 | 44.8, 46.3 |
+| edge amplifier offset (mV) | -0.7 | -1.1 | -0.9 |
+| calibration delay (ps), stopping code | 38.6, 10 | 51.4, 6 | 31.1, 12 |
+| calibration pulse at codes 3, 6, 9, 12, 15 (ps) | 7.0, 17.4, 23.4, 29.0, 48.0 | 11.6, 23.8, 31.5, 41.9, 62.5 | 1.5, 13.6, 19.0, 23.9, 45.0 |
 | tap mux settling τ (ns) | 8.3 | 14.5 | 4.9 |
 
 ## Failures met
 
+- The model drew a random capture bit whenever a pulse edge lay inside the capture flop's window from the flop sweep (6 ps at tt, 9 ps at ss and ff). That window is the union of the rising and falling data windows on a 3 ps grid, so nearly every pulse edge fell in it, snapshots were bubbles, and 620 lane picks at ss never completed. Each polarity now switches at the middle of its own window, and the jitter gives the scatter. pick_ok_bursts went from 724 to 990 at ss and from 806 to 983 at tt.
+- A swallowed pulse (zero width) still made random capture bits at its edge, so code 0 of the calibration showed runs of zeros. It now makes none.
+- The calibration edges had no jitter while the capture instants carried 5 ps of sinusoidal wander, so the two moved apart by up to 5 ps. They share the wander now, because ph_cal and the capture clocks come from the same phases.
+- At ss the detector output stays low at the top codes on the calibration clock, and the measurement failed with no rising edge to end the pulse. A pulse that does not end within its segment counts as a UI, which the capture sees as a low output.
+- The model bench exited 1 on misframed bursts and calibration flags, so sign-off printed nothing for the corner. It now prints them as counts and lists the misses, and fails only when a run cannot be made or read.
 - The pulse deck first put the six pull-up legs on one subcircuit line with m=6. ngspice multiplied the devices but not the legs' resistors, so it carried the current of 1.85 legs, and the line sat 100 mV low in a preamble. Every leg is now its own instance.
 - The first pulse deck started from zero with ramped supplies, and the line was still charging at the launch, 0.5 ns later. The deck now starts from its operating point with DC sources.
 - The edge path takes about a UI (57 ps at tt), so pairing each input crossing with the next detector pulse gave 20 ps for one edge and 58 ps for the other. Each pulse is now traced back through the amplifier output to its own crossing.
@@ -144,3 +187,10 @@ Characterised parameters:
 - The ladder deck first stepped its codes from zero, and the tap mux output charged its 0.5 pF through the ladder, which pulled every tap 20 mV down for nanoseconds. DC code sources and the operating point fixed it.
 - The ff operating point of the pulse deck fails in the pull-up legs' code inputs, as the vref and leg block benches found before. The deck then starts from zero and launches the first bit after 2.5 ns, once the idle line moves by less than 0.5 mV.
 - With bursts of two PRBS periods the data bits beyond about 200 showed margins of -80 to -150 mV on lanes whose pick lay within 0.25 UI, while the first period was sound. We did not isolate the cause. The figures now count the specification's one period (the first 127 data bits), bursts carry 160 data bits so that the logic's eight checked words fit after any bit slip, and the model counts bursts whose sel moves before their last checked bit (`model_sel_moves`).
+
+## Open
+
+- pick_ok_bursts is 978 at tt, 990 at ss and 863 at ff, against the specification's 995. At ff the picks are 0.16 UI late for a reason we did not find. At tt the calibration edge lands on a capture sample, which is edge_det's calibration path and not something the logic or the model can correct.
+- Between 13 and 18% of the lane bursts are misframed with the measured parameters, against none with tests/cases/model_smoke.params in the logic bench's 128 reads.
+- Characterisation takes 160 to 195 CPU seconds a corner, about three times the plan's minute.
+- The estimated error rate (10^-4.6 to 10^-2.2) is far from the specification's stretch row of 10^-12, with margin_jitter_mv negative at every corner.
