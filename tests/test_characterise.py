@@ -1,0 +1,315 @@
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import characterise  # noqa: E402
+import model_bench  # noqa: E402
+from lane import BenchError  # noqa: E402
+
+SMOKE = ROOT / "tests" / "cases" / "model_smoke.params"
+PS = 1e-12
+
+
+# LEGS
+def test_leg_ohms_known_answer():
+    ohms = characterise.leg_ohms([0.35, 0.35], [0.35 / 240, 0.35 / 120], [0.35, 0.35])
+    assert ohms == pytest.approx([240.0, 120.0])
+
+
+def test_leg_ohms_rejects_current_the_wrong_way():
+    with pytest.raises(ValueError, match="wrong way"):
+        characterise.leg_ohms([0.35], [-1e-3], [0.35])
+
+
+def test_leg_ohms_rejects_mismatched_lengths():
+    with pytest.raises(ValueError):
+        characterise.leg_ohms([0.35, 0.35], [1e-3], [0.35, 0.35])
+
+
+def test_nearest_code_both_orders():
+    assert characterise.nearest_code([300, 250, 241, 200]) == 2
+    assert characterise.nearest_code([200, 239, 250, 300]) == 1
+
+
+def test_nearest_code_rejects_garbage():
+    with pytest.raises(ValueError):
+        characterise.nearest_code([240, float("nan")])
+
+
+# SETTLING
+def test_settling_tau_known_answer_and_factor_of_two():
+    time = np.linspace(0, 40e-9, 4001)
+    fast = 0.5 + 0.02 * np.exp(-time / 5e-9)
+    slow = 0.5 - 0.02 * np.exp(-time / 10e-9)
+    assert characterise.settling_tau(time, fast, 0.5, 1e-9, 30e-9) == pytest.approx(5e-9, rel=1e-3)
+    assert characterise.settling_tau(time, slow, 0.5, 1e-9, 30e-9) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_settling_tau_rejects_a_wave_moving_away():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(ValueError, match="does not settle"):
+        characterise.settling_tau(time, 0.5 + 0.01 * np.exp(time / 5e-9), 0.5, 1e-9, 9e-9)
+
+
+def test_settling_tau_rejects_an_empty_window():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError, match="too few"):
+        characterise.settling_tau(time, np.ones(11), 0.5, 20e-9, 30e-9)
+
+
+# PULSES
+def test_pulse_samples_less_the_idle_level():
+    time = np.arange(0, 2e-9, 1e-12)
+    wave = 0.7 - 0.2 * ((time > 1.0e-9) & (time < 1.0625e-9))
+    shape, idle = characterise.pulse_samples(time, wave, 0.9e-9, 15.625e-12, 16)
+    assert idle == pytest.approx(0.7)
+    assert min(shape) == pytest.approx(-0.2)
+    assert shape[0] == pytest.approx(0.0)
+    assert int(np.argmin(shape)) == 7  # 100 ps after launch, the first sample past the step at 109 ps
+
+
+def test_pulse_samples_rejects_a_short_run():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(ValueError, match="does not cover"):
+        characterise.pulse_samples(time, np.full(len(time), 0.7), 0.9e-9, 15.625e-12, 16)
+
+
+def test_line_pwl_sums_pulses_of_the_low_bits():
+    pulse = np.zeros(200)
+    pulse[10:100] = -0.1
+    times, line = characterise.line_pwl(pulse, 0.7, [1, 0, 0, 1], 0.0)
+    assert line[0] == pytest.approx(0.7)
+    assert line[62 + 20] == pytest.approx(0.6)
+    assert line[140] == pytest.approx(0.5)  # both low bits' pulses overlap
+    assert line[125 + 99] == pytest.approx(0.6)
+    assert line[125 + 101] == pytest.approx(0.7)
+    assert times[1] - times[0] == pytest.approx(PS)
+
+
+# CLOCKS AND EDGES
+def test_simplify_pwl_keeps_the_corners_of_a_triangle():
+    time = np.arange(0, 101) * PS
+    wave = np.interp(time, [0, 40 * PS, 100 * PS], [0.0, 0.2, 0.05])
+    kept_time, kept_wave = characterise.simplify_pwl(time, wave, 1e-4)
+    assert list(np.round(kept_time / PS)) == [0, 40, 100]
+    assert kept_wave == pytest.approx([0.0, 0.2, 0.05])
+
+
+def test_simplify_pwl_stays_within_tolerance_and_drops_points():
+    time = np.arange(0, 400) * PS
+    wave = 0.1 * np.sin(time / (20 * PS))
+    for tolerance in (2e-4, 1e-3):
+        kept_time, kept_wave = characterise.simplify_pwl(time, wave, tolerance)
+        assert np.max(np.abs(np.interp(time, kept_time, kept_wave) - wave)) <= tolerance
+        assert len(kept_time) < len(time) / 2
+    assert len(characterise.simplify_pwl(time, wave, 1e-3)[0]) < len(characterise.simplify_pwl(time, wave, 2e-4)[0])
+
+
+def test_simplify_pwl_rejects_mismatched_input():
+    with pytest.raises(ValueError):
+        characterise.simplify_pwl([0.0, 1.0], [0.0], 1e-3)
+    with pytest.raises(ValueError):
+        characterise.simplify_pwl([0.0], [0.0], 1e-3)
+
+
+def test_calibration_stop_first_code_over_one_and_a_half_spacings():
+    spacing = characterise.SPACING
+    rising = [0, 0, 8 * PS, 16 * PS, 22 * PS, 1.5 * spacing + PS, 30 * PS, 40 * PS]
+    assert characterise.calibration_stop(rising) == 5
+    # a code past the fold that shortens again must not move the stop
+    assert characterise.calibration_stop(rising[:6] + [20 * PS, 10 * PS]) == 5
+    assert characterise.calibration_stop([0, 10 * PS, 20 * PS]) == 2
+
+
+def test_calibration_stop_rejects_garbage():
+    with pytest.raises(ValueError):
+        characterise.calibration_stop([0, float("nan")])
+
+
+def test_segment_low_time_known_answer_and_merged_output():
+    falls = [10 * PS, 72.5 * PS, 135 * PS]
+    rises = [30 * PS, 94.5 * PS, 157 * PS]
+    assert characterise.segment_low_time(falls, rises, 0.0, 125 * PS) == pytest.approx(21 * PS)
+    assert characterise.segment_low_time(falls, rises, 60 * PS, 200 * PS) == pytest.approx(22 * PS)
+    assert characterise.segment_low_time(falls, rises, 200 * PS, 300 * PS) == 0.0
+    # an output that falls and never rises again is low for the whole UI
+    assert characterise.segment_low_time([10 * PS], [], 0.0, 125 * PS) == pytest.approx(characterise.UI)
+
+
+def test_fill_from_calibration_moves_with_the_calibration_pulse():
+    cal = [0, 0, 10, 14, 18, 22]
+    filled = characterise.fill_from_calibration({3: 15.0, 4: 20.0}, cal)
+    assert filled == pytest.approx([0.0, 0.0, 11.0, 15.0, 20.0, 24.0])
+    # a swallowed edge stays swallowed
+    assert characterise.fill_from_calibration({3: 0.0}, cal)[5] == 0.0
+    with pytest.raises(ValueError):
+        characterise.fill_from_calibration({}, cal)
+
+
+def test_phase_positions_wrap_to_the_period():
+    positions = characterise.phase_positions([1.030e-9, 1.1e-9, 0.98e-9], 1.0e-9)
+    assert positions == pytest.approx([30 * PS, 100 * PS, 105 * PS])
+
+
+def test_follow_delays_pairs_each_cause_with_the_next_effect():
+    delays = characterise.follow_delays([0.0, 100 * PS], [20 * PS, 130 * PS, 300 * PS], 50 * PS)
+    assert delays == pytest.approx([20 * PS, 30 * PS])
+
+
+def test_follow_delays_fails_with_no_effect():
+    with pytest.raises(ValueError):
+        characterise.follow_delays([0.0], [200 * PS], 50 * PS)
+
+
+def test_attribute_pulses_traces_each_pulse_to_its_own_edge():
+    # input edges every 62.5 ps, amplifier 28 ps later, detector 29 ps after that (57 ps in all),
+    # so a pulse lands 2 ps after the next input edge; widths 20 ps after a rise and 24 ps after a fall
+    rises = [0.0, 125 * PS]
+    falls = [62.5 * PS, 187.5 * PS]
+    amp = [28 * PS, 90.5 * PS, 153 * PS, 215.5 * PS]
+    det_falls = [57 * PS, 121 * PS, 182 * PS, 246 * PS]
+    det_rises = [77 * PS, 145 * PS, 202 * PS, 270 * PS]
+    found = characterise.attribute_pulses(rises, falls, amp, det_falls, det_rises)
+    assert [item[0] for item in found] == [True, False, True, False]
+    assert [item[2] for item in found] == pytest.approx([57 * PS, 58.5 * PS, 57 * PS, 58.5 * PS])
+    assert [item[3] for item in found] == pytest.approx([20 * PS, 24 * PS, 20 * PS, 24 * PS])
+
+
+def test_attribute_pulses_with_one_edge_swallowed():
+    # one 70 ps pulse a period, after the falling edges only
+    rises = [0.0, 125 * PS]
+    falls = [62.5 * PS, 187.5 * PS]
+    amp = [40 * PS, 102.5 * PS, 165 * PS, 227.5 * PS]
+    det_falls = [143.5 * PS, 268.5 * PS]
+    det_rises = [213.5 * PS, 338.5 * PS]
+    found = characterise.attribute_pulses(rises, falls, amp, det_falls, det_rises)
+    assert [item[0] for item in found] == [False, False]
+    assert [item[3] for item in found] == pytest.approx([70 * PS, 70 * PS])
+
+
+def test_attribute_pulses_ignores_a_pulse_with_no_cause():
+    assert characterise.attribute_pulses([0.0], [], [200 * PS], [300 * PS], [320 * PS]) == []
+
+
+def test_low_widths():
+    assert characterise.low_widths([0.0, 62.5 * PS], [20 * PS, 84 * PS]) == pytest.approx([20 * PS, 21.5 * PS])
+
+
+def test_folded_pulse_against_the_calibration_clock():
+    assert characterise.folded_pulse(20 * PS) == pytest.approx(20 * PS)
+    assert characterise.folded_pulse(100 * PS) == pytest.approx(25 * PS)
+    assert characterise.folded_pulse(130 * PS) == pytest.approx(5 * PS)
+
+
+# SLICER AND FLOPS
+def test_resolve_fit_known_answer_either_sign():
+    overdrives = [0.1, -0.03, 0.01, -0.003, 0.001]
+    delays = [15 * PS + 1 * PS * math.log(0.1 / abs(v)) for v in overdrives]
+    base, tau, largest = characterise.resolve_fit(overdrives, delays)
+    assert base == pytest.approx(15 * PS)
+    assert tau == pytest.approx(1 * PS)
+    assert largest == pytest.approx(0.1)
+    doubled = [15 * PS + 2 * PS * math.log(0.1 / abs(v)) for v in overdrives]
+    assert characterise.resolve_fit(overdrives, doubled)[1] == pytest.approx(2 * PS)
+
+
+def test_resolve_fit_rejects_a_decision_that_speeds_up():
+    with pytest.raises(ValueError, match="slow down"):
+        characterise.resolve_fit([0.1, 0.001], [20 * PS, 10 * PS])
+
+
+def test_flop_window_from_an_unsorted_sweep():
+    offsets = [6 * PS, -6 * PS, 0.0, 3 * PS, -3 * PS, 12 * PS]
+    caught = [False, True, True, False, True, False]
+    assert characterise.flop_window(offsets, caught) == pytest.approx((0.0, 3 * PS))
+
+
+def test_flop_window_with_a_late_miss_inside():
+    offsets = [-6 * PS, -3 * PS, 0.0, 3 * PS, 6 * PS]
+    caught = [True, False, True, False, False]
+    assert characterise.flop_window(offsets, caught) == pytest.approx((-6 * PS, 3 * PS))
+
+
+def test_flop_window_must_start_caught_and_end_missed():
+    with pytest.raises(ValueError):
+        characterise.flop_window([0.0, 3 * PS], [False, False])
+    with pytest.raises(ValueError):
+        characterise.flop_window([0.0, 3 * PS], [True, True])
+
+
+def test_worst_window_both_orders():
+    early, late = (-3 * PS, 0.0), (0.0, 6 * PS)
+    assert characterise.worst_window(early, late) == pytest.approx((-3 * PS, 6 * PS))
+    assert characterise.worst_window(late, early) == pytest.approx((-3 * PS, 6 * PS))
+
+
+# PARAMETER FILE
+def test_params_round_trip(tmp_path):
+    params = characterise.read_params(SMOKE)
+    path = tmp_path / "copy.params"
+    characterise.write_params(path, params)
+    again = characterise.read_params(path)
+    assert again["mux_delay_s"] == pytest.approx(params["mux_delay_s"])
+    assert again["pulse_victim"] == pytest.approx(params["pulse_victim"])
+    assert len(again["ladder_tap_v"]) == 64
+
+
+def test_params_missing_entry_fails(tmp_path):
+    path = tmp_path / "short.params"
+    path.write_text("".join(line + "\n" for line in SMOKE.read_text().splitlines() if not line.startswith("slicer_tau_s")))
+    with pytest.raises(ValueError, match="slicer_tau_s"):
+        characterise.read_params(path)
+
+
+def test_params_garbled_value_fails(tmp_path):
+    path = tmp_path / "garbled.params"
+    path.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = 4 ps"))
+    with pytest.raises(ValueError, match="line"):
+        characterise.read_params(path)
+
+
+def test_params_gap_and_short_array_fail(tmp_path):
+    text = SMOKE.read_text()
+    gap = tmp_path / "gap.params"
+    gap.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ladder_tap_v[7] ")))
+    with pytest.raises(ValueError, match="gaps"):
+        characterise.read_params(gap)
+    short = tmp_path / "short_array.params"
+    short.write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("ladder_tap_v[63] ")))
+    with pytest.raises(ValueError, match="ladder_tap_v has 63"):
+        characterise.read_params(short)
+
+
+def test_params_not_finite_fails(tmp_path):
+    path = tmp_path / "nan.params"
+    path.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = nan"))
+    with pytest.raises(ValueError, match="finite"):
+        characterise.read_params(path)
+
+
+def test_params_absent_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        characterise.read_params(tmp_path / "none.params")
+
+
+def test_write_params_refuses_an_incomplete_set(tmp_path):
+    with pytest.raises(BenchError, match="not measured"):
+        characterise.write_params(tmp_path / "x.params", {"vddq": 0.7})
+
+
+# MODEL BENCH OUTPUT
+def test_figures_parse_numbers_only():
+    text = "bursts = 1000\npick_ok_bursts = 998\nmodel_margin_mv = -3.25\nnote = high\nmodel_ber_log10 = -1.2e+01\n"
+    found = model_bench.figures(text)
+    assert found == {"bursts": 1000.0, "pick_ok_bursts": 998.0, "model_margin_mv": -3.25, "model_ber_log10": -12.0}
+
+
+def test_need_fails_on_a_missing_figure():
+    with pytest.raises(BenchError, match="pick_ok_bursts"):
+        model_bench.need({"bursts": 1000.0}, ["bursts", "pick_ok_bursts"], "the run")

@@ -1,0 +1,196 @@
+# Real-number model
+
+The model in `model/dq_model.sv` stands in for the analog side of all eight read lanes, their DRAM ends and channels, and the shared ZQ pin, so that the real logic can be trained and exercised in Verilator. It has the mirror ports of dq_top's per-lane and ZQ ports, takes clk1g and clk2g from the testbench, and is event driven: at every clk2g edge it computes the line voltage at the sampling and capture instants of the next clk2g period and hands the logic the deserialised word and the snapshot due at the next edge. Every parameter comes from `benches/characterise.py`, which measures the blocks on schematic transistors at the corner and writes `model.params` into the run folder. Every figure below comes from the model.
+
+A testbench starts a burst with `dram_read(lane_mask, start_ps, seed, data_bits)`, or `dram_read_seeds` when it also chooses the two aggressor seeds. The burst is the 96 UI toggling preamble, starting low, followed by PRBS7 data from the seed.
+
+## Line
+
+The pad voltage of lane l at time t is a sum of measured pulse responses:
+
+v(t) = V_idle + g(R_odt) × Σ_bursts Σ_n [b_n = 0] × (p_v(t − t_a − nT) + p_a(...) + p_b(...))
+
+- p_v is the response at the controller pad to one low bit from the DRAM after a long idle, measured from the bit's launch at the DRAM source, so it holds the flight time and the slow tail. p_a and p_b are the responses on the victim to one low bit on each neighbour, whose bits are PRBS7 from their own seeds.
+- The pulses are sampled every 0.25 UI over 44 UI and interpolated linearly. A response is zero outside its window, and the tail at 40 UI is below 0.1 mV.
+- g scales the swing when the ODT differs from the one the pulses were measured with. A DRAM pull-down of 40 ohm against an ODT R gives a swing in proportion to R / (R + 40), so g is that ratio against the measured one. R is a pull-up leg at zq_pu_code divided by six, and with odt_en low R is taken as open.
+
+Superposition holds for the DRAM end and the channel, which are linear. The pull-up legs are not, but the pulse sum at tt gives a low level of 0.37 V for a long run of zeros against 0.35 V at DC, so the error stays near 20 mV at the bottom of the swing. Note that the pulse must be measured with all six legs: with the current of fewer legs the line moved 0.71 of the DRAM's swing instead of 0.47, and a preamble sat 85 mV lower.
+
+## Slicers, DFE and retiming
+
+Even bits are sampled at clk_even, ph k plus the mux delay, and odd bits at clk_odd, ph k+4 plus the mux delay. The eight phase positions and the mux delay are measured against clk2g's rising edge. Jitter is added to each instant (see below).
+
+- Each of the four slicers decides sign(v + n − V_th − V_os). V_th is vref_hi = tap(vref_code + h1) or vref_lo = tap(vref_code − h1), from the measured ladder, clamped to the ladder's ends. n is Gaussian input noise and V_os a fixed offset per slicer drawn from the measured mean and sigma.
+- The loop-unrolled DFE takes the hi slicer after a 1 and the lo slicer after a 0, from the other half's latest decision.
+- A decision takes t_d = t_0 + τ ln(V_0 / |v + n − V_th − V_os|) (t_0 at the largest overdrive V_0), plus the dfe_mux delay.
+- Retime window at each k: the decision is caught on the other half's clock, so it is lost when t_d is later than that clock's next edge less the retime flop's setup time. The catch flop's output then changes at that edge plus clock-to-output, and it is lost when the change falls inside the setup and hold window of the ph0 or ph4 edge that rt_sel chooses.
+- Each tap mux output settles exponentially, with the measured time constant, after its code changes.
+
+The deserialiser follows the receive path's wiring. An even decision enters the ph4 shift register one ph4 edge after the handover, with its odd partner one UI later. The word that clk2g loads holds the four pairs that entered in the last clk2g period, oldest first, so bit 0 of deser_data is always an even decision and the pair order turns with k.
+
+## Edge path and capture
+
+The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 80 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A falling and a rising det_out are each caught at their own switching point, the middle of that data polarity's window in the flop sweep. The sweep's 3 ps steps only bound those points, so the model draws no random bit inside the window and leaves the scatter to the jitter. A swallowed pulse has no edges and is never caught. With edge_en and det_cal low the snapshot is all ones.
+
+In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. ph_cal and the capture clocks come from the same phases, so the calibration edges carry the capture instants' sinusoidal wander and only the random jitter lies between them. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
+
+## Legs, ZQ and ladder
+
+- The pull-down and pull-up legs have their measured DC resistance at each of the 64 codes, with the pad at VDDQ/2.
+- The ZQ pin sits at VDDQ × R_pd / (R_pd + 240) with the bench's 240 ohm to VDDQ, or at VDDQ with the reference open. With zq_select high the compared node is a replica pull-up against a replica pull-down at zq_pd_code.
+- zq_comp is clocked on clk1g and compares the node with the ladder's mid tap. Its offset is drawn once and changes sign with zq_swap, because swap2 exchanges both the inputs and the outputs.
+
+## Jitter and noise
+
+These are assumed, not simulated, because ngspice's devices are silent in transient and the bench clock is ideal:
+
+| item | value |
+|---|---|
+| random jitter | 1.5 ps rms, Gaussian, fixed seed, on every sampling and capture instant |
+| sinusoidal jitter | 5 ps peak at 37 MHz, on every sampling and capture instant |
+| slicer input noise | 1 mV rms, Gaussian |
+| zq_comp offset | 3 mV sigma, the comparator's design target (zq_comp is not drawn yet) |
+
+The 37 MHz period (27 ns) is about twice a burst's length, so the pick (the first 6 ns) and the data see different phases of it. Bursts come 41 to 57 clk1g cycles apart, which is not a multiple of the period, so each burst starts at an unrelated phase.
+
+The error rate is an estimate. For every checked bit it takes the margin at the sampling instant with the sinusoidal jitter and the slicer offset, and a Gaussian of sigma sqrt(σ_n² + (dv/dt × σ_rj)²) for noise and random jitter, and it averages the tail probabilities over the bits.
+
+## Parameters
+
+| parameter | meaning | measured by |
+|---|---|---|
+| pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
+| pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
+| ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
+| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's stand-in loads for 1.2 ns, the first edges after 0.7 ns, plus the capture flop's sampling point |
+| slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
+| slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
+| retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
+| cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
+| edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
+
+`characterise_cpu.txt` in the run folder lists the CPU seconds of each deck.
+
+## Bench
+
+`benches/model_bench.py` is the command bench `model`. It characterises the corner, builds dq_top with the model in Verilator, trains, reads 1000 bursts whose arrival is drawn uniformly over a clk1g period, and runs the matched pass on the last burst's arrival, k, codes and seeds. The read and write lanes call its `characterise(corner)`, `train(corner, params)` and `matched_margin(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds)`.
+
+A burst's pick passes when edge_en falls inside its preamble with sel one-hot and k within 0.3 UI of the eye centre, where the eye centre is the middle of the victim pulse above half its peak. It lies within 2 ps of the centre of a DFE eye scan of the preamble and PRBS at tt. A burst counts in `pick_ok_bursts` when all eight lanes pass, and every missed lane is listed with its arrival in `pick_misses.txt` and on stderr. Because a k beyond 0.3 UI is a miss here, the yield is never overstated by a pick that completes off centre.
+
+| figure | meaning |
+|---|---|
+| bursts, pick_ok_bursts | bursts read and bursts whose pick passed on every lane |
+| margin_mv | matched pass: worst vertical margin of lane 0 over the first 127 data bits, no jitter, noise or offset |
+| margin_jitter_mv | worst vertical margin over every lane and burst whose pick passed, with jitter |
+| ber_log10_estimate | log10 of the estimated error rate, an estimate with the assumed noise and jitter |
+| k, det_code, edge_code, vref_code, h1_code | lane 0 after the last burst |
+| vref_offset_mv | trained vref less the middle of the slicers' DFE eye, matched pass |
+| pd_code, pu_code | ZQ codes |
+| cpu_seconds | the bench's own and its children's CPU time |
+
+The bench also prints the counts below. Every missed pick, misframed lane burst and lost lane burst is listed with its arrival in `misses.txt` in the run folder, and the first twenty on stderr. The bench exits non-zero only when a simulation, a build or the parsing of a result fails, so a run that misses is still measured.
+
+| count | meaning |
+|---|---|
+| ready, zq_fail | training finished, ZQ flag |
+| det_fail_lanes, train_fail_lanes | lanes with a flag set after training |
+| code_errors | trained codes at the end of their range |
+| misframed_lane_bursts, lost_lane_bursts | lane bursts whose data start on the wrong bit, or that were not found |
+| bit_errors, bits_checked | PRBS errors in the framed lane bursts |
+| unknown_cycles, model_x_inputs | unknown logic outputs, meaningful only in Icarus because Verilator is two-state |
+| listed_misses | lines in misses.txt |
+
+## Characterisation cost
+
+Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at ss, 194 at ff in the model bench runs below), against 180 to 216 seconds with the first edge path and about 480 seconds at tt with the trimmed one as first written. That is still about three times the plan's minute a corner. The decks, in CPU seconds of the model bench runs:
+
+| deck | tt | ss | ff |
+|---|---|---|---|
+| legs | 4.0 | 4.1 | 4.9 |
+| ladder | 5.3 | 4.1 | 4.9 |
+| clocks | 31.1 | 28.2 | 36.4 |
+| pulses | 31.4 | 32.7 | 48.8 |
+| slicer_timing | 2.6 | 2.6 | 2.8 |
+| slicer_seed_01 to 06 | 19.0 | 17.9 | 18.4 |
+| flops | 11.4 | 10.7 | 12.6 |
+| edge_cal | 23.0 | 28.6 | 23.3 |
+| edge | 33.6 | 32.2 | 41.5 |
+
+What each cut changed, measured at tt on schematic transistors:
+
+- Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
+- Pulses. The neighbours' pulses are below 0.2 mV after 16 UI, so each is measured over 20 UI instead of 44 and launched closer. The victim did not move and the neighbours moved by 0.05 mV or less. A maximum step of 5 ps instead of 2 ps moved the victim by 11 mV, so the 2 ps step stays.
+- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck now carries lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving.
+- The slicer seeds, flops, legs and ladder are unchanged. Most of what is left is the clock path and the channel, which we could not shorten further without dropping a measurement.
+
+Building the two Verilator benches takes about 100 CPU seconds and the 1000 bursts about 55, so a model bench costs 290 to 350 CPU seconds at a corner.
+
+## Results
+
+Every figure here is from the model, with parameters that `benches/characterise.py` measured on schematic transistors at the corner with the trimmed edge path, in the bench model (`signoff sim signoff/wakeful_dq.toml model --corner C`).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bursts | 1000 | 1000 | 1000 |
+| pick_ok_bursts | 978 | 990 | 863 |
+| pick offset mean, rms (UI, late positive) | 0.059, 0.114 | 0.067, 0.117 | 0.161, 0.187 |
+| margin_mv (matched pass) | 60.0 | 33.1 | 17.3 |
+| margin_jitter_mv | -24.4 | -14.8 | -63.0 |
+| ber_log10_estimate | -4.0 | -4.6 | -2.2 |
+| k, det_code, edge_code, vref_code, h1_code (lane 0) | 2, 7, 31, 32, 3 | 1, 6, 31, 33, 5 | 2, 10, 33, 31, 8 |
+| vref_offset_mv | -4.9 | -2.5 | -10.4 |
+| pd_code, pu_code | 24, 23 | 47, 50 | 8, 6 |
+| det_fail_lanes, train_fail_lanes | 0, 0 | 0, 0 | 0, 2 |
+| misframed_lane_bursts (of 8000) | 1332 | 1416 | 1008 |
+| bit_errors, bits_checked | 112, 746,820 | 23, 737,410 | 10,151, 783,100 |
+| cpu_seconds | 309 | 292 | 350 |
+
+The runs are in build/signoff/model_tt4, model_ss4 and model_ff3, and every miss is listed with its arrival in their misses.txt.
+
+- The misses at tt and ss are picks that land just past 0.3 UI. At tt, 20 of the 23 lane misses are on lane 1, whose detector calibration stopped at code 9 while the other lanes stopped at 6 to 8. At ss, 6 lane misses are past 0.3 UI and 7 picked after the preamble.
+- At ff, 645 of the 647 lane misses are picks past 0.3 UI, and the picks are 0.161 UI late on average. The capture clocks sit 0.8 ps from the mux delay, the edge delay and half a phase at ff (5.3 ps late at tt, 3.4 ps at ss), so the static alignment does not explain it. We did not find the cause.
+- The calibration edge should land half a phase (7.8 ps) before a capture sample. From the measured calibration delay, mux delay and capture clocks it lands 0.0 to 0.6 ps before one at tt, 6.2 to 8.0 ps at ss and 4.9 to 6.4 ps at ff. At tt a capture sample therefore sits on the leading edge of every calibration pulse, the count of a run is one or two at random, and the calibration stops anywhere from code 6 to 9 (17 to 23 ps) instead of at 23.4 ps plus at most one step. This is the calibration path of edge_det, which misses the amplifier's CML stage and converter, and the edge path's note describes the fix.
+- The trained vref lies within 5 mV of the slicers' eye centre at tt and ss and 10 mV at ff (vref_offset_mv, matched pass of lane 0). h1 trains to 3 to 7 taps at tt, against 11 before the search took a failing code again (see Failures met).
+- Between 13 and 18% of the lane bursts are misframed at every corner. Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With a single bit offset for every move of k, instead of one for each move, 3445 of 8000 lane bursts were misframed at tt.
+- The trained ZQ codes sit within one code of the leg closest to 240 ohm.
+
+Characterised parameters:
+
+| parameter | tt | ss | ff |
+|---|---|---|---|
+| victim pulse peak (mV), at UI after launch | -198, 5.5 | -186, 5.5 | -209, 5.5 |
+| neighbour pulses (mV) | -4.2 to 2.2 | -4.0 to 2.1 | -4.5 to 2.4 |
+| mux delay (ps) | 23.5 | 29.1 | 18.2 |
+| slicer decision delay at 100 mV, τ (ps) | 14.7, 0.97 | 19.2, 1.56 | 11.7, 0.76 |
+| slicer offset mean, sigma over 6 seeds (mV) | 5.0, 9.1 | 6.5, 10.6 | 4.5, 8.7 |
+| dfe_mux delay (ps) | 12.2 | 17.3 | 9.3 |
+| retime_ff setup, hold, clock to q (ps) | 12, 0, 17.8 | 12, -3, 26.5 | 6, 0, 13.3 |
+| capture_ff window, rising and falling data shifts (ps) | 6, -1.5, 1.5 | 9, -3.0, 1.5 | 9, -3.0, 3.0 |
+| edge delay after rising, falling line (ps) | 56.2, 58.0 | 76.6, 80.7 | 44.8, 46.3 |
+| edge amplifier offset (mV) | -0.7 | -1.1 | -0.9 |
+| calibration delay (ps), stopping code | 38.6, 10 | 51.4, 6 | 31.1, 12 |
+| calibration pulse at codes 3, 6, 9, 12, 15 (ps) | 7.0, 17.4, 23.4, 29.0, 48.0 | 11.6, 23.8, 31.5, 41.9, 62.5 | 1.5, 13.6, 19.0, 23.9, 45.0 |
+| tap mux settling τ (ns) | 8.3 | 14.5 | 4.9 |
+
+## Failures met
+
+- The model drew a random capture bit whenever a pulse edge lay inside the capture flop's window from the flop sweep (6 ps at tt, 9 ps at ss and ff). That window is the union of the rising and falling data windows on a 3 ps grid, so nearly every pulse edge fell in it, snapshots were bubbles, and 620 lane picks at ss never completed. Each polarity now switches at the middle of its own window, and the jitter gives the scatter. pick_ok_bursts went from 724 to 990 at ss and from 806 to 983 at tt.
+- A swallowed pulse (zero width) still made random capture bits at its edge, so code 0 of the calibration showed runs of zeros. It now makes none.
+- The calibration edges had no jitter while the capture instants carried 5 ps of sinusoidal wander, so the two moved apart by up to 5 ps. They share the wander now, because ph_cal and the capture clocks come from the same phases.
+- At ss the detector output stays low at the top codes on the calibration clock, and the measurement failed with no rising edge to end the pulse. A pulse that does not end within its segment counts as a UI, which the capture sees as a low output.
+- The model bench exited 1 on misframed bursts and calibration flags, so sign-off printed nothing for the corner. It now prints them as counts and lists the misses, and fails only when a run cannot be made or read.
+- The pulse deck first put the six pull-up legs on one subcircuit line with m=6. ngspice multiplied the devices but not the legs' resistors, so it carried the current of 1.85 legs, and the line sat 100 mV low in a preamble. Every leg is now its own instance.
+- The first pulse deck started from zero with ramped supplies, and the line was still charging at the launch, 0.5 ns later. The deck now starts from its operating point with DC sources.
+- The edge path takes about a UI (57 ps at tt), so pairing each input crossing with the next detector pulse gave 20 ps for one edge and 58 ps for the other. Each pulse is now traced back through the amplifier output to its own crossing.
+- At ss the first edge path's detector gives one 70 ps pulse a period, after one kind of edge only, and a measurement that expected a pulse after every crossing failed. The pulse widths are now kept for each kind of edge, with zero for a swallowed one.
+- Verilator inlined and unrolled the model's per-lane loops into a 64 MB C++ file that took minutes to compile. With `--unroll-count 4` the build is 1 MB and about a minute.
+- The ladder deck first stepped its codes from zero, and the tap mux output charged its 0.5 pF through the ladder, which pulled every tap 20 mV down for nanoseconds. DC code sources and the operating point fixed it.
+- The ff operating point of the pulse deck fails in the pull-up legs' code inputs, as the vref and leg block benches found before. The deck then starts from zero and launches the first bit after 2.5 ns, once the idle line moves by less than 0.5 mV.
+- With bursts of two PRBS periods the data bits beyond about 200 showed margins of -80 to -150 mV on lanes whose pick lay within 0.25 UI, while the first period was sound. We did not isolate the cause. The figures now count the specification's one period (the first 127 data bits), bursts carry 160 data bits so that the logic's eight checked words fit after any bit slip, and the model counts bursts whose sel moves before their last checked bit (`model_sel_moves`).
+
+## Open
+
+- pick_ok_bursts is 978 at tt, 990 at ss and 863 at ff, against the specification's 995. At ff the picks are 0.16 UI late for a reason we did not find. At tt the calibration edge lands on a capture sample, which is edge_det's calibration path and not something the logic or the model can correct.
+- Between 13 and 18% of the lane bursts are misframed with the measured parameters, against none with tests/cases/model_smoke.params in the logic bench's 128 reads.
+- Characterisation takes 160 to 195 CPU seconds a corner, about three times the plan's minute.
+- The estimated error rate (10^-4.6 to 10^-2.2) is far from the specification's stretch row of 10^-12, with margin_jitter_mv negative at every corner.
