@@ -3,15 +3,17 @@ wakeful-dq datasheet
 
 wakeful-dq is one DQ bit of a GDDR-style x8 memory controller PHY at 16 Gb/s
 (UI 62.5 ps) with its clock path, on the ASAP7 predictive FinFET kit at
-VDD = VDDQ = 0.70 V. This sheet covers the first lane: every block of the data
-path as schematic transistors, the phase pick as RTL, and the channel, DRAM ends
-and aggressors as testbench parts. The training logic, ZQ calibration and the
-real-number model are not built yet.
+VDD = VDDQ = 0.70 V. Every block of the data path is a schematic of
+transistors. The logic (training sequencer, phase pick, ZQ calibration, h1
+search, PRBS7, gearboxes and registers for eight lanes) is synthesisable
+SystemVerilog, and a real-number model of eight lanes closes its loops in
+Verilator with parameters measured on the transistors at each corner.
 
-Every figure below comes from schematic transistors in ngspice unless it says
-otherwise, and names the run that made it. No figure comes from a model yet.
-A lane run proves no low error rate: each lane carries 127 PRBS7 bits, and
-ngspice devices carry no noise in transient.
+Every figure below says whether it comes from schematic transistors in
+ngspice or from the model, and names the run that made it. A lane run proves
+no low error rate: each lane carries 127 PRBS7 bits, and ngspice devices carry
+no noise in transient. An error rate from the model is an estimate with the
+noise and jitter that it assumes.
 
 Operation
 ---------
@@ -19,22 +21,33 @@ Operation
 Both ends terminate 40 ohm to VDDQ (pseudo open drain), so the line swings
 between about VDDQ/2 and VDDQ and idles high. The bench supplies the 8 GHz
 clock at 0 and 90 degrees through 100 ohm with 12 ps edges. Two input buffers
-and eight blenders make ph0 to ph7, 0.25 UI apart. TSPC dividers on ph0 make
-clk4g, clk2g and clk1g.
+and eight blenders make ph0 to ph7, 0.25 UI apart. ``clk_pair`` sets the
+serialiser clocks ph0o and ph4o on the rising edges of ph0 and ph4 only, so the
+blenders' duty cycle does not reach the final serialiser. Static toggle
+dividers make clk4g, clk2g and clk1g, and each is retimed on ph0o and driven by
+its own buffer, so all three land one flop and driver delay after ph0 at every
+corner.
 
 A read burst arrives after idle with a 96 UI toggling preamble. While
-``edge_en`` is high the edge amplifier and the XNOR detector mark each data
-transition with a low pulse of about half a UI, and eight capture flops on
-delayed copies of ph0 to ph7 take a 2 UI snapshot of the detector output on
-every 8 GHz cycle. The pick logic synchronises the snapshots on clk2g, drops
-bubbles, averages the trailing edges of the two runs of ones, steps back two
-phases and drives the one-hot ``sel`` to phase k. The two phase muxes then give
-clk_even (phase k) and clk_odd (phase k+4) for the rest of the burst.
+``edge_en`` is high the edge amplifier compares the pad with its own
+reference ``vref_edge``, and the detector XNORs its output with a copy delayed
+by a trimmed line, so each data transition gives a low pulse of about 1.5
+phase spacings. Eight capture flops on delayed copies of ph0 to ph7 take a 2 UI
+snapshot of the detector output on every 8 GHz cycle. The pick logic
+synchronises the snapshots on clk2g, drops bubbles, averages the trailing edges
+of the two runs of ones, steps back two phases and drives the one-hot ``sel``
+to phase k. The two phase muxes then give clk_even (phase k) and clk_odd (phase
+k+4) for the rest of the burst.
+
+The detector's delay code is trained with ``det_cal`` high. The detector then
+sees clk_even, a 125 ps clock that lands half a phase before the capture
+sample of phase k, and the logic steps ``det_code`` up from 0 and keeps the
+first code whose two low runs both count two phases.
 
 Four StrongARM slicers compare the pad against ``vref_hi`` and ``vref_lo``.
 The loop-unrolled DFE takes the other half's latest decision as its select. Each
 decision is caught on the other half's clock, handed to the ph4 domain through
-ph0 or ph4 under ``rt_sel``, shifted in on ph4 and loaded as eight bits on
+ph0 or ph4 under ``rt_sel``, shifted 1:2 on clk4g and loaded as eight bits on
 clk2g.
 
 On a write the logic's eight bits at 2 GHz go through the 8:4, 4:2 and 2:1
@@ -72,9 +85,15 @@ Slice ports
    * - pdc0 to pdc5, puc0 to puc5
      - in
      - pull-down and pull-up leg codes
-   * - rc, hc, lc (6 bits each)
+   * - rc, hc, lc, ec (6 bits each)
      - in
-     - reference tap codes of vref, vref_hi and vref_lo
+     - reference tap codes of vref, vref_hi, vref_lo and vref_edge
+   * - dc0 to dc3
+     - in
+     - detector delay code
+   * - det_cal
+     - in
+     - detector sees the calibration clock in place of the amplifier
    * - rx0 to rx7
      - out
      - read word on clk2g, rx0 first on the line
@@ -91,32 +110,75 @@ Slice ports
      - supply
      - split so that energy can be booked per block
 
-First-cut codes
----------------
+Lane codes
+----------
 
-The codes are set by hand at the typical corner and used at every corner,
-until the logic finds them on the model.
+The transistor lanes take their codes by hand for each corner, until they call
+the logic trained on the model.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Value
+     - tt
+     - ss
+     - ff
      - Source
    * - vref tap
-     - 32 (0.528 V)
+     - 32
+     - 32
+     - 32
      - next to 0.75 VDDQ, the middle of the ideal POD levels
    * - h1
-     - 5 taps (27 mV)
-     - set by hand below the first postcursor of the channel bench's
-       pulse response (0.0527 of a 1 V, 1 UI source pulse, so 37 mV for the
-       0.7 V swing of a 40 ohm DRAM driver)
+     - 5 taps
+     - 5 taps
+     - 5 taps
+     - below the first postcursor of the channel bench's pulse response
+   * - vref_edge tap
+     - 32
+     - 32
+     - 32
+     - untrimmed, as vref
+   * - det_code (doubled wire loads)
+     - 10 (9)
+     - 7 (5)
+     - 12 (11)
+     - first code counting two phases, detector testbench
    * - pull-down, pull-up leg codes
      - 24, 24
-     - 240 ohm a leg in the leg testbench at tt
+     - 47, 49
+     - 8, 7
+     - 240 ohm a leg in the leg testbench
    * - rt_sel against k
-     - 1 for k = 1 to 4, 0 otherwise
-     - handover windows of the rxclk bench at tt
+     - 1 for k = 0 to 3
+     - same
+     - same
+     - handover windows of the rxclk bench
+
+Logic and training
+------------------
+
+``dq_top`` holds eight lanes, the shared ZQ calibration and the registers, on
+clk1g with the gearboxes and the phase pick on clk2g. Training runs when
+CONTROL bit 0 is written:
+
+#. ZQ: a binary search of the pull-down code in each swap position of the
+   comparator, averaged, then the pull-up code on its own node, averaged.
+#. Detector calibration: ``det_code`` stepped up from 0 with ``det_cal`` high,
+   the first code whose low runs both count two phases kept; ``det_fail`` when
+   none does or the count falls while the code rises.
+#. vref_edge trim on preambles, until trailing edges three and five phases apart
+   come equally often.
+#. Bit offset of the burst from the PRBS7 checker, kept for each move of k.
+#. vref sweep, then the signed h1 sweep, each by PRBS errors with failed picks
+   counted apart, taking the middle of the longest error-free run.
+#. Final bit offset, then ``ready``.
+
+Every state has a time-out and a flag. The detector calibration runs again
+between bursts, and a ``read_due`` that comes during it is delayed, never
+lost. The training note gives the details, and the register map follows.
+
+.. include:: register-map.rst
 
 Results
 -------
