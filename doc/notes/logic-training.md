@@ -120,7 +120,7 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic ce
 - When the model's deserialiser was made structural (even samples on even bits, pairs entering on ph4), 97 of 512 lane bursts were misframed again, because the pick now moves the burst by whole pairs, which the preamble cannot show. The move is now taken from STREAM_LATENCY, and the polarity after the pick is read clear of a two-slot move.
 - We tried holding the new k off sel until framing had read the first low and the word after it. It misframed 21 of 8192 lane bursts against 17 without it, so we left it out.
 - h1 trained to 11 taps at tt on the model, where 5 taps give 58.9 mV in the matched pass, and the lanes scattered from -4 to 11. A trace of the search showed bursts with 64 errors (misframed, not slicer errors) in the middle of the error-free range, which split it, and the middle of the longest piece was far from the range's. A failing code inside a run now gets up to two more bursts before it ends the run. At tt h1 trains to 3 to 7 taps and the matched margin is 60.0 mV. The same split had left one lane of the closed loop at h1 = 2, where the DFE no longer pulls the first low after idle below its threshold, and that lane caused most of the 17 misframed bursts.
-- Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both.
+- Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both. Splitting each move further by whether the pick's two edges were an odd number of phases apart (eight offsets) gave 1411 misframed lane bursts of 8000 at tt against 1332, and one lane had not confirmed all eight after 120 bursts, so we kept four.
 - We looked for an arrival reference that does not depend on the previous burst's k. The stream sampled on the old k holds no more than its first low. The capture snapshots see 2 UI of every 8, so the first snapshot with activity places the arrival only within 8 UI. Parking the sampling phase before a read cannot help, because the arrival is random over a whole clk1g period. None of these gives the whole-UI arrival when the old instants sit on the edges.
 - A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
 - The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
