@@ -110,7 +110,7 @@ The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`) 
 
 With the parameters measured at each corner the same logic misframes far more, 1332 of 8000 lane bursts at tt, 1416 at ss and 1008 at ff (bench model, see the model's note). Most of these had their first low 1.25 UI or more late.
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 25,394 generic cells, 3,894 of them flip-flops. We have not run it again since the offset for each move of k was added.
+Yosys (read_slang, synth) reads dq_top with no latch and gives 26,344 generic cells, 4,097 of them flip-flops.
 
 ## Problems met
 
