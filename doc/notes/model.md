@@ -102,7 +102,7 @@ The bench also prints the counts below. Every missed pick, misframed lane burst 
 
 ## Characterisation cost
 
-Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at ss, 194 at ff in the model bench runs below), against 180 to 216 seconds with the first edge path and about 480 seconds at tt with the trimmed one as first written. That is still about three times the plan's minute a corner. The decks, in CPU seconds of the model bench runs:
+Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at ss, 194 at ff in the model bench runs below), against 180 to 216 seconds with the first edge path and about 430 seconds at tt with the trimmed one as first written. That is still about three times the plan's minute a corner. The decks, in CPU seconds of the model bench runs:
 
 | deck | tt | ss | ff |
 |---|---|---|---|
