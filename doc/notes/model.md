@@ -148,10 +148,10 @@ Every figure here is from the model, with parameters that `benches/characterise.
 The runs are in build/signoff/model_tt4, model_ss4 and model_ff3, and every miss is listed with its arrival in their misses.txt.
 
 - The misses at tt and ss are picks that land just past 0.3 UI. At tt, 20 of the 23 lane misses are on lane 1, whose detector calibration stopped at code 9 while the other lanes stopped at 6 to 8. At ss, 6 lane misses are past 0.3 UI and 7 picked after the preamble.
-- At ff, 645 of the 647 lane misses are picks past 0.3 UI, and the picks are 0.161 UI late on average. The cause is cap_delay, the resistor and capacitor chain that delays the capture clocks. From tt to ff its delay falls by 22.9 ps (93.7 to 70.8 ps), while the mux delay and the edge path's delay together fall by 16.8 ps, so at ff the capture samples come 6.1 ps earlier against the detector's pulses and the pick lands about 0.1 UI later. We replayed the capture and the decode on the measured parameters in a short script that is not kept in the project (no jitter, 64 arrivals over 2 UI). It gives picks 0.027 UI late at tt, 0.039 at ss and 0.149 at ff. Putting the tt clock path into the ff parameters moves the ff picks to 0.125 UI early, and the tt edge delays to 0.332 UI late, while the tt line, pulse widths or capture shifts move them by 0.02 UI or less. The like-for-like capture delay in the capture replica's note addresses this.
-- The calibration edge should land half a phase (7.8 ps) before a capture sample. From the measured calibration delay, mux delay and capture clocks it lands 0.0 to 0.6 ps before one at tt, 6.2 to 8.0 ps at ss and 4.9 to 6.4 ps at ff. At tt a capture sample therefore sits on the leading edge of every calibration pulse, the count of a run is one or two at random, and the calibration stops anywhere from code 6 to 9 (17 to 23 ps) instead of at 23.4 ps plus at most one step. This is the calibration path of edge_det, which misses the amplifier's CML stage and converter, and the edge path's note describes the fix.
+- At ff, 645 of the 647 lane misses are picks past 0.3 UI, and the picks are 0.161 UI late on average. The cause is cap_delay, the resistor and capacitor chain that delays the capture clocks. From tt to ff its delay falls by 22.9 ps (93.7 to 70.8 ps), while the mux delay and the edge path's delay together fall by 16.8 ps, so at ff the capture samples come 6.1 ps earlier against the detector's pulses and the pick lands about 0.1 UI later. We replayed the capture and the decode on the measured parameters in a short script that is not kept in the project (no jitter, 64 arrivals over 2 UI). It gives picks 0.027 UI late at tt, 0.039 at ss and 0.149 at ff. Putting the tt clock path into the ff parameters moves the ff picks to 0.125 UI early, and the tt edge delays to 0.332 UI late, while the tt line, pulse widths or capture shifts move them by 0.02 UI or less. The note Like-for-like capture delay describes a replica that would track.
+- The calibration edge should land half a phase (7.8 ps) before a capture sample. From the measured calibration delay, mux delay and capture clocks it lands 0.0 to 0.6 ps before one at tt, 6.2 to 8.0 ps at ss and 4.9 to 6.4 ps at ff. At tt a capture sample therefore sits on the leading edge of every calibration pulse, the count of a run is one or two at random, and the calibration stops anywhere from code 6 to 9 (17 to 23 ps) instead of at 23.4 ps plus at most one step. This is the calibration path of edge_det, which misses the amplifier's CML stage and converter, as the note Edge path (Calibration) describes.
 - The trained vref lies within 5 mV of the slicers' eye centre at tt and ss and 10 mV at ff (vref_offset_mv, matched pass of lane 0). h1 trains to 3 to 7 taps at tt, against 11 before the search took a failing code again (see Failures met).
-- Between 13 and 18% of the lane bursts are misframed at every corner. Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With a single bit offset for every move of k, instead of one for each move, 3445 of 8000 lane bursts were misframed at tt.
+- Between 13 and 18% of the lane bursts are misframed at every corner. Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With the register's single bit offset framing every burst instead of one for each move, 3445 of 8000 lane bursts were misframed at tt (a model_tb run on the same parameters, in which four lanes also failed training).
 - The trained ZQ codes sit within one code of the leg closest to 240 ohm.
 
 Characterised parameters:
