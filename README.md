@@ -13,21 +13,29 @@ runs, and the phase mux is set once. No counter steps through the phases.
  CLOCK  ck0, ck90 (8 GHz) -> clk_in_buf x2 -> phase_blend x8 -> ph0..ph7 (0.25 UI apart)
           ph0..ph7 -> phase_mux8 x2 (sel) -> clk_even (ph k), clk_odd (ph k+4)
           ph0..ph7 -> cap_delay x8 -> capture clocks
-          ph0 -> clk_div2 x3 -> clk4g, clk2g, clk1g
+          ph0, ph2, ph4, ph6 -> clk_pair -> clk_drv x2 -> ph0o, ph4o (serialiser, retiming)
+          ph0o -> clk_div2 x3, each retimed on ph0o -> clk_drv -> clk4g, clk2g, clk1g
  READ   pad -> sa_slicer x4 (vref_hi, vref_lo) -> dfe_mux x2 -> retime_ff (other half's clock)
-          -> handover to ph0 or ph4 (rt_sel) -> shift on ph4 -> load on clk2g -> rx[7:0]
- PICK   pad -> edge_amp -> edge_det (half-UI delay, XNOR) -> capture_ff x8 -> logic -> sel
- VREF   vref_ladder -> tap_mux x3 -> vref, vref_hi, vref_lo
+          -> handover to ph0 or ph4 (rt_sel) -> 1:2 on clk4g -> load on clk2g -> rx[7:0]
+ PICK   pad -> edge_amp (vref_edge) -> edge_det (trimmed delay, XNOR; det_cal takes clk_even)
+          -> capture_ff x8 -> logic -> sel
+ VREF   vref_ladder -> tap_mux x4 -> vref, vref_hi, vref_lo, vref_edge
  WRITE  d[7:0] on clk2g -> ser2 x4 -> ser2 x2 -> ser_final -> predriver -> pd_leg x6, pu_leg x6 -> dq_pad
           (the pull-up legs are the 40 ohm ODT during reads)
+ LOGIC  dq_top x8 lanes: dq_train, phase_pick, det_cal, edge_trim, h1_search, frame_align,
+          prbs7, tx_gear, rx_gear; shared zq_cal and dq_regs
 ```
 
 The leaf cells are xschem schematics in `cells/`. The levels above them
-(clock path, receiver, edge path, reference, transmitter and the slice) are
-hand-written SPICE in `spice/`. The phase pick is synthesisable SystemVerilog in
-`rtl/`. The channel, the DRAM ends and the aggressors are testbench parts in
-`benches/`. The design notes are in `doc/notes/`, the review of the plan in
-`doc/design_review.rst` and the datasheet in `doc/datasheet.rst`.
+(clock path, receiver, edge path, reference, legs, transmitter and the slice)
+are hand-written SPICE in `spice/`. The logic is synthesisable SystemVerilog in
+`rtl/` with its testbenches in `tb/`. The real-number model of eight lanes is
+SystemVerilog in `model/`, run in Verilator with parameters that
+`benches/characterise.py` measures on the transistors at each corner. The
+channel, the DRAM ends and the aggressors are testbench parts in `benches/`.
+The design notes are in `doc/notes/`, the design review in
+`doc/design_review.rst`, the datasheet in `doc/datasheet.rst` and the register
+map in `doc/register-map.rst`.
 
 ## Results
 
@@ -76,7 +84,10 @@ notes give the causes.
 |---|---|
 | `make lane` | netlists the cells and runs the read and write lanes at the typical corner through `signoff sim`, printing their figures |
 | `make plots` | redraws the datasheet's eye and channel plots from the runs that `make lane` leaves |
-| `make check` | the test command: builds everything from source, runs the RTL testbench and the unit tests, then `signoff run signoff/wakeful_dq.toml` whole, and prints `signoff/pending` |
+| `make check` | the test command: builds everything from source, runs the RTL testbenches and the unit tests, then `signoff run signoff/wakeful_dq.toml` whole, prints each bench point's CPU seconds, the energy budget beside the typical lanes' energies, and `signoff/pending` |
+| `make rtl-test` | the logic's module testbenches and the reset test in Icarus |
+| `make pick-arrivals PICK_CORNER=tt` | the pick offset over arrival at one corner (about 20 CPU minutes, outside CI) |
+| `tools/blocksim DECK [CORNER]` | a block testbench, or a Python bench, at tt, ss, ff, ssc (ss at -10 C) or ffh (ff at 0.665 V and 110 C) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
 
@@ -85,6 +96,6 @@ notes give the causes.
 The project needs `signoff`, the sign-off command installed on the machine
 (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off.
 It also uses xschem, ngspice with the OSDI BSIM-CMG model of the kit, Icarus
-Verilog and GNU make, which are on the machine, and the ASAP7 kit under
+Verilog, Verilator and GNU make, which are on the machine, and the ASAP7 kit under
 `$PDK_ROOT`. `.ci/run` installs these Python packages from PyPI into a virtual
 environment: numpy, matplotlib, scikit-rf and pytest.

@@ -156,3 +156,26 @@ three tap muxes (414 transistors) that sit idle behind 0.5 pF during a burst.
 `make runtimes` prints every bench point's figure after sign-off and fails
 when one is missing.
 
+
+## Step control on the repaired clock path
+
+With the retimed dividers, `clk_pair` and the clock drivers in the lanes,
+ngspice stopped with "timestep too small" at the bench clock node in some runs
+at the 2.5 ps cap: the clock-only run of the write lane at ff at 171 ps, the
+read lane at ff at 764 ps, and the write lane at ff at 2.3 ns. The same decks
+run at a 2 ps or a 1 ps cap, and without the stand-in loads. These were tried
+at tt or ff on schematic transistors:
+
+- A 4 ps and a 5 ps cap on the read lane at tt stalled at 331 and 335 ps.
+- Gear integration at 2.5 ps passed the ff clock-only run (39 CPU s against
+  72 s for trapezoidal integration at 1 ps), but the read lane at tt and the
+  write lane at ff stalled with it too.
+- `trtol=10` and `reltol=2e-3` on the read lane at tt gave the same bits,
+  k, offset (0.0436 UI) and margin (53.2 mV) as the default, for 1503 and 1469
+  CPU s against 1521 s, so neither is kept.
+
+Each lane stage now runs once more at the 1 ps cap of the first lane when
+ngspice reports "timestep too small", and every lane prints the cap it used
+(`step_cap_ps`). The rxclk run at tt also wrote two time points within a
+femtosecond near such a step, which the waveform reader rejects as time that
+does not increase, so the lanes write their vectors with 12 digits.
