@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 
-.PHONY: all netlists lane plots check test signoff pending runtimes energy pick-arrivals rtl-test clean
+.PHONY: all netlists lane plots model-plots check test signoff pending runtimes energy pick-arrivals rtl-test clean
 
 all: netlists
 
@@ -65,6 +65,18 @@ plots:
 	$(PYTHON) benches/plot_lane.py write $(LANE_RUN).write/spec/write/tt_wire_scale_1.0 doc/plots/write_eye.png
 	@mkdir -p build/channel
 	$(PYTHON) benches/channel_bench.py --plot build/channel
+
+# datasheet plots from the model at tt, outside CI because characterisation takes about three CPU minutes
+MODEL_PLOTS := build/model-plots
+
+$(MODEL_PLOTS)/model.params: $(NETLISTS) benches/characterise.py
+	tools/blocksim benches/characterise.py tt $(MODEL_PLOTS)
+
+# The bench reuses a Verilator build it finds in the run folder, so both are rebuilt here.
+model-plots: $(MODEL_PLOTS)/model.params
+	rm -rf $(MODEL_PLOTS)/obj_model_tb $(MODEL_PLOTS)/obj_matched_tb
+	tools/blocksim benches/plot_model.py tt $(MODEL_PLOTS)
+	$(PYTHON) benches/plot_model.py $(MODEL_PLOTS) doc/plots
 
 # Every bench point starts at once: the read lanes are the long ones, and queued
 # behind the short ones they would double the wall time.

@@ -52,6 +52,8 @@ module matched_tb;
         $display("vref_offset_mv = %.3f", model.vref_offset_mv(0));
         $display("best_h1_mv = %.3f", model.best_h1(0) * 1e3);
         $display("eye_centre_ps = %.3f", model.eye_centre);
+        $display("pick_offset_ui = %.4f", model.pick_offset_ui(0, k));
+        if (model.ber_bits > 0) $display("ber_log10 = %.3f", model.ber_sum_log - $log10(real'(model.ber_bits)));
         $finish;
     end
 

@@ -152,15 +152,24 @@ module model_tb;
             unknown_cycles++;
 
     // SEARCH TRACE of one lane, with +trace_search=LANE
+    // The detector lines are the snapshots that det_cal judges, after its settling wait at each code.
+    localparam int DET_SETTLE_CYCLES = 2;  // dq_top's default
     int trace_lane = -1;
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_trace
-        always @(posedge clk1g)
+        always @(posedge clk1g) begin
+            if (trace_lane == lane && dut.g_lane[lane].lane_logic.detector.sweeping
+                && int'(dut.g_lane[lane].lane_logic.detector.waited) == DET_SETTLE_CYCLES)
+                $display("detector lane %0d code %0d runs %0d shorter %0d longer %0d time_ns %.3f", lane,
+                         dut.g_lane[lane].lane_logic.detector.code, dut.g_lane[lane].lane_logic.detector.run_count,
+                         dut.g_lane[lane].lane_logic.detector.shorter, dut.g_lane[lane].lane_logic.detector.longer,
+                         $realtime / 1000.0);
             if (trace_lane == lane && dut.g_lane[lane].lane_logic.search.use_result)
-                $display("search lane %0d h1_sweep %0d code %0d errors %0d pick_ok %0d k %0d", lane,
+                $display("search lane %0d h1_sweep %0d code %0d errors %0d pick_ok %0d k %0d time_ns %.3f", lane,
                          dut.g_lane[lane].lane_logic.search.sweep_h1, dut.g_lane[lane].lane_logic.search.code,
                          dut.g_lane[lane].lane_logic.search.errors, dut.g_lane[lane].lane_logic.search.pick_ok,
-                         model.sel_phase(lane));
+                         model.sel_phase(lane), $realtime / 1000.0);
+        end
     end
 
     // CODES
