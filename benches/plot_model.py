@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """usage: plot_model.py (under tools/blocksim) | plot_model.py RUN_FOLDER OUT_FOLDER"""
 
+import math
 import pathlib
 import re
 import sys
@@ -12,6 +13,10 @@ UI_PS = 62.5
 TRACE_LANE = 0
 TRAIN_BURSTS = 16
 SCAN_POINTS = 24
+# Nearby model seeds draw nearly the same sinusoidal jitter phase, so each jittered run also starts
+# its burst a quarter of the 27 ns jitter period (in clk2g periods) later than the one before.
+JITTER_RUNS = ((1, 0), (2, 14), (3, 27), (4, 41))    # model seed, lead in clk2g periods
+RATE_FLOOR = -20                # log10 error rate below which the plot shows the floor
 FRAME_FAIL = 0xFFFF             # error count that the lane reports for a burst it could not frame
 PICK_LIMIT_UI = 0.3
 DATA_SEED = 0x7F
@@ -126,15 +131,15 @@ def plot_trace(detector, search, trained, corner, out):
     # detector calibration
     steps = range(len(detector))
     left.step(steps, [item["code"] for item in detector], where="post", color="tab:blue", label="det_code")
-    left.plot(steps, [item["runs"] for item in detector], "o", markersize=3, color="tab:orange", label="low runs")
-    left.plot(steps, [item["longer"] for item in detector], "x", markersize=4, color="tab:green", label="longer run")
+    left.plot(steps, [item["runs"] for item in detector], "o", markersize=3, color="tab:orange", label="low runs in snapshot")
+    left.plot(steps, [item["longer"] for item in detector], "x", markersize=4, color="tab:green", label="longest run (phases)")
     left.axhline(trained["det"], color="tab:blue", linestyle=":", linewidth=1)
     left.annotate(f"trained {trained['det']}", (0, trained["det"]), textcoords="offset points", xytext=(2, 4),
                   fontsize=8, color="tab:blue")
     left.set_xlabel("judged snapshot")
     left.set_ylabel("code, count")
     left.set_title("detector calibration", fontsize=10)
-    left.legend(fontsize=7, loc="upper left")
+    left.yaxis.get_major_locator().set_params(integer=True)
 
     # vref and h1 searches
     x = range(len(search))
@@ -158,22 +163,25 @@ def plot_trace(detector, search, trained, corner, out):
     unpicked = [i for i, step in zip(x, search) if not step["pick_ok"]]
     top = max([count for _, count in counted] + [1]) * 1.15
     if counted:
-        errors.bar(*zip(*counted), width=1.0, color="0.6", alpha=0.6, label="PRBS errors")
+        errors.bar(*zip(*counted), width=1.0, color="0.6", alpha=0.6, label="PRBS errors in burst")
     if unframed:
         errors.plot(unframed, [top] * len(unframed), "v", color="tab:red", markersize=4, label="not framed")
     if unpicked:
         errors.plot(unpicked, [top] * len(unpicked), "x", color="black", markersize=4, label="no pick")
     errors.set_ylim(0, top * 1.08)
     errors.set_ylabel("errors in the burst")
-    lines, labels = right.get_legend_handles_labels()
-    more_lines, more_labels = errors.get_legend_handles_labels()
-    right.legend(lines + more_lines, labels + more_labels, fontsize=7, loc="upper center", ncol=2)
     right.set_zorder(errors.get_zorder() + 1)
     right.patch.set_visible(False)
 
+    handles, labels = [], []
+    for axis in (left, right, errors):
+        more_handles, more_labels = axis.get_legend_handles_labels()
+        handles += more_handles
+        labels += more_labels
+    figure.legend(handles, labels, loc="lower center", ncol=4, fontsize=8, frameon=False)
     figure.suptitle(f"Training of lane {TRACE_LANE} on the real-number model at {corner}\n"
                     f"assumed {ASSUMED}", fontsize=10)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
     figure.savefig(out)
     plt.close(figure)
 
@@ -183,28 +191,30 @@ def plot_scan(facts, rows, out):
     offsets = [row[0] for row in rows]
     figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
     axis.plot(offsets, [row[1] for row in rows], "o-", markersize=3, color="tab:blue", label="matched pass")
-    axis.plot(offsets, [row[2] for row in rows], "s--", markersize=3, color="tab:orange", label="with jitter")
+    axis.plot(offsets, [row[2] for row in rows], "s--", markersize=3, color="tab:orange",
+              label=f"with jitter, worst of {len(JITTER_RUNS)} bursts")
     axis.axhline(0, color="0.3", linewidth=0.8)
     for limit in (-PICK_LIMIT_UI, PICK_LIMIT_UI):
         axis.axvline(limit, color="tab:red", linestyle=":", linewidth=1)
-    axis.axvline(float(facts["trained_offset_ui"]), color="tab:green", linewidth=1, label="trained pick")
+    axis.axvline(float(facts["trained_offset_ui"]), color="tab:green", linewidth=1, label="pick of the last training burst")
     axis.text(PICK_LIMIT_UI, axis.get_ylim()[1], " 0.3 UI pick limit", color="tab:red", fontsize=8, va="top")
     axis.set_xlabel("sampling phase offset from the eye centre (UI, late positive)")
     axis.set_ylabel("vertical margin (mV)")
     axis.set_xlim(-0.5, 0.5)
 
     rate = axis.twinx()
-    rate.plot(offsets, [row[3] for row in rows], "^-", markersize=3, color="tab:purple", linewidth=0.8,
-              label="error rate estimate")
-    rate.set_ylabel("log10 estimated error rate")
+    rate.plot(offsets, [max(row[3], RATE_FLOOR) for row in rows], "^-", markersize=3, color="tab:purple", linewidth=0.8,
+              label="error rate estimate, eight lanes")
+    rate.set_ylim(RATE_FLOOR - 1, 0.5)
+    rate.set_ylabel(f"log10 estimated error rate (floor at {RATE_FLOOR})")
     lines, labels = axis.get_legend_handles_labels()
     more_lines, more_labels = rate.get_legend_handles_labels()
-    axis.legend(lines + more_lines, labels + more_labels, fontsize=8, loc="lower center")
+    figure.legend(lines + more_lines, labels + more_labels, loc="lower center", ncol=2, fontsize=8, frameon=False)
 
     axis.set_title(f"Margin scan of lane {facts['lane']} on the real-number model at {facts['corner']}, k = {facts['k']}, "
                    f"vref_code {facts['vref_code']}, h1_code {facts['h1_code']}\n"
                    f"jitter and error rate with assumed {ASSUMED}", fontsize=9)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out)
     plt.close(figure)
 
@@ -219,13 +229,21 @@ def matched_arguments(codes, k, arrival_ps, seeds, matched):
 
 
 def scan_point(binary, params, folder, codes, k, arrival_ps, seeds, name):
+    """Pick offset, matched margin, worst jittered margin over the runs and their mean estimated error rate."""
     matched = model_bench.need(model_bench.figures(model_bench.simulate(
         binary, params, matched_arguments(codes, k, arrival_ps, seeds, True), folder / f"{name}_matched.log")),
         ["margin_mv", "pick_offset_ui"], f"matched pass {name}")
-    jittered = model_bench.need(model_bench.figures(model_bench.simulate(
-        binary, params, matched_arguments(codes, k, arrival_ps, seeds, False), folder / f"{name}_jitter.log")),
-        ["margin_mv", "ber_log10", "pick_offset_ui"], f"jittered pass {name}")
-    return matched["pick_offset_ui"], matched["margin_mv"], jittered["margin_mv"], jittered["ber_log10"]
+    margins, rates = [], []
+    for seed, lead in JITTER_RUNS:
+        arguments = matched_arguments(codes, k, arrival_ps, seeds, False) + [f"+model_seed={seed}", f"+lead_words={lead}"]
+        jittered = model_bench.need(model_bench.figures(model_bench.simulate(
+            binary, params, arguments, folder / f"{name}_jitter_{seed}.log")),
+            ["margin_mv", "ber_log10", "pick_offset_ui"], f"jittered pass {name} seed {seed}")
+        margins.append(jittered["margin_mv"])
+        rates.append(jittered["ber_log10"])
+    top = max(rates)
+    rate = top + math.log10(sum(10 ** (value - top) for value in rates) / len(rates))
+    return matched["pick_offset_ui"], matched["margin_mv"], min(margins), rate
 
 
 def run(corner):

@@ -21,7 +21,7 @@ module matched_tb;
 
     // The arrival is given after a clk2g rising edge, which the bench places at 250 ps plus whole periods.
     initial begin
-        int k, vref, h1, edge_tap, det, pd, pu, rt, seed, aggressor_a, aggressor_b, data_bits;
+        int k, vref, h1, edge_tap, det, pd, pu, rt, seed, aggressor_a, aggressor_b, data_bits, lead_words;
         real arrival_ps;
         if (!$value$plusargs("k=%d", k) || !$value$plusargs("vref_code=%d", vref) || !$value$plusargs("h1_code=%d", h1)
             || !$value$plusargs("pu_code=%d", pu) || !$value$plusargs("arrival_ps=%f", arrival_ps)
@@ -31,6 +31,8 @@ module matched_tb;
             $fatal(1, "matched_tb: +k, +vref_code, +h1_code, +pu_code, +rt_sel, +arrival_ps, +seed, +aggressor_a, +aggressor_b and +data_bits are needed");
         pd = pu;
         void'($value$plusargs("pd_code=%d", pd));
+        lead_words = 0;
+        void'($value$plusargs("lead_words=%d", lead_words));
         edge_tap = vref;
         det = 0;
         sel = {8{8'd1 << k}};
@@ -42,8 +44,9 @@ module matched_tb;
         zq_pd_code = 6'(pd);
         zq_pu_code = 6'(pu);
 
-        // taps settle over several time constants before the burst
-        #(200000.0);
+        // taps settle over several time constants before the burst, and +lead_words moves the burst
+        // against the sinusoidal jitter in whole clk2g periods
+        #(200000.0 + 500.0 * lead_words);
         @(posedge clk2g);
         model.dram_read_seeds(8'hff, $realtime + 2000.0 + arrival_ps, seed, aggressor_a, aggressor_b, data_bits);
         #(2000.0 + arrival_ps + (96 + data_bits + 40) * 62.5);
