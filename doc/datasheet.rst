@@ -353,9 +353,11 @@ write fails at both loads.
 Plots
 -----
 
-The plots are made by ``make plots`` (``benches/plot_lane.py`` and
-``benches/channel_bench.py --plot``) from the typical-corner runs that
-``make lane`` leaves.
+The lane and channel plots are made by ``make plots`` (``benches/plot_lane.py``
+and ``benches/channel_bench.py --plot``) from the typical-corner runs that
+``make lane`` leaves, and the model's plots by ``make model-plots``
+(``benches/plot_model.py``) from the model at tt with parameters that
+``benches/characterise.py`` measured on schematic transistors.
 
 .. figure:: plots/channel_loss.png
 
@@ -371,3 +373,16 @@ The plots are made by ``make plots`` (``benches/plot_lane.py`` and
 
    Write eye at the DRAM pad over the 127 data bits, typical corner (write
    lane, schematic transistors).
+
+.. figure:: plots/training_trace.png
+
+   Training of lane 0 on the model at tt: the detector calibration's judged
+   snapshots and codes, then the vref and h1 searches with the PRBS errors of
+   each burst (model, 1.5 ps rms random and 5 ps peak sinusoidal jitter at
+   37 MHz, 1 mV rms slicer noise assumed).
+
+.. figure:: plots/margin_scan.png
+
+   Vertical margin of lane 0 against the sampling phase at the trained codes,
+   from the matched pass and with the assumed jitter and noise, with the
+   estimated error rate (model at tt).
