@@ -412,6 +412,10 @@ class Spice:
         bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
                or "timestep too small" in text.lower() or "aborted" in text.lower()]
         if bad:
+            # a stalled run is stopped here, so that a rerun does not leave it waiting on its pipe
+            self.process.kill()
+            self.process.wait(timeout=60)
+            self.log.close()
             raise BenchError(f"ngspice failed at '{line}': {bad[0].strip()}")
         return lines
 
