@@ -370,7 +370,7 @@ ARRIVAL = 0.5e-9
 PREAMBLE = 96
 DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
-FLUSH = 28                      # channel, deserialiser latency and the word that reads the last bit
+FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
 
 
@@ -839,28 +839,31 @@ def main(argv):
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     global TMAX
+    status = 0
     try:
         corner = Corner()
         try:
             figures = STAGES[argv[1]](corner)
         except BenchError as error:
-            # ngspice's step control at a 2.5 ps cap can stall on a clock edge ("timestep too
-            # small") where the same deck runs at the 1 ps cap of the first lane, so the stage
-            # is run again once at 1 ps, and the cap used is printed with the figures.
+            # ngspice's step control at a 2.5 ps cap can stall on a clock edge where the same deck
+            # runs at the 1 ps cap of the first lane, so the stage is run once more from the start
+            # at 1 ps. The stalled run's message is kept in the run folder, and the cap that made
+            # the figures is printed with them.
             if "timestep too small" not in str(error).lower():
                 raise
-            print(f"lane {argv[1]}: {error}; run again with the step capped at {STEP}", file=sys.stderr)
+            (corner.folder / "stalled_run.txt").write_text(f"{error}\n")
+            print(f"lane {argv[1]}: the run at a {TMAX}s step cap stalled (stalled_run.txt); "
+                  f"run again from the start at {STEP}s", file=sys.stderr)
             TMAX = STEP
             figures = STAGES[argv[1]](corner)
         figures["step_cap_ps"] = float(TMAX.rstrip("p"))
+        for key, value in figures.items():
+            print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     except (BenchError, ValueError, KeyError, IndexError, subprocess.CalledProcessError) as error:
         print(f"lane {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for key, value in figures.items():
-        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+        status = 1
     print(f"cpu_seconds = {cpu_seconds():.0f}")
-    return 0
-
+    return status
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
