@@ -183,172 +183,68 @@ lost. The training note gives the details, and the register map follows.
 Results
 -------
 
-All figures come from schematic transistors in ngspice, from the sign-off run
-of ``make check`` at each corner (tt 0.70 V 25 C, ss 0.665 V 110 C, ff 0.735 V
--10 C, passives scaled 1.0, 1.2 and 0.8). No figure comes from the model, which is
-not built yet. A lane carries one 127-bit PRBS7 period and ngspice devices are
-noiseless in transient, so no error rate is claimed.
+The figures come from the sign-off run of ``make check`` (``bash .ci/run`` on a
+clean clone) at each corner: tt 0.70 V 25 C, ss 0.665 V 110 C, ff 0.735 V
+-10 C, passives scaled 1.0, 1.2 and 0.8. The source column says whether a
+figure comes from schematic transistors in ngspice or from the real-number
+model. A transistor lane carries one 127-bit PRBS7 period and ngspice devices
+are noiseless in transient, so no error rate is claimed from it. The model's
+error rate is an estimate with 1.5 ps rms random and 5 ps peak sinusoidal
+jitter at 37 MHz and 1 mV rms slicer noise. The lanes take their codes by hand
+for each corner (Lane codes, above).
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "figure", "tt", "ss", "ff", "limit", "source", "bench"
 
-   * - figure
-     - tt
-     - ss
-     - ff
-     - limit
-     - bench
-   * - read bit errors, of 127
-     - 0
-     - 33
-     - 0
-     - 0
-     - read
-   * - read bit errors with doubled wire loads
-     - no pick
-     - no pick
-     - 2
-     - 0
-     - read
-   * - picked phase k
-     - 1
-     - 1
-     - 2
-     -
-     - read
-   * - pick offset from the eye centre (UI)
-     - 0.048
-     - 0.252
-     - 0.115
-     - -0.3 to 0.3
-     - read
-   * - vertical margin at the picked phase (mV)
-     - 54.8
-     - 31.6
-     - 20.5
-     - reported
-     - read
-   * - read eye width with the DFE thresholds (UI)
-     - 0.78
-     - 0.74
-     - 0.62
-     -
-     - read
-   * - read energy, receiver and clock path (pJ/bit)
-     - 0.120
-     - 0.101
-     - 0.145
-     - 0.6 at tt (0.45 stretch)
-     - read
-   * - preamble energy with the detector on (pJ)
-     - 11.6
-     - 9.8
-     - 14.1
-     -
-     - read
-   * - read margin with doubled wire loads (mV)
-     - no pick
-     - no pick
-     - 16.0
-     - reported
-     - read
-   * - pick offset with doubled wire loads (UI)
-     - no pick
-     - no pick
-     - 0.157
-     - -0.3 to 0.3 (stretch)
-     - read
-   * - write bit errors, of 127
-     - 0
-     - 58
-     - 0
-     - 0
-     - write
-   * - write bit errors with doubled wire loads
-     - 0
-     - 63
-     - 0
-     - 0
-     - write
-   * - write eye height at the DRAM pad (mV)
-     - 87
-     - closed
-     - 105
-     - reported
-     - write
-   * - write eye width (UI)
-     - 0.32
-     - 0
-     - 0.66
-     -
-     - write
-   * - write eye height with doubled wire loads (mV)
-     - 80
-     - closed
-     - 103
-     - reported
-     - write
-   * - write energy with both terminations (pJ/bit)
-     - 0.313
-     - 0.199
-     - 0.397
-     - 0.8 at tt
-     - write
-   * - receive path bit errors, 32 bits at each of the eight k
-     - 0 of 256
-     - 0 of 256
-     - 0 of 256
-     - 0
-     - rxclk
-   * - phase spacing error (ps)
-     - 0.51
-     - 0.38
-     - 1.23
-     - 1.5 (stretch)
-     - rxclk
-   * - handover window, smallest setup or hold (ps)
-     - 16.7
-     - 20.4
-     - 12.3
-     -
-     - rxclk
-   * - untrimmed slicer offset sigma, 40 seeds (mV)
-     - 7.39
-     - 8.61
-     - 6.89
-     - 15
-     - slicer
-   * - channel loss at 8 GHz (dB)
-     - 7.25
-     -
-     -
-     - 7.0 to 7.5
-     - channel
-   * - transient pulse against IFFT of S21 (%)
-     - 0.04
-     -
-     -
-     - 5
-     - channel
-   * - far-end crosstalk at 8 GHz (dB)
-     - -37.1
-     -
-     -
-     -
-     - channel
+   "read bit errors, of 127", "0", "0", "not measured", "0", "transistors", "read"
+   "read bit errors with doubled wire loads", "0", "no pick", "not measured", "0", "transistors", "read"
+   "picked phase k", "1", "0", "3", "", "transistors", "read"
+   "pick offset from the eye centre, one arrival (UI)", "0.047", "0.013", "not measured", "-0.3 to 0.3", "transistors", "read"
+   "pick offset with doubled wire loads (UI)", "0.115", "no pick", "not measured", "-0.3 to 0.3 (stretch)", "transistors", "read"
+   "vertical margin at the picked phase (mV)", "52.5", "48.0", "not measured", "reported", "transistors", "read"
+   "read margin with doubled wire loads (mV)", "44.8", "no pick", "not measured", "reported", "transistors", "read"
+   "read eye width with the DFE thresholds (UI)", "0.77", "0.76", "not measured", "", "transistors", "read"
+   "read energy, receiver and clock path (pJ/bit)", "0.126", "0.106", "not measured", "0.6 at tt (0.45 stretch)", "transistors", "read"
+   "preamble energy with the detector on (pJ)", "12.9", "10.8", "not measured", "", "transistors", "read"
+   "write bit errors, of 127", "0", "59", "0", "0", "transistors", "write"
+   "write bit errors with doubled wire loads", "0", "54", "0", "0", "transistors", "write"
+   "write eye height at the DRAM pad (mV)", "84.0", "closed", "93.8", "reported", "transistors", "write"
+   "write eye width (UI)", "0.50", "0", "0.59", "", "transistors", "write"
+   "write eye height with doubled wire loads (mV)", "79.8", "closed", "91.1", "reported", "transistors", "write"
+   "write energy with both terminations (pJ/bit)", "0.328", "0.245", "0.380", "0.8 at tt", "transistors", "write"
+   "receive path bit errors, 32 bits at each of the eight k", "0 of 256", "0 of 256", "0 of 256", "0", "transistors", "rxclk"
+   "phase spacing error (ps)", "0.47", "0.41", "1.23", "1.5 (stretch)", "transistors", "rxclk"
+   "handover window, smallest setup or hold (ps)", "4.6", "1.8", "3.5", "", "transistors", "rxclk"
+   "untrimmed slicer offset sigma, 40 seeds (mV)", "7.39", "8.61", "6.89", "15", "transistors", "slicer"
+   "bursts whose pick passes, of 1000", "978", "990", "863", "995", "model", "model"
+   "vertical margin, matched pass (mV)", "60.0", "33.1", "17.3", "", "model", "model"
+   "vertical margin with jitter and noise (mV)", "-24.4", "-14.8", "-63.0", "", "model", "model"
+   "estimated error rate, log10", "-4.0", "-4.6", "-2.2", "-12 (stretch)", "model", "model"
+   "trained vref against the slicers' eye centre (mV)", "-4.9", "-2.5", "-10.4", "", "model", "model"
+   "misframed lane bursts, of 8000", "1332", "1416", "1008", "", "model", "model"
+   "logic bench failures, of 462 cases", "1", "", "", "0", "model and logic", "logic"
+   "ZQ against an open reference flagged", "1", "", "", "1", "model and logic", "logic"
+   "unknown logic outputs after reset", "0", "", "", "0", "Icarus", "logic"
+   "channel loss at 8 GHz (dB)", "7.25", "", "", "7.0 to 7.5", "channel model", "channel"
+   "transient pulse against IFFT of S21 (%)", "0.04", "", "", "5", "channel model", "channel"
+   "far-end crosstalk at 8 GHz (dB)", "-37.1", "", "", "", "channel model", "channel"
 
+The read lane at ff (both wire loads) ended one data bit early in that run:
+126 of the 127 data bits had reached the deserialiser output, so it printed no
+figures. The flush after the data is now 40 UI, which has not been run at ff
+yet. The ff lanes stalled in ngspice's step control at the 2.5 ps cap and ran
+again at 1 ps (`step_cap_ps`).
 
-At ss the read lane loses 33 of 127 bits. The pick lands 0.25 UI after the
-eye centre, inside its limit, but the eye closes 10 ps later and the slicer
-decides a few picoseconds after its clock edge, so it samples at the closing
-edge. The write lane at ss loses 58 bits from serialiser timing, with the
-divided clocks later than the serialiser was checked for.
+The sign-off verdict is SIGNOFF OPEN: every row that fails stands in
+``signoff/pending``, together with every block and fault of the specification
+that is not built yet, each with its reason, and CI prints that list. The
+slow write still loses bits between the serialiser and the DRAM pad, the slow
+read with doubled wire loads makes no pick at the detector code by hand, the
+model's pick yield is short of 995 at every corner, and the lanes do not yet
+take their codes from the logic trained on the model. The model's margin and
+the transistor lane's come from different picks and codes, so no agreement is
+claimed between them yet. The design notes give the causes.
 
-With every wire load doubled, the read lane makes no pick at tt and ss,
-because the detector pulses widen until one run of ones vanishes from the
-snapshot, and at ff the margin drops from 20.5 to 16.0 mV and two bits are
-wrong. The write eye at tt shrinks from 87 to 80 mV, and the slow-corner
-write fails at both loads.
 
 Plots
 -----
