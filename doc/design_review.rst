@@ -216,9 +216,11 @@ transistors unless a row says otherwise.
        nets (81 fins each). Block benches and the lanes load each shared
        net with the gate fins of the real inputs, counted from the
        netlists and scaled with the corner.
-     - Done. ``clkpath_tb`` and ``txpath_tb`` at tt, ss, ff, ssc and ffh
-       (clock-path note); ser_final duty-cycle distortion 0.43 to
-       0.84 ps. The read and write lanes at every corner.
+     - Done in the blocks: ``clkpath_tb`` and ``txpath_tb`` at tt, ss, ff,
+       ssc and ffh (clock-path note); ser_final duty-cycle distortion 0.43
+       to 0.84 ps. In the sign-off run the read lane carries every bit at
+       tt and ss and the write lane at tt and ff; the write lane at ss still
+       loses 59 of 127 bits, listed in ``signoff/pending``.
    * - L2
      - The detector's low pulse, 14 ps at tt and 9 ps at ff, is shorter
        than the phase spacing, so some arrivals never show two runs.
@@ -236,8 +238,11 @@ transistors unless a row says otherwise.
      - high
      - The lanes take every code from the logic trained on the model at
        the same corner.
-     - Still open and listed (``codes_by_hand``): the logic and the model
-       exist, but the lanes do not call them yet.
+     - Partly done: the lanes take leg and detector codes by hand for each
+       corner from the block testbenches, and with the ss leg codes the read
+       lane at ss carries every bit (it lost 22 with the typical ones). The
+       logic trained on the model finds leg codes within one code of these,
+       but the lanes do not call it yet (``codes_by_hand``).
    * - L4
      - cap_delay tracks only because the corners move R and C with the
        transistors; at a crossed corner it moves about 20 ps against the
@@ -276,8 +281,9 @@ transistors unless a row says otherwise.
        every element, the write lane without the receive side, fin loads
        for every block left out, a shorter read.
      - Partly done: see the lane CPU note and the CPU seconds that CI
-       prints; the total is still above 200 CPU minutes, listed
-       (``ci_cpu_budget``).
+       prints. The repaired clock path made the lanes larger, and at ff
+       they run at the 1 ps cap after a stall at 2.5 ps, so the total is
+       about 420 CPU minutes against 200, listed (``ci_cpu_budget``).
    * - L8
      - The schematics are netlists placed as symbols.
      - medium
