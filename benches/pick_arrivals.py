@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import lane  # noqa: E402
 import stimulus  # noqa: E402
 from measure import eye, offset, waves  # noqa: E402
 
@@ -127,44 +128,26 @@ def transient(name, stop, vectors, start="uic"):
     ])
 
 
-class Pipe:
-    """ngspice in pipe mode, so that a run can stop each clk2g cycle, ask the logic and go on."""
+class Pipe(lane.Spice):
+    """The read lane's pipe-mode ngspice, with its failures raised as PickError."""
 
     def __init__(self, corner, name, deck):
-        (corner.folder / f"{name}.sp").write_text(deck)
-        self.log = open(corner.folder / f"{name}.log", "w", buffering=1)
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=corner.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.marks = 0
-        for line in ("set wr_singlescale", "set wr_vecnames", "option numdgt=7"):
-            self.command(line)
+        try:
+            super().__init__(corner, name, deck)
+        except lane.BenchError as error:
+            raise PickError(str(error)) from None
 
     def command(self, line):
-        self.marks += 1
-        mark = f"pick_mark_{self.marks}"
-        self.process.stdin.write(f"{line}\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            text = self.process.stdout.readline()
-            if not text:
-                raise PickError(f"ngspice stopped during '{line}'")
-            self.log.write(text)
-            if text.strip() == mark:
-                break
-            lines.append(text)
-        bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
-               or "timestep too small" in text.lower() or "aborted" in text.lower()]
-        if bad:
-            raise PickError(f"ngspice failed at '{line}': {bad[0].strip()}")
-        return lines
+        try:
+            return super().command(line)
+        except lane.BenchError as error:
+            raise PickError(str(error)) from None
 
     def close(self):
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait(timeout=60)
-        self.log.close()
+            super().close()
+        elif not self.log.closed:
+            self.log.close()
 
 
 # ---------------------------------------------------------------- FIN LOADS
@@ -815,8 +798,6 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
 
 # ---------------------------------------------------------------- MAIN
 def main():
-    import lane
-
     try:
         corner = corner_from_environment()
         figures = pick_offset_over_arrival(corner, det_code=lane.det_code(corner), edge_code=lane.EDGE_CODE)
