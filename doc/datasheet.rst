@@ -235,7 +235,12 @@ figures. The flush after the data is now 40 UI, which has not been run at ff
 yet. The ff lanes stalled in ngspice's step control at the 2.5 ps cap and ran
 again at 1 ps (`step_cap_ps`).
 
-The sign-off verdict is SIGNOFF OPEN: every row that fails stands in
+Only SIGNOFF PASS is signed off. The run that made these figures ended
+SIGNOFF FAIL, because the ff read lanes printed no figures and the ff write
+and rxclk lanes printed the message of their stalled first attempt. Both are
+mended (the longer flush, a message that names the stall without quoting
+ngspice), but no whole run has been made with the mends. Every row that
+fails stands in
 ``signoff/pending``, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. The
 slow write still loses bits between the serialiser and the DRAM pad, the slow
