@@ -174,8 +174,13 @@ at tt or ff on schematic transistors:
   k, offset (0.0436 UI) and margin (53.2 mV) as the default, for 1503 and 1469
   CPU s against 1521 s, so neither is kept.
 
-Each lane stage now runs once more at the 1 ps cap of the first lane when
-ngspice reports "timestep too small", and every lane prints the cap it used
-(`step_cap_ps`). The rxclk run at tt also wrote two time points within a
+Each lane stage now runs once more from the start at the 1 ps cap of the
+first lane when ngspice reports "timestep too small", and every lane prints
+the cap that made its figures (`step_cap_ps`). The stalled attempt's message is
+kept in `stalled_run.txt` in the run folder. The first sign-off run printed it
+with the figures, and sign-off took the ngspice text in it for a failure of
+the run that made them, so the bench now names the stall in its own words. In
+that run every ff lane stalled at 2.5 ps (read, rxclk, and the write at
+nominal loads), and none at tt or ss. The rxclk run at tt also wrote two time points within a
 femtosecond near such a step, which the waveform reader rejects as time that
 does not increase, so the lanes write their vectors with 12 digits.
