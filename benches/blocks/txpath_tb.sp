@@ -3,6 +3,7 @@ transmit path, PRBS7 into 40 ohm and 250 fF
 .include cells.spice
 .include /work/main/spice/clkpath.sp
 .include /work/main/spice/txpath.sp
+.include /work/main/spice/legs.sp
 
 * SUPPLIES
 vvss vss 0 0
