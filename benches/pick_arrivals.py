@@ -20,9 +20,7 @@ UI = 62.5e-12
 CLOCK = 2 * UI
 WORD = 8 * UI                   # one clk2g cycle
 PHASE = CLOCK / 8               # capture phase spacing
-STEP = "1p"
-TMAX = "2.5p"
-RAMP = 50e-12                   # supplies and logic levels rise from zero, since runs start with uic
+STEP, TMAX, RAMP = lane.STEP, lane.TMAX, lane.RAMP
 RESET_RELEASE = 0.2e-9
 SNAPSHOT_START = RESET_RELEASE + WORD
 
@@ -66,8 +64,7 @@ def includes(corner, files):
                      + [f".include {ROOT / name}" for name in files])
 
 
-def supply(name, node, volts):
-    return f"V{name} {node} 0 PWL(0 0 {RAMP:.3e} {volts})"
+supply = lane.supply
 
 
 def held(name, node, level, vdd, resistance=1e3, ramp=True):
@@ -99,17 +96,10 @@ def wire(net):
 
 
 def run_spice(corner, name, deck):
-    path = corner.folder / f"{name}.sp"
-    path.write_text(deck)
-    log = corner.folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if done.returncode != 0 or bad:
-        raise PickError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+    try:
+        lane.run_spice(corner, name, deck)
+    except lane.BenchError as error:
+        raise PickError(str(error)) from None
     data = waves.read_wrdata(corner.folder / f"{name}.dat")
     return data
 
