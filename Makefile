@@ -72,9 +72,7 @@ MODEL_PLOTS := build/model-plots
 $(MODEL_PLOTS)/model.params: $(NETLISTS) benches/characterise.py
 	tools/blocksim benches/characterise.py tt $(MODEL_PLOTS)
 
-# The bench reuses a Verilator build it finds in the run folder, so both are rebuilt here.
 model-plots: $(MODEL_PLOTS)/model.params
-	rm -rf $(MODEL_PLOTS)/obj_model_tb $(MODEL_PLOTS)/obj_matched_tb
 	tools/blocksim benches/plot_model.py tt $(MODEL_PLOTS)
 	$(PYTHON) benches/plot_model.py $(MODEL_PLOTS) doc/plots
 

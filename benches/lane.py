@@ -21,31 +21,9 @@ CLOCK = 2 * UI                  # 8 GHz bench clock
 WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
 TMAX = "2.5p"                   # without it ngspice caps its step at STEP
-READ_LEVELS = ["clkpath", "rxpath", "edgepath", "vrefgen", "txpath", "legs", "slice"]
+OPTIONS = ".options klu"
 
-# first-cut codes, set by hand at the typical corner from the channel's pulse response
-VREF_CODE = 32
-H1_TAPS = 5
-# Leg codes for 240 ohm a leg at each corner, by hand from the leg testbench
-LEG_CODES = {"tt": (24, 24), "ss": (47, 49), "ff": (8, 7)}
-
-
-def leg_codes(corner):
-    if corner.name not in LEG_CODES:
-        raise BenchError(f"no leg codes for corner {corner.name}")
-    return LEG_CODES[corner.name]
-EDGE_CODE = VREF_CODE           # vref_edge tap, untrimmed
-
-# Detector delay codes, by hand from the edge_det testbench: the first code whose calibration
-# low runs both count two phases, at each corner and wire load.
-DET_CODES = {("tt", 1): 10, ("ss", 1): 7, ("ff", 1): 12, ("tt", 2): 9, ("ss", 2): 5, ("ff", 2): 11}
-
-
-def det_code(corner):
-    key = (corner.name, int(round(corner.wire_scale)))
-    if key not in DET_CODES:
-        raise BenchError(f"no detector code for corner {corner.name} at wire scale {corner.wire_scale}")
-    return DET_CODES[key]
+CODES = ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")
 
 
 class BenchError(Exception):
@@ -180,7 +158,7 @@ def save(corner, name, vectors):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=12",
+        "option numdgt=16",
         "run",
         f"wrdata {name}.dat " + " ".join(vectors),
         "quit",
@@ -306,51 +284,102 @@ def stand_in_loads(corner, blocks, nets=()):
     return lines
 
 
-# ---------------------------------------------------------------- READ SLICE
-def slice_instance(corner, sel, rt_sel, edge_en):
-    """The slice with its supplies split so that energy can be booked per block."""
+# ---------------------------------------------------------------- READ DECKS
+# The read runs in two stages, each with the blocks that it uses and the input fins of the other's
+# blocks on the nets they share. The pick stage holds the clock path, the edge path with the
+# vref_edge tap and the pad with its legs, and reads the preamble until the logic picks. The data
+# stage holds the clock path, the receiver with its three references and the pad, at the picked k
+# from the start, over a preamble shortened by whole clk1g periods, so that the data keep their
+# phase to every divided clock and word boundary.
+READ_LEVELS = ["clkpath", "txpath", "legs"]
+PICK_TAPS = ("Xedge",)
+DATA_TAPS = ("Xref", "Xhi", "Xlo")
+REFERENCE_NETS = ["vref", "vref_hi", "vref_lo", "vref_edge", "mid"]
+CLOCK_WIRES = ["clk_even", "clk_odd", "ph0o", "ph4o", "clk4g"] + [f"capclk{i}" for i in range(8)]
+
+
+def reference_level(name, taps):
+    """vrefgen with only the tap muxes a stage uses; the outputs of the others are left to their wire loads."""
+    text = (ROOT / "spice" / "vrefgen.sp").read_text()
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = line.replace(" vrefgen ", f" {name} ", 1)
+        elif words and words[0].startswith("X") and words[-1] == "tap_mux" and words[0] not in taps:
+            continue
+        kept.append(line)
+    if not any(line.split()[-1:] == ["tap_mux"] for line in kept):
+        raise BenchError(f"vrefgen has none of the tap muxes {taps}")
+    return "\n".join(kept)
+
+
+def read_supplies(corner, codes, reference):
+    """Supplies split so that energy can be booked per block, the logic's codes and the reference."""
     vdd = corner.vdd
+    high, low = threshold_codes(codes)
     lines = [
         supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd), supply("edge", "vdd_edge", vdd),
         supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq), supply("ref", "vddq_ref", corner.vddq),
         clock_lines(corner),
+        code_bits("pdc", codes["pd_code"], vdd), code_bits("puc", codes["pu_code"], vdd),
+        code_bits("rc", codes["vref_code"], vdd), code_bits("hc", high, vdd), code_bits("lc", low, vdd),
+        code_bits("ec", codes["edge_code"], vdd), code_bits("dc", codes["det_code"], vdd, width=4),
+        static("cal", "det_cal", 0, vdd),
     ]
-    lines += sel
-    lines.append(rt_sel)
-    lines.append(edge_en)
-    pulldown, pullup = leg_codes(corner)
-    lines += [code_bits("pdc", pulldown, vdd), code_bits("puc", pullup, vdd),
-              code_bits("rc", VREF_CODE, vdd), code_bits("hc", VREF_CODE + H1_TAPS, vdd),
-              code_bits("lc", VREF_CODE - H1_TAPS, vdd), code_bits("ec", EDGE_CODE, vdd),
-              code_bits("dc", det_code(corner), vdd, width=4), static("cal", "det_cal", 0, vdd)]
-    ports = (["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["rt_sel", "edge_en"]
-             + [f"rc{i}" for i in range(6)] + [f"hc{i}" for i in range(6)] + [f"lc{i}" for i in range(6)]
-             + [f"ec{i}" for i in range(6)] + ["det_cal"] + [f"dc{i}" for i in range(4)]
-             + [f"rx{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
-             + ["clk4g", "clk2g", "clk1g", "ph0o", "ph4o", "pad", "vddq_ref", "vdd_clk", "vdd_rx", "vdd_edge", "0"])
-    lines.append("xslice " + " ".join(ports) + " slice_core")
+    lines += [f"Cw_{net} {net} 0 '0.15f*wire_scale*cap_scale'" for net in CLOCK_WIRES + REFERENCE_NETS]
 
-    # The serialiser stays in the read lane. Counted as fins, its clock inputs load clk4g and clk2g
-    # more than the real cells do and move clk2g 4 to 9 ps later, onto the race between the word
-    # load and the ph4 shift in the receiver, which then drops bits.
+    # The serialiser's data inputs rest high through a read, which keeps the pull-up legs on as ODT.
     lines += [static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)]
     tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
     tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
     lines.append("xtx " + " ".join(tx_ports) + " txpath")
-    lines += stand_in_loads(corner, [], LOGIC_INPUTS)
 
-    # The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns
-    # after power-up, which the lane does not simulate: they start from their settled level.
-    settled = {name: tap_volts(code, corner.vddq) for name, code in
-               (("vref", VREF_CODE), ("vref_hi", VREF_CODE + H1_TAPS), ("vref_lo", VREF_CODE - H1_TAPS),
-                 ("vref_edge", EDGE_CODE))}
-    lines.append(".ic " + " ".join(f"v(xslice.{name})={volts:.4f}" for name, volts in settled.items()))
-    return "\n".join(lines)
+    ref_ports = ["vddq_ref"] + [f"{bus}{i}" for bus in ("rc", "hc", "lc", "ec") for i in range(6)]
+    lines.append("xvref " + " ".join(ref_ports + REFERENCE_NETS + ["vdd_rx", "0", reference]))
+    return lines
+
+
+def settled_references(corner, codes, nets):
+    """The reference outputs carry 0.5 pF behind a pass-gate tree and settle over about 100 ns after
+    power-up, which the lane does not simulate, so they start from their settled level."""
+    high, low = threshold_codes(codes)
+    taps = {"vref": codes["vref_code"], "vref_hi": high, "vref_lo": low, "vref_edge": codes["edge_code"]}
+    return ".ic " + " ".join(f"v({net})={tap_volts(taps[net], corner.vddq):.4f}" for net in nets)
+
+
+def rx_instance():
+    ports = ["pad", "vref_hi", "vref_lo", "clk_even", "clk_odd", "ph0o", "ph4o", "rt_sel", "clk4g", "clk2g"]
+    return "xrx " + " ".join(ports + [f"rx{i}" for i in range(8)] + ["vdd_rx", "0"]) + " rxpath"
+
+
+def edge_instance():
+    ports = ["pad", "vref_edge", "edge_en", "det_cal", "clk_even"] + [f"dc{i}" for i in range(4)]
+    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd_edge", "0"]
+    return "xedge " + " ".join(ports) + " edgepath"
 
 
 def tap_volts(code, vddq):
     """Ladder tap voltage: 64 taps over the upper half of VDDQ, tap 0 half a step above VDDQ/2."""
     return vddq * (64 + code + 0.5) / 128
+
+
+def threshold_codes(codes):
+    """Tap codes of vref_hi and vref_lo, the signed h1 either side of vref, held inside the ladder."""
+    clamp = lambda code: min(63, max(0, code))
+    return clamp(codes["vref_code"] + codes["h1_code"]), clamp(codes["vref_code"] - codes["h1_code"])
+
+
+def model_codes(corner):
+    """The corner's model parameters and the codes that the logic trains to on the model."""
+    import model_bench
+    params = model_bench.characterise(corner)
+    codes = model_bench.train(corner, params)
+    missing = [name for name in CODES if name not in codes]
+    if missing:
+        raise BenchError(f"training gave no {', '.join(missing)}")
+    (corner.folder / "codes.txt").write_text("".join(f"{name} = {codes[name]}\n" for name in CODES))
+    return params, codes
 
 
 def one_hot(k, vdd, changes=None):
@@ -368,16 +397,29 @@ def one_hot(k, vdd, changes=None):
 # preamble reaches the pad and the data keep the first lane's phase to the clocks and words.
 ARRIVAL = 0.5e-9
 PREAMBLE = 96
+DATA_PREAMBLE = 32              # the data stage's preamble, shorter by four clk1g periods
 DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
 FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
+IDLE_WORDS = 2                  # the pick stage runs on after the pick to book the edge path's idle current
 
 
 def read_burst():
     preamble = [i % 2 for i in range(PREAMBLE)]
     data = stimulus.prbs7(DATA_SEED, 127)
     return preamble, data
+
+
+def burst_lines(corner, bits, skipped):
+    """DRAM end, channel and both neighbours, the burst from bit `skipped` on, arriving at ARRIVAL."""
+    lines = [f".include {ROOT}/benches/channel/channel.sp",
+             "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
+             stimulus.dram_read_end("dram", "dram_pad", bits[skipped:], ARRIVAL, UI, corner.vddq)]
+    for side, seed in zip("ab", AGGRESSOR_SEEDS):
+        stream = stimulus.prbs7(seed, len(bits))[skipped:]
+        lines.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_far", f"agg_{side}_near", stream, ARRIVAL, UI, corner.vddq))
+    return lines
 
 
 class Spice:
@@ -393,7 +435,7 @@ class Spice:
         self.marks = 0
         self.command("set wr_singlescale")
         self.command("set wr_vecnames")
-        self.command("option numdgt=12")
+        self.command("option numdgt=16")
 
     def command(self, line):
         self.marks += 1
@@ -435,30 +477,27 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
     return "[ " + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + " ]"
 
 
-def read_bench(corner):
+def pick_stage(corner, codes, bits):
+    """Run the preamble until the logic picks; k, rt_sel, the switch time and the stage's waves."""
     vdd = corner.vdd
-    figures = {}
-    preamble, data = read_burst()
-    burst_bits = preamble + data
-    stop = ARRIVAL + (PREAMBLE + 127 + FLUSH) * UI
-    vectors = ["v(clk2g)", "v(pad)", "v(xslice.clk_even)", "v(xslice.vref_hi)", "v(xslice.vref_lo)"]
-    vectors += [f"v(rx{i})" for i in range(8)] + [f"v(cap{i})" for i in range(8)]
-    vectors += ["i(vclk)", "i(vrx)", "i(vedge)", "i(vref)"]
+    stop = ARRIVAL + (PREAMBLE + 16) * UI
+    vectors = ["v(clk2g)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + ["i(vclk)", "i(vedge)", "i(vref)"]
     parts = [
-        "wakeful-dq read lane",
-        includes(corner, READ_LEVELS),
-        f".include {ROOT}/benches/channel/channel.sp",
-        slice_instance(corner, one_hot(0, vdd), static("rt", "rt_sel", 0, vdd), static("een", "edge_en", 1, vdd)),
-        "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
-        stimulus.dram_read_end("dram", "dram_pad", burst_bits, ARRIVAL, UI, corner.vddq),
+        "wakeful-dq read lane, pick stage",
+        OPTIONS,
+        includes(corner, READ_LEVELS + ["edgepath"]),
+        reference_level("vref_pick", PICK_TAPS),
+        *read_supplies(corner, codes, "vref_pick"),
+        *one_hot(0, vdd), static("rt", "rt_sel", 0, vdd), static("een", "edge_en", 1, vdd),
+        clock_instance(), edge_instance(),
+        settled_references(corner, codes, ["vref_edge"]),
+        *stand_in_loads(corner, ["rxpath"], [f"cap{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+        *burst_lines(corner, bits, 0),
+        ".save " + " ".join(vectors), ".end",
     ]
-    for side, seed in zip("ab", AGGRESSOR_SEEDS):
-        parts.append(stimulus.aggressor(f"agg_{side}", f"agg_{side}_far", f"agg_{side}_near",
-                                        stimulus.prbs7(seed, len(burst_bits)), ARRIVAL, UI, corner.vddq))
-    parts += [".save " + " ".join(vectors), ".end"]
-    spice = Spice(corner, "read", "\n".join(parts))
+    spice = Spice(corner, "pick", "\n".join(parts))
 
-    # PICK: stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
+    # stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
     now = ARRIVAL + 40 * UI
     spice.command(f"stop when time = {now:.5e}")
     spice.command(f"tran {STEP} {stop:.5e} 0 {TMAX} uic")
@@ -483,31 +522,84 @@ def read_bench(corner):
     switch = edges[-1] + (sel_cycle - (len(edges) - 1)) * WORD + 30e-12
     if switch <= now:
         raise BenchError(f"the pick came at {switch:.3e} s, before the run was stopped at {now:.3e} s")
-    figures["picked_k"] = k
     for i in range(8):
         spice.command(f"alter @vsel{i}[pwl] = {pwl_vector([(0.0, int(i == 0)), (switch, int(i == k))], vdd)}")
     spice.command(f"alter @vrt[pwl] = {pwl_vector([(0.0, 0), (switch, rt)], vdd)}")
     spice.command(f"alter @veen[pwl] = {pwl_vector([(0.0, 1), (switch, 0)], vdd)}")
+    spice.command(f"stop when time = {switch + IDLE_WORDS * WORD:.5e}")
     spice.command("resume")
-    spice.command("wrdata burst.dat " + " ".join(vectors))
+    spice.command("wrdata pick_stage.dat " + " ".join(vectors))
     spice.close()
+    return k, rt, switch, waves.read_wrdata(corner.folder / "pick_stage.dat")
+
+
+def data_stage(corner, codes, bits, k, rt):
+    """The data at the picked k, after a preamble of DATA_PREAMBLE bits."""
+    vdd = corner.vdd
+    skipped = PREAMBLE - DATA_PREAMBLE
+    stop = ARRIVAL + (DATA_PREAMBLE + 127 + FLUSH) * UI
+    vectors = ["v(clk2g)", "v(pad)", "v(clk_even)", "v(vref_hi)", "v(vref_lo)"] + [f"v(rx{i})" for i in range(8)]
+    vectors += ["i(vclk)", "i(vrx)", "i(vref)"]
+    deck = "\n".join([
+        "wakeful-dq read lane, data stage",
+        OPTIONS,
+        includes(corner, READ_LEVELS + ["rxpath"]),
+        reference_level("vref_data", DATA_TAPS),
+        *read_supplies(corner, codes, "vref_data"),
+        *one_hot(k, vdd), static("rt", "rt_sel", rt, vdd), static("een", "edge_en", 0, vdd),
+        clock_instance(), rx_instance(),
+        settled_references(corner, codes, ["vref", "vref_hi", "vref_lo"]),
+        *stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+        *burst_lines(corner, bits, skipped),
+        f".tran {STEP} {stop:.5e} 0 {TMAX} uic",
+        save(corner, "burst", vectors),
+        ".end",
+    ])
+    run_spice(corner, "read", deck)
     burst = waves.read_wrdata(corner.folder / "burst.dat")
     if burst["time"][-1] < stop * 0.999:
         raise BenchError("the read run ended early")
-    figures.update(read_figures(corner, burst))
+    return burst
+
+
+def read_bench(corner):
+    vdd = corner.vdd
+    params, codes = model_codes(corner)
+    figures = dict(codes)
+    preamble, data = read_burst()
+    k, rt, switch, picked = pick_stage(corner, codes, preamble + data)
+    figures["picked_k"] = k
+    burst = data_stage(corner, codes, preamble + data, k, rt)
+    figures.update(read_figures(corner, burst, picked, switch))
+
+    # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
+    import model_bench
+    clk2g = clk2g_edges(burst, vdd)
+    if len(clk2g) == 0:
+        raise BenchError("clk2g never rose in the read run")
+    arrival = (ARRIVAL - clk2g[0]) % WORD
+    figures["model_margin_mv"] = model_bench.matched_margin(corner, params, arrival, k, codes, DATA_SEED, AGGRESSOR_SEEDS)
+    figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
     return figures
 
 
-def read_figures(corner, burst):
+def agreement_pct(model, transistors):
+    """Difference of the model's margin from the transistor lane's, in percent of the lane's."""
+    if not transistors > 0:
+        raise BenchError(f"no open eye on transistors to compare the model with ({transistors} mV)")
+    return abs(model - transistors) / transistors * 100
+
+
+def read_figures(corner, burst, picked, switch):
     vdd = corner.vdd
     figures = {}
     preamble, data = read_burst()
     time_axis = burst["time"]
 
     # EYE at the slicer input
-    data_start = ARRIVAL + PREAMBLE * UI
-    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(xslice.vref_hi)"], [data_start, data_start + 100 * UI])))
-    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(xslice.vref_lo)"], [data_start, data_start + 100 * UI])))
+    data_start = ARRIVAL + DATA_PREAMBLE * UI
+    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
+    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
     delays = np.arange(0, 12 * UI, UI / 32)
     sent = [preamble[-1]] + data
     margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
@@ -517,7 +609,7 @@ def read_figures(corner, burst):
     (corner.folder / "data_start.txt").write_text(f"{data_start:.6e}\n")
 
     # PICK OFFSET from the sampling clock at the slicers
-    clocks = waves.crossings(time_axis, burst["v(xslice.clk_even)"], vdd / 2, "rise")
+    clocks = waves.crossings(time_axis, burst["v(clk_even)"], vdd / 2, "rise")
     clocks = clocks[(clocks > data_start + centre) & (clocks < data_start + centre + 120 * UI)]
     if len(clocks) < 10:
         raise BenchError("the slicer clock does not run through the data")
@@ -533,22 +625,34 @@ def read_figures(corner, burst):
     for when in words:
         levels = [waves.sample(time_axis, burst[f"v(rx{i})"], [when])[0] > vdd / 2 for i in range(8)]
         received += [int(level) for level in levels]
-    line_bits = [1] * 64 + preamble + data + [1] * FLUSH
-    errors, checked = data_errors(line_bits, received, first=64 + PREAMBLE, count=127)
+    line_bits = [1] * 64 + preamble[PREAMBLE - DATA_PREAMBLE:] + data + [1] * FLUSH
+    errors, checked = data_errors(line_bits, received, first=64 + DATA_PREAMBLE, count=127)
     figures["bit_errors"] = errors
     figures["bits_checked"] = checked
 
-    # ENERGY: receiver and clock path over the data, detector off
+    # ENERGY over the data: clock path, receiver and references from the data stage, and the edge
+    # path from its idle current after the pick, as it draws with edge_en low
     window = (data_start + centre, data_start + centre + 127 * UI)
     booked = {source: energy.supply_energy(time_axis, burst[f"i({source})"], volts, *window) / 127 * 1e12
-              for source, volts in (("vclk", vdd), ("vrx", vdd), ("vedge", vdd), ("vref", corner.vddq))}
+              for source, volts in (("vclk", vdd), ("vrx", vdd), ("vref", corner.vddq))}
+    idle = (switch + WORD, switch + IDLE_WORDS * WORD - 2 * UI)
+    if picked["time"][-1] < idle[1] * 0.999:
+        raise BenchError("the pick stage ended before the edge path's idle window")
+    edge_watts = energy.supply_energy(picked["time"], picked["i(vedge)"], vdd, *idle) / (idle[1] - idle[0])
+    booked["vedge"] = edge_watts * UI * 1e12
     figures["energy_pj_per_bit"] = sum(booked.values())
     figures["energy_clock_pj_per_bit"] = booked["vclk"]
     figures["energy_receiver_pj_per_bit"] = booked["vrx"] + booked["vedge"]
     figures["energy_reference_pj_per_bit"] = booked["vref"]
-    preamble_window = (ARRIVAL + centre, data_start + centre)
-    joules = sum(energy.supply_energy(time_axis, burst[f"i({source})"], vdd, *preamble_window) for source in ("vclk", "vrx", "vedge"))
-    joules += energy.supply_energy(time_axis, burst["i(vref)"], corner.vddq, *preamble_window)
+
+    # PREAMBLE ENERGY from the arrival to the pick: clock path, edge path and ladder of the pick
+    # stage, with the receiver and its tap muxes at their power over the data stage's preamble
+    lead = (ARRIVAL + centre, switch)
+    joules = sum(energy.supply_energy(picked["time"], picked[f"i({source})"], volts, *lead)
+                 for source, volts in (("vclk", vdd), ("vedge", vdd), ("vref", corner.vddq)))
+    span = (data_start - DATA_PREAMBLE * UI / 2, data_start)
+    receiver_watts = energy.supply_energy(time_axis, burst["i(vrx)"], vdd, *span) / (span[1] - span[0])
+    joules += receiver_watts * (lead[1] - lead[0])
     figures["preamble_energy_pj"] = joules * 1e12
     return figures
 
@@ -599,6 +703,7 @@ def clock_timing(corner, loads, k=0, stop=1.6e-9):
     phases = [f"v(xclock.ph{i})" for i in range(8)]
     deck = "\n".join([
         "wakeful-dq clock path timing",
+        OPTIONS,
         includes(corner, ["clkpath"]),
         supply("clk", "vdd_clk", vdd),
         clock_lines(corner),
@@ -642,6 +747,7 @@ LAUNCH = 40e-12                 # logic clock-to-output after clk2g
 
 def write_bench(corner):
     vdd = corner.vdd
+    _, codes = model_codes(corner)
     clocks = clock_timing(corner, ["rxpath", "edgepath", "txpath"])
     edges = clocks["clk2g"]
     if len(edges) < 1:
@@ -663,6 +769,7 @@ def write_bench(corner):
 
     parts = [
         "wakeful-dq write lane",
+        OPTIONS,
         includes(corner, ["clkpath", "txpath", "legs"]),
         f".include {ROOT}/benches/channel/channel.sp",
         supply("clk", "vdd_clk", vdd), supply("tx", "vdd_tx", vdd), supply("q", "vddq", corner.vddq),
@@ -670,7 +777,7 @@ def write_bench(corner):
         *one_hot(0, vdd),
         clock_instance(),
         *lines,
-        code_bits("pdc", leg_codes(corner)[0], vdd), code_bits("puc", leg_codes(corner)[1], vdd),
+        code_bits("pdc", codes["pd_code"], vdd), code_bits("puc", codes["pu_code"], vdd),
         "xtx " + " ".join(tx_ports) + " txpath",
         *stand_in_loads(corner, ["rxpath", "edgepath"], ["clk2g", "clk1g"]),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
@@ -682,7 +789,9 @@ def write_bench(corner):
                                         drive_pad=200e-15, end_pad=250e-15))
     parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "write", vectors), ".end"]
     run_spice(corner, "write", "\n".join(parts))
-    return write_figures(corner, waves.read_wrdata(corner.folder / "write.dat"), first_edge + WRITE_START * WORD, data)
+    figures = {"pd_code": codes["pd_code"], "pu_code": codes["pu_code"]}
+    figures.update(write_figures(corner, waves.read_wrdata(corner.folder / "write.dat"), first_edge + WRITE_START * WORD, data))
+    return figures
 
 
 def write_figures(corner, result, launch, data):
@@ -736,7 +845,7 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
             points += [(when - edge / 2, level), (when + edge / 2, new)]
             level = new
     text = " ".join(f"{t:.5e} {v:.4f}" for t, v in points)
-    return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} {resistance}"
+    return stimulus.timed_source(name, f"{node}_src", f"PWL({text})") + f"\nR{name} {node}_src {node} {resistance}"
 
 
 def rxclk_bench(corner):
@@ -774,6 +883,7 @@ def rxclk_bench(corner):
     rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at, RT_SEL_MAP[k]) for at, k in switches[1:]]
     deck = "\n".join([
         "wakeful-dq receive clock path at every k",
+        OPTIONS,
         includes(corner, ["clkpath", "rxpath"]),
         supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
         clock_lines(corner),

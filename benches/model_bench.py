@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 
+import contextlib
+import fcntl
+import hashlib
+import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -22,27 +27,64 @@ VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno
 RT_SEL_MAP = 0b0000_1111        # dq_top's default map from k to rt_sel
 
 
+# ---------------------------------------------------------------- SHARED RESULTS
+# The model bench and the lanes of one corner characterise the same netlists with the same scripts, and
+# every bench builds the same Verilator models. Each result is therefore made once, under a key that
+# hashes every input file, and the benches that need it later wait for it and copy it.
+CACHE = ROOT / "build" / "model-cache"
+CHARACTERISE_INPUTS = ["benches/characterise.py", "benches/lane.py", "benches/stimulus.py", "spice/*.sp",
+                       "benches/channel/*.sp", "tb/pick_replay.sv"]
+
+
+def digest(paths, extra=""):
+    hashed = hashlib.sha256(extra.encode())
+    for path in paths:
+        hashed.update(pathlib.Path(path).name.encode())
+        hashed.update(pathlib.Path(path).read_bytes())
+    return hashed.hexdigest()[:20]
+
+
+def project_files(patterns):
+    files = sorted(path for pattern in patterns for path in ROOT.glob(pattern))
+    if not files:
+        raise BenchError(f"no input files match {patterns}")
+    return files
+
+
+@contextlib.contextmanager
+def shared(kind, key):
+    """The cache folder of one result, held under an exclusive lock while the caller fills or reads it."""
+    CACHE.mkdir(parents=True, exist_ok=True)
+    with open(CACHE / f"{kind}-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        yield CACHE / f"{kind}-{key}"
+
+
 # ---------------------------------------------------------------- BUILD AND RUN
 def with_logic():
     return (ROOT / "rtl" / "dq_top.sv").exists()
 
 
 def build(folder, top):
-    folder = pathlib.Path(folder)
-    binary = folder / f"obj_{top}" / top
-    if binary.exists():
-        return binary
     sources = [ROOT / "model" / "dq_model.sv", ROOT / "model" / f"{top}.sv"]
     if top == "model_tb":
         sources += sorted((ROOT / "rtl").glob("*.sv"))
     elif top == "pick_tb":
         sources.append(ROOT / "rtl" / "phase_pick.sv")
-    command = VERILATOR + ["--top-module", top, "-o", top, "--Mdir", str(folder / f"obj_{top}")] + [str(path) for path in sources]
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / f"build_{top}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not binary.exists():
-        raise BenchError(f"verilator could not build {top} (see build_{top}.log)")
-    return binary
+    with shared(f"verilator-{top}", digest(sources, " ".join(VERILATOR))) as store:
+        binary = store / top
+        if binary.exists():
+            return binary
+        objects = pathlib.Path(folder) / f"obj_{top}"
+        command = VERILATOR + ["--top-module", top, "-o", top, "--Mdir", str(objects)] + [str(path) for path in sources]
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (pathlib.Path(folder) / f"build_{top}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0 or not (objects / top).exists():
+            raise BenchError(f"verilator could not build {top} (see build_{top}.log)")
+        store.mkdir(exist_ok=True)
+        shutil.copy2(objects / top, store / f"{top}.part")
+        os.replace(store / f"{top}.part", binary)
+        return binary
 
 
 def simulate(binary, params, arguments, log):
@@ -75,9 +117,20 @@ def need(found, names, where):
 
 # ---------------------------------------------------------------- INTERFACE FOR THE LANES
 def characterise(corner):
-    """Measure every model parameter at the corner; returns the parameter file's path."""
-    path, _ = measured.characterise(corner)
-    return path
+    """Every model parameter at the corner, measured once for all the benches of a run; the file's path."""
+    inputs = project_files(CHARACTERISE_INPUTS) + [pathlib.Path(corner.header), pathlib.Path(corner.netlist)]
+    with shared("params", digest(inputs)) as store:
+        stored = store / "model.params"
+        if stored.exists():
+            shutil.copy2(stored, corner.folder / "model.params")
+            (corner.folder / "model_params_from.txt").write_text(f"{stored}\n")
+            return corner.folder / "model.params"
+        path, _ = measured.characterise(corner)
+        store.mkdir(exist_ok=True)
+        shutil.copy2(corner.folder / "characterise_cpu.txt", store / "characterise_cpu.txt")
+        shutil.copy2(path, store / "model.params.part")
+        os.replace(store / "model.params.part", stored)
+        return path
 
 
 def train(corner, params):

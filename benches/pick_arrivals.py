@@ -790,7 +790,8 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
 def main():
     try:
         corner = corner_from_environment()
-        figures = pick_offset_over_arrival(corner, det_code=lane.det_code(corner), edge_code=lane.EDGE_CODE)
+        _, codes = lane.model_codes(corner)
+        figures = pick_offset_over_arrival(corner, det_code=codes["det_code"], edge_code=codes["edge_code"])
     except (PickError, lane.BenchError, ValueError, OSError, subprocess.CalledProcessError) as error:
         print(f"pick_arrivals: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,5 @@
+import re
+
 VDDQ = 0.70
 UI = 62.5e-12
 CLOCK_PERIOD = 125e-12
@@ -56,24 +58,49 @@ def pwl(bits, t_start, ui, edge, v_low, v_high, v_idle=None):
 
 
 # CLOCK
+CLOCK_INSET = 5e-3
+
+
 def clock_source(name, node, delay, vdd=VDDQ, period=CLOCK_PERIOD, edge=CLOCK_EDGE):
     """Square wave behind 100 ohm whose rising edges cross half swing at delay + n*period.
 
-    PULSE takes no negative delay, so the start is wrapped into the first period and
-    the clock stays low until its first whole rising edge.
+    The wave is the trapezoid of a PULSE source, written as a behavioural source so that ngspice
+    sets no breakpoint at its corners. Breakpoints cut the step to a tenth of the gap to the next
+    one, which held a lane's mean step near 1.3 ps. The clock stays low until its first whole
+    rising edge.
+
+    The levels sit 5 mV inside the rails. At the rails the always-on pass gate at the input of
+    clk_in_buf rests at zero drain-source voltage, where ngspice's Newton iteration on the BSIM-CMG
+    model could stall at any step size.
     """
     start = (delay - edge / 2) % period
-    pulse = f"PULSE(0 {_number(vdd)} {_number(start)} {_number(edge)} {_number(edge)} " \
-            f"{_number(period / 2 - edge)} {_number(period)})"
-    return (f"V{name} {name}_source 0 {pulse}\n"
+    low, high = CLOCK_INSET, vdd - CLOCK_INSET
+    corners = [(0.0, low), (edge, high), (period / 2, high), (period / 2 + edge, low), (period, low)]
+    phase = f"(time-{_number(start)})-{_number(period)}*floor((time-{_number(start)})/{_number(period)})"
+    wave = ", ".join(f"{_number(t)}, {_number(v)}" for t, v in corners)
+    return (f"B{name} {name}_source 0 V={_number(low)}+u(time-{_number(start)})*(pwl({phase}, {wave})-{_number(low)})\n"
             f"R{name} {name}_source {node} {_number(CLOCK_OHMS)}\n")
+
+
+def timed_source(name, node, pwl_text):
+    """Behavioural source of a PWL(...) text, without breakpoints at its points (see clock_source).
+
+    ngspice's pwl() function goes on along its last segment after the last point, so a point one
+    second later holds the last level.
+    """
+    match = re.fullmatch(r"PWL\((.*)\)", pwl_text)
+    numbers = match.group(1).split() if match else []
+    if len(numbers) < 2 or len(numbers) % 2:
+        raise ValueError(f"not a PWL text: {pwl_text[:40]}")
+    numbers += [_number(float(numbers[-2]) + 1.0), numbers[-1]]
+    return f"B{name} {node} 0 V=pwl(time, {', '.join(numbers)})"
 
 
 # DRAM END
 def dram_read_end(name, pad, bits, t_start, ui=UI, vddq=VDDQ, edge=DATA_EDGE):
     """DRAM driver of a read burst: Thevenin 0 or VDDQ behind 40 ohm into a 250 fF pad, idle high."""
     source = pwl(bits, t_start, ui, edge, 0.0, vddq, v_idle=vddq)
-    return (f"V{name} {name}_source 0 {source}\n"
+    return (timed_source(name, f"{name}_source", source) + "\n"
             f"R{name} {name}_source {pad} {_number(DRIVER_OHMS)}\n"
             f"C{name} {pad} 0 {_number(DRAM_PAD)}\n")
 
@@ -89,7 +116,7 @@ def dram_write_end(name, pad, vddq=VDDQ):
 def line_source(name, node, bits, t_start, ui=UI, v_low=VDDQ / 2, v_high=VDDQ, edge=DATA_EDGE):
     """Line levels behind 20 ohm, the Thevenin equivalent of a 40 ohm driver against 40 ohm ODT."""
     source = pwl(bits, t_start, ui, edge, v_low, v_high)
-    return (f"V{name} {name}_source 0 {source}\n"
+    return (timed_source(name, f"{name}_source", source) + "\n"
             f"R{name} {name}_source {node} {_number(DRIVER_OHMS / 2)}\n")
 
 
@@ -102,7 +129,7 @@ def aggressor(name, drive_node, end_node, bits, t_start, ui=UI, vddq=VDDQ, edge=
     drive_pad=CONTROLLER_PAD and end_pad=DRAM_PAD.
     """
     source = pwl(bits, t_start, ui, edge, 0.0, vddq, v_idle=vddq)
-    return (f"V{name} {name}_source 0 {source}\n"
+    return (timed_source(name, f"{name}_source", source) + "\n"
             f"R{name}_drive {name}_source {drive_node} {_number(DRIVER_OHMS)}\n"
             f"C{name}_drive {drive_node} 0 {_number(drive_pad)}\n"
             f"V{name}_vddq {name}_vddq 0 {_number(vddq)}\n"

@@ -81,3 +81,24 @@ def test_only_identical_instances_merge():
 def test_parallel_cell_refuses_what_it_cannot_copy(cell):
     with pytest.raises(lane.BenchError):
         lane.parallel_cell((CASES / "parallel_cells.sp").read_text(), cell, 2)
+
+
+# CODES AND AGREEMENT
+def test_threshold_codes_take_signed_h1_and_clamp():
+    assert lane.threshold_codes({"vref_code": 32, "h1_code": 5}) == (37, 27)
+    assert lane.threshold_codes({"vref_code": 32, "h1_code": -3}) == (29, 35)
+    assert lane.threshold_codes({"vref_code": 60, "h1_code": 9}) == (63, 51)
+    assert lane.threshold_codes({"vref_code": 2, "h1_code": 9}) == (11, 0)
+
+
+def test_agreement_in_percent_of_the_lane():
+    assert lane.agreement_pct(60.0, 50.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(40.0, 50.0) == pytest.approx(20.0)
+    assert lane.agreement_pct(50.0, 25.0) == pytest.approx(100.0)
+    assert lane.agreement_pct(25.0, 50.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("closed", [0.0, -3.0, float("nan")])
+def test_agreement_needs_an_open_eye(closed):
+    with pytest.raises(lane.BenchError):
+        lane.agreement_pct(40.0, closed)

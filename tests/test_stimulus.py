@@ -76,29 +76,63 @@ def test_pwl_rejects_bad_timing(edge, start):
 
 
 # BENCH SOURCES
+def behavioural_points(text, name):
+    """Points of the pwl(time, ...) of behavioural source B<name>."""
+    match = re.search(rf"^B{name} \S+ 0 V=pwl\(time, ([^)]*)\)$", text, re.M)
+    assert match, text
+    numbers = [float(x) for x in match.group(1).split(",")]
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def clock_wave(text, name):
+    match = re.search(rf"^B{name} \S+ 0 V=(\S+?)\+u\(time-(\S+?)\)\*\(pwl\(\(time-(\S+?)\)-(\S+?)\*floor\(\(time-(\S+?)\)/(\S+?)\), ([^)]*)\)-(\S+?)\)$",
+                      text, re.M)
+    assert match, text
+    rest, start, shift, period, shift2, period2 = (float(match.group(i)) for i in range(1, 7))
+    assert start == shift == shift2 and period == period2
+    assert rest == float(match.group(8))
+    numbers = [float(x) for x in match.group(7).split(",")]
+    return start, period, list(zip(numbers[0::2], numbers[1::2]))
+
+
 def test_clock_source_edges():
     text = stimulus.clock_source("ck90", "ck90", 31.25e-12)
-    pulse = re.search(r"PULSE\(([^)]*)\)", text).group(1).split()
-    low, high, start, rise, fall, width, period = (float(x) for x in pulse)
-    assert (low, high) == (0.0, 0.7)
-    assert start + rise / 2 == pytest.approx(31.25e-12)
-    assert rise == fall == pytest.approx(12e-12)
+    start, period, corners = clock_wave(text, "ck90")
     assert period == pytest.approx(125e-12)
-    assert width + (rise + fall) / 2 == pytest.approx(62.5e-12)
+    assert start + 6e-12 == pytest.approx(31.25e-12)
+    assert flat(corners) == pytest.approx(flat([(0.0, 0.005), (12e-12, 0.695), (62.5e-12, 0.695), (74.5e-12, 0.005), (125e-12, 0.005)]))
     assert re.search(r"^Rck90 ck90_source ck90 100$", text, re.M)
 
 
 def test_clock_source_wraps_zero_delay():
-    text = stimulus.clock_source("ck0", "ck0", 0.0)
-    start = float(re.search(r"PULSE\(\S+ \S+ (\S+)", text).group(1))
+    start, _, _ = clock_wave(stimulus.clock_source("ck0", "ck0", 0.0), "ck0")
     assert start + 6e-12 == pytest.approx(125e-12)
+
+
+def test_timed_source_keeps_points():
+    text = stimulus.timed_source("din", "din_source", stimulus.pwl([1, 0], 100e-12, 62.5e-12, 10e-12, 0.0, 0.7))
+    points = [(0.0, 0.7), (157.5e-12, 0.7), (167.5e-12, 0.0), (1.0000000001675, 0.0)]
+    assert flat(behavioural_points(text, "din")) == pytest.approx(flat(points), rel=1e-9, abs=1e-18)
+
+
+def test_timed_source_holds_the_last_level():
+    text = stimulus.timed_source("din", "din_source", "PWL(0 0 1e-10 0.7)")
+    times, levels = zip(*behavioural_points(text, "din"))
+    assert levels[-1] == levels[-2] == 0.7
+    assert times[-1] - times[-2] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("text", ["PULSE(0 1 0 1p 1p 1n 2n)", "PWL()", "PWL(0 0 1e-10)"])
+def test_timed_source_rejects_other_text(text):
+    with pytest.raises(ValueError):
+        stimulus.timed_source("din", "din_source", text)
 
 
 def test_dram_and_aggressor_parts():
     read = stimulus.dram_read_end("dram", "far_v", [0, 1], 100e-12)
     assert re.search(r"^Rdram dram_source far_v 40$", read, re.M)
     assert re.search(r"^Cdram far_v 0 2.5e-13$", read, re.M)
-    points = pwl_points(re.search(r"PWL\([^)]*\)", read).group(0))
+    points = behavioural_points(read, "dram")
     assert points[0] == (0.0, 0.7)
     assert min(v for _, v in points) == 0.0
 
@@ -116,5 +150,5 @@ def test_dram_and_aggressor_parts():
 def test_line_source_levels():
     text = stimulus.line_source("din", "din", [1, 0], 100e-12, v_low=0.35, v_high=0.7)
     assert re.search(r"^Rdin din_source din 20$", text, re.M)
-    levels = {v for _, v in pwl_points(re.search(r"PWL\([^)]*\)", text).group(0))}
+    levels = {v for _, v in behavioural_points(text, "din")}
     assert levels == {0.35, 0.7}
