@@ -477,7 +477,20 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
     return "[ " + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + " ]"
 
 
-def pick_stage(corner, codes, bits):
+def staged(corner, name, stage, *args):
+    """A read stage at the TMAX cap, or once more at the STEP cap if ngspice stalls (see main)."""
+    try:
+        return stage(corner, *args, TMAX), float(TMAX.rstrip("p"))
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (corner.folder / f"stalled_{name}.txt").write_text(f"{error}\n")
+        print(f"lane read: the {name} stage stalled at a {TMAX}s step cap (stalled_{name}.txt); "
+              f"run again from the start at {STEP}s", file=sys.stderr)
+        return stage(corner, *args, STEP), float(STEP.rstrip("p"))
+
+
+def pick_stage(corner, codes, bits, tmax):
     """Run the preamble until the logic picks; k, rt_sel, the switch time and the stage's waves."""
     vdd = corner.vdd
     stop = ARRIVAL + (PREAMBLE + 16) * UI
@@ -500,7 +513,7 @@ def pick_stage(corner, codes, bits):
     # stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
     now = ARRIVAL + 40 * UI
     spice.command(f"stop when time = {now:.5e}")
-    spice.command(f"tran {STEP} {stop:.5e} 0 {TMAX} uic")
+    spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
     while True:
         spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
         caught = waves.read_wrdata(corner.folder / "pick.dat")
@@ -533,7 +546,7 @@ def pick_stage(corner, codes, bits):
     return k, rt, switch, waves.read_wrdata(corner.folder / "pick_stage.dat")
 
 
-def data_stage(corner, codes, bits, k, rt):
+def data_stage(corner, codes, bits, k, rt, tmax):
     """The data at the picked k, after a preamble of DATA_PREAMBLE bits."""
     vdd = corner.vdd
     skipped = PREAMBLE - DATA_PREAMBLE
@@ -551,7 +564,7 @@ def data_stage(corner, codes, bits, k, rt):
         settled_references(corner, codes, ["vref", "vref_hi", "vref_lo"]),
         *stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         *burst_lines(corner, bits, skipped),
-        f".tran {STEP} {stop:.5e} 0 {TMAX} uic",
+        f".tran {STEP} {stop:.5e} 0 {tmax} uic",
         save(corner, "burst", vectors),
         ".end",
     ])
@@ -567,9 +580,9 @@ def read_bench(corner):
     params, codes = model_codes(corner)
     figures = dict(codes)
     preamble, data = read_burst()
-    k, rt, switch, picked = pick_stage(corner, codes, preamble + data)
+    (k, rt, switch, picked), figures["pick_step_cap_ps"] = staged(corner, "pick", pick_stage, codes, preamble + data)
     figures["picked_k"] = k
-    burst = data_stage(corner, codes, preamble + data, k, rt)
+    burst, figures["step_cap_ps"] = staged(corner, "data", data_stage, codes, preamble + data, k, rt)
     figures.update(read_figures(corner, burst, picked, switch))
 
     # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
@@ -966,7 +979,7 @@ def main(argv):
                   f"run again from the start at {STEP}s", file=sys.stderr)
             TMAX = STEP
             figures = STAGES[argv[1]](corner)
-        figures["step_cap_ps"] = float(TMAX.rstrip("p"))
+        figures.setdefault("step_cap_ps", float(TMAX.rstrip("p")))
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     except (BenchError, ValueError, KeyError, IndexError, subprocess.CalledProcessError) as error:

@@ -183,4 +183,89 @@ the run that made them, so the bench now names the stall in its own words. In
 that run every ff lane stalled at 2.5 ps (read, rxclk, and the write at
 nominal loads), and none at tt or ss. The rxclk run at tt also wrote two time points within a
 femtosecond near such a step, which the waveform reader rejects as time that
-does not increase, so the lanes write their vectors with 12 digits.
+does not increase, so the lanes write their vectors with 12 digits. The ff
+write lane at 1 ps later wrote time points within 1e-19 s of each other near
+such a step, so the lanes now write 17 significant digits (`numdgt=16`), which
+is the full precision of a double.
+
+## Second cut: sources without breakpoints, KLU and two read stages
+
+Every figure in this section comes from schematic transistors in ngspice,
+each run once through `signoff sim` on this host with other runs beside it.
+
+**Where the time went.** On the first 2 ns of the read deck at tt, ngspice
+took 1547 time points, a mean step of 1.29 ps against the 2.5 ps cap, and 4.1
+Newton iterations a point. The matrix load (the BSIM-CMG evaluations) took
+107 of 136 s and the LU factorisation 21 s. The step was held down by
+breakpoints: ngspice sets one at every corner of a PULSE or PWL source, cuts
+the step after each to a tenth of the gap to the next and restarts at first
+order. The two clocks and three data sources put a corner every 8 ps or so.
+
+**Sources without breakpoints.** The bench clocks and the DRAM, neighbour and
+rxclk line sources are now behavioural sources with the same trapezoid and PWL
+points (`pwl(time, ...)` in a B source), which set no breakpoints. On the same
+2 ns the run took 956 points and 4492 iterations instead of 6394. Two hazards
+came with them:
+
+- ngspice's `pwl()` goes on along its last segment after the last point. The
+  read at tt stalled at 15.17 ns, after the DRAM source's last edge, and the
+  pulse deck of the characterisation drove the pad to 8.7 V at ff. Each source
+  now ends with a point one second later at its last level.
+- The clock levels sit 5 mV inside the rails. With the levels at the rails the
+  clock-only deck of the write lane at ff stalled at 171 ps, and 5 mV inside
+  them it ran through 4 ns.
+
+**KLU.** `.options klu` cut the factorisation from 20.7 s to 7.4 s on the same
+2 ns and left the points and iterations unchanged. A `reltol` of 2e-3 saved
+another 10% of the points. It was dropped while the stalls below were traced,
+before their cause was found, and was not tried again.
+
+**Two read stages.** The read now runs as a pick stage and a data stage. The
+pick stage holds the clock path, the edge path with the vref_edge tap mux and
+the transmitter for its ODT legs (1517 transistors), and the receiver's input
+fins on the nets it shares. It runs from the start until two words after the
+logic's pick, at the arrival of the full burst. The data stage holds the clock
+path, the receiver with its three tap muxes and the transmitter (2098
+transistors), and the edge path's input fins. It sets the picked k and rt_sel
+from the start and carries the last 32 UI of the preamble, so the data start
+64 UI (four clk1g periods) earlier and keep their phase to every divided
+clock, and the neighbours' streams are cut at the same bit. The edge path's
+energy over the data is its idle current in the pick stage after edge_en
+falls. The preamble energy is now counted from the arrival to the pick: clock
+path, edge path and ladder from the pick stage, and the receiver at its power
+in the data stage's preamble.
+
+| figure | one deck, PWL, codes by hand | one deck, B sources, KLU, model codes | two stages |
+|---|---|---|---|
+| CPU (s), with characterisation and training where run | 1389 | 1126 | 822 |
+| picked k | 1 | 1 | 1 |
+| bit errors, of 127 | 0 | 0 | 0 |
+| pick offset (UI) | 0.0468 | 0.0460 | 0.0453 |
+| vertical margin (mV) | 52.47 | 59.02 | 58.96 |
+| eye width (UI) | 0.772 | 0.809 | 0.807 |
+| energy (pJ/bit) | 0.1262 | 0.1262 | 0.1261 |
+| preamble energy (pJ) | 12.93 | 12.59 | 7.27 (to the pick) |
+
+The margin moved by 6.5 mV between the first two columns because the codes
+changed (vref 33 and pu_code 23 from the logic on the model, against 32 and 24
+by hand); between the last two the cut moved it by 0.06 mV and the offset by
+0.0007 UI.
+
+| figure | write at tt, PWL | write at tt, B sources and KLU |
+|---|---|---|
+| CPU (s) | 382 | 251 |
+| bit errors, of 127 | 0 | 0 |
+| eye height (mV) | 84.02 | 84.46 |
+| eye width (UI) | 0.502 | 0.505 |
+| energy (pJ/bit) | 0.3276 | 0.3276 |
+
+rxclk at tt with the new sources took 572 CPU s, with 0 of 256 bits wrong, a
+phase spacing error of 0.49 ps and a handover window of 4.39 ps (4.6 ps and
+0.47 ps in the sign-off run before).
+
+**The stall at the clock input.** With the new sources the write lane at ff
+still stalled, at 358 ps at ck0. In a copy of the ff model card with the gate
+tunnelling current turned off (`igcmod = 0`) the same deck ran through 1 ns,
+while turning off GIDL did not help, and neither did 10 or 30 fF on the clock
+input, gear integration, `xmu=0.4`, a larger `abstol`, `gmin` or `rshunt`. The
+kit's model card stays as it is, so the lanes keep their rerun at a 1 ps cap.
