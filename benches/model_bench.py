@@ -24,7 +24,6 @@ DATA_BITS = 160
 RUN_SECONDS = 3600
 # Verilator unrolls and inlines the model's per-lane loops into one huge function unless unrolling is capped.
 VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4"]
-RT_SEL_MAP = 0b0000_1111        # dq_top's default map from k to rt_sel
 
 
 # ---------------------------------------------------------------- SHARED RESULTS
@@ -163,7 +162,7 @@ def bench_codes(corner, params):
 def matched_pass(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds, name="matched"):
     folder = corner.folder
     arguments = [f"+k={k}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code'] & 63}",
-                 f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={(RT_SEL_MAP >> k) & 1}",
+                 f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={lane.RT_SEL_MAP[k]}",
                  f"+arrival_ps={arrival_s * 1e12:.4f}", f"+seed={data_seed}", f"+aggressor_a={aggressor_seeds[0]}",
                  f"+aggressor_b={aggressor_seeds[1]}", f"+data_bits={DATA_BITS}", "+matched", "+no_pick"]
     text = simulate(build(folder, "matched_tb"), params, arguments, folder / f"{name}.log")

@@ -20,7 +20,6 @@ RATE_FLOOR = -20                # log10 error rate below which the plot shows th
 FRAME_FAIL = 0xFFFF             # error count that the lane reports for a burst it could not frame
 PICK_LIMIT_UI = 0.3
 DATA_SEED = 0x7F
-RT_SEL_MAP = 0b0000_1111
 ASSUMED = "1.5 ps rms random and 5 ps peak sinusoidal jitter at 37 MHz, 1 mV rms slicer noise"
 SCAN_HEADER = "offset_ui matched_margin_mv jitter_margin_mv ber_log10"
 
@@ -222,7 +221,7 @@ def plot_scan(facts, rows, out):
 # ---------------------------------------------------------------- RUN UNDER BLOCKSIM
 def matched_arguments(codes, k, arrival_ps, seeds, matched):
     arguments = [f"+k={k}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code'] & 63}",
-                 f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={(RT_SEL_MAP >> k) & 1}",
+                 f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={model_bench.lane.RT_SEL_MAP[k]}",
                  f"+arrival_ps={arrival_ps:.4f}", f"+seed={DATA_SEED}", f"+aggressor_a={seeds[0]}",
                  f"+aggressor_b={seeds[1]}", f"+data_bits={model_bench.DATA_BITS}", "+no_pick"]
     return arguments + (["+matched"] if matched else [])
