@@ -36,10 +36,15 @@ CHARACTERISE_INPUTS = ["benches/characterise.py", "benches/lane.py", "benches/st
 
 
 def digest(paths, extra=""):
+    """A key of the files' contents. Comment lines of SPICE files are left out, because signoff heads
+    each bench's netlist with the bench's name."""
     hashed = hashlib.sha256(extra.encode())
-    for path in paths:
-        hashed.update(pathlib.Path(path).name.encode())
-        hashed.update(pathlib.Path(path).read_bytes())
+    for path in map(pathlib.Path, paths):
+        content = path.read_bytes()
+        if path.suffix in (".sp", ".spice"):
+            content = b"\n".join(line for line in content.splitlines() if not line.lstrip().startswith(b"*"))
+        hashed.update(path.name.encode())
+        hashed.update(content)
     return hashed.hexdigest()[:20]
 
 

@@ -238,11 +238,11 @@ transistors unless a row says otherwise.
      - high
      - The lanes take every code from the logic trained on the model at
        the same corner.
-     - Partly done: the lanes take leg and detector codes by hand for each
-       corner from the block testbenches, and with the ss leg codes the read
-       lane at ss carries every bit (it lost 22 with the typical ones). The
-       logic trained on the model finds leg codes within one code of these,
-       but the lanes do not call it yet (``codes_by_hand``).
+     - Done in the benches: the lanes take every code from the logic trained
+       on the model at their own corner and wire load (lane model codes
+       note). The read at tt carries every bit on them. With doubled wire
+       loads at tt the trained detector code gives no pick, and at ss one
+       bit is lost, both listed with their causes.
    * - L4
      - cap_delay tracks only because the corners move R and C with the
        transistors; at a crossed corner it moves about 20 ps against the
@@ -251,8 +251,13 @@ transistors unless a row says otherwise.
      - cap_delay as a like-for-like replica of devices only.
      - Still open and listed (``cap_delay_replica``): the old chain misses
        by -27.3 ps at ss with passives at 0.8 and +26.9 ps at ff with
-       passives at 1.2 (``capdelay_tb``); a replica of the amplifier at
-       16 fins would cost about 6 mW for eight and needs an enable.
+       passives at 1.2 (``capdelay_tb``). A replica with an enable (a mux
+       branch, the amplifier at a preamble swing and the detector gates,
+       about 1.1 mW a copy while enabled) tracked within 4.4 ps over tt, ss
+       and ff in ``capdelay_tb`` and gave 1000 of 1000 picks at tt on the
+       model, but 795 at ss, where one lane's detector calibration failed,
+       and the ff clock characterisation stalled in ngspice with eight
+       copies, so it was not adopted.
    * - L5
      - The edge path's rise and fall skew comes from two opposite
        asymmetries (1.9 ps at tt, 9.8 ps at ss).

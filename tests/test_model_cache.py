@@ -43,6 +43,16 @@ def test_digest_follows_content_not_place(tmp_path):
     assert model_bench.digest([one / "x.sp"], "-O1") != model_bench.digest([one / "x.sp"], "-O2")
 
 
+def test_digest_leaves_out_spice_comments(tmp_path):
+    one, two = tmp_path / "a", tmp_path / "b"
+    one.mkdir(), two.mkdir()
+    (one / "cells.spice").write_text("* The cells of bench read\n.subckt a x\n.ends\n")
+    (two / "cells.spice").write_text("* The cells of bench write\n.subckt a x\n.ends\n")
+    assert model_bench.digest([one / "cells.spice"]) == model_bench.digest([two / "cells.spice"])
+    (two / "cells.spice").write_text("* The cells of bench write\n.subckt a x y\n.ends\n")
+    assert model_bench.digest([one / "cells.spice"]) != model_bench.digest([two / "cells.spice"])
+
+
 def test_second_bench_copies_the_first_characterisation(corner, monkeypatch):
     calls = []
     monkeypatch.setattr(model_bench.measured, "characterise", fake_characterise(calls))
