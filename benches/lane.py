@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+import traceback
 
 import numpy as np
 
@@ -15,6 +16,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import stimulus  # noqa: E402
 from measure import bits as bitcheck  # noqa: E402
 from measure import energy, eye, timing, waves  # noqa: E402
+
+# Run as a script, this file must also be the module that model_bench and characterise import, or
+# their BenchError would be another class that main does not catch.
+if __name__ == "__main__":
+    sys.modules.setdefault("lane", sys.modules["__main__"])
 
 UI = 62.5e-12
 CLOCK = 2 * UI                  # 8 GHz bench clock
@@ -982,8 +988,12 @@ def main(argv):
         figures.setdefault("step_cap_ps", float(TMAX.rstrip("p")))
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
-    except (BenchError, ValueError, KeyError, IndexError, subprocess.CalledProcessError) as error:
+    except (BenchError, ValueError, KeyError, IndexError, OSError, subprocess.SubprocessError) as error:
         print(f"lane {argv[1]}: {error}", file=sys.stderr)
+        status = 1
+    except Exception:
+        # an error of the bench itself still fails the point and prints its CPU time
+        traceback.print_exc()
         status = 1
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     return status

@@ -6,7 +6,6 @@ import hashlib
 import os
 import pathlib
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -259,9 +258,9 @@ def main():
         result = run_bench(corner)
     except (BenchError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
+        print(f"cpu_seconds = {lane.cpu_seconds():.0f}")
         return 1
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    result["cpu_seconds"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    result["cpu_seconds"] = lane.cpu_seconds()
     print("# from the model, with 1.5 ps rms random and 5 ps peak sinusoidal jitter and 1 mV rms slicer noise assumed;"
           " the error rate is a Gaussian-tail estimate")
     for name, value in result.items():

@@ -1,4 +1,6 @@
+import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -102,3 +104,30 @@ def test_agreement_in_percent_of_the_lane():
 def test_agreement_needs_an_open_eye(closed):
     with pytest.raises(lane.BenchError):
         lane.agreement_pct(40.0, closed)
+
+
+# A FAILED POINT
+def run_lane(tmp_path, netlist):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n.param res_scale=1\n.param cap_scale=1\n.param wire_scale=1\n")
+    environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="0.7", SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), "write"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_missing_netlist_fails_with_cpu_seconds(tmp_path):
+    done = run_lane(tmp_path, tmp_path / "missing.spice")
+    assert done.returncode == 1
+    assert re.search(r"^cpu_seconds = \d+$", done.stdout, re.M)
+    assert "lane write:" in done.stderr and "Traceback" not in done.stderr
+
+
+def test_failed_characterisation_is_caught_as_the_bench_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pd_leg pad\n.ends\n")
+    done = run_lane(tmp_path, netlist)
+    assert done.returncode == 1
+    assert re.search(r"^cpu_seconds = \d+$", done.stdout, re.M)
+    assert "Traceback" not in done.stderr
