@@ -240,58 +240,58 @@ C {devices/parax_cap.sym} 500 1920 0 0 {name=C18 gnd=vss value="'0.15f*wire_scal
 C {devices/lab_pin.sym} 500 1910 0 0 {name=l146 sig_type=std_logic lab=b1}
 C {devices/parax_cap.sym} 1000 1920 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 1000 1910 0 0 {name=l147 sig_type=std_logic lab=a1}
-C {devices/pmos4.sym} 1500 1920 0 0 {name=M33 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 1500 1920 0 0 {name=M33 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1520 1890 0 0 {name=l148 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1950 0 0 {name=l149 sig_type=std_logic lab=m0_sp}
 C {devices/lab_pin.sym} 1480 1920 0 0 {name=l150 sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} 1520 1920 0 0 {name=l151 sig_type=std_logic lab=vdd}
-T {1 fin: mux leg, load is one inverter} 1560 1880 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 2000 1920 0 0 {name=M34 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 1560 1880 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2000 1920 0 0 {name=M34 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 2020 1890 0 0 {name=l152 sig_type=std_logic lab=m0_sp}
 C {devices/lab_pin.sym} 2020 1950 0 0 {name=l153 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1980 1920 0 0 {name=l154 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 2020 1920 0 0 {name=l155 sig_type=std_logic lab=vdd}
-T {1 fin: mux leg, load is one inverter} 2060 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2500 1920 0 0 {name=M35 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 2060 1880 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2500 1920 0 0 {name=M35 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 2520 1890 0 0 {name=l156 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 2520 1950 0 0 {name=l157 sig_type=std_logic lab=m0_sn}
 C {devices/lab_pin.sym} 2480 1920 0 0 {name=l158 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 2520 1920 0 0 {name=l159 sig_type=std_logic lab=vss}
-T {1 fin: mux leg, load is one inverter} 2560 1880 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3000 1920 0 0 {name=M36 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 2560 1880 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 3000 1920 0 0 {name=M36 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 3020 1890 0 0 {name=l160 sig_type=std_logic lab=m0_sn}
 C {devices/lab_pin.sym} 3020 1950 0 0 {name=l161 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2980 1920 0 0 {name=l162 sig_type=std_logic lab=a0}
 C {devices/lab_pin.sym} 3020 1920 0 0 {name=l163 sig_type=std_logic lab=vss}
-T {1 fin: mux leg, load is one inverter} 3060 1880 0 0 0.2 0.2 {}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 3060 1880 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 3500 1920 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 3500 1910 0 0 {name=l164 sig_type=std_logic lab=m0_sp}
 C {devices/parax_cap.sym} 0 2240 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 0 2230 0 0 {name=l165 sig_type=std_logic lab=m0_sn}
-C {devices/pmos4.sym} 500 2240 0 0 {name=M37 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 500 2240 0 0 {name=M37 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 520 2210 0 0 {name=l166 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 520 2270 0 0 {name=l167 sig_type=std_logic lab=m1_sp}
 C {devices/lab_pin.sym} 480 2240 0 0 {name=l168 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 520 2240 0 0 {name=l169 sig_type=std_logic lab=vdd}
-T {1 fin: mux leg, load is one inverter} 560 2200 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 1000 2240 0 0 {name=M38 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 560 2200 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 1000 2240 0 0 {name=M38 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1020 2210 0 0 {name=l170 sig_type=std_logic lab=m1_sp}
 C {devices/lab_pin.sym} 1020 2270 0 0 {name=l171 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 980 2240 0 0 {name=l172 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1020 2240 0 0 {name=l173 sig_type=std_logic lab=vdd}
-T {1 fin: mux leg, load is one inverter} 1060 2200 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 2240 0 0 {name=M39 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 1060 2200 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 2240 0 0 {name=M39 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1520 2210 0 0 {name=l174 sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 1520 2270 0 0 {name=l175 sig_type=std_logic lab=m1_sn}
 C {devices/lab_pin.sym} 1480 2240 0 0 {name=l176 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1520 2240 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {1 fin: mux leg, load is one inverter} 1560 2200 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2000 2240 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 1560 2200 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 2000 2240 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 2020 2210 0 0 {name=l178 sig_type=std_logic lab=m1_sn}
 C {devices/lab_pin.sym} 2020 2270 0 0 {name=l179 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 2240 0 0 {name=l180 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} 2020 2240 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {1 fin: mux leg, load is one inverter} 2060 2200 0 0 0.2 0.2 {}
+T {2 fins: with 1 fin the 4:2 data reached ser_final too late at ss} 2060 2200 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 2500 2240 0 0 {name=C22 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2500 2230 0 0 {name=l182 sig_type=std_logic lab=m1_sp}
 C {devices/parax_cap.sym} 3000 2240 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}

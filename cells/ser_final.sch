@@ -11,30 +11,30 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=clkb}
 C {devices/opin.sym} -400 -240 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {devices/pmos4.sym} 0 0 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 0 0 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=l0_in_sp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 fin: 8 GHz latch, minimum device meets setup} 60 -40 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 500 0 0 0 {name=M2 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the latch took about 40 ps to settle at ss, past the ph0o edge} 60 -40 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 500 0 0 0 {name=M2 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=l0_in_sp}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l6 sig_type=std_logic lab=l0_x}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {1 fin: 8 GHz latch, minimum device meets setup} 560 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 0 0 0 {name=M3 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the latch took about 40 ps to settle at ss, past the ph0o edge} 560 -40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1000 0 0 0 {name=M3 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l9 sig_type=std_logic lab=l0_x}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l10 sig_type=std_logic lab=l0_in_sn}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l11 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {1 fin: 8 GHz latch, minimum device meets setup} 1060 -40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1500 0 0 0 {name=M4 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: as the PMOS, so ph4o carries the fins added on ph0o} 1060 -40 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1500 0 0 0 {name=M4 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l13 sig_type=std_logic lab=l0_in_sn}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l15 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {1 fin: 8 GHz latch, minimum device meets setup} 1560 -40 0 0 0.2 0.2 {}
+T {2 fins: as the PMOS, for setup on a rising input} 1560 -40 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 2000 0 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2000 -10 0 0 {name=l17 sig_type=std_logic lab=l0_in_sp}
 C {devices/parax_cap.sym} 2500 0 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
@@ -81,30 +81,30 @@ C {devices/parax_cap.sym} 2500 320 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale
 C {devices/lab_pin.sym} 2500 310 0 0 {name=l44 sig_type=std_logic lab=l0_fb_sn}
 C {devices/parax_cap.sym} 3000 320 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 3000 310 0 0 {name=l45 sig_type=std_logic lab=l0_x}
-C {devices/pmos4.sym} 3500 320 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 3500 320 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 3520 290 0 0 {name=l46 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3520 350 0 0 {name=l47 sig_type=std_logic lab=l1_in_sp}
 C {devices/lab_pin.sym} 3480 320 0 0 {name=l48 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 3520 320 0 0 {name=l49 sig_type=std_logic lab=vdd}
-T {1 fin: 8 GHz latch, minimum device meets setup} 3560 280 0 0 0.2 0.2 {}
-C {devices/pmos4.sym} 0 640 0 0 {name=M12 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the latch took about 40 ps to settle at ss, past the ph0o edge} 3560 280 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 0 640 0 0 {name=M12 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l50 sig_type=std_logic lab=l1_in_sp}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l51 sig_type=std_logic lab=l1_x}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l52 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l53 sig_type=std_logic lab=vdd}
-T {1 fin: 8 GHz latch, minimum device meets setup} 60 600 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 500 640 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: with 1 fin the latch took about 40 ps to settle at ss, past the ph0o edge} 60 600 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 500 640 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 520 610 0 0 {name=l54 sig_type=std_logic lab=l1_x}
 C {devices/lab_pin.sym} 520 670 0 0 {name=l55 sig_type=std_logic lab=l1_in_sn}
 C {devices/lab_pin.sym} 480 640 0 0 {name=l56 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 520 640 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {1 fin: 8 GHz latch, minimum device meets setup} 560 600 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1000 640 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+T {2 fins: as the PMOS, so ph4o carries the fins added on ph0o} 560 600 0 0 0.2 0.2 {}
+C {devices/nmos4.sym} 1000 640 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/lab_pin.sym} 1020 610 0 0 {name=l58 sig_type=std_logic lab=l1_in_sn}
 C {devices/lab_pin.sym} 1020 670 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 640 0 0 {name=l60 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1020 640 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {1 fin: 8 GHz latch, minimum device meets setup} 1060 600 0 0 0.2 0.2 {}
+T {2 fins: as the PMOS, for setup on a rising input} 1060 600 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 1500 640 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l62 sig_type=std_logic lab=l1_in_sp}
 C {devices/parax_cap.sym} 2000 640 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
