@@ -3,6 +3,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import types
 
 import pytest
 
@@ -131,3 +132,36 @@ def test_failed_characterisation_is_caught_as_the_bench_error(tmp_path, monkeypa
     assert done.returncode == 1
     assert re.search(r"^cpu_seconds = \d+$", done.stdout, re.M)
     assert "Traceback" not in done.stderr
+
+
+# READ STAGES
+def test_reference_level_keeps_only_the_stage_taps():
+    text = lane.reference_level("vref_pick", lane.PICK_TAPS)
+    instances = [line.split()[0] for line in text.splitlines() if line.split()[-1:] == ["tap_mux"]]
+    assert instances == ["Xedge"]
+    assert text.splitlines()[0].split()[:2] == [".subckt", "vref_pick"]
+    data = lane.reference_level("vref_data", lane.DATA_TAPS)
+    assert [line.split()[0] for line in data.splitlines() if line.split()[-1:] == ["tap_mux"]] == ["Xref", "Xhi", "Xlo"]
+
+
+def test_reference_level_without_taps_fails():
+    with pytest.raises(lane.BenchError):
+        lane.reference_level("vref_none", ("Xnone",))
+
+
+def test_data_stage_burst_keeps_the_data_window():
+    preamble, data = lane.read_burst()
+    bits = preamble + data
+    skipped = lane.PREAMBLE - lane.DATA_PREAMBLE
+    periods = skipped * lane.UI / 1e-9            # clk1g periods that the data move earlier
+    assert periods == pytest.approx(round(periods)) and round(periods) >= 1
+    full = lane.burst_lines(types.SimpleNamespace(vddq=0.7), bits, 0)
+    short = lane.burst_lines(types.SimpleNamespace(vddq=0.7), bits, skipped)
+
+    def first_edge(line):
+        numbers = [float(x) for x in re.search(r"pwl\(time, ([^)]*)\)", line).group(1).split(",")]
+        return numbers[2]
+
+    # both bursts open with a low at the arrival, and the short one leaves out the first bits of every line
+    assert first_edge(full[2]) == pytest.approx(first_edge(short[2]))
+    assert len(short[2]) < len(full[2]) and len(short[3]) < len(full[3])
