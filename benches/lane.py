@@ -473,6 +473,13 @@ class Spice:
         self.process.wait(timeout=60)
         self.log.close()
 
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait(timeout=60)
+        if not self.log.closed:
+            self.log.close()
+
 
 def pwl_vector(times_levels, vdd, edge=20e-12):
     points = [(0.0, 0.0), (RAMP, times_levels[0][1] * vdd)]
@@ -515,40 +522,44 @@ def pick_stage(corner, codes, bits, tmax):
         ".save " + " ".join(vectors), ".end",
     ]
     spice = Spice(corner, "pick", "\n".join(parts))
-
-    # stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
-    now = ARRIVAL + 40 * UI
-    spice.command(f"stop when time = {now:.5e}")
-    spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
-    while True:
-        spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
-        caught = waves.read_wrdata(corner.folder / "pick.dat")
-        edges = waves.crossings(caught["time"], caught["v(clk2g)"], vdd / 2, "rise")
-        edges = edges[edges > SNAPSHOT_START]
-        lines = []
-        for when in edges:
-            levels = [waves.sample(caught["time"], caught[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
-            lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
-        (corner.folder / "snapshots.txt").write_text("\n".join(lines) + "\n")
-        k, rt, sel_cycle, _ = pick_replay(corner, corner.folder / "snapshots.txt")
-        if sel_cycle >= 0:
-            break
-        if now > ARRIVAL + PREAMBLE * UI:
-            raise BenchError("no pick within the preamble")
-        now += WORD
+    try:
+        # stop every clk2g cycle, hand the snapshots to the logic, switch sel when it would
+        now = ARRIVAL + 40 * UI
         spice.command(f"stop when time = {now:.5e}")
+        spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
+        while True:
+            spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
+            caught = waves.read_wrdata(corner.folder / "pick.dat")
+            edges = waves.crossings(caught["time"], caught["v(clk2g)"], vdd / 2, "rise")
+            edges = edges[edges > SNAPSHOT_START]
+            lines = []
+            for when in edges:
+                levels = [waves.sample(caught["time"], caught[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
+                lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
+            (corner.folder / "snapshots.txt").write_text("\n".join(lines) + "\n")
+            k, rt, sel_cycle, _ = pick_replay(corner, corner.folder / "snapshots.txt")
+            if sel_cycle >= 0:
+                break
+            if now > ARRIVAL + PREAMBLE * UI:
+                raise BenchError("no pick within the preamble")
+            now += WORD
+            spice.command(f"stop when time = {now:.5e}")
+            spice.command("resume")
+        switch = edges[-1] + (sel_cycle - (len(edges) - 1)) * WORD + 30e-12
+        if switch <= now:
+            raise BenchError(f"the pick came at {switch:.3e} s, before the run was stopped at {now:.3e} s")
+        for i in range(8):
+            spice.command(f"alter @vsel{i}[pwl] = {pwl_vector([(0.0, int(i == 0)), (switch, int(i == k))], vdd)}")
+        spice.command(f"alter @vrt[pwl] = {pwl_vector([(0.0, 0), (switch, rt)], vdd)}")
+        spice.command(f"alter @veen[pwl] = {pwl_vector([(0.0, 1), (switch, 0)], vdd)}")
+        spice.command(f"stop when time = {switch + IDLE_WORDS * WORD:.5e}")
         spice.command("resume")
-    switch = edges[-1] + (sel_cycle - (len(edges) - 1)) * WORD + 30e-12
-    if switch <= now:
-        raise BenchError(f"the pick came at {switch:.3e} s, before the run was stopped at {now:.3e} s")
-    for i in range(8):
-        spice.command(f"alter @vsel{i}[pwl] = {pwl_vector([(0.0, int(i == 0)), (switch, int(i == k))], vdd)}")
-    spice.command(f"alter @vrt[pwl] = {pwl_vector([(0.0, 0), (switch, rt)], vdd)}")
-    spice.command(f"alter @veen[pwl] = {pwl_vector([(0.0, 1), (switch, 0)], vdd)}")
-    spice.command(f"stop when time = {switch + IDLE_WORDS * WORD:.5e}")
-    spice.command("resume")
-    spice.command("wrdata pick_stage.dat " + " ".join(vectors))
-    spice.close()
+        spice.command("wrdata pick_stage.dat " + " ".join(vectors))
+        spice.close()
+    except BaseException:
+        # a stage that stops early still waits for ngspice, so that its CPU time is counted
+        spice.stop()
+        raise
     return k, rt, switch, waves.read_wrdata(corner.folder / "pick_stage.dat")
 
 
