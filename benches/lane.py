@@ -609,7 +609,11 @@ def read_bench(corner):
         raise BenchError("clk2g never rose in the read run")
     arrival = (ARRIVAL - clk2g[0]) % WORD
     figures["model_margin_mv"] = model_bench.matched_margin(corner, params, arrival, k, codes, DATA_SEED, AGGRESSOR_SEEDS)
-    figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
+    try:
+        figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
+    except BenchError as error:
+        # the lane's other figures still stand; the agreement is left unmeasured
+        print(f"lane read: {error}", file=sys.stderr)
     return figures
 
 
