@@ -46,64 +46,69 @@ figure comes from schematic transistors in ngspice or from the real-number
 model. A transistor lane carries one 127-bit PRBS7 period and ngspice devices
 are noiseless in transient, so no error rate is claimed from it. The model's
 error rate is an estimate with 1.5 ps rms random and 5 ps peak sinusoidal
-jitter at 37 MHz and 1 mV rms slicer noise. The lanes take their codes by hand
-for each corner (datasheet, Lane codes).
+jitter at 37 MHz and 1 mV rms slicer noise. The lanes take every code from the logic trained on the model at their own
+corner and wire load (datasheet, Lane codes). The run that made these figures is
+`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN in 32 minutes on 8
+cores, with 156.8 CPU minutes printed for its bench points.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
-| read bit errors, of 127 | 0 | 0 | not measured | 0 | transistors | read |
-| read bit errors with doubled wire loads | 0 | no pick | not measured | 0 | transistors | read |
-| picked phase k | 1 | 0 | 3 | | transistors | read |
-| pick offset from the eye centre, one arrival (UI) | 0.047 | 0.013 | not measured | -0.3 to 0.3 | transistors | read |
-| pick offset with doubled wire loads (UI) | 0.115 | no pick | not measured | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 52.5 | 48.0 | not measured | reported | transistors | read |
-| read margin with doubled wire loads (mV) | 44.8 | no pick | not measured | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.77 | 0.76 | not measured | | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.126 | 0.106 | not measured | 0.6 at tt (0.45 stretch) | transistors | read |
-| preamble energy with the detector on (pJ) | 12.9 | 10.8 | not measured | | transistors | read |
-| write bit errors, of 127 | 0 | 59 | 0 | 0 | transistors | write |
-| write bit errors with doubled wire loads | 0 | 54 | 0 | 0 | transistors | write |
-| write eye height at the DRAM pad (mV) | 84.0 | closed | 93.8 | reported | transistors | write |
-| write eye width (UI) | 0.50 | 0 | 0.59 | | transistors | write |
-| write eye height with doubled wire loads (mV) | 79.8 | closed | 91.1 | reported | transistors | write |
-| write energy with both terminations (pJ/bit) | 0.328 | 0.245 | 0.380 | 0.8 at tt | transistors | write |
+| read bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | read |
+| read bit errors with doubled wire loads | no pick | not measured | 4 | 0 | transistors | read |
+| picked phase k | 1 | 0 | 3 |  | transistors | read |
+| pick offset from the eye centre, one arrival (UI) | 0.014 | -0.020 | 0.318 | -0.3 to 0.3 | transistors | read |
+| pick offset with doubled wire loads (UI) | no pick | not measured | 0.346 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 55.3 | 55.4 | 11.5 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 42.3 | 39.7 | 5.4 |  | model | read |
+| margin agreement, model against transistors (%) | 23.4 | 28.4 | 52.6 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | no pick | not measured | -4.8 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.78 | 0.82 | 0.73 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.126 | 0.106 | 0.151 | 0.6 at tt (0.45 stretch) | transistors | read |
+| preamble energy from the arrival to the pick (pJ) | 7.3 | 8.0 | 9.3 |  | transistors | read |
+| write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
+| write bit errors with doubled wire loads | 0 | not measured | 0 | 0 | transistors | write |
+| write eye height at the DRAM pad (mV) | 84.5 | 52.5 | 93.7 | reported | transistors | write |
+| write eye width (UI) | 0.51 | 0.17 | 0.60 |  | transistors | write |
+| write eye height with doubled wire loads (mV) | 80.4 | not measured | 91.4 | reported | transistors | write |
+| write energy with both terminations (pJ/bit) | 0.328 | 0.282 | 0.380 | 0.8 at tt | transistors | write |
 | receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | transistors | rxclk |
-| phase spacing error (ps) | 0.47 | 0.41 | 1.23 | 1.5 (stretch) | transistors | rxclk |
-| handover window, smallest setup or hold (ps) | 4.6 | 1.8 | 3.5 | | transistors | rxclk |
+| phase spacing error (ps) | 0.49 | 0.50 | 1.26 | 1.5 (stretch) | transistors | rxclk |
+| handover window, smallest setup or hold (ps) | 4.4 | 1.7 | 3.5 |  | transistors | rxclk |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 978 | 990 | 863 | 995 | model | model |
-| vertical margin, matched pass (mV) | 60.0 | 33.1 | 17.3 | | model | model |
-| vertical margin with jitter and noise (mV) | -24.4 | -14.8 | -63.0 | | model | model |
-| estimated error rate, log10 | -4.0 | -4.6 | -2.2 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | -4.9 | -2.5 | -10.4 | | model | model |
-| misframed lane bursts, of 8000 | 1332 | 1416 | 1008 | | model | model |
-| logic bench failures, of 462 cases | 1 | | | 0 | model and logic | logic |
-| ZQ against an open reference flagged | 1 | | | 1 | model and logic | logic |
-| unknown logic outputs after reset | 0 | | | 0 | Icarus | logic |
-| channel loss at 8 GHz (dB) | 7.25 | | | 7.0 to 7.5 | channel model | channel |
-| transient pulse against IFFT of S21 (%) | 0.04 | | | 5 | channel model | channel |
-| far-end crosstalk at 8 GHz (dB) | -37.1 | | | | channel model | channel |
+| bursts whose pick passes, of 1000 | 987 | 980 | 856 | 995 | model | model |
+| vertical margin, matched pass (mV) | 59.6 | 47.1 | 0.1 |  | model | model |
+| vertical margin with jitter and noise (mV) | -22.9 | -17.2 | -35.3 |  | model | model |
+| estimated error rate, log10 | -3.8 | -4.1 | -3.1 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | -4.6 | 2.6 | -11.0 |  | model | model |
+| misframed lane bursts, of 8000 | 1224 | 1471 | 1929 |  | model | model |
+| logic bench failures, of 462 cases | 1 |  |  | 0 | model and logic | logic |
+| ZQ against an open reference flagged | 1 |  |  | 1 | model and logic | logic |
+| unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
+| channel loss at 8 GHz (dB) | 7.25 |  |  | 7.0 to 7.5 | channel model | channel |
+| transient pulse against IFFT of S21 (%) | 0.04 |  |  | 5 | channel model | channel |
+| far-end crosstalk at 8 GHz (dB) | -37.1 |  |  |  | channel model | channel |
 
-The read lane at ff (both wire loads) ended one data bit early in that run:
-126 of the 127 data bits had reached the deserialiser output, so it printed no
-figures. The flush after the data is now 40 UI, which has not been run at ff
-yet. The ff lanes stalled in ngspice's step control at the 2.5 ps cap and ran
-again at 1 ps (`step_cap_ps`).
+The ff lanes and rxclk stalled in ngspice's step control at the 2.5 ps cap and
+ran again at 1 ps (`step_cap_ps`; in the read, each stage on its own).
+The read at tt with doubled wire loads made no pick, because the detector
+trains to code 5 on the model, where the capture flops see no pulse on the
+transistors. At ss with doubled wire loads the characterisation stops, because
+capture clock 1 of the capture delay chain stops toggling, so neither lane
+gets codes there. Those points printed no figures. The read at ff with
+doubled wire loads stopped in that run on the agreement, which cannot be taken
+against a closed eye (-4.8 mV at the pick). Its figures in the table were read
+back from that run's waveforms, and the bench now prints them and leaves the
+agreement unmeasured.
 
-Only SIGNOFF PASS is signed off. The run that made these figures ended
-SIGNOFF FAIL, because the ff read lanes printed no figures and the ff write
-and rxclk lanes printed the message of their stalled first attempt. Both are
-mended (the longer flush, a message that names the stall without quoting
-ngspice), but no whole run has been made with the mends. Every row that
-fails stands in
-`signoff/pending`, together with every block and fault of the specification
-that is not built yet, each with its reason, and CI prints that list. The
-slow write still loses bits between the serialiser and the DRAM pad, the slow
-read with doubled wire loads makes no pick at the detector code by hand, the
-model's pick yield is short of 995 at every corner, and the lanes do not yet
-take their codes from the logic trained on the model. The model's margin and
-the transistor lane's come from different picks and codes, so no agreement is
-claimed between them yet. The design notes give the causes.
+Only SIGNOFF PASS is signed off. That run ended SIGNOFF OPEN: every row that
+fails stands in `signoff/pending`, together with every block and fault of
+the specification that is not built yet, each with its reason, and CI prints
+that list. The read and write carry every bit at tt, ss and ff. Still missed:
+the pick offset at ff (0.318 UI), the model's agreement with the transistor
+margin (23 to 53%), the model's pick yield (856 to 987 of 1000), the logic
+bench's closed loop (1 failure), the rows with doubled wire loads at tt and ss
+and the read at ff with them, and the parts not built yet (ZQ on transistors,
+the flow, the faults). The design notes give the causes.
 
 ## Commands
 
