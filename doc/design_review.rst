@@ -285,10 +285,11 @@ transistors unless a row says otherwise.
      - Step cap of 2.5 ps, legs merged into one copy of each cell with m on
        every element, the write lane without the receive side, fin loads
        for every block left out, a shorter read.
-     - Partly done: see the lane CPU note and the CPU seconds that CI
-       prints. The repaired clock path made the lanes larger, and at ff
-       they run at the 1 ps cap after a stall at 2.5 ps, so the total is
-       about 420 CPU minutes against 200, listed (``ci_cpu_budget``).
+     - Done: the sign-off run printed 156.8 CPU minutes for its bench
+       points and took 32 minutes on 8 cores, with sources that set no
+       breakpoints, KLU, the read in a pick stage and a data stage and one
+       characterisation a corner shared between the benches (lane CPU
+       note). The ff lanes still run again at 1 ps after a stall at 2.5 ps.
    * - L8
      - The schematics are netlists placed as symbols.
      - medium

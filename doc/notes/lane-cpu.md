@@ -269,3 +269,25 @@ tunnelling current turned off (`igcmod = 0`) the same deck ran through 1 ns,
 while turning off GIDL did not help, and neither did 10 or 30 fF on the clock
 input, gear integration, `xmu=0.4`, a larger `abstol`, `gmin` or `rshunt`. The
 kit's model card stays as it is, so the lanes keep their rerun at a 1 ps cap.
+
+## Budget after the second cut
+
+The sign-off run (`bash .ci/run` on a clean clone, all 23 bench points at once
+on 8 cores) took 32 minutes and printed these CPU seconds. Each lane point
+includes its share of the characterisation and training on the model, which
+the first bench of a corner and wire load makes and the others copy.
+
+| bench | tt | ss | ff | tt, wire x2 | ss, wire x2 | ff, wire x2 |
+|---|---|---|---|---|---|---|
+| read | 719 | 816 | 1487 (both stages at 1 ps) | 5 (no pick) | 21 (characterisation stopped) | 1351 (data stage at 1 ps) |
+| write | 376 | 238 | 667 (at 1 ps) | 351 | 23 (characterisation stopped) | 280 |
+| rxclk | 550 | 490 | 1215 (at 1 ps) | | | |
+| model | 47 | 23 | 140 | | | |
+| slicer | 164 | 162 | 167 | | | |
+| logic, channel | 106, 13 | | | | | |
+
+The total is 156.8 CPU minutes against the budget of 200. The read at tt with
+doubled wire loads printed 5 s because its pick stage did not wait for ngspice
+when it stopped without a pick; it now does, which adds about 300 s. The ff
+points carry most of the rest: every ff lane stalls at 2.5 ps and its stage
+runs again at 1 ps.
