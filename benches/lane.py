@@ -503,6 +503,17 @@ def staged(corner, name, stage, *args):
         return stage(corner, *args, STEP), float(STEP.rstrip("p"))
 
 
+def snapshots(data, vdd, after):
+    """clk2g edges after a time and the capture flops at each, cap7 first, as the logic reads them."""
+    edges = waves.crossings(data["time"], data["v(clk2g)"], vdd / 2, "rise")
+    edges = edges[edges > after]
+    lines = []
+    for when in edges:
+        levels = [waves.sample(data["time"], data[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
+        lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
+    return edges, lines
+
+
 def pick_stage(corner, codes, bits, tmax):
     """Run the preamble until the logic picks; k, rt_sel, the switch time and the stage's waves."""
     vdd = corner.vdd
@@ -529,13 +540,7 @@ def pick_stage(corner, codes, bits, tmax):
         spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
         while True:
             spice.command("wrdata pick.dat v(clk2g) " + " ".join(f"v(cap{i})" for i in range(8)))
-            caught = waves.read_wrdata(corner.folder / "pick.dat")
-            edges = waves.crossings(caught["time"], caught["v(clk2g)"], vdd / 2, "rise")
-            edges = edges[edges > SNAPSHOT_START]
-            lines = []
-            for when in edges:
-                levels = [waves.sample(caught["time"], caught[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
-                lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
+            edges, lines = snapshots(waves.read_wrdata(corner.folder / "pick.dat"), vdd, SNAPSHOT_START)
             (corner.folder / "snapshots.txt").write_text("\n".join(lines) + "\n")
             k, rt, sel_cycle, _ = pick_replay(corner, corner.folder / "snapshots.txt")
             if sel_cycle >= 0:

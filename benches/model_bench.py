@@ -30,8 +30,8 @@ VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno
 # every bench builds the same Verilator models. Each result is therefore made once, under a key that
 # hashes every input file, and the benches that need it later wait for it and copy it.
 CACHE = ROOT / "build" / "model-cache"
-CHARACTERISE_INPUTS = ["benches/characterise.py", "benches/lane.py", "benches/stimulus.py", "spice/*.sp",
-                       "benches/channel/*.sp", "tb/pick_replay.sv"]
+CHARACTERISE_INPUTS = ["benches/characterise.py", "benches/lane.py", "benches/stimulus.py", "measure/*.py",
+                       "spice/*.sp", "benches/channel/*.sp"]
 
 
 def digest(paths, extra=""):

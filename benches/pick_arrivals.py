@@ -380,16 +380,6 @@ def decode(snapshot):
     return (edges[0] + spacing // 2 - 2) % 8, spacing
 
 
-def snapshots(data, vdd, after):
-    edges = waves.crossings(data["time"], data["v(clk2g)"], vdd / 2, "rise")
-    edges = edges[edges > after]
-    lines = []
-    for when in edges:
-        levels = [waves.sample(data["time"], data[f"v(cap{i})"], [when])[0] > vdd / 2 for i in range(8)]
-        lines.append("".join("1" if levels[i] else "0" for i in reversed(range(8))))
-    return lines
-
-
 def replay(folder, lines):
     binary = folder / "pick_replay"
     if not binary.exists():
@@ -494,7 +484,7 @@ def pick_at_arrival(corner, cells, index, arrival, det_code, edge_code):
         while True:
             spice.command(f"wrdata {name}.dat " + " ".join(vectors))
             data = waves.read_wrdata(corner.folder / f"{name}.dat")
-            lines = snapshots(data, corner.vdd, SNAPSHOT_START)
+            _, lines = lane.snapshots(data, corner.vdd, SNAPSHOT_START)
             k, sel_cycle, fail = replay(corner.folder, lines)
             if sel_cycle >= 0 or now > arrival + PREAMBLE * UI:
                 break

@@ -69,9 +69,9 @@ def clock_source(name, node, delay, vdd=VDDQ, period=CLOCK_PERIOD, edge=CLOCK_ED
     one, which held a lane's mean step near 1.3 ps. The clock stays low until its first whole
     rising edge.
 
-    The levels sit 5 mV inside the rails. At the rails the always-on pass gate at the input of
-    clk_in_buf rests at zero drain-source voltage, where ngspice's Newton iteration on the BSIM-CMG
-    model could stall at any step size.
+    The levels sit 5 mV inside the rails: at the rails the clock-only deck of the write lane at
+    ff stalled at 171 ps, and 5 mV inside them it ran through. Lanes at ff can still stall at
+    the clock input, in the kit's gate tunnelling model (lane CPU note).
     """
     start = (delay - edge / 2) % period
     low, high = CLOCK_INSET, vdd - CLOCK_INSET

@@ -5,6 +5,7 @@ import subprocess
 import sys
 import types
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -165,3 +166,15 @@ def test_data_stage_burst_keeps_the_data_window():
     # both bursts open with a low at the arrival, and the short one leaves out the first bits of every line
     assert first_edge(full[2]) == pytest.approx(first_edge(short[2]))
     assert len(short[2]) < len(full[2]) and len(short[3]) < len(full[3])
+
+
+def test_snapshots_read_the_flops_on_rising_clk2g_cap7_first():
+    time = np.linspace(0, 2e-9, 2001)
+    clock = np.where((time % 500e-12) < 250e-12, 0.0, 0.7)      # rises at 250 ps, 750 ps, ...
+    data = {"time": time, "v(clk2g)": clock}
+    for i in range(8):
+        data[f"v(cap{i})"] = np.full_like(time, 0.7 if i in (0, 5) else 0.0)
+    data["v(cap3)"] = np.where(time < 1e-9, 0.0, 0.7)            # goes high between the second and third edge
+    edges, lines = lane.snapshots(data, 0.7, 0.5e-9)
+    assert edges == pytest.approx([750e-12, 1250e-12, 1750e-12], abs=2e-12)
+    assert lines == ["00100001", "00101001", "00101001"]

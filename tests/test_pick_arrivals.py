@@ -49,7 +49,7 @@ def test_snapshots_sampled_on_clk2g():
     for i in range(8):
         level = 0.7 if pattern[7 - i] == "1" else 0.0
         data[f"v(cap{i})"] = np.where(time > 1.2e-9, level, 0.7)
-    lines = pick.snapshots(data, 0.7, 0.0)
+    _, lines = pick.lane.snapshots(data, 0.7, 0.0)
     assert lines == ["11111111", "11111111", pattern, pattern]
 
 
