@@ -1,7 +1,7 @@
 clock path block testbench
 .include header.spice
 .include cells.spice
-.include /work/main/spice/clkpath.sp
+.include clkpath.sp
 
 * SUPPLIES
 * The loads run from their own supply so that the clock path power is read alone.

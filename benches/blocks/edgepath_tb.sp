@@ -1,7 +1,7 @@
 edge path block bench: toggling preamble, eight capture phases, capture_ff aperture
 .include header.spice
 .include cells.spice
-.include /work/main/spice/edgepath.sp
+.include edgepath.sp
 
 .param tstart=1n ten=2.25n tsetup=4n det_code=6
 

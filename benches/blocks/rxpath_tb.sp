@@ -1,7 +1,7 @@
 rxpath data, DFE loop, retime and deserialiser at three clock phases
 .include header.spice
 .include cells.spice
-.include /work/main/spice/rxpath.sp
+.include rxpath.sp
 
 * ONE LANE OF THE BENCH
 * clk_even and the data are the same in every lane, and ph0 with its dividers

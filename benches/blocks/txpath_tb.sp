@@ -1,9 +1,9 @@
 transmit path, PRBS7 into 40 ohm and 250 fF
 .include header.spice
 .include cells.spice
-.include /work/main/spice/clkpath.sp
-.include /work/main/spice/txpath.sp
-.include /work/main/spice/legs.sp
+.include clkpath.sp
+.include txpath.sp
+.include legs.sp
 
 * SUPPLIES
 vvss vss 0 0

@@ -1,7 +1,7 @@
 vref generator block bench: ladder, three tap muxes, code steps
 .include header.spice
 .include cells.spice
-.include /work/main/spice/vrefgen.sp
+.include vrefgen.sp
 
 .param tstep=2n
 
