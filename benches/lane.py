@@ -26,7 +26,8 @@ UI = 62.5e-12
 CLOCK = 2 * UI                  # 8 GHz bench clock
 WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
-TMAX = "2.5p"                   # without it ngspice caps its step at STEP
+STEP_CAPS = ("2.5p", "2p", "1p")    # tried in turn while ngspice stalls
+TMAX = STEP_CAPS[0]             # without it ngspice caps its step at STEP
 OPTIONS = ".options klu"
 
 CODES = ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")
@@ -490,17 +491,29 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
     return "[ " + " ".join(f"{t:.5e} {v:.4f}" for t, v in points) + " ]"
 
 
+# At ff ngspice can stop with "timestep too small" at a 2.5 ps cap where the same deck runs at 2 ps
+# or 1 ps. A stalled run is started again from the beginning at the next cap, and the cap that made
+# the figures is printed with them.
+def step_ladder(corner, name, run):
+    """run(cap) at each cap of STEP_CAPS until ngspice does not stall; its result and the cap in ps.
+
+    Each stalled attempt's message is added to stalled_NAME.txt in the run folder.
+    """
+    for cap in STEP_CAPS:
+        try:
+            return run(cap), float(cap.rstrip("p"))
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or cap == STEP_CAPS[-1]:
+                raise
+            with open(corner.folder / f"stalled_{name}.txt", "a") as out:
+                out.write(f"{cap}s cap: {error}\n")
+            print(f"lane: {name} stalled at a {cap}s step cap (stalled_{name}.txt); run again from the start",
+                  file=sys.stderr)
+
+
 def staged(corner, name, stage, *args):
-    """A read stage at the TMAX cap, or once more at the STEP cap if ngspice stalls (see main)."""
-    try:
-        return stage(corner, *args, TMAX), float(TMAX.rstrip("p"))
-    except BenchError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        (corner.folder / f"stalled_{name}.txt").write_text(f"{error}\n")
-        print(f"lane read: the {name} stage stalled at a {TMAX}s step cap (stalled_{name}.txt); "
-              f"run again from the start at {STEP}s", file=sys.stderr)
-        return stage(corner, *args, STEP), float(STEP.rstrip("p"))
+    """A read stage on the ladder of step caps."""
+    return step_ladder(corner, name, lambda cap: stage(corner, *args, cap))
 
 
 def snapshots(data, vdd, after):
@@ -983,29 +996,25 @@ def cpu_seconds():
 STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
+def at_step_cap(cap, bench, corner):
+    """A whole bench at one step cap. The write and rxclk decks read the cap from TMAX."""
+    global TMAX
+    TMAX = cap
+    return bench(corner)
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in STAGES:
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
-    global TMAX
     status = 0
     try:
         corner = Corner()
-        try:
-            figures = STAGES[argv[1]](corner)
-        except BenchError as error:
-            # ngspice's step control at a 2.5 ps cap can stall on a clock edge where the same deck
-            # runs at the 1 ps cap of the first lane, so the stage is run once more from the start
-            # at 1 ps. The stalled run's message is kept in the run folder, and the cap that made
-            # the figures is printed with them.
-            if "timestep too small" not in str(error).lower():
-                raise
-            (corner.folder / "stalled_run.txt").write_text(f"{error}\n")
-            print(f"lane {argv[1]}: the run at a {TMAX}s step cap stalled (stalled_run.txt); "
-                  f"run again from the start at {STEP}s", file=sys.stderr)
-            TMAX = STEP
-            figures = STAGES[argv[1]](corner)
-        figures.setdefault("step_cap_ps", float(TMAX.rstrip("p")))
+        if argv[1] == "read":
+            figures = read_bench(corner)        # each stage on its own ladder
+        else:
+            figures, cap = step_ladder(corner, "run", lambda cap: at_step_cap(cap, STAGES[argv[1]], corner))
+            figures["step_cap_ps"] = cap
         for key, value in figures.items():
             print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     except (BenchError, ValueError, KeyError, IndexError, OSError, subprocess.SubprocessError) as error:

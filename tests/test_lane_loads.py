@@ -178,3 +178,51 @@ def test_snapshots_read_the_flops_on_rising_clk2g_cap7_first():
     edges, lines = lane.snapshots(data, 0.7, 0.5e-9)
     assert edges == pytest.approx([750e-12, 1250e-12, 1750e-12], abs=2e-12)
     assert lines == ["00100001", "00101001", "00101001"]
+
+
+# STEP LADDER
+def stalling_run(stall_at):
+    tried = []
+
+    def run(cap):
+        tried.append(cap)
+        if cap in stall_at:
+            raise lane.BenchError(f"ngspice failed: Timestep too small at a {cap} cap")
+        return {"cap": cap}
+    return run, tried
+
+
+def test_step_ladder_goes_down_until_a_run_passes(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path)
+    run, tried = stalling_run({"2.5p"})
+    result, cap = lane.step_ladder(corner, "data", run)
+    assert tried == ["2.5p", "2p"] and result == {"cap": "2p"} and cap == 2.0
+    assert (tmp_path / "stalled_data.txt").read_text().startswith("2.5ps cap:")
+
+
+def test_step_ladder_passes_at_the_first_cap_without_a_note(tmp_path):
+    run, tried = stalling_run(set())
+    assert lane.step_ladder(types.SimpleNamespace(folder=tmp_path), "run", run)[1] == 2.5
+    assert tried == ["2.5p"] and not (tmp_path / "stalled_run.txt").exists()
+
+
+def test_step_ladder_fails_when_the_last_cap_stalls(tmp_path):
+    run, tried = stalling_run(set(lane.STEP_CAPS))
+    with pytest.raises(lane.BenchError, match="Timestep too small at a 1p cap"):
+        lane.step_ladder(types.SimpleNamespace(folder=tmp_path), "run", run)
+    assert tried == list(lane.STEP_CAPS)
+    assert len((tmp_path / "stalled_run.txt").read_text().splitlines()) == 2
+
+
+def test_step_ladder_does_not_retry_other_failures(tmp_path):
+    def run(cap):
+        raise lane.BenchError("ngspice failed: Error on line 3")
+    with pytest.raises(lane.BenchError, match="line 3"):
+        lane.step_ladder(types.SimpleNamespace(folder=tmp_path), "run", run)
+    assert not (tmp_path / "stalled_run.txt").exists()
+
+
+def test_write_and_rxclk_decks_take_the_ladder_cap():
+    corner = types.SimpleNamespace()
+    assert lane.at_step_cap("2p", lambda _: lane.TMAX, corner) == "2p"
+    lane.at_step_cap(lane.STEP_CAPS[0], lambda _: None, corner)
