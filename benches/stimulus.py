@@ -70,8 +70,9 @@ def clock_source(name, node, delay, vdd=VDDQ, period=CLOCK_PERIOD, edge=CLOCK_ED
     rising edge.
 
     The levels sit 5 mV inside the rails: at the rails the clock-only deck of the write lane at
-    ff stalled at 171 ps, and 5 mV inside them it ran through. Lanes at ff can still stall at
-    the clock input, in the kit's gate tunnelling model (lane CPU note).
+    ff stalled at 171 ps, and 5 mV inside them it ran through. Lanes at ff can still stall at a
+    2.5 ps step cap. ngspice then names ck0 only because it is the first free node of every lane
+    deck, and neither the edge shape nor the source resistance removes the stall (lane CPU note).
     """
     start = (delay - edge / 2) % period
     low, high = CLOCK_INSET, vdd - CLOCK_INSET

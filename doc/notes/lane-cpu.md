@@ -291,3 +291,107 @@ doubled wire loads printed 5 s because its pick stage did not wait for ngspice
 when it stopped without a pick; it now does, which adds about 300 s. The ff
 points carry most of the rest: every ff lane stalls at 2.5 ps and its stage
 runs again at 1 ps.
+
+## The ff stall traced: a failed Newton step that never recovers
+
+Every figure in this section comes from schematic transistors in ngspice at
+ff. The short decks are cut from the lane decks and run on their own in
+`/work/runs/stall/mini`. The benches ran through `signoff sim` in the folders
+named in the table at the end.
+
+**The shortest deck.** The rxclk deck at ff (clock path and receiver, 1075
+transistors) stalls at 318.75 ps at the 2.5 ps cap, 10 CPU s into the run,
+and the same deck cut to 0.6 ns runs through at a 2 ps cap. The clock path
+without the dividers and the receiver, or only the input buffers and blenders
+with the `clk_pair` path, also stall, at 441.7 and 537.7 ps. The input buffers
+and blenders on their own run through.
+
+**ck0 is not the place.** The message names the first node in the matrix that
+fails the convergence test. The bench clock sources are the first lines after
+the supplies in every lane deck, so that node is ck0. With the ck90 source
+written before the ck0 source, the rxclk deck stalls at the same 318.75 ps and
+the message names ck90. One cut deck named sel0, and the read at ff with
+doubled wire loads named pdc0.
+
+**What the failure looks like.** Up to the stall the accepted points sit on
+the 2.5 ps grid through the clock edges, with single steps in which a clock
+buffer's node moves by about 0.4 V (in one cut deck a buffer output sat 54 mV
+above the rail at the last point). One step then fails to converge, and the
+step is cut by eight again and again down to 3e-24 s without converging. Just
+before the message KLU reports a singular matrix six times, at an internal
+node (`#di` or `#t`) of a BSIM-CMG device that differs from deck to deck (a
+blender, a receive flop, a MOS-capacitor stand-in). A step of 0.3 ps from the
+last accepted point should converge on a smooth circuit. We think it does not
+because ngspice starts the shortened step from the last Newton iterate of the
+failed one, and the OSDI devices take their voltages from that iterate. The
+kit's BSIM-CMG source has no `$limit`, so nothing pulls a wild iterate back.
+This reading rests on the ngspice transient and OSDI load code and fits every
+run below, but we did not instrument ngspice to show the iterate.
+
+**What did not remove it** (rxclk deck, or its cut versions, to 0.6 ns):
+
+- `igcmod = 0` in a copy of the card, for the clk_in_buf devices alone or for
+  every device. The stall stayed, at 318.75 or 321.25 ps. The write lane that
+  ran through with it earlier fits a stall that moves with the time points.
+- A raised-cosine clock edge with the same 10 to 90% time (9.6 ps) and no
+  corners. The rxclk deck stalled earlier, at 136 ps.
+- A source resistance of 20, 50 or 200 ohm in place of 100 ohm.
+- Tighter `reltol` (1e-4, 1e-5) or `vntol` (1e-7, 1e-8), and `trtol` of 1 or
+  3. Each of them stalled earlier. At `reltol=1e-5` even the two input
+  buffers stall with the rest of the clock path taken out.
+- `itl4=100`, and the sparse solver in place of KLU.
+
+A PULSE clock source, with its breakpoints, runs the rxclk deck through 0.6 ns
+at 2.5 ps, but takes 27 CPU s against 19 s for the breakpoint-free source at a
+2 ps cap. The rxclk deck also runs through on the ff card with `xl` set back
+to its tt value, while setting back eot, tfin, hfin, u0, rdsw or dsub only
+moves the stall. This does not point at a device either. In the cut deck the
+tt `xl` on the input buffers alone, or on `clk_pair` alone, removes the stall,
+and on those, the blenders and the clock drivers together it brings the stall
+earlier. The stall comes and goes with the placement of the time points, as a
+rare Newton failure would.
+
+We found no change of the bench clock source, within what a pin sees, that
+removes the stall, and the model card stays as it is. The edge shape and
+source resistance are therefore unchanged.
+
+**Ladder of caps.** A lane stage that stalls now runs again from the start at
+2 ps, and then at 1 ps, instead of going straight to 1 ps
+(`STEP_CAPS` in the lane bench). The cap that made the figures is printed as
+before (`step_cap_ps`, and `pick_step_cap_ps` for the read's pick stage), and
+every stalled attempt adds a line to `stalled_run.txt`, `stalled_pick.txt` or
+`stalled_data.txt`.
+
+**Runs with the ladder.** Each bench ran once through `signoff sim` at wire
+scale 1, on schematic transistors, with other runs on the host. The sign-off
+runs that we compare with ran every stalled stage at 1 ps and took their model
+parameters from the cache. Ours characterised the model themselves, which the
+CPU seconds include (123 s of ngspice at ff and 134 s at tt). Transistors are
+counted from the decks through the hierarchy, a merged leg copy as one, and
+without the MOS-capacitor stand-ins (33 in the pick stage, 39 in the data
+stage, 20 in rxclk).
+
+| figure | read ff, sign-off | read ff, ladder | rxclk ff, sign-off | rxclk ff, ladder | read tt, sign-off | read tt, ladder |
+|---|---|---|---|---|---|---|
+| folder | | `/work/runs/stall/read_ff` | | `/work/runs/stall/rxclk_ff` | | `/work/runs/stall/read_tt` |
+| transistors, pick and data | 1484 and 2059 | 1484 and 2059 | 1300 | 1300 | 1484 and 2059 | 1484 and 2059 |
+| step cap, pick and data (ps) | 1, 1 | 2, 2 | 1 | 2 | 2.5, 2.5 | 2.5, 2.5 |
+| stalls at 2.5 ps | 1.952 ns, 358 ps | 1.952 ns, 358 ps | 319 ps | 319 ps | none | none |
+| CPU (s) | 1487 | 1234 | 1215 | 754 | 719 | 865 |
+| codes (pd, pu, det, edge, vref, h1) | 8, 6, 9, 34, 31, 4 | 8, 6, 9, 34, 31, 4 | | | 24, 23, 6, 32, 32, 3 | 24, 23, 6, 32, 32, 3 |
+| picked k | 3 | 3 | | | 1 | 1 |
+| bit errors | 0 of 127 | 0 of 127 | 0 of 256 | 0 of 256 | 0 of 127 | 0 of 127 |
+| pick offset (UI) | 0.3183 | 0.3170 | | | 0.0137 | 0.0137 |
+| vertical margin (mV) | 11.46 | 11.23 | | | 55.26 | 55.26 |
+| energy (pJ/bit) | 0.1515 | 0.1516 | | | 0.1262 | 0.1262 |
+| phase spacing error (ps) | | | 1.26 | 1.34 | | |
+| handover window (ps) | | | 3.52 | 3.35 | | |
+
+At ff the 2 ps cap keeps the bits, k and codes, moves the margin by 0.23 mV
+and the pick offset by 0.0013 UI, and saves 253 s on the read (about 370 s
+without the characterisation) and 461 s on rxclk. The rxclk phase spacing
+error moved by 0.08 ps and the handover window by 0.17 ps, with the
+phase_spacing row (1.5 ps) still met. The read at tt did not stall and gave
+the figures of the sign-off run to the last digit. Its 865 s are 731 s without
+the characterisation, against 719 s. The pick offset at ff misses its row
+(0.3 UI) with either cap, as in the sign-off run.
