@@ -361,7 +361,9 @@ def rx_instance():
 
 def edge_instance():
     ports = ["pad", "vref_edge", "edge_en", "det_cal", "clk_even"] + [f"dc{i}" for i in range(4)]
-    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd_edge", "0"]
+    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
+    # The lane runs no framing, so the arrival counters are held in reset with their gate shut.
+    ports += ["0", "0", "count_low0", "count_low1", "count_low2", "count_high0", "vdd_edge", "0"]
     return "xedge " + " ".join(ports) + " edgepath"
 
 

@@ -450,7 +450,7 @@ def arrival_deck(corner, cells, arrival, det_code, edge_code):
         held("een", "edge_en", 1, vdd), held("cal", "cal", 0, vdd),
         *code_lines("det_code", det_code, vdd, 4),
         "xedge pad vref_edge edge_en cal clk_even " + " ".join(f"det_code{i}" for i in range(4)) + " "
-        + " ".join(capture) + " vdd 0 edgepath",
+        + " ".join(capture) + " 0 0 count_low0 count_low1 count_low2 count_high0 vdd 0 edgepath",
         *[f"Cload_cap{i} cap{i} 0 0.5f" for i in range(8)],
 
         # REFERENCE, settled long before the burst

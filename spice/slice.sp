@@ -1,15 +1,16 @@
 .subckt slice ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rt_sel edge_en
 + d0 d1 d2 d3 d4 d5 d6 d7 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 puc0 puc1 puc2 puc3 puc4 puc5
 + rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5 ec0 ec1 ec2 ec3 ec4 ec5
-+ det_cal dc0 dc1 dc2 dc3
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 clk2g clk1g pad vddq vddq_ref vdd_clk vdd_rx vdd_edge vdd_tx vss
++ det_cal dc0 dc1 dc2 dc3 count_en count_rst_n
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 count_low0 count_low1 count_low2 count_high0
++ clk2g clk1g pad vddq vddq_ref vdd_clk vdd_rx vdd_edge vdd_tx vss
 
 * CLOCKS AND RECEIVE SIDE
 xcore ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rt_sel edge_en
 + rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5 ec0 ec1 ec2 ec3 ec4 ec5
-+ det_cal dc0 dc1 dc2 dc3
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 clk4g clk2g clk1g ph0 ph4 pad
-+ vddq_ref vdd_clk vdd_rx vdd_edge vss slice_core
++ det_cal dc0 dc1 dc2 dc3 count_en count_rst_n
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 count_low0 count_low1 count_low2 count_high0
++ clk4g clk2g clk1g ph0 ph4 pad vddq_ref vdd_clk vdd_rx vdd_edge vss slice_core
 
 * DRIVER, TERMINATION AND PAD
 xtx d0 d1 d2 d3 d4 d5 d6 d7 clk2g clk4g ph0 ph4 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 puc0 puc1 puc2 puc3 puc4 puc5
@@ -18,8 +19,9 @@ xtx d0 d1 d2 d3 d4 d5 d6 d7 clk2g clk4g ph0 ph4 pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 pu
 
 .subckt slice_core ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 rt_sel edge_en
 + rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5 ec0 ec1 ec2 ec3 ec4 ec5
-+ det_cal dc0 dc1 dc2 dc3
-+ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 clk4g clk2g clk1g ph0 ph4 pad
++ det_cal dc0 dc1 dc2 dc3 count_en count_rst_n
++ rx0 rx1 rx2 rx3 rx4 rx5 rx6 rx7 cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 count_low0 count_low1 count_low2 count_high0
++ clk4g clk2g clk1g ph0 ph4 pad
 + vddq_ref vdd_clk vdd_rx vdd_edge vss
 
 * CLOCK PATH
@@ -34,7 +36,7 @@ xrx pad vref_hi vref_lo clk_even clk_odd ph0 ph4 rt_sel clk4g clk2g
 * The calibration clock is clk_even, phase k through the mux, which lands half a phase
 * before the capture sample of phase k.
 xedge pad vref_edge edge_en det_cal clk_even dc0 dc1 dc2 dc3 capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7
-+ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd_edge vss edgepath
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 count_en count_rst_n count_low0 count_low1 count_low2 count_high0 vdd_edge vss edgepath
 
 * REFERENCE
 xvref vddq_ref rc0 rc1 rc2 rc3 rc4 rc5 hc0 hc1 hc2 hc3 hc4 hc5 lc0 lc1 lc2 lc3 lc4 lc5 ec0 ec1 ec2 ec3 ec4 ec5

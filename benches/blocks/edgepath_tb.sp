@@ -53,7 +53,7 @@ Rck7 ck7_src capclk7 100
 
 * DEVICE UNDER TEST
 Xdut in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7
-+ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 vdd_dut 0 edgepath
++ cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 0 0 low0 low1 low2 high0 vdd_dut 0 edgepath
 
 * The DC solution leaves each output latch balanced at mid-supply, drawing crowbar
 * current until the first clock, so start them resolved
