@@ -43,6 +43,7 @@ SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points
            "retime_setup_s", "retime_hold_s", "retime_clkq_s",
            "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_delay_s",
            "capture_rise_shift_s", "capture_fall_shift_s",
+           "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s",
            "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
            "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
 
@@ -662,10 +663,13 @@ PWL_TOLERANCE = 0.5e-3
 EDGE_TMAX = "2p"
 
 
-def edgepath_instance(trimmed):
+def edgepath_instance(trimmed, counting=False):
+    """The edge path; its arrival counters run only when counting, and are held in reset otherwise."""
     ports = ["in", "vref_edge", "en"] + (["cal", "ph_cal"] + [f"det_code{i}" for i in range(4)] if trimmed else [])
-    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)] + ["vdd", "vss"]
-    return "xedge " + " ".join(ports) + " edgepath"
+    ports += [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
+    if "count_en" in edgepath_ports():
+        ports += (["count_en", "count_rst_n"] if counting else ["vss", "vss"]) + ["low0", "low1", "low2", "high0"]
+    return "xedge " + " ".join(ports + ["vdd", "vss"]) + " edgepath"
 
 
 def edge_common(corner, title, vref_edge):
@@ -792,8 +796,18 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     if trimmed:
         parts += det_code_sources([(0.0, codes[0])] + [(first_bit + n * segment, c) for n, c in enumerate(codes) if n > 0], vdd)
         parts += [lane.static("cal", "cal", 0, vdd, 100), "Vphcal ph_cal 0 0"]
-    parts.append(edgepath_instance(trimmed))
-    data = run(corner, "edge", parts, stop, ["v(in)", "v(xedge.amp_out)", "v(xedge.det_out)"], tmax=EDGE_TMAX)
+    # The arrival counters count the whole line. Their gate opens on the idle line after the offset
+    # ramp and shuts on the idle line at the end, which times both ends of a counting window.
+    counting = "count_en" in edgepath_ports()
+    vectors = ["v(in)", "v(xedge.amp_out)", "v(xedge.det_out)"]
+    if counting:
+        count_open = EDGE_DATA_START + 0.05e-9
+        count_stop = stop - 0.15e-9
+        parts += [lane.logic_edge("cen", "count_en", [(0.0, 0), (count_open, 1), (count_stop, 0)], vdd, resistance=100),
+                  lane.static("crst", "count_rst_n", 1, vdd, 100)]
+        vectors += ["v(count_en)", "v(xedge.low_clk)", "v(xedge.high_clk)"]
+    parts.append(edgepath_instance(trimmed, counting))
+    data = run(corner, "edge", parts, stop, vectors, tmax=EDGE_TMAX)
     time_axis = data["time"]
 
     # OFFSET: the input at the amplifier's switching points, up and down, averaged
@@ -826,6 +840,9 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     if not delays[True] and not delays[False]:
         raise BenchError("the detector output never pulses in the preamble")
 
+    if counting:
+        result.update(count_timing(time_axis, data, rises, falls, vdd))
+
     # An edge whose pulse the detector swallows has no delay of its own: it takes the other edge's.
     result.update({"edge_offset_v": edge_offset,
                    "edge_delay_rise_s": float(np.median(delays[True] or delays[False])),
@@ -838,6 +855,27 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
         result["edge_pulse_rise_s"] = [float(np.median([w for w in pulse[True] if w > 0] or [0.0]))] * 16
         result["edge_pulse_fall_s"] = [float(np.median([w for w in pulse[False] if w > 0] or [0.0]))] * 16
     return result
+
+
+def count_timing(time_axis, data, rises, falls, vdd):
+    """Delays from the line's crossings to the counter clocks, and from count_en to the gate outputs.
+
+    count_en opens and shuts the gate while the line is idle high, so high_clk follows it at both ends.
+    """
+    low_clk = waves.crossings(time_axis, data["v(xedge.low_clk)"], vdd / 2, "rise")
+    high_clk = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "both")
+    high_up = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "rise")
+    enable = waves.crossings(time_axis, data["v(count_en)"], vdd / 2, "both")
+    if len(enable) != 2:
+        raise BenchError(f"count_en crossed mid-supply {len(enable)} times instead of twice")
+    inside = lambda edges: [t for t in edges if enable[0] < t < enable[1] - UI]
+    try:
+        fall = np.median(follow_delays(inside(falls), low_clk, UI))
+        rise = np.median(follow_delays(inside(rises), high_up, UI))
+        gate = [follow_delays([edge], high_clk, UI)[0] for edge in enable]
+    except ValueError:
+        raise BenchError("a counter clock does not follow the line or count_en")
+    return {"count_delay_fall_s": float(fall), "count_delay_rise_s": float(rise), "count_gate_delay_s": float(np.mean(gate))}
 
 
 # ---------------------------------------------------------------- ALL

@@ -313,3 +313,40 @@ def test_figures_parse_numbers_only():
 def test_need_fails_on_a_missing_figure():
     with pytest.raises(BenchError, match="pick_ok_bursts"):
         model_bench.need({"bursts": 1000.0}, ["bursts", "pick_ok_bursts"], "the run")
+
+
+# ARRIVAL COUNTERS
+def count_waves(fall_delay, rise_delay, gate_delay, enable_edges=(0.1e-9, 1.1e-9)):
+    """count_en and the two gate outputs for a line toggling every UI from 0.2 ns, with known delays."""
+    time = np.arange(0.0, 1.3e-9, 0.25 * PS)
+    falls = 0.2e-9 + np.arange(6) * 2 * characterise.UI
+    rises = falls + characterise.UI
+    vdd = 0.7
+    open_at, stop_at = enable_edges
+    count_en = np.where((time > open_at) & (time < stop_at), vdd, 0.0) if stop_at else np.where(time > open_at, vdd, 0.0)
+    line_low = np.zeros_like(time, dtype=bool)
+    for fall, rise in zip(falls, rises):
+        line_low |= (time >= fall + fall_delay) & (time < rise + rise_delay)
+    gate = (time > open_at + gate_delay) & ((time < stop_at + gate_delay) if stop_at else True)
+    low_clk = np.where(gate & line_low, vdd, 0.0)
+    high_clk = np.where(gate & ~line_low, vdd, 0.0)
+    data = {"v(count_en)": count_en, "v(xedge.low_clk)": low_clk, "v(xedge.high_clk)": high_clk}
+    return time, data, list(rises), list(falls), vdd
+
+
+def test_count_timing_finds_each_delay():
+    found = characterise.count_timing(*count_waves(40 * PS, 30 * PS, 20 * PS))
+    assert found["count_delay_fall_s"] == pytest.approx(40 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert found["count_gate_delay_s"] == pytest.approx(20 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_keeps_rise_and_fall_apart():
+    found = characterise.count_timing(*count_waves(25 * PS, 50 * PS, 10 * PS))
+    assert found["count_delay_fall_s"] == pytest.approx(25 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(50 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_needs_a_window_that_shuts():
+    with pytest.raises(BenchError):
+        characterise.count_timing(*count_waves(40 * PS, 30 * PS, 20 * PS, enable_edges=(0.1e-9, None)))
