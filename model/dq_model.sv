@@ -28,6 +28,10 @@ module dq_model (
     input  logic [7:0]       det_cal,
     input  logic [7:0]       odt_en,
     input  logic [7:0][3:0]  det_code,
+    input  logic [7:0]       count_en,
+    input  logic [7:0]       count_rst_n,
+    output logic [7:0][2:0]  count_low,
+    output logic [7:0]       count_high,
     input  logic [7:0][5:0]  edge_code,
     input  logic [7:0][5:0]  vref_code,
     input  logic [7:0][5:0]  h1_code,
@@ -65,6 +69,7 @@ module dq_model (
     real capture_rise_shift, capture_fall_shift;  // each data polarity's switching point against capture_clock
     real edge_pulse_rise[16], edge_pulse_fall[16];  // low time after a rising and a falling line, 0 where swallowed
     real cal_width[16];
+    real count_delay_rise, count_delay_fall, count_gate_delay;  // line crossing and count_en to the counter clocks
     bit  cal_measured;                    // the detector's own pulse on the calibration clock, when characterised
     real pd_leg_ohm[64], pu_leg_ohm[64], ladder_tap[64], ladder_mid, tap_tau;
     real zq_offset_sigma;
@@ -94,6 +99,10 @@ module dq_model (
     real tap_from[LANES][4];
 
     bit  last_odd[LANES];
+    int  lows_counted[LANES];
+    int  highs_counted[LANES];
+    bit  counting[LANES];
+    real count_until[LANES];
     real first_low_ui[LANES];             // first low decision of the newest burst against its first bit's eye centre
     bit  first_low_seen[LANES];
     logic [15:0] first_bits[LANES];        // decisions from one UI ahead of the first bit, oldest in bit 0
@@ -228,6 +237,9 @@ module dq_model (
             edge_pulse_fall[c] = seconds(indexed("edge_pulse_fall_s", c));
         end
         capture_aperture = seconds("capture_aperture_s");
+        count_delay_rise = seconds("count_delay_rise_s");
+        count_delay_fall = seconds("count_delay_fall_s");
+        count_gate_delay = seconds("count_gate_delay_s");
         capture_rise_shift = seconds("capture_rise_shift_s");
         capture_fall_shift = seconds("capture_fall_shift_s");
         cal_measured = table_value.exists("cal_pulse_s[0]");
@@ -759,6 +771,46 @@ module dq_model (
         return word;
     endfunction
 
+    // ARRIVAL COUNTERS
+    // Both gate outputs follow count_en through the same gate, so a window runs from one gate edge to the
+    // next and carries the clock's jitter at each end. The first period of a window shares nothing with
+    // the last one, and later periods start where the previous one ended, so no crossing is counted twice.
+    function automatic void count_period(input int lane, input real now);
+        real start, stop, threshold, counted_at, latest;
+        if (!count_rst_n[lane]) begin
+            lows_counted[lane] = 0;
+            highs_counted[lane] = 0;
+            counting[lane] = 0;
+            return;
+        end
+        if (!count_en[lane] || !edge_en[lane]) begin
+            counting[lane] = 0;
+            return;
+        end
+        if (counting[lane]) begin
+            start = count_until[lane];
+        end else begin
+            start = now + count_gate_delay + sinusoidal_jitter(now) + random_jitter();
+            // the amplifier output is high on the idle line, so opening the gate clocks the high counter once
+            threshold = tap_voltage(lane, 3, start) + edge_offset;
+            if (line_voltage(lane, start) > threshold) highs_counted[lane]++;
+        end
+        stop = now + WORD + count_gate_delay + sinusoidal_jitter(now + WORD) + random_jitter();
+        // The scan starts on a fixed grid, so a crossing near the end of one period has the same
+        // interpolated time when the next period scans it again.
+        latest = count_delay_rise > count_delay_fall ? count_delay_rise : count_delay_fall;
+        edge_crossings(lane, SPACING * $floor((start - latest) / SPACING - 1.0), stop);
+        for (int i = 0; i < crossing_count; i++) begin
+            counted_at = crossing_time[i] + (crossing_rise[i] ? count_delay_rise : count_delay_fall);
+            if (counted_at > start && counted_at <= stop) begin
+                if (crossing_rise[i]) highs_counted[lane]++;
+                else lows_counted[lane]++;
+            end
+        end
+        count_until[lane] = stop;
+        counting[lane] = 1;
+    endfunction
+
     // ZQ
     function automatic real zq_node();
         real pd;
@@ -818,6 +870,9 @@ module dq_model (
             margin_bits[lane] = 0;
             edge_was_on[lane] = 0;
             pick_pending[lane] = 0;
+            lows_counted[lane] = 0;
+            highs_counted[lane] = 0;
+            counting[lane] = 0;
             for (int b = 0; b < 2; b++) begin
                 lowest_one[lane][b] = 1e9;
                 highest_zero[lane][b] = -1e9;
@@ -828,6 +883,8 @@ module dq_model (
         ber_sum_log = -1000.0;
         deser_data = '1;
         capture = '1;
+        count_low = '0;
+        count_high = '0;
         zq_comp = 1'b0;
     end
 
@@ -837,13 +894,16 @@ module dq_model (
         now = $realtime;
         clk2g_edge = now;
         for (int lane = 0; lane < LANES; lane++) begin
-            if ($isunknown({sel[lane], rt_sel[lane], edge_en[lane], det_cal[lane], odt_en[lane], det_code[lane],
+            if ($isunknown({sel[lane], rt_sel[lane], edge_en[lane], det_cal[lane], odt_en[lane], det_code[lane], count_en[lane], count_rst_n[lane],
                             edge_code[lane], vref_code[lane], h1_code[lane], ser_data[lane]})) x_inputs++;
             set_tap(lane, 0, ladder_tap_v(vref_code[lane]), now);
             set_tap(lane, 1, ladder_tap_v(int'(vref_code[lane]) + signed_h1(lane)), now);
             set_tap(lane, 2, ladder_tap_v(int'(vref_code[lane]) - signed_h1(lane)), now);
             set_tap(lane, 3, ladder_tap_v(edge_code[lane]), now);
             slice_lane(lane, now);
+            count_period(lane, now);
+            count_low[lane] <= 3'(lows_counted[lane]);
+            count_high[lane] <= highs_counted[lane][0];
             deser_data[lane] <= deser_word(lane, now, now + WORD);
             capture[lane] <= capture_word(lane, now + WORD);
             if (!pick_pending[lane] && pick_good[lane] && !moved[lane] && sel_phase(lane) != held_k[lane]

@@ -10,6 +10,9 @@ module pick_tb;
     logic [7:0][7:0] deser_data, capture, sel;
     logic [7:0] rt_sel, edge_en, odt_en = '1;
     logic [7:0] det_cal = '0;
+    logic [7:0] count_en = '0, count_rst_n = '0;  // arrival counters held in reset
+    logic [7:0][2:0] count_low;
+    logic [7:0] count_high;
     logic [7:0][3:0] det_code;
     logic [7:0][5:0] edge_code, vref_code, h1_code;
     logic zq_comp, zq_swap = 1'b0, zq_select = 1'b0;
