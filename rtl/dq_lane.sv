@@ -20,11 +20,15 @@ module dq_lane #(
     output logic [7:0]        ser_data,
     input  logic [7:0]        deser_data,
     input  logic [7:0]        capture,
+    input  logic [2:0]        count_low,
+    input  logic              count_high,
 
     // to the analog lane
     output logic [7:0]        sel,
     output logic              rt_sel,
     output logic              edge_en,
+    output logic              count_en,
+    output logic              count_rst_n,
     output logic              det_cal,
     output logic              odt_en,
     output logic [3:0]        det_code,
@@ -83,6 +87,9 @@ module dq_lane #(
     logic       pick_done;
     logic       pick_fail;
     logic       trim_hold;
+    logic [2:0] edge_first;
+    logic [2:0] edge_last;
+    logic [5:0] count_cycles;
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) start_seen <= 1'b0;
@@ -94,7 +101,8 @@ module dq_lane #(
     phase_pick #(.RT_SEL_MAP(RT_SEL_MAP)) pick (
         .clk2g(clk2g), .rst_n(rst_n), .start(pick_start), .cal(det_cal), .hold(trim_hold),
         .capture(capture), .snapshot(snapshot), .edge_en(edge_en), .sel(sel), .k(k),
-        .rt_sel(rt_sel), .done(pick_done), .fail(pick_fail)
+        .rt_sel(rt_sel), .done(pick_done), .fail(pick_fail), .edge_first(edge_first), .edge_last(edge_last),
+        .count_en(count_en), .count_cycles(count_cycles)
     );
 
     // READ DATA AND FRAMING
@@ -117,7 +125,10 @@ module dq_lane #(
         .clk1g(clk1g), .rst_n(rst_n), .arm(burst_start), .raw_word(raw_word),
         .offset(frame_offset), .k(k), .slip(slip), .check_start(check_start),
         .check_valid(check_valid), .burst_done(burst_end), .frame_fail(frame_fail),
-        .arrival(arrival), .lows_even(lows_even), .phase_move(move)
+        .arrival(arrival), .lows_even(lows_even), .phase_move(move),
+        .counted(1'b1), .picked(pick_done), .edge_first(edge_first), .edge_last(edge_last),
+        .count_cycles(count_cycles), .low_count(count_low), .high_count(count_high), .count_rst_n(count_rst_n),
+        .boundary_learned()
     );
 
     // OFFSET FOR EACH MOVE OF k

@@ -28,6 +28,9 @@ module dq_top #(
   output logic [7:0][7:0]   ser_data,    // on clk2g, bit 0 first on the line
   input  logic [7:0][7:0]   deser_data,  // on clk2g, bit 0 first received
   input  logic [7:0][7:0]   capture,     // capture flop outputs, sampled on clk2g
+  input  logic [7:0][2:0]   count_low,   // falling line edges counted while count_en was high, modulo 8
+  input  logic [7:0]        count_high,  // rising line edges counted, modulo 2
+  output logic [7:0]        count_en, count_rst_n,
   output logic [7:0][7:0]   sel,         // one-hot phase k
   output logic [7:0]        rt_sel, edge_en, det_cal, odt_en,
   output logic [7:0][3:0]   det_code,
@@ -101,6 +104,8 @@ module dq_top #(
             .clk1g(clk1g), .clk2g(clk2g), .rst_n(rst_n),
             .tx_data(tx_data[lane]), .rx_data(rx_data[lane]), .ser_data(ser_data[lane]),
             .deser_data(deser_data[lane]), .capture(capture[lane]),
+            .count_low(count_low[lane]), .count_high(count_high[lane]),
+            .count_en(count_en[lane]), .count_rst_n(count_rst_n[lane]),
             .sel(sel[lane]), .rt_sel(rt_sel[lane]), .edge_en(edge_en[lane]), .det_cal(det_cal[lane]),
             .odt_en(odt_en[lane]), .det_code(det_code[lane]), .edge_code(edge_code[lane]),
             .vref_code(vref_code[lane]), .h1_code(h1_code[lane]),

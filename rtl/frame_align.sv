@@ -23,10 +23,23 @@ module frame_align #(
     output logic        frame_fail,    // held until the next arm
     output logic [3:0]  arrival,       // bit of the preamble's first low in its word
     output logic        lows_even,     // preamble polarity after the pick
-    output logic [1:0]  phase_move     // phases from the previous burst's k to the picked one, modulo four
+    output logic [1:0]  phase_move,    // phases from the previous burst's k to the picked one, modulo four
+
+    // arrival counters
+    input  logic        counted = 1'b0,     // the lane has them
+    input  logic        picked = 1'b1,      // this burst's pick is done
+    input  logic [2:0]  edge_first = '0,    // trailing edges of the snapshot picked on
+    input  logic [2:0]  edge_last = '0,
+    input  logic [5:0]  count_cycles = '0,  // clk2g edges from the pick's start to the counters' stop
+    input  logic [2:0]  low_count = '0,     // falling line edges before count_en fell, modulo 8
+    input  logic        high_count = 1'b0,  // rising ones, modulo 2, plus one from opening the gate
+    output logic        count_rst_n,
+    output logic        boundary_learned
 );
 
     localparam int WAIT_BITS = $clog2(ARRIVAL_WORDS + 1);
+    localparam int LEARN_BURSTS = 16;
+    localparam int SLOT_BASE = 9;        // counted slot less the first low + 4 of the arrival word
     localparam int COUNT_BITS = $clog2(DATA_WORDS + 16);
 
     typedef enum logic [2:0] {IDLE, WAIT_LOW, PREAMBLE, WAIT_DATA, DATA} state_t;
@@ -91,6 +104,110 @@ module frame_align #(
     assign candidate   = arrival_old + 6'(slots) - ((phase_move != 2'd0) ? 6'd1 : 6'd0);
     assign arrival_new = (candidate[0] != settled_even) ? candidate : candidate + 6'd1;
 
+    // ARRIVAL BY COUNTED EDGES
+    // Two ripple counters on the edge amplifier's output count the preamble's falling and rising edges
+    // from before the arrival until the pick stops them, count_cycles clk2g edges after its start.
+    // Counted back from the stop, they place the first falling edge in whole UI whatever the old k
+    // caught. Edge positions are in capture phases, which match the sampling phases by the capture
+    // clock's delay. An edge close to the stop may or may not have been counted, so the last edge taken
+    // is one of the type that was counted last, and the stop's phase (boundary) is learned from the
+    // first bursts: the stop lies after that edge and before the next one.
+    logic [2:0] low_meta, low_sync;
+    logic       high_meta, high_sync;
+
+    always_ff @(posedge clk1g or negedge rst_n) begin
+        if (!rst_n) begin
+            low_meta  <= '0;
+            low_sync  <= '0;
+            high_meta <= 1'b0;
+            high_sync <= 1'b0;
+        end else begin
+            low_meta  <= low_count;
+            low_sync  <= low_meta;
+            high_meta <= high_count;
+            high_sync <= high_meta;
+        end
+    end
+
+    logic [2:0]        sample_phase;     // phase of the samples that hold the lows
+    logic [2:0]        to_first;
+    logic              first_falls;
+    logic [2:0]        fall_edge;
+    logic [2:0]        rise_edge;
+    logic              last_fall;        // the last edge counted was a falling one
+    logic [2:0]        last_edge;
+    logic [2:0]        boundary;         // last capture phase still counted before the stop
+    logic [7:0]        stop_mask;        // boundaries that every burst so far allows
+    logic [7:0]        allowed;
+    logic [4:0]        learned;
+    logic              learning;
+    int                last_position;    // capture phase of the last counted edge, from the stop's cycle
+    int                counted_slot;
+    logic [7:0]        arrival_counted;  // may lie ahead of the arrival word, so two's complement
+    logic [7:0]        arrival_final;
+
+    assign sample_phase = k + (settled_even ? 3'd0 : 3'd4);
+    assign to_first     = sample_phase - edge_first;
+    assign first_falls  = (to_first >= 3'd1) && (to_first <= 3'd4);
+    assign fall_edge    = first_falls ? edge_first : edge_last;
+    assign rise_edge    = first_falls ? edge_last : edge_first;
+    assign last_fall    = (low_sync[0] == high_sync);
+    assign last_edge    = last_fall ? fall_edge : rise_edge;
+
+    // the stop lies after the last counted edge and before the next one of the other type
+    always_comb begin
+        logic [2:0] first, span;
+        first = last_fall ? fall_edge : rise_edge;
+        span  = (last_fall ? rise_edge : fall_edge) + 3'd1 - first;
+        for (int b = 0; b < 8; b++) allowed[b] = (3'(b) - first) <= span;
+    end
+
+    // centre of the longest run of allowed boundaries
+    always_comb begin
+        int best_start, best_length, length;
+        best_start  = 0;
+        best_length = 0;
+        for (int start = 0; start < 8; start++) begin
+            if (stop_mask[start] && (!stop_mask[(start + 7) % 8] || stop_mask == 8'hff)) begin
+                length = 0;
+                for (int j = 0; j < 8; j++) if (length == j && stop_mask[(start + j) % 8]) length = j + 1;
+                if (length > best_length) begin
+                    best_start  = start;
+                    best_length = length;
+                end
+            end
+        end
+        boundary = 3'(best_start + (best_length - 1) / 2);
+    end
+
+    assign learning         = counted && picked && settled && learned < 5'(LEARN_BURSTS);
+    assign boundary_learned = (learned == 5'(LEARN_BURSTS));
+    assign last_position    = int'(boundary) - 6 + int'(3'(last_edge - boundary + 3'd6));
+
+    // The counters wrap at eight lows, so of the counts that differ by eight the one nearest the
+    // first low's estimate is taken.
+    always_comb begin
+        int lows, first_fall, sample, slot, best, distance, best_distance;
+        best = 0;
+        best_distance = 1 << 10;
+        for (int wrap = 0; wrap < 3; wrap++) begin
+            lows       = int'(low_sync) + 8 * wrap + ((low_sync == 3'd0) ? 8 : 0);
+            first_fall = last_position - 8 * (lows - 1) - (last_fall ? 0 : int'(3'(rise_edge - fall_edge)));
+            sample     = first_fall + int'(3'(sample_phase - fall_edge));
+            slot       = ((sample + int'(STREAM_LATENCY[6 * k +: 6]) + 2) >>> 2) + SLOT_BASE
+                       + 8 * int'(count_cycles) - 16 * int'(waited);
+            distance   = slot > int'(arrival_new) ? slot - int'(arrival_new) : int'(arrival_new) - slot;
+            if (distance < best_distance) begin
+                best          = slot;
+                best_distance = distance;
+            end
+        end
+        counted_slot = best;
+    end
+
+    assign arrival_counted = 8'(counted_slot);
+    assign arrival_final   = (counted && picked && boundary_learned) ? arrival_counted : 8'(arrival_new);
+
     // SEQUENCE
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,6 +224,9 @@ module frame_align #(
             start_bit   <= '0;
             k_before    <= '0;
             arrival_old <= '0;
+            count_rst_n <= 1'b0;
+            stop_mask   <= 8'hff;
+            learned     <= '0;
         end else begin
             check_start <= 1'b0;
             check_valid <= 1'b0;
@@ -116,7 +236,8 @@ module frame_align #(
                 state      <= WAIT_LOW;
                 waited     <= '0;
                 frame_fail <= 1'b0;
-                k_before   <= k;
+                k_before    <= k;
+                count_rst_n <= 1'b1;
             end else begin
                 case (state)
                     WAIT_LOW: begin
@@ -126,9 +247,10 @@ module frame_align #(
                             count   <= COUNT_BITS'(1);
                             state   <= PREAMBLE;
                         end else if (waited == WAIT_BITS'(ARRIVAL_WORDS - 1)) begin
-                            frame_fail <= 1'b1;
-                            burst_done <= 1'b1;
-                            state      <= IDLE;
+                            frame_fail  <= 1'b1;
+                            burst_done  <= 1'b1;
+                            count_rst_n <= 1'b0;
+                            state       <= IDLE;
                         end else begin
                             waited <= waited + 1'b1;
                         end
@@ -140,8 +262,12 @@ module frame_align #(
                         if ((count == COUNT_BITS'(5) && !late_word) || count == COUNT_BITS'(6)) begin
                             lows_even <= settled_even;
                             if (!settled) frame_fail <= 1'b1;
-                            start_bit <= 8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset);
-                            slip      <= 4'(8'(arrival_new) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset));
+                            start_bit <= 8'(arrival_final) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset);
+                            slip      <= 4'(8'(arrival_final) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset));
+                            if (learning) begin
+                                stop_mask <= |(stop_mask & allowed) ? stop_mask & allowed : allowed;
+                                learned   <= learned + 1'b1;
+                            end
                             state     <= WAIT_DATA;
                         end
                         count <= count + 1'b1;
@@ -160,8 +286,9 @@ module frame_align #(
 
                     DATA: begin
                         if (count == COUNT_BITS'(DATA_WORDS)) begin
-                            burst_done <= 1'b1;
-                            state      <= IDLE;
+                            burst_done  <= 1'b1;
+                            count_rst_n <= 1'b0;
+                            state       <= IDLE;
                         end else begin
                             check_valid <= 1'b1;
                             count       <= count + 1'b1;

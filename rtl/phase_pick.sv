@@ -16,8 +16,12 @@ module phase_pick #(
     input  logic [7:0] capture,
     output logic [7:0] snapshot,  // synchronised capture
     output logic       edge_en,
+    output logic       count_en,      // arrival counters run from two cycles after start to the arrival
+    output logic [5:0] count_cycles,  // clk2g edges from start to the one that stops the counters
     output logic [7:0] sel,
     output logic [2:0] k,
+    output logic [2:0] edge_first,    // trailing edges of the snapshot picked on
+    output logic [2:0] edge_last,
     output logic       rt_sel,
     output logic       done,
     output logic       fail
@@ -90,6 +94,8 @@ module phase_pick #(
     logic       candidate_two_runs;
     logic       candidate_good;
     logic [2:0] candidate_k;
+    logic [2:0] candidate_first;
+    logic [2:0] candidate_last;
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,11 +103,15 @@ module phase_pick #(
             candidate_two_runs <= 1'b0;
             candidate_good     <= 1'b0;
             candidate_k        <= 3'd0;
+            candidate_first    <= 3'd0;
+            candidate_last     <= 3'd0;
         end else begin
             candidate_live     <= live & ~start;
             candidate_two_runs <= two_runs;
             candidate_good     <= good;
             candidate_k        <= k_now;
+            candidate_first    <= first_edge;
+            candidate_last     <= last_edge;
         end
     end
 
@@ -120,21 +130,45 @@ module phase_pick #(
     logic [AGE_BITS-1:0]  age;     // snapshots since the first one with two runs
     logic [WAIT_BITS-1:0] waited;
     logic                 usable;
+    logic [1:0]           count_wait;
 
     assign usable = candidate_good && (age >= AGE_BITS'(SETTLE_SNAPSHOTS));
 
+    // ARRIVAL COUNTERS
+    // They open two cycles after start, once edge_en has settled the amplifier on the idle line, and
+    // stop one cycle after the first snapshot with two runs. The pick needs at least two more usable
+    // snapshots, so edge_en is still high when they stop.
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
-            edge_en <= 1'b0;
-            sel     <= 8'b0000_0001;
-            k       <= 3'd0;
-            rt_sel  <= RT_SEL_MAP[0];
-            done    <= 1'b0;
-            fail    <= 1'b0;
-            arrived <= 1'b0;
-            age     <= '0;
-            waited  <= '0;
-            seen    <= 4'd0;
+            count_en     <= 1'b0;
+            count_wait   <= 2'd0;
+            count_cycles <= '0;
+        end else if (start) begin
+            count_en     <= 1'b0;
+            count_wait   <= 2'd2;
+            count_cycles <= '0;
+        end else begin
+            if ((count_en || count_wait != 2'd0) && count_cycles != '1) count_cycles <= count_cycles + 1'b1;
+            if (count_wait != 2'd0) count_wait <= count_wait - 2'd1;
+            if (count_wait == 2'd1) count_en <= 1'b1;
+            if (arrived || !edge_en) count_en <= 1'b0;
+        end
+    end
+
+    always_ff @(posedge clk2g or negedge rst_n) begin
+        if (!rst_n) begin
+            edge_en    <= 1'b0;
+            sel        <= 8'b0000_0001;
+            k          <= 3'd0;
+            edge_first <= 3'd0;
+            edge_last  <= 3'd0;
+            rt_sel     <= RT_SEL_MAP[0];
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            arrived    <= 1'b0;
+            age        <= '0;
+            waited     <= '0;
+            seen       <= 4'd0;
         end else if (start) begin
             edge_en <= 1'b1;
             done    <= 1'b0;
@@ -158,11 +192,13 @@ module phase_pick #(
                 if (age == AGE_BITS'(HOLD_SNAPSHOTS)) edge_en <= 1'b0;
                 else age <= age + 1'b1;
             end else if (usable && agrees) begin
-                edge_en <= hold;
-                sel     <= 8'b0000_0001 << candidate_k;
-                k       <= candidate_k;
-                rt_sel  <= RT_SEL_MAP[candidate_k];
-                done    <= 1'b1;
+                edge_en    <= hold;
+                sel        <= 8'b0000_0001 << candidate_k;
+                k          <= candidate_k;
+                edge_first <= candidate_first;
+                edge_last  <= candidate_last;
+                rt_sel     <= RT_SEL_MAP[candidate_k];
+                done       <= 1'b1;
             end else if (age == AGE_BITS'(PREAMBLE_SNAPSHOTS - 1)) begin
                 edge_en <= 1'b0;
                 fail    <= 1'b1;

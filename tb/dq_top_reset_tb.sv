@@ -14,7 +14,9 @@ module dq_top_reset_tb;
     logic [7:0][15:0]  rx_data;
     logic              read_due = 1'b0;
     logic [7:0][7:0]   ser_data, deser_data = '1, capture = '1, sel;
-    logic [7:0]        rt_sel, edge_en, det_cal, odt_en;
+    logic [7:0]        rt_sel, edge_en, det_cal, odt_en, count_en, count_rst_n;
+    logic [7:0][2:0]   count_low = '0;
+    logic [7:0]        count_high = '0;
     logic [7:0][3:0]   det_code;
     logic [7:0][5:0]   edge_code, vref_code, h1_code;
     logic              zq_comp = 1'b0, zq_swap, zq_select;
@@ -37,6 +39,8 @@ module dq_top_reset_tb;
     always @(negedge clk2g) begin
         deser_data = {$random(seed), $random(seed)};
         capture    = {$random(seed), $random(seed)};
+        count_low  = $random(seed);
+        count_high = $random(seed);
     end
 
     always @(negedge clk1g) begin
@@ -56,7 +60,7 @@ module dq_top_reset_tb;
     always @(posedge clk1g) begin
         if (rst_n) begin
             sampled++;
-            if (^{rdata, rx_data, ser_data, sel, rt_sel, edge_en, det_cal, odt_en, det_code, edge_code,
+            if (^{rdata, rx_data, ser_data, sel, rt_sel, edge_en, count_en, count_rst_n, det_cal, odt_en, det_code, edge_code,
                   vref_code, h1_code, zq_swap, zq_select, zq_pd_code, zq_pu_code, ready, zq_fail,
                   det_fail, train_fail} === 1'bx)
                 unknown_outputs++;

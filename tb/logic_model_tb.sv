@@ -17,7 +17,9 @@ module logic_model_tb;
     logic [7:0][15:0]  rx_data;
     logic              read_due = 1'b0;
     logic [7:0][7:0]   ser_data, deser_data, capture, sel;
-    logic [7:0]        rt_sel, edge_en, det_cal, odt_en;
+    logic [7:0]        rt_sel, edge_en, det_cal, odt_en, count_en, count_rst_n;
+    logic [7:0][2:0]   count_low;
+    logic [7:0]        count_high;
     logic [7:0][3:0]   det_code;
     logic [7:0][5:0]   edge_code, vref_code, h1_code;
     logic              zq_comp, zq_swap, zq_select;
@@ -29,6 +31,7 @@ module logic_model_tb;
 
     dq_model model (
         .clk1g(clk1g), .clk2g(clk2g), .ser_data(ser_data), .deser_data(deser_data), .capture(capture),
+        .count_en(count_en), .count_rst_n(count_rst_n), .count_low(count_low), .count_high(count_high),
         .sel(sel), .rt_sel(rt_sel), .edge_en(edge_en), .det_cal(det_cal), .odt_en(odt_en),
         .det_code(det_code), .edge_code(edge_code), .vref_code(vref_code), .h1_code(h1_code),
         .zq_comp(zq_comp), .zq_swap(zq_swap), .zq_select(zq_select), .zq_pd_code(zq_pd_code),
@@ -98,7 +101,7 @@ module logic_model_tb;
     int unknown_cycles = 0;
 
     always @(posedge clk1g) begin
-        if (rst_n && ^{rdata, rx_data, ser_data, sel, rt_sel, edge_en, det_cal, odt_en, det_code, edge_code,
+        if (rst_n && ^{rdata, rx_data, ser_data, sel, rt_sel, edge_en, count_en, count_rst_n, det_cal, odt_en, det_code, edge_code,
                        vref_code, h1_code, zq_swap, zq_select, zq_pd_code, zq_pu_code, ready, zq_fail,
                        det_fail, train_fail} === 1'bx)
             unknown_cycles++;
