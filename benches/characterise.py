@@ -861,6 +861,8 @@ def count_timing(time_axis, data, rises, falls, vdd):
     """Delays from the line's crossings to the counter clocks, and from count_en to the gate outputs.
 
     count_en opens and shuts the gate while the line is idle high, so high_clk follows it at both ends.
+    Each clock rises once every two UI, and the count delay passes one UI at ss, so an effect is looked
+    for within two UI of its cause.
     """
     low_clk = waves.crossings(time_axis, data["v(xedge.low_clk)"], vdd / 2, "rise")
     high_clk = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "both")
@@ -868,11 +870,11 @@ def count_timing(time_axis, data, rises, falls, vdd):
     enable = waves.crossings(time_axis, data["v(count_en)"], vdd / 2, "both")
     if len(enable) != 2:
         raise BenchError(f"count_en crossed mid-supply {len(enable)} times instead of twice")
-    inside = lambda edges: [t for t in edges if enable[0] < t < enable[1] - UI]
+    inside = lambda edges: [t for t in edges if enable[0] < t < enable[1] - CLOCK]
     try:
-        fall = np.median(follow_delays(inside(falls), low_clk, UI))
-        rise = np.median(follow_delays(inside(rises), high_up, UI))
-        gate = [follow_delays([edge], high_clk, UI)[0] for edge in enable]
+        fall = np.median(follow_delays(inside(falls), low_clk, CLOCK))
+        rise = np.median(follow_delays(inside(rises), high_up, CLOCK))
+        gate = [follow_delays([edge], high_clk, CLOCK)[0] for edge in enable]
     except ValueError:
         raise BenchError("a counter clock does not follow the line or count_en")
     return {"count_delay_fall_s": float(fall), "count_delay_rise_s": float(rise), "count_gate_delay_s": float(np.mean(gate))}

@@ -347,6 +347,12 @@ def test_count_timing_keeps_rise_and_fall_apart():
     assert found["count_delay_rise_s"] == pytest.approx(50 * PS, abs=0.5 * PS)
 
 
+def test_count_timing_takes_a_count_delay_past_one_ui():
+    found = characterise.count_timing(*count_waves(80 * PS, 66 * PS, 32 * PS))
+    assert found["count_delay_fall_s"] == pytest.approx(80 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(66 * PS, abs=0.5 * PS)
+
+
 def test_count_timing_needs_a_window_that_shuts():
     with pytest.raises(BenchError):
         characterise.count_timing(*count_waves(40 * PS, 30 * PS, 20 * PS, enable_edges=(0.1e-9, None)))
