@@ -53,13 +53,44 @@ We started with h1 at 0 during the vref sweep, and two lanes of the model found 
 
 ## Framing
 
-frame_align takes the first zero after idle in the unslipped 16-bit word as the preamble's first bit. The preamble's polarity on the next word corrects a first low caught on the falling edge ahead of the first bit.
+Each lane counts the preamble's line edges from before the burst arrives up to a known clk2g edge, and frame_align places the first falling edge in whole UI from that count. The counters sit on the edge amplifier's output, so the count does not depend on where the previous burst's k sampled the first bits.
 
-The pick then changes k while the preamble is still coming in, and every later bit lands in another slot of the deserialised stream. The move has two parts. The first is the difference in latency from a sample on phase k to its slot, which STREAM_LATENCY gives per k in quarter UI. It moves whole pairs of bits, which the toggling preamble cannot show. The second is the move of the sampling instant itself, which is the phase difference modulo one UI, or that less one UI, depending on where the old instant sat in the bit. The polarity read after the pick chooses between those two. It is read as late as the preamble allows, on the low 14 bits of word 5 after the arrival word, or from an arrival at bit 10 on the bits of word 6 below the arrival less two, because the move can reach two slots.
+The counters are part of the edge path level netlist. count_gate (a leaf cell of 14 devices) gives low_clk, which rises at every falling line edge, and high_clk, which rises at every rising one, while count_en is high. low_clk drives a ripple counter of three clk_div2 stages and high_clk a single stage, all cleared by count_rst_n. Opening the gate on the idle line gives high_clk one extra edge. The block testbench (benches/blocks/edgecount_tb.sp, `tools/blocksim DECK CORNER RUNDIR`) runs the edge path with its counters on a toggling line from a 40 ohm source. It checks that thirteen lows and highs read back as count_low = 5 and count_high = 0 after the gate shuts, that the counts hold and that count_rst_n clears them. The figures below come from schematic transistors. The supply current is the difference from a second edge path on the same line with its counters held in reset, while the counters run at 16 Gb/s, which they do for the first 40 to 50 UI of each burst's preamble.
+
+| corner | counts | line fall to low_clk (ps) | line rise to high_clk (ps) | count_en to gate, open / shut (ps) | counter current (uA) |
+|---|---|---|---|---|---|
+| tt | pass | 56.9 | 46.5 | 23.9 / 27.4 | 55.5 |
+| ss | pass | 80.4 | 66.0 | 31.9 / 33.2 | 52.2 |
+| ff | pass | 44.5 | 35.9 | 18.9 / 21.7 | 60.5 |
+
+The gate's inverter adds about 0.5 ps to the edge path's delay at tt (edge_delay_fall 58.5 ps against 58.0 ps before, characterisation of the model bench).
+
+| signal | direction | function |
+|---|---|---|
+| count_en | logic to slice | gate open, from phase_pick |
+| count_rst_n | logic to slice | counters cleared while low, from frame_align |
+| count_low[2:0] | slice to logic | falling line edges while count_en was high, modulo 8 |
+| count_high | slice to logic | rising line edges, modulo 2, plus one for the gate's opening |
+
+phase_pick raises count_en two clk2g cycles after start, when the amplifier has settled on the idle line, and drops it one cycle after the first snapshot with two runs. The pick needs at least two more usable snapshots, so edge_en is still high when the counters stop. phase_pick also reports count_cycles, the clk2g edges from start to that stop, and the trailing edges of the snapshot it picked on. count_rst_n is released when the burst is armed and falls at the end of the burst. frame_align reads both counts through two flops.
+
+frame_align still takes the first zero after idle in the unslipped 16-bit word to find the arrival word, and it still corrects that first low with the polarity and the move of k, as below. The counted arrival replaces this estimate once the lane has learned its stop boundary. It is computed on the word where the polarity is read:
+
+- The falling edge is the one of the two picked trailing edges that lies one to four phases ahead of the samples holding the lows (phase k when lows sit on even bits, k + 4 otherwise).
+- The last counted edge was a falling one when the parities of the two counts differ after the extra high is taken off.
+- Its capture phase is placed in the eight phases that end one phase after the boundary, and the first falling edge lies eight phases per further low ahead of it, less the spacing of the two edges when the last one was rising.
+- The sample of the first bit follows that edge by the phase difference to the lows' samples, and STREAM_LATENCY takes it to its slot. Eight slots per clk2g cycle from start to stop, less sixteen per word waited for the first low, plus SLOT_BASE (9), give the arrival in the same frame as the first-low estimate.
+- The counter wraps every eight lows, so of the three counts eight apart the one nearest the first-low estimate is taken. That estimate may be 8 UI off before this fails.
+
+Capture phases match sampling phases through the capture clock's delay, so the count, the picked edges and the sample of the first bit share one frame. Only the stop, a clk2g edge, moves against that frame with the clock tree and the corner (capture clock 0 comes 27 ps after clk2g at tt and 73 ps after it at ff). The boundary is therefore learned. After each burst with a pick, the boundaries that the burst allows (from the last counted edge to one phase past the next edge of the other type) are intersected with those of the bursts before. After 16 bursts the boundary is the middle of the longest run left and stays fixed. Until then every burst is framed on the first low. An edge that may or may not have been counted sits at the stop, and the rule above never uses its position, only the type of the edge counted last.
+
+The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is kept apart for each move of k from the previous burst to the picked one, modulo four phases, which the first-low framing needed (see Problems met). frame_align reports the move, and dq_lane keeps an offset for each of the four moves once two measurements of it in a row agree. With the counted arrival the four offsets come out equal. Until all four are kept, the register's offset frames every burst. The register still holds the last offset measured. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
+
+### First-low estimate
+
+The pick changes k while the preamble is still coming in, and every later bit lands in another slot of the deserialised stream. The move has two parts. The first is the difference in latency from a sample on phase k to its slot, which STREAM_LATENCY gives per k in quarter UI. It moves whole pairs of bits, which the toggling preamble cannot show. The second is the move of the sampling instant itself, which is the phase difference modulo one UI, or that less one UI, depending on where the old instant sat in the bit. The polarity read after the pick chooses between those two. It is read as late as the preamble allows, on the low 14 bits of word 5 after the arrival word, or from an arrival at bit 10 on the bits of word 6 below the arrival less two, because the move can reach two slots.
 
 STREAM_LATENCY defaults to 18 - k quarter UI, which is what the receive path's nominal phases, mux delay and retime timing give with RT_SEL_MAP = 8'b0000_1111 (even samples enter the deserialiser on the same ph4 edge for k = 0 to 3, and k = 7 one 8 GHz period earlier).
-
-The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is kept apart for each move of k from the previous burst to the picked one, modulo four phases, because the first low comes late by a different amount for each move (see Problems met). frame_align reports the move, and dq_lane keeps an offset for each of the four moves once two measurements of it in a row agree. Until all four are kept, the register's offset frames every burst. The register still holds the last offset measured. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
 
 ## Parameters of dq_top
 
@@ -100,17 +131,31 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 | logic_model_tb, det_counts | forced count sequence 2, 3, 4, 3, 3, 2, 1, 0 keeps code 0 | 2 |
 | logic_model_tb, h1_window | h1 centred on a forced error-free window of 2 to 9 | 10 |
 
-The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`) gives failures = 1, cases = 462, zq_open_flagged = 1, unknown_outputs = 0 and 178 CPU seconds. The one failure is the closed loop of 1024 reads with noise and jitter, where 5 of 8192 lane bursts were misframed. Each is listed in the run's log with its k, the previous burst's k and how late its first low came (first_low_ui). The 128-read runs misframed none. The figures come from the real-number model with tests/cases/model_smoke.params, not from transistors.
+The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`, run folder build/signoff/wakeful_dq.sim.logic) gives failures = 0, cases = 462, zq_open_flagged = 1, unknown_outputs = 0 and 142 CPU seconds. The figures come from the real-number model with tests/cases/model_smoke.params, not from transistors.
 
 | closed loop, after training | lane bursts | misframed | bit errors |
 |---|---|---|---|
-| noise and jitter, 128 reads | 1024 | 0 | 2 |
+| noise and jitter, 128 reads | 1024 | 0 | 12 |
 | matched, 128 reads | 1024 | 0 | 0 |
-| noise and jitter, 1024 reads | 8192 | 5 | 334 |
+| noise and jitter, 1024 reads | 8192 | 0 | 174 |
 
-With the parameters measured at each corner the same logic misframes far more, 1332 of 8000 lane bursts at tt, 1416 at ss and 1008 at ff (bench model, see the model's note). Most of these had their first low 1.25 UI or more late.
+Before the counters, the first-low framing misframed 5 of the 8192 lane bursts of the 1024-read case with the smoke set, and 1332 of 8000 at tt, 1416 at ss and 1008 at ff with the parameters measured at each corner (bench model).
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 26,344 generic cells, 4,097 of them flip-flops.
+With the parameters characterised at each corner on schematic transistors, the model bench (`signoff sim signoff/wakeful_dq.toml model --corner C`, run folder build/signoff/wakeful_dq.sim.model) gives the figures below. They come from the model. The tt and ff runs used the characterisation script before the counter measurement looked two UI ahead, which measures the same delays wherever they are below one UI, as they are at tt and ff.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| misframed_lane_bursts (of 8000) | 40 | 143 | 11 |
+| misframed with the first-low framing, earlier runs | 1332 | 1416 | 1008 |
+| pick_ok_bursts (of 1000) | 990 | 987 | 846 |
+| bit_errors | 30 | 52 | 4377 |
+| lost_lane_bursts | 0 | 0 | 0 |
+| count_delay_fall_s, count_delay_rise_s, count_gate_delay_s (ps) | 58.9, 48.0, 25.3 | 85.1, 67.1, 34.6 | 45.2, 37.1, 20.3 |
+| cpu_seconds | 244 | 141 | 249 |
+
+Most of the lane bursts still misframed had their first low found 3.4 to 5.6 UI late under the old k (the median of first_low_ui over the 143 at ss is 4.4 UI). See Problems met for what we found in them at tt. The pick figures and the bit errors at ff follow from the late picks described in the model's note, not from framing.
+
+Yosys (read_slang, synth) reads dq_top with no latch and gives 33,354 generic cells, 4,441 of them flip-flops (26,344 and 4,097 before the counted framing).
 
 ## Problems met
 
@@ -121,6 +166,12 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 26,344 generic ce
 - We tried holding the new k off sel until framing had read the first low and the word after it. It misframed 21 of 8192 lane bursts against 17 without it, so we left it out.
 - h1 trained to 11 taps at tt on the model, where 5 taps give 58.9 mV in the matched pass, and the lanes scattered from -4 to 11. A trace of the search showed bursts with 64 errors (misframed, not slicer errors) in the middle of the error-free range, which split it, and the middle of the longest piece was far from the range's. A failing code inside a run now gets up to two more bursts before it ends the run. At tt h1 trains to 3 to 7 taps and the matched margin is 60.0 mV. The same split had left one lane of the closed loop at h1 = 2, where the DFE no longer pulls the first low after idle below its threshold, and that lane caused most of the 17 misframed bursts.
 - Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both. Splitting each move further by whether the pick's two edges were an odd number of phases apart (eight offsets) gave 1411 misframed lane bursts of 8000 at tt against 1332, and one lane had not confirmed all eight after 120 bursts, so we kept four.
+- Framing over the whole arrival, fourth attempt, after the three offset schemes above (one offset, an offset per move of k, eight offsets split by edge spacing) and holding the new k off sel. We added the arrival counters described under Framing. Counting from a logic edge needs the stop's phase against the capture clocks, which moves by about 46 ps from tt to ff in the measured clock tree, so the lane learns it from its first 16 bursts.
+- The first counters stopped when framing found the first low. When the old k found it late, the pick had already dropped edge_en, the amplifier stopped and the counts fell short (225 lane bursts of one closed loop). The counters now stop one cycle after the first snapshot with two runs, and phase_pick reports how many clk2g cycles after start that was.
+- The model scanned each clk2g period for line crossings on a grid of its own, so a crossing at the boundary of two periods came out a fraction of a picosecond apart in the two scans and was counted in neither. Three of 8192 lane bursts misframed. The scan now runs on a fixed time grid.
+- The first ss characterisation stopped with 'a counter clock does not follow the line', because the falling count delay is 87 ps there and the measurement looked for the counter clock within one UI of the crossing. Each counter clock rises once every two UI, so it is now looked for within two UI.
+- An arrival counted ahead of the arrival word is negative, and a 6-bit arrival wrapped it to 63 (three lane bursts of 8192, all on one lane whose old k had found the first low 3 to 4 UI late). The counted arrival is now 8-bit two's complement.
+- With the counters the model bench at tt still misframed 40 of 8000 lane bursts. In 38 of them the edge counted last was a falling one whose picked trailing edge lay one to three phases past the learned boundary, which cannot be, and every one had its first low found 3.4 to 5.6 UI late under the old k. The polarity had come out the wrong way round, so the falling edge was taken for the rising one. Swapping the two edges whenever the polarity puts the falling edge counted last one to three phases past the boundary framed all but 2 of the 8000 at tt (a debug run of the same testbench and parameters), but with the smoke set, where legitimate last falls reach three phases past the boundary, it misframed dozens of lane bursts of the 1024-read case. We left it out, since where the last counted edge may lie depends on the corner's delays.
 - We looked for an arrival reference that does not depend on the previous burst's k. The stream sampled on the old k holds no more than its first low. The capture snapshots see 2 UI of every 8, so the first snapshot with activity places the arrival only within 8 UI. Parking the sampling phase before a read cannot help, because the arrival is random over a whole clk1g period. None of these gives the whole-UI arrival when the old instants sit on the edges.
 - A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
 - The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
@@ -129,7 +180,11 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 26,344 generic ce
 
 ## Open
 
-- With the measured parameters 13 to 18% of lane bursts are misframed, and 5 of 8192 with the smoke set, so the logic bench fails its 1024-read case. The first low after idle is not a reliable arrival when the old k samples the preamble's first bits near their edges. A reference that does not depend on the old k needs the analog side, for example a flop that holds the first detector pulse after edge_en rises, or a preamble that starts with a pattern the slicers read at any phase.
+- With the measured parameters the counters frame all but 40 (tt), 143 (ss) and 11 (ff) of 8000 lane bursts, against 1008 to 1416 with the first low, and the smoke set frames every lane burst of the logic bench. At tt, 38 of the 40 misframed bursts took the falling edge for the rising one, because the polarity read after the pick came out the wrong way round, and most misframed bursts at every corner had the old k find the first low several UI late. We did not trace the ss and ff bursts one by one. A polarity read from bits placed by the counted arrival, and not by the first low, should remove them, but it needs the stream words past the polarity word kept until the decision, which we did not build.
+- The stop boundary is learned once, from the first 16 bursts after reset. A drift of clk2g against the capture clocks after that, with temperature for example, is not followed. The boundary tolerates about one capture phase of error.
+- SLOT_BASE (9) was set from the closed loop on the smoke parameter set. An error of two slots is absorbed by the trained offset, one of one slot is not, and it depends on the deserialiser's latency as STREAM_LATENCY does.
+- frame_tb drives no counts, so it checks the first-low path only. The counted path is checked in the closed loop.
+- The transistor lane holds the counters in reset and runs no framing, so the counters are checked on transistors only in their block testbench (benches/blocks/edgecount_tb.sp) and in the characterisation deck, not in a closed loop.
 - STREAM_LATENCY, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
 - The closed loop cannot reach the ends of the h1 code, because the model forces error-free decisions only on data bits, and the preamble stops framing first. The flags at either end are checked in h1_search_tb only.
 - The edge trim needs a pick, so it cannot start from a skew of more than about 1.5 phases.

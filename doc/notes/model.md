@@ -34,6 +34,8 @@ The line is compared with vref_edge plus the amplifier offset. Each crossing sta
 
 In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. ph_cal and the capture clocks come from the same phases, so the calibration edges carry the capture instants' sinusoidal wander and only the random jitter lies between them. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
 
+The arrival counters count crossings of the same threshold while count_en is high. A falling crossing is counted when it reaches its counter clock (the measured count delay after the crossing) after the gate's opening and no later than its closing, and a rising one likewise. Like every logic input, count_en is read at each clk2g edge for the period that follows, so the gate opens the measured gate delay after the first edge that reads it high and shuts that delay after the end of the last such period, with the clock's jitter at each end. Opening on the line above the threshold adds one rising count, as the gate does on the idle line. count_low carries the falling count modulo 8 and count_high the rising one modulo 2, and count_rst_n low clears both. Each clk2g period is scanned on a fixed 15.6 ps grid, so that a crossing at the boundary of two periods has the same interpolated time in both scans.
+
 ## Legs, ZQ and ladder
 
 - The pull-down and pull-up legs have their measured DC resistance at each of the 64 codes, with the pad at VDDQ/2.
@@ -68,6 +70,7 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
 | cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
 | edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
+| count_delay_rise_s, count_delay_fall_s, count_gate_delay_s | arrival counters | `edge`: the same deck with count_en high over the whole line, from the line's crossings of the measured threshold to the rising low_clk and high_clk, and from count_en to high_clk at the opening and closing on the idle line (their mean) |
 
 `characterise_cpu.txt` in the run folder lists the CPU seconds of each deck.
 
@@ -120,6 +123,8 @@ Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at s
 | edge_cal | 23.0 | 28.6 | 23.3 |
 | edge | 33.6 | 32.2 | 41.5 |
 
+The arrival counters now run over the whole line in the edge deck, which took 43.4 CPU seconds at tt, 25.1 at ss and 44.8 at ff in the model bench runs with them.
+
 What each cut changed, measured at tt on schematic transistors:
 
 - Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
@@ -155,7 +160,7 @@ The runs are in build/signoff/model_tt4, model_ss4 and model_ff3, and every miss
 - At ff, 645 of the 647 lane misses are picks past 0.3 UI, and the picks are 0.161 UI late on average. The cause is cap_delay, the resistor and capacitor chain that delays the capture clocks. From tt to ff its delay falls by 22.9 ps (93.7 to 70.8 ps), while the mux delay and the edge path's delay together fall by 16.8 ps, so at ff the capture samples come 6.1 ps earlier against the detector's pulses and the pick lands about 0.1 UI later. We replayed the capture and the decode on the measured parameters in a short script that is not kept in the project (no jitter, 64 arrivals over 2 UI). It gives picks 0.027 UI late at tt, 0.039 at ss and 0.149 at ff. Putting the tt clock path into the ff parameters moves the ff picks to 0.125 UI early, and the tt edge delays to 0.332 UI late, while the tt line, pulse widths or capture shifts move them by 0.02 UI or less. The note Like-for-like capture delay describes a replica that would track.
 - The calibration edge should land half a phase (7.8 ps) before a capture sample. From the measured calibration delay, mux delay and capture clocks it lands 0.0 to 0.6 ps before one at tt, 6.2 to 8.0 ps at ss and 4.9 to 6.4 ps at ff. At tt a capture sample therefore sits on the leading edge of every calibration pulse, the count of a run is one or two at random, and the calibration stops anywhere from code 6 to 9 (17 to 23 ps) instead of at 23.4 ps plus at most one step. This is the calibration path of edge_det, which misses the amplifier's CML stage and converter, as the note Edge path (Calibration) describes.
 - The trained vref lies within 5 mV of the slicers' eye centre at tt and ss and 10 mV at ff (vref_offset_mv, matched pass of lane 0). h1 trains to 3 to 7 taps at tt, against 11 before the search took a failing code again (see Failures met).
-- Between 13 and 18% of the lane bursts are misframed at every corner. Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With the register's single bit offset framing every burst instead of one for each move, 3445 of 8000 lane bursts were misframed at tt (a model_tb run on the same parameters, in which four lanes also failed training).
+- Between 13 and 18% of the lane bursts are misframed at every corner with the first-low framing the table above was run with. The arrival counters cut this to 40 (tt), 143 (ss) and 11 (ff) of 8000 (bench model, logic's note). Between 56% (tt) and 88% (ff) of them had their first low 1.25 UI or more after the first preamble bit (first_low_ui in misses.txt). This is the framing limit described in the logic's note. With the register's single bit offset framing every burst instead of one for each move, 3445 of 8000 lane bursts were misframed at tt (a model_tb run on the same parameters, in which four lanes also failed training).
 - The trained ZQ codes sit within one code of the leg closest to 240 ohm.
 
 Characterised parameters:
@@ -195,6 +200,6 @@ Characterised parameters:
 ## Open
 
 - pick_ok_bursts is 978 at tt, 990 at ss and 863 at ff, against the specification's 995. At ff the picks are 0.16 UI late because cap_delay loses 6 ps more than the mux and edge path from tt to ff. At tt the calibration edge lands on a capture sample, which is edge_det's calibration path and not something the logic or the model can correct.
-- Between 13 and 18% of the lane bursts are misframed with the measured parameters, against none with tests/cases/model_smoke.params in the logic bench's 128 reads.
+- With the arrival counters 40 (tt), 143 (ss) and 11 (ff) of 8000 lane bursts are still misframed with the measured parameters, against 1332, 1416 and 1008 with the first low, and none of the logic bench's 9216 with tests/cases/model_smoke.params (see the logic's note, framing).
 - Characterisation takes 160 to 195 CPU seconds a corner, about three times the plan's minute.
 - The estimated error rate (10^-4.6 to 10^-2.2) is far from the specification's stretch row of 10^-12, with margin_jitter_mv negative at every corner.
