@@ -135,8 +135,16 @@ also without simulation. Each is entered here with what was done.
      - The whole-UI arrival must be found at every burst (for example
        from the first low after idle) and its last UI resolved with k and
        the preamble polarity; framing is asserted over all 16 UI.
-     - Not built yet: ``rx_gear``, the framing logic and the model are
-       later work, and the rule stands in ``signoff/pending``.
+     - Built in ``frame_align``. The first low after idle proved
+       unreliable when the previous burst's k samples the first bits on
+       their edges, so a count gate on the edge amplifier's output now
+       counts the preamble's falling and rising edges in ``clk_div2``
+       stages until the pick, and the logic works back from the counts
+       to the first falling edge. Logic bench closed loop at tt: 0 of
+       8192 lane bursts misframed. The model bench still misframes 40,
+       143 and 11 of 8000 lane bursts at tt, ss and ff
+       (``framing_over_arrival`` in ``signoff/pending``), and the read
+       lane holds the counters in reset.
    * - S2
      - The h1 search sweeps an unsigned code and sees only part of the
        error-free range (-32 to 108 mV), so it settles about 16 mV high
