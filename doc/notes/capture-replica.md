@@ -23,3 +23,39 @@ The target at tt is 75.1 ps (capdelay_tb at tt: mux 13.8 ps, T_EDGE 53.5 ps, plu
 - Eight replicas draw 8 to 10 mA, that is 6 to 7 mW, against 1.6 mW for the whole clock path. At 16 Gb/s this adds about 0.4 pJ/bit to the read energy. The read path would then sit near 0.52 pJ/bit at tt, over the stretch row and within 15% of the specification's 0.6 pJ/bit limit.
 
 A replica can only be afforded if it runs while the capture clocks are needed (preamble and calibration), which needs an enable on cap_delay, or if one replica serves all eight phases through a delay-locked loop. Both change the clock path's ports, so we left the choice open. Until then the crossed-corner error of the present chain (review finding L4) remains, and capdelay_tb measures it.
+
+## Attempts on the pick yield
+
+Two enabled replicas were drawn after this one and run through the capture
+delay testbench and the model bench. Neither is in the clock path, which still
+carries the resistor and capacitor chain. Pick yield is of 1000 bursts on the
+model with parameters measured on schematic transistors at each corner.
+
+| attempt | capture delay | tt | ss | ff |
+|---|---|---|---|---|
+| first | the first lane's RC chain | 978 (987 in the sign-off run) | 990 (980) | 863 (856) |
+| second | enabled copy, ph_cal from clk_even | 1000 | 795 (one lane's calibration failed) | clock run stalled |
+| third | enabled copy with a quarter aligning pair, ph_cal from the copies | 1000 | 967 | 942 (six lanes' calibration failed) |
+
+The third attempt removed the ff stall (a load inverter with an open output in
+the detector copy, now drawn as the flops' input stage) and brought the
+calibration edge off the capture sample at tt (lead 9.5 to 10.5 ps). It did
+not meet the row:
+
+- At ss the copies run late against their target (+8.5 ps against +6.4 at tt
+  and +2.3 at ff), so the picks land 0.085 UI early on average.
+- At ff the calibration edge leads by 10.8 to 11.9 ps, so the pulse needs
+  27.5 ps, while det_code 14 gives 27.2 ps and code 15 covers three samples.
+  Six lanes fail their calibration, and the read lane at ff made no pick with
+  det_code 0.
+- The lead moves by about 5 ps from ss to ff, because the clk_pair (rvt) and
+  edge_det's input inverters slow more at ss than the copy's slvt detector.
+- Eight enabled copies draw 7.3 to 12 mW while cap_en is high.
+
+The third attempt also moved edge_det's footer onto en or cal, so that a
+calibration with edge_en low pulses on transistors as in the model. That change
+went with the rest and is not in the cell either.
+
+What is left to try is a calibration path in the detector's own device type,
+a finer trim step near codes 14 and 15, and one copy setting eight plain delay
+cells, which would also cut the enabled power by about eight.
