@@ -519,6 +519,7 @@ def pick_stage(corner, codes, bits, tmax):
     vdd = corner.vdd
     stop = ARRIVAL + (PREAMBLE + 16) * UI
     vectors = ["v(clk2g)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + ["i(vclk)", "i(vedge)", "i(vref)"]
+    vectors += ["v(clk_even)"] + [f"v(xclock.ph{i})" for i in range(8)]
     parts = [
         "wakeful-dq read lane, pick stage",
         OPTIONS,
@@ -607,6 +608,20 @@ def read_bench(corner):
     burst, figures["step_cap_ps"] = staged(corner, "data", data_stage, codes, preamble + data, k, rt)
     figures.update(read_figures(corner, burst, picked, switch))
 
+    # PICK OFFSET OVER ARRIVAL, with this stage's pick as the first arrival
+    import pick_arrivals
+    spread = pick_arrivals.pick_offset_in_read(corner, params, codes, picked, ARRIVAL, switch)
+    figures["pick_offset_ui"] = spread["pick_offset_ui"]
+    for index, entry in enumerate(spread["arrivals"]):
+        figures[f"pick_arrival{index}_ps"] = entry["arrival_ps"]
+        figures[f"pick_arrival{index}_k"] = entry["k"]
+        figures[f"pick_arrival{index}_edges_apart"] = entry["edges_apart"]
+        figures[f"pick_arrival{index}_offset_ui"] = entry["offset_ui"]
+    for key in ("decision_delay_ps", "decision_delay_even_rise_ps", "decision_delay_even_fall_ps",
+                "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps", "eye_centre_ps"):
+        figures[f"pick_{key}"] = spread[key]
+    figures["pick_arrivals_cpu_seconds"] = spread["cpu_seconds"]
+
     # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
     import model_bench
     clk2g = clk2g_edges(burst, vdd)
@@ -653,8 +668,8 @@ def read_figures(corner, burst, picked, switch):
     if len(clocks) < 10:
         raise BenchError("the slicer clock does not run through the data")
     offsets = [eye.wrap_ui(when - (data_start + centre), UI) for when in clocks]
-    figures["pick_offset_ui"] = float(np.median(offsets))
-    pick_delay = centre + figures["pick_offset_ui"] * UI
+    figures["pick_offset_one_arrival_ui"] = float(np.median(offsets))
+    pick_delay = centre + figures["pick_offset_one_arrival_ui"] * UI
     sampled = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, np.array([pick_delay]))
     figures["margin_mv"] = float(sampled[0]) * 1e3
 

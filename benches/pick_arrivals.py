@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import characterise  # noqa: E402
 import lane  # noqa: E402
 import stimulus  # noqa: E402
 from measure import eye, offset, waves  # noqa: E402
@@ -24,13 +25,15 @@ STEP, TMAX, RAMP = lane.STEP, lane.TMAX, lane.RAMP
 RESET_RELEASE = 0.2e-9
 SNAPSHOT_START = RESET_RELEASE + WORD
 
-# codes, set by hand at the typical corner until the logic trains them on the model
+# codes, set by hand at the typical corner for runs outside the read bench
 VREF_CODE = 32
 H1_TAPS = 5
 PULLDOWN_CODE = 24
 PULLUP_CODE = 24
 EDGE_CODE = 32
 DET_CODE = 6                    # edge path block bench at tt
+HAND_CODES = {"pd_code": PULLDOWN_CODE, "pu_code": PULLUP_CODE, "det_code": DET_CODE, "edge_code": EDGE_CODE,
+              "vref_code": VREF_CODE, "h1_code": H1_TAPS}
 
 ARRIVAL = 0.4e-9                # earliest burst arrival, once the clock path runs
 SETTLE = 16 * UI                # the line settles from idle before the pick looks
@@ -41,7 +44,7 @@ DATA_SEED = 0x5A
 DATA_BITS = 127
 
 
-class PickError(Exception):
+class PickError(lane.BenchError):
     pass
 
 
@@ -212,11 +215,14 @@ def level_loads(cells, level, port, skip=()):
 
 
 def fin_load(name, net, fins):
-    """The gates of the real inputs on a net, each device with its channel tied to its own rail."""
+    """The gates of the real inputs on a net as one device per model with their fins, its channel on its own rail."""
+    totals = {}
+    for model, count in fins:
+        totals[model] = totals.get(model, 0) + count
     lines = []
-    for index, (model, count) in enumerate(fins):
+    for model, count in sorted(totals.items()):
         rail = "vdd" if model.lower().startswith("pmos") else "0"
-        lines.append(f"Nload_{name}_{index} {rail} {net} {rail} {rail} {model} l=20n nfin={count}")
+        lines.append(f"Nload_{name}_{model} {rail} {net} {rail} {rail} {model} l=20n nfin={count}")
     return lines
 
 
@@ -254,9 +260,19 @@ def edge_reference(level_text, cells, output="vref_edge"):
 
 
 # ---------------------------------------------------------------- LINE
-def line(corner, cells, bits, start, with_edge_input, ramp=True):
+def merged_legs(corner):
+    """One copy of each leg cell with its devices six times, which ngspice honours where m on the instance fails."""
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    try:
+        return [lane.parallel_cell(netlist, cell, 6) for cell in ("pu_leg", "pd_leg")]
+    except lane.BenchError as error:
+        raise PickError(str(error)) from None
+
+
+def line(corner, cells, bits, start, with_edge_input, ramp=True, codes=None):
     """DRAM end, channel with quiet neighbours, pad, legs as ODT and the receiver's input gates."""
     vdd, vddq = corner.vdd, corner.vddq
+    codes = codes or HAND_CODES
     quiet = [1] * 4
     lines = [
         stimulus.dram_read_end("dram", "dram_pad", bits, start, UI, vddq),
@@ -265,11 +281,11 @@ def line(corner, cells, bits, start, with_edge_input, ramp=True):
         stimulus.aggressor("agg_b", "agg_b_far", "agg_b_near", quiet, start, UI, vddq),
         "xpad pad 0 dq_pad",
         held("pu_n", "pu_n", 0, vdd, ramp=ramp), held("pd", "pd", 0, vdd, ramp=ramp),
-        *code_lines("puc", PULLUP_CODE, vdd, 6, ramp), *code_lines("pdc", PULLDOWN_CODE, vdd, 6, ramp),
+        *code_lines("puc", codes["pu_code"], vdd, 6, ramp), *code_lines("pdc", codes["pd_code"], vdd, 6, ramp),
+        *merged_legs(corner),
+        "xpu pad pu_n " + " ".join(f"puc{i}" for i in range(6)) + " vddq vdd 0 pu_leg_x6",
+        "xpd pad pd " + " ".join(f"pdc{i}" for i in range(6)) + " vdd 0 pd_leg_x6",
     ]
-    for leg in range(1, 7):
-        lines.append(f"xpu{leg} pad pu_n " + " ".join(f"puc{i}" for i in range(6)) + " vddq vdd 0 pu_leg")
-        lines.append(f"xpd{leg} pad pd " + " ".join(f"pdc{i}" for i in range(6)) + " vdd 0 pd_leg")
     lines += fin_load("rx_in", "pad", level_loads(cells, "rxpath", "in"))
     if with_edge_input:
         lines += fin_load("edge_in", "pad", level_loads(cells, "edgepath", "in"))
@@ -304,7 +320,7 @@ PULSE_AT = 0.3e-9
 PULSE_TAIL = 64
 
 
-def pulse_run(corner, cells):
+def pulse_run(corner, cells, codes=None):
     vdd, vddq = corner.vdd, corner.vddq
     bits = [1] * 4 + [0] + [1] * PULSE_TAIL
     start = PULSE_AT - 4 * UI
@@ -313,7 +329,7 @@ def pulse_run(corner, cells):
         "wakeful-dq read line pulse",
         includes(corner, ["benches/channel/channel.sp"]),
         f"Vdd vdd 0 {vdd}", f"Vq vddq 0 {vddq}",
-        *line(corner, cells, bits, start, with_edge_input=True, ramp=False),
+        *line(corner, cells, bits, start, with_edge_input=True, ramp=False, codes=codes),
         transient("pulse", stop, ["v(pad)"], start=""),
     ])
     data = run_spice(corner, "pulse", deck)
@@ -342,21 +358,41 @@ def superpose(response, idle, bits, per_ui):
     return idle + np.convolve(impulses, response)[:len(impulses)]
 
 
-def eye_centre(corner, time, wave):
+EYE_PER_UI = 32
+
+
+def eye_centre(corner, time, wave, codes=None):
     """Centre delay after a bit's start at the DRAM source, width and best margin of the noiseless eye."""
-    per_ui = 32
-    response, idle = pulse_response(time, wave, PULSE_AT, PULSE_AT - 3 * UI, UI / per_ui)[1:]
+    response, idle = pulse_response(time, wave, PULSE_AT, PULSE_AT - 3 * UI, UI / EYE_PER_UI)[1:]
+    return line_eye(corner, response, idle, codes or HAND_CODES)
+
+
+def characterised_eye(corner, params, codes):
+    """The same eye from the characterisation's victim pulse, which is kept every pulse_step_s and read
+    between its points linearly, as the model reads it."""
+    pulse = np.asarray(params["pulse_victim"], dtype=float)
+    step = float(params["pulse_step_s"])
+    if pulse.ndim != 1 or len(pulse) < 2 or not np.all(np.isfinite(pulse)) or not step > 0:
+        raise ValueError("the characterised victim pulse is missing or garbled")
+    grid = np.arange(len(pulse)) * step
+    fine = np.arange(0.0, grid[-1], UI / EYE_PER_UI)
+    return line_eye(corner, np.interp(fine, grid, pulse), float(params["line_idle_v"]), codes, "characterised_eye")
+
+
+def line_eye(corner, response, idle, codes, name="eye"):
+    per_ui = EYE_PER_UI
     bits = eye_line_bits()
     padded = bits + [1] * 16
     line_wave = superpose(response, idle, padded, per_ui)
     line_time = np.arange(len(line_wave)) * UI / per_ui
     data_start = PREAMBLE * UI
-    vref_hi = tap_volts(VREF_CODE + H1_TAPS, corner.vddq)
-    vref_lo = tap_volts(VREF_CODE - H1_TAPS, corner.vddq)
+    high, low = lane.threshold_codes(codes)
+    vref_hi = tap_volts(high, corner.vddq)
+    vref_lo = tap_volts(low, corner.vddq)
     delays = np.arange(0, 12 * UI, UI / 32)
     sent = [bits[PREAMBLE - 1]] + bits[PREAMBLE:]
     margins = eye.dfe_eye(line_time, line_wave, sent, data_start - UI, UI, vref_hi, vref_lo, delays)
-    np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
+    np.savetxt(corner.folder / f"{name}.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
     return eye.eye_summary(delays, margins, UI)
 
 
@@ -380,12 +416,12 @@ def decode(snapshot):
     return (edges[0] + spacing // 2 - 2) % 8, spacing
 
 
-def replay(folder, lines):
-    binary = folder / "pick_replay"
+def replay(folder, lines, name="replay"):
+    binary = folder / "pick_replay_arrivals"
     if not binary.exists():
         subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/phase_pick.sv"),
                         str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
-    path = folder / "snapshots.txt"
+    path = folder / f"{name}_replay.txt"
     path.write_text("\n".join(lines) + "\n")
     done = subprocess.run(["vvp", "-n", str(binary), f"+snapshots={path}"], capture_output=True, text=True)
     if done.returncode != 0:
@@ -432,19 +468,27 @@ def clock_part(corner, cells, sel_changes, skip=()):
     return lines
 
 
-def arrival_deck(corner, cells, arrival, det_code, edge_code):
+def arrival_deck(corner, cells, arrival, codes, sweep=None):
+    """The preamble from one arrival, with the slicers of a share of the decision sweep on the clocks if given."""
     vdd, vddq = corner.vdd, corner.vddq
     bits = [i % 2 for i in range(PREAMBLE)]
-    references = {"vref": VREF_CODE, "vref_hi": VREF_CODE + H1_TAPS, "vref_lo": VREF_CODE - H1_TAPS,
-                  "vref_edge": edge_code}
+    high, low = lane.threshold_codes(codes)
+    det_code, edge_code = codes["det_code"], codes["edge_code"]
+    references = {"vref": codes["vref_code"], "vref_hi": high, "vref_lo": low, "vref_edge": edge_code}
     capture = [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
     vectors = ["v(clk2g)", "v(clk_even)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + [f"v(xclock.ph{i})" for i in range(8)]
+    slicers = []
+    if sweep is not None:
+        slicers, outputs = slicer_parts(corner, cells, codes["vref_code"], *sweep)
+        vectors += ["v(clk_odd)"] + outputs
     return "\n".join([
         "wakeful-dq preamble at one arrival",
+        lane.OPTIONS,
         includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "benches/channel/channel.sp"]),
         edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
         supply("dd", "vdd", vdd), f"Vq vddq 0 {vddq}",
-        *clock_part(corner, cells, [(0.0, 0)]),
+        *clock_part(corner, cells, [(0.0, 0)], skip=("sa_slicer",) if slicers else ()),
+        *slicers,
 
         # EDGE PATH, detector trimmed, calibration off
         held("een", "edge_en", 1, vdd), held("cal", "cal", 0, vdd),
@@ -454,15 +498,15 @@ def arrival_deck(corner, cells, arrival, det_code, edge_code):
         *[f"Cload_cap{i} cap{i} 0 0.5f" for i in range(8)],
 
         # REFERENCE, settled long before the burst
-        *code_lines("rc", VREF_CODE, vdd, 6), *code_lines("hc", VREF_CODE + H1_TAPS, vdd, 6),
-        *code_lines("lc", VREF_CODE - H1_TAPS, vdd, 6), *code_lines("ec", edge_code, vdd, 6),
+        *code_lines("rc", codes["vref_code"], vdd, 6), *code_lines("hc", high, vdd, 6),
+        *code_lines("lc", low, vdd, 6), *code_lines("ec", edge_code, vdd, 6),
         "xvref vddq " + " ".join(f"{prefix}{i}" for prefix in ("rc", "hc", "lc", "ec") for i in range(6))
         + " vref vref_hi vref_lo vref_edge mid vdd 0 vrefgen_edge",
         *[wire(net) for net in references] + [wire("mid")],
         ".ic " + " ".join(f"v({net})={tap_volts(code, vddq):.4f}" for net, code in references.items()),
 
         # LINE, at rest from a long idle
-        *line(corner, cells, bits, arrival, with_edge_input=False),
+        *line(corner, cells, bits, arrival, with_edge_input=False, codes=codes),
         idle_line((ROOT / "benches/channel/channel.sp").read_text(), vddq),
         ".save " + " ".join(vectors),
         ".end",
@@ -472,20 +516,35 @@ def arrival_deck(corner, cells, arrival, det_code, edge_code):
 FIRST_LOOK = 1.5e-9             # no pick can come sooner after the arrival
 
 
-def pick_at_arrival(corner, cells, index, arrival, det_code, edge_code):
-    """Preamble from one arrival until the logic has picked, or until the preamble ends."""
+def pick_at_arrival(corner, cells, index, arrival, codes, sweep=None):
+    """Preamble from one arrival until the logic has picked, or until the preamble ends.
+
+    A run that stalls at the TMAX cap runs once more from the start at the STEP cap, as the
+    read lane's stages do.
+    """
     name = f"arrival{index}"
-    deck, vectors = arrival_deck(corner, cells, arrival, det_code, edge_code)
+    deck, vectors = arrival_deck(corner, cells, arrival, codes, sweep)
+    try:
+        (data, lines), tmax = preamble_run(corner, name, deck, vectors, arrival, TMAX), TMAX
+    except PickError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (corner.folder / f"stalled_{name}.txt").write_text(f"{error}\n")
+        (data, lines), tmax = preamble_run(corner, name, deck, vectors, arrival, STEP), STEP
+    return arrival_result(corner.folder, name, arrival, data, lines) | {"step_cap": tmax}
+
+
+def preamble_run(corner, name, deck, vectors, arrival, tmax):
     spice = Pipe(corner, name, deck)
     try:
         now = arrival + FIRST_LOOK
         spice.command(f"stop when time = {now:.5e}")
-        spice.command(f"tran {STEP} {arrival + (PREAMBLE + 4) * UI:.5e} 0 {TMAX} uic")
+        spice.command(f"tran {STEP} {arrival + (PREAMBLE + 4) * UI:.5e} 0 {tmax} uic")
         while True:
             spice.command(f"wrdata {name}.dat " + " ".join(vectors))
             data = waves.read_wrdata(corner.folder / f"{name}.dat")
             _, lines = lane.snapshots(data, corner.vdd, SNAPSHOT_START)
-            k, sel_cycle, fail = replay(corner.folder, lines)
+            _, sel_cycle, _ = replay(corner.folder, lines, name)
             if sel_cycle >= 0 or now > arrival + PREAMBLE * UI:
                 break
             now += WORD
@@ -493,7 +552,13 @@ def pick_at_arrival(corner, cells, index, arrival, det_code, edge_code):
             spice.command("resume")
     finally:
         spice.close()
-    (corner.folder / f"{name}_snapshots.txt").write_text("\n".join(lines) + "\n")
+    return data, lines
+
+
+def arrival_result(folder, name, arrival, data, lines):
+    """The logic's pick from a run's snapshots, with the snapshot it picked on and its two trailing edges."""
+    (folder / f"{name}_snapshots.txt").write_text("\n".join(lines) + "\n")
+    k, sel_cycle, _ = replay(folder, lines, name)
     result = {"arrival": arrival, "data": data, "snapshots": lines, "k": None, "snapshot": None, "apart": None}
     if sel_cycle < 0:
         return result
@@ -540,6 +605,37 @@ def next_arrival(results):
     return None
 
 
+def circle_pair(edges):
+    """The first of two trailing edges three phases apart round the circle, or None."""
+    if edges is None:
+        return None
+    if any(not 0 <= edge <= 7 or int(edge) != edge for edge in edges):
+        raise ValueError(f"trailing edges are phases 0 to 7, not {edges}")
+    if len(edges) != 2:
+        return None
+    first, second = sorted(edges)
+    if second - first == 3:
+        return first
+    if second - first == 5:
+        return second
+    return None
+
+
+def phases_to_five_apart(edges, shift=0):
+    """Whole phases to move the next arrival by, so that edges three apart like these are read five apart.
+
+    edges were seen at an arrival moved on by shift phases. The pair is brought to start at phase 5
+    or 6, where it straddles the wrap from 7 to 0, so one step of both edges at the next arrival
+    still leaves it there. The move is kept within four phases either way.
+    """
+    first = circle_pair(edges)
+    if first is None:
+        return 0
+    first = (first - shift) % 8
+    moves = [((target - first + 4) % 8) - 4 for target in (5, 6)]
+    return min(moves, key=lambda move: (abs(move), -move))
+
+
 # ---------------------------------------------------------------- SLICER DECISION
 SWEEP_FIRST = -24e-12           # step instants against the clock crossing
 SWEEP_STEP = 2e-12
@@ -565,29 +661,52 @@ def step_source(name, node, planned, offsets, low, high, rising):
     return f"V{name} {node}_src 0 PWL({text})\nR{name} {node}_src {node} 20"
 
 
-def slicer_run(corner, cells, planned_even, ks, amplitude):
-    """Real slicers on clk_even and clk_odd: input steps swept across the clock, then each picked k."""
-    vdd, vddq = corner.vdd, corner.vddq
-    threshold = tap_volts(VREF_CODE, vddq)
-    # Every step follows a cycle that decided the level before the step, as a data transition
-    # does, because at ss a slicer keeps some memory of its last decision.
-    offsets = sweep_offsets()
+def sweep_clocks(planned_even, count):
+    """clk_even crossings that carry the steps, every other one from the first planned crossing."""
     if len(planned_even) == 0:
         raise PickError("no clk_even crossing to plan the slicer steps on")
-    even_clocks = [planned_even[0] + (2 * index + 1) * CLOCK for index in range(SWEEP_POINTS)]
+    return [planned_even[0] + (2 * index + 1) * CLOCK for index in range(count)]
+
+
+def sweep_shares(planned_even, runs):
+    """The sweep dealt over several runs, each run taking every runs-th step instant on its own clocks."""
+    offsets = sweep_offsets()
+    if runs < 1 or runs > len(offsets):
+        raise ValueError(f"the sweep of {len(offsets)} instants cannot be dealt over {runs} runs")
+    return [(offsets[share::runs], sweep_clocks(planned_even, len(offsets[share::runs]))) for share in range(runs)]
+
+
+def slicer_parts(corner, cells, vref_code, offsets, even_clocks, amplitude):
+    """Four real slicers on clk_even and clk_odd with their input steps, and the vectors to save.
+
+    Every step follows a cycle that decided the level before the step, as a data transition
+    does, because at ss a slicer keeps some memory of its last decision.
+    """
+    threshold = tap_volts(vref_code, corner.vddq)
     odd_clocks = [when + UI for when in even_clocks]
-    sweep_end = even_clocks[-1] + CLOCK
-    changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
-    stop = sweep_end + 3 * CLOCK * len(ks) + CLOCK
-    slicers = []
+    parts = [f"Vth vth_src 0 {threshold:.5f}", "Rth vth_src vth 1k", "Cth vth 0 0.5p", f".ic v(vth)={threshold:.5f}"]
+    outputs = []
     for net, clocks in (("clk_even", even_clocks), ("clk_odd", odd_clocks)):
         for rising in (True, False):
             tag = f"{net[4:]}_{'rise' if rising else 'fall'}"
-            slicers.append(step_source(f"in_{tag}", f"in_{tag}", clocks, offsets, threshold - amplitude,
-                                       threshold + amplitude, rising))
-            slicers.append(f"xs_{tag} in_{tag} vth {net} out_{tag} outn_{tag} vdd 0 sa_slicer")
-            slicers += fin_load(f"out_{tag}", f"out_{tag}", gate_fins(cells, "dfe_mux", "hi"))
-            slicers += [wire(f"out_{tag}"), wire(f"outn_{tag}"), wire(f"in_{tag}")]
+            parts.append(step_source(f"in_{tag}", f"in_{tag}", clocks, offsets, threshold - amplitude,
+                                     threshold + amplitude, rising))
+            parts.append(f"xs_{tag} in_{tag} vth {net} out_{tag} outn_{tag} vdd 0 sa_slicer")
+            parts += fin_load(f"out_{tag}", f"out_{tag}", gate_fins(cells, "dfe_mux", "hi"))
+            parts += [wire(f"out_{tag}"), wire(f"outn_{tag}"), wire(f"in_{tag}")]
+            outputs += [f"v(out_{tag})", f"v(outn_{tag})"]
+    return parts, outputs
+
+
+def slicer_run(corner, cells, planned_even, ks, amplitude, vref_code=VREF_CODE):
+    """Real slicers on clk_even and clk_odd: input steps swept across the clock, then each picked k."""
+    vdd = corner.vdd
+    offsets = sweep_offsets()
+    even_clocks = sweep_clocks(planned_even, SWEEP_POINTS)
+    sweep_end = even_clocks[-1] + CLOCK
+    changes = [(0.0, 0)] + [(sweep_end + index * 3 * CLOCK, k) for index, k in enumerate(ks)]
+    stop = sweep_end + 3 * CLOCK * len(ks) + CLOCK
+    slicers, outputs = slicer_parts(corner, cells, vref_code, offsets, even_clocks, amplitude)
     capture_loads = []
     for i in range(8):
         capture_loads += fin_load(f"capclk{i}", f"capclk{i}", level_loads(cells, "edgepath", f"capclk{i}"))
@@ -597,11 +716,8 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
         supply("dd", "vdd", vdd),
         *clock_part(corner, cells, changes, skip=("sa_slicer",)),
         *capture_loads,
-        f"Vth vth_src 0 {threshold:.5f}", "Rth vth_src vth 1k", "Cth vth 0 0.5p", f".ic v(vth)={threshold:.5f}",
         *slicers,
-        transient("slicer", stop, ["v(clk_even)", "v(clk_odd)"] + [f"v(xclock.ph{i})" for i in range(8)]
-                  + [f"v({kind}_{net}_{edge})" for kind in ("out", "outn") for net in ("even", "odd")
-                     for edge in ("rise", "fall")]),
+        transient("slicer", stop, ["v(clk_even)", "v(clk_odd)"] + [f"v(xclock.ph{i})" for i in range(8)] + outputs),
     ])
     data = run_spice(corner, "slicer", deck)
     return data, offsets, even_clocks, sweep_end, changes
@@ -609,19 +725,31 @@ def slicer_run(corner, cells, planned_even, ks, amplitude):
 
 def decision_delay(data, vdd, offsets, even_clocks):
     """Delay from each sampling clock's crossing to the instant its slicers decide on, for rising and falling steps."""
+    return merged_decision_delay([(data, offsets, even_clocks)], vdd)
+
+
+def merged_decision_delay(records, vdd):
+    """The decision delays from a sweep dealt over several runs, each record (data, offsets, even_clocks).
+
+    Each step instant is taken against the clock crossing of its own run.
+    """
+    if not records:
+        raise ValueError("no slicer sweep to measure the decision delay from")
     found = {}
     for parity, net in enumerate(("even", "odd")):
-        planned = [when + parity * UI for when in even_clocks]
-        crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
         for rising in (True, False):
             tag = f"{net}_{'rise' if rising else 'fall'}"
             actual, caught = [], []
-            for when, offset_s in zip(planned, offsets):
-                clock = nearest(crossings, when)
-                decided = offset.decisions(data["time"], data[f"v(out_{tag})"], data[f"v(outn_{tag})"],
-                                           [clock + READ_AFTER], vdd)[0]
-                actual.append(when + offset_s - clock)
-                caught.append(decided if rising else -decided)
+            for data, offsets, even_clocks in records:
+                crossings = waves.crossings(data["time"], data[f"v(clk_{net})"], vdd / 2, "rise")
+                for when, offset_s in zip([when + parity * UI for when in even_clocks], offsets):
+                    clock = nearest(crossings, when)
+                    if clock + READ_AFTER > data["time"][-1]:
+                        raise ValueError(f"the run ends before the decision at {clock + READ_AFTER:.4e} s is read")
+                    decided = offset.decisions(data["time"], data[f"v(out_{tag})"], data[f"v(outn_{tag})"],
+                                               [clock + READ_AFTER], vdd)[0]
+                    actual.append(when + offset_s - clock)
+                    caught.append(decided if rising else -decided)
             found[tag] = float(np.mean(flip_bracket(actual, caught)))
     return found
 
@@ -672,6 +800,20 @@ def mux_delays(data, vdd, changes, stop):
     return {k: float(np.median(values)) for k, values in found.items()}
 
 
+def clock_delay(data, vdd, after, before):
+    """Median delay of clk_even's crossing after the crossing of ph0 before it, while k = 0 is selected."""
+    phases = waves.crossings(data["time"], data["v(xclock.ph0)"], vdd / 2, "rise")
+    evens = waves.crossings(data["time"], data["v(clk_even)"], vdd / 2, "rise")
+    evens = evens[(evens > after) & (evens < before)]
+    delays = [when - phases[phases < when][-1] for when in evens if np.any(phases < when)]
+    if len(delays) < 2:
+        raise ValueError("fewer than two clk_even crossings with ph0 selected")
+    delays = np.asarray(delays)
+    if np.ptp(delays) > PHASE / 2:
+        raise ValueError("clk_even does not follow ph0 by a steady delay")
+    return float(np.median(delays))
+
+
 # ---------------------------------------------------------------- OFFSET
 def arrival_offset(phase_rises, arrival, centre, delay, after):
     """Median of the decision instants less the eye centre, in UI, wrapped to -0.5..0.5."""
@@ -696,18 +838,19 @@ def preamble_lag(time, pad, threshold, arrival, centre, after):
     return float(np.median(lags))
 
 
-def arrival_offsets(results, vdd, centre, to_clock, delay, threshold=None):
+def arrival_offsets(results, vdd, centre, to_clock, delay, threshold=None, first=ARRIVAL):
     """Offset of the decision instant of the picked phase from the eye centre, at each arrival."""
     found = []
     for result in results:
         k = result["k"]
-        if k not in to_clock:
+        to_even = result.get("clock_delay", to_clock.get(k))
+        if to_even is None:
             raise PickError(f"no clock delay was measured for k = {k}")
         data = result["data"]
         rises = waves.crossings(data["time"], data[f"v(xclock.ph{k})"], vdd / 2, "rise")
-        value, spread = arrival_offset(rises, result["arrival"], centre, to_clock[k] + delay,
+        value, spread = arrival_offset(rises, result["arrival"], centre, to_even + delay,
                                        result["arrival"] + SETTLE)
-        entry = {"arrival_ps": (result["arrival"] - ARRIVAL) * 1e12, "k": k, "snapshot": result["snapshot"],
+        entry = {"arrival_ps": (result["arrival"] - first) * 1e12, "k": k, "snapshot": result["snapshot"],
                  "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread}
         if threshold is not None:
             entry["preamble_lag_ui"] = preamble_lag(data["time"], data["v(pad)"], threshold, result["arrival"], centre,
@@ -723,30 +866,30 @@ def signed_worst(values):
     return max(values, key=abs)
 
 
-def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
+def pick_offset_over_arrival(corner, codes=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_before = usage.ru_utime + usage.ru_stime
     cells = subcircuits(pathlib.Path(corner.netlist).read_text() + "".join(
         (ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "txpath", "edgepath")))
 
+    codes = codes or HAND_CODES
+
     # EYE CENTRE from the line's pulse
-    centre, width, best = eye_centre(corner, *pulse_run(corner, cells))
+    centre, width, best = eye_centre(corner, *pulse_run(corner, cells, codes), codes)
     if width <= 0:
         raise PickError("the noiseless eye at the slicer input is closed")
 
     # PREAMBLE AT SPREAD ARRIVALS, then at arrivals that can show edges five apart
     results = []
     for arrival in spread_arrivals(SPREAD):
-        results.append(pick_at_arrival(corner, cells, len(results), arrival, det_code, edge_code))
+        results.append(pick_at_arrival(corner, cells, len(results), arrival, codes))
     for _ in range(SEARCH):
         arrival = next_arrival(results)
         if arrival is None:
             break
-        results.append(pick_at_arrival(corner, cells, len(results), arrival, det_code, edge_code))
+        results.append(pick_at_arrival(corner, cells, len(results), arrival, codes))
     missed = [result for result in results if result["k"] is None]
-    table = corner.folder / "arrivals.txt"
-    table.write_text("".join(f"{(result['arrival'] - ARRIVAL) * 1e12:.2f} {result['k']} {result['apart']} "
-                             f"{result['snapshot']}\n" for result in results))
+    write_arrivals(corner.folder, results, ARRIVAL)
     if missed:
         raise PickError("no pick at arrival " + ", ".join(f"+{(result['arrival'] - ARRIVAL) * 1e12:.2f} ps"
                                                            for result in missed))
@@ -756,12 +899,12 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
     evens = waves.crossings(first["time"], first["v(clk_even)"], corner.vdd / 2, "rise")
     evens = evens[evens > SWEEP_START]
     ks = sorted({result["k"] for result in results})
-    data, offsets, even_clocks, sweep_end, changes = slicer_run(corner, cells, list(evens), ks, best)
+    data, offsets, even_clocks, sweep_end, changes = slicer_run(corner, cells, list(evens), ks, best, codes["vref_code"])
     decided = decision_delay(data, corner.vdd, offsets, even_clocks)
     delay = 0.5 * (decided["even_rise"] + decided["even_fall"])
     to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
 
-    per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay, tap_volts(edge_code, corner.vddq))
+    per_arrival = arrival_offsets(results, corner.vdd, centre, to_clock, delay, tap_volts(codes["edge_code"], corner.vddq))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return {
         "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
@@ -776,12 +919,102 @@ def pick_offset_over_arrival(corner, det_code=DET_CODE, edge_code=EDGE_CODE):
     }
 
 
+# ---------------------------------------------------------------- IN THE READ BENCH
+def unshifted(result):
+    """A result as the arrival it stands for, before its move by whole phases."""
+    shift = result.get("shift", 0)
+    return dict(result, arrival=result["arrival"] - shift * PHASE,
+                edges=[(edge - shift) % 8 for edge in result.get("edges") or []] or None)
+
+
+def pick_offset_in_read(corner, params_path, codes, own, own_arrival, switch):
+    """The read's pick offset over arrivals spread across a phase spacing.
+
+    The read's own pick stage (waves in own, sel switched at switch) is the first arrival, and
+    the others are preamble-only runs that also carry the decision sweep. The eye centre comes
+    from the characterisation's victim pulse.
+    """
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_before = usage.ru_utime + usage.ru_stime
+    vdd = corner.vdd
+    cells = subcircuits(pathlib.Path(corner.netlist).read_text() + "".join(
+        (ROOT / "spice" / f"{level}.sp").read_text() for level in ("rxpath", "txpath", "edgepath")))
+
+    # EYE CENTRE from the characterised pulse
+    centre, width, best = characterised_eye(corner, characterise.read_params(params_path), codes)
+    if width <= 0:
+        raise PickError("the noiseless eye at the slicer input is closed")
+
+    # OWN ARRIVAL from the pick stage
+    _, lines = lane.snapshots(own, vdd, SNAPSHOT_START)
+    first = arrival_result(corner.folder, "arrival0", own_arrival, own, lines)
+    if first["k"] is None:
+        raise PickError("the read's own snapshots make no pick on replay")
+    first["clock_delay"] = clock_delay(own, vdd, SWEEP_START, switch)
+    results = [first]
+
+    # SPREAD ARRIVALS, each moved by whole phases so that edges three apart come round to five apart
+    evens = waves.crossings(own["time"], own["v(clk_even)"], vdd / 2, "rise")
+    shares = sweep_shares(list(evens[(evens > SWEEP_START) & (evens < switch)]), SPREAD - 1)
+    records = []
+    for index, (offsets, clocks) in enumerate(shares, start=1):
+        previous = results[-1]
+        shift = 0
+        if not any(result["apart"] == 5 for result in results):
+            shift = phases_to_five_apart(previous.get("edges"), previous.get("shift", 0))
+        arrival = own_arrival + index * PHASE / SPREAD + shift * PHASE
+        result = pick_at_arrival(corner, cells, index, arrival, codes, (offsets, clocks, best))
+        result["shift"] = shift
+        records.append((result["data"], offsets, clocks))
+        results.append(result)
+
+    # SEARCH for edges five apart where the moves did not bring them
+    for _ in range(SEARCH):
+        picked = [unshifted(result) for result in results if result["k"] is not None]
+        arrival = next_arrival(picked) if picked else None
+        if arrival is None:
+            break
+        results.append(pick_at_arrival(corner, cells, len(results), arrival, codes))
+    write_arrivals(corner.folder, results, own_arrival)
+    missed = [result for result in results if result["k"] is None]
+    if missed:
+        raise PickError("no pick at arrival " + ", ".join(f"+{(result['arrival'] - own_arrival) * 1e12:.2f} ps"
+                                                           for result in missed))
+    for result in results[1:]:
+        result["clock_delay"] = clock_delay(result["data"], vdd, SWEEP_START, result["data"]["time"][-1])
+
+    # DECISION DELAY from the sweep dealt over the spread runs
+    decided = merged_decision_delay(records, vdd)
+    delay = 0.5 * (decided["even_rise"] + decided["even_fall"])
+    per_arrival = arrival_offsets(results, vdd, centre, {}, delay, tap_volts(codes["edge_code"], corner.vddq), own_arrival)
+    for entry, result in zip(per_arrival, results):
+        entry.update(shift_phases=result.get("shift", 0), clock_delay_ps=result["clock_delay"] * 1e12)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return {
+        "pick_offset_ui": signed_worst([entry["offset_ui"] for entry in per_arrival]),
+        "arrivals": per_arrival,
+        "decision_delay_ps": delay * 1e12,
+        **{f"decision_delay_{tag}_ps": value * 1e12 for tag, value in decided.items()},
+        "eye_centre_ps": centre * 1e12,
+        "eye_width_ui": width,
+        "eye_amplitude_mv": best * 1e3,
+        "cpu_seconds": usage.ru_utime + usage.ru_stime - cpu_before,
+    }
+
+
+def write_arrivals(folder, results, first):
+    """arrivals.txt: arrival after the first, whole phases moved, k, edges apart and the snapshot picked on."""
+    folder.joinpath("arrivals.txt").write_text("".join(
+        f"{(result['arrival'] - first) * 1e12:.2f} {result.get('shift', 0)} {result['k']} {result['apart']} "
+        f"{result['snapshot']}\n" for result in results))
+
+
 # ---------------------------------------------------------------- MAIN
 def main():
     try:
         corner = corner_from_environment()
         _, codes = lane.model_codes(corner)
-        figures = pick_offset_over_arrival(corner, det_code=codes["det_code"], edge_code=codes["edge_code"])
+        figures = pick_offset_over_arrival(corner, codes)
     except (PickError, lane.BenchError, ValueError, OSError, subprocess.CalledProcessError) as error:
         print(f"pick_arrivals: {error}", file=sys.stderr)
         return 1

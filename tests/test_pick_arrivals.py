@@ -274,8 +274,9 @@ def test_fin_loads_through_a_level():
     assert sorted(pick.level_loads(cells, "level", "clk")) == [("nmos_lvt", 4), ("nmos_rvt", 2), ("nmos_rvt", 2),
                                                                ("pmos_rvt", 3), ("pmos_rvt", 3)]
     assert pick.level_loads(cells, "level", "clk", skip=("buffer",)) == [("nmos_lvt", 4)]
-    lines = pick.fin_load("x", "clk", [("nmos_lvt", 4), ("pmos_rvt", 3)])
-    assert lines == ["Nload_x_0 0 clk 0 0 nmos_lvt l=20n nfin=4", "Nload_x_1 vdd clk vdd vdd pmos_rvt l=20n nfin=3"]
+    lines = pick.fin_load("x", "clk", [("pmos_rvt", 3), ("nmos_lvt", 4), ("pmos_rvt", 2)])
+    assert lines == ["Nload_x_nmos_lvt 0 clk 0 0 nmos_lvt l=20n nfin=4",
+                     "Nload_x_pmos_rvt vdd clk vdd vdd pmos_rvt l=20n nfin=5"]
 
 
 @pytest.mark.parametrize("level, port", [("level", "nowhere"), ("missing", "clk"), ("broken", "clk")])
@@ -338,3 +339,132 @@ def test_preamble_lag_known_answer_and_sign():
         assert lag == pytest.approx(expected - round(expected), abs=0.01)
     with pytest.raises(ValueError):
         pick.preamble_lag(time, np.full(time.shape, 0.7), 0.525, arrival, 341 * PS, 0.5e-9)
+
+
+# ARRIVALS MOVED BY WHOLE PHASES
+def test_three_apart_moves_round_the_wrap():
+    assert pick.phases_to_five_apart([2, 5]) == 3          # to 5 and 0
+    assert pick.phases_to_five_apart([0, 3]) == -2         # to 6 and 1
+    assert pick.phases_to_five_apart([3, 6]) == 2          # to 5 and 0
+    assert pick.phases_to_five_apart([1, 6]) == 0          # already read five apart
+    assert pick.phases_to_five_apart([0, 4]) == 0
+    assert pick.phases_to_five_apart(None) == 0
+
+
+def test_moves_count_from_the_unmoved_arrival():
+    # edges 5 and 0 seen after a move of 3 phases stand for 2 and 5
+    assert pick.phases_to_five_apart([0, 5], shift=3) == 3
+    assert pick.phases_to_five_apart([0, 5], shift=-3) == -2
+    assert pick.unshifted({"arrival": 10 * pick.PHASE, "shift": 3, "edges": [0, 5]})["edges"] == [5, 2]
+    assert pick.unshifted({"arrival": 10 * pick.PHASE, "shift": 3, "edges": [0, 5]})["arrival"] == \
+        pytest.approx(7 * pick.PHASE)
+
+
+@pytest.mark.parametrize("edges", [[2, 9], [-1, 3], [1.5, 4.5]])
+def test_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        pick.phases_to_five_apart(edges)
+
+
+# SWEEP DEALT OVER RUNS
+def test_sweep_shares_cover_the_sweep_once():
+    shares = pick.sweep_shares([0.6e-9], 4)
+    assert len(shares) == 4
+    together = np.sort(np.concatenate([offsets for offsets, _ in shares]))
+    assert together == pytest.approx(pick.sweep_offsets())
+    for offsets, clocks in shares:
+        assert len(clocks) == len(offsets)
+        assert clocks[0] == pytest.approx(0.6e-9 + pick.CLOCK)
+        assert np.diff(clocks) == pytest.approx(2 * pick.CLOCK)
+    with pytest.raises(ValueError):
+        pick.sweep_shares([0.6e-9], 0)
+    with pytest.raises(pick.PickError):
+        pick.sweep_shares([], 4)
+
+
+def split_record(data, offsets, clocks, parts):
+    return [(data, offsets[share::parts], clocks[share::parts]) for share in range(parts)]
+
+
+def test_decision_delay_from_a_dealt_sweep():
+    data, offsets, clocks = sweep_record(INSTANTS)
+    records = split_record(data, offsets, clocks, 4)
+    for order in (records, records[::-1]):
+        found = pick.merged_decision_delay(order, 0.7)
+        for tag, instant in INSTANTS.items():
+            assert found[tag] == pytest.approx(instant, abs=1.0 * PS)
+
+
+def test_dealt_sweep_fails_when_a_run_ends_early_or_is_missing():
+    data, offsets, clocks = sweep_record(INSTANTS)
+    cut = {name: values[data["time"] < clocks[-1]] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        pick.merged_decision_delay([(cut, offsets, clocks)], 0.7)
+    with pytest.raises(ValueError):
+        pick.merged_decision_delay([], 0.7)
+
+
+# CLOCK DELAY IN A RUN
+def phase_clocks(delay, stop=3e-9, vdd=0.7):
+    time = np.arange(0, stop, 0.5 * PS)
+    data = {"time": time}
+    for i in range(8):
+        data[f"v(xclock.ph{i})"] = np.where((time - i * pick.PHASE - 10 * PS) % pick.CLOCK < pick.CLOCK / 2, vdd, 0.0)
+    data["v(clk_even)"] = np.where((time - 10 * PS - delay) % pick.CLOCK < pick.CLOCK / 2, vdd, 0.0)
+    return data
+
+
+def test_clock_delay_known_answer():
+    assert pick.clock_delay(phase_clocks(23 * PS), 0.7, 0.5e-9, 2.5e-9) == pytest.approx(23 * PS, abs=0.5 * PS)
+    assert pick.clock_delay(phase_clocks(46 * PS), 0.7, 0.5e-9, 2.5e-9) == pytest.approx(46 * PS, abs=0.5 * PS)
+
+
+def test_clock_delay_without_a_running_clock_fails():
+    data = phase_clocks(23 * PS)
+    data["v(clk_even)"] = np.zeros(data["time"].shape)
+    with pytest.raises(ValueError):
+        pick.clock_delay(data, 0.7, 0.5e-9, 2.5e-9)
+    with pytest.raises(KeyError):
+        pick.clock_delay({"time": data["time"], "v(clk_even)": data["v(clk_even)"]}, 0.7, 0.5e-9, 2.5e-9)
+
+
+# EYE FROM THE CHARACTERISED PULSE
+def smooth_pulse(at, delay, depth=0.35, sigma=15 * PS, stop=6e-9):
+    """A low bit through a channel that rounds its edges over about 40 ps."""
+    time = np.arange(0, stop, 0.5 * PS)
+    start = at + delay
+    shape = 0.5 * (erf((time - start) / sigma) - erf((time - start - UI) / sigma))
+    return time, 0.7 - depth * shape
+
+
+erf = np.vectorize(__import__("math").erf)
+
+
+def characterised(delay, depth=0.35, step=UI / 4):
+    time, wave = smooth_pulse(0.0, delay, depth, stop=44 * UI)
+    grid = np.arange(0, 44 * UI, step)
+    return {"pulse_victim": list(np.interp(grid, time, wave) - 0.7), "pulse_step_s": step, "line_idle_v": 0.7}
+
+
+def test_characterised_eye_agrees_with_the_pulse_run(tmp_path):
+    corner = types.SimpleNamespace(vddq=0.7, folder=tmp_path)
+    for delay in (300 * PS, 340 * PS):
+        time, wave = smooth_pulse(pick.PULSE_AT, delay)
+        fine = pick.eye_centre(corner, time, wave)
+        coarse = pick.characterised_eye(corner, characterised(delay), pick.HAND_CODES)
+        assert coarse[0] == pytest.approx(fine[0], abs=1.0 * PS)
+        assert coarse[1] == pytest.approx(fine[1], abs=0.03)
+        assert coarse[2] == pytest.approx(fine[2], abs=2e-3)
+    later = pick.characterised_eye(corner, characterised(340 * PS), pick.HAND_CODES)[0]
+    earlier = pick.characterised_eye(corner, characterised(300 * PS), pick.HAND_CODES)[0]
+    assert later - earlier == pytest.approx(40 * PS, abs=1.0 * PS)
+
+
+@pytest.mark.parametrize("change", [{"pulse_victim": [float("nan")] * 176}, {"pulse_victim": [0.0]},
+                                    {"pulse_step_s": 0.0}])
+def test_characterised_eye_rejects_a_garbled_pulse(tmp_path, change):
+    corner = types.SimpleNamespace(vddq=0.7, folder=tmp_path)
+    with pytest.raises(ValueError):
+        pick.characterised_eye(corner, characterised(300 * PS) | change, pick.HAND_CODES)
+    with pytest.raises(KeyError):
+        pick.characterised_eye(corner, {"pulse_step_s": UI / 4, "line_idle_v": 0.7}, pick.HAND_CODES)
