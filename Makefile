@@ -105,7 +105,8 @@ energy:
 	write=$$(ls -d $(SIGNOFF_SPEC)/write/tt* 2>/dev/null | grep -v 'wire_scale_2' | head -1); \
 	$(PYTHON) benches/energy_budget.py "$$read/command.log" "$$write/command.log"
 
-# pick offset over arrival at one corner, outside CI because it costs about 20 CPU minutes a corner
+# pick offset over arrival at one corner by the reference method, with a pulse run, a slicer run and
+# every arrival a preamble run, to check the read bench's own figure outside CI
 PICK_CORNER ?= tt
 pick-arrivals: netlists
 	tools/blocksim benches/pick_arrivals.py $(PICK_CORNER) build/pick/$(PICK_CORNER)
