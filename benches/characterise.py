@@ -15,7 +15,7 @@ import lane  # noqa: E402
 import slicer_bench  # noqa: E402
 import stimulus  # noqa: E402
 from lane import BenchError  # noqa: E402
-from measure import offset, waves  # noqa: E402
+from measure import offset, timing, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK = 2 * UI
@@ -352,25 +352,53 @@ def ladder(corner):
 CLOCK_STOP = 1.2e-9
 
 
+def clock_reference(time, clk2g, vdd, near):
+    """The rising edge of clk2g nearest a time, among those after reset release."""
+    rises = waves.crossings(time, clk2g, vdd / 2, "rise")
+    try:
+        edges = timing.divided_clock_edges(rises, WORD, lane.RESET_RELEASE)
+    except ValueError as error:
+        raise BenchError(f"clk2g in the clock run: {error}")
+    return edges[np.argmin(np.abs(edges - near))]
+
+
+# The clocks carry the receive and transmit paths themselves, as in the read's data stage. With MOS
+# capacitor stand-ins for them, clk_even came 1.2 ps earlier against clk2g at tt than with the
+# real cells, most of it from the serialiser's clock inputs.
+def clock_loads(corner):
+    """The receive and transmit paths at rest on the clock nets, and stand-ins for the edge path and the logic."""
+    vdd = corner.vdd
+    tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
+    tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
+    return [
+        lane.supply("rx", "vdd_rx", vdd), lane.supply("tx", "vdd_tx", vdd), lane.supply("q", "vddq", corner.vddq),
+        *[lane.static(f"d{i}", f"d{i}", 1, vdd) for i in range(8)],
+        lane.code_bits("pdc", 0, vdd), lane.code_bits("puc", 0, vdd),
+        "xtx " + " ".join(tx_ports) + " txpath",
+        level("pad", "pad", COMMON_MODE),
+        level("hi", "vref_hi", COMMON_MODE + 0.016), level("lo", "vref_lo", COMMON_MODE - 0.016),
+        lane.static("rt", "rt_sel", lane.RT_SEL_MAP[0], vdd),
+        lane.rx_instance(),
+        *[f"Cw_{net} {net} 0 '0.15f*wire_scale*cap_scale'" for net in lane.CLOCK_WIRES],
+        *lane.stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+    ]
+
+
 def clocks(corner):
     vdd = corner.vdd
     parts = [
-        header(corner, "clock path phase positions", ["clkpath"]),
+        header(corner, "clock path phase positions", ["clkpath", "rxpath", "txpath", "legs"]),
         lane.supply("clk", "vdd_clk", vdd),
         lane.clock_lines(corner),
         *lane.one_hot(0, vdd),
         lane.clock_instance(),
-        *lane.stand_in_loads(corner, ["rxpath", "edgepath", "txpath"], ["clk2g", "clk1g"]),
+        *clock_loads(corner),
     ]
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
     vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)"]
     data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p")
     late = CLOCK_STOP - 4 * CLOCK
-    reference = waves.crossings(data["time"], data["v(clk2g)"], vdd / 2, "rise")
-    reference = reference[reference < late]
-    if len(reference) == 0:
-        raise BenchError("clk2g never rose in the clock run")
-    reference = reference[-1]
+    reference = clock_reference(data["time"], data["v(clk2g)"], vdd, late)
 
     def first_after(name):
         edges = waves.crossings(data["time"], data[name], vdd / 2, "rise")

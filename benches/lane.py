@@ -609,10 +609,7 @@ def read_bench(corner):
 
     # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
     import model_bench
-    clk2g = clk2g_edges(burst, vdd)
-    if len(clk2g) == 0:
-        raise BenchError("clk2g never rose in the read run")
-    arrival = (ARRIVAL - clk2g[0]) % WORD
+    arrival = model_arrival(burst, vdd)
     figures["model_margin_mv"] = model_bench.matched_margin(corner, params, arrival, k, codes, DATA_SEED, AGGRESSOR_SEEDS)
     try:
         figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
@@ -620,6 +617,16 @@ def read_bench(corner):
         # the lane's other figures still stand; the agreement is left unmeasured
         print(f"lane read: {error}", file=sys.stderr)
     return figures
+
+
+def model_arrival(burst, vdd):
+    """The burst's launch at the DRAM after a rising edge of clk2g, as the matched pass takes it."""
+    rises = waves.crossings(burst["time"], burst["v(clk2g)"], vdd / 2, "rise")
+    try:
+        edges = timing.divided_clock_edges(rises, WORD, RESET_RELEASE)
+    except ValueError as error:
+        raise BenchError(f"clk2g in the read run: {error}")
+    return (ARRIVAL - timing.clock_phase(edges, WORD)) % WORD
 
 
 def agreement_pct(model, transistors):

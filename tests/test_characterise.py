@@ -313,3 +313,16 @@ def test_figures_parse_numbers_only():
 def test_need_fails_on_a_missing_figure():
     with pytest.raises(BenchError, match="pick_ok_bursts"):
         model_bench.need({"bursts": 1000.0}, ["bursts", "pick_ok_bursts"], "the run")
+
+
+def test_clock_reference_skips_the_power_up_rise():
+    time = np.arange(0.0, 1.2e-9, 1e-12)
+    running = np.where(((time - 224e-12) % 500e-12) < 250e-12, 0.735, 0.0)
+    clk2g = np.where(time < 400e-12, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, running)
+    assert characterise.clock_reference(time, clk2g, 0.735, 0.7e-9) == pytest.approx(724 * PS, abs=1.5 * PS)
+
+
+def test_clock_reference_fails_without_a_running_clock():
+    time = np.arange(0.0, 1.2e-9, 1e-12)
+    with pytest.raises(BenchError):
+        characterise.clock_reference(time, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, 0.735, 0.7e-9)

@@ -178,3 +178,23 @@ def test_snapshots_read_the_flops_on_rising_clk2g_cap7_first():
     edges, lines = lane.snapshots(data, 0.7, 0.5e-9)
     assert edges == pytest.approx([750e-12, 1250e-12, 1750e-12], abs=2e-12)
     assert lines == ["00100001", "00101001", "00101001"]
+
+
+def clk2g_after_power_up(phase, stop=3e-9, step=1e-12):
+    """clk2g that follows the supply up at power-up, falls once the divider runs, then rises at phase + n * 500 ps."""
+    time = np.arange(0.0, stop, step)
+    running = np.where(((time - phase) % lane.WORD) < lane.WORD / 2, 0.7, 0.0)
+    powered = np.where(time < 400e-12, np.clip(time / 60e-12, 0.0, 1.0) * 0.7, running)
+    return {"time": time, "v(clk2g)": powered}
+
+
+def test_model_arrival_ignores_the_power_up_rise():
+    # the power-up rise crosses at 30 ps, the running clock rises at 621 ps, 1121 ps, ...
+    burst = clk2g_after_power_up(121e-12)
+    assert lane.model_arrival(burst, 0.7) == pytest.approx((lane.ARRIVAL - 121e-12) % lane.WORD, abs=1.5e-12)
+
+
+def test_model_arrival_needs_a_running_clk2g():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.model_arrival({"time": time, "v(clk2g)": np.clip(time / 60e-12, 0.0, 1.0) * 0.7}, 0.7)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.timing import capture_window
+from measure.timing import capture_window, clock_phase, divided_clock_edges
 
 
 def test_known_windows():
@@ -46,3 +46,45 @@ def test_missing_input_fails():
 def test_garbled_input_fails():
     with pytest.raises(ValueError):
         capture_window([0.0, float("nan"), 1e-10], [5e-11])
+
+
+# DIVIDED CLOCK
+PS = 1e-12
+
+
+def test_power_up_rise_is_dropped():
+    rises = [47 * PS, 621.5 * PS, 1121.3 * PS, 1621.2 * PS]
+    kept = divided_clock_edges(rises, 500 * PS, 200 * PS)
+    assert list(kept) == pytest.approx([621.5 * PS, 1121.3 * PS, 1621.2 * PS])
+
+
+def test_clock_phase_known_answer():
+    assert clock_phase([621.5 * PS, 1121.3 * PS, 1621.2 * PS], 500 * PS) == pytest.approx(121.3 * PS)
+    assert clock_phase([871.3 * PS, 1371.3 * PS], 500 * PS) == pytest.approx(371.3 * PS)
+    assert clock_phase([871.3 * PS, 1371.3 * PS], 250 * PS) == pytest.approx(121.3 * PS)
+
+
+def test_clock_phase_across_the_wrap():
+    phase = clock_phase([499.8 * PS, 1000.2 * PS, 1500.0 * PS], 500 * PS)
+    assert min(phase, 500 * PS - phase) < 0.01 * PS
+
+
+def test_edges_off_the_period_fail():
+    with pytest.raises(ValueError):
+        divided_clock_edges([621 * PS, 800 * PS, 1121 * PS], 500 * PS, 200 * PS)
+    with pytest.raises(ValueError):
+        divided_clock_edges([621 * PS, 1121 * PS], 250 * PS * 3, 200 * PS)
+
+
+def test_no_edge_after_reset_fails():
+    with pytest.raises(ValueError):
+        divided_clock_edges([47 * PS, 150 * PS], 500 * PS, 200 * PS)
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(ValueError):
+        divided_clock_edges([621 * PS, float("nan")], 500 * PS, 200 * PS)
+    with pytest.raises(ValueError):
+        clock_phase([], 500 * PS)
+    with pytest.raises(ValueError):
+        clock_phase([621 * PS], 0.0)
