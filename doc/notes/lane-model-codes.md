@@ -32,6 +32,100 @@ The read at tt then gave a margin of 59.0 mV against 57.0 mV from the model
 (3.4%), and the read at ss lost one bit, data bit 7, a lone zero after three
 ones, with 39.9 mV at the pick, where the handover window is 1.8 ps.
 
+## The model reads low
+
+In the sign-off run the matched pass read 13 to 16 mV below the lane at tt
+and ss. We set the two sides of one read at tt beside each other (read bench
+at tt, run folder runs/agree/read-tt-base, the same codes and figures as the
+sign-off run), from the lane's waveforms and the model's parameter file, in a
+short script that is not kept in the project. At the lane's own instant the
+model's line against the lane's thresholds gives 55.6 mV where the lane has
+55.3 mV, and the ladder taps sit 3.9 and 3.3 mV above the lane's references.
+The sampling instants are 12.9 ps apart.
+
+| at tt, k 1 | model | lane, schematic transistors |
+|---|---|---|
+| noiseless DFE eye: centre after a bit's launch (ps), best margin (mV) | 344.5, 61.0 | 343.9, 56.0 |
+| vref_hi, vref_lo over the data (mV) | 544.1, 511.3 (ladder taps) | 540.2, 508.0 |
+| clk_even after clk2g (ps) | 96.6 | 98.5 |
+| sampling instant after a bit's launch (ps) | 331.9 | 344.8 |
+| margin at its own instant (mV) | 42.3 | 55.3 |
+| margin at the lane's instant (mV) | 59.6 | 55.3 |
+
+**Cause.** clk2g follows the supply up during the 50 ps ramp, before reset
+is released, and falls once the divider runs at about 0.4 ns. The read bench
+took that first rising crossing (48 ps) as the phase of clk2g, where the
+divided edges lie at 121.3 ps plus multiples of 500 ps, and so handed the
+matched pass an arrival 73.4 ps late. Modulo a UI the model sampled 10.9 ps
+early, on the steep early side of the eye. The characterisation's clock run
+made the same error at ff only: its first divided edge comes at 724 ps, after
+the 0.7 ns before which the run took its reference, so the ff phase positions
+were measured against the power-up rise (52.8 ps modulo a phase period). The
+remaining 1.9 ps at tt came from the clock run's MOS capacitor stand-ins for
+the receive and transmit paths. They load clk2g and its retiming more than
+the real inputs, mostly at the serialiser, whose clock inputs went from one
+fin to two. In clock runs at k 1 (runs/agree/clockexp, schematic
+transistors), clk_even came 97.0 to 97.2 ps after clk2g with the stand-ins,
+98.0 ps with the real transmit path alone and 98.2 to 98.3 ps with both real
+paths, against 98.5 ps in the lane.
+
+The 11 ps shift was there before the serialiser change too. In that
+sign-off run's read at tt, with vref 33 and h1 5, the lane's eye was flat
+from 332 to 345 ps (57.2 and 59.0 mV), so the two figures met by chance.
+
+**Fix.** No factor was fitted, and the model's equations are unchanged.
+
+- measure/timing.py: `divided_clock_edges` drops every rise up to reset
+  release and fails unless the rest lie whole periods apart, and
+  `clock_phase` gives the median position of the edges within the period.
+- benches/lane.py: the read bench hands the matched pass its arrival against
+  the phase of clk2g's divided edges over the data stage (`model_arrival`).
+  The decks and the lane's own measures are unchanged.
+- benches/characterise.py: the clock run takes its reference from the clk2g
+  edge nearest 0.7 ns among those after reset release, and it carries the
+  receive and transmit paths at rest with stand-ins only for the edge path
+  and the logic, as the read's data stage does. The deck costs 46.7 CPU
+  seconds at tt (17.8 s before) and 32.6 at ss.
+
+**Figures.** Read bench, lanes on schematic transistors and model margins
+from the model's matched pass, run folders under runs/agree.
+
+| corner, folder | codes (pd, pu, det, vref_edge, vref, h1) | k | bit errors | pick offset (UI) | margin (mV) | model margin (mV) | agreement (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, read-tt-base (before) | 24, 23, 6, 32, 32, 3 | 1 | 0 | 0.014 | 55.3 | 42.3 | 23.4 | 978 |
+| tt, read-tt-fix | 24, 23, 6, 32, 32, 6 | 1 | 0 | 0.061 | 48.1 | 47.8 | 0.7 | 884 |
+| ss, read-ss-fix | 47, 50, 6, 31, 32, 4 | 0 | 0 | -0.005 | 50.2 | 52.7 | 4.9 | 798 |
+| ff, read-ff-fix | 8, 6, 11, 32, 31, 3 | 3 | 0 | 0.297 | 17.1 | 23.5 | 37.5 | 1572 |
+
+With the new clock run the logic trained h1 to 6 at tt instead of 3, within
+the spread of 3 to 7 that training on the model shows at tt (model note,
+Results), and the lane's margin fell with it. The model's sampling instant now
+lies 0.7 ps (tt), 1.0 ps (ss) and 0.85 ps (ff) before the lane's clk_even
+crossing.
+
+At ff the row is still missed, now with the model high. Both stages of that
+read ran at the 1 ps step after stalling at 2.5 ps. The pick lies 0.30 UI
+after the eye centre, where the eye closes by about 4.6 mV a picosecond, so
+the 0.85 ps is worth about 4 mV. At the lane's own instant the model's line
+and taps give 20.3 mV (the same script). Part of the 0.7 to 1.0 ps is the
+mux delay, which the clock run measures at k 0 only: at tt a clock run at
+k 1 with both real paths gives clk_even 0.6 ps later against clk2g than the
+characterisation's phase position and k 0 mux delay. The first divided edge
+of clk2g also lies about 0.3 ps late against the settled ones in the lane.
+We did not try a clock run at the picked k.
+What is left between the two sides:
+
+- The lane's vref_hi and vref_lo sit 3 to 6 mV below the ladder taps at tt
+  and ss. The lane starts them at the taps, and they are already that much
+  lower at the first data bit. We did not look into why. The model takes
+  the taps.
+- Both sides take the margin at clk_even's crossing, not at the slicer's
+  decision instant, which lies 3.5 ps later at tt (note Pick offset over
+  arrival). The two agree with each other but not with the slicer.
+- The model uses the mux delay measured at k 0 for every k.
+
+This is the first recorded attempt on margin_agreement.
+
 ## Failures met
 
 - **No pick at tt with doubled wire loads.** The logic calibrates the detector
@@ -49,13 +143,17 @@ ones, with 39.9 mV at the pick, where the handover window is 1.8 ps.
   rt_sel map, so a late decision on a small overdrive can miss it (pending
   row rt_sel_handover). With the codes trained after the fix (vref 34) the
   read carries every bit.
-- **The model reads low.** The model's matched margin is 13 to 16 mV below the
-  lane's at tt and ss, so the agreement misses its 20% at every corner.
+- **The model reads low.** The model's matched margin was 13 to 16 mV below the
+  lane's at tt and ss, so the agreement missed its 20% at every corner. The
+  matched pass sampled 11 ps early, from clk2g's power-up rise (see The model
+  reads low).
 - **Late pick at ff.** The pick lands 0.318 UI after the eye centre and the
   margin at the pick is 11.5 mV, where the model gives 5.4 mV. The capture
   delay chain loses 6 ps against the paths it copies from tt to ff (model
   note), which moves the pick late on both. The agreement of 49.7% is a
-  difference of 6.1 mV on a small margin.
+  difference of 6.1 mV on a small margin. Most of the model's shortfall was
+  the arrival and clock reference of The model reads low, and after that fix
+  the model reads 23.5 mV against the lane's 17.1 mV.
 - **Characterisation at ss with doubled wire loads.** Capture clock 1 stops
   toggling after 0.45 ns in the clock run, so the characterisation stops and
   neither lane gets codes there. The earlier sign-off run's snapshots at that

@@ -62,7 +62,7 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
 | pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
 | ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
-| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path with lane.py's stand-in loads for 1.2 ns, the first edges after 0.7 ns, plus the capture flop's sampling point |
+| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path for 1.2 ns with the receive and transmit paths at rest on its outputs and stand-in loads for the edge path and the logic, the first edges after 0.7 ns against the clk2g edge nearest 0.7 ns among those after reset release, plus the capture flop's sampling point |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
@@ -124,7 +124,7 @@ What each cut changed, measured at tt on schematic transistors:
 
 - Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
 - Pulses. The neighbours' pulses are below 0.2 mV after 16 UI, so each is measured over 20 UI instead of 44 and launched closer. The victim did not move and the neighbours moved by 0.05 mV or less. A maximum step of 5 ps instead of 2 ps moved the victim by 11 mV, so the 2 ps step stays.
-- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck now carries lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving.
+- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck then carried lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving. It now carries the real receive and transmit paths instead of their stand-ins (note Lanes on the codes of the trained logic, The model reads low), at 46.7 CPU seconds at tt and 32.6 at ss.
 - The slicer seeds, flops, legs and ladder are unchanged. Most of what is left is the clock path and the channel, which we could not shorten further without dropping a measurement.
 
 Building the two Verilator benches takes about 100 CPU seconds and the 1000 bursts about 55, so a model bench costs 290 to 350 CPU seconds at a corner.
@@ -183,6 +183,7 @@ Characterised parameters:
 - The calibration edges had no jitter while the capture instants carried 5 ps of sinusoidal wander, so the two moved apart by up to 5 ps. They share the wander now, because ph_cal and the capture clocks come from the same phases.
 - At ss the detector output stays low at the top codes on the calibration clock, and the measurement failed with no rising edge to end the pulse. A pulse that does not end within its segment counts as a UI, which the capture sees as a low output.
 - The model bench exited 1 on misframed bursts and calibration flags, so sign-off printed nothing for the corner. It now prints them as counts and lists the misses, and fails only when a run cannot be made or read.
+- The clock run took the last rise of clk2g before 0.7 ns as its reference. At ff the first divided edge comes at 724 ps, so that rise was clk2g following the supply up at power-up, and the ff phase positions and capture clocks were placed 52.8 ps late modulo a phase period against clk2g. The reference is now a divided edge after reset release. The ff figures under Results come from the old clock run, and the model bench has not been rerun since.
 - The pulse deck first put the six pull-up legs on one subcircuit line with m=6. ngspice multiplied the devices but not the legs' resistors, so it carried the current of 1.85 legs, and the line sat 100 mV low in a preamble. Every leg is now its own instance.
 - The first pulse deck started from zero with ramped supplies, and the line was still charging at the launch, 0.5 ns later. The deck now starts from its operating point with DC sources.
 - The edge path takes about a UI (57 ps at tt), so pairing each input crossing with the next detector pulse gave 20 ps for one edge and 58 ps for the other. Each pulse is now traced back through the amplifier output to its own crossing.
