@@ -1,6 +1,7 @@
 import math
 import pathlib
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -326,3 +327,16 @@ def test_clock_reference_fails_without_a_running_clock():
     time = np.arange(0.0, 1.2e-9, 1e-12)
     with pytest.raises(BenchError):
         characterise.clock_reference(time, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, 0.735, 0.7e-9)
+
+
+def test_clock_run_carries_the_receive_and_transmit_paths(monkeypatch):
+    asked = []
+    monkeypatch.setattr(characterise.lane, "stand_in_loads",
+                        lambda corner, blocks, nets=(): asked.append((list(blocks), list(nets))) or ["* stand-ins"])
+    corner = types.SimpleNamespace(vdd=0.7, vddq=0.7)
+    lines = "\n".join(characterise.clock_loads(corner)).splitlines()
+    instances = [line.split()[-1] for line in lines if line.lower().startswith("x")]
+    assert sorted(instances) == ["rxpath", "txpath"]
+    assert asked == [(["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"])]
+    for net in ("clk_even", "clk_odd", "ph0o", "ph4o", "clk4g", "clk2g"):
+        assert any(net in line.split()[1:] for line in lines if line.lower().startswith("x"))
