@@ -226,3 +226,23 @@ def test_write_and_rxclk_decks_take_the_ladder_cap():
     corner = types.SimpleNamespace()
     assert lane.at_step_cap("2p", lambda _: lane.TMAX, corner) == "2p"
     lane.at_step_cap(lane.STEP_CAPS[0], lambda _: None, corner)
+
+
+def clk2g_after_power_up(phase, stop=3e-9, step=1e-12):
+    """clk2g that follows the supply up at power-up, falls once the divider runs, then rises at phase + n * 500 ps."""
+    time = np.arange(0.0, stop, step)
+    running = np.where(((time - phase) % lane.WORD) < lane.WORD / 2, 0.7, 0.0)
+    powered = np.where(time < 400e-12, np.clip(time / 60e-12, 0.0, 1.0) * 0.7, running)
+    return {"time": time, "v(clk2g)": powered}
+
+
+def test_model_arrival_ignores_the_power_up_rise():
+    # the power-up rise crosses at 30 ps, the running clock rises at 621 ps, 1121 ps, ...
+    burst = clk2g_after_power_up(121e-12)
+    assert lane.model_arrival(burst, 0.7) == pytest.approx((lane.ARRIVAL - 121e-12) % lane.WORD, abs=1.5e-12)
+
+
+def test_model_arrival_needs_a_running_clk2g():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    with pytest.raises(lane.BenchError):
+        lane.model_arrival({"time": time, "v(clk2g)": np.clip(time / 60e-12, 0.0, 1.0) * 0.7}, 0.7)
