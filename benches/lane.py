@@ -632,6 +632,8 @@ def read_bench(corner):
         figures[f"pick_arrival{index}_k"] = entry["k"]
         figures[f"pick_arrival{index}_edges_apart"] = entry["edges_apart"]
         figures[f"pick_arrival{index}_offset_ui"] = entry["offset_ui"]
+        if entry.get("step_cap_ps") is not None:
+            figures[f"pick_arrival{index}_step_cap_ps"] = entry["step_cap_ps"]
     for key in ("decision_delay_ps", "decision_delay_even_rise_ps", "decision_delay_even_fall_ps",
                 "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps", "eye_centre_ps"):
         figures[f"pick_{key}"] = spread[key]

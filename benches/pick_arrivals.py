@@ -519,19 +519,13 @@ FIRST_LOOK = 1.5e-9             # no pick can come sooner after the arrival
 def pick_at_arrival(corner, cells, index, arrival, codes, sweep=None):
     """Preamble from one arrival until the logic has picked, or until the preamble ends.
 
-    A run that stalls at the TMAX cap runs once more from the start at the STEP cap, as the
-    read lane's stages do.
+    A run that stalls goes down the read lane's ladder of step caps.
     """
     name = f"arrival{index}"
     deck, vectors = arrival_deck(corner, cells, arrival, codes, sweep)
-    try:
-        (data, lines), tmax = preamble_run(corner, name, deck, vectors, arrival, TMAX), TMAX
-    except PickError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        (corner.folder / f"stalled_{name}.txt").write_text(f"{error}\n")
-        (data, lines), tmax = preamble_run(corner, name, deck, vectors, arrival, STEP), STEP
-    return arrival_result(corner.folder, name, arrival, data, lines) | {"step_cap": tmax}
+    (data, lines), cap = lane.step_ladder(
+        corner, name, lambda tmax: preamble_run(corner, name, deck, vectors, arrival, tmax))
+    return arrival_result(corner.folder, name, arrival, data, lines) | {"step_cap_ps": cap}
 
 
 def preamble_run(corner, name, deck, vectors, arrival, tmax):
@@ -851,7 +845,8 @@ def arrival_offsets(results, vdd, centre, to_clock, delay, threshold=None, first
         value, spread = arrival_offset(rises, result["arrival"], centre, to_even + delay,
                                        result["arrival"] + SETTLE)
         entry = {"arrival_ps": (result["arrival"] - first) * 1e12, "k": k, "snapshot": result["snapshot"],
-                 "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread}
+                 "edges_apart": result["apart"], "offset_ui": value, "spread_ui": spread,
+                 "step_cap_ps": result.get("step_cap_ps")}
         if threshold is not None:
             entry["preamble_lag_ui"] = preamble_lag(data["time"], data["v(pad)"], threshold, result["arrival"], centre,
                                                     result["arrival"] + SETTLE)

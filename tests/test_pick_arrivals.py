@@ -468,3 +468,31 @@ def test_characterised_eye_rejects_a_garbled_pulse(tmp_path, change):
         pick.characterised_eye(corner, characterised(300 * PS) | change, pick.HAND_CODES)
     with pytest.raises(KeyError):
         pick.characterised_eye(corner, {"pulse_step_s": UI / 4, "line_idle_v": 0.7}, pick.HAND_CODES)
+
+
+# STEP CAPS OF A PREAMBLE RUN
+def test_a_stalled_preamble_run_goes_down_the_ladder(tmp_path, monkeypatch):
+    tried = []
+
+    def run(corner, name, deck, vectors, arrival, tmax):
+        tried.append(tmax)
+        if tmax == "2.5p":
+            raise pick.PickError("ngspice: timestep too small at 0.3 ns")
+        return {"time": np.zeros(1)}, ["11001101"]
+
+    monkeypatch.setattr(pick, "arrival_deck", lambda *args: ("deck", ["v(clk2g)"]))
+    monkeypatch.setattr(pick, "preamble_run", run)
+    monkeypatch.setattr(pick, "arrival_result", lambda folder, name, arrival, data, lines: {"k": 7})
+    result = pick.pick_at_arrival(types.SimpleNamespace(folder=tmp_path), None, 2, 0.5e-9, {})
+    assert tried == ["2.5p", "2p"] and result == {"k": 7, "step_cap_ps": 2.0}
+    assert (tmp_path / "stalled_arrival2.txt").exists()
+
+
+def test_a_preamble_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypatch):
+    def run(corner, name, deck, vectors, arrival, tmax):
+        raise pick.PickError("no clk2g edge after the arrival")
+
+    monkeypatch.setattr(pick, "arrival_deck", lambda *args: ("deck", []))
+    monkeypatch.setattr(pick, "preamble_run", run)
+    with pytest.raises(pick.PickError, match="no clk2g"):
+        pick.pick_at_arrival(types.SimpleNamespace(folder=tmp_path), None, 1, 0.5e-9, {})
