@@ -35,9 +35,9 @@ JITTER_SJ_HZ = 37e6
 SLICER_SEEDS = range(1, 7)
 
 ARRAYS = {"pulse_victim": None, "pulse_neighbour_a": None, "pulse_neighbour_b": None,
-          "phase_position_s": 8, "capture_clock_s": 8, "edge_pulse_rise_s": 16, "edge_pulse_fall_s": 16,
+          "phase_position_s": 8, "clk_even_position_s": 8, "clk_odd_position_s": 8, "capture_clock_s": 8, "edge_pulse_rise_s": 16, "edge_pulse_fall_s": 16,
           "pd_leg_ohm": 64, "pu_leg_ohm": 64, "ladder_tap_v": 64}
-SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points", "mux_delay_s",
+SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points",
            "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
            "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
            "retime_setup_s", "retime_hold_s", "retime_clkq_s",
@@ -264,11 +264,11 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run(corner, name, parts, stop, vectors, step="1p", tmax=None, options="", uic=True):
+def run(corner, name, parts, stop, vectors, step="1p", tmax=None, options="", uic=True, method="gear"):
     tran = f".tran {step} {stop:.5e} 0 {tmax}" if tmax else f".tran {step} {stop:.5e}"
     tran += " uic" if uic else ""
     started = child_seconds()
-    lane.run_spice(corner, name, "\n".join([*parts, f".options method=gear {options}", tran, lane.save(corner, name, vectors), ".end", ""]))
+    lane.run_spice(corner, name, "\n".join([*parts, f".options method={method} {options}", tran, lane.save(corner, name, vectors), ".end", ""]))
     CPU_TABLE.append((name, child_seconds() - started))
     data = waves.read_wrdata(corner.folder / f"{name}.dat")
     if data["time"][-1] < stop * 0.999:
@@ -350,17 +350,113 @@ def ladder(corner):
 
 
 # ---------------------------------------------------------------- CLOCK PATH
-CLOCK_STOP = 1.2e-9
+CLOCK_STOP = 1.6e-9
+CLOCK_LATE = 0.7e-9
+
+# sel steps from k to k + 1 every clock period and a phase spacing, about 38 ps after the rise of
+# ph k, while ph k and ph k + 1 are both high and ph k + 4 and ph k + 5 both low, so that neither
+# mux glitches. The rises of ph k lie 47 to 67 ps after those of ck0 from ff to ss, and every
+# corner keeps the step between the mux output's rise and the fall of ph k.
+SEL_FIRST = 595e-12
+SEL_STEP = CLOCK + SPACING
+SEL_EDGE = 10e-12
 
 
-def clock_reference(time, clk2g, vdd, near):
-    """The rising edge of clk2g nearest a time, among those after reset release."""
+def sel_changes():
+    """The (time, k) steps of sel in the clock run: k = 0 from the start, then 1 to 7."""
+    return [(0.0, 0)] + [(SEL_FIRST + (k - 1) * SEL_STEP, k) for k in range(1, 8)]
+
+
+def clock_reference(time, clk2g, vdd):
+    """Position of clk2g's settled rising edges within its period, and those edges.
+
+    The first edge after reset release comes up to 0.3 ps late against the later ones, so it is
+    left out, and at least one later edge is needed.
+    """
     rises = waves.crossings(time, clk2g, vdd / 2, "rise")
     try:
         edges = timing.divided_clock_edges(rises, WORD, lane.RESET_RELEASE)
     except ValueError as error:
         raise BenchError(f"clk2g in the clock run: {error}")
-    return edges[np.argmin(np.abs(edges - near))]
+    if len(edges) < 2:
+        raise BenchError("clk2g in the clock run: no divided edge after the first")
+    return timing.clock_phase(edges[1:], WORD), edges[1:]
+
+
+def mux_edges(phase_rises, output_rises, changes, stop, odd):
+    """Rise of ph k (ph k + 4 for clk_odd) and the output rise after it, for each k that sel steps through.
+
+    In each interval of one k the last rise of that phase whose output rise lies in the same
+    interval is taken. The output rise before it must be more than a clock period less a phase
+    spacing earlier, so that a glitch at the switch fails.
+    """
+    outputs = np.sort(np.asarray(output_rises, dtype=float))
+    bounds = [when for when, _ in changes[1:]] + [stop]
+    name = "clk_odd" if odd else "clk_even"
+    found = {}
+    for (start, k), end in zip(changes, bounds):
+        phase = (k + 4) % 8 if odd else k
+        pair = None
+        for rise in np.sort(np.asarray(phase_rises[phase], dtype=float)):
+            after = outputs[outputs > rise]
+            if start < rise < end and len(after) and after[0] < end:
+                pair = (float(rise), float(after[0]))
+        if pair is None:
+            raise BenchError(f"{name} does not follow ph{phase} while k = {k} is selected")
+        before = outputs[outputs < pair[1]]
+        if len(before) and pair[1] - before[-1] < CLOCK - SPACING:
+            raise BenchError(f"{name} rises twice within a clock period at {pair[1]:.4e} s, k = {k}")
+        if not 0 < pair[1] - pair[0] < UI:
+            raise BenchError(f"{name} follows ph{phase} by {(pair[1] - pair[0]) * 1e12:.1f} ps, k = {k}")
+        found[k] = pair
+    return [found[k] for k in range(8)]
+
+
+def launch_delay(clk2g_edges, ph0o_rises):
+    """Delay of clk2g's settled rises after the ph0o rises that launch them, checked to be steady."""
+    ph0o_rises = np.sort(np.asarray(ph0o_rises, dtype=float))
+    delays = []
+    for edge in clk2g_edges:
+        before = ph0o_rises[ph0o_rises < edge]
+        if len(before) == 0:
+            raise BenchError(f"no ph0o rise before clk2g at {edge:.4e} s")
+        delays.append(edge - before[-1])
+    delays = np.asarray(delays)
+    if not np.all((delays > 0) & (delays < CLOCK)) or np.ptp(delays) > 1e-12:
+        raise BenchError("clk2g does not follow ph0o by a steady delay")
+    return float(np.median(delays))
+
+
+def clock_positions(outputs, changes, stop, ph0o_rises, launch):
+    """Positions of the output rises against clk2g's, one for each k.
+
+    clk2g is timed from ph0o, and ph0 and ph4 are later while a mux selects them, so clk2g moves
+    with k by about 0.4 ps at tt. Each output rise is therefore taken against the ph0o rise that a
+    ph0 rise under the same k produces, plus ph0o's own launch delay to clk2g.
+    """
+    ph0o_rises = np.sort(np.asarray(ph0o_rises, dtype=float))
+    bounds = [when for when, _ in changes[1:]] + [stop]
+    positions = []
+    for ((start, k), end), (_, output) in zip(zip(changes, bounds), outputs):
+        inside = ph0o_rises[(ph0o_rises > start + SEL_EDGE) & (ph0o_rises < end)]
+        if len(inside) == 0:
+            raise BenchError(f"no ph0o rise while k = {k} is selected")
+        anchor = inside[np.argmin(np.abs(inside - output))]
+        positions.append(float(np.mod(output - anchor - launch, CLOCK)))
+    return positions
+
+
+def check_sel_switches(phase_rises, evens, changes):
+    """Each step of sel must fall after the previous k's clk_even rise and before its phase falls."""
+    for when, k in changes[1:]:
+        previous = np.asarray(phase_rises[k - 1], dtype=float)
+        previous = previous[previous < when]
+        if len(previous) == 0:
+            raise BenchError(f"no rise of ph{k - 1} before sel steps to {k}")
+        rise = previous[-1]
+        if not (evens[k - 1][1] < when and when + SEL_EDGE < rise + UI):
+            raise BenchError(f"sel steps to {k} at {(when - rise) * 1e12:.1f} ps after ph{k - 1}, "
+                             "outside its output's rise and fall")
 
 
 # The clocks carry the receive and transmit paths themselves, as in the read's data stage. With MOS
@@ -387,35 +483,59 @@ def clock_loads(corner):
 
 def clocks(corner):
     vdd = corner.vdd
+    changes = sel_changes()
     parts = [
-        header(corner, "clock path phase positions", ["clkpath", "rxpath", "txpath", "legs"]),
+        header(corner, "clock path phase positions and mux delay at every k", ["clkpath", "rxpath", "txpath", "legs"]),
         lane.supply("clk", "vdd_clk", vdd),
         lane.clock_lines(corner),
-        *lane.one_hot(0, vdd),
+        *one_hot_steps(changes, vdd),
         lane.clock_instance(),
         *clock_loads(corner),
     ]
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
-    vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)"]
-    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p")
-    late = CLOCK_STOP - 4 * CLOCK
-    reference = clock_reference(data["time"], data["v(clk2g)"], vdd, late)
+    vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(ph0o)"]
+    # Trapezoidal, as in the lane: with gear the edges of clk_even came 0.6 ps earlier against clk2g at ff.
+    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", method="trap")
+    return clock_figures(data, vdd, changes)
+
+
+def clock_figures(data, vdd, changes):
+    reference, settled = clock_reference(data["time"], data["v(clk2g)"], vdd)
+
+    def rises(name):
+        return waves.crossings(data["time"], data[name], vdd / 2, "rise")
 
     def first_after(name):
-        edges = waves.crossings(data["time"], data[name], vdd / 2, "rise")
-        edges = edges[edges > late]
+        edges = rises(name)
+        edges = edges[edges > CLOCK_LATE]
         if len(edges) == 0:
             raise BenchError(f"{name} does not run at the end of the clock run")
         return edges[0]
 
+    phase_rises = [rises(f"v(xclock.ph{i})") for i in range(8)]
+    stop = data["time"][-1]
+    evens = mux_edges(phase_rises, rises("v(clk_even)"), changes, stop, odd=False)
+    odds = mux_edges(phase_rises, rises("v(clk_odd)"), changes, stop, odd=True)
+    check_sel_switches(phase_rises, evens, changes)
+    ph0o = rises("v(ph0o)")
+    launch = launch_delay(settled, ph0o)
     phases = [first_after(f"v(xclock.ph{i})") for i in range(8)]
     captures = [first_after(f"v(capclk{i})") for i in range(8)]
-    even = first_after("v(clk_even)")
     return {
         "phase_position_s": list(phase_positions(phases, reference)),
         "capclk_s": list(phase_positions(captures, reference)),
-        "mux_delay_s": float(np.mod(even - phases[0], CLOCK)),
+        "clk_even_position_s": clock_positions(evens, changes, stop, ph0o, launch),
+        "clk_odd_position_s": clock_positions(odds, changes, stop, ph0o, launch),
     }
+
+
+def one_hot_steps(changes, vdd):
+    """sel lines stepping through changes with SEL_EDGE transitions, as the logic's flops drive them."""
+    lines = []
+    for i in range(8):
+        levels = [(when, 1 if pick == i else 0) for when, pick in changes]
+        lines.append(lane.logic_edge(f"sel{i}", f"sel{i}", levels, vdd, edge=SEL_EDGE))
+    return lines
 
 
 # ---------------------------------------------------------------- PULSES
@@ -924,14 +1044,15 @@ def characterise(corner):
     flop = flops(corner)
     params.update({key: value for key, value in flop.items() if key != "capture_centre_s"})
     params["phase_position_s"] = timing["phase_position_s"]
-    params["mux_delay_s"] = timing["mux_delay_s"]
+    params["clk_even_position_s"] = timing["clk_even_position_s"]
+    params["clk_odd_position_s"] = timing["clk_odd_position_s"]
     params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in timing["capclk_s"]]
     edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32])
     if "cal_delay_s" not in edge:
         # Without the trimmed detector there is no calibration path: its edge is placed where the plan
         # puts it, half a phase before capture sample 0 with k = 0 on ph_cal (clk_even).
-        edge["cal_delay_s"] = float(np.mod(params["capture_clock_s"][0] - SPACING / 2 - timing["phase_position_s"][0]
-                                           - timing["mux_delay_s"], UI))
+        edge["cal_delay_s"] = float(np.mod(params["capture_clock_s"][0] - SPACING / 2
+                                           - timing["clk_even_position_s"][0], UI))
     params.update(edge)
     params.update({"slicer_noise_v": SLICER_NOISE_V, "zq_offset_sigma_v": ZQ_OFFSET_SIGMA_V,
 "jitter_rj_rms_s": JITTER_RJ_RMS_S,
@@ -951,7 +1072,7 @@ def main():
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     print(f"# parameters in {path}")
-    for name in ("pulse_odt_ohm", "mux_delay_s", "slicer_delay_s", "slicer_offset_sigma_v", "edge_delay_rise_s",
+    for name in ("pulse_odt_ohm", "slicer_delay_s", "slicer_offset_sigma_v", "edge_delay_rise_s",
                  "edge_delay_fall_s", "edge_offset_v", "retime_setup_s", "retime_hold_s", "tap_tau_s", "edge_trimmed"):
         print(f"{name} = {params[name]:.6g}")
     return 0

@@ -61,7 +61,7 @@ module dq_model (
     real vddq, idle_v, pulse_step, pulse_odt_ohm;
     int  pulse_points;
     real pulse[3][MAX_PULSE];             // victim, neighbour a, neighbour b
-    real phase_position[8], capture_clock[8], mux_delay;
+    real phase_position[8], capture_clock[8], even_position[8], odd_position[8];
     real slicer_delay, slicer_tau, slicer_swing, dfe_mux_delay;
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
     real retime_setup, retime_hold, retime_clkq;
@@ -217,8 +217,9 @@ module dq_model (
         for (int i = 0; i < 8; i++) begin
             phase_position[i] = seconds(indexed("phase_position_s", i));
             capture_clock[i] = seconds(indexed("capture_clock_s", i));
+            even_position[i] = seconds(indexed("clk_even_position_s", i));
+            odd_position[i] = seconds(indexed("clk_odd_position_s", i));
         end
-        mux_delay = seconds("mux_delay_s");
         slicer_delay = seconds("slicer_delay_s");
         slicer_tau = seconds("slicer_tau_s");
         slicer_swing = need("slicer_overdrive_v");
@@ -406,16 +407,16 @@ module dq_model (
 
     // Catch flop on the other half's clock: a decision later than its setup time before that edge is lost.
     function automatic real retime_window(input int k, input bit odd);
-        int here, there;
-        here = odd ? (k + 4) % 8 : k;
-        there = odd ? k : (k + 4) % 8;
-        return wrap(phase_position[there] - phase_position[here] - 1.0, CLOCK) + 1.0 - retime_setup;
+        real here, there;
+        here = odd ? odd_position[k] : even_position[k];
+        there = odd ? even_position[k] : odd_position[k];
+        return wrap(there - here - 1.0, CLOCK) + 1.0 - retime_setup;
     endfunction
 
     // Handover from the catch flop to ph0 or ph4: the flop's output must not change inside the window of the edge.
     function automatic bit handover_ok(input int k, input bit rt, input bit odd);
         real change, edge_at, gap;
-        change = phase_position[odd ? k : (k + 4) % 8] + mux_delay + retime_clkq;
+        change = (odd ? even_position[k] : odd_position[k]) + retime_clkq;
         edge_at = phase_position[(rt ^ odd) ? 4 : 0];
         gap = wrap(change - edge_at, CLOCK);
         return gap > retime_hold && gap < CLOCK - retime_setup;
@@ -481,7 +482,7 @@ module dq_model (
             if (k < 0) k = 0;
             // ph_cal and the capture clocks come from the same phases, so the calibration edges carry
             // the capture instants' sinusoidal wander and only the random jitter is left between them.
-            start = t - wrap(t - (clk2g_edge + phase_position[k] + mux_delay + cal_delay + sinusoidal_jitter(t)), UI);
+            start = t - wrap(t - (clk2g_edge + even_position[k] + cal_delay + sinusoidal_jitter(t)), UI);
             for (int n = -1; n < 3; n++) begin
                 close = start - n * UI;
                 if (width > 0.0 && t + capture_fall_shift >= close && t + capture_rise_shift < close + width) low = 1;
@@ -579,7 +580,7 @@ module dq_model (
     // Picked sampling instant less the eye centre, in UI, for the lane's newest burst.
     function automatic real pick_offset_ui(input int lane, input int k);
         real instant;
-        instant = clk2g_edge + phase_position[k] + mux_delay;
+        instant = clk2g_edge + even_position[k];
         return wrap((instant - (burst_start[lane][newest[lane]] + eye_centre)) / UI + 0.5, 1.0) - 0.5;
     endfunction
 
@@ -614,8 +615,8 @@ module dq_model (
     function automatic void sampling_instants(input int k, input real from);
         real first_even, first_odd, swap_time;
         bit swap_odd;
-        first_even = from + wrap(phase_position[k] + mux_delay, CLOCK);
-        first_odd = from + wrap(phase_position[(k + 4) % 8] + mux_delay, CLOCK);
+        first_even = from + wrap(even_position[k], CLOCK);
+        first_odd = from + wrap(odd_position[k], CLOCK);
         for (int j = 0; j < 4; j++) begin
             instant_time[2 * j] = first_even + CLOCK * j;
             instant_odd[2 * j] = 0;
@@ -717,7 +718,7 @@ module dq_model (
 
     function automatic real shift_entry(input real t, input int k, input bit rt);
         real caught, handed;
-        caught = next_edge(phase_position[(k + 4) % 8] + mux_delay, t + 1.0) + retime_clkq;
+        caught = next_edge(odd_position[k], t + 1.0) + retime_clkq;
         handed = next_edge(phase_position[rt ? 4 : 0], caught + retime_setup);
         return next_edge(phase_position[4], handed + 1.0);
     endfunction

@@ -256,7 +256,7 @@ def test_params_round_trip(tmp_path):
     path = tmp_path / "copy.params"
     characterise.write_params(path, params)
     again = characterise.read_params(path)
-    assert again["mux_delay_s"] == pytest.approx(params["mux_delay_s"])
+    assert again["clk_even_position_s"] == pytest.approx(params["clk_even_position_s"])
     assert again["pulse_victim"] == pytest.approx(params["pulse_victim"])
     assert len(again["ladder_tap_v"]) == 64
 
@@ -359,17 +359,132 @@ def test_count_timing_needs_a_window_that_shuts():
         characterise.count_timing(*count_waves(40 * PS, 30 * PS, 20 * PS, enable_edges=(0.1e-9, None)))
 
 
-def test_clock_reference_skips_the_power_up_rise():
+def test_clock_reference_skips_the_power_up_rise_and_the_first_edge():
+    time = np.arange(0.0, 1.6e-9, 0.25e-12)
+    running = np.where(((time - 224e-12) % 500e-12) < 250e-12, 0.735, 0.0)
+    first = (time > 700e-12) & (time < 724.5e-12)
+    clk2g = np.where(time < 400e-12, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, np.where(first, 0.0, running))
+    phase, settled = characterise.clock_reference(time, clk2g, 0.735)
+    assert phase == pytest.approx(224 * PS, abs=0.3 * PS)
+    assert settled == pytest.approx([1224 * PS], abs=0.3 * PS)
+
+
+def test_clock_reference_needs_a_settled_edge():
     time = np.arange(0.0, 1.2e-9, 1e-12)
     running = np.where(((time - 224e-12) % 500e-12) < 250e-12, 0.735, 0.0)
     clk2g = np.where(time < 400e-12, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, running)
-    assert characterise.clock_reference(time, clk2g, 0.735, 0.7e-9) == pytest.approx(724 * PS, abs=1.5 * PS)
+    with pytest.raises(BenchError, match="after the first"):
+        characterise.clock_reference(time, clk2g, 0.735)
 
 
 def test_clock_reference_fails_without_a_running_clock():
     time = np.arange(0.0, 1.2e-9, 1e-12)
     with pytest.raises(BenchError):
-        characterise.clock_reference(time, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, 0.735, 0.7e-9)
+        characterise.clock_reference(time, np.clip(time / 60e-12, 0.0, 1.0) * 0.735, 0.735)
+
+
+# MUX AT EVERY K
+FIRST_PH0 = 57 * PS
+EVEN_DELAY = [(20 + 0.3 * k) * PS for k in range(8)]
+ODD_DELAY = [(24 - 0.2 * k) * PS for k in range(8)]
+PH0O_DELAY = 25 * PS
+PH0O_LOADED = 0.4 * PS         # ph0o later while a mux selects ph0 or ph4
+LAUNCH = 30 * PS
+
+
+def selected(changes, when):
+    return [k for start, k in changes if start <= when][-1]
+
+
+def square(time, rises, width=characterise.UI, edge=4 * PS):
+    """Pulses with linear edges that cross mid-supply exactly at each rise and a width later."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return 0.7 * wave
+
+
+def clock_run_waves(glitch=None):
+    changes = characterise.sel_changes()
+    time = np.arange(0.0, characterise.CLOCK_STOP, 0.25 * PS)
+    stop = time[-1]
+    phase_rises = [np.arange(FIRST_PH0 + i * characterise.SPACING, stop, characterise.CLOCK) for i in range(8)]
+    data = {"time": time}
+    for i in range(8):
+        data[f"v(xclock.ph{i})"] = square(time, phase_rises[i])
+    bounds = [when for when, _ in changes[1:]] + [stop]
+    even, odd = [], []
+    for (start, k), end in zip(changes, bounds):
+        even += [rise + EVEN_DELAY[k] for rise in phase_rises[k] if start < rise and rise + EVEN_DELAY[k] < end]
+        odd += [rise + ODD_DELAY[k] for rise in phase_rises[(k + 4) % 8] if start < rise and rise + ODD_DELAY[k] < end]
+    ph0o = [rise + PH0O_DELAY + (PH0O_LOADED if selected(changes, rise) in (0, 4) else 0.0) for rise in phase_rises[0]]
+    clk2g = [edge + LAUNCH for edge in ph0o if edge > 0.4e-9 and round((edge - ph0o[0]) / characterise.CLOCK) % 4 == 0]
+    data["v(clk_even)"] = square(time, even)
+    if glitch is not None:
+        data["v(clk_even)"] += square(time, [glitch], width=8 * PS)
+    data["v(clk_odd)"] = square(time, odd)
+    data["v(ph0o)"] = square(time, ph0o)
+    data["v(clk2g)"] = np.where(((time - clk2g[0]) % characterise.WORD < characterise.WORD / 2) & (time >= clk2g[0]), 0.7, 0.0)
+    for i in range(8):
+        data[f"v(capclk{i})"] = data[f"v(xclock.ph{i})"]
+    return data, changes
+
+
+def test_sel_steps_through_every_k_once():
+    changes = characterise.sel_changes()
+    assert [k for _, k in changes] == list(range(8))
+    assert np.diff([when for when, _ in changes[1:]]) == pytest.approx(characterise.CLOCK + characterise.SPACING)
+
+
+def test_clock_positions_at_every_k_known_answer():
+    data, changes = clock_run_waves()
+    found = characterise.clock_figures(data, 0.7, changes)
+    for k in range(8):
+        ph0o = PH0O_DELAY + (PH0O_LOADED if k in (0, 4) else 0.0)
+        even = k * characterise.SPACING + EVEN_DELAY[k] - ph0o - LAUNCH
+        odd = ((k + 4) % 8) * characterise.SPACING + ODD_DELAY[k] - ph0o - LAUNCH
+        assert found["clk_even_position_s"][k] == pytest.approx(even % characterise.CLOCK, abs=0.05 * PS)
+        assert found["clk_odd_position_s"][k] == pytest.approx(odd % characterise.CLOCK, abs=0.05 * PS)
+
+
+def test_mux_edges_pair_each_phase_with_its_output():
+    data, changes = clock_run_waves()
+    phases = [np.arange(FIRST_PH0 + i * characterise.SPACING, 1.6e-9, characterise.CLOCK) for i in range(8)]
+    rises = characterise.waves.crossings(data["time"], data["v(clk_odd)"], 0.35, "rise")
+    pairs = characterise.mux_edges(phases, rises, changes, data["time"][-1], odd=True)
+    assert [output - rise for rise, output in pairs] == pytest.approx(ODD_DELAY, abs=0.05 * PS)
+    assert [round((rise - FIRST_PH0) / characterise.SPACING) % 8 for rise, _ in pairs] == [(k + 4) % 8 for k in range(8)]
+
+
+def test_a_glitch_at_a_sel_step_fails():
+    changes = characterise.sel_changes()
+    data, _ = clock_run_waves(glitch=changes[3][0] + 50 * PS)
+    with pytest.raises(BenchError, match="twice"):
+        characterise.clock_figures(data, 0.7, changes)
+
+
+def test_a_mux_that_stops_fails():
+    data, changes = clock_run_waves()
+    data["v(clk_odd)"] = np.where(data["time"] < 1.0e-9, data["v(clk_odd)"], 0.0)
+    with pytest.raises(BenchError, match="clk_odd does not follow"):
+        characterise.clock_figures(data, 0.7, changes)
+
+
+def test_a_sel_step_outside_the_safe_window_fails():
+    data, changes = clock_run_waves()
+    late = [(when + 30 * PS if k == 5 else when, k) for when, k in changes]
+    phases = [np.arange(FIRST_PH0 + i * characterise.SPACING, 1.6e-9, characterise.CLOCK) for i in range(8)]
+    evens = characterise.mux_edges(phases, characterise.waves.crossings(data["time"], data["v(clk_even)"], 0.35, "rise"),
+                                   changes, data["time"][-1], odd=False)
+    characterise.check_sel_switches(phases, evens, changes)
+    with pytest.raises(BenchError, match="sel steps to 5"):
+        characterise.check_sel_switches(phases, evens, late)
+
+
+def test_launch_delay_must_be_steady():
+    assert characterise.launch_delay([1.03e-9, 1.53e-9], [1.0e-9, 1.125e-9, 1.5e-9]) == pytest.approx(30 * PS)
+    with pytest.raises(BenchError):
+        characterise.launch_delay([1.03e-9, 1.535e-9], [1.0e-9, 1.5e-9])
 
 
 def test_clock_run_carries_the_receive_and_transmit_paths(monkeypatch):

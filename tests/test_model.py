@@ -56,15 +56,15 @@ def test_missing_parameter_file_fails(pick_bench, tmp_path):
 
 def test_missing_parameter_fails(pick_bench, tmp_path):
     short = tmp_path / "short.params"
-    short.write_text("".join(line + "\n" for line in SMOKE.read_text().splitlines() if not line.startswith("mux_delay_s")))
+    short.write_text("".join(line + "\n" for line in SMOKE.read_text().splitlines() if not line.startswith("clk_odd_position_s[5]")))
     code, text = run(pick_bench, f"+params={short}")
     assert code != 0
-    assert "mux_delay_s is missing" in text
+    assert "clk_odd_position_s[5] is missing" in text
 
 
 def test_garbled_parameter_fails(pick_bench, tmp_path):
     garbled = tmp_path / "garbled.params"
-    garbled.write_text(SMOKE.read_text().replace("mux_delay_s = ", "mux_delay_s = fast"))
+    garbled.write_text(SMOKE.read_text().replace("clk_even_position_s[3] = ", "clk_even_position_s[3] = fast"))
     code, text = run(pick_bench, f"+params={garbled}")
     assert code != 0
     assert "unparsed" in text
