@@ -126,6 +126,97 @@ What is left between the two sides:
 
 This is the first recorded attempt on margin_agreement.
 
+### Second attempt
+
+After the first fix the model still sampled 0.7 to 1.0 ps before the lane's
+clk_even crossing. We measured the sampling clocks against clk2g at every k
+before changing anything, in clock runs on the netlists and corner files of
+the reads above (schematic transistors, run folders under runs/agree2).
+
+**Cause.** The phase mux delay hardly moves with k. With sel stepping through
+the eight k in one clock run at tt, clk_even followed ph k by 23.16 to
+23.20 ps and clk_odd followed ph k+4 by 22.94 to 23.07 ps. What moves with k
+is clk2g. It is timed from ph0o, which follows ph0, and ph0 and ph4 are later
+while a mux selects them. In a clock run held at k 1, clk_even came 98.15 ps
+after clk2g, against 97.73 ps from the phase positions and the mux delay
+measured at k 0. The larger part was the integration method. The clock run
+used gear with a 2 ps step limit, while the lane uses the trapezoidal rule
+with 1 ps. At ff and k 3 clk_even came 15.69 ps after clk2g with gear at
+2 ps, 16.19 ps with the trapezoidal rule at 2 ps and 16.31 ps at 1 ps,
+against 16.52 ps in the lane of the first attempt. The first divided edge of
+clk2g lies between 0.6 ps early and 0.04 ps late against the second in the
+clock run, depending on the corner and the method.
+
+**Fix.** No factor was fitted.
+
+- The characterisation's clock run steps sel from k 0 to 7, once every clock
+  period and a phase spacing (140.6 ps) from 595 ps. Each step falls while
+  ph k and ph k+1 are both high and ph k+4 and ph k+5 both low, so neither
+  mux glitches. The run fails when an output rises twice within a period
+  less a phase spacing, when an output does not follow its phase under some
+  k, or when a step falls outside the window between the previous k's
+  clk_even rise and the fall of its phase. It ends at 1.6 ns instead of 1.2 ns.
+- Each clk_even and clk_odd rise is taken against the ph0o rise under the
+  same k, plus the delay from ph0o to the settled clk2g edges, which does not
+  depend on k. The run gives eight clk_even and eight clk_odd positions
+  (clk_even_position_s, clk_odd_position_s) in place of one mux delay.
+- The phase positions and capture clocks refer to the median position of
+  clk2g's divided edges after the first one.
+- The clock run integrates with the trapezoidal rule at a 2 ps step limit.
+  At 1 ps, as in the lane, it came 0.12 ps closer at ff for twice the CPU
+  time (106 against 54 s), which we did not take.
+- The model samples even bits at the clk_even position and odd bits at the
+  clk_odd position of the k that sel holds, and takes the retime window, the
+  handover and the calibration edge from the same positions. The matched pass
+  and the read bench are unchanged.
+
+| clk_even after clk2g at the lane's k (ps) | tt, k 1 | ss, k 0 | ff, k 3 |
+|---|---|---|---|
+| lane, first attempt's reads | 98.48 | 60.78 | 16.52 |
+| model, first attempt | 97.73 | 60.04 | 15.57 |
+| model, clock run alone (c3-tt, c3-ss, read-ff) | 98.64 | 60.95 | 16.19 |
+
+In the new read at ff the lane's clk_even came 16.29 ps after clk2g, 0.10 ps
+after the model's instant. The clock deck took 57.8 CPU seconds in that read
+(55 before). Alone it took 70 s at tt and 55 s at ss, against 47 and 33 s,
+while other runs loaded the machine.
+
+**Figures.** Read bench, lanes on schematic transistors and model margins
+from the matched pass, run folders under runs/agree2.
+
+| corner, folder | codes (pd, pu, det, vref_edge, vref, h1) | k | bit errors | pick offset, one arrival / worst (UI) | margin (mV) | model margin (mV) | agreement (%) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| ff, read-ff | 8, 6, 10, 32, 32, 5 | 3 | 0 | 0.338 / 0.393 | 11.2 | 13.6 | 21.3 | 1920 |
+| tt, read-tt | 24, 23, 6, 30, 32, 4 | | | | | | | |
+
+At ff the logic trained det_code 10 and h1 5 on the new parameters (11 and 3
+before), the pick moved to 0.34 UI after the eye centre, and the lane's
+margin fell to 11.2 mV. The two sides now sample within 0.1 ps of each other
+and the model still reads 2.4 mV high, which on this small margin misses the
+row by 1.3 points. The pick offset row is missed at ff in this read (0.393 UI
+worst over the five arrivals, 0.338 UI at the read's own arrival, against
+0.297 UI at its own arrival in the first attempt). That is the late pick of Late pick at
+ff below, with the detector one code shorter.
+
+The read at tt had not finished when this was written; its codes are those it trained.
+
+**Decision instant.** The pick over arrival takes the slicer's decision
+instant as the step instant at which the slicer stops catching a step of the
+eye's best margin. In the read at ff it lies 1.5 ps (rising step) and 3.5 ps
+(falling step) after clk_even's crossing and 1.3 and 3.2 ps after clk_odd's.
+At tt it lies about 3.4 ps after, and at ss 1.3 to 17 ps before, depending
+on the slicer's previous decision (note Pick offset over arrival, Slicer
+decision at the slow corner). We left both sides at the clk_even crossing.
+The margin at the decision instant would describe the slicer better, but
+that instant differs with the step's direction, with the half and, at ss,
+with the previous decision. The characterisation does not measure it, so
+the model could only take it from the lane. The agreement needs the line,
+thresholds and DFE of both sides at one instant, and the crossing gives that.
+A slicer aperture measured in the characterisation's slicer deck would let
+both sides move to it together.
+
+This is the second recorded attempt on margin_agreement.
+
 ## Failures met
 
 - **No pick at tt with doubled wire loads.** The logic calibrates the detector

@@ -18,7 +18,7 @@ Superposition holds for the DRAM end and the channel, which are linear. The pull
 
 ## Slicers, DFE and retiming
 
-Even bits are sampled at clk_even, ph k plus the mux delay, and odd bits at clk_odd, ph k+4 plus the mux delay. The eight phase positions and the mux delay are measured against clk2g's rising edge. Jitter is added to each instant (see below).
+Even bits are sampled at clk_even and odd bits at clk_odd, at the positions measured against clk2g's rising edge for the k that sel holds. The phase mux delay itself hardly moves with k, but clk2g does, because it is timed from ph0 and ph0 and ph4 are later while a mux selects them, so the model keeps both positions for each k instead of the phase positions plus one mux delay. Jitter is added to each instant (see below).
 
 - Each of the four slicers decides sign(v + n − V_th − V_os). V_th is vref_hi = tap(vref_code + h1) or vref_lo = tap(vref_code − h1), from the measured ladder, clamped to the ladder's ends. n is Gaussian input noise and V_os a fixed offset per slicer drawn from the measured mean and sigma.
 - The loop-unrolled DFE takes the hi slicer after a 1 and the lo slicer after a 0, from the other half's latest decision.
@@ -32,7 +32,7 @@ The deserialiser follows the receive path's wiring. An even decision enters the 
 
 The line is compared with vref_edge plus the amplifier offset. Each crossing starts a low pulse at det_out after the measured rise or fall delay, and the pulse lasts the measured width at det_code for that kind of edge. The widths after rising and falling edges are kept apart, because the first edge path's detector at ss swallows every other edge into one 80 ps pulse a period, and a crossing whose pulse is swallowed has a width of zero. Each capture flop samples det_out at its capclk edge plus the flop's own sampling point, and the snapshot due at a clk2g edge holds every flop's last sample before it. A falling and a rising det_out are each caught at their own switching point, the middle of that data polarity's window in the flop sweep. The sweep's 3 ps steps only bound those points, so the model draws no random bit inside the window and leaves the scatter to the jitter. A swallowed pulse has no edges and is never caught. With edge_en and det_cal low the snapshot is all ones.
 
-In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of ph k plus the mux delay, and stays low for the measured calibration pulse at det_code. ph_cal and the capture clocks come from the same phases, so the calibration edges carry the capture instants' sinusoidal wander and only the random jitter lies between them. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
+In calibration (det_cal high) ph_cal is clk_even, a 125 ps clock, so the detector output falls the measured calibration delay after every edge of clk_even at k, and stays low for the measured calibration pulse at det_code. ph_cal and the capture clocks come from the same phases, so the calibration edges carry the capture instants' sinusoidal wander and only the random jitter lies between them. The detector's pulse folds against that clock, to min(w, 125 ps − w), and the measured calibration pulse holds the fold.
 
 The arrival counters count crossings of the same threshold while count_en is high. A falling crossing is counted when it reaches its counter clock (the measured count delay after the crossing) after the gate's opening and no later than its closing, and a rising one likewise. Like every logic input, count_en is read at each clk2g edge for the period that follows, so the gate opens the measured gate delay after the first edge that reads it high and shuts that delay after the end of the last such period, with the clock's jitter at each end. Opening on the line above the threshold adds one rising count, as the gate does on the idle line. count_low carries the falling count modulo 8 and count_high the rising one modulo 2, and count_rst_n low clears both. Each clk2g period is scanned on a fixed 15.6 ps grid, so that a crossing at the boundary of two periods has the same interpolated time in both scans.
 
@@ -64,7 +64,8 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
 | pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
 | ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
-| phase_position_s, mux_delay_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path for 1.2 ns with the receive and transmit paths at rest on its outputs and stand-in loads for the edge path and the logic, the first edges after 0.7 ns against the clk2g edge nearest 0.7 ns among those after reset release, plus the capture flop's sampling point |
+| phase_position_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path for 1.6 ns with the receive and transmit paths at rest on its outputs and stand-in loads for the edge path and the logic, trapezoidal integration as in the lane, the first edges after 0.7 ns against the median position of clk2g's divided edges after the first one, plus the capture flop's sampling point |
+| clk_even_position_s, clk_odd_position_s | sampling clocks against clk2g at each k | `clocks`: sel steps from k 0 to 7 every 140.6 ps from 595 ps, while neither mux's two inputs differ. Each output rise is taken against the ph0o rise under the same k plus ph0o's delay to the settled clk2g edges |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
