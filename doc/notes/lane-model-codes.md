@@ -187,7 +187,7 @@ from the matched pass, run folders under runs/agree2.
 | corner, folder | codes (pd, pu, det, vref_edge, vref, h1) | k | bit errors | pick offset, one arrival / worst (UI) | margin (mV) | model margin (mV) | agreement (%) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
 | ff, read-ff | 8, 6, 10, 32, 32, 5 | 3 | 0 | 0.338 / 0.393 | 11.2 | 13.6 | 21.3 | 1920 |
-| tt, read-tt | 24, 23, 6, 30, 32, 4 | | | | | | | |
+| tt, read-tt | 24, 23, 6, 30, 32, 4 | 1 | 0 | 0.030 / 0.233 | 59.0 | 57.4 | 2.7 | 1341 |
 
 At ff the logic trained det_code 10 and h1 5 on the new parameters (11 and 3
 before), the pick moved to 0.34 UI after the eye centre, and the lane's
@@ -198,7 +198,10 @@ worst over the five arrivals, 0.338 UI at the read's own arrival, against
 0.297 UI at its own arrival in the first attempt). That is the late pick of Late pick at
 ff below, with the detector one code shorter.
 
-The read at tt had not finished when this was written; its codes are those it trained.
+At tt the lane's clk_even came 98.46 ps after clk2g, 0.18 ps before the
+model's instant, and the row is met with 2.7%. The clock deck took 71.3 CPU
+seconds in that read (46.7 before). We did not rerun the read at ss or the
+model bench.
 
 **Decision instant.** The pick over arrival takes the slicer's decision
 instant as the step instant at which the slicer stops catching a step of the

@@ -130,7 +130,7 @@ What each cut changed, measured at tt on schematic transistors:
 
 - Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
 - Pulses. The neighbours' pulses are below 0.2 mV after 16 UI, so each is measured over 20 UI instead of 44 and launched closer. The victim did not move and the neighbours moved by 0.05 mV or less. A maximum step of 5 ps instead of 2 ps moved the victim by 11 mV, so the 2 ps step stays.
-- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck then carried lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving. It now carries the real receive and transmit paths instead of their stand-ins (note Lanes on the codes of the trained logic, The model reads low), at 46.7 CPU seconds at tt and 32.6 at ss.
+- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck then carried lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving. It now carries the real receive and transmit paths instead of their stand-ins (note Lanes on the codes of the trained logic, The model reads low), at 46.7 CPU seconds at tt and 32.6 at ss. Stepping sel through every k over 1.6 ns with the trapezoidal rule raised it to 71.3 CPU seconds at tt and 57.8 at ff in the reads of the second attempt (same note).
 - The slicer seeds, flops, legs and ladder are unchanged. Most of what is left is the clock path and the channel, which we could not shorten further without dropping a measurement.
 
 Building the two Verilator benches takes about 100 CPU seconds and the 1000 bursts about 55, so a model bench costs 290 to 350 CPU seconds at a corner.
