@@ -100,6 +100,12 @@ Slice ports
    * - cap0 to cap7
      - out
      - capture flop snapshot
+   * - count_en, count_rst_n
+     - in
+     - preamble edge counters counting while high, cleared while low
+   * - count_low0 to count_low2, count_high0
+     - out
+     - falling line edges counted modulo 8, rising edges modulo 2
    * - clk2g, clk1g
      - out
      - logic clocks
@@ -172,10 +178,19 @@ CONTROL bit 0 is written:
    none does or the count falls while the code rises.
 #. vref_edge trim on preambles, until trailing edges three and five phases apart
    come equally often.
-#. Bit offset of the burst from the PRBS7 checker, kept for each move of k.
+#. Bit offset of the burst from the PRBS7 checker. Each burst is then framed
+   on its own counted arrival (see below).
 #. vref sweep, then the signed h1 sweep, each by PRBS errors with failed picks
    counted apart, taking the middle of the longest error-free run.
 #. Final bit offset, then ``ready``.
+
+At every burst the lane counts the preamble's falling and rising line edges
+at the edge amplifier's output, from before the burst arrives until one clk2g
+cycle after the first snapshot with two runs. ``frame_align`` works back from
+the counts, the picked edges and the polarity to the first falling edge in
+whole UI, so the framing does not depend on where the previous burst's k
+sampled the first bits. The stop's place against the capture clocks is learned
+from the first 16 bursts, which are framed on the first low after idle.
 
 Every state has a time-out and a flag. The detector calibration runs again
 between bursts, and a ``read_due`` that comes during it is delayed, never

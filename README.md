@@ -19,6 +19,7 @@ runs, and the phase mux is set once. No counter steps through the phases.
           -> handover to ph0 or ph4 (rt_sel) -> 1:2 on clk4g -> load on clk2g -> rx[7:0]
  PICK   pad -> edge_amp (vref_edge) -> edge_det (trimmed delay, XNOR; det_cal takes clk_even)
           -> capture_ff x8 -> logic -> sel
+          edge_amp -> count_gate -> clk_div2 x4 (preamble edge counts) -> logic (framing)
  VREF   vref_ladder -> tap_mux x4 -> vref, vref_hi, vref_lo, vref_edge
  WRITE  d[7:0] on clk2g -> ser2 x4 -> ser2 x2 -> ser_final -> predriver -> pd_leg x6, pu_leg x6 -> dq_pad
           (the pull-up legs are the 40 ohm ODT during reads)
@@ -118,7 +119,7 @@ the flow, the faults). The design notes give the causes.
 | `make plots` | redraws the datasheet's eye and channel plots from the runs that `make lane` leaves |
 | `make check` | the test command: builds everything from source, runs the RTL testbenches and the unit tests, then `signoff run signoff/wakeful_dq.toml` whole, prints each bench point's CPU seconds, the energy budget beside the typical lanes' energies, and `signoff/pending` |
 | `make rtl-test` | the logic's module testbenches and the reset test in Icarus |
-| `make pick-arrivals PICK_CORNER=tt` | the pick offset over arrival at one corner (about 20 CPU minutes, outside CI) |
+| `make pick-arrivals PICK_CORNER=tt` | the reference measure of the pick offset over arrival at one corner, with its own pulse and slicer runs (about 20 CPU minutes, outside CI); the read bench prints the figure that sign-off judges |
 | `tools/blocksim DECK [CORNER]` | a block testbench, or a Python bench, at tt, ss, ff, ssc (ss at -10 C) or ffh (ff at 0.665 V and 110 C) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
