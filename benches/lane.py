@@ -625,8 +625,28 @@ def read_bench(corner):
 
     # PICK OFFSET OVER ARRIVAL, with this stage's pick as the first arrival
     import pick_arrivals
-    spread = pick_arrivals.pick_offset_in_read(corner, params, codes, picked, ARRIVAL, switch)
-    figures["pick_offset_ui"] = spread["pick_offset_ui"]
+    try:
+        spread = pick_arrivals.pick_offset_in_read(corner, params, codes, picked, ARRIVAL, switch)
+        figures.update(arrival_figures(spread))
+    except pick_arrivals.NoPick as error:
+        # the lane's other figures still stand; pick_offset_ui is not printed, so its row fails
+        print(f"lane read: {error}", file=sys.stderr)
+
+    # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
+    import model_bench
+    arrival = model_arrival(burst, vdd)
+    figures["model_margin_mv"] = model_bench.matched_margin(corner, params, arrival, k, codes, DATA_SEED, AGGRESSOR_SEEDS)
+    try:
+        figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
+    except BenchError as error:
+        # the lane's other figures still stand; the agreement is left unmeasured
+        print(f"lane read: {error}", file=sys.stderr)
+    return figures
+
+
+def arrival_figures(spread):
+    """Figures of the pick offset over arrival, each arrival's under its own index."""
+    figures = {"pick_offset_ui": spread["pick_offset_ui"]}
     for index, entry in enumerate(spread["arrivals"]):
         figures[f"pick_arrival{index}_ps"] = entry["arrival_ps"]
         figures[f"pick_arrival{index}_k"] = entry["k"]
@@ -638,16 +658,6 @@ def read_bench(corner):
                 "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps", "eye_centre_ps"):
         figures[f"pick_{key}"] = spread[key]
     figures["pick_arrivals_cpu_seconds"] = spread["cpu_seconds"]
-
-    # MODEL at the lane's arrival after clk2g, phase and codes, with no jitter, noise or offset
-    import model_bench
-    arrival = model_arrival(burst, vdd)
-    figures["model_margin_mv"] = model_bench.matched_margin(corner, params, arrival, k, codes, DATA_SEED, AGGRESSOR_SEEDS)
-    try:
-        figures["margin_agreement_pct"] = agreement_pct(figures["model_margin_mv"], figures["margin_mv"])
-    except BenchError as error:
-        # the lane's other figures still stand; the agreement is left unmeasured
-        print(f"lane read: {error}", file=sys.stderr)
     return figures
 
 

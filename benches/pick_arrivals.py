@@ -48,6 +48,10 @@ class PickError(lane.BenchError):
     pass
 
 
+class NoPick(PickError):
+    """An arrival whose preamble ended without a pick."""
+
+
 # ---------------------------------------------------------------- CORNER
 def corner_from_environment():
     try:
@@ -886,8 +890,8 @@ def pick_offset_over_arrival(corner, codes=None):
     missed = [result for result in results if result["k"] is None]
     write_arrivals(corner.folder, results, ARRIVAL)
     if missed:
-        raise PickError("no pick at arrival " + ", ".join(f"+{(result['arrival'] - ARRIVAL) * 1e12:.2f} ps"
-                                                           for result in missed))
+        raise NoPick("no pick at arrival " + ", ".join(f"+{(result['arrival'] - ARRIVAL) * 1e12:.2f} ps"
+                                                         for result in missed))
 
     # SLICER DECISION on the corner's clk_even
     first = results[0]["data"]
@@ -973,8 +977,8 @@ def pick_offset_in_read(corner, params_path, codes, own, own_arrival, switch):
     write_arrivals(corner.folder, results, own_arrival)
     missed = [result for result in results if result["k"] is None]
     if missed:
-        raise PickError("no pick at arrival " + ", ".join(f"+{(result['arrival'] - own_arrival) * 1e12:.2f} ps"
-                                                           for result in missed))
+        raise NoPick("no pick at arrival " + ", ".join(f"+{(result['arrival'] - own_arrival) * 1e12:.2f} ps"
+                                                         for result in missed))
     for result in results[1:]:
         result["clock_delay"] = clock_delay(result["data"], vdd, SWEEP_START, result["data"]["time"][-1])
 

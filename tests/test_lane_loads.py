@@ -246,3 +246,29 @@ def test_model_arrival_needs_a_running_clk2g():
     time = np.arange(0.0, 2e-9, 1e-12)
     with pytest.raises(lane.BenchError):
         lane.model_arrival({"time": time, "v(clk2g)": np.clip(time / 60e-12, 0.0, 1.0) * 0.7}, 0.7)
+
+
+# PICK OFFSET OVER ARRIVAL FIGURES
+def spread_of(offsets):
+    arrivals = [{"arrival_ps": 3.125 * index, "k": 1 + index, "edges_apart": 5 - index, "offset_ui": offset,
+                 "step_cap_ps": None if index == 0 else 2.5} for index, offset in enumerate(offsets)]
+    delays = {key: 1.0 for key in ("decision_delay_ps", "decision_delay_even_rise_ps", "decision_delay_even_fall_ps",
+                                   "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps")}
+    return {"pick_offset_ui": max(offsets, key=abs), "arrivals": arrivals, "eye_centre_ps": 343.0,
+            "cpu_seconds": 12.0} | delays
+
+
+def test_arrival_figures_keep_each_arrival_under_its_index():
+    figures = lane.arrival_figures(spread_of([0.05, -0.21]))
+    assert figures["pick_offset_ui"] == -0.21
+    assert figures["pick_arrival0_offset_ui"] == 0.05 and figures["pick_arrival1_offset_ui"] == -0.21
+    assert figures["pick_arrival1_k"] == 2 and figures["pick_arrival1_edges_apart"] == 4
+    assert "pick_arrival0_step_cap_ps" not in figures and figures["pick_arrival1_step_cap_ps"] == 2.5
+    assert figures["pick_eye_centre_ps"] == 343.0 and figures["pick_arrivals_cpu_seconds"] == 12.0
+
+
+def test_arrival_figures_fail_on_a_spread_without_offsets():
+    spread = spread_of([0.1])
+    del spread["pick_offset_ui"]
+    with pytest.raises(KeyError):
+        lane.arrival_figures(spread)

@@ -496,3 +496,8 @@ def test_a_preamble_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypa
     monkeypatch.setattr(pick, "preamble_run", run)
     with pytest.raises(pick.PickError, match="no clk2g"):
         pick.pick_at_arrival(types.SimpleNamespace(folder=tmp_path), None, 1, 0.5e-9, {})
+
+
+def test_no_pick_is_a_pick_error_that_the_read_can_tell_apart():
+    assert issubclass(pick.NoPick, pick.PickError)
+    assert not issubclass(pick.PickError, pick.NoPick)
