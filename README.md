@@ -49,67 +49,70 @@ are noiseless in transient, so no error rate is claimed from it. The model's
 error rate is an estimate with 1.5 ps rms random and 5 ps peak sinusoidal
 jitter at 37 MHz and 1 mV rms slicer noise. The lanes take every code from the logic trained on the model at their own
 corner and wire load (datasheet, Lane codes). The run that made these figures is
-`bash .ci/run` on a clean clone, which ended SIGNOFF OPEN in 32 minutes on 8
-cores, with 156.8 CPU minutes printed for its bench points.
+`bash .ci/run` on a clean clone of commit a4e320c, which ended SIGNOFF OPEN in
+36 minutes on 8 cores, with 185.0 CPU minutes printed for its bench points.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
 | read bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | read |
-| read bit errors with doubled wire loads | no pick | not measured | 4 | 0 | transistors | read |
+| read bit errors with doubled wire loads | not printed | not measured | 9 | 0 | transistors | read |
 | picked phase k | 1 | 0 | 3 |  | transistors | read |
-| pick offset from the eye centre, one arrival (UI) | 0.014 | -0.020 | 0.318 | -0.3 to 0.3 | transistors | read |
-| pick offset with doubled wire loads (UI) | no pick | not measured | 0.346 | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 55.3 | 55.4 | 11.5 | reported | transistors | read |
-| model margin at the lane's arrival, k and codes (mV) | 42.3 | 39.7 | 5.4 |  | model | read |
-| margin agreement, model against transistors (%) | 23.4 | 28.4 | 52.6 | 20 | model and transistors | read |
-| read margin with doubled wire loads (mV) | no pick | not measured | -4.8 | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.78 | 0.82 | 0.73 |  | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.126 | 0.106 | 0.151 | 0.6 at tt (0.45 stretch) | transistors | read |
-| preamble energy from the arrival to the pick (pJ) | 7.3 | 8.0 | 9.3 |  | transistors | read |
+| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.233 | -0.103 | 0.389 | -0.3 to 0.3 | transistors | read |
+| pick offset at the read's own arrival (UI) | 0.030 | -0.026 | 0.338 |  | transistors | read |
+| pick offset with doubled wire loads, over arrivals (UI) | no pick at the four arrivals | not measured | 0.438 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 59.0 | 45.1 | 11.2 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 57.4 | 53.5 | 13.6 |  | model | read |
+| margin agreement, model against transistors (%) | 2.7 | 18.6 | 21.3 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | not printed | not measured | -5.5 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.78 | 0.76 | 0.77 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.126 | 0.106 | 0.152 | 0.6 at tt (0.45 stretch) | transistors | read |
+| preamble energy from the arrival to the pick (pJ) | 8.4 | 8.0 | 9.4 |  | transistors | read |
 | write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
 | write bit errors with doubled wire loads | 0 | not measured | 0 | 0 | transistors | write |
-| write eye height at the DRAM pad (mV) | 84.5 | 52.5 | 93.7 | reported | transistors | write |
-| write eye width (UI) | 0.51 | 0.17 | 0.60 |  | transistors | write |
+| write eye height at the DRAM pad (mV) | 84.5 | 52.5 | 93.5 | reported | transistors | write |
+| write eye width (UI) | 0.51 | 0.17 | 0.61 |  | transistors | write |
 | write eye height with doubled wire loads (mV) | 80.4 | not measured | 91.4 | reported | transistors | write |
 | write energy with both terminations (pJ/bit) | 0.328 | 0.282 | 0.380 | 0.8 at tt | transistors | write |
 | receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | transistors | rxclk |
-| phase spacing error (ps) | 0.49 | 0.50 | 1.26 | 1.5 (stretch) | transistors | rxclk |
-| handover window, smallest setup or hold (ps) | 4.4 | 1.7 | 3.5 |  | transistors | rxclk |
+| phase spacing error (ps) | 0.49 | 0.50 | 1.34 | 1.5 (stretch) | transistors | rxclk |
+| handover window, smallest setup or hold (ps) | 4.4 | 1.7 | 3.3 |  | transistors | rxclk |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 987 | 980 | 856 | 995 | model | model |
-| vertical margin, matched pass (mV) | 59.6 | 47.1 | 0.1 |  | model | model |
-| vertical margin with jitter and noise (mV) | -22.9 | -17.2 | -35.3 |  | model | model |
-| estimated error rate, log10 | -3.8 | -4.1 | -3.1 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | -4.6 | 2.6 | -11.0 |  | model | model |
-| misframed lane bursts, of 8000 | 1224 | 1471 | 1929 |  | model | model |
-| logic bench failures, of 462 cases | 1 |  |  | 0 | model and logic | logic |
+| bursts whose pick passes, of 1000 | 947 | 975 | 867 | 995 | model | model |
+| vertical margin, matched pass (mV) | 60.8 | 51.8 | 42.2 |  | model | model |
+| vertical margin with jitter and noise (mV) | -32.0 | -21.0 | -28.8 |  | model | model |
+| estimated error rate, log10 | -3.2 | -4.4 | -3.0 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | -4.4 | -2.3 | -4.6 |  | model | model |
+| misframed lane bursts, of 8000 | 430 | 122 | 55 |  | model | model |
+| logic bench failures, of 462 cases | 0 |  |  | 0 | model and logic | logic |
 | ZQ against an open reference flagged | 1 |  |  | 1 | model and logic | logic |
 | unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
 | channel loss at 8 GHz (dB) | 7.25 |  |  | 7.0 to 7.5 | channel model | channel |
 | transient pulse against IFFT of S21 (%) | 0.04 |  |  | 5 | channel model | channel |
 | far-end crosstalk at 8 GHz (dB) | -37.1 |  |  |  | channel model | channel |
 
-The ff lanes and rxclk stalled in ngspice's step control at the 2.5 ps cap and
-ran again at 1 ps (`step_cap_ps`; in the read, each stage on its own).
-The read at tt with doubled wire loads made no pick, because the detector
-trains to code 5 on the model, where the capture flops see no pulse on the
-transistors. At ss with doubled wire loads the characterisation stops, because
-capture clock 1 of the capture delay chain stops toggling, so neither lane
-gets codes there. Those points printed no figures. The read at ff with
-doubled wire loads stopped in that run on the agreement, which cannot be taken
-against a closed eye (-4.8 mV at the pick). Its figures in the table were read
-back from that run's waveforms, and the bench now prints them and leaves the
-agreement unmeasured.
+A lane stage that stalls in ngspice's step control runs again from the start
+at a 2 ps cap, then at 1 ps, and prints the cap that made its figures
+(`step_cap_ps`, `pick_step_cap_ps` and one for each preamble-only arrival).
+In the sign-off run no stage needed 1 ps, every tt and ss stage ran at
+2.5 ps, and some ff stages at 2 ps. The pick offset is the signed worst over the read's
+own pick and four preamble-only runs of the clock and edge paths at arrivals
+spread over one phase spacing (pick over arrival note). At tt with doubled
+wire loads the read picked, but none of the four preamble-only arrivals did,
+and the read then stopped without its other figures. It now prints them and
+leaves the pick offset over arrival out, so that row still fails. At ss with
+doubled wire loads the characterisation stops, because in its clock run
+clk_even does not follow ph2 while k = 2 is selected, so neither lane gets
+codes there.
 
 Only SIGNOFF PASS is signed off. That run ended SIGNOFF OPEN: every row that
 fails stands in `signoff/pending`, together with every block and fault of
 the specification that is not built yet, each with its reason, and CI prints
-that list. The read and write carry every bit at tt, ss and ff. Still missed:
-the pick offset at ff (0.318 UI), the model's agreement with the transistor
-margin (23 to 53%), the model's pick yield (856 to 987 of 1000), the logic
-bench's closed loop (1 failure), the rows with doubled wire loads at tt and ss
-and the read at ff with them, and the parts not built yet (ZQ on transistors,
-the flow, the faults). The design notes give the causes.
+that list. The read and write carry every bit at tt, ss and ff, and the
+logic bench passes. Still missed: the pick offset over arrival at ff
+(0.389 UI), the model's agreement with the transistor margin at ff (21.3%),
+the model's pick yield (867 to 975 of 1000), the rows with doubled wire loads
+at tt and ss and the read at ff with them, and the parts not built yet (ZQ on
+transistors, the flow, the faults). The design notes give the causes.
 
 ## Commands
 

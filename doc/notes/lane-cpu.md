@@ -395,3 +395,28 @@ phase_spacing row (1.5 ps) still met. The read at tt did not stall and gave
 the figures of the sign-off run to the last digit. Its 865 s are 731 s without
 the characterisation, against 719 s. The pick offset at ff misses its row
 (0.3 UI) with either cap, as in the sign-off run.
+
+## Budget with the pick over arrival
+
+The read now runs four preamble-only arrivals after its data stage (about 380
+to 450 CPU s a point), the characterisation's clock run steps through every k
+with the real receive and transmit paths on the clocks, and a stalled stage
+goes down the ladder of caps. The sign-off run (`bash .ci/run` on a clean
+clone of commit a4e320c, all points at once on 8 cores) took 36 minutes and
+printed these CPU seconds. As before, the first bench of a corner and wire
+load pays for the characterisation.
+
+| bench | tt | ss | ff | tt, wire x2 | ss, wire x2 | ff, wire x2 |
+|---|---|---|---|---|---|---|
+| read | 1108 | 1030 | 1273 | 1541 (stopped after the arrivals) | 51 (characterisation stopped) | 1463 |
+| write | 449 | 435 | 446 | 245 | 60 (characterisation stopped) | 276 |
+| rxclk | 538 | 496 | 708 | | | |
+| model | 54 | 33 | 234 | | | |
+| slicer | 167 | 185 | 170 | | | |
+| logic, channel | 123, 14 | | | | | |
+
+The total is 185.0 CPU minutes against the budget of 200. The ladder took
+the ff read from 1487 to 1273 CPU s and rxclk at ff from 1215 to 708, which
+pays for most of the arrivals. A read at ss with doubled wire loads that gets
+through its characterisation would add about 1100 s, which the budget holds
+only just.
