@@ -182,6 +182,33 @@ Characterised parameters:
 | calibration pulse at codes 3, 6, 9, 12, 15 (ps) | 7.0, 17.4, 23.4, 29.0, 48.0 | 11.6, 23.8, 31.5, 41.9, 62.5 | 1.5, 13.6, 19.0, 23.9, 45.0 |
 | tap mux settling τ (ns) | 8.3 | 14.5 | 4.9 |
 
+### Sign-off run with the clocks of each k
+
+The sign-off run on a clean clone of commit a4e320c ran the model bench with
+the counted framing, the clock run at every k and the model sampling at the
+clocks of its own k. Every figure below comes from the model with parameters
+measured on schematic transistors. Two runs of the same bench at tt, on the
+commits before the clock run changed, are given beside it.
+
+| figure | tt, counted framing only | tt, real clk2g reference and clock loads | tt | ss | ff |
+|---|---|---|---|---|---|
+| pick_ok_bursts, of 1000 | 990 | 988 | 947 | 975 | 867 |
+| misframed_lane_bursts, of 8000 | 40 | 21 | 430 | 122 | 55 |
+| bit_errors | 30 | 1262 | 1391 | 107 | 3519 |
+| margin_jitter_mv | -19.9 | -49.2 | -32.0 | -21.0 | -28.8 |
+| train_fail_lanes | 0 | 0 | 0 | 0 | 7 |
+
+- At tt the pick yield fell from 988 to 947 when the model began to sample
+  and calibrate at the clocks of its own k. 53 bursts missed on every lane at
+  once, with picks near the eye centre, so those picks came after the
+  preamble. The misframed lane bursts went from 21 to 430. We have not traced
+  either. The counted framing learns where its stop falls against the capture
+  clocks, and that place moves with the clock positions, so it is the first
+  suspect.
+- At ff seven lanes failed training, and the pick yield is 867.
+- These runs are single runs of each commit at tt, made outside sign-off,
+  except the last three columns, which come from the sign-off run.
+
 ## Failures met
 
 - The model drew a random capture bit whenever a pulse edge lay inside the capture flop's window from the flop sweep (6 ps at tt, 9 ps at ss and ff). That window is the union of the rising and falling data windows on a 3 ps grid, so nearly every pulse edge fell in it, snapshots were bubbles, and 620 lane picks at ss never completed. Each polarity now switches at the middle of its own window, and the jitter gives the scatter. pick_ok_bursts went from 724 to 990 at ss and from 806 to 983 at tt.
