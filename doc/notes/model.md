@@ -188,7 +188,7 @@ The sign-off run on a clean clone of commit a4e320c ran the model bench with
 the counted framing, the clock run at every k and the model sampling at the
 clocks of its own k. Every figure below comes from the model with parameters
 measured on schematic transistors. Two runs of the same bench at tt, on the
-commits before the clock run changed, are given beside it.
+commits before the clock run stepped through every k, are given beside it.
 
 | figure | tt, counted framing only | tt, real clk2g reference and clock loads | tt | ss | ff |
 |---|---|---|---|---|---|
