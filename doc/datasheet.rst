@@ -159,9 +159,9 @@ the same leg codes.
      - 5
      - 5
 
-At tt with doubled wire loads the read stopped in the sign-off run before it
-printed its codes, and at ss with doubled wire loads the characterisation
-stopped, so no codes were set there. rt_sel follows k through the map
+At tt with doubled wire loads the codes were 24, 23, 7, 35, 33 and 5 in the
+same order. At ss with doubled wire loads the characterisation stopped, so no
+codes were set there. rt_sel follows k through the map
 ``RT_SEL_MAP`` (1 for k = 0 to 3), the same in ``dq_top`` and in the lanes.
 
 Logic and training
@@ -210,22 +210,22 @@ are noiseless in transient, so no error rate is claimed from it. The model's
 error rate is an estimate with 1.5 ps rms random and 5 ps peak sinusoidal
 jitter at 37 MHz and 1 mV rms slicer noise. The lanes take every code from the logic trained on the model at their own
 corner and wire load (Lane codes, above). The run that made these figures is
-``bash .ci/run`` on a clean clone of commit a4e320c, which ended SIGNOFF OPEN in
-36 minutes on 8 cores, with 185.0 CPU minutes printed for its bench points.
+``bash .ci/run`` on a clean clone of commit 4afee8f, which ended SIGNOFF OPEN in
+37 minutes on 8 cores, with 175.5 CPU minutes printed for its bench points.
 
 .. csv-table::
    :header: "figure", "tt", "ss", "ff", "limit", "source", "bench"
 
    "read bit errors, of 127", "0", "0", "0", "0", "transistors", "read"
-   "read bit errors with doubled wire loads", "not printed", "not measured", "9", "0", "transistors", "read"
+   "read bit errors with doubled wire loads", "11", "not measured", "9", "0", "transistors", "read"
    "picked phase k", "1", "0", "3", "", "transistors", "read"
    "pick offset from the eye centre, signed worst over five arrivals (UI)", "0.233", "-0.103", "0.389", "-0.3 to 0.3", "transistors", "read"
    "pick offset at the read's own arrival (UI)", "0.030", "-0.026", "0.338", "", "transistors", "read"
-   "pick offset with doubled wire loads, over arrivals (UI)", "no pick at the four arrivals", "not measured", "0.438", "-0.3 to 0.3 (stretch)", "transistors", "read"
+   "pick offset with doubled wire loads, over arrivals (UI)", "no pick at the four arrivals (0.385 at its own)", "not measured", "0.438", "-0.3 to 0.3 (stretch)", "transistors", "read"
    "vertical margin at the picked phase (mV)", "59.0", "45.1", "11.2", "reported", "transistors", "read"
    "model margin at the lane's arrival, k and codes (mV)", "57.4", "53.5", "13.6", "", "model", "read"
    "margin agreement, model against transistors (%)", "2.7", "18.6", "21.3", "20", "model and transistors", "read"
-   "read margin with doubled wire loads (mV)", "not printed", "not measured", "-5.5", "reported", "transistors", "read"
+   "read margin with doubled wire loads (mV)", "4.4", "not measured", "-5.5", "reported", "transistors", "read"
    "read eye width with the DFE thresholds (UI)", "0.78", "0.76", "0.77", "", "transistors", "read"
    "read energy, receiver and clock path (pJ/bit)", "0.126", "0.106", "0.152", "0.6 at tt (0.45 stretch)", "transistors", "read"
    "preamble energy from the arrival to the pick (pJ)", "8.4", "8.0", "9.4", "", "transistors", "read"
@@ -259,9 +259,9 @@ In the sign-off run no stage needed 1 ps, every tt and ss stage ran at
 2.5 ps, and some ff stages at 2 ps. The pick offset is the signed worst over the read's
 own pick and four preamble-only runs of the clock and edge paths at arrivals
 spread over one phase spacing (pick over arrival note). At tt with doubled
-wire loads the read picked, but none of the four preamble-only arrivals did,
-and the read then stopped without its other figures. It now prints them and
-leaves the pick offset over arrival out, so that row still fails. At ss with
+wire loads the read picked k = 2, 0.385 UI late, and lost 11 of 127 bits with
+4.4 mV at the pick, and none of the four preamble-only arrivals made a pick,
+so the pick offset over arrival is not printed there and its row fails. At ss with
 doubled wire loads the characterisation stops, because in its clock run
 clk_even does not follow ph2 while k = 2 is selected, so neither lane gets
 codes there.

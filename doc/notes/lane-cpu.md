@@ -420,3 +420,9 @@ the ff read from 1487 to 1273 CPU s and rxclk at ff from 1215 to 708, which
 pays for most of the arrivals. A read at ss with doubled wire loads that gets
 through its characterisation would add about 1100 s, which the budget holds
 only just.
+
+A second sign-off run on commit 4afee8f, with the same figures and the read
+at tt with doubled wire loads now printing its own (1521 CPU s), printed
+175.5 CPU minutes in 37 minutes. The points' CPU seconds moved by up to 20%
+between the two runs, mostly with which bench of a corner paid for the
+characterisation and with the load on the host.
