@@ -426,3 +426,11 @@ at tt with doubled wire loads now printing its own (1521 CPU s), printed
 175.5 CPU minutes in 37 minutes. The points' CPU seconds moved by up to 20%
 between the two runs, mostly with which bench of a corner paid for the
 characterisation and with the load on the host.
+
+A third sign-off run on commit b055cee, which differs from 4afee8f only in
+documents, gave the same figures and printed 203.6 CPU minutes in 34 minutes,
+over the budget of 200. Every point took 10 to 20 percent more CPU seconds
+than in the second run (the slicer points 203 to 210 s against 179 to 181 s,
+the read at tt 1240 s against 1038 s), so the total moves with the load on the
+host by more than the budget's margin. The row ci_cpu_budget in the pending
+list holds this until the read lanes are cut further.
