@@ -273,7 +273,8 @@ that list. The read and write carry every bit at tt, ss and ff, and the
 logic bench passes. Still missed: the pick offset over arrival at ff
 (0.389 UI), the model's agreement with the transistor margin at ff (21.3%),
 the model's pick yield (867 to 975 of 1000), the rows with doubled wire loads
-at tt and ss and the read at ff with them, and the parts not built yet (ZQ on
+at tt and ss and the read at ff with them, the CPU budget (a third run of
+the same code printed 203.6 CPU minutes), and the parts not built yet (ZQ on
 transistors, the flow, the faults). The design notes give the causes.
 
 
