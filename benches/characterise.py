@@ -414,14 +414,10 @@ def mux_edges(phase_rises, output_rises, changes, stop, odd):
 
 def launch_delay(clk2g_edges, ph0o_rises):
     """Delay of clk2g's settled rises after the ph0o rises that launch them, checked to be steady."""
-    ph0o_rises = np.sort(np.asarray(ph0o_rises, dtype=float))
-    delays = []
-    for edge in clk2g_edges:
-        before = ph0o_rises[ph0o_rises < edge]
-        if len(before) == 0:
-            raise BenchError(f"no ph0o rise before clk2g at {edge:.4e} s")
-        delays.append(edge - before[-1])
-    delays = np.asarray(delays)
+    try:
+        delays = timing.delays_after(ph0o_rises, clk2g_edges)
+    except ValueError as error:
+        raise BenchError(f"clk2g after ph0o: {error}")
     if not np.all((delays > 0) & (delays < CLOCK)) or np.ptp(delays) > 1e-12:
         raise BenchError("clk2g does not follow ph0o by a steady delay")
     return float(np.median(delays))

@@ -15,7 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import characterise  # noqa: E402
 import lane  # noqa: E402
 import stimulus  # noqa: E402
-from measure import eye, offset, waves  # noqa: E402
+from measure import eye, offset, timing, waves  # noqa: E402
 
 UI = 62.5e-12
 CLOCK = 2 * UI
@@ -788,12 +788,10 @@ def mux_delays(data, vdd, changes, stop):
         settled = evens[(evens > max(start + CLOCK, SWEEP_START)) & (evens < end)]
         if len(settled) == 0:
             raise PickError(f"clk_even does not run while k = {k} is selected")
-        delays = []
-        for when in settled:
-            before = phases[phases < when]
-            if len(before) == 0:
-                raise PickError(f"no ph{k} crossing before clk_even at {when:.4e} s")
-            delays.append(when - before[-1])
+        try:
+            delays = timing.delays_after(phases, settled)
+        except ValueError as error:
+            raise PickError(f"clk_even after ph{k}: {error}")
         found.setdefault(k, []).extend(delays)
     return {k: float(np.median(values)) for k, values in found.items()}
 
@@ -803,10 +801,9 @@ def clock_delay(data, vdd, after, before):
     phases = waves.crossings(data["time"], data["v(xclock.ph0)"], vdd / 2, "rise")
     evens = waves.crossings(data["time"], data["v(clk_even)"], vdd / 2, "rise")
     evens = evens[(evens > after) & (evens < before)]
-    delays = [when - phases[phases < when][-1] for when in evens if np.any(phases < when)]
+    delays = timing.delays_after(phases, [when for when in evens if np.any(phases < when)])
     if len(delays) < 2:
         raise ValueError("fewer than two clk_even crossings with ph0 selected")
-    delays = np.asarray(delays)
     if np.ptp(delays) > PHASE / 2:
         raise ValueError("clk_even does not follow ph0 by a steady delay")
     return float(np.median(delays))

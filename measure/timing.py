@@ -57,3 +57,15 @@ def clock_phase(edges, period):
     # positions are taken about the first edge, so that a phase near 0 does not split across the wrap
     spread = np.mod(edges - edges[0] + period / 2, period) - period / 2
     return float(np.mod(edges[0] + np.median(spread), period))
+
+
+def delays_after(references, events):
+    """Each event less the latest reference edge before it, in seconds."""
+    references = np.sort(np.asarray(references, dtype=float))
+    delays = []
+    for when in events:
+        before = references[references < when]
+        if len(before) == 0:
+            raise ValueError(f"no reference edge before {when:.4e} s")
+        delays.append(when - before[-1])
+    return np.asarray(delays, dtype=float)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.timing import capture_window, clock_phase, divided_clock_edges
+from measure.timing import capture_window, clock_phase, delays_after, divided_clock_edges
 
 
 def test_known_windows():
@@ -88,3 +88,14 @@ def test_garbled_edges_fail():
         clock_phase([], 500 * PS)
     with pytest.raises(ValueError):
         clock_phase([621 * PS], 0.0)
+
+
+def test_delays_after_take_the_latest_reference_before_each_event():
+    references = [1.5e-9, 1.0e-9, 1.125e-9]           # unsorted on purpose
+    delays = delays_after(references, [1.03e-9, 1.155e-9, 1.52e-9])
+    assert delays == pytest.approx([30e-12, 30e-12, 20e-12], abs=1e-15)
+
+
+def test_delays_after_fail_for_an_event_with_no_reference_before_it():
+    with pytest.raises(ValueError):
+        delays_after([1.0e-9], [0.9e-9, 1.1e-9])
