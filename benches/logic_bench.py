@@ -28,6 +28,7 @@ MODEL_CASES = [
     ("train", []),
     ("train", ["+matched"]),
     ("train", ["+reads=1024"]),
+    ("train", ["+late_lows=1", "+late_lanes=0a"]),
     ("zq_open", ["+zq_open"]),
     ("det_counts", ["+det_counts=2,3,4,3,3,2,1,0"]),
     ("h1_window", ["+h1_window=2,9"]),

@@ -145,7 +145,7 @@ Registers
      - 8
      - Bit offset of the lane, the last one measured in training, and
        writable. 8 means the data start 96 UI after the preamble's first bit.
-       It frames every burst until training has an offset for each move of k.
+       It frames every burst until training has kept an offset.
    * -
      -
      - 8
@@ -207,8 +207,8 @@ set and the trained code otherwise.
 
 The bit offset in LANE_FRAME is measured on PRBS7 bursts from state 7'h7f,
 first with the reset codes so that the searches can count errors, and again
-once vref and h1 are trained. Each time the lane keeps one offset for each
-move of k from the previous burst (modulo four phases), once two bursts with
-that move agree, and frames with it from then on. Those four offsets are not
-registers. A value written to LANE_FRAME frames every burst only while the
-lane has no complete set, that is before training or after a failed one.
+once vref and h1 are trained. Each time the lane keeps one offset, once two
+bursts in a row that were framed on the counted arrival agree, and frames with
+it from then on. That offset is not a register. A value written to LANE_FRAME
+frames every burst only while the lane has kept no offset, that is before
+training or after a failed one.

@@ -6,6 +6,7 @@ module dq_lane #(
     parameter logic EDGE_ORDER = 1'b0,
     parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
     parameter int DATA_WORDS = 8,
+    parameter int BURST_WORDS = 16,       // data words of a read burst on the line
     parameter int DET_SETTLE_CYCLES = 2,
     parameter int TAP_SETTLE_CYCLES = 16,
     parameter logic signed [5:0] H1_START = 6'sd5
@@ -62,7 +63,8 @@ module dq_lane #(
     output logic              offset_found,
     output logic [3:0]        offset_measured,
     input  logic              offset_store,   // keep the offset just measured
-    output logic              offset_full,    // an offset is confirmed for every move of k
+    output logic              offset_full,    // an offset is confirmed on the counted arrival
+    output logic              boundary_learned,
     output logic [2:0]        k,
 
     // registers
@@ -113,7 +115,7 @@ module dq_lane #(
     logic        frame_fail;
     logic [3:0]  arrival;
     logic        lows_even;
-    logic [1:0]  move;
+    logic        framed_by_count;
     logic [3:0]  frame_offset;
 
     rx_gear rx (
@@ -125,41 +127,37 @@ module dq_lane #(
         .clk1g(clk1g), .rst_n(rst_n), .arm(burst_start), .raw_word(raw_word),
         .offset(frame_offset), .k(k), .slip(slip), .check_start(check_start),
         .check_valid(check_valid), .burst_done(burst_end), .frame_fail(frame_fail),
-        .arrival(arrival), .lows_even(lows_even), .phase_move(move),
+        .arrival(arrival), .lows_even(lows_even), .phase_move(),
         .counted(1'b1), .picked(pick_done), .edge_first(edge_first), .edge_last(edge_last),
         .count_cycles(count_cycles), .low_count(count_low), .high_count(count_high), .count_rst_n(count_rst_n),
-        .boundary_learned()
+        .boundary_learned(boundary_learned), .framed_by_count(framed_by_count)
     );
 
-    // OFFSET FOR EACH MOVE OF k
-    // Where the old k sampled the first preamble bits near their edges, the first low shows up a
-    // level-dependent number of UI late, and the polarity only corrects an odd error. The offset is
-    // therefore trained apart for each move of k from the previous burst, and an entry is kept once
-    // two measurements in a row agree. Until every entry is confirmed, the register's offset frames
-    // every burst.
-    logic [3:0][3:0] move_offset;
-    logic [3:0]      move_seen;
-    logic [3:0]      move_confirmed;
-    logic            search_before;
+    // TRAINED OFFSET
+    // Only bursts framed on the counted arrival measure an offset that holds for every later burst. Those
+    // framed on the first low before the stop boundary is learned can be two slots off, so they are not
+    // kept. Until two measurements in a row agree, the register's offset frames every burst.
+    logic [3:0] kept_offset;
+    logic       offset_seen;
+    logic       search_before;
 
-    assign offset_full  = &move_confirmed;
-    assign frame_offset = offset_search ? 4'd0 : offset_full ? move_offset[move] : offset;
+    assign frame_offset = offset_search ? 4'd0 : offset_full ? kept_offset : offset;
 
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
-            move_offset    <= '0;
-            move_seen      <= '0;
-            move_confirmed <= '0;
-            search_before  <= 1'b0;
+            kept_offset   <= '0;
+            offset_seen   <= 1'b0;
+            offset_full   <= 1'b0;
+            search_before <= 1'b0;
         end else begin
             search_before <= offset_search;
             if (offset_search && !search_before) begin
-                move_seen      <= '0;
-                move_confirmed <= '0;
-            end else if (offset_store && !move_confirmed[move]) begin
-                move_offset[move] <= offset_measured;
-                move_seen[move]   <= 1'b1;
-                if (move_seen[move] && move_offset[move] == offset_measured) move_confirmed[move] <= 1'b1;
+                offset_seen <= 1'b0;
+                offset_full <= 1'b0;
+            end else if (offset_store && framed_by_count && !offset_full) begin
+                kept_offset <= offset_measured;
+                offset_seen <= 1'b1;
+                if (offset_seen && kept_offset == offset_measured) offset_full <= 1'b1;
             end
         end
     end
@@ -171,14 +169,26 @@ module dq_lane #(
         .offset_found(offset_found), .offset(offset_measured)
     );
 
+    // ODT
+    // burst_end follows the checked words on rx_data, and a burst can go on past them on the line. ODT
+    // is held from burst_start over the latest arrival (four cycles), the 96 UI preamble, the data words
+    // and one cycle of channel delay.
+    localparam int ODT_CYCLES = 4 + 6 + BURST_WORDS + 1;
+    localparam int ODT_BITS = $clog2(ODT_CYCLES);
+
+    logic [ODT_BITS-1:0] odt_left;
+
     always_ff @(posedge clk1g or negedge rst_n) begin
         if (!rst_n) begin
             burst_busy <= 1'b0;
             odt_en     <= 1'b0;
+            odt_left   <= '0;
         end else begin
             if (burst_start) burst_busy <= 1'b1;
             else if (burst_end) burst_busy <= 1'b0;
-            odt_en <= odt_force || burst_start || (burst_busy && !burst_end);
+            if (burst_start) odt_left <= ODT_BITS'(ODT_CYCLES - 1);
+            else if (odt_left != '0) odt_left <= odt_left - 1'b1;
+            odt_en <= odt_force || burst_start || (odt_left != '0) || (burst_busy && !burst_end);
         end
     end
 

@@ -8,6 +8,7 @@ module dq_top #(
     // quarter UI from a sample on phase k to its deserialiser slot, for RT_SEL_MAP above
     parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
     parameter int DATA_WORDS = 8,               // PRBS words checked in a training burst
+    parameter int BURST_WORDS = 16,             // data words of a read burst on the line, for ODT
     parameter int RECAL_PERIOD = 2048,
     parameter int ZQ_SETTLE_CYCLES = 8,
     parameter int DET_SETTLE_CYCLES = 2,
@@ -77,7 +78,7 @@ module dq_top #(
     logic             burst_start, cal_start, cal_resume, cal_abort, trim_start, search_start, offset_search;
     logic             train_busy;
     logic [2:0]       timeout_state;
-    logic [7:0]       offset_store, offset_fail, offset_full;
+    logic [7:0]       offset_store, offset_fail, offset_full, boundary_learned;
     logic [7:0]       sequencer_fail;
 
     zq_cal #(.SETTLE_CYCLES(ZQ_SETTLE_CYCLES)) zq (
@@ -99,7 +100,7 @@ module dq_top #(
         dq_lane #(
             .RT_SEL_MAP(RT_SEL_MAP), .EDGE_ORDER(EDGE_ORDER), .STREAM_LATENCY(STREAM_LATENCY), .DATA_WORDS(DATA_WORDS),
             .DET_SETTLE_CYCLES(DET_SETTLE_CYCLES), .TAP_SETTLE_CYCLES(TAP_SETTLE_CYCLES),
-            .H1_START(H1_START)
+            .H1_START(H1_START), .BURST_WORDS(BURST_WORDS)
         ) lane_logic (
             .clk1g(clk1g), .clk2g(clk2g), .rst_n(rst_n),
             .tx_data(tx_data[lane]), .rx_data(rx_data[lane]), .ser_data(ser_data[lane]),
@@ -118,7 +119,7 @@ module dq_top #(
             .search_busy(search_busy[lane]), .search_flags(search_flags[lane]),
             .pick_misses(pick_misses[lane]), .offset_found(offset_found[lane]),
             .offset_measured(offset_measured[lane]), .offset_store(offset_store[lane]),
-            .offset_full(offset_full[lane]), .k(k[lane]),
+            .offset_full(offset_full[lane]), .boundary_learned(boundary_learned[lane]), .k(k[lane]),
             .offset(offset[lane]), .override(override[lane]), .override_codes(override_codes[lane])
         );
 
@@ -134,6 +135,7 @@ module dq_top #(
         .search_start(search_start), .offset_search(offset_search), .burst_busy(burst_busy),
         .cal_busy(cal_busy), .cal_paused(cal_paused), .trim_busy(trim_busy), .trim_fail(trim_fail), .search_busy(search_busy),
         .search_flags(search_flags), .offset_found(offset_found), .offset_full(offset_full), .offset_store(offset_store),
+        .boundary_learned(boundary_learned),
         .ready(ready), .busy(train_busy), .timeout_state(timeout_state), .offset_fail(offset_fail),
         .train_fail(sequencer_fail)
     );

@@ -6,7 +6,7 @@ module dq_train #(
     parameter int ZQ_TIMEOUT = 1024,
     parameter int CAL_TIMEOUT = 8192,        // detector calibration, paused by every read
     parameter int BURST_TIMEOUT = 1 << 20,   // states that wait for read bursts
-    parameter int OFFSET_BURSTS = 48        // enough for two agreeing bursts at each of the four moves of k
+    parameter int OFFSET_BURSTS = 48         // bursts a lane gets to keep an offset once its boundary is learned
 ) (
     input  logic       clk1g,
     input  logic       rst_n,
@@ -34,7 +34,8 @@ module dq_train #(
     input  logic [7:0] search_busy,
     input  logic [7:0][3:0] search_flags,
     input  logic [7:0] offset_found,
-    input  logic [7:0] offset_full,    // the lane has an offset for every move of k
+    input  logic [7:0] offset_full,    // the lane has kept an offset
+    input  logic [7:0] boundary_learned,
     output logic [7:0] offset_store,   // pulse, the lane's measured offset is kept
 
     // status
@@ -96,7 +97,9 @@ module dq_train #(
     logic [TIME_BITS-1:0]  elapsed;
     logic [RECAL_BITS-1:0] since_cal;
     logic                  entered;     // first cycle of a state
-    logic [5:0]            offset_tries;
+    logic [7:0][5:0]       offset_tries;  // bursts of the step since the lane's boundary was learned
+    logic [7:0]            learned_before;
+    logic [7:0]            offset_over;
     logic                  in_burst_last;
     logic                  burst_over;
     logic                  can_cal;
@@ -104,6 +107,10 @@ module dq_train #(
     assign busy       = (state != IDLE) && (state != READY);
     assign burst_over = in_burst_last && !in_burst;
     assign can_cal = !in_burst && !pending && !read_due && !burst_start && !cal_running && !cal_start && !cal_resume;
+
+    for (genvar lane = 0; lane < 8; lane++) begin : g_offset_over
+        assign offset_over[lane] = offset_full[lane] || offset_tries[lane] == 6'(OFFSET_BURSTS);
+    end
 
     function automatic logic timed_out(input state_t current, input logic [TIME_BITS-1:0] count);
         if (current == ZQ) return count == TIME_BITS'(ZQ_TIMEOUT);
@@ -125,6 +132,7 @@ module dq_train #(
             offset_search <= 1'b0;
             offset_store  <= '0;
             offset_tries  <= '0;
+            learned_before <= '0;
             offset_fail   <= '0;
             train_fail    <= '0;
             timeout_state <= '0;
@@ -133,6 +141,7 @@ module dq_train #(
             ready         <= 1'b0;
         end else begin
             in_burst_last <= in_burst;
+            if (burst_over) learned_before <= boundary_learned;
             zq_start     <= 1'b0;
             cal_start    <= 1'b0;
             cal_resume   <= 1'b0;
@@ -197,13 +206,18 @@ module dq_train #(
                         elapsed       <= '0;
                     end
 
-                    // The offset is measured first with the reset codes, so that the
-                    // searches can count errors, and again once the codes are trained.
+                    // The offset is measured first with the reset codes, so that the searches can
+                    // count errors, and again once the codes are trained. A lane's bursts count from
+                    // the one after it learned its stop boundary, because only the counted arrival
+                    // gives an offset that it keeps. A lane that has not learned counts every burst.
                     OFFSET, FRAMING: begin
                         if (burst_over) begin
-                            offset_tries <= offset_tries + 1'b1;
+                            for (int lane = 0; lane < 8; lane++) begin
+                                if (boundary_learned[lane] && !learned_before[lane]) offset_tries[lane] <= '0;
+                                else if (!offset_over[lane]) offset_tries[lane] <= offset_tries[lane] + 1'b1;
+                            end
                             offset_store <= offset_found & ~offset_full;
-                        end else if (!entered && (&offset_full || offset_tries == 6'(OFFSET_BURSTS))) begin
+                        end else if (!entered && &offset_over) begin
                             offset_fail   <= offset_fail | ~offset_full;
                             train_fail    <= train_fail | ~offset_full;
                             offset_search <= 1'b0;

@@ -34,7 +34,8 @@ module frame_align #(
     input  logic [2:0]  low_count = '0,     // falling line edges before count_en fell, modulo 8
     input  logic        high_count = 1'b0,  // rising ones, modulo 2, plus one from opening the gate
     output logic        count_rst_n,
-    output logic        boundary_learned
+    output logic        boundary_learned,
+    output logic        framed_by_count     // this burst's data were framed on the counted arrival
 );
 
     localparam int WAIT_BITS = $clog2(ARRIVAL_WORDS + 1);
@@ -50,6 +51,7 @@ module frame_align #(
     logic                  found;
     logic [3:0]            first_low;
     logic [7:0]            start_bit;   // of the data, counted from the arrival word
+    logic [COUNT_BITS-1:0] data_word;   // count on the cycle before rx_data holds the first data word
 
     // FIRST LOW
     always_comb begin
@@ -207,6 +209,7 @@ module frame_align #(
 
     assign arrival_counted = 8'(counted_slot);
     assign arrival_final   = (counted && picked && boundary_learned) ? arrival_counted : 8'(arrival_new);
+    assign data_word       = COUNT_BITS'(start_bit[7:4]) + COUNT_BITS'(1);
 
     // SEQUENCE
     always_ff @(posedge clk1g or negedge rst_n) begin
@@ -221,6 +224,7 @@ module frame_align #(
             frame_fail  <= 1'b0;
             arrival     <= '0;
             lows_even   <= 1'b0;
+            framed_by_count <= 1'b0;
             start_bit   <= '0;
             k_before    <= '0;
             arrival_old <= '0;
@@ -236,6 +240,7 @@ module frame_align #(
                 state      <= WAIT_LOW;
                 waited     <= '0;
                 frame_fail <= 1'b0;
+                framed_by_count <= 1'b0;
                 k_before    <= k;
                 count_rst_n <= 1'b1;
             end else begin
@@ -261,6 +266,7 @@ module frame_align #(
                         if (count == COUNT_BITS'(1) && settled && (arrival_old[0] == settled_even)) arrival_old <= arrival_old + 6'd1;
                         if ((count == COUNT_BITS'(5) && !late_word) || count == COUNT_BITS'(6)) begin
                             lows_even <= settled_even;
+                            framed_by_count <= counted && picked && boundary_learned;
                             if (!settled) frame_fail <= 1'b1;
                             start_bit <= 8'(arrival_final) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset);
                             slip      <= 4'(8'(arrival_final) + 8'(PREAMBLE_UI - OFFSET_CENTRE - 4) + 8'(offset));
@@ -273,12 +279,19 @@ module frame_align #(
                         count <= count + 1'b1;
                     end
 
-                    // rx_data starts at bit 16 * (cycle - 2) + slip of the arrival word
+                    // rx_data starts at bit 16 * (cycle - 2) + slip of the arrival word. A counted arrival
+                    // a word ahead of a late first low can put that word in the past, and the burst then
+                    // fails at once instead of counting round to it.
                     WAIT_DATA: begin
-                        if (count == COUNT_BITS'(start_bit[7:4] + 1)) begin
+                        if (count == data_word) begin
                             check_start <= 1'b1;
                             count       <= COUNT_BITS'(1);
                             state       <= DATA;
+                        end else if (count > data_word) begin
+                            frame_fail  <= 1'b1;
+                            burst_done  <= 1'b1;
+                            count_rst_n <= 1'b0;
+                            state       <= IDLE;
                         end else begin
                             count <= count + 1'b1;
                         end

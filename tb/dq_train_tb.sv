@@ -10,6 +10,7 @@ module dq_train_tb;
     logic [7:0] burst_busy = '0, cal_busy, cal_paused, trim_busy = '0, trim_fail = '0, search_busy = '0;
     logic [7:0][3:0] search_flags = '0;
     logic [7:0] offset_found = '0, offset_store, offset_full = '0;
+    logic [7:0] boundary_learned = 8'hff;
     logic ready, busy;
     logic [2:0] timeout_state;
     logic [7:0] offset_fail, train_fail;
@@ -54,18 +55,26 @@ module dq_train_tb;
         if (search_start) begin search_busy <= '1; search_bursts <= 0; end
     end
 
-    // A stand-in lane has an offset for every move of k after two stores.
-    int stores = 0;
+    // A stand-in lane keeps an offset after two stores from bursts that started with its boundary
+    // learned. A lane learns it after learn_after[lane] bursts of the first offset step, or never.
+    int stores [8];
+    int learn_after [8] = '{0, 0, 0, 0, 0, 0, 0, 0};
+    int offset_step_bursts = 0;
+    logic [7:0] framed_by_count = '0;
     logic search_before = 1'b0;
 
     always @(posedge clk1g) begin
         search_before <= offset_search;
         if (offset_search && !search_before) begin
-            stores = 0;
+            for (int lane = 0; lane < 8; lane++) stores[lane] = 0;
             offset_full <= '0;
-        end else if (|offset_store) begin
-            stores++;
-            if (stores >= 2) offset_full <= '1;
+        end else begin
+            for (int lane = 0; lane < 8; lane++) begin
+                if (offset_store[lane] && framed_by_count[lane]) begin
+                    stores[lane]++;
+                    if (stores[lane] >= 2) offset_full[lane] <= 1'b1;
+                end
+            end
         end
     end
 
@@ -75,7 +84,13 @@ module dq_train_tb;
             if (burst_start) begin
                 burst_busy <= '1;
                 offset_found <= '0;
+                framed_by_count <= boundary_learned;
                 repeat (20) @(posedge clk1g);
+                if (int'(dut.state) == 4) begin
+                    offset_step_bursts++;
+                    for (int lane = 0; lane < 8; lane++)
+                        if (learn_after[lane] >= 0 && offset_step_bursts >= learn_after[lane]) boundary_learned[lane] <= 1'b1;
+                end
                 burst_busy <= '0;
                 offset_found <= offset_search ? 8'hff : 8'h00;
                 if (|trim_busy && ++trim_bursts >= trim_bursts_needed) trim_busy <= '0;
@@ -176,6 +191,32 @@ module dq_train_tb;
         disable fork;
         check($sformatf("trim time-out flagged (state %0d, train_fail %b)", timeout_state, train_fail),
               ready && timeout_state == 3'd3 && train_fail == 8'hff);
+
+        // Lane 3 learns its stop boundary only after 47 bursts of the offset step and still keeps an
+        // offset. Lane 5 never learns, and fails after OFFSET_BURSTS bursts instead of holding training.
+        trim_bursts_needed = 3;
+        boundary_learned = 8'b1101_0111;
+        learn_after[3] = 47;
+        learn_after[5] = -1;
+        offset_step_bursts = 0;
+        @(negedge clk1g) train = 1'b1;
+        @(negedge clk1g) train = 1'b0;
+        fork
+            begin
+                while (!ready) begin
+                    repeat (30) @(negedge clk1g);
+                    read_now();
+                end
+            end
+            begin
+                repeat (20000) @(negedge clk1g);
+            end
+        join_any
+        disable fork;
+        check($sformatf("late learning keeps an offset, no learning fails the lane (offset_fail %b, train_fail %b, %0d bursts)",
+                        offset_fail, train_fail, offset_step_bursts),
+              ready && timeout_state == 3'd0 && offset_fail == 8'b0010_0000 && train_fail == 8'b0010_0000
+              && offset_step_bursts <= 52);
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

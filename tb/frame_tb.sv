@@ -22,12 +22,19 @@ module frame_tb;
     logic        offset_found;
     logic [3:0]  offset_measured;
     logic [15:0] unused_data;
+    logic        counted = 1'b0;
+    logic [2:0]  edge_first = 3'd0, edge_last = 3'd4;
+    logic [5:0]  count_cycles = 6'd9;
+    logic [2:0]  low_count = 3'd0;
+    logic        count_rst_n, boundary_learned, framed_by_count;
 
     rx_gear gear (.clk1g, .clk2g, .rst_n, .deser_data, .slip, .raw_word, .rx_data);
 
     frame_align #(.STREAM_LATENCY(STREAM_LATENCY)) frame (
         .clk1g, .rst_n, .arm, .raw_word, .offset, .k, .slip, .check_start, .check_valid,
-        .burst_done, .frame_fail, .arrival, .lows_even
+        .burst_done, .frame_fail, .arrival, .lows_even, .phase_move(),
+        .counted, .picked(1'b1), .edge_first, .edge_last, .count_cycles, .low_count,
+        .high_count(low_count[0]), .count_rst_n, .boundary_learned, .framed_by_count
     );
 
     prbs7 prbs (
@@ -72,6 +79,11 @@ module frame_tb;
         if (stray) stream[first_new - shift - 1] = 1'b0;
     endtask
 
+    // the old k missed the first lows of the preamble
+    task automatic drop_lows(input int first, input int lows);
+        for (int i = 0; i < lows; i++) stream[first + 2 * i] = 1'b1;
+    endtask
+
     // The burst's bit stream starts two clk2g cycles after arm; k takes its
     // new value on the word that holds the switch.
     task automatic run(input logic [2:0] k_old, input logic [2:0] k_new, input int switch_bit);
@@ -90,13 +102,45 @@ module frame_tb;
     int cases = 0;
     int done_errors;
     bit done_fail;
+    bit done_counted;
+    int cycle = 0;
+    int arm_cycle = 0;
+    int done_cycle = 0;
 
     always @(posedge clk1g) begin
+        cycle++;
+        if (arm) arm_cycle = cycle;
         if (burst_done) begin
             done_errors = errors;
             done_fail = frame_fail;
+            done_counted = framed_by_count;
+            done_cycle = cycle;
         end
     end
+
+    // COUNTED ARRIVAL
+    // With k = 0, lows on even bits, trailing edges at phases 0 and 4 and a falling edge counted last,
+    // the counted slot is 18 - 2 * lows + 8 * count_cycles less 16 per word waited for the first low.
+    // A burst from stream bit s is found two words after arm, so the lows are set to place the arrival
+    // at s plus `ahead` slots, which a trained offset of 8 - ahead absorbs.
+    task automatic set_counts(input int first, input int ahead);
+        int lows;
+        lows = (8 * int'(count_cycles) - first - 18 - ahead) / 2;
+        low_count = 3'(lows);
+    endtask
+
+    task automatic check_counted(input string name, input int first, input int late_lows, input int ahead,
+                                 input bit expect_counted);
+        build(first, 0, 0, 1'b0);
+        drop_lows(first, late_lows);
+        set_counts(first, ahead);
+        run(3'd0, 3'd0, 0);
+        cases++;
+        if (done_errors != 0 || done_fail || done_counted != expect_counted) failures++;
+        $display("%s %s: first bit %0d, first low %0d UI late: errors %0d frame_fail %0d counted %0d",
+                 (done_errors == 0 && !done_fail && done_counted == expect_counted) ? "PASS" : "FAIL", name,
+                 first, 2 * late_lows, done_errors, done_fail, done_counted);
+    endtask
 
     // Slots that the burst moves by when the pick goes from k_old to k_new:
     // the latency difference plus the move of the instant, which is the phase
@@ -150,6 +194,58 @@ module frame_tb;
                 end
             end
         end
+
+        // COUNTED ARRIVAL
+        // The stop boundary is learned on 16 bursts framed on the first low. A first low two slots late
+        // then misframes, and no burst is marked as framed on the counted arrival.
+        counted = 1'b1;
+        for (int burst = 0; burst < 16; burst++) begin
+            int first;
+            bit late;
+            first = 32 + 2 * (burst % 8);
+            late = burst[0];
+            build(first, 0, 0, 1'b0);
+            drop_lows(first, int'(late));
+            set_counts(first, 0);
+            run(3'd0, 3'd0, 0);
+            cases++;
+            if ((late ? done_errors == 0 : done_errors != 0) || done_counted) failures++;
+            $display("%s learning burst %0d, first low %0d UI late: errors %0d counted %0d",
+                     ((late ? done_errors != 0 : done_errors == 0) && !done_counted) ? "PASS" : "FAIL", burst,
+                     2 * int'(late), done_errors, done_counted);
+        end
+        cases++;
+        if (!boundary_learned) failures++;
+        $display("%s boundary learned after 16 bursts", boundary_learned ? "PASS" : "FAIL");
+
+        // Once learned, the counts frame the burst however late the first low. The polarity is still read
+        // on a word placed by the first low, which holds only preamble while the first low is at most two
+        // UI late, or found at bit q below 10 at most q + 2 UI late.
+        for (int first = 32; first < 48; first += 2)
+            for (int late_lows = 0; late_lows < 4; late_lows++) begin
+                int found;
+                found = (first + 2 * late_lows) % 16;
+                if (late_lows <= 1 || (found < 10 && 2 * late_lows <= found + 2))
+                    check_counted("counted", first, late_lows, 0, 1'b1);
+            end
+
+        // A lane whose counted slots run six ahead of the first low's frame has a trained offset of 2.
+        // A first low found in the next word, at bit 10 or later, leaves its data word behind, and the
+        // burst fails at once instead of counting round to it.
+        offset = 4'd2;
+        check_counted("counted six slots ahead, offset 2", 46, 0, 6, 1'b1);
+        check_counted("counted six slots ahead, offset 2", 40, 1, 6, 1'b1);
+        build(46, 0, 0, 1'b0);
+        drop_lows(46, 6);
+        set_counts(46, 6);
+        run(3'd0, 3'd0, 0);
+        repeat (40) @(negedge clk1g);
+        cases++;
+        if (!done_fail || done_cycle - arm_cycle > 16) failures++;
+        $display("%s first low a word late: frame_fail %0d, burst_done %0d cycles after arm",
+                 (done_fail && done_cycle - arm_cycle <= 16) ? "PASS" : "FAIL", done_fail, done_cycle - arm_cycle);
+        offset = 4'd8;
+        counted = 1'b0;
 
         // no preamble within the arrival window
         build(400, 0, 0, 1'b0);

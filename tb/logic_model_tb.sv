@@ -16,7 +16,7 @@ module logic_model_tb;
     logic [7:0][15:0]  tx_data = '0;
     logic [7:0][15:0]  rx_data;
     logic              read_due = 1'b0;
-    logic [7:0][7:0]   ser_data, deser_data, capture, sel;
+    logic [7:0][7:0]   ser_data, deser_data, deser_line, capture, sel;
     logic [7:0]        rt_sel, edge_en, det_cal, odt_en, count_en, count_rst_n;
     logic [7:0][2:0]   count_low;
     logic [7:0]        count_high;
@@ -30,7 +30,7 @@ module logic_model_tb;
     dq_top #(.READ_LATENCY(READ_LATENCY), .RECAL_PERIOD(RECAL_PERIOD)) dut (.*);
 
     dq_model model (
-        .clk1g(clk1g), .clk2g(clk2g), .ser_data(ser_data), .deser_data(deser_data), .capture(capture),
+        .clk1g(clk1g), .clk2g(clk2g), .ser_data(ser_data), .deser_data(deser_line), .capture(capture),
         .count_en(count_en), .count_rst_n(count_rst_n), .count_low(count_low), .count_high(count_high),
         .sel(sel), .rt_sel(rt_sel), .edge_en(edge_en), .det_cal(det_cal), .odt_en(odt_en),
         .det_code(det_code), .edge_code(edge_code), .vref_code(vref_code), .h1_code(h1_code),
@@ -44,6 +44,44 @@ module logic_model_tb;
     always #250 begin
         clk2g = ~clk2g;
         if (clk2g) clk1g = ~clk1g;
+    end
+
+    // LATE FIRST LOW
+    // With +late_lows=N, the lanes in +late_lanes (hex mask) lose the first N lows of every burst on the
+    // deserialised stream, as when the previous burst's k sampled the first preamble bits on their
+    // edges. The pick and the arrival counters still see the whole preamble.
+    int         late_lows = 0;
+    logic [7:0] late_lanes = '0;
+    int         lows_left [8];
+
+    initial begin
+        if (!$value$plusargs("late_lows=%d", late_lows)) late_lows = 0;
+        if (!$value$plusargs("late_lanes=%h", late_lanes)) late_lanes = '0;
+        for (int lane = 0; lane < 8; lane++) lows_left[lane] = 0;
+    end
+
+    always_comb begin
+        for (int lane = 0; lane < 8; lane++) begin
+            int left;
+            left = lows_left[lane];
+            for (int i = 0; i < 8; i++) begin
+                deser_data[lane][i] = deser_line[lane][i];
+                if (!deser_line[lane][i] && left > 0) begin
+                    deser_data[lane][i] = 1'b1;
+                    left--;
+                end
+            end
+        end
+    end
+
+    always @(posedge clk2g) begin
+        for (int lane = 0; lane < 8; lane++) begin
+            int dropped;
+            dropped = 0;
+            for (int i = 0; i < 8; i++) if (!deser_line[lane][i] && dropped < lows_left[lane]) dropped++;
+            if (dut.burst_start && late_lanes[lane]) lows_left[lane] <= late_lows;
+            else lows_left[lane] <= lows_left[lane] - dropped;
+        end
     end
 
     // REGISTER BUS
@@ -61,6 +99,29 @@ module logic_model_tb;
         re = 1'b0;
         value = rdata;
     endtask
+
+    // ODT
+    // A burst is on the line from its first preamble bit to its last data bit plus the channel's
+    // delay to the pulse peak (5.5 UI), and ODT must be on all that time on every lane.
+    localparam real LINE_DELAY = 6.0 * 62.5;
+
+    real on_line [$];
+    int  odt_cut = 0;
+
+    always @(posedge clk1g) begin
+        // odt_en still holds its value of the cycle that ends here
+        for (int burst = 0; burst < on_line.size(); burst++) begin
+            real first, last;
+            first = on_line[burst];
+            last  = on_line[burst] + (96 + DATA_BITS) * 62.5 + LINE_DELAY;
+            if (first < $realtime && last > $realtime - 1000.0 && odt_en != '1) begin
+                odt_cut++;
+                if (odt_cut <= 10) $display("ODT off at %0t on lanes %b during the burst from %0t", $realtime, ~odt_en, first);
+            end
+        end
+        while (on_line.size() > 0 && on_line[0] + (96 + DATA_BITS) * 62.5 + LINE_DELAY < $realtime - 1000.0)
+            void'(on_line.pop_front());
+    end
 
     // DRAM END
     // read_due is seen on one clk1g edge, and the burst arrives anywhere in
@@ -85,8 +146,22 @@ module logic_model_tb;
         @(negedge clk1g);
         read_due = 1'b0;
         model.dram_read(8'hff, due_edge + READ_LATENCY * 1000.0 + arrival_ui * 62.5, int'(PRBS_SEED), DATA_BITS);
+        on_line.push_back(due_edge + READ_LATENCY * 1000.0 + arrival_ui * 62.5);
         reads++;
     endtask
+
+    // LEARNING
+    // lanes whose stop boundary was learned during the first offset step
+    logic [7:0] learned_before = '0;
+    int         learned_in_offset = 0;
+
+    always @(posedge clk1g) begin
+        for (int lane = 0; lane < 8; lane++) begin
+            if (dut.boundary_learned[lane] && !learned_before[lane] && int'(dut.sequencer.state) == 4)
+                learned_in_offset++;
+        end
+        learned_before <= dut.boundary_learned;
+    end
 
     // Reads keep coming at random spacing, from 40 to 55 cycles, while reading is set.
     initial begin
@@ -256,6 +331,10 @@ module logic_model_tb;
                       model.pick_bad == first_misses);
                 check($sformatf("some read_due came during a detector calibration (%0d)", reads_during_cal),
                       reads_during_cal > 0);
+                check($sformatf("ODT on over every burst of %0d data bits (%0d cycles off)", DATA_BITS, odt_cut),
+                      odt_cut == 0);
+                check($sformatf("offsets kept with learning ending inside the offset step (%0d lanes)", learned_in_offset),
+                      learned_in_offset > 0);
             end
         endcase
 

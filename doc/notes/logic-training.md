@@ -21,11 +21,13 @@ The logic is synthesisable SystemVerilog, one module a file. dq_top holds eight 
 
 read_due is taken on a clk1g edge. When no detector calibration runs, burst_start goes to every lane on the next edge. The pick starts on the first clk2g edge of that cycle with edge_en, odt_en rises, and frame_align starts looking for the preamble. A READ_LATENCY above 4 delays read_due inside dq_top, so the pick always starts three cycles ahead of the earliest arrival.
 
+odt_en stays high for 11 + BURST_WORDS cycles from burst_start: four to the end of the latest arrival, six for the preamble, the burst's data words on the line and one for the channel's delay. If burst_end comes later, it stays high until then. burst_end follows the checked words on rx_data and says nothing about how long the burst runs on the line.
+
 When a calibration is running, the sequencer pauses it, and burst_start follows when det_cal has fallen, three cycles after read_due. The pick drops the snapshots of the two clk2g cycles after det_cal falls, so nothing taken in calibration reaches it. The paused calibration resumes after the burst at the code it had reached, because the gaps between bursts in training are often shorter than a whole sweep.
 
 ## Sequence
 
-dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offset, the vref and h1 search and the final bit offset, then sets ready. Each offset step reads bursts until every lane has an offset for all four moves of k, or for OFFSET_BURSTS (48) bursts, after which the lanes still short of one fail. Every state has a time-out: 1024 cycles for ZQ, 8192 for the detector calibration and 2^20 for the states that wait for read bursts. A time-out sets train_fail on the lanes still working, records the state in STATUS, and training goes on with the next state.
+dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offset, the vref and h1 search and the final bit offset, then sets ready. Each offset step reads bursts until every lane has kept an offset. A lane's bursts count from the one after it learned its stop boundary (see Framing), and a lane without an offset after OFFSET_BURSTS (48) of them fails. A lane that has not learned its boundary counts every burst of the step, so it cannot hold training up. Every state has a time-out: 1024 cycles for ZQ, 8192 for the detector calibration and 2^20 for the states that wait for read bursts. A time-out sets train_fail on the lanes still working, records the state in STATUS, and training goes on with the next state.
 
 ## Detector calibration
 
@@ -84,7 +86,9 @@ frame_align still takes the first zero after idle in the unslipped 16-bit word t
 
 Capture phases match sampling phases through the capture clock's delay, so the count, the picked edges and the sample of the first bit share one frame. Only the stop, a clk2g edge, moves against that frame with the clock tree and the corner (capture clock 0 comes 27 ps after clk2g at tt and 73 ps after it at ff). The boundary is therefore learned. After each burst with a pick, the boundaries that the burst allows (from the last counted edge to one phase past the next edge of the other type) are intersected with those of the bursts before. After 16 bursts the boundary is the middle of the longest run left and stays fixed. Until then every burst is framed on the first low. An edge that may or may not have been counted sits at the stop, and the rule above never uses its position, only the type of the edge counted last.
 
-The data start 96 UI after the first preamble bit, plus the trained offset less 8. The offset is kept apart for each move of k from the previous burst to the picked one, modulo four phases, which the first-low framing needed (see Problems met). frame_align reports the move, and dq_lane keeps an offset for each of the four moves once two measurements of it in a row agree. With the counted arrival the four offsets come out equal. Until all four are kept, the register's offset frames every burst. The register still holds the last offset measured. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
+The data start 96 UI after the first preamble bit, plus the trained offset less 8. dq_lane keeps one offset once two measurements in a row agree, and it takes them only from bursts that frame_align framed on the counted arrival (framed_by_count). Before the boundary is learned every burst is framed on the first low, which can sit two slots off the counted arrival, and an offset measured there would misframe every later burst. Until an offset is kept, the register's offset frames every burst. The register still holds the last offset measured. The offset is found by prbs7, which searches the first two words of a burst framed with offset 0 for the first 16 bits of PRBS7 from 7'h7f. rx_gear then slips by the start bit modulo 16, and the checker compares every data word with the sequence restarted at the burst's first word, so a misframed burst shows as errors instead of being realigned.
+
+frame_align then waits for the word that holds the first data bit. A counted arrival a word ahead of a late first low can place that word before the one already reached, and the burst then fails at once (frame_fail and burst_end). It used to wait for its 5-bit count to come round, which held the lane about 30 cycles, and dq_train waits for every lane before the next burst.
 
 ### First-low estimate
 
@@ -101,6 +105,7 @@ STREAM_LATENCY defaults to 18 - k quarter UI, which is what the receive path's n
 | EDGE_ORDER | 0 | 1 when the clk_even sample lands on odd bits of the deserialiser word |
 | STREAM_LATENCY | 18 - k for each k | quarter UI from a sample on phase k to its deserialiser slot, six bits a k |
 | DATA_WORDS | 8 | PRBS words checked in a training burst |
+| BURST_WORDS | 16 | data words of a read burst on the line, for how long ODT stays on |
 | RECAL_PERIOD | 2048 | clk1g cycles between detector calibrations after training |
 | ZQ_SETTLE_CYCLES | 8 | wait after each ZQ code step |
 | DET_SETTLE_CYCLES | 2 | wait after each det_code step |
@@ -116,22 +121,23 @@ benches/logic_bench.py builds and runs every bench below and prints the sums. Th
 | phase_pick_tb | picks, rounding, bubbles, retakes, time-outs, snapshots under cal dropped | 22 |
 | prbs7_tb | generator against the reference, error count, saturation, offset at all 16 positions | 22 |
 | gear_tb | write order, read slip 0 to 15 | 17 |
-| frame_tb | every UI of arrival with ten moves of k, both positions of the old instant, stray lows, offset search, no preamble | 290 |
+| frame_tb | every UI of arrival with ten moves of k, both positions of the old instant, stray lows, offset search, no preamble; the counted arrival (k = 0, lows on even bits) learned with first lows two slots late, then first lows up to 6 UI late, and a first low a word late | 333 |
 | det_cal_tb | count sequence 2, 3, 4, 3, 3, 2, 1, 0 returns code 0, fall, no code, unequal runs, abort and resume | 9 |
 | zq_cal_tb | offsets of +15, -15 and +45 mV averaged out, open reference both ways, comparator stuck, time-out | 10 |
 | h1_search_tb | inner ranges, h1 range at either end, empty ranges, one, two and three failing bursts inside a range, pick misses, settling | 11 |
 | edge_trim_tb | balance at three codes, balance out of range | 4 |
-| dq_train_tb | read_due during calibration in training and on the timer, state time-out | 6 |
+| dq_train_tb | read_due during calibration in training and on the timer, state time-out, a boundary learned 47 bursts into the offset step and one never learned | 7 |
 | dq_regs_tb | reset values, pulses, overrides, offsets, error counters | 14 |
 | dq_top_reset_tb | X or Z on any output at 400 clk1g edges after reset | 1 |
-| logic_model_tb, train | training, 128 reads over all 16 UI of arrival, picks, reads during calibration | 14 |
-| logic_model_tb, train, matched | the same with no jitter, noise or offset, and no PRBS error | 15 |
-| logic_model_tb, train, 1024 reads | the first case with 1024 reads | 14 |
+| logic_model_tb, train | training, 128 reads over all 16 UI of arrival, picks, reads during calibration, ODT over bursts of 254 data bits (two PRBS periods), boundaries learned inside the offset step | 16 |
+| logic_model_tb, train, matched | the same with no jitter, noise or offset, and no PRBS error | 17 |
+| logic_model_tb, train, 1024 reads | the first case with 1024 reads | 16 |
+| logic_model_tb, train, late_lows | the first case with the first low of every burst taken off lanes 1 and 3 | 16 |
 | logic_model_tb, zq_open | zq_fail against the open reference | 2 |
 | logic_model_tb, det_counts | forced count sequence 2, 3, 4, 3, 3, 2, 1, 0 keeps code 0 | 2 |
 | logic_model_tb, h1_window | h1 centred on a forced error-free window of 2 to 9 | 10 |
 
-The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`, run folder build/signoff/wakeful_dq.sim.logic) gives failures = 0, cases = 462, zq_open_flagged = 1, unknown_outputs = 0 and 142 CPU seconds. The figures come from the real-number model with tests/cases/model_smoke.params, not from transistors.
+The logic bench at tt (`signoff sim signoff/wakeful_dq.toml logic --corner tt`, run folder build/signoff/wakeful_dq.sim.logic) gives failures = 0, cases = 528, zq_open_flagged = 1, unknown_outputs = 0 and 213 CPU seconds. The figures come from the real-number model with tests/cases/model_smoke.params, not from transistors.
 
 | closed loop, after training | lane bursts | misframed | bit errors |
 |---|---|---|---|
@@ -155,7 +161,7 @@ With the parameters characterised at each corner on schematic transistors, the m
 
 Most of the lane bursts still misframed had their first low found 3.4 to 5.6 UI late under the old k (the median of first_low_ui over the 143 at ss is 4.4 UI). See Problems met for what we found in them at tt. The pick figures and the bit errors at ff follow from the late picks described in the model's note, not from framing.
 
-Yosys (read_slang, synth) reads dq_top with no latch and gives 33,354 generic cells, 4,441 of them flip-flops (26,344 and 4,097 before the counted framing).
+Yosys (read_slang, synth) reads dq_top with no latch and gives 33,289 generic cells, 4,395 of them flip-flops (33,354 and 4,441 with an offset for each move of k, 26,344 and 4,097 before the counted framing).
 
 ## Problems met
 
@@ -165,7 +171,7 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 33,354 generic ce
 - When the model's deserialiser was made structural (even samples on even bits, pairs entering on ph4), 97 of 512 lane bursts were misframed again, because the pick now moves the burst by whole pairs, which the preamble cannot show. The move is now taken from STREAM_LATENCY, and the polarity after the pick is read clear of a two-slot move.
 - We tried holding the new k off sel until framing had read the first low and the word after it. It misframed 21 of 8192 lane bursts against 17 without it, so we left it out.
 - h1 trained to 11 taps at tt on the model, where 5 taps give 58.9 mV in the matched pass, and the lanes scattered from -4 to 11. A trace of the search showed bursts with 64 errors (misframed, not slicer errors) in the middle of the error-free range, which split it, and the middle of the longest piece was far from the range's. A failing code inside a run now gets up to two more bursts before it ends the run. At tt h1 trains to 3 to 7 taps and the matched margin is 60.0 mV. The same split had left one lane of the closed loop at h1 = 2, where the DFE no longer pulls the first low after idle below its threshold, and that lane caused most of the 17 misframed bursts.
-- Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both. Splitting each move further by whether the pick's two edges were an odd number of phases apart (eight offsets) gave 1411 misframed lane bursts of 8000 at tt against 1332, and one lane had not confirmed all eight after 120 bursts, so we kept four.
+- Where the previous burst's k put the sampling instants near the bit edges, the first low after idle comes 1.5 to 2.5 UI late with the measured pulse at tt, while it came 0.5 UI early or late with the smoke parameter set. The polarity corrects only an odd error. The bit offset is now trained for each move of k (modulo four phases), which cut the misframed lane bursts at tt from 3445 to 1332 of 8000. Within one move the first low still lands either near the first bit or two UI later, depending on where inside the phase step the old instants sat and on noise, so no offset can frame both. Splitting each move further by whether the pick's two edges were an odd number of phases apart (eight offsets) gave 1411 misframed lane bursts of 8000 at tt against 1332, and one lane had not confirmed all eight after 120 bursts, so we kept four. With the counted arrival in force before any offset is kept, one offset frames every move (logic-framing-repair.md).
 - Framing over the whole arrival, fourth attempt, after the three offset schemes above (one offset, an offset per move of k, eight offsets split by edge spacing) and holding the new k off sel. We added the arrival counters described under Framing. Counting from a logic edge needs the stop's phase against the capture clocks, which moves by about 46 ps from tt to ff in the measured clock tree, so the lane learns it from its first 16 bursts.
 - The first counters stopped when framing found the first low. When the old k found it late, the pick had already dropped edge_en, the amplifier stopped and the counts fell short (225 lane bursts of one closed loop). The counters now stop one cycle after the first snapshot with two runs, and phase_pick reports how many clk2g cycles after start that was.
 - The model scanned each clk2g period for line crossings on a grid of its own, so a crossing at the boundary of two periods came out a fraction of a picosecond apart in the two scans and was counted in neither. Three of 8192 lane bursts misframed. The scan now runs on a fixed time grid.
@@ -180,10 +186,10 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 33,354 generic ce
 
 ## Open
 
-- With the measured parameters the counters frame all but 40 (tt), 143 (ss) and 11 (ff) of 8000 lane bursts, against 1008 to 1416 with the first low, and the smoke set frames every lane burst of the logic bench. At tt, 38 of the 40 misframed bursts took the falling edge for the rising one, because the polarity read after the pick came out the wrong way round, and most misframed bursts at every corner had the old k find the first low several UI late. We did not trace the ss and ff bursts one by one. A polarity read from bits placed by the counted arrival, and not by the first low, should remove them, but it needs the stream words past the polarity word kept until the decision, which we did not build.
+- With the measured parameters the counters frame all but 40 (tt), 143 (ss) and 11 (ff) of 8000 lane bursts, against 1008 to 1416 with the first low, and the smoke set frames every lane burst of the logic bench. At tt, 38 of the 40 misframed bursts took the falling edge for the rising one, because the polarity read after the pick came out the wrong way round, and most misframed bursts at every corner had the old k find the first low several UI late. We did not trace the ss and ff bursts one by one. After the framing repair (logic-framing-repair.md) the model bench misframes 20 (tt) and 87 (ff) of 8000, and 17 and 86 of them had the first low found 3.4 to 10.4 UI late, which can carry the polarity word past the preamble. That word is placed by the first low, and it holds only preamble while the first low is at most two UI late, or found at bit q below 10 at most q + 2 UI late (frame_tb). A polarity read from bits placed by the counted arrival, and not by the first low, should remove them, but it needs the stream words past the polarity word kept until the decision, which we did not build.
 - The stop boundary is learned once, from the first 16 bursts after reset. A drift of clk2g against the capture clocks after that, with temperature for example, is not followed. The boundary tolerates about one capture phase of error.
 - SLOT_BASE (9) was set from the closed loop on the smoke parameter set. An error of two slots is absorbed by the trained offset, one of one slot is not, and it depends on the deserialiser's latency as STREAM_LATENCY does.
-- frame_tb drives no counts, so it checks the first-low path only. The counted path is checked in the closed loop.
+- frame_tb drives the counts for one setting only (k = 0, lows on even bits, edges four phases apart). The counted path over every k and polarity is checked in the closed loop.
 - The transistor lane holds the counters in reset and runs no framing, so the counters are checked on transistors only in their block testbench (benches/blocks/edgecount_tb.sp) and in the characterisation deck, not in a closed loop.
 - STREAM_LATENCY, EDGE_ORDER and RT_SEL_MAP describe the receive path's timing. The defaults match its nominal phases and the model, and they must be checked against the transistor lane at each corner.
 - The closed loop cannot reach the ends of the h1 code, because the model forces error-free decisions only on data bits, and the preamble stops framing first. The flags at either end are checked in h1_search_tb only.

@@ -206,6 +206,13 @@ commits before the clock run stepped through every k, are given beside it.
   clocks, and that place moves with the clock positions, so it is the first
   suspect.
 - At ff seven lanes failed training, and the pick yield is 867.
+- Both were traced to the logic. Offsets kept from bursts framed on the
+  first low before the stop boundary was learned misframed later bursts, and
+  a burst whose data word had passed held its lane until a 5-bit count wrapped,
+  so the next pick started after its preamble on every lane. With the logic
+  repaired on the same parameters, the model bench gives 977 bursts and 20
+  misframed lane bursts at tt, and 876 bursts with no lane failing training at
+  ff (logic-framing-repair.md).
 - These runs are single runs of each commit at tt, made outside sign-off,
   except the last three columns, which come from the sign-off run.
 
