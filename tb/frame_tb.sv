@@ -196,8 +196,8 @@ module frame_tb;
         end
 
         // COUNTED ARRIVAL
-        // The stop boundary is learned on 16 bursts framed on the first low. A first low two slots late
-        // then misframes, and no burst is marked as framed on the counted arrival.
+        // The stop boundary is learned on 16 bursts framed on the first low. Meanwhile a first low two
+        // slots late misframes, and no burst is marked as framed on the counted arrival.
         counted = 1'b1;
         for (int burst = 0; burst < 16; burst++) begin
             int first;
