@@ -358,3 +358,129 @@ Review of the changed plan
      - high
      - As L7.
      - As L7.
+
+Review of the trained lane
+--------------------------
+
+The landed trained lane was read as a whole, with four short runs and the
+model bench at tt and ff behind the reading. Each finding is entered with what
+was done and the run that covers it. Figures are from schematic transistors
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Status and cover
+   * - T1
+     - clk2g fails at ss with doubled wire loads: 26 % duty, its edge one
+       ph0 period late, and the write lane loses 62 of 127 bits there.
+     - high
+     - Divided clocks that land one flop delay after ph0o at every corner
+       and wire load, both edges measured.
+     - @T1@
+   * - T2
+     - The clock and transmit testbenches loaded their clocks through
+       subcircuit instances with m, which ngspice drops on OSDI
+       transistors, so the loads were 2 to 4.5 times too light.
+     - high
+     - Fin counts written out, and a test that rejects m on an instance of
+       a subcircuit that holds transistors.
+     - @T2@
+   * - T3
+     - The receive handover sat on its edge at k = 0 and 4, and rxclk and
+       the read aligned each segment at its best offset, so a 2 UI slip was
+       never counted.
+     - high
+     - The map 0011_1100 and one latency table per k for the logic, the
+       model and the benches, which check bits at that latency; the
+       handover window printed net of setup and hold.
+     - @T3@
+   * - T4
+     - The capture delay was never retargeted to the rebuilt edge path, so
+       the pick sat +0.20 UI late at tt and +0.39 UI at ff.
+     - high
+     - Retarget at tt, then hold it over corners and wire loads.
+     - @T4@
+   * - T5
+     - Offsets were kept from bursts framed on the first low before the
+       counted framing took over, and a first low found a word late wrapped
+       the framing count; 430 of 8000 lane bursts misframed at tt on the
+       model and seven lanes failed training at ff.
+     - high
+     - Offsets kept only from bursts framed on the counted arrival; a burst
+       whose data word has passed fails at once.
+     - @T5@
+   * - T6
+     - ODT switched off before the burst had passed the line, -58 mV of
+       margin in bursts of two PRBS periods on the model.
+     - medium
+     - ODT held for the burst's length on the line.
+     - @T6@
+   * - T7
+     - The sampling clocks were high for 91 of 125 ps at ss, so the
+       StrongARM kept memory of its last decision.
+     - high
+     - clk_even and clk_odd at 50 % duty within 5 % at the slicers' clock
+       pins at every corner and wire load.
+     - @T7@
+   * - T8
+     - The arrival counters were clocked by a bare AND of the line and
+       count_en, so a fall of count_en just after a line edge gave a runt
+       clock.
+     - medium
+     - Glitch-free gates that latch count_en in the line's domain, and a
+       sweep of count_en's fall over 125 ps.
+     - @T8@
+   * - T9
+     - The read, write and model benches of one corner shared their
+       characterisation and Verilator builds through a cache.
+     - medium
+     - Each bench characterises what it needs in its own folder; the
+       Verilator and Icarus binaries are build products of make.
+     - @T9@
+
+Review of the plan changed for the trained lane
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Status and cover
+   * - U1
+     - A capture trim taken from one swept preamble is known only to one
+       phase, and a trim taken before the h1 search is stale.
+     - high
+     - Intersect the windows of four preambles spread over a phase, trim
+       again after the vref and h1 searches, refresh through a copy of the
+       whole amplifier.
+     - @U1@
+   * - U2
+     - The CPU budget did not close as written: 296 to 419 CPU minutes for
+       the locked rows and slow-cold at loaded figures, against 280.
+     - high
+     - The budget is stated for 8 unloaded cores, with the four spread
+       arrivals in one deck, the write lane characterising only its legs,
+       and the Verilator model built once by make.
+     - @U2@
+   * - U3
+     - The offset step ran short of bursts once offsets waited for the
+       learned boundary.
+     - medium
+     - The offset step counts its bursts from the lane's learned boundary,
+       and one offset confirmed twice frames every k.
+     - @U3@
+   * - U4
+     - A capture trim moves the learned framing boundary by about a phase.
+     - medium
+     - Learn the boundary again after every change of the trim.
+     - @U4@
