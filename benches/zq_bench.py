@@ -23,6 +23,7 @@ LEGS = 6
 
 CLOCK_RISE = 0.1e-9             # the comparator resolves once per decision run, on this edge
 DECISION_STOP = 0.4e-9
+SETTLE_RUN = 0.5e-9             # a leg without its pad settles in tens of ps
 TAPS = " ".join(f"tap{i}" for i in range(64))
 
 
@@ -79,7 +80,7 @@ def parse_logic(line):
                 raise BenchError(f"unparsed logic line: {line.strip()}")
             values = [int(value) for value in found.groups()]
             return "pulldown", {"pd_code": values[0], "searches": values[1:3], "cycles": values[3]}
-        if words[0] in ("stuck", "error"):
+        if words[0].rstrip(":") in ("stuck", "error"):
             raise BenchError(f"the logic did not finish: {line.strip()}")
     return None, None
 
@@ -272,6 +273,7 @@ class SeedSession:
         devices = [line for line in cell_text(netlist, "pd_leg")[1:-1] if line.split() and line.split()[0][0] in "Nn"]
         self.devices = [line.split()[0].lower() for line in devices]
         self.fins = [float(re.search(r"\bnfin=([0-9.eE+-]+)", line).group(1)) for line in devices]
+        self.retries = 0
         replica, driver = seed_decks(corner)
         self.replica = lane.Spice(corner, "seed_replica", replica)
         self.driver = lane.Spice(corner, "seed_driver", driver)
@@ -287,17 +289,29 @@ class SeedSession:
         for i in range(6):
             spice.command(f"alter vc{i} dc = {self.corner.vdd if (code >> i) & 1 else 0}")
 
+    def settled(self, spice, nodes):
+        """Node voltages at the operating point, or at the end of a short run from zero where the
+        operating point lands outside the supply, as it can at ff."""
+        spice.command("op")
+        values = printed(spice.command("print " + " ".join(f"v({node})" for node in nodes)), [f"v({node})" for node in nodes])
+        if all(0.0 < value < self.corner.vdd for value in values):
+            return values
+        self.retries += 1
+        spice.command(f"tran 1p {SETTLE_RUN:.3e} 0 5p uic")
+        for node in nodes:
+            spice.command(f"meas tran end_{node} find v({node}) at={SETTLE_RUN:.3e}")
+        values = printed(spice.command("print " + " ".join(f"end_{node}" for node in nodes)), [f"end_{node}" for node in nodes])
+        if not all(0.0 < value < self.corner.vdd for value in values):
+            raise BenchError(f"no settled level of {', '.join(nodes)} inside the supply: {values}")
+        return values
+
     def pin(self, code):
         self.code(self.replica, code)
-        self.replica.command("op")
-        return printed(self.replica.command("print v(zq) v(mid)"), ["v(zq)", "v(mid)"])
+        return self.settled(self.replica, ["zq", "mid"])
 
     def driver_ohms(self, code):
         self.code(self.driver, code)
-        self.driver.command("op")
-        volts, = printed(self.driver.command("print v(pad)"), ["v(pad)"])
-        if not 0.0 < volts < self.corner.vdd:
-            raise BenchError(f"driver pad at {volts:.4f} V, outside the supply")
+        volts, = self.settled(self.driver, ["pad"])
         return TERMINATION_OHMS * volts / (self.corner.vdd - volts)
 
     def close(self):
@@ -333,7 +347,7 @@ def seed_figures(corner, netlist):
     finally:
         session.stop()
     (corner.folder / "seeds.txt").write_text("\n".join(lines) + "\n")
-    return deviation
+    return deviation, session.retries
 
 
 # ---------------------------------------------------------------- MAIN
@@ -371,7 +385,7 @@ def run(corner):
         "step_cap_ps": max(decisions.caps),
         "zq_fail": open_result["zq_fail"],
     }
-    figures["pulldown_seeds_dev_pct"] = seed_figures(corner, netlist)
+    figures["pulldown_seeds_dev_pct"], figures["seed_settle_runs"] = seed_figures(corner, netlist)
     figures["seeds"] = len(SEEDS)
     return figures
 

@@ -28,8 +28,11 @@ Xdut clk inn inp outp outn vdd vss zq_comp
 Xout outp outn 0 vdd vss comp comp_b swap2
 Nlp flop comp vdd vdd pmos_rvt l=20n nfin=3
 Nln flop comp vss vss nmos_rvt l=20n nfin=3
-Cw1 inp 0 '0.15f*wire_scale*cap_scale'
-Cw2 inn 0 '0.15f*wire_scale*cap_scale'
+* input and reference capacitors of the zq level
+Cin1 inp 0 '(50f+0.15f*wire_scale)*cap_scale'
+Cin2 inn 0 '(50f+0.15f*wire_scale)*cap_scale'
+Cdec mid 0 '2p*cap_scale'
+.ic v(mid)='vdd/2'
 Cw3 comp 0 '0.15f*wire_scale*cap_scale'
 Cw4 comp_b 0 '0.15f*wire_scale*cap_scale'
 
@@ -82,7 +85,7 @@ Xm38 clkm mc_ref mc_in mp38 mn38 vddm vss zq_comp
 Xm39 clkm mc_ref mc_in mp39 mn39 vddm vss zq_comp
 Xm40 clkm mc_ref mc_in mp40 mn40 vddm vss zq_comp
 
-.tran 1p 41n 0 5p uic
+.tran 1p 41n 0 2.5p uic
 
 * RESOLUTION AT 1 MV, CLOCK 50 % TO COMP 50 %
 .meas tran tr_rise trig v(clk) val='vdd/2' td=1n rise=1 targ v(comp) val='vdd/2' td=1.4n rise=1
