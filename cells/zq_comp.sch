@@ -207,26 +207,26 @@ N 1600 500 1820 500 {lab=vss}
 N 1820 500 1840 500 {lab=vss}
 N 1840 500 1980 500 {lab=vss}
 N 1980 500 2000 500 {lab=vss}
-C {devices/pmos4.sym} 0 -200 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=6" m=1}
-C {devices/nmos4.sym} 0 200 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=6" m=1}
+C {devices/pmos4.sym} 0 -200 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=8" m=1}
+C {devices/nmos4.sym} 0 200 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=clk}
-C {devices/pmos4.sym} 680 -420 0 0 {name=M3 model=pmos_rvt w=0 l=20n extra="nfin=48" m=1}
-C {devices/pmos4.sym} 500 -300 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=192" m=1}
-C {devices/pmos4.sym} 900 -300 0 1 {name=M5 model=pmos_lvt w=0 l=20n extra="nfin=192" m=1}
+C {devices/pmos4.sym} 680 -420 0 0 {name=M3 model=pmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/pmos4.sym} 500 -300 0 0 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=256" m=1}
+C {devices/pmos4.sym} 900 -300 0 1 {name=M5 model=pmos_lvt w=0 l=20n extra="nfin=256" m=1}
 C {devices/parax_cap.sym} 620 -350 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 620 -360 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {devices/ipin.sym} -200 -300 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -200 -480 0 0 {name=p4 lab=inp}
-C {devices/pmos4.sym} 500 -180 0 0 {name=M6 model=pmos_rvt w=0 l=20n extra="nfin=32" m=1}
-C {devices/pmos4.sym} 900 -180 0 1 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=32" m=1}
-C {devices/nmos4.sym} 500 0 0 0 {name=M8 model=nmos_rvt w=0 l=20n extra="nfin=32" m=1}
-C {devices/nmos4.sym} 900 0 0 1 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=32" m=1}
+C {devices/pmos4.sym} 500 -180 0 0 {name=M6 model=pmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/pmos4.sym} 900 -180 0 1 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/nmos4.sym} 500 0 0 0 {name=M8 model=nmos_rvt w=0 l=20n extra="nfin=64" m=1}
+C {devices/nmos4.sym} 900 0 0 1 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=64" m=1}
 C {devices/parax_cap.sym} 440 10 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l5 sig_type=std_logic lab=sn}
 C {devices/nmos4.sym} 300 -200 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
-C {devices/nmos4.sym} 200 -60 0 0 {name=M11 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 200 -60 0 0 {name=M11 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/nmos4.sym} 1100 -200 0 1 {name=M12 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
-C {devices/nmos4.sym} 1200 -60 0 1 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 1200 -60 0 1 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/parax_cap.sym} 400 -230 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 400 -240 0 1 {name=l6 sig_type=std_logic lab=dp}
 C {devices/parax_cap.sym} 980 -230 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
@@ -251,19 +251,19 @@ C {devices/opin.sym} 2200 -420 0 0 {name=p12 lab=outp}
 C {devices/opin.sym} 2200 0 0 0 {name=p13 lab=outn}
 C {devices/iopin.sym} -200 -500 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -200 500 0 0 {name=p15 lab=vss}
-T {6 fins: clk_b drives the tail and four reset gates} 50 -252 0 0 0.16 0.16 {}
-T {6 fins: clk_b} 50 148 0 0 0.16 0.16 {}
-T {48 fins: tail, sets the integration time} 730 -472 0 0 0.16 0.16 {}
-T {192 fins: input, 2.6 mV offset sigma for the pair, lvt for a 0.33 V input} 550 -352 0 0 0.16 0.16 {}
-T {192 fins: input, matches the other side} 608 -352 0 0 0.16 0.16 {}
-T {32 fins: latch, large for a small share of the offset} 550 -232 0 0 0.16 0.16 {}
-T {32 fins: latch} 800 -232 0 0 0.16 0.16 {}
-T {32 fins: latch, large for a small share of the offset} 550 -52 0 0 0.16 0.16 {}
-T {32 fins: latch} 800 -52 0 0 0.16 0.16 {}
+T {8 fins: clk_b drives the tail and four reset gates} 50 -252 0 0 0.16 0.16 {}
+T {8 fins: clk_b} 50 148 0 0 0.16 0.16 {}
+T {64 fins: tail, sets the integration time} 730 -472 0 0 0.16 0.16 {}
+T {256 fins: input, 2.2 mV offset sigma for the pair, lvt for a 0.33 V input} 550 -352 0 0 0.16 0.16 {}
+T {256 fins: input, matches the other side} 608 -352 0 0 0.16 0.16 {}
+T {64 fins: latch, large for a small share of the offset} 550 -232 0 0 0.16 0.16 {}
+T {64 fins: latch} 800 -232 0 0 0.16 0.16 {}
+T {64 fins: latch, large for a small share of the offset} 550 -52 0 0 0.16 0.16 {}
+T {64 fins: latch} 800 -52 0 0 0.16 0.16 {}
 T {8 fins: clears dp, the input pair's drain} 350 -252 0 0 0.16 0.16 {}
-T {4 fins: clears sp} 250 -112 0 0 0.16 0.16 {}
+T {8 fins: clears sp} 250 -112 0 0 0.16 0.16 {}
 T {8 fins: clears dn} 968 -252 0 0 0.16 0.16 {}
-T {4 fins: clears sn} 1068 -112 0 0 0.16 0.16 {}
+T {8 fins: clears sn} 1068 -112 0 0 0.16 0.16 {}
 T {4 fins: NOR on sn} 1450 -352 0 0 0.16 0.16 {}
 T {4 fins: NOR on outn, holds outp} 1450 -232 0 0 0.16 0.16 {}
 T {2 fins: NOR on sn, clears outp when sn rises} 1450 48 0 0 0.16 0.16 {}
