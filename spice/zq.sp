@@ -19,11 +19,11 @@ xcomp clk inn inp outp outn vdd vss zq_comp
 xout outp outn swap vdd vss comp comp_b swap2
 
 * KICKBACK
-* The 192-fin input pair kicks its gates by some 250 mV through the swap's pass gates when
-* the tail turns on, and the two sides recover at different rates, which moved the decision
-* by 17 mV to 60 mV in both swap positions alike. Equal capacitors on the comparator inputs
-* hold the kick to a common step of about 50 mV, and the decoupling capacitor keeps the
-* ladder's mid, a 6.4 kohm source, at VDDQ/2.
+* With only wire loads on the comparator inputs, the input pair kicked its gates by some
+* 250 mV through the swap's pass gates when the tail turned on, and the two sides recovered
+* at different rates, which moved the decision by 17 mV to 60 mV in both swap positions
+* alike. Equal capacitors on the comparator inputs hold the kick to a common step, and the
+* decoupling capacitor keeps the ladder's mid, a 6.4 kohm source, at VDDQ/2.
 cin_p inp vss '50f*cap_scale'
 cin_n inn vss '50f*cap_scale'
 cdec_mid mid vss '2p*cap_scale'

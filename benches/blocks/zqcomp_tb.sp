@@ -1,4 +1,4 @@
-zq_comp offset, resolution and offset spread
+zq_comp offset, decision delay and offset spread
 .include header.spice
 .include cells.spice
 
@@ -13,10 +13,8 @@ Rck ckdrv clk '100*res_scale'
 
 * PIN AND REFERENCE
 * The pin side is the zq pin's Thevenin source, 240 ohm against the replica leg.
-* Decisions 0 to 3 alternate +1 mV and -1 mV for the resolution time, then the
-* pin ramps from -6 mV to +6 mV about VDDQ/2 over 48 clocks for the offset.
-Vpin pindrv 0 PWL(0 'vdd/2+1m' 1.1n 'vdd/2+1m' 1.12n 'vdd/2-1m' 2.1n 'vdd/2-1m' 2.12n 'vdd/2+1m'
-+ 3.1n 'vdd/2+1m' 3.12n 'vdd/2-1m' 4.1n 'vdd/2-1m' 4.12n 'vdd/2-6m' 52.12n 'vdd/2+6m')
+* The pin ramps from -9 mV to +9 mV about VDDQ/2 over 36 clocks.
+Vpin pindrv 0 PWL(0 'vdd/2-9m' 4.5n 'vdd/2-9m' 40.5n 'vdd/2+9m')
 Rpin pindrv pin '120*res_scale'
 Cpin pin 0 '200f*cap_scale'
 Xladder vddq_l vss mid tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 tap40 tap41 tap42 tap43 tap44 tap45 tap46 tap47 tap48 tap49 tap50 tap51 tap52 tap53 tap54 tap55 tap56 tap57 tap58 tap59 tap60 tap61 tap62 tap63 vref_ladder
@@ -87,11 +85,6 @@ Xm40 clkm mc_ref mc_in mp40 mn40 vddm vss zq_comp
 
 .tran 1p 41n 0 2.5p uic
 
-* RESOLUTION AT 1 MV, CLOCK 50 % TO COMP 50 %
-.meas tran tr_rise trig v(clk) val='vdd/2' td=1n rise=1 targ v(comp) val='vdd/2' td=1.4n rise=1
-.meas tran tr_fall trig v(clk) val='vdd/2' td=2n rise=1 targ v(comp) val='vdd/2' td=2.4n fall=1
-.meas tran resolve_1mv_ps param='max(tr_rise,tr_fall)*1e12'
-
 .control
 setseed 11
 foreach inst xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm40
@@ -111,7 +104,8 @@ let t_edge = floor((t_flip - 0.51e-9)/1e-9)*1e-9 + 0.51e-9
 meas tran pin_edge find v(pin) at=$&t_edge
 meas tran mid_edge find v(mid) at=$&t_edge
 let offset_mv = (pin_edge - mid_edge)*1e3
-print offset_mv
+let delay_ps = (t_flip - t_edge)*1e12
+print offset_mv delay_ps
 
 * OFFSETS OF THE FORTY SEEDS, AGAINST THE RAMP AT THE DECIDING CLOCK
 let offsets = vector(40)
