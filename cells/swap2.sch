@@ -120,16 +120,16 @@ N 340 180 740 180 {lab=swap_b}
 N 740 180 1340 180 {lab=swap_b}
 N 1340 180 1740 180 {lab=swap_b}
 N 1740 180 2100 180 {lab=swap_b}
-C {devices/nmos4.sym} 400 0 0 0 {name=M1 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/pmos4.sym} 480 0 0 1 {name=M2 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 800 0 0 0 {name=M3 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/pmos4.sym} 880 0 0 1 {name=M4 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 1200 0 0 0 {name=M5 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/pmos4.sym} 1280 0 0 1 {name=M6 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 1600 0 0 0 {name=M7 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/pmos4.sym} 1680 0 0 1 {name=M8 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/pmos4.sym} 2000 -100 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/nmos4.sym} 2000 100 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 400 0 0 0 {name=M1 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/pmos4.sym} 480 0 0 1 {name=M2 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/nmos4.sym} 800 0 0 0 {name=M3 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/pmos4.sym} 880 0 0 1 {name=M4 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/nmos4.sym} 1200 0 0 0 {name=M5 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/pmos4.sym} 1280 0 0 1 {name=M6 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/nmos4.sym} 1600 0 0 0 {name=M7 model=nmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/pmos4.sym} 1680 0 0 1 {name=M8 model=pmos_lvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/pmos4.sym} 2000 -100 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2000 100 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/parax_cap.sym} 2160 10 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2160 0 0 1 {name=l1 sig_type=std_logic lab=swap_b}
 C {devices/ipin.sym} 200 -200 0 0 {name=p2 lab=in_a}
@@ -139,14 +139,14 @@ C {devices/iopin.sym} 200 -400 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 200 400 0 0 {name=p6 lab=vss}
 C {devices/opin.sym} 2200 260 0 0 {name=p7 lab=out_a}
 C {devices/opin.sym} 2200 300 0 0 {name=p8 lab=out_b}
-T {4 fins: straight pass, on with swap low} 450 -52 0 0 0.16 0.16 {}
-T {4 fins: passes the half-rail pin level with the NMOS} 68 -52 0 0 0.16 0.16 {}
-T {4 fins: straight pass, on with swap low} 850 -52 0 0 0.16 0.16 {}
-T {4 fins: passes the half-rail pin level with the NMOS} 468 -52 0 0 0.16 0.16 {}
-T {4 fins: crossed pass, on with swap_b low} 1250 -52 0 0 0.16 0.16 {}
-T {4 fins: passes the half-rail pin level with the NMOS} 868 -52 0 0 0.16 0.16 {}
-T {4 fins: crossed pass, on with swap_b low} 1650 -52 0 0 0.16 0.16 {}
-T {4 fins: passes the half-rail pin level with the NMOS} 1268 -52 0 0 0.16 0.16 {}
-T {2 fins: swap_b drives four 4-fin gates} 2050 -152 0 0 0.16 0.16 {}
-T {2 fins: swap_b falls} 2050 48 0 0 0.16 0.16 {}
+T {16 fins: straight pass, low enough in resistance to restore the comparator input after each kick} 450 -52 0 0 0.16 0.16 {}
+T {16 fins: pass, lvt for the half-rail pin} 172 -52 0 0 0.16 0.16 {}
+T {16 fins: straight pass, low enough in resistance to restore the comparator input after each kick} 850 -52 0 0 0.16 0.16 {}
+T {16 fins: pass, lvt for the half-rail pin} 572 -52 0 0 0.16 0.16 {}
+T {16 fins: crossed pass, low enough in resistance to restore the comparator input after each kick} 1250 -52 0 0 0.16 0.16 {}
+T {16 fins: pass, lvt for the half-rail pin} 972 -52 0 0 0.16 0.16 {}
+T {16 fins: crossed pass, low enough in resistance to restore the comparator input after each kick} 1650 -52 0 0 0.16 0.16 {}
+T {16 fins: pass, lvt for the half-rail pin} 1372 -52 0 0 0.16 0.16 {}
+T {4 fins: swap_b drives four 16-fin gates} 2050 -152 0 0 0.16 0.16 {}
+T {4 fins: swap_b} 2050 48 0 0 0.16 0.16 {}
 T {out_a follows in_a and out_b follows in_b while swap is low; swap high exchanges them.} 200 -520 0 0 0.2 0.2 {}
