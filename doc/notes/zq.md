@@ -19,11 +19,7 @@ Because the output swap undoes the input swap, only the sign of the comparator's
 
 zq_comp is a StrongARM latch turned over: a 64-fin PMOS tail, a 256-fin pmos_lvt input pair, 64-fin cross-coupled PMOS and NMOS pairs, NMOS reset switches on the four internal nodes and a NOR latch that holds the answer through the reset phase. The lvt input pair keeps about 0.3 V of gate drive with the pin at 0.33 V at ss. The pair alone gives 2.2 mV of offset sigma (25 mV over the root of 256 fins, times the root of 2), and the latch pairs are large so that they add little to it. The first sizing, a 192-fin pair with 32-fin latch pairs, gave 3.44 mV over 40 seeds at tt in the comparator testbench, against the 3 mV target.
 
-swap2 is four transmission gates of 4 + 4 fins and an inverter for the complement of swap. The same cell serves the analog inputs, the digital outputs and the select.
-
-## Kickback
-
-In the first runs the comparator's inputs had only wire loads, and the input pair kicked its gates by some 250 mV through the pass gates when the tail turned on. The two sides recovered at different rates: the pin through 120 ohm and its pad, the ladder's mid through 6.4 kohm. The decision point moved by 17 mV towards a high pin, the same in both swap positions, so the averaging kept it, and the tt calibration ended at code 17 instead of 24 (about 14 % high). A 2 pF decoupling capacitor on mid alone turned this into an error of about 60 mV the other way. The level now puts 50 fF on each comparator input after the swap and keeps the 2 pF on mid. The kick is then a common step of about 50 mV. With the first sizing the comparator then flipped at tt between pin levels 0.1 mV above and 2.4 mV below mid in both swap positions, and with the present sizing both tt searches end at code 24, the code nearest 240 ohm in the leg testbench.
+swap2 is four transmission gates of 16 + 16 lvt fins and an inverter for the complement of swap. The same cell serves the analog inputs, the digital outputs and the select. The pass gates were 4 + 4 rvt fins at first (see Continuous clocking below).
 
 ## Bench
 
@@ -45,10 +41,35 @@ Every figure comes from `signoff sim signoff/wakeful_dq.toml zq --corner CORNER`
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| pulldown_ohm | 40.13 | 40.27 | 39.99 |
-| pullup_ohm | 40.59 | 40.59 | 40.47 |
-| pd_code (searches in swap 0 and 1) | 24 (24, 24) | 46 (46, 46) | 8 (8, 8) |
-| pu_code (searches in swap 0 and 1) | 23 (23, 23) | 48 (48, 48) | 6 (6, 6) |
+| pulldown_ohm | 39.58 | 39.83 | 39.30 |
+| pullup_ohm | 40.60 | 40.16 | 40.47 |
+| pd_code (searches in swap 0 and 1) | 25 (25, 25) | 47 (47, 47) | 9 (9, 9) |
+| pu_code (searches in swap 0 and 1) | 23 (23, 23) | 49 (49, 49) | 6 (6, 6) |
 | zq_fail with the reference open | 1 | 1 | 1 |
 | pulldown_seeds_dev_pct, 40 seeds | 0.40 | 0.77 | 1.84 |
-| CPU seconds | 96 | 84 | 81 |
+| seed levels read from a run instead of an operating point | 0 | 0 | 2 |
+| CPU seconds | 90 | 85 | 87 |
+
+With the 4-fin rvt pass gates the same runs gave 40.13, 40.27 and 39.99 ohm at codes 24, 46 and 8.
+
+## Comparator offset
+
+The comparator testbench (`benches/blocks/zqcomp_tb.sp`) places zq_comp between two swap2 cells with the level's input and reference capacitors, the pin's 120 ohm source with its pad and the ladder, and ramps the pin through VDDQ/2. Forty more comparators with delvtrand from ngspice's `setseed 11` see a stiff ramp from -9 mV to +9 mV in 0.5 mV a clock. `tools/blocksim benches/blocks/zqcomp_tb.sp tt` gave an offset sigma of 2.98 mV and a mean of -0.01 mV over the 40 (transistors, wire scale 1, 16 minutes of CPU). The seeds are driven without pass gates, so the later change of swap2 does not enter this figure. It was not run at ss or ff.
+
+## Kickback
+
+In the first runs the comparator's inputs had only wire loads, and the input pair kicked its gates by some 250 mV through the pass gates when the tail turned on. The two sides recovered at different rates: the pin through 120 ohm and its pad, the ladder's mid through 6.4 kohm. The decision point moved by 17 mV towards a high pin, the same in both swap positions, so the averaging kept it, and the tt calibration ended at code 17 instead of 24 (about 14 % high). A 2 pF decoupling capacitor on mid alone turned this into an error of about 60 mV the other way. The level now puts 50 fF on each comparator input after the swap and keeps the 2 pF on mid. The kick is then a common step of about 50 mV. With the first sizing the comparator then flipped at tt between pin levels 0.1 mV above and 2.4 mV below mid in both swap positions. With the present cells both tt searches end at code 25, one code above the code nearest 240 ohm in the leg testbench.
+
+## Continuous clocking
+
+In the calibration each decision run starts from the operating point, so the comparator decides once at each state. The real comparator is clocked on every clk1g cycle. A scratch run of the level clocked for 15 cycles at a fixed code (not part of the bench) showed the difference. With 4-fin rvt pass gates the inputs did not recover from the kick within a cycle, and the comparator answered low from the second cycle on, even with the pin 5.5 mV above mid at tt. With 16-fin lvt pass gates the answers at tt are steady for pin levels 1.1 mV and 3.5 mV above mid. At 1.3 mV below mid the answer turns after 11 cycles, because the net kick charges the 2 pF on mid with a time constant of about 13 ns.
+
+The same scratch run at the calibrated code and one code either side, answers read 0.7 ns after each of the 15 clock edges, in both swap positions alike:
+
+| corner | code one below | calibrated code | code one above |
+|---|---|---|---|
+| tt | 24, +1.1 mV, all high | 25, -1.3 mV, low from the second edge, high from the 12th | 26, not run |
+| ss | 46, +1.3 mV, all high | 47, -0.5 mV, low from the second edge | 48, -2.3 mV, all low |
+| ff | 8, +0.9 mV, all high | 9, -2.3 mV, low for three or four edges, then high | 10, -5.4 mV, all low |
+
+The level is the pin against mid before the last edge. A search that took its answer at the eighth edge would end one code lower at tt and at ss, at codes 24 and 46, where the bench measured 40.13 and 40.27 ohm with the earlier pass gates. The first answer of each run is the one the bench uses, and it reads the pin about 1 mV to 2 mV high against the steady answers. This is within one code at every corner, but the bench does not cover it.
