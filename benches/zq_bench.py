@@ -31,14 +31,17 @@ TAPS = " ".join(f"tap{i}" for i in range(64))
 class Logic:
     """zq_cal in Icarus, stepped cycle by cycle; each state it compares for the first time is answered by decide."""
 
+    built = set()                   # binaries compiled by this run, so that none is left from an earlier one
+
     def __init__(self, corner):
         self.folder = corner.folder
         self.binary = corner.folder / "zq_step"
-        if not self.binary.exists():
-            built = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), str(ROOT / "benches" / "zq_step.sv"),
+        if self.binary not in Logic.built:
+            compiled = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), str(ROOT / "benches" / "zq_step.sv"),
                                     str(ROOT / "rtl" / "zq_cal.sv")], capture_output=True, text=True)
-            if built.returncode != 0:
-                raise BenchError(f"iverilog failed: {(built.stdout + built.stderr).strip()}")
+            if compiled.returncode != 0:
+                raise BenchError(f"iverilog failed: {(compiled.stdout + compiled.stderr).strip()}")
+            Logic.built.add(self.binary)
 
     def run(self, decide, pulldown_only=False):
         command = ["vvp", "-n", str(self.binary)] + (["+pulldown_only"] if pulldown_only else [])
