@@ -48,13 +48,13 @@ Every figure comes from `signoff sim signoff/wakeful_dq.toml zq --corner CORNER`
 | zq_fail with the reference open | 1 | 1 | 1 |
 | pulldown_seeds_dev_pct, 40 seeds | 0.40 | 0.77 | 1.84 |
 | seed levels read from a run instead of an operating point | 0 | 0 | 2 |
-| CPU seconds | 90 | 85 | 87 |
+| CPU seconds | 88 | 85 | 87 |
 
 With the 4-fin rvt pass gates the same runs gave 40.13, 40.27 and 39.99 ohm at codes 24, 46 and 8.
 
 ## Comparator offset
 
-The comparator testbench (`benches/blocks/zqcomp_tb.sp`) places zq_comp between two swap2 cells with the level's input and reference capacitors, the pin's 120 ohm source with its pad and the ladder, and ramps the pin through VDDQ/2. Forty more comparators with delvtrand from ngspice's `setseed 11` see a stiff ramp from -9 mV to +9 mV in 0.5 mV a clock. `tools/blocksim benches/blocks/zqcomp_tb.sp tt` gave an offset sigma of 2.98 mV and a mean of -0.01 mV over the 40 (transistors, wire scale 1, 16 minutes of CPU). The seeds are driven without pass gates, so the later change of swap2 does not enter this figure. It was not run at ss or ff.
+The comparator testbench (`benches/blocks/zqcomp_tb.sp`) places zq_comp between two swap2 cells with the level's input and reference capacitors, the pin's 120 ohm source with its pad and the ladder, and ramps the pin through VDDQ/2. Forty more comparators with delvtrand from ngspice's `setseed 11` see a stiff ramp from -9 mV to +9 mV in 0.5 mV a clock. `tools/blocksim benches/blocks/zqcomp_tb.sp tt` gave an offset sigma of 2.98 mV and a mean of -0.01 mV over the 40, and 0.12 mV of offset with 96 ps from the clock edge to comp for the comparator between its swaps (transistors, wire scale 1, 8 CPU minutes). It was not run at ss or ff.
 
 ## Kickback
 
