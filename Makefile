@@ -26,10 +26,10 @@ clean:
 # module benches in Icarus, each printing failures and cases
 RTL_BENCHES := phase_pick_tb prbs7_tb gear_tb frame_tb det_cal_tb zq_cal_tb h1_search_tb edge_trim_tb dq_train_tb dq_regs_tb dq_top_reset_tb
 
-build/rtl/phase_pick_tb: rtl/phase_pick.sv
+build/rtl/phase_pick_tb: rtl/dq_handover_pkg.sv rtl/phase_pick.sv
 build/rtl/prbs7_tb: rtl/prbs7.sv
 build/rtl/gear_tb: rtl/tx_gear.sv rtl/rx_gear.sv
-build/rtl/frame_tb: rtl/rx_gear.sv rtl/frame_align.sv rtl/prbs7.sv
+build/rtl/frame_tb: rtl/dq_handover_pkg.sv rtl/rx_gear.sv rtl/frame_align.sv rtl/prbs7.sv
 build/rtl/det_cal_tb: rtl/det_cal.sv
 build/rtl/zq_cal_tb: rtl/zq_cal.sv
 build/rtl/h1_search_tb: rtl/h1_search.sv
@@ -40,7 +40,7 @@ build/rtl/dq_top_reset_tb: $(wildcard rtl/*.sv)
 
 build/rtl/%_tb: tb/%_tb.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -o $@ $(filter %.sv,$^)
+	iverilog -g2012 -o $@ $(filter %_pkg.sv,$^) $(filter-out %_pkg.sv,$(filter %.sv,$^))
 
 rtl-test: $(RTL_BENCHES:%=build/rtl/%)
 	@status=0; for bench in $(RTL_BENCHES); do \

@@ -40,7 +40,7 @@ ARRAYS = {"pulse_victim": None, "pulse_neighbour_a": None, "pulse_neighbour_b": 
 SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points",
            "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
            "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
-           "retime_setup_s", "retime_hold_s", "retime_clkq_s",
+           "retime_setup_s", "retime_hold_s", "retime_clkq_s", "ph0o_position_s", "ph4o_position_s",
            "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_delay_s",
            "capture_rise_shift_s", "capture_fall_shift_s",
            "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s",
@@ -442,6 +442,18 @@ def clock_positions(outputs, changes, stop, ph0o_rises, launch):
     return positions
 
 
+def half_period_delay(ph0o_rises, ph4o_rises):
+    """Delay of ph4o's rises after ph0o's, checked to be steady and about half a clock period."""
+    ph4o_rises = np.asarray(ph4o_rises, dtype=float)
+    try:
+        delays = timing.delays_after(ph0o_rises, ph4o_rises[ph4o_rises > np.min(ph0o_rises)])
+    except ValueError as error:
+        raise BenchError(f"ph4o after ph0o: {error}")
+    if len(delays) < 2 or np.ptp(delays) > 2e-12 or not np.all(np.abs(delays - UI) < SPACING):
+        raise BenchError("ph4o does not follow ph0o by a steady half period")
+    return float(np.median(delays))
+
+
 def check_sel_switches(phase_rises, evens, changes):
     """Each step of sel must fall after the previous k's clk_even rise and before its phase falls."""
     for when, k in changes[1:]:
@@ -489,7 +501,7 @@ def clocks(corner):
         *clock_loads(corner),
     ]
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
-    vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(ph0o)"]
+    vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(ph0o)", "v(ph4o)"]
     # Trapezoidal, as in the lane: with gear the edges of clk_even came 0.6 ps earlier against clk2g at ff.
     data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", method="trap")
     return clock_figures(data, vdd, changes)
@@ -515,6 +527,7 @@ def clock_figures(data, vdd, changes):
     check_sel_switches(phase_rises, evens, changes)
     ph0o = rises("v(ph0o)")
     launch = launch_delay(settled, ph0o)
+    half = half_period_delay(ph0o, rises("v(ph4o)"))
     phases = [first_after(f"v(xclock.ph{i})") for i in range(8)]
     captures = [first_after(f"v(capclk{i})") for i in range(8)]
     return {
@@ -522,6 +535,9 @@ def clock_figures(data, vdd, changes):
         "capclk_s": list(phase_positions(captures, reference)),
         "clk_even_position_s": clock_positions(evens, changes, stop, ph0o, launch),
         "clk_odd_position_s": clock_positions(odds, changes, stop, ph0o, launch),
+        # the handover and ph4 shift flops' clocks, on the same footing as the sampling clocks
+        "ph0o_position_s": float(np.mod(-launch, CLOCK)),
+        "ph4o_position_s": float(np.mod(half - launch, CLOCK)),
     }
 
 

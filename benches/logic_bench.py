@@ -11,10 +11,10 @@ PARAMS = ROOT / "tests/cases/model_smoke.params"
 
 # Icarus benches of single modules and of the sequencer: name, sources
 UNIT_BENCHES = [
-    ("phase_pick_tb", ["rtl/phase_pick.sv"]),
+    ("phase_pick_tb", ["rtl/dq_handover_pkg.sv", "rtl/phase_pick.sv"]),
     ("prbs7_tb", ["rtl/prbs7.sv"]),
     ("gear_tb", ["rtl/tx_gear.sv", "rtl/rx_gear.sv"]),
-    ("frame_tb", ["rtl/rx_gear.sv", "rtl/frame_align.sv", "rtl/prbs7.sv"]),
+    ("frame_tb", ["rtl/dq_handover_pkg.sv", "rtl/rx_gear.sv", "rtl/frame_align.sv", "rtl/prbs7.sv"]),
     ("det_cal_tb", ["rtl/det_cal.sv"]),
     ("zq_cal_tb", ["rtl/zq_cal.sv"]),
     ("h1_search_tb", ["rtl/h1_search.sv"]),
@@ -83,7 +83,9 @@ def main():
             zq_open.append(figure(text, "zq_open_flagged", name))
 
     # RESET TEST
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    # Icarus needs each package ahead of the files that use it
+    sources = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.name.endswith("_pkg.sv"), path.name))
+    sources = [str(path) for path in sources]
     run(["iverilog", "-g2012", "-o", str(folder / "dq_top_reset_tb"), *sources, str(ROOT / "tb/dq_top_reset_tb.sv")],
         folder / "dq_top_reset_tb.build.log", folder)
     text = run(["vvp", "-n", str(folder / "dq_top_reset_tb")], folder / "dq_top_reset_tb.log", folder)

@@ -73,7 +73,7 @@ def build(folder, top):
     if top == "model_tb":
         sources += sorted((ROOT / "rtl").glob("*.sv"))
     elif top == "pick_tb":
-        sources.append(ROOT / "rtl" / "phase_pick.sv")
+        sources += [ROOT / "rtl" / "dq_handover_pkg.sv", ROOT / "rtl" / "phase_pick.sv"]
     with shared(f"verilator-{top}", digest(sources, " ".join(VERILATOR))) as store:
         binary = store / top
         if binary.exists():

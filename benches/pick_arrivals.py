@@ -423,7 +423,7 @@ def decode(snapshot):
 def replay(folder, lines, name="replay"):
     binary = folder / "pick_replay_arrivals"
     if not binary.exists():
-        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/phase_pick.sv"),
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/dq_handover_pkg.sv"), str(ROOT / "rtl/phase_pick.sv"),
                         str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
     path = folder / f"{name}_replay.txt"
     path.write_text("\n".join(lines) + "\n")

@@ -65,6 +65,7 @@ module dq_model (
     real slicer_delay, slicer_tau, slicer_swing, dfe_mux_delay;
     real slicer_offset_mean, slicer_offset_sigma, slicer_noise;
     real retime_setup, retime_hold, retime_clkq;
+    real ph0o_position, ph4o_position;   // handover and ph4 shift clocks, after clk2g
     real edge_delay_rise, edge_delay_fall, edge_offset, capture_aperture, cal_delay;
     real capture_rise_shift, capture_fall_shift;  // each data polarity's switching point against capture_clock
     real edge_pulse_rise[16], edge_pulse_fall[16];  // low time after a rising and a falling line, 0 where swallowed
@@ -230,6 +231,8 @@ module dq_model (
         retime_setup = seconds("retime_setup_s");
         retime_hold = seconds("retime_hold_s");
         retime_clkq = seconds("retime_clkq_s");
+        ph0o_position = seconds("ph0o_position_s");
+        ph4o_position = seconds("ph4o_position_s");
         edge_delay_rise = seconds("edge_delay_rise_s");
         edge_delay_fall = seconds("edge_delay_fall_s");
         edge_offset = need("edge_offset_v");
@@ -413,11 +416,11 @@ module dq_model (
         return wrap(there - here - 1.0, CLOCK) + 1.0 - retime_setup;
     endfunction
 
-    // Handover from the catch flop to ph0 or ph4: the flop's output must not change inside the window of the edge.
+    // Handover from the catch flop to ph0o or ph4o: the flop's output must not change inside the window of the edge.
     function automatic bit handover_ok(input int k, input bit rt, input bit odd);
         real change, edge_at, gap;
         change = (odd ? even_position[k] : odd_position[k]) + retime_clkq;
-        edge_at = phase_position[(rt ^ odd) ? 4 : 0];
+        edge_at = (rt ^ odd) ? ph4o_position : ph0o_position;
         gap = wrap(change - edge_at, CLOCK);
         return gap > retime_hold && gap < CLOCK - retime_setup;
     endfunction
@@ -710,8 +713,8 @@ module dq_model (
         return slicer_offset[lane][(odd ? 2 : 0) + (high ? 0 : 1)];
     endfunction
 
-    // Time at which an even decision sampled at t enters the first ph4 shift stage: caught on clk_odd,
-    // handed to ph4 directly (rt_sel = 1) or through ph0, then loaded on the next ph4 edge.
+    // Time at which an even decision sampled at t enters the first ph4o shift stage: caught on clk_odd,
+    // handed to ph4o directly (rt_sel = 1) or through ph0o, then loaded on the next ph4o edge.
     function automatic real next_edge(input real position, input real after);
         return after + wrap(position - after, CLOCK);
     endfunction
@@ -719,8 +722,8 @@ module dq_model (
     function automatic real shift_entry(input real t, input int k, input bit rt);
         real caught, handed;
         caught = next_edge(odd_position[k], t + 1.0) + retime_clkq;
-        handed = next_edge(phase_position[rt ? 4 : 0], caught + retime_setup);
-        return next_edge(phase_position[4], handed + 1.0);
+        handed = next_edge(rt ? ph4o_position : ph0o_position, caught + retime_setup);
+        return next_edge(ph4o_position, handed + 1.0);
     endfunction
 
     // DESERIALISER: the word loaded by clk2g holds the four (even, odd) pairs that entered the ph4

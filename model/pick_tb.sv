@@ -23,7 +23,7 @@ module pick_tb;
     dq_model model (.*);
 
     for (genvar lane = 0; lane < 8; lane++) begin : lanes
-        phase_pick #(.RT_SEL_MAP(8'b0000_1111)) pick (
+        phase_pick pick (
             .clk2g(clk2g), .rst_n(rst_n), .start(start[lane]), .capture(capture[lane]),
             .edge_en(edge_en[lane]), .sel(sel[lane]), .k(k[lane]), .rt_sel(rt_sel[lane]),
             .done(done[lane]), .fail(fail[lane]));

@@ -2,9 +2,9 @@
 `timescale 1ps / 1ps
 
 module dq_lane #(
-    parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000,
+    parameter logic [7:0] RT_SEL_MAP = dq_handover::RT_SEL_MAP,
     parameter logic EDGE_ORDER = 1'b0,
-    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
+    parameter logic [47:0] STREAM_LATENCY = dq_handover::STREAM_LATENCY,
     parameter int DATA_WORDS = 8,
     parameter int DET_SETTLE_CYCLES = 2,
     parameter int TAP_SETTLE_CYCLES = 16,

@@ -3,10 +3,9 @@
 
 module dq_top #(
     parameter int READ_LATENCY = 4,             // clk1g cycles from read_due to the arrival window
-    parameter logic [7:0] RT_SEL_MAP = 8'b0000_1111,
+    parameter logic [7:0] RT_SEL_MAP = dq_handover::RT_SEL_MAP,
     parameter logic EDGE_ORDER = 1'b0,
-    // quarter UI from a sample on phase k to its deserialiser slot, for RT_SEL_MAP above
-    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18},
+    parameter logic [47:0] STREAM_LATENCY = dq_handover::STREAM_LATENCY,
     parameter int DATA_WORDS = 8,               // PRBS words checked in a training burst
     parameter int RECAL_PERIOD = 2048,
     parameter int ZQ_SETTLE_CYCLES = 8,

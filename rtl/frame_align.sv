@@ -8,7 +8,7 @@ module frame_align #(
     parameter int DATA_WORDS = 8,
     // quarter UI from a sample on phase k to its slot in the deserialised stream, less a
     // constant, six bits for each k from k = 0 in the low bits
-    parameter logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18}
+    parameter logic [47:0] STREAM_LATENCY = dq_handover::STREAM_LATENCY
 ) (
     input  logic        clk1g,
     input  logic        rst_n,

@@ -2,7 +2,7 @@
 `timescale 1ps / 1ps
 
 module phase_pick #(
-    parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000,  // retime select for each k
+    parameter logic [7:0] RT_SEL_MAP = dq_handover::RT_SEL_MAP,  // retime select for each k
     parameter int SETTLE_SNAPSHOTS = 2,                // 16 UI of settling after idle
     parameter int PREAMBLE_SNAPSHOTS = 12,             // 96 UI of preamble
     parameter int ARRIVAL_SNAPSHOTS = 16,              // wait for the preamble after start

@@ -6,7 +6,7 @@ module frame_tb;
     localparam int PREAMBLE = 96;
     localparam int DATA_BITS = 254;
     localparam int STREAM_BITS = 512;
-    localparam logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd17, 6'd18};
+    localparam logic [47:0] STREAM_LATENCY = dq_handover::STREAM_LATENCY;
 
     logic        clk1g = 1'b0, clk2g = 1'b0, rst_n = 1'b0;
     logic [7:0]  deser_data = 8'hff;

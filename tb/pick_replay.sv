@@ -3,7 +3,7 @@
 
 module pick_replay;
 
-    parameter logic [7:0] RT_SEL_MAP = 8'b0000_0000;
+    parameter logic [7:0] RT_SEL_MAP = dq_handover::RT_SEL_MAP;
     localparam int HALF_PERIOD = 250;
     localparam int MAX_LINES = 4096;
     localparam int DRAIN_CYCLES = 40;  // longer than both time-outs after the last line

@@ -390,6 +390,7 @@ ODD_DELAY = [(24 - 0.2 * k) * PS for k in range(8)]
 PH0O_DELAY = 25 * PS
 PH0O_LOADED = 0.4 * PS         # ph0o later while a mux selects ph0 or ph4
 LAUNCH = 30 * PS
+PH4O_AFTER = 63.1 * PS          # ph4o after ph0o, a little over half a period
 
 
 def selected(changes, when):
@@ -404,7 +405,7 @@ def square(time, rises, width=characterise.UI, edge=4 * PS):
     return 0.7 * wave
 
 
-def clock_run_waves(glitch=None):
+def clock_run_waves(glitch=None, ph4o_after=PH4O_AFTER):
     changes = characterise.sel_changes()
     time = np.arange(0.0, characterise.CLOCK_STOP, 0.25 * PS)
     stop = time[-1]
@@ -424,6 +425,7 @@ def clock_run_waves(glitch=None):
         data["v(clk_even)"] += square(time, [glitch], width=8 * PS)
     data["v(clk_odd)"] = square(time, odd)
     data["v(ph0o)"] = square(time, ph0o)
+    data["v(ph4o)"] = square(time, [edge + ph4o_after for edge in ph0o])
     data["v(clk2g)"] = np.where(((time - clk2g[0]) % characterise.WORD < characterise.WORD / 2) & (time >= clk2g[0]), 0.7, 0.0)
     for i in range(8):
         data[f"v(capclk{i})"] = data[f"v(xclock.ph{i})"]
@@ -445,6 +447,23 @@ def test_clock_positions_at_every_k_known_answer():
         odd = ((k + 4) % 8) * characterise.SPACING + ODD_DELAY[k] - ph0o - LAUNCH
         assert found["clk_even_position_s"][k] == pytest.approx(even % characterise.CLOCK, abs=0.05 * PS)
         assert found["clk_odd_position_s"][k] == pytest.approx(odd % characterise.CLOCK, abs=0.05 * PS)
+
+
+def test_handover_clock_positions_known_answer():
+    data, changes = clock_run_waves()
+    found = characterise.clock_figures(data, 0.7, changes)
+    assert found["ph0o_position_s"] == pytest.approx(characterise.CLOCK - LAUNCH, abs=0.05 * PS)
+    assert found["ph4o_position_s"] == pytest.approx(PH4O_AFTER - LAUNCH, abs=0.05 * PS)
+
+
+def test_ph4o_off_half_a_period_fails():
+    data, changes = clock_run_waves(ph4o_after=PH4O_AFTER + 20 * PS)
+    with pytest.raises(BenchError, match="ph4o"):
+        characterise.clock_figures(data, 0.7, changes)
+    data, changes = clock_run_waves()
+    data["v(ph4o)"] = np.zeros_like(data["time"])
+    with pytest.raises(BenchError, match="ph4o"):
+        characterise.clock_figures(data, 0.7, changes)
 
 
 def test_mux_edges_pair_each_phase_with_its_output():

@@ -12,7 +12,7 @@ SMOKE = CASES / "model_smoke.params"
 @pytest.fixture(scope="module")
 def pick_bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
-    sources = [ROOT / "model/dq_model.sv", ROOT / "model/pick_tb.sv", ROOT / "rtl/phase_pick.sv"]
+    sources = [ROOT / "model/dq_model.sv", ROOT / "model/pick_tb.sv", ROOT / "rtl/dq_handover_pkg.sv", ROOT / "rtl/phase_pick.sv"]
     subprocess.run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                     "--unroll-count", "4", "--top-module", "pick_tb", "-o", "pick_tb", "--Mdir", str(folder / "obj"), *map(str, sources)],
                    cwd=folder, check=True, capture_output=True)

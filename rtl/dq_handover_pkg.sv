@@ -1,0 +1,14 @@
+// Receive handover table: rt_sel and the stream latency for each picked k.
+package dq_handover;
+
+    // rt_sel for each k, k = 0 in bit 0. rt_sel = 1 hands the caught streams to ph4o and suits
+    // clk_even landing 15 to 78 ps after ph0o, which takes k = 2 to 5 while ph0o lands 35 to 49 ps
+    // after ph0 and the phase mux adds 23 to 30 ps.
+    localparam logic [7:0] RT_SEL_MAP = 8'b0011_1100;
+
+    // Quarter UI from a sample on phase k to its slot in the deserialised stream, less a constant,
+    // six bits for each k from k = 0 in the low bits. k = 0 and 1 hand over on ph0o a ph4o period
+    // earlier than k = 2 to 7, so their slots come 2 UI sooner.
+    localparam logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd9, 6'd10};
+
+endpackage
