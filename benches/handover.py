@@ -80,3 +80,25 @@ def launch_origin(ph0_rises, first_word):
     if not CLOCK / 8 < gap < 7 * CLOCK / 8:
         raise ValueError(f"clk2g rises {gap * 1e12:.1f} ps after ph0, too near a ph0 rise to tell which launched it")
     return earlier[-1]
+
+
+def check_at_latency(expected, received):
+    """Errors of (stream index, bit) pairs against the received stream, each at its own index."""
+    errors = 0
+    for index, bit in expected:
+        if not 0 <= index < len(received):
+            raise ValueError(f"stream index {index} lies outside the {len(received)} bits received")
+        errors += int(received[index] != bit)
+    return errors, len(expected)
+
+
+def slip(expected, received, reach=4):
+    """The shift in bits that would clear most errors, for the log only: a check never uses it."""
+    best = (None, 0)
+    for shift in range(-reach, reach + 1):
+        moved = [(index + shift, bit) for index, bit in expected]
+        if all(0 <= index < len(received) for index, _ in moved):
+            errors, _ = check_at_latency(moved, received)
+            if best[0] is None or errors < best[0] or (errors == best[0] and abs(shift) < abs(best[1])):
+                best = (errors, shift)
+    return best[1]

@@ -13,8 +13,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import handover  # noqa: E402
 import stimulus  # noqa: E402
-from measure import bits as bitcheck  # noqa: E402
 from measure import energy, eye, timing, waves  # noqa: E402
 
 # Run as a script, this file must also be the module that model_bench and characterise import, or
@@ -590,6 +590,7 @@ def data_stage(corner, codes, bits, k, rt, tmax):
     skipped = PREAMBLE - DATA_PREAMBLE
     stop = ARRIVAL + (DATA_PREAMBLE + 127 + FLUSH) * UI
     vectors = ["v(clk2g)", "v(pad)", "v(clk_even)", "v(vref_hi)", "v(vref_lo)"] + [f"v(rx{i})" for i in range(8)]
+    vectors += ["v(clk_odd)"] + sorted({f"v(xclock.ph{phase})" for phase in (0, k, (k + 4) % 8)})
     vectors += ["i(vclk)", "i(vrx)", "i(vref)"]
     deck = "\n".join([
         "wakeful-dq read lane, data stage",
@@ -621,7 +622,7 @@ def read_bench(corner):
     (k, rt, switch, picked), figures["pick_step_cap_ps"] = staged(corner, "pick", pick_stage, codes, preamble + data)
     figures["picked_k"] = k
     burst, figures["step_cap_ps"] = staged(corner, "data", data_stage, codes, preamble + data, k, rt)
-    figures.update(read_figures(corner, burst, picked, switch))
+    figures.update(read_figures(corner, burst, picked, switch, k))
 
     # PICK OFFSET OVER ARRIVAL, with this stage's pick as the first arrival
     import pick_arrivals
@@ -678,7 +679,7 @@ def agreement_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-def read_figures(corner, burst, picked, switch):
+def read_figures(corner, burst, picked, switch, k):
     vdd = corner.vdd
     figures = {}
     preamble, data = read_burst()
@@ -707,16 +708,9 @@ def read_figures(corner, burst, picked, switch):
     sampled = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, np.array([pick_delay]))
     figures["margin_mv"] = float(sampled[0]) * 1e3
 
-    # BITS from the deserialiser, on the logic's clock
-    words = clk2g_edges(burst, vdd, RESET_RELEASE + 2 * WORD)
-    received = []
-    for when in words:
-        levels = [waves.sample(time_axis, burst[f"v(rx{i})"], [when])[0] > vdd / 2 for i in range(8)]
-        received += [int(level) for level in levels]
-    line_bits = [1] * 64 + preamble[PREAMBLE - DATA_PREAMBLE:] + data + [1] * FLUSH
-    errors, checked = data_errors(line_bits, received, first=64 + DATA_PREAMBLE, count=127)
-    figures["bit_errors"] = errors
-    figures["bits_checked"] = checked
+    # BITS from the deserialiser, on the logic's clock, at the latency of the picked k
+    figures["bit_errors"], figures["bits_checked"], figures["bit_slip_ui"] = data_errors(
+        burst, vdd, k, data, [data_start + centre + n * UI for n in range(len(data))])
 
     # ENERGY over the data: clock path, receiver and references from the data stage, and the edge
     # path from its idle current after the pick, as it draws with edge_en low
@@ -745,26 +739,41 @@ def read_figures(corner, burst, picked, switch):
     return figures
 
 
-def data_errors(line_bits, received, first, count):
-    """Align the received stream with the line and count errors over the data bits only."""
-    errors, checked, offset = bitcheck.compare(line_bits, received, len(line_bits) - 8)
-    hits = 0
-    wrong = 0
-    for index, bit in enumerate(received):
-        where = index + offset
-        if first <= where < first + count:
-            hits += 1
-            wrong += int(bit != line_bits[where])
-    if hits < count:
-        raise BenchError(f"only {hits} of the {count} data bits reached the deserialiser output")
-    return wrong, hits
+def data_errors(burst, vdd, k, bits, centres):
+    """Errors of the bits whose eye centres are given, each read at the stream index that the latency
+    table gives for the picked k, and the slip that would clear most of them (for the log only)."""
+    time_axis = burst["time"]
+    words = clk2g_edges(burst, vdd, RESET_RELEASE + 2 * WORD)
+    received = []
+    for when in words:
+        received += [int(waves.sample(time_axis, burst[f"v(rx{i})"], [when])[0] > vdd / 2) for i in range(8)]
+
+    def rises(name):
+        return waves.crossings(time_axis, burst[f"v({name})"], vdd / 2, "rise")
+
+    try:
+        clocks = (rises("clk_even"), rises("clk_odd"))
+        phases = (rises(f"xclock.ph{k}"), rises(f"xclock.ph{(k + 4) % 8}"))
+        # the sampling clocks' delay after their phases, each the latest rise before the clock's
+        delays = [float(np.median(timing.delays_after(phase, clock[clock > phase[0]])))
+                  for phase, clock in zip(phases, clocks)]
+        origin = handover.launch_origin(rises("xclock.ph0"), words[0])
+        expected = []
+        for bit, centre in zip(bits, centres):
+            nearest = [clock[np.argmin(np.abs(clock - centre))] for clock in clocks]
+            odd = int(abs(nearest[1] - centre) < abs(nearest[0] - centre))
+            quarter = handover.sample_quarter(nearest[odd], k, odd, origin, delays[odd])
+            expected.append((handover.stream_index(quarter, k, STREAM_LATENCY), bit))
+        errors, checked = handover.check_at_latency(expected, received)
+    except ValueError as error:
+        raise BenchError(f"read bit check: {error}")
+    return errors, checked, handover.slip(expected, received)
 
 
 def pick_replay(corner, snapshots):
     binary = corner.folder / "pick_replay"
     if not binary.exists():
-        rt_map = "".join(str(bit) for bit in reversed(RT_SEL_MAP))
-        subprocess.run(["iverilog", "-g2012", f"-Ppick_replay.RT_SEL_MAP=8'b{rt_map}", "-o", str(binary),
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(handover.TABLE),
                         str(ROOT / "rtl/phase_pick.sv"), str(ROOT / "tb/pick_replay.sv")], check=True, capture_output=True)
     done = subprocess.run(["vvp", "-n", str(binary), f"+snapshots={snapshots}"], capture_output=True, text=True, check=True)
     (corner.folder / "pick_replay.log").write_text(done.stdout)
@@ -920,7 +929,9 @@ def write_figures(corner, result, launch, data):
 RXCLK_BITS = 32
 RXCLK_LEAD = 8
 RXCLK_SEED = 0x11
-RT_SEL_MAP = [1, 1, 1, 1, 0, 0, 0, 0]  # rt_sel per k, from the handover rule of the receive path
+RT_SEL_MAP, STREAM_LATENCY = handover.read_table()
+RT_SWITCH = RXCLK_LEAD // 2 * UI  # into the next segment's lead, once the last bit has passed the handover
+RETIME_OFFSETS = [shift * 1e-12 for shift in range(-30, 21)]
 
 
 def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resistance=20.0):
@@ -936,12 +947,55 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
     return stimulus.timed_source(name, f"{node}_src", f"PWL({text})") + f"\nR{name} {node}_src {node} {resistance}"
 
 
+def retime_flop_window(corner):
+    """Setup and hold of retime_ff: data edges swept in 1 ps steps about one clock edge, both polarities."""
+    import characterise
+    vdd = corner.vdd
+    clock_at = 0.3e-9
+    parts = [
+        "wakeful-dq retime_ff setup and hold",
+        OPTIONS,
+        includes(corner, []),
+        supply("dd", "vdd", vdd),
+        # a first clock edge loads the old data, the second is the one under test
+        f"Vck ck_src 0 PWL(0 0 {clock_at - 156e-12:.4e} 0 {clock_at - 144e-12:.4e} {vdd} "
+        f"{clock_at - 86e-12:.4e} {vdd} {clock_at - 74e-12:.4e} 0 {clock_at - 6e-12:.4e} 0 {clock_at + 6e-12:.4e} {vdd})",
+        "Rck ck_src clk '100*res_scale'",
+    ]
+    vectors = ["v(clk)"]
+    for n, shift in enumerate(RETIME_OFFSETS):
+        when = clock_at + shift
+        for tag, low, high in (("r", 0.0, vdd), ("f", vdd, 0.0)):
+            parts += [f"V{tag}{n} d{tag}{n}_src 0 PWL(0 {low} {when - 5e-12:.4e} {low} {when + 5e-12:.4e} {high})",
+                      f"R{tag}{n} d{tag}{n}_src d{tag}{n} 100",
+                      f"X{tag}{n} d{tag}{n} clk q{tag}{n} vdd 0 retime_ff",
+                      f"C{tag}{n} q{tag}{n} 0 1f"]
+            vectors.append(f"v(q{tag}{n})")
+    stop = clock_at + 0.12e-9
+    parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "retime_window", vectors), ".end"]
+    run_spice(corner, "retime_window", "\n".join(parts))
+    data = waves.read_wrdata(corner.folder / "retime_window.dat")
+    read_at = stop - 5e-12
+    level = {name: waves.sample(data["time"], data[name], [read_at])[0] for name in vectors[1:]}
+    rising = [level[f"v(qr{n})"] > vdd / 2 for n in range(len(RETIME_OFFSETS))]
+    falling = [level[f"v(qf{n})"] < vdd / 2 for n in range(len(RETIME_OFFSETS))]
+    try:
+        lo, hi = characterise.worst_window(characterise.flop_window(RETIME_OFFSETS, rising),
+                                           characterise.flop_window(RETIME_OFFSETS, falling))
+    except ValueError as error:
+        raise BenchError(f"retime_ff window: {error}")
+    return -lo, hi
+
+
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
     # the bench's netlist holds the receive cells only, so the clock run carries the receiver's loads
     clocks = clock_timing(corner, ["rxpath"])
     figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
+    setup, hold = retime_flop_window(corner)
+    figures["retime_setup_ps"] = setup * 1e12
+    figures["retime_hold_ps"] = hold * 1e12
 
     # SEGMENTS: one per k, the data phase moving with the sampling clock
     first = clocks["ph0"] + clocks["mux_delay"] - UI / 2
@@ -968,7 +1022,8 @@ def rxclk_bench(corner):
     rx_ports = ["din", "vref_hi", "vref_lo", "clk_even", "clk_odd", "ph0o", "ph4o", "rt_sel", "clk4g", "clk2g"]
     rx_ports += [f"rx{i}" for i in range(8)] + ["vdd_rx", "0"]
     vref = 0.75 * corner.vddq
-    rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at, RT_SEL_MAP[k]) for at, k in switches[1:]]
+    # rt_sel changes a few UI after sel, so that no bit of the last segment is in the handover
+    rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at + UI + RT_SWITCH, RT_SEL_MAP[k]) for at, k in switches[1:]]
     deck = "\n".join([
         "wakeful-dq receive clock path at every k",
         OPTIONS,
@@ -986,36 +1041,60 @@ def rxclk_bench(corner):
         "xrx " + " ".join(rx_ports) + " rxpath",
         *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
-        save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)"]
-             + [f"v(rx{i})" for i in range(8)]),
+        save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)",
+                               "v(xclock.ph0)", "v(clk_even)"] + [f"v(rx{i})" for i in range(8)]),
         ".end",
     ])
     run_spice(corner, "rxclk", deck)
     data = waves.read_wrdata(corner.folder / "rxclk.dat")
     words = clk2g_edges(data, vdd, RESET_RELEASE + 2 * WORD)
 
-    # HANDOVER WINDOWS of the flops that rt_sel chooses at each k
-    margins = []
+    def rises(name):
+        return waves.crossings(data["time"], data[f"v({name})"], vdd / 2, "rise")
+
+    # HANDOVER WINDOWS of the flops that rt_sel chooses at each k, less the flop's setup and hold
+    ph0o = rises("ph0o")
+    evens = rises("clk_even")
+    margins, mismatches = [], 0
     for k, (first_bit, count, start) in enumerate(checked_ranges):
         span = (start + 4 * UI, start + count * UI)
         streams = (("even_2ui", "ph4o" if RT_SEL_MAP[k] else "ph0o"), ("odd_2ui", "ph0o" if RT_SEL_MAP[k] else "ph4o"))
         for stream, clock in streams:
             crossings = waves.crossings(data["time"], data[f"v(xrx.{stream})"], vdd / 2, "both")
-            edges = waves.crossings(data["time"], data[f"v({clock})"], vdd / 2, "rise")
+            edges = rises(clock)
             edges = edges[(edges > span[0]) & (edges < span[1])]
-            margins += list(timing.capture_window(crossings, edges))
+            setup_gap, hold_gap = timing.capture_window(crossings, edges)
+            margins += [setup_gap - setup, hold_gap - hold]
+            figures[f"retime_margin_k{k}_ps"] = min(figures.get(f"retime_margin_k{k}_ps", np.inf),
+                                                    (setup_gap - setup) * 1e12, (hold_gap - hold) * 1e12)
+        # the handover rule at the measured delay from ph0o to clk_even, for the log of the table
+        inside = evens[(evens > span[0]) & (evens < span[1])]
+        delay = float(np.median(timing.delays_after(ph0o, inside)))
+        figures[f"even_after_ph0o_k{k}_ps"] = delay * 1e12
+        mismatches += int(handover.rule_rt_sel([delay])[0] != RT_SEL_MAP[k])
     figures["retime_margin_ps"] = min(margins) * 1e12
+    figures["rt_sel_rule_mismatches"] = mismatches
 
-    # BITS per segment, each aligned on its own
-    errors = checked = 0
-    for first_bit, count, start in checked_ranges:
-        chosen = words[(words > start) & (words < start + count * UI + 5 * WORD)]
-        received = []
-        for edge in chosen:
-            received += [int(waves.sample(data["time"], data[f"v(rx{i})"], [edge])[0] > vdd / 2) for i in range(8)]
-        wrong, hits = data_errors([1] * 64 + line, received, 64 + first_bit, count)
-        errors += wrong
-        checked += hits
+    # BITS at the stream index that the latency table gives for each k, never at a best alignment
+    received = []
+    for edge in words:
+        received += [int(waves.sample(data["time"], data[f"v(rx{i})"], [edge])[0] > vdd / 2) for i in range(8)]
+    try:
+        origin = handover.launch_origin(rises("xclock.ph0"), words[0])
+        errors = checked = 0
+        for k, (first_bit, count, start) in enumerate(checked_ranges):
+            expected = []
+            for i in range(first_bit, first_bit + count):
+                odd = (i - first_bit) % 2
+                quarter = handover.sample_quarter(boundaries[i] + UI / 2, k, odd, origin, clocks["mux_delay"])
+                expected.append((handover.stream_index(quarter, k, STREAM_LATENCY), line[i]))
+            wrong, hits = handover.check_at_latency(expected, received)
+            errors += wrong
+            checked += hits
+            figures[f"bit_errors_k{k}"] = wrong
+            figures[f"slip_k{k}_ui"] = handover.slip(expected, received)
+    except ValueError as error:
+        raise BenchError(f"rxclk bit check: {error}")
     figures["bit_errors"] = errors
     figures["bits_checked"] = checked
     return figures

@@ -1,0 +1,145 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import handover  # noqa: E402
+import stimulus  # noqa: E402
+
+PS = 1e-12
+
+PRINTER = """module table_print;
+    initial begin
+        for (int k = 0; k < 8; k++)
+            $display("k %0d rt_sel %0d latency %0d", k, dq_handover::RT_SEL_MAP[k], dq_handover::STREAM_LATENCY[6 * k +: 6]);
+        $finish;
+    end
+endmodule
+"""
+
+
+# TABLE READER
+def test_reader_matches_the_package_as_icarus_reads_it(tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to read the package")
+    printer = tmp_path / "table_print.sv"
+    printer.write_text(PRINTER)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "table_print"), str(handover.TABLE), str(printer)],
+                   check=True, capture_output=True)
+    text = subprocess.run(["vvp", "-n", str(tmp_path / "table_print")], check=True, capture_output=True, text=True).stdout
+    rows = [line.split() for line in text.splitlines() if line.startswith("k ")]
+    assert len(rows) == 8
+    rt_sel, latency = handover.read_table()
+    assert rt_sel == [int(row[3]) for row in rows]
+    assert latency == [int(row[5]) for row in rows]
+
+
+def test_table_known_answer():
+    rt_sel, latency = handover.read_table()
+    assert rt_sel == [0, 0, 1, 1, 1, 1, 0, 0]
+    assert latency == [10, 9, 16, 15, 14, 13, 12, 11]
+
+
+def test_lanes_use_the_table():
+    import lane
+    assert (lane.RT_SEL_MAP, lane.STREAM_LATENCY) == handover.read_table()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("8'b0011_1100", "8'b0011_110", "RT_SEL_MAP"),
+    ("8'b0011_1100", "8'b0011_1120", "RT_SEL_MAP"),
+    ("6'd9, 6'd10}", "6'd9}", "fields"),
+    ("6'd9, 6'd10}", "6'd9, 6'd64}", "six-bit"),
+    ("6'd9, 6'd10}", "6'd9, 10}", "six-bit"),
+    ("STREAM_LATENCY = {", "STREAM_LATENCIES = {", "STREAM_LATENCY"),
+])
+def test_a_garbled_table_fails(tmp_path, old, new, message):
+    text = handover.TABLE.read_text()
+    assert old in text
+    garbled = tmp_path / "garbled_pkg.sv"
+    garbled.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        handover.read_table(garbled)
+
+
+def test_a_second_map_fails(tmp_path):
+    text = handover.TABLE.read_text()
+    line = next(line for line in text.splitlines() if "RT_SEL_MAP =" in line)
+    doubled = tmp_path / "doubled_pkg.sv"
+    doubled.write_text(text.replace(line, line + "\n" + line.replace("0011_1100", "1111_0000")))
+    with pytest.raises(ValueError, match="2 RT_SEL_MAP"):
+        handover.read_table(doubled)
+
+
+def test_a_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        handover.read_table(tmp_path / "none_pkg.sv")
+
+
+# HANDOVER RULE
+def test_rule_at_the_typical_delays():
+    delays = [113.2, 4.4, 20.0, 35.8, 51.2, 67.1, 83.0, 98.0]
+    assert handover.rule_rt_sel([delay * PS for delay in delays]) == [0, 0, 1, 1, 1, 1, 0, 0]
+
+
+def test_rule_edges_and_wrap():
+    assert handover.rule_rt_sel([14.9 * PS, 15.0 * PS, 77.9 * PS, 78.0 * PS]) == [0, 1, 1, 0]
+    assert handover.rule_rt_sel([-10 * PS, 140 * PS, 190 * PS]) == [0, 1, 1]
+
+
+# STREAM INDEX
+def test_sample_quarter_known_answer():
+    origin, delay = 1.0e-9, 23 * PS
+    sample = origin + delay + 19 * handover.QUARTER + 0.6 * PS
+    assert handover.sample_quarter(sample, 3, 0, origin, delay) == 19
+    assert handover.sample_quarter(sample, 7, 1, origin, delay) == 19
+
+
+def test_sample_quarter_off_the_grid_or_on_another_phase_fails():
+    origin, delay = 1.0e-9, 23 * PS
+    with pytest.raises(ValueError, match="off the phase grid"):
+        handover.sample_quarter(origin + delay + 19.5 * handover.QUARTER, 3, 0, origin, delay)
+    with pytest.raises(ValueError, match="phase 3"):
+        handover.sample_quarter(origin + delay + 19 * handover.QUARTER, 3, 1, origin, delay)
+
+
+def test_stream_index_known_answer():
+    latency = [10, 9, 16, 15, 14, 13, 12, 11]
+    assert handover.stream_index(8, 0, latency) == 5 + handover.STREAM_BASE
+    assert handover.stream_index(12, 0, latency) == 6 + handover.STREAM_BASE
+    # the step of the table: k = 2 lands two slots after k = 1, a quarter UI later
+    assert handover.stream_index(10, 2, latency) - handover.stream_index(9, 1, latency) == 2
+
+
+def test_launch_origin_takes_the_last_ph0_rise_before_the_word():
+    rises = [0.1e-9 + n * handover.CLOCK for n in range(10)]
+    assert handover.launch_origin(rises, rises[4] + 66 * PS) == pytest.approx(rises[4])
+    with pytest.raises(ValueError, match="too near"):
+        handover.launch_origin(rises, rises[4] + 5 * PS)
+    with pytest.raises(ValueError, match="no blended ph0"):
+        handover.launch_origin(rises, rises[0] - 10 * PS)
+
+
+# CHECK AT LATENCY
+def test_a_two_ui_slip_counts_as_errors():
+    bits = stimulus.prbs7(0x11, 40)
+    received = [1] * 20 + bits + [1] * 20
+    expected = [(20 + n, bit) for n, bit in enumerate(bits)]
+    assert handover.check_at_latency(expected, received) == (0, 40)
+    slipped = [1, 1] + received[:-2]
+    errors, checked = handover.check_at_latency(expected, slipped)
+    assert checked == 40 and errors >= 10
+    assert handover.slip(expected, slipped) == 2
+    assert handover.slip(expected, received) == 0
+
+
+def test_an_index_past_the_stream_fails():
+    with pytest.raises(ValueError, match="outside"):
+        handover.check_at_latency([(3, 1), (8, 0)], [1] * 8)
+    with pytest.raises(ValueError, match="outside"):
+        handover.check_at_latency([(-1, 1)], [1] * 8)
