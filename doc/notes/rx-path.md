@@ -33,7 +33,24 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o now passes clk_pair and a clk_drv and lands 35 ps after the blended ph0 at tt, against about 13 ps in the first cut, so θ is about 22 ps smaller for the same k. The rt_sel map against k in the lanes was set for the old delay and must be checked again in the rxclk bench.
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. That places k = 2 to 5 inside the rt_sel = 1 range at every corner, and the map is 0011_1100 (k = 0 in the low bit).
+
+The map and the latency table below are kept once, in the logic's package `dq_handover` (rtl/dq_handover_pkg.sv). phase_pick, dq_lane, dq_top and frame_align take their defaults from it, the testbenches use it, and the Python benches read it through benches/handover.py, which fails on a garbled table. The rxclk bench measures θ at each k and prints how many k the rule would set differently from the table (`rt_sel_rule_mismatches`), so a move of ph0o in the clock path shows up there before it shows up as errors.
+
+### Latency per k
+
+rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 and 1 hand over on ph0o one ph4o period earlier than k = 2 to 7, so their bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 1 and k = 2, where the first map (1111_0000) had it between k = 7 and k = 0.
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| rt_sel | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
+| STREAM_LATENCY (quarter UI, less a constant) | 10 | 9 | 16 | 15 | 14 | 13 | 12 | 11 |
+
+A bit sampled on phase k at quarter q of the blended phase grid lands in stream slot (q + STREAM_LATENCY[k] + 2) / 4, rounded down. The benches count q from the blended ph0 rise that launches the first clk2g rise they read, and read rx on each clk2g rise, which returns the word loaded on the rise before. A slot is then stream index slot + 19. The 19 follows from the structure: the ph4o entry, the two clk4g registers and the clk2g load.
+
+The model hands over on the characterised ph0o and ph4o positions (`ph0o_position_s`, `ph4o_position_s`, taken against clk2g like the sampling clocks), and shifts on ph4o. Before this it used the blended ph0 and ph4, which put its latency step where the first map had it, so the logic with the map 0011_1100 failed 24 logic bench cases against it.
+
+The rxclk bench and the read lane check every received bit at the stream index that the table gives for its k. Neither searches for a best alignment, so a 2 UI slip of one k counts as errors. Both also print, for the log, the shift that would have cleared most errors (`slip_k*_ui`, `bit_slip_ui`), which is 0 when the table holds.
 
 ## Deserialiser
 
