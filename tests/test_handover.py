@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -143,3 +144,64 @@ def test_an_index_past_the_stream_fails():
         handover.check_at_latency([(3, 1), (8, 0)], [1] * 8)
     with pytest.raises(ValueError, match="outside"):
         handover.check_at_latency([(-1, 1)], [1] * 8)
+
+
+# THE READ'S CHECK ON A SYNTHETIC RUN
+def clock_wave(time, rises, width=handover.UI / 2, edge=4 * PS):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - width) / edge + 0.5, 0, 1)
+    return 0.7 * wave
+
+
+def read_run(k, slip_bits=0, mux=25 * PS, ph0=20 * PS, launch=66 * PS, offset=0.2):
+    """Clocks and rx words of a read whose data bits land at the table's stream index, less slip_bits."""
+    import lane
+    step = 0.5 * PS
+    time = np.arange(0.0, 8e-9, step)
+    cycles = np.arange(0, int(8e-9 / handover.CLOCK) + 1)
+    phase = {j: ph0 + j * handover.QUARTER + cycles * handover.CLOCK for j in {0, k, (k + 4) % 8}}
+    burst = {"time": time}
+    for j, rises in phase.items():
+        burst[f"v(xclock.ph{j})"] = clock_wave(time, rises)
+    evens = phase[k] + mux
+    odds = phase[(k + 4) % 8] + mux
+    burst["v(clk_even)"] = clock_wave(time, evens)
+    burst["v(clk_odd)"] = clock_wave(time, odds)
+    words = ph0 + launch + handover.CLOCK * 4 * np.arange(0, 17)
+    burst["v(clk2g)"] = clock_wave(time, words, width=2 * handover.CLOCK)
+
+    # bits sampled from 2 ns on, each by the clock rise 0.2 UI after its eye centre
+    bits = [int(bit) for bit in np.random.default_rng(7).integers(0, 2, 40)]
+    samples = np.sort(np.concatenate([evens, odds]))
+    samples = samples[samples > 2e-9][:len(bits)]
+    centres = samples - offset * handover.UI
+    first_word = words[words > lane.RESET_RELEASE + 2 * lane.WORD][0]
+    origin = ph0 + handover.CLOCK * np.floor((first_word - launch - ph0) / handover.CLOCK + 0.5)
+    received = [1] * (8 * len(words))
+    for bit, sample in zip(bits, samples):
+        quarter = int(round((sample - mux - origin) / handover.QUARTER))
+        received[handover.stream_index(quarter, k, lane.STREAM_LATENCY) + slip_bits] = bit
+
+    # rx of the word read at each clk2g rise, changing 20 ps after the rise before
+    read = words[words > lane.RESET_RELEASE + 2 * lane.WORD]
+    for i in range(8):
+        wave = np.ones_like(time)
+        for j, rise in enumerate(read):
+            wave[time > rise - handover.CLOCK * 4 + 20 * PS] = received[8 * j + i]
+        burst[f"v(rx{i})"] = 0.7 * wave
+    return burst, bits, centres
+
+
+@pytest.mark.parametrize("k", [0, 1, 2, 5, 7])
+def test_read_check_finds_every_bit_at_its_latency(k):
+    import lane
+    burst, bits, centres = read_run(k)
+    assert lane.data_errors(burst, 0.7, k, bits, centres) == (0, len(bits), 0)
+
+
+def test_read_check_counts_a_two_ui_slip():
+    import lane
+    burst, bits, centres = read_run(2, slip_bits=2)
+    errors, checked, slip = lane.data_errors(burst, 0.7, 2, bits, centres)
+    assert checked == len(bits) and errors >= 8 and slip == 2
