@@ -8,9 +8,6 @@ UI = 62.5e-12
 QUARTER = UI / 4
 CLOCK = 2 * UI
 
-# The handover rule of the receive path: rt_sel = 1 while clk_even lands this far after ph0o.
-RULE_WINDOW = (15e-12, 78e-12)
-
 # Stream index of a slot, as the benches read the deserialiser: rx is sampled at the clk2g rise
 # after the one that loaded it, and the quarters are counted from the blended ph0 rise that
 # launches the first clk2g rise read. The value comes from the receive path's structure (the
@@ -44,12 +41,6 @@ def read_table(path=TABLE):
         values.append(int(found.group(1)))
     latency = list(reversed(values))  # the concatenation lists k = 7 first
     return rt_sel, latency
-
-
-def rule_rt_sel(even_after_ph0o):
-    """rt_sel by the handover rule for each delay from ph0o rising to clk_even rising (s)."""
-    low, high = RULE_WINDOW
-    return [int(low <= delay % CLOCK < high) for delay in even_after_ph0o]
 
 
 def sample_quarter(sample, k, odd, ph0_origin, clock_delay):

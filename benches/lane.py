@@ -1052,27 +1052,30 @@ def rxclk_bench(corner):
     def rises(name):
         return waves.crossings(data["time"], data[f"v({name})"], vdd / 2, "rise")
 
-    # HANDOVER WINDOWS of the flops that rt_sel chooses at each k, less the flop's setup and hold
+    # HANDOVER WINDOWS at each k, less the flop's setup and hold. The flops of both settings clock
+    # on ph0o and ph4o whatever rt_sel is, so the setting that the measured windows favour is known
+    # as well, and a k where it is not the table's is counted.
+    crossings = {stream: waves.crossings(data["time"], data[f"v(xrx.{stream})"], vdd / 2, "both")
+                 for stream in ("even_2ui", "odd_2ui")}
     ph0o = rises("ph0o")
     evens = rises("clk_even")
-    margins, mismatches = [], 0
+    mismatches = 0
     for k, (first_bit, count, start) in enumerate(checked_ranges):
         span = (start + 4 * UI, start + count * UI)
-        streams = (("even_2ui", "ph4o" if RT_SEL_MAP[k] else "ph0o"), ("odd_2ui", "ph0o" if RT_SEL_MAP[k] else "ph4o"))
-        for stream, clock in streams:
-            crossings = waves.crossings(data["time"], data[f"v(xrx.{stream})"], vdd / 2, "both")
-            edges = rises(clock)
-            edges = edges[(edges > span[0]) & (edges < span[1])]
-            setup_gap, hold_gap = timing.capture_window(crossings, edges)
-            margins += [setup_gap - setup, hold_gap - hold]
-            figures[f"retime_margin_k{k}_ps"] = min(figures.get(f"retime_margin_k{k}_ps", np.inf),
-                                                    (setup_gap - setup) * 1e12, (hold_gap - hold) * 1e12)
-        # the handover rule at the measured delay from ph0o to clk_even, for the log of the table
+        net = []
+        for rt in (0, 1):
+            windows = []
+            for stream, clock in (("even_2ui", "ph4o" if rt else "ph0o"), ("odd_2ui", "ph0o" if rt else "ph4o")):
+                edges = rises(clock)
+                setup_gap, hold_gap = timing.capture_window(crossings[stream], edges[(edges > span[0]) & (edges < span[1])])
+                windows += [setup_gap - setup, hold_gap - hold]
+            net.append(min(windows) * 1e12)
+        figures[f"retime_margin_k{k}_ps"] = net[RT_SEL_MAP[k]]
+        figures[f"retime_margin_other_k{k}_ps"] = net[1 - RT_SEL_MAP[k]]
+        mismatches += int(net[1 - RT_SEL_MAP[k]] > net[RT_SEL_MAP[k]])
         inside = evens[(evens > span[0]) & (evens < span[1])]
-        delay = float(np.median(timing.delays_after(ph0o, inside)))
-        figures[f"even_after_ph0o_k{k}_ps"] = delay * 1e12
-        mismatches += int(handover.rule_rt_sel([delay])[0] != RT_SEL_MAP[k])
-    figures["retime_margin_ps"] = min(margins) * 1e12
+        figures[f"even_after_ph0o_k{k}_ps"] = float(np.median(timing.delays_after(ph0o, inside))) * 1e12
+    figures["retime_margin_ps"] = min(figures[f"retime_margin_k{k}_ps"] for k in range(8))
     figures["rt_sel_rule_mismatches"] = mismatches
 
     # BITS at the stream index that the latency table gives for each k, never at a best alignment

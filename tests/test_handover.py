@@ -82,17 +82,6 @@ def test_a_missing_table_fails(tmp_path):
         handover.read_table(tmp_path / "none_pkg.sv")
 
 
-# HANDOVER RULE
-def test_rule_at_the_typical_delays():
-    delays = [113.2, 4.4, 20.0, 35.8, 51.2, 67.1, 83.0, 98.0]
-    assert handover.rule_rt_sel([delay * PS for delay in delays]) == [0, 0, 1, 1, 1, 1, 0, 0]
-
-
-def test_rule_edges_and_wrap():
-    assert handover.rule_rt_sel([14.9 * PS, 15.0 * PS, 77.9 * PS, 78.0 * PS]) == [0, 1, 1, 0]
-    assert handover.rule_rt_sel([-10 * PS, 140 * PS, 190 * PS]) == [0, 1, 1]
-
-
 # STREAM INDEX
 def test_sample_quarter_known_answer():
     origin, delay = 1.0e-9, 23 * PS
