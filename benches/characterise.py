@@ -443,10 +443,11 @@ def clock_positions(outputs, changes, stop, ph0o_rises, launch):
 
 
 def half_period_delay(ph0o_rises, ph4o_rises):
-    """Delay of ph4o's rises after ph0o's, checked to be steady and about half a clock period."""
+    """Delay of ph4o's rises after ph0o's once the clocks have settled, checked to be steady and about
+    half a clock period."""
     ph4o_rises = np.asarray(ph4o_rises, dtype=float)
     try:
-        delays = timing.delays_after(ph0o_rises, ph4o_rises[ph4o_rises > np.min(ph0o_rises)])
+        delays = timing.delays_after(ph0o_rises, ph4o_rises[ph4o_rises > CLOCK_LATE])
     except ValueError as error:
         raise BenchError(f"ph4o after ph0o: {error}")
     if len(delays) < 2 or np.ptp(delays) > 2e-12 or not np.all(np.abs(delays - UI) < SPACING):

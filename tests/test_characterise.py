@@ -456,6 +456,13 @@ def test_handover_clock_positions_known_answer():
     assert found["ph4o_position_s"] == pytest.approx(PH4O_AFTER - LAUNCH, abs=0.05 * PS)
 
 
+def test_ph4o_power_up_edges_are_left_out():
+    data, changes = clock_run_waves()
+    data["v(ph4o)"] += square(data["time"], [characterise.lane.RESET_RELEASE + 90 * PS], width=20 * PS)
+    found = characterise.clock_figures(data, 0.7, changes)
+    assert found["ph4o_position_s"] == pytest.approx(PH4O_AFTER - LAUNCH, abs=0.05 * PS)
+
+
 def test_ph4o_off_half_a_period_fails():
     data, changes = clock_run_waves(ph4o_after=PH4O_AFTER + 20 * PS)
     with pytest.raises(BenchError, match="ph4o"):

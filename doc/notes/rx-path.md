@@ -35,7 +35,9 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 
 With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. That places k = 2 to 5 inside the rt_sel = 1 range at every corner, and the map is 0011_1100 (k = 0 in the low bit).
 
-The map and the latency table below are kept once, in the logic's package `dq_handover` (rtl/dq_handover_pkg.sv). phase_pick, dq_lane, dq_top and frame_align take their defaults from it, the testbenches use it, and the Python benches read it through benches/handover.py, which fails on a garbled table. The rxclk bench measures θ at each k and prints how many k the rule would set differently from the table (`rt_sel_rule_mismatches`), so a move of ph0o in the clock path shows up there before it shows up as errors.
+The 15 to 78 ps range assumes the catch flop's 16 ps clock-to-output. At ss the catch flop is slower, so the range moves to smaller θ: θ is 10 ps at k = 2 and 73 ps at k = 6 there, outside and inside the range, yet rt_sel = 1 at k = 2 and rt_sel = 0 at k = 6 still leave about 34 ps against 15 ps for the other setting. The rxclk bench therefore does not apply a fixed range. The flops of both settings clock on ph0o and ph4o whatever rt_sel is, so the bench measures the net window of both at every k and counts the k where the other setting would be wider (`rt_sel_rule_mismatches`).
+
+The map and the latency table below are kept once, in the logic's package `dq_handover` (rtl/dq_handover_pkg.sv). phase_pick, dq_lane, dq_top and frame_align take their defaults from it, the testbenches use it, and the Python benches read it through benches/handover.py, which fails on a garbled table. A move of ph0o in the clock path shows up in `rt_sel_rule_mismatches` before it shows up as errors, and the table follows the measured windows.
 
 ### Latency per k
 
