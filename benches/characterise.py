@@ -1059,6 +1059,8 @@ def characterise(corner):
     params["phase_position_s"] = timing["phase_position_s"]
     params["clk_even_position_s"] = timing["clk_even_position_s"]
     params["clk_odd_position_s"] = timing["clk_odd_position_s"]
+    params["ph0o_position_s"] = timing["ph0o_position_s"]
+    params["ph4o_position_s"] = timing["ph4o_position_s"]
     params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in timing["capclk_s"]]
     edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32])
     if "cal_delay_s" not in edge:
