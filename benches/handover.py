@@ -12,7 +12,7 @@ CLOCK = 2 * UI
 # after the one that loaded it, and the quarters are counted from the blended ph0 rise that
 # launches the first clk2g rise read. The value comes from the receive path's structure (the
 # ph4o entry, two clk4g registers and the clk2g load), and a check against it must not fit it.
-STREAM_BASE = 19
+STREAM_BASE = 17
 
 _MAP = re.compile(r"^\s*localparam\s+logic\s*\[7:0\]\s*RT_SEL_MAP\s*=\s*8'b([01]{4})_?([01]{4})\s*;", re.M)
 _LATENCY = re.compile(r"^\s*localparam\s+logic\s*\[47:0\]\s*STREAM_LATENCY\s*=\s*\{([^}]*)\}\s*;", re.M)

@@ -8,7 +8,8 @@ package dq_handover;
 
     // Quarter UI from a sample on phase k to its slot in the deserialised stream, less a constant,
     // six bits for each k from k = 0 in the low bits. k = 0 and 1 hand over on ph0o a ph4o period
-    // earlier than k = 2 to 7, so their slots come 2 UI sooner.
-    localparam logic [47:0] STREAM_LATENCY = {6'd11, 6'd12, 6'd13, 6'd14, 6'd15, 6'd16, 6'd9, 6'd10};
+    // earlier than k = 2 to 7, so their slots come 2 UI sooner. The constant holds for ph4o rising
+    // just after clk2g, as the clock path places it (24 to 41 ps).
+    localparam logic [47:0] STREAM_LATENCY = {6'd19, 6'd20, 6'd21, 6'd22, 6'd23, 6'd24, 6'd17, 6'd18};
 
 endpackage

@@ -43,7 +43,7 @@ def test_reader_matches_the_package_as_icarus_reads_it(tmp_path):
 def test_table_known_answer():
     rt_sel, latency = handover.read_table()
     assert rt_sel == [0, 0, 1, 1, 1, 1, 0, 0]
-    assert latency == [10, 9, 16, 15, 14, 13, 12, 11]
+    assert latency == [18, 17, 24, 23, 22, 21, 20, 19]
 
 
 def test_lanes_use_the_table():
@@ -51,12 +51,29 @@ def test_lanes_use_the_table():
     assert (lane.RT_SEL_MAP, lane.STREAM_LATENCY) == handover.read_table()
 
 
+def last_field(text):
+    line = next(line for line in text.splitlines() if "STREAM_LATENCY =" in line)
+    return line[line.rindex(","):line.rindex("}") + 1]
+
+
+@pytest.mark.parametrize("new, message", [
+    (", 6'd18, 6'd18, 6'd18}", "fields"),
+    ("}", "fields"),
+    (", 6'd64}", "six-bit"),
+    (", 18}", "six-bit"),
+    (", 6'd1x}", "six-bit"),
+])
+def test_a_garbled_latency_fails(tmp_path, new, message):
+    text = handover.TABLE.read_text()
+    garbled = tmp_path / "garbled_pkg.sv"
+    garbled.write_text(text.replace(last_field(text), new))
+    with pytest.raises(ValueError, match=message):
+        handover.read_table(garbled)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("8'b0011_1100", "8'b0011_110", "RT_SEL_MAP"),
     ("8'b0011_1100", "8'b0011_1120", "RT_SEL_MAP"),
-    ("6'd9, 6'd10}", "6'd9}", "fields"),
-    ("6'd9, 6'd10}", "6'd9, 6'd64}", "six-bit"),
-    ("6'd9, 6'd10}", "6'd9, 10}", "six-bit"),
     ("STREAM_LATENCY = {", "STREAM_LATENCIES = {", "STREAM_LATENCY"),
 ])
 def test_a_garbled_table_fails(tmp_path, old, new, message):

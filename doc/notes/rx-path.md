@@ -46,9 +46,9 @@ rt_sel also decides on which ph4o edge a bit enters the shift register. With the
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | rt_sel | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
-| STREAM_LATENCY (quarter UI, less a constant) | 10 | 9 | 16 | 15 | 14 | 13 | 12 | 11 |
+| STREAM_LATENCY (quarter UI, less a constant) | 18 | 17 | 24 | 23 | 22 | 21 | 20 | 19 |
 
-A bit sampled on phase k at quarter q of the blended phase grid lands in stream slot (q + STREAM_LATENCY[k] + 2) / 4, rounded down. The benches count q from the blended ph0 rise that launches the first clk2g rise they read, and read rx on each clk2g rise, which returns the word loaded on the rise before. A slot is then stream index slot + 19. The 19 follows from the structure: the ph4o entry, the two clk4g registers and the clk2g load.
+A bit sampled on phase k at quarter q of the blended phase grid lands in stream slot (q + STREAM_LATENCY[k] + 2) / 4, rounded down. The benches count q from the blended ph0 rise that launches the first clk2g rise they read, and read rx on each clk2g rise, which returns the word loaded on the rise before. A slot is then stream index slot + 17. The 17 follows from the structure (the ph4o entry, the two clk4g registers and the clk2g load), and the rxclk runs below confirm it at every k.
 
 The model hands over on the characterised ph0o and ph4o positions (`ph0o_position_s`, `ph4o_position_s`, taken against clk2g like the sampling clocks), and shifts on ph4o. Before this it used the blended ph0 and ph4, which put its latency step where the first map had it, so the logic with the map 0011_1100 failed 24 logic bench cases against it.
 
