@@ -105,6 +105,23 @@ The clk2g hold window is the clock-to-output time of a same-edge transfer from t
 
 The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
 
+### Receive path at every k (rxclk)
+
+The rxclk bench runs the clock path and the receive path from schematic transistors with data at each of the eight k in turn, 32 PRBS bits a k, and checks each bit at the latency table's stream index. The handover margin is the smallest window at the flops that rt_sel selects, less the setup and hold time of retime_ff. The bench measures these in its own run by sweeping a data edge in 1 ps steps about a clock edge (12 ps clock edge, 10 ps data edge, both through 100 ohm), rising and falling, and taking the worst of the two. The characterisation's coarser sweep (3 to 6 ps steps) gives 12 ps and 0 ps at tt for the same flop. Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner tt` and `--corner ss`, wire scale 1.
+
+| figure | tt | ss |
+|---|---|---|
+| bit errors at the table's latency, all k | 0 of 256 | RXSS_ERR |
+| handover margin net of setup and hold, worst k (ps) | 32.2 | RXSS_MARGIN |
+| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | RXSS_NEAR |
+| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | RXSS_OTHER |
+| retime_ff setup, hold (ps) | 5, 1 | RXSS_SH |
+| k where the other setting has the wider window | 0 | RXSS_MIS |
+| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | RXSS_THETA |
+| CPU (s) | 797 | RXSS_CPU |
+
+ff was not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
+
 ## Failures met
 
 - The first slicer decided a +7 mV input wrongly after a low decision. The NAND latch had the decision input on the upper stack device, whose gate load depended on the held state, so the slower latch node followed the last decision. The decision input was moved to the device at the rail.
@@ -114,3 +131,8 @@ The offset sigma misses the 5 mV design target and meets the specification's 15 
 - In the slicer bench the 1 kohm reference picks up a few mV of kickback, so the nominal offset is taken against the sampled inn and not against the source value.
 - The rxpath bench could not find an operating point with 66 latches in the deck. It now starts with uic and ramps the supplies over 50 ps, and the first 2 ns are not checked.
 - A map of rt_sel against k chosen from the handover windows alone (the flop's setup and hold windows measured in the rxclk bench) moved k = 0 and k = 4 to the other setting. The windows grew from 17 to 25 ps or more, but k = 0 then lost 2 of 32 bits at every corner in the rxclk bench, because rt_sel also sets which stream's bit comes first into the ph4 registers. The map went back to the handover rule above (k = 0 to 3 take rt_sel = 1), which carries every k without error.
+- With the map 0011_1100, rxclk switched rt_sel together with sel and lost the last bit of the k = 1 segment, because rt_sel changed while that bit was between the catch flop and the handover flop. rt_sel now switches 4 UI into the next segment's toggling lead, which is not checked. In a read, rt_sel is set once at the pick, before the data arrive.
+- With the map 0011_1100 the model still handed over on the blended ph0 and ph4, so its latency step stayed between k = 7 and k = 0 and the logic failed 24 logic bench cases. The model now hands over and shifts on the characterised ph0o and ph4o.
+- rxclk and the read lane aligned the received bits at their best offset (rxclk at each k on its own), so a 2 UI slip of one k was never counted. Both now check at the table's stream index.
+- The first characterisation with ph4o stopped because the first ph4o rise after power-up came 60 ps after ph0o. The half-period delay is now taken from rises after 0.7 ns, as the phase positions are.
+- With ph4o in place of the blended ph4 the model's words at tt start one ph4o period later, because ph4o rises 32 ps after clk2g where the blended ph4 rose 3 ps before it. The table at first kept the old constant, and the model bench at tt trained vref 49 mV off and misframed 795 of 8000 lane bursts. The table is now 8 quarter UI longer at every k and the smoke parameters place ph4o 5 ps after clk2g.
