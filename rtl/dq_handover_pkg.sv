@@ -2,8 +2,9 @@
 package dq_handover;
 
     // rt_sel for each k, k = 0 in bit 0. rt_sel = 1 hands the caught streams to ph4o and suits
-    // clk_even landing 15 to 78 ps after ph0o, which takes k = 2 to 5 while ph0o lands 35 to 49 ps
-    // after ph0 and the phase mux adds 23 to 30 ps.
+    // clk_even landing about 15 to 78 ps after ph0o at tt, a little less at ss where the catch flop
+    // is slower. That takes k = 2 to 5 while ph0o lands 35 to 49 ps after ph0 and the phase mux
+    // adds 23 to 30 ps.
     localparam logic [7:0] RT_SEL_MAP = 8'b0011_1100;
 
     // Quarter UI from a sample on phase k to its slot in the deserialised stream, less a constant,

@@ -111,14 +111,14 @@ The rxclk bench runs the clock path and the receive path from schematic transist
 
 | figure | tt | ss |
 |---|---|---|
-| bit errors at the table's latency, all k | 0 of 256 | RXSS_ERR |
-| handover margin net of setup and hold, worst k (ps) | 32.2 | RXSS_MARGIN |
-| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | RXSS_NEAR |
-| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | RXSS_OTHER |
-| retime_ff setup, hold (ps) | 5, 1 | RXSS_SH |
-| k where the other setting has the wider window | 0 | RXSS_MIS |
-| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | RXSS_THETA |
-| CPU (s) | 797 | RXSS_CPU |
+| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 |
+| handover margin net of setup and hold, worst k (ps) | 32.2 | 31.5 |
+| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | 31.5, 33.5, 31.5, 33.6 |
+| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | 16.7, 15.1, 16.7, 14.9 |
+| retime_ff setup, hold (ps) | 5, 1 | 7, 0 |
+| k where the other setting has the wider window | 0 | 0 |
+| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 |
+| CPU (s) | 797 | 719 |
 
 ff was not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
 
