@@ -33,7 +33,7 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. That places k = 2 to 5 inside the rt_sel = 1 range at every corner, and the map is 0011_1100 (k = 0 in the low bit).
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. At tt that places k = 2 to 5 inside the rt_sel = 1 range, and the map is 0011_1100 (k = 0 in the low bit). The measured windows favour the same map at ss (below).
 
 The 15 to 78 ps range assumes the catch flop's 16 ps clock-to-output. At ss the catch flop is slower, so the range moves to smaller θ: θ is 10 ps at k = 2 and 73 ps at k = 6 there, outside and inside the range, yet rt_sel = 1 at k = 2 and rt_sel = 0 at k = 6 still leave about 34 ps against 15 ps for the other setting. The rxclk bench therefore does not apply a fixed range. The flops of both settings clock on ph0o and ph4o whatever rt_sel is, so the bench measures the net window of both at every k and counts the k where the other setting would be wider (`rt_sel_rule_mismatches`).
 
@@ -41,7 +41,7 @@ The map and the latency table below are kept once, in the logic's package `dq_ha
 
 ### Latency per k
 
-rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 and 1 hand over on ph0o one ph4o period earlier than k = 2 to 7, so their bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 1 and k = 2, where the first map (1111_0000) had it between k = 7 and k = 0.
+rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 and 1 hand over on ph0o one ph4o period earlier than k = 2 to 7, so their bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 1 and k = 2, where the first map (rt_sel = 1 for k = 0 to 3) had it between k = 7 and k = 0.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
