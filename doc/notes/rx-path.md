@@ -107,20 +107,20 @@ The offset sigma misses the 5 mV design target and meets the specification's 15 
 
 ### Receive path at every k (rxclk)
 
-The rxclk bench runs the clock path and the receive path from schematic transistors with data at each of the eight k in turn, 32 PRBS bits a k, and checks each bit at the latency table's stream index. The handover margin is the smallest window at the flops that rt_sel selects, less the setup and hold time of retime_ff. The bench measures these in its own run by sweeping a data edge in 1 ps steps about a clock edge (12 ps clock edge, 10 ps data edge, both through 100 ohm), rising and falling, and taking the worst of the two. The characterisation's coarser sweep (3 to 6 ps steps) gives 12 ps and 0 ps at tt for the same flop. Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner tt` and `--corner ss`, wire scale 1.
+The rxclk bench runs the clock path and the receive path from schematic transistors with data at each of the eight k in turn, 32 PRBS bits a k, and checks each bit at the latency table's stream index. The handover margin is the smallest window at the flops that rt_sel selects, less the setup and hold time of retime_ff. The bench measures these in its own run by sweeping a data edge in 1 ps steps about a clock edge (12 ps clock edge, 10 ps data edge, both through 100 ohm), rising and falling, and taking the worst of the two. The characterisation's coarser sweep (3 to 6 ps steps) gives 12 ps and 0 ps at tt for the same flop. Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner tt`, `--corner ss` and `--corner ff`, wire scale 1. The ff run needed a 2 ps step cap.
 
-| figure | tt | ss |
-|---|---|---|
-| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 |
-| handover margin net of setup and hold, worst k (ps) | 32.2 | 31.5 |
-| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | 31.5, 33.5, 31.5, 33.6 |
-| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | 16.7, 15.1, 16.7, 14.9 |
-| retime_ff setup, hold (ps) | 5, 1 | 7, 0 |
-| k where the other setting has the wider window | 0 | 0 |
-| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 |
-| CPU (s) | 797 | 719 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 | 0 of 256 |
+| handover margin net of setup and hold, worst k (ps) | 32.2 | 31.5 | 34.2 |
+| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | 31.5, 33.5, 31.5, 33.6 | 34.9, 34.2, 34.9, 34.4 |
+| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | 16.7, 15.1, 16.7, 14.9 | 19.2, 20.4, 19.4, 20.0 |
+| retime_ff setup, hold (ps) | 5, 1 | 7, 0 | 4, 1 |
+| k where the other setting has the wider window | 0 | 0 | 0 |
+| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 | 116, 8, 23, 40, 54, 71, 86, 102 |
+| CPU (s) | 797 | 719 | 1091 |
 
-ff was not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
+Doubled wire loads were not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
 
 ## Failures met
 
