@@ -135,4 +135,4 @@ Doubled wire loads were not run. On the tt data the first map's latency table (o
 - With the map 0011_1100 the model still handed over on the blended ph0 and ph4, so its latency step stayed between k = 7 and k = 0 and the logic failed 24 logic bench cases. The model now hands over and shifts on the characterised ph0o and ph4o.
 - rxclk and the read lane aligned the received bits at their best offset (rxclk at each k on its own), so a 2 UI slip of one k was never counted. Both now check at the table's stream index.
 - The first characterisation with ph4o stopped because the first ph4o rise after power-up came 60 ps after ph0o. The half-period delay is now taken from rises after 0.7 ns, as the phase positions are.
-- With ph4o in place of the blended ph4 the model's words at tt start one ph4o period later, because ph4o rises 32 ps after clk2g where the blended ph4 rose 3 ps before it. The table at first kept the old constant, and the model bench at tt trained vref 49 mV off and misframed 795 of 8000 lane bursts. The table is now 8 quarter UI longer at every k and the smoke parameters place ph4o 5 ps after clk2g.
+- With ph4o in place of the blended ph4 the model's words at tt start one ph4o period later, because ph4o rises 32 ps after clk2g where the blended ph4 rose 3 ps before it. The table at first kept the old constant, and the model bench at tt trained vref 49 mV off and misframed 795 of 8000 lane bursts. The table is now 8 quarter UI longer at every k and the smoke parameters place ph4o 5 ps after clk2g. The model bench at tt (`signoff sim signoff/wakeful_dq.toml model --corner tt`, from the model) then gave 982 of 1000 good picks, 74 misframed and no lost lane bursts of 8000, and a trained vref 4.4 mV off, against 947, 430 and 15 for the code before this change in the same command. One lane's h1 search found no error-free code there (train_fail on one lane, none before), which was not traced further.
