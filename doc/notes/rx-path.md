@@ -33,7 +33,26 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. With no delay between the two clock paths, θ = k × 15.625 ps, so k = 1 to 4 take rt_sel = 1 and k = 0 and 5 to 7 take rt_sel = 0. The logic must add the delay of the phase mux path before it applies the rule. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o now passes clk_pair and a clk_drv and lands 35 ps after the blended ph0 at tt, against about 13 ps in the first cut, so θ is about 22 ps smaller for the same k. The rt_sel map against k in the lanes was set for the old delay and must be checked again in the rxclk bench.
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. At tt that places k = 2 to 5 inside the rt_sel = 1 range, and the map is 0011_1100 (k = 0 in the low bit). The measured windows favour the same map at ss (below).
+
+The 15 to 78 ps range assumes the catch flop's 16 ps clock-to-output. At ss the catch flop is slower, so the range moves to smaller θ: θ is 10 ps at k = 2 and 73 ps at k = 6 there, outside and inside the range, yet rt_sel = 1 at k = 2 and rt_sel = 0 at k = 6 still leave about 34 ps against 15 ps for the other setting. The rxclk bench therefore does not apply a fixed range. The flops of both settings clock on ph0o and ph4o whatever rt_sel is, so the bench measures the net window of both at every k and counts the k where the other setting would be wider (`rt_sel_rule_mismatches`).
+
+The map and the latency table below are kept once, in the logic's package `dq_handover` (rtl/dq_handover_pkg.sv). phase_pick, dq_lane, dq_top and frame_align take their defaults from it, the testbenches use it, and the Python benches read it through benches/handover.py, which fails on a garbled table. A move of ph0o in the clock path shows up in `rt_sel_rule_mismatches` before it shows up as errors, and the table follows the measured windows.
+
+### Latency per k
+
+rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 and 1 hand over on ph0o one ph4o period earlier than k = 2 to 7, so their bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 1 and k = 2, where the first map (rt_sel = 1 for k = 0 to 3) had it between k = 7 and k = 0.
+
+| k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| rt_sel | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
+| STREAM_LATENCY (quarter UI, less a constant) | 18 | 17 | 24 | 23 | 22 | 21 | 20 | 19 |
+
+A bit sampled on phase k at quarter q of the blended phase grid lands in stream slot (q + STREAM_LATENCY[k] + 2) / 4, rounded down. The benches count q from the blended ph0 rise that launches the first clk2g rise they read, and read rx on each clk2g rise, which returns the word loaded on the rise before. A slot is then stream index slot + 17. The 17 follows from the structure (the ph4o entry, the two clk4g registers and the clk2g load), and the rxclk runs below confirm it at every k.
+
+The model hands over on the characterised ph0o and ph4o positions (`ph0o_position_s`, `ph4o_position_s`, taken against clk2g like the sampling clocks), and shifts on ph4o. Before this it used the blended ph0 and ph4, which put its latency step where the first map had it, so the logic with the map 0011_1100 failed 24 logic bench cases against it.
+
+The rxclk bench and the read lane check every received bit at the stream index that the table gives for its k. Neither searches for a best alignment, so a 2 UI slip of one k counts as errors. Both also print, for the log, the shift that would have cleared most errors (`slip_k*_ui`, `bit_slip_ui`), which is 0 when the table holds.
 
 ## Deserialiser
 
@@ -86,6 +105,23 @@ The clk2g hold window is the clock-to-output time of a same-edge transfer from t
 
 The offset sigma misses the 5 mV design target and meets the specification's 15 mV limit. Eight seeds give the sigma to about 25%.
 
+### Receive path at every k (rxclk)
+
+The rxclk bench runs the clock path and the receive path from schematic transistors with data at each of the eight k in turn, 32 PRBS bits a k, and checks each bit at the latency table's stream index. The handover margin is the smallest window at the flops that rt_sel selects, less the setup and hold time of retime_ff. The bench measures these in its own run by sweeping a data edge in 1 ps steps about a clock edge (12 ps clock edge, 10 ps data edge, both through 100 ohm), rising and falling, and taking the worst of the two. The characterisation's coarser sweep (3 to 6 ps steps) gives 12 ps and 0 ps at tt for the same flop. Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner tt`, `--corner ss` and `--corner ff`, wire scale 1. The ff run needed a 2 ps step cap.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 | 0 of 256 |
+| handover margin net of setup and hold, worst k (ps) | 32.2 | 31.5 | 34.2 |
+| table's setting at k = 1, 2, 5, 6 (ps) | 32.3, 35.6, 32.2, 35.3 | 31.5, 33.5, 31.5, 33.6 | 34.9, 34.2, 34.9, 34.4 |
+| other setting at k = 1, 2, 5, 6 (ps) | 19.9, 16.8, 19.9, 16.9 | 16.7, 15.1, 16.7, 14.9 | 19.2, 20.4, 19.4, 20.0 |
+| retime_ff setup, hold (ps) | 5, 1 | 7, 0 | 4, 1 |
+| k where the other setting has the wider window | 0 | 0 | 0 |
+| θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 | 116, 8, 23, 40, 54, 71, 86, 102 |
+| CPU (s) | 797 | 719 | 1091 |
+
+Doubled wire loads were not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
+
 ## Failures met
 
 - The first slicer decided a +7 mV input wrongly after a low decision. The NAND latch had the decision input on the upper stack device, whose gate load depended on the held state, so the slower latch node followed the last decision. The decision input was moved to the device at the rail.
@@ -95,3 +131,8 @@ The offset sigma misses the 5 mV design target and meets the specification's 15 
 - In the slicer bench the 1 kohm reference picks up a few mV of kickback, so the nominal offset is taken against the sampled inn and not against the source value.
 - The rxpath bench could not find an operating point with 66 latches in the deck. It now starts with uic and ramps the supplies over 50 ps, and the first 2 ns are not checked.
 - A map of rt_sel against k chosen from the handover windows alone (the flop's setup and hold windows measured in the rxclk bench) moved k = 0 and k = 4 to the other setting. The windows grew from 17 to 25 ps or more, but k = 0 then lost 2 of 32 bits at every corner in the rxclk bench, because rt_sel also sets which stream's bit comes first into the ph4 registers. The map went back to the handover rule above (k = 0 to 3 take rt_sel = 1), which carries every k without error.
+- With the map 0011_1100, rxclk switched rt_sel together with sel and lost the last bit of the k = 1 segment, because rt_sel changed while that bit was between the catch flop and the handover flop. rt_sel now switches 4 UI into the next segment's toggling lead, which is not checked. In a read, rt_sel is set once at the pick, before the data arrive.
+- With the map 0011_1100 the model still handed over on the blended ph0 and ph4, so its latency step stayed between k = 7 and k = 0 and the logic failed 24 logic bench cases. The model now hands over and shifts on the characterised ph0o and ph4o.
+- rxclk and the read lane aligned the received bits at their best offset (rxclk at each k on its own), so a 2 UI slip of one k was never counted. Both now check at the table's stream index.
+- The first characterisation with ph4o stopped because the first ph4o rise after power-up came 60 ps after ph0o. The half-period delay is now taken from rises after 0.7 ns, as the phase positions are.
+- With ph4o in place of the blended ph4 the model's words at tt start one ph4o period later, because ph4o rises 32 ps after clk2g where the blended ph4 rose 3 ps before it. The table at first kept the old constant, and the model bench at tt trained vref 49 mV off and misframed 795 of 8000 lane bursts. The table is now 8 quarter UI longer at every k and the smoke parameters place ph4o 5 ps after clk2g. The model bench at tt (`signoff sim signoff/wakeful_dq.toml model --corner tt`, from the model) then gave 982 of 1000 good picks, 74 misframed and no lost lane bursts of 8000, and a trained vref 4.4 mV off, against 947, 430 and 15 for the code before this change in the same command. One lane's h1 search found no error-free code there (train_fail on one lane, none before), which was not traced further.
