@@ -1002,14 +1002,14 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
 
 
 def count_timing(time_axis, data, rises, falls, vdd):
-    """Delays from the line's crossings to the counter clocks, and from count_en to the gate outputs.
+    """Delays from the line's crossings to the counter clocks, and from count_en to the gate's opening.
 
-    count_en opens and shuts the gate while the line is idle high, so high_clk follows it at both ends.
-    Each clock rises once every two UI, and the count delay passes one UI at ss, so an effect is looked
-    for within two UI of its cause.
+    count_en opens the gate while the line is idle high, so high_clk rises after it. The gate shuts
+    only while the line holds its clock low, so on the idle line high_clk does not follow the shut,
+    and the gate delay is the opening's. Each clock rises once every two UI, and the count delay
+    passes one UI at ss, so an effect is looked for within two UI of its cause.
     """
     low_clk = waves.crossings(time_axis, data["v(xedge.low_clk)"], vdd / 2, "rise")
-    high_clk = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "both")
     high_up = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "rise")
     enable = waves.crossings(time_axis, data["v(count_en)"], vdd / 2, "both")
     if len(enable) != 2:
@@ -1018,10 +1018,10 @@ def count_timing(time_axis, data, rises, falls, vdd):
     try:
         fall = np.median(follow_delays(inside(falls), low_clk, CLOCK))
         rise = np.median(follow_delays(inside(rises), high_up, CLOCK))
-        gate = [follow_delays([edge], high_clk, CLOCK)[0] for edge in enable]
+        gate = follow_delays([enable[0]], high_up, CLOCK)[0]
     except ValueError:
         raise BenchError("a counter clock does not follow the line or count_en")
-    return {"count_delay_fall_s": float(fall), "count_delay_rise_s": float(rise), "count_gate_delay_s": float(np.mean(gate))}
+    return {"count_delay_fall_s": float(fall), "count_delay_rise_s": float(rise), "count_gate_delay_s": float(gate)}
 
 
 # ---------------------------------------------------------------- ALL

@@ -18,7 +18,7 @@ Xcap7 det_out capclk7 cap7 vdd vss capture_ff
 * ARRIVAL COUNTERS
 * Falling line edges clock a ripple counter of three stages, rising ones a single stage, while
 * count_en is high. The logic reads them after count_en has fallen.
-Xgate amp_out count_en low_clk high_clk vdd vss count_gate
+Xgate amp_out count_en count_rst_n low_clk high_clk vdd vss count_gate
 Xlow0 low_clk count_rst_n low0 low0_b vdd vss clk_div2
 Xlow1 low0_b count_rst_n low1 low1_b vdd vss clk_div2
 Xlow2 low1_b count_rst_n low2 low2_b vdd vss clk_div2

@@ -498,3 +498,10 @@ def test_clock_run_carries_the_receive_and_transmit_paths(monkeypatch):
     assert asked == [(["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"])]
     for net in ("clk_even", "clk_odd", "ph0o", "ph4o", "clk4g", "clk2g"):
         assert any(net in line.split()[1:] for line in lines if line.lower().startswith("x"))
+
+
+def test_count_timing_takes_the_opening_when_the_shut_waits_for_the_line():
+    time, data, rises, falls, vdd = count_waves(40 * PS, 30 * PS, 35 * PS)
+    data["v(xedge.high_clk)"] = np.where(time > 1.0e-9, vdd, data["v(xedge.high_clk)"])
+    found = characterise.count_timing(time, data, rises, falls, vdd)
+    assert found["count_gate_delay_s"] == pytest.approx(35 * PS, abs=0.5 * PS)

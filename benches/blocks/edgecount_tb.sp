@@ -1,42 +1,60 @@
-edge path arrival counters: counts of a toggling preamble, delays, supply current
+edge path arrival counters: count_en's fall swept over 125 ps against a toggling preamble
 .include header.spice
 .include cells.spice
 .include edgepath.sp
 
-.param tstart=1.5n ten=0.4n trst=0.8n topen=1.0n tstop='tstart+1623p' tclear=4.5n det_code=6
+* Every burst frame of 1.5 ns clears the counters, opens count_en on the idle line 150 ps ahead of
+* the first line edge, runs sixteen edges and shuts count_en. The shut slides by 7.8125 ps from one
+* burst to the next, so seventeen bursts cover one period of each edge type (125 ps).
+.param frame=1.5n
 
 * SUPPLIES
-* The second path holds its counters in reset on its own supply, so the difference of the two
-* supply currents is what the counters draw. The run starts from zero with the supplies ramped,
-* because the operating point does not converge at ff.
+* The replica's count gate has a supply of its own for its energy. The run starts from zero with
+* the supplies ramped, because the operating point does not converge at ff.
 Vcount vdd_count 0 PWL(0 0 50p 'vdd')
-Vidle vdd_idle 0 PWL(0 0 50p 'vdd')
+Vref vdd_ref 0 PWL(0 0 50p 'vdd')
+Vgate vdd_gate 0 PWL(0 0 50p 'vdd')
 
 * PREAMBLE AND REFERENCE
-* Falling crossings at tstart + 10p + n*125p, rising ones 62.5p later
-Vdata data_src 0 PULSE(0.60 0.45 'tstart' 20p 20p 42.5p 125p)
+* Sixteen edges from 0.4 ns in every frame, falling crossings at 0.41 ns + n*125p
+Vdata data_src 0 PWL(
++ 0p 0.60 400p 0.60 420p 0.45 462.5p 0.45 482.5p 0.60 525p 0.60 545p 0.45 587.5p 0.45 607.5p 0.60
++ 650p 0.60 670p 0.45 712.5p 0.45 732.5p 0.60 775p 0.60 795p 0.45 837.5p 0.45 857.5p 0.60 900p
++ 0.60 920p 0.45 962.5p 0.45 982.5p 0.60 1025p 0.60 1045p 0.45 1087.5p 0.45 1107.5p 0.60 1150p
++ 0.60 1170p 0.45 1212.5p 0.45 1232.5p 0.60 1275p 0.60 1295p 0.45 1337.5p 0.45 1357.5p 0.60 1500p
++ 0.60) r=0
 Rdata data_src in 40
 Vvref vref_src 0 0.525
 Rvref vref_src vref_edge 1k
-Ven en_src 0 PWL(0 0 'ten' 0 'ten+20p' 'vdd')
+Ven en_src 0 PWL(0 0 0.05n 0 0.07n 'vdd')
 Ren en_src en 100
 
 * COUNTER CONTROLS
-* count_en opens on the idle line and stops when the gate output falls about midway between the
-* thirteenth rising crossing's count (46p after it at tt) and the next fall's (57p after it)
-Vrst rst_src 0 PWL(0 0 'trst' 0 'trst+20p' 'vdd' 'tclear' 'vdd' 'tclear+20p' 0)
+* Cleared from 0.05 ns and opened at 0.25 ns of each frame. Frame n shuts count_en at
+* 0.99 ns + n*7.8125 ps.
+Vrst rst_src 0 PULSE('vdd' 0 0.05n 20p 20p 0.1n 'frame')
 Rrst rst_src count_rst_n 100
-Vcen cen_src 0 PWL(0 0 'topen' 0 'topen+20p' 'vdd' 'tstop' 'vdd' 'tstop+20p' 0)
+Vcen cen_src 0 PWL(
++ 0 0 250p 0 270p 'vdd' 990p 'vdd' 1010p 0 1750p 0 1770p 'vdd' 2497.8125p 'vdd' 2517.8125p 0 3250p
++ 0 3270p 'vdd' 4005.625p 'vdd' 4025.625p 0 4750p 0 4770p 'vdd' 5513.4375p 'vdd' 5533.4375p 0
++ 6250p 0 6270p 'vdd' 7021.25p 'vdd' 7041.25p 0 7750p 0 7770p 'vdd' 8529.0625p 'vdd' 8549.0625p 0
++ 9250p 0 9270p 'vdd' 10036.875p 'vdd' 10056.875p 0 10750p 0 10770p 'vdd' 11544.6875p 'vdd'
++ 11564.6875p 0 12250p 0 12270p 'vdd' 13052.5p 'vdd' 13072.5p 0 13750p 0 13770p 'vdd' 14560.3125p
++ 'vdd' 14580.3125p 0 15250p 0 15270p 'vdd' 16068.125p 'vdd' 16088.125p 0 16750p 0 16770p 'vdd'
++ 17575.9375p 'vdd' 17595.9375p 0 18250p 0 18270p 'vdd' 19083.75p 'vdd' 19103.75p 0 19750p 0
++ 19770p 'vdd' 20591.5625p 'vdd' 20611.5625p 0 21250p 0 21270p 'vdd' 22099.375p 'vdd' 22119.375p 0
++ 22750p 0 22770p 'vdd' 23607.1875p 'vdd' 23627.1875p 0 24250p 0 24270p 'vdd' 25115p 'vdd' 25135p
++ 0)
 Rcen cen_src count_en 100
 
 * DETECTOR TRIM, CALIBRATION CLOCK AND CAPTURE CLOCKS HELD
 Vcal cal_src 0 0
 Rcal cal_src cal 100
 Rphcal cal_src ph_cal 100
-Vcode0 code0_src 0 'vdd*(det_code%2)'
-Vcode1 code1_src 0 'vdd*(floor(det_code/2)%2)'
-Vcode2 code2_src 0 'vdd*(floor(det_code/4)%2)'
-Vcode3 code3_src 0 'vdd*(floor(det_code/8)%2)'
+Vcode0 code0_src 0 0
+Vcode1 code1_src 0 'vdd'
+Vcode2 code2_src 0 'vdd'
+Vcode3 code3_src 0 0
 Rcode0 code0_src det_code0 100
 Rcode1 code1_src det_code1 100
 Rcode2 code2_src det_code2 100
@@ -44,11 +62,28 @@ Rcode3 code3_src det_code3 100
 Vck ck_src 0 0
 Rck ck_src capclk 100
 
-* DEVICES UNDER TEST
+* DEVICE UNDER TEST
 Xcount in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk capclk capclk capclk capclk capclk capclk capclk
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 count_en count_rst_n low0 low1 low2 high0 vdd_count 0 edgepath
-Xidle in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk capclk capclk capclk capclk capclk capclk capclk
-+ idle0 idle1 idle2 idle3 idle4 idle5 idle6 idle7 0 0 idle_low0 idle_low1 idle_low2 idle_high0 vdd_idle 0 edgepath
+
+* ENERGY REPLICA
+* The same amplifier, detector, count gate and counters as the edge path, with the count gate
+* alone on vdd_gate
+Xamp_ref in vref_edge en amp_ref vdd_ref 0 edge_amp
+Xdet_ref amp_ref cal ph_cal det_code0 det_code1 det_code2 det_code3 en det_ref vdd_ref 0 edge_det
+Xgate_ref amp_ref count_en count_rst_n low_clk_ref high_clk_ref vdd_gate 0 count_gate
+Xlow0_ref low_clk_ref count_rst_n rlow0 rlow0_b vdd_ref 0 clk_div2
+Xlow1_ref rlow0_b count_rst_n rlow1 rlow1_b vdd_ref 0 clk_div2
+Xlow2_ref rlow1_b count_rst_n rlow2 rlow2_b vdd_ref 0 clk_div2
+Xhigh0_ref high_clk_ref count_rst_n rhigh0 rhigh0_b vdd_ref 0 clk_div2
+Xcap_ref det_ref capclk rcap vdd_ref 0 capture_ff
+Cr1 amp_ref 0 '0.15f*wire_scale*cap_scale'
+Cr2 det_ref 0 '0.6f*wire_scale*cap_scale'
+Cr3 low_clk_ref 0 '0.15f*wire_scale*cap_scale'
+Cr4 high_clk_ref 0 '0.15f*wire_scale*cap_scale'
+Cr5 rlow0_b 0 '0.15f*wire_scale*cap_scale'
+Cr6 rlow1_b 0 '0.15f*wire_scale*cap_scale'
+Cr7 rhigh0_b 0 '0.15f*wire_scale*cap_scale'
 
 * LOGIC LOADS
 Cl0 low0 0 1f
@@ -59,49 +94,39 @@ Ch0 high0 0 1f
 .options method=gear
 .control
 set num_threads=1
-tran 1p 5n 0 2p uic
+tran 1p 25.5n 0 1p uic
 meas tran vdd_end find v(vdd_count) at=1n
-let vhalf = vdd_end / 2
 
-* COUNTS
-* Thirteen lows and thirteen highs pass while count_en is high, and opening the gate on the
-* idle line adds one high: low = 5 and high0 = 0 once the gate is shut, and zero after the clear
-meas tran low0_end find v(low0) at=4.4n
-meas tran low1_end find v(low1) at=4.4n
-meas tran low2_end find v(low2) at=4.4n
-meas tran high0_end find v(high0) at=4.4n
-meas tran low0_mid find v(low0) at=3.5n
-meas tran low2_mid find v(low2) at=3.5n
-meas tran low_cleared find v(low0) at=4.9n
-meas tran high0_open find v(high0) at=1.3n
-let low_count = (low0_end gt vhalf) + 2 * (low1_end gt vhalf) + 4 * (low2_end gt vhalf)
-let high_parity = high0_end gt vhalf
-let held = (low0_mid gt vhalf) eq (low0_end gt vhalf) and (low2_mid gt vhalf) eq (low2_end gt vhalf)
-let cleared = low_cleared lt vhalf
-let open_counted = high0_open gt vhalf
-print low_count high_parity held cleared open_counted
+* WAVES FOR THE SWEEP CHECK
+* python3 -m measure.counting RUNDIR reads sweep.dat
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata sweep.dat v(in) v(count_en) v(count_rst_n) v(xcount.amp_out) v(xcount.low_clk) v(xcount.high_clk)
++ v(xcount.xlow0.m) v(xcount.xlow0.mq) v(xcount.xlow0.s) v(xcount.xlow0.q) v(low0) v(xcount.low0_b)
++ v(xcount.xlow1.m) v(xcount.xlow1.mq) v(xcount.xlow1.s) v(xcount.xlow1.q) v(low1) v(xcount.low1_b)
++ v(xcount.xlow2.m) v(xcount.xlow2.mq) v(xcount.xlow2.s) v(xcount.xlow2.q) v(low2) v(xcount.low2_b)
++ v(xcount.xhigh0.m) v(xcount.xhigh0.mq) v(xcount.xhigh0.s) v(xcount.xhigh0.q) v(high0) v(xcount.high0_b)
 
 * DELAYS
 * From the line crossing vref_edge to the gate output that clocks each counter, over the fifth
-* low, and from count_en to the gate outputs at both ends of the window
+* edge of each type in the first burst, and from count_en to high_clk at the first opening
+let vhalf = vdd_end / 2
 meas tran line_fall when v(in)=0.525 fall=5
 meas tran clk_fall when v(xcount.low_clk)=vhalf rise=1 td=$&line_fall
 meas tran line_rise when v(in)=0.525 rise=5
 meas tran clk_rise when v(xcount.high_clk)=vhalf rise=1 td=$&line_rise
 meas tran en_open when v(count_en)=vhalf rise=1
 meas tran gate_open when v(xcount.high_clk)=vhalf rise=1 td=$&en_open
-meas tran en_stop when v(count_en)=vhalf fall=1
-meas tran gate_stop when v(xcount.high_clk)=vhalf fall=1 td=$&en_stop
 let count_delay_fall_ps = (clk_fall - line_fall) * 1e12
 let count_delay_rise_ps = (clk_rise - line_rise) * 1e12
 let gate_open_ps = (gate_open - en_open) * 1e12
-let gate_stop_ps = (gate_stop - en_stop) * 1e12
-print count_delay_fall_ps count_delay_rise_ps gate_open_ps gate_stop_ps
+print count_delay_fall_ps count_delay_rise_ps gate_open_ps
 
-* SUPPLY CURRENT OF THE COUNTERS WHILE THEY COUNT
-meas tran i_count avg i(vcount) from=1.5n to=3.12n
-meas tran i_idle avg i(vidle) from=1.5n to=3.12n
-let counter_current_ua = (i_idle - i_count) * 1e6
-print counter_current_ua
+* COUNT GATE ENERGY
+* Over every burst after the first
+meas tran q_sweep integ i(vgate) from=1.5n to=25.5n
+let gate_energy_burst_fj = -q_sweep * vdd_end / 16 * 1e15
+print gate_energy_burst_fj
 .endc
 .end
