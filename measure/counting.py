@@ -16,7 +16,9 @@ import numpy as np
 from measure import waves
 
 UI = 62.5e-12
-READ_DELAY = 250e-12    # half a clk2g period after count_en falls
+# count_en falls on a clk2g edge and the logic samples the counts on clk1g, no earlier than one
+# clk2g period after that edge. 150 ps of it is left for count_en's launch and route.
+READ_DELAY = 350e-12
 MIN_PULSE_UI = 0.5      # narrowest counter clock pulse, above mid-supply
 RUNT_LEVEL = 0.2        # an excursion starts above this fraction of vdd
 FULL_LEVEL = 0.8        # and must reach this one
@@ -24,6 +26,7 @@ RAIL_TOLERANCE = 0.1    # a node read within this fraction of vdd of a rail
 
 LINE = "v(xcount.amp_out)"
 ENABLE = "v(count_en)"
+RESET = "v(count_rst_n)"
 CLOCKS = ("v(xcount.low_clk)", "v(xcount.high_clk)")
 LOW_BITS = ("v(low0)", "v(low1)", "v(low2)")
 HIGH_BIT = "v(high0)"
@@ -93,7 +96,7 @@ def check_sweep(data, vdd, ui=UI):
     """
     if not vdd > 0:
         raise SweepError("vdd must be positive")
-    needed = (LINE, ENABLE) + CLOCKS + LOW_BITS + (HIGH_BIT,) + COUNTER_NODES
+    needed = (LINE, ENABLE, RESET) + CLOCKS + LOW_BITS + (HIGH_BIT,) + COUNTER_NODES
     missing = [name for name in ("time",) + needed if name not in data]
     if missing:
         raise SweepError(f"the waves lack {', '.join(missing)}")
@@ -104,6 +107,7 @@ def check_sweep(data, vdd, ui=UI):
         raise SweepError("a wave holds a value that is not a number")
 
     opens = waves.crossings(time, data[ENABLE], vdd / 2, "rise")
+    clears = waves.crossings(time, data[RESET], vdd / 2, "fall")
     shuts = waves.crossings(time, data[ENABLE], vdd / 2, "fall")
     if opens.size == 0:
         raise SweepError("count_en never opens")
@@ -144,6 +148,15 @@ def check_sweep(data, vdd, ui=UI):
         read_counts = (int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2]),
                        int(waves.sample(time, data[HIGH_BIT], [read])[0] > vdd / 2))
 
+        settled = shut
+        window_end = min([time[-1]] + list(opens[opens > shut][:1]) + list(clears[clears > shut][:1]))
+        span = (time > shut) & (time < window_end)
+        for name in COUNTER_NODES:
+            wave = np.asarray(data[name], dtype=float)[span]
+            between = np.minimum(np.abs(wave), np.abs(wave - vdd)) > RAIL_TOLERANCE * vdd
+            if between.any():
+                settled = max(settled, float(time[span][np.flatnonzero(between)[-1]]))
+
         levels = np.array([waves.sample(time, data[name], [read])[0] for name in COUNTER_NODES])
         rail_distance = np.minimum(np.abs(levels), np.abs(levels - vdd))
         worst_node = COUNTER_NODES[int(np.argmax(rail_distance))]
@@ -161,7 +174,7 @@ def check_sweep(data, vdd, ui=UI):
         record = {"burst": number, "shut_s": float(shut), "phase_s": float(phase), "edges_before": int(before.size),
                   "counts": read_counts, "extra": None, "narrowest_pulse_s": float(narrowest),
                   "lowest_peak_v": float(lowest_peak), "rail_distance_v": float(rail_distance.max()),
-                  "worst_node": worst_node, "next_edge_s": float(following_at[0] - shut),
+                  "worst_node": worst_node, "settle_s": settled - shut, "next_edge_s": float(following_at[0] - shut),
                   "next_rising": bool(following[0]), "clock_delay_s": clock_delays[CLOCKS[int(following[0])]]}
         for extra in (0, 1):
             if read_counts == counts[before.size + extra]:
@@ -195,17 +208,18 @@ def supply_from_header(folder):
 
 
 def report(records, failures, ui=UI):
-    lines = ["burst  shut after fall (ps)  edges before  low  high  extra  narrowest (UI)  worst node (mV from rail)"]
+    lines = ["burst  shut after fall (ps)  edges before  low  high  extra  narrowest (UI)  settled (ps)  worst node (mV from rail)"]
     for record in records:
         extra = "-" if record["extra"] is None else f"+{record['extra']}"
         lines.append(f"{record['burst']:5d}  {record['phase_s'] * 1e12:20.1f}  {record['edges_before']:12d}  "
                      f"{record['counts'][0]:3d}  {record['counts'][1]:4d}  {extra:>5}  "
-                     f"{record['narrowest_pulse_s'] / ui:14.2f}  {record['worst_node']} {record['rail_distance_v'] * 1e3:.1f}")
+                     f"{record['narrowest_pulse_s'] / ui:14.2f}  {record['settle_s'] * 1e12:12.1f}  {record['worst_node']} {record['rail_distance_v'] * 1e3:.1f}")
     lines += failures
     lines.append(f"sweep_bursts = {len(records)}")
     lines.append(f"sweep_extra_edges = {sum(1 for record in records if record['extra'] == 1)}")
     lines.append(f"narrowest_pulse_ui = {min(record['narrowest_pulse_s'] for record in records) / ui:.3f}")
     lines.append(f"worst_rail_distance_mv = {max(record['rail_distance_v'] for record in records) * 1e3:.1f}")
+    lines.append(f"latest_settle_ps = {max(record['settle_s'] for record in records) * 1e12:.1f}")
     for rising, name in ((False, "low"), (True, "high")):
         kept = [record["next_edge_s"] for record in records if record["next_rising"] == rising and record["extra"] == 1]
         left = [record["next_edge_s"] for record in records if record["next_rising"] == rising and record["extra"] == 0]

@@ -38,7 +38,7 @@ def burst_waves(extra=0, drop=0, shut_phase=20 * PS):
                             + [(edges[i] + delay, edges[i + 1] + delay) for i in range(1, counted, 2)])
     lows = (counted + 1) // 2
     highs = counted // 2 + 1
-    data = {"time": time, counting.LINE: amp, counting.ENABLE: count_en,
+    data = {"time": time, counting.LINE: amp, counting.ENABLE: count_en, counting.RESET: np.full_like(time, VDD),
             "v(xcount.low_clk)": low_clk, "v(xcount.high_clk)": high_clk}
     settle = shut + 0.1e-9
     bits = {"v(low0)": lows & 1, "v(low1)": (lows >> 1) & 1, "v(low2)": (lows >> 2) & 1, "v(high0)": highs & 1}
@@ -169,3 +169,16 @@ def test_report_gives_the_shut_boundary():
     assert "sweep_failures = 0" in text
     records, failures = check_sweep(burst_waves(extra=1), VDD)
     assert "low_latest_counted_ps = 42.5" in counting.report(records, failures)
+
+
+def test_settle_time_of_a_slow_node():
+    data = burst_waves()
+    time = data["time"]
+    shut = 0.4e-9 + 9 * UI + 20 * PS
+    data["v(xcount.xlow2.m)"] = VDD * np.clip((time - shut - 100 * PS) / (50 * PS), 0.0, 1.0)
+    records, failures = check_sweep(data, VDD)
+    assert failures == []
+    assert records[0]["settle_s"] == pytest.approx(145 * PS, abs=1 * PS)
+    data["v(xcount.xlow2.m)"] = VDD * np.clip((time - shut - 330 * PS) / (50 * PS), 0.0, 1.0)
+    records, failures = check_sweep(data, VDD)
+    assert any("xlow2.m" in failure for failure in failures)

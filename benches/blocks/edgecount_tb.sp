@@ -5,8 +5,9 @@ edge path arrival counters: count_en's fall swept over 125 ps against a toggling
 
 * Every burst frame of 1.5 ns clears the counters, opens count_en on the idle line 150 ps ahead of
 * the first line edge, runs sixteen edges and shuts count_en. The shut slides by 7.8125 ps from one
-* burst to the next, so seventeen bursts cover one period of each edge type (125 ps).
-.param frame=1.5n
+* burst to the next, so seventeen bursts cover one period of each edge type (125 ps). A finer
+* step with a shift sweeps a narrower span of the same period.
+.param frame=1.5n topen=0.25n tstop=0.99n step=7.8125p shift=0
 
 * SUPPLIES
 * The replica's count gate has a supply of its own for its energy. The run starts from zero with
@@ -30,21 +31,35 @@ Ven en_src 0 PWL(0 0 0.05n 0 0.07n 'vdd')
 Ren en_src en 100
 
 * COUNTER CONTROLS
-* Cleared from 0.05 ns and opened at 0.25 ns of each frame. Frame n shuts count_en at
-* 0.99 ns + n*7.8125 ps.
+* Cleared from 0.05 ns and opened at topen in each frame. Frame n shuts count_en at
+* tstop + shift + n*step.
 Vrst rst_src 0 PULSE('vdd' 0 0.05n 20p 20p 0.1n 'frame')
 Rrst rst_src count_rst_n 100
 Vcen cen_src 0 PWL(
-+ 0 0 250p 0 270p 'vdd' 990p 'vdd' 1010p 0 1750p 0 1770p 'vdd' 2497.8125p 'vdd' 2517.8125p 0 3250p
-+ 0 3270p 'vdd' 4005.625p 'vdd' 4025.625p 0 4750p 0 4770p 'vdd' 5513.4375p 'vdd' 5533.4375p 0
-+ 6250p 0 6270p 'vdd' 7021.25p 'vdd' 7041.25p 0 7750p 0 7770p 'vdd' 8529.0625p 'vdd' 8549.0625p 0
-+ 9250p 0 9270p 'vdd' 10036.875p 'vdd' 10056.875p 0 10750p 0 10770p 'vdd' 11544.6875p 'vdd'
-+ 11564.6875p 0 12250p 0 12270p 'vdd' 13052.5p 'vdd' 13072.5p 0 13750p 0 13770p 'vdd' 14560.3125p
-+ 'vdd' 14580.3125p 0 15250p 0 15270p 'vdd' 16068.125p 'vdd' 16088.125p 0 16750p 0 16770p 'vdd'
-+ 17575.9375p 'vdd' 17595.9375p 0 18250p 0 18270p 'vdd' 19083.75p 'vdd' 19103.75p 0 19750p 0
-+ 19770p 'vdd' 20591.5625p 'vdd' 20611.5625p 0 21250p 0 21270p 'vdd' 22099.375p 'vdd' 22119.375p 0
-+ 22750p 0 22770p 'vdd' 23607.1875p 'vdd' 23627.1875p 0 24250p 0 24270p 'vdd' 25115p 'vdd' 25135p
-+ 0)
++ 0 0 'topen' 0 'topen+20p' 'vdd' 'tstop+shift' 'vdd' 'tstop+shift+20p' 0 '1*frame+topen' 0
++ '1*frame+topen+20p' 'vdd' '1*frame+tstop+shift+1*step' 'vdd' '1*frame+tstop+shift+1*step+20p' 0
++ '2*frame+topen' 0 '2*frame+topen+20p' 'vdd' '2*frame+tstop+shift+2*step' 'vdd'
++ '2*frame+tstop+shift+2*step+20p' 0 '3*frame+topen' 0 '3*frame+topen+20p' 'vdd'
++ '3*frame+tstop+shift+3*step' 'vdd' '3*frame+tstop+shift+3*step+20p' 0 '4*frame+topen' 0
++ '4*frame+topen+20p' 'vdd' '4*frame+tstop+shift+4*step' 'vdd' '4*frame+tstop+shift+4*step+20p' 0
++ '5*frame+topen' 0 '5*frame+topen+20p' 'vdd' '5*frame+tstop+shift+5*step' 'vdd'
++ '5*frame+tstop+shift+5*step+20p' 0 '6*frame+topen' 0 '6*frame+topen+20p' 'vdd'
++ '6*frame+tstop+shift+6*step' 'vdd' '6*frame+tstop+shift+6*step+20p' 0 '7*frame+topen' 0
++ '7*frame+topen+20p' 'vdd' '7*frame+tstop+shift+7*step' 'vdd' '7*frame+tstop+shift+7*step+20p' 0
++ '8*frame+topen' 0 '8*frame+topen+20p' 'vdd' '8*frame+tstop+shift+8*step' 'vdd'
++ '8*frame+tstop+shift+8*step+20p' 0 '9*frame+topen' 0 '9*frame+topen+20p' 'vdd'
++ '9*frame+tstop+shift+9*step' 'vdd' '9*frame+tstop+shift+9*step+20p' 0 '10*frame+topen' 0
++ '10*frame+topen+20p' 'vdd' '10*frame+tstop+shift+10*step' 'vdd'
++ '10*frame+tstop+shift+10*step+20p' 0 '11*frame+topen' 0 '11*frame+topen+20p' 'vdd'
++ '11*frame+tstop+shift+11*step' 'vdd' '11*frame+tstop+shift+11*step+20p' 0 '12*frame+topen' 0
++ '12*frame+topen+20p' 'vdd' '12*frame+tstop+shift+12*step' 'vdd'
++ '12*frame+tstop+shift+12*step+20p' 0 '13*frame+topen' 0 '13*frame+topen+20p' 'vdd'
++ '13*frame+tstop+shift+13*step' 'vdd' '13*frame+tstop+shift+13*step+20p' 0 '14*frame+topen' 0
++ '14*frame+topen+20p' 'vdd' '14*frame+tstop+shift+14*step' 'vdd'
++ '14*frame+tstop+shift+14*step+20p' 0 '15*frame+topen' 0 '15*frame+topen+20p' 'vdd'
++ '15*frame+tstop+shift+15*step' 'vdd' '15*frame+tstop+shift+15*step+20p' 0 '16*frame+topen' 0
++ '16*frame+topen+20p' 'vdd' '16*frame+tstop+shift+16*step' 'vdd'
++ '16*frame+tstop+shift+16*step+20p' 0)
 Rcen cen_src count_en 100
 
 * DETECTOR TRIM, CALIBRATION CLOCK AND CAPTURE CLOCKS HELD
