@@ -1004,24 +1004,32 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
 def count_timing(time_axis, data, rises, falls, vdd):
     """Delays from the line's crossings to the counter clocks, and from count_en to the gate's opening.
 
-    count_en opens the gate while the line is idle high, so high_clk rises after it. The gate shuts
-    only while the line holds its clock low, so on the idle line high_clk does not follow the shut,
-    and the gate delay is the opening's. Each clock rises once every two UI, and the count delay
-    passes one UI at ss, so an effect is looked for within two UI of its cause.
+    count_en opens the gate while the line is idle high, so high_clk rises after it, and shuts it
+    on the idle line after the last edge. The gate shuts only while the line holds its clock low,
+    so high_clk does not follow the shut, and the gate delay is the opening's. Every line edge in
+    the window is counted, so the clock pulses are paired with the edges in order: the count delay
+    passes one and a half UI at ss, and a pulse cannot be told from its edge by time alone.
     """
     low_clk = waves.crossings(time_axis, data["v(xedge.low_clk)"], vdd / 2, "rise")
     high_up = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "rise")
     enable = waves.crossings(time_axis, data["v(count_en)"], vdd / 2, "both")
     if len(enable) != 2:
         raise BenchError(f"count_en crossed mid-supply {len(enable)} times instead of twice")
-    inside = lambda edges: [t for t in edges if enable[0] < t < enable[1] - CLOCK]
-    try:
-        fall = np.median(follow_delays(inside(falls), low_clk, CLOCK))
-        rise = np.median(follow_delays(inside(rises), high_up, CLOCK))
-        gate = follow_delays([enable[0]], high_up, CLOCK)[0]
-    except ValueError:
+    opened, shut = enable
+    counted_falls = np.array([t for t in falls if opened < t < shut])
+    counted_rises = np.array([t for t in rises if opened < t < shut])
+    lows = low_clk[low_clk > opened]
+    highs = high_up[high_up > opened]
+    if len(lows) != len(counted_falls) or len(highs) != len(counted_rises) + 1 or not len(lows) or not len(counted_rises):
+        raise BenchError(f"the counter clocks rose {len(lows)} and {len(highs)} times for {len(counted_falls)} falling "
+                         f"and {len(counted_rises)} rising line edges and the opening")
+    fall = lows - counted_falls
+    rise = highs[1:] - counted_rises
+    gate = highs[0] - opened
+    if np.any(fall <= 0) or np.any(rise <= 0) or gate > CLOCK or highs[0] > counted_rises[0]:
         raise BenchError("a counter clock does not follow the line or count_en")
-    return {"count_delay_fall_s": float(fall), "count_delay_rise_s": float(rise), "count_gate_delay_s": float(gate)}
+    return {"count_delay_fall_s": float(np.median(fall)), "count_delay_rise_s": float(np.median(rise)),
+            "count_gate_delay_s": float(gate)}
 
 
 # ---------------------------------------------------------------- ALL

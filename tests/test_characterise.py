@@ -505,3 +505,16 @@ def test_count_timing_takes_the_opening_when_the_shut_waits_for_the_line():
     data["v(xedge.high_clk)"] = np.where(time > 1.0e-9, vdd, data["v(xedge.high_clk)"])
     found = characterise.count_timing(time, data, rises, falls, vdd)
     assert found["count_gate_delay_s"] == pytest.approx(35 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_takes_a_count_delay_past_two_ui():
+    found = characterise.count_timing(*count_waves(140 * PS, 130 * PS, 60 * PS))
+    assert found["count_delay_fall_s"] == pytest.approx(140 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(130 * PS, abs=0.5 * PS)
+    assert found["count_gate_delay_s"] == pytest.approx(60 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_fails_on_a_missed_edge():
+    time, data, rises, falls, vdd = count_waves(40 * PS, 30 * PS, 20 * PS)
+    with pytest.raises(BenchError, match="rose"):
+        characterise.count_timing(time, data, rises, falls + [0.95e-9], vdd)
