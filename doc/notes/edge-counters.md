@@ -71,7 +71,41 @@ python3 -m measure.counting build/count/CORNER
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic transistors in the sweep testbench above, one run a
+corner (`tools/blocksim benches/blocks/edgecount_tb.sp CORNER build/count/CORNER`, and with
+`WIRE_SCALE=2` for doubled wire loads), checked by measure/counting.py. The tt and ss runs used the
+testbench with its shut times written out as numbers (commit 73dee10), the same stimulus as the
+expressions that the later runs used.
+
+| corner | failed bursts, of 17 | bursts with one edge more | narrowest counter clock pulse (UI) | counters settled after the fall (ps) | worst node from a rail at the read (mV) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 5 | 0.91 | 175.1 | 1.0 | 639 |
+| ss | 0 | 9 | 0.87 | 251.8 | 1.8 | 701 |
+| ff | 0 | 5 | 0.92 | 126.6 | 1.3 | 796 |
+| ssc | 0 | 8 | 0.87 | 232.6 | 1.0 | 866 |
+| ffh | 0 | 3 | 0.92 | 162.3 | 1.2 | 827 |
+
+| corner | line fall to low_clk (ps) | line rise to high_clk (ps) | count_en to high_clk at the opening (ps) | amplifier fall counted up to / missed from, after the shut (ps) | amplifier rise counted up to / missed from (ps) | amplifier to low_clk / high_clk (ps) | gate energy a burst (fJ) |
+|---|---|---|---|---|---|---|---|
+| tt | 73.6 | 63.3 | 54.0 | 14.6 / 22.4 | 21.4 / 29.2 | 47.2 / 37.7 | 14.7 |
+| ss | 105.2 | 90.9 | 78.2 | 16.8 / 24.7 | 32.1 / 39.9 | 68.7 / 54.7 | 13.4 |
+| ff | 56.3 | 48.0 | 39.5 | 10.0 / 17.9 | 16.1 / 23.9 | 34.4 / 27.6 | 16.8 |
+| ssc | 92.8 | 81.2 | 72.6 | 18.1 / 25.9 | 26.4 / 34.2 | 62.8 / 50.6 | 13.1 |
+| ffh | 72.2 | 62.8 | 52.2 | 6.6 / 14.4 | 14.2 / 22.0 | 45.9 / 36.4 | 14.5 |
+
+No burst failed at any corner. Every counter clock pulse was whole (a pulse of the toggling line
+is about 1 UI wide), and no node was more than 2 mV from a rail at the read. The counted edges
+always formed an unbroken run from the opening. A burst counted one edge more when the next
+amplifier edge came soon enough after the shut, and the boundary columns bracket how soon at
+each corner, for each type of edge, to within the 7.8 ps step. The line-to-clock delays grew by about 17 ps at tt (56.9 and 46.5 ps
+before) because each clock now passes two more inverters, and the opening by about 30 ps (23.9 ps
+before) because count_en passes the NAND and two inverters and the latch.
+
+The gate takes 14.7 fJ a burst at tt (sixteen line edges, ten or eleven counted, one opening and
+one clear), against 9.4 fJ for the old gate in the same sweep, about 0.2% of the preamble's
+energy.
+
+FINE_TEXT
 
 ## Model parameters
 
@@ -79,8 +113,13 @@ The characterisation takes count_gate_delay_s from count_en's rise to high_clk's
 line. It used to average the opening and the shut, but on the idle line high_clk now holds until
 the next falling edge after the shut. The sweep places the shut in the model's terms: an edge is
 counted when its counter clock rises no later than a fixed delay after count_en's fall, and that
-delay is the latest counted amplifier edge after the fall plus the amplifier-to-clock delay.
-SHUT_TEXT
+delay lies between the latest counted and the earliest missed amplifier edge after the fall,
+plus the amplifier-to-clock delay. Taking the middle of each pair in the second table gives
+65.7 ps (falls) and 63.0 ps (rises) at tt, against 54.0 ps at the opening, 89.5 and 90.7 ps at ss
+against 78.2 ps, and 48.4 and 47.6 ps at ff against 39.5 ps. The model therefore shuts its count
+about 10 ps (0.16 UI) earlier than the transistors. The framing learns its stop boundary from its
+own bursts, so the offset moves the learned boundary and not the framing, but a separate shut
+delay in the model would remove it.
 
 ## Problems met
 
