@@ -125,12 +125,14 @@ wrdata sweep.dat v(in) v(count_en) v(count_rst_n) v(xcount.amp_out) v(xcount.low
 
 * DELAYS
 * From the line crossing vref_edge to the gate output that clocks each counter, over the fifth
-* edge of each type in the first burst, and from count_en to high_clk at the first opening
+* edge of each type in the first burst, and from count_en to high_clk at the first opening. The
+* clocks are paired with the edges by count, because the count delay passes two UI at ss with
+* doubled wire loads. v(in) rises once at power-up and high_clk once at the opening.
 let vhalf = vdd_end / 2
 meas tran line_fall when v(in)=0.525 fall=5
-meas tran clk_fall when v(xcount.low_clk)=vhalf rise=1 td=$&line_fall
-meas tran line_rise when v(in)=0.525 rise=5
-meas tran clk_rise when v(xcount.high_clk)=vhalf rise=1 td=$&line_rise
+meas tran clk_fall when v(xcount.low_clk)=vhalf rise=5
+meas tran line_rise when v(in)=0.525 rise=6
+meas tran clk_rise when v(xcount.high_clk)=vhalf rise=6
 meas tran en_open when v(count_en)=vhalf rise=1
 meas tran gate_open when v(xcount.high_clk)=vhalf rise=1 td=$&en_open
 let count_delay_fall_ps = (clk_fall - line_fall) * 1e12

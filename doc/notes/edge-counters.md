@@ -23,8 +23,8 @@ therefore gated by a latch in the line's domain followed by a NOR:
   fall is always counted, and the one that follows it may be.
 - count_en sets both latches at once. This keeps the extra high edge when the gate opens on the
   idle line, which the framing expects, and it is glitch-free only because the line is idle then:
-  phase_pick opens the gate two clk2g cycles after start, and the pick starts three clk1g cycles
-  ahead of the earliest arrival.
+  phase_pick opens the gate two clk2g cycles after start, and the pick starts three cycles ahead
+  of the earliest arrival (logic's note, Read bursts).
 - count_rst_n low clears both latches. Without it, a burst whose count_en falls on the idle line
   would leave the high latch set, and the next burst would lose its extra high edge.
 
@@ -84,6 +84,7 @@ expressions that the later runs used.
 | ff | 0 | 5 | 0.92 | 126.6 | 1.3 | 796 |
 | ssc | 0 | 8 | 0.87 | 232.6 | 1.0 | 866 |
 | ffh | 0 | 3 | 0.92 | 162.3 | 1.2 | 827 |
+| ss, wire_scale 2 | 0 | 11 | 0.79 | 340.3 | 33.9 | 784 |
 
 | corner | line fall to low_clk (ps) | line rise to high_clk (ps) | count_en to high_clk at the opening (ps) | amplifier fall counted up to / missed from, after the shut (ps) | amplifier rise counted up to / missed from (ps) | amplifier to low_clk / high_clk (ps) | gate energy a burst (fJ) |
 |---|---|---|---|---|---|---|---|
@@ -92,18 +93,26 @@ expressions that the later runs used.
 | ff | 56.3 | 48.0 | 39.5 | 10.0 / 17.9 | 16.1 / 23.9 | 34.4 / 27.6 | 16.8 |
 | ssc | 92.8 | 81.2 | 72.6 | 18.1 / 25.9 | 26.4 / 34.2 | 62.8 / 50.6 | 13.1 |
 | ffh | 72.2 | 62.8 | 52.2 | 6.6 / 14.4 | 14.2 / 22.0 | 45.9 / 36.4 | 14.5 |
+| ss, wire_scale 2 | 139.1 | 122.1 | 110.7 | 26.8 / 34.6 | 42.2 / 50.0 | 93.2 / 75.6 | 18.5 |
 
-No burst failed at any corner. Every counter clock pulse was whole (a pulse of the toggling line
+The line-to-clock delays of the doubled wire loads come from the run's waves, each clock paired
+with its edge by count. The testbench's measure then took the clock after a line edge, which
+passes two UI there (it printed 14.6 ps for the falls), and now pairs them by count.
+
+No burst failed at any corner. With doubled wire loads at ss the margins are thinnest: the
+counters settled 340 ps after the fall against the read at 350 ps, one node was 34 mV from its
+rail at the read, and the narrowest pulse was 0.79 UI. Every counter clock pulse was whole (a pulse of the toggling line
 is about 1 UI wide), and no node was more than 2 mV from a rail at the read. The counted edges
 always formed an unbroken run from the opening. A burst counted one edge more when the next
 amplifier edge came soon enough after the shut, and the boundary columns bracket how soon at
-each corner, for each type of edge, to within the 7.8 ps step. The line-to-clock delays grew by about 17 ps at tt (56.9 and 46.5 ps
-before) because each clock now passes two more inverters, and the opening by about 30 ps (23.9 ps
-before) because count_en passes the NAND and two inverters and the latch.
+each corner, for each type of edge, to within the 7.8 ps step. The line-to-clock delays grew by
+about 17 ps at tt (56.9 and 46.5 ps before) because each clock now passes two more inverters, and
+the opening by about 30 ps (23.9 ps before) because count_en passes the NAND, two inverters and
+the latch.
 
 The gate takes 14.7 fJ a burst at tt (sixteen line edges, ten or eleven counted, one opening and
-one clear), against 9.4 fJ for the old gate in the same sweep, about 0.2% of the preamble's
-energy.
+one clear), against 9.4 fJ for the old gate in the first version of the sweep. That is about 0.2%
+of the read's preamble energy (8.4 pJ at tt in the sign-off run).
 
 FINE_TEXT
 
@@ -118,19 +127,19 @@ plus the amplifier-to-clock delay. Taking the middle of each pair in the second 
 65.7 ps (falls) and 63.0 ps (rises) at tt, against 54.0 ps at the opening, 89.5 and 90.7 ps at ss
 against 78.2 ps, and 48.4 and 47.6 ps at ff against 39.5 ps. The model therefore shuts its count
 about 10 ps (0.16 UI) earlier than the transistors. The framing learns its stop boundary from its
-own bursts, so the offset moves the learned boundary and not the framing, but a separate shut
-delay in the model would remove it.
+own bursts, so we expect the offset to move the learned boundary rather than the framing, but
+this has not been run. A shut delay of its own in the model would remove the offset.
 
 ## Problems met
 
-- The gate was a bare AND of count_en and the amplifier output. The same sweep with that gate
-  (tt, commit f7f0b4e, build/count/old_tt) failed 11 of 17 bursts: runts on the counter clocks down
+- The gate was a bare AND of count_en and the amplifier output. The first version of the sweep
+  with that gate (tt, the gate of commit f7f0b4e) failed 11 of 17 bursts: runts on the counter clocks down
   to 4.8 ps (0.08 UI) peaking at 0.38 V, and counts one edge short of the amplifier edges before
   the fall, because an edge just ahead of the fall had not yet reached the NOR. The fixed
   testbench, which set the fall by hand between two counts, could not show it.
 - The first sweep opened count_en later in each burst along with its shut, and the opening pulse
   of high_clk narrowed to 0.57 UI in the last bursts as the opening approached the first line
-  edge. Only the shut moves now.
+  edge. Only the shut moves now. The old gate's run above used that version.
 - The first ss sweep read the counts 250 ps after the fall and found the master of the third low
   stage 117 mV from a rail in one burst. It was still rippling from the edge counted last, and
   every node settled by 252 ps. The read moved to 350 ps, which the logic's sampling allows.
@@ -148,9 +157,10 @@ the lane would need:
 - count_en's fall one clk2g cycle after the first snapshot with two runs. That cycle comes from the
   pick replay of the lane's own snapshots, which runs after the transient, so the edge path would
   run a second time over the preamble with the fall placed there, on the lane's recorded line and
-  clk2g, or the pick would run in co-simulation.
+  clk2g, or the pick would run in co-simulation. Either costs CPU time in a bench that is already
+  the longest.
 - The counts read through frame_align's two flops and compared with the framing that the model
   gives for the same arrival, k and stop, so that the lane shows the counted framing and not only
   a count.
 - The edge supply's energy then includes the counters for the 40 to 50 UI that they run. With the
-  gate held in reset the amplifier still toggles its four inverters.
+  gate held in reset, as now, its four inverters on the amplifier output still toggle.
