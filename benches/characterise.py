@@ -1006,9 +1006,10 @@ def count_timing(time_axis, data, rises, falls, vdd):
 
     count_en opens the gate while the line is idle high, so high_clk rises after it, and shuts it
     on the idle line after the last edge. The gate shuts only while the line holds its clock low,
-    so high_clk does not follow the shut, and the gate delay is the opening's. Every line edge in
-    the window is counted, so the clock pulses are paired with the edges in order: the count delay
-    passes one and a half UI at ss, and a pulse cannot be told from its edge by time alone.
+    so high_clk does not follow the shut, and the gate delay is the opening's. The count delay
+    passes two UI at ss with doubled wire loads, so each clock pulse is traced back through the
+    last amplifier edge before it to the last line crossing before that, and every amplifier edge
+    in the window must have its pulse.
     """
     low_clk = waves.crossings(time_axis, data["v(xedge.low_clk)"], vdd / 2, "rise")
     high_up = waves.crossings(time_axis, data["v(xedge.high_clk)"], vdd / 2, "rise")
@@ -1016,19 +1017,31 @@ def count_timing(time_axis, data, rises, falls, vdd):
     if len(enable) != 2:
         raise BenchError(f"count_en crossed mid-supply {len(enable)} times instead of twice")
     opened, shut = enable
-    counted_falls = np.array([t for t in falls if opened < t < shut])
-    counted_rises = np.array([t for t in rises if opened < t < shut])
+    amp_falls = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "fall")
+    amp_rises = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "rise")
+    amp_falls = amp_falls[(amp_falls > opened) & (amp_falls < shut)]
+    amp_rises = amp_rises[(amp_rises > opened) & (amp_rises < shut)]
     lows = low_clk[low_clk > opened]
     highs = high_up[high_up > opened]
-    if len(lows) != len(counted_falls) or len(highs) != len(counted_rises) + 1 or not len(lows) or not len(counted_rises):
-        raise BenchError(f"the counter clocks rose {len(lows)} and {len(highs)} times for {len(counted_falls)} falling "
-                         f"and {len(counted_rises)} rising line edges and the opening")
-    fall = lows - counted_falls
-    rise = highs[1:] - counted_rises
+    if len(lows) != len(amp_falls) or len(highs) != len(amp_rises) + 1 or not len(lows) or not len(amp_rises):
+        raise BenchError(f"the counter clocks rose {len(lows)} and {len(highs)} times for {len(amp_falls)} falling "
+                         f"and {len(amp_rises)} rising amplifier edges and the opening")
     gate = highs[0] - opened
-    if np.any(fall <= 0) or np.any(rise <= 0) or gate > CLOCK or highs[0] > counted_rises[0]:
-        raise BenchError("a counter clock does not follow the line or count_en")
-    return {"count_delay_fall_s": float(np.median(fall)), "count_delay_rise_s": float(np.median(rise)),
+    if gate > CLOCK or highs[0] > amp_rises[0]:
+        raise BenchError("high_clk does not follow count_en at the opening")
+
+    def traced(clocks, amp_edges, line_edges):
+        line_edges = np.sort(np.asarray(line_edges, dtype=float))
+        delays = []
+        for clock in clocks:
+            amp = amp_edges[amp_edges < clock]
+            line = line_edges[line_edges < (amp[-1] if amp.size else -np.inf)]
+            if not amp.size or not line.size or clock - amp[-1] > CLOCK or amp[-1] - line[-1] > CLOCK:
+                raise BenchError("a counter clock does not follow the line")
+            delays.append(clock - line[-1])
+        return float(np.median(delays))
+
+    return {"count_delay_fall_s": traced(lows, amp_falls, falls), "count_delay_rise_s": traced(highs[1:], amp_rises, rises),
             "count_gate_delay_s": float(gate)}
 
 

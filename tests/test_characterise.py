@@ -317,7 +317,7 @@ def test_need_fails_on_a_missing_figure():
 
 
 # ARRIVAL COUNTERS
-def count_waves(fall_delay, rise_delay, gate_delay, enable_edges=(0.1e-9, 1.1e-9)):
+def count_waves(fall_delay, rise_delay, gate_delay, enable_edges=(0.1e-9, 1.1e-9), amp_delay=10 * PS):
     """count_en and the two gate outputs for a line toggling every UI from 0.2 ns, with known delays."""
     time = np.arange(0.0, 1.3e-9, 0.25 * PS)
     falls = 0.2e-9 + np.arange(6) * 2 * characterise.UI
@@ -331,7 +331,11 @@ def count_waves(fall_delay, rise_delay, gate_delay, enable_edges=(0.1e-9, 1.1e-9
     gate = (time > open_at + gate_delay) & ((time < stop_at + gate_delay) if stop_at else True)
     low_clk = np.where(gate & line_low, vdd, 0.0)
     high_clk = np.where(gate & ~line_low, vdd, 0.0)
-    data = {"v(count_en)": count_en, "v(xedge.low_clk)": low_clk, "v(xedge.high_clk)": high_clk}
+    amp_low = np.zeros_like(time, dtype=bool)
+    for fall, rise in zip(falls, rises):
+        amp_low |= (time >= fall + amp_delay) & (time < rise + amp_delay)
+    data = {"v(count_en)": count_en, "v(xedge.low_clk)": low_clk, "v(xedge.high_clk)": high_clk,
+            "v(xedge.amp_out)": np.where(amp_low, 0.0, vdd)}
     return time, data, list(rises), list(falls), vdd
 
 
@@ -508,13 +512,21 @@ def test_count_timing_takes_the_opening_when_the_shut_waits_for_the_line():
 
 
 def test_count_timing_takes_a_count_delay_past_two_ui():
-    found = characterise.count_timing(*count_waves(140 * PS, 130 * PS, 60 * PS))
+    found = characterise.count_timing(*count_waves(140 * PS, 130 * PS, 60 * PS, amp_delay=50 * PS))
     assert found["count_delay_fall_s"] == pytest.approx(140 * PS, abs=0.5 * PS)
     assert found["count_delay_rise_s"] == pytest.approx(130 * PS, abs=0.5 * PS)
     assert found["count_gate_delay_s"] == pytest.approx(60 * PS, abs=0.5 * PS)
 
 
-def test_count_timing_fails_on_a_missed_edge():
+def test_count_timing_passes_over_a_line_crossing_the_amplifier_ignores():
     time, data, rises, falls, vdd = count_waves(40 * PS, 30 * PS, 20 * PS)
+    found = characterise.count_timing(time, data, rises + [0.95e-9], falls + [0.94e-9], vdd)
+    assert found["count_delay_fall_s"] == pytest.approx(40 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(30 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_fails_on_a_missed_pulse():
+    time, data, rises, falls, vdd = count_waves(40 * PS, 30 * PS, 20 * PS)
+    data["v(xedge.low_clk)"] = np.where(time > 0.7e-9, 0.0, data["v(xedge.low_clk)"])
     with pytest.raises(BenchError, match="rose"):
-        characterise.count_timing(time, data, rises, falls + [0.95e-9], vdd)
+        characterise.count_timing(time, data, rises, falls, vdd)
