@@ -114,13 +114,19 @@ The gate takes 14.7 fJ a burst at tt (sixteen line edges, ten or eleven counted,
 one clear), against 9.4 fJ for the old gate in the first version of the sweep. That is about 0.2%
 of the read's preamble energy (8.4 pJ at tt in the sign-off run).
 
-FINE_TEXT
+The 7.8 ps step brackets each boundary but does not land inside the window where a latch closes
+in the middle of a clear. A sweep with `.param step=0.5p shift=39p` would cross the low latch's
+boundary at tt in 0.5 ps steps. It was started and stopped unfinished to make room for the model
+bench, so it has not been run.
 
 ## Model parameters
 
 The characterisation takes count_gate_delay_s from count_en's rise to high_clk's rise on the idle
 line. It used to average the opening and the shut, but on the idle line high_clk now holds until
-the next falling edge after the shut. The sweep places the shut in the model's terms: an edge is
+the next falling edge after the shut. The count delays trace each clock pulse back through the
+last amplifier edge before it to the last line crossing before that. Looking for the first pulse
+within two UI of a line crossing, as before, would take the previous edge's pulse once the delay
+passes two UI (139 ps at ss with doubled wire loads). The sweep places the shut in the model's terms: an edge is
 counted when its counter clock rises no later than a fixed delay after count_en's fall, and that
 delay lies between the latest counted and the earliest missed amplifier edge after the fall,
 plus the amplifier-to-clock delay. Taking the middle of each pair in the second table gives
@@ -143,6 +149,12 @@ this has not been run. A shut delay of its own in the model would remove the off
 - The first ss sweep read the counts 250 ps after the fall and found the master of the third low
   stage 117 mV from a rail in one burst. It was still rippling from the edge counted last, and
   every node settled by 252 ps. The read moved to 350 ps, which the logic's sampling allows.
+- The first model bench run with the new gate (`tools/blocksim benches/model_bench.py tt
+  build/count/model_tt`, 274 CPU seconds) stopped in the characterisation, which then paired the
+  counter clock pulses with the line's crossings in order. The characterisation's line crossed
+  the amplifier's threshold once more each way inside the counting window than the amplifier
+  switched (17 line falls against 16 low_clk pulses), so the pairing failed. The pulses are now
+  traced through the amplifier's edges.
 - With the replica on the line, ngspice stopped at 1.235 ns with a time step too small at node in
   under a 2 ps step cap. The testbench runs at a 1 ps cap.
 
