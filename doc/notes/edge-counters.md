@@ -136,6 +136,13 @@ about 10 ps (0.16 UI) earlier than the transistors. The framing learns its stop 
 own bursts, so we expect the offset to move the learned boundary rather than the framing, but
 this has not been run. A shut delay of its own in the model would remove the offset.
 
+The model bench at tt with the new gate (`tools/blocksim benches/model_bench.py tt
+build/count/model_tt`, 403 CPU seconds, not the sign-off command) characterised
+count_delay_fall_s = 75.8 ps, count_delay_rise_s = 65.0 ps and count_gate_delay_s = 54.3 ps
+(58.9, 48.0 and 25.3 ps with the old gate, logic's note). The model then misframed 3 of 8000 lane
+bursts, with 979 of 1000 bursts picked. These figures come from the model, and this run alone does
+not separate the gate's share of the change from that of the bench's environment.
+
 ## Problems met
 
 - The gate was a bare AND of count_en and the amplifier output. The first version of the sweep
