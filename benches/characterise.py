@@ -1042,7 +1042,9 @@ def characterise(corner):
     params["phase_position_s"] = timing["phase_position_s"]
     params["clk_even_position_s"] = timing["clk_even_position_s"]
     params["clk_odd_position_s"] = timing["clk_odd_position_s"]
-    params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in timing["capclk_s"]]
+    # Capture flop i is clocked on capclk i+1 (edge path level).
+    capture_nets = np.roll(timing["capclk_s"], -1)
+    params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in capture_nets]
     edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32])
     if "cal_delay_s" not in edge:
         # Without the trimmed detector there is no calibration path: its edge is placed where the plan

@@ -4,175 +4,271 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 0 40 0 0 {name=p2 lab=out}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=vdd}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=vss}
-C {devices/pmos4.sym} 400 0 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l2 lab=in}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l3 lab=drive1}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l4 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 430 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 400 200 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l5 lab=drive1}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l6 lab=in}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 430 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 600 400 0 0 {name=R1 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l9 lab=drive1}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l10 lab=delay1}
-C {devices/capa.sym} 600 560 0 0 {name=C1 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 600 530 0 0 {name=l11 lab=delay1}
-C {devices/lab_pin.sym} 600 590 0 0 {name=l12 lab=vss}
-C {devices/pmos4.sym} 800 0 0 0 {name=M3 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=delay1}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l15 lab=drive2}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l16 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 830 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 800 200 0 0 {name=M4 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l17 lab=drive2}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l18 lab=delay1}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l20 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 830 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 1000 400 0 0 {name=R2 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 1000 370 0 0 {name=l21 lab=drive2}
-C {devices/lab_pin.sym} 1000 430 0 0 {name=l22 lab=delay2}
-C {devices/capa.sym} 1000 560 0 0 {name=C2 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1000 530 0 0 {name=l23 lab=delay2}
-C {devices/lab_pin.sym} 1000 590 0 0 {name=l24 lab=vss}
-C {devices/pmos4.sym} 1200 0 0 0 {name=M5 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l26 lab=delay2}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l27 lab=drive3}
-C {devices/lab_pin.sym} 1220 0 0 0 {name=l28 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 1230 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1200 200 0 0 {name=M6 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 1220 170 0 0 {name=l29 lab=drive3}
-C {devices/lab_pin.sym} 1180 200 0 0 {name=l30 lab=delay2}
-C {devices/lab_pin.sym} 1220 230 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 1220 200 0 0 {name=l32 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 1230 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 1400 400 0 0 {name=R3 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 1400 370 0 0 {name=l33 lab=drive3}
-C {devices/lab_pin.sym} 1400 430 0 0 {name=l34 lab=delay3}
-C {devices/capa.sym} 1400 560 0 0 {name=C3 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1400 530 0 0 {name=l35 lab=delay3}
-C {devices/lab_pin.sym} 1400 590 0 0 {name=l36 lab=vss}
-C {devices/pmos4.sym} 1600 0 0 0 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l38 lab=delay3}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l39 lab=drive4}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l40 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 1630 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 1600 200 0 0 {name=M8 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 1620 170 0 0 {name=l41 lab=drive4}
-C {devices/lab_pin.sym} 1580 200 0 0 {name=l42 lab=delay3}
-C {devices/lab_pin.sym} 1620 230 0 0 {name=l43 lab=vss}
-C {devices/lab_pin.sym} 1620 200 0 0 {name=l44 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 1630 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 1800 400 0 0 {name=R4 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=l45 lab=drive4}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=l46 lab=delay4}
-C {devices/capa.sym} 1800 560 0 0 {name=C4 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1800 530 0 0 {name=l47 lab=delay4}
-C {devices/lab_pin.sym} 1800 590 0 0 {name=l48 lab=vss}
-C {devices/pmos4.sym} 2000 0 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l50 lab=delay4}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l51 lab=drive5}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l52 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2030 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2000 200 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2020 170 0 0 {name=l53 lab=drive5}
-C {devices/lab_pin.sym} 1980 200 0 0 {name=l54 lab=delay4}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 2020 200 0 0 {name=l56 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2030 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 2200 400 0 0 {name=R5 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 2200 370 0 0 {name=l57 lab=drive5}
-C {devices/lab_pin.sym} 2200 430 0 0 {name=l58 lab=delay5}
-C {devices/capa.sym} 2200 560 0 0 {name=C5 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2200 530 0 0 {name=l59 lab=delay5}
-C {devices/lab_pin.sym} 2200 590 0 0 {name=l60 lab=vss}
-C {devices/pmos4.sym} 2400 0 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l62 lab=delay5}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l63 lab=drive6}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l64 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2430 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2400 200 0 0 {name=M12 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2420 170 0 0 {name=l65 lab=drive6}
-C {devices/lab_pin.sym} 2380 200 0 0 {name=l66 lab=delay5}
-C {devices/lab_pin.sym} 2420 230 0 0 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 2420 200 0 0 {name=l68 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2430 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 2600 400 0 0 {name=R6 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 2600 370 0 0 {name=l69 lab=drive6}
-C {devices/lab_pin.sym} 2600 430 0 0 {name=l70 lab=delay6}
-C {devices/capa.sym} 2600 560 0 0 {name=C6 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2600 530 0 0 {name=l71 lab=delay6}
-C {devices/lab_pin.sym} 2600 590 0 0 {name=l72 lab=vss}
-C {devices/pmos4.sym} 2800 0 0 0 {name=M13 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2820 -30 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 2780 0 0 0 {name=l74 lab=delay6}
-C {devices/lab_pin.sym} 2820 30 0 0 {name=l75 lab=drive7}
-C {devices/lab_pin.sym} 2820 0 0 0 {name=l76 lab=vdd}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2830 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 2800 200 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 2820 170 0 0 {name=l77 lab=drive7}
-C {devices/lab_pin.sym} 2780 200 0 0 {name=l78 lab=delay6}
-C {devices/lab_pin.sym} 2820 230 0 0 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 2820 200 0 0 {name=l80 lab=vss}
-T {16 fins: mismatch, the resistor and capacitor set the delay} 2830 240 0 0 0.2 0.2 {}
-C {devices/res.sym} 3000 400 0 0 {name=R7 value="'2400*res_scale'" m=1}
-C {devices/lab_pin.sym} 3000 370 0 0 {name=l81 lab=drive7}
-C {devices/lab_pin.sym} 3000 430 0 0 {name=l82 lab=delay7}
-C {devices/capa.sym} 3000 560 0 0 {name=C7 value="'1.4f*cap_scale'" m=1}
-C {devices/lab_pin.sym} 3000 530 0 0 {name=l83 lab=delay7}
-C {devices/lab_pin.sym} 3000 590 0 0 {name=l84 lab=vss}
-C {devices/pmos4.sym} 3200 0 0 0 {name=M15 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 3220 -30 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 3180 0 0 0 {name=l86 lab=delay7}
-C {devices/lab_pin.sym} 3220 30 0 0 {name=l87 lab=out}
-C {devices/lab_pin.sym} 3220 0 0 0 {name=l88 lab=vdd}
-T {16 fins: mismatch, sharp edge into the flop clock} 3230 40 0 0 0.2 0.2 {}
-C {devices/nmos4.sym} 3200 200 0 0 {name=M16 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
-C {devices/lab_pin.sym} 3220 170 0 0 {name=l89 lab=out}
-C {devices/lab_pin.sym} 3180 200 0 0 {name=l90 lab=delay7}
-C {devices/lab_pin.sym} 3220 230 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 3220 200 0 0 {name=l92 lab=vss}
-T {16 fins: mismatch, sharp edge into the flop clock} 3230 240 0 0 0.2 0.2 {}
-T {DELAY STAGES} 400 -120 0 0 0.3 0.3 {}
-T {WIRE LOADS} 400 -580 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 400 -400 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 400 -410 0 0 {name=l93 lab=drive1}
-C {devices/parax_cap.sym} 560 -400 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 560 -410 0 0 {name=l94 lab=delay1}
-C {devices/parax_cap.sym} 720 -400 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 720 -410 0 0 {name=l95 lab=drive2}
-C {devices/parax_cap.sym} 880 -400 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 880 -410 0 0 {name=l96 lab=delay2}
-C {devices/parax_cap.sym} 1040 -400 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1040 -410 0 0 {name=l97 lab=drive3}
-C {devices/parax_cap.sym} 1200 -400 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1200 -410 0 0 {name=l98 lab=delay3}
-C {devices/parax_cap.sym} 1360 -400 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1360 -410 0 0 {name=l99 lab=drive4}
-C {devices/parax_cap.sym} 1520 -400 0 0 {name=C15 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1520 -410 0 0 {name=l100 lab=delay4}
-C {devices/parax_cap.sym} 1680 -400 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1680 -410 0 0 {name=l101 lab=drive5}
-C {devices/parax_cap.sym} 1840 -400 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 1840 -410 0 0 {name=l102 lab=delay5}
-C {devices/parax_cap.sym} 2000 -400 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2000 -410 0 0 {name=l103 lab=drive6}
-C {devices/parax_cap.sym} 2160 -400 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2160 -410 0 0 {name=l104 lab=delay6}
-C {devices/parax_cap.sym} 2320 -400 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2320 -410 0 0 {name=l105 lab=drive7}
-C {devices/parax_cap.sym} 2480 -400 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/lab_pin.sym} 2480 -410 0 0 {name=l106 lab=delay7}
+N -260 -120 -200 -120 {lab=in}
+N 3240 -120 3300 -120 {lab=out}
+N -140 0 -70 0 {lab=in}
+N 20 -300 20 -270 {lab=vdd}
+N 20 -240 40 -240 {lab=vdd}
+N 40 -240 40 -300 {lab=vdd}
+N 20 270 20 300 {lab=vss}
+N 20 240 40 240 {lab=vss}
+N 40 240 40 300 {lab=vss}
+N 20 -210 20 0 {lab=stage0}
+N 20 0 20 210 {lab=stage0}
+N -70 -240 -70 0 {lab=in}
+N -70 0 -70 240 {lab=in}
+N -20 -240 -70 -240 {lab=in}
+N -20 240 -70 240 {lab=in}
+N 20 0 120 0 {lab=stage0}
+N 120 0 330 0 {lab=stage0}
+N 120 0 120 40 {lab=stage0}
+N 420 -300 420 -270 {lab=vdd}
+N 420 -240 440 -240 {lab=vdd}
+N 440 -240 440 -300 {lab=vdd}
+N 420 -140 440 -140 {lab=vdd}
+N 440 -140 440 -240 {lab=vdd}
+N 420 -210 420 -170 {lab=pull_up1}
+N 420 270 420 300 {lab=vss}
+N 420 240 440 240 {lab=vss}
+N 440 240 440 300 {lab=vss}
+N 420 140 440 140 {lab=vss}
+N 440 140 440 240 {lab=vss}
+N 420 170 420 210 {lab=pull_down1}
+N 420 -110 420 0 {lab=stage1}
+N 420 0 420 110 {lab=stage1}
+N 330 -240 330 -140 {lab=stage0}
+N 330 -140 330 0 {lab=stage0}
+N 330 0 330 140 {lab=stage0}
+N 330 140 330 240 {lab=stage0}
+N 380 -240 330 -240 {lab=stage0}
+N 380 -140 330 -140 {lab=stage0}
+N 380 140 330 140 {lab=stage0}
+N 380 240 330 240 {lab=stage0}
+N 420 0 520 0 {lab=stage1}
+N 520 0 730 0 {lab=stage1}
+N 520 0 520 40 {lab=stage1}
+N 820 -300 820 -270 {lab=vdd}
+N 820 -240 840 -240 {lab=vdd}
+N 840 -240 840 -300 {lab=vdd}
+N 820 -140 840 -140 {lab=vdd}
+N 840 -140 840 -240 {lab=vdd}
+N 820 -210 820 -170 {lab=pull_up2}
+N 820 270 820 300 {lab=vss}
+N 820 240 840 240 {lab=vss}
+N 840 240 840 300 {lab=vss}
+N 820 140 840 140 {lab=vss}
+N 840 140 840 240 {lab=vss}
+N 820 170 820 210 {lab=pull_down2}
+N 820 -110 820 0 {lab=stage2}
+N 820 0 820 110 {lab=stage2}
+N 730 -240 730 -140 {lab=stage1}
+N 730 -140 730 0 {lab=stage1}
+N 730 0 730 140 {lab=stage1}
+N 730 140 730 240 {lab=stage1}
+N 780 -240 730 -240 {lab=stage1}
+N 780 -140 730 -140 {lab=stage1}
+N 780 140 730 140 {lab=stage1}
+N 780 240 730 240 {lab=stage1}
+N 820 0 920 0 {lab=stage2}
+N 920 0 1130 0 {lab=stage2}
+N 920 0 920 40 {lab=stage2}
+N 1220 -300 1220 -270 {lab=vdd}
+N 1220 -240 1240 -240 {lab=vdd}
+N 1240 -240 1240 -300 {lab=vdd}
+N 1220 -140 1240 -140 {lab=vdd}
+N 1240 -140 1240 -240 {lab=vdd}
+N 1220 -210 1220 -170 {lab=pull_up3}
+N 1220 270 1220 300 {lab=vss}
+N 1220 240 1240 240 {lab=vss}
+N 1240 240 1240 300 {lab=vss}
+N 1220 140 1240 140 {lab=vss}
+N 1240 140 1240 240 {lab=vss}
+N 1220 170 1220 210 {lab=pull_down3}
+N 1220 -110 1220 0 {lab=stage3}
+N 1220 0 1220 110 {lab=stage3}
+N 1130 -240 1130 -140 {lab=stage2}
+N 1130 -140 1130 0 {lab=stage2}
+N 1130 0 1130 140 {lab=stage2}
+N 1130 140 1130 240 {lab=stage2}
+N 1180 -240 1130 -240 {lab=stage2}
+N 1180 -140 1130 -140 {lab=stage2}
+N 1180 140 1130 140 {lab=stage2}
+N 1180 240 1130 240 {lab=stage2}
+N 1220 0 1320 0 {lab=stage3}
+N 1320 0 1530 0 {lab=stage3}
+N 1320 0 1320 40 {lab=stage3}
+N 1620 -300 1620 -270 {lab=vdd}
+N 1620 -240 1640 -240 {lab=vdd}
+N 1640 -240 1640 -300 {lab=vdd}
+N 1620 -140 1640 -140 {lab=vdd}
+N 1640 -140 1640 -240 {lab=vdd}
+N 1620 -210 1620 -170 {lab=pull_up4}
+N 1620 270 1620 300 {lab=vss}
+N 1620 240 1640 240 {lab=vss}
+N 1640 240 1640 300 {lab=vss}
+N 1620 140 1640 140 {lab=vss}
+N 1640 140 1640 240 {lab=vss}
+N 1620 170 1620 210 {lab=pull_down4}
+N 1620 -110 1620 0 {lab=stage4}
+N 1620 0 1620 110 {lab=stage4}
+N 1530 -240 1530 -140 {lab=stage3}
+N 1530 -140 1530 0 {lab=stage3}
+N 1530 0 1530 140 {lab=stage3}
+N 1530 140 1530 240 {lab=stage3}
+N 1580 -240 1530 -240 {lab=stage3}
+N 1580 -140 1530 -140 {lab=stage3}
+N 1580 140 1530 140 {lab=stage3}
+N 1580 240 1530 240 {lab=stage3}
+N 1620 0 1720 0 {lab=stage4}
+N 1720 0 1930 0 {lab=stage4}
+N 1720 0 1720 40 {lab=stage4}
+N 2020 -300 2020 -270 {lab=vdd}
+N 2020 -240 2040 -240 {lab=vdd}
+N 2040 -240 2040 -300 {lab=vdd}
+N 2020 -140 2040 -140 {lab=vdd}
+N 2040 -140 2040 -240 {lab=vdd}
+N 2020 -210 2020 -170 {lab=pull_up5}
+N 2020 270 2020 300 {lab=vss}
+N 2020 240 2040 240 {lab=vss}
+N 2040 240 2040 300 {lab=vss}
+N 2020 140 2040 140 {lab=vss}
+N 2040 140 2040 240 {lab=vss}
+N 2020 170 2020 210 {lab=pull_down5}
+N 2020 -110 2020 0 {lab=stage5}
+N 2020 0 2020 110 {lab=stage5}
+N 1930 -240 1930 -140 {lab=stage4}
+N 1930 -140 1930 0 {lab=stage4}
+N 1930 0 1930 140 {lab=stage4}
+N 1930 140 1930 240 {lab=stage4}
+N 1980 -240 1930 -240 {lab=stage4}
+N 1980 -140 1930 -140 {lab=stage4}
+N 1980 140 1930 140 {lab=stage4}
+N 1980 240 1930 240 {lab=stage4}
+N 2020 0 2120 0 {lab=stage5}
+N 2120 0 2330 0 {lab=stage5}
+N 2120 0 2120 40 {lab=stage5}
+N 2420 -300 2420 -270 {lab=vdd}
+N 2420 -240 2440 -240 {lab=vdd}
+N 2440 -240 2440 -300 {lab=vdd}
+N 2420 -140 2440 -140 {lab=vdd}
+N 2440 -140 2440 -240 {lab=vdd}
+N 2420 -210 2420 -170 {lab=pull_up6}
+N 2420 270 2420 300 {lab=vss}
+N 2420 240 2440 240 {lab=vss}
+N 2440 240 2440 300 {lab=vss}
+N 2420 140 2440 140 {lab=vss}
+N 2440 140 2440 240 {lab=vss}
+N 2420 170 2420 210 {lab=pull_down6}
+N 2420 -110 2420 0 {lab=stage6}
+N 2420 0 2420 110 {lab=stage6}
+N 2330 -240 2330 -140 {lab=stage5}
+N 2330 -140 2330 0 {lab=stage5}
+N 2330 0 2330 140 {lab=stage5}
+N 2330 140 2330 240 {lab=stage5}
+N 2380 -240 2330 -240 {lab=stage5}
+N 2380 -140 2330 -140 {lab=stage5}
+N 2380 140 2330 140 {lab=stage5}
+N 2380 240 2330 240 {lab=stage5}
+N 2420 0 2520 0 {lab=stage6}
+N 2520 0 2730 0 {lab=stage6}
+N 2520 0 2520 40 {lab=stage6}
+N 2820 -300 2820 -270 {lab=vdd}
+N 2820 -240 2840 -240 {lab=vdd}
+N 2840 -240 2840 -300 {lab=vdd}
+N 2820 270 2820 300 {lab=vss}
+N 2820 240 2840 240 {lab=vss}
+N 2840 240 2840 300 {lab=vss}
+N 2820 -210 2820 0 {lab=out}
+N 2820 0 2820 210 {lab=out}
+N 2730 -240 2730 0 {lab=stage6}
+N 2730 0 2730 240 {lab=stage6}
+N 2780 -240 2730 -240 {lab=stage6}
+N 2780 240 2730 240 {lab=stage6}
+N 2820 0 2900 0 {lab=out}
+N -260 -300 20 -300 {lab=vdd}
+N -260 300 20 300 {lab=vss}
+N 20 -300 40 -300 {lab=vdd}
+N 20 300 40 300 {lab=vss}
+N 40 -300 420 -300 {lab=vdd}
+N 40 300 420 300 {lab=vss}
+N 420 -300 440 -300 {lab=vdd}
+N 420 300 440 300 {lab=vss}
+N 440 -300 820 -300 {lab=vdd}
+N 440 300 820 300 {lab=vss}
+N 820 -300 840 -300 {lab=vdd}
+N 820 300 840 300 {lab=vss}
+N 840 -300 1220 -300 {lab=vdd}
+N 840 300 1220 300 {lab=vss}
+N 1220 -300 1240 -300 {lab=vdd}
+N 1220 300 1240 300 {lab=vss}
+N 1240 -300 1620 -300 {lab=vdd}
+N 1240 300 1620 300 {lab=vss}
+N 1620 -300 1640 -300 {lab=vdd}
+N 1620 300 1640 300 {lab=vss}
+N 1640 -300 2020 -300 {lab=vdd}
+N 1640 300 2020 300 {lab=vss}
+N 2020 -300 2040 -300 {lab=vdd}
+N 2020 300 2040 300 {lab=vss}
+N 2040 -300 2420 -300 {lab=vdd}
+N 2040 300 2420 300 {lab=vss}
+N 2420 -300 2440 -300 {lab=vdd}
+N 2420 300 2440 300 {lab=vss}
+N 2440 -300 2820 -300 {lab=vdd}
+N 2440 300 2820 300 {lab=vss}
+N 2820 -300 2840 -300 {lab=vdd}
+N 2820 300 2840 300 {lab=vss}
+C {devices/ipin.sym} -260 -120 0 0 {name=p1 lab=in}
+C {devices/opin.sym} 3300 -120 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -260 -300 0 1 {name=p3 lab=vdd}
+C {devices/iopin.sym} -260 300 0 1 {name=p4 lab=vss}
+C {devices/lab_pin.sym} -200 -120 0 1 {name=l1 lab=in}
+C {devices/lab_pin.sym} 3240 -120 0 0 {name=l2 lab=out}
+C {devices/lab_pin.sym} -140 0 0 0 {name=l3 lab=in}
+C {devices/pmos4.sym} 0 -240 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/nmos4.sym} 0 240 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
+C {devices/parax_cap.sym} 120 50 0 0 {name=C1 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 400 -240 0 0 {name=M3 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 400 -140 0 0 {name=M4 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/nmos4.sym} 400 140 0 0 {name=M5 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/nmos4.sym} 400 240 0 0 {name=M6 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/parax_cap.sym} 520 50 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 800 -240 0 0 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/pmos4.sym} 800 -140 0 0 {name=M8 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 800 140 0 0 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 800 240 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/parax_cap.sym} 920 50 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 1200 -240 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/pmos4.sym} 1200 -140 0 0 {name=M12 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 1200 140 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 1200 240 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/parax_cap.sym} 1320 50 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 1600 -240 0 0 {name=M15 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/pmos4.sym} 1600 -140 0 0 {name=M16 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 1600 140 0 0 {name=M17 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 1600 240 0 0 {name=M18 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/parax_cap.sym} 1720 50 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 2000 -240 0 0 {name=M19 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/pmos4.sym} 2000 -140 0 0 {name=M20 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2000 140 0 0 {name=M21 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2000 240 0 0 {name=M22 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/parax_cap.sym} 2120 50 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 2400 -240 0 0 {name=M23 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/pmos4.sym} 2400 -140 0 0 {name=M24 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2400 140 0 0 {name=M25 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2400 240 0 0 {name=M26 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/parax_cap.sym} 2520 50 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 2800 -240 0 0 {name=M27 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 2800 240 0 0 {name=M28 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 2900 0 0 1 {name=l4 lab=out}
+T {16 fins: the same load on the phase as before} 50 -252 0 0 0.16 0.16 {}
+T {16 fins: a sharp edge into the chain} 50 228 0 0 0.16 0.16 {}
+T {3 fins: sets the tt delay, 4 fins gave 1.9 ps less} 450 -152 0 0 0.16 0.16 {}
+T {4 fins, stacked: tracks the mux and edge path} 850 -152 0 0 0.16 0.16 {}
+T {4 fins, stacked: tracks the mux and edge path} 1250 -152 0 0 0.16 0.16 {}
+T {4 fins, stacked: tracks the mux and edge path} 1650 -152 0 0 0.16 0.16 {}
+T {4 fins, stacked: tracks the mux and edge path} 2050 -152 0 0 0.16 0.16 {}
+T {4 fins, stacked: tracks the mux and edge path} 2450 -152 0 0 0.16 0.16 {}
+T {4 fins: drives one flop clock and its wire} 2850 -252 0 0 0.16 0.16 {}
+T {4 fins} 2850 228 0 0 0.16 0.16 {}
+T {DELAY CHAIN} -200 -460 0 0 0.3 0.3 {}
+T {Driven from the next phase, so it holds the mux delay, the edge path delay and less half a phase} -200 -400 0 0 0.2 0.2 {}

@@ -6,14 +6,17 @@ Xamp in vref_edge en amp_out vdd vss edge_amp
 Xdet amp_out cal ph_cal det_code0 det_code1 det_code2 det_code3 en det_out vdd vss edge_det
 
 * CAPTURE FLOPS
-Xcap0 det_out capclk0 cap0 vdd vss capture_ff
-Xcap1 det_out capclk1 cap1 vdd vss capture_ff
-Xcap2 det_out capclk2 cap2 vdd vss capture_ff
-Xcap3 det_out capclk3 cap3 vdd vss capture_ff
-Xcap4 det_out capclk4 cap4 vdd vss capture_ff
-Xcap5 det_out capclk5 cap5 vdd vss capture_ff
-Xcap6 det_out capclk6 cap6 vdd vss capture_ff
-Xcap7 det_out capclk7 cap7 vdd vss capture_ff
+* Sample k is clocked from phase k+1 through cap_delay, which is shorter by one phase spacing.
+* Half a phase of the target is then a fixed 15.6 ps less a scaled delay, which keeps the
+* devices-only chain within 2 ps of the mux and edge path at tt, ss and ff.
+Xcap0 det_out capclk1 cap0 vdd vss capture_ff
+Xcap1 det_out capclk2 cap1 vdd vss capture_ff
+Xcap2 det_out capclk3 cap2 vdd vss capture_ff
+Xcap3 det_out capclk4 cap3 vdd vss capture_ff
+Xcap4 det_out capclk5 cap4 vdd vss capture_ff
+Xcap5 det_out capclk6 cap5 vdd vss capture_ff
+Xcap6 det_out capclk7 cap6 vdd vss capture_ff
+Xcap7 det_out capclk0 cap7 vdd vss capture_ff
 
 * ARRIVAL COUNTERS
 * Falling line edges clock a ripple counter of three stages, rising ones a single stage, while
