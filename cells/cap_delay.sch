@@ -27,13 +27,17 @@ N 420 -240 440 -240 {lab=vdd}
 N 440 -240 440 -300 {lab=vdd}
 N 420 -140 440 -140 {lab=vdd}
 N 440 -140 440 -240 {lab=vdd}
-N 420 -210 420 -170 {lab=pull_up1}
+N 420 -210 420 -190 {lab=pull_up1}
+N 420 -190 420 -170 {lab=pull_up1}
+N 420 -190 360 -190 {lab=pull_up1}
 N 420 270 420 300 {lab=vss}
 N 420 240 440 240 {lab=vss}
 N 440 240 440 300 {lab=vss}
 N 420 140 440 140 {lab=vss}
 N 440 140 440 240 {lab=vss}
-N 420 170 420 210 {lab=pull_down1}
+N 420 170 420 190 {lab=pull_down1}
+N 420 190 420 210 {lab=pull_down1}
+N 420 190 360 190 {lab=pull_down1}
 N 420 -110 420 0 {lab=stage1}
 N 420 0 420 110 {lab=stage1}
 N 330 -240 330 -140 {lab=stage0}
@@ -52,13 +56,17 @@ N 820 -240 840 -240 {lab=vdd}
 N 840 -240 840 -300 {lab=vdd}
 N 820 -140 840 -140 {lab=vdd}
 N 840 -140 840 -240 {lab=vdd}
-N 820 -210 820 -170 {lab=pull_up2}
+N 820 -210 820 -190 {lab=pull_up2}
+N 820 -190 820 -170 {lab=pull_up2}
+N 820 -190 760 -190 {lab=pull_up2}
 N 820 270 820 300 {lab=vss}
 N 820 240 840 240 {lab=vss}
 N 840 240 840 300 {lab=vss}
 N 820 140 840 140 {lab=vss}
 N 840 140 840 240 {lab=vss}
-N 820 170 820 210 {lab=pull_down2}
+N 820 170 820 190 {lab=pull_down2}
+N 820 190 820 210 {lab=pull_down2}
+N 820 190 760 190 {lab=pull_down2}
 N 820 -110 820 0 {lab=stage2}
 N 820 0 820 110 {lab=stage2}
 N 730 -240 730 -140 {lab=stage1}
@@ -77,13 +85,17 @@ N 1220 -240 1240 -240 {lab=vdd}
 N 1240 -240 1240 -300 {lab=vdd}
 N 1220 -140 1240 -140 {lab=vdd}
 N 1240 -140 1240 -240 {lab=vdd}
-N 1220 -210 1220 -170 {lab=pull_up3}
+N 1220 -210 1220 -190 {lab=pull_up3}
+N 1220 -190 1220 -170 {lab=pull_up3}
+N 1220 -190 1160 -190 {lab=pull_up3}
 N 1220 270 1220 300 {lab=vss}
 N 1220 240 1240 240 {lab=vss}
 N 1240 240 1240 300 {lab=vss}
 N 1220 140 1240 140 {lab=vss}
 N 1240 140 1240 240 {lab=vss}
-N 1220 170 1220 210 {lab=pull_down3}
+N 1220 170 1220 190 {lab=pull_down3}
+N 1220 190 1220 210 {lab=pull_down3}
+N 1220 190 1160 190 {lab=pull_down3}
 N 1220 -110 1220 0 {lab=stage3}
 N 1220 0 1220 110 {lab=stage3}
 N 1130 -240 1130 -140 {lab=stage2}
@@ -102,13 +114,17 @@ N 1620 -240 1640 -240 {lab=vdd}
 N 1640 -240 1640 -300 {lab=vdd}
 N 1620 -140 1640 -140 {lab=vdd}
 N 1640 -140 1640 -240 {lab=vdd}
-N 1620 -210 1620 -170 {lab=pull_up4}
+N 1620 -210 1620 -190 {lab=pull_up4}
+N 1620 -190 1620 -170 {lab=pull_up4}
+N 1620 -190 1560 -190 {lab=pull_up4}
 N 1620 270 1620 300 {lab=vss}
 N 1620 240 1640 240 {lab=vss}
 N 1640 240 1640 300 {lab=vss}
 N 1620 140 1640 140 {lab=vss}
 N 1640 140 1640 240 {lab=vss}
-N 1620 170 1620 210 {lab=pull_down4}
+N 1620 170 1620 190 {lab=pull_down4}
+N 1620 190 1620 210 {lab=pull_down4}
+N 1620 190 1560 190 {lab=pull_down4}
 N 1620 -110 1620 0 {lab=stage4}
 N 1620 0 1620 110 {lab=stage4}
 N 1530 -240 1530 -140 {lab=stage3}
@@ -127,13 +143,17 @@ N 2020 -240 2040 -240 {lab=vdd}
 N 2040 -240 2040 -300 {lab=vdd}
 N 2020 -140 2040 -140 {lab=vdd}
 N 2040 -140 2040 -240 {lab=vdd}
-N 2020 -210 2020 -170 {lab=pull_up5}
+N 2020 -210 2020 -190 {lab=pull_up5}
+N 2020 -190 2020 -170 {lab=pull_up5}
+N 2020 -190 1960 -190 {lab=pull_up5}
 N 2020 270 2020 300 {lab=vss}
 N 2020 240 2040 240 {lab=vss}
 N 2040 240 2040 300 {lab=vss}
 N 2020 140 2040 140 {lab=vss}
 N 2040 140 2040 240 {lab=vss}
-N 2020 170 2020 210 {lab=pull_down5}
+N 2020 170 2020 190 {lab=pull_down5}
+N 2020 190 2020 210 {lab=pull_down5}
+N 2020 190 1960 190 {lab=pull_down5}
 N 2020 -110 2020 0 {lab=stage5}
 N 2020 0 2020 110 {lab=stage5}
 N 1930 -240 1930 -140 {lab=stage4}
@@ -152,13 +172,17 @@ N 2420 -240 2440 -240 {lab=vdd}
 N 2440 -240 2440 -300 {lab=vdd}
 N 2420 -140 2440 -140 {lab=vdd}
 N 2440 -140 2440 -240 {lab=vdd}
-N 2420 -210 2420 -170 {lab=pull_up6}
+N 2420 -210 2420 -190 {lab=pull_up6}
+N 2420 -190 2420 -170 {lab=pull_up6}
+N 2420 -190 2360 -190 {lab=pull_up6}
 N 2420 270 2420 300 {lab=vss}
 N 2420 240 2440 240 {lab=vss}
 N 2440 240 2440 300 {lab=vss}
 N 2420 140 2440 140 {lab=vss}
 N 2440 140 2440 240 {lab=vss}
-N 2420 170 2420 210 {lab=pull_down6}
+N 2420 170 2420 190 {lab=pull_down6}
+N 2420 190 2420 210 {lab=pull_down6}
+N 2420 190 2360 190 {lab=pull_down6}
 N 2420 -110 2420 0 {lab=stage6}
 N 2420 0 2420 110 {lab=stage6}
 N 2330 -240 2330 -140 {lab=stage5}
@@ -231,39 +255,51 @@ C {devices/pmos4.sym} 400 -240 0 0 {name=M3 model=pmos_rvt w=0 l=20n extra="nfin
 C {devices/pmos4.sym} 400 -140 0 0 {name=M4 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/nmos4.sym} 400 140 0 0 {name=M5 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/nmos4.sym} 400 240 0 0 {name=M6 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/parax_cap.sym} 520 50 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 360 -180 0 0 {name=C2 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 360 200 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 520 50 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 800 -240 0 0 {name=M7 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/pmos4.sym} 800 -140 0 0 {name=M8 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 800 140 0 0 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 800 240 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/parax_cap.sym} 920 50 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/nmos4.sym} 800 140 0 0 {name=M9 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/nmos4.sym} 800 240 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/parax_cap.sym} 760 -180 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 760 200 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 920 50 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 1200 -240 0 0 {name=M11 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/pmos4.sym} 1200 -140 0 0 {name=M12 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 1200 140 0 0 {name=M13 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 1200 240 0 0 {name=M14 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/parax_cap.sym} 1320 50 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1160 -180 0 0 {name=C8 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1160 200 0 0 {name=C9 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1320 50 0 0 {name=C10 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 1600 -240 0 0 {name=M15 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/pmos4.sym} 1600 -140 0 0 {name=M16 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 1600 140 0 0 {name=M17 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 1600 240 0 0 {name=M18 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/parax_cap.sym} 1720 50 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1560 -180 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1560 200 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1720 50 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 2000 -240 0 0 {name=M19 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/pmos4.sym} 2000 -140 0 0 {name=M20 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 2000 140 0 0 {name=M21 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 2000 240 0 0 {name=M22 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/parax_cap.sym} 2120 50 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1960 -180 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 1960 200 0 0 {name=C15 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 2120 50 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 2400 -240 0 0 {name=M23 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/pmos4.sym} 2400 -140 0 0 {name=M24 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 2400 140 0 0 {name=M25 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 2400 240 0 0 {name=M26 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/parax_cap.sym} 2520 50 0 0 {name=C7 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 2360 -180 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 2360 200 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/parax_cap.sym} 2520 50 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/pmos4.sym} 2800 -240 0 0 {name=M27 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/nmos4.sym} 2800 240 0 0 {name=M28 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
 C {devices/lab_pin.sym} 2900 0 0 1 {name=l4 lab=out}
 T {16 fins: the same load on the phase as before} 50 -252 0 0 0.16 0.16 {}
 T {16 fins: a sharp edge into the chain} 50 228 0 0 0.16 0.16 {}
-T {3 fins: sets the tt delay, 4 fins gave 1.9 ps less} 450 -152 0 0 0.16 0.16 {}
-T {4 fins, stacked: tracks the mux and edge path} 850 -152 0 0 0.16 0.16 {}
+T {3 fins: with the next stage's pull-down, sets the tt delay} 450 -152 0 0 0.16 0.16 {}
+T {4 fins up, 3 down: slows the fall that leads the capture clock rise, 2.2 ps at tt} 850 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 1250 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 1650 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 2050 -152 0 0 0.16 0.16 {}
