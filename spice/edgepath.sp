@@ -8,7 +8,7 @@ Xdet amp_out cal ph_cal det_code0 det_code1 det_code2 det_code3 en det_out vdd v
 * CAPTURE FLOPS
 * Sample k is clocked from phase k+1 through cap_delay, which is shorter by one phase spacing.
 * Half a phase of the target is then a fixed 15.6 ps less a scaled delay, which keeps the
-* devices-only chain within 2 ps of the mux and edge path at tt, ss and ff.
+* devices-only chain within 2 ps of its tt offset against the mux and edge path at tt, ss and ff.
 Xcap0 det_out capclk1 cap0 vdd vss capture_ff
 Xcap1 det_out capclk2 cap1 vdd vss capture_ff
 Xcap2 det_out capclk3 cap2 vdd vss capture_ff
