@@ -23,9 +23,10 @@ The mux path is rvt and the edge path slvt CML, and both scale with the corner b
 0.80 (ss and ff against tt) once the fixed half phase is taken out. A chain of rvt stages scales
 by about 1.35 and 0.78. With the first lane's arrangement the chain had to carry the half phase
 too, so its steeper scaling moved it against the target by several picoseconds at ss and ff.
-Taken from the next phase, the chain carries 15.6 ps less than the scaled part, and the two
-errors cancel to within 2 ps. The resistor and capacitor chain is gone, so crossed passives no
-longer move the chain against the transistors (design review, L4).
+Taken from the next phase, the chain carries the scaled part less half a phase, and the two
+errors cancel to within about 2 ps. The resistor and capacitor chain is gone, so crossed passives
+no longer move the chain itself (design review, L4). T_EDGE still moves with the amplifier's load
+resistors, which leaves 9.6 ps at ss with passives at 0.8 (table below).
 
 ## Capture delay testbench
 
