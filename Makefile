@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 
-.PHONY: all netlists lane plots model-plots check test signoff pending runtimes energy pick-arrivals rtl-test clean
+.PHONY: all netlists lane plots model-plots check test signoff pending runtimes energy pick-arrivals crossed rtl-test logic-binaries clean
 
 all: netlists
 
@@ -49,8 +49,34 @@ rtl-test: $(RTL_BENCHES:%=build/rtl/%)
 	  echo "$$bench: $$(grep -E '^(failures|cases|unknown_outputs) = ' build/rtl/$$bench.log | tr '\n' ' ')"; \
 	done; exit $$status
 
+# MODEL AND LOGIC BINARIES
+# Verilator builds of the model's benches and of the logic around the model, which the sign-off
+# benches run from build/model. Verilator unrolls and inlines the model's per-lane loops into one
+# huge function unless unrolling is capped.
+VERILATOR := verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style
+MODEL_BINARIES := model_tb matched_tb pick_tb zq_tb logic_model_tb
+RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+
+build/model/model_tb: model/dq_model.sv model/model_tb.sv $(RTL_SOURCES)
+build/model/matched_tb: model/dq_model.sv model/matched_tb.sv
+build/model/pick_tb: model/dq_model.sv model/pick_tb.sv rtl/phase_pick.sv
+build/model/zq_tb: model/dq_model.sv model/zq_tb.sv rtl/zq_cal.sv
+build/model/logic_model_tb: VERILATOR_LOOPS :=
+build/model/logic_model_tb: $(RTL_SOURCES) model/dq_model.sv tb/logic_model_tb.sv
+
+VERILATOR_LOOPS ?= --unroll-count 4
+
+build/model/%:
+	@rm -rf build/model/obj_$* && mkdir -p build/model/obj_$*
+	@echo "verilator $*"
+	@$(VERILATOR) $(VERILATOR_LOOPS) --top-module $* -o $* --Mdir build/model/obj_$* $(filter %.sv,$^) > build/model/$*.log 2>&1 \
+	  || { tail -20 build/model/$*.log; echo "verilator could not build $*, see build/model/$*.log"; exit 1; }
+	@cp build/model/obj_$*/$* $@.part && mv $@.part $@
+
+logic-binaries: $(MODEL_BINARIES:%=build/model/%) $(RTL_BENCHES:%=build/rtl/%)
+
 # TESTS AND SIGN-OFF
-test: netlists rtl-test
+test: netlists rtl-test logic-binaries
 	$(PYTHON) -m pytest -q tests
 
 LANE_RUN := build/signoff/wakeful_dq.sim
@@ -76,30 +102,44 @@ model-plots: $(MODEL_PLOTS)/model.params
 	tools/blocksim benches/plot_model.py tt $(MODEL_PLOTS)
 	$(PYTHON) benches/plot_model.py $(MODEL_PLOTS) doc/plots
 
-# Every bench point starts at once: the read lanes are the long ones, and queued
-# behind the short ones they would double the wall time.
+# Every configuration in signoff/ runs whole, the configurations side by side, and every bench point
+# of each starts at once: the read lanes are the long ones, and queued behind the short ones they
+# would double the wall time.
 SIGNOFF_JOBS ?= 24
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG_NAMES := $(basename $(notdir $(CONFIGS)))
 
-signoff: netlists
-	@status=0; signoff run signoff/wakeful_dq.toml -j $(SIGNOFF_JOBS) || status=$$?; $(MAKE) --no-print-directory runtimes || status=1; exit $$status
+signoff: netlists logic-binaries
+	@mkdir -p build
+	@status=0; pids=""; \
+	for name in $(CONFIG_NAMES); do \
+	  signoff run signoff/$$name.toml -j $(SIGNOFF_JOBS) > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $(CONFIG_NAMES); do echo "== signoff run signoff/$$name.toml"; cat build/signoff-$$name.log; done; \
+	$(MAKE) --no-print-directory runtimes || status=1; exit $$status
 
-# CPU seconds of every bench point, from the figure that each bench prints
+# CPU seconds of every bench point of every configuration, from the figure that each bench prints
 SIGNOFF_SPEC := build/signoff/wakeful_dq/spec
 
 runtimes:
 	@mkdir -p build
-	@find $(SIGNOFF_SPEC) -name command.log.cmd 2>/dev/null | sort | sed 's|/command.log.cmd$$||' > build/runtimes.list
-	@test -s build/runtimes.list || { echo "runtimes: no bench points in $(SIGNOFF_SPEC)"; exit 1; }
+	@: > build/runtimes.list
+	@for name in $(CONFIG_NAMES); do \
+	  points=$$(find build/signoff/$$name/spec -name command.log.cmd 2>/dev/null | sort | sed 's|/command.log.cmd$$||'); \
+	  test -n "$$points" || { echo "runtimes: no bench points in build/signoff/$$name/spec"; exit 1; }; \
+	  echo "$$points" >> build/runtimes.list; \
+	done
 	@echo "bench CPU seconds:"
-	@awk -v spec=$(SIGNOFF_SPEC)/ ' \
+	@awk ' \
 	  { point = $$0; file = point "/command.log"; seconds = ""; \
 	    while ((getline line < file) > 0) if (line ~ /^cpu_seconds = [0-9]+(\.[0-9]*)?$$/) { split(line, word, " = "); seconds = word[2] } \
-	    close(file); sub(spec, "", point); \
-	    if (seconds == "") { printf "  %-40s no cpu_seconds\n", point; missing = 1 } \
-	    else { printf "  %-40s %8.0f\n", point, seconds; total += seconds } } \
+	    close(file); sub(/^build\/signoff\//, "", point); sub(/\/spec\//, " ", point); \
+	    if (seconds == "") { printf "  %-50s no cpu_seconds\n", point; missing = 1 } \
+	    else { printf "  %-50s %8.0f\n", point, seconds; total += seconds } } \
 	  END { printf "total %.1f CPU minutes\n", total / 60; exit missing }' build/runtimes.list
 
-# energy budget of the plan beside the typical lanes' energies, after sign-off
+# energy budget of the plan beside the typical lanes' energies of the locked configuration, after sign-off
 energy:
 	@read=$$(ls -d $(SIGNOFF_SPEC)/read/tt* 2>/dev/null | grep -v 'wire_scale_2' | head -1); \
 	write=$$(ls -d $(SIGNOFF_SPEC)/write/tt* 2>/dev/null | grep -v 'wire_scale_2' | head -1); \
@@ -110,6 +150,20 @@ energy:
 PICK_CORNER ?= tt
 pick-arrivals: netlists
 	tools/blocksim benches/pick_arrivals.py $(PICK_CORNER) build/pick/$(PICK_CORNER)
+
+# every block testbench at the crossed corners, one run at a time, outside CI (about
+# CROSSED_HOURS hours); the table goes to build/crossed/table.md
+CROSSED_POINTS := ssc ffh ss_lowrc ff_highrc
+CROSSED_DECKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
+
+crossed: netlists
+	@mkdir -p build/crossed
+	@for deck in $(CROSSED_DECKS); do for point in $(CROSSED_POINTS); do \
+	  run=build/crossed/$${deck}_$$point; rm -rf $$run; mkdir -p $$run; echo "$$deck at $$point"; \
+	  status=0; /usr/bin/time -f '%U %S' -o $$run/time tools/blocksim benches/blocks/$$deck.sp $$point $$run > /dev/null 2>&1 || status=$$?; \
+	  echo $$status > $$run/status; \
+	done; done
+	$(PYTHON) tools/crossed_table.py build/crossed build/crossed/table.md
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

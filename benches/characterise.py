@@ -46,11 +46,13 @@ SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points
            "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s",
            "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
            "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
+ZQ_NAMES = ["vddq", "pd_leg_ohm", "pu_leg_ohm", "ladder_tap_v", "ladder_mid_v", "zq_offset_sigma_v"]
 
 
 # ---------------------------------------------------------------- PARAMETER FILE
-def write_params(path, params):
-    missing = [name for name in SCALARS + list(ARRAYS) if name not in params]
+def write_params(path, params, required=None):
+    required = SCALARS + list(ARRAYS) if required is None else required
+    missing = [name for name in required if name not in params]
     if missing:
         raise BenchError(f"parameters not measured: {', '.join(missing)}")
     lines = []
@@ -1056,6 +1058,17 @@ def characterise(corner):
                    "pulse_code": pu_code, "slicer_offset_seeds": len(SLICER_SEEDS)})
     path = corner.folder / "model.params"
     write_params(path, params)
+    (corner.folder / "characterise_cpu.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_TABLE))
+    return path, params
+
+
+def characterise_zq(corner):
+    """The legs and the ladder, which are all that the ZQ comparator of the model reads."""
+    params = {"vddq": corner.vddq, "zq_offset_sigma_v": ZQ_OFFSET_SIGMA_V}
+    params.update(legs(corner))
+    params.update(ladder(corner))
+    path = corner.folder / "zq.params"
+    write_params(path, params, ZQ_NAMES)
     (corner.folder / "characterise_cpu.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_TABLE))
     return path, params
 

@@ -391,6 +391,14 @@ def model_codes(corner):
     return params, codes
 
 
+def leg_codes(corner):
+    """Leg codes that zq_cal finds on the model, from this bench's own leg and ladder runs."""
+    import model_bench
+    codes = model_bench.leg_codes(corner)
+    (corner.folder / "codes.txt").write_text("".join(f"{name} = {codes[name]}\n" for name in ("pd_code", "pu_code")))
+    return codes
+
+
 def one_hot(k, vdd, changes=None):
     """sel lines: phase k from the start, or a list of (time, k) changes."""
     changes = changes or [(0.0, k)]
@@ -835,7 +843,7 @@ LAUNCH = 40e-12                 # logic clock-to-output after clk2g
 
 def write_bench(corner):
     vdd = corner.vdd
-    _, codes = model_codes(corner)
+    codes = leg_codes(corner)
     clocks = clock_timing(corner, ["rxpath", "edgepath", "txpath"])
     edges = clocks["clk2g"]
     if len(edges) < 1:

@@ -7,7 +7,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 PARAMS = ROOT / "tests/cases/model_smoke.params"
+
+import built  # noqa: E402
 
 # Icarus benches of single modules and of the sequencer: name, sources
 UNIT_BENCHES = [
@@ -58,11 +61,17 @@ def figure(text, name, source):
     return int(found[0])
 
 
+def binary(name, sources=None):
+    """A binary that make builds before sign-off (make logic-binaries)."""
+    try:
+        return built.binary(name, sources)
+    except built.NotBuilt as error:
+        raise BenchError(str(error)) from None
+
+
 def unit_bench(name, sources, folder):
-    binary = folder / name
-    run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / s) for s in sources], str(ROOT / f"tb/{name}.sv")],
-        folder / f"{name}.build.log", folder)
-    text = run(["vvp", "-n", str(binary)], folder / f"{name}.log", folder)
+    program = binary(f"build/rtl/{name}", [*sources, f"tb/{name}.sv"])
+    text = run(["vvp", "-n", str(program)], folder / f"{name}.log", folder)
     return figure(text, "failures", name), figure(text, "cases", name), text
 
 
@@ -83,10 +92,8 @@ def main():
             zq_open.append(figure(text, "zq_open_flagged", name))
 
     # RESET TEST
-    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    run(["iverilog", "-g2012", "-o", str(folder / "dq_top_reset_tb"), *sources, str(ROOT / "tb/dq_top_reset_tb.sv")],
-        folder / "dq_top_reset_tb.build.log", folder)
-    text = run(["vvp", "-n", str(folder / "dq_top_reset_tb")], folder / "dq_top_reset_tb.log", folder)
+    program = binary("build/rtl/dq_top_reset_tb", ["rtl/*.sv", "tb/dq_top_reset_tb.sv"])
+    text = run(["vvp", "-n", str(program)], folder / "dq_top_reset_tb.log", folder)
     unknown = figure(text, "unknown_outputs", "dq_top_reset_tb")
     if figure(text, "sampled_edges", "dq_top_reset_tb") == 0:
         raise BenchError("the reset test sampled no clk1g edge")
@@ -95,13 +102,10 @@ def main():
     # CLOSED LOOP AROUND THE MODEL
     if not PARAMS.is_file():
         raise BenchError(f"model parameter file {PARAMS} is missing")
-    model_sources = [*sources, str(ROOT / "model/dq_model.sv"), str(ROOT / "tb/logic_model_tb.sv")]
-    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-         "--top-module", "logic_model_tb", "-o", "logic_model_tb", "--Mdir", str(folder / "obj"), *model_sources],
-        folder / "logic_model_tb.build.log", folder)
+    program = binary("build/model/logic_model_tb")
     for number, (case, plusargs) in enumerate(MODEL_CASES):
         log = folder / f"logic_model_{number}_{case}.log"
-        text = run([str(folder / "obj/logic_model_tb"), f"+params={PARAMS}", f"+case={case}", *plusargs], log, folder)
+        text = run([str(program), f"+params={PARAMS}", f"+case={case}", *plusargs], log, folder)
         case_failures = figure(text, "failures", log.name)
         case_cases = figure(text, "cases", log.name)
         print(f"logic_model_tb {case} {' '.join(plusargs)}: failures {case_failures} of {case_cases} cases")

@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
 
-import contextlib
-import fcntl
-import hashlib
-import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import built  # noqa: E402
 import characterise as measured  # noqa: E402
 import lane  # noqa: E402
 from lane import BenchError  # noqa: E402
@@ -21,73 +17,19 @@ BURSTS = 1000
 TRAIN_BURSTS = 16
 DATA_BITS = 160
 RUN_SECONDS = 3600
-# Verilator unrolls and inlines the model's per-lane loops into one huge function unless unrolling is capped.
-VERILATOR = ["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "-Wno-lint", "-Wno-style", "--unroll-count", "4"]
 
 
-# ---------------------------------------------------------------- SHARED RESULTS
-# The model bench and the lanes of one corner characterise the same netlists with the same scripts, and
-# every bench builds the same Verilator models. Each result is therefore made once, under a key that
-# hashes every input file, and the benches that need it later wait for it and copy it.
-CACHE = ROOT / "build" / "model-cache"
-CHARACTERISE_INPUTS = ["benches/characterise.py", "benches/lane.py", "benches/stimulus.py", "measure/*.py",
-                       "spice/*.sp", "benches/channel/*.sp"]
-
-
-def digest(paths, extra=""):
-    """A key of the files' contents. Comment lines of SPICE files are left out, because signoff heads
-    each bench's netlist with the bench's name."""
-    hashed = hashlib.sha256(extra.encode())
-    for path in map(pathlib.Path, paths):
-        content = path.read_bytes()
-        if path.suffix in (".sp", ".spice"):
-            content = b"\n".join(line for line in content.splitlines() if not line.lstrip().startswith(b"*"))
-        hashed.update(path.name.encode())
-        hashed.update(content)
-    return hashed.hexdigest()[:20]
-
-
-def project_files(patterns):
-    files = sorted(path for pattern in patterns for path in ROOT.glob(pattern))
-    if not files:
-        raise BenchError(f"no input files match {patterns}")
-    return files
-
-
-@contextlib.contextmanager
-def shared(kind, key):
-    """The cache folder of one result, held under an exclusive lock while the caller fills or reads it."""
-    CACHE.mkdir(parents=True, exist_ok=True)
-    with open(CACHE / f"{kind}-{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        yield CACHE / f"{kind}-{key}"
-
-
-# ---------------------------------------------------------------- BUILD AND RUN
+# ---------------------------------------------------------------- BINARIES AND RUNS
 def with_logic():
     return (ROOT / "rtl" / "dq_top.sv").exists()
 
 
-def build(folder, top):
-    sources = [ROOT / "model" / "dq_model.sv", ROOT / "model" / f"{top}.sv"]
-    if top == "model_tb":
-        sources += sorted((ROOT / "rtl").glob("*.sv"))
-    elif top == "pick_tb":
-        sources.append(ROOT / "rtl" / "phase_pick.sv")
-    with shared(f"verilator-{top}", digest(sources, " ".join(VERILATOR))) as store:
-        binary = store / top
-        if binary.exists():
-            return binary
-        objects = pathlib.Path(folder) / f"obj_{top}"
-        command = VERILATOR + ["--top-module", top, "-o", top, "--Mdir", str(objects)] + [str(path) for path in sources]
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (pathlib.Path(folder) / f"build_{top}.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or not (objects / top).exists():
-            raise BenchError(f"verilator could not build {top} (see build_{top}.log)")
-        store.mkdir(exist_ok=True)
-        shutil.copy2(objects / top, store / f"{top}.part")
-        os.replace(store / f"{top}.part", binary)
-        return binary
+def binary(top):
+    """The Verilator build of one model bench, made by make before sign-off."""
+    try:
+        return built.binary(f"build/model/{top}")
+    except built.NotBuilt as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(binary, params, arguments, log):
@@ -120,27 +62,26 @@ def need(found, names, where):
 
 # ---------------------------------------------------------------- INTERFACE FOR THE LANES
 def characterise(corner):
-    """Every model parameter at the corner, measured once for all the benches of a run; the file's path."""
-    inputs = project_files(CHARACTERISE_INPUTS) + [pathlib.Path(corner.header), pathlib.Path(corner.netlist)]
-    with shared("params", digest(inputs)) as store:
-        stored = store / "model.params"
-        if stored.exists():
-            shutil.copy2(stored, corner.folder / "model.params")
-            (corner.folder / "model_params_from.txt").write_text(f"{stored}\n")
-            return corner.folder / "model.params"
-        path, _ = measured.characterise(corner)
-        store.mkdir(exist_ok=True)
-        shutil.copy2(corner.folder / "characterise_cpu.txt", store / "characterise_cpu.txt")
-        shutil.copy2(path, store / "model.params.part")
-        os.replace(store / "model.params.part", stored)
-        return path
+    """Every model parameter at the corner, measured in this bench's own folder; the file's path."""
+    path, _ = measured.characterise(corner)
+    return path
+
+
+def leg_codes(corner):
+    """Leg codes that zq_cal finds on the model's ZQ comparator, from the legs and the ladder alone."""
+    path, _ = measured.characterise_zq(corner)
+    text = simulate(binary("zq_tb"), path, ["+zq_only"], corner.folder / "zq.log")
+    found = need(figures(text), ["zq_fail", "pd_code", "pu_code"], "the ZQ run")
+    if found["zq_fail"] != 0:
+        raise BenchError("zq_cal flagged a failure on the model's ZQ comparator")
+    return {"pd_code": int(found["pd_code"]), "pu_code": int(found["pu_code"])}
 
 
 def train(corner, params):
     """Codes that the logic finds on the model at this corner."""
     folder = corner.folder
     if with_logic():
-        text = simulate(build(folder, "model_tb"), params, [f"+bursts={TRAIN_BURSTS}"], folder / "train.log")
+        text = simulate(binary("model_tb"), params, [f"+bursts={TRAIN_BURSTS}"], folder / "train.log")
         found = need(figures(text), ["ready", "pd_code", "pu_code", "k", "det_code", "edge_code", "vref_code", "h1_code"], "training")
         if found["ready"] != 1:
             raise BenchError("the logic did not finish training on the model")
@@ -169,7 +110,7 @@ def matched_pass(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds
                  f"+pu_code={codes['pu_code']}", f"+pd_code={codes['pd_code']}", f"+rt_sel={lane.RT_SEL_MAP[k]}",
                  f"+arrival_ps={arrival_s * 1e12:.4f}", f"+seed={data_seed}", f"+aggressor_a={aggressor_seeds[0]}",
                  f"+aggressor_b={aggressor_seeds[1]}", f"+data_bits={DATA_BITS}", "+matched", "+no_pick"]
-    text = simulate(build(folder, "matched_tb"), params, arguments, folder / f"{name}.log")
+    text = simulate(binary("matched_tb"), params, arguments, folder / f"{name}.log")
     return need(figures(text), ["margin_mv", "vref_offset_mv", "best_h1_mv"], "the matched pass")
 
 
@@ -205,7 +146,7 @@ def run_bench(corner):
     params = characterise(corner)
     counts = {}
     if with_logic():
-        text = simulate(build(folder, "model_tb"), params, [f"+bursts={BURSTS}"], folder / "bursts.log")
+        text = simulate(binary("model_tb"), params, [f"+bursts={BURSTS}"], folder / "bursts.log")
         found = need(figures(text), ["bursts", "pick_ok_bursts", "pd_code", "pu_code", "k", "det_code", "edge_code",
                                      "vref_code", "h1_code", "last_arrival_ps", "last_burst", "model_margin_mv",
                                      "model_ber_log10"] + COUNTS, "the burst run")
@@ -221,7 +162,7 @@ def run_bench(corner):
         codes = bench_codes(corner, params)
         arguments = [f"+bursts={BURSTS}", f"+vref_code={codes['vref_code']}", f"+h1_code={codes['h1_code']}",
                      f"+pd_code={codes['pd_code']}", f"+pu_code={codes['pu_code']}", f"+edge_code={codes['edge_code']}"]
-        text = simulate(build(folder, "pick_tb"), params, arguments, folder / "bursts.log")
+        text = simulate(binary("pick_tb"), params, arguments, folder / "bursts.log")
         found = need(figures(text), ["bursts", "lane_picks", "model_margin_mv", "model_ber_log10", "model_pick_misses",
                                      "last_arrival_ps", "k"], "the burst run")
         found["pick_ok_bursts"] = found["bursts"] - found.get("missed_bursts", found["model_pick_misses"])

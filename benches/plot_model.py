@@ -252,7 +252,7 @@ def run(corner):
         raise PlotError(f"{params}: characterise the corner first")
 
     # training with the trace
-    text = model_bench.simulate(model_bench.build(folder, "model_tb"), params,
+    text = model_bench.simulate(model_bench.binary("model_tb"), params,
                                 [f"+bursts={TRAIN_BURSTS}", f"+trace_search={TRACE_LANE}"], folder / "trace.log")
     found = model_bench.need(model_bench.figures(text), ["ready", "pd_code", "pu_code", "k", "vref_code", "h1_code",
                                                          "last_arrival_ps", "last_burst"], "training")
@@ -265,7 +265,7 @@ def run(corner):
     arrival_ps = (found["last_arrival_ps"] - 250.0) % 500.0
 
     # scan across the UI around the trained pick
-    binary = model_bench.build(folder, "matched_tb")
+    binary = model_bench.binary("matched_tb")
     trained_offset = scan_point(binary, params, folder, codes, k, arrival_ps, seeds, "scan_trained")[0]
     rows = []
     for index in range(SCAN_POINTS):

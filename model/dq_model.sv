@@ -8,6 +8,7 @@
 //   +det_counts=2,3,4,...   forced count of low phases at each det_code in calibration, from code 0
 //   +h1_window=LO,HI        decisions are error-free only for h1_code (signed) in LO..HI, and random outside
 //   +model_seed=N           seed of the jitter, noise and offset draws (default 1)
+//   +zq_only                the ZQ comparator alone, from a file of the legs, the ladder and vddq; clk2g must stay still
 //
 // deser_data bit 0 is always an even (clk_even) decision: each word holds the four (even, odd) pairs that
 // entered the ph4 shift register in the last clk2g period, oldest first, as the receive path wires them.
@@ -76,7 +77,7 @@ module dq_model (
     real rj_rms, sj_peak, sj_hz;
 
     // OVERRIDES
-    bit  matched, zq_open, forced_counts, forced_h1;
+    bit  matched, zq_open, zq_only, forced_counts, forced_h1;
     int  det_counts[16];
     int  h1_low, h1_high;
 
@@ -203,10 +204,20 @@ module dq_model (
         return need(name) * 1e12;
     endfunction
 
+    task automatic load_zq_parameters();
+        vddq = need("vddq");
+        for (int c = 0; c < 64; c++) begin
+            pd_leg_ohm[c] = need(indexed("pd_leg_ohm", c));
+            pu_leg_ohm[c] = need(indexed("pu_leg_ohm", c));
+            ladder_tap[c] = need(indexed("ladder_tap_v", c));
+        end
+        ladder_mid = need("ladder_mid_v");
+        zq_offset_sigma = need("zq_offset_sigma_v");
+    endtask
+
     task automatic load_parameters();
         string names[3];
         names = '{"pulse_victim", "pulse_neighbour_a", "pulse_neighbour_b"};
-        vddq = need("vddq");
         idle_v = need("line_idle_v");
         pulse_step = seconds("pulse_step_s");
         pulse_odt_ohm = need("pulse_odt_ohm");
@@ -247,14 +258,7 @@ module dq_model (
         if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
         // ph_cal is clk_even, so the calibration edges follow phase k through the mux and the detector
         cal_delay = seconds("cal_delay_s");
-        for (int c = 0; c < 64; c++) begin
-            pd_leg_ohm[c] = need(indexed("pd_leg_ohm", c));
-            pu_leg_ohm[c] = need(indexed("pu_leg_ohm", c));
-            ladder_tap[c] = need(indexed("ladder_tap_v", c));
-        end
-        ladder_mid = need("ladder_mid_v");
         tap_tau = seconds("tap_tau_s");
-        zq_offset_sigma = need("zq_offset_sigma_v");
         rj_rms = seconds("jitter_rj_rms_s");
         sj_peak = seconds("jitter_sj_peak_s");
         sj_hz = need("jitter_sj_hz");
@@ -853,7 +857,9 @@ module dq_model (
         string path;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "dq_model: no +params=FILE");
         read_parameters(path);
-        load_parameters();
+        zq_only = $test$plusargs("zq_only");
+        load_zq_parameters();
+        if (!zq_only) load_parameters();
         parse_overrides();
         sj_phase = 6.283185307179586 * uniform();
         for (int lane = 0; lane < LANES; lane++) begin
@@ -880,7 +886,7 @@ module dq_model (
             end
         end
         zq_offset = zq_offset_sigma * gauss();
-        eye_centre = find_eye_centre();
+        eye_centre = zq_only ? 0.0 : find_eye_centre();
         ber_sum_log = -1000.0;
         deser_data = '1;
         capture = '1;
@@ -892,6 +898,7 @@ module dq_model (
     // CLK2G: sample the next period, deliver the word and snapshot due at the next edge
     always @(posedge clk2g) begin
         real now;
+        if (zq_only) $fatal(1, "dq_model: +zq_only models the ZQ comparator alone, but clk2g toggled");
         now = $realtime;
         clk2g_edge = now;
         for (int lane = 0; lane < LANES; lane++) begin

@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Table of the block testbenches at the crossed corners:
+    tools/crossed_table.py RUNS [OUTPUT]
+RUNS holds one folder DECK_POINT per run, each with the run.log that tools/blocksim writes
+and a status file with its exit code."""
+
+import math
+import pathlib
+import re
+import sys
+
+POINTS = {
+    "ssc": "ss, 0.665 V, -10 C, passives 1.2",
+    "ffh": "ff, 0.665 V, 110 C, passives 1.0",
+    "ss_lowrc": "ss, 0.665 V, 110 C, passives 0.8",
+    "ff_highrc": "ff, 0.735 V, -10 C, passives 1.2",
+}
+
+# ROWS: deck, figure or "a - b", lowest, highest, what the bound is
+ROWS = [
+    ("capdelay_tb", "tracking_ps", -2.0, 2.0, "capture delay tracks its target"),
+    ("capdelay_tb", "edge_skew_ps", -2.0, 2.0, "edge path rise against fall"),
+    ("clkpath_tb", "phase_error_ps", None, 1.5, "phase spacing"),
+    ("clkpath_tb", "complement_skew_ps", None, 1.0, "clk_in_buf complement skew"),
+    ("clkpath_tb", "divided_spread_ps", None, 2.0, "clk4g, clk2g and clk1g together"),
+    ("clkpath_tb", "divider_slack_ps", 0.0, None, "dividers settle within a ph0 period"),
+    ("clkpath_tb", "clk4g_duty_pct", 45.0, 55.0, "divided clock duty"),
+    ("clkpath_tb", "clk2g_duty_pct", 45.0, 55.0, "divided clock duty"),
+    ("clkpath_tb", "clk1g_duty_pct", 45.0, 55.0, "divided clock duty"),
+    ("edgecount_tb", "low_count", 5, 5, "thirteen lows counted modulo 8"),
+    ("edgecount_tb", "high_parity", 0, 0, "fourteen highs counted modulo 2"),
+    ("edgecount_tb", "held", 1, 1, "counts held after the gate shuts"),
+    ("edgecount_tb", "cleared", 1, 1, "counts cleared by reset"),
+    ("edgedet_tb", "max_step_ps", None, 4.0, "detector trim step"),
+    ("edgepath_tb", "t_edge_rise_ps - t_edge_fall_ps", -2.0, 2.0, "edge path rise against fall"),
+    ("leg_tb", "pd_leg_ohm", 216.0, 264.0, "a pull-down code within 10% of 240 ohm"),
+    ("leg_tb", "pu_leg_ohm", 216.0, 264.0, "a pull-up code within 10% of 240 ohm"),
+    ("rxpath_tb", "bit_errors_k0", 0, 0, "receive path at k = 0"),
+    ("rxpath_tb", "bit_errors_k3", 0, 0, "receive path at k = 3"),
+    ("rxpath_tb", "bit_errors_k6", 0, 0, "receive path at k = 6"),
+    ("slicer_tb", "offset_sigma_mv", None, 15.0, "untrimmed slicer offset sigma"),
+    ("txpath_tb", "bit_errors", 0, 0, "PRBS7 at the pad"),
+    ("txpath_tb", "serial_bit_errors", 0, 0, "PRBS7 at the ser_final output"),
+    ("vref_tb", "settle_lo_27lsb_ns", None, 150.0, "a 27-tap step settles within the run"),
+    ("vref_tb", "vref_edge_peak_error_mv", None, 5.4, "vref_edge within one tap while the others step"),
+]
+
+FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
+
+
+def read_figures(text):
+    """name = number lines of an ngspice log; a later line of the same name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            continue
+        if math.isfinite(value):
+            found[match.group(1)] = value
+    return found
+
+
+def figure_value(found, figure):
+    names = [name.strip() for name in figure.split(" - ")]
+    if any(name not in found for name in names):
+        return None
+    return found[names[0]] - found[names[1]] if len(names) == 2 else found[names[0]]
+
+
+def judge(value, lowest, highest):
+    if value is None:
+        return False
+    return (lowest is None or value >= lowest) and (highest is None or value <= highest)
+
+
+def read_run(folder):
+    """The run's figures, or None when the run is missing, did not finish or failed."""
+    folder = pathlib.Path(folder)
+    status, log = folder / "status", folder / "run.log"
+    if not status.exists() or not log.exists():
+        return None
+    try:
+        code = int(status.read_text().strip())
+    except ValueError:
+        return None
+    if code != 0:
+        return None
+    return read_figures(log.read_text(errors="replace"))
+
+
+def bound_text(lowest, highest):
+    if lowest is not None and highest is not None:
+        return f"{lowest:g}" if lowest == highest else f"{lowest:g} to {highest:g}"
+    return f"at least {lowest:g}" if lowest is not None else f"at most {highest:g}"
+
+
+def table(runs, points=POINTS, rows=ROWS):
+    """The markdown table and the list of misses, each as (deck, figure, point, value)."""
+    runs = pathlib.Path(runs)
+    results = {(deck, point): read_run(runs / f"{deck}_{point}") for deck in sorted({row[0] for row in rows}) for point in points}
+    lines = ["| testbench | figure | bound | " + " | ".join(points) + " |", "|---|---|---|" + "---|" * len(points)]
+    misses = []
+    for deck, figure, lowest, highest, _ in rows:
+        cells = []
+        for point in points:
+            found = results[(deck, point)]
+            if found is None:
+                cells.append("run failed")
+                misses.append((deck, figure, point, None))
+                continue
+            value = figure_value(found, figure)
+            text = "not printed" if value is None else f"{value:.4g}"
+            if not judge(value, lowest, highest):
+                text = f"**{text}**"
+                misses.append((deck, figure, point, value))
+            cells.append(text)
+        lines.append(f"| {deck} | {figure} | {bound_text(lowest, highest)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n", misses
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    if not pathlib.Path(argv[1]).is_dir():
+        print(f"crossed_table: no folder {argv[1]}", file=sys.stderr)
+        return 2
+    text, misses = table(argv[1])
+    if len(argv) == 3:
+        pathlib.Path(argv[2]).write_text(text)
+    else:
+        sys.stdout.write(text)
+    for deck, figure, point, value in misses:
+        print(f"miss {deck} {figure} {point} {'no figure' if value is None else f'{value:.4g}'}", file=sys.stderr)
+    print(f"misses = {len(misses)}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,10 +1,11 @@
 # Lanes on the codes of the trained logic
 
-The read and write lanes no longer take codes by hand. Each lane point
-characterises its corner and wire load on schematic transistors (shared with
-the other benches of the run), trains dq_top on the real-number model, and
-sets the codes that the logic found: the leg codes, det_code, vref_edge,
-vref and the signed h1. The read lane then runs the model's matched pass at
+The read and write lanes no longer take codes by hand. Each read point
+characterises its corner and wire load on schematic transistors in its own
+folder, trains dq_top on the real-number model, and sets the codes that the
+logic found: the leg codes, det_code, vref_edge, vref and the signed h1. A
+write point characterises only the legs and the ladder and takes the leg
+codes from zq_cal on the model's ZQ comparator (model note, Bench). The read lane then runs the model's matched pass at
 its own arrival, k and codes and prints the model's margin beside its own.
 The figures below come from the sign-off run (`bash .ci/run` on a clean clone,
 SIGNOFF OPEN), with the lanes on schematic transistors and the codes from the

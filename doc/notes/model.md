@@ -77,11 +77,13 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 
 ## Bench
 
-`benches/model_bench.py` is the command bench `model`. It characterises the corner, builds dq_top with the model in Verilator, trains, reads 1000 bursts whose arrival is drawn uniformly over a clk1g period, and runs the matched pass on the last burst's arrival, k, codes and seeds. The read and write lanes call its `characterise(corner)`, `train(corner, params)` and `matched_margin(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds)`.
+`benches/model_bench.py` is the command bench `model`. It characterises the corner, runs dq_top with the model in Verilator, trains, reads 1000 bursts whose arrival is drawn uniformly over a clk1g period, and runs the matched pass on the last burst's arrival, k, codes and seeds. The read lane calls its `characterise(corner)`, `train(corner, params)` and `matched_margin(corner, params, arrival_s, k, codes, data_seed, aggressor_seeds)`, and the write lane its `leg_codes(corner)`.
 
-The read and write lanes take every code from `train` at their own corner and wire load: pd_code and pu_code for the legs, det_code, edge_code, vref_code and the signed h1_code (vref_hi and vref_lo are vref_code plus and minus h1, held inside the ladder). The read lane prints the codes, and after its run it calls `matched_margin` with its own arrival after clk2g, its picked k, the same codes and the same data and neighbour seeds, and prints model_margin_mv and margin_agreement_pct, the difference from its own margin in percent of it.
+The read lane takes every code from `train` at its own corner and wire load: pd_code and pu_code for the legs, det_code, edge_code, vref_code and the signed h1_code (vref_hi and vref_lo are vref_code plus and minus h1, held inside the ladder). The read lane prints the codes, and after its run it calls `matched_margin` with its own arrival after clk2g, its picked k, the same codes and the same data and neighbour seeds, and prints model_margin_mv and margin_agreement_pct, the difference from its own margin in percent of it.
 
-The model bench and the lanes of one corner characterise the same netlists with the same scripts, so the parameter file is made once for each set of inputs and shared. Its key hashes the corner's header and netlist and the characterisation's scripts, levels and channel. The first bench to ask characterises under a lock in build/model-cache, and the others wait and copy the file (model_params_from.txt in their folder names it). The Verilator builds are shared the same way, under a hash of their sources and flags. The CPU seconds of each are therefore printed once, by the bench that made them.
+Every bench point characterises what it needs in its own run folder and reads nothing from another bench's folder. The model bench and the read lane run the whole characterisation. The write lane needs only the leg codes, so it runs the leg and ladder decks alone (`characterise_zq`, which writes zq.params) and then zq_cal against the model's ZQ comparator (`leg_codes`, model/zq_tb.sv with `+zq_only`, in which the model loads only vddq, the legs, the ladder and the comparator offset). The comparator draws the same offset as in the whole model, so the codes equal those that dq_top trains to at the same seed.
+
+The Verilator builds (model_tb, matched_tb, pick_tb, zq_tb and the logic bench's logic_model_tb) are made by `make logic-binaries` into build/model, and the Icarus benches of the logic into build/rtl; `make test`, and so `make check`, builds them before sign-off, and make rebuilds one when a source changes. A bench runs them from those paths and fails when one is missing or older than one of its sources.
 
 A burst's pick passes when edge_en falls inside its preamble with sel one-hot and k within 0.3 UI of the eye centre, where the eye centre is the middle of the victim pulse above half its peak. It lies within 2 ps of the centre of a DFE eye scan of the preamble and PRBS at tt. A burst counts in `pick_ok_bursts` when all eight lanes pass, and every missed lane is listed with its arrival in `pick_misses.txt` and on stderr. Because a k beyond 0.3 UI is a miss here, the yield is never overstated by a pick that completes off centre.
 
