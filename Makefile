@@ -81,7 +81,7 @@ test: netlists rtl-test logic-binaries
 
 LANE_RUN := build/signoff/wakeful_dq.sim
 
-lane: netlists
+lane: netlists logic-binaries
 	signoff sim signoff/wakeful_dq.toml read --corner tt --at wire_scale=1
 	signoff sim signoff/wakeful_dq.toml write --corner tt --at wire_scale=1
 
@@ -98,7 +98,7 @@ MODEL_PLOTS := build/model-plots
 $(MODEL_PLOTS)/model.params: $(NETLISTS) benches/characterise.py
 	tools/blocksim benches/characterise.py tt $(MODEL_PLOTS)
 
-model-plots: $(MODEL_PLOTS)/model.params
+model-plots: $(MODEL_PLOTS)/model.params logic-binaries
 	tools/blocksim benches/plot_model.py tt $(MODEL_PLOTS)
 	$(PYTHON) benches/plot_model.py $(MODEL_PLOTS) doc/plots
 
@@ -148,7 +148,7 @@ energy:
 # pick offset over arrival at one corner by the reference method, with a pulse run, a slicer run and
 # every arrival a preamble run, to check the read bench's own figure outside CI
 PICK_CORNER ?= tt
-pick-arrivals: netlists
+pick-arrivals: netlists logic-binaries
 	tools/blocksim benches/pick_arrivals.py $(PICK_CORNER) build/pick/$(PICK_CORNER)
 
 # every block testbench at the crossed corners, one run at a time, outside CI (about
