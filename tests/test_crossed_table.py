@@ -1,0 +1,61 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import crossed_table  # noqa: E402
+
+RUNS = ROOT / "tests" / "cases" / "crossed"
+POINTS = {"hot": "hot", "cold": "cold"}
+ROWS = [
+    ("edgepath_tb", "t_edge_rise_ps - t_edge_fall_ps", -2.0, 2.0, "rise against fall"),
+    ("leg_tb", "pd_leg_ohm", 216.0, 264.0, "pull-down"),
+    ("leg_tb", "pu_leg_ohm", 216.0, 264.0, "pull-up"),
+]
+
+
+def test_difference_takes_rise_less_fall():
+    found = crossed_table.read_figures((RUNS / "edgepath_tb_hot" / "run.log").read_text())
+    assert crossed_table.figure_value(found, "t_edge_rise_ps - t_edge_fall_ps") == pytest.approx(1.1)
+    found = crossed_table.read_figures((RUNS / "edgepath_tb_cold" / "run.log").read_text())
+    assert crossed_table.figure_value(found, "t_edge_rise_ps - t_edge_fall_ps") == pytest.approx(-2.5)
+
+
+def test_bounds_at_both_ends():
+    assert crossed_table.judge(216.0, 216.0, 264.0)
+    assert not crossed_table.judge(215.9, 216.0, 264.0)
+    assert not crossed_table.judge(264.1, 216.0, 264.0)
+    assert crossed_table.judge(-3.0, None, 1.5)
+    assert not crossed_table.judge(0.1, 0.0, 0.0)
+    assert not crossed_table.judge(None, None, 1.5)
+
+
+def test_table_marks_every_miss():
+    text, misses = crossed_table.table(RUNS, POINTS, ROWS)
+    assert "| edgepath_tb | t_edge_rise_ps - t_edge_fall_ps | -2 to 2 | 1.1 | **-2.5** |" in text
+    assert "| leg_tb | pd_leg_ohm | 216 to 264 | 241.1 | run failed |" in text
+    assert "| leg_tb | pu_leg_ohm | 216 to 264 | **not printed** | run failed |" in text
+    assert sorted((deck, figure, point) for deck, figure, point, _ in misses) == [
+        ("edgepath_tb", "t_edge_rise_ps - t_edge_fall_ps", "cold"),
+        ("leg_tb", "pd_leg_ohm", "cold"),
+        ("leg_tb", "pu_leg_ohm", "cold"),
+        ("leg_tb", "pu_leg_ohm", "hot"),
+    ]
+
+
+def test_missing_run_is_a_miss(tmp_path):
+    text, misses = crossed_table.table(tmp_path, POINTS, ROWS[:1])
+    assert text.count("run failed") == 2
+    assert len(misses) == 2
+
+
+def test_garbled_status_is_a_failed_run():
+    assert crossed_table.read_run(ROOT / "tests" / "cases" / "crossed_garbled" / "leg_tb_hot") is None
+
+
+def test_every_row_names_a_deck():
+    decks = {path.stem for path in (ROOT / "benches" / "blocks").glob("*_tb.sp")}
+    assert {row[0] for row in crossed_table.ROWS} == decks
