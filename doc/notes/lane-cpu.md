@@ -434,3 +434,28 @@ than in the second run (the slicer points 203 to 210 s against 179 to 181 s,
 the read at tt 1240 s against 1038 s), so the total moves with the load on the
 host by more than the budget's margin. The row ci_cpu_budget in the pending
 list holds this until the read lanes are cut further.
+
+## Characterisation in each bench's own folder
+
+The model cache is gone: every bench point characterises what it needs in
+its own run folder, and make builds the Verilator and Icarus binaries before
+sign-off (model note, Bench). The write lane now runs only the leg and ladder
+decks (about 9 CPU s of ngspice) and zq_cal on the model's ZQ comparator,
+where it ran the whole characterisation (about 240 CPU s of ngspice at tt),
+built model_tb and trained the whole logic.
+
+| run (`signoff sim signoff/wakeful_dq.toml write --corner tt --at wire_scale=1`) | before | after |
+|---|---|---|
+| pd_code, pu_code | 24, 23 | 24, 23 |
+| bit errors, bits checked | 0, 127 | 0, 127 |
+| eye height (mV), eye width (UI) | 84.49, 0.508 | 84.49, 0.508 |
+| energy (pJ/bit) | 0.3278 | 0.3278 |
+| CPU (s) | 620 | 340 |
+
+Both runs are on schematic transistors, on commit f7f0b4e before and with
+this change after, on a host shared with other runs. The read lanes and the
+model bench no longer take the characterisation from whichever bench of
+their corner ran first, so each read point and each model point now pays for
+its own (about 250 to 350 CPU s with training). Against the runs above that
+moves about three characterisations from the write lanes to the model
+points, and the whole-CI total has not been measured with it yet.
