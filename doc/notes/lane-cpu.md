@@ -456,6 +456,7 @@ Both runs are on schematic transistors, on commit f7f0b4e before and with
 this change after, on a host shared with other runs. The read lanes and the
 model bench no longer take the characterisation from whichever bench of
 their corner ran first, so each read point and each model point now pays for
-its own (about 250 to 350 CPU s with training). Against the runs above that
-moves about three characterisations from the write lanes to the model
-points, and the whole-CI total has not been measured with it yet.
+its own (about 250 to 350 CPU s with training). A whole CI run then holds
+nine whole characterisations (six read points and three model points)
+against six shared ones before, and the whole-CI total has not been
+measured with it yet.
