@@ -19,3 +19,18 @@ The complement skew of clk_in_buf grows at ssc for the same reason. The compleme
 ## Fix to make
 
 The blend inverters need a contention level that does not depend on the PMOS to NMOS ratio, for example a blend made of two identical inverters whose outputs are joined through equal resistive devices of one type, or a blender that interpolates only NMOS-driven edges and restores the other edge from the next phase. clk_in_buf needs the same treatment of its complement path. Either change moves every clock position, so the clock path, transmit and receive testbenches must then be run again at all five corners.
+
+## Slow-cold configuration
+
+The lanes are held at the slow-cold corner by a configuration of the project's own, signoff/wakeful_dq_ssc.toml, beside the locked one. Its single corner ssc is ss devices at 0.665 V and -10 C with passives at 1.2, and its rows hold the read, write and receive clock figures with the bounds of the locked rows: no read bit error in at least 127 bits, the pick within 0.3 UI of the eye centre, no write bit error in at least 127 bits, and no receive path error in at least 256 bits over the eight phases. It includes no locked limits file, so the locked corners and their rows stay exactly as they are. `make check` runs it whole beside the locked configuration.
+
+The receive clock bench was run once through it (`signoff sim signoff/wakeful_dq_ssc.toml rxclk --corner ssc`, wire scale 1, schematic transistors). Every phase carried its data.
+
+| figure | ssc |
+|---|---|
+| bit errors, bits checked | 0 of 256 |
+| retime margin (ps) | 5.47 |
+| phase spacing error (ps) | 1.90 |
+| CPU (s) | 607 |
+
+The phase spacing error in the lane (1.90 ps) is smaller than in the clock path testbench (2.39 ps) and still over the 1.5 ps budget, for the cause given above.
