@@ -48,12 +48,12 @@ def test_table_marks_every_miss():
 
 def test_missing_run_is_a_miss(tmp_path):
     text, misses = crossed_table.table(tmp_path, POINTS, ROWS[:1])
-    assert text.count("run failed") == 2
+    assert text.count("not run") == 2
     assert len(misses) == 2
 
 
 def test_garbled_status_is_a_failed_run():
-    assert crossed_table.read_run(ROOT / "tests" / "cases" / "crossed_garbled" / "leg_tb_hot") is None
+    assert crossed_table.read_run(ROOT / "tests" / "cases" / "crossed_garbled" / "leg_tb_hot") == ("failed", {})
 
 
 def test_every_row_names_a_deck():

@@ -2,7 +2,7 @@
 """Table of the block testbenches at the crossed corners:
     tools/crossed_table.py RUNS [OUTPUT]
 RUNS holds one folder DECK_POINT per run, each with the run.log that tools/blocksim writes
-and a status file with its exit code."""
+and a status file with its exit code once it has ended."""
 
 import math
 import pathlib
@@ -78,18 +78,18 @@ def judge(value, lowest, highest):
 
 
 def read_run(folder):
-    """The run's figures, or None when the run is missing, did not finish or failed."""
+    """The run's state (ok, failed or not run) and its figures; a garbled status counts as failed."""
     folder = pathlib.Path(folder)
     status, log = folder / "status", folder / "run.log"
-    if not status.exists() or not log.exists():
-        return None
+    if not status.exists():
+        return "not run", {}
     try:
         code = int(status.read_text().strip())
     except ValueError:
-        return None
-    if code != 0:
-        return None
-    return read_figures(log.read_text(errors="replace"))
+        return "failed", {}
+    if code != 0 or not log.exists():
+        return "failed", {}
+    return "ok", read_figures(log.read_text(errors="replace"))
 
 
 def bound_text(lowest, highest):
@@ -107,9 +107,9 @@ def table(runs, points=POINTS, rows=ROWS):
     for deck, figure, lowest, highest, _ in rows:
         cells = []
         for point in points:
-            found = results[(deck, point)]
-            if found is None:
-                cells.append("run failed")
+            state, found = results[(deck, point)]
+            if state != "ok":
+                cells.append("run failed" if state == "failed" else "not run")
                 misses.append((deck, figure, point, None))
                 continue
             value = figure_value(found, figure)
