@@ -151,8 +151,8 @@ PICK_CORNER ?= tt
 pick-arrivals: netlists logic-binaries
 	tools/blocksim benches/pick_arrivals.py $(PICK_CORNER) build/pick/$(PICK_CORNER)
 
-# every block testbench at the crossed corners, one run at a time, outside CI (about
-# CROSSED_HOURS hours); the table goes to build/crossed/table.md
+# every block testbench at the crossed corners, one run at a time, outside CI (about three
+# CPU hours); the table goes to build/crossed/table.md
 CROSSED_POINTS := ssc ffh ss_lowrc ff_highrc
 CROSSED_DECKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
 
