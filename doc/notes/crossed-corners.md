@@ -57,3 +57,4 @@ A bold entry misses its bound. "run failed" means ngspice stopped with an error,
 - The arrival counters count one high too many or too few at ss_lowrc (high_parity 1 against 0, edgecount_tb), while the low count is right. The cause has not been traced.
 - edgepath_tb does not reach an operating point at ssc or at ff_highrc (both at -10 C): gmin and source stepping fail and ngspice stops with "Transient op failed, timestep too small". The ssc column of the edge path note was taken before the arrival counters joined the edge path level.
 - slicer_tb at ff_highrc prints its offsets over eight seeds (sigma 6.07 mV) but its measure of the nominal-device offset fails, because outp does not rise after 1 ns on the bench's input ramp, so the run counts as failed.
+- vref_edge moves by 6.07 mV at ff_highrc while the other two muxes step, more than one ladder step there (5.74 mV), so an edge reference can sit a tap off during an h1 search (vref_tb).
