@@ -14,10 +14,10 @@ import built  # noqa: E402
 
 # Icarus benches of single modules and of the sequencer: name, sources
 UNIT_BENCHES = [
-    ("phase_pick_tb", ["rtl/phase_pick.sv"]),
+    ("phase_pick_tb", ["rtl/dq_handover_pkg.sv", "rtl/phase_pick.sv"]),
     ("prbs7_tb", ["rtl/prbs7.sv"]),
     ("gear_tb", ["rtl/tx_gear.sv", "rtl/rx_gear.sv"]),
-    ("frame_tb", ["rtl/rx_gear.sv", "rtl/frame_align.sv", "rtl/prbs7.sv"]),
+    ("frame_tb", ["rtl/dq_handover_pkg.sv", "rtl/rx_gear.sv", "rtl/frame_align.sv", "rtl/prbs7.sv"]),
     ("det_cal_tb", ["rtl/det_cal.sv"]),
     ("zq_cal_tb", ["rtl/zq_cal.sv"]),
     ("h1_search_tb", ["rtl/h1_search.sv"]),
@@ -31,6 +31,7 @@ MODEL_CASES = [
     ("train", []),
     ("train", ["+matched"]),
     ("train", ["+reads=1024"]),
+    ("train", ["+late_lows=1", "+late_lanes=0a"]),
     ("zq_open", ["+zq_open"]),
     ("det_counts", ["+det_counts=2,3,4,3,3,2,1,0"]),
     ("h1_window", ["+h1_window=2,9"]),
