@@ -36,24 +36,32 @@ x1 ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even clk_odd ph0o 
 + capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 clk4g clk2g clk1g vdd 0 clkpath
 
 * LOADS
-* Clock pins of the slice's inputs, each an inverter with the pin's PMOS and NMOS fins,
-* and the slice's wire load on every clock net. The receive flops on ph0o and ph4o are
-* real retime_ff cells, because the ser_final pair must see their exact load.
+* Clock pins of the slice's inputs, each an inverter with the pin's PMOS and NMOS fins
+* summed over the slice and written out, because ngspice leaves OSDI transistors at one
+* under m on a subcircuit instance. Every clock net also carries the slice's wire load.
+* The receive flops on ph0o and ph4o are real retime_ff cells, because the ser_final
+* pair must see their exact load.
 .subckt clock_sink in vload vss pfin=2 nfin=2
 n1 out in vload vload pmos_rvt l=20n nfin=pfin
 n2 out in vss vss nmos_rvt l=20n nfin=nfin
 c1 out vss '0.15f*wire_scale*cap_scale'
 .ends
-.subckt sampling_load clk vload vss
-xslicer clk vload vss clock_sink pfin=20 nfin=48 m=2
-xcatch clk vload vss clock_sink pfin=5 nfin=5
-cw clk vss '0.15f*wire_scale*cap_scale'
+.subckt clock_sink_slvt in vload vss pfin=2 nfin=2
+n1 out in vload vload pmos_slvt l=20n nfin=pfin
+n2 out in vss vss nmos_slvt l=20n nfin=nfin
+c1 out vss '0.15f*wire_scale*cap_scale'
 .ends
-xload_even clk_even vload 0 sampling_load
-xload_odd clk_odd vload 0 sampling_load
+
+* two slicers and a catch flop, and the edge path's calibration input on clk_even
+xrx_even clk_even vload 0 clock_sink pfin=45 nfin=101
+xrx_odd clk_odd vload 0 clock_sink pfin=45 nfin=101
+xcal_even clk_even vload 0 clock_sink_slvt pfin=2 nfin=2
+cw_even clk_even 0 '0.15f*wire_scale*cap_scale'
+cw_odd clk_odd 0 '0.15f*wire_scale*cap_scale'
+
 xrx_ph0a 0 ph0o rx_ph0a vload 0 retime_ff
 xrx_ph0b 0 ph0o rx_ph0b vload 0 retime_ff
-xtx_ph0 ph0o vload 0 clock_sink pfin=6 nfin=5
+xtx_ph0 ph0o vload 0 clock_sink pfin=8 nfin=5
 cw_ph0o ph0o 0 '0.15f*wire_scale*cap_scale'
 xrx_ph4a 0 ph4o rx_ph4a vload 0 retime_ff
 xrx_ph4b 0 ph4o rx_ph4b vload 0 retime_ff
@@ -61,15 +69,19 @@ xrx_ph4c 0 ph4o rx_ph4c vload 0 retime_ff
 xrx_ph4d 0 ph4o rx_ph4d vload 0 retime_ff
 xrx_ph4e 0 ph4o rx_ph4e vload 0 retime_ff
 xrx_ph4f 0 ph4o rx_ph4f vload 0 retime_ff
-xtx_ph4 ph4o vload 0 clock_sink pfin=6 nfin=5
+xtx_ph4 ph4o vload 0 clock_sink pfin=6 nfin=7
 cw_ph4o ph4o 0 '0.15f*wire_scale*cap_scale'
-xtx_4g clk4g vload 0 clock_sink pfin=6 nfin=6 m=2
-xrx_4g clk4g vload 0 clock_sink pfin=5 nfin=5 m=8
+
+* two ser2 and eight receive flops on clk4g, four ser2, eight flops and the logic on clk2g
+xtx_4g clk4g vload 0 clock_sink pfin=14 nfin=14
+xrx_4g clk4g vload 0 clock_sink pfin=40 nfin=40
 cw_clk4g clk4g 0 '0.15f*wire_scale*cap_scale'
-xtx_2g clk2g vload 0 clock_sink pfin=6 nfin=6 m=4
-xrx_2g clk2g vload 0 clock_sink pfin=5 nfin=5 m=8
-xlogic_2g clk2g vload 0 clock_sink pfin=4 nfin=4
-xlogic_1g clk1g vload 0 clock_sink pfin=4 nfin=4
+xtx_2g clk2g vload 0 clock_sink pfin=28 nfin=28
+xrx_2g clk2g vload 0 clock_sink pfin=40 nfin=40
+xlogic_2g clk2g vload 0 clock_sink pfin=3 nfin=3
+cw_clk2g clk2g 0 '0.15f*wire_scale*cap_scale'
+xlogic_1g clk1g vload 0 clock_sink pfin=3 nfin=3
+cw_clk1g clk1g 0 '0.15f*wire_scale*cap_scale'
 xcap0 capclk0 vload 0 clock_sink pfin=4 nfin=2
 xcap1 capclk1 vload 0 clock_sink pfin=4 nfin=2
 xcap2 capclk2 vload 0 clock_sink pfin=4 nfin=2

@@ -34,8 +34,9 @@ xclock ck0 ck90 rst_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even clk_odd p
 + capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7 clk4g clk2g clk1g vdd_clk vss clkpath
 
 * RECEIVE SIDE CLOCK LOADS
-* Clock pins of the slice's receive path and logic, each an inverter with the pin's fins,
-* except the receive flops on ph0 and ph4, which are real retime_ff cells because the
+* Clock pins of the slice's receive path, edge path and logic, each an inverter with the
+* pin's fins summed over the slice and written out (ngspice leaves OSDI transistors at one
+* under m on a subcircuit instance), except the receive flops on ph0 and ph4, which are real retime_ff cells because the
 * ser_final pair must see their exact load. The clock path and these loads run from
 * vdd_clk, so that the energy figures cover the transmit path alone.
 .subckt clock_sink in vdd vss pfin=2 nfin=2
@@ -43,10 +44,14 @@ n1 out in vdd vdd pmos_rvt l=20n nfin=pfin
 n2 out in vss vss nmos_rvt l=20n nfin=nfin
 c1 out vss '0.15f*wire_scale*cap_scale'
 .ends
-xrx_even clk_even vdd_clk vss clock_sink pfin=20 nfin=48 m=2
-xrx_even_ff clk_even vdd_clk vss clock_sink pfin=5 nfin=5
-xrx_odd clk_odd vdd_clk vss clock_sink pfin=20 nfin=48 m=2
-xrx_odd_ff clk_odd vdd_clk vss clock_sink pfin=5 nfin=5
+.subckt clock_sink_slvt in vdd vss pfin=2 nfin=2
+n1 out in vdd vdd pmos_slvt l=20n nfin=pfin
+n2 out in vss vss nmos_slvt l=20n nfin=nfin
+c1 out vss '0.15f*wire_scale*cap_scale'
+.ends
+xrx_even clk_even vdd_clk vss clock_sink pfin=45 nfin=101
+xcal_even clk_even vdd_clk vss clock_sink_slvt pfin=2 nfin=2
+xrx_odd clk_odd vdd_clk vss clock_sink pfin=45 nfin=101
 xrx_ph0a vss ph0 rx_ph0a vdd_clk vss retime_ff
 xrx_ph0b vss ph0 rx_ph0b vdd_clk vss retime_ff
 xrx_ph4a vss ph4 rx_ph4a vdd_clk vss retime_ff
@@ -55,10 +60,10 @@ xrx_ph4c vss ph4 rx_ph4c vdd_clk vss retime_ff
 xrx_ph4d vss ph4 rx_ph4d vdd_clk vss retime_ff
 xrx_ph4e vss ph4 rx_ph4e vdd_clk vss retime_ff
 xrx_ph4f vss ph4 rx_ph4f vdd_clk vss retime_ff
-xrx_4g clk4g vdd_clk vss clock_sink pfin=5 nfin=5 m=8
-xrx_2g clk2g vdd_clk vss clock_sink pfin=5 nfin=5 m=8
-xlogic_2g clk2g vdd_clk vss clock_sink pfin=4 nfin=4
-xlogic_1g clk1g vdd_clk vss clock_sink pfin=4 nfin=4
+xrx_4g clk4g vdd_clk vss clock_sink pfin=40 nfin=40
+xrx_2g clk2g vdd_clk vss clock_sink pfin=40 nfin=40
+xlogic_2g clk2g vdd_clk vss clock_sink pfin=3 nfin=3
+xlogic_1g clk1g vdd_clk vss clock_sink pfin=3 nfin=3
 xcap0 capclk0 vdd_clk vss clock_sink pfin=4 nfin=2
 xcap1 capclk1 vdd_clk vss clock_sink pfin=4 nfin=2
 xcap2 capclk2 vdd_clk vss clock_sink pfin=4 nfin=2
@@ -72,6 +77,8 @@ cw_odd clk_odd vss '0.15f*wire_scale*cap_scale'
 cw_ph0 ph0 vss '0.15f*wire_scale*cap_scale'
 cw_ph4 ph4 vss '0.15f*wire_scale*cap_scale'
 cw_clk4g clk4g vss '0.15f*wire_scale*cap_scale'
+cw_clk2g clk2g vss '0.15f*wire_scale*cap_scale'
+cw_clk1g clk1g vss '0.15f*wire_scale*cap_scale'
 cw_capclk0 capclk0 vss '0.15f*wire_scale*cap_scale'
 cw_capclk1 capclk1 vss '0.15f*wire_scale*cap_scale'
 cw_capclk2 capclk2 vss '0.15f*wire_scale*cap_scale'
