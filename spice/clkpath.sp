@@ -18,8 +18,15 @@ xblend7 p6 p0 ph7 vdd vss phase_blend
 
 * SAMPLING CLOCK MUXES
 * The odd mux sees the phases rotated by four, so one one-hot select gives ph k and ph k+4.
-xmux_even ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even vdd vss phase_mux8
-xmux_odd ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_odd vdd vss phase_mux8
+xmux_even ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_even vdd vss phase_mux8
+xmux_odd ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_odd vdd vss phase_mux8
+
+* SAMPLING CLOCK DUTY
+* The muxed phases are high for 56 to 75 percent of a period, which leaves the slicers
+* too little precharge time, so clk_even is set on the rising edge of ph k and cleared
+* on that of ph k+4, and clk_odd the other way round.
+xduty_even mux_even mux_odd clk_even vdd vss clk_duty
+xduty_odd mux_odd mux_even clk_odd vdd vss clk_duty
 
 * CAPTURE CLOCKS
 xcap0 ph0 capclk0 vdd vss cap_delay
@@ -53,17 +60,23 @@ xdrv_ph0 pair ph0o vdd vss clk_drv
 xdrv_ph4 pair_b ph4o vdd vss clk_drv
 
 * DIVIDERS AND RETIMING ON PH0
-* The later dividers run from clocks that are already retimed, so no path from one
-* ph0o edge to the next holds more than a flop, a driver and a divider. clk2g passes
-* a second retime flop to put its edges back on clk4g rising edges, and the clk1g
-* divider runs from the first of the two for the same reason.
+* Every divided clock leaves a retime flop on ph0o and then its driver. The later
+* dividers run from the retime flops' own outputs, ahead of the drivers, so that no path
+* from one ph0o edge to the next holds more than a flop and a divider. clk2g passes a
+* second retime flop to put its edges back on clk4g rising edges, and the clk1g divider
+* runs from the first of the two for the same reason.
 xdiv4 ph0o rst_n div4 div4_b vdd vss clk_div2
 xretime4 div4 ph0o clk4g_ret vdd vss retime_ff
-xdiv2 clk4g rst_n div2 div2_b vdd vss clk_div2
+xdiv2 clk4g_ret rst_n div2 div2_b vdd vss clk_div2
 xretime2a div2 ph0o clk2g_early vdd vss retime_ff
 xretime2 clk2g_early ph0o clk2g_ret vdd vss retime_ff
 xdiv1 clk2g_early rst_n div1 div1_b vdd vss clk_div2
 xretime1 div1 ph0o clk1g_ret vdd vss retime_ff
+
+* clk4g_ret also clocks the clk2g divider, so held dividers give the other two driven
+* flops the same load and all three divided clocks leave at the same time.
+xdiv_match2 clk2g_ret vss match2 match2_b vdd vss clk_div2
+xdiv_match1 clk1g_ret vss match1g match1g_b vdd vss clk_div2
 
 * ph0o carries the first divider and four retime flops here and two receive flops in
 * the slice, ph4o six receive flops, so a held divider on ph4o evens the two out.
@@ -108,7 +121,13 @@ cw_clk2g_ret clk2g_ret vss '0.15f*wire_scale*cap_scale'
 cw_clk1g_ret clk1g_ret vss '0.15f*wire_scale*cap_scale'
 cw_clk2g_early clk2g_early vss '0.15f*wire_scale*cap_scale'
 cw_dummy dummy vss '0.15f*wire_scale*cap_scale'
+cw_match2 match2 vss '0.15f*wire_scale*cap_scale'
+cw_match2_b match2_b vss '0.15f*wire_scale*cap_scale'
+cw_match1g match1g vss '0.15f*wire_scale*cap_scale'
+cw_match1g_b match1g_b vss '0.15f*wire_scale*cap_scale'
 cw_dummy_b dummy_b vss '0.15f*wire_scale*cap_scale'
+cw_mux_even mux_even vss '0.15f*wire_scale*cap_scale'
+cw_mux_odd mux_odd vss '0.15f*wire_scale*cap_scale'
 cw_match1 match1 vss '0.15f*wire_scale*cap_scale'
 cw_match1_b match1_b vss '0.15f*wire_scale*cap_scale'
 cw_match3 match3 vss '0.15f*wire_scale*cap_scale'

@@ -295,57 +295,111 @@ print ph0_to_ph0o_ps pair_rise_skew_ps pair_fall_skew_ps pair_skew_ps ph0_duty_p
 
 * DIVIDERS
 * After the reset release, clk4g must first rise on the second ph0 edge and clk2g
-* and clk1g on the fourth (edge index 1 and 3), each one flop delay after ph0.
+* and clk1g on the fourth (edge index 1 and 3).
 meas tran reset_level_max max v(clk4g) from=300p to=380p
 meas tran t_rel when v(rst_n)=$&vh rise=1
 meas tran t_edge when v(x1.ph0)=$&vh rise=1 from=$&t_rel
 meas tran t_c4 when v(clk4g)=$&vh rise=1 from=$&t_rel
 meas tran t_c2 when v(clk2g)=$&vh rise=1 from=$&t_rel
 meas tran t_c1 when v(clk1g)=$&vh rise=1 from=$&t_rel
-meas tran t_c4f when v(clk4g)=$&vh fall=1 from=$&t_c4
-meas tran t_c2f when v(clk2g)=$&vh fall=1 from=$&t_c2
-meas tran t_c1f when v(clk1g)=$&vh fall=1 from=$&t_c1
-meas tran t_c4b when v(clk4g)=$&vh rise=2 from=$&t_rel
-meas tran t_c2b when v(clk2g)=$&vh rise=2 from=$&t_rel
-meas tran t_c1b when v(clk1g)=$&vh rise=2 from=$&t_rel
 let clk4g_edge_index = floor((t_c4 - t_edge)/period)
 let clk2g_edge_index = floor((t_c2 - t_edge)/period)
 let clk1g_edge_index = floor((t_c1 - t_edge)/period)
-let clk4g_delay_ps = (t_c4 - t_edge - clk4g_edge_index*period)*1e12
-let clk2g_delay_ps = (t_c2 - t_edge - clk2g_edge_index*period)*1e12
-let clk1g_delay_ps = (t_c1 - t_edge - clk1g_edge_index*period)*1e12
-let clk4g_period_ps = (t_c4b - t_c4)*1e12
-let clk2g_period_ps = (t_c2b - t_c2)*1e12
-let clk1g_period_ps = (t_c1b - t_c1)*1e12
-let clk4g_duty_pct = (t_c4f - t_c4)/(t_c4b - t_c4)*100
-let clk2g_duty_pct = (t_c2f - t_c2)/(t_c2b - t_c2)*100
-let clk1g_duty_pct = (t_c1f - t_c1)/(t_c1b - t_c1)*100
-let spread = vector(3)
-let spread[0] = clk4g_delay_ps
-let spread[1] = clk2g_delay_ps
-let spread[2] = clk1g_delay_ps
-let divided_spread_ps = vecmax(spread) - vecmin(spread)
 print reset_level_max clk4g_edge_index clk2g_edge_index clk1g_edge_index
-print clk4g_delay_ps clk2g_delay_ps clk1g_delay_ps divided_spread_ps clk4g_period_ps clk2g_period_ps clk1g_period_ps
-print clk4g_duty_pct clk2g_duty_pct clk1g_duty_pct
+
+* Both edges of each divided clock after its first rise, each timed from the ph0o
+* rising edge before it, and the duty over that period.
+meas tran t_o1 when v(ph0o)=$&vh rise=1 from=$&t_rel
+meas tran t_c4r when v(clk4g)=$&vh rise=1 from=$&t_rel
+meas tran t_c4f when v(clk4g)=$&vh fall=1 from=$&t_c4r
+meas tran t_c4n when v(clk4g)=$&vh rise=1 from=$&t_c4f
+meas tran t_c2r when v(clk2g)=$&vh rise=1 from=$&t_rel
+meas tran t_c2f when v(clk2g)=$&vh fall=1 from=$&t_c2r
+meas tran t_c2n when v(clk2g)=$&vh rise=1 from=$&t_c2f
+meas tran t_c1r when v(clk1g)=$&vh rise=1 from=$&t_rel
+meas tran t_c1f when v(clk1g)=$&vh fall=1 from=$&t_c1r
+meas tran t_c1n when v(clk1g)=$&vh rise=1 from=$&t_c1f
+let clk4g_rise_ps = ((t_c4r - t_o1) - period*floor((t_c4r - t_o1)/period))*1e12
+let clk4g_fall_ps = ((t_c4f - t_o1) - period*floor((t_c4f - t_o1)/period))*1e12
+let clk2g_rise_ps = ((t_c2r - t_o1) - period*floor((t_c2r - t_o1)/period))*1e12
+let clk2g_fall_ps = ((t_c2f - t_o1) - period*floor((t_c2f - t_o1)/period))*1e12
+let clk1g_rise_ps = ((t_c1r - t_o1) - period*floor((t_c1r - t_o1)/period))*1e12
+let clk1g_fall_ps = ((t_c1f - t_o1) - period*floor((t_c1f - t_o1)/period))*1e12
+let clk4g_period_ps = (t_c4n - t_c4r)*1e12
+let clk2g_period_ps = (t_c2n - t_c2r)*1e12
+let clk1g_period_ps = (t_c1n - t_c1r)*1e12
+let clk4g_duty_pct = (t_c4f - t_c4r)/(t_c4n - t_c4r)*100
+let clk2g_duty_pct = (t_c2f - t_c2r)/(t_c2n - t_c2r)*100
+let clk1g_duty_pct = (t_c1f - t_c1r)/(t_c1n - t_c1r)*100
+let edges = vector(6)
+let edges[0] = clk4g_rise_ps
+let edges[1] = clk4g_fall_ps
+let edges[2] = clk2g_rise_ps
+let edges[3] = clk2g_fall_ps
+let edges[4] = clk1g_rise_ps
+let edges[5] = clk1g_fall_ps
+let divided_spread_ps = vecmax(edges) - vecmin(edges)
+let duties = vector(3)
+let duties[0] = abs(clk4g_duty_pct - 50)
+let duties[1] = abs(clk2g_duty_pct - 50)
+let duties[2] = abs(clk1g_duty_pct - 50)
+let divided_duty_error_pct = vecmax(duties)
+print clk4g_rise_ps clk4g_fall_ps clk2g_rise_ps clk2g_fall_ps clk1g_rise_ps clk1g_fall_ps divided_spread_ps
+print clk4g_period_ps clk2g_period_ps clk1g_period_ps
+print clk4g_duty_pct clk2g_duty_pct clk1g_duty_pct divided_duty_error_pct
 
 * DIVIDER SETTLING
-* Each divider output must settle before the next ph0o edge samples it. Its change
-* is taken from the ph0o edge that started it.
-meas tran t_o1 when v(ph0o)=$&vh rise=1 from=$&t_rel
-meas tran t_d4 when v(x1.div4)=$&vh rise=1 from=$&t_rel
-meas tran t_d2 when v(x1.div2)=$&vh rise=1 from=$&t_rel
-meas tran t_d1 when v(x1.div1)=$&vh rise=1 from=$&t_rel
-let settle = vector(3)
+* Each divider output must settle before the next ph0o edge samples it. Both of its
+* edges are timed from the ph0o edge that started them.
+meas tran t_d4 when v(x1.div4)=$&vh rise=2 from=$&t_rel
+meas tran t_d4f when v(x1.div4)=$&vh fall=1 from=$&t_d4
+meas tran t_d2 when v(x1.div2)=$&vh rise=2 from=$&t_rel
+meas tran t_d2f when v(x1.div2)=$&vh fall=1 from=$&t_d2
+meas tran t_d1 when v(x1.div1)=$&vh rise=2 from=$&t_rel
+meas tran t_d1f when v(x1.div1)=$&vh fall=1 from=$&t_d1
+let settle = vector(6)
 let settle[0] = (t_d4 - t_o1) - period*floor((t_d4 - t_o1)/period)
-let settle[1] = (t_d2 - t_o1) - period*floor((t_d2 - t_o1)/period)
-let settle[2] = (t_d1 - t_o1) - period*floor((t_d1 - t_o1)/period)
+let settle[1] = (t_d4f - t_o1) - period*floor((t_d4f - t_o1)/period)
+let settle[2] = (t_d2 - t_o1) - period*floor((t_d2 - t_o1)/period)
+let settle[3] = (t_d2f - t_o1) - period*floor((t_d2f - t_o1)/period)
+let settle[4] = (t_d1 - t_o1) - period*floor((t_d1 - t_o1)/period)
+let settle[5] = (t_d1f - t_o1) - period*floor((t_d1f - t_o1)/period)
 let divider_settle_ps = vecmax(settle)*1e12
 let divider_slack_ps = 125 - divider_settle_ps
 meas tran c2_lo when v(clk2g)=$&v20 rise=2 from=$&t_rel
 meas tran c2_hi when v(clk2g)=$&v80 rise=2 from=$&t_rel
-let clk2g_rise_ps = (c2_hi - c2_lo)*1e12
-print divider_settle_ps divider_slack_ps clk2g_rise_ps
+let clk2g_edge_ps = (c2_hi - c2_lo)*1e12
+print divider_settle_ps divider_slack_ps clk2g_edge_ps
+
+* SAMPLING CLOCK DUTY
+* High time over one period of clk_even and clk_odd at k = 2 and at k = 5, at the
+* slicers' clock pins.
+meas tran se2r when v(clk_even)=$&vh rise=1 from=1100p
+meas tran se2f when v(clk_even)=$&vh fall=1 from=$&se2r
+meas tran se2n when v(clk_even)=$&vh rise=1 from=$&se2f
+meas tran so2r when v(clk_odd)=$&vh rise=1 from=1100p
+meas tran so2f when v(clk_odd)=$&vh fall=1 from=$&so2r
+meas tran so2n when v(clk_odd)=$&vh rise=1 from=$&so2f
+meas tran se5r when v(clk_even)=$&vh rise=1 from=2000p
+meas tran se5f when v(clk_even)=$&vh fall=1 from=$&se5r
+meas tran se5n when v(clk_even)=$&vh rise=1 from=$&se5f
+meas tran so5r when v(clk_odd)=$&vh rise=1 from=2000p
+meas tran so5f when v(clk_odd)=$&vh fall=1 from=$&so5r
+meas tran so5n when v(clk_odd)=$&vh rise=1 from=$&so5f
+let clk_even_high_ps = (se2f - se2r)*1e12
+let clk_odd_high_ps = (so2f - so2r)*1e12
+let clk_even_duty_k2_pct = (se2f - se2r)/(se2n - se2r)*100
+let clk_odd_duty_k2_pct = (so2f - so2r)/(so2n - so2r)*100
+let clk_even_duty_k5_pct = (se5f - se5r)/(se5n - se5r)*100
+let clk_odd_duty_k5_pct = (so5f - so5r)/(so5n - so5r)*100
+let sampling = vector(4)
+let sampling[0] = abs(clk_even_duty_k2_pct - 50)
+let sampling[1] = abs(clk_odd_duty_k2_pct - 50)
+let sampling[2] = abs(clk_even_duty_k5_pct - 50)
+let sampling[3] = abs(clk_odd_duty_k5_pct - 50)
+let sampling_duty_error_pct = vecmax(sampling)
+print clk_even_high_ps clk_odd_high_ps clk_even_duty_k2_pct clk_odd_duty_k2_pct clk_even_duty_k5_pct clk_odd_duty_k5_pct
+print sampling_duty_error_pct
 
 * POWER
 meas tran supply_current avg i(vdd) from=1400p to=2400p
