@@ -355,8 +355,10 @@ CLOCK_LATE = 0.7e-9
 
 # sel steps from k to k + 1 every clock period and a phase spacing, about 38 ps after the rise of
 # ph k, while ph k and ph k + 1 are both high and ph k + 4 and ph k + 5 both low, so that neither
-# mux glitches. The rises of ph k lie 47 to 67 ps after those of ck0 from ff to ss, and every
-# corner keeps the step between the mux output's rise and the fall of ph k.
+# mux glitches. The rises of ph k lie 47 to 72 ps after those of ck0 from ff to ss with doubled
+# wire loads, and every corner keeps the step between the rise of ph k + 1 and the fall of ph k.
+# The sampling clocks follow ph k by 30 to 53 ps, so the output rise of the last ph k edge before
+# a step can come after it; the mux has passed that edge by then and holds its output high.
 SEL_FIRST = 595e-12
 SEL_STEP = CLOCK + SPACING
 SEL_EDGE = 10e-12
@@ -386,9 +388,9 @@ def clock_reference(time, clk2g, vdd):
 def mux_edges(phase_rises, output_rises, changes, stop, odd):
     """Rise of ph k (ph k + 4 for clk_odd) and the output rise after it, for each k that sel steps through.
 
-    In each interval of one k the last rise of that phase whose output rise lies in the same
-    interval is taken. The output rise before it must be more than a clock period less a phase
-    spacing earlier, so that a glitch at the switch fails.
+    In each interval of one k the last rise of that phase whose output follows within a UI is taken,
+    even where the output rise comes after the next step of sel. The output rise before it must be
+    more than a clock period less a phase spacing earlier, so that a glitch at the switch fails.
     """
     outputs = np.sort(np.asarray(output_rises, dtype=float))
     bounds = [when for when, _ in changes[1:]] + [stop]
@@ -399,7 +401,7 @@ def mux_edges(phase_rises, output_rises, changes, stop, odd):
         pair = None
         for rise in np.sort(np.asarray(phase_rises[phase], dtype=float)):
             after = outputs[outputs > rise]
-            if start < rise < end and len(after) and after[0] < end:
+            if start < rise < end and len(after) and after[0] < rise + UI:
                 pair = (float(rise), float(after[0]))
         if pair is None:
             raise BenchError(f"{name} does not follow ph{phase} while k = {k} is selected")
@@ -443,16 +445,18 @@ def clock_positions(outputs, changes, stop, ph0o_rises, launch):
 
 
 def check_sel_switches(phase_rises, evens, changes):
-    """Each step of sel must fall after the previous k's clk_even rise and before its phase falls."""
+    """Each step of sel must fall after the rise of the new phase and before the previous phase falls."""
     for when, k in changes[1:]:
         previous = np.asarray(phase_rises[k - 1], dtype=float)
         previous = previous[previous < when]
         if len(previous) == 0:
             raise BenchError(f"no rise of ph{k - 1} before sel steps to {k}")
         rise = previous[-1]
-        if not (evens[k - 1][1] < when and when + SEL_EDGE < rise + UI):
+        new = np.asarray(phase_rises[k % 8], dtype=float)
+        new = new[(new > rise) & (new < when)]
+        if not (len(new) and evens[k - 1][0] == rise and when + SEL_EDGE < rise + UI):
             raise BenchError(f"sel steps to {k} at {(when - rise) * 1e12:.1f} ps after ph{k - 1}, "
-                             "outside its output's rise and fall")
+                             f"outside the rise of ph{k % 8} and the fall of ph{k - 1}")
 
 
 # The clocks carry the receive and transmit paths themselves, as in the read's data stage. With MOS

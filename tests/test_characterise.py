@@ -404,7 +404,7 @@ def square(time, rises, width=characterise.UI, edge=4 * PS):
     return 0.7 * wave
 
 
-def clock_run_waves(glitch=None):
+def clock_run_waves(glitch=None, later=0.0):
     changes = characterise.sel_changes()
     time = np.arange(0.0, characterise.CLOCK_STOP, 0.25 * PS)
     stop = time[-1]
@@ -415,8 +415,8 @@ def clock_run_waves(glitch=None):
     bounds = [when for when, _ in changes[1:]] + [stop]
     even, odd = [], []
     for (start, k), end in zip(changes, bounds):
-        even += [rise + EVEN_DELAY[k] for rise in phase_rises[k] if start < rise and rise + EVEN_DELAY[k] < end]
-        odd += [rise + ODD_DELAY[k] for rise in phase_rises[(k + 4) % 8] if start < rise and rise + ODD_DELAY[k] < end]
+        even += [rise + EVEN_DELAY[k] + later for rise in phase_rises[k] if start < rise < end]
+        odd += [rise + ODD_DELAY[k] + later for rise in phase_rises[(k + 4) % 8] if start < rise < end]
     ph0o = [rise + PH0O_DELAY + (PH0O_LOADED if selected(changes, rise) in (0, 4) else 0.0) for rise in phase_rises[0]]
     clk2g = [edge + LAUNCH for edge in ph0o if edge > 0.4e-9 and round((edge - ph0o[0]) / characterise.CLOCK) % 4 == 0]
     data["v(clk_even)"] = square(time, even)
@@ -454,6 +454,25 @@ def test_mux_edges_pair_each_phase_with_its_output():
     pairs = characterise.mux_edges(phases, rises, changes, data["time"][-1], odd=True)
     assert [output - rise for rise, output in pairs] == pytest.approx(ODD_DELAY, abs=0.05 * PS)
     assert [round((rise - FIRST_PH0) / characterise.SPACING) % 8 for rise, _ in pairs] == [(k + 4) % 8 for k in range(8)]
+
+
+def test_an_output_after_the_sel_step_is_paired_with_its_phase():
+    data, changes = clock_run_waves(later=30 * PS)
+    phases = [np.arange(FIRST_PH0 + i * characterise.SPACING, 1.6e-9, characterise.CLOCK) for i in range(8)]
+    rises = characterise.waves.crossings(data["time"], data["v(clk_even)"], 0.35, "rise")
+    pairs = characterise.mux_edges(phases, rises, changes, data["time"][-1], odd=False)
+    assert [output - rise for rise, output in pairs] == pytest.approx([d + 30 * PS for d in EVEN_DELAY], abs=0.05 * PS)
+    characterise.check_sel_switches(phases, pairs, changes)
+
+
+def test_a_sel_step_before_the_new_phase_rises_fails():
+    data, changes = clock_run_waves()
+    early = [(when - 30 * PS if k == 5 else when, k) for when, k in changes]
+    phases = [np.arange(FIRST_PH0 + i * characterise.SPACING, 1.6e-9, characterise.CLOCK) for i in range(8)]
+    evens = characterise.mux_edges(phases, characterise.waves.crossings(data["time"], data["v(clk_even)"], 0.35, "rise"),
+                                   changes, data["time"][-1], odd=False)
+    with pytest.raises(BenchError, match="sel steps to 5"):
+        characterise.check_sel_switches(phases, evens, early)
 
 
 def test_a_glitch_at_a_sel_step_fails():
