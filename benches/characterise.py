@@ -350,7 +350,7 @@ def ladder(corner):
 
 
 # ---------------------------------------------------------------- CLOCK PATH
-CLOCK_STOP = 1.6e-9
+CLOCK_STOP = 1.65e-9           # the last k's output rise comes up to about 55 ps after its phase
 CLOCK_LATE = 0.7e-9
 
 # sel steps from k to k + 1 every clock period and a phase spacing, about 38 ps after the rise of
