@@ -424,7 +424,7 @@ def clock_run_waves(glitch=None, later=0.0):
         data["v(clk_even)"] += square(time, [glitch], width=8 * PS)
     data["v(clk_odd)"] = square(time, odd)
     data["v(ph0o)"] = square(time, ph0o)
-    data["v(clk2g)"] = np.where(((time - clk2g[0]) % characterise.WORD < characterise.WORD / 2) & (time >= clk2g[0]), 0.7, 0.0)
+    data["v(clk2g)"] = square(time, clk2g, width=characterise.WORD / 2)
     for i in range(8):
         data[f"v(capclk{i})"] = data[f"v(xclock.ph{i})"]
     return data, changes
