@@ -138,11 +138,37 @@ The divided clocks land one retime flop and one clk_drv after ph0o at every poin
 
 The serialiser figures (rows below) come from benches/blocks/txpath_tb.sp, which runs the transmit path on the clock path's own ph0o, ph4o, clk4g and clk2g with the same loads: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF, codes pd 24 and pu 24 at every corner. Runs: `tools/blocksim benches/blocks/txpath_tb.sp CORNER build/clk/tx_CORNER1`, wire_scale 1.
 
-TRANSMIT_TABLE
+| figure | tt | ss | ff | ssc | ffh |
+|---|---|---|---|---|---|
+| PRBS7 bit errors at the pad, of 64 | 0 | 0 | not run | not run | not run |
+| PRBS7 bit errors at the ser_final output, of 64 | 0 | 0 | not run | not run | not run |
+| ser_final duty-cycle distortion, ps | 0.64 | 0.77 | not run | not run | not run |
+| pad duty-cycle distortion, ps | 3.19 | 13.83 | not run | not run | not run |
+| eye height at the far end, mV | 316 | 231 | not run | not run | not run |
+| eye width, UI | 0.90 | 0.62 | not run | not run | not run |
+| latency from clk2g to the pad, ps | 533.7 | 549.0 | not run | not run | not run |
+| transmit energy, pJ/bit | 0.259 | 0.196 | not run | not run | not run |
+
+The transmit testbench was not run again at ssc and ffh with this change ("not run").
 
 ser_final duty-cycle distortion is half the difference between the high and low times of a 1010 pattern at its output. Pair skew is the larger of the two offsets between a ph0o edge and the opposite ph4o edge. The energy counts the whole clock path, including the four load-matching buffers, clk_pair, clk_duty, the dummy and matching dividers and the five clk_drv cells.
 
-Against the clock path before this change (with the testbench's light loads), ph0o moved by +0.2 ps at tt, +0.2 ps at ss and +0.1 ps at ff, and the delay from ph k to clk_even grew from 20.6 to 38.9 ps at tt, from 25.6 to 50.2 ps at ss and from 15.9 to 30.4 ps at ff. DELAY_SPLIT
+The clock path before this change was run again with the loads written out (`tools/blocksim benches/blocks/clkpath_tb.sp CORNER` on a copy of the previous clkpath level, wire_scale 1) to separate the two causes of the moves below.
+
+| figure | corner | first sampling clocks, light loads | first sampling clocks, slice's loads | clk_duty, slice's loads |
+|---|---|---|---|---|
+| ph0 to ph0o, ps | tt | 34.8 | 35.0 | 35.0 |
+| | ss | 49.1 | 49.3 | 49.3 |
+| | ff | 26.5 | 26.6 | 26.6 |
+| ph k to clk_even (k = 2), ps | tt | 20.6 | 23.4 | 38.9 |
+| | ss | 25.6 | 29.2 | 50.2 |
+| | ff | 15.9 | 18.2 | 30.4 |
+| clk_even duty, percent | tt | 60 | 60.1 | 49.4 |
+| | ss | 73 | 71.8 | 49.2 |
+| | ff | not given | 56.5 | 49.4 |
+| clock path energy, pJ/bit | tt | 0.108 | 0.111 | 0.117 |
+
+ph0o does not move with clk_duty. The delay from ph k to the sampling clocks grows by 15.5 ps at tt, 21.0 ps at ss and 12.2 ps at ff with clk_duty, and by 2.3 to 3.6 ps more with the loads written out.
 
 Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 
@@ -171,6 +197,7 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - clk_duty adds two gate delays between ph k and clk_even (about 18 ps at tt and 25 ps at ss over the first sampling clocks). cap_delay copies that delay and the receive handover map depends on it, so both must be set again on the new figures.
 - clk1g carries 6 fins behind the same 16/16 clk_drv as clk2g, so it leaves about 6 ps ahead of the other two. The logic takes clk1g and clk2g only, so this was left.
 - clk_duty's windows open again a few inverter delays after a muxed phase falls. The muxed phases are high for up to 75 percent of a period in the testbench (ss with doubled wire loads), and a short run of clk_duty alone at ss with doubled wire loads held its duty at 80 percent. We have not looked for the limit.
+- The write lane at ss with doubled wire loads (`signoff sim signoff/wakeful_dq.toml write --corner ss --at wire_scale=2`, 101 CPU s) still stops in the characterisation's clock run, now at capclk1, which never crosses mid-supply there (cap_delay). The sampling clocks pass its checks at every k. Before this change it stopped earlier, where clk_even did not follow ph k inside the run's sel steps.
 - The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
 - At ssc the phase spacing error (2.39 ps) and the clk_in_buf complement skew (1.25 ps) miss their budgets. The note on the slow-cold corner gives the cause and the fix to make.
 - ph0o lands 35 ps after ph0 at tt, about 22 ps later than in the first cut, which moves the receive handover windows against k (see the receive path note).

@@ -29,4 +29,4 @@ phase_mux8 is unchanged, so each phase keeps its load and the blenders, clk_pair
 
 ## Cost
 
-The mux delay from ph k to clk_even grows by two gate delays, and the clock path gains 52 transistors and about 0.01 pJ/bit at tt. The clock path note gives the figures at every corner.
+The delay from ph k to clk_even grows by two gate delays, 15.5 ps at tt, 21.0 ps at ss and 12.2 ps at ff against the first sampling clocks with the same loads. The clock path gains 52 transistors and 0.006 pJ/bit at tt (0.111 to 0.117, clkpath_tb at tt). The clock path note gives the figures at every corner and wire load.
