@@ -1,4 +1,4 @@
-instance m on a cell that holds transistors
+deliberately wrong loads: m on instances of subcircuits that hold transistors
 .subckt sink in vss
 n1 vss in vss vss nmos_rvt l=20n nfin=2
 .ends
