@@ -198,7 +198,7 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - clk1g carries 6 fins behind the same 16/16 clk_drv as clk2g, so it leaves about 6 ps ahead of the other two. The logic takes clk1g and clk2g only, so this was left.
 - clk_duty's windows open again a few inverter delays after a muxed phase falls. The muxed phases are high for up to 75 percent of a period in the testbench (ss with doubled wire loads), and a short run of clk_duty alone at ss with doubled wire loads held its duty at 80 percent. We have not looked for the limit.
 - The write lane at ss with doubled wire loads (`signoff sim signoff/wakeful_dq.toml write --corner ss --at wire_scale=2`, 101 CPU s) still stops in the characterisation's clock run, now at capclk1, which never crosses mid-supply there (cap_delay). The sampling clocks pass its checks at every k. Before this change it stopped earlier, where clk_even did not follow ph k inside the run's sel steps.
-- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV, because cap_delay still copies the first sampling clocks' mux delay, 21 ps shorter than now at ss. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
+- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV. cap_delay still copies the first sampling clocks' mux delay, 21 ps (0.34 UI) shorter than now at ss, and the read has not been run with a retargeted cap_delay. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
 - The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
 - At ssc the phase spacing error (2.39 ps) and the clk_in_buf complement skew (1.25 ps) miss their budgets. The note on the slow-cold corner gives the cause and the fix to make.
 - ph0o lands 35 ps after ph0 at tt, about 22 ps later than in the first cut, which moves the receive handover windows against k (see the receive path note).
