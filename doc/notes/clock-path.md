@@ -136,18 +136,18 @@ With doubled wire loads (wire_scale 2):
 
 The divided clocks land one retime flop and one clk_drv after ph0o at every point, and all three keep their duty within 2.4 percent of 50. Their six edges spread by 7 to 12 ps because clk1g carries 6 fins against 108 and 142 on clk4g and clk2g, all behind the same clk_drv. The widest settling is 97.3 ps at ss with doubled wire loads, which leaves 27.7 ps of the 125 ps period. clk_even and clk_odd are high for 48.0 to 50.1 percent of a period at all ten points.
 
-The serialiser figures (rows below) come from benches/blocks/txpath_tb.sp, which runs the transmit path on the clock path's own ph0o, ph4o, clk4g and clk2g with the same loads: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF, codes pd 24 and pu 24 at every corner. Runs: `tools/blocksim benches/blocks/txpath_tb.sp CORNER build/clk/tx_CORNER1`, wire_scale 1.
+The serialiser figures (rows below) come from benches/blocks/txpath_tb.sp, which runs the transmit path on the clock path's own ph0o, ph4o, clk4g and clk2g with the same loads: 64 bits of PRBS7 into 40 ohm to VDDQ and 250 fF, codes pd 24 and pu 24 at every corner. Runs: `tools/blocksim benches/blocks/txpath_tb.sp CORNER build/clk/tx_CORNER1`, wire_scale 1, about 600 s of one core each.
 
 | figure | tt | ss | ff | ssc | ffh |
 |---|---|---|---|---|---|
-| PRBS7 bit errors at the pad, of 64 | 0 | 0 | not run | not run | not run |
-| PRBS7 bit errors at the ser_final output, of 64 | 0 | 0 | not run | not run | not run |
-| ser_final duty-cycle distortion, ps | 0.64 | 0.77 | not run | not run | not run |
-| pad duty-cycle distortion, ps | 3.19 | 13.83 | not run | not run | not run |
-| eye height at the far end, mV | 316 | 231 | not run | not run | not run |
-| eye width, UI | 0.90 | 0.62 | not run | not run | not run |
-| latency from clk2g to the pad, ps | 533.7 | 549.0 | not run | not run | not run |
-| transmit energy, pJ/bit | 0.259 | 0.196 | not run | not run | not run |
+| PRBS7 bit errors at the pad, of 64 | 0 | 0 | 0 | not run | not run |
+| PRBS7 bit errors at the ser_final output, of 64 | 0 | 0 | 0 | not run | not run |
+| ser_final duty-cycle distortion, ps | 0.64 | 0.77 | 0.41 | not run | not run |
+| pad duty-cycle distortion, ps | 3.19 | 13.83 | 1.53 | not run | not run |
+| eye height at the far end, mV | 316 | 231 | 391 | not run | not run |
+| eye width, UI | 0.90 | 0.62 | 0.93 | not run | not run |
+| latency from clk2g to the pad, ps | 533.7 | 549.0 | 524.8 | not run | not run |
+| transmit energy, pJ/bit | 0.259 | 0.196 | 0.330 | not run | not run |
 
 The transmit testbench was not run again at ssc and ffh with this change ("not run").
 
