@@ -43,6 +43,7 @@ ROWS = [
     ("txpath_tb", "serial_bit_errors", 0, 0, "PRBS7 at the ser_final output"),
     ("vref_tb", "settle_lo_27lsb_ns", None, 150.0, "a 27-tap step settles within the run"),
     ("vref_tb", "vref_edge_peak_error_mv", None, 5.4, "vref_edge within one tap while the others step"),
+    ("zqcomp_tb", "offset_sigma_mv", None, 3.0, "ZQ comparator offset sigma"),
 ]
 
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
