@@ -460,3 +460,21 @@ its own (about 250 to 350 CPU s with training). A whole CI run then holds
 nine whole characterisations (six read points and three model points)
 against six shared ones before, and the whole-CI total has not been
 measured with it yet.
+
+## Spread arrivals in one deck, not adopted
+
+The read's four spread arrivals were also tried as one deck: one clock path
+with its fin loads, and per arrival its own line, pad, legs, edge_amp,
+edge_det, vref_edge tap mux and eight capture flops, each capture clock
+buffered from capclk so that the shared clock path sees one set of flops. On
+the first lane's capture delay at tt it gave the same pick offsets per
+arrival as the four runs within 0.0024 UI (+0.2305 against +0.2329 UI at the
+worst arrival) and cut the arrivals from 422 to 279 CPU s in back-to-back
+calls on the same pick stage. At ss a slicer's coarse decisions were not
+monotonic (slicer memory), the read stopped without a figure, and the
+fallback to four runs that followed was run only on a saved pick stage
+(-0.120 UI, 942 CPU s). The deck also copied the last RC stage of the first
+lane's capture delay to form each arrival's clock, and the capture delay is
+now a chain of transistors clocked from the next phase (capture delay note).
+The change was therefore not merged, and the read keeps its four preamble
+runs.
