@@ -67,10 +67,12 @@ module frame_align #(
 
     // POLARITY
     // After the pick the polarity is read as late as the preamble allows, so
-    // that the new k has reached the deserialiser. The pick can move the
-    // burst by up to two slots, so from an arrival at bit 10 of its word the
-    // bits of word 6 below the arrival less two are used, and otherwise the
-    // low 14 bits of word 5.
+    // that the new k has reached the deserialiser. The first low may be found
+    // two slots late, when the old k sampled the first lows on their edges,
+    // and the pick can then move the burst two slots earlier across the
+    // latency step. From an arrival at bit 10 of its word the bits of word 6
+    // below the arrival less four are used, and otherwise the low 12 bits of
+    // word 5, so the polarity word holds only preamble in both cases.
     localparam int LATE_ARRIVAL = 10;
 
     logic        late_word;
@@ -79,8 +81,8 @@ module frame_align #(
     logic        settled_even;
 
     assign late_word    = (arrival >= 4'(LATE_ARRIVAL));
-    assign mask         = (count == COUNT_BITS'(6)) ? ((16'd1 << (arrival - 4'd2)) - 16'd1)
-                        : (count == COUNT_BITS'(5)) ? 16'h3fff : 16'hffff;
+    assign mask         = (count == COUNT_BITS'(6)) ? ((16'd1 << (arrival - 4'd4)) - 16'd1)
+                        : (count == COUNT_BITS'(5)) ? 16'h0fff : 16'hffff;
     assign settled_even = ((raw_word ^ 16'haaaa) & mask) == 16'd0;
     assign settled      = settled_even || (((raw_word ^ 16'h5555) & mask) == 16'd0);
 

@@ -229,6 +229,20 @@ module frame_tb;
                     check_counted("counted", first, late_lows, 0, 1'b1);
             end
 
+        // A first low two UI late, and a pick from k = 2 to k = 0 that moves the burst two slots
+        // earlier across the latency step. The polarity word must still hold only preamble.
+        for (int first = 32; first < 48; first += 2) begin
+            build(first, shift_for(3'd2, 3'd0, 1'b0), first + 48, 1'b0);
+            drop_lows(first - shift_for(3'd2, 3'd0, 1'b0), 1);
+            set_counts(first, 0);
+            run(3'd2, 3'd0, first + 48);
+            cases++;
+            if (done_errors != 0 || done_fail || !done_counted) failures++;
+            $display("%s counted after the latency step: first bit %0d, first low 2 UI late: errors %0d frame_fail %0d counted %0d",
+                     (done_errors == 0 && !done_fail && done_counted) ? "PASS" : "FAIL", first, done_errors, done_fail,
+                     done_counted);
+        end
+
         // A lane whose counted slots run six ahead of the first low's frame has a trained offset of 2.
         // A first low found in the next word, at bit 10 or later, leaves its data word behind, and the
         // burst fails at once instead of counting round to it.
