@@ -219,8 +219,9 @@ module frame_tb;
         $display("%s boundary learned after 16 bursts", boundary_learned ? "PASS" : "FAIL");
 
         // Once learned, the counts frame the burst however late the first low. The polarity is still read
-        // on a word placed by the first low, which holds only preamble while the first low is at most two
-        // UI late, or found at bit q below 10 at most q + 2 UI late.
+        // on a word placed by the first low, which holds only preamble while the first low is at most four
+        // UI late, or found at bit q below 10 at most q + 4 UI late, less any slots by which the pick moves
+        // the burst earlier. Here k does not move, and the first low is at most two UI late, or q + 2.
         for (int first = 32; first < 48; first += 2)
             for (int late_lows = 0; late_lows < 4; late_lows++) begin
                 int found;

@@ -20,10 +20,31 @@ Each case below fails on the logic before the repair and passes after it. The cl
 | learning that ends inside the offset step | logic_model_tb, every train case | the first offset step ends after 8 bursts on offsets from first-low framing, and the boundaries are learned in the h1 search | all eight boundaries are learned inside the first offset step |
 | first low found at bit 10 of the next word, with the counted arrival six slots ahead and an offset of 2 | frame_tb | burst_end 53 cycles after arm | frame_fail, burst_end 14 cycles after arm |
 | bursts of 254 data bits (two PRBS periods) | logic_model_tb, every train case | ODT off in 1432 clk1g cycles while a burst was on the line | never |
+| first low two UI late and a pick from k = 2 to k = 0, which moves the burst two slots earlier, at every even arrival | frame_tb | 4 of 8 arrivals frame_fail with 65 errors | all 8 framed on the counted arrival |
 
-frame_tb now drives the arrival counts for one setting (k = 0, lows on even bits, trailing edges four phases apart, a fall counted last). It learns the boundary on 16 bursts, half of them with the first low two slots late, which misframe and are not marked framed_by_count. Then it frames every even arrival over a word with the first low up to 6 UI late. The polarity word is still placed by the first low, so it holds only preamble while the first low is at most two UI late, or, when it is found at bit q below 10, at most q + 2 UI late. Later first lows set frame_fail on the polarity.
+frame_tb now drives the arrival counts for one setting (k = 0, lows on even bits, trailing edges four phases apart, a fall counted last). It learns the boundary on 16 bursts, half of them with the first low two slots late, which misframe and are not marked framed_by_count. Then it frames every even arrival over a word with the first low up to 6 UI late. The polarity word is still placed by the first low, so it holds only preamble while the first low is at most four UI late, or, when it is found at bit q below 10, at most q + 4 UI late, less the slots by which the pick moves the burst earlier. Later first lows set frame_fail on the polarity.
 
 The logic bench (`signoff sim signoff/wakeful_dq.toml logic --corner tt`) gives failures = 0, cases = 528, zq_open_flagged = 1, unknown_outputs = 0 and 213 CPU seconds (462 cases before). Its closed loop runs the model on the smoke parameter set, not on transistors.
+
+## Polarity word across the latency step
+
+With the receive handover table of rx-path.md (RT_SEL_MAP 0011_1100), the logic bench failed one case, `+late_lows=1 +late_lanes=0a`, with 3 of 1024 lane bursts misframed. Each was a pick from k = 2 to k = 1 on lane 1 or 3, whose first low the bench takes off the stream.
+
+We traced it in a Verilator build of logic_model_tb that printed the framing arithmetic of frame_align for lanes 0, 1 and 3 at the polarity read. On the burst that ends at 9974.25 ns, lanes 1 and 3 showed the following.
+
+- The first low was found at bit 14, two slots late, so the polarity was read on word 6 under the mask of the bits below the arrival less two (bits 0 to 11).
+- phase_move was 3 and the latency difference -7 quarter UI. The move of the instant was one quarter UI earlier, so the burst moved two slots earlier across the table's 2 UI step.
+- The preamble under the new k therefore ended at bit 9 of word 6. Word 6 read 0000001010101010, with even lows in bits 0 to 9 and data in bits 10 and 11, so the preamble was not settled and the burst took frame_fail.
+- The counted arrival was not at fault. The boundary was learned (2) and the counters agreed with the model's count (25 lows, last edge a rise). Worked by hand, the counted slot is 13 under the odd polarity that the unsettled word left and 14 under the even polarity of bits 0 to 9.
+
+The polarity mask allowed for a move of two slots or for a first low two slots late, never both. The table now puts the 2 UI step between k = 1 and k = 2, where the picks of this case often fall.
+
+frame_align now reads the polarity four slots clear of the data. From an arrival at bit 10 or later it uses the bits of word 6 below the arrival less four, which leaves at least six bits, and otherwise the low 12 bits of word 5. No check changed, and the first low's frame and the counted arrival are computed as before.
+
+- frame_tb has a new case of eight bursts, one at every even arrival, with the first low two UI late and a pick from k = 2 to k = 0 (two slots earlier). Before the change 4 of 8 took frame_fail with 65 errors, after it all 8 are framed on the counted arrival.
+- The logic bench gives failures = 0 and cases = 536 with 190 CPU seconds. The case `+late_lows=1 +late_lanes=0a` has 0 of 1024 lane bursts misframed.
+- `make rtl-test` and `python -m pytest -q tests` pass (368 tests).
+- The model bench at tt (`signoff sim signoff/wakeful_dq.toml model --corner tt`, 396 CPU seconds) gives pick_ok_bursts = 983 of 1000, misframed_lane_bursts = 6 of 8000, lost_lane_bursts = 0 and train_fail_lanes = 0, against 982, 74, 0 and 1 for the table alone (rx-path.md). Its bit_errors are 188 and ber_log10_estimate is -3.83, so the pick_yield and model_ber rows are still missed.
 
 ## Model bench
 
