@@ -382,7 +382,13 @@ unless a row says otherwise.
      - high
      - Divided clocks that land one flop delay after ph0o at every corner
        and wire load, both edges measured.
-     - @T1@
+     - Done. The clk2g divider is clocked by the clk4g retime flop's output
+       ahead of its driver, with held dividers matching the loads. In the
+       clock testbench at tt, ss, ff, ssc and ffh, each at wire_scale 1
+       and 2, every divided clock leaves ph0o one flop and one driver
+       later (23.5 to 65.0 ps) on both edges, at 50.2 to 52.4 % duty
+       (clock path note). The write and read rows at doubled wire loads
+       are the lane cover.
    * - T2
      - The clock and transmit testbenches loaded their clocks through
        subcircuit instances with m, which ngspice drops on OSDI
@@ -390,7 +396,11 @@ unless a row says otherwise.
      - high
      - Fin counts written out, and a test that rejects m on an instance of
        a subcircuit that holds transistors.
-     - @T2@
+     - Done. Stand-in loads are written as fin counts, and
+       ``test_instance_m`` rejects m on any instance that holds
+       transistors in ``spice/`` and ``benches/blocks/`` (``edgedet_tb``
+       stays a listed miss). The clock and transmit tables were rerun
+       (clock path note).
    * - T3
      - The receive handover sat on its edge at k = 0 and 4, and rxclk and
        the read aligned each segment at its best offset, so a 2 UI slip was
@@ -399,13 +409,22 @@ unless a row says otherwise.
      - The map 0011_1100 and one latency table per k for the logic, the
        model and the benches, which check bits at that latency; the
        handover window printed net of setup and hold.
-     - @T3@
+     - Done. ``dq_handover_pkg`` holds the map 0011_1100 and the latency
+       per k for the logic, the model and the benches (``handover.py``
+       reads it). rxclk and the read check every bit at that latency,
+       and rxclk prints the window net of the flop's setup and hold
+       (all_phases, all_phases_bits; receive path note).
    * - T4
      - The capture delay was never retargeted to the rebuilt edge path, so
        the pick sat +0.20 UI late at tt and +0.39 UI at ff.
      - high
      - Retarget at tt, then hold it over corners and wire loads.
-     - @T4@
+     - Retargeted 4.4 ps later at tt and rebuilt as a chain of
+       transistors clocked from the next phase, which tracks the real
+       path within 2.3 ps at tt, ss, ff, ssc and ffh and misses by -6.8
+       and +1.9 ps with the passives crossed (capture delay testbench).
+       No trim or replica was built (capture delay retarget note).
+       Covered by pick_offset and pick_yield in the sign-off run.
    * - T5
      - Offsets were kept from bursts framed on the first low before the
        counted framing took over, and a first low found a word late wrapped
@@ -414,20 +433,29 @@ unless a row says otherwise.
      - high
      - Offsets kept only from bursts framed on the counted arrival; a burst
        whose data word has passed fails at once.
-     - @T5@
+     - Done in ``frame_align``, ``dq_lane`` and ``dq_train``. Logic bench
+       cases with the first low two slots late on two lanes and with a
+       first low a word late (``frame_tb``); the polarity word is read
+       four slots clear of the data (framing repair note).
    * - T6
      - ODT switched off before the burst had passed the line, -58 mV of
        margin in bursts of two PRBS periods on the model.
      - medium
      - ODT held for the burst's length on the line.
-     - @T6@
+     - Done in ``dq_lane`` (ODT for the burst's words on the line).
+       The logic bench checks ODT through bursts of 254 data bits.
    * - T7
      - The sampling clocks were high for 91 of 125 ps at ss, so the
        StrongARM kept memory of its last decision.
      - high
      - clk_even and clk_odd at 50 % duty within 5 % at the slicers' clock
        pins at every corner and wire load.
-     - @T7@
+     - Built but not adopted. ``clk_duty`` rebuilds clk_even and
+       clk_odd at 48.0 to 50.1 % duty at all ten points of the clock
+       testbench, but it adds 12 to 21 ps between ph k and the slicers,
+       which the capture delay copies, and the ss read with it picked
+       -0.419 UI off centre. The level still takes the mux outputs
+       (sampling clock duty note); pending row sampling_clock_duty.
    * - T8
      - The arrival counters were clocked by a bare AND of the line and
        count_en, so a fall of count_en just after a line edge gave a runt
@@ -435,14 +463,20 @@ unless a row says otherwise.
      - medium
      - Glitch-free gates that latch count_en in the line's domain, and a
        sweep of count_en's fall over 125 ps.
-     - @T8@
+     - Done. ``count_gate`` latches count_en in the amplifier's domain.
+       ``edgecount_tb`` sweeps the fall over 125 ps in 17 bursts with no
+       failure at tt, ss, ff, ssc, ffh and ss with doubled wire loads
+       (edge counters note).
    * - T9
      - The read, write and model benches of one corner shared their
        characterisation and Verilator builds through a cache.
      - medium
      - Each bench characterises what it needs in its own folder; the
        Verilator and Icarus binaries are build products of make.
-     - @T9@
+     - Done. The cache is gone, each bench point characterises in its
+       own folder, the write lane only its legs and ladder, and
+       ``make logic-binaries`` builds the Verilator and Icarus binaries
+       that the benches check for age before they run.
 
 Review of the plan changed for the trained lane
 -----------------------------------------------
@@ -463,7 +497,9 @@ Review of the plan changed for the trained lane
      - Intersect the windows of four preambles spread over a phase, trim
        again after the vref and h1 searches, refresh through a copy of the
        whole amplifier.
-     - @U1@
+     - Not reached: no trim was built, because the retargeted chain
+       tracks within 2.3 ps at the locked corners. The trim stays the
+       next step if pick_offset misses (capture delay retarget note).
    * - U2
      - The CPU budget did not close as written: 296 to 419 CPU minutes for
        the locked rows and slow-cold at loaded figures, against 280.
@@ -471,16 +507,21 @@ Review of the plan changed for the trained lane
      - The budget is stated for 8 unloaded cores, with the four spread
        arrivals in one deck, the write lane characterising only its legs,
        and the Verilator model built once by make.
-     - @U2@
+     - The write lane and the Verilator builds were cut as planned.
+       The spread arrivals in one deck matched the four runs at tt but
+       stopped at ss, so the read keeps four runs (lane CPU note). The
+       whole-CI figure is in the README; ci_cpu_budget holds it.
    * - U3
      - The offset step ran short of bursts once offsets waited for the
        learned boundary.
      - medium
      - The offset step counts its bursts from the lane's learned boundary,
        and one offset confirmed twice frames every k.
-     - @U3@
+     - Done in ``dq_train``: each lane counts its offset step from its
+       own learned boundary, and one offset confirmed twice frames every
+       k. ``dq_train_tb`` has a lane that learns inside the step.
    * - U4
      - A capture trim moves the learned framing boundary by about a phase.
      - medium
      - Learn the boundary again after every change of the trim.
-     - @U4@
+     - Not reached, because no trim was built (U1).
