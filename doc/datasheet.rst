@@ -46,9 +46,26 @@ first code whose two low runs both count two phases.
 
 Four StrongARM slicers compare the pad against ``vref_hi`` and ``vref_lo``.
 The loop-unrolled DFE takes the other half's latest decision as its select. Each
-decision is caught on the other half's clock, handed to the ph4 domain through
-ph0 or ph4 under ``rt_sel``, shifted 1:2 on clk4g and loaded as eight bits on
-clk2g.
+decision is caught on the other half's clock, handed over on ph0o or ph4o
+under ``rt_sel``, shifted 1:2 on clk4g and loaded as eight bits on clk2g.
+``rt_sel`` is set per k from one table (``rtl/dq_handover_pkg.sv``, map
+0011_1100), which also gives the latency of each k in quarter UI to the
+logic's framing, the model and the benches. The benches check every received
+bit at that latency.
+
+Each capture flop k is clocked from a chain of transistors on phase k+1, so
+the chain carries the mux delay and the edge path's delay less half a phase,
+and the fixed phase spacing carries the rest. The preamble's edges are counted
+through ``count_gate``, whose latches take ``count_en`` only while the line is
+in the state that holds the counter clock, so a fall of ``count_en`` at any
+instant gives a whole count.
+
+The driver's codes come from ZQ calibration. A replica pull-down leg on the zq
+pin works against the bench's 240 ohm to VDDQ, and ``zq_comp`` (a StrongARM
+with a PMOS input pair) compares the pin with the ladder's mid through
+``swap2``. ``zq_cal`` searches once in each swap position and averages the
+codes, then matches a replica pull-up leg against a second replica pull-down
+leg on their own node, which ``zq_select`` switches to the comparator.
 
 On a write the logic's eight bits at 2 GHz go through the 8:4, 4:2 and 2:1
 serialiser to a predriver and six 240 ohm pull-down and six pull-up legs. The

@@ -12,17 +12,20 @@ runs, and the phase mux is set once. No counter steps through the phases.
 ```
  CLOCK  ck0, ck90 (8 GHz) -> clk_in_buf x2 -> phase_blend x8 -> ph0..ph7 (0.25 UI apart)
           ph0..ph7 -> phase_mux8 x2 (sel) -> clk_even (ph k), clk_odd (ph k+4)
-          ph0..ph7 -> cap_delay x8 -> capture clocks
+          ph0..ph7 -> cap_delay x8 -> capture clocks (flop k clocked from the chain of ph k+1)
           ph0, ph2, ph4, ph6 -> clk_pair -> clk_drv x2 -> ph0o, ph4o (serialiser, retiming)
           ph0o -> clk_div2 x3, each retimed on ph0o -> clk_drv -> clk4g, clk2g, clk1g
  READ   pad -> sa_slicer x4 (vref_hi, vref_lo) -> dfe_mux x2 -> retime_ff (other half's clock)
-          -> handover to ph0 or ph4 (rt_sel) -> 1:2 on clk4g -> load on clk2g -> rx[7:0]
+          -> handover to ph0o or ph4o (rt_sel per k) -> 1:2 on clk4g -> load on clk2g -> rx[7:0]
  PICK   pad -> edge_amp (vref_edge) -> edge_det (trimmed delay, XNOR; det_cal takes clk_even)
           -> capture_ff x8 -> logic -> sel
-          edge_amp -> count_gate -> clk_div2 x4 (preamble edge counts) -> logic (framing)
+          edge_amp -> count_gate (count_en latched in the line's domain) -> clk_div2 x4
+          (preamble edge counts) -> logic (framing)
  VREF   vref_ladder -> tap_mux x4 -> vref, vref_hi, vref_lo, vref_edge
  WRITE  d[7:0] on clk2g -> ser2 x4 -> ser2 x2 -> ser_final -> predriver -> pd_leg x6, pu_leg x6 -> dq_pad
           (the pull-up legs are the 40 ohm ODT during reads)
+ ZQ     zq pin (bench 240 ohm) -> replica pd_leg; replica pu_leg and pd_leg on their own node
+          -> swap2 (zq_select, zq_swap) -> zq_comp against the ladder's mid -> zq_cal
  LOGIC  dq_top x8 lanes: dq_train, phase_pick, det_cal, edge_trim, h1_search, frame_align,
           prbs7, tx_gear, rx_gear; shared zq_cal and dq_regs
 ```
@@ -121,10 +124,12 @@ transistors, the flow, the faults). The design notes give the causes.
 |---|---|
 | `make lane` | netlists the cells and runs the read and write lanes at the typical corner through `signoff sim`, printing their figures |
 | `make plots` | redraws the datasheet's eye and channel plots from the runs that `make lane` leaves |
-| `make check` | the test command: builds everything from source, runs the RTL testbenches and the unit tests, then `signoff run signoff/wakeful_dq.toml` whole, prints each bench point's CPU seconds, the energy budget beside the typical lanes' energies, and `signoff/pending` |
+| `make check` | the test command: builds everything from source, runs the RTL testbenches and the unit tests, then `signoff run` whole on every configuration in `signoff/` (`wakeful_dq.toml` with the locked corners, `wakeful_dq_ssc.toml` with the project's slow-cold corner), prints each bench point's CPU seconds, the energy budget beside the typical lanes' energies, and `signoff/pending` |
+| `make logic-binaries` | the Verilator model benches and the Icarus logic benches that the sign-off benches run, rebuilt when a source changes |
 | `make rtl-test` | the logic's module testbenches and the reset test in Icarus |
+| `make crossed` | every block testbench at the crossed corners (ss at -10 C, ff at 0.665 V and 110 C, ss with passives at 0.8, ff with passives at 1.2) and the table of the crossed corner note (about 3 CPU hours, outside CI) |
 | `make pick-arrivals PICK_CORNER=tt` | the reference measure of the pick offset over arrival at one corner, with its own pulse and slicer runs (about 20 CPU minutes, outside CI); the read bench prints the figure that sign-off judges |
-| `tools/blocksim DECK [CORNER]` | a block testbench, or a Python bench, at tt, ss, ff, ssc (ss at -10 C) or ffh (ff at 0.665 V and 110 C) |
+| `tools/blocksim DECK [CORNER]` | a block testbench, or a Python bench, at tt, ss, ff, ssc (ss at -10 C), ffh (ff at 0.665 V and 110 C), ss_lowrc (ss with passives at 0.8) or ff_highrc (ff with passives at 1.2) |
 
 `bash .ci/run` installs what the project uses and calls `make check`.
 
