@@ -8,7 +8,7 @@ Eight phase_blend cells make ph0 to ph7. Every blender has the same path: a 2-fi
 
 Two phase_mux8 cells select ph k and ph k+4. Each branch is a clocked inverter of 16-fin devices, with the clock devices at the rails and the select devices next to the shared node, so that idle branches toggle only their own stack nodes. The odd mux takes the phases rotated by four, so one one-hot select gives ph k and ph k+4.
 
-The muxed phases are high for 56 to 75 percent of a period, which left the slicers too little time to precharge (see the note on sampling clock duty). Two clk_duty cells therefore rebuild the sampling clocks from rising edges. clk_even is set by the rising edge of the ph k mux output and cleared by that of the ph k+4 output, and clk_odd the other way round. Each clk_duty has its own windowed set and clear stacks, a keeper and a 20/22-fin output inverter that drives the slicers' clock pins.
+The muxed phases are high for 56 to 75 percent of a period, which leaves the slicers too little time to precharge (see the note on sampling clock duty). A clk_duty cell that rebuilds the sampling clocks from rising edges was built and measured in this testbench, but it is not wired into the clock path level, because it lengthens the path from ph k to the slicers by 12 to 21 ps and the capture delay copies that path. clk_even and clk_odd are still the mux outputs.
 
 Every phase carries the same load: two mux inputs, one cap_delay, and one clk_in_buf. The buffers on ph0, ph2, ph4 and ph6 feed clk_pair, and the other four are load-matching dummies.
 
@@ -27,35 +27,15 @@ Each of pair and pair_b drives a clk_drv (4/4 then 16/16 fins) that gives ph0o a
 | clk4g | 2 ser2, 8 receive flops | 54/54 | clk_drv |
 | clk2g | 4 ser2, 8 receive flops, logic | 71/71 | clk_drv |
 | clk1g | logic | 3/3 | clk_drv |
-| clk_even | 2 slicers, 1 catch flop, the edge path's calibration input | 45/101 + 2/2 slvt | clk_duty |
-| clk_odd | 2 slicers, 1 catch flop | 45/101 | clk_duty |
+| clk_even | 2 slicers, 1 catch flop, the edge path's calibration input | 45/101 + 2/2 slvt | phase_mux8 |
+| clk_odd | 2 slicers, 1 catch flop | 45/101 | phase_mux8 |
 | capclk0 to capclk7 | capture_ff | 4/2 | cap_delay |
 
 The loads in the clock path testbench are these clock pins, each group modelled as one inverter with the group's PMOS and NMOS fins written out, plus the slice's wire load on every clock net. The fins are not given as m on the sink, because ngspice leaves OSDI transistors at one under m on a subcircuit instance (see the note on clock loads written as m). The receive flops on ph0o and ph4o are real retime_ff cells, because the balance of the ser_final pair depends on their exact load.
 
 ## Capture delay
 
-cap_delay is a chain of eight inverters of 16-fin devices, 16 transistors in all. Between each pair of inverters an ideal resistor of 2.4 kohm feeds a node that carries an ideal 1.4 fF capacitor and the next gate. Both scale with the passives. The first inverter presents the same 16/16 gate load to its phase as a mux branch did. The last node drives the output inverter alone, so capclk rises in 3.5 ps at tt.
-
-The delay from ph k to capclk k must equal the mux delay plus the edge path (T_EDGE) plus half a phase (7.8 ps). T_EDGE is the mean over rising and falling inputs of edge_amp and edge_det:
-
-| corner | mux delay, ps | T_EDGE, ps | target, ps |
-|---|---|---|---|
-| tt | 17.6 | 57.4 | 82.7 |
-| ss | 21.5 | 78.3 | 107.6 |
-| ff | 13.4 | 43.3 | 64.5 |
-
-A delay set by device current alone grows by 1.32 at ss and shrinks to 0.81 at ff, a resistor into gate loads gives about 1.15 and 0.87, and a device into an ideal capacitor about 1.5 and 0.7. The targets need 1.30 and 0.78, so we use a resistor into an ideal capacitor in every stage and set the ratio of C to R for tracking. More capacitance per resistance raises the ss delay and lowers the ff delay.
-
-| trim | step at tt |
-|---|---|
-| capacitor value on all seven nodes | 2.0 ps per 0.1 fF |
-
-These targets were set with the first sampling clocks and the testbench's light loads. With clk_duty and the slice's loads the mux delay is 38.9, 50.2 and 30.4 ps at tt, ss and ff (see Results), so the targets move by the same amounts. cap_delay was not retargeted with this change.
-
-We left tt 1.6 ps above its target because both ss and ff sit below theirs, which balances the error over the corners. The chain count must stay even, so that capclk keeps the polarity of the phase.
-
-Note that every chain node must settle within a half period. At ss the last node swings 91 percent of the supply, so the capture delay there depends slightly on the phase duty cycle. The eight capture delays then spread by 1.6 ps, against 0.2 ps at tt and ff.
+cap_delay is now a chain of transistors clocked from the next phase, retargeted to the rebuilt edge path (capture delay retarget note). The first lane's resistor and capacitor chain, and the targets set for it, are described there.
 
 ## Dividers
 
@@ -75,6 +55,8 @@ After rst_n rises, clk4g first rises on the second ph0 edge and clk2g and clk1g 
 ## Results
 
 The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's clock loads described above, on schematic transistors in ngspice. sel holds k = 2 and then k = 5. Positions and spacing use rising crossings at mid-supply after 1 ns. The divided clocks are timed on both edges from the ph0o rising edge before each, and their duty is taken over one period from the first rise after the reset release. The sampling clock duty is taken over one period at each k at clk_even and clk_odd, which are the slicers' clock pins. The corners are those of tools/blocksim, with ssc at ss devices, 0.665 V and -10 C, and ffh at ff devices, 0.665 V, 110 C and nominal passives.
+
+The tables below were measured with clk_duty wired behind the muxes and with the first lane's resistor and capacitor cap_delay. The divided clock, phase, complement and ph0o rows hold for the level as it stands. The sampling clock duty, mux delay and cap_delay rows do not, because the level takes clk_even and clk_odd from the muxes and cap_delay is now the chain of the capture delay retarget note.
 
 Runs: `WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER build/clk/final_CORNER1` for the first table and `WIRE_SCALE=2 tools/blocksim benches/blocks/clkpath_tb.sp CORNER build/clk/final_CORNER2` for the second, CORNER being tt, ss, ff, ssc and ffh. Each took 81 to 130 s of one core.
 
@@ -184,7 +166,7 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - Retiming the three ripple outputs of a plain divider chain on the next ph0o edge left too little time. ph0o to the last divider output took 99 ps at tt against a 125 ps period, and it grows by about 1.4 at ss. The later dividers now run from already retimed clocks (see Dividers), which brought the worst settling to 57 ps at tt.
 - With the clk2g divider on the retime flop's own output, clk4g landed 4 ps after clk2g and clk1g, because that flop drove a divider clock pin as well as its clk_drv. The divider then moved to the driven clk4g, which put the driver in the settling path and failed at ss with doubled wire loads (see the note on divided clocks at the slow corner with doubled wire loads). It is back on the flop's output, and held dividers on the other two flops give them the same load.
 - The testbench loaded its clock nets through sink instances with m, which ngspice does not apply to OSDI transistors, so clk2g carried 30 of its 142 fins (see the note on clock loads written as m).
-- clk_even and clk_odd were high for 60 percent of a period at tt and 73 percent at ss, which starved the slicers' precharge. clk_duty now rebuilds them from rising edges (see the note on sampling clock duty).
+- clk_even and clk_odd were high for 60 percent of a period at tt and 73 percent at ss, which starved the slicers' precharge. clk_duty rebuilds them from rising edges (see the note on sampling clock duty), but it is not wired into the level yet.
 - A true and complement pair from the ph0 buffer gave ph0o a 54.9 percent duty cycle at tt, which is about 6 ps of distortion at ser_final. Resizing the blenders' slew shapers to 5/4 fins with 80-fin loads and a 2-fin sharpening PMOS brought tt to 50.4 percent, but ss stayed at 52.4 percent, and the heavier blender inputs raised the clk_in_buf complement skew to 1.7 ps at tt and 2.2 ps at ss. The blenders were left as they were and clk_pair now builds the pair from rising edges.
 - The first clk_pair (4-fin PMOS and NMOS) put ph4o 2.5 ps ahead of ph0o at their common edge, partly because the stand-in loads for the receive flops were lighter than the divider and retime flops on ph0o. The testbenches now use real retime_ff cells on both nets, a held divider on ph4o matches the one on ph0o, and the PMOS went to 5 fins.
 
@@ -193,12 +175,12 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - cap_delay tracks the mean of the rising and falling edge paths. At ss these differ by 10 ps, which the pick cancels by averaging both trailing edges.
 - The ss capclk spacing error (1.46 ps) comes from the partial swing of the cap_delay nodes. Fewer stages would make it worse.
 - At ss the slow nodes swing only 76 percent of the supply. The phases are correct, but the blender's delay then depends on the clock's duty cycle, which is exact only in the testbench.
-- The blended phases carry a duty cycle of 53 to 67 percent. The capture flops and retime flops use rising edges only, ser_final and the slicers are fed from rising edges through clk_pair and clk_duty, so nothing depends on it, but a later block that uses both edges of a phase must not assume 50 percent.
-- clk_duty adds two gate delays between ph k and clk_even (about 18 ps at tt and 25 ps at ss over the first sampling clocks). cap_delay copies that delay and the receive handover map depends on it, so both must be set again on the new figures.
+- The blended phases carry a duty cycle of 53 to 67 percent. The capture flops and retime flops use rising edges only, ser_final is fed from rising edges through clk_pair, so only the slicers' precharge depends on it (see the note on sampling clock duty), but a later block that uses both edges of a phase must not assume 50 percent.
+- clk_duty adds two gate delays between ph k and clk_even (about 18 ps at tt and 25 ps at ss over the first sampling clocks). cap_delay copies that delay and the receive handover map depends on it, so both must be set again before it is wired in.
 - clk1g carries 6 fins behind the same 16/16 clk_drv as clk2g, so it leaves about 6 ps ahead of the other two. The logic takes clk1g and clk2g only, so this was left.
 - clk_duty's windows open again a few inverter delays after a muxed phase falls. The muxed phases are high for up to 75 percent of a period in the testbench (ss with doubled wire loads), and a short run of clk_duty alone at ss with doubled wire loads held its duty at 80 percent. We have not looked for the limit.
 - The write lane at ss with doubled wire loads (`signoff sim signoff/wakeful_dq.toml write --corner ss --at wire_scale=2`, 101 CPU s) still stops in the characterisation's clock run, now at capclk1, which never crosses mid-supply there (cap_delay). The sampling clocks pass its checks at every k. Before this change it stopped earlier, where clk_even did not follow ph k inside the run's sel steps.
-- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV. cap_delay still copies the first sampling clocks' mux delay, 21 ps (0.34 UI) shorter than now at ss, and the read has not been run with a retargeted cap_delay. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
+- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV. cap_delay copied the first sampling clocks' mux delay, 21 ps (0.34 UI) shorter than with clk_duty at ss. clk_duty was therefore left out of the level. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
 - The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
 - At ssc the phase spacing error (2.39 ps) and the clk_in_buf complement skew (1.25 ps) miss their budgets. The note on the slow-cold corner gives the cause and the fix to make.
 - ph0o lands 35 ps after ph0 at tt, about 22 ps later than in the first cut, which moves the receive handover windows against k (see the receive path note).
