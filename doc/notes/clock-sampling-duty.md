@@ -1,6 +1,6 @@
 # Sampling clock duty
 
-The StrongARM slicers evaluate while clk_even or clk_odd is high and precharge while it is low, so each needs about half of the 125 ps period for each. The sampling clocks are now rebuilt from rising edges by a clk_duty cell behind the two phase_mux8 outputs.
+The StrongARM slicers evaluate while clk_even or clk_odd is high and precharge while it is low, so each needs about half of the 125 ps period for each. A clk_duty cell behind the two phase_mux8 outputs rebuilds the sampling clocks from rising edges. It is built and measured, but not yet wired into the clock path level (see the last section).
 
 ## Failure
 
