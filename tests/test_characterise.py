@@ -573,5 +573,35 @@ def test_count_timing_passes_over_a_line_crossing_the_amplifier_ignores():
 def test_count_timing_fails_on_a_missed_pulse():
     time, data, rises, falls, vdd = count_waves(40 * PS, 30 * PS, 20 * PS)
     data["v(xedge.low_clk)"] = np.where(time > 0.7e-9, 0.0, data["v(xedge.low_clk)"])
-    with pytest.raises(BenchError, match="rose"):
+    with pytest.raises(BenchError, match="no low_clk pulse"):
         characterise.count_timing(time, data, rises, falls, vdd)
+
+
+def swallowed_pulse(index, width=15 * PS, fall_delay=40 * PS, rise_delay=30 * PS, amp_delay=10 * PS):
+    """count_waves with the amplifier's low pulse number index cut to width and both gate outputs
+    left without it, as the count gate leaves a runt."""
+    time, data, rises, falls, vdd = count_waves(fall_delay, rise_delay, 20 * PS, amp_delay=amp_delay)
+    fall, rise = falls[index], rises[index]
+    runt = (time >= fall + amp_delay + width) & (time < rise + amp_delay)
+    data["v(xedge.amp_out)"] = np.where(runt, vdd, data["v(xedge.amp_out)"])
+    held = (time >= fall + fall_delay) & (time < rise + rise_delay)
+    data["v(xedge.low_clk)"] = np.where(held, 0.0, data["v(xedge.low_clk)"])
+    data["v(xedge.high_clk)"] = np.where(held, vdd, data["v(xedge.high_clk)"])
+    return time, data, rises, falls, vdd
+
+
+def test_count_timing_passes_over_a_leading_runt_that_the_gate_swallows():
+    found = characterise.count_timing(*swallowed_pulse(0))
+    assert found["count_delay_fall_s"] == pytest.approx(40 * PS, abs=0.5 * PS)
+    assert found["count_delay_rise_s"] == pytest.approx(30 * PS, abs=0.5 * PS)
+    assert found["count_gate_delay_s"] == pytest.approx(20 * PS, abs=0.5 * PS)
+
+
+def test_count_timing_fails_on_a_short_pulse_missed_inside_the_burst():
+    with pytest.raises(BenchError, match="no low_clk pulse"):
+        characterise.count_timing(*swallowed_pulse(3))
+
+
+def test_count_timing_fails_on_a_missed_leading_pulse_of_full_width():
+    with pytest.raises(BenchError, match="no low_clk pulse"):
+        characterise.count_timing(*swallowed_pulse(0, width=62.5 * PS))
