@@ -183,3 +183,11 @@ the lane would need:
   a count.
 - The edge supply's energy then includes the counters for the 40 to 50 UI that they run. With the
   gate held in reset, as now, its four inverters on the amplifier output still toggle.
+
+## Leading pulses swallowed at ss
+
+The first whole CI run with this gate stopped the read at ss, at ss and ff with doubled wire loads, and the model bench at ss in the characterisation's count timing. The counter clocks rose 15 and 16 times for 16 falling and 16 rising amplifier edges at ss. The edge run's waves show why: after the idle line the amplifier's first low pulse is 21 ps wide at ss (24 and 39 ps for the first two at ss with doubled wire loads, against a median of about 50 ps there), and the count gate does not pass it to either counter clock. The gate then counts every later edge.
+
+The characterisation now lets only such leading low pulses, shorter than 0.85 of the window's median low pulse, go without a counter clock, and fails on any other amplifier edge without its clock, on a clock without an edge and on two clocks on one edge (unit tests with a swallowed leading runt, a short pulse missed inside the burst and a missed leading pulse of full width). On the saved waves of that run the count delays are 106.8 and 95.8 ps at ss, 142.5 and 123.7 ps at ss with doubled wire loads and 68.1 and 60.6 ps at ff with doubled wire loads (fall and rise, from the line crossing).
+
+The transistors therefore count one or two edges fewer than the line carries at ss after a long idle, while the model counts every edge that its line model crosses. The framing learns its boundary from the counts at training, so a constant shortfall is learned, but a shortfall that changes with the idle time before a burst is not, and it is listed as count_leading_runts.
