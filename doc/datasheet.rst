@@ -136,50 +136,26 @@ Slice ports
 Lane codes
 ----------
 
-Each read and write lane characterises its corner and wire load on schematic
+Each read lane characterises its corner and wire load on schematic
 transistors, trains ``dq_top`` on the model with those parameters, and takes
-the codes that the logic found (lane model codes note). The codes below are
-those that the read lanes printed in the sign-off run; the write lanes took
-the same leg codes.
+the codes that the logic found (lane model codes note). Each write lane
+characterises only its legs and the ladder and takes the leg codes that
+``zq_cal`` finds against the model's ZQ comparator. The codes below are those
+that the read lanes wrote in the sign-off run of commit dda7242; the write
+lanes took the same leg codes. The slow-cold corner (ss at 0.665 V and -10 C)
+is the project's own configuration.
 
-.. list-table::
-   :header-rows: 1
+.. csv-table::
+   :header: "code", "tt", "tt, wire x2", "ss", "ss, wire x2", "ff", "ff, wire x2", "slow-cold"
 
-   * - Code
-     - tt
-     - ss
-     - ff
-     - ff, doubled wire loads
-   * - pull-down, pull-up leg codes
-     - 24, 23
-     - 47, 50
-     - 8, 6
-     - 8, 6
-   * - det_code
-     - 6
-     - 6
-     - 10
-     - 10
-   * - vref_edge tap
-     - 30
-     - 31
-     - 32
-     - 31
-   * - vref tap
-     - 32
-     - 33
-     - 32
-     - 32
-   * - h1 (taps, signed)
-     - 4
-     - 2
-     - 5
-     - 5
+   "pull-down, pull-up leg codes", "24, 23", "24, 23", "47, 50", "47, 50", "8, 6", "8, 6", "40, 41"
+   "det_code", "9", "9", "5", "3", "8", "8", "9"
+   "vref_edge tap", "33", "32", "31", "32", "31", "30", "33"
+   "vref tap", "33", "33", "32", "32", "32", "31", "33"
+   "h1 (taps, signed)", "4", "5", "6", "5", "3", "5", "4"
 
-At tt with doubled wire loads the codes were 24, 23, 7, 35, 33 and 5 in the
-same order. At ss with doubled wire loads the characterisation stopped, so no
-codes were set there. rt_sel follows k through the map
-``RT_SEL_MAP`` (1 for k = 0 to 3), the same in ``dq_top`` and in the lanes.
+rt_sel follows k through the map of ``rtl/dq_handover_pkg.sv`` (1 for k = 2
+to 5), the same in ``dq_top``, the model and the lanes.
 
 Logic and training
 ------------------
