@@ -44,50 +44,58 @@ map in `doc/register-map.rst`.
 ## Results
 
 The figures come from the sign-off run of `make check` (`bash .ci/run` on a
-clean clone) at each corner: tt 0.70 V 25 C, ss 0.665 V 110 C, ff 0.735 V
--10 C, passives scaled 1.0, 1.2 and 0.8. The source column says whether a
-figure comes from schematic transistors in ngspice or from the real-number
-model. A transistor lane carries one 127-bit PRBS7 period and ngspice devices
-are noiseless in transient, so no error rate is claimed from it. The model's
-error rate is an estimate with 1.5 ps rms random and 5 ps peak sinusoidal
-jitter at 37 MHz and 1 mV rms slicer noise. The lanes take every code from the logic trained on the model at their own
-corner and wire load (datasheet, Lane codes). The run that made these figures is
-`bash .ci/run` on a clean clone of commit 4afee8f, which ended SIGNOFF OPEN in
-37 minutes on 8 cores, with 175.5 CPU minutes printed for its bench points.
+clean clone with an empty HOME) at each corner: tt 0.70 V 25 C, ss 0.665 V
+110 C, ff 0.735 V -10 C, passives scaled 1.0, 1.2 and 0.8. The source column
+says whether a figure comes from schematic transistors in ngspice or from the
+real-number model. A transistor lane carries one 127-bit PRBS7 period and
+ngspice devices are noiseless in transient, so no error rate is claimed from
+it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
+sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
+every code from the logic trained on the model at their own corner and wire
+load (datasheet, Lane codes). The run that made these figures is `bash .ci/run`
+on a clean clone of commit dda7242, which ended SIGNOFF FAIL for the locked
+configuration, because two rows that fail there (read_prbs and read_bits at
+ss) were not yet in the pending list, and SIGNOFF PASS for the slow-cold
+configuration. It took about 62 minutes on 8 cores with nothing else running,
+and printed 345.1 CPU minutes for its bench points. The commits after it
+change only the pending list and the documents.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
-| read bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | read |
-| read bit errors with doubled wire loads | 11 | not measured | 9 | 0 | transistors | read |
-| picked phase k | 1 | 0 | 3 |  | transistors | read |
-| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.233 | -0.103 | 0.389 | -0.3 to 0.3 | transistors | read |
-| pick offset at the read's own arrival (UI) | 0.030 | -0.026 | 0.338 |  | transistors | read |
-| pick offset with doubled wire loads, over arrivals (UI) | no pick at the four arrivals (0.385 at its own) | not measured | 0.438 | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 59.0 | 45.1 | 11.2 | reported | transistors | read |
-| model margin at the lane's arrival, k and codes (mV) | 57.4 | 53.5 | 13.6 |  | model | read |
-| margin agreement, model against transistors (%) | 2.7 | 18.6 | 21.3 | 20 | model and transistors | read |
-| read margin with doubled wire loads (mV) | 4.4 | not measured | -5.5 | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.78 | 0.76 | 0.77 |  | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.126 | 0.106 | 0.152 | 0.6 at tt (0.45 stretch) | transistors | read |
-| preamble energy from the arrival to the pick (pJ) | 8.4 | 8.0 | 9.4 |  | transistors | read |
+| read bit errors, of 127 | 0 | no pick | 0 | 0 | transistors | read |
+| read bit errors with doubled wire loads | 0 | no pick | 0 | 0 | transistors | read |
+| picked phase k | 1 | no pick | 2 |  | transistors | read |
+| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.240 | no pick | 0.199 | -0.3 to 0.3 | transistors | read |
+| pick offset with doubled wire loads, over arrivals (UI) | 0.192 | no pick | 0.176 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 64.2 | no pick | 59.7 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 61.5 | no pick | 60.7 |  | model | read |
+| margin agreement, model against transistors (%) | 4.3 | no pick | 1.7 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | 50.3 | no pick | 44.7 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.81 | no pick | 0.78 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.086 | no pick | 0.108 | 0.6 at tt (0.45 stretch) | transistors | read |
+| preamble energy from the arrival to the pick (pJ) | 5.3 | no pick | 6.9 |  | transistors | read |
 | write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
-| write bit errors with doubled wire loads | 0 | not measured | 0 | 0 | transistors | write |
-| write eye height at the DRAM pad (mV) | 84.5 | 52.5 | 93.5 | reported | transistors | write |
-| write eye width (UI) | 0.51 | 0.17 | 0.61 |  | transistors | write |
-| write eye height with doubled wire loads (mV) | 80.4 | not measured | 91.4 | reported | transistors | write |
-| write energy with both terminations (pJ/bit) | 0.328 | 0.282 | 0.380 | 0.8 at tt | transistors | write |
+| write bit errors with doubled wire loads | 0 | 51 | 0 | 0 | transistors | write |
+| write eye height at the DRAM pad (mV) | 84.9 | 51.6 | 93.3 | reported | transistors | write |
+| write eye width (UI) | 0.51 | 0.16 | 0.61 |  | transistors | write |
+| write eye height with doubled wire loads (mV) | 80.7 | -200.3 | 90.6 | reported | transistors | write |
+| write energy with both terminations (pJ/bit) | 0.287 | 0.245 | 0.337 | 0.8 at tt | transistors | write |
 | receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | transistors | rxclk |
-| phase spacing error (ps) | 0.49 | 0.50 | 1.34 | 1.5 (stretch) | transistors | rxclk |
-| handover window, smallest setup or hold (ps) | 4.4 | 1.7 | 3.3 |  | transistors | rxclk |
+| phase spacing error (ps) | 0.50 | 0.51 | 1.26 | 1.5 (stretch) | transistors | rxclk |
+| handover window net of setup and hold (ps) | 32.3 | 31.5 | 34.4 |  | transistors | rxclk |
+| driver pull-down after ZQ calibration (ohm) | 39.6 | 39.8 | 39.3 | 36 to 44 | transistors and logic | zq |
+| driver pull-up after ZQ calibration (ohm) | 40.6 | 40.2 | 40.5 |  | transistors and logic | zq |
+| ZQ against an open reference flagged, on transistors | 1 | 1 | 1 |  | transistors and logic | zq |
+| pull-down deviation over 40 seeds (%) | 0.40 | 0.77 | 1.84 | 10 (stretch) | transistors and logic | zq |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 947 | 975 | 867 | 995 | model | model |
-| vertical margin, matched pass (mV) | 60.8 | 51.8 | 42.2 |  | model | model |
-| vertical margin with jitter and noise (mV) | -32.0 | -21.0 | -28.8 |  | model | model |
-| estimated error rate, log10 | -3.2 | -4.4 | -3.0 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | -4.4 | -2.3 | -4.6 |  | model | model |
-| misframed lane bursts, of 8000 | 430 | 122 | 55 |  | model | model |
-| logic bench failures, of 462 cases | 0 |  |  | 0 | model and logic | logic |
-| ZQ against an open reference flagged | 1 |  |  | 1 | model and logic | logic |
+| bursts whose pick passes, of 1000 | 1000 | 925 | 1000 | 995 | model | model |
+| vertical margin, matched pass (mV) | 51.3 | 42.9 | 53.6 |  | model | model |
+| vertical margin with jitter and noise (mV) | -12.1 | -7.0 | -13.0 |  | model | model |
+| estimated error rate, log10 | -4.8 | -5.6 | -5.5 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | 0.6 | -7.0 | -4.6 |  | model | model |
+| misframed lane bursts, of 8000 | 4 | 6 | 7 |  | model | model |
+| logic bench failures, of 536 cases | 0 |  |  | 0 | model and logic | logic |
+| ZQ against an open reference flagged, on the model | 1 |  |  | 1 | model and logic | logic |
 | unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
 | channel loss at 8 GHz (dB) | 7.25 |  |  | 7.0 to 7.5 | channel model | channel |
 | transient pulse against IFFT of S21 (%) | 0.04 |  |  | 5 | channel model | channel |
@@ -96,27 +104,31 @@ corner and wire load (datasheet, Lane codes). The run that made these figures is
 A lane stage that stalls in ngspice's step control runs again from the start
 at a 2 ps cap, then at 1 ps, and prints the cap that made its figures
 (`step_cap_ps`, `pick_step_cap_ps` and one for each preamble-only arrival).
-In the sign-off run no stage needed 1 ps, every tt and ss stage ran at
-2.5 ps, and some ff stages at 2 ps. The pick offset is the signed worst over the read's
-own pick and four preamble-only runs of the clock and edge paths at arrivals
-spread over one phase spacing (pick over arrival note). At tt with doubled
-wire loads the read picked k = 2, 0.385 UI late, and lost 11 of 127 bits with
-4.4 mV at the pick, and none of the four preamble-only arrivals made a pick,
-so the pick offset over arrival is not printed there and its row fails. At ss with
-doubled wire loads the characterisation stops, because in its clock run
-clk_even does not follow ph2 while k = 2 is selected, so neither lane gets
-codes there.
+In the sign-off run the tt and ss stages ran at 2.5 ps, several ff stages at
+2 ps, and rxclk at ff at 1 ps. The pick offset is the signed worst over the
+read's own pick and four preamble-only runs of the clock and edge paths at
+arrivals spread over one phase spacing (pick over arrival note).
 
-Only SIGNOFF PASS is signed off. That run ended SIGNOFF OPEN: every row that
-fails stands in `signoff/pending`, together with every block and fault of
-the specification that is not built yet, each with its reason, and CI prints
-that list. The read and write carry every bit at tt, ss and ff, and the
-logic bench passes. Still missed: the pick offset over arrival at ff
-(0.389 UI), the model's agreement with the transistor margin at ff (21.3%),
-the model's pick yield (867 to 975 of 1000), the rows with doubled wire loads
-at tt and ss and the read at ff with them, the CPU budget (a third run of
-the same code printed 203.6 CPU minutes), and the parts not built yet (ZQ on
-transistors, the flow, the faults). The design notes give the causes.
+The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
+is the project's own and holds the read, write and rxclk rows with the
+locked bounds. In the sign-off run it read and wrote 127 of 127 bits right,
+picked 0.154 UI from the eye centre with 58.1 mV of margin and 0.7%
+agreement with the model, and carried 256 of 256 bits through the receive
+path with a 29.7 ps handover window.
+
+Only SIGNOFF PASS is signed off. Every row that fails stands in
+`signoff/pending`, together with every block and fault of the specification
+that is not built yet, each with its reason, and CI prints that list. The read
+carries every bit at tt and ff, with and without doubled wire loads, and at
+slow-cold; the write at every corner but ss with doubled wire loads (51 of 127
+wrong, in the serialiser); ZQ calibrates the driver to 39.3 to 39.8 ohm on
+transistors; the logic bench passes. Still missed: the read at ss, which makes
+no pick within the preamble on transistors since the capture chain moved to
+the next phase (pending, read_prbs), the model's pick yield at ss (925 of
+1000), the CPU budget (345.1 CPU minutes against 280, and two ff read points
+over 35 CPU minutes), the sampling clock duty (clk_duty built but not wired
+in), and the parts not built yet (the flow, the faults). The design notes give
+the causes.
 
 ## Commands
 
