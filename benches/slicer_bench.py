@@ -30,33 +30,39 @@ SOURCE_OHMS = 20                # pad side, 40 ohm termination against a 40 ohm 
 
 
 # ---------------------------------------------------------------- MISMATCH
-def draw_mismatch(netlist, seed, cell=CELL):
-    """The netlist with a delvtrand on every device line of the cell, and the values drawn.
-
-    A positive delvtrand lowers the threshold of an NMOS in this model.
-    """
-    lines = netlist.splitlines()
+def device_rows(lines, cell):
+    """Indices of the transistor lines of one subcircuit in a netlist's lines."""
     start = next((i for i, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell]), None)
     if start is None:
         raise BenchError(f"the netlist has no subcircuit {cell}")
     stop = next((i for i in range(start + 1, len(lines)) if lines[i].strip().lower().startswith(".ends")), None)
     if stop is None:
         raise BenchError(f"subcircuit {cell} has no .ends")
+    return [i for i in range(start + 1, stop) if lines[i].split() and lines[i].split()[0][0] in "Nn"]
 
+
+def fin_count(line, cell):
+    """nfin times m of one transistor line."""
+    fins = re.search(r"\bnfin=([0-9.eE+-]+)", line)
+    multiplier = re.search(r"\bm=([0-9.eE+-]+)", line)
+    if fins is None:
+        raise BenchError(f"device {line.split()[0]} of {cell} has no nfin")
+    return float(fins.group(1)) * (float(multiplier.group(1)) if multiplier else 1.0)
+
+
+def draw_mismatch(netlist, seed, cell=CELL):
+    """The netlist with a delvtrand on every device line of the cell, and the values drawn.
+
+    A positive delvtrand lowers the threshold of an NMOS in this model.
+    """
+    lines = netlist.splitlines()
     generator = np.random.default_rng(seed)
     drawn = {}
-    for i in range(start + 1, stop):
+    for i in device_rows(lines, cell):
         fields = lines[i].split()
-        if not fields or fields[0][0] not in "Nn":
-            continue
-        fins = re.search(r"\bnfin=([0-9.eE+-]+)", lines[i])
-        multiplier = re.search(r"\bm=([0-9.eE+-]+)", lines[i])
-        if fins is None:
-            raise BenchError(f"device {fields[0]} of {cell} has no nfin")
         if "delvtrand" in lines[i].lower():
             raise BenchError(f"device {fields[0]} of {cell} already carries a delvtrand")
-        count = float(fins.group(1)) * (float(multiplier.group(1)) if multiplier else 1.0)
-        value = generator.normal(0.0, SIGMA_ONE_FIN / math.sqrt(count))
+        value = generator.normal(0.0, SIGMA_ONE_FIN / math.sqrt(fin_count(lines[i], cell)))
         lines[i] += f" delvtrand={value:.6e}"
         drawn[fields[0]] = value
     if not drawn:

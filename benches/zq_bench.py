@@ -12,10 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import lane  # noqa: E402
+import slicer_bench  # noqa: E402
 from lane import BenchError, Corner, cpu_seconds, run_spice, save  # noqa: E402
 
 SEEDS = range(1, 41)
-SIGMA_ONE_FIN = 0.025           # threshold sigma of a one-fin device, V
 EXTERNAL_OHMS = 240.0           # the reference resistor, off chip, so it does not scale with res_scale
 TERMINATION_OHMS = 40.0
 TARGET_OHMS = 40.0
@@ -86,18 +86,6 @@ def parse_logic(line):
         if words[0].rstrip(":") in ("stuck", "error"):
             raise BenchError(f"the logic did not finish: {line.strip()}")
     return None, None
-
-
-# ---------------------------------------------------------------- MISMATCH
-def cell_text(netlist, cell):
-    lines = netlist.splitlines()
-    start = next((i for i, line in enumerate(lines) if [word.lower() for word in line.split()[:2]] == [".subckt", cell]), None)
-    if start is None:
-        raise BenchError(f"the netlist has no subcircuit {cell}")
-    stop = next((i for i in range(start + 1, len(lines)) if lines[i].strip().lower().startswith(".ends")), None)
-    if stop is None:
-        raise BenchError(f"subcircuit {cell} has no .ends")
-    return lines[start:stop + 1]
 
 
 # ---------------------------------------------------------------- DECISIONS
@@ -273,9 +261,10 @@ def printed(lines, names):
 class SeedSession:
     def __init__(self, corner, netlist):
         self.corner = corner
-        devices = [line for line in cell_text(netlist, "pd_leg")[1:-1] if line.split() and line.split()[0][0] in "Nn"]
+        lines = netlist.splitlines()
+        devices = [lines[i] for i in slicer_bench.device_rows(lines, "pd_leg")]
         self.devices = [line.split()[0].lower() for line in devices]
-        self.fins = [float(re.search(r"\bnfin=([0-9.eE+-]+)", line).group(1)) for line in devices]
+        self.fins = [slicer_bench.fin_count(line, "pd_leg") for line in devices]
         self.retries = 0
         replica, driver = seed_decks(corner)
         self.replica = lane.Spice(corner, "seed_replica", replica)
@@ -285,7 +274,7 @@ class SeedSession:
         generator = np.random.default_rng(seed)
         for spice, instance in [(self.replica, "xpin")] + [(self.driver, f"xleg{k}") for k in range(1, LEGS + 1)]:
             for device, fins in zip(self.devices, self.fins):
-                value = generator.normal(0.0, SIGMA_ONE_FIN / math.sqrt(fins))
+                value = generator.normal(0.0, slicer_bench.SIGMA_ONE_FIN / math.sqrt(fins))
                 spice.command(f"alter n.{instance}.{device} delvtrand = {value:.6e}")
 
     def code(self, spice, code):
