@@ -58,7 +58,9 @@ configuration, because two rows that fail there (read_prbs and read_bits at
 ss) were not yet in the pending list, and SIGNOFF PASS for the slow-cold
 configuration. It took about 62 minutes on 8 cores with nothing else running,
 and printed 345.1 CPU minutes for its bench points. The commits after it
-change only the pending list and the documents.
+change the pending list and the documents, and the zq bench now takes its
+transistor lines and fin counts from the slicer bench (the zq bench at tt gave
+the same figures after that change).
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
