@@ -510,7 +510,7 @@ def clocks(corner):
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
     vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(ph0o)", "v(ph4o)"]
     # Trapezoidal, as in the lane: with gear the edges of clk_even came 0.6 ps earlier against clk2g at ff.
-    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", method="trap")
+    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", options="klu", method="trap")
     return clock_figures(data, vdd, changes)
 
 
@@ -581,6 +581,16 @@ def receiver_loads():
     ])
 
 
+# m on a subcircuit line scales the resistors inside but not the OSDI transistors, so the six legs of
+# each kind become one copy of the cell with m = 6 on every element, as in the lanes.
+def odt_legs(corner):
+    """Six pull-up and six pull-down legs on the pad, each six merged into one parallel copy."""
+    legs = [f"xpu{i} pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg" for i in range(6)]
+    legs += [f"xpd{i} pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg" for i in range(6)]
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    return lane.merged_instances("\n".join(legs), netlist)
+
+
 def pulses(corner, pu_code):
     try:
         return pulse_run(corner, pu_code, PULSE_LAUNCH, from_rest=True)
@@ -604,9 +614,7 @@ def pulse_run(corner, pu_code, first_launch, from_rest):
         *[level(f"pdc{i}", f"pdc{i}", 0.0) for i in range(6)],
         level("pun", "pu_n", 0.0), level("pdg", "pd_gate", 0.0),
         "* ODT: six pull-up legs on, six pull-down legs off, the pad",
-        "* Legs are separate instances because m on a subcircuit line does not scale their resistors.",
-        *[f"xpu{i} pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg" for i in range(6)],
-        *[f"xpd{i} pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg" for i in range(6)],
+        odt_legs(corner),
         "xpad pad vss dq_pad",
         receiver_loads(),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
@@ -731,34 +739,19 @@ def slicer_timing(corner):
             "dfe_mux_delay_s": float(np.median(mux))}
 
 
-OFFSET_SPAN = 0.030
+OFFSET_SPAN = 0.030             # a shorter sweep than the slicer bench's, in whole steps up and back between them
 OFFSET_STEP = 0.003
-
-
-def offset_levels():
-    """A shorter sweep than the slicer bench's: up in whole steps and back down between them."""
-    count = int(round(OFFSET_SPAN / OFFSET_STEP))
-    up = [OFFSET_STEP * k for k in range(-count, count + 1)]
-    down = [OFFSET_STEP * (k - 0.5) for k in range(count, -count, -1)]
-    return up + down
+OFFSET_COARSE = 0.010
+OFFSET_FINE = 0.012
 
 
 def slicer_offsets(corner):
     source = pathlib.Path(corner.netlist).read_text()
-    levels = offset_levels()
-    values = []
-    for seed in SLICER_SEEDS:
-        name = f"slicer_seed_{seed:02d}"
-        netlist, _ = slicer_bench.draw_mismatch(source, seed)
-        (corner.folder / f"{name}.spice").write_text(netlist)
-        text = slicer_bench.deck(corner, seed, f"{name}.spice", levels).replace(f"seed_{seed:02d}.dat", f"{name}.dat")
-        started = child_seconds()
-        lane.run_spice(corner, name, text)
-        CPU_TABLE.append((name, child_seconds() - started))
-        values.append(offset.seed_offset(corner.folder / f"{name}.dat", corner.vdd, len(levels),
-                                         (slicer_bench.LEAD - 0.5) * CLOCK)[0])
-        (corner.folder / f"{name}.dat").unlink()
-    mean, sigma = offset.spread(values)
+    started = child_seconds()
+    found = slicer_bench.group_offsets(corner, "slicer_seeds", source, list(SLICER_SEEDS),
+                                       OFFSET_SPAN, OFFSET_STEP, OFFSET_COARSE, OFFSET_FINE)
+    CPU_TABLE.append(("slicer_seeds", child_seconds() - started))
+    mean, sigma = offset.spread([found[seed][0] for seed in SLICER_SEEDS])
     return {"slicer_offset_mean_v": mean, "slicer_offset_sigma_v": sigma}
 
 
