@@ -38,6 +38,37 @@ def test_nearest_code_both_orders():
     assert characterise.nearest_code([200, 239, 250, 300]) == 1
 
 
+LEG_CELLS = """\
+.subckt pd_leg pad gate code0 code1 code2 code3 code4 code5 vdd vss
+R1 pad mid '227*res_scale'
+NM1 mid gate vss vss nmos_rvt l=20n nfin=100
+.ends
+.subckt pu_leg pad gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss
+R1 pad mid '236*res_scale' m=2
+NM1 mid gate_n vddq vdd pmos_rvt l=20n nfin=150
+.ends
+"""
+
+
+def test_odt_legs_merge_six_of_each_into_one_parallel_copy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEG_CELLS)
+    text = characterise.odt_legs(types.SimpleNamespace(netlist=str(netlist)))
+    instances = [line for line in text.splitlines() if line.lower().startswith("x")]
+    assert instances == ["xpu0 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg_x6",
+                         "xpd0 pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg_x6"]
+    assert "R1 pad mid '236*res_scale' m=12" in text
+    assert "NM1 mid gate_n vddq vdd pmos_rvt l=20n nfin=150 m=6" in text
+    assert "NM1 mid gate vss vss nmos_rvt l=20n nfin=100 m=6" in text
+
+
+def test_odt_legs_without_a_leg_cell_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEG_CELLS.replace("pu_leg", "pu_other"))
+    with pytest.raises(BenchError):
+        characterise.odt_legs(types.SimpleNamespace(netlist=str(netlist)))
+
+
 def test_nearest_code_rejects_garbage():
     with pytest.raises(ValueError):
         characterise.nearest_code([240, float("nan")])
