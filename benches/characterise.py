@@ -571,10 +571,13 @@ def level(name, node, volts, resistance=100):
     return f"V{name} {node}_src 0 {volts:.5f}\nR{name} {node}_src {node} {resistance}"
 
 
-def receiver_loads():
+def receiver_loads(corner):
     """The inputs on the pad: four slicers (clock low) and the edge amplifier (off)."""
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    # The four slicers share every input and leave their outputs open, so they are one parallel copy.
     return "\n".join([
-        *[f"Xslicer{i} pad vref slicer_clk outp{i} outn{i} vdd vss sa_slicer" for i in range(4)],
+        lane.parallel_cell(netlist, "sa_slicer", 4),
+        "Xslicers pad vref slicer_clk outp outn vdd vss sa_slicer_x4",
         "Vslicer_clk slicer_clk 0 0", "Ven_amp en_amp 0 0",
         "Xamp pad vref en_amp amp_out vdd vss edge_amp",
         f"Vvref vref_src 0 {COMMON_MODE:.4f}", "Rvref vref_src vref 1k",
@@ -616,7 +619,7 @@ def pulse_run(corner, pu_code, first_launch, from_rest):
         "* ODT: six pull-up legs on, six pull-down legs off, the pad",
         odt_legs(corner),
         "xpad pad vss dq_pad",
-        receiver_loads(),
+        receiver_loads(corner),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
         stimulus.dram_read_end("dram", "dram_pad", one, launches[0], UI, corner.vddq),
         stimulus.aggressor("agg_a", "agg_a_far", "agg_a_near", one, launches[1], UI, corner.vddq),
