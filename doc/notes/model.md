@@ -61,13 +61,13 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 
 | parameter | meaning | measured by |
 |---|---|---|
-| pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
+| pulse_victim, pulse_neighbour_a, pulse_neighbour_b, line_idle_v | pulse responses at the pad | `pulses`: channel, DRAM end and aggressors of the bench stimulus, six pull-up legs on at the code nearest 240 ohm, six pull-down legs off, dq_pad, four slicer inputs and the edge amplifier as loads, from the operating point. The six legs of each kind and the four slicers are each one parallel copy of the cell (m on every element), because each group shares its inputs and the slicers' outputs are open. The victim is measured over 44 UI and each neighbour over 20 UI, zero beyond |
 | pd_leg_ohm, pu_leg_ohm | leg resistance at each code | `legs`: one leg of each kind, pad held at VDDQ/2, codes stepped every 300 ps |
 | ladder_tap_v, ladder_mid_v, tap_tau_s | taps, mid tap and tap mux settling | `ladder`: vref_ladder and one tap_mux, operating point, then a code step of four taps |
-| phase_position_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path for 1.6 ns with the receive and transmit paths at rest on its outputs and stand-in loads for the edge path and the logic, trapezoidal integration as in the lane, the first edges after 0.7 ns against the median position of clk2g's divided edges after the first one, plus the capture flop's sampling point |
+| phase_position_s, capture_clock_s | clock edges against clk2g | `clocks`: the clock path for 1.65 ns, solved with KLU, with the receive and transmit paths at rest on its outputs and stand-in loads for the edge path and the logic, trapezoidal integration as in the lane, the first edges after 0.7 ns against the median position of clk2g's divided edges after the first one, plus the capture flop's sampling point |
 | clk_even_position_s, clk_odd_position_s | sampling clocks against clk2g at each k | `clocks`: sel steps from k 0 to 7 every 140.6 ps from 595 ps, while neither mux's two inputs differ. Each output rise is taken against the ph0o rise under the same k plus ph0o's delay to the settled clk2g edges |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
-| slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seed_NN`: the slicer bench's mismatch draw at seeds 1 to 6, with a shorter sweep (±30 mV, 3 mV steps) |
+| slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seeds_coarse`, `slicer_seeds_fine`: the slicer bench's mismatch draw at seeds 1 to 6, all six in each run, swept over ±30 mV in 10 mV steps and then over ±12 mV in 3 mV steps about each seed's first estimate |
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
 | cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
 | edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
@@ -112,30 +112,103 @@ The bench also prints the counts below. Every missed pick, misframed lane burst 
 
 ## Characterisation cost
 
-Each corner's characterisation takes 160 to 195 CPU seconds (161 at tt, 161 at ss, 194 at ff in the model bench runs below), against 180 to 216 seconds with the first edge path and about 430 seconds at tt with the trimmed one as first written. That is still about three times the plan's minute a corner. The decks, in CPU seconds of the model bench runs:
+Every read point and every model point runs the whole characterisation in its own folder, so its cost is paid ten times in a CI run (seven read points and three model points). The decks now take about 240 CPU seconds at tt, of which the edge and calibration decks take about 105. The clock run is the largest of the rest. It holds the clock path and the receive and transmit paths at rest (1840 transistors), its 1.65 ns run is held to 887 time points by the 2 ps step cap, and ngspice spends almost nine tenths of it evaluating the devices, at about 4.4 Newton iterations a point.
 
-| deck | tt | ss | ff |
+CPU seconds of each deck in model bench runs (`signoff sim signoff/wakeful_dq.toml model --corner C`, wire scale 1, schematic transistors), before the cuts below on commit 87e7a58 and after them. The host was shared with other runs, so a deck's time moves by about 10% from run to run.
+
+| deck | tt before | tt after | ss after | ff before | ff after |
+|---|---|---|---|---|---|
+| legs | 3.8 | 4.1 | 3.3 | 5.8 | 4.7 |
+| ladder | 5.3 | 4.0 | 3.2 | 5.0 | 5.0 |
+| clocks | 95.8 | 82.8 | 68.8 | 103.9 | 102.3 |
+| pulses | 42.8 | 9.4 | 10.9 | 52.4 | 11.3 |
+| slicer_timing | 3.2 | 3.1 | 3.6 | 3.5 | 3.4 |
+| slicer seeds (six runs before, two after) | 21.9 | 15.0 | 19.9 | 22.8 | 20.6 |
+| flops | 15.4 | 14.6 | 14.9 | 14.3 | 14.6 |
+| edge_cal | 41.9 | 41.4 | 39.6 | 42.4 | 43.1 |
+| edge | 58.9 | 65.8 | 57.3 | 64.8 | 65.2 |
+| total | 289.0 | 240.2 | 221.5 | 314.9 | 270.2 |
+
+The edge and calibration decks were not changed here.
+
+### Cuts kept
+
+- Pulse deck. The six pull-up legs, the six pull-down legs and the four slicers on the pad were separate instances (346 transistors). Each group is now one parallel copy of its cell with m on every element, as the lanes merge their legs (Lane CPU note, Cuts that were kept), which leaves 89 transistors. ngspice does not pass m on a subcircuit line to the OSDI transistors, so the copy carries m on each element instead. The four slicers can be merged because they share every input and leave their outputs open.
+- Clock run. It is now solved with KLU, which cut the factorisation and left the time points, iterations and every edge time unchanged (83.8 against 95.8 CPU s for the same deck at tt).
+- Slicer seeds. The six seeds run in one deck, each slicer with its own clock and input sources behind their own resistances and its own load, so that every seed sees the circuit of its own deck. A first run sweeps ±30 mV in 10 mV steps and places each threshold within about 5 mV. A second run sweeps ±12 mV in 3 mV steps about that estimate, rounded to the full sweep's grid, up and back down between the steps. Levels further from the threshold decide the same way in a full sweep and are left out. The slicer bench uses the same two runs (±40 mV in 8 mV steps, then ±10 mV in 2 mV steps, eight seeds a run).
+
+Putting several seeds in one run does not save time by itself. Eight seeds in one deck took 53.3 CPU s against about 54 s in eight decks, because the runs keep the same time points under the 1 ps step and every device is evaluated at each of them. The saving comes from the shorter second sweep.
+
+### Parameters before and after at tt
+
+Largest change of each group of parameters between the two model.params files at tt:
+
+| group | largest change |
+|---|---|
+| leg resistances, ladder taps and mid, tap settling | none |
+| phase, capture and sampling clock positions, ph0o, ph4o | 1e-6 ps |
+| victim and neighbour pulses, idle line | 0.009 mV (a neighbour sample) |
+| slicer delay, time constant, dfe_mux delay | none |
+| slicer offset mean and sigma | 3e-8 mV |
+| retime and capture flop windows, clock to output | none |
+| edge delays, pulse widths, calibration, counters, amplifier offset | none |
+
+At ff the old pulse deck could not find its operating point and ran from zero with the first bit at 2.5 ns. The merged deck finds it and runs from rest, so the ff victim pulse moved by up to 0.11 mV and the neighbours by 0.013 mV. That is within the 0.5 mV that the deck allows the idle line to drift before the first bit. The edge deck builds its line from the victim pulse, so the edge delays and counter delays moved by up to 0.05 ps and the detector pulse widths by up to 0.17 ps. The other ff parameters moved by 1e-6 ps or less.
+
+### Model bench before and after
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| pick_ok_bursts, of 1000 | 1000 | 1000 | 925 | 925 | 1000 | 1000 |
+| misframed_lane_bursts, of 8000 | 4 | 4 | 6 | 6 | 7 | 11 |
+| margin_mv | 51.34 | 51.33 | 42.9 | 42.86 | 53.58 | 58.74 |
+| margin_jitter_mv | -12.08 | -12.07 | -7.0 | -7.02 | -12.99 | -4.16 |
+| ber_log10_estimate | -4.85 | -4.85 | -5.6 | -5.60 | -5.52 | -5.89 |
+| k (lane 0, last burst) | 0 | 0 |  | 3 | 2 | 7 |
+| vref_offset_mv | 0.59 | 0.60 | -7.0 | -7.01 | -4.61 | -3.88 |
+| cpu_seconds | 347 | 296 | 351 | 282 | 383 | 323 |
+
+The ss before column is the sign-off run of commit dda7242, whose benches are those of commit 87e7a58, to the precision of the project's results table, which does not give k. The other before columns are runs of commit 87e7a58. Of the model bench's CPU seconds about 60 go to the 1000 bursts in Verilator and the matched pass, and the rest to the characterisation.
+
+At tt and ss the figures stayed within 0.01 mV. At ff they moved with the ff pulses: the trained codes are the same, but training took 8070 clk1g cycles instead of 8415, so every burst met the sinusoidal jitter and the random draws at another phase, and the last burst, which the matched pass copies, arrived 30 ps later in its clk2g period and picked k 7. The same ff parameters at other arrival seeds of model_tb (`+seed`) give the spread of those figures:
+
+| model_tb seed | ff before: misframed, margin, with jitter, log10 BER | ff after: misframed, margin, with jitter, log10 BER |
+|---|---|---|
+| 1 (the bench's) | 7, 53.58, -12.99, -5.52 | 11, 58.74, -4.16, -5.89 |
+| 2 | 20, 62.87, -6.20, -6.30 | 11, 62.78, -3.93, -6.20 |
+| 3 | 3, 30.68, -11.85, -5.03 | 2, 36.28, -7.62, -4.88 |
+
+Every pick passed at every seed. The ff changes lie inside the spread that the arrival seed alone gives.
+
+### Slicer bench before and after
+
+| corner | offset sigma, before and after (mV) | offset mean, before and after (mV) | cpu_seconds, before and after |
 |---|---|---|---|
-| legs | 4.0 | 4.1 | 4.9 |
-| ladder | 5.3 | 4.1 | 4.9 |
-| clocks | 31.1 | 28.2 | 36.4 |
-| pulses | 31.4 | 32.7 | 48.8 |
-| slicer_timing | 2.6 | 2.6 | 2.8 |
-| slicer_seed_01 to 06 | 19.0 | 17.9 | 18.4 |
-| flops | 11.4 | 10.7 | 12.6 |
-| edge_cal | 23.0 | 28.6 | 23.3 |
-| edge | 33.6 | 32.2 | 41.5 |
+| tt | 7.3868, 7.3868 | 2.225, 2.225 | 277, 173 |
+| ss | 8.61, 8.6054 | 2.95, 2.9501 | not run, 181 |
+| ff | 6.89, 6.8872 | 2.05, 2.0500 | not run, 182 |
 
-The arrival counters now run over the whole line in the edge deck, which took 43.4 CPU seconds at tt, 25.1 at ss and 44.8 at ff in the model bench runs with them.
+Both tt runs were made here (`signoff sim signoff/wakeful_dq.toml slicer --corner tt`), and at tt every one of the 40 seeds gave the same offset and the same rising and falling levels (offsets.txt of both runs). The slicer bench was not run at ss and ff before the change. Those before figures are the sign-off figures of the note Slicer mismatch bench (Results), and the extreme offsets after the change (-17.5 and +21.5 mV at ss, -14.5 and +15.5 mV at ff) are the ones it gives.
 
-What each cut changed, measured at tt on schematic transistors:
+### Tried and not kept
+
+- The clock run at a 2.5 ps step cap took 15% less and moved the positions by up to 0.31 ps (capture clocks 0.31, sampling clocks 0.30, ph4o 0.18 ps).
+- The clock run one clock period shorter, with reset released and sel stepped one period earlier. The dividers started from the same ph0o edge as before, so clk2g did not move and each k fell under other clk2g edges. The sampling clock positions moved by up to 0.30 ps, and clk_even at k 3, which sits 0.045 ps after the wrap of its period at tt, wrapped to 124.95 ps.
+- `reltol=2e-3`, or `abstol=1e-9` with `vntol=1e-5`, in the clock run. The 2 ps cap holds the time points, and the iterations fell by 3% or less.
+- KLU in the pulse deck took as long as the sparse solver.
+- The slicer sweep at a 2 ps step cap halved its time, but moved seed 1's offset from 6.5 to 8.5 mV at tt. At 3 ps and above ngspice stopped with a time step too small. The sweeps keep the 1 ps step.
+- The leg deck with each code held 150 ps instead of 300 ps moved a pull-up leg by 1.5 ohm.
+- The flop deck at a 2 ps step cap gave the same windows, moved the retime clock to output by 0.006 ps and saved about 1.6 s.
+
+### Remaining cost
+
+The model bench runs its 1000 bursts in about 58 CPU seconds of Verilator. After the cuts the characterisation at tt is about 240 CPU seconds, still four times the plan's minute. The clock run (83 s) can only get shorter with a coarser step, and the edge and calibration decks (about 105 s) were not part of this change.
+
+Earlier cuts of the characterisation:
 
 - Edge path. The first deck ran sixteen codes of preamble in 5 UI steps and the calibration clock for two periods at each code, 303 to 311 CPU seconds. Its line source had a point every picosecond, and ngspice shortens its step at every source point, so it stepped at 0.6 ps through the preamble. The line is now reduced to the points that keep straight segments within 0.5 mV, the calibration runs in its own deck at every code for 1.5 periods, and the line deck covers only five codes around the calibration's stopping code, 6 UI each. Against the full deck on the same netlists, the edge delays moved by 0.5 ps or less, the calibration pulses by 0.4 ps or less and the calibration delay not at all. The low times at the measured codes moved by up to 0.6 ps after a rising line and up to 1.7 ps after a falling one, which is within the scatter of the full deck's own one or two samples a code.
 - Pulses. The neighbours' pulses are below 0.2 mV after 16 UI, so each is measured over 20 UI instead of 44 and launched closer. The victim did not move and the neighbours moved by 0.05 mV or less. A maximum step of 5 ps instead of 2 ps moved the victim by 11 mV, so the 2 ps step stays.
-- Clocks. The run ends at 1.2 ns instead of 1.6 ns and reads the edges after 0.7 ns. Runs of 1.1 and 1.3 ns gave the same phase positions and mux delay. The deck then carried lane.py's stand-in loads and the clock path's new drivers, which cost more than the saving. It now carries the real receive and transmit paths instead of their stand-ins (note Lanes on the codes of the trained logic, The model reads low), at 46.7 CPU seconds at tt and 32.6 at ss. Stepping sel through every k over 1.6 ns with the trapezoidal rule raised it to 71.3 CPU seconds at tt and 57.8 at ff in the reads of the second attempt (same note).
-- The slicer seeds, flops, legs and ladder are unchanged. Most of what is left is the clock path and the channel, which we could not shorten further without dropping a measurement.
-
-Building the two Verilator benches takes about 100 CPU seconds and the 1000 bursts about 55, so a model bench costs 290 to 350 CPU seconds at a corner.
+- Clocks. The run once ended at 1.2 ns. It now carries the real receive and transmit paths instead of their stand-ins (note Lanes on the codes of the trained logic, The model reads low), and steps sel through every k over 1.65 ns with the trapezoidal rule.
 
 ## Results
 
@@ -239,5 +312,5 @@ commits before the clock run stepped through every k, are given beside it.
 
 - pick_ok_bursts is 978 at tt, 990 at ss and 863 at ff, against the specification's 995. At ff the picks are 0.16 UI late because cap_delay loses 6 ps more than the mux and edge path from tt to ff. At tt the calibration edge lands on a capture sample, which is edge_det's calibration path and not something the logic or the model can correct.
 - With the arrival counters 40 (tt), 143 (ss) and 11 (ff) of 8000 lane bursts are still misframed with the measured parameters, against 1332, 1416 and 1008 with the first low, and none of the logic bench's 9216 with tests/cases/model_smoke.params (see the logic's note, framing).
-- Characterisation takes 160 to 195 CPU seconds a corner, about three times the plan's minute.
+- Characterisation takes about 240 CPU seconds a corner at tt, about four times the plan's minute, and it runs at every read and model point.
 - The estimated error rate (10^-4.6 to 10^-2.2) is far from the specification's stretch row of 10^-12, with margin_jitter_mv negative at every corner.
