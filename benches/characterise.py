@@ -1165,6 +1165,71 @@ def characterise_zq(corner):
     return path, params
 
 
+# ---------------------------------------------------------------- COMPARISON
+# Each group is compared in one unit. The settings, codes and assumed values must match exactly.
+PARAMETER_GROUPS = [
+    ("legs", "ohm", 1.0, ["pd_leg_ohm", "pu_leg_ohm", "pulse_odt_ohm"]),
+    ("ladder", "mV", 1e3, ["ladder_tap_v", "ladder_mid_v"]),
+    ("tap settling", "ns", 1e9, ["tap_tau_s"]),
+    ("line", "mV", 1e3, ["line_idle_v", "pulse_victim", "pulse_neighbour_a", "pulse_neighbour_b"]),
+    ("clocks", "ps", 1e12, ["phase_position_s", "capture_clock_s", "clk_even_position_s", "clk_odd_position_s",
+                            "ph0o_position_s", "ph4o_position_s"]),
+    ("slicer timing", "ps", 1e12, ["slicer_delay_s", "slicer_tau_s", "dfe_mux_delay_s"]),
+    ("slicer levels", "mV", 1e3, ["slicer_overdrive_v", "slicer_offset_mean_v", "slicer_offset_sigma_v"]),
+    ("flops", "ps", 1e12, ["retime_setup_s", "retime_hold_s", "retime_clkq_s", "capture_aperture_s",
+                           "capture_rise_shift_s", "capture_fall_shift_s"]),
+    ("edge path", "ps", 1e12, ["cal_delay_s", "cal_pulse_s", "edge_delay_rise_s", "edge_delay_fall_s", "edge_pulse_rise_s",
+                               "edge_pulse_fall_s", "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s"]),
+    ("edge offset", "mV", 1e3, ["edge_offset_v"]),
+]
+FIXED = ["vddq", "pulse_step_s", "pulse_points", "pulse_code", "edge_trimmed", "edge_reach_code", "slicer_offset_seeds",
+         "slicer_noise_v", "zq_offset_sigma_v", "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
+
+
+def compare_params(before, after):
+    """Largest change of each group, as (group, unit, change, parameter), and the fixed entries that differ.
+
+    Both sets must hold the same parameters with the same lengths, and every parameter must be in a group.
+    """
+    known = set(FIXED) | {name for _, _, _, members in PARAMETER_GROUPS for name in members}
+    for label, table in (("before", before), ("after", after)):
+        stray = sorted(set(table) - known)
+        if stray:
+            raise ValueError(f"{label} holds {', '.join(stray)}, which no group compares")
+    if set(before) != set(after):
+        raise ValueError(f"only one set holds {', '.join(sorted(set(before) ^ set(after)))}")
+    rows = []
+    for group, unit, scale, members in PARAMETER_GROUPS:
+        largest, where = 0.0, None
+        for name in members:
+            if name not in before:
+                continue
+            old = np.atleast_1d(np.asarray(before[name], dtype=float))
+            new = np.atleast_1d(np.asarray(after[name], dtype=float))
+            if old.shape != new.shape:
+                raise ValueError(f"{name} has {old.size} entries before and {new.size} after")
+            change = float(np.max(np.abs(new - old))) * scale
+            if where is None or change > largest:
+                largest, where = change, name
+        if where is not None:
+            rows.append((group, unit, largest, where))
+    differing = [name for name in FIXED if name in before
+                 and not np.array_equal(np.atleast_1d(before[name]), np.atleast_1d(after[name]))]
+    return rows, differing
+
+
+def compare_main(before_path, after_path):
+    try:
+        rows, differing = compare_params(read_params(before_path), read_params(after_path))
+    except ValueError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for group, unit, change, name in rows:
+        print(f"{group} ({unit}) = {change:.4g}  # {name}")
+    print(f"fixed entries that differ = {len(differing)}" + (f"  # {', '.join(differing)}" if differing else ""))
+    return 0
+
+
 def main():
     try:
         corner = lane.Corner()
@@ -1180,4 +1245,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "compare":
+        sys.exit(compare_main(sys.argv[2], sys.argv[3]))
     sys.exit(main())

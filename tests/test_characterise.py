@@ -636,3 +636,49 @@ def test_count_timing_fails_on_a_short_pulse_missed_inside_the_burst():
 def test_count_timing_fails_on_a_missed_leading_pulse_of_full_width():
     with pytest.raises(BenchError, match="no low_clk pulse"):
         characterise.count_timing(*swallowed_pulse(0, width=62.5 * PS))
+
+
+# PARAMETER COMPARISON
+def compared(before, after):
+    rows, differing = characterise.compare_params(before, after)
+    return {group: (change, name) for group, _, change, name in rows}, differing
+
+
+def test_compare_gives_each_groups_largest_change_in_its_unit_both_orders():
+    before = characterise.read_params(SMOKE)
+    after = {name: list(value) if isinstance(value, list) else value for name, value in before.items()}
+    after["pulse_victim"][3] += 0.2e-3
+    after["pulse_neighbour_b"][5] -= 0.05e-3
+    after["clk_even_position_s"][2] -= 0.5e-12
+    after["retime_setup_s"] += 3e-12
+    for first, second in ((before, after), (after, before)):
+        found, differing = compared(first, second)
+        assert found["line"][0] == pytest.approx(0.2, rel=1e-6) and found["line"][1] == "pulse_victim"
+        assert found["clocks"][0] == pytest.approx(0.5, rel=1e-6) and found["clocks"][1] == "clk_even_position_s"
+        assert found["flops"][0] == pytest.approx(3.0, rel=1e-6)
+        assert found["legs"][0] == 0.0 and found["edge path"][0] == 0.0
+        assert differing == []
+
+
+def test_compare_lists_a_fixed_entry_that_differs():
+    before = characterise.read_params(SMOKE)
+    after = dict(before, slicer_noise_v=2 * before["slicer_noise_v"])
+    assert compared(before, after)[1] == ["slicer_noise_v"]
+
+
+def test_compare_refuses_unequal_sets():
+    before = characterise.read_params(SMOKE)
+    with pytest.raises(ValueError, match="only one set"):
+        characterise.compare_params(before, dict(before, pulse_code=23))
+    with pytest.raises(ValueError, match="entries"):
+        characterise.compare_params(before, dict(before, pulse_victim=before["pulse_victim"][:-1]))
+    with pytest.raises(ValueError, match="no group"):
+        characterise.compare_params(dict(before, stray_s=1.0), dict(before, stray_s=1.0))
+
+
+def test_compare_of_a_garbled_file_fails(tmp_path, capsys):
+    garbled = tmp_path / "model.params"
+    garbled.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = 4 ps"))
+    assert characterise.compare_main(SMOKE, garbled) == 1
+    assert "not a 'name = value' line" in capsys.readouterr().err
+    assert characterise.compare_main(SMOKE, SMOKE) == 0

@@ -141,7 +141,7 @@ Putting several seeds in one run does not save time by itself. Eight seeds in on
 
 ### Parameters before and after at tt
 
-Largest change of each group of parameters between the two model.params files at tt:
+Largest change of each group of parameters between the two model.params files at tt, as `python3 benches/characterise.py compare BEFORE AFTER` prints it (it fails when the files hold different parameters or a parameter that no group compares):
 
 | group | largest change |
 |---|---|
