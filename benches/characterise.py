@@ -510,7 +510,7 @@ def clocks(corner):
     vectors = [f"v(xclock.ph{i})" for i in range(8)] + [f"v(capclk{i})" for i in range(8)]
     vectors += ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(ph0o)", "v(ph4o)"]
     # Trapezoidal, as in the lane: with gear the edges of clk_even came 0.6 ps earlier against clk2g at ff.
-    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", method="trap")
+    data = run(corner, "clocks", parts, CLOCK_STOP, vectors, tmax="2p", options="klu", method="trap")
     return clock_figures(data, vdd, changes)
 
 
@@ -571,14 +571,27 @@ def level(name, node, volts, resistance=100):
     return f"V{name} {node}_src 0 {volts:.5f}\nR{name} {node}_src {node} {resistance}"
 
 
-def receiver_loads():
+def receiver_loads(corner):
     """The inputs on the pad: four slicers (clock low) and the edge amplifier (off)."""
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    # The four slicers share every input and leave their outputs open, so they are one parallel copy.
     return "\n".join([
-        *[f"Xslicer{i} pad vref slicer_clk outp{i} outn{i} vdd vss sa_slicer" for i in range(4)],
+        lane.parallel_cell(netlist, "sa_slicer", 4),
+        "Xslicers pad vref slicer_clk outp outn vdd vss sa_slicer_x4",
         "Vslicer_clk slicer_clk 0 0", "Ven_amp en_amp 0 0",
         "Xamp pad vref en_amp amp_out vdd vss edge_amp",
         f"Vvref vref_src 0 {COMMON_MODE:.4f}", "Rvref vref_src vref 1k",
     ])
+
+
+# m on a subcircuit line scales the resistors inside but not the OSDI transistors, so the six legs of
+# each kind become one copy of the cell with m = 6 on every element, as in the lanes.
+def odt_legs(corner):
+    """Six pull-up and six pull-down legs on the pad, each six merged into one parallel copy."""
+    legs = [f"xpu{i} pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg" for i in range(6)]
+    legs += [f"xpd{i} pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg" for i in range(6)]
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    return lane.merged_instances("\n".join(legs), netlist)
 
 
 def pulses(corner, pu_code):
@@ -604,11 +617,9 @@ def pulse_run(corner, pu_code, first_launch, from_rest):
         *[level(f"pdc{i}", f"pdc{i}", 0.0) for i in range(6)],
         level("pun", "pu_n", 0.0), level("pdg", "pd_gate", 0.0),
         "* ODT: six pull-up legs on, six pull-down legs off, the pad",
-        "* Legs are separate instances because m on a subcircuit line does not scale their resistors.",
-        *[f"xpu{i} pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg" for i in range(6)],
-        *[f"xpd{i} pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg" for i in range(6)],
+        odt_legs(corner),
         "xpad pad vss dq_pad",
-        receiver_loads(),
+        receiver_loads(corner),
         "xchannel agg_a_near pad agg_b_near agg_a_far dram_pad agg_b_far channel",
         stimulus.dram_read_end("dram", "dram_pad", one, launches[0], UI, corner.vddq),
         stimulus.aggressor("agg_a", "agg_a_far", "agg_a_near", one, launches[1], UI, corner.vddq),
@@ -731,34 +742,19 @@ def slicer_timing(corner):
             "dfe_mux_delay_s": float(np.median(mux))}
 
 
-OFFSET_SPAN = 0.030
+OFFSET_SPAN = 0.030             # a shorter sweep than the slicer bench's, in whole steps up and back between them
 OFFSET_STEP = 0.003
-
-
-def offset_levels():
-    """A shorter sweep than the slicer bench's: up in whole steps and back down between them."""
-    count = int(round(OFFSET_SPAN / OFFSET_STEP))
-    up = [OFFSET_STEP * k for k in range(-count, count + 1)]
-    down = [OFFSET_STEP * (k - 0.5) for k in range(count, -count, -1)]
-    return up + down
+OFFSET_COARSE = 0.010
+OFFSET_FINE = 0.012
 
 
 def slicer_offsets(corner):
     source = pathlib.Path(corner.netlist).read_text()
-    levels = offset_levels()
-    values = []
-    for seed in SLICER_SEEDS:
-        name = f"slicer_seed_{seed:02d}"
-        netlist, _ = slicer_bench.draw_mismatch(source, seed)
-        (corner.folder / f"{name}.spice").write_text(netlist)
-        text = slicer_bench.deck(corner, seed, f"{name}.spice", levels).replace(f"seed_{seed:02d}.dat", f"{name}.dat")
-        started = child_seconds()
-        lane.run_spice(corner, name, text)
-        CPU_TABLE.append((name, child_seconds() - started))
-        values.append(offset.seed_offset(corner.folder / f"{name}.dat", corner.vdd, len(levels),
-                                         (slicer_bench.LEAD - 0.5) * CLOCK)[0])
-        (corner.folder / f"{name}.dat").unlink()
-    mean, sigma = offset.spread(values)
+    started = child_seconds()
+    found = slicer_bench.group_offsets(corner, "slicer_seeds", source, list(SLICER_SEEDS),
+                                       OFFSET_SPAN, OFFSET_STEP, OFFSET_COARSE, OFFSET_FINE)
+    CPU_TABLE.append(("slicer_seeds", child_seconds() - started))
+    mean, sigma = offset.spread([found[seed][0] for seed in SLICER_SEEDS])
     return {"slicer_offset_mean_v": mean, "slicer_offset_sigma_v": sigma}
 
 
@@ -1169,6 +1165,71 @@ def characterise_zq(corner):
     return path, params
 
 
+# ---------------------------------------------------------------- COMPARISON
+# Each group is compared in one unit. The settings, codes and assumed values must match exactly.
+PARAMETER_GROUPS = [
+    ("legs", "ohm", 1.0, ["pd_leg_ohm", "pu_leg_ohm", "pulse_odt_ohm"]),
+    ("ladder", "mV", 1e3, ["ladder_tap_v", "ladder_mid_v"]),
+    ("tap settling", "ns", 1e9, ["tap_tau_s"]),
+    ("line", "mV", 1e3, ["line_idle_v", "pulse_victim", "pulse_neighbour_a", "pulse_neighbour_b"]),
+    ("clocks", "ps", 1e12, ["phase_position_s", "capture_clock_s", "clk_even_position_s", "clk_odd_position_s",
+                            "ph0o_position_s", "ph4o_position_s"]),
+    ("slicer timing", "ps", 1e12, ["slicer_delay_s", "slicer_tau_s", "dfe_mux_delay_s"]),
+    ("slicer levels", "mV", 1e3, ["slicer_overdrive_v", "slicer_offset_mean_v", "slicer_offset_sigma_v"]),
+    ("flops", "ps", 1e12, ["retime_setup_s", "retime_hold_s", "retime_clkq_s", "capture_aperture_s",
+                           "capture_rise_shift_s", "capture_fall_shift_s"]),
+    ("edge path", "ps", 1e12, ["cal_delay_s", "cal_pulse_s", "edge_delay_rise_s", "edge_delay_fall_s", "edge_pulse_rise_s",
+                               "edge_pulse_fall_s", "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s"]),
+    ("edge offset", "mV", 1e3, ["edge_offset_v"]),
+]
+FIXED = ["vddq", "pulse_step_s", "pulse_points", "pulse_code", "edge_trimmed", "edge_reach_code", "slicer_offset_seeds",
+         "slicer_noise_v", "zq_offset_sigma_v", "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
+
+
+def compare_params(before, after):
+    """Largest change of each group, as (group, unit, change, parameter), and the fixed entries that differ.
+
+    Both sets must hold the same parameters with the same lengths, and every parameter must be in a group.
+    """
+    known = set(FIXED) | {name for _, _, _, members in PARAMETER_GROUPS for name in members}
+    for label, table in (("before", before), ("after", after)):
+        stray = sorted(set(table) - known)
+        if stray:
+            raise ValueError(f"{label} holds {', '.join(stray)}, which no group compares")
+    if set(before) != set(after):
+        raise ValueError(f"only one set holds {', '.join(sorted(set(before) ^ set(after)))}")
+    rows = []
+    for group, unit, scale, members in PARAMETER_GROUPS:
+        largest, where = 0.0, None
+        for name in members:
+            if name not in before:
+                continue
+            old = np.atleast_1d(np.asarray(before[name], dtype=float))
+            new = np.atleast_1d(np.asarray(after[name], dtype=float))
+            if old.shape != new.shape:
+                raise ValueError(f"{name} has {old.size} entries before and {new.size} after")
+            change = float(np.max(np.abs(new - old))) * scale
+            if where is None or change > largest:
+                largest, where = change, name
+        if where is not None:
+            rows.append((group, unit, largest, where))
+    differing = [name for name in FIXED if name in before
+                 and not np.array_equal(np.atleast_1d(before[name]), np.atleast_1d(after[name]))]
+    return rows, differing
+
+
+def compare_main(before_path, after_path):
+    try:
+        rows, differing = compare_params(read_params(before_path), read_params(after_path))
+    except ValueError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    for group, unit, change, name in rows:
+        print(f"{group} ({unit}) = {change:.4g}  # {name}")
+    print(f"fixed entries that differ = {len(differing)}" + (f"  # {', '.join(differing)}" if differing else ""))
+    return 0
+
+
 def main():
     try:
         corner = lane.Corner()
@@ -1184,4 +1245,6 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "compare":
+        sys.exit(compare_main(sys.argv[2], sys.argv[3]))
     sys.exit(main())

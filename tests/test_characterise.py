@@ -38,6 +38,37 @@ def test_nearest_code_both_orders():
     assert characterise.nearest_code([200, 239, 250, 300]) == 1
 
 
+LEG_CELLS = """\
+.subckt pd_leg pad gate code0 code1 code2 code3 code4 code5 vdd vss
+R1 pad mid '227*res_scale'
+NM1 mid gate vss vss nmos_rvt l=20n nfin=100
+.ends
+.subckt pu_leg pad gate_n code0 code1 code2 code3 code4 code5 vddq vdd vss
+R1 pad mid '236*res_scale' m=2
+NM1 mid gate_n vddq vdd pmos_rvt l=20n nfin=150
+.ends
+"""
+
+
+def test_odt_legs_merge_six_of_each_into_one_parallel_copy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEG_CELLS)
+    text = characterise.odt_legs(types.SimpleNamespace(netlist=str(netlist)))
+    instances = [line for line in text.splitlines() if line.lower().startswith("x")]
+    assert instances == ["xpu0 pad pu_n puc0 puc1 puc2 puc3 puc4 puc5 vddq vdd vss pu_leg_x6",
+                         "xpd0 pad pd_gate pdc0 pdc1 pdc2 pdc3 pdc4 pdc5 vdd vss pd_leg_x6"]
+    assert "R1 pad mid '236*res_scale' m=12" in text
+    assert "NM1 mid gate_n vddq vdd pmos_rvt l=20n nfin=150 m=6" in text
+    assert "NM1 mid gate vss vss nmos_rvt l=20n nfin=100 m=6" in text
+
+
+def test_odt_legs_without_a_leg_cell_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LEG_CELLS.replace("pu_leg", "pu_other"))
+    with pytest.raises(BenchError):
+        characterise.odt_legs(types.SimpleNamespace(netlist=str(netlist)))
+
+
 def test_nearest_code_rejects_garbage():
     with pytest.raises(ValueError):
         characterise.nearest_code([240, float("nan")])
@@ -605,3 +636,49 @@ def test_count_timing_fails_on_a_short_pulse_missed_inside_the_burst():
 def test_count_timing_fails_on_a_missed_leading_pulse_of_full_width():
     with pytest.raises(BenchError, match="no low_clk pulse"):
         characterise.count_timing(*swallowed_pulse(0, width=62.5 * PS))
+
+
+# PARAMETER COMPARISON
+def compared(before, after):
+    rows, differing = characterise.compare_params(before, after)
+    return {group: (change, name) for group, _, change, name in rows}, differing
+
+
+def test_compare_gives_each_groups_largest_change_in_its_unit_both_orders():
+    before = characterise.read_params(SMOKE)
+    after = {name: list(value) if isinstance(value, list) else value for name, value in before.items()}
+    after["pulse_victim"][3] += 0.2e-3
+    after["pulse_neighbour_b"][5] -= 0.05e-3
+    after["clk_even_position_s"][2] -= 0.5e-12
+    after["retime_setup_s"] += 3e-12
+    for first, second in ((before, after), (after, before)):
+        found, differing = compared(first, second)
+        assert found["line"][0] == pytest.approx(0.2, rel=1e-6) and found["line"][1] == "pulse_victim"
+        assert found["clocks"][0] == pytest.approx(0.5, rel=1e-6) and found["clocks"][1] == "clk_even_position_s"
+        assert found["flops"][0] == pytest.approx(3.0, rel=1e-6)
+        assert found["legs"][0] == 0.0 and found["edge path"][0] == 0.0
+        assert differing == []
+
+
+def test_compare_lists_a_fixed_entry_that_differs():
+    before = characterise.read_params(SMOKE)
+    after = dict(before, slicer_noise_v=2 * before["slicer_noise_v"])
+    assert compared(before, after)[1] == ["slicer_noise_v"]
+
+
+def test_compare_refuses_unequal_sets():
+    before = characterise.read_params(SMOKE)
+    with pytest.raises(ValueError, match="only one set"):
+        characterise.compare_params(before, dict(before, pulse_code=23))
+    with pytest.raises(ValueError, match="entries"):
+        characterise.compare_params(before, dict(before, pulse_victim=before["pulse_victim"][:-1]))
+    with pytest.raises(ValueError, match="no group"):
+        characterise.compare_params(dict(before, stray_s=1.0), dict(before, stray_s=1.0))
+
+
+def test_compare_of_a_garbled_file_fails(tmp_path, capsys):
+    garbled = tmp_path / "model.params"
+    garbled.write_text(SMOKE.read_text().replace("slicer_tau_s = 4e-12", "slicer_tau_s = 4 ps"))
+    assert characterise.compare_main(SMOKE, garbled) == 1
+    assert "not a 'name = value' line" in capsys.readouterr().err
+    assert characterise.compare_main(SMOKE, SMOKE) == 0
