@@ -40,7 +40,7 @@ Every figure below comes from the sign-off command (`signoff sim`, bench slicer)
 | ss | 8.61 | 2.95 | -17.5, +21.5 | 193 (181) |
 | ff | 6.89 | 2.05 | -14.5, +15.5 | 144 (182) |
 
-The CPU time in brackets is that of the grouped coarse and fine sweeps (`signoff sim signoff/wakeful_dq.toml slicer --corner C -j 1` on commit fe91cc9), which gave the same offset for every seed at tt and the same sigma, mean and extreme offsets at ss and ff. The one-run-per-seed bench took 277 to 301 CPU s a corner in the sign-off run of commit dda7242, where the host was fully loaded, against the figures without brackets from an earlier run on a quieter host.
+The CPU time in brackets is that of the grouped coarse and fine sweeps (`signoff sim signoff/wakeful_dq.toml slicer --corner C -j 1` on commit fe91cc9), which gave the same offset for every seed at tt and the same sigma, mean and extreme offsets at ss and ff. The one-run-per-seed bench took 294 to 301 CPU s a corner in the sign-off run of commit dda7242, and the figures without brackets come from an earlier run of it.
 
 The sigma meets the 15 mV limit at every corner with about 40 % to spare at ss. Over 40 seeds the sigma is known to about 11 %. The mean sits about two standard errors above zero at each corner, and the seeds carry it from corner to corner because the draws are the same. With nominal devices the offset is -0.5 mV at tt.
 
