@@ -153,6 +153,8 @@ pick-arrivals: netlists logic-binaries
 
 # every block testbench at the crossed corners, one run at a time, outside CI (about three
 # CPU hours); the table goes to build/crossed/table.md
+# The counters' sweep is judged by measure.counting on its waves, and a failed or missing check
+# shows in the table as a miss.
 CROSSED_POINTS := ssc ffh ss_lowrc ff_highrc
 CROSSED_DECKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
 
@@ -162,6 +164,7 @@ crossed: netlists
 	  run=build/crossed/$${deck}_$$point; rm -rf $$run; mkdir -p $$run; echo "$$deck at $$point"; \
 	  status=0; /usr/bin/time -f '%U %S' -o $$run/time tools/blocksim benches/blocks/$$deck.sp $$point $$run > /dev/null 2>&1 || status=$$?; \
 	  echo $$status > $$run/status; \
+	  if [ $$deck = edgecount_tb ]; then $(PYTHON) -m measure.counting $$run > $$run/check.log 2>&1 || true; fi; \
 	done; done
 	$(PYTHON) tools/crossed_table.py build/crossed build/crossed/table.md
 

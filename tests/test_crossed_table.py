@@ -59,3 +59,30 @@ def test_garbled_status_is_a_failed_run():
 def test_every_row_names_a_deck():
     decks = {path.stem for path in (ROOT / "benches" / "blocks").glob("*_tb.sp")}
     assert {row[0] for row in crossed_table.ROWS} == decks
+
+
+def test_check_log_joins_the_run_figures():
+    rows = [("edgecount_tb", "sweep_bursts", 17, 17, "bursts"), ("edgecount_tb", "sweep_failures", 0, 0, "failures")]
+    state, found = crossed_table.read_run(RUNS / "edgecount_tb_hot", "check.log")
+    assert state == "ok"
+    assert found["sweep_failures"] == 1 and found["count_delay_fall_ps"] == pytest.approx(92.8)
+    text, misses = crossed_table.table(RUNS, POINTS, rows)
+    assert "| edgecount_tb | sweep_bursts | 17 | 17 | **not printed** |" in text
+    assert "| edgecount_tb | sweep_failures | 0 | **1** | **not printed** |" in text
+    assert len(misses) == 3
+
+
+def test_checked_deck_without_its_check_is_a_miss():
+    state, found = crossed_table.read_run(RUNS / "edgecount_tb_cold", "check.log")
+    assert state == "ok" and "sweep_failures" not in found
+    assert crossed_table.CHECKED["edgecount_tb"] == "check.log"
+
+
+def test_cpu_seconds_from_the_time_file():
+    assert crossed_table.read_cpu(RUNS / "edgepath_tb_hot") == pytest.approx(413.33)
+    assert crossed_table.read_cpu(RUNS / "leg_tb_cold") == pytest.approx(21.0)
+    assert crossed_table.read_cpu(RUNS / "leg_tb_hot") is None
+    assert crossed_table.read_cpu(RUNS / "edgepath_tb_cold") is None
+    text = crossed_table.cpu_table(RUNS, POINTS, ["edgepath_tb", "leg_tb"])
+    assert "| edgepath_tb | 413 | - |" in text
+    assert "| leg_tb | - | 21 |" in text

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Table of the block testbenches at the crossed corners:
     tools/crossed_table.py RUNS [OUTPUT]
-RUNS holds one folder DECK_POINT per run, each with the run.log that tools/blocksim writes
-and a status file with its exit code once it has ended."""
+RUNS holds one folder DECK_POINT per run, each with the run.log that tools/blocksim writes,
+a status file with its exit code once it has ended, the time file of /usr/bin/time (user and
+system seconds) and, for a deck that is checked after its run, that check's check.log."""
 
 import math
 import pathlib
@@ -27,10 +28,8 @@ ROWS = [
     ("clkpath_tb", "clk4g_duty_pct", 45.0, 55.0, "divided clock duty"),
     ("clkpath_tb", "clk2g_duty_pct", 45.0, 55.0, "divided clock duty"),
     ("clkpath_tb", "clk1g_duty_pct", 45.0, 55.0, "divided clock duty"),
-    ("edgecount_tb", "low_count", 5, 5, "thirteen lows counted modulo 8"),
-    ("edgecount_tb", "high_parity", 0, 0, "fourteen highs counted modulo 2"),
-    ("edgecount_tb", "held", 1, 1, "counts held after the gate shuts"),
-    ("edgecount_tb", "cleared", 1, 1, "counts cleared by reset"),
+    ("edgecount_tb", "sweep_bursts", 17, 17, "every burst of the count_en sweep checked"),
+    ("edgecount_tb", "sweep_failures", 0, 0, "counts, counter clock pulses and settling in every burst"),
     ("edgedet_tb", "max_step_ps", None, 4.0, "detector trim step"),
     ("edgepath_tb", "t_edge_rise_ps - t_edge_fall_ps", -2.0, 2.0, "edge path rise against fall"),
     ("leg_tb", "pd_leg_ohm", 216.0, 264.0, "a pull-down code within 10% of 240 ohm"),
@@ -45,6 +44,9 @@ ROWS = [
     ("vref_tb", "vref_edge_peak_error_mv", None, 5.4, "vref_edge within one tap while the others step"),
     ("zqcomp_tb", "offset_sigma_mv", None, 3.0, "ZQ comparator offset sigma"),
 ]
+
+# decks whose figures come from a check run on the waves after the deck
+CHECKED = {"edgecount_tb": "check.log"}
 
 FIGURE = re.compile(r"^([a-z_0-9]+)\s+=\s+(\S+)")
 
@@ -78,8 +80,12 @@ def judge(value, lowest, highest):
     return (lowest is None or value >= lowest) and (highest is None or value <= highest)
 
 
-def read_run(folder):
-    """The run's state (ok, failed or not run) and its figures; a garbled status counts as failed."""
+def read_run(folder, check=None):
+    """The run's state (ok, failed or not run) and its figures; a garbled status counts as failed.
+
+    A check log's figures join the run's, and a missing check log leaves them out, so its rows
+    read "not printed".
+    """
     folder = pathlib.Path(folder)
     status, log = folder / "status", folder / "run.log"
     if not status.exists():
@@ -90,7 +96,23 @@ def read_run(folder):
         return "failed", {}
     if code != 0 or not log.exists():
         return "failed", {}
-    return "ok", read_figures(log.read_text(errors="replace"))
+    found = read_figures(log.read_text(errors="replace"))
+    if check and (folder / check).exists():
+        found.update(read_figures((folder / check).read_text(errors="replace")))
+    return "ok", found
+
+
+def read_cpu(folder):
+    """User plus system seconds from the last line of the run's time file, or None."""
+    path = pathlib.Path(folder) / "time"
+    if not path.exists():
+        return None
+    lines = path.read_text().split("\n")
+    words = [line.split() for line in lines if line.strip()]
+    try:
+        return float(words[-1][0]) + float(words[-1][1])
+    except (IndexError, ValueError):
+        return None
 
 
 def bound_text(lowest, highest):
@@ -102,7 +124,8 @@ def bound_text(lowest, highest):
 def table(runs, points=POINTS, rows=ROWS):
     """The markdown table and the list of misses, each as (deck, figure, point, value)."""
     runs = pathlib.Path(runs)
-    results = {(deck, point): read_run(runs / f"{deck}_{point}") for deck in sorted({row[0] for row in rows}) for point in points}
+    decks = sorted({row[0] for row in rows})
+    results = {(deck, point): read_run(runs / f"{deck}_{point}", CHECKED.get(deck)) for deck in decks for point in points}
     lines = ["| testbench | figure | bound | " + " | ".join(points) + " |", "|---|---|---|" + "---|" * len(points)]
     misses = []
     for deck, figure, lowest, highest, _ in rows:
@@ -123,6 +146,20 @@ def table(runs, points=POINTS, rows=ROWS):
     return "\n".join(lines) + "\n", misses
 
 
+def cpu_table(runs, points=POINTS, decks=None):
+    """CPU seconds of every run, "-" where a run has no readable time file."""
+    runs = pathlib.Path(runs)
+    decks = decks or sorted({row[0] for row in ROWS})
+    lines = ["| testbench | " + " | ".join(points) + " |", "|---|" + "---|" * len(points)]
+    for deck in decks:
+        cells = []
+        for point in points:
+            seconds = read_cpu(runs / f"{deck}_{point}")
+            cells.append("-" if seconds is None else f"{seconds:.0f}")
+        lines.append(f"| {deck} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
@@ -131,6 +168,7 @@ def main(argv):
         print(f"crossed_table: no folder {argv[1]}", file=sys.stderr)
         return 2
     text, misses = table(argv[1])
+    text += "\nCPU seconds of each run (user and system):\n\n" + cpu_table(argv[1])
     if len(argv) == 3:
         pathlib.Path(argv[2]).write_text(text)
     else:
