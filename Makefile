@@ -153,6 +153,7 @@ pick-arrivals: netlists logic-binaries
 
 # every block testbench at the crossed corners, one run at a time, outside CI (about three
 # CPU hours); the table goes to build/crossed/table.md
+# A deck whose rows subtract its tt figures also runs at tt.
 # The counters' sweep is judged by measure.counting on its waves, and a failed or missing check
 # shows in the table as a miss.
 CROSSED_POINTS := ssc ffh ss_lowrc ff_highrc
@@ -160,7 +161,10 @@ CROSSED_DECKS := $(basename $(notdir $(wildcard benches/blocks/*_tb.sp)))
 
 crossed: netlists
 	@mkdir -p build/crossed
-	@for deck in $(CROSSED_DECKS); do for point in $(CROSSED_POINTS); do \
+	@referenced=" $$($(PYTHON) tools/crossed_table.py --referenced) "; \
+	for deck in $(CROSSED_DECKS); do \
+	  points="$(CROSSED_POINTS)"; case $$referenced in *" $$deck "*) points="tt $$points" ;; esac; \
+	  for point in $$points; do \
 	  run=build/crossed/$${deck}_$$point; rm -rf $$run; mkdir -p $$run; echo "$$deck at $$point"; \
 	  status=0; /usr/bin/time -f '%U %S' -o $$run/time tools/blocksim benches/blocks/$$deck.sp $$point $$run > /dev/null 2>&1 || status=$$?; \
 	  echo $$status > $$run/status; \

@@ -86,3 +86,26 @@ def test_cpu_seconds_from_the_time_file():
     text = crossed_table.cpu_table(RUNS, POINTS, ["edgepath_tb", "leg_tb"])
     assert "| edgepath_tb | 413 | - |" in text
     assert "| leg_tb | - | 21 |" in text
+
+
+def test_tt_reference_is_subtracted():
+    rows = [("capdelay_tb", "tracking_ps", -2.0, 2.0, "on target"),
+            ("capdelay_tb", "tracking_ps - tracking_ps@tt", -2.0, 2.0, "moves with the target")]
+    assert crossed_table.referenced_decks(rows) == ["capdelay_tb"]
+    text, misses = crossed_table.table(RUNS, POINTS, rows)
+    assert "| capdelay_tb | tracking_ps - tracking_ps@tt | -2 to 2 | 1.7 | **-9.6** |" in text
+    assert "| capdelay_tb | tracking_ps | -2 to 2 | **4.5** | **-6.8** |" in text
+    assert len(misses) == 3
+    assert "capdelay_tb at tt: tracking_ps = 2.8" in crossed_table.reference_text(RUNS, rows)
+
+
+def test_missing_tt_reference_is_a_miss():
+    rows = [("capdelay_tb", "tracking_ps - tracking_ps@tt", -2.0, 2.0, "moves with the target")]
+    text, misses = crossed_table.table(ROOT / "tests" / "cases" / "crossed_no_tt", {"hot": "hot"}, rows)
+    assert "**not printed**" in text
+    assert len(misses) == 1
+    assert "capdelay_tb at tt: not run" in crossed_table.reference_text(ROOT / "tests" / "cases" / "crossed_no_tt", rows)
+
+
+def test_referenced_decks_of_the_table():
+    assert crossed_table.referenced_decks() == ["capdelay_tb"]

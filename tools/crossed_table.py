@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Table of the block testbenches at the crossed corners:
     tools/crossed_table.py RUNS [OUTPUT]
+    tools/crossed_table.py --referenced    (decks that also need a run at tt)
 RUNS holds one folder DECK_POINT per run, each with the run.log that tools/blocksim writes,
 a status file with its exit code once it has ended, the time file of /usr/bin/time (user and
 system seconds) and, for a deck that is checked after its run, that check's check.log."""
@@ -18,8 +19,11 @@ POINTS = {
 }
 
 # ROWS: deck, figure or "a - b", lowest, highest, what the bound is
+# A name ending in @tt is read from the same deck's run at tt, which the crossed target makes
+# for every deck that such a row names.
 ROWS = [
-    ("capdelay_tb", "tracking_ps", -2.0, 2.0, "capture delay tracks its target"),
+    ("capdelay_tb", "tracking_ps", -2.0, 2.0, "capture delay on its target"),
+    ("capdelay_tb", "tracking_ps - tracking_ps@tt", -2.0, 2.0, "capture delay moves with its target from tt"),
     ("capdelay_tb", "edge_skew_ps", -2.0, 2.0, "edge path rise against fall"),
     ("clkpath_tb", "phase_error_ps", None, 1.5, "phase spacing"),
     ("clkpath_tb", "complement_skew_ps", None, 1.0, "clk_in_buf complement skew"),
@@ -45,6 +49,9 @@ ROWS = [
     ("zqcomp_tb", "offset_sigma_mv", None, 3.0, "ZQ comparator offset sigma"),
 ]
 
+REFERENCE_POINT = "tt"
+REFERENCE_SUFFIX = "@" + REFERENCE_POINT
+
 # decks whose figures come from a check run on the waves after the deck
 CHECKED = {"edgecount_tb": "check.log"}
 
@@ -67,11 +74,20 @@ def read_figures(text):
     return found
 
 
-def figure_value(found, figure):
-    names = [name.strip() for name in figure.split(" - ")]
-    if any(name not in found for name in names):
-        return None
-    return found[names[0]] - found[names[1]] if len(names) == 2 else found[names[0]]
+def figure_value(found, figure, reference=None):
+    values = []
+    for name in (name.strip() for name in figure.split(" - ")):
+        source = found
+        if name.endswith(REFERENCE_SUFFIX):
+            name, source = name[: -len(REFERENCE_SUFFIX)], reference or {}
+        if name not in source:
+            return None
+        values.append(source[name])
+    return values[0] - values[1] if len(values) == 2 else values[0]
+
+
+def referenced_decks(rows=ROWS):
+    return sorted({row[0] for row in rows if REFERENCE_SUFFIX in row[1]})
 
 
 def judge(value, lowest, highest):
@@ -126,6 +142,7 @@ def table(runs, points=POINTS, rows=ROWS):
     runs = pathlib.Path(runs)
     decks = sorted({row[0] for row in rows})
     results = {(deck, point): read_run(runs / f"{deck}_{point}", CHECKED.get(deck)) for deck in decks for point in points}
+    references = {deck: read_run(runs / f"{deck}_{REFERENCE_POINT}", CHECKED.get(deck))[1] for deck in referenced_decks(rows)}
     lines = ["| testbench | figure | bound | " + " | ".join(points) + " |", "|---|---|---|" + "---|" * len(points)]
     misses = []
     for deck, figure, lowest, highest, _ in rows:
@@ -136,7 +153,7 @@ def table(runs, points=POINTS, rows=ROWS):
                 cells.append("run failed" if state == "failed" else "not run")
                 misses.append((deck, figure, point, None))
                 continue
-            value = figure_value(found, figure)
+            value = figure_value(found, figure, references.get(deck))
             text = "not printed" if value is None else f"{value:.4g}"
             if not judge(value, lowest, highest):
                 text = f"**{text}**"
@@ -160,7 +177,23 @@ def cpu_table(runs, points=POINTS, decks=None):
     return "\n".join(lines) + "\n"
 
 
+def reference_text(runs, rows=ROWS):
+    """The tt figures that the rows with @tt subtract, or a line saying that they are missing."""
+    runs = pathlib.Path(runs)
+    lines = []
+    for deck in referenced_decks(rows):
+        state, found = read_run(runs / f"{deck}_{REFERENCE_POINT}", CHECKED.get(deck))
+        names = sorted({name.strip()[: -len(REFERENCE_SUFFIX)] for row in rows if row[0] == deck
+                        for name in row[1].split(" - ") if name.strip().endswith(REFERENCE_SUFFIX)})
+        shown = ", ".join(f"{name} = {found[name]:.4g}" if name in found else f"{name} not printed" for name in names)
+        lines.append(f"- {deck} at {REFERENCE_POINT}: " + (shown if state == "ok" else state.replace("failed", "run failed")))
+    return "\n".join(lines) + "\n" if lines else ""
+
+
 def main(argv):
+    if argv[1:] == ["--referenced"]:
+        print(" ".join(referenced_decks()))
+        return 0
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
@@ -168,6 +201,9 @@ def main(argv):
         print(f"crossed_table: no folder {argv[1]}", file=sys.stderr)
         return 2
     text, misses = table(argv[1])
+    references = reference_text(argv[1])
+    if references:
+        text += "\nReference runs:\n\n" + references
     text += "\nCPU seconds of each run (user and system):\n\n" + cpu_table(argv[1])
     if len(argv) == 3:
         pathlib.Path(argv[2]).write_text(text)
