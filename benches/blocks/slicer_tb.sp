@@ -11,10 +11,12 @@ Rck ckdrv clk '100*res_scale'
 
 * INPUTS
 * Decisions 0 to 7 alternate +10 mV and -10 mV for the resolution time, then
-* inp ramps through vref from -8 mV to +8 mV over 32 clocks for the offset.
+* inp ramps through vref from -8 mV to +24 mV over 64 clocks for the offset.
+* Kickback lifts inn by about 6 mV at ff with passives at 1.2, so the ramp runs on
+* past +8 mV at the same 0.5 mV a clock.
 Vin indrv 0 PWL(0 0.535 70p 0.535 82p 0.515 195p 0.515 207p 0.535 320p 0.535
 + 332p 0.515 445p 0.515 457p 0.535 570p 0.535 582p 0.515 695p 0.515 707p 0.535
-+ 820p 0.535 832p 0.515 945p 0.515 957p 0.517 4957p 0.533)
++ 820p 0.535 832p 0.515 945p 0.515 957p 0.517 8957p 0.549)
 Rin indrv inp '20*res_scale'
 Vref refdrv 0 0.525
 Rref refdrv inn '1k*res_scale'
@@ -59,7 +61,7 @@ Xm8 mc_in mc_ref clkm mp8 mn8 vddm vss sa_slicer
 * taken against inn sampled at a clock edge inside the ramp, not against 0.525 V.
 .meas tran t_flip when v(outp)='vdd/2' rise=1 td=1.0n
 .meas tran inn_edge find v(inn) when v(clk)='vdd/2' rise=20
-.meas tran offset_mv param='(0.517+0.016*(floor((t_flip-10p)/125p)*125p+3p-957p)/4000p-inn_edge)*1e3'
+.meas tran offset_mv param='(0.517+0.032*(floor((t_flip-10p)/125p)*125p+3p-957p)/8000p-inn_edge)*1e3'
 
 * ENERGY OVER DECISIONS 0 TO 7
 .meas tran q_vdd integ i(Vdd) from=0 to=1000p
