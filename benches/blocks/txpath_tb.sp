@@ -273,6 +273,169 @@ while period lt 4
 end
 let dcd_serial_ps = abs(high - low)/8*1e12
 let dcd_pad_ps = abs(pad_high - pad_low)/2*1e12
+
+* STAGE TIMING
+* Every latch of the serialiser is timed against the clock edge that closes it, over the
+* PRBS and the clock pattern. Setup runs from the latch node's last mid-supply crossing to
+* that edge and is negative when the node still moves after it. Hold runs from the edge to
+* the next change at the latch input. ser_final is timed on its delayed internal clock.
+set latch = ( xq04.l0_x xq04.l1_x xq26.l0_x xq26.l1_x xq15.l0_x xq15.l1_x xq37.l0_x xq37.l1_x xq04.l2_x xq26.l2_x xq15.l2_x xq37.l2_x xeven.l0_x xeven.l1_x xodd.l0_x xodd.l1_x xeven.l2_x xodd.l2_x xfinal.l0_x xfinal.l1_x xfinal.l2_x )
+set input = ( d0 d4 d2 d6 d1 d5 d3 d7 xtx.xq04.b1 xtx.xq26.b1 xtx.xq15.b1 xtx.xq37.b1 xtx.q04 xtx.q26 xtx.q15 xtx.q37 xtx.xeven.b1 xtx.xodd.b1 xtx.even xtx.odd xtx.xfinal.b1 )
+set clock = ( clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk4g clk4g clk4g clk4g clk4g clk4g xtx.xfinal.clk_late xtx.xfinal.clk_late xtx.xfinal.clk_late )
+set closing = ( fall fall fall fall fall fall fall fall rise rise rise rise fall fall fall fall rise rise rise rise fall )
+set opening = ( rise rise rise rise rise rise rise rise fall fall fall fall rise rise rise rise fall fall fall fall rise )
+set group = ( 1 1 1 1 1 1 1 1 2 2 2 2 3 3 3 3 4 4 5 5 6 )
+let clock_period = vector(7)
+let clock_period[1] = 500e-12
+let clock_period[2] = 500e-12
+let clock_period[3] = 250e-12
+let clock_period[4] = 250e-12
+let clock_period[5] = 125e-12
+let clock_period[6] = 125e-12
+let setup = vector(7)*0 + 1
+let hold = vector(7)*0 + 1
+let setup_seen = vector(7)*0
+let hold_seen = vector(7)*0
+let window_start = 1500e-12
+let window_stop = 6600e-12
+let sim_end = time[length(time) - 1]
+let j = 1
+while j le 21
+  set node = xtx.$latch[$&j]
+  set data = $input[$&j]
+  set clk = $clock[$&j]
+  set close = $closing[$&j]
+  set open = $opening[$&j]
+  let g = $group[$&j]
+  let t = clock_period[g]
+
+  * setup at the latch node
+  let from = window_start
+  while from lt window_stop
+    meas tran top max v($node) from=$&from to=$&sim_end
+    meas tran bottom min v($node) from=$&from to=$&sim_end
+    if top lt half_vdd
+      break
+    end
+    if bottom gt half_vdd
+      break
+    end
+    meas tran x when v($node)=$&half_vdd cross=1 td=$&from
+    if x gt window_stop
+      break
+    end
+    let from = x + 0.1e-12
+    let next_close = 0
+    let next_open = 0
+    meas tran next_close when v($clk)=$&half_vdd $close=1 td=$&x
+    meas tran next_open when v($clk)=$&half_vdd $open=1 td=$&x
+    if next_close gt x
+      if next_close lt next_open
+        let slack = next_close - x
+      else
+        let before = x - t
+        meas tran last_close when v($clk)=$&half_vdd $close=1 td=$&before
+        let slack = last_close - x
+      end
+      if slack lt setup[g]
+        let setup[g] = slack
+      end
+      let setup_seen[g] = setup_seen[g] + 1
+    end
+  end
+
+  * hold at the latch input
+  let from = window_start
+  while from lt window_stop
+    meas tran top max v($data) from=$&from to=$&sim_end
+    meas tran bottom min v($data) from=$&from to=$&sim_end
+    if top lt half_vdd
+      break
+    end
+    if bottom gt half_vdd
+      break
+    end
+    meas tran y when v($data)=$&half_vdd cross=1 td=$&from
+    if y gt window_stop
+      break
+    end
+    let from = y + 0.1e-12
+    let before = y - t
+    meas tran last_close when v($clk)=$&half_vdd $close=1 td=$&before
+    if last_close lt y
+      if y - last_close lt hold[g]
+        let hold[g] = y - last_close
+      end
+      let hold_seen[g] = hold_seen[g] + 1
+    end
+  end
+  let j = j + 1
+end
+
+* A latch group that never switched has no timing, so its figures are left undefined.
+let g = 1
+while g le 6
+  if setup_seen[g] eq 0
+    let setup[g] = -1
+  end
+  if hold_seen[g] eq 0
+    let hold[g] = -1
+  end
+  let g = g + 1
+end
+let q84_setup_ps = setup[1]*1e12
+let q84_hold_ps = hold[1]*1e12
+let q84_mid_setup_ps = setup[2]*1e12
+let q84_mid_hold_ps = hold[2]*1e12
+let q42_setup_ps = setup[3]*1e12
+let q42_hold_ps = hold[3]*1e12
+let q42_mid_setup_ps = setup[4]*1e12
+let q42_mid_hold_ps = hold[4]*1e12
+let final_setup_ps = setup[5]*1e12
+let final_hold_ps = hold[5]*1e12
+let final_mid_setup_ps = setup[6]*1e12
+let final_mid_hold_ps = hold[6]*1e12
+
+* 4:2 DATA AND CAPTURE CLOCK AFTER PH0
+let early42 = 1
+let late42 = -1
+foreach data xtx.even xtx.odd
+  let from = window_start
+  while from lt window_stop
+    meas tran top max v($data) from=$&from to=$&sim_end
+    meas tran bottom min v($data) from=$&from to=$&sim_end
+    if top lt half_vdd
+      break
+    end
+    if bottom gt half_vdd
+      break
+    end
+    meas tran y when v($data)=$&half_vdd cross=1 td=$&from
+    if y gt window_stop
+      break
+    end
+    let from = y + 0.1e-12
+    let before = y - 125e-12
+    meas tran last_ph0 when v(ph0)=$&half_vdd rise=1 td=$&before
+    let after = y - last_ph0
+    if after lt early42
+      let early42 = after
+    end
+    if after gt late42
+      let late42 = after
+    end
+  end
+end
+let data42_after_ph0_min_ps = early42*1e12
+let data42_after_ph0_max_ps = late42*1e12
+meas tran ph0_edge when v(ph0)=$&half_vdd rise=1 td=$&window_start
+meas tran late_edge when v(xtx.xfinal.clk_late)=$&half_vdd rise=1 td=$&ph0_edge
+let capture_after_ph0_ps = (late_edge - ph0_edge)*1e12
+print data42_after_ph0_min_ps data42_after_ph0_max_ps capture_after_ph0_ps
+print q84_setup_ps q84_hold_ps q84_mid_setup_ps q84_mid_hold_ps
+print q42_setup_ps q42_hold_ps q42_mid_setup_ps q42_mid_hold_ps
+print final_setup_ps final_hold_ps final_mid_setup_ps final_mid_hold_ps
+
 print bit_errors bits_checked crossings eye_height_mv eye_width_ui latency_ps dcd_serial_ps dcd_pad_ps
 print energy_pj_per_bit vdd_pj_per_bit vddq_pj_per_bit
 .endc
