@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {2 fins: input stage settles the 4:2 data before the capture edge at ss} 50 -252 0 0 0.16 0.16 {}
+T {2 fins: input stage settles the 4:2 data within half a period at ss} 50 -252 0 0 0.16 0.16 {}
 T {2 fins} 50 -152 0 0 0.16 0.16 {}
 T {2 fins} 50 128 0 0 0.16 0.16 {}
 T {2 fins} 50 228 0 0 0.16 0.16 {}
@@ -12,9 +12,9 @@ T {1 fin: keeper, weakest device} 430 -252 0 0 0.16 0.16 {}
 T {1 fin} 430 -152 0 0 0.16 0.16 {}
 T {1 fin} 430 128 0 0 0.16 0.16 {}
 T {1 fin} 430 228 0 0 0.16 0.16 {}
-T {1 fin: drives a keeper and the next stage} 810 -252 0 0 0.16 0.16 {}
-T {1 fin} 810 228 0 0 0.16 0.16 {}
-T {2 fins: input stage settles the 4:2 data before the capture edge at ss} 1350 -252 0 0 0.16 0.16 {}
+T {2 fins: a0 must settle before the mux selects it} 810 -252 0 0 0.16 0.16 {}
+T {2 fins} 810 228 0 0 0.16 0.16 {}
+T {2 fins: input stage settles the 4:2 data within half a period at ss} 1350 -252 0 0 0.16 0.16 {}
 T {2 fins} 1350 -152 0 0 0.16 0.16 {}
 T {2 fins} 1350 128 0 0 0.16 0.16 {}
 T {2 fins} 1350 228 0 0 0.16 0.16 {}
@@ -22,18 +22,18 @@ T {1 fin: keeper, weakest device} 1730 -252 0 0 0.16 0.16 {}
 T {1 fin} 1730 -152 0 0 0.16 0.16 {}
 T {1 fin} 1730 128 0 0 0.16 0.16 {}
 T {1 fin} 1730 228 0 0 0.16 0.16 {}
-T {1 fin: drives a keeper and the next stage} 2110 -252 0 0 0.16 0.16 {}
+T {1 fin: b1 has half a period, a slow edge widens the hold of the next latch} 2110 -252 0 0 0.16 0.16 {}
 T {1 fin} 2110 228 0 0 0.16 0.16 {}
-T {1 fin: has half a period to settle} 2650 -252 0 0 0.16 0.16 {}
-T {1 fin} 2650 -152 0 0 0.16 0.16 {}
-T {1 fin} 2650 128 0 0 0.16 0.16 {}
-T {1 fin} 2650 228 0 0 0.16 0.16 {}
+T {2 fins: a1 must settle within half a period at ss} 2650 -252 0 0 0.16 0.16 {}
+T {2 fins} 2650 -152 0 0 0.16 0.16 {}
+T {2 fins} 2650 128 0 0 0.16 0.16 {}
+T {2 fins} 2650 228 0 0 0.16 0.16 {}
 T {1 fin: keeper, weakest device} 3030 -252 0 0 0.16 0.16 {}
 T {1 fin} 3030 -152 0 0 0.16 0.16 {}
 T {1 fin} 3030 128 0 0 0.16 0.16 {}
 T {1 fin} 3030 228 0 0 0.16 0.16 {}
-T {1 fin: drives a keeper and one mux leg} 3410 -252 0 0 0.16 0.16 {}
-T {1 fin} 3410 228 0 0 0.16 0.16 {}
+T {2 fins: drives a mux leg, a1 must settle before the mux selects it} 3410 -252 0 0 0.16 0.16 {}
+T {2 fins} 3410 228 0 0 0.16 0.16 {}
 T {3 fins: PMOS mux leg, evens rise and fall at ss} 3950 -252 0 0 0.16 0.16 {}
 T {3 fins} 3950 -152 0 0 0.16 0.16 {}
 T {2 fins: mux leg sets the 62.5 ps bit edges} 3950 128 0 0 0.16 0.16 {}
@@ -42,8 +42,8 @@ T {3 fins} 4330 -252 0 0 0.16 0.16 {}
 T {3 fins} 4330 -152 0 0 0.16 0.16 {}
 T {2 fins} 4330 128 0 0 0.16 0.16 {}
 T {2 fins} 4330 228 0 0 0.16 0.16 {}
-T {3 fins: PMOS upsized, evens rise and fall at ss} 4710 -252 0 0 0.16 0.16 {}
-T {2 fins: drives both predriver chains} 4710 228 0 0 0.16 0.16 {}
+T {4 fins: PMOS larger, evens rise and fall at ss} 4710 -252 0 0 0.16 0.16 {}
+T {3 fins: drives the 20 fins of both predriver chains} 4710 228 0 0 0.16 0.16 {}
 T {8 fins: the clk pin load that the clock path was balanced for} 50 748 0 0 0.16 0.16 {}
 T {5 fins} 50 1228 0 0 0.16 0.16 {}
 T {1 fin: delay stage} 430 748 0 0 0.16 0.16 {}
@@ -548,8 +548,8 @@ C {devices/parax_cap.sym} 370 -180 0 0 {name=C3 gnd=vss value="'0.15f*wire_scale
 C {devices/parax_cap.sym} 370 200 0 0 {name=C4 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 360 -140 0 1 {name=l3 sig_type=std_logic lab=clkb_late}
 C {devices/lab_pin.sym} 360 140 0 1 {name=l4 sig_type=std_logic lab=clk_late}
-C {devices/pmos4.sym} 760 -240 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/nmos4.sym} 760 240 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 760 -240 0 0 {name=M9 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 760 240 0 0 {name=M10 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/parax_cap.sym} 150 50 0 0 {name=C5 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 150 0 0 0 {name=l5 sig_type=std_logic lab=l0_x}
 C {devices/parax_cap.sym} 830 50 0 0 {name=C6 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
@@ -576,10 +576,10 @@ C {devices/parax_cap.sym} 1450 50 0 0 {name=C11 gnd=vss value="'0.15f*wire_scale
 C {devices/lab_pin.sym} 1450 0 0 0 {name=l11 sig_type=std_logic lab=l1_x}
 C {devices/parax_cap.sym} 2130 50 0 0 {name=C12 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2130 0 0 0 {name=l12 sig_type=std_logic lab=b1}
-C {devices/pmos4.sym} 2600 -240 0 0 {name=M21 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/pmos4.sym} 2600 -140 0 0 {name=M22 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/nmos4.sym} 2600 140 0 0 {name=M23 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/nmos4.sym} 2600 240 0 0 {name=M24 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 2600 -240 0 0 {name=M21 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 2600 -140 0 0 {name=M22 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 2600 140 0 0 {name=M23 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 2600 240 0 0 {name=M24 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/parax_cap.sym} 2590 -180 0 0 {name=C13 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 2590 200 0 0 {name=C14 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2580 -140 0 1 {name=l13 sig_type=std_logic lab=clkb_late}
@@ -592,8 +592,8 @@ C {devices/parax_cap.sym} 2970 -180 0 0 {name=C15 gnd=vss value="'0.15f*wire_sca
 C {devices/parax_cap.sym} 2970 200 0 0 {name=C16 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2960 -140 0 1 {name=l15 sig_type=std_logic lab=clk_late}
 C {devices/lab_pin.sym} 2960 140 0 1 {name=l16 sig_type=std_logic lab=clkb_late}
-C {devices/pmos4.sym} 3360 -240 0 0 {name=M29 model=pmos_rvt w=0 l=20n extra="nfin=1" m=1}
-C {devices/nmos4.sym} 3360 240 0 0 {name=M30 model=nmos_rvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/pmos4.sym} 3360 -240 0 0 {name=M29 model=pmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/nmos4.sym} 3360 240 0 0 {name=M30 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/parax_cap.sym} 2750 50 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 2750 0 0 0 {name=l17 sig_type=std_logic lab=l2_x}
 C {devices/parax_cap.sym} 3430 50 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
@@ -616,8 +616,8 @@ C {devices/lab_pin.sym} 4260 -140 0 1 {name=l21 sig_type=std_logic lab=clk_late}
 C {devices/lab_pin.sym} 4260 140 0 1 {name=l22 sig_type=std_logic lab=clkb_late}
 C {devices/parax_cap.sym} 4100 50 0 0 {name=C23 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/lab_pin.sym} 4100 0 0 0 {name=l23 sig_type=std_logic lab=m}
-C {devices/pmos4.sym} 4660 -240 0 0 {name=M39 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
-C {devices/nmos4.sym} 4660 240 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=2" m=1}
+C {devices/pmos4.sym} 4660 -240 0 0 {name=M39 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 4660 240 0 0 {name=M40 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
 C {devices/pmos4.sym} 0 760 0 0 {name=M41 model=pmos_rvt w=0 l=20n extra="nfin=8" m=1}
 C {devices/nmos4.sym} 0 1240 0 0 {name=M42 model=nmos_rvt w=0 l=20n extra="nfin=5" m=1}
 C {devices/parax_cap.sym} 150 1050 0 0 {name=C24 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}

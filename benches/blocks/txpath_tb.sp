@@ -276,10 +276,12 @@ let dcd_pad_ps = abs(pad_high - pad_low)/2*1e12
 
 * STAGE TIMING
 * Every latch of the serialiser is timed against the clock edge that closes it, over the
-* PRBS and the clock pattern. Setup runs from the latch node's last mid-supply crossing to
-* that edge and is negative when the node still moves after it. Hold runs from the edge to
-* the next change at the latch input. ser_final is timed on its delayed internal clock.
-set latch = ( xq04.l0_x xq04.l1_x xq26.l0_x xq26.l1_x xq15.l0_x xq15.l1_x xq37.l0_x xq37.l1_x xq04.l2_x xq26.l2_x xq15.l2_x xq37.l2_x xeven.l0_x xeven.l1_x xodd.l0_x xodd.l1_x xeven.l2_x xodd.l2_x xfinal.l0_x xfinal.l1_x xfinal.l2_x )
+* PRBS and the clock pattern. Setup runs from the last mid-supply crossing of the latch
+* output to that edge and is negative when the output still moves after it. The output is
+* taken rather than the latch node because each mux selects a0 and a1 on the edge that
+* closes their latches. Hold runs from the edge to the next change at the latch input.
+* ser_final is timed on its delayed internal clock.
+set latch = ( xq04.a0 xq04.b1 xq26.a0 xq26.b1 xq15.a0 xq15.b1 xq37.a0 xq37.b1 xq04.a1 xq26.a1 xq15.a1 xq37.a1 xeven.a0 xeven.b1 xodd.a0 xodd.b1 xeven.a1 xodd.a1 xfinal.a0 xfinal.b1 xfinal.a1 )
 set input = ( d0 d4 d2 d6 d1 d5 d3 d7 xtx.xq04.b1 xtx.xq26.b1 xtx.xq15.b1 xtx.xq37.b1 xtx.q04 xtx.q26 xtx.q15 xtx.q37 xtx.xeven.b1 xtx.xodd.b1 xtx.even xtx.odd xtx.xfinal.b1 )
 set clock = ( clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk2g clk4g clk4g clk4g clk4g clk4g clk4g xtx.xfinal.clk_late xtx.xfinal.clk_late xtx.xfinal.clk_late )
 set closing = ( fall fall fall fall fall fall fall fall rise rise rise rise fall fall fall fall rise rise rise rise fall )
