@@ -1,6 +1,6 @@
 # Write lane at the slow corner
 
-The 2:1 stage of the serialiser (ser_final) captures the even and odd streams of the 4:2 stage on the rising edge of ph0o. Both streams change one clk4g delay plus one ser2 clock-to-output delay after a ph0o rising edge, because clk4g is retimed on ph0o. The rest of the 125 ps ph0o period must cover the settling of the ser_final input latches (d0 and d1, transparent while ph0o is low).
+The 2:1 stage of the serialiser (ser_final) captures the even and odd streams of the 4:2 stage on the rising edge of ph0o (since the fix for doubled wire loads, on a delayed copy of it). Both streams change one clk4g delay plus one ser2 clock-to-output delay after a ph0o rising edge, because clk4g is retimed on ph0o. The rest of the 125 ps ph0o period must cover the settling of the ser_final input latches (d0 and d1, transparent while ph0o is low).
 
 ## Failure
 
@@ -71,17 +71,63 @@ The three pad errors at ss are gone with the tt codes, and the pad eye opened fr
 
 ## Doubled wire loads
 
-At ss with wire_scale 2 the lane still loses 62 bits (54 in the sign-off run before the fix). Two faults stack there, and neither is mended:
+### Failure
 
-- The clk2g divider output (div2) settles 92.5 and 115.4 ps after ph0o on its two edges, against 74.1 and 90.3 ps at wire_scale 1. The retime flop on the next ph0o edge misses the late one, so clk2g edges come alternately 131 and 368 ps apart, and the 4:2 outputs carry 12 (even) and 15 (odd) wrong bits of 84. The late edge is set by the slave stack and the output inverter of clk_div2, both PMOS-limited.
-- With the divider mended, the 4:2 edges still land up to 100 ps after ph0o (clk4g at 49.7 and 57.3 ps), and ser_final misses again.
+In the sign-off run the write lane at ss with wire_scale 2 lost 51 of 127 bits. The clk2g divider has since been retimed (clock path note), so clk2g lands one flop delay after ph0o at every corner and load, and the loss is in the serialiser and the driver.
 
-A trial with 4-fin slave PMOS, a 3-fin q NMOS stack and a 6-fin output PMOS in clk_div2 brought the late div2 edge to 98 ps and the clk2g edges back to 243 to 257 ps apart. The lane then lost 45 bits (292 CPU s, folder ss_wire2_div), all in ser_final, and the trial was not kept.
+The transmit path testbench shows the same failure at a fraction of the lane's cost. `WIRE_SCALE=2 tools/blocksim benches/blocks/txpath_tb.sp ss` on the cells before this fix gave 7 of 64 bits wrong at the ser_final output and 9 at the pad (623 CPU s). The testbench now times every serialiser latch against the edge that closes it (transmit path note, Results). That run took setup at the latch node, not yet at the latch output.
 
-Fix to make: the 4:2 data must reach ser_final well ahead of its capture edge at every load. The dividers could be retimed on the clk_pair output ahead of its clk_drv, or ser_final clocked from a pair on later phases, with the clk_div2 sizes above for the divider. Either moves clock positions for the receive path as well, so the clock path testbench must be run again at all five corners. The doubled-wire row stays pending.
+| figure, ss, wire_scale 2 | value |
+|---|---|
+| clk4g rise / fall after ph0o | 55.6 / 62.9 ps |
+| 4:2 data after ph0o, earliest to latest | 82.3 to 107.1 ps |
+| setup of the ser_final input latches | -23.2 ps |
+| setup of the ser_final holding latch | -6.8 ps |
+| setup of the 4:2 input latches | 37.4 ps |
+| setup of the 8:4 input latches | 208.5 ps |
+
+We checked the plain slips first, and none applies:
+
+- No load in the testbench or in the transmit level is written as m on a subcircuit instance. The clock sinks take their fins as parameters.
+- The testbench is not lighter than the slice. Its sinks carry the receive path's clock pin fins as the lane counts them from the netlists (45/101 on clk_even and clk_odd, 40/40 on clk4g and clk2g, two real retime_ff on ph0o and six on ph4o), and every clock net carries its wire load, which the write lane leaves out.
+- No delay in the transmit path copies another block.
+
+### Cause
+
+The 4:2 data leave one clk4g delay and one ser2 delay after a ph0o edge. Both delays grow with the corner and the wire load, from about 37 ps at ff to 107 ps at ss with doubled loads, while ser_final captured on ph0o itself. The 125 ps window then had to hold that whole spread plus the settling of the input latch, about 40 ps at ss with doubled loads, and at the slow end it did not. The latest 4:2 edge came 18 ps ahead of the capture edge, and the latch was still moving 23 ps after it.
+
+A copy of the lane deck with the serialiser nodes saved showed a second fault once the capture was delayed (first fix below). The lane then lost 9 bits, all zeros after runs of ones. The mux of ser_final switches to a1 on the edge that closes the holding latch, and a1, driven by 1-fin devices through the holding latch, settled only 3 ps ahead of that edge. The serial edges after long runs therefore came up to 18 ps later than those after single bits, and the predriver and pad added to the spread.
+
+### Fix
+
+- ser_final captures on a delayed copy of its clocks. Each of clk and clkb passes four inverters inside the cell (8/5 or 6/7, 1/1, 1/1 and 3/3 fins), and every clocked stack runs on the chain outputs clk_late and clkb_late. The chain is made of the same kind of gates as the launch path, so its delay tracks the corner and the load in the same way, from about 17 ps at ff to 46 ps at ss with doubled loads. It costs hold at the fast end, where the 4:2 data come earliest.
+- The first inverter of each chain has the fins that the stacks used to present at the pin, so ph0o and ph4o keep the loads that clk_pair was balanced on, the clock path testbench's sinks for ser_final (8/5 and 6/7) stay exact, and the lanes count the same fins. The rxclk bench and the clock path testbench do not contain the transmit cells, so their decks are unchanged by this fix.
+- In ser_final the holding latch and the even latch's output inverter go from 1 to 2 fins, so that a0 and a1 settle well before the mux selects them. The odd latch's output inverter stays at 1 fin, because b1 has half a period and a faster b1 would shorten the hold of the holding latch.
+- The ser_final output inverter goes from 3/2 to 4/3 fins, and the predriver is tapered at about 5 per stage (transmit path note, Predriver), which sharpens the edges that carried the pattern-dependent delay.
+
+ser_final grows from 40 to 56 devices.
+
+### Results
+
+Write lane runs, `signoff sim signoff/wakeful_dq.toml write --corner CORNER` with `--at wire_scale=2` where stated, schematic transistors. The CPU column is the bench's own figure.
+
+| cells | corner | wire_scale | bit errors, of 127 | eye height (mV) | eye width (UI) | energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| sign-off run of commit dda7242 | ss | 2 | 51 | -200.3 | not given | not given | not given |
+| delayed capture only | ss | 2 | 9 | -36.1 | 0 | 0.246 | 355 |
+| delayed capture, 2-fin holding latch and a0 | ss | 2 | 3 | 25.7 | 0 | 0.251 | 361 |
+| final | ss | 2 | 0 | 54.8 | 0.26 | 0.257 | 375 |
+| final | ss | 1 | 0 | 65.2 | 0.36 | 0.251 | 321 |
+| final | tt | 1 | 0 | 84.2 | 0.56 | 0.291 | 427 |
+| final | tt | 2 | 0 | 79.2 | 0.53 | 0.299 | 397 |
+
+The final ss row at wire_scale 2 was run twice, alone and within `--corner ss`, with the same figures (375 and 317 CPU s). Against the sign-off run of commit dda7242 the write at tt moves from 84.9 to 84.2 mV and from 0.51 to 0.56 UI, and its energy rises from 0.287 to 0.291 pJ/bit, from the larger predriver and the two clock chains. At ss the eye opens from 51.6 mV and 0.16 UI to 65.2 mV and 0.36 UI. The ff lane was not run again.
+
+With the delayed capture alone, the lane copy with the serialiser nodes saved gave the ser_final input latches 42.4 ps of setup at the latch node and 33.2 ps of hold, and the holding latch 29.4 ps (376 CPU s). With the 2-fin holding latch and a0, and setup taken at the latch outputs, the same copy gave 22.2 ps for the input latches and 25.6 ps for the holding latch (362 CPU s). The serial edges after long runs still came 8 ps later than after single bits there, and the pad edges spread over 29 ps. With the predriver taper and the larger output inverter the lane carried every bit.
+
+The transmit path note gives the setup and hold of every serialiser stage at each corner and wire load that was run.
 
 ## Left open
 
-- The clock path testbench's stand-in loads, and the clock pin tables of the clock path and lane CPU notes, still give the serialiser's clock fins as they were before this change.
-- The transmit path note still gives about 80 ps of setup at ser_final and the pad errors at ss as a driver effect. Both figures are superseded by the tables above.
-- No mismatch was simulated, and ssc and ffh were not run.
+- The clock path testbench's sinks and the clock pin table of the clock path note match the fins of the cells as the lane counts them. The clock pin table of the lane CPU note was not checked.
+- No mismatch was simulated.
