@@ -146,12 +146,29 @@ def code_bits(prefix, code, vdd, width=6):
     return "\n".join(static(f"{prefix}{i}", f"{prefix}{i}", (code >> i) & 1, vdd) for i in range(width))
 
 
+# ---------------------------------------------------------------- CPU LEDGER
+CPU_LEDGER = []                 # (deck, CPU seconds of its ngspice run), stalled attempts included
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_ledger(folder):
+    """cpu.txt: every ngspice run of the bench in order, with its CPU seconds."""
+    text = "".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_LEDGER)
+    (folder / "cpu.txt").write_text("deck cpu_seconds\n" + text)
+
+
 def run_spice(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
     log = corner.folder / f"{name}.log"
+    since = children_seconds()
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    CPU_LEDGER.append((name, children_seconds() - since))
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower() or "timestep too small" in line.lower()]
@@ -444,9 +461,11 @@ class Spice:
 
     def __init__(self, corner, name, deck):
         self.corner = corner
+        self.name = name
         path = corner.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(corner.folder / f"{name}.log", "w", buffering=1)
+        self.since = children_seconds()
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.marks = 0
@@ -474,6 +493,7 @@ class Spice:
             # a stalled run is stopped here, so that a rerun does not leave it waiting on its pipe
             self.process.kill()
             self.process.wait(timeout=60)
+            self.book()
             self.log.close()
             raise BenchError(f"ngspice failed at '{line}': {bad[0].strip()}")
         return lines
@@ -482,14 +502,21 @@ class Spice:
         self.process.stdin.write("quit\n")
         self.process.stdin.flush()
         self.process.wait(timeout=60)
+        self.book()
         self.log.close()
 
     def stop(self):
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait(timeout=60)
+        self.book()
         if not self.log.closed:
             self.log.close()
+
+    def book(self):
+        if self.since is not None:
+            CPU_LEDGER.append((self.name, children_seconds() - self.since))
+            self.since = None
 
 
 def pwl_vector(times_levels, vdd, edge=20e-12):
@@ -624,12 +651,20 @@ def data_stage(corner, codes, bits, k, rt, tmax):
 
 def read_bench(corner):
     vdd = corner.vdd
+    since = children_seconds()
     params, codes = model_codes(corner)
     figures = dict(codes)
+    figures["characterisation_cpu_seconds"] = children_seconds() - since
     preamble, data = read_burst()
+
+    since = children_seconds()
     (k, rt, switch, picked), figures["pick_step_cap_ps"] = staged(corner, "pick", pick_stage, codes, preamble + data)
     figures["picked_k"] = k
+    figures["pick_stage_cpu_seconds"] = children_seconds() - since
+
+    since = children_seconds()
     burst, figures["step_cap_ps"] = staged(corner, "data", data_stage, codes, preamble + data, k, rt)
+    figures["data_stage_cpu_seconds"] = children_seconds() - since
     figures.update(read_figures(corner, burst, picked, switch, k))
 
     # PICK OFFSET OVER ARRIVAL, with this stage's pick as the first arrival
@@ -1134,6 +1169,7 @@ def main(argv):
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     status = 0
+    corner = None
     try:
         corner = Corner()
         if argv[1] == "read":
@@ -1150,6 +1186,11 @@ def main(argv):
         # an error of the bench itself still fails the point and prints its CPU time
         traceback.print_exc()
         status = 1
+    if corner is not None:
+        try:
+            write_ledger(corner.folder)
+        except OSError as error:
+            print(f"lane {argv[1]}: no CPU ledger ({error})", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     return status
 

@@ -98,8 +98,8 @@ def tap_volts(code, vddq):
     return vddq * (64 + code + 0.5) / 128
 
 
-def wire(net):
-    return f"Cw_{net} {net} 0 '0.15f*wire_scale*cap_scale'"
+def wire(net, copies=1):
+    return f"Cw_{net} {net} 0 '0.15f*wire_scale*cap_scale'" + (f" m={copies}" if copies > 1 else "")
 
 
 def run_spice(corner, name, deck):
@@ -452,46 +452,107 @@ CLOCK_NETS = {                  # clock path output: the ports of the receive an
 }
 
 
-def clock_part(corner, cells, sel_changes, skip=()):
+def clock_part(corner, cells, sel_changes, skip=(), copies=1):
+    """The clock path with the loads of the levels on its outputs.
+
+    With copies above one the clock path stands for that many lanes' own clock paths in step:
+    every element carries m = copies, and so do its sources, wire loads and fin loads, so that
+    copies sets of capture flops and slicers on its nets see the clocks of one lane.
+    """
     vdd = corner.vdd
     lines = [
-        stimulus.clock_source("ck0", "ck0", 0.0, vdd),
-        stimulus.clock_source("ck90", "ck90", UI / 2, vdd),
-        logic_edges("rst", "rst_n", [(0, 0), (RESET_RELEASE, 1)], vdd),
+        scaled_source(stimulus.clock_source("ck0", "ck0", 0.0, vdd), copies),
+        scaled_source(stimulus.clock_source("ck90", "ck90", UI / 2, vdd), copies),
+        logic_edges("rst", "rst_n", [(0, 0), (RESET_RELEASE, 1)], vdd, resistance=1e3 / copies),
     ]
     for i in range(8):
-        lines.append(logic_edges(f"sel{i}", f"sel{i}", [(when, int(k == i)) for when, k in sel_changes], vdd))
+        lines.append(logic_edges(f"sel{i}", f"sel{i}", [(when, int(k == i)) for when, k in sel_changes], vdd,
+                                 resistance=1e3 / copies))
     ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
     ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd", "0"]
-    lines.append("xclock " + " ".join(ports) + " clkpath")
+    lines.append("xclock " + " ".join(ports) + (f" clkpath_x{copies}" if copies > 1 else " clkpath"))
     for net, pins in CLOCK_NETS.items():
         for level, port in pins:
-            lines += fin_load(f"{net}_{level}", net, level_loads(cells, level, port, skip))
-        lines.append(wire(net))
-    lines += ["Cload_clk1g clk1g 0 0.5f"] + [wire(f"capclk{i}") for i in range(8)]
+            fins = level_loads(cells, level, port, skip)
+            lines += fin_load(f"{net}_{level}", net, [(model, count * copies) for model, count in fins])
+        lines.append(wire(net, copies))
+    lines += [f"Cload_clk1g clk1g 0 {0.5 * copies:g}f"] + [wire(f"capclk{i}", copies) for i in range(8)]
     return lines
+
+
+def scaled_source(text, copies):
+    """A clock source behind its resistance divided by copies, which drives copies clock paths in step."""
+    if copies == 1:
+        return text
+    lines = text.strip().splitlines()
+    if len(lines) != 2 or not lines[1].startswith("R"):
+        raise PickError(f"a clock source is a source and its resistor, not {text!r}")
+    words = lines[1].split()
+    return "\n".join([lines[0], " ".join(words[:-1] + [f"{float(words[-1]) / copies:g}"])])
+
+
+def parallel_clock_path(corner, copies):
+    """clkpath_xCOPIES: the clock path level and its leaf cells with every element copies times."""
+    netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
+    level = []
+    leaves = []
+    for text in (ROOT / "spice" / "clkpath.sp").read_text().splitlines():
+        words = text.split()
+        kind = words[0][0].upper() if words else "*"
+        if kind in "*+":
+            level.append(text)
+        elif words[0].lower() == ".subckt":
+            level.append(text.replace(" clkpath ", f" clkpath_x{copies} ", 1))
+        elif words[0].lower().startswith(".ends"):
+            level.append(text)
+        elif kind == "X":
+            if words[-1] not in leaves:
+                leaves.append(words[-1])
+            level.append(" ".join(words[:-1] + [f"{words[-1]}_x{copies}"]))
+        elif kind in "CRMN":
+            level.append(f"{text} m={copies}")
+        else:
+            raise PickError(f"clkpath holds a line that the copy does not read: {text}")
+    try:
+        cells = [lane.parallel_cell(netlist, cell, copies) for cell in leaves]
+    except lane.BenchError as error:
+        raise PickError(str(error)) from None
+    return "\n".join(cells + level)
 
 
 def arrival_deck(corner, cells, arrival, codes, sweep=None):
     """The preamble from one arrival, with the slicers of a share of the decision sweep on the clocks if given."""
-    vdd, vddq = corner.vdd, corner.vddq
-    bits = [i % 2 for i in range(PREAMBLE)]
-    high, low = lane.threshold_codes(codes)
-    det_code, edge_code = codes["det_code"], codes["edge_code"]
-    references = {"vref": codes["vref_code"], "vref_hi": high, "vref_lo": low, "vref_edge": edge_code}
-    capture = [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
-    vectors = ["v(clk2g)", "v(clk_even)", "v(pad)"] + [f"v(cap{i})" for i in range(8)] + [f"v(xclock.ph{i})" for i in range(8)]
-    slicers = []
+    parts, own, outputs = arrival_parts(corner, cells, arrival, codes, sweep)
+    vectors = ["v(clk2g)", "v(clk_even)"] + own + [f"v(xclock.ph{i})" for i in range(8)]
     if sweep is not None:
-        slicers, outputs = slicer_parts(corner, cells, codes["vref_code"], *sweep)
         vectors += ["v(clk_odd)"] + outputs
     return "\n".join([
         "wakeful-dq preamble at one arrival",
         lane.OPTIONS,
         includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "benches/channel/channel.sp"]),
         edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
-        supply("dd", "vdd", vdd), f"Vq vddq 0 {vddq}",
-        *clock_part(corner, cells, [(0.0, 0)], skip=("sa_slicer",) if slicers else ()),
+        supply("dd", "vdd", corner.vdd), f"Vq vddq 0 {corner.vddq}",
+        *clock_part(corner, cells, [(0.0, 0)], skip=("sa_slicer",) if sweep is not None else ()),
+        *parts,
+        ".save " + " ".join(vectors),
+        ".end",
+    ]), vectors
+
+
+def arrival_parts(corner, cells, arrival, codes, sweep=None):
+    """Slicers of the sweep share, edge path, reference and line of one arrival, its pad and capture
+    vectors, and the slicer outputs."""
+    vdd, vddq = corner.vdd, corner.vddq
+    bits = [i % 2 for i in range(PREAMBLE)]
+    high, low = lane.threshold_codes(codes)
+    det_code, edge_code = codes["det_code"], codes["edge_code"]
+    references = {"vref": codes["vref_code"], "vref_hi": high, "vref_lo": low, "vref_edge": edge_code}
+    capture = [f"capclk{i}" for i in range(8)] + [f"cap{i}" for i in range(8)]
+    vectors = ["v(pad)"] + [f"v(cap{i})" for i in range(8)]
+    slicers, outputs = [], []
+    if sweep is not None:
+        slicers, outputs = slicer_parts(corner, cells, codes["vref_code"], *sweep)
+    return [
         *slicers,
 
         # EDGE PATH, detector trimmed, calibration off
@@ -512,9 +573,7 @@ def arrival_deck(corner, cells, arrival, codes, sweep=None):
         # LINE, at rest from a long idle
         *line(corner, cells, bits, arrival, with_edge_input=False, codes=codes),
         idle_line((ROOT / "benches/channel/channel.sp").read_text(), vddq),
-        ".save " + " ".join(vectors),
-        ".end",
-    ]), vectors
+    ], vectors, outputs
 
 
 FIRST_LOOK = 1.5e-9             # no pick can come sooner after the arrival
@@ -551,6 +610,155 @@ def preamble_run(corner, name, deck, vectors, arrival, tmax):
     finally:
         spice.close()
     return data, lines
+
+
+# ---------------------------------------------------------------- SPREAD ARRIVALS TOGETHER
+# The spread arrivals run in one deck beside one clock path with m equal to their count on every
+# element, which gives each arrival's capture flops and slicers the clocks of its own lane.
+SHARED_VECTORS = ["v(clk2g)", "v(clk_even)"] + [f"v(xclock.ph{i})" for i in range(8)] + ["v(clk_odd)"]
+ARRIVAL_PORTS = ["clk_even", "clk_odd"] + [f"capclk{i}" for i in range(8)] + ["vdd", "vddq"]
+
+
+def spread_shift(results):
+    """Whole phases to move the next spread arrival by, from the arrivals before it."""
+    if any(result["apart"] == 5 for result in results):
+        return 0
+    previous = results[-1]
+    return phases_to_five_apart(previous.get("edges"), previous.get("shift", 0))
+
+
+def spread_picks(corner, cells, results, own_arrival, shares, codes, best):
+    """The spread arrivals after the read's own, added to results, and their sweep records.
+
+    An arrival's move depends on the picks before it, so only the first waiting arrival's move is
+    known when they start together, and the others are run unmoved. From the first arrival whose
+    move turns out otherwise, the rest run again together.
+    """
+    waiting = list(enumerate(shares, start=1))
+    records = []
+    while waiting:
+        shifts = [spread_shift(results)] + [0] * (len(waiting) - 1)
+        arrivals = [own_arrival + index * PHASE / SPREAD + shift * PHASE for (index, _), shift in zip(waiting, shifts)]
+        sweeps = [(offsets, clocks, best) for _, (offsets, clocks) in waiting]
+        batch = picks_together(corner, cells, [index for index, _ in waiting], arrivals, codes, sweeps)
+        for shift, result in zip(shifts, batch):
+            if shift != spread_shift(results):
+                break
+            _, (offsets, clocks) = waiting.pop(0)
+            result["shift"] = shift
+            records.append((result["data"], offsets, clocks))
+            results.append(result)
+    return records
+
+
+def picks_together(corner, cells, indices, arrivals, codes, sweeps):
+    """Preambles from several arrivals in one run, each until the logic has picked on it."""
+    if len(arrivals) == 1:
+        return [pick_at_arrival(corner, cells, indices[0], arrivals[0], codes, sweeps[0])]
+    name = f"arrivals{indices[0]}to{indices[-1]}"
+    deck, vectors, columns = spread_deck(corner, cells, arrivals, codes, sweeps)
+    names = [f"arrival{index}" for index in indices]
+    found, cap = lane.step_ladder(
+        corner, name, lambda tmax: spread_run(corner, name, deck, vectors, columns, names, arrivals, tmax))
+    return [arrival_result(corner.folder, own, arrival, data, lines) | {"step_cap_ps": cap}
+            for own, arrival, (data, lines) in zip(names, arrivals, found)]
+
+
+def spread_deck(corner, cells, arrivals, codes, sweeps):
+    """Each arrival as a subcircuit of its own on the nets of one clock path of len(arrivals) copies."""
+    copies = len(arrivals)
+    definitions, body, ics, columns = {}, [], [], []
+    for number, (arrival, sweep) in enumerate(zip(arrivals, sweeps)):
+        parts, own, outputs = arrival_parts(corner, cells, arrival, codes, sweep)
+        instance = f"xa{number}"
+        inner, block = [], None
+        for text in "\n".join(parts).splitlines():
+            words = text.split()
+            if block is not None:
+                block.append(text)
+                if words and words[0].lower().startswith(".ends"):
+                    definitions.setdefault(block[0].split()[1], "\n".join(block))
+                    block = None
+            elif words and words[0].lower() == ".subckt":
+                block = [text]
+            elif words and words[0].lower() == ".ic":
+                ics.append(".ic " + " ".join(hierarchical_ic(word, instance) for word in words[1:]))
+            else:
+                inner.append(text)
+        if block is not None:
+            raise PickError(f"subcircuit {block[0].split()[1]} in an arrival has no .ends")
+        body += [f".subckt arrival{number} " + " ".join(ARRIVAL_PORTS), *inner, ".ends",
+                 f"{instance} " + " ".join(ARRIVAL_PORTS) + f" arrival{number}"]
+        columns.append({vector: f"v({instance}.{vector[2:]}" for vector in own + outputs})
+    vectors = SHARED_VECTORS + [vector for column in columns for vector in column.values()]
+    deck = "\n".join([
+        f"wakeful-dq preamble at {copies} arrivals beside one clock path",
+        lane.OPTIONS,
+        includes(corner, ["spice/edgepath.sp", "benches/channel/channel.sp"]),
+        edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
+        parallel_clock_path(corner, copies),
+        *definitions.values(),
+        supply("dd", "vdd", corner.vdd), f"Vq vddq 0 {corner.vddq}",
+        *clock_part(corner, cells, [(0.0, 0)], skip=("sa_slicer",), copies=copies),
+        *body,
+        *ics,
+        ".save " + " ".join(vectors),
+        ".end",
+    ])
+    return deck, vectors, columns
+
+
+def hierarchical_ic(word, instance):
+    """v(NODE)=VOLTS of a node inside an arrival, as the top level names it."""
+    if not (word.lower().startswith("v(") and ")=" in word):
+        raise PickError(f"an initial condition is v(NODE)=VOLTS, not {word}")
+    return f"v({instance}.{word[2:]}"
+
+
+def arrival_waves(data, column, last):
+    """One arrival's waves from a run of several, up to its own last look, under the names of its own run."""
+    keep = data["time"] <= last
+    own = {name: data[name][keep] for name in ["time"] + SHARED_VECTORS}
+    own.update({name: data[inner][keep] for name, inner in column.items()})
+    return own
+
+
+def spread_run(corner, name, deck, vectors, columns, names, arrivals, tmax):
+    """Each arrival looked at on its own grid of clk2g cycles, as a run of its own stops, until every one
+    has picked or passed its preamble; each arrival's waves and snapshots up to its last look."""
+    spice = Pipe(corner, name, deck)
+    found = [None] * len(arrivals)
+    looks = [0] * len(arrivals)
+    end = max(arrivals) + (PREAMBLE + 4) * UI
+    try:
+        now = min(arrivals) + FIRST_LOOK
+        spice.command(f"stop when time = {now:.5e}")
+        spice.command(f"tran {STEP} {end:.5e} 0 {tmax} uic")
+        while True:
+            spice.command(f"wrdata {name}.dat " + " ".join(vectors))
+            data = waves.read_wrdata(corner.folder / f"{name}.dat")
+            for number, arrival in enumerate(arrivals):
+                while found[number] is None:
+                    look = arrival + FIRST_LOOK + looks[number] * WORD
+                    last = min(look, arrival + (PREAMBLE + 4) * UI)
+                    if data["time"][-1] < last and data["time"][-1] < end * (1 - 1e-9):
+                        break
+                    own = arrival_waves(data, columns[number], last)
+                    _, lines = lane.snapshots(own, corner.vdd, SNAPSHOT_START)
+                    _, sel_cycle, _ = replay(corner.folder, lines, names[number])
+                    if sel_cycle >= 0 or look > arrival + PREAMBLE * UI:
+                        found[number] = (own, lines)
+                    looks[number] += 1
+            if all(found):
+                break
+            if now > end + 2 * WORD:
+                raise PickError(f"{name} ran to its end without a look at every arrival")
+            now += WORD
+            spice.command(f"stop when time = {now:.5e}")
+            spice.command("resume")
+    finally:
+        spice.close()
+    return found
 
 
 def arrival_result(folder, name, arrival, data, lines):
@@ -952,17 +1160,7 @@ def pick_offset_in_read(corner, params_path, codes, own, own_arrival, switch):
     # SPREAD ARRIVALS, each moved by whole phases so that edges three apart come round to five apart
     evens = waves.crossings(own["time"], own["v(clk_even)"], vdd / 2, "rise")
     shares = sweep_shares(list(evens[(evens > SWEEP_START) & (evens < switch)]), SPREAD - 1)
-    records = []
-    for index, (offsets, clocks) in enumerate(shares, start=1):
-        previous = results[-1]
-        shift = 0
-        if not any(result["apart"] == 5 for result in results):
-            shift = phases_to_five_apart(previous.get("edges"), previous.get("shift", 0))
-        arrival = own_arrival + index * PHASE / SPREAD + shift * PHASE
-        result = pick_at_arrival(corner, cells, index, arrival, codes, (offsets, clocks, best))
-        result["shift"] = shift
-        records.append((result["data"], offsets, clocks))
-        results.append(result)
+    records = spread_picks(corner, cells, results, own_arrival, shares, codes, best)
 
     # SEARCH for edges five apart where the moves did not bring them
     for _ in range(SEARCH):

@@ -501,3 +501,176 @@ def test_a_preamble_run_that_fails_otherwise_is_not_run_again(tmp_path, monkeypa
 def test_no_pick_is_a_pick_error_that_the_read_can_tell_apart():
     assert issubclass(pick.NoPick, pick.PickError)
     assert not issubclass(pick.PickError, pick.NoPick)
+
+
+# SPREAD ARRIVALS TOGETHER
+def picked(edges, apart, shift=0):
+    return {"k": 0, "edges": edges, "apart": apart, "shift": shift, "data": None}
+
+
+def test_spread_shift_moves_edges_three_apart_and_stops_once_five_apart():
+    assert pick.spread_shift([picked([2, 5], 3)]) == pick.phases_to_five_apart([2, 5])
+    assert pick.spread_shift([picked([2, 5], 3)]) != 0
+    assert pick.spread_shift([picked([0, 5], 5), picked([2, 5], 3)]) == 0
+    assert pick.spread_shift([picked([2, 6], 4)]) == 0
+
+
+def test_spread_picks_keep_the_moves_of_arrivals_run_one_by_one(tmp_path, monkeypatch):
+    # the first spread arrival is moved onto edges five apart, the others run unmoved
+    batches = []
+
+    def together(corner, cells, indices, arrivals, codes, sweeps):
+        batches.append(list(indices))
+        return [picked([0, 5], 5) for _ in indices]
+
+    monkeypatch.setattr(pick, "picks_together", together)
+    results = [picked([2, 5], 3)]
+    shares = [(np.array([index]), [index]) for index in range(4)]
+    records = pick.spread_picks(None, None, results, 0.5e-9, shares, {}, 0.1)
+    assert batches == [[1, 2, 3, 4]]
+    assert [result["shift"] for result in results[1:]] == [pick.phases_to_five_apart([2, 5]), 0, 0, 0]
+    assert [list(offsets) for _, offsets, _ in records] == [[0], [1], [2], [3]]
+
+
+def test_spread_picks_run_again_from_a_wrong_guess(monkeypatch):
+    # arrival 1 stays three apart, so arrival 2 must be moved, which the first run guessed as unmoved
+    calls = []
+
+    def together(corner, cells, indices, arrivals, codes, sweeps):
+        calls.append((list(indices), list(arrivals)))
+        first = [picked([1, 4], 3)] if indices[0] == 1 else [picked([0, 5], 5)]
+        return first + [picked([0, 5], 5) for _ in indices[1:]]
+
+    monkeypatch.setattr(pick, "picks_together", together)
+    results = [picked([2, 6], 4)]
+    shares = [(np.array([index]), [index]) for index in range(4)]
+    pick.spread_picks(None, None, results, 0.5e-9, shares, {}, 0.1)
+    assert [indices for indices, _ in calls] == [[1, 2, 3, 4], [2, 3, 4]]
+    move = pick.phases_to_five_apart([1, 4])
+    assert move != 0
+    assert calls[1][1][0] == pytest.approx(0.5e-9 + 2 * pick.PHASE / pick.SPREAD + move * pick.PHASE)
+    assert [result["shift"] for result in results[1:]] == [0, move, 0, 0]
+
+
+def test_arrival_waves_take_their_own_columns_up_to_the_last_look():
+    time = np.arange(6) * 1e-10
+    data = {"time": time, **{name: time * 0 + 1 for name in pick.SHARED_VECTORS},
+            "v(xa0.pad)": time * 0 + 2, "v(xa1.pad)": time * 0 + 3}
+    own = pick.arrival_waves(data, {"v(pad)": "v(xa1.pad)"}, 3e-10)
+    assert list(own["time"]) == list(time[:4]) and set(own["v(pad)"]) == {3}
+    assert "v(xa0.pad)" not in own and len(own["v(clk2g)"]) == 4
+
+
+def test_initial_conditions_move_into_the_arrival():
+    assert pick.hierarchical_ic("v(xchannel.a1)=0.7000", "xa2") == "v(xa2.xchannel.a1)=0.7000"
+    with pytest.raises(pick.PickError):
+        pick.hierarchical_ic("i(vq)=0", "xa2")
+
+
+def test_clock_source_resistance_is_shared_by_the_copies():
+    text = pick.stimulus.clock_source("ck0", "ck0", 0.0, 0.7)
+    assert pick.scaled_source(text, 1) == text
+    scaled = pick.scaled_source(text, 4).splitlines()
+    assert scaled[0] == text.splitlines()[0]
+    assert float(scaled[1].split()[-1]) == pytest.approx(pick.stimulus.CLOCK_OHMS / 4)
+    with pytest.raises(pick.PickError):
+        pick.scaled_source("Vck0 ck0 0 0.7", 4)
+
+
+def test_parallel_clock_path_multiplies_every_element(tmp_path):
+    cells = [".subckt inv in out vdd vss", "M1 out in vdd vdd pmos_rvt l=20n nfin=2 m=1",
+             "M2 out in vss vss nmos_rvt l=20n nfin=2", "C1 out vss 1f", ".ends"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(cells) + "\n")
+    level = tmp_path / "spice" / "clkpath.sp"
+    level.parent.mkdir()
+    level.write_text(".subckt clkpath a b vdd vss\n* INVERTERS\nx1 a mid vdd vss inv\nx2 mid b vdd vss inv\n"
+                     "cw_mid mid vss '0.15f*wire_scale*cap_scale'\n.ends\n")
+    original = pick.ROOT
+    try:
+        pick.ROOT = tmp_path
+        text = pick.parallel_clock_path(types.SimpleNamespace(netlist=str(netlist)), 3)
+    finally:
+        pick.ROOT = original
+    lines = text.splitlines()
+    assert ".subckt clkpath_x3 a b vdd vss" in lines
+    assert "x1 a mid vdd vss inv_x3" in lines and "x2 mid b vdd vss inv_x3" in lines
+    assert "cw_mid mid vss '0.15f*wire_scale*cap_scale' m=3" in lines
+    assert lines.count(".subckt inv_x3 in out vdd vss") == 1
+    assert any(line.startswith("M1 ") and line.endswith("m=3") for line in lines)
+    assert any(line.startswith("M2 ") and line.endswith("m=3") for line in lines)
+
+
+def test_parallel_clock_path_refuses_a_line_it_cannot_copy(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inv in out vdd vss\nM1 out in vdd vdd pmos_rvt nfin=2\n.ends\n")
+    level = tmp_path / "spice" / "clkpath.sp"
+    level.parent.mkdir()
+    level.write_text(".subckt clkpath a b vdd vss\nx1 a b vdd vss inv\nL1 a b 1n\n.ends\n")
+    original = pick.ROOT
+    try:
+        pick.ROOT = tmp_path
+        with pytest.raises(pick.PickError):
+            pick.parallel_clock_path(types.SimpleNamespace(netlist=str(netlist)), 2)
+    finally:
+        pick.ROOT = original
+
+
+class FakePipe:
+    """Answers the run's commands with waves up to where a real run would have stopped."""
+
+    def __init__(self, corner, name, deck):
+        self.folder, self.now, self.stop_at, self.end = corner.folder, 0.0, 0.0, 0.0
+
+    def command(self, line):
+        words = line.split()
+        if line.startswith("stop when time ="):
+            self.stop_at = float(words[-1])
+        elif words[0] == "tran":
+            self.end = float(words[2])
+            self.now = min(self.stop_at, self.end)
+        elif words[0] == "resume":
+            self.now = min(self.stop_at, self.end)
+        elif words[0] == "wrdata":
+            time = np.arange(0.0, self.now + 1e-13, 1e-11)
+            rows = [" ".join(["time"] + words[2:])]
+            rows += [" ".join(f"{value:.6e}" for value in [when] + [when] * len(words[2:])) for when in time]
+            (self.folder / words[1]).write_text("\n".join(rows) + "\n")
+        return []
+
+    def close(self):
+        pass
+
+
+def test_spread_run_looks_at_each_arrival_on_its_own_grid(tmp_path, monkeypatch):
+    arrivals = [1.0e-9, 1.1e-9]
+    picks_after = {"arrival1": 2.4e-9, "arrival2": 2.9e-9}      # third and fourth look
+    monkeypatch.setattr(pick, "Pipe", FakePipe)
+    monkeypatch.setattr(pick.lane, "snapshots", lambda data, vdd, after: (None, [f"{data['time'][-1]:.6e}"]))
+
+    def replay(folder, lines, name):
+        arrival = arrivals[int(name[-1]) - 1]
+        return 0, 3 if float(lines[0]) - arrival >= picks_after[name] - 1e-12 else -1, 0
+
+    monkeypatch.setattr(pick, "replay", replay)
+    columns = [{"v(pad)": "v(xa0.pad)"}, {"v(pad)": "v(xa1.pad)"}]
+    vectors = pick.SHARED_VECTORS + ["v(xa0.pad)", "v(xa1.pad)"]
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7)
+    found = pick.spread_run(corner, "arrivals1to2", "deck", vectors, columns, ["arrival1", "arrival2"], arrivals, "2.5p")
+    ends = [data["time"][-1] for data, _ in found]
+    assert ends[0] == pytest.approx(arrivals[0] + pick.FIRST_LOOK + 2 * pick.WORD, abs=1e-11)
+    assert ends[1] == pytest.approx(arrivals[1] + pick.FIRST_LOOK + 3 * pick.WORD, abs=1e-11)
+    assert set(found[1][0]) == {"time", "v(pad)", *pick.SHARED_VECTORS}
+
+
+def test_spread_run_gives_up_on_an_arrival_only_after_its_preamble(tmp_path, monkeypatch):
+    arrivals = [1.0e-9, 1.05e-9]
+    monkeypatch.setattr(pick, "Pipe", FakePipe)
+    monkeypatch.setattr(pick.lane, "snapshots", lambda data, vdd, after: (None, ["0"]))
+    monkeypatch.setattr(pick, "replay", lambda folder, lines, name: (0, -1, 0))
+    columns = [{"v(pad)": "v(xa0.pad)"}, {"v(pad)": "v(xa1.pad)"}]
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7)
+    found = pick.spread_run(corner, "arrivals1to2", "deck", pick.SHARED_VECTORS + ["v(xa0.pad)", "v(xa1.pad)"],
+                            columns, ["arrival1", "arrival2"], arrivals, "2.5p")
+    for arrival, (data, _) in zip(arrivals, found):
+        assert data["time"][-1] == pytest.approx(arrival + (pick.PREAMBLE + 4) * UI, abs=1e-11)
