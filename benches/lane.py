@@ -28,6 +28,7 @@ WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
 STEP_CAPS = ("2.5p", "2p", "1p")    # tried in turn while ngspice stalls
 TMAX = STEP_CAPS[0]             # without it ngspice caps its step at STEP
+FIRST_CAP = {"ff": "2p"}        # read and rxclk decks; every ff lane stage has stalled at 2.5 ps
 OPTIONS = ".options klu"
 
 CODES = ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")
@@ -147,7 +148,7 @@ def code_bits(prefix, code, vdd, width=6):
 
 
 # ---------------------------------------------------------------- CPU LEDGER
-CPU_LEDGER = []                 # (deck, CPU seconds of its ngspice run), stalled attempts included
+CPU_LEDGER = []                 # (deck, CPU seconds of its ngspice run, step cap), stalled attempts included
 
 
 def children_seconds():
@@ -157,8 +158,8 @@ def children_seconds():
 
 def write_ledger(folder):
     """cpu.txt: every ngspice run of the bench in order, with its CPU seconds."""
-    text = "".join(f"{name} {seconds:.1f}\n" for name, seconds in CPU_LEDGER)
-    (folder / "cpu.txt").write_text("deck cpu_seconds\n" + text)
+    text = "".join(f"{entry[0]} {entry[1]:.1f} {entry[2] if len(entry) > 2 else '-'}\n" for entry in CPU_LEDGER)
+    (folder / "cpu.txt").write_text("deck cpu_seconds step_cap\n" + text)
 
 
 def run_spice(corner, name, deck):
@@ -530,22 +531,41 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
 
 # At ff ngspice can stop with "timestep too small" at a 2.5 ps cap where the same deck runs at 2 ps
 # or 1 ps. A stalled run is started again from the beginning at the next cap, and the cap that made
-# the figures is printed with them.
+# the figures is printed with them. Once a deck has stalled at a cap, the later decks of the same
+# bench start below it, since the stall comes from the corner's devices and not from one deck.
 def step_ladder(corner, name, run):
     """run(cap) at each cap of STEP_CAPS until ngspice does not stall; its result and the cap in ps.
 
     Each stalled attempt's message is added to stalled_NAME.txt in the run folder.
     """
-    for cap in STEP_CAPS:
+    start = getattr(corner, "ladder_start", 0)
+    for index, cap in enumerate(STEP_CAPS[start:], start=start):
+        booked = len(CPU_LEDGER)
         try:
-            return run(cap), float(cap.rstrip("p"))
+            result = run(cap)
         except BenchError as error:
+            mark_ledger(booked, cap)
             if "timestep too small" not in str(error).lower() or cap == STEP_CAPS[-1]:
                 raise
+            corner.ladder_start = max(getattr(corner, "ladder_start", 0), index + 1)
             with open(corner.folder / f"stalled_{name}.txt", "a") as out:
                 out.write(f"{cap}s cap: {error}\n")
             print(f"lane: {name} stalled at a {cap}s step cap (stalled_{name}.txt); run again from the start",
                   file=sys.stderr)
+            continue
+        mark_ledger(booked, cap)
+        return result, float(cap.rstrip("p"))
+
+
+def start_ladder(corner):
+    """The first cap of the corner's read and rxclk decks."""
+    corner.ladder_start = STEP_CAPS.index(FIRST_CAP.get(corner.name, STEP_CAPS[0]))
+
+
+def mark_ledger(first, cap):
+    """Add the step cap to the ledger's entries from index first on."""
+    for index in range(first, len(CPU_LEDGER)):
+        CPU_LEDGER[index] = CPU_LEDGER[index][:2] + (cap,)
 
 
 def staged(corner, name, stage, *args):
@@ -651,6 +671,7 @@ def data_stage(corner, codes, bits, k, rt, tmax):
 
 def read_bench(corner):
     vdd = corner.vdd
+    start_ladder(corner)
     since = children_seconds()
     params, codes = model_codes(corner)
     figures = dict(codes)
@@ -837,7 +858,7 @@ def figure_pairs(text):
 
 
 # ---------------------------------------------------------------- CLOCK CHARACTERISATION
-def clock_timing(corner, loads, k=0, stop=1.6e-9):
+def clock_timing(corner, loads, k=0, stop=1.6e-9, tmax=None):
     """A short run of the clock path alone: phase positions and divided clocks at this corner."""
     vdd = corner.vdd
     phases = [f"v(xclock.ph{i})" for i in range(8)]
@@ -850,7 +871,7 @@ def clock_timing(corner, loads, k=0, stop=1.6e-9):
         *one_hot(k, vdd),
         clock_instance(),
         *stand_in_loads(corner, loads, ["clk2g", "clk1g"]),
-        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
+        f".tran {STEP} {stop:.4e} 0 {tmax or TMAX} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
         ".end",
     ])
@@ -990,7 +1011,7 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
     return stimulus.timed_source(name, f"{node}_src", f"PWL({text})") + f"\nR{name} {node}_src {node} {resistance}"
 
 
-def retime_flop_window(corner):
+def retime_flop_window(corner, tmax=None):
     """Setup and hold of retime_ff: data edges swept in 1 ps steps about one clock edge, both polarities."""
     import characterise
     vdd = corner.vdd
@@ -1015,7 +1036,7 @@ def retime_flop_window(corner):
                       f"C{tag}{n} q{tag}{n} 0 1f"]
             vectors.append(f"v(q{tag}{n})")
     stop = clock_at + 0.12e-9
-    parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "retime_window", vectors), ".end"]
+    parts += [f".tran {STEP} {stop:.4e} 0 {tmax or TMAX} uic", save(corner, "retime_window", vectors), ".end"]
     run_spice(corner, "retime_window", "\n".join(parts))
     data = waves.read_wrdata(corner.folder / "retime_window.dat")
     read_at = stop - 5e-12
@@ -1033,10 +1054,12 @@ def retime_flop_window(corner):
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
+    start_ladder(corner)
     # the bench's netlist holds the receive cells only, so the clock run carries the receiver's loads
-    clocks = clock_timing(corner, ["rxpath"])
-    figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
-    setup, hold = retime_flop_window(corner)
+    clocks, clock_cap = step_ladder(corner, "clocks", lambda cap: clock_timing(corner, ["rxpath"], tmax=cap))
+    figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12, "clocks_step_cap_ps": clock_cap}
+    (setup, hold), figures["retime_step_cap_ps"] = step_ladder(corner, "retime_window",
+                                                               lambda cap: retime_flop_window(corner, cap))
     figures["retime_setup_ps"] = setup * 1e12
     figures["retime_hold_ps"] = hold * 1e12
 
@@ -1067,28 +1090,30 @@ def rxclk_bench(corner):
     vref = 0.75 * corner.vddq
     # rt_sel changes a few UI after sel, so that no bit of the last segment is in the handover
     rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at + UI + RT_SWITCH, RT_SEL_MAP[k]) for at, k in switches[1:]]
-    deck = "\n".join([
-        "wakeful-dq receive clock path at every k",
-        OPTIONS,
-        includes(corner, ["clkpath", "rxpath"]),
-        supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
-        clock_lines(corner),
-        *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
-        logic_edge("rt", "rt_sel", rt_changes, vdd),
-        f"Vhi vref_hi_src 0 {vref + 0.02:.4f}", "Rhi vref_hi_src vref_hi 1k", "Chi vref_hi 0 0.5p",
-        f"Vlo vref_lo_src 0 {vref - 0.02:.4f}", "Rlo vref_lo_src vref_lo 1k", "Clo vref_lo 0 0.5p",
-        f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
-        boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
-        "Cdin din 0 200f",
-        clock_instance(),
-        "xrx " + " ".join(rx_ports) + " rxpath",
-        *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
-        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
-        save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)",
-                               "v(xclock.ph0)", "v(clk_even)"] + [f"v(rx{i})" for i in range(8)]),
-        ".end",
-    ])
-    run_spice(corner, "rxclk", deck)
+    def deck(cap):
+        return "\n".join([
+            "wakeful-dq receive clock path at every k",
+            OPTIONS,
+            includes(corner, ["clkpath", "rxpath"]),
+            supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
+            clock_lines(corner),
+            *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
+            logic_edge("rt", "rt_sel", rt_changes, vdd),
+            f"Vhi vref_hi_src 0 {vref + 0.02:.4f}", "Rhi vref_hi_src vref_hi 1k", "Chi vref_hi 0 0.5p",
+            f"Vlo vref_lo_src 0 {vref - 0.02:.4f}", "Rlo vref_lo_src vref_lo 1k", "Clo vref_lo 0 0.5p",
+            f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
+            boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
+            "Cdin din 0 200f",
+            clock_instance(),
+            "xrx " + " ".join(rx_ports) + " rxpath",
+            *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+            f".tran {STEP} {stop:.4e} 0 {cap} uic",
+            save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)",
+                                   "v(xclock.ph0)", "v(clk_even)"] + [f"v(rx{i})" for i in range(8)]),
+            ".end",
+        ])
+
+    _, figures["step_cap_ps"] = step_ladder(corner, "rxclk", lambda cap: run_spice(corner, "rxclk", deck(cap)))
     data = waves.read_wrdata(corner.folder / "rxclk.dat")
     words = clk2g_edges(data, vdd, RESET_RELEASE + 2 * WORD)
 
@@ -1158,7 +1183,7 @@ STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
 def at_step_cap(cap, bench, corner):
-    """A whole bench at one step cap. The write and rxclk decks read the cap from TMAX."""
+    """A whole bench at one step cap. The write decks read the cap from TMAX."""
     global TMAX
     TMAX = cap
     return bench(corner)
@@ -1172,8 +1197,8 @@ def main(argv):
     corner = None
     try:
         corner = Corner()
-        if argv[1] == "read":
-            figures = read_bench(corner)        # each stage on its own ladder
+        if argv[1] in ("read", "rxclk"):
+            figures = STAGES[argv[1]](corner)   # each deck on its own ladder
         else:
             figures, cap = step_ladder(corner, "run", lambda cap: at_step_cap(cap, STAGES[argv[1]], corner))
             figures["step_cap_ps"] = cap

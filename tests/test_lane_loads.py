@@ -222,7 +222,50 @@ def test_step_ladder_does_not_retry_other_failures(tmp_path):
     assert not (tmp_path / "stalled_run.txt").exists()
 
 
-def test_write_and_rxclk_decks_take_the_ladder_cap():
+def test_later_decks_start_below_a_cap_that_stalled(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path)
+    run, tried = stalling_run({"2.5p"})
+    lane.step_ladder(corner, "pick", run)
+    later, tried_later = stalling_run(set())
+    assert lane.step_ladder(corner, "data", later)[1] == 2.0
+    assert tried == ["2.5p", "2p"] and tried_later == ["2p"]
+
+
+def test_a_deck_that_passes_leaves_the_next_at_the_first_cap(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path)
+    lane.step_ladder(corner, "pick", stalling_run(set())[0])
+    later, tried = stalling_run(set())
+    lane.step_ladder(corner, "data", later)
+    assert tried == [lane.STEP_CAPS[0]]
+
+
+def test_ff_read_and_rxclk_decks_start_at_their_own_first_cap(tmp_path):
+    ff, tt = types.SimpleNamespace(folder=tmp_path, name="ff"), types.SimpleNamespace(folder=tmp_path, name="tt")
+    lane.start_ladder(ff)
+    lane.start_ladder(tt)
+    run, tried = stalling_run(set())
+    assert lane.step_ladder(ff, "pick", run)[1] == 2.0
+    run, tried_tt = stalling_run(set())
+    assert lane.step_ladder(tt, "pick", run)[1] == 2.5
+    assert tried == ["2p"] and tried_tt == ["2.5p"]
+
+
+def test_ledger_books_each_attempt_with_its_cap(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "CPU_LEDGER", [])
+
+    def run(cap):
+        lane.CPU_LEDGER.append(("rxclk", 10.0 if cap == "2.5p" else 40.0))
+        if cap == "2.5p":
+            raise lane.BenchError("ngspice failed: Timestep too small")
+        return None
+
+    lane.step_ladder(types.SimpleNamespace(folder=tmp_path), "rxclk", run)
+    lane.write_ledger(tmp_path)
+    assert (tmp_path / "cpu.txt").read_text().splitlines() == ["deck cpu_seconds step_cap", "rxclk 10.0 2.5p",
+                                                              "rxclk 40.0 2p"]
+
+
+def test_write_decks_take_the_ladder_cap():
     corner = types.SimpleNamespace()
     assert lane.at_step_cap("2p", lambda _: lane.TMAX, corner) == "2p"
     lane.at_step_cap(lane.STEP_CAPS[0], lambda _: None, corner)
