@@ -730,20 +730,24 @@ def spread_run(corner, name, deck, vectors, columns, names, arrivals, tmax):
     found = [None] * len(arrivals)
     looks = [0] * len(arrivals)
     end = max(arrivals) + (PREAMBLE + 4) * UI
+
+    def next_look(number):
+        return min(arrivals[number] + FIRST_LOOK + looks[number] * WORD, arrivals[number] + (PREAMBLE + 4) * UI)
+
     try:
-        now = min(arrivals) + FIRST_LOOK
+        now = min(next_look(number) for number in range(len(arrivals)))
         spice.command(f"stop when time = {now:.5e}")
         spice.command(f"tran {STEP} {end:.5e} 0 {tmax} uic")
         while True:
             spice.command(f"wrdata {name}.dat " + " ".join(vectors))
             data = waves.read_wrdata(corner.folder / f"{name}.dat")
+            if data["time"][-1] < now * (1 - 1e-9) and data["time"][-1] < end * (1 - 1e-9):
+                raise PickError(f"{name} stopped at {data['time'][-1]:.4e} s, before its look at {now:.4e} s")
+            reached = data["time"][-1] >= end * (1 - 1e-9)
             for number, arrival in enumerate(arrivals):
-                while found[number] is None:
+                while found[number] is None and (next_look(number) <= max(data["time"][-1], now) or reached):
                     look = arrival + FIRST_LOOK + looks[number] * WORD
-                    last = min(look, arrival + (PREAMBLE + 4) * UI)
-                    if data["time"][-1] < last and data["time"][-1] < end * (1 - 1e-9):
-                        break
-                    own = arrival_waves(data, columns[number], last)
+                    own = arrival_waves(data, columns[number], next_look(number))
                     _, lines = lane.snapshots(own, corner.vdd, SNAPSHOT_START)
                     _, sel_cycle, _ = replay(corner.folder, lines, names[number])
                     if sel_cycle >= 0 or look > arrival + PREAMBLE * UI:
@@ -751,9 +755,9 @@ def spread_run(corner, name, deck, vectors, columns, names, arrivals, tmax):
                     looks[number] += 1
             if all(found):
                 break
-            if now > end + 2 * WORD:
+            if reached:
                 raise PickError(f"{name} ran to its end without a look at every arrival")
-            now += WORD
+            now = min(next_look(number) for number in range(len(arrivals)) if found[number] is None)
             spice.command(f"stop when time = {now:.5e}")
             spice.command("resume")
     finally:

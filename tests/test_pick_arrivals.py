@@ -622,10 +622,13 @@ class FakePipe:
     def __init__(self, corner, name, deck):
         self.folder, self.now, self.stop_at, self.end = corner.folder, 0.0, 0.0, 0.0
 
+    stops = []
+
     def command(self, line):
         words = line.split()
         if line.startswith("stop when time ="):
             self.stop_at = float(words[-1])
+            self.stops.append(self.stop_at)
         elif words[0] == "tran":
             self.end = float(words[2])
             self.now = min(self.stop_at, self.end)
@@ -646,6 +649,7 @@ def test_spread_run_looks_at_each_arrival_on_its_own_grid(tmp_path, monkeypatch)
     arrivals = [1.0e-9, 1.1e-9]
     picks_after = {"arrival1": 2.4e-9, "arrival2": 2.9e-9}      # third and fourth look
     monkeypatch.setattr(pick, "Pipe", FakePipe)
+    monkeypatch.setattr(FakePipe, "stops", [])
     monkeypatch.setattr(pick.lane, "snapshots", lambda data, vdd, after: (None, [f"{data['time'][-1]:.6e}"]))
 
     def replay(folder, lines, name):
@@ -661,6 +665,24 @@ def test_spread_run_looks_at_each_arrival_on_its_own_grid(tmp_path, monkeypatch)
     assert ends[0] == pytest.approx(arrivals[0] + pick.FIRST_LOOK + 2 * pick.WORD, abs=1e-11)
     assert ends[1] == pytest.approx(arrivals[1] + pick.FIRST_LOOK + 3 * pick.WORD, abs=1e-11)
     assert set(found[1][0]) == {"time", "v(pad)", *pick.SHARED_VECTORS}
+    assert max(FakePipe.stops) == pytest.approx(ends[1], abs=1e-11)
+
+
+def test_spread_run_fails_when_the_run_stops_short_of_a_look(tmp_path, monkeypatch):
+    class ShortPipe(FakePipe):
+        def command(self, line):
+            if line.split()[0] == "resume":
+                return []
+            return super().command(line)
+
+    monkeypatch.setattr(pick, "Pipe", ShortPipe)
+    monkeypatch.setattr(pick.lane, "snapshots", lambda data, vdd, after: (None, ["0"]))
+    monkeypatch.setattr(pick, "replay", lambda folder, lines, name: (0, -1, 0))
+    corner = types.SimpleNamespace(folder=tmp_path, vdd=0.7)
+    with pytest.raises(pick.PickError, match="before its look"):
+        pick.spread_run(corner, "arrivals1to2", "deck", pick.SHARED_VECTORS + ["v(xa0.pad)", "v(xa1.pad)"],
+                        [{"v(pad)": "v(xa0.pad)"}, {"v(pad)": "v(xa1.pad)"}], ["arrival1", "arrival2"],
+                        [1.0e-9, 1.05e-9], "2.5p")
 
 
 def test_spread_run_gives_up_on_an_arrival_only_after_its_preamble(tmp_path, monkeypatch):
