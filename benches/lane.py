@@ -531,15 +531,13 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
 
 # At ff ngspice can stop with "timestep too small" at a 2.5 ps cap where the same deck runs at 2 ps
 # or 1 ps. A stalled run is started again from the beginning at the next cap, and the cap that made
-# the figures is printed with them. Once a deck has stalled at a cap, the later decks of the same
-# bench start below it, since the stall comes from the corner's devices and not from one deck.
+# the figures is printed with them.
 def step_ladder(corner, name, run):
     """run(cap) at each cap of STEP_CAPS until ngspice does not stall; its result and the cap in ps.
 
     Each stalled attempt's message is added to stalled_NAME.txt in the run folder.
     """
-    start = getattr(corner, "ladder_start", 0)
-    for index, cap in enumerate(STEP_CAPS[start:], start=start):
+    for cap in STEP_CAPS[getattr(corner, "ladder_start", 0):]:
         booked = len(CPU_LEDGER)
         try:
             result = run(cap)
@@ -547,7 +545,6 @@ def step_ladder(corner, name, run):
             mark_ledger(booked, cap)
             if "timestep too small" not in str(error).lower() or cap == STEP_CAPS[-1]:
                 raise
-            corner.ladder_start = max(getattr(corner, "ladder_start", 0), index + 1)
             with open(corner.folder / f"stalled_{name}.txt", "a") as out:
                 out.write(f"{cap}s cap: {error}\n")
             print(f"lane: {name} stalled at a {cap}s step cap (stalled_{name}.txt); run again from the start",

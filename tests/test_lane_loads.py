@@ -222,20 +222,11 @@ def test_step_ladder_does_not_retry_other_failures(tmp_path):
     assert not (tmp_path / "stalled_run.txt").exists()
 
 
-def test_later_decks_start_below_a_cap_that_stalled(tmp_path):
+def test_a_stall_leaves_the_next_deck_at_the_first_cap(tmp_path):
     corner = types.SimpleNamespace(folder=tmp_path)
-    run, tried = stalling_run({"2.5p"})
-    lane.step_ladder(corner, "pick", run)
-    later, tried_later = stalling_run(set())
-    assert lane.step_ladder(corner, "data", later)[1] == 2.0
-    assert tried == ["2.5p", "2p"] and tried_later == ["2p"]
-
-
-def test_a_deck_that_passes_leaves_the_next_at_the_first_cap(tmp_path):
-    corner = types.SimpleNamespace(folder=tmp_path)
-    lane.step_ladder(corner, "pick", stalling_run(set())[0])
+    lane.step_ladder(corner, "pick", stalling_run({"2.5p"})[0])
     later, tried = stalling_run(set())
-    lane.step_ladder(corner, "data", later)
+    assert lane.step_ladder(corner, "data", later)[1] == 2.5
     assert tried == [lane.STEP_CAPS[0]]
 
 
