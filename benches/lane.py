@@ -313,12 +313,12 @@ def stand_in_loads(corner, blocks, nets=()):
 # The read runs in two stages, each with the blocks that it uses and the input fins of the other's
 # blocks on the nets they share. The pick stage holds the clock path, the edge path with the
 # vref_edge tap and the pad with its legs, and reads the preamble until the logic picks. The data
-# stage holds the clock path, the receiver with its three references and the pad, at the picked k
-# from the start, over a preamble shortened by whole clk1g periods, so that the data keep their
-# phase to every divided clock and word boundary.
+# stage holds the clock path, the receiver with its vref_hi and vref_lo taps and the pad, at the
+# picked k from the start, over a preamble shortened by whole clk1g periods, so that the data keep
+# their phase to every divided clock and word boundary.
 READ_LEVELS = ["clkpath", "txpath", "legs"]
 PICK_TAPS = ("Xedge",)
-DATA_TAPS = ("Xref", "Xhi", "Xlo")
+DATA_TAPS = ("Xhi", "Xlo")      # no block of the data stage takes vref, so its tap mux stays out
 REFERENCE_NETS = ["vref", "vref_hi", "vref_lo", "vref_edge", "mid"]
 CLOCK_WIRES = ["clk_even", "clk_odd", "ph0o", "ph4o", "clk4g"] + [f"capclk{i}" for i in range(8)]
 
@@ -652,7 +652,7 @@ def data_stage(corner, codes, bits, k, rt, tmax):
         *read_supplies(corner, codes, "vref_data"),
         *one_hot(k, vdd), static("rt", "rt_sel", rt, vdd), static("een", "edge_en", 0, vdd),
         clock_instance(), rx_instance(),
-        settled_references(corner, codes, ["vref", "vref_hi", "vref_lo"]),
+        settled_references(corner, codes, ["vref_hi", "vref_lo"]),
         *stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         *burst_lines(corner, bits, skipped),
         f".tran {STEP} {stop:.5e} 0 {tmax} uic",

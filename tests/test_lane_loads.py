@@ -142,7 +142,7 @@ def test_reference_level_keeps_only_the_stage_taps():
     assert instances == ["Xedge"]
     assert text.splitlines()[0].split()[:2] == [".subckt", "vref_pick"]
     data = lane.reference_level("vref_data", lane.DATA_TAPS)
-    assert [line.split()[0] for line in data.splitlines() if line.split()[-1:] == ["tap_mux"]] == ["Xref", "Xhi", "Xlo"]
+    assert [line.split()[0] for line in data.splitlines() if line.split()[-1:] == ["tap_mux"]] == ["Xhi", "Xlo"]
 
 
 def test_reference_level_without_taps_fails():
