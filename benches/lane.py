@@ -174,8 +174,14 @@ def run_spice(corner, name, deck):
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower() or "timestep too small" in line.lower()]
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+        raise BenchError(f"ngspice failed in {name}: {(bad + singular_nodes(text))[:4] or done.returncode}")
     return text
+
+
+def singular_nodes(log):
+    """The last node that ngspice named in a singular-matrix warning, which places a stall."""
+    found = [line.strip() for line in log.splitlines() if "singular matrix" in line.lower()]
+    return found[-1:]
 
 
 def save(corner, name, vectors):
@@ -491,12 +497,13 @@ class Spice:
         bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
                or "timestep too small" in text.lower() or "aborted" in text.lower()]
         if bad:
+            bad += singular_nodes("".join(lines))
             # a stalled run is stopped here, so that a rerun does not leave it waiting on its pipe
             self.process.kill()
             self.process.wait(timeout=60)
             self.book()
             self.log.close()
-            raise BenchError(f"ngspice failed at '{line}': {bad[0].strip()}")
+            raise BenchError(f"ngspice failed at '{line}': {'; '.join(text.strip() for text in bad[:2])}")
         return lines
 
     def close(self):

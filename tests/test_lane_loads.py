@@ -306,3 +306,11 @@ def test_arrival_figures_fail_on_a_spread_without_offsets():
     del spread["pick_offset_ui"]
     with pytest.raises(KeyError):
         lane.arrival_figures(spread)
+
+
+def test_a_stall_names_the_last_singular_node():
+    log = ("Warning: singular matrix:  check node xclock.xblend6.nm4#di\n"
+           "Warning: singular matrix:  check node nrxpath_clk_even_nmos_rvt#di\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1.28e-10\n")
+    assert lane.singular_nodes(log) == ["Warning: singular matrix:  check node nrxpath_clk_even_nmos_rvt#di"]
+    assert lane.singular_nodes("doAnalyses: TRAN:  Timestep too small\n") == []
