@@ -444,6 +444,8 @@ AGGRESSOR_SEEDS = (0x1F, 0x63)
 FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
 IDLE_WORDS = 2                  # the pick stage runs on after the pick to book the edge path's idle current
+EYE_SPAN = 12                   # UI of delays in the eye scan after each bit's launch
+SLIP_REACH = 4                  # bits either way that the logged slip looks at
 
 
 def read_burst():
@@ -662,14 +664,30 @@ def data_stage(corner, codes, bits, k, rt, tmax):
         settled_references(corner, codes, ["vref_hi", "vref_lo"]),
         *stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         *burst_lines(corner, bits, skipped),
-        f".tran {STEP} {stop:.5e} 0 {tmax} uic",
-        save(corner, "burst", vectors),
+        ".save " + " ".join(vectors),
         ".end",
     ])
-    run_spice(corner, "read", deck)
-    burst = waves.read_wrdata(corner.folder / "burst.dat")
-    if burst["time"][-1] < stop * 0.999:
-        raise BenchError("the read run ended early")
+    spice = Spice(corner, "read", deck)
+    try:
+        # FLUSH covers the slowest k, so the run goes on by clk2g cycles only until the word that reads
+        # the last bit is in
+        now = ARRIVAL + (DATA_PREAMBLE + 127 + EYE_SPAN) * UI
+        spice.command(f"stop when time = {now:.5e}")
+        spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
+        while True:
+            spice.command("wrdata burst.dat " + " ".join(vectors))
+            burst = waves.read_wrdata(corner.folder / "burst.dat")
+            if burst["time"][-1] >= stop * 0.999 or data_read(burst, vdd, k):
+                break
+            if now >= stop:
+                raise BenchError("the read run ended early")
+            now = min(now + WORD, stop)
+            spice.command(f"stop when time = {now:.5e}")
+            spice.command("resume")
+        spice.close()
+    except BaseException:
+        spice.stop()
+        raise
     return burst
 
 
@@ -754,12 +772,8 @@ def read_figures(corner, burst, picked, switch, k):
     time_axis = burst["time"]
 
     # EYE at the slicer input
-    data_start = ARRIVAL + DATA_PREAMBLE * UI
-    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
-    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
-    delays = np.arange(0, 12 * UI, UI / 32)
+    data_start, vref_hi, vref_lo, delays, margins = data_eye(burst)
     sent = [preamble[-1]] + data
-    margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
     centre, width, best = eye.eye_summary(delays, margins, UI)
     figures["eye_width_ui"] = width
     np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
@@ -807,9 +821,46 @@ def read_figures(corner, burst, picked, switch, k):
     return figures
 
 
+def data_eye(burst):
+    """Data start, the DFE thresholds and the margin at each delay of the eye scan at the slicer input."""
+    preamble, data = read_burst()
+    time_axis = burst["time"]
+    data_start = ARRIVAL + DATA_PREAMBLE * UI
+    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
+    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
+    delays = np.arange(0, EYE_SPAN * UI, UI / 32)
+    margins = eye.dfe_eye(time_axis, burst["v(pad)"], [preamble[-1]] + data, data_start - UI, UI, vref_hi, vref_lo, delays)
+    return data_start, vref_hi, vref_lo, delays, margins
+
+
+def data_read(burst, vdd, k):
+    """Whether a data stage run so far holds the eye scan and the word that carries the last data bit,
+    with the reach of the slip beyond it."""
+    _, data = read_burst()
+    data_start = ARRIVAL + DATA_PREAMBLE * UI
+    if burst["time"][-1] < data_start + (len(data) + EYE_SPAN) * UI:
+        return False
+    _, _, _, delays, margins = data_eye(burst)
+    centre = eye.eye_summary(delays, margins, UI)[0]
+    try:
+        expected, received = expected_stream(burst, vdd, k, data, [data_start + centre + n * UI for n in range(len(data))])
+    except BenchError:
+        # left to the whole run, whose bit check then gives the reason
+        return False
+    return max(index for index, _ in expected) + SLIP_REACH < len(received)
+
+
 def data_errors(burst, vdd, k, bits, centres):
     """Errors of the bits whose eye centres are given, each read at the stream index that the latency
     table gives for the picked k, and the slip that would clear most of them (for the log only)."""
+    expected, received = expected_stream(burst, vdd, k, bits, centres)
+    errors, checked = handover.check_at_latency(expected, received)
+    return errors, checked, handover.slip(expected, received, SLIP_REACH)
+
+
+def expected_stream(burst, vdd, k, bits, centres):
+    """(stream index, bit) of each bit whose eye centre is given, by the latency table for the picked k,
+    and the bits received on the logic's clock."""
     time_axis = burst["time"]
     words = clk2g_edges(burst, vdd, RESET_RELEASE + 2 * WORD)
     received = []
@@ -832,10 +883,11 @@ def data_errors(burst, vdd, k, bits, centres):
             odd = int(abs(nearest[1] - centre) < abs(nearest[0] - centre))
             quarter = handover.sample_quarter(nearest[odd], k, odd, origin, delays[odd])
             expected.append((handover.stream_index(quarter, k, STREAM_LATENCY), bit))
-        errors, checked = handover.check_at_latency(expected, received)
     except ValueError as error:
         raise BenchError(f"read bit check: {error}")
-    return errors, checked, handover.slip(expected, received)
+    if any(not 0 <= index < len(received) for index, _ in expected):
+        raise BenchError(f"read bit check: a stream index lies outside the {len(received)} bits received")
+    return expected, received
 
 
 def pick_replay(corner, snapshots):

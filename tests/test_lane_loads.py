@@ -314,3 +314,34 @@ def test_a_stall_names_the_last_singular_node():
            "doAnalyses: TRAN:  Timestep too small; time = 1.28e-10\n")
     assert lane.singular_nodes(log) == ["Warning: singular matrix:  check node nrxpath_clk_even_nmos_rvt#di"]
     assert lane.singular_nodes("doAnalyses: TRAN:  Timestep too small\n") == []
+
+
+# DATA STAGE STOP
+def data_run(stop):
+    time = np.arange(0.0, stop, 1e-12)
+    return {"time": time}
+
+
+def test_data_run_waits_for_the_eye_scan(monkeypatch):
+    monkeypatch.setattr(lane, "data_eye", lambda burst: pytest.fail("the eye scan ran on a short run"))
+    short = lane.ARRIVAL + (lane.DATA_PREAMBLE + 127 + lane.EYE_SPAN - 1) * lane.UI
+    assert not lane.data_read(data_run(short), 0.7, 1)
+
+
+@pytest.mark.parametrize("last, received, done", [(150, 160, True), (156, 160, False), (155, 160, True)])
+def test_data_run_waits_for_the_last_bit_and_the_slip_reach(monkeypatch, last, received, done):
+    delays = np.arange(0, 12 * lane.UI, lane.UI / 32)
+    monkeypatch.setattr(lane, "data_eye", lambda burst: (0.0, 0.5, 0.4, delays, np.cos(delays / lane.UI)))
+    monkeypatch.setattr(lane, "expected_stream", lambda *args: ([(last - 3, 1), (last, 0)], [0] * received))
+    assert lane.data_read(data_run(14e-9), 0.7, 1) is done
+
+
+def test_data_run_goes_on_when_the_bits_cannot_be_placed_yet(monkeypatch):
+    delays = np.arange(0, 12 * lane.UI, lane.UI / 32)
+    monkeypatch.setattr(lane, "data_eye", lambda burst: (0.0, 0.5, 0.4, delays, np.cos(delays / lane.UI)))
+
+    def unplaced(*args):
+        raise lane.BenchError("read bit check: a stream index lies outside the 160 bits received")
+
+    monkeypatch.setattr(lane, "expected_stream", unplaced)
+    assert not lane.data_read(data_run(14e-9), 0.7, 1)
