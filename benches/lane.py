@@ -28,7 +28,8 @@ WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
 STEP_CAPS = ("2.5p", "2p", "1p")    # tried in turn while ngspice stalls
 TMAX = STEP_CAPS[0]             # without it ngspice caps its step at STEP
-FIRST_CAP = {"ff": "2p"}        # read and rxclk decks; every ff lane stage has stalled at 2.5 ps
+LANE_CAPS = ("2.5p", "2p", "1.5p", "1p")    # the read and rxclk decks' ladder
+FIRST_CAP = {"ff": "2p"}        # every ff lane stage has stalled at 2.5 ps
 OPTIONS = ".options klu"
 
 CODES = ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")
@@ -542,17 +543,19 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
 # or 1 ps. A stalled run is started again from the beginning at the next cap, and the cap that made
 # the figures is printed with them.
 def step_ladder(corner, name, run):
-    """run(cap) at each cap of STEP_CAPS until ngspice does not stall; its result and the cap in ps.
+    """run(cap) at each cap of the corner's ladder (STEP_CAPS unless start_ladder set one) until ngspice
+    does not stall; its result and the cap in ps.
 
     Each stalled attempt's message is added to stalled_NAME.txt in the run folder.
     """
-    for cap in STEP_CAPS[getattr(corner, "ladder_start", 0):]:
+    caps = getattr(corner, "step_caps", STEP_CAPS)
+    for cap in caps:
         booked = len(CPU_LEDGER)
         try:
             result = run(cap)
         except BenchError as error:
             mark_ledger(booked, cap)
-            if "timestep too small" not in str(error).lower() or cap == STEP_CAPS[-1]:
+            if "timestep too small" not in str(error).lower() or cap == caps[-1]:
                 raise
             with open(corner.folder / f"stalled_{name}.txt", "a") as out:
                 out.write(f"{cap}s cap: {error}\n")
@@ -564,8 +567,8 @@ def step_ladder(corner, name, run):
 
 
 def start_ladder(corner):
-    """The first cap of the corner's read and rxclk decks."""
-    corner.ladder_start = STEP_CAPS.index(FIRST_CAP.get(corner.name, STEP_CAPS[0]))
+    """The read and rxclk decks' ladder at this corner, from its first cap on."""
+    corner.step_caps = LANE_CAPS[LANE_CAPS.index(FIRST_CAP.get(corner.name, LANE_CAPS[0])):]
 
 
 def mark_ledger(first, cap):

@@ -241,6 +241,14 @@ def test_ff_read_and_rxclk_decks_start_at_their_own_first_cap(tmp_path):
     assert tried == ["2p"] and tried_tt == ["2.5p"]
 
 
+def test_read_and_rxclk_decks_try_1p5_before_1p(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="ff")
+    lane.start_ladder(corner)
+    run, tried = stalling_run({"2p"})
+    assert lane.step_ladder(corner, "rxclk", run)[1] == 1.5
+    assert tried == ["2p", "1.5p"]
+
+
 def test_ledger_books_each_attempt_with_its_cap(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "CPU_LEDGER", [])
 
