@@ -478,3 +478,149 @@ lane's capture delay to form each arrival's clock, and the capture delay is
 now a chain of transistors clocked from the next phase (capture delay note).
 The change was therefore not merged, and the read keeps its four preamble
 runs.
+
+## Third cut: arrivals beside one clock path, and the ladder at ff
+
+Every figure in this section comes from schematic transistors in ngspice,
+from runs of `signoff sim signoff/wakeful_dq.toml BENCH --corner C --at
+wire_scale=1` on this host with other runs beside it. The lane bench now
+writes `cpu.txt` in its run folder, with the CPU seconds and step cap of every
+ngspice run in order, stalled attempts included, and the read prints the CPU
+seconds of its parts (`characterisation_cpu_seconds`,
+`pick_stage_cpu_seconds`, `data_stage_cpu_seconds` and
+`pick_arrivals_cpu_seconds`).
+
+**Where the CPU goes.** The read at tt, from the run after this change (its
+characterisation, pick stage and data stage are those of the run before):
+
+| part of the read at tt | CPU (s) | transistors | simulated (ns) | time points | steps at the cap |
+|---|---|---|---|---|---|
+| characterisation and training | 303 | | | | |
+| pick stage | 254 | 1517 | 5.16 | 2186 | 80% |
+| data stage | 767 | 2214 | 12.94 | 5393 | 85% |
+| four arrivals, one run each (before) | 565 | 1576 each | 3.00 each | 1431 (first) | 63% |
+| four arrivals in one run (after) | 489 | 3736 | 3.50 | 2182 | 41% |
+
+The characterisation's own decks took 98 s (clocks), 66 s (edge), 45 s
+(pulses), 41 s (edge_cal) and 39 s for the rest. The data stage is the largest
+part, and most of every stage's steps sit at the 2.5 ps cap, so a stage's CPU
+follows its transistors times its simulated time.
+
+**Why the cap holds the steps.** The OSDI device interface in the ngspice
+source that we read registers no truncation-error routine for its devices and
+loads them from the last Newton iterate, with no predictor. Step control
+therefore sees only the resistors, capacitors and sources, and after a step
+that fails to converge the next, shorter one starts from the failed iterate.
+The clock-only deck of the rxclk bench at tt (clock path with the receiver's
+fins, 1.6 ns) ran at 2.5 ps in 28 CPU s with 661 points, and stalled at every
+larger cap:
+
+| cap (ps) | stall (ps) | singular node before the stall |
+|---|---|---|
+| 3 | 287.5 | `xclock.xblend6.nm4#di` |
+| 3.5 | 459.75 | `nrxpath_clk_even_nmos_rvt#di` (clk_even stand-in) |
+| 4 | 128 | `nrxpath_clk_even_nmos_rvt#di` |
+| 5 | 142.5 | `nrxpath_clk_even_pmos_rvt#di` |
+
+At ff the same deck and the rxclk deck both stalled at 2 ps at 181 ps, where
+the next step crosses the corner at which ck0's falling ramp starts (181.5
+ps). The rxclk deck stalled at 2.5 ps at 318.75 ps in the earlier ladder runs,
+just past the end of the same ramp (318.5 ps). In four of the five stalls at
+tt the failing step also crosses a corner of a clock source's ramp (ck90 at
+287.25 and 462.75 ps, ck0 at 131 ps). The sources carry no breakpoints there
+on purpose (second cut), and with no truncation error from the transistors
+nothing shortens the step at a corner but the cap. The cap cannot be raised,
+and at ff it must come down, so we kept the ladder and cut the attempts that
+it wastes.
+
+**Arrivals beside one clock path.** The four preamble-only arrivals now run
+in one deck. Its clock path is the level with m = 4 on every element of every
+leaf cell and on every wire load of the level, driven through a quarter of the
+clock sources' resistance and a quarter of the sel and reset lines'
+resistance. Each arrival keeps what it had in its own run (line, pad, legs,
+edge path, vref_edge tap mux and the four slicers of its share of the decision
+sweep) as a subcircuit of its own on the clock nets, and the fin and wire
+loads on the clock nets are four times those of one run. Four clock paths in
+step with four sets of loads give every arrival the clocks of its own run, at
+the same voltages and four times the currents. What the arrivals share that
+they did not before is the kick of each other's flops and slicers on the
+clock nets.
+
+An arrival's move by whole phases depends on the picks before it. The first
+waiting arrival's move is known when the run starts and the others run
+unmoved. Each move is then checked against the one-by-one rule, and from the
+first arrival whose move turns out otherwise the rest run again together.
+Every arrival is looked at on its own grid of clk2g cycles and its waves end
+at its own last look, as in its own run.
+
+The shared deck costs 2.4 times the transistors of one run and, at tt, 1.3
+times its points per ns, because the four lines' edges pull the step below the
+cap more often (41% of the steps at the cap, against 63%). The run at tt also
+went one clk2g cycle past the last look (to 3.50 ns against 3.01 ns), since it
+stopped on the earliest arrival's grid, and it now stops at each arrival's own
+looks. The cut is therefore 76 s at tt as run, and about 140 s with the stop
+at the last look.
+
+**vref tap mux out of the data stage.** No block of the data stage takes
+vref, so its tap mux (138 of 2214 transistors) now stays out, as the pick
+stage leaves out the three taps it does not use. vref_hi and vref_lo keep
+theirs, and the ladder current that books the reference energy is the same.
+
+**Data stage stopped by count.** FLUSH (40 UI) covers the slowest k. The data
+stage now runs in pipe mode from the end of the eye scan (data start plus 139
+UI) by clk2g cycles, and stops once the word that reads the last data bit, and
+the four bits beyond it that the logged slip looks at, has been read. On the
+waves of the run before, cut at each such look, the first stop fell at 12.19
+ns against 12.94 ns (12 UI, 6% of the stage at tt and k = 1), with the same eye
+centre, width and best margin and the same 0 of 127 errors and slip as the
+whole run.
+
+**The ladder at ff.** Read and rxclk decks at ff start at 2 ps, because every
+ff lane stage has stalled at 2.5 ps in the sign-off runs, and their ladder has
+a 1.5 ps step before 1 ps. rxclk climbs the ladder deck by deck, where a stall
+used to run its whole bench again from the clock-only deck, and a stalled
+attempt's message now carries the last singular node. We also tried sending
+every later deck of a bench to the cap below one that stalled, and dropped it,
+because the clock-only deck of rxclk at ff stalled at 2 ps at 181 ps and would
+have sent the rxclk deck to 1 ps.
+
+rxclk at ff (`signoff sim signoff/wakeful_dq.toml rxclk --corner ff`) ran with
+2 ps and 1 ps only: the clock-only deck stalled at 2 ps at 181 ps and ran at 1
+ps in about 67 s, the retime window ran at 2 ps, and the rxclk deck stalled at
+2 ps at 181 ps (trouble at ck0) and went on at 1 ps. We stopped it after 9.6
+CPU minutes at 1 ps, to make room for the read at ff, so rxclk at ff has no
+new figure. In the sign-off run it printed 1718 CPU s, of which the stalled
+attempts of the whole bench and two extra clock-only runs were a part; the
+1 ps run of the rxclk deck carries the rest, and the 1.5 ps step is there for
+it.
+
+## Figures before and after the third cut
+
+Both reads ran at tt, wire_scale 1, on schematic transistors, the first on
+commit 87e7a58 and the second on commit 1c58d42 (arrivals in one deck,
+stopped on the earliest arrival's grid).
+
+| figure (read at tt) | before | after |
+|---|---|---|
+| CPU (s) | 1856 | 1817 |
+| arrivals CPU (s) | 565 | 489 |
+| codes (pd, pu, det, edge, vref, h1) | 24, 23, 9, 33, 33, 4 | 24, 23, 9, 33, 33, 4 |
+| picked k, bit errors of 127 | 1, 0 | 1, 0 |
+| pick offset, own arrival (UI) | +0.0951 | +0.0985 |
+| pick offset at +3.125 ps, k 1, edges 5 apart (UI) | +0.0393 | +0.0416 |
+| pick offset at +6.25 ps, k 2 (UI) | +0.2403 | +0.2420 |
+| pick offset at +9.375 ps, k 2 (UI) | +0.1903 | +0.1920 |
+| pick offset at +12.5 ps, k 2 (UI) | +0.1399 | +0.1420 |
+| pick offset, signed worst (UI) | +0.2403 | +0.2420 |
+| slicer decision delay (ps) | 3.436 | 3.651 |
+| vertical margin (mV), eye width (UI) | 64.24, 0.808 | 64.24, 0.808 |
+| energy (pJ/bit), preamble energy (pJ) | 0.0856, 5.285 | 0.0856, 5.285 |
+| model margin (mV), agreement (%) | 61.48, 4.30 | 61.48, 4.30 |
+
+Every figure of the pick and data stages is the same to the digit. The
+offsets moved by +0.0017 to +0.0034 UI (0.1 to 0.2 ps). At the read's own
+arrival, whose waves did not change, the whole move is the decision delay,
+which the shared deck puts 0.21 ps later: the step instants are read against
+the clock crossings of the deck that carries them, and the shared deck places
+its time points elsewhere on the clock edges. The other arrivals moved a
+little less.
