@@ -832,7 +832,8 @@ def data_eye(burst):
     vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
     vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
     delays = np.arange(0, EYE_SPAN * UI, UI / 32)
-    margins = eye.dfe_eye(time_axis, burst["v(pad)"], [preamble[-1]] + data, data_start - UI, UI, vref_hi, vref_lo, delays)
+    sent = [preamble[-1]] + data
+    margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
     return data_start, vref_hi, vref_lo, delays, margins
 
 
@@ -846,7 +847,8 @@ def data_read(burst, vdd, k):
     _, _, _, delays, margins = data_eye(burst)
     centre = eye.eye_summary(delays, margins, UI)[0]
     try:
-        expected, received = expected_stream(burst, vdd, k, data, [data_start + centre + n * UI for n in range(len(data))])
+        centres = [data_start + centre + n * UI for n in range(len(data))]
+        expected, received = expected_stream(burst, vdd, k, data, centres)
     except BenchError:
         # left to the whole run, whose bit check then gives the reason
         return False
