@@ -842,7 +842,7 @@ def data_read(burst, vdd, k):
     with the reach of the slip beyond it."""
     _, data = read_burst()
     data_start = ARRIVAL + DATA_PREAMBLE * UI
-    if burst["time"][-1] < data_start + (len(data) + EYE_SPAN) * UI:
+    if burst["time"][-1] < data_start + (len(data) + EYE_SPAN - 0.5) * UI:
         return False
     _, _, _, delays, margins = data_eye(burst)
     centre = eye.eye_summary(delays, margins, UI)[0]

@@ -615,6 +615,7 @@ def preamble_run(corner, name, deck, vectors, arrival, tmax):
 # ---------------------------------------------------------------- SPREAD ARRIVALS TOGETHER
 # The spread arrivals run in one deck beside one clock path with m equal to their count on every
 # element, which gives each arrival's capture flops and slicers the clocks of its own lane.
+LOOK_SLACK = 1e-12              # well under one step
 SHARED_VECTORS = ["v(clk2g)", "v(clk_even)"] + [f"v(xclock.ph{i})" for i in range(8)] + ["v(clk_odd)"]
 ARRIVAL_PORTS = ["clk_even", "clk_odd"] + [f"capclk{i}" for i in range(8)] + ["vdd", "vddq"]
 
@@ -741,9 +742,10 @@ def spread_run(corner, name, deck, vectors, columns, names, arrivals, tmax):
         while True:
             spice.command(f"wrdata {name}.dat " + " ".join(vectors))
             data = waves.read_wrdata(corner.folder / f"{name}.dat")
-            if data["time"][-1] < now * (1 - 1e-9) and data["time"][-1] < end * (1 - 1e-9):
+            # ngspice stops on the last point before the look, which can lie a femtosecond short of it
+            if data["time"][-1] < now - LOOK_SLACK and data["time"][-1] < end - LOOK_SLACK:
                 raise PickError(f"{name} stopped at {data['time'][-1]:.4e} s, before its look at {now:.4e} s")
-            reached = data["time"][-1] >= end * (1 - 1e-9)
+            reached = data["time"][-1] >= end - LOOK_SLACK
             for number, arrival in enumerate(arrivals):
                 while found[number] is None and (next_look(number) <= max(data["time"][-1], now) or reached):
                     look = arrival + FIRST_LOOK + looks[number] * WORD

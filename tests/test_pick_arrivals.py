@@ -635,7 +635,7 @@ class FakePipe:
         elif words[0] == "resume":
             self.now = min(self.stop_at, self.end)
         elif words[0] == "wrdata":
-            time = np.arange(0.0, self.now + 1e-13, 1e-11)
+            time = np.append(np.arange(0.0, self.now - 1e-11, 1e-11), self.now - 1e-15)
             rows = [" ".join(["time"] + words[2:])]
             rows += [" ".join(f"{value:.6e}" for value in [when] + [when] * len(words[2:])) for when in time]
             (self.folder / words[1]).write_text("\n".join(rows) + "\n")
