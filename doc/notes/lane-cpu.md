@@ -652,8 +652,9 @@ dda7242 as the README gives it. No deck stalled at 2 ps.
 | model margin (mV), agreement (%) | 60.7, 1.7 | 60.67, 0.20 |
 
 The read at ff is now under the 2100 s of a bench point. The margin is 1.1 mV
-above the sign-off run's, which we did not trace; the other figures agree to
-their last printed digit. A first run of this deck stopped in the arrivals
+and the eye width 0.011 UI above the sign-off run's, which we did not trace;
+k, bits, pick offset, energies and the model margin agree with it to its
+printed digits. A first run of this deck stopped in the arrivals
 after 1498 CPU s, because the check that ngspice reached each look did not
 allow for ngspice stopping a femtosecond short of a stop time. The check now
 allows 1 ps. Its pick stage (262 s) and data stage (653 s) ran at 2 ps
