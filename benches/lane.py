@@ -28,6 +28,8 @@ WORD = 8 * UI                   # one clk2g cycle
 STEP = "1p"
 STEP_CAPS = ("2.5p", "2p", "1p")    # tried in turn while ngspice stalls
 TMAX = STEP_CAPS[0]             # without it ngspice caps its step at STEP
+LANE_CAPS = ("2.5p", "2p", "1.5p", "1p")    # the read and rxclk decks' ladder
+FIRST_CAP = {"ff": "2p"}        # every ff lane stage has stalled at 2.5 ps
 OPTIONS = ".options klu"
 
 CODES = ("pd_code", "pu_code", "det_code", "edge_code", "vref_code", "h1_code")
@@ -146,18 +148,41 @@ def code_bits(prefix, code, vdd, width=6):
     return "\n".join(static(f"{prefix}{i}", f"{prefix}{i}", (code >> i) & 1, vdd) for i in range(width))
 
 
+# ---------------------------------------------------------------- CPU LEDGER
+CPU_LEDGER = []                 # (deck, CPU seconds of its ngspice run, step cap), stalled attempts included
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_ledger(folder):
+    """cpu.txt: every ngspice run of the bench in order, with its CPU seconds."""
+    text = "".join(f"{entry[0]} {entry[1]:.1f} {entry[2] if len(entry) > 2 else '-'}\n" for entry in CPU_LEDGER)
+    (folder / "cpu.txt").write_text("deck cpu_seconds step_cap\n" + text)
+
+
 def run_spice(corner, name, deck):
     path = corner.folder / f"{name}.sp"
     path.write_text(deck)
     log = corner.folder / f"{name}.log"
+    since = children_seconds()
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=out, stderr=subprocess.STDOUT)
+    CPU_LEDGER.append((name, children_seconds() - since))
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
            if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower() or "timestep too small" in line.lower()]
     if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:3] or done.returncode}")
+        raise BenchError(f"ngspice failed in {name}: {(bad + singular_nodes(text))[:4] or done.returncode}")
     return text
+
+
+def singular_nodes(log):
+    """The last node that ngspice named in a singular-matrix warning, which places a stall."""
+    found = [line.strip() for line in log.splitlines() if "singular matrix" in line.lower()]
+    return found[-1:]
 
 
 def save(corner, name, vectors):
@@ -295,12 +320,12 @@ def stand_in_loads(corner, blocks, nets=()):
 # The read runs in two stages, each with the blocks that it uses and the input fins of the other's
 # blocks on the nets they share. The pick stage holds the clock path, the edge path with the
 # vref_edge tap and the pad with its legs, and reads the preamble until the logic picks. The data
-# stage holds the clock path, the receiver with its three references and the pad, at the picked k
-# from the start, over a preamble shortened by whole clk1g periods, so that the data keep their
-# phase to every divided clock and word boundary.
+# stage holds the clock path, the receiver with its vref_hi and vref_lo taps and the pad, at the
+# picked k from the start, over a preamble shortened by whole clk1g periods, so that the data keep
+# their phase to every divided clock and word boundary.
 READ_LEVELS = ["clkpath", "txpath", "legs"]
 PICK_TAPS = ("Xedge",)
-DATA_TAPS = ("Xref", "Xhi", "Xlo")
+DATA_TAPS = ("Xhi", "Xlo")      # no block of the data stage takes vref, so its tap mux stays out
 REFERENCE_NETS = ["vref", "vref_hi", "vref_lo", "vref_edge", "mid"]
 CLOCK_WIRES = ["clk_even", "clk_odd", "ph0o", "ph4o", "clk4g"] + [f"capclk{i}" for i in range(8)]
 
@@ -420,6 +445,8 @@ AGGRESSOR_SEEDS = (0x1F, 0x63)
 FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
 IDLE_WORDS = 2                  # the pick stage runs on after the pick to book the edge path's idle current
+EYE_SPAN = 12                   # UI of delays in the eye scan after each bit's launch
+SLIP_REACH = 4                  # bits either way that the logged slip looks at
 
 
 def read_burst():
@@ -444,9 +471,11 @@ class Spice:
 
     def __init__(self, corner, name, deck):
         self.corner = corner
+        self.name = name
         path = corner.folder / f"{name}.sp"
         path.write_text(deck)
         self.log = open(corner.folder / f"{name}.log", "w", buffering=1)
+        self.since = children_seconds()
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=corner.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.marks = 0
@@ -471,25 +500,34 @@ class Spice:
         bad = [text for text in lines if text.lower().startswith(("error", "fatal"))
                or "timestep too small" in text.lower() or "aborted" in text.lower()]
         if bad:
+            bad += singular_nodes("".join(lines))
             # a stalled run is stopped here, so that a rerun does not leave it waiting on its pipe
             self.process.kill()
             self.process.wait(timeout=60)
+            self.book()
             self.log.close()
-            raise BenchError(f"ngspice failed at '{line}': {bad[0].strip()}")
+            raise BenchError(f"ngspice failed at '{line}': {'; '.join(text.strip() for text in bad[:2])}")
         return lines
 
     def close(self):
         self.process.stdin.write("quit\n")
         self.process.stdin.flush()
         self.process.wait(timeout=60)
+        self.book()
         self.log.close()
 
     def stop(self):
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait(timeout=60)
+        self.book()
         if not self.log.closed:
             self.log.close()
+
+    def book(self):
+        if self.since is not None:
+            CPU_LEDGER.append((self.name, children_seconds() - self.since))
+            self.since = None
 
 
 def pwl_vector(times_levels, vdd, edge=20e-12):
@@ -505,20 +543,38 @@ def pwl_vector(times_levels, vdd, edge=20e-12):
 # or 1 ps. A stalled run is started again from the beginning at the next cap, and the cap that made
 # the figures is printed with them.
 def step_ladder(corner, name, run):
-    """run(cap) at each cap of STEP_CAPS until ngspice does not stall; its result and the cap in ps.
+    """run(cap) at each cap of the corner's ladder (STEP_CAPS unless start_ladder set one) until ngspice
+    does not stall; its result and the cap in ps.
 
     Each stalled attempt's message is added to stalled_NAME.txt in the run folder.
     """
-    for cap in STEP_CAPS:
+    caps = getattr(corner, "step_caps", STEP_CAPS)
+    for cap in caps:
+        booked = len(CPU_LEDGER)
         try:
-            return run(cap), float(cap.rstrip("p"))
+            result = run(cap)
         except BenchError as error:
-            if "timestep too small" not in str(error).lower() or cap == STEP_CAPS[-1]:
+            mark_ledger(booked, cap)
+            if "timestep too small" not in str(error).lower() or cap == caps[-1]:
                 raise
             with open(corner.folder / f"stalled_{name}.txt", "a") as out:
                 out.write(f"{cap}s cap: {error}\n")
             print(f"lane: {name} stalled at a {cap}s step cap (stalled_{name}.txt); run again from the start",
                   file=sys.stderr)
+            continue
+        mark_ledger(booked, cap)
+        return result, float(cap.rstrip("p"))
+
+
+def start_ladder(corner):
+    """The read and rxclk decks' ladder at this corner, from its first cap on."""
+    corner.step_caps = LANE_CAPS[LANE_CAPS.index(FIRST_CAP.get(corner.name, LANE_CAPS[0])):]
+
+
+def mark_ledger(first, cap):
+    """Add the step cap to the ledger's entries from index first on."""
+    for index in range(first, len(CPU_LEDGER)):
+        CPU_LEDGER[index] = CPU_LEDGER[index][:2] + (cap,)
 
 
 def staged(corner, name, stage, *args):
@@ -608,28 +664,53 @@ def data_stage(corner, codes, bits, k, rt, tmax):
         *read_supplies(corner, codes, "vref_data"),
         *one_hot(k, vdd), static("rt", "rt_sel", rt, vdd), static("een", "edge_en", 0, vdd),
         clock_instance(), rx_instance(),
-        settled_references(corner, codes, ["vref", "vref_hi", "vref_lo"]),
+        settled_references(corner, codes, ["vref_hi", "vref_lo"]),
         *stand_in_loads(corner, ["edgepath"], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
         *burst_lines(corner, bits, skipped),
-        f".tran {STEP} {stop:.5e} 0 {tmax} uic",
-        save(corner, "burst", vectors),
+        ".save " + " ".join(vectors),
         ".end",
     ])
-    run_spice(corner, "read", deck)
-    burst = waves.read_wrdata(corner.folder / "burst.dat")
-    if burst["time"][-1] < stop * 0.999:
-        raise BenchError("the read run ended early")
+    spice = Spice(corner, "read", deck)
+    try:
+        # FLUSH covers the slowest k, so the run goes on by clk2g cycles only until the word that reads
+        # the last bit is in
+        now = ARRIVAL + (DATA_PREAMBLE + 127 + EYE_SPAN) * UI
+        spice.command(f"stop when time = {now:.5e}")
+        spice.command(f"tran {STEP} {stop:.5e} 0 {tmax} uic")
+        while True:
+            spice.command("wrdata burst.dat " + " ".join(vectors))
+            burst = waves.read_wrdata(corner.folder / "burst.dat")
+            if burst["time"][-1] >= stop * 0.999 or data_read(burst, vdd, k):
+                break
+            if now >= stop:
+                raise BenchError("the read run ended early")
+            now = min(now + WORD, stop)
+            spice.command(f"stop when time = {now:.5e}")
+            spice.command("resume")
+        spice.close()
+    except BaseException:
+        spice.stop()
+        raise
     return burst
 
 
 def read_bench(corner):
     vdd = corner.vdd
+    start_ladder(corner)
+    since = children_seconds()
     params, codes = model_codes(corner)
     figures = dict(codes)
+    figures["characterisation_cpu_seconds"] = children_seconds() - since
     preamble, data = read_burst()
+
+    since = children_seconds()
     (k, rt, switch, picked), figures["pick_step_cap_ps"] = staged(corner, "pick", pick_stage, codes, preamble + data)
     figures["picked_k"] = k
+    figures["pick_stage_cpu_seconds"] = children_seconds() - since
+
+    since = children_seconds()
     burst, figures["step_cap_ps"] = staged(corner, "data", data_stage, codes, preamble + data, k, rt)
+    figures["data_stage_cpu_seconds"] = children_seconds() - since
     figures.update(read_figures(corner, burst, picked, switch, k))
 
     # PICK OFFSET OVER ARRIVAL, with this stage's pick as the first arrival
@@ -694,12 +775,8 @@ def read_figures(corner, burst, picked, switch, k):
     time_axis = burst["time"]
 
     # EYE at the slicer input
-    data_start = ARRIVAL + DATA_PREAMBLE * UI
-    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
-    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
-    delays = np.arange(0, 12 * UI, UI / 32)
+    data_start, vref_hi, vref_lo, delays, margins = data_eye(burst)
     sent = [preamble[-1]] + data
-    margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
     centre, width, best = eye.eye_summary(delays, margins, UI)
     figures["eye_width_ui"] = width
     np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
@@ -747,9 +824,48 @@ def read_figures(corner, burst, picked, switch, k):
     return figures
 
 
+def data_eye(burst):
+    """Data start, the DFE thresholds and the margin at each delay of the eye scan at the slicer input."""
+    preamble, data = read_burst()
+    time_axis = burst["time"]
+    data_start = ARRIVAL + DATA_PREAMBLE * UI
+    vref_hi = float(np.mean(waves.sample(time_axis, burst["v(vref_hi)"], [data_start, data_start + 100 * UI])))
+    vref_lo = float(np.mean(waves.sample(time_axis, burst["v(vref_lo)"], [data_start, data_start + 100 * UI])))
+    delays = np.arange(0, EYE_SPAN * UI, UI / 32)
+    sent = [preamble[-1]] + data
+    margins = eye.dfe_eye(time_axis, burst["v(pad)"], sent, data_start - UI, UI, vref_hi, vref_lo, delays)
+    return data_start, vref_hi, vref_lo, delays, margins
+
+
+def data_read(burst, vdd, k):
+    """Whether a data stage run so far holds the eye scan and the word that carries the last data bit,
+    with the reach of the slip beyond it."""
+    _, data = read_burst()
+    data_start = ARRIVAL + DATA_PREAMBLE * UI
+    if burst["time"][-1] < data_start + (len(data) + EYE_SPAN - 0.5) * UI:
+        return False
+    _, _, _, delays, margins = data_eye(burst)
+    centre = eye.eye_summary(delays, margins, UI)[0]
+    try:
+        centres = [data_start + centre + n * UI for n in range(len(data))]
+        expected, received = expected_stream(burst, vdd, k, data, centres)
+    except BenchError:
+        # left to the whole run, whose bit check then gives the reason
+        return False
+    return max(index for index, _ in expected) + SLIP_REACH < len(received)
+
+
 def data_errors(burst, vdd, k, bits, centres):
     """Errors of the bits whose eye centres are given, each read at the stream index that the latency
     table gives for the picked k, and the slip that would clear most of them (for the log only)."""
+    expected, received = expected_stream(burst, vdd, k, bits, centres)
+    errors, checked = handover.check_at_latency(expected, received)
+    return errors, checked, handover.slip(expected, received, SLIP_REACH)
+
+
+def expected_stream(burst, vdd, k, bits, centres):
+    """(stream index, bit) of each bit whose eye centre is given, by the latency table for the picked k,
+    and the bits received on the logic's clock."""
     time_axis = burst["time"]
     words = clk2g_edges(burst, vdd, RESET_RELEASE + 2 * WORD)
     received = []
@@ -772,10 +888,11 @@ def data_errors(burst, vdd, k, bits, centres):
             odd = int(abs(nearest[1] - centre) < abs(nearest[0] - centre))
             quarter = handover.sample_quarter(nearest[odd], k, odd, origin, delays[odd])
             expected.append((handover.stream_index(quarter, k, STREAM_LATENCY), bit))
-        errors, checked = handover.check_at_latency(expected, received)
     except ValueError as error:
         raise BenchError(f"read bit check: {error}")
-    return errors, checked, handover.slip(expected, received)
+    if any(not 0 <= index < len(received) for index, _ in expected):
+        raise BenchError(f"read bit check: a stream index lies outside the {len(received)} bits received")
+    return expected, received
 
 
 def pick_replay(corner, snapshots):
@@ -802,7 +919,7 @@ def figure_pairs(text):
 
 
 # ---------------------------------------------------------------- CLOCK CHARACTERISATION
-def clock_timing(corner, loads, k=0, stop=1.6e-9):
+def clock_timing(corner, loads, k=0, stop=1.6e-9, tmax=None):
     """A short run of the clock path alone: phase positions and divided clocks at this corner."""
     vdd = corner.vdd
     phases = [f"v(xclock.ph{i})" for i in range(8)]
@@ -815,7 +932,7 @@ def clock_timing(corner, loads, k=0, stop=1.6e-9):
         *one_hot(k, vdd),
         clock_instance(),
         *stand_in_loads(corner, loads, ["clk2g", "clk1g"]),
-        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
+        f".tran {STEP} {stop:.4e} 0 {tmax or TMAX} uic",
         save(corner, "clocks", phases + ["v(clk_even)", "v(clk_odd)", "v(clk2g)", "v(clk4g)", "v(capclk0)", "i(vclk)"]),
         ".end",
     ])
@@ -955,7 +1072,7 @@ def boundary_pwl(name, node, boundaries, bits, v_low, v_high, edge=15e-12, resis
     return stimulus.timed_source(name, f"{node}_src", f"PWL({text})") + f"\nR{name} {node}_src {node} {resistance}"
 
 
-def retime_flop_window(corner):
+def retime_flop_window(corner, tmax=None):
     """Setup and hold of retime_ff: data edges swept in 1 ps steps about one clock edge, both polarities."""
     import characterise
     vdd = corner.vdd
@@ -980,7 +1097,7 @@ def retime_flop_window(corner):
                       f"C{tag}{n} q{tag}{n} 0 1f"]
             vectors.append(f"v(q{tag}{n})")
     stop = clock_at + 0.12e-9
-    parts += [f".tran {STEP} {stop:.4e} 0 {TMAX} uic", save(corner, "retime_window", vectors), ".end"]
+    parts += [f".tran {STEP} {stop:.4e} 0 {tmax or TMAX} uic", save(corner, "retime_window", vectors), ".end"]
     run_spice(corner, "retime_window", "\n".join(parts))
     data = waves.read_wrdata(corner.folder / "retime_window.dat")
     read_at = stop - 5e-12
@@ -998,10 +1115,12 @@ def retime_flop_window(corner):
 def rxclk_bench(corner):
     """The clock path and receiver at each of the eight k in one run, data centred on each k."""
     vdd = corner.vdd
+    start_ladder(corner)
     # the bench's netlist holds the receive cells only, so the clock run carries the receiver's loads
-    clocks = clock_timing(corner, ["rxpath"])
-    figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12}
-    setup, hold = retime_flop_window(corner)
+    clocks, clock_cap = step_ladder(corner, "clocks", lambda cap: clock_timing(corner, ["rxpath"], tmax=cap))
+    figures = {"phase_error_ps": clocks["phase_error_s"] * 1e12, "clocks_step_cap_ps": clock_cap}
+    (setup, hold), figures["retime_step_cap_ps"] = step_ladder(corner, "retime_window",
+                                                               lambda cap: retime_flop_window(corner, cap))
     figures["retime_setup_ps"] = setup * 1e12
     figures["retime_hold_ps"] = hold * 1e12
 
@@ -1032,28 +1151,30 @@ def rxclk_bench(corner):
     vref = 0.75 * corner.vddq
     # rt_sel changes a few UI after sel, so that no bit of the last segment is in the handover
     rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at + UI + RT_SWITCH, RT_SEL_MAP[k]) for at, k in switches[1:]]
-    deck = "\n".join([
-        "wakeful-dq receive clock path at every k",
-        OPTIONS,
-        includes(corner, ["clkpath", "rxpath"]),
-        supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
-        clock_lines(corner),
-        *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
-        logic_edge("rt", "rt_sel", rt_changes, vdd),
-        f"Vhi vref_hi_src 0 {vref + 0.02:.4f}", "Rhi vref_hi_src vref_hi 1k", "Chi vref_hi 0 0.5p",
-        f"Vlo vref_lo_src 0 {vref - 0.02:.4f}", "Rlo vref_lo_src vref_lo 1k", "Clo vref_lo 0 0.5p",
-        f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
-        boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
-        "Cdin din 0 200f",
-        clock_instance(),
-        "xrx " + " ".join(rx_ports) + " rxpath",
-        *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
-        f".tran {STEP} {stop:.4e} 0 {TMAX} uic",
-        save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)",
-                               "v(xclock.ph0)", "v(clk_even)"] + [f"v(rx{i})" for i in range(8)]),
-        ".end",
-    ])
-    run_spice(corner, "rxclk", deck)
+    def deck(cap):
+        return "\n".join([
+            "wakeful-dq receive clock path at every k",
+            OPTIONS,
+            includes(corner, ["clkpath", "rxpath"]),
+            supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
+            clock_lines(corner),
+            *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
+            logic_edge("rt", "rt_sel", rt_changes, vdd),
+            f"Vhi vref_hi_src 0 {vref + 0.02:.4f}", "Rhi vref_hi_src vref_hi 1k", "Chi vref_hi 0 0.5p",
+            f"Vlo vref_lo_src 0 {vref - 0.02:.4f}", "Rlo vref_lo_src vref_lo 1k", "Clo vref_lo 0 0.5p",
+            f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
+            boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
+            "Cdin din 0 200f",
+            clock_instance(),
+            "xrx " + " ".join(rx_ports) + " rxpath",
+            *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
+            f".tran {STEP} {stop:.4e} 0 {cap} uic",
+            save(corner, "rxclk", ["v(clk2g)", "v(ph0o)", "v(ph4o)", "v(xrx.even_2ui)", "v(xrx.odd_2ui)",
+                                   "v(xclock.ph0)", "v(clk_even)"] + [f"v(rx{i})" for i in range(8)]),
+            ".end",
+        ])
+
+    _, figures["step_cap_ps"] = step_ladder(corner, "rxclk", lambda cap: run_spice(corner, "rxclk", deck(cap)))
     data = waves.read_wrdata(corner.folder / "rxclk.dat")
     words = clk2g_edges(data, vdd, RESET_RELEASE + 2 * WORD)
 
@@ -1123,7 +1244,7 @@ STAGES = {"read": read_bench, "write": write_bench, "rxclk": rxclk_bench}
 
 
 def at_step_cap(cap, bench, corner):
-    """A whole bench at one step cap. The write and rxclk decks read the cap from TMAX."""
+    """A whole bench at one step cap. The write decks read the cap from TMAX."""
     global TMAX
     TMAX = cap
     return bench(corner)
@@ -1134,10 +1255,11 @@ def main(argv):
         print(f"usage: lane.py {'|'.join(STAGES)}", file=sys.stderr)
         return 2
     status = 0
+    corner = None
     try:
         corner = Corner()
-        if argv[1] == "read":
-            figures = read_bench(corner)        # each stage on its own ladder
+        if argv[1] in ("read", "rxclk"):
+            figures = STAGES[argv[1]](corner)   # each deck on its own ladder
         else:
             figures, cap = step_ladder(corner, "run", lambda cap: at_step_cap(cap, STAGES[argv[1]], corner))
             figures["step_cap_ps"] = cap
@@ -1150,6 +1272,11 @@ def main(argv):
         # an error of the bench itself still fails the point and prints its CPU time
         traceback.print_exc()
         status = 1
+    if corner is not None:
+        try:
+            write_ledger(corner.folder)
+        except OSError as error:
+            print(f"lane {argv[1]}: no CPU ledger ({error})", file=sys.stderr)
     print(f"cpu_seconds = {cpu_seconds():.0f}")
     return status
 

@@ -142,7 +142,7 @@ def test_reference_level_keeps_only_the_stage_taps():
     assert instances == ["Xedge"]
     assert text.splitlines()[0].split()[:2] == [".subckt", "vref_pick"]
     data = lane.reference_level("vref_data", lane.DATA_TAPS)
-    assert [line.split()[0] for line in data.splitlines() if line.split()[-1:] == ["tap_mux"]] == ["Xref", "Xhi", "Xlo"]
+    assert [line.split()[0] for line in data.splitlines() if line.split()[-1:] == ["tap_mux"]] == ["Xhi", "Xlo"]
 
 
 def test_reference_level_without_taps_fails():
@@ -222,7 +222,49 @@ def test_step_ladder_does_not_retry_other_failures(tmp_path):
     assert not (tmp_path / "stalled_run.txt").exists()
 
 
-def test_write_and_rxclk_decks_take_the_ladder_cap():
+def test_a_stall_leaves_the_next_deck_at_the_first_cap(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path)
+    lane.step_ladder(corner, "pick", stalling_run({"2.5p"})[0])
+    later, tried = stalling_run(set())
+    assert lane.step_ladder(corner, "data", later)[1] == 2.5
+    assert tried == [lane.STEP_CAPS[0]]
+
+
+def test_ff_read_and_rxclk_decks_start_at_their_own_first_cap(tmp_path):
+    ff, tt = types.SimpleNamespace(folder=tmp_path, name="ff"), types.SimpleNamespace(folder=tmp_path, name="tt")
+    lane.start_ladder(ff)
+    lane.start_ladder(tt)
+    run, tried = stalling_run(set())
+    assert lane.step_ladder(ff, "pick", run)[1] == 2.0
+    run, tried_tt = stalling_run(set())
+    assert lane.step_ladder(tt, "pick", run)[1] == 2.5
+    assert tried == ["2p"] and tried_tt == ["2.5p"]
+
+
+def test_read_and_rxclk_decks_try_1p5_before_1p(tmp_path):
+    corner = types.SimpleNamespace(folder=tmp_path, name="ff")
+    lane.start_ladder(corner)
+    run, tried = stalling_run({"2p"})
+    assert lane.step_ladder(corner, "rxclk", run)[1] == 1.5
+    assert tried == ["2p", "1.5p"]
+
+
+def test_ledger_books_each_attempt_with_its_cap(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane, "CPU_LEDGER", [])
+
+    def run(cap):
+        lane.CPU_LEDGER.append(("rxclk", 10.0 if cap == "2.5p" else 40.0))
+        if cap == "2.5p":
+            raise lane.BenchError("ngspice failed: Timestep too small")
+        return None
+
+    lane.step_ladder(types.SimpleNamespace(folder=tmp_path), "rxclk", run)
+    lane.write_ledger(tmp_path)
+    assert (tmp_path / "cpu.txt").read_text().splitlines() == ["deck cpu_seconds step_cap", "rxclk 10.0 2.5p",
+                                                              "rxclk 40.0 2p"]
+
+
+def test_write_decks_take_the_ladder_cap():
     corner = types.SimpleNamespace()
     assert lane.at_step_cap("2p", lambda _: lane.TMAX, corner) == "2p"
     lane.at_step_cap(lane.STEP_CAPS[0], lambda _: None, corner)
@@ -272,3 +314,42 @@ def test_arrival_figures_fail_on_a_spread_without_offsets():
     del spread["pick_offset_ui"]
     with pytest.raises(KeyError):
         lane.arrival_figures(spread)
+
+
+def test_a_stall_names_the_last_singular_node():
+    log = ("Warning: singular matrix:  check node xclock.xblend6.nm4#di\n"
+           "Warning: singular matrix:  check node nrxpath_clk_even_nmos_rvt#di\n"
+           "doAnalyses: TRAN:  Timestep too small; time = 1.28e-10\n")
+    assert lane.singular_nodes(log) == ["Warning: singular matrix:  check node nrxpath_clk_even_nmos_rvt#di"]
+    assert lane.singular_nodes("doAnalyses: TRAN:  Timestep too small\n") == []
+
+
+# DATA STAGE STOP
+def data_run(stop):
+    time = np.arange(0.0, stop, 1e-12)
+    return {"time": time}
+
+
+def test_data_run_waits_for_the_eye_scan(monkeypatch):
+    monkeypatch.setattr(lane, "data_eye", lambda burst: pytest.fail("the eye scan ran on a short run"))
+    short = lane.ARRIVAL + (lane.DATA_PREAMBLE + 127 + lane.EYE_SPAN - 1) * lane.UI
+    assert not lane.data_read(data_run(short), 0.7, 1)
+
+
+@pytest.mark.parametrize("last, received, done", [(150, 160, True), (156, 160, False), (155, 160, True)])
+def test_data_run_waits_for_the_last_bit_and_the_slip_reach(monkeypatch, last, received, done):
+    delays = np.arange(0, 12 * lane.UI, lane.UI / 32)
+    monkeypatch.setattr(lane, "data_eye", lambda burst: (0.0, 0.5, 0.4, delays, np.cos(delays / lane.UI)))
+    monkeypatch.setattr(lane, "expected_stream", lambda *args: ([(last - 3, 1), (last, 0)], [0] * received))
+    assert lane.data_read(data_run(14e-9), 0.7, 1) is done
+
+
+def test_data_run_goes_on_when_the_bits_cannot_be_placed_yet(monkeypatch):
+    delays = np.arange(0, 12 * lane.UI, lane.UI / 32)
+    monkeypatch.setattr(lane, "data_eye", lambda burst: (0.0, 0.5, 0.4, delays, np.cos(delays / lane.UI)))
+
+    def unplaced(*args):
+        raise lane.BenchError("read bit check: a stream index lies outside the 160 bits received")
+
+    monkeypatch.setattr(lane, "expected_stream", unplaced)
+    assert not lane.data_read(data_run(14e-9), 0.7, 1)
