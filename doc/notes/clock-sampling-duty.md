@@ -34,3 +34,19 @@ The delay from ph k to clk_even grows by two gate delays, 15.5 ps at tt, 21.0 ps
 ## Not adopted in the slice
 
 clk_duty adds two gate stages between ph k and the slicers' clock pins: the delay from ph k to clk_even grows by 15.5, 21.0 and 12.2 ps at tt, ss and ff (clock testbench, wire_scale 1). The capture delay copies that path, and it was retargeted in parallel against the mux outputs alone. The read at ss with clk_duty and the old capture delay picked -0.419 UI off the eye centre with -0.13 mV of margin (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s). The clock path level therefore still takes clk_even and clk_odd straight from phase_mux8, and the cell stays in cells/ with its testbench figures above. Wiring it in needs the capture delay retargeted by the same 12 to 21 ps and the reads run again at every corner. The ten-point duty table in the clock path note was measured with clk_duty wired in.
+
+## Second attempt: wired, with a matched capture delay
+
+We wired both clk_duty cells behind the muxes and gave every cap_delay two 1-fin slvt inverters with gate loads of 2 and 3 fins ahead of its output inverter, so that the capture clocks gain the delay that the sampling clocks gain. rvt stages of the same delay scaled too steeply at ss and ssc (3.2 and 3.7 ps over the tt tracking). Figures are from schematic transistors on that change, wire scale 1 unless stated.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ph k to clk_even (ps, clock testbench) | 39.1 | 50.7 | 30.6 |
+| capture delay tracking (ps, capture delay testbench) | +2.41 | +3.68 | +2.48 |
+| sampling clock duty, worst of ten points (percent) | | | 48.0 to 50.1 |
+
+- The read at tt (`signoff sim signoff/wakeful_dq.toml read --corner tt -j 1`, 2008 CPU s) carried every bit, picked k = 0 instead of 1, and gave +0.229 UI, a margin of 61.0 mV against 64.2 mV, agreement 0.3 percent and 0.095 pJ/bit.
+- clk_even now lands about 15 ps later against ph0o, and the handover table no longer fits it. rxclk at tt (739 CPU s) carried 256 of 256 bits, but its window fell from 32.2 to 17.7 ps at k = 1 and 5, where the other rt_sel gives 34.9 ps (rt_sel_rule_mismatches = 2). rxclk at ss (931 CPU s) lost one bit at k = 1 (retime margin 10.9 ps against 39.2 ps for the other rt_sel, and 10.7 against 39.3 ps at k = 5).
+- The read at ss stopped with no pick within the preamble, for the calibration fault of the calibration edge note.
+
+The change is therefore not in the level. Taking it needs the handover table to follow: by the measured windows at tt and ss, k = 1 to 4 on rt_sel = 1 and the others on rt_sel = 0 (RT_SEL_MAP 0001_1110), with the stream latency of k = 1 moved to match, then rxclk at every corner, the logic and model benches and the reads again.
