@@ -43,7 +43,8 @@ We wired both clk_duty cells behind the muxes and gave every cap_delay two 1-fin
 |---|---|---|---|
 | ph k to clk_even (ps, clock testbench) | 39.1 | 50.7 | 30.6 |
 | capture delay tracking (ps, capture delay testbench) | +2.41 | +3.68 | +2.48 |
-| sampling clock duty, worst of ten points (percent) | | | 48.0 to 50.1 |
+
+clk_even and clk_odd were high for 48.0 to 50.1 percent of the period at all ten points of the clock testbench.
 
 - The read at tt (`signoff sim signoff/wakeful_dq.toml read --corner tt -j 1`, 2008 CPU s) carried every bit, picked k = 0 instead of 1, and gave +0.229 UI, a margin of 61.0 mV against 64.2 mV, agreement 0.3 percent and 0.095 pJ/bit.
 - clk_even now lands about 15 ps later against ph0o, and the handover table no longer fits it. rxclk at tt (739 CPU s) carried 256 of 256 bits, but its window fell from 32.2 to 17.7 ps at k = 1 and 5, where the other rt_sel gives 34.9 ps (rt_sel_rule_mismatches = 2). rxclk at ss (931 CPU s) lost one bit at k = 1 (retime margin 10.9 ps against 39.2 ps for the other rt_sel, and 10.7 against 39.3 ps at k = 5).
