@@ -225,10 +225,11 @@ transistors unless a row says otherwise.
        net with the gate fins of the real inputs, counted from the
        netlists and scaled with the corner.
      - Done in the blocks: ``clkpath_tb`` and ``txpath_tb`` at tt, ss, ff,
-       ssc and ffh (clock-path note); ser_final duty-cycle distortion 0.43
-       to 0.84 ps. In the sign-off run the read lane carries every bit at
-       tt and ss and the write lane at tt and ff; the write lane at ss still
-       loses 59 of 127 bits, listed in ``signoff/pending``.
+       ssc and ffh (clock-path note). ser_final now captures on delayed
+       copies of its clocks, so the write lane at ss with doubled wire
+       loads carries every bit, and its own duty-cycle distortion is 0.90
+       to 2.63 ps against the 1.5 ps budget (transmit path note; pending
+       row ser_final_dcd).
    * - L2
      - The detector's low pulse, 14 ps at tt and 9 ps at ff, is shorter
        than the phase spacing, so some arrivals never show two runs.
@@ -454,8 +455,11 @@ unless a row says otherwise.
        clk_odd at 48.0 to 50.1 % duty at all ten points of the clock
        testbench, but it adds 12 to 21 ps between ph k and the slicers,
        which the capture delay copies, and the ss read with it picked
-       -0.419 UI off centre. The level still takes the mux outputs
-       (sampling clock duty note); pending row sampling_clock_duty.
+       -0.419 UI off centre. Wired with a matched delay in every capture
+       chain, the read at tt held, but clk_even then lands about 15 ps
+       later against ph0o and rxclk at ss lost a bit at k = 1 under the
+       handover table. The level still takes the mux outputs (sampling
+       clock duty note); pending row sampling_clock_duty.
    * - T8
      - The arrival counters were clocked by a bare AND of the line and
        count_en, so a fall of count_en just after a line edge gave a runt
