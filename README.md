@@ -53,35 +53,33 @@ it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
 sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
 every code from the logic trained on the model at their own corner and wire
 load (datasheet, Lane codes). The run that made these figures is `bash .ci/run`
-on a clean clone of commit dda7242, which ended SIGNOFF FAIL for the locked
-configuration, because two rows that fail there (read_prbs and read_bits at
-ss) were not yet in the pending list, and SIGNOFF PASS for the slow-cold
-configuration. It took about 62 minutes on 8 cores with nothing else running,
-and printed 345.1 CPU minutes for its bench points. The commits after it
-change the pending list and the documents, and the zq bench now takes its
-transistor lines and fin counts from the slicer bench (the zq bench at tt gave
-the same figures after that change).
+on a clean clone of commit d359b39 with an empty HOME, which ended SIGNOFF OPEN
+for the locked configuration (every failing row is in the pending list) and
+SIGNOFF PASS for the slow-cold configuration. It took about 55 minutes on 8
+cores with nothing else running, and printed 292.2 CPU minutes for its bench
+points. The commits after it change only the pending list's reasons and the
+documents.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
 | read bit errors, of 127 | 0 | no pick | 0 | 0 | transistors | read |
 | read bit errors with doubled wire loads | 0 | no pick | 0 | 0 | transistors | read |
 | picked phase k | 1 | no pick | 2 |  | transistors | read |
-| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.240 | no pick | 0.199 | -0.3 to 0.3 | transistors | read |
-| pick offset with doubled wire loads, over arrivals (UI) | 0.192 | no pick | 0.176 | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 64.2 | no pick | 59.7 | reported | transistors | read |
-| model margin at the lane's arrival, k and codes (mV) | 61.5 | no pick | 60.7 |  | model | read |
-| margin agreement, model against transistors (%) | 4.3 | no pick | 1.7 | 20 | model and transistors | read |
-| read margin with doubled wire loads (mV) | 50.3 | no pick | 44.7 | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.81 | no pick | 0.78 |  | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.086 | no pick | 0.108 | 0.6 at tt (0.45 stretch) | transistors | read |
+| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.269 | no pick | 0.200 | -0.3 to 0.3 | transistors | read |
+| pick offset with doubled wire loads, over arrivals (UI) | 0.154 | no pick | 0.156 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 59.7 | no pick | 55.2 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 57.2 | no pick | 54.8 |  | model | read |
+| margin agreement, model against transistors (%) | 4.2 | no pick | 0.7 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | 55.6 | no pick | 57.7 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.78 | no pick | 0.75 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.086 | no pick | 0.109 | 0.6 at tt (0.45 stretch) | transistors | read |
 | preamble energy from the arrival to the pick (pJ) | 5.3 | no pick | 6.9 |  | transistors | read |
 | write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
-| write bit errors with doubled wire loads | 0 | 51 | 0 | 0 | transistors | write |
-| write eye height at the DRAM pad (mV) | 84.9 | 51.6 | 93.3 | reported | transistors | write |
-| write eye width (UI) | 0.51 | 0.16 | 0.61 |  | transistors | write |
-| write eye height with doubled wire loads (mV) | 80.7 | -200.3 | 90.6 | reported | transistors | write |
-| write energy with both terminations (pJ/bit) | 0.287 | 0.245 | 0.337 | 0.8 at tt | transistors | write |
+| write bit errors with doubled wire loads | 0 | 0 | 0 | 0 | transistors | write |
+| write eye height at the DRAM pad (mV) | 84.2 | 65.2 | 93.7 | reported | transistors | write |
+| write eye width (UI) | 0.56 | 0.36 | 0.63 |  | transistors | write |
+| write eye height with doubled wire loads (mV) | 79.2 | 54.8 | 91.4 | reported | transistors | write |
+| write energy with both terminations (pJ/bit) | 0.291 | 0.251 | 0.340 | 0.8 at tt | transistors | write |
 | receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | transistors | rxclk |
 | phase spacing error (ps) | 0.50 | 0.51 | 1.26 | 1.5 (stretch) | transistors | rxclk |
 | handover window net of setup and hold (ps) | 32.3 | 31.5 | 34.4 |  | transistors | rxclk |
@@ -90,12 +88,12 @@ the same figures after that change).
 | ZQ against an open reference flagged, on transistors | 1 | 1 | 1 |  | transistors and logic | zq |
 | pull-down deviation over 40 seeds (%) | 0.40 | 0.77 | 1.84 | 10 (stretch) | transistors and logic | zq |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 1000 | 925 | 1000 | 995 | model | model |
-| vertical margin, matched pass (mV) | 51.3 | 42.9 | 53.6 |  | model | model |
-| vertical margin with jitter and noise (mV) | -12.1 | -7.0 | -13.0 |  | model | model |
-| estimated error rate, log10 | -4.8 | -5.6 | -5.5 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | 0.6 | -7.0 | -4.6 |  | model | model |
-| misframed lane bursts, of 8000 | 4 | 6 | 7 |  | model | model |
+| bursts whose pick passes, of 1000 | 1000 | 920 | 1000 | 995 | model | model |
+| vertical margin, matched pass (mV) | 60.5 | 47.9 | 56.8 |  | model | model |
+| vertical margin with jitter and noise (mV) | -24.3 | -3.9 | -19.3 |  | model | model |
+| estimated error rate, log10 | -4.9 | -5.8 | -5.9 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | -4.6 | -6.9 | -10.5 |  | model | model |
+| misframed lane bursts, of 8000 | 6 | 3 | 26 |  | model | model |
 | logic bench failures, of 536 cases | 0 |  |  | 0 | model and logic | logic |
 | ZQ against an open reference flagged, on the model | 1 |  |  | 1 | model and logic | logic |
 | unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
@@ -104,17 +102,19 @@ the same figures after that change).
 | far-end crosstalk at 8 GHz (dB) | -37.1 |  |  |  | channel model | channel |
 
 A lane stage that stalls in ngspice's step control runs again from the start
-at a 2 ps cap, then at 1 ps, and prints the cap that made its figures
-(`step_cap_ps`, `pick_step_cap_ps` and one for each preamble-only arrival).
-In the sign-off run the tt and ss stages ran at 2.5 ps, several ff stages at
-2 ps, and rxclk at ff at 1 ps. The pick offset is the signed worst over the
-read's own pick and four preamble-only runs of the clock and edge paths at
-arrivals spread over one phase spacing (pick over arrival note).
+at the next cap of 2.5, 2, 1.5 and 1 ps, and prints the cap that made its
+figures (`step_cap_ps`, `pick_step_cap_ps` and one for each preamble-only
+arrival). The read and rxclk decks at ff start at 2 ps. In the sign-off run
+the tt and ss stages ran at 2.5 ps, the ff read stages at 2 ps, and rxclk at
+ff at 1.5 ps for its clock and receive decks. The pick offset is the signed
+worst over the read's own pick and four preamble-only arrivals spread over one
+phase spacing, which run in one deck beside one clock path (pick over arrival
+note, lane CPU note).
 
 The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
 is the project's own and holds the read, write and rxclk rows with the
 locked bounds. In the sign-off run it read and wrote 127 of 127 bits right,
-picked 0.154 UI from the eye centre with 58.1 mV of margin and 0.7%
+picked 0.150 UI from the eye centre with 58.8 mV of margin and 2.1%
 agreement with the model, and carried 256 of 256 bits through the receive
 path with a 29.7 ps handover window.
 
@@ -122,15 +122,16 @@ Only SIGNOFF PASS is signed off. Every row that fails stands in
 `signoff/pending`, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. The read
 carries every bit at tt and ff, with and without doubled wire loads, and at
-slow-cold; the write at every corner but ss with doubled wire loads (51 of 127
-wrong, in the serialiser); ZQ calibrates the driver to 39.3 to 39.8 ohm on
-transistors; the logic bench passes. Still missed: the read at ss, which makes
-no pick within the preamble on transistors since the capture chain moved to
-the next phase (pending, read_prbs), the model's pick yield at ss (925 of
-1000), the CPU budget (345.1 CPU minutes against 280, and two ff read points
-over 35 CPU minutes), the sampling clock duty (clk_duty built but not wired
-in), and the parts not built yet (the flow, the faults). The design notes give
-the causes.
+slow-cold; the write carries every bit at every corner and wire load, since
+ser_final captures on delayed copies of its clocks; ZQ calibrates the driver
+to 39.3 to 39.8 ohm on transistors; the logic bench passes. Still missed: the
+read at ss, which makes no pick within the preamble on transistors because the
+calibration edge does not lead the capture samples by half a phase and the
+line pulses are uneven there (calibration edge note), the model's pick yield
+at ss (920 of 1000), the CPU budget (292.2 CPU minutes against 280, with the
+ss reads stopping early), the sampling clock duty (clk_duty built and tried in
+the level, not kept, sampling clock duty note), and the parts not built yet
+(the flow, the faults). The design notes give the causes.
 
 ## Commands
 
