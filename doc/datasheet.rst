@@ -141,7 +141,7 @@ transistors, trains ``dq_top`` on the model with those parameters, and takes
 the codes that the logic found (lane model codes note). Each write lane
 characterises only its legs and the ladder and takes the leg codes that
 ``zq_cal`` finds against the model's ZQ comparator. The codes below are those
-that the read lanes wrote in the sign-off run of commit dda7242; the write
+that the read lanes wrote in the sign-off run of commit d359b39; the write
 lanes took the same leg codes. The slow-cold corner (ss at 0.665 V and -10 C)
 is the project's own configuration.
 
@@ -150,9 +150,9 @@ is the project's own configuration.
 
    "pull-down, pull-up leg codes", "24, 23", "24, 23", "47, 50", "47, 50", "8, 6", "8, 6", "40, 41"
    "det_code", "9", "9", "5", "3", "8", "8", "9"
-   "vref_edge tap", "33", "32", "31", "32", "31", "30", "33"
-   "vref tap", "33", "33", "32", "32", "32", "31", "33"
-   "h1 (taps, signed)", "4", "5", "6", "5", "3", "5", "4"
+   "vref_edge tap", "34", "32", "31", "32", "31", "30", "33"
+   "vref tap", "32", "33", "32", "32", "31", "32", "33"
+   "h1 (taps, signed)", "4", "3", "5", "5", "3", "4", "4"
 
 rt_sel follows k through the map of ``rtl/dq_handover_pkg.sv`` (1 for k = 2
 to 5), the same in ``dq_top``, the model and the lanes.
@@ -204,14 +204,12 @@ it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
 sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
 every code from the logic trained on the model at their own corner and wire
 load (Lane codes, above). The run that made these figures is ``bash .ci/run``
-on a clean clone of commit dda7242, which ended SIGNOFF FAIL for the locked
-configuration, because two rows that fail there (read_prbs and read_bits at
-ss) were not yet in the pending list, and SIGNOFF PASS for the slow-cold
-configuration. It took about 62 minutes on 8 cores with nothing else running,
-and printed 345.1 CPU minutes for its bench points. The commits after it
-change the pending list and the documents, and the zq bench now takes its
-transistor lines and fin counts from the slicer bench (the zq bench at tt gave
-the same figures after that change).
+on a clean clone of commit d359b39 with an empty HOME, which ended SIGNOFF OPEN
+for the locked configuration (every failing row is in the pending list) and
+SIGNOFF PASS for the slow-cold configuration. It took about 55 minutes on 8
+cores with nothing else running, and printed 292.2 CPU minutes for its bench
+points. The commits after it change only the pending list's reasons and the
+documents.
 
 .. csv-table::
    :header: "figure", "tt", "ss", "ff", "limit", "source", "bench"
@@ -219,21 +217,21 @@ the same figures after that change).
    "read bit errors, of 127", "0", "no pick", "0", "0", "transistors", "read"
    "read bit errors with doubled wire loads", "0", "no pick", "0", "0", "transistors", "read"
    "picked phase k", "1", "no pick", "2", "", "transistors", "read"
-   "pick offset from the eye centre, signed worst over five arrivals (UI)", "0.240", "no pick", "0.199", "-0.3 to 0.3", "transistors", "read"
-   "pick offset with doubled wire loads, over arrivals (UI)", "0.192", "no pick", "0.176", "-0.3 to 0.3 (stretch)", "transistors", "read"
-   "vertical margin at the picked phase (mV)", "64.2", "no pick", "59.7", "reported", "transistors", "read"
-   "model margin at the lane's arrival, k and codes (mV)", "61.5", "no pick", "60.7", "", "model", "read"
-   "margin agreement, model against transistors (%)", "4.3", "no pick", "1.7", "20", "model and transistors", "read"
-   "read margin with doubled wire loads (mV)", "50.3", "no pick", "44.7", "reported", "transistors", "read"
-   "read eye width with the DFE thresholds (UI)", "0.81", "no pick", "0.78", "", "transistors", "read"
-   "read energy, receiver and clock path (pJ/bit)", "0.086", "no pick", "0.108", "0.6 at tt (0.45 stretch)", "transistors", "read"
+   "pick offset from the eye centre, signed worst over five arrivals (UI)", "0.269", "no pick", "0.200", "-0.3 to 0.3", "transistors", "read"
+   "pick offset with doubled wire loads, over arrivals (UI)", "0.154", "no pick", "0.156", "-0.3 to 0.3 (stretch)", "transistors", "read"
+   "vertical margin at the picked phase (mV)", "59.7", "no pick", "55.2", "reported", "transistors", "read"
+   "model margin at the lane's arrival, k and codes (mV)", "57.2", "no pick", "54.8", "", "model", "read"
+   "margin agreement, model against transistors (%)", "4.2", "no pick", "0.7", "20", "model and transistors", "read"
+   "read margin with doubled wire loads (mV)", "55.6", "no pick", "57.7", "reported", "transistors", "read"
+   "read eye width with the DFE thresholds (UI)", "0.78", "no pick", "0.75", "", "transistors", "read"
+   "read energy, receiver and clock path (pJ/bit)", "0.086", "no pick", "0.109", "0.6 at tt (0.45 stretch)", "transistors", "read"
    "preamble energy from the arrival to the pick (pJ)", "5.3", "no pick", "6.9", "", "transistors", "read"
    "write bit errors, of 127", "0", "0", "0", "0", "transistors", "write"
-   "write bit errors with doubled wire loads", "0", "51", "0", "0", "transistors", "write"
-   "write eye height at the DRAM pad (mV)", "84.9", "51.6", "93.3", "reported", "transistors", "write"
-   "write eye width (UI)", "0.51", "0.16", "0.61", "", "transistors", "write"
-   "write eye height with doubled wire loads (mV)", "80.7", "-200.3", "90.6", "reported", "transistors", "write"
-   "write energy with both terminations (pJ/bit)", "0.287", "0.245", "0.337", "0.8 at tt", "transistors", "write"
+   "write bit errors with doubled wire loads", "0", "0", "0", "0", "transistors", "write"
+   "write eye height at the DRAM pad (mV)", "84.2", "65.2", "93.7", "reported", "transistors", "write"
+   "write eye width (UI)", "0.56", "0.36", "0.63", "", "transistors", "write"
+   "write eye height with doubled wire loads (mV)", "79.2", "54.8", "91.4", "reported", "transistors", "write"
+   "write energy with both terminations (pJ/bit)", "0.291", "0.251", "0.340", "0.8 at tt", "transistors", "write"
    "receive path bit errors, 32 bits at each of the eight k", "0 of 256", "0 of 256", "0 of 256", "0", "transistors", "rxclk"
    "phase spacing error (ps)", "0.50", "0.51", "1.26", "1.5 (stretch)", "transistors", "rxclk"
    "handover window net of setup and hold (ps)", "32.3", "31.5", "34.4", "", "transistors", "rxclk"
@@ -242,12 +240,12 @@ the same figures after that change).
    "ZQ against an open reference flagged, on transistors", "1", "1", "1", "", "transistors and logic", "zq"
    "pull-down deviation over 40 seeds (%)", "0.40", "0.77", "1.84", "10 (stretch)", "transistors and logic", "zq"
    "untrimmed slicer offset sigma, 40 seeds (mV)", "7.39", "8.61", "6.89", "15", "transistors", "slicer"
-   "bursts whose pick passes, of 1000", "1000", "925", "1000", "995", "model", "model"
-   "vertical margin, matched pass (mV)", "51.3", "42.9", "53.6", "", "model", "model"
-   "vertical margin with jitter and noise (mV)", "-12.1", "-7.0", "-13.0", "", "model", "model"
-   "estimated error rate, log10", "-4.8", "-5.6", "-5.5", "-12 (stretch)", "model", "model"
-   "trained vref against the slicers' eye centre (mV)", "0.6", "-7.0", "-4.6", "", "model", "model"
-   "misframed lane bursts, of 8000", "4", "6", "7", "", "model", "model"
+   "bursts whose pick passes, of 1000", "1000", "920", "1000", "995", "model", "model"
+   "vertical margin, matched pass (mV)", "60.5", "47.9", "56.8", "", "model", "model"
+   "vertical margin with jitter and noise (mV)", "-24.3", "-3.9", "-19.3", "", "model", "model"
+   "estimated error rate, log10", "-4.9", "-5.8", "-5.9", "-12 (stretch)", "model", "model"
+   "trained vref against the slicers' eye centre (mV)", "-4.6", "-6.9", "-10.5", "", "model", "model"
+   "misframed lane bursts, of 8000", "6", "3", "26", "", "model", "model"
    "logic bench failures, of 536 cases", "0", "", "", "0", "model and logic", "logic"
    "ZQ against an open reference flagged, on the model", "1", "", "", "1", "model and logic", "logic"
    "unknown logic outputs after reset", "0", "", "", "0", "Icarus", "logic"
@@ -256,17 +254,19 @@ the same figures after that change).
    "far-end crosstalk at 8 GHz (dB)", "-37.1", "", "", "", "channel model", "channel"
 
 A lane stage that stalls in ngspice's step control runs again from the start
-at a 2 ps cap, then at 1 ps, and prints the cap that made its figures
-(``step_cap_ps``, ``pick_step_cap_ps`` and one for each preamble-only arrival).
-In the sign-off run the tt and ss stages ran at 2.5 ps, several ff stages at
-2 ps, and rxclk at ff at 1 ps. The pick offset is the signed worst over the
-read's own pick and four preamble-only runs of the clock and edge paths at
-arrivals spread over one phase spacing (pick over arrival note).
+at the next cap of 2.5, 2, 1.5 and 1 ps, and prints the cap that made its
+figures (``step_cap_ps``, ``pick_step_cap_ps`` and one for each preamble-only
+arrival). The read and rxclk decks at ff start at 2 ps. In the sign-off run
+the tt and ss stages ran at 2.5 ps, the ff read stages at 2 ps, and rxclk at
+ff at 1.5 ps for its clock and receive decks. The pick offset is the signed
+worst over the read's own pick and four preamble-only arrivals spread over one
+phase spacing, which run in one deck beside one clock path (pick over arrival
+note, lane CPU note).
 
 The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
 is the project's own and holds the read, write and rxclk rows with the
 locked bounds. In the sign-off run it read and wrote 127 of 127 bits right,
-picked 0.154 UI from the eye centre with 58.1 mV of margin and 0.7%
+picked 0.150 UI from the eye centre with 58.8 mV of margin and 2.1%
 agreement with the model, and carried 256 of 256 bits through the receive
 path with a 29.7 ps handover window.
 
@@ -274,22 +274,23 @@ Only SIGNOFF PASS is signed off. Every row that fails stands in
 ``signoff/pending``, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. The read
 carries every bit at tt and ff, with and without doubled wire loads, and at
-slow-cold; the write at every corner but ss with doubled wire loads (51 of 127
-wrong, in the serialiser); ZQ calibrates the driver to 39.3 to 39.8 ohm on
-transistors; the logic bench passes. Still missed: the read at ss, which makes
-no pick within the preamble on transistors since the capture chain moved to
-the next phase (pending, read_prbs), the model's pick yield at ss (925 of
-1000), the CPU budget (345.1 CPU minutes against 280, and two ff read points
-over 35 CPU minutes), the sampling clock duty (clk_duty built but not wired
-in), and the parts not built yet (the flow, the faults). The design notes give
-the causes.
+slow-cold; the write carries every bit at every corner and wire load, since
+ser_final captures on delayed copies of its clocks; ZQ calibrates the driver
+to 39.3 to 39.8 ohm on transistors; the logic bench passes. Still missed: the
+read at ss, which makes no pick within the preamble on transistors because the
+calibration edge does not lead the capture samples by half a phase and the
+line pulses are uneven there (calibration edge note), the model's pick yield
+at ss (920 of 1000), the CPU budget (292.2 CPU minutes against 280, with the
+ss reads stopping early), the sampling clock duty (clk_duty built and tried in
+the level, not kept, sampling clock duty note), and the parts not built yet
+(the flow, the faults). The design notes give the causes.
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn on ASAP7, so the layout step of this IP doubles every
 local wire load (wire_scale 2). The lane figures below come from the same
-sign-off run (commit dda7242, schematic transistors); the clock figures from
+sign-off run (commit d359b39, schematic transistors); the clock figures from
 the clock path testbench at wire_scale 1 and 2 (clock path note, Results).
 The read at ss makes no pick at either load, so its column is empty. rxclk
 does not run at doubled wire loads, so the handover window there is not
@@ -298,29 +299,30 @@ measured.
 .. csv-table::
    :header: "figure", "tt", "tt, wire x2", "ss", "ss, wire x2", "ff", "ff, wire x2"
 
-   "pick offset over five arrivals (UI)", "0.240", "0.192", "no pick", "no pick", "0.199", "0.176"
-   "vertical margin at the pick (mV)", "64.2", "50.3", "no pick", "no pick", "59.7", "44.7"
-   "read eye width (UI)", "0.81", "0.79", "no pick", "no pick", "0.78", "0.74"
+   "pick offset over five arrivals (UI)", "0.269", "0.154", "no pick", "no pick", "0.200", "0.156"
+   "vertical margin at the pick (mV)", "59.7", "55.6", "no pick", "no pick", "55.2", "57.7"
+   "read eye width (UI)", "0.78", "0.80", "no pick", "no pick", "0.75", "0.78"
    "read bit errors, of 127", "0", "0", "no pick", "no pick", "0", "0"
    "picked k", "1", "1", "no pick", "no pick", "2", "2"
    "trained det_code", "9", "9", "5", "3", "8", "8"
-   "read energy (pJ/bit)", "0.086", "0.095", "no pick", "no pick", "0.108", "0.117"
-   "write eye height (mV)", "84.9", "80.7", "51.6", "-200.3", "93.3", "90.6"
-   "write eye width (UI)", "0.51", "0.46", "0.16", "0.00", "0.61", "0.59"
-   "write bit errors, of 127", "0", "0", "0", "51", "0", "0"
+   "read energy (pJ/bit)", "0.086", "0.095", "no pick", "no pick", "0.109", "0.117"
+   "write eye height (mV)", "84.2", "79.2", "65.2", "54.8", "93.7", "91.4"
+   "write eye width (UI)", "0.56", "0.53", "0.36", "0.26", "0.63", "0.62"
+   "write bit errors, of 127", "0", "0", "0", "0", "0", "0"
    "pull-down, pull-up codes", "24, 23", "24, 23", "47, 50", "47, 50", "8, 6", "8, 6"
-   "write energy (pJ/bit)", "0.287", "0.294", "0.245", "0.164", "0.337", "0.343"
+   "write energy (pJ/bit)", "0.291", "0.299", "0.251", "0.257", "0.340", "0.348"
    "ph0 to ph0o (ps), clock testbench", "35.0", "39.3", "49.3", "57.5", "26.6", "28.9"
    "ph0o to clk2g rising / falling (ps), clock testbench", "36.7 / 39.6", "41.8 / 45.3", "50.9 / 55.2", "59.6 / 65.0", "28.5 / 30.6", "31.2 / 33.7"
    "clk4g, clk2g, clk1g duty (%), clock testbench", "51.1, 50.6, 50.3", "51.4, 50.7, 50.4", "51.8, 50.9, 50.5", "52.4, 51.1, 50.5", "50.8, 50.4, 50.2", "50.9, 50.5, 50.3"
    "divider settling after ph0o (ps), clock testbench", "49.0", "62.6", "71.4", "97.3", "35.9", "43.4"
    "phase spacing error (ps), clock testbench", "0.38", "0.78", "0.52", "2.24", "1.02", "0.87"
 
-Doubled wire loads cost the read 14 to 15 mV of margin at tt and ff and move
-the pick earlier by 0.02 to 0.05 UI. The write loses 3 to 4 mV of eye at tt and
-ff and fails at ss, where the serialiser's 4:2 data reach ser_final too late
-(write lane at ss note). The divided clocks keep their duty and land within
-one ph0 period at every corner.
+Doubled wire loads move the read's pick earlier by 0.04 to 0.12 UI at tt and
+ff, and its margin by -4.1 mV at tt and +2.5 mV at ff, where the trained codes
+differ between the two loads. The write loses 2 to 10 mV of eye and carries
+every bit at every corner, since ser_final captures on delayed copies of its
+clocks (write lane at ss note). The divided clocks keep their duty and land
+within one ph0 period at every corner.
 
 Plots
 -----
