@@ -81,21 +81,24 @@ def parallel_cell(netlist, cell, count):
     for line in lines[start + 1:stop]:
         if line.startswith("+"):
             raise BenchError(f"continuation line in {cell}, which the merge does not read")
-        kind = line[:1].upper()
-        if kind == "X":
+        if line[:1].upper() == "X":
             raise BenchError(f"{cell} holds a subcircuit, which the merge does not read")
-        if kind in "MNRC":
-            found = re.search(r"\bm=(\S+)", line)
-            if found:
-                try:
-                    line = line[:found.start()] + f"m={float(found.group(1)) * count:g}" + line[found.end():]
-                except ValueError:
-                    raise BenchError(f"unreadable m in {cell}: {line}")
-            else:
-                line += f" m={count}"
-        copy.append(line)
+        copy.append(scaled_element(line, count, cell))
     copy.append(".ends")
     return "\n".join(copy)
+
+
+def scaled_element(line, count, cell):
+    """A transistor, resistor or capacitor line with its m multiplied by count; other lines as they are."""
+    if line[:1].upper() not in "MNRC":
+        return line
+    found = re.search(r"\bm=(\S+)", line)
+    if not found:
+        return f"{line} m={count}"
+    try:
+        return line[:found.start()] + f"m={float(found.group(1)) * count:g}" + line[found.end():]
+    except ValueError:
+        raise BenchError(f"unreadable m in {cell}: {line}")
 
 
 def merged_instances(level, netlist):

@@ -496,24 +496,30 @@ def parallel_clock_path(corner, copies):
     netlist = pathlib.Path(corner.netlist).read_text(errors="replace")
     level = []
     leaves = []
-    for text in (ROOT / "spice" / "clkpath.sp").read_text().splitlines():
-        words = text.split()
-        kind = words[0][0].upper() if words else "*"
-        if kind in "*+":
-            level.append(text)
-        elif words[0].lower() == ".subckt":
-            level.append(text.replace(" clkpath ", f" clkpath_x{copies} ", 1))
-        elif words[0].lower().startswith(".ends"):
-            level.append(text)
-        elif kind == "X":
-            if words[-1] not in leaves:
-                leaves.append(words[-1])
-            level.append(" ".join(words[:-1] + [f"{words[-1]}_x{copies}"]))
-        elif kind in "CRMN":
-            level.append(f"{text} m={copies}")
-        else:
-            raise PickError(f"clkpath holds a line that the copy does not read: {text}")
+    previous = "*"
     try:
+        for text in (ROOT / "spice" / "clkpath.sp").read_text().splitlines():
+            words = text.split()
+            kind = words[0][0].upper() if words else "*"
+            if kind == "+" and previous != ".subckt":
+                # the instance's cell name would sit on the continuation line
+                raise PickError(f"clkpath continues a line other than its header: {text}")
+            if kind in "*+":
+                level.append(text)
+            elif words[0].lower() == ".subckt":
+                level.append(text.replace(" clkpath ", f" clkpath_x{copies} ", 1))
+            elif words[0].lower().startswith(".ends"):
+                level.append(text)
+            elif kind == "X":
+                if words[-1] not in leaves:
+                    leaves.append(words[-1])
+                level.append(" ".join(words[:-1] + [f"{words[-1]}_x{copies}"]))
+            elif kind in "CRMN":
+                level.append(lane.scaled_element(text, copies, "clkpath"))
+            else:
+                raise PickError(f"clkpath holds a line that the copy does not read: {text}")
+            if kind != "+":
+                previous = words[0].lower() if words else previous
         cells = [lane.parallel_cell(netlist, cell, copies) for cell in leaves]
     except lane.BenchError as error:
         raise PickError(str(error)) from None

@@ -616,6 +616,32 @@ def test_parallel_clock_path_refuses_a_line_it_cannot_copy(tmp_path):
         pick.ROOT = original
 
 
+
+def copied_level(tmp_path, level_text, copies):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt inv in out vdd vss\nM1 out in vdd vdd pmos_rvt nfin=2\n.ends\n")
+    level = tmp_path / "spice" / "clkpath.sp"
+    level.parent.mkdir()
+    level.write_text(level_text)
+    original = pick.ROOT
+    try:
+        pick.ROOT = tmp_path
+        return pick.parallel_clock_path(types.SimpleNamespace(netlist=str(netlist)), copies)
+    finally:
+        pick.ROOT = original
+
+
+def test_parallel_clock_path_multiplies_an_m_already_written(tmp_path):
+    text = copied_level(tmp_path, ".subckt clkpath a b vdd vss\n+ c\nx1 a b vdd vss inv\nC1 a vss 1f m=2\n.ends\n", 3)
+    assert "C1 a vss 1f m=6" in text.splitlines()
+    assert "+ c" in text.splitlines()
+
+
+def test_parallel_clock_path_refuses_a_continued_instance(tmp_path):
+    # the cell name of a continued instance is on its last line, where the copy would not rename it
+    with pytest.raises(pick.PickError):
+        copied_level(tmp_path, ".subckt clkpath a b vdd vss\nx1 a b\n+ vdd vss inv\n.ends\n", 2)
+
 class FakePipe:
     """Answers the run's commands with waves up to where a real run would have stopped."""
 
