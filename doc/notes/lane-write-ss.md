@@ -121,7 +121,7 @@ Write lane runs, `signoff sim signoff/wakeful_dq.toml write --corner CORNER` wit
 | final | tt | 1 | 0 | 84.2 | 0.56 | 0.291 | 427 |
 | final | tt | 2 | 0 | 79.2 | 0.53 | 0.299 | 397 |
 
-The final ss row at wire_scale 2 was run twice, alone and within `--corner ss`, with the same figures (375 and 317 CPU s). Against the sign-off run of commit dda7242 the write at tt moves from 84.9 to 84.2 mV and from 0.51 to 0.56 UI, and its energy rises from 0.287 to 0.291 pJ/bit, from the larger predriver and the two clock chains. At ss the eye opens from 51.6 mV and 0.16 UI to 65.2 mV and 0.36 UI. The ff lane was not run again.
+The final ss row at wire_scale 2 was run twice, alone and within `--corner ss`, with the same figures (375 and 317 CPU s). Against the sign-off run of commit dda7242 the write at tt moves from 84.9 to 84.2 mV and from 0.51 to 0.56 UI, and its energy rises from 0.287 to 0.291 pJ/bit, from the larger predriver and the two clock chains. At ss the eye opens from 51.6 mV and 0.16 UI to 65.2 mV and 0.36 UI. The ff lane was not run in these trials. In the sign-off run of commit d359b39 it carried every bit at wire scale 1 and 2 (93.7 and 91.4 mV).
 
 With the delayed capture alone, the lane copy with the serialiser nodes saved gave the ser_final input latches 42.4 ps of setup at the latch node and 33.2 ps of hold, and the holding latch 29.4 ps (376 CPU s). With the 2-fin holding latch and a0, and setup taken at the latch outputs, the same copy gave 22.2 ps for the input latches and 25.6 ps for the holding latch (362 CPU s). The serial edges after long runs still came 8 ps later than after single bits there, and the pad edges spread over 29 ps. With the predriver taper and the larger output inverter the lane carried every bit.
 

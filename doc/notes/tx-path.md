@@ -137,6 +137,6 @@ The runs of the failure and of the first fix are in the write lane at the slow c
 - ser_final's own duty-cycle distortion is 0.90 to 2.63 ps over the runs above, against 0.43 to 0.84 ps before the clock chains. Each chain delays its rising and falling edges differently, and the two chains start from different first stages (8/5 and 6/7 fins). Chains balanced stage by stage, with the pin fins kept, could bring it back, and were not tried. The pad distortion still fell at tt, ss and ffh with the predriver taper, and rose from 1.5 to 2.4 ps at ff.
 - ser2 still has 42 devices. Its three latches cannot go dynamic. A 1-fin rvt device leaks 0.84 nA (NMOS) and 0.64 nA (PMOS) at ss and 110 C, which would move a storage node of about 0.35 fF by roughly 0.5 V within the 250 ps half period of clk2g. A 24-device cell with C2MOS input stages and a tristate mux onto the output meets the logic but has no keepers. Sharing the clocked devices of a feedback stage with the mux leg of the same phase (the feedback data device gated by a0, the mux data device gated by x0) adds no sneak path, because the two data devices are never on together, but it still leaves the cell at about 34 devices.
 - The testbench uses the tt codes at every corner. The pad figures away from tt therefore describe an uncalibrated driver. The lanes use the codes that the leg bench finds at each corner.
-- ser_final is drawn with wires. ser2 and predriver are still placed as symbols with net labels.
+- ser_final and predriver are drawn with wires, predriver by tools/draw_predriver.py, whose netlist holds the same devices on the same nets as the labelled drawing it replaced. ser2 is still placed as symbols with net labels.
 - txpath_tb was not run with these cells at ssc with wire_scale 1, nor at tt, ff and ffh with wire_scale 2 ("not run" above), and the write lane was not run again at ff.
 - No mismatch was simulated.
