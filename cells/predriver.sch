@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {drawn by tools/draw_predriver.py} -400 -460 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {devices/opin.sym} -400 -360 0 0 {name=p2 lab=pu_n}
 C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=pd}

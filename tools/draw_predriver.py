@@ -91,6 +91,7 @@ def main():
     chain(400, PULL_DOWN)
     pins = [("ipin", "in"), ("opin", "pu_n"), ("opin", "pd"), ("iopin", "vdd"), ("iopin", "vss")]
     header = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    header += ["T {drawn by tools/draw_predriver.py} -400 -460 0 0 0.2 0.2 {}"]
     header += [f"C {{devices/{kind}.sym}} -400 {-400 + 40 * i} 0 0 {{name=p{i + 1} lab={net}}}" for i, (kind, net) in enumerate(pins)]
     (ROOT / "cells" / "predriver.sch").write_text("\n".join(header + items) + "\n")
 
