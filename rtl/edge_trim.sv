@@ -51,15 +51,19 @@ module edge_trim #(
     assign from_k  = first_edge - k;
     assign spacing = (from_k == 3'd7 || from_k <= 3'd2) ? (last_edge - first_edge) : (first_edge - last_edge);
 
+    // The framing learns the burst's polarity after these snapshots, so they are counted by spacing
+    // alone and turned into late and early rising edges at the end of the burst.
+    logic short_gap;
+    logic long_gap;
     logic rising_first;
-    logic rise_late;
-    logic rise_early;
 
+    assign short_gap    = (edge_count == 4'd2) && (spacing == 3'd3);
+    assign long_gap     = (edge_count == 4'd2) && (spacing == 3'd5);
     assign rising_first = lows_even ^ EDGE_ORDER;
-    assign rise_late    = (edge_count == 4'd2) && (rising_first ? spacing == 3'd3 : spacing == 3'd5);
-    assign rise_early   = (edge_count == 4'd2) && (rising_first ? spacing == 3'd5 : spacing == 3'd3);
 
     // COUNTS AND STEPS
+    logic [5:0]            short_count;
+    logic [5:0]            long_count;
     logic [5:0]            late_count;
     logic [5:0]            early_count;
     logic                  seen;        // a snapshot with two runs in this burst
@@ -70,6 +74,8 @@ module edge_trim #(
     logic                  end_of_burst;
 
     assign end_of_burst = burst_done && !done_seen;
+    assign late_count   = rising_first ? short_count : long_count;
+    assign early_count  = rising_first ? long_count : short_count;
 
     always_ff @(posedge clk2g or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,8 +83,8 @@ module edge_trim #(
             busy        <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
-            late_count  <= '0;
-            early_count <= '0;
+            short_count <= '0;
+            long_count  <= '0;
             seen        <= 1'b0;
             done_seen   <= 1'b0;
             start_seen  <= 1'b0;
@@ -92,14 +98,14 @@ module edge_trim #(
                 done        <= 1'b0;
                 fail        <= 1'b0;
                 edge_code   <= RESET_CODE;
-                late_count  <= '0;
-                early_count <= '0;
+                short_count <= '0;
+                long_count  <= '0;
                 seen        <= 1'b0;
                 last_move   <= '0;
                 bursts      <= '0;
             end else if (busy && end_of_burst) begin
-                late_count  <= '0;
-                early_count <= '0;
+                short_count <= '0;
+                long_count  <= '0;
                 seen        <= 1'b0;
                 bursts      <= bursts + 1'b1;
                 if (bursts == BURST_BITS'(MAX_BURSTS - 1)) begin
@@ -132,8 +138,8 @@ module edge_trim #(
                 end
             end else if (busy && count_enable) begin
                 if (edge_count == 4'd2) seen <= 1'b1;
-                if (rise_late && late_count != 6'd63) late_count <= late_count + 1'b1;
-                if (rise_early && early_count != 6'd63) early_count <= early_count + 1'b1;
+                if (short_gap && short_count != 6'd63) short_count <= short_count + 1'b1;
+                if (long_gap && long_count != 6'd63) long_count <= long_count + 1'b1;
             end
         end
     end

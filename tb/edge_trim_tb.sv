@@ -35,16 +35,19 @@ module edge_trim_tb;
         return value;
     endfunction
 
+    // The framing finds a burst's polarity only after the trim has taken its snapshots, so lows_even
+    // holds the previous burst's value until then, as it does in the lane.
     task automatic preamble();
         real late;
         int rising, falling, even_odd;
+        logic polarity;
         k = 3'(($urandom(seed) % 5) + 7);
-        lows_even = $urandom(seed) % 2;
+        polarity = $urandom(seed) % 2;
         for (int n = 0; n < 6; n++) begin
             late = (int'(edge_code) - balance) / 10.0;
             // the even-to-odd transition sits at k, the other four phases on
             even_odd = int'(k);
-            if (lows_even) begin
+            if (polarity) begin
                 rising = even_odd + $rtoi($floor(late + jitter() + 0.5) + 8.0) - 8;
                 falling = even_odd + 4 + $rtoi($floor(jitter() + 0.5) + 8.0) - 8;
             end else begin
@@ -57,6 +60,8 @@ module edge_trim_tb;
         end
         @(negedge clk2g) count_enable = 1'b0;
         snapshot = 8'hff;
+        lows_even = polarity;
+        repeat (2) @(negedge clk2g);
         burst_done = 1'b1;
         repeat (2) @(negedge clk2g);
         burst_done = 1'b0;
