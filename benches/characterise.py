@@ -818,6 +818,7 @@ EDGE_DATA_START = 0.9e-9
 EDGE_LEAD_UI = 4                # toggling ahead of the first measured code, as the line settles from idle
 EDGE_HOLD_UI = 6
 EDGE_SETTLE_UI = 2              # crossings this soon after a det_code step are left out
+EDGE_LINE_TOLERANCE = 2e-3      # the line's local middle against its settled one, for a delay to count
 CAL_START = 0.3e-9
 CAL_HOLD = 1.5 * CLOCK
 CAL_SETTLE = UI
@@ -923,13 +924,48 @@ def fill_from_calibration(measured, cal_pulses):
     return filled
 
 
-def edge_path(corner, fine_pulse, idle, vref_edge):
+def preamble_levels(fine_pulse, idle, step=1e-12):
+    """Low and high of a toggling preamble once the pulse tails have settled, by superposition."""
+    pulse = np.asarray(fine_pulse, dtype=float)
+    if pulse.ndim != 1 or len(pulse) < 2 or not np.all(np.isfinite(pulse)) or not np.isfinite(idle):
+        raise ValueError("need a finite pulse and idle level")
+    count = 2 * (int(math.ceil(len(pulse) * step / UI)) // 2 + 2)
+    times, wave = line_pwl(pulse, idle, [n % 2 for n in range(count)], 0.0, step)
+    window = (times >= (count - 4) * UI) & (times < (count - 2) * UI)
+    return float(np.min(wave[window])), float(np.max(wave[window]))
+
+
+def settled_crossings(crossings, times, wave, middle, tolerance=EDGE_LINE_TOLERANCE):
+    """The crossings at which the line's middle over the UI either side lies within tolerance of middle."""
+    times = np.asarray(times, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    kept = []
+    for when in np.asarray(crossings, dtype=float):
+        around = (times >= when - UI) & (times < when + UI)
+        if not np.any(around):
+            continue
+        local = (np.min(wave[around]) + np.max(wave[around])) / 2
+        if abs(local - middle) <= tolerance:
+            kept.append(float(when))
+    return np.array(kept)
+
+
+def edge_path(corner, fine_pulse, idle):
+    """The edge path on a preamble built from the measured pulse, with vref_edge at the preamble's middle.
+
+    The amplifier's delay after a crossing grows as the line's swing beyond the reference shrinks,
+    so a reference off the middle puts a skew into the two delays that the amplifier does not have.
+    The reference is therefore the settled preamble's middle, and only crossings where the line has
+    settled to it are timed.
+    """
     vdd = corner.vdd
+    low, high = preamble_levels(fine_pulse, idle)
+    vref_edge = (low + high) / 2
     ports = edgepath_ports()
     trimmed = "det_code0" in ports
     if not trimmed and ports[:3] != ["in", "vref", "en"]:
         raise BenchError(f"unknown edgepath ports: {' '.join(ports)}")
-    result = {"edge_trimmed": 1 if trimmed else 0}
+    result = {"edge_trimmed": 1 if trimmed else 0, "edge_reference_v": vref_edge}
     if trimmed:
         result.update(edge_calibration(corner))
         reach = calibration_stop(result["cal_pulse_s"])
@@ -947,10 +983,11 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     ramp = [(0.0, vref_edge - EDGE_SPAN), (0.2e-9, vref_edge - EDGE_SPAN), (0.2e-9 + EDGE_RAMP, vref_edge + EDGE_SPAN),
             (0.2e-9 + 2 * EDGE_RAMP, vref_edge - EDGE_SPAN)]
     bits = [1] * 4 + [i % 2 for i in range(EDGE_LEAD_UI + EDGE_HOLD_UI * len(codes))] + [1] * 8
-    times, line = line_pwl(fine_pulse, idle, bits, EDGE_DATA_START)
-    short = times < EDGE_DATA_START + (len(bits) + 2) * UI
-    times, line = simplify_pwl(times[short], line[short], PWL_TOLERANCE)
-    points = ramp + [(EDGE_DATA_START - 0.05e-9, idle)] + list(zip(times, line))
+    line_times, line = line_pwl(fine_pulse, idle, bits, EDGE_DATA_START)
+    short = line_times < EDGE_DATA_START + (len(bits) + 2) * UI
+    line_times, line = line_times[short], line[short]
+    times, values = simplify_pwl(line_times, line, PWL_TOLERANCE)
+    points = ramp + [(EDGE_DATA_START - 0.05e-9, idle)] + list(zip(times, values))
     stop = times[-1]
     segment = EDGE_HOLD_UI * UI
     first_bit = EDGE_DATA_START + (4 + EDGE_LEAD_UI) * UI
@@ -990,6 +1027,7 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
     amp = waves.crossings(time_axis, data["v(xedge.amp_out)"], vdd / 2, "both")
     det_fall = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "fall")
     det_rise = waves.crossings(time_axis, data["v(xedge.det_out)"], vdd / 2, "rise")
+    settled = set(settled_crossings(np.concatenate([rises, falls]), line_times, line, vref_edge))
     delays = {True: [], False: []}
     widths = {True: [[] for _ in codes], False: [[] for _ in codes]}
     for rising, cause, delay, width in attribute_pulses(rises, falls, amp, det_fall, det_rise):
@@ -998,10 +1036,11 @@ def edge_path(corner, fine_pulse, idle, vref_edge):
             continue
         if cause - (first_bit + index * segment) < EDGE_SETTLE_UI * UI:
             continue
-        delays[rising].append(delay)
+        if cause in settled:
+            delays[rising].append(delay)
         widths[rising][index].append(width)
     if not delays[True] and not delays[False]:
-        raise BenchError("the detector output never pulses in the preamble")
+        raise BenchError("the detector output never pulses where the preamble has settled to its middle")
 
     if counting:
         result.update(count_timing(time_axis, data, rises, falls, vdd))
@@ -1137,7 +1176,7 @@ def characterise(corner):
     # Capture flop i is clocked on capclk i+1 (edge path level).
     capture_nets = np.roll(timing["capclk_s"], -1)
     params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in capture_nets]
-    edge = edge_path(corner, fine, shapes["line_idle_v"], params["ladder_tap_v"][32])
+    edge = edge_path(corner, fine, shapes["line_idle_v"])
     if "cal_delay_s" not in edge:
         # Without the trimmed detector there is no calibration path: its edge is placed where the plan
         # puts it, half a phase before capture sample 0 with k = 0 on ph_cal (clk_even).

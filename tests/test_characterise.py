@@ -124,6 +124,43 @@ def test_line_pwl_sums_pulses_of_the_low_bits():
     assert times[1] - times[0] == pytest.approx(PS)
 
 
+def test_preamble_levels_include_the_tail_of_the_last_low_bit():
+    # 1 ps samples: -0.2 V over the bit, then a -0.02 V tail over the next UI
+    pulse = np.zeros(400)
+    pulse[:62] = -0.2
+    pulse[62:125] = -0.02
+    low, high = characterise.preamble_levels(pulse, 0.7)
+    assert low == pytest.approx(0.5)
+    assert high == pytest.approx(0.68)
+
+
+def test_preamble_levels_reject_a_garbled_pulse():
+    with pytest.raises(ValueError):
+        characterise.preamble_levels(np.array([0.0, float("nan"), -0.1]), 0.7)
+    with pytest.raises(ValueError):
+        characterise.preamble_levels(np.array([]), 0.7)
+
+
+def toggling_line(middles):
+    """A square wave of 0.15 V swing, one UI a level, whose middle steps through middles every 4 UI."""
+    times = np.arange(0, 4 * len(middles) * 62.5 * PS, PS)
+    bit = (times // (62.5 * PS)).astype(int)
+    middle = np.asarray(middles)[np.minimum(bit // 4, len(middles) - 1)]
+    return times, middle + np.where(bit % 2, 0.075, -0.075)
+
+
+@pytest.mark.parametrize("middles", [[0.55, 0.55, 0.51, 0.51, 0.51], [0.47, 0.47, 0.51, 0.51, 0.51]])
+def test_settled_crossings_keep_only_those_at_the_settled_middle(middles):
+    times, wave = toggling_line(middles)
+    crossings = np.arange(1, 20) * 62.5 * PS
+    kept = characterise.settled_crossings(crossings, times, wave, 0.51)
+    # a crossing's window reaches a UI either side, so the first one kept is a UI into the settled part
+    assert kept[0] == pytest.approx(9 * 62.5 * PS)
+    assert kept[-1] == pytest.approx(19 * 62.5 * PS)
+    assert len(kept) == 11
+    assert len(characterise.settled_crossings(crossings, times, wave, middles[0])) == 7
+
+
 # CLOCKS AND EDGES
 def test_simplify_pwl_keeps_the_corners_of_a_triangle():
     time = np.arange(0, 101) * PS
