@@ -1219,7 +1219,7 @@ PARAMETER_GROUPS = [
                            "capture_rise_shift_s", "capture_fall_shift_s"]),
     ("edge path", "ps", 1e12, ["cal_delay_s", "cal_pulse_s", "edge_delay_rise_s", "edge_delay_fall_s", "edge_pulse_rise_s",
                                "edge_pulse_fall_s", "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s"]),
-    ("edge offset", "mV", 1e3, ["edge_offset_v"]),
+    ("edge offset", "mV", 1e3, ["edge_offset_v", "edge_reference_v"]),
 ]
 FIXED = ["vddq", "pulse_step_s", "pulse_points", "pulse_code", "edge_trimmed", "edge_reach_code", "slicer_offset_seeds",
          "slicer_noise_v", "zq_offset_sigma_v", "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]

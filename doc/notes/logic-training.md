@@ -45,6 +45,8 @@ zq_fail is set when an averaged code is 0 or 63, when both searches of a step en
 
 While the trim runs, phase_pick keeps edge_en high after the pick for HOLD_SNAPSHOTS (8) snapshots, which ends inside the preamble, and edge_trim classifies every snapshot with two runs taken after the pick. The trailing edge within two phases of k is the transition from the bit sampled on k to the one on k+4, so it is rising when the preamble's lows sit on even bits (lows_even from framing, inverted by EDGE_ORDER if the deserialiser puts the clk_even sample on odd bits). A rising edge closer than four phases to the falling one that follows it is late, which means vref_edge sits high.
 
+Framing learns a burst's polarity about 13 ns after its start, after the trim's snapshots, so lows_even still holds the previous burst's polarity while they are taken. The trim therefore counts the snapshots whose edge after the one at k lies three or five phases on, and turns these counts into late and early rising edges with lows_even at the end of the burst.
+
 At the end of each burst the code moves one step down when late edges outnumber early ones and one step up in the opposite case. The trim ends when the counts are equal, including a burst with only edges four apart, or when the direction reverses. It fails at either end of the code or after 96 bursts.
 
 ## vref and h1
@@ -181,6 +183,7 @@ Yosys (read_slang, synth) reads dq_top with no latch and gives 33,289 generic ce
 - We looked for an arrival reference that does not depend on the previous burst's k. The stream sampled on the old k holds no more than its first low. The capture snapshots see 2 UI of every 8, so the first snapshot with activity places the arrival only within 8 UI. Parking the sampling phase before a read cannot help, because the arrival is random over a whole clk1g period. None of these gives the whole-UI arrival when the old instants sit on the edges.
 - A preamble broken by a far vref or h1 code made the search count a failed pick on every such code. It now counts as errors, and only bursts without a pick are pick misses.
 - The edge trim waited forever at balance, because a burst with only edges four apart counted as nothing to judge.
+- The edge trim judged each burst with the previous burst's polarity, since lows_even changes after the trim's snapshots. Whenever the polarity differed from the last burst's the judgement came out the wrong way round, and the trim stopped at its first reversal one or two codes from the reset code (edge line at ss note).
 - Verilator stopped on a reference to an enum item through the hierarchy in the closed-loop bench. The bench compares the state as an integer.
 - `before` is a keyword in SystemVerilog and cannot name a signal.
 

@@ -70,7 +70,7 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seeds_coarse`, `slicer_seeds_fine`: the slicer bench's mismatch draw at seeds 1 to 6, all six in each run, swept over ±30 mV in 10 mV steps and then over ±12 mV in 3 mV steps about each seed's first estimate |
 | retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
 | cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
-| edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
+| edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: vref_edge at the middle of the settled preamble from the measured pulse (edge_reference_v), slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. The delays come only from crossings where the line's middle over a UI either side is within 2 mV of the settled one. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
 | count_delay_rise_s, count_delay_fall_s, count_gate_delay_s | arrival counters | `edge`: the same deck with count_en high over the whole line, from the line's crossings of the measured threshold to the rising low_clk and high_clk, and from count_en to high_clk at the opening and closing on the idle line (their mean) |
 
 `characterise_cpu.txt` in the run folder lists the CPU seconds of each deck.
