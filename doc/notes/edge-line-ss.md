@@ -87,6 +87,10 @@ On the transistors at ss the read (`signoff sim signoff/wakeful_dq.toml read --c
 
 These copies start as the lane does, so vref_edge sits 4 mV under the pad's middle (0.5068 against 0.5112 V) and the spacing is 3.4 ps off 62.5. With the tap mux's internal nodes started at the tap it sat 2 mV under, and the spacing was 61.0 and 64.4 ps.
 
+The read at tt (`signoff sim signoff/wakeful_dq.toml read --corner tt --at wire_scale=1 -j 1`, schematic transistors with the codes trained on the model, bench code of commit d3503fd, 2156 CPU s) trained edge_code 35 and det_code 9, picked k = 1 and carried 127 of 127 bits without error. The worst pick offset over its eight arrivals was +0.244 UI (+0.269 UI in the sign-off run of commit d359b39), the margin 56.0 mV (59.7 mV) and the margin agreement with the model 4.5% (4.2%).
+
+The read at the project's slow-cold corner (`signoff sim signoff/wakeful_dq_ssc.toml read --corner ssc -j 1`, same bench code, 1638 CPU s) trained edge_code 32 and det_code 9, picked k = 0 and carried 127 of 127 bits, with a worst pick offset of +0.100 UI, a margin of 58.8 mV and a margin agreement of 2.1%.
+
 ## Open
 
 - det_code trained on the model is too short at ss (5, 19.3 to 20.5 ps), so the read at ss still makes no pick. That is the calibration edge's timing (calibration edge note).
