@@ -95,4 +95,4 @@ The read at the project's slow-cold corner (`signoff sim signoff/wakeful_dq_ssc.
 
 - det_code trained on the model is too short at ss (5, 19.3 to 20.5 ps), so the read at ss still makes no pick. That is the calibration edge's timing (calibration edge note).
 - The lane's start-up pulls vref_edge 4 to 5 mV low, which the chip's settled reference would not do.
-- The read at ss with doubled wire loads was not run after the fix. Its training failed before it (det_code 3 swallows the falling edges' pulses on the model, train_fail on all eight lanes, edge_code left at 32).
+- At ss with doubled wire loads the edge deck's delays are now 98.6 and 99.0 ps (92.7 and 102.5 ps before), but det_code 3 still swallows the pulses after falling edges on the model, so training fails on all eight lanes with edge_code left at 32, and the read makes no pick (snapshots 11111111, `signoff sim signoff/wakeful_dq.toml read --corner ss --at wire_scale=2 -j 1`, same bench code, 504 CPU s).
