@@ -89,6 +89,8 @@ These copies start as the lane does, so vref_edge sits 4 mV under the pad's midd
 
 The read at tt (`signoff sim signoff/wakeful_dq.toml read --corner tt --at wire_scale=1 -j 1`, schematic transistors with the codes trained on the model, bench code of commit d3503fd, 2156 CPU s) trained edge_code 35 and det_code 9, picked k = 1 and carried 127 of 127 bits without error. The worst pick offset over its eight arrivals was +0.244 UI (+0.269 UI in the sign-off run of commit d359b39), the margin 56.0 mV (59.7 mV) and the margin agreement with the model 4.5% (4.2%).
 
+The read at ff (`signoff sim signoff/wakeful_dq.toml read --corner ff --at wire_scale=1 -j 1`, same bench code, 1870 CPU s) trained edge_code 34 and det_code 8, picked k = 2 and carried 127 of 127 bits. Its worst pick offset over the arrivals grew to +0.250 UI from +0.200 UI in the sign-off run of commit d359b39, still inside 0.3 UI, with a margin of 60.9 mV (55.2 mV) and an agreement of 0.6% (0.7%). We did not trace the later pick.
+
 The read at the project's slow-cold corner (`signoff sim signoff/wakeful_dq_ssc.toml read --corner ssc -j 1`, same bench code, 1638 CPU s) trained edge_code 32 and det_code 9, picked k = 0 and carried 127 of 127 bits, with a worst pick offset of +0.100 UI, a margin of 58.8 mV and a margin agreement of 2.1%.
 
 ## Open
