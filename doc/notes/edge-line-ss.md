@@ -1,6 +1,6 @@
 # Edge line at ss
 
-The pick needs the detector's falls on the preamble to come one UI (62.5 ps) apart, so that a snapshot shows two runs four phases apart. That holds when vref_edge sits at the middle of the preamble as the transistors see it, because there the edge amplifier's rise and fall delays are nearly equal. edge_trim sets edge_code from the snapshots on the model, so both the trim and the model's edge delays must put the code there.
+The pick needs the detector's falls on the preamble to come one UI (62.5 ps) apart, so that a snapshot shows two runs four phases apart. That holds when vref_edge sits at the middle of the preamble as the transistors see it, because there the edge amplifier's rise and fall delays are nearly equal. The lanes take edge_code from edge_trim run on the model's snapshots, so both the trim and the model's edge delays must put the code there.
 
 ## Failure
 
@@ -8,7 +8,7 @@ In the sign-off read at ss, edge_code 31 (trained on the model) put vref_edge at
 
 ## Cause
 
-We traced it with the model's training at ss and with batch copies of the lane's pick deck. The pick deck is `read/ss/pick.sp` of `signoff sim signoff/wakeful_dq.toml read --corner ss -j 1 --out /tmp/ssline/read-ss` on commit 2a17049 (schematic transistors, ss, wire scale 1), run to 3.0 or 3.2 ns with edge_code and det_code forced in the copy and vref_edge, amp_out and det_out saved. Each copy took about 160 CPU s. Three things were found.
+We traced it with the model's training at ss and with batch copies of the lane's pick deck. The pick deck is `read/ss/pick.sp` of `signoff sim signoff/wakeful_dq.toml read --corner ss -j 1 --out /tmp/ssline/read-ss` on commit 2a17049 (schematic transistors, ss, wire scale 1), run to 3.0 or 3.2 ns with edge_code and det_code forced in the copy and vref_edge, amp_out and det_out saved. Each copy took 150 to 160 CPU s. Three things were found.
 
 ### The trim judged each burst with the previous burst's polarity
 
@@ -39,14 +39,14 @@ The rise and fall difference of the amplifier in the lane comes from the off-cen
 
 | vref_edge less the pad's middle (mV) | pad high time (ps) | amplifier after a rising pad (ps) | after a falling pad (ps) | detector fall spacing (ps) |
 |---|---|---|---|---|
-| -18.5 (edge_code 31) | 69.6 | 36.3 | 44.7 | 46.4 / 79.0 |
-| -2.0 (edge_code 34) | 62.7 | 38.2 | 40.1 | 61.0 / 64.4 |
+| -18.3 (edge_code 31) | 69.6 | 36.3 | 44.7 | 46.4 / 79.0 |
+| -1.8 (edge_code 34, tap mux nodes started at the tap) | 62.7 | 38.2 | 40.1 | 61.0 / 64.4 |
 
-The difference falls by 0.39 ps per mV toward the middle, so the amplifier's own skew at ss is about 1.1 ps, with the fall slower. It does not need a new circuit.
+The difference falls by 0.39 ps per mV toward the middle, so the amplifier's own skew at ss is about 1.2 ps, with the fall slower. It does not need a new circuit.
 
 ### vref_edge starts low in the lane
 
-The lane starts its decks with uic and sets only vref_edge to its tap. Within 0.2 ns vref_edge falls 3 to 4 mV (0.4962 to 0.4921 V at edge_code 31, 0.5118 to 0.5088 V at edge_code 34), and it then recovers at about 0.2 mV per ns, as the tap mux's 14.5 ns time constant allows. Setting the tap mux's internal nodes to the tap as well, and driving the code bits at their levels from time zero, left the fall at 3.0 mV, so we have not found the node that takes the charge. On the chip the reference is settled long before a read, so this is a testbench effect. It accounts for the 2 mV under the middle in the second row above and for most of its 1.7 ps of spacing error.
+The lane starts its decks with uic and sets only vref_edge to its tap. Within 0.2 to 0.5 ns vref_edge falls 4 to 5 mV (0.4962 to 0.4920 V at edge_code 31, 0.5118 to 0.5067 V at edge_code 34), and it then recovers at about 0.2 mV per ns, as the tap mux's 14.5 ns time constant allows. Setting the tap mux's internal nodes to the tap as well left 3.2 mV of it, and driving the code bits at their levels from time zero besides left 3.0 mV, so we have not found where the rest of the charge goes. On the chip the reference is settled long before a read, so this is a testbench effect. It accounts for the 1.8 mV under the middle in the second row above and for most of its 1.7 ps of spacing error.
 
 ## Fix
 
@@ -57,7 +57,7 @@ With both, at ss the model's delays are 78.7 and 79.3 ps (rise less fall -0.6 ps
 
 ## Results
 
-Model bench, `signoff sim signoff/wakeful_dq.toml model --corner C -j 1` on commit d3503fd (figures from the model with parameters measured on schematic transistors). The before column is the sign-off run of commit d359b39.
+Model bench, `signoff sim signoff/wakeful_dq.toml model --corner C -j 1` on commit d3503fd (figures from the model with parameters measured on schematic transistors). The before columns are the sign-off run of commit d359b39.
 
 | figure | tt before | tt | ss before | ss | ff before | ff |
 |---|---|---|---|---|---|---|
