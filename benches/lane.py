@@ -319,6 +319,60 @@ def stand_in_loads(corner, blocks, nets=()):
     return lines
 
 
+# rxclk reads no capture clock, so each capture delay chain of its clock path is cut to the
+# chain's input stage. That stage keeps the phase's load as the chain presents it, Miller charge
+# included, and the fins of the next stage load its output as MOS capacitors.
+def input_stage(circuits, cell, output="out"):
+    """Subcircuit CELL_input with the ports of a leaf cell: the devices gated by its input ports, the
+    wire loads on their outputs and the gate fins of the next stage there."""
+    if cell not in circuits:
+        raise BenchError(f"no subcircuit {cell} in the netlists")
+    ports, body = circuits[cell]
+    if output not in ports:
+        raise BenchError(f"{cell} has no port {output}")
+    supplies = {ports[-2], ports[-1]}
+    inputs = set(ports) - supplies - {output}
+    first = [words for words in body if words[0][0].upper() in "MN" and len(words) > 5 and words[2] in inputs]
+    if not first:
+        raise BenchError(f"no device of {cell} takes an input port on its gate")
+    outputs = {net for words in first for net in (words[1], words[3])} - supplies - inputs
+    lines = [" ".join([".subckt", f"{cell}_input", *ports]), *(" ".join(words) for words in first)]
+    for words in body:
+        kind = words[0][0].upper()
+        if kind == "C" and set(words[1:3]) & outputs:
+            lines.append(" ".join(words))
+        elif kind == "X":
+            raise BenchError(f"{cell} holds a subcircuit, which the input stage does not read")
+    for net in sorted(outputs):
+        fins = {}
+        for words in body:
+            if words[0][0].upper() in "MN" and len(words) > 5 and words[2] == net:
+                found = re.search(r"\bnfin=(\d+)", " ".join(words[6:]))
+                if not found:
+                    raise BenchError(f"device {words[0]} in {cell} has no nfin")
+                fins[words[5]] = fins.get(words[5], 0) + int(found.group(1))
+        lines += fin_load(f"next_{net}", net, fins, ports[-2])
+    return "\n".join(lines + [".ends"])
+
+
+def level_with_input_stage(netlist, text, level, cell):
+    """A level as subcircuit LEVEL_CELL_input, each instance of the cell cut to its input stage."""
+    circuits = subcircuits(netlist + "\n" + text)
+    if level not in circuits:
+        raise BenchError(f"no subcircuit {level} in the netlists")
+    ports, body = circuits[level]
+    lines = [" ".join([".subckt", f"{level}_{cell}_input", *ports])]
+    cut = 0
+    for words in body:
+        if words[0][0] in "Xx" and words[-1] == cell:
+            words = words[:-1] + [f"{cell}_input"]
+            cut += 1
+        lines.append(" ".join(words))
+    if not cut:
+        raise BenchError(f"{level} holds no {cell}")
+    return "\n".join([input_stage(circuits, cell), *lines, ".ends"])
+
+
 # ---------------------------------------------------------------- READ DECKS
 # The read runs in two stages, each with the blocks that it uses and the input fins of the other's
 # blocks on the nets they share. The pick stage holds the clock path, the edge path with the
@@ -447,7 +501,10 @@ DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
 FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
-IDLE_WORDS = 2                  # the pick stage runs on after the pick to book the edge path's idle current
+# The pick stage runs on after the pick to book the edge path's idle current, which settles within
+# two clock periods of edge_en's fall, over three clock periods.
+IDLE_AFTER = 4 * UI
+IDLE_SPAN = 6 * UI
 EYE_SPAN = 12                   # UI of delays in the eye scan after each bit's launch
 SLIP_REACH = 4                  # bits either way that the logged slip looks at
 
@@ -640,7 +697,7 @@ def pick_stage(corner, codes, bits, tmax):
             spice.command(f"alter @vsel{i}[pwl] = {pwl_vector([(0.0, int(i == 0)), (switch, int(i == k))], vdd)}")
         spice.command(f"alter @vrt[pwl] = {pwl_vector([(0.0, 0), (switch, rt)], vdd)}")
         spice.command(f"alter @veen[pwl] = {pwl_vector([(0.0, 1), (switch, 0)], vdd)}")
-        spice.command(f"stop when time = {switch + IDLE_WORDS * WORD:.5e}")
+        spice.command(f"stop when time = {switch + IDLE_AFTER + IDLE_SPAN + UI:.5e}")
         spice.command("resume")
         spice.command("wrdata pick_stage.dat " + " ".join(vectors))
         spice.close()
@@ -805,7 +862,7 @@ def read_figures(corner, burst, picked, switch, k):
     window = (data_start + centre, data_start + centre + 127 * UI)
     booked = {source: energy.supply_energy(time_axis, burst[f"i({source})"], volts, *window) / 127 * 1e12
               for source, volts in (("vclk", vdd), ("vrx", vdd), ("vref", corner.vddq))}
-    idle = (switch + WORD, switch + IDLE_WORDS * WORD - 2 * UI)
+    idle = (switch + IDLE_AFTER, switch + IDLE_AFTER + IDLE_SPAN)
     if picked["time"][-1] < idle[1] * 0.999:
         raise BenchError("the pick stage ended before the edge path's idle window")
     edge_watts = energy.supply_energy(picked["time"], picked["i(vedge)"], vdd, *idle) / (idle[1] - idle[0])
@@ -958,10 +1015,10 @@ def clock_timing(corner, loads, k=0, stop=1.6e-9, tmax=None):
     }
 
 
-def clock_instance():
+def clock_instance(level="clkpath"):
     ports = ["ck0", "ck90", "rst_n"] + [f"sel{i}" for i in range(8)] + ["clk_even", "clk_odd", "ph0o", "ph4o"]
     ports += [f"capclk{i}" for i in range(8)] + ["clk4g", "clk2g", "clk1g", "vdd_clk", "0"]
-    return "xclock " + " ".join(ports) + " clkpath"
+    return "xclock " + " ".join(ports) + " " + level
 
 
 # ---------------------------------------------------------------- WRITE
@@ -1154,11 +1211,15 @@ def rxclk_bench(corner):
     vref = 0.75 * corner.vddq
     # rt_sel changes a few UI after sel, so that no bit of the last segment is in the handover
     rt_changes = [(0.0, RT_SEL_MAP[0])] + [(at + UI + RT_SWITCH, RT_SEL_MAP[k]) for at, k in switches[1:]]
+    clock_level = level_with_input_stage(pathlib.Path(corner.netlist).read_text(errors="replace"),
+                                         (ROOT / "spice" / "clkpath.sp").read_text(), "clkpath", "cap_delay")
+
     def deck(cap):
         return "\n".join([
             "wakeful-dq receive clock path at every k",
             OPTIONS,
-            includes(corner, ["clkpath", "rxpath"]),
+            includes(corner, ["rxpath"]),
+            clock_level,
             supply("clk", "vdd_clk", vdd), supply("rx", "vdd_rx", vdd),
             clock_lines(corner),
             *one_hot(0, vdd, [(0.0, 0)] + switches[1:]),
@@ -1168,7 +1229,7 @@ def rxclk_bench(corner):
             f".ic v(vref_hi)={vref + 0.02:.4f} v(vref_lo)={vref - 0.02:.4f}",
             boundary_pwl("din", "din", boundaries, line, corner.vddq / 2, corner.vddq),
             "Cdin din 0 200f",
-            clock_instance(),
+            clock_instance("clkpath_cap_delay_input"),
             "xrx " + " ".join(rx_ports) + " rxpath",
             *stand_in_loads(corner, [], [f"rx{i}" for i in range(8)] + ["clk2g", "clk1g"]),
             f".tran {STEP} {stop:.4e} 0 {cap} uic",

@@ -263,6 +263,47 @@ def edge_reference(level_text, cells, output="vref_edge"):
     return "\n".join(lines) + "\n"
 
 
+# The arrivals hold the edge counters in reset with the count gate shut and book no energy, so the
+# counters only leak into an ideal supply. Their flops are left out of the arrival decks, and the
+# count gate keeps their clock fins on its outputs.
+def edge_level(level_text, cells, reset="count_rst_n", counter="clk_div2"):
+    """The edge path level as subcircuit edgepath_arrival, without the counters on the reset net."""
+    header, body, inside = None, [], False
+    for text in level_text.replace("\n+", " ").splitlines():
+        words = text.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "edgepath":
+            header, inside = words, True
+        elif inside and words and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words and not words[0].startswith("*"):
+            body.append(words)
+    if header is None or reset not in header:
+        raise PickError(f"the edge path level has no subcircuit edgepath with a port {reset}")
+    if counter not in cells:
+        raise PickError(f"the netlist has no subcircuit {counter}")
+    ports = cells[counter][0]
+    dropped = [words for words in body if words[0][0] in "Xx" and words[-1] == counter and reset in words[1:-1]]
+    if not dropped:
+        raise PickError(f"the edge path has no {counter} on {reset}")
+    for words in dropped:
+        if len(words) - 2 != len(ports):
+            raise PickError(f"{words[0]} in edgepath does not match the ports of {counter}")
+    kept = [words for words in body if words not in dropped]
+    driven = {net for words in dropped for net, port in zip(words[1:-1], ports) if port in ("out", "outb")}
+    touched = {net for words in kept if words[0][0] not in "Cc" for net in words[1:]}
+    if driven & touched:
+        raise PickError(f"the edge path uses a counter output ({', '.join(sorted(driven & touched))})")
+    loads = []
+    for words in dropped:
+        for net, port in zip(words[1:-1], ports):
+            if net in driven or net in (reset, "vdd", "vss"):
+                continue
+            loads += fin_load(f"{words[0]}_{port}", net, gate_fins(cells, counter, port))
+    kept = [words for words in kept if words[0][0] not in "Cc" or not set(words[1:3]) & driven]
+    return "\n".join([" ".join([".subckt", "edgepath_arrival"] + header[2:]), *(" ".join(words) for words in kept),
+                      *loads, ".ends"]) + "\n"
+
+
 # ---------------------------------------------------------------- LINE
 def merged_legs(corner):
     """One copy of each leg cell with its devices six times, which ngspice honours where m on the instance fails."""
@@ -535,7 +576,8 @@ def arrival_deck(corner, cells, arrival, codes, sweep=None):
     return "\n".join([
         "wakeful-dq preamble at one arrival",
         lane.OPTIONS,
-        includes(corner, ["spice/clkpath.sp", "spice/edgepath.sp", "benches/channel/channel.sp"]),
+        includes(corner, ["spice/clkpath.sp", "benches/channel/channel.sp"]),
+        edge_level((ROOT / "spice/edgepath.sp").read_text(), cells),
         edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
         supply("dd", "vdd", corner.vdd), f"Vq vddq 0 {corner.vddq}",
         *clock_part(corner, cells, [(0.0, 0)], skip=("sa_slicer",) if sweep is not None else ()),
@@ -565,7 +607,7 @@ def arrival_parts(corner, cells, arrival, codes, sweep=None):
         held("een", "edge_en", 1, vdd), held("cal", "cal", 0, vdd),
         *code_lines("det_code", det_code, vdd, 4),
         "xedge pad vref_edge edge_en cal clk_even " + " ".join(f"det_code{i}" for i in range(4)) + " "
-        + " ".join(capture) + " 0 0 count_low0 count_low1 count_low2 count_high0 vdd 0 edgepath",
+        + " ".join(capture) + " 0 0 count_low0 count_low1 count_low2 count_high0 vdd 0 edgepath_arrival",
         *[f"Cload_cap{i} cap{i} 0 0.5f" for i in range(8)],
 
         # REFERENCE, settled long before the burst
@@ -701,7 +743,8 @@ def spread_deck(corner, cells, arrivals, codes, sweeps):
     deck = "\n".join([
         f"wakeful-dq preamble at {copies} arrivals beside one clock path",
         lane.OPTIONS,
-        includes(corner, ["spice/edgepath.sp", "benches/channel/channel.sp"]),
+        includes(corner, ["benches/channel/channel.sp"]),
+        edge_level((ROOT / "spice/edgepath.sp").read_text(), cells),
         edge_reference((ROOT / "spice/vrefgen.sp").read_text(), cells),
         parallel_clock_path(corner, copies),
         *definitions.values(),

@@ -353,3 +353,37 @@ def test_data_run_goes_on_when_the_bits_cannot_be_placed_yet(monkeypatch):
 
     monkeypatch.setattr(lane, "expected_stream", unplaced)
     assert not lane.data_read(data_run(14e-9), 0.7, 1)
+
+
+# INPUT STAGE OF A CUT CELL
+def test_input_stage_keeps_the_first_stage_and_loads_its_output():
+    text = (CASES / "input_stage.sp").read_text()
+    stage = lane.input_stage(lane.subcircuits(text), "chain").splitlines()
+    assert stage[0] == ".subckt chain_input in out vdd vss"
+    assert [line.split()[0] for line in stage[1:4]] == ["M1", "M2", "C1"]
+    assert "M3" not in " ".join(stage) and "C2" not in " ".join(stage)
+    # the next stage's fins sit on net1, pmos on the cell's own supply
+    assert "Nnext_net1_pmos_rvt vdd net1 vdd vdd pmos_rvt l=20n nfin=3" in stage
+    assert "Nnext_net1_nmos_rvt 0 net1 0 0 nmos_rvt l=20n nfin=2" in stage
+    assert stage[-1] == ".ends"
+
+
+def test_level_with_input_stage_renames_only_the_cut_cell():
+    text = (CASES / "input_stage.sp").read_text()
+    level = lane.level_with_input_stage("", text, "level", "chain").splitlines()
+    assert ".subckt level_chain_input ph0 ph1 cap0 cap1 vdd vss" in level
+    assert "xcap0 ph0 cap0 vdd vss chain_input" in level and "xcap1 ph1 cap1 vdd vss chain_input" in level
+    assert "xbuf ph0 ph1 vdd vss buffer" in level
+    assert sum(line.startswith(".subckt") for line in level) == 2
+
+
+# a cell the level does not hold, a level that is not there, a cell without an out port, and a
+# chain whose input gates nothing
+@pytest.mark.parametrize("cell, level, garble", [("none", "level", ""), ("chain", "nolevel", ""),
+                                                  ("buffer", "level", ""), ("chain", "level", "net1 in vdd vdd")])
+def test_input_stage_refuses_what_it_cannot_cut(cell, level, garble):
+    text = (CASES / "input_stage.sp").read_text()
+    if garble:
+        text = text.replace("M1 net1 in vdd vdd", "M1 net1 vdd vdd vdd").replace("M2 net1 in vss", "M2 net1 vss vss")
+    with pytest.raises(lane.BenchError):
+        lane.level_with_input_stage("", text, level, cell)

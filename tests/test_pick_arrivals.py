@@ -722,3 +722,32 @@ def test_spread_run_gives_up_on_an_arrival_only_after_its_preamble(tmp_path, mon
                             columns, ["arrival1", "arrival2"], arrivals, "2.5p")
     for arrival, (data, _) in zip(arrivals, found):
         assert data["time"][-1] == pytest.approx(arrival + (pick.PREAMBLE + 4) * UI, abs=1e-11)
+
+
+def test_edge_level_leaves_out_the_counters_on_their_reset():
+    text = (CASES / "edge_counters.sp").read_text()
+    cells = pick.subcircuits(text)
+    level = pick.edge_level(text, cells).splitlines()
+    assert level[0] == ".subckt edgepath_arrival in en count_en count_rst_n low0 low1 vdd vss"
+    assert not any("clk_div2" in line for line in level)
+    assert "Xgate amp_out count_en count_rst_n low_clk vdd vss count_gate" in level
+    # wires on the counters' own nets go, the count gate's output keeps its wire and the first counter's clock fins
+    assert "Cw3 low_clk vss 0.15f" in level and "Cw1 amp_out vss 0.15f" in level
+    assert not any(line.startswith(("Cw5", "Cw9")) for line in level)
+    assert "Nload_Xlow0_clk_nmos_rvt 0 low_clk 0 0 nmos_rvt l=20n nfin=2" in level
+    assert "Nload_Xlow0_clk_pmos_rvt vdd low_clk vdd vdd pmos_rvt l=20n nfin=3" in level
+    assert not any("low0_b" in line for line in level)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("count_rst_n low0 low1 vdd vss\n", "low0 low1 vdd vss\n"),         # no reset port
+    ("Xlow1 low0_b count_rst_n", "Xlow1 low0_b en"),                   # a counter the reset does not hold ...
+    ("Xamp in en amp_out", "Xamp low0_b en amp_out"),                  # ... or a counter output in use
+    ("Xlow0 low_clk count_rst_n low0 low0_b vdd vss", "Xlow0 low_clk count_rst_n low0 vdd vss"),
+])
+def test_edge_level_refuses_a_level_it_cannot_cut(old, new):
+    text = (CASES / "edge_counters.sp").read_text()
+    assert old in text
+    garbled = text.replace(old, new)
+    with pytest.raises(pick.PickError):
+        pick.edge_level(garbled, pick.subcircuits(garbled))
