@@ -1025,6 +1025,7 @@ def clock_instance(level="clkpath"):
 WRITE_SEED = 0x2B
 WRITE_START = 2                 # first clk2g cycle after reset that carries data
 LAUNCH = 40e-12                 # logic clock-to-output after clk2g
+WRITE_SCAN = 3 * WORD           # eye scan after each bit's launch; the write path takes about 14 UI at tt
 
 
 def write_bench(corner):
@@ -1044,7 +1045,7 @@ def write_bench(corner):
         for word in range(words):
             levels.append((first_edge + word * WORD + LAUNCH, stream[8 * word + bit]))
         lines.append(logic_edge(f"d{bit}", f"d{bit}", levels, vdd))
-    stop = first_edge + (words + 1) * WORD
+    stop = first_edge + WRITE_START * WORD + 128 * UI + WRITE_SCAN
     vectors = ["v(dram_pad)", "v(pad)", "i(vclk)", "i(vtx)", "i(vq)", "i(vdramq)"]
     tx_ports = [f"d{i}" for i in range(8)] + ["clk2g", "clk4g", "ph0o", "ph4o"]
     tx_ports += [f"pdc{i}" for i in range(6)] + [f"puc{i}" for i in range(6)] + ["pad", "vddq", "vdd_tx", "0"]
@@ -1083,10 +1084,13 @@ def write_figures(corner, result, launch, data):
     # EYE AND BITS at the DRAM pad, sampled by the bench at the eye centre
     threshold = 0.75 * corner.vddq
     sent = [1] + data
-    delays = np.arange(0, 4 * WORD, UI / 32)
+    delays = np.arange(0, WRITE_SCAN, UI / 32)
     delays = delays[launch - UI + delays + 128 * UI < time_axis[-1]]
     margins = eye.dfe_eye(time_axis, result["v(dram_pad)"], sent, launch - UI, UI, threshold, threshold, delays)
     centre, width, best = eye.eye_summary(delays, margins, UI)
+    if centre + width * UI / 2 > delays[-1] - UI:
+        raise BenchError(f"the write eye ends {(centre + width * UI / 2) / UI:.1f} UI after the launch, "
+                         f"too near the end of the scan at {delays[-1] / UI:.1f} UI")
     np.savetxt(corner.folder / "eye.txt", np.column_stack([delays, margins]), header="delay_s margin_v")
     (corner.folder / "data_start.txt").write_text(f"{launch:.6e}\n")
     instants = launch + np.arange(127) * UI + centre

@@ -387,3 +387,33 @@ def test_input_stage_refuses_what_it_cannot_cut(cell, level, garble):
         text = text.replace("M1 net1 in vdd vdd", "M1 net1 vdd vdd vdd").replace("M2 net1 in vss", "M2 net1 vss vss")
     with pytest.raises(lane.BenchError):
         lane.level_with_input_stage("", text, level, cell)
+
+
+# WRITE EYE SCAN
+def write_result(latency_ui, launch=1.6e-9):
+    """DRAM pad levels of the write data, each bit from launch + latency + n UI, idle high."""
+    ui = lane.UI
+    data = [(n * 37 + 11) % 3 % 2 for n in range(127)]
+    time = np.arange(0.0, launch + 128 * ui + lane.WRITE_SCAN, 1e-12)
+    index = np.floor((time - launch - latency_ui * ui) / ui).astype(int)
+    bits = np.array([1] + data + [1])
+    level = bits[np.clip(index + 1, 0, len(bits) - 1)]
+    result = {"time": time, "v(dram_pad)": 0.35 + 0.35 * level}
+    result.update({f"i({source})": np.zeros_like(time) for source in ("vclk", "vtx", "vq", "vdramq")})
+    return result, launch, data
+
+
+def test_write_eye_found_at_the_path_latency(tmp_path):
+    corner = types.SimpleNamespace(vdd=0.7, vddq=0.7, folder=tmp_path)
+    result, launch, data = write_result(13.7)
+    figures = lane.write_figures(corner, result, launch, data)
+    assert figures["bit_errors"] == 0 and figures["bits_checked"] == 127
+    assert figures["eye_height_mv"] == pytest.approx(350, abs=1)
+    assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_write_eye_at_the_end_of_its_scan_fails(tmp_path):
+    corner = types.SimpleNamespace(vdd=0.7, vddq=0.7, folder=tmp_path)
+    result, launch, data = write_result(lane.WRITE_SCAN / lane.UI - 1.2)
+    with pytest.raises(lane.BenchError):
+        lane.write_figures(corner, result, launch, data)
