@@ -501,8 +501,8 @@ DATA_SEED = 0x5A
 AGGRESSOR_SEEDS = (0x1F, 0x63)
 FLUSH = 40                      # channel, deserialiser latency and the word that reads the last bit, at every k
 SNAPSHOT_START = RESET_RELEASE + WORD
-# The pick stage runs on after the pick to book the edge path's idle current, which settles within
-# two clock periods of edge_en's fall, over three clock periods.
+# After the pick the stage runs on to book the edge path's idle current. The current has settled
+# two clock periods after edge_en falls and is averaged over the next three.
 IDLE_AFTER = 4 * UI
 IDLE_SPAN = 6 * UI
 EYE_SPAN = 12                   # UI of delays in the eye scan after each bit's launch

@@ -666,3 +666,202 @@ take about 70, 45 and 45 s more there. That is far from the 40 percent that
 the budget asks of the read and rxclk points, because the cap holds most steps
 and the stages keep their transistors and the simulated time that the checks
 read.
+
+## Fourth cut: held counters, rxclk's capture chains and the idle window
+
+Every figure in this section comes from schematic transistors in ngspice at
+tt, wire_scale 1, from runs of `signoff sim signoff/wakeful_dq.toml BENCH
+--corner tt --at wire_scale=1 -j 1` on this host with four other designers'
+runs beside it. CPU seconds move by about 10 percent with that load, so each
+cut is also given as the devices and time points it removes, which do not
+move. Devices are OSDI transistors counted through the hierarchy of each deck,
+the MOS-capacitor stand-ins included.
+
+**Where the CPU goes.** The read at tt on commit 2a17049 printed 1897 CPU s,
+of which 574.9 s were arrivals generated after two trial changes were in the
+working tree (the bench imports the arrival code only when it reaches it).
+The arrival rows below therefore come from a run of the commit's own arrival
+step alone, on the saved pick stage of the read after the cuts.
+
+| part of the read at tt | CPU (s) | devices | simulated (ns) | time points | steps at the cap |
+|---|---|---|---|---|---|
+| characterisation decks | 262.8 | | | | |
+| training on the model | 12.1 | | | | |
+| pick stage | 278.0 | 1853 | 5.16 | 2185 | 80% |
+| data stage | 764.2 | 2132 | 12.19 | 5096 | 83% |
+| four arrivals in one deck | 403.5 | 3792 | 3.01 | 1992 | 37% |
+| two search arrivals | 215.2 | 1521 each | 3.00 each | 1308, 1306 | 72% |
+| model matched pass, pick replays and Python | 5 | | | | |
+
+The characterisation's decks took 86.7 s (clocks), 69.2 s (edge), 46.1 s
+(edge_cal), 19.4 s (slicer seeds), 16.6 s (flops), 12.0 s (pulses) and 12.8 s
+(legs, ladder, slicer timing). The read now also runs two search arrivals at
+tt, because none of its five spread arrivals showed trailing edges five
+phases apart. The sign-off run of commit d359b39 took its offset at tt over
+five arrivals, and the two searches cost more than the 189 s between this run
+and the 1708 s of that one.
+
+| part of rxclk at tt | CPU (s) | devices | simulated (ns) | time points | steps at the cap |
+|---|---|---|---|---|---|
+| clock-only deck | 31.3 | | 1.60 | | |
+| retime window deck | 28.9 | | 0.42 | | |
+| rxclk deck | 927.7 | 1476 | 23.17 | 9376 | 98% |
+| Python | 1 | | | | |
+
+The model bench at tt printed 336 CPU s: 275.1 s for the characterisation
+decks (clocks 99.2 s, edge 64.1 s, edge_cal 48.6 s, the rest 63.2 s) and about
+61 s for training, the 1000 bursts in Verilator and the matched pass.
+
+Every deck's CPU follows its devices times its time points, at 6 to 7e-5 CPU
+s a device and point. Python and the logic's replays take under 1 percent.
+
+**Counters out of the arrival decks.** The arrivals hold the edge counters in
+reset with the count gate shut, and they book no energy. The four clk_div2
+counters of each arrival (120 transistors) only leak into an ideal supply,
+so the arrival decks now take the edge path level without them
+(`edgepath_arrival`, made from the level at run time), and the count gate
+keeps the first counters' clock fins on its outputs as four MOS capacitors.
+The pick stage keeps the counters, because their leakage is part of the edge
+path's energy. The arrival step ran twice on the saved pick stage of the read
+on commit 2a17049, without and with this cut. Both runs also had the slicer
+sweep's step sources as behavioural sources (tried below and not kept), so
+the pair shows this cut alone:
+
+| figure | arrivals before | arrivals after |
+|---|---|---|
+| CPU (s): four in one deck, first search, second search | 378.9, 133.9, 134.8 | 335.1, 118.9, 123.3 |
+| devices: four in one deck, one search arrival | 3792, 1521 | 3328, 1405 |
+| time points | 1400, 1308, 1306 | 1400, 1308, 1306 |
+| k and edges apart by arrival | 1/4, 1/4, 2/4, 2/4, 2/4, 2/4, 1/5 | the same |
+| pick offset, signed worst (UI) | +0.2657907242 | +0.2657907239 |
+| decision delay, even and odd (ps) | 3.42242, 3.16041 | 3.42242, 3.16041 |
+
+The offsets by arrival agree to eight digits.
+
+**rxclk's capture chains cut to their input stage.** rxclk reads no capture
+clock, and its deck carried the eight capture delay chains (224 transistors)
+only as loads on ph0 to ph7. Each chain is now cut to its input stage, the
+16 + 16 fin inverter on the phase with its own wire load, and the fins of the
+chain's next stage as MOS capacitors on that inverter's output
+(`level_with_input_stage` in the lane bench). The phase therefore sees the
+Miller charge of a real inverter, which a MOS capacitor of 32 fins would miss.
+The clock-only deck, which gives phase_error_ps, keeps the whole clock path.
+
+| figure (rxclk at tt) | before | after |
+|---|---|---|
+| CPU (s), rxclk deck (s) | 989, 927.7 | 786, 716.9 |
+| devices, time points of the rxclk deck | 1476, 9376 | 1284, 9379 |
+| bit errors, bits checked | 0, 256 | 0, 256 |
+| phase spacing error (ps) | 0.495453 | 0.495453 |
+| handover window, worst k (ps) | 32.2903 (k 5) | 32.2614 (k 5) |
+| largest move of a handover window or clk_even after ph0o over the eight k (ps) | | 0.036 |
+| rt_sel_rule_mismatches | 0 | 0 |
+
+**Idle window of the edge path.** The pick stage ran 16 UI past the pick and
+booked the edge path's idle current over 6 UI from 8 UI after it. On the
+pick-stage waves of the read above, the edge supply's mean power over each
+2 UI after the pick was 123.3, 32.3, 28.0, 28.0, 28.0, 28.1, 27.8 and 28.1 uW,
+so it has settled by 4 UI. The window is now the 6 UI from 4 UI after the
+pick, and the stage stops 1 UI after it, 5 UI earlier than before (312 ps of
+5.16 ns). On the same waves the idle power moves from 27.928 to 27.995 uW,
+which moves the read energy from 0.0857244 to 0.0857286 pJ/bit.
+
+**Write lane's eye scan.** The write lane ran four clk2g words past the last
+bit's launch, so that its eye scan covered 32 UI of delay. The write path
+takes 14.2 UI from the launch to the eye centre at tt, so the scan now covers
+three words (`WRITE_SCAN`), and the run ends one word earlier. A write eye
+whose far edge comes within 1 UI of the end of the scan fails the bench
+instead of being cut short. At ss with doubled wire loads the eye centre
+sits 14.6 UI after the launch, 9 UI inside the scan
+(write at ss, wire_scale 2, commit e6eae81: 0 of 127 errors, 54.8 mV, 0.264
+UI, 271 CPU s).
+
+| figure (write at tt) | before | after |
+|---|---|---|
+| CPU (s), write deck (s) | 429, 382.0 | 389, 349.2 |
+| devices, time points, simulated (ns) | 1253, 4902, 11.63 | 1253, 4698, 11.13 |
+| bit errors, bits checked | 0, 127 | 0, 127 |
+| eye height (mV), eye width (UI) | 84.1706, 0.559626 | 84.1706, 0.559626 |
+| energy (pJ/bit): all, clock, transmitter, terminations | 0.290958, 0.0690405, 0.0280365, 0.193881 | the same |
+
+**The read at tt after the cuts.** The read ran again on commit 376271f, and
+its arrival step alone ran with the code of commit 2a17049 on that read's
+saved pick stage, which gives the arrival figures before the counter cut.
+
+| figure (read at tt) | commit 2a17049 | commit 376271f |
+|---|---|---|
+| CPU (s) | 1897 | 1822 |
+| characterisation and training, pick stage, data stage (CPU s) | 274.9, 278.0, 764.2 | 286.1, 264.2, 714.1 |
+| pick stage: simulated (ns), time points | 5.16, 2185 | 4.85, 2059 |
+| arrivals: shared deck, two searches (CPU s) | 403.5, 215.2 | 364.7, 187.9 |
+| codes (pd, pu, det, edge, vref, h1), picked k | 24, 23, 9, 34, 32, 4 and 1 | the same |
+| bit errors, slip | 0 of 127, 0 | 0 of 127, 0 |
+| vertical margin (mV), eye width (UI), offset at the read's own arrival (UI) | 59.7307, 0.781694, +0.033334 | the same |
+| energy (pJ/bit): all, clock, receiver, reference | 0.0857244, 0.0699045, 0.0146145, 0.00120545 | 0.0857286, 0.0699045, 0.0146187, 0.00120545 |
+| preamble energy (pJ), model margin (mV), agreement (%) | 5.30513, 57.211, 4.21849 | the same |
+| pick offset, signed worst over seven arrivals (UI) | +0.269419 | +0.269419 |
+| decision delay, even and odd (ps) | 3.64921, 3.29499 | 3.64921, 3.29499 |
+
+The arrival offsets of the seven arrivals agree to six digits, and the
+arrivals took 66 s less (10.7 percent) on the same pick stage. The data stage
+and the characterisation did not change, so their 50 s and 11 s moves are the
+host's. Only the receiver energy moved, by the idle window above.
+
+## Tried in the fourth cut and not kept
+
+- **A data stage preamble of 16 UI** (five clk1g periods skipped instead of
+  four). The data stage ended 1 ns earlier (11.19 against 12.19 ns) and took
+  645 s against 764 s, with 0 of 127 errors. The margin moved from 59.731 to
+  59.459 mV, the eye width from 0.7817 to 0.7799 UI and the preamble energy
+  from 5.305 to 5.346 pJ. The line is not the cause: the superposed line eye
+  from the characterised pulse is the same for 96, 32, 16 and 8 UI of
+  preamble. vref_hi and vref_lo start from their ideal tap levels (`.ic`) and
+  rise by about 3.5 mV over the stage (544.0 to 547.6 mV for vref_hi), and
+  the margin takes them from samples at the data start and 100 UI later, so
+  data that come 1 ns earlier meet them 0.3 mV lower. The preamble energy
+  moves with the receiver's power window, which is half the data stage's
+  preamble. Both moves come from the bench's unsettled references, so the
+  cut was dropped (data run on the saved pick stage of the read above).
+- **Slicer sweep step sources without breakpoints** in the shared arrival
+  deck (behavioural sources in place of PWL sources). The deck took 1400
+  time points to its last look instead of 1992, but the points it saved are
+  the short steps after each breakpoint, which converge quickly, so its CPU
+  fell only from 365 s (the read after the cuts) to 323 to 335 s (two runs at
+  other times of the shared host). The decision delay moved from 3.649 to
+  3.422 ps on the even slicers and from 3.295 to 3.160 ps on the odd ones, so
+  every pick offset moved by -0.0036 UI (+0.2694 to +0.2658 UI at the worst
+  arrival). That is the size of the time-placement move that the shared deck
+  brought in the third cut (+0.21 ps), but it eases the pick_offset row, and
+  the breakpoints are what place the sweep's steps exactly, so it was not
+  kept.
+- **KLU in the characterisation's gear decks.** Run alone with and without
+  `klu`, the edge deck took 64.4 against 65.9 CPU s, edge_cal 42.3 against
+  42.0 s and flops 14.1 against 14.2 s.
+- **A count stop for rxclk**, as the data stage has. On the rxclk waves above
+  the last word that the check and the slip read comes 0.53 ns before the end
+  of the 23.17 ns deck, so it would save about 2 percent. It was not built.
+
+## Budget after the fourth cut
+
+The whole of CI was not run. The sign-off run of commit d359b39 printed
+292.2 CPU minutes, with the reads at ss and at ss with doubled wire loads
+stopped after 461 and 471 CPU s for want of a pick. Run whole at about 1800 s
+each, like the read at tt here, they would bring it to about 337 CPU minutes.
+
+The cuts remove, per point:
+
+- read: the counters of every arrival (12 percent of the shared deck's devices
+  and 8 percent of a search arrival's) and 5 UI of the pick stage, about 50 to
+  85 s with zero to two search arrivals (75 s as measured at tt),
+- rxclk: 13 percent of the rxclk deck's devices, about 110 to 170 s from tt to
+  ff (203 s as measured at tt),
+- write: 4 percent of the write deck's time points, about 17 s (40 s as
+  measured at tt).
+
+Over the seven read, four rxclk and seven write points of both
+configurations that is about 19 CPU minutes from the devices and points
+removed, or 27 from the CPU seconds measured at tt, which leaves about 310 to
+318 CPU minutes against 280. The read at tt also makes two search arrivals
+that the sign-off run did not (190 to 250 s). The two changes that were
+dropped would have taken about 120 s and 35 s more from every read.
+
