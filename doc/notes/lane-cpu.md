@@ -757,6 +757,16 @@ The clock-only deck, which gives phase_error_ps, keeps the whole clock path.
 | largest move of a handover window or clk_even after ph0o over the eight k (ps) | | 0.036 |
 | rt_sel_rule_mismatches | 0 | 0 |
 
+rxclk at ff ran once with the cut (commit cfd826f, `--corner ff --at
+wire_scale=1`): the clock-only deck stalled at 2 ps at 181 ps and ran at 1.5
+ps, and the rxclk deck ran through at 2 ps in 878 CPU s, 977 s for the bench
+against 1326 s in the sign-off run of commit d359b39. It checked 256 bits
+with none wrong, with a phase spacing error of 1.268 ps and a worst handover
+window of 34.22 ps. rxclk at ff was not run without the cut on this commit,
+so these figures have no before column, and a stall at 2 ps comes and goes
+with the placement of the time points, so the saving at ff is not all the
+cut's.
+
 **Idle window of the edge path.** The pick stage ran 16 UI past the pick and
 booked the edge path's idle current over 6 UI from 8 UI after it. On the
 pick-stage waves of the read above, the edge supply's mean power over each
