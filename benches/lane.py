@@ -750,6 +750,8 @@ def arrival_figures(spread):
     for key in ("decision_delay_ps", "decision_delay_even_rise_ps", "decision_delay_even_fall_ps",
                 "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps", "eye_centre_ps"):
         figures[f"pick_{key}"] = spread[key]
+    for tag in ("even_rise", "even_fall", "odd_rise", "odd_fall"):
+        figures[f"pick_decision_sweep_misses_{tag}"] = spread[f"decision_sweep_misses_{tag}"]
     figures["pick_arrivals_cpu_seconds"] = spread["cpu_seconds"]
     return figures
 

@@ -862,6 +862,7 @@ SWEEP_START = 0.5e-9
 STEP_HELD = 80e-12              # the input goes back before the next decision
 SLICER_EDGE = 15e-12
 READ_AFTER = 110e-12            # decisions are read late in the period, while the latch holds them
+SWEEP_MISSES = 2                # decisions of one slicer that the fitted flip may disagree with
 
 
 def sweep_offsets():
@@ -947,13 +948,18 @@ def decision_delay(data, vdd, offsets, even_clocks):
 
 
 def merged_decision_delay(records, vdd):
-    """The decision delays from a sweep dealt over several runs, each record (data, offsets, even_clocks).
+    return decision_sweep(records, vdd)[0]
+
+
+def decision_sweep(records, vdd):
+    """Each slicer's decision instant from a sweep dealt over several runs, each record (data, offsets,
+    even_clocks), and the number of its decisions that disagree with it.
 
     Each step instant is taken against the clock crossing of its own run.
     """
     if not records:
         raise ValueError("no slicer sweep to measure the decision delay from")
-    found = {}
+    found, misses = {}, {}
     for parity, net in enumerate(("even", "odd")):
         for rising in (True, False):
             tag = f"{net}_{'rise' if rising else 'fall'}"
@@ -968,25 +974,46 @@ def merged_decision_delay(records, vdd):
                                                [clock + READ_AFTER], vdd)[0]
                     actual.append(when + offset_s - clock)
                     caught.append(decided if rising else -decided)
-            found[tag] = float(np.mean(flip_bracket(actual, caught)))
-    return found
+            try:
+                found[tag], misses[tag] = flip_fit(actual, caught)
+            except ValueError as error:
+                raise ValueError(f"{tag}: {error}") from None
+    return found, misses
 
 
-def flip_bracket(step_instants, caught):
-    """Last step instant still caught (+1) and first one missed (-1), which must follow each other."""
+def flip_fit(step_instants, caught, most=SWEEP_MISSES):
+    """The flip from caught (+1) to missed (-1) that disagrees with the fewest decisions, and how many it
+    disagrees with.
+
+    At ss a slicer's decisions can go back and forth over a few ps, because the step then races the
+    memory of its last decisions. Where several flips disagree equally, the middle of them is taken.
+    A monotone sweep gives the midpoint between its last caught and first missed instant.
+    """
     step_instants = np.asarray(step_instants, dtype=float)
     caught = np.asarray(caught)
     if step_instants.ndim != 1 or caught.shape != step_instants.shape or len(caught) < 2:
         raise ValueError("step instants and decisions must be 1-D, of the same length and at least two")
+    if not np.all(np.isfinite(step_instants)) or len(np.unique(step_instants)) != len(step_instants):
+        raise ValueError("step instants must be finite and distinct")
     if not np.all((caught == 1) | (caught == -1)):
         raise ValueError("decisions must be +1 or -1")
     order = np.argsort(step_instants)
     step_instants, caught = step_instants[order], caught[order]
-    changes = np.flatnonzero(np.diff(caught) != 0)
-    if len(changes) != 1 or caught[0] != 1:
-        raise ValueError("the decisions do not go once from caught to missed as the step comes later: "
-                         + " ".join(f"{when * 1e12:.1f}:{sign:+d}" for when, sign in zip(step_instants, caught)))
-    return float(step_instants[changes[0]]), float(step_instants[changes[0] + 1])
+    listed = " ".join(f"{when * 1e12:.1f}:{sign:+d}" for when, sign in zip(step_instants, caught))
+    if caught[0] != 1 or caught[-1] != -1:
+        raise ValueError(f"the sweep does not start caught and end missed: {listed}")
+
+    # FEWEST DISAGREEMENTS, the flip lying after the first j instants
+    late_caught = np.concatenate([np.cumsum((caught == 1)[::-1])[::-1], [0]])
+    early_missed = np.concatenate([[0], np.cumsum(caught == -1)])
+    disagree = early_missed + late_caught
+    positions = np.arange(1, len(caught))
+    fewest = int(disagree[positions].min())
+    if fewest > most:
+        raise ValueError(f"no flip from caught to missed disagrees with {most} decisions or fewer: {listed}")
+    tied = positions[disagree[positions] == fewest]
+    flips = 0.5 * (step_instants[tied - 1] + step_instants[tied])
+    return float(0.5 * (flips[0] + flips[-1])), fewest
 
 
 def nearest(crossings, when, within=PHASE):
@@ -1116,7 +1143,7 @@ def pick_offset_over_arrival(corner, codes=None):
     evens = evens[evens > SWEEP_START]
     ks = sorted({result["k"] for result in results})
     data, offsets, even_clocks, sweep_end, changes = slicer_run(corner, cells, list(evens), ks, best, codes["vref_code"])
-    decided = decision_delay(data, corner.vdd, offsets, even_clocks)
+    decided, misses = decision_sweep([(data, offsets, even_clocks)], corner.vdd)
     delay = 0.5 * (decided["even_rise"] + decided["even_fall"])
     to_clock = mux_delays(data, corner.vdd, changes, data["time"][-1])
 
@@ -1127,6 +1154,7 @@ def pick_offset_over_arrival(corner, codes=None):
         "arrivals": per_arrival,
         "decision_delay_ps": delay * 1e12,
         **{f"decision_delay_{tag}_ps": value * 1e12 for tag, value in decided.items()},
+        **{f"decision_sweep_misses_{tag}": count for tag, count in misses.items()},
         "clock_delay_ps": {k: value * 1e12 for k, value in to_clock.items()},
         "eye_centre_ps": centre * 1e12,
         "eye_width_ui": width,
@@ -1190,7 +1218,7 @@ def pick_offset_in_read(corner, params_path, codes, own, own_arrival, switch):
         result["clock_delay"] = clock_delay(result["data"], vdd, SWEEP_START, result["data"]["time"][-1])
 
     # DECISION DELAY from the sweep dealt over the spread runs
-    decided = merged_decision_delay(records, vdd)
+    decided, misses = decision_sweep(records, vdd)
     delay = 0.5 * (decided["even_rise"] + decided["even_fall"])
     per_arrival = arrival_offsets(results, vdd, centre, {}, delay, tap_volts(codes["edge_code"], corner.vddq), own_arrival)
     for entry, result in zip(per_arrival, results):
@@ -1201,6 +1229,7 @@ def pick_offset_in_read(corner, params_path, codes, own, own_arrival, switch):
         "arrivals": per_arrival,
         "decision_delay_ps": delay * 1e12,
         **{f"decision_delay_{tag}_ps": value * 1e12 for tag, value in decided.items()},
+        **{f"decision_sweep_misses_{tag}": count for tag, count in misses.items()},
         "eye_centre_ps": centre * 1e12,
         "eye_width_ui": width,
         "eye_amplitude_mv": best * 1e3,
@@ -1231,7 +1260,7 @@ def main():
     for k, value in figures["clock_delay_ps"].items():
         print(f"clock_delay_k{k}_ps = {value:.4g}")
     for key, value in figures.items():
-        if isinstance(value, float):
+        if isinstance(value, (float, int)):
             print(f"{key} = {value:.6g}")
     print(f"arrivals = {len(figures['arrivals'])}")
     print(f"arrivals_five_apart = {sum(entry['edges_apart'] == 5 for entry in figures['arrivals'])}")

@@ -202,23 +202,63 @@ def test_a_stuck_slicer_fails():
         pick.decision_delay(data, 0.7, offsets, clocks)
 
 
-def test_flip_bracket_in_any_order():
+def test_flip_fit_of_a_monotone_sweep_in_any_order():
     instants = np.arange(-6, 12, 2) * PS
     caught = np.where(instants < 3 * PS, 1, -1)
-    assert pick.flip_bracket(instants, caught) == pytest.approx((2 * PS, 4 * PS))
+    assert pick.flip_fit(instants, caught) == (pytest.approx(3 * PS), 0)
     order = np.random.default_rng(1).permutation(len(instants))
-    assert pick.flip_bracket(instants[order], caught[order]) == pytest.approx((2 * PS, 4 * PS))
+    assert pick.flip_fit(instants[order], caught[order]) == (pytest.approx(3 * PS), 0)
+
+
+# the read at ss, odd slicer on rising steps, instants in ps
+SS_ODD_RISE = ([-22.1, -20.1, -18.1, -16.1, -14.3, -12.3, -10.3, -8.3, -6.4, -4.4, -2.4, -0.4, 1.7, 3.7, 5.7, 7.7,
+                9.4, 11.4, 13.4, 15.4], [1, 1, 1, 1, 1, 1, -1, -1, 1, -1, -1, -1, -1, -1, -1, -1, -1, -1, -1, -1])
+
+
+def test_flip_fit_of_an_unordered_sweep_in_both_orders():
+    instants, caught = np.array(SS_ODD_RISE[0]) * PS, np.array(SS_ODD_RISE[1])
+    for order in (np.arange(len(caught)), np.arange(len(caught))[::-1]):
+        assert pick.flip_fit(instants[order], caught[order]) == (pytest.approx(-11.3 * PS), 1)
+    # the stray catch on the late side moves the fit the other way
+    mirrored = np.array([1, 1, 1, 1, 1, 1, 1, -1, -1, 1, -1, -1])
+    assert pick.flip_fit(np.arange(12) * 2 * PS, mirrored) == (pytest.approx(13 * PS), 1)
+    assert pick.flip_fit(np.arange(12)[::-1] * 2 * PS, mirrored[::-1]) == (pytest.approx(13 * PS), 1)
+
+
+def test_flip_fit_takes_the_middle_of_tied_fits():
+    # flips after 4 ps and after 8 ps each disagree with one decision
+    assert pick.flip_fit(np.arange(8) * 2 * PS, np.array([1, 1, 1, -1, 1, -1, -1, -1])) == (pytest.approx(7 * PS), 1)
+    assert pick.flip_fit(np.arange(8)[::-1] * 2 * PS, np.array([-1, -1, -1, 1, -1, 1, 1, 1])) \
+        == (pytest.approx(7 * PS), 1)
+
+
+def test_flip_fit_limits_the_disagreements():
+    caught = np.array([1, 1, -1, 1, -1, 1, -1, 1, -1, -1])
+    with pytest.raises(ValueError):
+        pick.flip_fit(np.arange(10) * 2 * PS, caught)
+    assert pick.flip_fit(np.arange(10) * 2 * PS, caught, most=3)[1] == 3
 
 
 @pytest.mark.parametrize("caught", [
     [-1, -1, -1, 1, 1, 1],          # caught only late: the sense is reversed
     [1, 1, 1, 1, 1, 1],             # never missed
-    [1, 1, -1, 1, -1, -1],          # changes back
+    [-1, 1, 1, 1, -1, -1],          # starts missed
+    [1, 1, -1, -1, -1, 1],          # ends caught
     [1, 1, 0, -1, -1, -1],          # no decision
+    [1, 1, -1, -1, -1],             # one decision short
 ])
-def test_flip_bracket_rejects(caught):
+def test_flip_fit_rejects(caught):
     with pytest.raises(ValueError):
-        pick.flip_bracket(np.arange(6) * 2 * PS, np.array(caught))
+        pick.flip_fit(np.arange(6) * 2 * PS, np.array(caught))
+
+
+def test_flip_fit_rejects_missing_or_repeated_instants():
+    with pytest.raises(ValueError):
+        pick.flip_fit([0.0, np.nan, 2 * PS, 3 * PS], [1, 1, -1, -1])
+    with pytest.raises(ValueError):
+        pick.flip_fit([0.0, PS, PS, 3 * PS], [1, 1, -1, -1])
+    with pytest.raises(ValueError):
+        pick.flip_fit([], [])
 
 
 def test_mux_delay_per_selected_phase():
@@ -391,6 +431,20 @@ def test_decision_delay_from_a_dealt_sweep():
     records = split_record(data, offsets, clocks, 4)
     for order in (records, records[::-1]):
         found = pick.merged_decision_delay(order, 0.7)
+        for tag, instant in INSTANTS.items():
+            assert found[tag] == pytest.approx(instant, abs=1.0 * PS)
+
+
+def test_dealt_sweep_counts_a_stray_decision():
+    data, offsets, clocks = sweep_record(INSTANTS)
+    stray = int(np.argmin(np.abs(offsets - (INSTANTS["odd_rise"] - 4 * PS))))
+    window = (data["time"] > clocks[stray] + UI + 40 * PS) & (data["time"] <= clocks[stray] + UI + pick.CLOCK + 40 * PS)
+    data["v(out_odd_rise)"][window] = 0.0
+    data["v(outn_odd_rise)"][window] = 0.7
+    records = split_record(data, offsets, clocks, 4)
+    for order in (records, records[::-1]):
+        found, misses = pick.decision_sweep(order, 0.7)
+        assert misses == {"even_rise": 0, "even_fall": 0, "odd_rise": 1, "odd_fall": 0}
         for tag, instant in INSTANTS.items():
             assert found[tag] == pytest.approx(instant, abs=1.0 * PS)
 
