@@ -296,8 +296,10 @@ def spread_of(offsets):
                  "step_cap_ps": None if index == 0 else 2.5} for index, offset in enumerate(offsets)]
     delays = {key: 1.0 for key in ("decision_delay_ps", "decision_delay_even_rise_ps", "decision_delay_even_fall_ps",
                                    "decision_delay_odd_rise_ps", "decision_delay_odd_fall_ps")}
+    misses = {f"decision_sweep_misses_{tag}": count
+              for count, tag in enumerate(("even_rise", "even_fall", "odd_rise", "odd_fall"))}
     return {"pick_offset_ui": max(offsets, key=abs), "arrivals": arrivals, "eye_centre_ps": 343.0,
-            "cpu_seconds": 12.0} | delays
+            "cpu_seconds": 12.0} | delays | misses
 
 
 def test_arrival_figures_keep_each_arrival_under_its_index():
@@ -307,6 +309,14 @@ def test_arrival_figures_keep_each_arrival_under_its_index():
     assert figures["pick_arrival1_k"] == 2 and figures["pick_arrival1_edges_apart"] == 4
     assert "pick_arrival0_step_cap_ps" not in figures and figures["pick_arrival1_step_cap_ps"] == 2.5
     assert figures["pick_eye_centre_ps"] == 343.0 and figures["pick_arrivals_cpu_seconds"] == 12.0
+    assert figures["pick_decision_sweep_misses_even_fall"] == 1 and figures["pick_decision_sweep_misses_odd_fall"] == 3
+
+
+def test_arrival_figures_fail_without_the_sweep_misses():
+    spread = spread_of([0.1])
+    del spread["decision_sweep_misses_odd_rise"]
+    with pytest.raises(KeyError):
+        lane.arrival_figures(spread)
 
 
 def test_arrival_figures_fail_on_a_spread_without_offsets():
