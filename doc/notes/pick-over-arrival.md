@@ -69,7 +69,11 @@ step comes at a new instant against the clock crossing, from -24 to +14 ps in
 2 ps steps, and the cycle before it decides the level before the step, as a
 data transition does. The decision delay of a clock is the step instant at
 which its slicer stops catching the step, taken as the mean of rising and
-falling steps. In the reference method this is a run of its own, which then
+falling steps. Where a slicer's decisions go back and forth near that
+instant, the flip from caught to missed that disagrees with the fewest
+decisions is taken (the middle of the tied ones), and the sweep fails if it
+does not start caught and end missed or if every flip disagrees with more
+than two decisions (see Metastable band of the decision sweep). In the reference method this is a run of its own, which then
 selects each picked k and measures clk_even's crossing after the crossing of
 ph k inside the clock path.
 
@@ -138,6 +142,7 @@ and ValueError when a measurement finds no answer.
 | arrivals | per arrival: arrival_ps, snapshot, edges_apart, k, offset_ui, spread_ui, preamble_lag_ui |
 | decision_delay_ps | clk_even's decision delay used in the offset |
 | decision_delay_even_rise_ps and the like | each slicer's flip point, for even and odd, rising and falling |
+| decision_sweep_misses_even_rise and the like | decisions of each slicer that its flip point disagrees with |
 | clock_delay_ps | clk_even's crossing after ph k, for each picked k (reference method), or after ph0 in each run (per arrival, read bench) |
 | eye_centre_ps, eye_width_ui, eye_amplitude_mv | the noiseless eye at the slicer input |
 | cpu_seconds | CPU time of every ngspice and Icarus run of the call |
@@ -145,7 +150,8 @@ and ValueError when a measurement finds no answer.
 The read bench prints these with the prefix `pick_`: pick_offset_ui,
 pick_arrivalN_ps (after its own arrival), pick_arrivalN_k,
 pick_arrivalN_edges_apart and pick_arrivalN_offset_ui for N = 0 to 4 or more,
-pick_decision_delay_ps and each slicer's, pick_eye_centre_ps and
+pick_decision_delay_ps and each slicer's, pick_decision_sweep_misses_even_rise
+and the other three slicers', pick_eye_centre_ps and
 pick_arrivals_cpu_seconds.
 
 ## Results in the read bench
@@ -327,6 +333,75 @@ on clk_even, so the odd half's earlier decision is not in it.
 This memory is a dynamic offset of the same order as the eye margin, and it
 can explain part of the ss read lane's bit errors together with the late
 pick. It belongs to the receive path and stays open there.
+
+## Metastable band of the decision sweep
+
+A read at ss, made with the divided calibration edge that is not yet in
+this slice, picked within the preamble and then stopped in the decision
+sweep. The odd slicer on rising steps, in order of step instant, gave
+caught up to -12.3 ps, missed at -10.3 and -8.3 ps, caught at -6.4 ps and
+missed from -4.4 ps on. The other three slicers flipped once. All figures
+below are from schematic transistors at ss, one ngspice thread, on copies of
+that read's spread deck (arrivals1to4.sp) in a scratch folder.
+
+We first reran the deck unchanged to 2.0 ns (`ngspice -b`, 256 CPU s) with
+each arrival's vth, slicer inputs and the internal nodes of its odd
+rising-step slicer saved. It gave the same decisions as the read.
+
+- The threshold source is not the cause. vth stays within -2.2 to +2.6 mV
+  of its set value in every arrival and moves the same way in all four, and
+  the step is plus and minus 56 mV with 15 ps edges (about 7.5 mV/ps).
+- The reading instant is not the cause. Every latch has split by 30 ps
+  after the crossing, and the outputs are settled long before 110 ps.
+- The clocks are steady over the sweep (clk_odd high for 91.0 to 91.5 ps at
+  mid-supply, the same crossing for every arrival).
+- The stray decision is a real band of the slicer. At each step clock the
+  four arrivals' decisions are in order, but the flip lies near -11.3 ps at
+  the second step clock and near -5.4 ps at the third. The latch nodes start
+  each evaluation at 0.64 and 0.71 V, because the 34 ps of precharge is too
+  short, so the last decision leads by about 70 mV against a 56 mV step. A
+  step that was fully up by the crossing (-10.3 ps) was missed at the second
+  clock, and one still rising at the crossing (-6.4 ps) was caught at the
+  third.
+
+To separate the slicer from the deck, we drove 32 slicers (eight groups of
+the four, each group holding one step instant on all of 14 step clocks)
+from the recorded clk_even and clk_odd as PWL sources, at a step cap of
+2.5 ps (274 CPU s) and of 1 ps (297 CPU s). Both caps gave identical
+decisions. With the instant held, the odd rising-step slicer went
+`-+++++-+++++++` at -6.1 ps and `----++-+-++---` at -4.1 ps over the 14
+clocks, and the even rising-step slicer `++++-++-++++++` at -4.6 ps. So at
+ss a slicer's decision at a fixed step instant depends on its decisions
+several cycles back, over a band of 2 to 4 ps, and a sweep that meets that
+band can give decisions out of order whichever way it is dealt. The band is
+not an artefact of the step cap. These slicer-only decks sit on ideal clock
+sources, so their flip points (near -4 ps for the odd rising step) are not
+the read's.
+
+The measure now fits the step function that disagrees with the fewest
+decisions and prints the count for each slicer
+(pick_decision_sweep_misses_even_rise and so on). A monotone sweep gives
+exactly the old figure, the midpoint of its last caught and first missed
+instant. At most two disagreements are allowed for each slicer. Two stray
+decisions at 2 ps spacing put the flip point in doubt by about 6 ps, or
+0.1 UI, a third of the pick limit, and more than that would mean the single
+decision instant no longer stands for the slicer. A sweep that does not
+start caught and end missed still fails.
+
+On the saved waves of that read (arrivals1to4.dat, records built as the
+read builds them from its pick stage's clk_even, each over the whole saved
+run rather than up to its last look), the bench's own code gives:
+
+| slicer | flip point (ps) | disagreeing decisions |
+|---|---|---|
+| even, rising step | -3.53 | 0 |
+| even, falling step | -1.53 | 0 |
+| odd, rising step | -11.30 | 1 |
+| odd, falling step | -1.42 | 0 |
+
+pick_decision_delay_ps would be -2.53 ps. The odd slicers' flip points do
+not enter the offset. The memory itself stays open in the receive path
+(see Slicer decision at the slow corner).
 
 ## Cost
 
