@@ -351,8 +351,9 @@ rising-step slicer saved. It gave the same decisions as the read.
 - The threshold source is not the cause. vth stays within -2.2 to +2.6 mV
   of its set value in every arrival and moves the same way in all four, and
   the step is plus and minus 56 mV with 15 ps edges (about 7.5 mV/ps).
-- The reading instant is not the cause. Every latch has split by 30 ps
-  after the crossing, and the outputs are settled long before 110 ps.
+- The reading instant is not the cause. Every odd rising-step latch that
+  we looked at (three step clocks, four arrivals) had split by 30 ps after
+  the crossing, and its outputs were settled long before 110 ps.
 - The clocks are steady over the sweep (clk_odd high for 91.0 to 91.5 ps at
   mid-supply, the same crossing for every arrival).
 - The stray decision is a real band of the slicer. At each step clock the
@@ -368,15 +369,21 @@ To separate the slicer from the deck, we drove 32 slicers (eight groups of
 the four, each group holding one step instant on all of 14 step clocks)
 from the recorded clk_even and clk_odd as PWL sources, at a step cap of
 2.5 ps (274 CPU s) and of 1 ps (297 CPU s). Both caps gave identical
-decisions. With the instant held, the odd rising-step slicer went
-`-+++++-+++++++` at -6.1 ps and `----++-+-++---` at -4.1 ps over the 14
-clocks, and the even rising-step slicer `++++-++-++++++` at -4.6 ps. So at
-ss a slicer's decision at a fixed step instant depends on its decisions
-several cycles back, over a band of 2 to 4 ps, and a sweep that meets that
-band can give decisions out of order whichever way it is dealt. The band is
-not an artefact of the step cap. These slicer-only decks sit on ideal clock
-sources, so their flip points (near -4 ps for the odd rising step) are not
-the read's.
+decisions, so the band is not an artefact of the step cap. The crossings
+of the recorded clocks vary by about 0.3 ps from cycle to cycle, which
+spreads each held instant over about 0.5 ps. Even so, the odd rising-step
+slicer missed at -6.27 ps and caught at -4.65 to -4.46 ps on other clocks,
+a band of about 2 ps, and missed the first step of the sweep (after a long
+run of the level before it) at -6.12 ps while catching later ones at that
+instant. The even rising-step and odd falling-step slicers mixed their
+decisions over 0.3 ps or less. So at ss the decision near the flip depends
+on more than the step instant, on the slicer's earlier decisions or on small
+differences between clock cycles, which these runs do not separate. The
+slowest of these latches split by 50 to 60 ps, still well before the
+reading instant. The slicer-only decks sit on ideal clock sources without
+the slicers' kickback into the clock path, so their flip points (near
+-5 ps for the odd rising step) and band widths are not the read's, whose
+odd rising-step band spans -12.3 to -4.4 ps.
 
 The measure now fits the step function that disagrees with the fewest
 decisions and prints the count for each slicer
