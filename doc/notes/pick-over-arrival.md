@@ -350,7 +350,8 @@ rising-step slicer saved. It gave the same decisions as the read.
 
 - The threshold source is not the cause. vth stays within -2.2 to +2.6 mV
   of its set value in every arrival and moves the same way in all four, and
-  the step is plus and minus 56 mV with 15 ps edges (about 7.5 mV/ps).
+  the step is plus and minus 56 mV with 15 ps edges (about 7.5 mV/ps), so
+  the threshold moves the flip by 0.3 ps at most.
 - The reading instant is not the cause. Every odd rising-step latch that
   we looked at (three step clocks, four arrivals) had split by 30 ps after
   the crossing, and its outputs were settled long before 110 ps.
@@ -358,9 +359,10 @@ rising-step slicer saved. It gave the same decisions as the read.
   mid-supply, the same crossing for every arrival).
 - The stray decision is a real band of the slicer. At each step clock the
   four arrivals' decisions are in order, but the flip lies near -11.3 ps at
-  the second step clock and near -5.4 ps at the third. The latch nodes start
-  each evaluation at 0.64 and 0.71 V, because the 34 ps of precharge is too
-  short, so the last decision leads by about 70 mV against a 56 mV step. A
+  the second step clock (1.03 ns) and near -5.4 ps at the third (1.28 ns).
+  The latch nodes start each evaluation at 0.64 and 0.71 V, because the
+  34 ps of precharge is too short, so the latch already leans about 70 mV
+  towards its last decision while the step is 56 mV at the input. A
   step that was fully up by the crossing (-10.3 ps) was missed at the second
   clock, and one still rising at the crossing (-6.4 ps) was caught at the
   third.
@@ -383,17 +385,18 @@ slowest of these latches split by 50 to 60 ps, still well before the
 reading instant. The slicer-only decks sit on ideal clock sources without
 the slicers' kickback into the clock path, so their flip points (near
 -5 ps for the odd rising step) and band widths are not the read's, whose
-odd rising-step band spans -12.3 to -4.4 ps.
+odd rising-step slicer mixes its decisions from -10.3 to -6.4 ps.
 
 The measure now fits the step function that disagrees with the fewest
 decisions and prints the count for each slicer
 (pick_decision_sweep_misses_even_rise and so on). A monotone sweep gives
 exactly the old figure, the midpoint of its last caught and first missed
-instant. At most two disagreements are allowed for each slicer. Two stray
-decisions at 2 ps spacing put the flip point in doubt by about 6 ps, or
-0.1 UI, a third of the pick limit, and more than that would mean the single
-decision instant no longer stands for the slicer. A sweep that does not
-start caught and end missed still fails.
+instant. At most two disagreements are allowed for each slicer. The
+decisions that disagree with a fit of k disagreements can lie up to about
+k + 1 sweep steps from its flip, so two allow a band of about 6 ps (0.1 UI,
+a third of the pick limit) about the flip point. A wider band means that no
+single decision instant stands for the slicer, and the read then fails, as
+it does on a sweep that does not start caught and end missed.
 
 On the saved waves of that read (arrivals1to4.dat, records built as the
 read builds them from its pick stage's clk_even, each over the whole saved
