@@ -985,8 +985,9 @@ def flip_fit(step_instants, caught, most=SWEEP_MISSES):
     """The flip from caught (+1) to missed (-1) that disagrees with the fewest decisions, and how many it
     disagrees with.
 
-    At ss a slicer's decisions can go back and forth over a few ps, because the step then races the
-    memory of its last decisions. Where several flips disagree equally, the middle of them is taken.
+    At ss a slicer's decisions near its flip can go back and forth over a few ps, where the step barely
+    outweighs what the latch keeps of earlier cycles. Where several flips disagree equally, the middle
+    of them is taken.
     A monotone sweep gives the midpoint between its last caught and first missed instant.
     """
     step_instants = np.asarray(step_instants, dtype=float)
