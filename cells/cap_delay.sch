@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 N -260 -120 -200 -120 {lab=in}
-N 3240 -120 3300 -120 {lab=out}
 N -140 0 -70 0 {lab=in}
 N 20 -300 20 -270 {lab=vdd}
 N 20 -240 40 -240 {lab=vdd}
@@ -196,19 +195,6 @@ N 2380 240 2330 240 {lab=stage5}
 N 2420 0 2520 0 {lab=stage6}
 N 2520 0 2730 0 {lab=stage6}
 N 2520 0 2520 40 {lab=stage6}
-N 2820 -300 2820 -270 {lab=vdd}
-N 2820 -240 2840 -240 {lab=vdd}
-N 2840 -240 2840 -300 {lab=vdd}
-N 2820 270 2820 300 {lab=vss}
-N 2820 240 2840 240 {lab=vss}
-N 2840 240 2840 300 {lab=vss}
-N 2820 -210 2820 0 {lab=out}
-N 2820 0 2820 210 {lab=out}
-N 2730 -240 2730 0 {lab=stage6}
-N 2730 0 2730 240 {lab=stage6}
-N 2780 -240 2730 -240 {lab=stage6}
-N 2780 240 2730 240 {lab=stage6}
-N 2820 0 2900 0 {lab=out}
 N -260 -300 20 -300 {lab=vdd}
 N -260 300 20 300 {lab=vss}
 N 20 -300 40 -300 {lab=vdd}
@@ -237,16 +223,90 @@ N 2040 -300 2420 -300 {lab=vdd}
 N 2040 300 2420 300 {lab=vss}
 N 2420 -300 2440 -300 {lab=vdd}
 N 2420 300 2440 300 {lab=vss}
+N 2820 -300 2820 -270 {lab=vdd}
+N 2820 -240 2840 -240 {lab=vdd}
+N 2840 -240 2840 -300 {lab=vdd}
+N 2820 270 2820 300 {lab=vss}
+N 2820 240 2840 240 {lab=vss}
+N 2840 240 2840 300 {lab=vss}
+N 2820 -210 2820 0 {lab=copy1}
+N 2820 0 2820 210 {lab=copy1}
+N 2730 -240 2730 0 {lab=stage6}
+N 2730 0 2730 240 {lab=stage6}
+N 2780 -240 2730 -240 {lab=stage6}
+N 2780 240 2730 240 {lab=stage6}
+N 2820 0 2920 0 {lab=copy1}
+N 2920 0 3020 0 {lab=copy1}
+N 3020 0 3130 0 {lab=copy1}
+N 2920 0 2920 40 {lab=copy1}
+N 3020 -140 3020 0 {lab=copy1}
+N 3020 0 3020 140 {lab=copy1}
+N 3060 -110 3060 -140 {lab=vdd}
+N 3060 -140 3060 -170 {lab=vdd}
+N 3060 -170 3060 -300 {lab=vdd}
+N 3060 110 3060 140 {lab=vss}
+N 3060 140 3060 170 {lab=vss}
+N 3060 170 3060 300 {lab=vss}
+N 3220 -300 3220 -270 {lab=vdd}
+N 3220 -240 3240 -240 {lab=vdd}
+N 3240 -240 3240 -300 {lab=vdd}
+N 3220 270 3220 300 {lab=vss}
+N 3220 240 3240 240 {lab=vss}
+N 3240 240 3240 300 {lab=vss}
+N 3220 -210 3220 0 {lab=copy2}
+N 3220 0 3220 210 {lab=copy2}
+N 3130 -240 3130 0 {lab=copy1}
+N 3130 0 3130 240 {lab=copy1}
+N 3180 -240 3130 -240 {lab=copy1}
+N 3180 240 3130 240 {lab=copy1}
+N 3220 0 3320 0 {lab=copy2}
+N 3320 0 3420 0 {lab=copy2}
+N 3420 0 3530 0 {lab=copy2}
+N 3320 0 3320 40 {lab=copy2}
+N 3420 -140 3420 0 {lab=copy2}
+N 3420 0 3420 140 {lab=copy2}
+N 3460 -110 3460 -140 {lab=vdd}
+N 3460 -140 3460 -170 {lab=vdd}
+N 3460 -170 3460 -300 {lab=vdd}
+N 3460 110 3460 140 {lab=vss}
+N 3460 140 3460 170 {lab=vss}
+N 3460 170 3460 300 {lab=vss}
+N 3620 -300 3620 -270 {lab=vdd}
+N 3620 -240 3640 -240 {lab=vdd}
+N 3640 -240 3640 -300 {lab=vdd}
+N 3620 270 3620 300 {lab=vss}
+N 3620 240 3640 240 {lab=vss}
+N 3640 240 3640 300 {lab=vss}
+N 3620 -210 3620 0 {lab=out}
+N 3620 0 3620 210 {lab=out}
+N 3530 -240 3530 0 {lab=copy2}
+N 3530 0 3530 240 {lab=copy2}
+N 3580 -240 3530 -240 {lab=copy2}
+N 3580 240 3530 240 {lab=copy2}
+N 3620 0 3700 0 {lab=out}
+N 4040 -120 4100 -120 {lab=out}
 N 2440 -300 2820 -300 {lab=vdd}
 N 2440 300 2820 300 {lab=vss}
 N 2820 -300 2840 -300 {lab=vdd}
 N 2820 300 2840 300 {lab=vss}
+N 2840 -300 3060 -300 {lab=vdd}
+N 2840 300 3060 300 {lab=vss}
+N 3060 -300 3220 -300 {lab=vdd}
+N 3060 300 3220 300 {lab=vss}
+N 3220 -300 3240 -300 {lab=vdd}
+N 3220 300 3240 300 {lab=vss}
+N 3240 -300 3460 -300 {lab=vdd}
+N 3240 300 3460 300 {lab=vss}
+N 3460 -300 3620 -300 {lab=vdd}
+N 3460 300 3620 300 {lab=vss}
+N 3620 -300 3640 -300 {lab=vdd}
+N 3620 300 3640 300 {lab=vss}
 C {devices/ipin.sym} -260 -120 0 0 {name=p1 lab=in}
-C {devices/opin.sym} 3300 -120 0 0 {name=p2 lab=out}
+C {devices/opin.sym} 4100 -120 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} -260 -300 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -260 300 0 1 {name=p4 lab=vss}
 C {devices/lab_pin.sym} -200 -120 0 1 {name=l1 lab=in}
-C {devices/lab_pin.sym} 3240 -120 0 0 {name=l2 lab=out}
+C {devices/lab_pin.sym} 4040 -120 0 0 {name=l2 lab=out}
 C {devices/lab_pin.sym} -140 0 0 0 {name=l3 lab=in}
 C {devices/pmos4.sym} 0 -240 0 0 {name=M1 model=pmos_rvt w=0 l=20n extra="nfin=16" m=1}
 C {devices/nmos4.sym} 0 240 0 0 {name=M2 model=nmos_rvt w=0 l=20n extra="nfin=16" m=1}
@@ -293,9 +353,6 @@ C {devices/nmos4.sym} 2400 240 0 0 {name=M26 model=nmos_rvt w=0 l=20n extra="nfi
 C {devices/parax_cap.sym} 2360 -180 0 0 {name=C17 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 2360 200 0 0 {name=C18 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
 C {devices/parax_cap.sym} 2520 50 0 0 {name=C19 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
-C {devices/pmos4.sym} 2800 -240 0 0 {name=M27 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/nmos4.sym} 2800 240 0 0 {name=M28 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
-C {devices/lab_pin.sym} 2900 0 0 1 {name=l4 lab=out}
 T {16 fins: the same load on the phase as before} 50 -252 0 0 0.16 0.16 {}
 T {16 fins: a sharp edge into the chain} 50 228 0 0 0.16 0.16 {}
 T {3 fins: with the next stage's pull-down, sets the tt delay} 450 -152 0 0 0.16 0.16 {}
@@ -304,7 +361,26 @@ T {4 fins, stacked: tracks the mux and edge path} 1250 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 1650 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 2050 -152 0 0 0.16 0.16 {}
 T {4 fins, stacked: tracks the mux and edge path} 2450 -152 0 0 0.16 0.16 {}
-T {4 fins: drives one flop clock and its wire} 2850 -252 0 0 0.16 0.16 {}
-T {4 fins} 2850 228 0 0 0.16 0.16 {}
 T {DELAY CHAIN} -200 -460 0 0 0.3 0.3 {}
 T {Driven from the next phase, so it holds the mux delay, the edge path delay and less half a phase} -200 -400 0 0 0.2 0.2 {}
+C {devices/pmos4.sym} 2800 -240 0 0 {name=M27 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/nmos4.sym} 2800 240 0 0 {name=M28 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/parax_cap.sym} 2920 50 0 0 {name=C20 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 3040 -140 0 0 {name=M29 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/nmos4.sym} 3040 140 0 0 {name=M30 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 3200 -240 0 0 {name=M31 model=pmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/nmos4.sym} 3200 240 0 0 {name=M32 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
+C {devices/parax_cap.sym} 3320 50 0 0 {name=C21 gnd=vss value="'0.15f*wire_scale*cap_scale'" m=1}
+C {devices/pmos4.sym} 3440 -140 0 0 {name=M33 model=pmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/nmos4.sym} 3440 140 0 0 {name=M34 model=nmos_rvt w=0 l=20n extra="nfin=3" m=1}
+C {devices/pmos4.sym} 3600 -240 0 0 {name=M35 model=pmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/nmos4.sym} 3600 240 0 0 {name=M36 model=nmos_rvt w=0 l=20n extra="nfin=4" m=1}
+C {devices/lab_pin.sym} 3700 0 0 1 {name=l4 lab=out}
+T {1 fin slvt: matches one gate delay of clk_duty, scales with it at ss} 2850 -252 0 0 0.16 0.16 {}
+T {3 fins up and down as gate load: with the next stage, sets the delay} 3070 -152 0 0 0.16 0.16 {}
+T {1 fin slvt: the second gate delay of clk_duty} 3250 -252 0 0 0.16 0.16 {}
+T {3 fins up and down as gate load: with the output inverter, sets the delay} 3470 -152 0 0 0.16 0.16 {}
+T {4 fins: drives one flop clock and its wire} 3650 -252 0 0 0.16 0.16 {}
+T {4 fins} 3650 228 0 0 0.16 0.16 {}
+T {MATCHING STAGES} 2760 -460 0 0 0.3 0.3 {}
+T {Two slvt stages copy the two gate delays that clk_duty adds to the sampling clock} 2760 -400 0 0 0.2 0.2 {}

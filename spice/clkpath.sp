@@ -18,10 +18,18 @@ xblend7 p6 p0 ph7 vdd vss phase_blend
 
 * SAMPLING CLOCK MUXES
 * The odd mux sees the phases rotated by four, so one one-hot select gives ph k and ph k+4.
-xmux_even ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_even vdd vss phase_mux8
-xmux_odd ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 clk_odd vdd vss phase_mux8
+xmux_even ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_even vdd vss phase_mux8
+xmux_odd ph4 ph5 ph6 ph7 ph0 ph1 ph2 ph3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 mux_odd vdd vss phase_mux8
+
+* SAMPLING CLOCK DUTY
+* The muxed phases are high for 56 to 75 percent of a period, which leaves the slicers
+* too little precharge time, so clk_even is set on the rising edge of ph k and cleared
+* on that of ph k+4, and clk_odd the other way round.
+xduty_even mux_even mux_odd clk_even vdd vss clk_duty
+xduty_odd mux_odd mux_even clk_odd vdd vss clk_duty
 
 * CAPTURE CLOCKS
+* Each chain carries two slvt stages that match the two gate delays of clk_duty.
 xcap0 ph0 capclk0 vdd vss cap_delay
 xcap1 ph1 capclk1 vdd vss cap_delay
 xcap2 ph2 capclk2 vdd vss cap_delay
@@ -119,6 +127,8 @@ cw_match2_b match2_b vss '0.15f*wire_scale*cap_scale'
 cw_match1g match1g vss '0.15f*wire_scale*cap_scale'
 cw_match1g_b match1g_b vss '0.15f*wire_scale*cap_scale'
 cw_dummy_b dummy_b vss '0.15f*wire_scale*cap_scale'
+cw_mux_even mux_even vss '0.15f*wire_scale*cap_scale'
+cw_mux_odd mux_odd vss '0.15f*wire_scale*cap_scale'
 cw_match1 match1 vss '0.15f*wire_scale*cap_scale'
 cw_match1_b match1_b vss '0.15f*wire_scale*cap_scale'
 cw_match3 match3 vss '0.15f*wire_scale*cap_scale'

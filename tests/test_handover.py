@@ -42,8 +42,8 @@ def test_reader_matches_the_package_as_icarus_reads_it(tmp_path):
 
 def test_table_known_answer():
     rt_sel, latency = handover.read_table()
-    assert rt_sel == [0, 0, 1, 1, 1, 1, 0, 0]
-    assert latency == [18, 17, 24, 23, 22, 21, 20, 19]
+    assert rt_sel == [0, 1, 1, 1, 1, 0, 0, 0]
+    assert latency == [18, 25, 24, 23, 22, 21, 20, 19]
 
 
 def test_lanes_use_the_table():
@@ -72,8 +72,8 @@ def test_a_garbled_latency_fails(tmp_path, new, message):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("8'b0011_1100", "8'b0011_110", "RT_SEL_MAP"),
-    ("8'b0011_1100", "8'b0011_1120", "RT_SEL_MAP"),
+    ("8'b0001_1110", "8'b0001_111", "RT_SEL_MAP"),
+    ("8'b0001_1110", "8'b0001_1120", "RT_SEL_MAP"),
     ("STREAM_LATENCY = {", "STREAM_LATENCIES = {", "STREAM_LATENCY"),
 ])
 def test_a_garbled_table_fails(tmp_path, old, new, message):
@@ -89,7 +89,7 @@ def test_a_second_map_fails(tmp_path):
     text = handover.TABLE.read_text()
     line = next(line for line in text.splitlines() if "RT_SEL_MAP =" in line)
     doubled = tmp_path / "doubled_pkg.sv"
-    doubled.write_text(text.replace(line, line + "\n" + line.replace("0011_1100", "1111_0000")))
+    doubled.write_text(text.replace(line, line + "\n" + line.replace("0001_1110", "1111_0000")))
     with pytest.raises(ValueError, match="2 RT_SEL_MAP"):
         handover.read_table(doubled)
 

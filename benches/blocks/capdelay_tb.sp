@@ -25,6 +25,7 @@ Xinbuf ck p0 p4 vdd_ref 0 clk_in_buf
 Xinbuf_next ck_next r0 r4 vdd_ref 0 clk_in_buf
 Xblend p0 p0 ph vdd_ref 0 phase_blend
 Xblend_next r0 r0 ph_next vdd_ref 0 phase_blend
+Xblend_opp p4 p4 ph_opp vdd_ref 0 phase_blend
 Cw_ck ck 0 '0.15f*wire_scale*cap_scale'
 Cw_ck_next ck_next 0 '0.15f*wire_scale*cap_scale'
 Cw_p0 p0 0 '0.15f*wire_scale*cap_scale'
@@ -33,16 +34,23 @@ Cw_r0 r0 0 '0.15f*wire_scale*cap_scale'
 Cw_r4 r4 0 '0.15f*wire_scale*cap_scale'
 Cw_ph ph 0 '0.15f*wire_scale*cap_scale'
 Cw_ph_next ph_next 0 '0.15f*wire_scale*cap_scale'
+Cw_ph_opp ph_opp 0 '0.15f*wire_scale*cap_scale'
 
 * OTHER LOADS ON THE PHASES
 * Each phase carries both muxes, a retime buffer and one capture delay in the clock path.
-Xmux_odd 0 0 0 0 ph 0 0 0 vdd_ref 0 0 0 0 0 0 0 clk_odd vdd_ref 0 phase_mux8
+* The odd mux passes phase k+4 (ph_opp), which clears clk_even in clk_duty.
+Xmux_odd ph_opp 0 0 0 ph 0 0 0 vdd_ref 0 0 0 0 0 0 0 mux_odd vdd_ref 0 phase_mux8
+Xbuf_opp ph_opp ph_opp_t ph_opp_c vdd_ref 0 clk_in_buf
+Xcap_opp ph_opp capclk_opp vdd_ref 0 cap_delay
 Xbuf ph ph_t ph_c vdd_ref 0 clk_in_buf
 Xcap_prev ph capclk_prev vdd_ref 0 cap_delay
 Xmux_next ph_next 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 even_next vdd_ref 0 phase_mux8
 Xmux_odd_next 0 0 0 0 ph_next 0 0 0 0 0 0 0 0 0 0 0 odd_next vdd_ref 0 phase_mux8
 Xbuf_next ph_next ph_next_t ph_next_c vdd_ref 0 clk_in_buf
-Cw_odd clk_odd 0 '0.15f*wire_scale*cap_scale'
+Cw_mux_odd mux_odd 0 '0.15f*wire_scale*cap_scale'
+Cw_opp_t ph_opp_t 0 '0.15f*wire_scale*cap_scale'
+Cw_opp_c ph_opp_c 0 '0.15f*wire_scale*cap_scale'
+Cw_opp_cap capclk_opp 0 '0.15f*wire_scale*cap_scale'
 Cw_ph_t ph_t 0 '0.15f*wire_scale*cap_scale'
 Cw_ph_c ph_c 0 '0.15f*wire_scale*cap_scale'
 Cw_prev capclk_prev 0 '0.15f*wire_scale*cap_scale'
@@ -51,10 +59,17 @@ Cw_odd_next odd_next 0 '0.15f*wire_scale*cap_scale'
 Cw_next_t ph_next_t 0 '0.15f*wire_scale*cap_scale'
 Cw_next_c ph_next_c 0 '0.15f*wire_scale*cap_scale'
 
-* REAL MUX PATH
-* Phase k on input 0 with sel0 high. clk_even carries the receive path's clock fins
-* (101 nmos_rvt, 45 pmos_rvt), the detector's ph_cal input and its wire.
-Xmux ph 0 0 0 0 0 0 0 vdd_ref 0 0 0 0 0 0 0 clk_even vdd_ref 0 phase_mux8
+* REAL SAMPLING CLOCK PATH
+* Phase k on input 0 with sel0 high, then clk_duty as in the clock path level. clk_even and
+* clk_odd carry the receive path's clock fins (101 nmos_rvt, 45 pmos_rvt each), clk_even also
+* the detector's ph_cal input, and each its wire.
+Xmux ph 0 0 0 ph_opp 0 0 0 vdd_ref 0 0 0 0 0 0 0 mux_even vdd_ref 0 phase_mux8
+Xduty_even mux_even mux_odd clk_even vdd_ref 0 clk_duty
+Xduty_odd mux_odd mux_even clk_odd vdd_ref 0 clk_duty
+Cw_mux_even mux_even 0 '0.15f*wire_scale*cap_scale'
+Nrx_odd_n 0 clk_odd 0 0 nmos_rvt l=20n nfin=101
+Nrx_odd_p vload clk_odd vload vload pmos_rvt l=20n nfin=45
+Cw_odd clk_odd 0 '0.15f*wire_scale*cap_scale'
 Nrx_n 0 clk_even 0 0 nmos_rvt l=20n nfin=101
 Nrx_p vload clk_even vload vload pmos_rvt l=20n nfin=45
 Ncal_n 0 clk_even 0 0 nmos_slvt l=20n nfin=2
