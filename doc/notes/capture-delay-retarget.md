@@ -14,6 +14,7 @@ spacing makes up the rest.
 | stage 1 | stacked pair, 3 fins rvt | sets the delay at tt |
 | stage 2 | stacked, 4 fins up and 3 down | slows the fall that leads the capture clock's rise by 2.2 ps at tt |
 | stages 3 to 6 | stacked pairs, 4 fins rvt | the delay that tracks |
+| matching stages | two inverters, 1 fin slvt, each with a gate load of 3 PMOS and 3 NMOS fins | copy the two gate delays of clk_duty (sampling clock duty note, In the level) |
 | output inverter | 4 fins rvt | drives one capture flop clock and its wire |
 
 Every net, including the stack midpoints, carries the local wire load. Without the midpoint loads
@@ -29,6 +30,8 @@ no longer move the chain itself (design review, L4). T_EDGE still moves with the
 resistors, which leaves 9.6 ps at ss with passives at 0.8 (table below).
 
 ## Capture delay testbench
+
+The figures in this section were measured before clk_duty was wired into the clock path level. The bench now carries clk_duty on the sampling clock path, and the sampling clock duty note gives the figures with the matching stages.
 
 benches/blocks/capdelay_tb.sp holds phase k and phase k+1 from clk_in_buf and a tied
 phase_blend, each carrying both muxes, a retime buffer and one capture delay. clk_even carries

@@ -8,7 +8,7 @@ Eight phase_blend cells make ph0 to ph7. Every blender has the same path: a 2-fi
 
 Two phase_mux8 cells select ph k and ph k+4. Each branch is a clocked inverter of 16-fin devices, with the clock devices at the rails and the select devices next to the shared node, so that idle branches toggle only their own stack nodes. The odd mux takes the phases rotated by four, so one one-hot select gives ph k and ph k+4.
 
-The muxed phases are high for 56 to 75 percent of a period, which leaves the slicers too little time to precharge (see the note on sampling clock duty). A clk_duty cell that rebuilds the sampling clocks from rising edges was built and measured in this testbench, but it is not wired into the clock path level, because it lengthens the path from ph k to the slicers by 12 to 21 ps and the capture delay copies that path. clk_even and clk_odd are still the mux outputs.
+The muxed phases are high for 56 to 75 percent of a period, which leaves the slicers too little time to precharge (see the note on sampling clock duty). A clk_duty cell behind each mux therefore rebuilds its sampling clock from rising edges. clk_even is set by ph k from the even mux and cleared by ph k+4 from the odd mux, and clk_odd the other way round, so both sampling clocks have the same path. clk_duty lengthens the path from ph k to the slicers by 12 to 21 ps, and every cap_delay carries two matching stages for it (see Capture delay).
 
 Every phase carries the same load: two mux inputs, one cap_delay, and one clk_in_buf. The buffers on ph0, ph2, ph4 and ph6 feed clk_pair, and the other four are load-matching dummies.
 
@@ -27,15 +27,15 @@ Each of pair and pair_b drives a clk_drv (4/4 then 16/16 fins) that gives ph0o a
 | clk4g | 2 ser2, 8 receive flops | 54/54 | clk_drv |
 | clk2g | 4 ser2, 8 receive flops, logic | 71/71 | clk_drv |
 | clk1g | logic | 3/3 | clk_drv |
-| clk_even | 2 slicers, 1 catch flop, the edge path's calibration input | 45/101 + 2/2 slvt | phase_mux8 |
-| clk_odd | 2 slicers, 1 catch flop | 45/101 | phase_mux8 |
+| clk_even | 2 slicers, 1 catch flop, the edge path's calibration input | 45/101 + 2/2 slvt | clk_duty |
+| clk_odd | 2 slicers, 1 catch flop | 45/101 | clk_duty |
 | capclk0 to capclk7 | capture_ff | 4/2 | cap_delay |
 
 The loads in the clock path testbench are these clock pins, each group modelled as one inverter with the group's PMOS and NMOS fins written out, plus the slice's wire load on every clock net. The fins are not given as m on the sink, because ngspice leaves OSDI transistors at one under m on a subcircuit instance (see the note on clock loads written as m). The receive flops on ph0o and ph4o are real retime_ff cells, because the balance of the ser_final pair depends on their exact load.
 
 ## Capture delay
 
-cap_delay is now a chain of transistors clocked from the next phase, retargeted to the rebuilt edge path (capture delay retarget note). The first lane's resistor and capacitor chain, and the targets set for it, are described there.
+cap_delay is now a chain of transistors clocked from the next phase, retargeted to the rebuilt edge path (capture delay retarget note). The first lane's resistor and capacitor chain, and the targets set for it, are described there. Ahead of its output inverter the chain has two 1-fin slvt inverters, each loaded by a 3-fin gate pair, which copy the two gate delays that clk_duty adds to the sampling clocks (sampling clock duty note, In the level).
 
 ## Dividers
 
@@ -56,7 +56,7 @@ After rst_n rises, clk4g first rises on the second ph0 edge and clk2g and clk1g 
 
 The clock path figures come from benches/blocks/clkpath_tb.sp with the slice's clock loads described above, on schematic transistors in ngspice. sel holds k = 2 and then k = 5. Positions and spacing use rising crossings at mid-supply after 1 ns. The divided clocks are timed on both edges from the ph0o rising edge before each, and their duty is taken over one period from the first rise after the reset release. The sampling clock duty is taken over one period at each k at clk_even and clk_odd, which are the slicers' clock pins. The corners are those of tools/blocksim, with ssc at ss devices, 0.665 V and -10 C, and ffh at ff devices, 0.665 V, 110 C and nominal passives.
 
-The tables below were measured with clk_duty wired behind the muxes and with the first lane's resistor and capacitor cap_delay. The divided clock, phase, complement and ph0o rows hold for the level as it stands. The sampling clock duty, mux delay and cap_delay rows do not, because the level takes clk_even and clk_odd from the muxes and cap_delay is now the chain of the capture delay retarget note.
+The two tables below were measured with clk_duty wired behind the muxes and with the first lane's resistor and capacitor cap_delay. At tt, ss and ff the other rows agree with the level as it stands to within a few tenths of a picosecond or percent (third table). cap_delay, capture clock spacing and energy do not, because they belong to the later chain. The third table was run at tt, ss and ff with wire_scale 1 only.
 
 Runs: `WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER build/clk/final_CORNER1` for the first table and `WIRE_SCALE=2 tools/blocksim benches/blocks/clkpath_tb.sp CORNER build/clk/final_CORNER2` for the second, CORNER being tt, ss, ff, ssc and ffh. Each took 81 to 130 s of one core.
 
@@ -114,6 +114,24 @@ With doubled wire loads (wire_scale 2):
 | capture clock spacing error, ps | 0.91 | failed | 0.73 | 3.39 | 0.61 |
 | clock path energy at 16 Gb/s, pJ/bit | 0.127 | 0.097 | 0.150 | 0.106 | 0.129 |
 
+With the level as it stands (clk_duty behind the muxes, cap_delay with its two matching stages), wire_scale 1, commit 4672fa8. Runs: `WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER /tmp/duty/clk-CORNER`, 183, 166 and 191 s of one core. The run still exits with errors at the stale measure of the earlier chain's node delay7, after it has printed these figures.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| clk_even duty k = 2 / k = 5, percent | 49.4 / 48.7 | 49.2 / 49.2 | 49.4 / 48.7 |
+| clk_odd duty k = 2 / k = 5, percent | 48.7 / 49.5 | 49.2 / 49.2 | 48.7 / 49.5 |
+| worst sampling duty error, percent | 1.35 | 0.84 | 1.35 |
+| mux delay ph k to clk_even, k = 2, ps | 39.1 | 50.7 | 30.6 |
+| mux skew over both outputs and k = 2, 5, ps | 0.28 | 0.42 | 0.18 |
+| ph0 to ph0o, ps | 35.2 | 49.8 | 26.8 |
+| phase spacing error, ps | 0.38 | 0.52 | 1.02 |
+| cap_delay (ph k to capclk k), ps | 89.0 | 121.9 | 69.1 |
+| capture clock spacing error, ps | 0.55 | 0.69 | 0.85 |
+| divider settling after ph0o, ps | 49.0 | 71.4 | 35.9 |
+| clock path energy at 16 Gb/s, pJ/bit | 0.079 | 0.064 | 0.101 |
+
+The energy is lower than in the first two tables because the devices-only cap_delay draws about 37 uW a phase at tt against 114 uW for the resistor and capacitor chain.
+
 "failed" marks a figure that the testbench could not measure. At ss with doubled wire loads the odd capture clocks (capclk1, 3, 5 and 7) never cross mid-supply, so cap_delay and the capture clock spacing are not given there. The blenders' slow nodes do not reach 80 percent of the supply there either, so the testbench prints no slew for them. Both belong to cap_delay and phase_blend and were as before this change.
 
 The divided clocks land one retime flop and one clk_drv after ph0o at every point, and all three keep their duty within 2.4 percent of 50. Their six edges spread by 7 to 12 ps because clk1g carries 6 fins against 108 and 142 on clk4g and clk2g, all behind the same clk_drv. The widest settling is 97.3 ps at ss with doubled wire loads, which leaves 27.7 ps of the 125 ps period. clk_even and clk_odd are high for 48.0 to 50.1 percent of a period at all ten points.
@@ -166,7 +184,7 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - Retiming the three ripple outputs of a plain divider chain on the next ph0o edge left too little time. ph0o to the last divider output took 99 ps at tt against a 125 ps period, and it grows by about 1.4 at ss. The later dividers now run from already retimed clocks (see Dividers), which brought the worst settling to 57 ps at tt.
 - With the clk2g divider on the retime flop's own output, clk4g landed 4 ps after clk2g and clk1g, because that flop drove a divider clock pin as well as its clk_drv. The divider then moved to the driven clk4g, which put the driver in the settling path and failed at ss with doubled wire loads (see the note on divided clocks at the slow corner with doubled wire loads). It is back on the flop's output, and held dividers on the other two flops give them the same load.
 - The testbench loaded its clock nets through sink instances with m, which ngspice does not apply to OSDI transistors, so clk2g carried 30 of its 142 fins (see the note on clock loads written as m).
-- clk_even and clk_odd were high for 60 percent of a period at tt and 73 percent at ss, which starved the slicers' precharge. clk_duty rebuilds them from rising edges (see the note on sampling clock duty), but it is not wired into the level yet.
+- clk_even and clk_odd were high for 60 percent of a period at tt and 73 percent at ss, which starved the slicers' precharge. clk_duty rebuilds them from rising edges (see the note on sampling clock duty). It was first left out of the level because the capture delay and the receive handover table did not follow it, and went in once both did.
 - A true and complement pair from the ph0 buffer gave ph0o a 54.9 percent duty cycle at tt, which is about 6 ps of distortion at ser_final. Resizing the blenders' slew shapers to 5/4 fins with 80-fin loads and a 2-fin sharpening PMOS brought tt to 50.4 percent, but ss stayed at 52.4 percent, and the heavier blender inputs raised the clk_in_buf complement skew to 1.7 ps at tt and 2.2 ps at ss. The blenders were left as they were and clk_pair now builds the pair from rising edges.
 - The first clk_pair (4-fin PMOS and NMOS) put ph4o 2.5 ps ahead of ph0o at their common edge, partly because the stand-in loads for the receive flops were lighter than the divider and retime flops on ph0o. The testbenches now use real retime_ff cells on both nets, a held divider on ph4o matches the one on ph0o, and the PMOS went to 5 fins.
 
@@ -176,11 +194,11 @@ Phase positions at tt are 0, 15.6, 31.3, 47.2, 63.0, 78.6, 94.3 and 109.5 ps.
 - The ss capclk spacing error (1.46 ps) comes from the partial swing of the cap_delay nodes. Fewer stages would make it worse.
 - At ss the slow nodes swing only 76 percent of the supply. The phases are correct, but the blender's delay then depends on the clock's duty cycle, which is exact only in the testbench.
 - The blended phases carry a duty cycle of 53 to 67 percent. The capture flops and retime flops use rising edges only, ser_final is fed from rising edges through clk_pair, so only the slicers' precharge depends on it (see the note on sampling clock duty), but a later block that uses both edges of a phase must not assume 50 percent.
-- clk_duty adds two gate delays between ph k and clk_even (about 18 ps at tt and 25 ps at ss over the first sampling clocks). cap_delay copies that delay and the receive handover map depends on it, so both must be set again before it is wired in.
+- clk_duty adds two gate delays between ph k and clk_even (15.5 ps at tt and 21.0 ps at ss over the mux output). The two slvt stages in cap_delay copy them to within 0.4 ps at tt and 1.7 ps at ss on the capture delay testbench, and the receive handover map moved with them (receive path note). The doubled wire loads and ssc were not run on the capture delay testbench with these stages.
 - clk1g carries 6 fins behind the same 16/16 clk_drv as clk2g, so it leaves about 6 ps ahead of the other two. The logic takes clk1g and clk2g only, so this was left.
 - clk_duty's windows open again a few inverter delays after a muxed phase falls. The muxed phases are high for up to 75 percent of a period in the testbench (ss with doubled wire loads), and a short run of clk_duty alone at ss with doubled wire loads held its duty at 80 percent. We have not looked for the limit.
 - The write lane at ss with doubled wire loads (`signoff sim signoff/wakeful_dq.toml write --corner ss --at wire_scale=2`, 101 CPU s) still stops in the characterisation's clock run, now at capclk1, which never crosses mid-supply there (cap_delay). The sampling clocks pass its checks at every k. Before this change it stopped earlier, where clk_even did not follow ph k inside the run's sel steps.
-- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV. cap_delay copied the first sampling clocks' mux delay, 21 ps (0.34 UI) shorter than with clk_duty at ss. clk_duty was therefore left out of the level. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
+- The read lane at ss (`signoff sim signoff/wakeful_dq.toml read --corner ss`, 2513 CPU s, schematic transistors) read 127 of 127 bits right at k = 1 with 0.113 pJ/bit. Its pick lands 0.419 UI early over the spread arrivals, against a limit of 0.3, and the margin it prints is -0.13 mV. cap_delay copied the first sampling clocks' mux delay, 21 ps (0.34 UI) shorter than with clk_duty at ss. clk_duty was therefore left out of the level at first. That run was made before cap_delay gained its matching stages. The same command at ss with doubled wire loads stops at capclk1 as the write lane does.
 - The ph0o and ph4o balance relies on the receive path keeping two flops on ph0 and six on ph4. A change there must move the dummy load.
 - At ssc the phase spacing error (2.39 ps) and the clk_in_buf complement skew (1.25 ps) miss their budgets. The note on the slow-cold corner gives the cause and the fix to make.
 - ph0o lands 35 ps after ph0 at tt, about 22 ps later than in the first cut, which moves the receive handover windows against k (see the receive path note).

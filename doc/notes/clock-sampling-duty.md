@@ -1,6 +1,6 @@
 # Sampling clock duty
 
-The StrongARM slicers evaluate while clk_even or clk_odd is high and precharge while it is low, so each needs about half of the 125 ps period for each. A clk_duty cell behind the two phase_mux8 outputs rebuilds the sampling clocks from rising edges. It is built and measured, but not yet wired into the clock path level (see the last section).
+The StrongARM slicers evaluate while clk_even or clk_odd is high and precharge while it is low, so each needs about half of the 125 ps period for each. A clk_duty cell behind the two phase_mux8 outputs rebuilds the sampling clocks from rising edges. It is wired into the clock path level, with two matching stages in every capture delay and the receive handover table moved to follow it (see the last section).
 
 ## Failure
 
@@ -51,3 +51,65 @@ clk_even and clk_odd were high for 48.0 to 50.1 percent of the period at all ten
 - The read at ss stopped with no pick within the preamble, for the calibration fault of the calibration edge note.
 
 The change is therefore not in the level. Taking it needs the handover table to follow: by the measured windows at tt and ss, k = 1 to 4 on rt_sel = 1 and the others on rt_sel = 0 (RT_SEL_MAP 0001_1110), with the stream latency of k = 1 moved to match, then rxclk at every corner, the logic and model benches and the reads again.
+
+## In the level
+
+We wired both clk_duty cells behind the muxes again (clk_even from a = ph k and b = ph k+4, clk_odd the other way round) and moved the handover table to follow them. Every cap_delay has two 1-fin slvt inverters ahead of its output inverter. Each drives a gate load of 3 PMOS and 3 NMOS fins tied to their rails, plus the next stage and the local wire. Figures are from schematic transistors on commit 4672fa8, wire scale 1 unless stated.
+
+The capture delay testbench now carries clk_duty on its sampling clock path (both muxes, with phase k+4 from its own blender on the odd mux, and the slicers' clock fins on clk_odd as well), so its mux delay column is the delay from phase k to clk_even through clk_duty. Runs: `tools/blocksim benches/blocks/capdelay_tb.sp CORNER`, about 81 s of one core at tt.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ph k to clk_even (ps, capture delay testbench) | 39.1 | 50.5 | 30.6 |
+| T_EDGE (ps) | 55.2 | 75.4 | 44.3 |
+| capture delay after phase k (ps) | 104.5 | 137.8 | 84.8 |
+| tracking (ps) | +2.39 | +4.10 | +2.10 |
+| tracking without the matching stages (ps) | -12.70 | -16.27 | -9.99 |
+| one cap_delay (uW) | 37.4 | 32.2 | 45.8 |
+
+The two stages add 15.1, 20.4 and 12.1 ps at tt, ss and ff, against the 15.5, 21.0 and 12.2 ps that clk_duty adds to the sampling clocks. Gate loads of 2 and 3 fins on each side gave 13.9, 18.9 and 11.1 ps (+1.23, +2.62 and +1.08 ps of tracking), and a 2-fin and a 3-fin NMOS alone gave +11.3 ps at tt, so both loads went to 3 fins. The tracking stays within 1.7 ps of its tt figure over the three corners, against 1.9 ps for the chain before clk_duty (capture delay retarget note). ssc, ffh, crossed passives and doubled wire loads were not run on this testbench.
+
+The clock testbench (`WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER`, 166 to 191 s each) gives clk_even and clk_odd 48.7 to 49.5 percent duty at k = 2 and 5 at tt, ss and ff, and a delay from ph k to clk_even of 39.1, 50.7 and 30.6 ps (clock path note, third table). ssc, ffh and the doubled wire loads were not run again on this commit. They are the same clk_duty cell on the same phase loads as the ten-point table of the clock path note, where the duty was 48.0 to 50.1 percent.
+
+clk_even now lands about 15.5 ps later against ph0o, very nearly one phase step, so every θ of the rt_sel rule moves up by one k. The handover table moved with it: k = 1 to 4 take rt_sel = 1 (RT_SEL_MAP 0001_1110), and k = 1 hands over on ph4o like k = 2 to 4, so its stream latency went from 17 to 25 quarter UI and the latency step now sits between k = 0 and k = 1 (receive path note). Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner C -j 1`.
+
+| figure | tt | ss | ff | ss, doubled wire loads | ff, doubled wire loads |
+|---|---|---|---|---|---|
+| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 | 0 of 256 | RXSS2_ERR | RXFF2_ERR |
+| rt_sel_rule_mismatches | 0 | 0 | 0 | RXSS2_MM | RXFF2_MM |
+| handover margin, worst k (ps) | 33.6 (k = 0) | 25.7 (k = 0) | 31.1 (k = 1) | RXSS2_M | RXFF2_M |
+| table's setting against the other at k = 1 (ps) | 34.9, 17.7 | 39.1, 10.9 | 31.1, 23.4 | RXSS2_K1 | RXFF2_K1 |
+| table's setting against the other at k = 5 (ps) | 35.1, 17.6 | 39.3, 10.7 | 31.3, 23.3 | RXSS2_K5 | RXFF2_K5 |
+| θ at k = 0 to 7 (ps) | 4, 20, 35, 51, 67, 83, 98, 113 | 1, 16, 32, 47, 63, 78, 95, 110 | 4, 20, 35, 52, 67, 83, 98, 114 | RXSS2_T | RXFF2_T |
+| phase spacing error (ps) | 0.49 | 0.53 | 1.34 | RXSS2_P | RXFF2_P |
+| CPU (s) | 1074 | 956 | 1971 | RXSS2_CPU | RXFF2_CPU |
+
+At ss, k = 0 and k = 4 sit near a boundary of the rule (25.7 against 23.9 ps and 25.8 against 24.0 ps), so either setting carries them there. At ff the run stalled at the 2 ps step cap (timestep too small at ck0, 7.1 ns) and finished at 1.5 ps, which is most of its CPU.
+
+The logic and the model were run on the new table (`signoff sim signoff/wakeful_dq.toml logic`, 115 CPU s, and `model --corner tt`), and the module testbenches with `make rtl-test` (frame_tb 341 cases, phase_pick_tb 22, no failures).
+
+| figure | tt |
+|---|---|
+| logic bench failures, of 536 cases | 0 |
+| bursts whose pick passes, of 1000 | 1000 |
+| misframed and lost lane bursts, of 8000 | 0 and 0 |
+| margin_mv, matched pass (mV) | 46.9 |
+| margin_jitter_mv, with jitter and noise (mV) | -9.0 |
+| estimated error rate, log10 | -4.59 |
+| picked k, trained vref offset (mV) | 3, -4.9 |
+| CPU (s) | 301 |
+
+The read lanes (`signoff sim signoff/wakeful_dq.toml read --corner C --at wire_scale=1 -j 1`) gave:
+
+| figure | tt | ff |
+|---|---|---|
+| bit errors, of 127 | 0 | 0 |
+| picked k | 0 | 1 |
+| pick offset, worst over five arrivals (UI) | +0.255 | +0.183 |
+| offsets at the five arrivals (UI) | +0.113, +0.055, +0.255, +0.205, +0.155 | +0.049, -0.004, +0.183, +0.133, +0.083 |
+| vertical margin (mV) | 54.5 | 66.3 |
+| model margin, agreement | 52.0 mV, 4.6 percent | 70.3 mV, 6.0 percent |
+| read energy (pJ/bit) | 0.095 | 0.120 |
+| CPU (s) | 1824 | 1964 |
+
+The model at ff, the read at ss and the reads with doubled wire loads were not run on this commit. The model's margin_mv at tt is 46.9 mV against 60.5 mV in the sign-off run of commit d359b39, and the read margin at tt 54.5 mV against 59.7 mV there. The two were not compared on one commit, so how much of the move belongs to clk_duty is not known.

@@ -33,7 +33,7 @@ Let θ be the delay from ph0 rising to clk_even rising, taken modulo 125 ps. The
 - rt_sel = 1 for 15 ps ≤ θ < 78 ps,
 - rt_sel = 0 otherwise.
 
-With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 49 ps (ss) after the blended ph0, and the phase mux adds 23 to 30 ps, so θ = k × 15.625 ps + 23 to 30 ps − 35 to 49 ps. At tt that places k = 2 to 5 inside the rt_sel = 1 range, and the map is 0011_1100 (k = 0 in the low bit). The measured windows favour the same map at ss (below).
+With this rule the data window at the handover flop is at least 31 ps on each side of the clock edge. A k that lands within a few ps of a boundary works with either setting. Here ph0 means the clock at the rxpath ph0 port, which is ph0o of the clock path. ph0o passes clk_pair and a clk_drv and lands 35 ps (tt) to 50 ps (ss) after the blended ph0, and the phase mux and clk_duty add 39 to 51 ps, so θ = k × 15.625 ps + 39 to 51 ps − 35 to 50 ps. At tt that places k = 1 to 4 inside the rt_sel = 1 range, and the map is 0001_1110 (k = 0 in the low bit). The measured windows favour the same map at ss and ff (below). Before clk_duty was wired in, clk_even landed about 15 ps earlier and the map was 0011_1100.
 
 The 15 to 78 ps range assumes the catch flop's 16 ps clock-to-output. At ss the catch flop is slower, so the range moves to smaller θ: θ is 10 ps at k = 2 and 73 ps at k = 6 there, outside and inside the range, yet rt_sel = 1 at k = 2 and rt_sel = 0 at k = 6 still leave about 34 ps against 15 ps for the other setting. The rxclk bench therefore does not apply a fixed range. The flops of both settings clock on ph0o and ph4o whatever rt_sel is, so the bench measures the net window of both at every k and counts the k where the other setting would be wider (`rt_sel_rule_mismatches`).
 
@@ -41,12 +41,12 @@ The map and the latency table below are kept once, in the logic's package `dq_ha
 
 ### Latency per k
 
-rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 and 1 hand over on ph0o one ph4o period earlier than k = 2 to 7, so their bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 1 and k = 2, where the first map (rt_sel = 1 for k = 0 to 3) had it between k = 7 and k = 0.
+rt_sel also decides on which ph4o edge a bit enters the shift register. With the map above, k = 0 hands over on ph0o one ph4o period earlier than k = 1 to 7, so its bits reach the deserialiser 2 UI sooner than a sampling instant a quarter UI earlier alone would give. The step in latency therefore sits between k = 0 and k = 1. With the map 0011_1100 it sat between k = 1 and k = 2, and with the first map (rt_sel = 1 for k = 0 to 3) between k = 7 and k = 0.
 
 | k | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| rt_sel | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
-| STREAM_LATENCY (quarter UI, less a constant) | 18 | 17 | 24 | 23 | 22 | 21 | 20 | 19 |
+| rt_sel | 0 | 1 | 1 | 1 | 1 | 0 | 0 | 0 |
+| STREAM_LATENCY (quarter UI, less a constant) | 18 | 25 | 24 | 23 | 22 | 21 | 20 | 19 |
 
 A bit sampled on phase k at quarter q of the blended phase grid lands in stream slot (q + STREAM_LATENCY[k] + 2) / 4, rounded down. The benches count q from the blended ph0 rise that launches the first clk2g rise they read, and read rx on each clk2g rise, which returns the word loaded on the rise before. A slot is then stream index slot + 17. The 17 follows from the structure (the ph4o entry, the two clk4g registers and the clk2g load), and the rxclk runs below confirm it at every k.
 
@@ -120,7 +120,7 @@ The rxclk bench runs the clock path and the receive path from schematic transist
 | θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 | 116, 8, 23, 40, 54, 71, 86, 102 |
 | CPU (s) | 797 | 719 | 1091 |
 
-Doubled wire loads were not run. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
+This table was made before clk_duty was wired into the clock path, with the map 0011_1100. The runs on the map 0001_1110 with clk_duty are in the sampling clock duty note (In the level): 0 errors of 256 and no rt_sel_rule_mismatches at tt, ss and ff, with a worst handover margin of 33.6, 25.7 and 31.1 ps. Doubled wire loads were not run on the earlier table. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
 
 ## Failures met
 
