@@ -75,14 +75,18 @@ clk_even now lands about 15.5 ps later against ph0o, very nearly one phase step,
 
 | figure | tt | ss | ff | ss, doubled wire loads | ff, doubled wire loads |
 |---|---|---|---|---|---|
-| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 | 0 of 256 | RXSS2_ERR | RXFF2_ERR |
-| rt_sel_rule_mismatches | 0 | 0 | 0 | RXSS2_MM | RXFF2_MM |
-| handover margin, worst k (ps) | 33.6 (k = 0) | 25.7 (k = 0) | 31.1 (k = 1) | RXSS2_M | RXFF2_M |
-| table's setting against the other at k = 1 (ps) | 34.9, 17.7 | 39.1, 10.9 | 31.1, 23.4 | RXSS2_K1 | RXFF2_K1 |
-| table's setting against the other at k = 5 (ps) | 35.1, 17.6 | 39.3, 10.7 | 31.3, 23.3 | RXSS2_K5 | RXFF2_K5 |
-| θ at k = 0 to 7 (ps) | 4, 20, 35, 51, 67, 83, 98, 113 | 1, 16, 32, 47, 63, 78, 95, 110 | 4, 20, 35, 52, 67, 83, 98, 114 | RXSS2_T | RXFF2_T |
-| phase spacing error (ps) | 0.49 | 0.53 | 1.34 | RXSS2_P | RXFF2_P |
-| CPU (s) | 1074 | 956 | 1971 | RXSS2_CPU | RXFF2_CPU |
+| bit errors at the table's latency, all k | 0 of 256 | 0 of 256 | 0 of 256 | stopped | 0 of 256 |
+| rt_sel_rule_mismatches | 0 | 0 | 0 | stopped | 0 |
+| handover margin, worst k (ps) | 33.6 (k = 0) | 25.7 (k = 0) | 31.1 (k = 1) | stopped | 32.5 (k = 1) |
+| table's setting against the other at k = 1 (ps) | 34.9, 17.7 | 39.1, 10.9 | 31.1, 23.4 | stopped | 32.5, 20.5 |
+| table's setting against the other at k = 5 (ps) | 35.1, 17.6 | 39.3, 10.7 | 31.3, 23.3 | stopped | 32.7, 20.4 |
+| θ at k = 0 to 7 (ps) | 4, 20, 35, 51, 67, 83, 98, 113 | 1, 16, 32, 47, 63, 78, 95, 110 | 4, 20, 35, 52, 67, 83, 98, 114 | stopped | 3, 19, 34, 51, 66, 82, 97, 113 |
+| phase spacing error (ps) | 0.49 | 0.53 | 1.34 | stopped | 1.03 |
+| CPU (s) | 1074 | 956 | 1971 | 659 | 1121 |
+
+rxclk at ss with doubled wire loads stopped with 'no clock edge lies between two data crossings' ("stopped" above). clk_duty holds its duty there: clk_even was high for 62.1 ps and clk_odd for 61.6 ps in the clock run, and clk_even for 58.3 to 63.1 ps in the receive run. But the caught streams even_2ui and odd_2ui crossed mid-supply only 37 and 25 times in 23 ns, against 67 and 67 at ss with the slice's own wire loads, so for at least one k a stream holds still through a whole segment. Which stage drops the data (slicer, DFE loop or catch flop) was not traced, because the run saves no node inside the receive path before the caught streams. The DFE loop took 44.5 ps at ss against its 45 ps budget with the slice's wire loads (receive path note), which makes it the first suspect.
+
+rxclk at ss with doubled wire loads was also run once on the levels and benches of commit 2a17049, the level before this change, where clk_even and clk_odd are the mux outputs. Its clock run had clk_even high for 94.9 ps and clk_odd for 95.8 ps of the 125 ps period, in the receive run clk_even was high for 96.5 to 124.9 ps, the caught streams even_2ui and odd_2ui crossed mid-supply only 6 and 10 times in 23 ns, and the bench stopped with 'no clock edge lies between two data crossings' (718 CPU s). So without clk_duty the receive path carries no data at that point, where the slicers' clock is low for only 0 to 28 ps of each period. The slicer nodes were not saved in that run.
 
 At ss, k = 0 and k = 4 sit near a boundary of the rule (25.7 against 23.9 ps and 25.8 against 24.0 ps), so either setting carries them there. At ff the run stalled at the 2 ps step cap (timestep too small at ck0, 7.1 ns) and finished at 1.5 ps, which is most of its CPU.
 
@@ -112,4 +116,6 @@ The read lanes (`signoff sim signoff/wakeful_dq.toml read --corner C --at wire_s
 | read energy (pJ/bit) | 0.095 | 0.120 |
 | CPU (s) | 1824 | 1964 |
 
-The model at ff, the read at ss and the reads with doubled wire loads were not run on this commit. The model's margin_mv at tt is 46.9 mV against 60.5 mV in the sign-off run of commit d359b39, and the read margin at tt 54.5 mV against 59.7 mV there. The two were not compared on one commit, so how much of the move belongs to clk_duty is not known.
+The model at ff (`model --corner ff`, 233 CPU s) picked 1000 of 1000 bursts with 2 of 8000 lane bursts misframed and none lost, margin_mv 66.8, margin_jitter_mv -4.5, an estimated error rate of 10^-6.16, k = 2 and a trained vref 1.5 mV off.
+
+The read at ss and the reads with doubled wire loads were not run on this commit. The model's margin_mv at tt is 46.9 mV against 60.5 mV in the sign-off run of commit d359b39, and the read margin at tt 54.5 mV against 59.7 mV there. The two were not compared on one commit, so how much of the move belongs to clk_duty is not known.

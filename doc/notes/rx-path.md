@@ -120,7 +120,7 @@ The rxclk bench runs the clock path and the receive path from schematic transist
 | θ at k = 0 to 7 (ps) | 113, 4, 20, 35, 51, 67, 83, 98 | 103, 119, 10, 24, 41, 56, 73, 87 | 116, 8, 23, 40, 54, 71, 86, 102 |
 | CPU (s) | 797 | 719 | 1091 |
 
-This table was made before clk_duty was wired into the clock path, with the map 0011_1100. The runs on the map 0001_1110 with clk_duty are in the sampling clock duty note (In the level): 0 errors of 256 and no rt_sel_rule_mismatches at tt, ss and ff, with a worst handover margin of 33.6, 25.7 and 31.1 ps. Doubled wire loads were not run on the earlier table. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
+This table was made before clk_duty was wired into the clock path, with the map 0011_1100. The runs on the map 0001_1110 with clk_duty are in the sampling clock duty note (In the level): 0 errors of 256 and no rt_sel_rule_mismatches at tt, ss and ff, with a worst handover margin of 33.6, 25.7 and 31.1 ps, and the same at ff with doubled wire loads (32.5 ps). At ss with doubled wire loads the bench stops, before and after clk_duty, because the caught streams hold still (sampling clock duty note). Doubled wire loads were not run on the earlier table. On the tt data the first map's latency table (one slot a quarter UI, no step between k = 1 and 2) gives 16 and 18 errors of 32 at k = 0 and 1, so the check sees the 2 UI slip.
 
 ## Failures met
 
