@@ -69,7 +69,7 @@ The capture delay testbench now carries clk_duty on its sampling clock path (bot
 
 The two stages add 15.1, 20.4 and 12.1 ps at tt, ss and ff, against the 15.5, 21.0 and 12.2 ps that clk_duty adds to the sampling clocks. Gate loads of 2 and 3 fins on each side gave 13.9, 18.9 and 11.1 ps (+1.23, +2.62 and +1.08 ps of tracking), and a 2-fin and a 3-fin NMOS alone gave +11.3 ps at tt, so both loads went to 3 fins. The tracking stays within 1.7 ps of its tt figure over the three corners, against 1.9 ps for the chain before clk_duty (capture delay retarget note). ssc, ffh, crossed passives and doubled wire loads were not run on this testbench.
 
-The clock testbench (`WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER`, 166 to 191 s each) gives clk_even and clk_odd 48.7 to 49.5 percent duty at k = 2 and 5 at tt, ss and ff, and a delay from ph k to clk_even of 39.1, 50.7 and 30.6 ps (clock path note, third table). ssc, ffh and the doubled wire loads were not run again on this commit. They are the same clk_duty cell on the same phase loads as the ten-point table of the clock path note, where the duty was 48.0 to 50.1 percent.
+The clock testbench (`WIRE_SCALE=1 tools/blocksim benches/blocks/clkpath_tb.sp CORNER`, 166 to 191 s each) gives clk_even and clk_odd 48.7 to 49.5 percent duty at k = 2 and 5 at tt, ss and ff, and a delay from ph k to clk_even of 39.1, 50.7 and 30.6 ps (clock path note, third table). The other seven points (ssc and ffh, and all five corners with `WIRE_SCALE=2`, 98 to 113 s each) were run on the same cells. Over the ten points clk_even and clk_odd are high for 48.0 to 50.1 percent of the period at k = 2 and 5, the worst being ssc with doubled wire loads (48.0 and 50.1 percent, error 1.98), and ph k to clk_even is 53.5 ps at ss with doubled wire loads. Every run still exits with errors at the stale delay7 measure after printing these figures.
 
 clk_even now lands about 15.5 ps later against ph0o, very nearly one phase step, so every θ of the rt_sel rule moves up by one k. The handover table moved with it: k = 1 to 4 take rt_sel = 1 (RT_SEL_MAP 0001_1110), and k = 1 hands over on ph4o like k = 2 to 4, so its stream latency went from 17 to 25 quarter UI and the latency step now sits between k = 0 and k = 1 (receive path note). Runs: `signoff sim signoff/wakeful_dq.toml rxclk --corner C -j 1`.
 
