@@ -49,7 +49,7 @@ The loop-unrolled DFE takes the other half's latest decision as its select. Each
 decision is caught on the other half's clock, handed over on ph0o or ph4o
 under ``rt_sel``, shifted 1:2 on clk4g and loaded as eight bits on clk2g.
 ``rt_sel`` is set per k from one table (``rtl/dq_handover_pkg.sv``, map
-0011_1100), which also gives the latency of each k in quarter UI to the
+0001_1110), which also gives the latency of each k in quarter UI to the
 logic's framing, the model and the benches. The benches check every received
 bit at that latency.
 

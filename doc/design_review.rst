@@ -407,10 +407,11 @@ unless a row says otherwise.
        the read aligned each segment at its best offset, so a 2 UI slip was
        never counted.
      - high
-     - The map 0011_1100 and one latency table per k for the logic, the
+     - One map and one latency table per k for the logic, the
        model and the benches, which check bits at that latency; the
        handover window printed net of setup and hold.
-     - Done. ``dq_handover_pkg`` holds the map 0011_1100 and the latency
+     - Done. ``dq_handover_pkg`` holds the map (0001_1110 since clk_duty
+       moved clk_even about 15 ps later against ph0o) and the latency
        per k for the logic, the model and the benches (``handover.py``
        reads it). rxclk and the read check every bit at that latency,
        and rxclk prints the window net of the flop's setup and hold
@@ -451,15 +452,15 @@ unless a row says otherwise.
      - high
      - clk_even and clk_odd at 50 % duty within 5 % at the slicers' clock
        pins at every corner and wire load.
-     - Built but not adopted. ``clk_duty`` rebuilds clk_even and
-       clk_odd at 48.0 to 50.1 % duty at all ten points of the clock
-       testbench, but it adds 12 to 21 ps between ph k and the slicers,
-       which the capture delay copies, and the ss read with it picked
-       -0.419 UI off centre. Wired with a matched delay in every capture
-       chain, the read at tt held, but clk_even then lands about 15 ps
-       later against ph0o and rxclk at ss lost a bit at k = 1 under the
-       handover table. The level still takes the mux outputs (sampling
-       clock duty note); pending row sampling_clock_duty.
+     - Done in the level. ``clk_duty`` rebuilds clk_even and clk_odd
+       from the rising edges of ph k and ph k+4, at 48.0 to 50.1 % duty at
+       all ten points of the clock testbench. Every capture chain gained
+       two matching slvt stages (tracking +2.39, +4.10 and +2.10 ps at tt,
+       ss and ff on the capture delay testbench), and the handover map
+       moved k = 1 to rt_sel 1 with its latency. rxclk carries every bit
+       at tt, ss, ff and ff with doubled wire loads (sampling clock duty
+       note, In the level). Pending row sampling_clock_duty holds the
+       points not yet run on the wired level.
    * - T8
      - The arrival counters were clocked by a bare AND of the line and
        count_en, so a fall of count_en just after a line edge gave a runt

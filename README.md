@@ -11,7 +11,7 @@ runs, and the phase mux is set once. No counter steps through the phases.
 
 ```
  CLOCK  ck0, ck90 (8 GHz) -> clk_in_buf x2 -> phase_blend x8 -> ph0..ph7 (0.25 UI apart)
-          ph0..ph7 -> phase_mux8 x2 (sel) -> clk_even (ph k), clk_odd (ph k+4)
+          ph0..ph7 -> phase_mux8 x2 (sel) -> clk_duty x2 -> clk_even (ph k), clk_odd (ph k+4)
           ph0..ph7 -> cap_delay x8 -> capture clocks (flop k clocked from the chain of ph k+1)
           ph0, ph2, ph4, ph6 -> clk_pair -> clk_drv x2 -> ph0o, ph4o (serialiser, retiming)
           ph0o -> clk_div2 x3, each retimed on ph0o -> clk_drv -> clk4g, clk2g, clk1g
