@@ -252,27 +252,35 @@ end
 let capclk_phase_error_ps = vecmax(spacing_error)*1e12
 let cap_delay_ps = mean(cap)*1e12
 let cap_delay_spread_ps = (vecmax(cap) - vecmin(cap))*1e12
-* The edge path (edge_amp and edge_det) measures 57.4 ps at tt, 78.3 ps at ss and 43.3 ps at ff.
-let edge_path_ps = 57.4
-if vh < 0.34
-  let edge_path_ps = 78.3
+
+* Capture flop k is clocked from capclk k+1, so its sample falls one phase step plus the
+* chain after ph k. The target also holds T_EDGE, which this bench does not carry and which
+* moves with the amplifier's load resistors apart from the supply, so the tracking against
+* it is the capture delay testbench's figure.
+let sample = vector(8)
+let i = 0
+while i < 7
+  let sample[i] = pos[i+1] - pos[i] + cap[i+1]
+  let i = i + 1
 end
-if vh > 0.36
-  let edge_path_ps = 43.3
-end
-let cap_delay_target_ps = mean(mux) + edge_path_ps + 7.8
-let cap_delay_error_ps = cap_delay_ps - cap_delay_target_ps
-meas tran slow_lo when v(x1.xcap0.delay7)=$&v20 rise=1 from=$&t_ph0
-meas tran slow_hi when v(x1.xcap0.delay7)=$&v80 rise=1 from=$&slow_lo
-let cap_slow_edge_ps = (slow_hi - slow_lo)*1e12
-meas tran cap_max max v(x1.xcap0.delay7) from=1000p to=2000p
-meas tran cap_min min v(x1.xcap0.delay7) from=1000p to=2000p
+let sample[7] = period - pos[7] + cap[0]
+let capture_sample_ps = mean(sample)*1e12
+let capture_sample_spread_ps = (vecmax(sample) - vecmin(sample))*1e12
+let capture_sample_after_mux_ps = capture_sample_ps - mean(mux)
+
+* The last stacked stage (net19) falls as ph k rises and drives the output inverter.
+meas tran slow_hi when v(x1.xcap0.net19)=$&v80 fall=1 from=$&t_ph0
+meas tran slow_lo when v(x1.xcap0.net19)=$&v20 fall=1 from=$&slow_hi
+let cap_slow_edge_ps = (slow_lo - slow_hi)*1e12
+meas tran cap_max max v(x1.xcap0.net19) from=1000p to=2000p
+meas tran cap_min min v(x1.xcap0.net19) from=1000p to=2000p
 let cap_slow_swing_pct = (cap_max - cap_min)/(2*vh)*100
 meas tran capclk_lo when v(capclk0)=$&v20 rise=1 from=$&t_ph0
 meas tran capclk_hi when v(capclk0)=$&v80 rise=1 from=$&capclk_lo
 let capclk_rise_ps = (capclk_hi - capclk_lo)*1e12
-print edge_path_ps cap_slow_edge_ps cap_slow_swing_pct capclk_rise_ps
-print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps cap_delay_target_ps cap_delay_error_ps
+print cap_slow_edge_ps cap_slow_swing_pct capclk_rise_ps
+print capclk_phase_error_ps cap_delay_ps cap_delay_spread_ps
+print capture_sample_ps capture_sample_spread_ps capture_sample_after_mux_ps
 
 * SERIALISER CLOCK PAIR
 meas tran t_p0o_r when v(ph0o)=$&vh rise=1 from=$&t_ph0

@@ -6,8 +6,10 @@ edge path block bench: toggling preamble, eight capture phases, capture_ff apert
 .param tstart=1n ten=2.25n tsetup=4n det_code=6
 
 * SUPPLIES
-Vdut vdd_dut 0 'vdd'
-Vaux vdd_aux 0 'vdd'
+* Both supplies ramp from zero and the run starts from rest, because the operating point
+* fails at ss and at ff when cold (gmin and source stepping both give up).
+Vdut vdd_dut 0 PWL(0 0 50p 'vdd')
+Vaux vdd_aux 0 PWL(0 0 50p 'vdd')
 
 * PREAMBLE AND REFERENCE
 * Falling crossings at tstart + 10p + n*125p, rising ones 62.5p later
@@ -54,17 +56,6 @@ Rck7 ck7_src capclk7 100
 * DEVICE UNDER TEST
 Xdut in vref_edge en cal ph_cal det_code0 det_code1 det_code2 det_code3 capclk0 capclk1 capclk2 capclk3 capclk4 capclk5 capclk6 capclk7
 + cap0 cap1 cap2 cap3 cap4 cap5 cap6 cap7 0 0 low0 low1 low2 high0 vdd_dut 0 edgepath
-
-* The DC solution leaves each output latch balanced at mid-supply, drawing crowbar
-* current until the first clock, so start them resolved
-.nodeset v(xdut.xcap0.s2)=0
-.nodeset v(xdut.xcap1.s2)=0
-.nodeset v(xdut.xcap2.s2)=0
-.nodeset v(xdut.xcap3.s2)=0
-.nodeset v(xdut.xcap4.s2)=0
-.nodeset v(xdut.xcap5.s2)=0
-.nodeset v(xdut.xcap6.s2)=0
-.nodeset v(xdut.xcap7.s2)=0
 
 * LOGIC LOADS ON THE CAPTURED BITS
 Cq0 cap0 0 1f
@@ -120,8 +111,9 @@ Cqf8 qf8 0 1f
 .options method=gear
 .control
 set num_threads=1
-tran 1p 5.25n
-let vhalf = vdd_dut[0] / 2
+tran 1p 5.25n uic
+let vsupply = vdd_dut[length(vdd_dut) - 1]
+let vhalf = vsupply / 2
 let dv = v(in) - v(vref_edge)
 
 * EDGE DELAY AND PULSE WIDTH
@@ -144,9 +136,9 @@ print t_edge_rise_ps t_edge_fall_ps pulse_after_rise_ps pulse_after_fall_ps
 meas tran i_idle avg i(vdut) from=0.2n to=0.95n
 meas tran i_en_low avg i(vdut) from=1.25n to=2.25n
 meas tran i_en_high avg i(vdut) from=3.25n to=5.25n
-let p_idle_uw = -i_idle * vdd_dut[0] * 1e6
-let p_en_low_uw = -i_en_low * vdd_dut[0] * 1e6
-let p_en_high_uw = -i_en_high * vdd_dut[0] * 1e6
+let p_idle_uw = -i_idle * vsupply * 1e6
+let p_en_low_uw = -i_en_low * vsupply * 1e6
+let p_en_high_uw = -i_en_high * vsupply * 1e6
 print p_idle_uw p_en_low_uw p_en_high_uw
 
 * ACTIVITY WITH EN LOW
