@@ -19,7 +19,7 @@ Some rows are judged otherwise than by one figure of a deck's log:
 - edgecount_tb is judged by `python3 -m measure.counting` on its waves, whose check log the target writes beside the run. The rows are the bursts checked (17) and the failed bursts (0).
 - A row with no figure in its log, a run that exits non-zero and a point that was not reached all count as misses.
 
-The table below was made on the cells and levels of commit 2a17049 with the two bench changes of commit 212920a (Bench changes). The runs were the target's own command for one deck and point at a time (`make crossed CROSSED_DECKS=DECK CROSSED_POINTS=POINT`, capdelay_tb with all four points and its tt run in one command), two at a time in build/crossed, in the order: the decks never run at a point before, then clkpath_tb and edgepath_tb, then the rest. They took 12,788 CPU seconds in all, and capdelay_tb's tt reference took 64 s more. Six points marked "not run" were left out to keep within the time of this pass: rxpath_tb at ffh, ss_lowrc and ff_highrc, edgecount_tb at ss_lowrc, edgedet_tb at ssc and slicer_tb at ff_highrc. Between commit 87e7a58 and commit 2a17049 only ser_final, the predriver, txpath_tb and slicer_tb changed among the cells, levels and block testbenches, and the table before this one ran those six points on commit 87e7a58 with the slicer testbench as it stands. There they gave 0 bit errors at each k, 17 bursts with 0 failures, a largest trim step of 2.81 ps and an offset sigma of 6.07 mV, all within their bounds. Those figures are not in the table, because they were not made in this pass. The clock path and capture chain (clkpath, clk_duty, cap_delay, clkpath_tb, capdelay_tb), the calibration edge (edgepath, edge_det, edgedet_tb, edgepath_tb) and the edge amplifier are being changed at the same time, so their rows hold for the cells of commit 2a17049 only.
+The table below was made on the cells and levels of commit 2a17049 with the two bench changes of commit 212920a (Bench changes). The runs were the target's own command for one deck and point at a time (`make crossed CROSSED_DECKS=DECK CROSSED_POINTS=POINT`, capdelay_tb with all four points and its tt run in one command), two at a time in build/crossed, in the order: the decks never run at a point before, then clkpath_tb and edgepath_tb, then the rest. They took 13,038 CPU seconds in all, and capdelay_tb's tt reference took 64 s more. Four points marked "not run" were left out to keep within the time of this pass: rxpath_tb at ffh, ss_lowrc and ff_highrc and edgecount_tb at ss_lowrc. Between commit 87e7a58 and commit 2a17049 only ser_final, the predriver, txpath_tb and slicer_tb changed among the cells, levels and block testbenches, and the table before this one ran those four points on commit 87e7a58. There they gave 0 bit errors at each k, and 17 bursts with 0 failures, within their bounds. Those figures are not in the table, because they were not made in this pass. edgedet_tb at ssc and slicer_tb at ff_highrc ran again here and gave the figures of that pass to the last digit (2.812 ps and 6.071 mV). The clock path and capture chain (clkpath, clk_duty, cap_delay, clkpath_tb, capdelay_tb), the calibration edge (edgepath, edge_det, edgedet_tb, edgepath_tb) and the edge amplifier are being changed at the same time, so their rows hold for the cells of commit 2a17049 only.
 
 ## Table
 
@@ -37,14 +37,14 @@ The table below was made on the cells and levels of commit 2a17049 with the two 
 | clkpath_tb | clk1g_duty_pct | 45 to 55 | 50.45 | 50.32 | 50.45 | 50.25 |
 | edgecount_tb | sweep_bursts | 17 | 17 | 17 | not run | 17 |
 | edgecount_tb | sweep_failures | 0 | 0 | 0 | not run | 0 |
-| edgedet_tb | max_step_ps | at most 4 | not run | 2.517 | 3.273 | 1.962 |
+| edgedet_tb | max_step_ps | at most 4 | 2.812 | 2.517 | 3.273 | 1.962 |
 | edgepath_tb | t_edge_rise_ps - t_edge_fall_ps | -2 to 2 | 0.768 | -0.462 | **-3.793** | -0.776 |
 | leg_tb | pd_leg_ohm | 216 to 264 | 240.1 | 240.8 | 240.2 | 241.1 |
 | leg_tb | pu_leg_ohm | 216 to 264 | 239 | 239.6 | 240 | 239.5 |
 | rxpath_tb | bit_errors_k0 | 0 | 0 | not run | not run | not run |
 | rxpath_tb | bit_errors_k3 | 0 | 0 | not run | not run | not run |
 | rxpath_tb | bit_errors_k6 | 0 | 0 | not run | not run | not run |
-| slicer_tb | offset_sigma_mv | at most 15 | 6.968 | 7.86 | 8.077 | not run |
+| slicer_tb | offset_sigma_mv | at most 15 | 6.968 | 7.86 | 8.077 | 6.071 |
 | txpath_tb | bit_errors | 0 | 0 | 0 | 0 | 0 |
 | txpath_tb | serial_bit_errors | 0 | 0 | 0 | 0 | 0 |
 | vref_tb | settle_lo_27lsb_ns | at most 150 | 117.9 | 70.19 | 79.57 | 77.74 |
@@ -62,11 +62,11 @@ CPU seconds of each run (user and system):
 | capdelay_tb | 61 | 60 | 48 | 44 |
 | clkpath_tb | 121 | 148 | 130 | 135 |
 | edgecount_tb | 935 | 883 | - | 797 |
-| edgedet_tb | - | 196 | 198 | 233 |
+| edgedet_tb | 149 | 196 | 198 | 233 |
 | edgepath_tb | 231 | 286 | 275 | 252 |
 | leg_tb | 105 | 88 | 90 | 140 |
 | rxpath_tb | 1050 | - | - | - |
-| slicer_tb | 181 | 165 | 154 | - |
+| slicer_tb | 181 | 165 | 154 | 101 |
 | txpath_tb | 595 | 584 | 592 | 597 |
 | vref_tb | 417 | 299 | 306 | 253 |
 | zqcomp_tb | 535 | 549 | 518 | 537 |
