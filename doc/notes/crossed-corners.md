@@ -19,7 +19,7 @@ Some rows are judged otherwise than by one figure of a deck's log:
 - edgecount_tb is judged by `python3 -m measure.counting` on its waves, whose check log the target writes beside the run. The rows are the bursts checked (17) and the failed bursts (0).
 - A row with no figure in its log, a run that exits non-zero and a point that was not reached all count as misses.
 
-The table below was made on the cells and levels of commit 2a17049 with the two bench changes of commit 212920a (Bench changes). The runs were the target's own command for one deck and point at a time (`make crossed CROSSED_DECKS=DECK CROSSED_POINTS=POINT`, capdelay_tb with all four points and its tt run in one command), two at a time in build/crossed, in the order: the decks never run at a point before, then clkpath_tb and edgepath_tb, then the rest. They took 13,038 CPU seconds in all, and capdelay_tb's tt reference took 64 s more. Four points marked "not run" were left out to keep within the time of this pass: rxpath_tb at ffh, ss_lowrc and ff_highrc and edgecount_tb at ss_lowrc. Between commit 87e7a58 and commit 2a17049 only ser_final, the predriver, txpath_tb and slicer_tb changed among the cells, levels and block testbenches, and the table before this one ran those four points on commit 87e7a58. There they gave 0 bit errors at each k, and 17 bursts with 0 failures, within their bounds. Those figures are not in the table, because they were not made in this pass. edgedet_tb at ssc and slicer_tb at ff_highrc ran again here and gave the figures of that pass to the last digit (2.812 ps and 6.071 mV). The clock path and capture chain (clkpath, clk_duty, cap_delay, clkpath_tb, capdelay_tb), the calibration edge (edgepath, edge_det, edgedet_tb, edgepath_tb) and the edge amplifier are being changed at the same time, so their rows hold for the cells of commit 2a17049 only.
+The table below was made on the cells and levels of commit 2a17049 with the two bench changes of commit 212920a (Bench changes). The runs were the target's own command for one deck and point at a time (`make crossed CROSSED_DECKS=DECK CROSSED_POINTS=POINT`, capdelay_tb with all four points and its tt run in one command), two at a time in build/crossed, in the order: the decks never run at a point before, then clkpath_tb and edgepath_tb, then the rest. They took 13,585 CPU seconds in all, and capdelay_tb's tt reference took 64 s more. Three points marked "not run" were left out to keep within the time of this pass: rxpath_tb at ffh, ss_lowrc and ff_highrc. Between commit 87e7a58 and commit 2a17049 only ser_final, the predriver, txpath_tb and slicer_tb changed among the cells, levels and block testbenches, and the table before this one ran those three points on commit 87e7a58. There they gave 0 bit errors at each k. Those figures are not in the table, because they were not made in this pass. edgedet_tb at ssc, slicer_tb at ff_highrc and edgecount_tb at ss_lowrc ran again here and gave the figures of that pass (2.812 ps, 6.071 mV, and 17 bursts with 0 failures). The clock path and capture chain (clkpath, clk_duty, cap_delay, clkpath_tb, capdelay_tb), the calibration edge (edgepath, edge_det, edgedet_tb, edgepath_tb) and the edge amplifier are being changed at the same time, so their rows hold for the cells of commit 2a17049 only.
 
 ## Table
 
@@ -35,8 +35,8 @@ The table below was made on the cells and levels of commit 2a17049 with the two 
 | clkpath_tb | clk4g_duty_pct | 45 to 55 | 51.62 | 51.06 | 51.53 | 50.86 |
 | clkpath_tb | clk2g_duty_pct | 45 to 55 | 50.85 | 50.56 | 50.79 | 50.47 |
 | clkpath_tb | clk1g_duty_pct | 45 to 55 | 50.45 | 50.32 | 50.45 | 50.25 |
-| edgecount_tb | sweep_bursts | 17 | 17 | 17 | not run | 17 |
-| edgecount_tb | sweep_failures | 0 | 0 | 0 | not run | 0 |
+| edgecount_tb | sweep_bursts | 17 | 17 | 17 | 17 | 17 |
+| edgecount_tb | sweep_failures | 0 | 0 | 0 | 0 | 0 |
 | edgedet_tb | max_step_ps | at most 4 | 2.812 | 2.517 | 3.273 | 1.962 |
 | edgepath_tb | t_edge_rise_ps - t_edge_fall_ps | -2 to 2 | 0.768 | -0.462 | **-3.793** | -0.776 |
 | leg_tb | pd_leg_ohm | 216 to 264 | 240.1 | 240.8 | 240.2 | 241.1 |
@@ -61,7 +61,7 @@ CPU seconds of each run (user and system):
 |---|---|---|---|---|
 | capdelay_tb | 61 | 60 | 48 | 44 |
 | clkpath_tb | 121 | 148 | 130 | 135 |
-| edgecount_tb | 935 | 883 | - | 797 |
+| edgecount_tb | 935 | 883 | 547 | 797 |
 | edgedet_tb | 149 | 196 | 198 | 233 |
 | edgepath_tb | 231 | 286 | 275 | 252 |
 | leg_tb | 105 | 88 | 90 | 140 |
