@@ -268,7 +268,7 @@ let capture_sample_ps = mean(sample)*1e12
 let capture_sample_spread_ps = (vecmax(sample) - vecmin(sample))*1e12
 let capture_sample_after_mux_ps = capture_sample_ps - mean(mux)
 
-* The last stacked stage (net19) falls as ph k rises and drives the output inverter.
+* The last stacked stage (net19) falls as ph k rises and drives the two slvt stages ahead of the output inverter.
 meas tran slow_hi when v(x1.xcap0.net19)=$&v80 fall=1 from=$&t_ph0
 meas tran slow_lo when v(x1.xcap0.net19)=$&v20 fall=1 from=$&slow_hi
 let cap_slow_edge_ps = (slow_lo - slow_hi)*1e12
