@@ -119,3 +119,9 @@ The read lanes (`signoff sim signoff/wakeful_dq.toml read --corner C --at wire_s
 The model at ff (`model --corner ff`, 233 CPU s) picked 1000 of 1000 bursts with 2 of 8000 lane bursts misframed and none lost, margin_mv 66.8, margin_jitter_mv -4.5, an estimated error rate of 10^-6.16, k = 2 and a trained vref 1.5 mV off.
 
 The read at ss and the reads with doubled wire loads were not run on this commit. The model's margin_mv at tt is 46.9 mV against 60.5 mV in the sign-off run of commit d359b39, and the read margin at tt 54.5 mV against 59.7 mV there. The two were not compared on one commit, so how much of the move belongs to clk_duty is not known.
+
+## Slow-cold read after clk_duty
+
+In the CI run of commit e1b5869 (`bash .ci/run` on a clean clone, the slow-cold configuration) the read at ssc made no pick within the preamble. The logic trained on the model at ssc failed the detector calibration on seven of eight lanes (det_fail_lanes = 7, det_code 0 on those lanes and 10 on lane 2), so the lane ran with det_code 0 and saw snapshots of 11111111. The read at ssc had carried every bit on the edge line fix alone (commit d3503fd, edge line at ss note), and clk_duty came into the level after it, so clk_duty is the likely cause, but no run has shown which part of the calibration it moves.
+
+From that run's characterised parameters (schematic transistors at ssc), the calibration pulses run from 10.7 ps at det_code 3 to 38.1 ps at det_code 14, as at the other corners, and cal_delay is 46.5 ps. clk_even of k = 3 sits 3.8 ps after the period's start and capture clock 5 3.3 ps after it, which puts both on the wrap of the period, as the clk_even position wrap row describes for k = 3 at tt before clk_duty. That is the first suspect.
