@@ -53,47 +53,48 @@ it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
 sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
 every code from the logic trained on the model at their own corner and wire
 load (datasheet, Lane codes). The run that made these figures is `bash .ci/run`
-on a clean clone of commit d359b39 with an empty HOME, which ended SIGNOFF OPEN
+on a clean clone of commit e1b5869 with an empty HOME, which ended SIGNOFF OPEN
 for the locked configuration (every failing row is in the pending list) and
-SIGNOFF PASS for the slow-cold configuration. It took about 55 minutes on 8
-cores with nothing else running, and printed 292.2 CPU minutes for its bench
-points. The commits after it change only the pending list's reasons and the
-documents.
+SIGNOFF FAIL for the slow-cold configuration, whose read made no pick; its rows
+went into the pending list after the run. It took about 47 minutes on 8 cores
+with nothing else running, and printed 259.2 CPU minutes for its bench points,
+with the reads at ss stopping early. The commits after it change only the
+pending list and the documents.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
 | read bit errors, of 127 | 0 | no pick | 0 | 0 | transistors | read |
 | read bit errors with doubled wire loads | 0 | no pick | 0 | 0 | transistors | read |
-| picked phase k | 1 | no pick | 2 |  | transistors | read |
-| pick offset from the eye centre, signed worst over five arrivals (UI) | 0.269 | no pick | 0.200 | -0.3 to 0.3 | transistors | read |
-| pick offset with doubled wire loads, over arrivals (UI) | 0.154 | no pick | 0.156 | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 59.7 | no pick | 55.2 | reported | transistors | read |
-| model margin at the lane's arrival, k and codes (mV) | 57.2 | no pick | 54.8 |  | model | read |
-| margin agreement, model against transistors (%) | 4.2 | no pick | 0.7 | 20 | model and transistors | read |
-| read margin with doubled wire loads (mV) | 55.6 | no pick | 57.7 | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.78 | no pick | 0.75 |  | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.086 | no pick | 0.109 | 0.6 at tt (0.45 stretch) | transistors | read |
-| preamble energy from the arrival to the pick (pJ) | 5.3 | no pick | 6.9 |  | transistors | read |
+| picked phase k | 0 | no pick | 1 |  | transistors | read |
+| pick offset from the eye centre, signed worst over the arrivals (UI) | 0.234 | no pick | 0.244 | -0.3 to 0.3 | transistors | read |
+| pick offset with doubled wire loads, over arrivals (UI) | 0.198 | no pick | 0.168 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 60.0 | no pick | 63.2 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 57.5 | no pick | 66.3 |  | model | read |
+| margin agreement, model against transistors (%) | 4.1 | no pick | 4.8 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | 50.2 | no pick | 65.5 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.79 | no pick | 0.83 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.095 | no pick | 0.120 | 0.6 at tt (0.45 stretch) | transistors | read |
+| preamble energy from the arrival to the pick (pJ) | 5.7 | no pick | 7.5 |  | transistors | read |
 | write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
 | write bit errors with doubled wire loads | 0 | 0 | 0 | 0 | transistors | write |
 | write eye height at the DRAM pad (mV) | 84.2 | 65.2 | 93.7 | reported | transistors | write |
 | write eye width (UI) | 0.56 | 0.36 | 0.63 |  | transistors | write |
 | write eye height with doubled wire loads (mV) | 79.2 | 54.8 | 91.4 | reported | transistors | write |
-| write energy with both terminations (pJ/bit) | 0.291 | 0.251 | 0.340 | 0.8 at tt | transistors | write |
+| write energy with both terminations (pJ/bit) | 0.300 | 0.259 | 0.352 | 0.8 at tt | transistors | write |
 | receive path bit errors, 32 bits at each of the eight k | 0 of 256 | 0 of 256 | 0 of 256 | 0 | transistors | rxclk |
-| phase spacing error (ps) | 0.50 | 0.51 | 1.26 | 1.5 (stretch) | transistors | rxclk |
-| handover window net of setup and hold (ps) | 32.3 | 31.5 | 34.4 |  | transistors | rxclk |
+| phase spacing error (ps) | 0.49 | 0.53 | 1.34 | 1.5 (stretch) | transistors | rxclk |
+| handover window net of setup and hold (ps) | 33.6 | 25.7 | 31.1 |  | transistors | rxclk |
 | driver pull-down after ZQ calibration (ohm) | 39.6 | 39.8 | 39.3 | 36 to 44 | transistors and logic | zq |
 | driver pull-up after ZQ calibration (ohm) | 40.6 | 40.2 | 40.5 |  | transistors and logic | zq |
 | ZQ against an open reference flagged, on transistors | 1 | 1 | 1 |  | transistors and logic | zq |
 | pull-down deviation over 40 seeds (%) | 0.40 | 0.77 | 1.84 | 10 (stretch) | transistors and logic | zq |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 1000 | 920 | 1000 | 995 | model | model |
-| vertical margin, matched pass (mV) | 60.5 | 47.9 | 56.8 |  | model | model |
-| vertical margin with jitter and noise (mV) | -24.3 | -3.9 | -19.3 |  | model | model |
-| estimated error rate, log10 | -4.9 | -5.8 | -5.9 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | -4.6 | -6.9 | -10.5 |  | model | model |
-| misframed lane bursts, of 8000 | 6 | 3 | 26 |  | model | model |
+| bursts whose pick passes, of 1000 | 1000 | 994 | 1000 | 995 | model | model |
+| vertical margin, matched pass (mV) | 60.6 | 46.8 | 62.3 |  | model | model |
+| vertical margin with jitter and noise (mV) | -7.2 | 2.6 | -23.9 |  | model | model |
+| estimated error rate, log10 | -4.9 | -6.9 | -5.2 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | -4.7 | -7.0 | 6.8 |  | model | model |
+| misframed lane bursts, of 8000 | 4 | 6 | 4 |  | model | model |
 | logic bench failures, of 536 cases | 0 |  |  | 0 | model and logic | logic |
 | ZQ against an open reference flagged, on the model | 1 |  |  | 1 | model and logic | logic |
 | unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
@@ -113,25 +114,26 @@ note, lane CPU note).
 
 The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
 is the project's own and holds the read, write and rxclk rows with the
-locked bounds. In the sign-off run it read and wrote 127 of 127 bits right,
-picked 0.150 UI from the eye centre with 58.8 mV of margin and 2.1%
-agreement with the model, and carried 256 of 256 bits through the receive
-path with a 29.7 ps handover window.
+locked bounds. In the run above it wrote 127 of 127 bits right (71.7 mV eye)
+and carried 256 of 256 bits through the receive path with a 24.9 ps handover
+window, but the read made no pick: the logic trained on the model there failed
+the detector calibration on seven of eight lanes after clk_duty came into the
+level (sampling clock duty note). Before clk_duty it read every bit at
++0.100 UI (edge line at ss note).
 
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 `signoff/pending`, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. The read
-carries every bit at tt and ff, with and without doubled wire loads, and at
-slow-cold; the write carries every bit at every corner and wire load, since
-ser_final captures on delayed copies of its clocks; ZQ calibrates the driver
-to 39.3 to 39.8 ohm on transistors; the logic bench passes. Still missed: the
-read at ss, which makes no pick within the preamble on transistors because the
-calibration edge does not lead the capture samples by half a phase and the
-line pulses are uneven there (calibration edge note), the model's pick yield
-at ss (920 of 1000), the CPU budget (292.2 CPU minutes against 280, with the
-ss reads stopping early), the sampling clock duty (clk_duty built and tried in
-the level, not kept, sampling clock duty note), and the parts not built yet
-(the flow, the faults). The design notes give the causes.
+carries every bit at tt and ff, with and without doubled wire loads; the write
+carries every bit at every corner and wire load; ZQ calibrates the driver to
+39.3 to 39.8 ohm on transistors; the logic bench passes; clk_even and clk_odd
+come from clk_duty at 48 to 50 percent duty. Still missed: the read at ss and
+at slow-cold, which make no pick within the preamble on transistors because
+the model's detector calibration gives too short a pulse at ss and fails at
+slow-cold (calibration edge note, sampling clock duty note), the model's pick
+yield at ss (994 of 1000), the CPU budget (259.2 CPU minutes printed with the
+ss reads stopping early, about 290 by estimate if they ran whole, against
+280), and the parts not built yet (the flow, the faults). The design notes give the causes.
 
 ## Commands
 
