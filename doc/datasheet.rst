@@ -154,8 +154,8 @@ is the project's own configuration.
    "vref tap", "32", "33", "32", "32", "31", "32", "33"
    "h1 (taps, signed)", "4", "3", "5", "5", "3", "4", "4"
 
-rt_sel follows k through the map of ``rtl/dq_handover_pkg.sv`` (1 for k = 2
-to 5), the same in ``dq_top``, the model and the lanes.
+rt_sel follows k through the map of ``rtl/dq_handover_pkg.sv`` (1 for k = 1
+to 4), the same in ``dq_top``, the model and the lanes.
 
 Logic and training
 ------------------
@@ -208,8 +208,11 @@ on a clean clone of commit d359b39 with an empty HOME, which ended SIGNOFF OPEN
 for the locked configuration (every failing row is in the pending list) and
 SIGNOFF PASS for the slow-cold configuration. It took about 55 minutes on 8
 cores with nothing else running, and printed 292.2 CPU minutes for its bench
-points. The commits after it change only the pending list's reasons and the
-documents.
+points. The level changed after it (clk_duty behind the phase muxes with the
+handover map 0001_1110, the edge trim judged at the burst's end, the edge deck
+centred on the preamble), and the figures of the later CI run of commit
+e1b5869, on that level, are in the README's table; this table keeps those of
+commit d359b39 until the datasheet is remade.
 
 .. csv-table::
    :header: "figure", "tt", "ss", "ff", "limit", "source", "bench"
@@ -272,18 +275,16 @@ path with a 29.7 ps handover window.
 
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 ``signoff/pending``, together with every block and fault of the specification
-that is not built yet, each with its reason, and CI prints that list. The read
-carries every bit at tt and ff, with and without doubled wire loads, and at
-slow-cold; the write carries every bit at every corner and wire load, since
-ser_final captures on delayed copies of its clocks; ZQ calibrates the driver
-to 39.3 to 39.8 ohm on transistors; the logic bench passes. Still missed: the
-read at ss, which makes no pick within the preamble on transistors because the
-calibration edge does not lead the capture samples by half a phase and the
-line pulses are uneven there (calibration edge note), the model's pick yield
-at ss (920 of 1000), the CPU budget (292.2 CPU minutes against 280, with the
-ss reads stopping early), the sampling clock duty (clk_duty built and tried in
-the level, not kept, sampling clock duty note), and the parts not built yet
-(the flow, the faults). The design notes give the causes.
+that is not built yet, each with its reason, and CI prints that list. In the CI
+run of commit e1b5869 the read carried every bit at tt and ff, with and without
+doubled wire loads, the write at every corner and wire load, and rxclk every
+bit at every corner; ZQ calibrated the driver to 39.3 to 39.8 ohm on
+transistors and the logic bench passed. Still missed: the read at ss and at
+slow-cold, which make no pick within the preamble on transistors (calibration
+edge note, sampling clock duty note), the model's pick yield at ss (994 of
+1000), the CPU budget (259.2 CPU minutes printed with the ss reads stopping
+early, against 280), and the parts not built yet (the flow, the faults). The
+design notes give the causes.
 
 Doubled wire loads
 ------------------
