@@ -2,9 +2,10 @@
 """Writes cells/cal_launch.sch: the clock buffers and two CML latches, each wired, the nets between them by label."""
 import pathlib
 
+from sheet import inverter_wiring, items, label, name, wire
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CAP = "'0.15f*wire_scale*cap_scale'"
-items, counts = [], {"M": 0, "l": 0, "C": 0, "R": 0}
 
 # SIZES
 CLOCK_INVERTER = 2                  # fins of each device in the two clock buffers
@@ -12,19 +13,6 @@ PAIR, HOLD, CLOCK_PAIR, TAIL = 3, 3, 4, 8
 LOAD = 5000                         # ohm
 START_LOAD = 5100                   # ohm, the master's one uneven load
 OUTPUT = 3000                       # ohm, into the amplifier copy's input pair
-
-
-def name(kind):
-    counts[kind] += 1
-    return f"{kind}{counts[kind]}"
-
-
-def wire(x1, y1, x2, y2, net):
-    items.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-
-
-def label(x, y, net, right=False):
-    items.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name={name('l')} sig_type=std_logic lab={net}}}")
 
 
 def note(x, y, text):
@@ -51,20 +39,7 @@ def inverter(x, y, gate, drain, text):
     """PMOS over NMOS at column x, gate and drain joints at y + 60."""
     mos("p", "pmos_slvt", x, y, CLOCK_INVERTER, text)
     mos("n", "nmos_slvt", x, y + 120, CLOCK_INVERTER, f"{CLOCK_INVERTER} fins")
-    wire(x - 20, y, x - 20, y + 60, gate)
-    wire(x - 20, y + 60, x - 20, y + 120, gate)
-    wire(x + 20, y + 30, x + 20, y + 60, drain)
-    wire(x + 20, y + 60, x + 20, y + 90, drain)
-    wire(x + 20, y, x + 40, y, "vdd")
-    wire(x + 40, y, x + 40, y - 30, "vdd")
-    wire(x + 20, y - 30, x + 40, y - 30, "vdd")
-    wire(x + 20, y - 30, x + 20, y - 60, "vdd")
-    label(x + 20, y - 60, "vdd", right=True)
-    wire(x + 20, y + 120, x + 40, y + 120, "vss")
-    wire(x + 40, y + 120, x + 40, y + 150, "vss")
-    wire(x + 20, y + 150, x + 40, y + 150, "vss")
-    wire(x + 20, y + 150, x + 20, y + 180, "vss")
-    label(x + 20, y + 180, "vss", right=True)
+    inverter_wiring(x, y, gate, drain)
 
 
 def latch(x, y, out_a, out_b, in_a, in_b, track_clock, hold_clock, load_b, title):

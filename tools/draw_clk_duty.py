@@ -2,22 +2,10 @@
 """Writes cells/clk_duty.sch: every block wired, nets between blocks by label."""
 import pathlib
 
+from sheet import items, label, name, wire
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CAP = "'0.15f*wire_scale*cap_scale'"
-items, counts = [], {"M": 0, "l": 0, "C": 0}
-
-
-def name(kind):
-    counts[kind] += 1
-    return f"{kind}{counts[kind]}"
-
-
-def wire(x1, y1, x2, y2, net):
-    items.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-
-
-def label(x, y, net, right=False):
-    items.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name={name('l')} sig_type=std_logic lab={net}}}")
 
 
 def mos(kind, x, y, fins, note):

@@ -2,10 +2,11 @@
 """Writes cells/predriver.sch: two inverter chains, each stage wired, the chains' ends by label."""
 import pathlib
 
+from sheet import inverter_wiring, items, label, name, wire
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CAP = "'0.15f*wire_scale*cap_scale'"
 PITCH = 300
-items, counts = [], {"M": 0, "l": 0, "C": 0}
 
 # (PMOS fins, its note, NMOS fins, its note) a stage; input, stage outputs, output of each chain
 PULL_UP = ("in", ["u1", "u2", "pu_n"], [
@@ -20,19 +21,6 @@ PULL_DOWN = ("in", ["d1", "d2", "pd"], [
 ])
 
 
-def name(kind):
-    counts[kind] += 1
-    return f"{kind}{counts[kind]}"
-
-
-def wire(x1, y1, x2, y2, net):
-    items.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-
-
-def label(x, y, net, right=False):
-    items.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {1 if right else 0} {{name={name('l')} sig_type=std_logic lab={net}}}")
-
-
 def mos(kind, x, y, fins, note):
     model = "pmos_rvt" if kind == "p" else "nmos_rvt"
     items.append(f"C {{devices/{kind}mos4.sym}} {x} {y} 0 0 {{name={name('M')} model={model} w=0 l=20n extra=\"nfin={fins}\" m=1}}")
@@ -44,24 +32,7 @@ def inverter(x, y, stage, gate, drain):
     p_fins, p_note, n_fins, n_note = stage
     mos("p", x, y, p_fins, p_note)
     mos("n", x, y + 120, n_fins, n_note)
-
-    # gates and drains
-    wire(x - 20, y, x - 20, y + 60, gate)
-    wire(x - 20, y + 60, x - 20, y + 120, gate)
-    wire(x + 20, y + 30, x + 20, y + 60, drain)
-    wire(x + 20, y + 60, x + 20, y + 90, drain)
-
-    # PMOS source and body to vdd, NMOS source and body to vss
-    wire(x + 20, y, x + 40, y, "vdd")
-    wire(x + 40, y, x + 40, y - 30, "vdd")
-    wire(x + 20, y - 30, x + 40, y - 30, "vdd")
-    wire(x + 20, y - 30, x + 20, y - 60, "vdd")
-    label(x + 20, y - 60, "vdd", right=True)
-    wire(x + 20, y + 120, x + 40, y + 120, "vss")
-    wire(x + 40, y + 120, x + 40, y + 150, "vss")
-    wire(x + 20, y + 150, x + 40, y + 150, "vss")
-    wire(x + 20, y + 150, x + 20, y + 180, "vss")
-    label(x + 20, y + 180, "vss", right=True)
+    inverter_wiring(x, y, gate, drain)
 
 
 def chain(y, spec):
