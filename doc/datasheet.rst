@@ -42,7 +42,11 @@ k+4) for the rest of the burst.
 The detector's delay code is trained with ``det_cal`` high. The detector then
 sees clk_even, a 125 ps clock that lands half a phase before the capture
 sample of phase k, and the logic steps ``det_code`` up from 0 and keeps the
-first code whose two low runs both count two phases.
+first code whose two low runs both count two phases. On the transistors the
+detector pulses only while ``edge_en`` is high. The logic calibrates with
+``edge_en`` low, so on the chip this calibration ends in ``det_fail`` and the
+read makes no pick. The lanes take ``det_code`` from the model's calibration,
+which holds en high (``cal_footer``).
 
 Four StrongARM slicers compare the pad against ``vref_hi`` and ``vref_lo``.
 The loop-unrolled DFE takes the other half's latest decision as its select. Each
@@ -276,12 +280,15 @@ path with a 29.7 ps handover window.
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 ``signoff/pending``, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. In the CI
-run of commit e1b5869 the read carried every bit at tt and ff, with and without
-doubled wire loads, the write at every corner and wire load, and rxclk every
-bit at every corner; ZQ calibrated the driver to 39.3 to 39.8 ohm on
-transistors and the logic bench passed. Still missed: the read at ss and at
-slow-cold, which make no pick within the preamble on transistors (calibration
-edge note, sampling clock duty note), the model's pick yield at ss (994 of
+run of commit e1b5869, with ``det_code`` from the model's calibration, the read
+carried every bit at tt and ff, with and without doubled wire loads, the write
+at every corner and wire load, and rxclk every bit at every corner; ZQ
+calibrated the driver to 39.3 to 39.8 ohm on transistors and the logic bench
+passed. Still missed: the read at ss and at slow-cold, which make no pick
+within the preamble on transistors (calibration edge note, sampling clock duty
+note), the detector calibration on the transistors, which gives no pulse with
+``edge_en`` low and ends in ``det_fail``, so a read trained by the chip's own
+logic makes no pick (``cal_footer``), the model's pick yield at ss (994 of
 1000), the CPU budget (259.2 CPU minutes printed with the ss reads stopping
 early, against 280), and the parts not built yet (the flow, the faults). The
 design notes give the causes.

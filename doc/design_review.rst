@@ -482,6 +482,13 @@ unless a row says otherwise.
        own folder, the write lane only its legs and ladder, and
        ``make logic-binaries`` builds the Verilator and Icarus binaries
        that the benches check for age before they run.
+   * - T10
+     - Found later: edge_det's footer takes en alone, so a
+       calibration with edge_en low gives no pulse on transistors and ends
+       in det_fail.
+     - high
+     - None yet; the lanes take det_code from the model's calibration.
+     - Open: ``cal_footer`` (calibration edge note).
 
 Review of the plan changed for the trained lane
 -----------------------------------------------
