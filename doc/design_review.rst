@@ -483,12 +483,12 @@ unless a row says otherwise.
        ``make logic-binaries`` builds the Verilator and Icarus binaries
        that the benches check for age before they run.
    * - T10
-     - Found later: edge_det's footer takes en alone, so a
+     - Found later. edge_det's footer takes en alone, and a
        calibration with edge_en low gives no pulse on transistors and ends
        in det_fail.
      - high
-     - None yet; the lanes take det_code from the model's calibration.
-     - Open: ``cal_footer`` (calibration edge note).
+     - None yet. Lanes take det_code from the model's calibration.
+     - Open in ``cal_footer`` (calibration edge note).
 
 Review of the plan changed for the trained lane
 -----------------------------------------------

@@ -125,18 +125,19 @@ Only SIGNOFF PASS is signed off. Every row that fails stands in
 `signoff/pending`, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. With
 det_code from the model's calibration, the read carries every bit at tt and ff,
-with and without doubled wire loads; the write
-carries every bit at every corner and wire load; ZQ calibrates the driver to
-39.3 to 39.8 ohm on transistors; the logic bench passes; clk_even and clk_odd
-come from clk_duty at 48 to 50 percent duty. Still missed: the read at ss and
-at slow-cold, which make no pick within the preamble on transistors because
-the model's detector calibration gives too short a pulse at ss and fails at
-slow-cold (calibration edge note, sampling clock duty note), the detector
-calibration on the transistors, which gives no pulse with edge_en low and ends
-in det_fail, so a read trained by the chip's own logic makes no pick
-(cal_footer), the model's pick yield at ss (994 of 1000), the CPU budget (259.2 CPU minutes printed with the
-ss reads stopping early, about 290 by estimate if they ran whole, against
-280), and the parts not built yet (the flow, the faults). The design notes give the causes.
+with and without doubled wire loads; the write carries every bit at every
+corner and wire load; ZQ calibrates the driver to 39.3 to 39.8 ohm on
+transistors; the logic bench passes; clk_even and clk_odd come from clk_duty at
+48 to 50 percent duty. Still missed: the read at ss and at slow-cold, which
+make no pick within the preamble on transistors because the model's detector
+calibration gives too short a pulse at ss and fails at slow-cold (calibration
+edge note, sampling clock duty note), the detector calibration on the
+transistors, which gives no pulse with edge_en low and ends in det_fail, so a
+read trained by the chip's own logic makes no pick (cal_footer), the model's
+pick yield at ss (994 of 1000), the CPU budget (259.2 CPU minutes printed with
+the ss reads stopping early, about 290 by estimate if they ran whole, against
+280), and the parts not built yet (the flow, the faults). The design notes give
+the causes.
 
 ## Commands
 
