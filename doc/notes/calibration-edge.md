@@ -15,7 +15,7 @@ The code was short because of where the model puts the calibration edge. From th
 A bench of the calibration edges against the real clock path (clk_even as ph_cal, the capture flops on the eight capture clocks, the receive and transmit paths at rest as loads, cal high and det_code stepping) showed two more faults of the transistors:
 
 - clk_even was high for 75 ps of its 125 ps period at tt and 91 ps at ss, and both its edges make a calibration pulse, so the two pulses of a period sat at different leads (4.4 and 8.5 ps at tt). At ss they came 34 ps apart and merged into one low run of 48 to 51 ps from det_code 6 up, so no code counted two. clk_duty, which sets clk_even to 48 to 50 percent, would put the two edges half a period apart, but it is not in the level (sampling clock duty note), and the bench has not been run with it.
-- edge_det's XNOR footer (MX5) and the PMOS that holds xn high when off (MX10) take en alone, while the logic calibrates with edge_en low (phase_pick raises edge_en only at a burst's start), so on the chip the detector gives no pulse during a calibration. A copy of the detector testbench with en held low (`tools/blocksim` at tt on commit c8ebdf8, 86 CPU s) left all sixteen outputs between 0.6998 and 0.7001 V at every code, where the testbench itself, with en high, gives pulses from code 3 up and first counts two at code 10. det_cal on snapshots of 11111111 ends in det_fail and keeps its last good code (`det_cal_tb`, case "no code counts two"), which after reset is RESET_CODE, 0; in the same testbench codes 0 to 2 give no pulse at tt even with en high, so after the chip's own calibration the read's detector would give the capture flops nothing to pick on (the read at det_code 0 was not run here). The lane does not show it because det_code is trained on the model, whose edge_cal run holds en high (cal_footer).
+- edge_det's XNOR footer (MX5) and the PMOS that holds xn high when off (MX10) take en alone, while the logic calibrates with edge_en low (phase_pick raises edge_en only at a burst's start), so on the chip the detector gives no pulse during a calibration. A copy of edgedet_tb with its Ven source at 0 V (`tools/blocksim` at tt on commit c8ebdf8, 86 CPU s) left all sixteen outputs between 0.6998 and 0.7001 V at every code. edgedet_tb itself, with en high, gives pulses from code 3 up, none at codes 0 to 2, and first counts two at code 10. det_cal on snapshots of 11111111 ends in det_fail and keeps its last good code (`det_cal_tb`, case "no code counts two"), which after reset is RESET_CODE, 0. After the chip's own calibration the read's detector would therefore give the capture flops no pulse at tt. The read at det_code 0 was not run. The lane does not show it because det_code is trained on the model, whose edge_cal run holds en high (cal_footer).
 
 The line itself is uneven at ss. In the rerun pick deck vref_edge (edge_code 31) sat at 0.492 V while the preamble swung from 0.434 to 0.588 V, which spaced the pad crossings 69.7 and 55.3 ps, and the amplifier took 36.3 ps on one edge and 44.8 ps on the other, so the detector's falls came 45 and 79 ps apart. A pulse long enough to be caught at every alignment leaves less than 21 ps of the 45 ps gap, and the flops' window bridges it, so no det_code gives two runs at every alignment there. The edge reference and the amplifier's two delays must be evened at ss before any calibration can hold the read.
 
