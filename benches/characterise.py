@@ -36,13 +36,14 @@ SLICER_SEEDS = range(1, 7)
 
 ARRAYS = {"pulse_victim": None, "pulse_neighbour_a": None, "pulse_neighbour_b": None,
           "phase_position_s": 8, "clk_even_position_s": 8, "clk_odd_position_s": 8, "capture_clock_s": 8, "edge_pulse_rise_s": 16, "edge_pulse_fall_s": 16,
-          "pd_leg_ohm": 64, "pu_leg_ohm": 64, "ladder_tap_v": 64}
+          "pd_leg_ohm": 64, "pu_leg_ohm": 64, "ladder_tap_v": 64,
+          "capture_pulse_width_s": 7, "capture_pulse_start_s": 7, "capture_pulse_end_s": 7}
 SCALARS = ["vddq", "line_idle_v", "pulse_step_s", "pulse_odt_ohm", "pulse_points",
            "slicer_delay_s", "slicer_tau_s", "slicer_overdrive_v", "dfe_mux_delay_s",
            "slicer_offset_mean_v", "slicer_offset_sigma_v", "slicer_noise_v",
            "retime_setup_s", "retime_hold_s", "retime_clkq_s", "ph0o_position_s", "ph4o_position_s",
            "edge_delay_rise_s", "edge_delay_fall_s", "edge_offset_v", "capture_aperture_s", "cal_delay_s",
-           "capture_rise_shift_s", "capture_fall_shift_s",
+           "capture_pulse_narrowest_s",
            "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s",
            "ladder_mid_v", "tap_tau_s", "zq_offset_sigma_v",
            "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
@@ -237,6 +238,74 @@ def worst_window(*windows):
     if not windows:
         raise ValueError("no window")
     return min(w[0] for w in windows), max(w[1] for w in windows)
+
+
+def pulse_windows(widths, starts, caught):
+    """Where a flop catches a low pulse of each width, from pulses started at a sweep of times.
+
+    widths, starts and caught are one entry for each pulse, starts against the flop's sampling instant.
+    For each width in rising order returns (width, latest start, earliest end) of a caught pulse, each
+    limit halfway between the last caught and the first missed pulse of the sweep, or None where no
+    pulse of that width was caught. The caught starts must be one unbroken run with a missed start on
+    either side, or the sweep does not bound the window.
+    """
+    widths = np.asarray(widths, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    caught = np.asarray(caught, dtype=bool)
+    if not (widths.shape == starts.shape == caught.shape) or widths.ndim != 1 or len(widths) == 0:
+        raise ValueError("need one width, start and result for each pulse")
+    if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(starts))) or np.any(widths <= 0):
+        raise ValueError("widths must be positive and starts finite")
+    result = []
+    for width in np.unique(widths):
+        chosen = widths == width
+        order = np.argsort(starts[chosen])
+        at, hit = starts[chosen][order], caught[chosen][order]
+        if len(at) < 3 or len(set(at)) != len(at):
+            raise ValueError(f"the {width * 1e12:.1f} ps pulses need at least three distinct starts")
+        if not hit.any():
+            result.append((float(width), None))
+            continue
+        first, last = int(np.argmax(hit)), len(hit) - 1 - int(np.argmax(hit[::-1]))
+        if not hit[first:last + 1].all():
+            raise ValueError(f"the {width * 1e12:.1f} ps pulses are caught at starts that are not one run")
+        if first == 0 or last == len(hit) - 1:
+            raise ValueError(f"the sweep of {width * 1e12:.1f} ps pulses does not reach a missed start on both sides")
+        latest_start = (at[last] + at[last + 1]) / 2
+        earliest_end = (at[first - 1] + at[first]) / 2 + width
+        result.append((float(width), (float(latest_start), float(earliest_end))))
+    return result
+
+
+def pulse_table(windows, centre):
+    """Model parameters of the pulse windows against the capture instant (the step windows' centre).
+
+    The narrowest width that was caught is given on its own, and every narrower width holds zeros there.
+    """
+    narrowest = [width for width, window in windows if window is not None]
+    if not narrowest:
+        raise ValueError("no pulse width of the sweep was caught")
+    caught_from = min(narrowest)
+    if any(window is None for width, window in windows if width > caught_from):
+        raise ValueError("a pulse is missed at a width above one that was caught")
+    return {"capture_pulse_width_s": [width for width, _ in windows],
+            "capture_pulse_start_s": [window[0] - centre if window else 0.0 for _, window in windows],
+            "capture_pulse_end_s": [window[1] - centre if window else 0.0 for _, window in windows],
+            "capture_pulse_narrowest_s": caught_from}
+
+
+def pulse_limits(table, width):
+    """Latest start and earliest end, against the capture instant, of a caught low pulse of this width.
+
+    The model's rule: None below the narrowest width caught in the sweep, the widths' own limits
+    interpolated in between, and the widest one's above it.
+    """
+    if not np.isfinite(width) or width < table["capture_pulse_narrowest_s"]:
+        return None
+    kept = [(w, a, b) for w, a, b in zip(table["capture_pulse_width_s"], table["capture_pulse_start_s"],
+                                          table["capture_pulse_end_s"]) if w >= table["capture_pulse_narrowest_s"]]
+    widths, starts, ends = (np.array(column, dtype=float) for column in zip(*kept))
+    return float(np.interp(width, widths, starts)), float(np.interp(width, widths, ends))
 
 
 def folded_pulse(width, period=CLOCK):
@@ -761,20 +830,45 @@ def slicer_offsets(corner):
 # ---------------------------------------------------------------- FLOPS
 FLOP_OFFSETS = [-12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 9e-12, 12e-12, 18e-12]
 FLOP_CLOCK = 0.3e-9
+# Low pulses into capture_ff, the way the detector drives it: widths over the detector's codes and starts
+# every 1.5 ps, a fifth of the random jitter's spread, from where a 40 ps pulse ends too early at ff to
+# where any pulse starts too late at ss. The 8 ps edges match det_out's 20 to 80 percent time (4 to 6 ps).
+PULSE_WIDTHS = [12e-12, 16e-12, 20e-12, 24e-12, 28e-12, 32e-12, 40e-12]
+PULSE_STARTS = [-36e-12 + 1.5e-12 * n for n in range(39)]
+PULSE_EDGE = 8e-12
 
 
 def flops(corner):
-    """Retime and capture flops: data edges at each offset from one clock edge, rising and falling."""
+    """Retime and capture flops: data edges at each offset from one clock edge, rising and falling.
+
+    The capture flop also takes low pulses of each width in PULSE_WIDTHS at every start in PULSE_STARTS.
+    Each width has a clock of its own, as loaded as the step sweep's, and its starts are taken against
+    its own clock crossing.
+    """
     vdd = corner.vdd
+    clock = (f"PWL(0 0 {FLOP_CLOCK - 156e-12:.4e} 0 {FLOP_CLOCK - 144e-12:.4e} {vdd} "
+             f"{FLOP_CLOCK - 86e-12:.4e} {vdd} {FLOP_CLOCK - 74e-12:.4e} 0 {FLOP_CLOCK - 6e-12:.4e} 0 {FLOP_CLOCK + 6e-12:.4e} {vdd})")
     parts = [
         header(corner, "retime_ff and capture_ff windows and clock to output"),
         lane.supply("dd", "vdd", vdd),
         "* a first clock edge loads the old data, the second is the one under test",
-        f"Vck ck_src 0 PWL(0 0 {FLOP_CLOCK - 156e-12:.4e} 0 {FLOP_CLOCK - 144e-12:.4e} {vdd} "
-        f"{FLOP_CLOCK - 86e-12:.4e} {vdd} {FLOP_CLOCK - 74e-12:.4e} 0 {FLOP_CLOCK - 6e-12:.4e} 0 {FLOP_CLOCK + 6e-12:.4e} {vdd})",
+        f"Vck ck_src 0 {clock}",
         "Rck ck_src clk '100*res_scale'",
     ]
     vectors = ["v(clk)"]
+    pulses = [(group, width, start) for group, width in enumerate(PULSE_WIDTHS) for start in PULSE_STARTS]
+    for group in range(len(PULSE_WIDTHS)):
+        parts.append(f"Vckp{group} ckp{group}_src 0 {clock}")
+        parts.append(f"Rckp{group} ckp{group}_src clkp{group} '100*res_scale'")
+        vectors.append(f"v(clkp{group})")
+    for n, (group, width, start) in enumerate(pulses):
+        fall, rise = FLOP_CLOCK + start, FLOP_CLOCK + start + width
+        half = PULSE_EDGE / 2
+        parts.append(f"Vp{n} dp{n}_src 0 PWL(0 {vdd} {fall - half:.4e} {vdd} {fall + half:.4e} 0 {rise - half:.4e} 0 {rise + half:.4e} {vdd})")
+        parts.append(f"Rp{n} dp{n}_src dp{n} 100")
+        parts.append(f"Xcp{n} dp{n} clkp{group} cqp{n} vdd vss capture_ff")
+        parts.append(f"Ccqp{n} cqp{n} 0 1f")
+        vectors.append(f"v(cqp{n})")
     for n, shift in enumerate(FLOP_OFFSETS):
         when = FLOP_CLOCK + shift
         parts.append(f"Vr{n} dr{n}_src 0 PWL(0 0 {when - 5e-12:.4e} 0 {when + 5e-12:.4e} {vdd})")
@@ -805,10 +899,18 @@ def flops(corner):
     (retime_lo, retime_hi), retime_clkq, _ = result["retime"]
     (capture_lo, capture_hi), _, capture_windows = result["capture"]
     centre = (capture_lo + capture_hi) / 2
+    # a low pulse is caught where the flop's output is low when read
+    low = [waves.sample(data["time"], data[f"v(cqp{n})"], [read_at])[0] < vdd / 2 for n in range(len(pulses))]
+    # each width's starts on the step sweep's clock, so that they share its centre
+    lag = [waves.crossings(data["time"], data[f"v(clkp{group})"], vdd / 2, "rise")[-1] - clock_at
+           for group in range(len(PULSE_WIDTHS))]
+    try:
+        windows = pulse_windows([w for _, w, _ in pulses], [s - lag[g] for g, _, s in pulses], low)
+        table = pulse_table(windows, centre)
+    except ValueError as error:
+        raise BenchError(f"capture_ff pulse sweep: {error}") from None
     return {"retime_setup_s": -retime_lo, "retime_hold_s": retime_hi, "retime_clkq_s": retime_clkq,
-            "capture_aperture_s": capture_hi - capture_lo, "capture_centre_s": centre,
-            "capture_rise_shift_s": sum(capture_windows["rise"]) / 2 - centre,
-            "capture_fall_shift_s": sum(capture_windows["fall"]) / 2 - centre}
+            "capture_aperture_s": capture_hi - capture_lo, "capture_centre_s": centre, **table}
 
 
 # ---------------------------------------------------------------- EDGE PATH
@@ -855,13 +957,21 @@ def det_code_sources(steps, vdd):
             for bit in range(4)]
 
 
-def calibration_stop(cal_pulses):
-    """The code at which the upward detector calibration stops: the first whose pulse covers 1.5 phase spacings."""
+def calibration_stop(cal_pulses, table=None):
+    """The code at which the upward detector calibration stops.
+
+    With the calibration edge half a phase before a capture instant, the first code whose pulse reaches
+    the capture instant one and a half phase spacings on, where the pulse must end past it by the capture
+    flop's pulse table. Without a table, the first pulse of 1.5 phase spacings.
+    """
     pulses = np.asarray(cal_pulses, dtype=float)
     if pulses.ndim != 1 or len(pulses) == 0 or not np.all(np.isfinite(pulses)):
         raise ValueError("calibration pulses must be a list of finite widths")
-    reached = np.flatnonzero(pulses >= 1.5 * SPACING)
-    return int(reached[0]) if len(reached) else len(pulses) - 1
+    for code, width in enumerate(pulses):
+        limits = (0.0, 0.0) if table is None else pulse_limits(table, width)
+        if limits is not None and width >= 1.5 * SPACING + limits[1]:
+            return code
+    return len(pulses) - 1
 
 
 def edge_calibration(corner):
@@ -950,7 +1060,7 @@ def settled_crossings(crossings, times, wave, middle, tolerance=EDGE_LINE_TOLERA
     return np.array(kept)
 
 
-def edge_path(corner, fine_pulse, idle):
+def edge_path(corner, fine_pulse, idle, flop_table=None):
     """The edge path on a preamble built from the measured pulse, with vref_edge at the preamble's middle.
 
     The amplifier's delay after a crossing grows as the line's swing beyond the reference shrinks,
@@ -968,7 +1078,7 @@ def edge_path(corner, fine_pulse, idle):
     result = {"edge_trimmed": 1 if trimmed else 0, "edge_reference_v": vref_edge}
     if trimmed:
         result.update(edge_calibration(corner))
-        reach = calibration_stop(result["cal_pulse_s"])
+        reach = calibration_stop(result["cal_pulse_s"], flop_table)
         codes = list(range(max(0, reach - REACH_MARGIN), min(15, reach + REACH_MARGIN) + 1))
         result["edge_reach_code"] = reach
     else:
@@ -1176,7 +1286,7 @@ def characterise(corner):
     # Capture flop i is clocked on capclk i+1 (edge path level).
     capture_nets = np.roll(timing["capclk_s"], -1)
     params["capture_clock_s"] = [float(np.mod(value + flop["capture_centre_s"], CLOCK)) for value in capture_nets]
-    edge = edge_path(corner, fine, shapes["line_idle_v"])
+    edge = edge_path(corner, fine, shapes["line_idle_v"], flop)
     if "cal_delay_s" not in edge:
         # Without the trimmed detector there is no calibration path: its edge is placed where the plan
         # puts it, half a phase before capture sample 0 with k = 0 on ph_cal (clk_even).
@@ -1216,12 +1326,12 @@ PARAMETER_GROUPS = [
     ("slicer timing", "ps", 1e12, ["slicer_delay_s", "slicer_tau_s", "dfe_mux_delay_s"]),
     ("slicer levels", "mV", 1e3, ["slicer_overdrive_v", "slicer_offset_mean_v", "slicer_offset_sigma_v"]),
     ("flops", "ps", 1e12, ["retime_setup_s", "retime_hold_s", "retime_clkq_s", "capture_aperture_s",
-                           "capture_rise_shift_s", "capture_fall_shift_s"]),
+                           "capture_pulse_start_s", "capture_pulse_end_s", "capture_pulse_narrowest_s"]),
     ("edge path", "ps", 1e12, ["cal_delay_s", "cal_pulse_s", "edge_delay_rise_s", "edge_delay_fall_s", "edge_pulse_rise_s",
                                "edge_pulse_fall_s", "count_delay_rise_s", "count_delay_fall_s", "count_gate_delay_s"]),
     ("edge offset", "mV", 1e3, ["edge_offset_v", "edge_reference_v"]),
 ]
-FIXED = ["vddq", "pulse_step_s", "pulse_points", "pulse_code", "edge_trimmed", "edge_reach_code", "slicer_offset_seeds",
+FIXED = ["vddq", "capture_pulse_width_s", "pulse_step_s", "pulse_points", "pulse_code", "edge_trimmed", "edge_reach_code", "slicer_offset_seeds",
          "slicer_noise_v", "zq_offset_sigma_v", "jitter_rj_rms_s", "jitter_sj_peak_s", "jitter_sj_hz"]
 
 

@@ -54,17 +54,8 @@ N 120 -180 120 -150 {lab=vdd}
 N 120 -50 120 -20 {lab=vss}
 N 120 -300 120 -180 {lab=vdd}
 N 120 -20 120 100 {lab=vss}
-N 220 -120 220 -100 {lab=pcal}
-N 220 -100 220 -80 {lab=pcal}
-N 180 -150 180 -100 {lab=pcal_b}
-N 180 -100 180 -50 {lab=pcal_b}
-N 220 -180 220 -150 {lab=vdd}
-N 220 -50 220 -20 {lab=vss}
-N 220 -300 220 -180 {lab=vdd}
-N 220 -20 220 100 {lab=vss}
 N 60 -100 80 -100 {lab=ph_cal}
-N 120 -100 150 -100 {lab=pcal_b}
-N 150 -100 180 -100 {lab=pcal_b}
+N 120 -100 240 -100 {lab=pcal_b}
 N 360 -150 360 -130 {lab=in}
 N 360 -150 440 -150 {lab=in}
 N 440 -150 440 -130 {lab=in}
@@ -73,9 +64,9 @@ N 360 -50 440 -50 {lab=sel}
 N 440 -70 440 -50 {lab=sel}
 N 360 -100 380 -100 {lab=vss}
 N 440 -100 460 -100 {lab=vdd}
-N 560 -150 560 -130 {lab=pcal}
-N 560 -150 640 -150 {lab=pcal}
-N 640 -150 640 -130 {lab=pcal}
+N 560 -150 560 -130 {lab=pcal_b}
+N 560 -150 640 -150 {lab=pcal_b}
+N 640 -150 640 -130 {lab=pcal_b}
 N 560 -70 560 -50 {lab=sel}
 N 560 -50 640 -50 {lab=sel}
 N 640 -70 640 -50 {lab=sel}
@@ -83,11 +74,10 @@ N 560 -100 580 -100 {lab=vss}
 N 640 -100 660 -100 {lab=vdd}
 N 280 -240 360 -240 {lab=in}
 N 360 -240 360 -150 {lab=in}
-N 220 -100 240 -100 {lab=pcal}
-N 240 -200 240 -100 {lab=pcal}
-N 240 -200 400 -200 {lab=pcal}
-N 400 -200 560 -200 {lab=pcal}
-N 560 -200 560 -150 {lab=pcal}
+N 240 -200 240 -100 {lab=pcal_b}
+N 240 -200 400 -200 {lab=pcal_b}
+N 400 -200 560 -200 {lab=pcal_b}
+N 560 -200 560 -150 {lab=pcal_b}
 N 440 -50 560 -50 {lab=sel}
 N 640 -50 640 40 {lab=sel}
 N 640 40 700 40 {lab=sel}
@@ -451,10 +441,8 @@ T {1 fin} 30 -160 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 0 -50 0 0 {name=MS1 model=nmos_slvt w=0 l=20n extra="nfin=1" m=1}
 C {devices/lab_pin.sym} 40 -100 0 0 {name=l1 sig_type=std_logic lab=cal_b}
 C {devices/pmos4.sym} 100 -150 0 0 {name=MA2 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-T {copy of the amplifier output stage} 130 -160 0 0 0.2 0.2 {}
+T {2 fins: one inverter, so that the calibration edge leads a capture sample at ff} 130 -160 0 0 0.2 0.2 {}
 C {devices/nmos4.sym} 100 -50 0 0 {name=MA1 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/pmos4.sym} 200 -150 0 0 {name=MA4 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}
-C {devices/nmos4.sym} 200 -50 0 0 {name=MA3 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
 C {devices/nmos4.sym} 340 -100 0 0 {name=MT1 model=nmos_slvt w=0 l=20n extra="nfin=2" m=1}
 T {2 fins: select switch} 300 -160 0 0 0.2 0.2 {}
 C {devices/pmos4.sym} 420 -100 0 0 {name=MT2 model=pmos_slvt w=0 l=20n extra="nfin=2" m=1}

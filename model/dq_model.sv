@@ -68,7 +68,11 @@ module dq_model (
     real retime_setup, retime_hold, retime_clkq;
     real ph0o_position, ph4o_position;   // handover and ph4 shift clocks, after clk2g
     real edge_delay_rise, edge_delay_fall, edge_offset, capture_aperture, cal_delay;
-    real capture_rise_shift, capture_fall_shift;  // each data polarity's switching point against capture_clock
+    localparam int PULSE_WIDTHS = 7;
+    real capture_pulse_width[PULSE_WIDTHS];  // swept widths of a low pulse into capture_ff
+    real capture_pulse_start[PULSE_WIDTHS];  // latest start and earliest end of a caught pulse, against capture_clock
+    real capture_pulse_end[PULSE_WIDTHS];
+    real capture_pulse_narrowest;            // narrower pulses are swallowed
     real edge_pulse_rise[16], edge_pulse_fall[16];  // low time after a rising and a falling line, 0 where swallowed
     real cal_width[16];
     real count_delay_rise, count_delay_fall, count_gate_delay;  // line crossing and count_en to the counter clocks
@@ -255,8 +259,12 @@ module dq_model (
         count_delay_rise = seconds("count_delay_rise_s");
         count_delay_fall = seconds("count_delay_fall_s");
         count_gate_delay = seconds("count_gate_delay_s");
-        capture_rise_shift = seconds("capture_rise_shift_s");
-        capture_fall_shift = seconds("capture_fall_shift_s");
+        for (int i = 0; i < PULSE_WIDTHS; i++) begin
+            capture_pulse_width[i] = seconds(indexed("capture_pulse_width_s", i));
+            capture_pulse_start[i] = seconds(indexed("capture_pulse_start_s", i));
+            capture_pulse_end[i] = seconds(indexed("capture_pulse_end_s", i));
+        end
+        capture_pulse_narrowest = seconds("capture_pulse_narrowest_s");
         cal_measured = table_value.exists("cal_pulse_s[0]");
         if (cal_measured) for (int c = 0; c < 16; c++) cal_width[c] = seconds(indexed("cal_pulse_s", c));
         // ph_cal is clk_even, so the calibration edges follow phase k through the mux and the detector
@@ -474,10 +482,34 @@ module dq_model (
         end
     endfunction
 
-    // Level of the detector output at one capture instant. A falling and a rising det_out are each caught
-    // at their own switching point, the middle of that polarity's window in the flop sweep. The sweep's
-    // 3 ps steps only bound those points, so the model draws no random bit inside the window and leaves
-    // the scatter to the jitter. A swallowed pulse has no edges.
+    // A capture flop sampling at t catches a low pulse from close to close + width when the pulse starts
+    // no later than t + start(width) and ends no earlier than t + end(width). Both limits come from the
+    // characterisation's sweep of low pulses, interpolated between its widths; a pulse narrower than the
+    // narrowest one caught there is swallowed. The sweep's 1.5 ps steps only bound the limits, so the
+    // model draws no random bit near them and leaves the scatter to the jitter.
+    function automatic bit pulse_caught(input real t, input real close, input real width);
+        real start_limit, end_limit, share;
+        int i;
+        if (width < capture_pulse_narrowest) return 0;
+        i = 0;
+        while (capture_pulse_width[i] < capture_pulse_narrowest) i++;
+        start_limit = capture_pulse_start[i];
+        end_limit = capture_pulse_end[i];
+        for (; i < PULSE_WIDTHS - 1; i++) begin
+            if (width >= capture_pulse_width[i] && width <= capture_pulse_width[i + 1]) begin
+                share = (width - capture_pulse_width[i]) / (capture_pulse_width[i + 1] - capture_pulse_width[i]);
+                start_limit = capture_pulse_start[i] + share * (capture_pulse_start[i + 1] - capture_pulse_start[i]);
+                end_limit = capture_pulse_end[i] + share * (capture_pulse_end[i + 1] - capture_pulse_end[i]);
+            end
+        end
+        if (width > capture_pulse_width[PULSE_WIDTHS - 1]) begin
+            start_limit = capture_pulse_start[PULSE_WIDTHS - 1];
+            end_limit = capture_pulse_end[PULSE_WIDTHS - 1];
+        end
+        return close <= t + start_limit && close + width >= t + end_limit;
+    endfunction
+
+    // Level of the detector output at one capture instant. A swallowed pulse has no edges.
     function automatic bit capture_snapshot_bit(input int lane, input real t, input bit cal);
         real start, width, close;
         bit low;
@@ -492,13 +524,13 @@ module dq_model (
             start = t - wrap(t - (clk2g_edge + even_position[k] + cal_delay + sinusoidal_jitter(t)), UI);
             for (int n = -1; n < 3; n++) begin
                 close = start - n * UI;
-                if (width > 0.0 && t + capture_fall_shift >= close && t + capture_rise_shift < close + width) low = 1;
+                if (width > 0.0 && pulse_caught(t, close, width)) low = 1;
             end
         end else begin
             for (int i = 0; i < crossing_count; i++) begin
                 width = detector_pulse(lane, crossing_rise[i]);
                 close = crossing_time[i] + (crossing_rise[i] ? edge_delay_rise : edge_delay_fall);
-                if (width > 0.0 && t + capture_fall_shift >= close && t + capture_rise_shift < close + width) low = 1;
+                if (width > 0.0 && pulse_caught(t, close, width)) low = 1;
             end
         end
         return !low;

@@ -52,16 +52,22 @@ module det_cal #(
         if (run_count == 0) shorter = '0;
     end
 
+    // Two runs of two or three phases each. The pulse starts at a fixed place against the capture
+    // instants, and a sample that sits at its start within the jitter is caught in one snapshot and
+    // missed in the next, so a run of exactly two would not hold from one snapshot to the next there.
     logic two_of_two;
 
-    assign two_of_two = (run_count == 4'd2) && (shorter == 4'd2) && (longer == 4'd2);
+    assign two_of_two = (run_count == 4'd2) && (shorter >= 4'd2) && (longer <= 4'd3);
     assign runs = {longer > 4'd3 ? 2'd3 : longer[1:0], shorter > 4'd3 ? 2'd3 : shorter[1:0]};
 
     // SWEEP
     // A capture flop whose sample sits on an edge of the pulse resolves either
     // way, so each code is judged on several snapshots. It counts two only when
-    // every snapshot does, and the count has fallen only when every snapshot
-    // counts less than every one of the code before.
+    // every snapshot counts two or three in both runs, and the count has fallen
+    // only when every snapshot counts less than every one of the code before.
+    // A code past the fall is not taken, whatever it counts, and neither is
+    // code 15, the end of the trim range, where the pulse is no longer trimmed
+    // (it jumps to 45 ps and more at every corner on the transistors).
     localparam int READ_BITS = $clog2(READS + 1);
 
     logic                 sweeping;
@@ -140,7 +146,7 @@ module det_cal #(
                     all_two    <= 1'b1;
                     highest    <= '0;
                     lowest     <= 4'd15;
-                    if (code_all_two) begin
+                    if (code_all_two && !(code_highest < last_lowest) && code != 4'd15) begin
                         good_code <= code;
                         sweeping  <= 1'b0;
                         det_cal   <= 1'b0;

@@ -81,9 +81,21 @@ module det_cal_tb;
         load("01123432", 1); calibrate(cycles);
         check("first two at code 3", 0, 3);
 
-        // a step past two, then the fold back through two
+        // a count of three is taken as two: the sample at the pulse's start was caught
         load("01343210", 0); calibrate(cycles);
+        check("first count of three at code 2", 0, 2);
+
+        // a step past three, then the fold back through three and two
+        load("01443210", 0); calibrate(cycles);
         check("count falls before the alias", 1, 0);
+
+        // the end of the trim range is not taken
+        load("011111111111111", 2); calibrate(cycles);
+        check("two only at code 15", 1, 0);
+
+        // runs of four are not taken
+        load("01444444", 4); calibrate(cycles);
+        check("runs of four only", 1, 0);
 
         load("11111111", 1); calibrate(cycles);
         check("no code counts two", 1, 0);
@@ -95,7 +107,7 @@ module det_cal_tb;
 
         // a failed calibration keeps the last good code
         load("11233333", 3); calibrate(cycles);
-        load("01310000", 0); calibrate(cycles);
+        load("01410000", 0); calibrate(cycles);
         check("fail keeps code 2", 1, 0);
         cases++;
         if (det_code != 4'd2) failures++;

@@ -312,6 +312,72 @@ def test_flop_window_must_start_caught_and_end_missed():
         characterise.flop_window([0.0, 3 * PS], [True, True])
 
 
+def sweep(width, caught_from, caught_to, starts):
+    """Pulses of one width, caught where the start lies in [caught_from, caught_to]."""
+    return [width] * len(starts), list(starts), [caught_from <= s <= caught_to for s in starts]
+
+
+def test_pulse_windows_known_answer():
+    starts = [n * 1.5 * PS for n in range(-10, 11)]
+    w1, s1, c1 = sweep(20 * PS, -6 * PS, 6 * PS, starts)
+    w2, s2, c2 = sweep(10 * PS, -1.5 * PS, 3 * PS, starts)
+    w3, s3, c3 = sweep(5 * PS, 1.0, -1.0, starts)            # never caught
+    windows = characterise.pulse_windows(w1 + w2 + w3, s1 + s2 + s3, c1 + c2 + c3)
+    assert [w for w, _ in windows] == pytest.approx([5 * PS, 10 * PS, 20 * PS])
+    assert windows[0][1] is None
+    # limits halfway between the last caught and first missed start: 3 and 4.5 ps, and -3 and -1.5 ps
+    assert windows[1][1] == pytest.approx((3.75 * PS, -2.25 * PS + 10 * PS))
+    # a start limit of +6.75 ps and an end limit of -6.75 + 20 ps: not the width's half, and not swapped
+    assert windows[2][1] == pytest.approx((6.75 * PS, -6.75 * PS + 20 * PS))
+
+
+def test_pulse_windows_from_a_shuffled_sweep():
+    starts = [n * 1.5 * PS for n in range(-10, 11)]
+    widths, at, caught = sweep(20 * PS, -6 * PS, 6 * PS, starts)
+    order = list(reversed(range(len(at))))
+    shuffled = characterise.pulse_windows([widths[i] for i in order], [at[i] for i in order], [caught[i] for i in order])
+    assert shuffled == characterise.pulse_windows(widths, at, caught)
+
+
+def test_pulse_windows_rejects_a_broken_or_unbounded_sweep():
+    starts = [n * 1.5 * PS for n in range(-4, 5)]
+    widths, at, caught = sweep(20 * PS, -3 * PS, 3 * PS, starts)
+    holed = list(caught)
+    holed[4] = False
+    with pytest.raises(ValueError, match="one run"):
+        characterise.pulse_windows(widths, at, holed)
+    with pytest.raises(ValueError, match="missed start"):
+        characterise.pulse_windows(*sweep(20 * PS, -100 * PS, 3 * PS, starts))
+    with pytest.raises(ValueError):
+        characterise.pulse_windows(widths, at[:-1], caught)
+    with pytest.raises(ValueError):
+        characterise.pulse_windows(widths, [float("nan")] + at[1:], caught)
+
+
+def test_pulse_table_and_limits_against_the_capture_instant():
+    windows = [(10 * PS, None), (20 * PS, (4 * PS, 16 * PS)), (30 * PS, (6 * PS, 12 * PS))]
+    table = characterise.pulse_table(windows, 2 * PS)
+    assert table["capture_pulse_narrowest_s"] == pytest.approx(20 * PS)
+    assert table["capture_pulse_start_s"] == pytest.approx([0.0, 2 * PS, 4 * PS])
+    assert table["capture_pulse_end_s"] == pytest.approx([0.0, 14 * PS, 10 * PS])
+    assert characterise.pulse_limits(table, 19 * PS) is None
+    assert characterise.pulse_limits(table, 25 * PS) == pytest.approx((3 * PS, 12 * PS))
+    assert characterise.pulse_limits(table, 50 * PS) == pytest.approx((4 * PS, 10 * PS))
+    with pytest.raises(ValueError):
+        characterise.pulse_table([(10 * PS, None)], 0.0)
+    with pytest.raises(ValueError, match="above"):
+        characterise.pulse_table([(10 * PS, (0.0, 5 * PS)), (20 * PS, None)], 0.0)
+
+
+def test_calibration_stop_with_the_capture_flop_table():
+    windows = [(10 * PS, None), (20 * PS, (0.0, 6 * PS)), (40 * PS, (0.0, 4 * PS))]
+    table = characterise.pulse_table(windows, 0.0)
+    # 1.5 spacings is 23.4 ps; a pulse of w must also end 6 - (w - 20) / 10 ps past the instant
+    pulses = [0, 15 * PS, 24 * PS, 27 * PS, 29 * PS, 40 * PS]
+    assert characterise.calibration_stop(pulses) == 2
+    assert characterise.calibration_stop(pulses, table) == 4
+
+
 def test_worst_window_both_orders():
     early, late = (-3 * PS, 0.0), (0.0, 6 * PS)
     assert characterise.worst_window(early, late) == pytest.approx((-3 * PS, 6 * PS))
