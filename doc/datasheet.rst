@@ -42,7 +42,8 @@ k+4) for the rest of the burst.
 The detector's delay code is trained with ``det_cal`` high. The detector then
 sees clk_even, a 125 ps clock that lands half a phase before the capture
 sample of phase k, and the logic steps ``det_code`` up from 0 and keeps the
-first code whose two low runs both count two phases. On the transistors the
+first code whose two low runs both count two or three phases, short of code 15.
+On the transistors the
 detector pulses only while ``edge_en`` is high. The logic calibrates with
 ``edge_en`` low, so on the chip this calibration ends in ``det_fail`` and the
 read makes no pick. The lanes take ``det_code`` from the model's calibration,
@@ -171,8 +172,8 @@ CONTROL bit 0 is written:
 #. ZQ: a binary search of the pull-down code in each swap position of the
    comparator, averaged, then the pull-up code on its own node, averaged.
 #. Detector calibration: ``det_code`` stepped up from 0 with ``det_cal`` high,
-   the first code whose low runs both count two phases kept; ``det_fail`` when
-   none does or the count falls while the code rises.
+   the first code below 15 whose low runs both count two or three phases
+   kept; ``det_fail`` when none does or the count falls while the code rises.
 #. vref_edge trim on preambles, until trailing edges three and five phases apart
    come equally often.
 #. Bit offset of the burst from the PRBS7 checker. Each burst is then framed
@@ -272,10 +273,14 @@ note, lane CPU note).
 
 The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
 is the project's own and holds the read, write and rxclk rows with the
-locked bounds. In the sign-off run it read and wrote 127 of 127 bits right,
-picked 0.150 UI from the eye centre with 58.8 mV of margin and 2.1%
-agreement with the model, and carried 256 of 256 bits through the receive
-path with a 29.7 ps handover window.
+locked bounds. In the sign-off run of commit d359b39 it read and wrote 127
+of 127 bits right, picked 0.150 UI from the eye centre with 58.8 mV of margin
+and 2.1% agreement with the model, and carried 256 of 256 bits through the
+receive path with a 29.7 ps handover window. Since clk_duty came into the
+level the read there makes no pick within the preamble: in the CI run of
+commit e1b5869 the model's detector calibration failed on seven lanes, and on
+commit e3b7760, where it passes, the code kept merges the line's close pulses
+(capture pulse window note).
 
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 ``signoff/pending``, together with every block and fault of the specification
@@ -284,12 +289,15 @@ run of commit e1b5869, with ``det_code`` from the model's calibration, the read
 carried every bit at tt and ff, with and without doubled wire loads, the write
 at every corner and wire load, and rxclk every bit at every corner; ZQ
 calibrated the driver to 39.3 to 39.8 ohm on transistors and the logic bench
-passed. Still missed: the read at ss and at slow-cold, which make no pick
-within the preamble on transistors (calibration edge note, sampling clock duty
-note), the detector calibration on the transistors, which gives no pulse with
-``edge_en`` low and ends in ``det_fail``, so a read trained by the chip's own
-logic makes no pick (``cal_footer``), the model's pick yield at ss (994 of
-1000), the CPU budget (259.2 CPU minutes printed with the ss reads stopping
+passed. On commit e3b7760, whose model judges the capture flops by a sweep of
+low pulses, the read carries every bit at tt, ss and ff and at ff with doubled
+wire loads, and the model picks in 1000, 1000 and 999 of 1000 bursts at tt, ss
+and ff (capture pulse window note). Still missed: the read at slow-cold and at
+tt and ss with doubled wire loads, which make no pick within the preamble on
+transistors (capture pulse window note, ``ph_cal_source``), the detector
+calibration on the transistors, which gives no pulse with ``edge_en`` low and
+ends in ``det_fail``, so a read trained by the chip's own logic makes no pick
+(``cal_footer``), the CPU budget (259.2 CPU minutes printed with the ss reads stopping
 early, against 280), and the parts not built yet (the flow, the faults). The
 design notes give the causes.
 

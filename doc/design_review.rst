@@ -236,7 +236,7 @@ transistors unless a row says otherwise.
      - high
      - ``edge_det`` has a 4-bit trimmed delay and a calibration input;
        the logic keeps the first code whose calibration low runs both
-       count two phases.
+       count two or three phases.
      - Done in the cells and the logic. ``edgedet_tb`` at tt, ss, ff and
        ssc and at doubled wire loads (edge-path note); the step is 6.2 ps
        at ss with doubled wire loads against 4 ps, listed in
@@ -323,9 +323,9 @@ Review of the changed plan
      - With a 125 ps calibration clock the detector's pulse folds back
        past 62.5 ps, so a symmetric search can lock onto an aliased code.
      - high
-     - Upward sweep from the shortest code, the first code whose runs both
-       count two is kept, det_fail when none counts two or the count falls
-       while the code rises.
+     - Upward sweep from the shortest code, the first code below 15 whose
+       runs both count two or three is kept, det_fail when none does or the
+       count falls while the code rises.
      - Done in ``det_cal``; ``det_cal_tb`` has the count sequence 2, 3, 4,
        3, 3, 2, 1, 0 (logic bench). ``edgedet_tb`` finds no low run that
        reaches 62.5 ps before the pulses merge.
@@ -489,6 +489,16 @@ unless a row says otherwise.
      - high
      - None yet. Lanes take det_code from the model's calibration.
      - Open in ``cal_footer`` (calibration edge note).
+   * - T11
+     - Found later. The model judged capture flops on detector pulses by
+       step windows 3 to 6 ps apart, which count any pulse, however short.
+     - high
+     - A pulse sweep in the characterisation, det_cal taking runs of two or
+       three, ph_cal through one inverter.
+     - Done; the read at ss carries every bit. The calibration edge still
+       lands by chance (``ph_cal_source``), and the reads at slow-cold and
+       at tt with doubled wire loads make no pick (capture pulse window
+       note).
 
 Review of the plan changed for the trained lane
 -----------------------------------------------

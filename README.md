@@ -58,8 +58,9 @@ for the locked configuration (every failing row is in the pending list) and
 SIGNOFF FAIL for the slow-cold configuration, whose read made no pick; its rows
 went into the pending list after the run. It took about 47 minutes on 8 cores
 with nothing else running, and printed 259.2 CPU minutes for its bench points,
-with the reads at ss stopping early. The commits after it change only the
-pending list and the documents.
+with the reads at ss stopping early. Commit e3b7760 changed the model's
+capture flop, det_cal and edge_det after that run, and the reads and model
+figures that it moved are given below the table from runs of that commit.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
@@ -102,6 +103,15 @@ pending list and the documents.
 | transient pulse against IFFT of S21 (%) | 0.04 |  |  | 5 | channel model | channel |
 | far-end crosstalk at 8 GHz (dB) | -37.1 |  |  |  | channel model | channel |
 
+On commit e3b7760 (capture pulse window note) the read on transistors, run as
+sign-off runs it, carries every bit at ss (+0.152 UI, 41.8 mV of margin, 2.6%
+agreement with the model), at tt (+0.240 UI, 56.4 mV) and at ff (+0.177 UI,
+58.1 mV), and at ff with doubled wire loads (+0.218 UI, 65.5 mV), but makes no
+pick at tt with doubled wire loads, where it carried every bit in the run
+above, at ss with doubled wire loads and at slow-cold. The model picks in 1000,
+1000 and 999 of 1000 bursts at tt, ss and ff (model_tb on the model bench's
+parameters of that commit).
+
 A lane stage that stalls in ngspice's step control runs again from the start
 at the next cap of 2.5, 2, 1.5 and 1 ps, and prints the cap that made its
 figures (`step_cap_ps`, `pick_step_cap_ps` and one for each preamble-only
@@ -112,32 +122,35 @@ worst over the read's own pick and four preamble-only arrivals spread over one
 phase spacing, which run in one deck beside one clock path (pick over arrival
 note, lane CPU note).
 
-The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2)
-is the project's own and holds the read, write and rxclk rows with the
-locked bounds. In the run above it wrote 127 of 127 bits right (71.7 mV eye)
-and carried 256 of 256 bits through the receive path with a 24.9 ps handover
+The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2) is
+the project's own and holds the read, write and rxclk rows with the locked
+bounds. In the run above it wrote 127 of 127 bits right (71.7 mV eye) and
+carried 256 of 256 bits through the receive path with a 24.9 ps handover
 window, but the read made no pick: the logic trained on the model there failed
-the detector calibration on seven of eight lanes after clk_duty came into the
-level (sampling clock duty note). Before clk_duty it read every bit at
+the detector calibration on seven of eight lanes, because the model judged the
+capture flops by step windows (capture pulse window note). On commit e3b7760
+the calibration passes there, but the read still makes no pick, now because the
+code kept merges the line's close pulses. Before clk_duty it read every bit at
 +0.100 UI (edge line at ss note).
 
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 `signoff/pending`, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. With
-det_code from the model's calibration, the read carries every bit at tt and ff,
-with and without doubled wire loads; the write carries every bit at every
-corner and wire load; ZQ calibrates the driver to 39.3 to 39.8 ohm on
-transistors; the logic bench passes; clk_even and clk_odd come from clk_duty at
-48 to 50 percent duty. Still missed: the read at ss and at slow-cold, which
-make no pick within the preamble on transistors because the model's detector
-calibration gives too short a pulse at ss and fails at slow-cold (calibration
-edge note, sampling clock duty note), the detector calibration on the
-transistors, which gives no pulse with edge_en low and ends in det_fail, so a
-read trained by the chip's own logic makes no pick (cal_footer), the model's
-pick yield at ss (994 of 1000), the CPU budget (259.2 CPU minutes printed with
-the ss reads stopping early, about 290 by estimate if they ran whole, against
-280), and the parts not built yet (the flow, the faults). The design notes give
-the causes.
+det_code from the model's calibration, the read carries every bit at tt, ss and
+ff, and at ff with doubled wire loads (commit e3b7760); the write carries every
+bit at every corner and wire load; ZQ calibrates the driver to 39.3 to 39.8 ohm
+on transistors; the logic bench passes; clk_even and clk_odd come from clk_duty
+at 48 to 50 percent duty. Still missed: the read at slow-cold and at tt and ss
+with doubled wire loads, which make no pick within the preamble on transistors,
+at slow-cold and tt because the calibration edge lands just after a capture
+sample and the pulse kept merges on the uneven line, at ss because the capture
+samples come in pairs and no pulse of 32 ps or less is caught (capture pulse
+window note, ph_cal_source), the detector calibration on the transistors, which
+gives no pulse with edge_en low and ends in det_fail, so a read trained by the
+chip's own logic makes no pick (cal_footer), the CPU budget (259.2 CPU minutes
+printed with the ss reads stopping early, about 290 by estimate if they ran
+whole, against 280), and the parts not built yet (the flow, the faults). The
+design notes give the causes.
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # Calibration edge
 
-The detector's pulse is trimmed against a calibration clock. In the level ph_cal is clk_even, which passes edge_det's select gate and a copy of the amplifier's output stage. det_cal steps det_code up from 0 and keeps the first code whose two low runs both count two capture phases, which sets the pulse to about 1.5 phase spacings only while the calibration edge lands half a phase (7.8 ps) before a capture sample.
+The detector's pulse is trimmed against a calibration clock. In the level ph_cal is clk_even, which passes edge_det's select gate and a copy of the amplifier's output stage. det_cal steps det_code up from 0 and keeps the first code whose two low runs both count two capture phases, which sets the pulse to about 1.5 phase spacings only while the calibration edge lands half a phase (7.8 ps) before a capture sample. Since commit e3b7760 ph_cal passes one inverter instead of the copy of the output stage, det_cal takes runs of two or three, and the model judges the capture flops by a sweep of low pulses (capture pulse window note).
 
 ## Failure
 

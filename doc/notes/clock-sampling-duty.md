@@ -125,3 +125,5 @@ The read at ss and the reads with doubled wire loads were not run on this commit
 In the CI run of commit e1b5869 (`bash .ci/run` on a clean clone, the slow-cold configuration) the read at ssc made no pick within the preamble. The logic trained on the model at ssc failed the detector calibration on seven of eight lanes (det_fail_lanes = 7, det_code 0 on those lanes and 10 on lane 2), so the lane ran with det_code 0 and saw snapshots of 11111111. The read at ssc had carried every bit on the edge line fix alone (commit d3503fd, edge line at ss note), and clk_duty came into the level after it, so clk_duty is the likely cause, but no run has shown which part of the calibration it moves.
 
 From that run's characterised parameters (schematic transistors at ssc), the calibration pulses run from 10.7 ps at det_code 3 to 38.1 ps at det_code 14, as at the other corners, and cal_delay is 46.5 ps. clk_even of k = 3 sits 3.8 ps after the period's start and capture clock 5 3.3 ps after it, which puts both on the wrap of the period, as the clk_even position wrap row describes for k = 3 at tt before clk_duty. That is the first suspect.
+
+The trace in the capture pulse window note found how the calibration failed, and it did not need the wrap. The calibration edge at ssc lands 1.5 to 3.7 ps after a capture sample on every k, and the model's step window caught that sample in some snapshots only, so the counts fell from two to one as the code rose. With the pulse window the model's calibration passes on every lane at ssc, but the read still makes no pick, now because the code kept is long enough to merge the line's close pulses.

@@ -19,31 +19,31 @@ Some rows are judged otherwise than by one figure of a deck's log:
 - edgecount_tb is judged by `python3 -m measure.counting` on its waves, whose check log the target writes beside the run. The rows are the bursts checked (17) and the failed bursts (0).
 - A row with no figure in its log, a run that exits non-zero and a point that was not reached all count as misses.
 
-The table below was made on the cells and levels of commit 2a17049 with the two bench changes of commit 212920a (Bench changes). The runs were the target's own command for one deck and point at a time (`make crossed CROSSED_DECKS=DECK CROSSED_POINTS=POINT`, capdelay_tb with all four points and its tt run in one command), two at a time in build/crossed, in the order: the decks never run at a point before, then clkpath_tb and edgepath_tb, then the rest. They took 13,585 CPU seconds in all, and capdelay_tb's tt reference took 64 s more. Three points marked "not run" were left out to keep within the time of this pass: rxpath_tb at ffh, ss_lowrc and ff_highrc. Between commit 87e7a58 and commit 2a17049 only ser_final, the predriver, txpath_tb and slicer_tb changed among the cells, levels and block testbenches, and the table before this one ran those three points on commit 87e7a58. There they gave 0 bit errors at each k. Those figures are not in the table, because they were not made in this pass. edgedet_tb at ssc, slicer_tb at ff_highrc and edgecount_tb at ss_lowrc ran again here and gave the figures of that pass (2.812 ps, 6.071 mV, and 17 bursts with 0 failures). The clock path and capture chain (clkpath, clk_duty, cap_delay, clkpath_tb, capdelay_tb), the calibration edge (edgepath, edge_det, edgedet_tb, edgepath_tb) and the edge amplifier are being changed at the same time, so their rows hold for the cells of commit 2a17049 only.
+The table below is from the cells and levels of commit e3b7760. Every testbench ran at every point with the target's own command, four to five runs at a time in build/crossed: first all of them on the cells of commit ecf0a9f, then capdelay_tb (with its tt reference), edgedet_tb, edgepath_tb and edgecount_tb again on those of commit e3b7760 in one command, because edge_det changed between the two commits and nothing else in the cells, levels or block testbenches did. The runs in the table took 5,882 CPU seconds, and every one exited cleanly. The table before this one, on the cells of commit 2a17049, left rxpath_tb out at ffh, ss_lowrc and ff_highrc. It was made before clk_duty and its two stages in every cap_delay came into the level.
 
 ## Table
 
 | testbench | figure | bound | ssc | ffh | ss_lowrc | ff_highrc |
 |---|---|---|---|---|---|---|
-| capdelay_tb | tracking_ps | -2 to 2 | **5.05** | **4.908** | **-6.816** | 1.875 |
-| capdelay_tb | tracking_ps - tracking_ps@tt | -2 to 2 | **2.276** | **2.134** | **-9.59** | -0.8995 |
-| capdelay_tb | edge_skew_ps | -2 to 2 | 0.767 | -0.333 | **-4.265** | -0.76 |
-| clkpath_tb | phase_error_ps | at most 1.5 | **2.407** | 1.019 | 0.234 | 0.938 |
+| capdelay_tb | tracking_ps | -2 to 2 | **4.125** | **3.929** | **-8.575** | **2.325** |
+| capdelay_tb | tracking_ps - tracking_ps@tt | -2 to 2 | 1.735 | 1.54 | **-10.96** | -0.0645 |
+| capdelay_tb | edge_skew_ps | -2 to 2 | 0.806 | -0.504 | **-4.443** | -0.767 |
+| clkpath_tb | phase_error_ps | at most 1.5 | **2.385** | 1.016 | 0.234 | 0.937 |
 | clkpath_tb | complement_skew_ps | at most 1 | **1.247** | 0.74 | 0.857 | 0.758 |
-| clkpath_tb | divided_spread_ps | at most 2 | **10.65** | **9.127** | **11.85** | **7.27** |
+| clkpath_tb | divided_spread_ps | at most 2 | **10.64** | **9.127** | **11.85** | **7.27** |
 | clkpath_tb | divider_slack_ps | at least 0 | 59.59 | 77.01 | 61.65 | 85.29 |
 | clkpath_tb | clk4g_duty_pct | 45 to 55 | 51.62 | 51.06 | 51.53 | 50.86 |
 | clkpath_tb | clk2g_duty_pct | 45 to 55 | 50.85 | 50.56 | 50.79 | 50.47 |
 | clkpath_tb | clk1g_duty_pct | 45 to 55 | 50.45 | 50.32 | 50.45 | 50.25 |
 | edgecount_tb | sweep_bursts | 17 | 17 | 17 | 17 | 17 |
 | edgecount_tb | sweep_failures | 0 | 0 | 0 | 0 | 0 |
-| edgedet_tb | max_step_ps | at most 4 | 2.812 | 2.517 | 3.273 | 1.962 |
-| edgepath_tb | t_edge_rise_ps - t_edge_fall_ps | -2 to 2 | 0.768 | -0.462 | **-3.793** | -0.776 |
+| edgedet_tb | max_step_ps | at most 4 | 2.888 | 2.483 | 3.317 | 1.975 |
+| edgepath_tb | t_edge_rise_ps - t_edge_fall_ps | -2 to 2 | 0.769 | -0.446 | **-3.77** | -0.775 |
 | leg_tb | pd_leg_ohm | 216 to 264 | 240.1 | 240.8 | 240.2 | 241.1 |
 | leg_tb | pu_leg_ohm | 216 to 264 | 239 | 239.6 | 240 | 239.5 |
-| rxpath_tb | bit_errors_k0 | 0 | 0 | not run | not run | not run |
-| rxpath_tb | bit_errors_k3 | 0 | 0 | not run | not run | not run |
-| rxpath_tb | bit_errors_k6 | 0 | 0 | not run | not run | not run |
+| rxpath_tb | bit_errors_k0 | 0 | 0 | 0 | 0 | 0 |
+| rxpath_tb | bit_errors_k3 | 0 | 0 | 0 | 0 | 0 |
+| rxpath_tb | bit_errors_k6 | 0 | 0 | 0 | 0 | 0 |
 | slicer_tb | offset_sigma_mv | at most 15 | 6.968 | 7.86 | 8.077 | 6.071 |
 | txpath_tb | bit_errors | 0 | 0 | 0 | 0 | 0 |
 | txpath_tb | serial_bit_errors | 0 | 0 | 0 | 0 | 0 |
@@ -53,40 +53,42 @@ The table below was made on the cells and levels of commit 2a17049 with the two 
 
 Reference runs:
 
-- capdelay_tb at tt: tracking_ps = 2.774
+- capdelay_tb at tt: tracking_ps = 2.389
 
 CPU seconds of each run (user and system):
 
 | testbench | ssc | ffh | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| capdelay_tb | 61 | 60 | 48 | 44 |
-| clkpath_tb | 121 | 148 | 130 | 135 |
-| edgecount_tb | 935 | 883 | 547 | 797 |
-| edgedet_tb | 149 | 196 | 198 | 233 |
-| edgepath_tb | 231 | 286 | 275 | 252 |
-| leg_tb | 105 | 88 | 90 | 140 |
-| rxpath_tb | 1050 | - | - | - |
-| slicer_tb | 181 | 165 | 154 | 101 |
-| txpath_tb | 595 | 584 | 592 | 597 |
-| vref_tb | 417 | 299 | 306 | 253 |
-| zqcomp_tb | 535 | 549 | 518 | 537 |
+| capdelay_tb | 25 | 21 | 21 | 22 |
+| clkpath_tb | 44 | 46 | 45 | 49 |
+| edgecount_tb | 236 | 238 | 231 | 250 |
+| edgedet_tb | 89 | 62 | 69 | 89 |
+| edgepath_tb | 75 | 77 | 74 | 77 |
+| leg_tb | 28 | 23 | 23 | 36 |
+| rxpath_tb | 373 | 375 | 359 | 397 |
+| slicer_tb | 51 | 51 | 51 | 53 |
+| txpath_tb | 269 | 278 | 271 | 270 |
+| vref_tb | 129 | 105 | 104 | 120 |
+| zqcomp_tb | 163 | 184 | 154 | 154 |
 
 A bold entry misses its bound. "run failed" means ngspice stopped with an error or a measure failed, and "not run" that the point was not reached in this pass.
 
 ## Outcome
 
-Both bench faults of the table before this one are mended, so clkpath_tb and edgepath_tb run at every point. The legs, the slicers, the counters, the detector trim and the receive and transmit paths meet every row at every point that ran. The misses come from six causes: the edge amplifier's load resistors at ss_lowrc (rise against fall 3.8 to 4.3 ps, capture delay 9.6 ps off its tt tracking), the capture chain scaling apart from the path it copies at ssc and ffh (2.1 to 2.3 ps), the phase blender and clk_in_buf at ssc (2.41 and 1.25 ps), the divided clocks' edge spread at every point (7.3 to 11.9 ps against 2 ps), the ZQ comparator's offset when hot (3.62 and 3.64 mV against 3 mV) and the shared ladder's pull on vref_edge at ff_highrc.
+Every testbench runs at every point. The legs, the slicers, the counters, the detector trim and the receive and transmit paths meet every row at every point, rxpath_tb now at all four. With clk_duty's two stages in every cap_delay the capture chain stays within 1.74 and 1.54 ps of its tt figure at ssc and ffh, so it misses the absolute bound there only by the 2.39 ps that tt itself carries. The misses come from five causes: the edge amplifier's load resistors at ss_lowrc (rise against fall 3.8 to 4.4 ps, capture delay 11.0 ps off its tt tracking), the phase blender and clk_in_buf at ssc (2.39 and 1.25 ps), the divided clocks' edge spread at every point (7.3 to 11.9 ps against 2 ps), the ZQ comparator's offset when hot (3.62 and 3.64 mV against 3 mV) and the shared ladder's pull on vref_edge at ff_highrc.
+
+The lane at the crossing that the project holds in sign-off (ssc) is not a block testbench and is not in the table. Its read makes no pick within the preamble, as in the CI run of commit ecf0a9f, where the model's detector calibration failed on seven lanes. The capture pulse window note traces that failure and mends it, and the read at ssc then fails on a detector pulse too long for the uneven line (read_prbs_ssc).
 
 ## Misses
 
-- Capture delay at ss_lowrc. The chain lands 6.8 ps early on its target, 9.6 ps from its tt figure (+2.8 ps), and the edge path's rise and fall differ by 4.27 ps in capdelay_tb and 3.79 ps in edgepath_tb, against 2 ps. Both come from the edge amplifier's 8 kohm load resistors, which scale with res_scale against a tail current set by devices. Two runs of capdelay_tb at ss devices and 110 C separate the passives (trace runs below, made in the pass before this one on the same edge_amp, edge_det, cap_delay and deck): with the resistors at 0.8 and the capacitors at 1.2, T_EDGE is 89.3 ps with -5.44 ps of skew and the chain tracks at -9.3 ps. With the resistors at 1.2 and the capacitors at 0.8, T_EDGE is 68.6 ps with -0.23 ps of skew and the chain tracks at +6.5 ps. The resistors set the skew and the larger part of the delay (13.3 ps, against 7.4 ps from the capacitors). The chain is devices only and cannot follow a delay set by a resistor. This is the open cap_delay replica, and the amplifier would need a swing that does not move with its load resistors (a bias that sets the tail current from a resistor of the same kind) to remove the skew. Neither is in the files of this change.
-- Capture delay at ssc and ffh. The chain moves 2.28 and 2.13 ps from its tt figure, against 2 ps, because its stages and the path it copies scale apart when the temperature moves against the devices. Against tt, the chain's own delay (the capture delay less the 15.6 ps phase step) grows by 24.5% at ssc while the mux delay plus T_EDGE grows by 20.1%, and by 2.9% at ffh against 0.0%, from the figures of this table's capdelay_tb runs.
-- Phase spacing and complement skew at ssc. The phase spacing error is 2.41 ps and the complement skew 1.25 ps, against 1.5 and 1 ps, as in the slow-cold note, which traces both to the ratio of PMOS to NMOS strength in the shorted blend inverters and in clk_in_buf's pass gate against its inverter, and records one sizing attempt.
+- Capture delay at ss_lowrc. The chain lands 8.6 ps early on its target, 11.0 ps from its tt figure (+2.4 ps), and the edge path's rise and fall differ by 4.44 ps in capdelay_tb and 3.77 ps in edgepath_tb, against 2 ps. Both come from the edge amplifier's 8 kohm load resistors, which scale with res_scale against a tail current set by devices. Two runs of capdelay_tb at ss devices and 110 C separate the passives (trace runs below, made two passes before this one on the cells of commit 87e7a58, whose edge_amp is the one in the level, with cap_delay before clk_duty's stages and edge_det before its single ph_cal inverter): with the resistors at 0.8 and the capacitors at 1.2, T_EDGE is 89.3 ps with -5.44 ps of skew and the chain tracks at -9.3 ps. With the resistors at 1.2 and the capacitors at 0.8, T_EDGE is 68.6 ps with -0.23 ps of skew and the chain tracks at +6.5 ps. The resistors set the skew and the larger part of the delay (13.3 ps, against 7.4 ps from the capacitors). The chain is devices only and cannot follow a delay set by a resistor. This is the open cap_delay replica, and the amplifier would need a swing that does not move with its load resistors (a bias that sets the tail current from a resistor of the same kind) to remove the skew. Neither is in the files of this change.
+- Capture delay at ssc and ffh, met against tt. In the table before this one, without clk_duty's stages, the chain moved 2.28 and 2.13 ps from its tt figure, because its stages and the path it copies scale apart when the temperature moves against the devices. It now moves 1.74 and 1.54 ps.
+- Phase spacing and complement skew at ssc. The phase spacing error is 2.39 ps and the complement skew 1.25 ps, against 1.5 and 1 ps, as in the slow-cold note, which traces both to the ratio of PMOS to NMOS strength in the shorted blend inverters and in clk_in_buf's pass gate against its inverter, and records one sizing attempt.
 - Divided clock spread at every point. The six edges of clk4g, clk2g and clk1g spread by 7.3 to 11.9 ps against the table's 2 ps. The clock path note gives 7 to 12 ps at the locked corners and puts it on the loads: clk1g carries 6 fins in the slice against 108 on clk4g and 142 on clk2g, all behind the same clk_drv. A copy of clkpath_tb with 102 more fins on clk1g (trace runs below) takes the spread at ss_lowrc from 11.85 to 6.45 ps, so the load difference holds 5.4 ps of it and the rest is mostly clk_drv's rise against its fall. The divided clocks keep their duty within 1.7 percent of 50 and settle with 59.6 ps or more of slack, so the spread costs no settling. Evening the loads is a change to the clock path level, which is outside this change.
 - ZQ comparator offset at ffh and ss_lowrc. The offset sigma over the 40 seeds is 3.64 and 3.62 mV, against 3 mV, where ssc and ff_highrc give 2.77 and 2.88 mV and the ZQ note gives 2.98 mV at tt. Both misses are at 0.665 V and 110 C, and the committed deck at the locked ss corner (the same supply and temperature) gives 3.55 mV, so the miss is not one of the crossings. A copy of the deck that keeps only the input pair's draws (the same draws, the others set to zero) gives 2.35 mV at ffh, close to the 2.2 mV that the 256-fin pair's own sigma predicts. The rest, about 2.8 mV by quadrature, comes from the 64-fin cross-coupled pairs and the other devices, whose share grows when hot at low supply. The ZQ searches run once with each zq_swap and cancel the comparator's offset (ZQ note), so the calibrated legs do not carry it, but the comparator misses its own target. zq_comp is outside this change.
 - vref_edge at ff_highrc. While vref_hi steps 10 taps and vref_lo 27 taps, vref_edge rises by up to 6.07 mV, against one tap there (5.74 mV), the same figure as in the table before this one on the same ladder and deck. In the earlier pass's waves it was more than one tap off from 12.2 to 22.0 ns and back within 1 mV of its tap by 64.8 ns, before vref_lo itself had settled (77.7 ns). The shared ladder's resistors are 1.2 times their size there while the ff pass devices charge the other outputs' 0.5 pF quickly, so the taps are pulled harder than at any locked corner. A burst read after the settling wait that the logic keeps after every code change does not see it, so the block stays as it is and the figure is listed.
 
-## Bench changes
+## Bench changes of the pass on commit 2a17049
 
 Both changes are in commit 212920a. The figures are from schematic transistors, `tools/blocksim benches/blocks/DECK.sp CORNER RUNDIR`, wire scale 1.
 
@@ -107,11 +109,11 @@ Both changes are in commit 212920a. The figures are from schematic transistors, 
   net19 swings past both rails (0.772 V to -0.069 V at tt) because its input couples through the stack's gate to drain capacitance. The deck before the change took 150 CPU s at tt and printed the same phase, divider, mux and duty figures.
 
 - edgepath_tb found no operating point at ssc and ff_highrc. Both of its supplies now ramp from zero over 50 ps and the run starts from rest (uic), as edgecount_tb, capdelay_tb and zqcomp_tb do. The nodesets on the capture flops' latches went with the operating point. vhalf and the supply powers take the supply at the end of the run, because its first sample is now zero. At tt the rise and fall delays (54.935 and 55.952 ps), both pulse widths (16.898 and 17.192 ps), the six snapshots (11101110) and the aperture table are the same to the last printed digit before and after. The idle power moved from 0.369 to 0.356 uW, the power with en low from 27.19 to 27.24 uW and with en high from 267.24 to 267.25 uW, and the aperture flop's clock to output delay from 52.46 to 52.76 ps, because the flops now come up from rest instead of from the nodeset. CPU 322 s before and 305 s after.
-- slicer_tb, from the table before this one. At ff_highrc the nominal slicer's offset measure failed because outp never rose on the offset ramp. Kickback lifts inn to 0.5311 V behind its 1.2 kohm reference there, and the nominal slicer is +2.6 mV off against that, so it flips at 5.15 ns, after the old ramp had stopped at +8 mV (4.957 ns). The ramp now runs on at the same 0.5 mV a clock to +24 mV.
+- slicer_tb, from the pass before the one on commit 2a17049. At ff_highrc the nominal slicer's offset measure failed because outp never rose on the offset ramp. Kickback lifts inn to 0.5311 V behind its 1.2 kohm reference there, and the nominal slicer is +2.6 mV off against that, so it flips at 5.15 ns, after the old ramp had stopped at +8 mV (4.957 ns). The ramp now runs on at the same 0.5 mV a clock to +24 mV.
 
-## Trace runs
+## Trace runs of the passes on commits 87e7a58 and 2a17049
 
-These runs are not in the table. Each was one ngspice run through tools/blocksim at wire scale 1 on schematic transistors, from an altered copy of the deck that was not committed unless stated. The first three were made in this pass on the cells of commit 2a17049. The others were made in the pass before, on the cells of commit 87e7a58, whose edge_amp, edge_det, cap_delay, clock path, slicer and the decks named are the same as now. The two capdelay_tb copies wrote their own corner lines (ss models, 0.665 V, 110 C) in place of the header.
+These runs are not in the table. Each was one ngspice run through tools/blocksim at wire scale 1 on schematic transistors, from an altered copy of the deck that was not committed unless stated. The first three were made in the pass on the cells of commit 2a17049. The others were made in the pass before it, on the cells of commit 87e7a58, whose edge_amp, edge_det, cap_delay, clock path, slicer and the decks named are the same as now. The two capdelay_tb copies wrote their own corner lines (ss models, 0.665 V, 110 C) in place of the header.
 
 | run | point | figures | CPU (s) |
 |---|---|---|---|

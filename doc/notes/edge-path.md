@@ -12,7 +12,7 @@ Every device is slvt. With en low both tails are off, two PMOS hold the converte
 
 ## Detector
 
-edge_det selects its input with two transmission gates: the amplifier output when cal is low, and the calibration clock ph_cal when cal is high. ph_cal first passes two inverters sized like the amplifier's output stage, so that it arrives with the same kind of edge. A splitter makes early and early_b. The true side has two inverters and the complement side a pass gate (1 fin NMOS, 2 fins PMOS, held on) and one inverter. The pass gate's unequal sizes keep the two crossings close at every corner, where an aligning inverter pair could not be used (see Failures met).
+edge_det selects its input with two transmission gates: the amplifier output when cal is low, and the calibration clock ph_cal when cal is high. ph_cal first passes one 2-fin inverter, so that clk_even does not drive the select gate. It passed two, a copy of the amplifier's output stage, until the calibration edge was moved 1.6 to 3.3 ps earlier (capture pulse window note). A splitter makes early and early_b. The true side has two inverters and the complement side a pass gate (1 fin NMOS, 2 fins PMOS, held on) and one inverter. The pass gate's unequal sizes keep the two crossings close at every corner, where an aligning inverter pair could not be used (see Failures met).
 
 Each side then passes one inverter whose output (mid, mid_b) carries the trim loads, and a second inverter (late, late_b). A trim unit is a transmission gate from mid to a load node that drives the gate of a dummy inverter. A pull-down holds the load node low while its bit is off, so no node floats. The four bits switch 2, 5, 10 and 20 fins of load on each side. The weights rise faster than binary because a wide switch passes less of its load within the edge.
 
@@ -20,7 +20,7 @@ The XNOR pulls xn low through early and late_b or through early_b and late (3 fi
 
 ## Calibration
 
-With cal high the detector sees a 125 ps clock, and every transition of it gives a low pulse. The logic steps det_code up from 0 and keeps the first code whose two low runs both count two capture phases. Because the calibration edge lands half a phase (7.8 ps) before a capture sample, a low run counts two once it is longer than 1.5 phase spacings (23.4 ps), so the kept pulse lies between 23.4 ps and 23.4 ps plus one step.
+With cal high the detector sees a 125 ps clock, and every transition of it gives a low pulse. The logic steps det_code up from 0 and keeps the first code below 15 whose two low runs both count two or three capture phases. Were the calibration edge to land half a phase (7.8 ps) before a capture sample, a low run would count two once it is longer than 1.5 phase spacings (23.4 ps) plus the capture flop's end limit, so the kept pulse would lie within one step of that. The edge does not land there at every corner (next paragraph and ph_cal_source).
 
 In the slice ph_cal is tied to clk_even. That edge is late on ph k by the mux delay, and the capture clock by the mux delay, T_EDGE and half a phase. The calibration edge, though, reaches the XNOR through the select gate and the copy of the amplifier's output stage only, so it misses the amplifier's CML stage and converter. Its offset to the next capture sample is then half a phase plus that missing delay, taken modulo one phase spacing, and the kept pulse moves with it. The missing delay grows at ss and shrinks at ff, so the kept pulse moves over the corners. edgedet_tb counts phases as if the offset were exactly half a phase. A better source would carry the calibration clock through a copy of the whole amplifier (for example a tap after the amplifier copy inside a like-for-like cap_delay), so that it lands exactly half a phase before the sample at every corner. We have not measured the error in a lane.
 

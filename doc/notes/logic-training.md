@@ -31,7 +31,7 @@ dq_train runs ZQ, the detector calibration, the vref_edge trim, a first bit offs
 
 ## Detector calibration
 
-det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, both two phases long, and the sweep stops at the first such code. det_fail is set when code 15 does not count two either, or when every snapshot of a code has a longer run shorter than every snapshot of the code before. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
+det_cal raises det_cal and steps det_code up from 0. After each step it waits two cycles and judges the code on three snapshots. A code counts two when every snapshot has exactly two runs of zeros, each two or three phases long, and the sweep stops at the first such code below 15. A run of three is taken because a capture sample at the pulse's start within the jitter is caught in some snapshots only (capture pulse window note). det_fail is set at code 15, which is never kept, or when every snapshot of a code has a longer run shorter than every snapshot of the code before, and such a code is not kept either. We judge several snapshots because a capture flop whose instant sits on an edge of the pulse resolves either way, and on one snapshot that showed up as a false fall (three lanes failed in the first closed-loop run).
 
 Once trained, the calibration runs again every RECAL_PERIOD cycles (2048 by default) between bursts, with read_due handled as above. A sweep takes five cycles a code.
 

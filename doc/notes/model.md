@@ -68,7 +68,8 @@ The error rate is an estimate. For every checked bit it takes the margin at the 
 | clk_even_position_s, clk_odd_position_s | sampling clocks against clk2g at each k | `clocks`: sel steps from k 0 to 7 every 140.6 ps from 595 ps, while neither mux's two inputs differ. Each output rise is taken against the ph0o rise under the same k plus ph0o's delay to the settled clk2g edges |
 | slicer_delay_s, slicer_tau_s, slicer_overdrive_v, dfe_mux_delay_s | decision delay | `slicer_timing`: sa_slicer into a dfe_mux, overdrives from 100 mV to 1 mV with alternating sign |
 | slicer_offset_mean_v, slicer_offset_sigma_v | slicer offset | `slicer_seeds_coarse`, `slicer_seeds_fine`: the slicer bench's mismatch draw at seeds 1 to 6, all six in each run, swept over ±30 mV in 10 mV steps and then over ±12 mV in 3 mV steps about each seed's first estimate |
-| retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s, capture_rise_shift_s, capture_fall_shift_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The shifts place each data polarity's window middle against the middle of both |
+| retime_setup_s, retime_hold_s, retime_clkq_s, capture_aperture_s | flop windows | `flops`: retime_ff and capture_ff with rising and falling data at nine offsets from one clock edge. The capture instant is the middle of the capture flop's two windows |
+| capture_pulse_width_s, capture_pulse_start_s, capture_pulse_end_s, capture_pulse_narrowest_s | capture flop on pulses | `flops`: low pulses of 12 to 40 ps into capture_ff at starts 1.5 ps apart, each width on its own clock loaded like the step sweep's. For each width the latest start and earliest end of a caught pulse against the capture instant, and the narrowest width caught (capture pulse window note) |
 | cal_delay_s, cal_pulse_s | calibration path | `edge_cal`: the calibration clock on ph_cal for 1.5 periods at each det_code, the first UI after each step left out |
 | edge_offset_v, edge_delay_rise_s, edge_delay_fall_s, edge_pulse_rise_s, edge_pulse_fall_s | edge path | `edge`: vref_edge at the middle of the settled preamble from the measured pulse (edge_reference_v), slow ramps of ±80 mV for the offset, then a preamble built from the measured pulse, 6 UI at each det_code from two below to two above the code where the calibration stops (the first whose calibration pulse covers 1.5 phase spacings). Every detector pulse is traced through the amplifier's output to the input edge that caused it. The delays come only from crossings where the line's middle over a UI either side is within 2 mV of the settled one. At the other codes the width is the nearest measured one moved by the change of the calibration pulse |
 | count_delay_rise_s, count_delay_fall_s, count_gate_delay_s | arrival counters | `edge`: the same deck with count_en high over the whole line, from the line's crossings of the measured threshold to the rising low_clk and high_clk, and from count_en to high_clk at the opening and closing on the idle line (their mean) |
