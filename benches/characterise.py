@@ -831,8 +831,8 @@ def slicer_offsets(corner):
 FLOP_OFFSETS = [-12e-12, -6e-12, -3e-12, 0.0, 3e-12, 6e-12, 9e-12, 12e-12, 18e-12]
 FLOP_CLOCK = 0.3e-9
 # Low pulses into capture_ff, the way the detector drives it: widths over the detector's codes and starts
-# every 1.5 ps, a fifth of the random jitter's spread, from where a 40 ps pulse ends too early at ff to
-# where any pulse starts too late at ss. The 8 ps edges match det_out's 20 to 80 percent time (4 to 6 ps).
+# every 1.5 ps, the random jitter's rms, from where a 40 ps pulse ends too early at ff to where any pulse
+# starts too late at ss. The 8 ps edges match det_out's 20 to 80 percent time (4 to 6 ps).
 PULSE_WIDTHS = [12e-12, 16e-12, 20e-12, 24e-12, 28e-12, 32e-12, 40e-12]
 PULSE_STARTS = [-36e-12 + 1.5e-12 * n for n in range(39)]
 PULSE_EDGE = 8e-12
@@ -897,7 +897,7 @@ def flops(corner):
             raise BenchError(f"{kind}_ff never caught the earliest data")
         result[kind] = (worst_window(windows["rise"], windows["fall"]), q[0] - clock_at, windows)
     (retime_lo, retime_hi), retime_clkq, _ = result["retime"]
-    (capture_lo, capture_hi), _, capture_windows = result["capture"]
+    (capture_lo, capture_hi), _, _ = result["capture"]
     centre = (capture_lo + capture_hi) / 2
     # a low pulse is caught where the flop's output is low when read
     low = [waves.sample(data["time"], data[f"v(cqp{n})"], [read_at])[0] < vdd / 2 for n in range(len(pulses))]

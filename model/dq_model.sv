@@ -492,7 +492,7 @@ module dq_model (
         int i;
         if (width < capture_pulse_narrowest) return 0;
         i = 0;
-        while (capture_pulse_width[i] < capture_pulse_narrowest) i++;
+        while (i < PULSE_WIDTHS - 1 && capture_pulse_width[i] < capture_pulse_narrowest) i++;
         start_limit = capture_pulse_start[i];
         end_limit = capture_pulse_end[i];
         for (; i < PULSE_WIDTHS - 1; i++) begin
