@@ -40,10 +40,11 @@ to phase k. The two phase muxes then give clk_even (phase k) and clk_odd (phase
 k+4) for the rest of the burst.
 
 The detector's delay code is trained with ``det_cal`` high. The detector then
-sees clk_even, a 125 ps clock that lands half a phase before the capture
-sample of phase k, and the logic steps ``det_code`` up from 0 and keeps the
-first code whose two low runs both count two or three phases, short of code 15.
-On the transistors the
+sees clk_even through one inverter, a 125 ps clock meant to land half a phase
+before a capture sample, and the logic steps ``det_code`` up from 0 and keeps
+the first code below 15 whose two low runs both count two or three phases. The
+edge lands 5.3 to 7.0 ps before a sample at tt and ss, but within 2.3 ps of one
+at ff and 1.7 ps at slow-cold (``ph_cal_source``). On the transistors the
 detector pulses only while ``edge_en`` is high. The logic calibrates with
 ``edge_en`` low, so on the chip this calibration ends in ``det_fail`` and the
 read makes no pick. The lanes take ``det_code`` from the model's calibration,
