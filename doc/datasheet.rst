@@ -142,23 +142,24 @@ Slice ports
 Lane codes
 ----------
 
-Each read lane characterises its corner and wire load on schematic
-transistors, trains ``dq_top`` on the model with those parameters, and takes
-the codes that the logic found (lane model codes note). Each write lane
-characterises only its legs and the ladder and takes the leg codes that
-``zq_cal`` finds against the model's ZQ comparator. The codes below are those
-that the read lanes wrote in the sign-off run of commit d359b39; the write
-lanes took the same leg codes. The slow-cold corner (ss at 0.665 V and -10 C)
-is the project's own configuration.
+Each read lane characterises its corner and wire load on schematic transistors,
+trains ``dq_top`` on the model with those parameters, and takes the codes that
+the logic found (lane model codes note). Each write lane characterises only its
+legs and the ladder and takes the leg codes that ``zq_cal`` finds against the
+model's ZQ comparator. The codes below are those that the read lanes wrote in
+the CI run of commit 7df7c0e; the write lanes took the same leg codes. The
+reads at tt and ss with doubled wire loads and at slow-cold made no pick with
+them. The slow-cold corner (ss at 0.665 V and -10 C) is the project's own
+configuration.
 
 .. csv-table::
    :header: "code", "tt", "tt, wire x2", "ss", "ss, wire x2", "ff", "ff, wire x2", "slow-cold"
 
    "pull-down, pull-up leg codes", "24, 23", "24, 23", "47, 50", "47, 50", "8, 6", "8, 6", "40, 41"
-   "det_code", "9", "9", "5", "3", "8", "8", "9"
-   "vref_edge tap", "34", "32", "31", "32", "31", "30", "33"
-   "vref tap", "32", "33", "32", "32", "31", "32", "33"
-   "h1 (taps, signed)", "4", "3", "5", "5", "3", "4", "4"
+   "det_code", "10", "13", "7", "0", "10", "10", "14"
+   "vref_edge tap", "34", "32", "34", "32", "33", "33", "32"
+   "vref tap", "33", "31", "33", "32", "34", "33", "33"
+   "h1 (taps, signed)", "2", "6", "1", "5", "2", "4", "4"
 
 rt_sel follows k through the map of ``rtl/dq_handover_pkg.sv`` (1 for k = 1
 to 4), the same in ``dq_top``, the model and the lanes.
@@ -202,60 +203,56 @@ Results
 
 The figures come from the sign-off run of ``make check`` (``bash .ci/run`` on a
 clean clone with an empty HOME) at each corner: tt 0.70 V 25 C, ss 0.665 V
-110 C, ff 0.735 V -10 C, passives scaled 1.0, 1.2 and 0.8. The source column
-says whether a figure comes from schematic transistors in ngspice or from the
+110 C, ff 0.735 V -10 C, passives scaled 1.0, 1.2 and 0.8. The source column says
+whether a figure comes from schematic transistors in ngspice or from the
 real-number model. A transistor lane carries one 127-bit PRBS7 period and
 ngspice devices are noiseless in transient, so no error rate is claimed from
 it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
 sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
 every code from the logic trained on the model at their own corner and wire
 load (Lane codes, above). The run that made these figures is ``bash .ci/run``
-on a clean clone of commit d359b39 with an empty HOME, which ended SIGNOFF OPEN
-for the locked configuration (every failing row is in the pending list) and
-SIGNOFF PASS for the slow-cold configuration. It took about 55 minutes on 8
-cores with nothing else running, and printed 292.2 CPU minutes for its bench
-points. The level changed after it (clk_duty behind the phase muxes with the
-handover map 0001_1110, the edge trim judged at the burst's end, the edge deck
-centred on the preamble), and the figures of the later CI run of commit
-e1b5869, on that level, are in the README's table; this table keeps those of
-commit d359b39 until the datasheet is remade.
+on a clean clone of commit 7df7c0e with an empty HOME, which ended SIGNOFF OPEN
+for both the locked and the slow-cold configuration (every failing row is in
+the pending list). It took 22 minutes on 8 cores and printed 132.2 CPU minutes
+for its bench points, with the reads at tt and ss with doubled wire loads and
+at slow-cold stopping early for want of a pick.
 
 .. csv-table::
    :header: "figure", "tt", "ss", "ff", "limit", "source", "bench"
 
-   "read bit errors, of 127", "0", "no pick", "0", "0", "transistors", "read"
-   "read bit errors with doubled wire loads", "0", "no pick", "0", "0", "transistors", "read"
-   "picked phase k", "1", "no pick", "2", "", "transistors", "read"
-   "pick offset from the eye centre, signed worst over five arrivals (UI)", "0.269", "no pick", "0.200", "-0.3 to 0.3", "transistors", "read"
-   "pick offset with doubled wire loads, over arrivals (UI)", "0.154", "no pick", "0.156", "-0.3 to 0.3 (stretch)", "transistors", "read"
-   "vertical margin at the picked phase (mV)", "59.7", "no pick", "55.2", "reported", "transistors", "read"
-   "model margin at the lane's arrival, k and codes (mV)", "57.2", "no pick", "54.8", "", "model", "read"
-   "margin agreement, model against transistors (%)", "4.2", "no pick", "0.7", "20", "model and transistors", "read"
-   "read margin with doubled wire loads (mV)", "55.6", "no pick", "57.7", "reported", "transistors", "read"
-   "read eye width with the DFE thresholds (UI)", "0.78", "no pick", "0.75", "", "transistors", "read"
-   "read energy, receiver and clock path (pJ/bit)", "0.086", "no pick", "0.109", "0.6 at tt (0.45 stretch)", "transistors", "read"
-   "preamble energy from the arrival to the pick (pJ)", "5.3", "no pick", "6.9", "", "transistors", "read"
+   "read bit errors, of 127", "0", "0", "0", "0", "transistors", "read"
+   "read bit errors with doubled wire loads", "no pick", "no pick", "0", "0", "transistors", "read"
+   "picked phase k", "0", "3", "1", "", "transistors", "read"
+   "pick offset from the eye centre, signed worst over the arrivals (UI)", "0.240", "0.152", "0.177", "-0.3 to 0.3", "transistors", "read"
+   "pick offset with doubled wire loads, over arrivals (UI)", "no pick", "no pick", "0.218", "-0.3 to 0.3 (stretch)", "transistors", "read"
+   "vertical margin at the picked phase (mV)", "56.4", "41.8", "58.1", "reported", "transistors", "read"
+   "model margin at the lane's arrival, k and codes (mV)", "58.9", "40.7", "60.6", "", "model", "read"
+   "margin agreement, model against transistors (%)", "4.4", "2.6", "4.2", "20", "model and transistors", "read"
+   "read margin with doubled wire loads (mV)", "no pick", "no pick", "65.5", "reported", "transistors", "read"
+   "read eye width with the DFE thresholds (UI)", "0.80", "0.74", "0.82", "", "transistors", "read"
+   "read energy, receiver and clock path (pJ/bit)", "0.095", "0.078", "0.120", "0.6 at tt (0.45 stretch)", "transistors", "read"
+   "preamble energy from the arrival to the pick (pJ)", "5.9", "5.4", "7.7", "", "transistors", "read"
    "write bit errors, of 127", "0", "0", "0", "0", "transistors", "write"
    "write bit errors with doubled wire loads", "0", "0", "0", "0", "transistors", "write"
    "write eye height at the DRAM pad (mV)", "84.2", "65.2", "93.7", "reported", "transistors", "write"
    "write eye width (UI)", "0.56", "0.36", "0.63", "", "transistors", "write"
    "write eye height with doubled wire loads (mV)", "79.2", "54.8", "91.4", "reported", "transistors", "write"
-   "write energy with both terminations (pJ/bit)", "0.291", "0.251", "0.340", "0.8 at tt", "transistors", "write"
+   "write energy with both terminations (pJ/bit)", "0.300", "0.259", "0.352", "0.8 at tt", "transistors", "write"
    "receive path bit errors, 32 bits at each of the eight k", "0 of 256", "0 of 256", "0 of 256", "0", "transistors", "rxclk"
-   "phase spacing error (ps)", "0.50", "0.51", "1.26", "1.5 (stretch)", "transistors", "rxclk"
-   "handover window net of setup and hold (ps)", "32.3", "31.5", "34.4", "", "transistors", "rxclk"
+   "phase spacing error (ps)", "0.49", "0.53", "1.34", "1.5 (stretch)", "transistors", "rxclk"
+   "handover window net of setup and hold (ps)", "33.6", "25.7", "31.1", "", "transistors", "rxclk"
    "driver pull-down after ZQ calibration (ohm)", "39.6", "39.8", "39.3", "36 to 44", "transistors and logic", "zq"
    "driver pull-up after ZQ calibration (ohm)", "40.6", "40.2", "40.5", "", "transistors and logic", "zq"
    "ZQ against an open reference flagged, on transistors", "1", "1", "1", "", "transistors and logic", "zq"
    "pull-down deviation over 40 seeds (%)", "0.40", "0.77", "1.84", "10 (stretch)", "transistors and logic", "zq"
    "untrimmed slicer offset sigma, 40 seeds (mV)", "7.39", "8.61", "6.89", "15", "transistors", "slicer"
-   "bursts whose pick passes, of 1000", "1000", "920", "1000", "995", "model", "model"
-   "vertical margin, matched pass (mV)", "60.5", "47.9", "56.8", "", "model", "model"
-   "vertical margin with jitter and noise (mV)", "-24.3", "-3.9", "-19.3", "", "model", "model"
-   "estimated error rate, log10", "-4.9", "-5.8", "-5.9", "-12 (stretch)", "model", "model"
-   "trained vref against the slicers' eye centre (mV)", "-4.6", "-6.9", "-10.5", "", "model", "model"
-   "misframed lane bursts, of 8000", "6", "3", "26", "", "model", "model"
-   "logic bench failures, of 536 cases", "0", "", "", "0", "model and logic", "logic"
+   "bursts whose pick passes, of 1000", "1000", "1000", "999", "995", "model", "model"
+   "vertical margin, matched pass (mV)", "54.3", "41.6", "51.6", "", "model", "model"
+   "vertical margin with jitter and noise (mV)", "-3.7", "-13.5", "-3.0", "", "model", "model"
+   "estimated error rate, log10", "-5.2", "-5.5", "-5.3", "-12 (stretch)", "model", "model"
+   "trained vref against the slicers' eye centre (mV)", "0.5", "-1.8", "6.7", "", "model", "model"
+   "misframed lane bursts, of 8000", "1", "9", "8", "", "model", "model"
+   "logic bench failures, of 539 cases", "0", "", "", "0", "model and logic", "logic"
    "ZQ against an open reference flagged, on the model", "1", "", "", "1", "model and logic", "logic"
    "unknown logic outputs after reset", "0", "", "", "0", "Icarus", "logic"
    "channel loss at 8 GHz (dB)", "7.25", "", "", "7.0 to 7.5", "channel model", "channel"
@@ -286,48 +283,46 @@ commit e3b7760, where it passes, the code kept merges the line's close pulses
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 ``signoff/pending``, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. In the CI
-run of commit e1b5869, with ``det_code`` from the model's calibration, the read
-carried every bit at tt and ff, with and without doubled wire loads, the write
+run of commit 7df7c0e, with ``det_code`` from the model's calibration, the read
+carried every bit at tt, ss and ff and at ff with doubled wire loads, the write
 at every corner and wire load, and rxclk every bit at every corner; ZQ
-calibrated the driver to 39.3 to 39.8 ohm on transistors and the logic bench
-passed. On commit e3b7760, whose model judges the capture flops by a sweep of
-low pulses, the read carries every bit at tt, ss and ff and at ff with doubled
-wire loads, and the model picks in 1000, 1000 and 999 of 1000 bursts at tt, ss
-and ff (capture pulse window note). Still missed: the read at slow-cold and at
-tt and ss with doubled wire loads, which make no pick within the preamble on
-transistors (capture pulse window note, ``ph_cal_source``), the detector
-calibration on the transistors, which gives no pulse with ``edge_en`` low and
-ends in ``det_fail``, so a read trained by the chip's own logic makes no pick
-(``cal_footer``), the CPU budget (259.2 CPU minutes printed with the ss reads stopping
-early, against 280), and the parts not built yet (the flow, the faults). The
-design notes give the causes.
+calibrated the driver to 39.3 to 39.8 ohm on transistors, the logic bench
+passed, and the model picked in 1000, 1000 and 999 of 1000 bursts at tt, ss and
+ff. Still missed: the read at slow-cold and at tt and ss with doubled wire
+loads, which make no pick within the preamble on transistors (capture pulse
+window note, ``ph_cal_source``), the detector calibration on the transistors,
+which gives no pulse with ``edge_en`` low and ends in ``det_fail``, so a read
+trained by the chip's own logic makes no pick (``cal_footer``), the CPU budget
+on every host (132.2 CPU minutes printed in that run, 259.2 in the run of
+commit e1b5869, ``ci_cpu_budget``), and the parts not built yet (the flow, the
+faults). The design notes give the causes.
 
 Doubled wire loads
 ------------------
 
 Nothing analog is drawn on ASAP7, so the layout step of this IP doubles every
-local wire load (wire_scale 2). The lane figures below come from the same
-sign-off run (commit d359b39, schematic transistors); the clock figures from
-the clock path testbench at wire_scale 1 and 2 (clock path note, Results).
-The read at ss makes no pick at either load, so its column is empty. rxclk
+local wire load (wire_scale 2). The lane figures below come from the CI run of
+commit 7df7c0e (schematic transistors); the clock figures from the clock path
+testbench at wire_scale 1 and 2 (clock path note, Results). The read makes no
+pick at tt and ss with doubled wire loads (capture pulse window note). rxclk
 does not run at doubled wire loads, so the handover window there is not
 measured.
 
 .. csv-table::
    :header: "figure", "tt", "tt, wire x2", "ss", "ss, wire x2", "ff", "ff, wire x2"
 
-   "pick offset over five arrivals (UI)", "0.269", "0.154", "no pick", "no pick", "0.200", "0.156"
-   "vertical margin at the pick (mV)", "59.7", "55.6", "no pick", "no pick", "55.2", "57.7"
-   "read eye width (UI)", "0.78", "0.80", "no pick", "no pick", "0.75", "0.78"
-   "read bit errors, of 127", "0", "0", "no pick", "no pick", "0", "0"
-   "picked k", "1", "1", "no pick", "no pick", "2", "2"
-   "trained det_code", "9", "9", "5", "3", "8", "8"
-   "read energy (pJ/bit)", "0.086", "0.095", "no pick", "no pick", "0.109", "0.117"
+   "pick offset over the arrivals (UI)", "0.240", "no pick", "0.152", "no pick", "0.177", "0.218"
+   "vertical margin at the pick (mV)", "56.4", "no pick", "41.8", "no pick", "58.1", "65.5"
+   "read eye width (UI)", "0.80", "no pick", "0.74", "no pick", "0.82", "0.82"
+   "read bit errors, of 127", "0", "no pick", "0", "no pick", "0", "0"
+   "picked k", "0", "no pick", "3", "no pick", "1", "1"
+   "trained det_code", "10", "13", "7", "0", "10", "10"
+   "read energy (pJ/bit)", "0.095", "no pick", "0.078", "no pick", "0.120", "0.130"
    "write eye height (mV)", "84.2", "79.2", "65.2", "54.8", "93.7", "91.4"
    "write eye width (UI)", "0.56", "0.53", "0.36", "0.26", "0.63", "0.62"
    "write bit errors, of 127", "0", "0", "0", "0", "0", "0"
    "pull-down, pull-up codes", "24, 23", "24, 23", "47, 50", "47, 50", "8, 6", "8, 6"
-   "write energy (pJ/bit)", "0.291", "0.299", "0.251", "0.257", "0.340", "0.348"
+   "write energy (pJ/bit)", "0.300", "0.310", "0.259", "0.267", "0.352", "0.360"
    "ph0 to ph0o (ps), clock testbench", "35.0", "39.3", "49.3", "57.5", "26.6", "28.9"
    "ph0o to clk2g rising / falling (ps), clock testbench", "36.7 / 39.6", "41.8 / 45.3", "50.9 / 55.2", "59.6 / 65.0", "28.5 / 30.6", "31.2 / 33.7"
    "clk4g, clk2g, clk1g duty (%), clock testbench", "51.1, 50.6, 50.3", "51.4, 50.7, 50.4", "51.8, 50.9, 50.5", "52.4, 51.1, 50.5", "50.8, 50.4, 50.2", "50.9, 50.5, 50.3"

@@ -45,37 +45,35 @@ map in `doc/register-map.rst`.
 
 The figures come from the sign-off run of `make check` (`bash .ci/run` on a
 clean clone with an empty HOME) at each corner: tt 0.70 V 25 C, ss 0.665 V
-110 C, ff 0.735 V -10 C, passives scaled 1.0, 1.2 and 0.8. The source column
-says whether a figure comes from schematic transistors in ngspice or from the
+110 C, ff 0.735 V -10 C, passives scaled 1.0, 1.2 and 0.8. The source column says
+whether a figure comes from schematic transistors in ngspice or from the
 real-number model. A transistor lane carries one 127-bit PRBS7 period and
 ngspice devices are noiseless in transient, so no error rate is claimed from
 it. The model's error rate is an estimate with 1.5 ps rms random and 5 ps peak
 sinusoidal jitter at 37 MHz and 1 mV rms slicer noise. The read lanes take
 every code from the logic trained on the model at their own corner and wire
 load (datasheet, Lane codes). The run that made these figures is `bash .ci/run`
-on a clean clone of commit e1b5869 with an empty HOME, which ended SIGNOFF OPEN
-for the locked configuration (every failing row is in the pending list) and
-SIGNOFF FAIL for the slow-cold configuration, whose read made no pick; its rows
-went into the pending list after the run. It took about 47 minutes on 8 cores
-with nothing else running, and printed 259.2 CPU minutes for its bench points,
-with the reads at ss stopping early. Commit e3b7760 changed the model's
-capture flop, det_cal and edge_det after that run, and the reads and model
-figures that it moved are given below the table from runs of that commit.
+on a clean clone of commit 7df7c0e with an empty HOME, which ended SIGNOFF OPEN
+for both the locked and the slow-cold configuration (every failing row is in
+the pending list). It took 22 minutes on 8 cores and printed 132.2 CPU minutes for its bench points, with the reads at tt and ss
+with doubled wire loads and at slow-cold stopping early for want of a pick. The
+commits after it change a comment, an unused variable and a bounds guard of the
+model that leaves its output unchanged, and the documents.
 
 | figure | tt | ss | ff | limit | source | bench |
 |---|---|---|---|---|---|---|
-| read bit errors, of 127 | 0 | no pick | 0 | 0 | transistors | read |
-| read bit errors with doubled wire loads | 0 | no pick | 0 | 0 | transistors | read |
-| picked phase k | 0 | no pick | 1 |  | transistors | read |
-| pick offset from the eye centre, signed worst over the arrivals (UI) | 0.234 | no pick | 0.244 | -0.3 to 0.3 | transistors | read |
-| pick offset with doubled wire loads, over arrivals (UI) | 0.198 | no pick | 0.168 | -0.3 to 0.3 (stretch) | transistors | read |
-| vertical margin at the picked phase (mV) | 60.0 | no pick | 63.2 | reported | transistors | read |
-| model margin at the lane's arrival, k and codes (mV) | 57.5 | no pick | 66.3 |  | model | read |
-| margin agreement, model against transistors (%) | 4.1 | no pick | 4.8 | 20 | model and transistors | read |
-| read margin with doubled wire loads (mV) | 50.2 | no pick | 65.5 | reported | transistors | read |
-| read eye width with the DFE thresholds (UI) | 0.79 | no pick | 0.83 |  | transistors | read |
-| read energy, receiver and clock path (pJ/bit) | 0.095 | no pick | 0.120 | 0.6 at tt (0.45 stretch) | transistors | read |
-| preamble energy from the arrival to the pick (pJ) | 5.7 | no pick | 7.5 |  | transistors | read |
+| read bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | read |
+| read bit errors with doubled wire loads | no pick | no pick | 0 | 0 | transistors | read |
+| picked phase k | 0 | 3 | 1 |  | transistors | read |
+| pick offset from the eye centre, signed worst over the arrivals (UI) | 0.240 | 0.152 | 0.177 | -0.3 to 0.3 | transistors | read |
+| pick offset with doubled wire loads, over arrivals (UI) | no pick | no pick | 0.218 | -0.3 to 0.3 (stretch) | transistors | read |
+| vertical margin at the picked phase (mV) | 56.4 | 41.8 | 58.1 | reported | transistors | read |
+| model margin at the lane's arrival, k and codes (mV) | 58.9 | 40.7 | 60.6 |  | model | read |
+| margin agreement, model against transistors (%) | 4.4 | 2.6 | 4.2 | 20 | model and transistors | read |
+| read margin with doubled wire loads (mV) | no pick | no pick | 65.5 | reported | transistors | read |
+| read eye width with the DFE thresholds (UI) | 0.80 | 0.74 | 0.82 |  | transistors | read |
+| read energy, receiver and clock path (pJ/bit) | 0.095 | 0.078 | 0.120 | 0.6 at tt (0.45 stretch) | transistors | read |
+| preamble energy from the arrival to the pick (pJ) | 5.9 | 5.4 | 7.7 |  | transistors | read |
 | write bit errors, of 127 | 0 | 0 | 0 | 0 | transistors | write |
 | write bit errors with doubled wire loads | 0 | 0 | 0 | 0 | transistors | write |
 | write eye height at the DRAM pad (mV) | 84.2 | 65.2 | 93.7 | reported | transistors | write |
@@ -90,27 +88,18 @@ figures that it moved are given below the table from runs of that commit.
 | ZQ against an open reference flagged, on transistors | 1 | 1 | 1 |  | transistors and logic | zq |
 | pull-down deviation over 40 seeds (%) | 0.40 | 0.77 | 1.84 | 10 (stretch) | transistors and logic | zq |
 | untrimmed slicer offset sigma, 40 seeds (mV) | 7.39 | 8.61 | 6.89 | 15 | transistors | slicer |
-| bursts whose pick passes, of 1000 | 1000 | 994 | 1000 | 995 | model | model |
-| vertical margin, matched pass (mV) | 60.6 | 46.8 | 62.3 |  | model | model |
-| vertical margin with jitter and noise (mV) | -7.2 | 2.6 | -23.9 |  | model | model |
-| estimated error rate, log10 | -4.9 | -6.9 | -5.2 | -12 (stretch) | model | model |
-| trained vref against the slicers' eye centre (mV) | -4.7 | -7.0 | 6.8 |  | model | model |
-| misframed lane bursts, of 8000 | 4 | 6 | 4 |  | model | model |
-| logic bench failures, of 536 cases | 0 |  |  | 0 | model and logic | logic |
+| bursts whose pick passes, of 1000 | 1000 | 1000 | 999 | 995 | model | model |
+| vertical margin, matched pass (mV) | 54.3 | 41.6 | 51.6 |  | model | model |
+| vertical margin with jitter and noise (mV) | -3.7 | -13.5 | -3.0 |  | model | model |
+| estimated error rate, log10 | -5.2 | -5.5 | -5.3 | -12 (stretch) | model | model |
+| trained vref against the slicers' eye centre (mV) | 0.5 | -1.8 | 6.7 |  | model | model |
+| misframed lane bursts, of 8000 | 1 | 9 | 8 |  | model | model |
+| logic bench failures, of 539 cases | 0 |  |  | 0 | model and logic | logic |
 | ZQ against an open reference flagged, on the model | 1 |  |  | 1 | model and logic | logic |
 | unknown logic outputs after reset | 0 |  |  | 0 | Icarus | logic |
 | channel loss at 8 GHz (dB) | 7.25 |  |  | 7.0 to 7.5 | channel model | channel |
 | transient pulse against IFFT of S21 (%) | 0.04 |  |  | 5 | channel model | channel |
 | far-end crosstalk at 8 GHz (dB) | -37.1 |  |  |  | channel model | channel |
-
-On commit e3b7760 (capture pulse window note) the read on transistors, run as
-sign-off runs it, carries every bit at ss (+0.152 UI, 41.8 mV of margin, 2.6%
-agreement with the model), at tt (+0.240 UI, 56.4 mV) and at ff (+0.177 UI,
-58.1 mV), and at ff with doubled wire loads (+0.218 UI, 65.5 mV), but makes no
-pick at tt with doubled wire loads, where it carried every bit in the run
-above, at ss with doubled wire loads and at slow-cold. The model picks in 1000,
-1000 and 999 of 1000 bursts at tt, ss and ff (model_tb on the model bench's
-parameters of that commit).
 
 A lane stage that stalls in ngspice's step control runs again from the start
 at the next cap of 2.5, 2, 1.5 and 1 ps, and prints the cap that made its
@@ -126,31 +115,32 @@ The slow-cold configuration (ss devices at 0.665 V and -10 C, passives 1.2) is
 the project's own and holds the read, write and rxclk rows with the locked
 bounds. In the run above it wrote 127 of 127 bits right (71.7 mV eye) and
 carried 256 of 256 bits through the receive path with a 24.9 ps handover
-window, but the read made no pick: the logic trained on the model there failed
-the detector calibration on seven of eight lanes, because the model judged the
-capture flops by step windows (capture pulse window note). On commit e3b7760
-the calibration passes there, but the read still makes no pick, now because the
-code kept merges the line's close pulses. Before clk_duty it read every bit at
-+0.100 UI (edge line at ss note).
+window, but the read made no pick: the code kept there (det_code 14) makes
+pulses long enough to merge the line's close pair (capture pulse window note).
+In the CI run of commit ecf0a9f the model's calibration failed on seven of
+eight lanes there instead, because it judged the capture flops by step windows.
+Before clk_duty the read at slow-cold carried every bit at +0.100 UI (edge line
+at ss note).
 
 Only SIGNOFF PASS is signed off. Every row that fails stands in
 `signoff/pending`, together with every block and fault of the specification
 that is not built yet, each with its reason, and CI prints that list. With
 det_code from the model's calibration, the read carries every bit at tt, ss and
-ff, and at ff with doubled wire loads (commit e3b7760); the write carries every
-bit at every corner and wire load; ZQ calibrates the driver to 39.3 to 39.8 ohm
-on transistors; the logic bench passes; clk_even and clk_odd come from clk_duty
-at 48 to 50 percent duty. Still missed: the read at slow-cold and at tt and ss
+ff, and at ff with doubled wire loads; the write carries every bit at every
+corner and wire load; ZQ calibrates the driver to 39.3 to 39.8 ohm on
+transistors; the logic bench passes; clk_even and clk_odd come from clk_duty at
+48 to 50 percent duty. Still missed: the read at slow-cold and at tt and ss
 with doubled wire loads, which make no pick within the preamble on transistors,
 at slow-cold and tt because the calibration edge lands just after a capture
 sample and the pulse kept merges on the uneven line, at ss because the capture
 samples come in pairs and no pulse of 32 ps or less is caught (capture pulse
 window note, ph_cal_source), the detector calibration on the transistors, which
 gives no pulse with edge_en low and ends in det_fail, so a read trained by the
-chip's own logic makes no pick (cal_footer), the CPU budget (259.2 CPU minutes
-printed with the ss reads stopping early, about 290 by estimate if they ran
-whole, against 280), and the parts not built yet (the flow, the faults). The
-design notes give the causes.
+chip's own logic makes no pick (cal_footer), the CPU budget, which this run's
+132.2 CPU minutes would hold if the reads that stopped had run whole, but which
+the run of commit e1b5869 printed as 259.2 on a host whose difference from this
+one is not traced (ci_cpu_budget), and the parts not built yet (the flow, the
+faults). The design notes give the causes.
 
 ## Commands
 
@@ -161,7 +151,7 @@ design notes give the causes.
 | `make check` | the test command: builds everything from source, runs the RTL testbenches and the unit tests, then `signoff run` whole on every configuration in `signoff/` (`wakeful_dq.toml` with the locked corners, `wakeful_dq_ssc.toml` with the project's slow-cold corner), prints each bench point's CPU seconds, the energy budget beside the typical lanes' energies, and `signoff/pending` |
 | `make logic-binaries` | the Verilator model benches and the Icarus logic benches that the sign-off benches run, rebuilt when a source changes |
 | `make rtl-test` | the logic's module testbenches and the reset test in Icarus |
-| `make crossed` | every block testbench at the crossed corners (ss at -10 C, ff at 0.665 V and 110 C, ss with passives at 0.8, ff with passives at 1.2) and the table of the crossed corner note (about 3 CPU hours, outside CI) |
+| `make crossed` | every block testbench at the crossed corners (ss at -10 C, ff at 0.665 V and 110 C, ss with passives at 0.8, ff with passives at 1.2) and the table of the crossed corner note (5,882 CPU seconds in its last pass, outside CI) |
 | `make pick-arrivals PICK_CORNER=tt` | the reference measure of the pick offset over arrival at one corner, with its own pulse and slicer runs (about 20 CPU minutes, outside CI); the read bench prints the figure that sign-off judges |
 | `tools/blocksim DECK [CORNER]` | a block testbench, or a Python bench, at tt, ss, ff, ssc (ss at -10 C), ffh (ff at 0.665 V and 110 C), ss_lowrc (ss with passives at 0.8) or ff_highrc (ff with passives at 1.2) |
 

@@ -53,7 +53,7 @@ Each read ran as sign-off runs the read bench, `python3 benches/lane.py read` in
 | det_code | 10 | 7 | 10 | 13 | 0 | 10 | 14 |
 | picked k | 0 | 3 | 1 | no pick | no pick | 1 | no pick |
 | bit errors, of 127 | 0 | 0 | 0 | | | 0 | |
-| pick offset, signed worst over five arrivals (UI) | +0.240 | +0.152 | +0.177 | | | +0.218 | |
+| pick offset, signed worst over the arrivals (UI) | +0.240 | +0.152 | +0.177 | | | +0.218 | |
 | vertical margin (mV) | 56.4 | 41.8 | 58.1 | | | 65.5 | |
 | model margin at the lane's arrival (mV) | 58.9 | 40.7 | 60.6 | | | 59.5 | |
 | margin agreement (%) | 4.4 | 2.6 | 4.2 | | | 9.2 | |
