@@ -8,7 +8,7 @@ In the CI run of commit ecf0a9f the read at the project's slow-cold corner made 
 
 ## Cause
 
-We traced lane 0 of that run with `model_tb +trace_search=0` on its parameters. The lane counted two phases at det_code 3 in all three snapshots and one at code 4, which det_cal takes for the fall past half the calibration period, so it ended in det_fail. From the same parameters every calibration edge at ssc lands 1.5 to 3.7 ps after a capture sample, and the capture samples come 13.2 and 17.3 ps apart by turns (phase_spacing_ssc). The model caught a sample when the pulse began no more than 1.5 ps after it, the middle of the flop's falling-step window. The sample before the edge therefore fell inside or outside with the random jitter, and the count changed from snapshot to snapshot.
+We traced lane 0 of that run with `model_tb +trace_search=0` on its parameters. The lane's longer run counted two phases at det_code 3 in all three snapshots and one at code 4, which det_cal takes for the fall past half the calibration period, so it ended in det_fail. From the same parameters every calibration edge at ssc lands 1.5 to 3.7 ps after a capture sample, and the capture samples come 13.2 to 14.3 and 17.3 to 18.2 ps apart by turns (phase_spacing_ssc). The model caught a sample when the pulse began no more than 1.5 ps after it, the middle of the flop's falling-step window. The sample before the edge therefore fell inside or outside with the random jitter, and the count changed from snapshot to snapshot.
 
 That limit came from the flop run's step windows, which put data edges at nine offsets 3 to 6 ps apart and say nothing about pulses. A sweep of low pulses into capture_ff on schematic transistors shows that the flop needs a pulse of a minimum width and that it reads the pulse's end later than a rising step's. The table gives the committed sweep's limits against the capture instant (the step windows' centre, as before) for a 24 ps pulse, and the rule that the step windows gave. It is from the characterisation runs of the model bench at each corner on the cells of commit e3b7760 (`tools/blocksim benches/model_bench.py C`, wire scale 1).
 
@@ -24,8 +24,8 @@ With the step windows the model counted pulses that end 1.5 to 3 ps before the s
 
 ## Changes
 
-- The characterisation's flop run adds 273 capture flops, one for each of seven widths (12, 16, 20, 24, 28, 32 and 40 ps) and 39 starts 1.5 ps apart, driven by 8 ps edges behind 100 ohm, which is det_out's 20 to 80 percent time of 4 to 6 ps. Each width has its own clock source loaded like the step sweep's, and its starts are taken against its own clock crossing. `pulse_windows` turns the sweep into each width's latest start and earliest end, halfway between the last caught and first missed start, and fails when a width's caught starts are not one run or do not reach a missed start on both sides. The parameters are capture_pulse_width_s, capture_pulse_start_s, capture_pulse_end_s and capture_pulse_narrowest_s. They replace capture_rise_shift_s and capture_fall_shift_s. The edge run's stopping code, around which it measures five codes on the line, now asks that the calibration pulse end past the capture instant 1.5 phase spacings on by the table's end limit. It gave codes 10, 7, 12 and 9 at tt, ss, ff and ssc, against kept codes of 10 to 12, 7, 9 to 11 and 12 to 14, so at ssc the kept codes' line pulses are filled from the calibration pulses and not measured.
-- det_cal took a code only when both runs counted exactly two on all three snapshots. A sample at the pulse's start within the jitter makes one snapshot count two and the next three, and at ss on the pulse window (model bench parameters with edge_det as before) lane 5 counted two or three in its snapshots from code 10 to 12, three at code 13 and one merged run from code 14, and ended at det_code 0. det_cal now takes two or three. It still never takes a code whose every snapshot counts less than every one of the code before, and it no longer takes code 15, whose characterised pulse is 45.2 and 48.1 ps at ff and tt against 26.7 and 32.2 ps at code 14, and a whole UI at ss. model_tb already counted a trained det_code of 15 as a code error. At ff on the one-inverter cell, lane 0 recalibrated at 10.5 us, counted one or two from code 6 to 14 and took code 15, and 24 of the run's 120 bursts missed their pick, all from burst 44 on (model_tb, 120 bursts, lane 0 traced).
+- The characterisation's flop run adds 273 capture flops, one for each of seven widths (12, 16, 20, 24, 28, 32 and 40 ps) and 39 starts 1.5 ps apart, driven by 8 ps edges behind 100 ohm, whose 20 to 80 percent time (4.8 ps) is that of det_out (4 to 6 ps). Each width has its own clock source loaded like the step sweep's, and its starts are taken against its own clock crossing. `pulse_windows` turns the sweep into each width's latest start and earliest end, halfway between the last caught and first missed start, and fails when a width's caught starts are not one run or do not reach a missed start on both sides. The parameters are capture_pulse_width_s, capture_pulse_start_s, capture_pulse_end_s and capture_pulse_narrowest_s. They replace capture_rise_shift_s and capture_fall_shift_s. The edge run's stopping code, around which it measures five codes on the line, now asks that the calibration pulse end past the capture instant 1.5 phase spacings on by the table's end limit. It gave codes 10, 7, 12 and 9 at tt, ss, ff and ssc, against kept codes of 10 to 12, 7, 9 to 11 and 12 to 14, so at ssc the kept codes' line pulses are filled from the calibration pulses and not measured.
+- det_cal took a code only when both runs counted exactly two on all three snapshots. A sample at the pulse's start within the jitter makes one snapshot count two and the next three, and at ss on the pulse window (model bench parameters with edge_det as before) lane 5 counted two or three in its snapshots from code 10 to 12, three at code 13 and one merged run from code 14, and ended at det_code 0. det_cal now takes two or three. It still never takes a code whose every snapshot counts less than every one of the code before, and it no longer takes code 15, whose characterised pulse is 45.2 and 48.1 ps at ff and tt against 26.7 and 32.2 ps at code 14, and a whole UI at ss, as is code 14's there. model_tb already counted a trained det_code of 15 as a code error. At ff on the one-inverter cell, lane 0 recalibrated at 10.5 us, counted one or two from code 6 to 14 and took code 15, and 24 of the run's 120 bursts missed their pick, all from burst 44 on (model_tb, 120 bursts, lane 0 traced).
 - edge_det's ph_cal passed two 2-fin inverters, a copy of the amplifier's output stage, before the select gate. It now passes one. The calibration edge comes 1.6, 3.3, 1.6 and 1.9 ps earlier at tt, ss, ff and ssc (cal_delay_s), and the pulses of a period follow the other clock edge, which the detector does not tell apart.
 
 ## Attempts
