@@ -491,20 +491,16 @@ module dq_model (
         real start_limit, end_limit, share;
         int i;
         if (width < capture_pulse_narrowest) return 0;
+        // the last swept width at or below this one, from the narrowest caught
         i = 0;
         while (i < PULSE_WIDTHS - 1 && capture_pulse_width[i] < capture_pulse_narrowest) i++;
+        while (i < PULSE_WIDTHS - 1 && capture_pulse_width[i + 1] <= width) i++;
         start_limit = capture_pulse_start[i];
         end_limit = capture_pulse_end[i];
-        for (; i < PULSE_WIDTHS - 1; i++) begin
-            if (width >= capture_pulse_width[i] && width <= capture_pulse_width[i + 1]) begin
-                share = (width - capture_pulse_width[i]) / (capture_pulse_width[i + 1] - capture_pulse_width[i]);
-                start_limit = capture_pulse_start[i] + share * (capture_pulse_start[i + 1] - capture_pulse_start[i]);
-                end_limit = capture_pulse_end[i] + share * (capture_pulse_end[i + 1] - capture_pulse_end[i]);
-            end
-        end
-        if (width > capture_pulse_width[PULSE_WIDTHS - 1]) begin
-            start_limit = capture_pulse_start[PULSE_WIDTHS - 1];
-            end_limit = capture_pulse_end[PULSE_WIDTHS - 1];
+        if (i < PULSE_WIDTHS - 1) begin
+            share = (width - capture_pulse_width[i]) / (capture_pulse_width[i + 1] - capture_pulse_width[i]);
+            start_limit += share * (capture_pulse_start[i + 1] - capture_pulse_start[i]);
+            end_limit += share * (capture_pulse_end[i + 1] - capture_pulse_end[i]);
         end
         return close <= t + start_limit && close + width >= t + end_limit;
     endfunction

@@ -82,10 +82,12 @@ module det_cal #(
     logic                 code_all_two;
     logic [3:0]           code_highest;
     logic [3:0]           code_lowest;
+    logic                 code_fallen;
 
     assign code_all_two = all_two && two_of_two;
     assign code_highest = (longer > highest) ? longer : highest;
     assign code_lowest  = (longer < lowest) ? longer : lowest;
+    assign code_fallen  = code_highest < last_lowest;
 
     assign det_code = sweeping ? code : good_code;
 
@@ -146,12 +148,12 @@ module det_cal #(
                     all_two    <= 1'b1;
                     highest    <= '0;
                     lowest     <= 4'd15;
-                    if (code_all_two && !(code_highest < last_lowest) && code != 4'd15) begin
+                    if (code_all_two && !code_fallen && code != 4'd15) begin
                         good_code <= code;
                         sweeping  <= 1'b0;
                         det_cal   <= 1'b0;
                         done      <= 1'b1;
-                    end else if (code_highest < last_lowest || code == 4'd15) begin
+                    end else if (code_fallen || code == 4'd15) begin
                         // past the fold at half the calibration period, a count of two is an alias
                         det_fail <= 1'b1;
                         sweeping <= 1'b0;
