@@ -329,12 +329,12 @@ measured.
    "divider settling after ph0o (ps), clock testbench", "49.0", "62.6", "71.4", "97.3", "35.9", "43.4"
    "phase spacing error (ps), clock testbench", "0.38", "0.78", "0.52", "2.24", "1.02", "0.87"
 
-Doubled wire loads move the read's pick earlier by 0.04 to 0.12 UI at tt and
-ff, and its margin by -4.1 mV at tt and +2.5 mV at ff, where the trained codes
-differ between the two loads. The write loses 2 to 10 mV of eye and carries
-every bit at every corner, since ser_final captures on delayed copies of its
-clocks (write lane at ss note). The divided clocks keep their duty and land
-within one ph0 period at every corner.
+Doubled wire loads leave the read at tt and ss without a pick within the
+preamble (read_prbs_wire2x), and at ff move its pick 0.04 UI later and its
+margin by +7.4 mV, where the trained codes differ between the two loads. The
+write loses 2 to 10 mV of eye and carries every bit at every corner, since
+ser_final captures on delayed copies of its clocks (write lane at ss note). The
+divided clocks keep their duty and land within one ph0 period at every corner.
 
 Plots
 -----
